@@ -1,0 +1,59 @@
+PYTHON ?= python3
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
+XSCHEM_HOME := $(CURDIR)/$(BUILD)/xschem_home
+OSDI := $(BUILD)/osdi/oscillator.osdi
+
+export SPICE_USERINIT_DIR := $(CURDIR)/$(BUILD)/spiceinit
+
+.PHONY: all netlists corners osdi rtl test clean
+
+all: netlists osdi corners rtl
+
+osdi: $(if $(wildcard models/oscillator.va),$(OSDI))
+
+$(OSDI): models/oscillator.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+SELECT_RTL := rtl/mash11.sv rtl/select_accum.sv rtl/spread_select.sv rtl/select_cosim.sv
+
+rtl: $(BUILD)/rtl/select_cosim.mod $(BUILD)/rtl/select_walk.mod
+
+$(BUILD)/rtl/select_cosim.vvp: $(SELECT_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s select_cosim -o $@ $^
+
+# vvp opens the compiled file from the run folder, so the model card is written with its absolute path
+$(BUILD)/rtl/select_cosim.mod: $(BUILD)/rtl/select_cosim.vvp
+	printf '.model select_rtl d_cosim simulation="ivlng" delay=1e-11 sim_args=["%s"]\n' '$(abspath $<)' > $@
+
+$(BUILD)/rtl/select_walk.vvp: benches/select_walk.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s select_walk -o $@ $^
+
+$(BUILD)/rtl/select_walk.mod: $(BUILD)/rtl/select_walk.vvp
+	printf '.model select_walk_rtl d_cosim simulation="ivlng" delay=1e-11 sim_args=["%s"]\n' '$(abspath $<)' > $@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+netlists: $(BUILD)/netlist/cells.spice
+
+$(BUILD)/netlist/cells.spice: $(NETLISTS)
+	@mkdir -p $(@D)
+	cat /dev/null $^ > $@
+
+# xschem needs a writable ~/.xschem, and drops runs started together unless undo is kept in memory
+$(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/sym/*.sym) xschem/xschemrc
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x -o $(@D) --tcl 'set undo_type memory' $<
+	@test -s $@ && grep -q '^\.subckt $*' $@
+
+# cheap, so always remade: it picks up the oscillator model once that is built
+corners:
+	$(PYTHON) -m banspread.corners $(BUILD) --osdi $(OSDI)
+
+clean:
+	rm -rf $(BUILD)

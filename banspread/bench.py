@@ -1,0 +1,545 @@
+import argparse
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import deck, measure, model
+from .deck import code_bits, logic_input, reference_input
+
+FREF = 250e6
+NDIV = 16
+STEPS = 21
+TARGET_HZ = 3.99e9  # the band search aims at the centre of the down-spread
+LOCK_HZ = NDIV * FREF
+TRIM = 5
+CLKOUT_LOAD = "20f"
+BAND_CODES = [0, 16, 32, 48, 63]
+PLATEAU = 1.6e-9
+SETTLE_IN_PLATEAU = 0.8e-9
+TUNING_VOLTS = [0.20, 0.275, 0.35, 0.425, 0.50]
+TUNING_LEAD = 0.35  # the operating point is found here, as in the band search, before the sweep starts
+FINE_STEP = 1e-12  # phase law and the ten loop cycles
+COARSE_STEP = 2e-12  # band search, tuning curve and the mux walk
+HOLD_ASSERT = 20e-12  # after the operating point, which is found with the ring free
+HOLD_RELEASE = 0.6e-9
+TAPS = [f"p{s}" for s in range(STEPS)]
+OPEN_LOOP_FILES = ["oscillator.sp", "clockgen.sp"]
+LOOP_FILES = ["oscillator.sp", "clockgen.sp", "detector.sp", "pll.sp"]
+
+
+def bias_loads(code, ring_ohms):
+    """The bias outputs that go to vtoi and the band DAC are loaded by those cells, and vtoi by a resistor for the ring."""
+    bits = " ".join(("vdd" if level else "0") for level in code_bits(code, 6))
+    return ["xvtoi vdd 0 vctrl ibvi isum vring vtoi", f"xdac 0 {bits} 0 ibdac isum band_dac", f"rring vring 0 {ring_ohms:.1f}"]
+
+
+def pll_instance():
+    ports = ["vdd", "0", "refin", "pd", "preset", "en", "hold", "b5", "b4", "b3", "b2", "b1", "b0", "cal", "t3", "t2", "t1", "t0",
+             "sel4", "sel3", "sel2", "sel1", "sel0", "rstb", "clkout", "fb", "ref", "strobe", "ckmux", "vctrl"]
+    return ["vvdd vdd 0 {vdd}", f"xpll {' '.join(ports)} pll", f"cclkout clkout 0 {CLKOUT_LOAD}"]
+
+
+def open_loop_core(setting, preset):
+    """Bias, pump (off), filter and the clock generator: the loop with its detector left out."""
+    lines = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibvi vmid bias", "xcpump vdd 0 up upb dn dnb t3 t2 t1 t0 ibcp en vctrl cpump",
+             "xlfilter vctrl 0 vmid preset lfilter", f"cclkout clkout 0 {CLKOUT_LOAD}",
+             "xclockgen vdd 0 vctrl ibvi ibdac hold b5 b4 b3 b2 b1 b0 cal sel4 sel3 sel2 sel1 sel0 rstb clkout ckmux fb strobe clockgen"]
+    return lines + static_logic(setting, {"pd": 0, "preset": preset, "en": 0, "cal": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1})
+
+
+def static_logic(setting, levels):
+    lines = []
+    for node, level in levels.items():
+        lines += logic_input(node, setting.vdd, level)
+    return lines
+
+
+def band_inputs(setting, code_changes):
+    """B[5:0] sources stepping through codes at the given times."""
+    lines = []
+    for bit in range(6):
+        start = code_bits(code_changes[0][1], 6)[5 - bit]
+        changes = [(time, code_bits(code, 6)[5 - bit]) for time, code in code_changes[1:]]
+        lines += logic_input(f"b{bit}", setting.vdd, start, changes)
+    return lines
+
+
+def trim_and_select(setting, select=None):
+    levels = {f"t{bit}": (TRIM >> bit) & 1 for bit in range(4)}
+    if select is not None:
+        levels |= {f"sel{bit}": (select >> bit) & 1 for bit in range(5)}
+    return static_logic(setting, levels)
+
+
+def hold_and_reset(setting):
+    return logic_input("hold", setting.vdd, 0, [(HOLD_ASSERT, 1), (HOLD_RELEASE, 0)]) + logic_input("rstb", setting.vdd, 0, [(HOLD_RELEASE / 2, 1)])
+
+
+def plateau_frequencies(time, clock, starts, length):
+    """Mean frequency of a clock over the settled part of each plateau."""
+    edges = measure.crossings(time, clock, clock.max() / 2, +1)
+    found = []
+    for start in starts:
+        inside = edges[(edges > start + SETTLE_IN_PLATEAU) & (edges < start + length)]
+        if len(inside) < 3:
+            raise ValueError(f"the clock stopped in the plateau from {start * 1e9:.2f} ns")
+        found.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return np.array(found)
+
+
+# BAND NEAREST THE TARGET
+
+def band_search(setting):
+    """Frequency at VMID for a spread of band codes, and the code nearest the target."""
+    starts = [HOLD_RELEASE + k * PLATEAU for k in range(len(BAND_CODES))]
+    stop = starts[-1] + PLATEAU
+    body = open_loop_core(setting, 1) + hold_and_reset(setting) + trim_and_select(setting, 0)
+    body += band_inputs(setting, list(zip(starts, BAND_CODES)))
+    saved = ["v(clkout)", "v(vmid)"]
+    path = deck.write(setting, "band", body + deck.control(stop, COARSE_STEP, saved, "band.txt"), OPEN_LOOP_FILES)
+    deck.run(setting, path)
+    data = deck.waves(setting, "band", saved)
+    frequencies = plateau_frequencies(data["time"], data["v(clkout)"], starts, PLATEAU)
+    if np.any(np.diff(frequencies) <= 0):
+        raise ValueError(f"band frequency is not monotonic in the code: {frequencies}")
+    chosen = int(np.clip(round(float(np.interp(TARGET_HZ, frequencies, BAND_CODES))), 0, 63))
+    vmid = float(np.mean(data["v(vmid)"][data["time"] > starts[1]]))
+    return chosen, frequencies, vmid
+
+
+# TUNING CURVE AT THE CHOSEN BAND
+
+def tuning(setting, code):
+    """f against VCTRL with the pump off, VCTRL from a bench source."""
+    starts = [HOLD_RELEASE + (k + 1) * PLATEAU for k in range(len(TUNING_VOLTS))]
+    stop = starts[-1] + PLATEAU
+    body = open_loop_core(setting, 0) + hold_and_reset(setting) + trim_and_select(setting, 0) + band_inputs(setting, [(0, code)])
+    points = [(0.0, TUNING_LEAD)]
+    for start, volts in zip(starts, TUNING_VOLTS):
+        points += [(start - 10e-12, points[-1][1]), (start + 10e-12, volts)]
+    body += [f"vvctrl_src vctrl_src 0 {deck.pwl(points)}", "rvctrl_src vctrl_src vctrl 10"]
+    saved = ["v(clkout)", "v(xclockgen.vring)", "i(vvdd)"]
+    path = deck.write(setting, "tuning", body + deck.control(stop, COARSE_STEP, saved, "tuning.txt"), OPEN_LOOP_FILES)
+    deck.run(setting, path)
+    data = deck.waves(setting, "tuning", saved)
+    frequencies = plateau_frequencies(data["time"], data["v(clkout)"], starts, PLATEAU)
+    curve = measure.fit_curve(np.array(TUNING_VOLTS), frequencies, 2)
+    vring = float(np.mean(data["v(xclockgen.vring)"][data["time"] > starts[-1]]))
+    return curve, frequencies, vring
+
+
+def lock_voltage(curve):
+    """VCTRL at which the fitted curve gives the locked frequency; it must lie inside the swept range."""
+    grid = np.linspace(curve.low, curve.high, 2001)
+    values = np.array([measure.evaluate(curve, volts) for volts in grid])
+    if not values.min() <= LOCK_HZ <= values.max():
+        raise ValueError(f"the band reaches only {values.min() / 1e9:.4f} to {values.max() / 1e9:.4f} GHz over the sweep")
+    return float(np.interp(LOCK_HZ, values, grid)) if values[-1] > values[0] else float(np.interp(LOCK_HZ, values[::-1], grid[::-1]))
+
+
+# PUMP AND DETECTOR FIT
+
+PUMP_OFFSETS = [0, 0.5e-9, 0.5e-9, 1.0e-9, 1.0e-9, 0, -0.5e-9, -0.5e-9, -1.0e-9, -1.0e-9, 0, 0]
+
+
+def pump_fit(setting, vctrl, loads, delay=30e-12):
+    """Up and down currents and the reset overlap, from the detector with FB offset from REF and VCTRL held."""
+    first = 1e-9
+    rising = first + np.arange(len(PUMP_OFFSETS)) / FREF
+    body = ["vvdd vdd 0 {vdd}", "xdetector vdd 0 refin pd preset en t3 t2 t1 t0 fb vctrl ref ibdac ibvi detector"]
+    body += reference_input("refin", rising, setting.vdd)
+    body += [line.replace("refin", "fb") for line in reference_input("refin", rising + delay + np.array(PUMP_OFFSETS), setting.vdd)]
+    body += static_logic(setting, {"pd": 0, "preset": 0, "en": 1} | {f"t{bit}": (TRIM >> bit) & 1 for bit in range(4)})
+    body += loads + [f"vhold vhold_src 0 {vctrl:.5f}", "rhold vhold_src vctrl 10"]
+    saved = ["v(refin)", "v(ref)", "v(fb)", "i(vhold)", "v(xdetector.up)", "v(xdetector.dn)"]
+    stop = rising[-1] + 1 / FREF
+    state = starting_state(setting, "pump", body, ["detector.sp"], "xdetector.xpfd.")
+    path = deck.write(setting, "pump", body + state + deck.control(stop, FINE_STEP, saved, "pump.txt", uic=True), ["detector.sp"])
+    deck.run(setting, path)
+    data = deck.waves(setting, "pump", saved)
+    level = setting.vdd / 2
+    ref = measure.crossings(data["time"], data["v(ref)"], level, +1)
+    fb = measure.crossings(data["time"], data["v(fb)"], level, +1)
+    offsets = measure.phase_error_ps(ref, fb) / 1e12
+    charges = []
+    for edge in ref:
+        window = (data["time"] >= edge - 1.5e-9) & (data["time"] <= edge + 2.5e-9)
+        # the hold source takes in what the pump delivers
+        charges.append(np.trapezoid(data["i(vhold)"][window], data["time"][window]))
+    charges = np.array(charges)
+    late, early = offsets > 0.2e-9, offsets < -0.2e-9
+    up = np.polyfit(offsets[late], charges[late], 1)[0]
+    down = -np.polyfit(offsets[early], charges[early], 1)[0]
+    highs = measure.crossings(data["time"], data["v(xdetector.dn)"], level, +1)
+    lows = measure.crossings(data["time"], data["v(xdetector.dn)"], level, -1)
+    widths = [lows[lows > start][0] - start for start in highs[:-1] if np.any(lows > start)]
+    inputs = measure.crossings(data["time"], data["v(refin)"], level, +1)
+    passed = float(np.median([ref[ref > edge][0] - edge for edge in inputs if np.any(ref > edge)]))
+    return {"iup": float(up), "idn": float(down), "treset": float(np.median(widths)), "delay": passed, "offsets": offsets, "charges": charges}
+
+
+# SETTLING RUN
+
+SETTLE_CYCLES = 375  # 1.5 us
+START_ERROR = 55e-12  # FB late at the first edge
+FILTER_NODE = "vzero"  # between R1 and C1
+
+
+def behavioural_ring(curve, vdd, vctrl, first_fb):
+    """The fitted oscillator with its mux and divider, placing its first FB rising edge at first_fb."""
+    values = model.merged({"f0": measure.evaluate(curve, curve.centre), "k1": curve.coefficients[1],
+                           "k2": curve.coefficients[2] if len(curve.coefficients) > 2 else 0.0, "v0": curve.centre, "vdd0": vdd})
+    phase0 = model.ring_phase(values, vctrl, vdd, first_fb)
+    return model.ring_line(values, phase0, name="xring", nodes="vctrl vdd 0 ckmux fb_source")
+
+
+def settle(setting, curve, vctrl, delay, loads):
+    """Transistor reference path, detector, pump, filter and bias around the fitted oscillator, from 55 ps off."""
+    first = 1e-9
+    rising = first + np.arange(SETTLE_CYCLES) / FREF
+    body = ["vvdd vdd 0 {vdd}", "xdetector vdd 0 refin pd preset en t3 t2 t1 t0 fb vctrl ref ibdac ibvi detector"]
+    body += reference_input("refin", rising, setting.vdd)
+    body += static_logic(setting, {"pd": 0, "preset": 0, "en": 1} | {f"t{bit}": (TRIM >> bit) & 1 for bit in range(4)})
+    body += loads + [behavioural_ring(curve, setting.vdd, vctrl, first + delay + START_ERROR), f"rfb fb_source fb {deck.REF_OHMS}"]
+    body += [f".ic v(vctrl)={vctrl:.6f} v(xdetector.xlfilter.{FILTER_NODE})={vctrl:.6f}"]
+    saved = ["v(ref)", "v(fb)", "v(vctrl)"]
+    stop = rising[-1] + 0.5 / FREF
+    files = ["detector.sp", "model_blocks.sp"]
+    state = starting_state(setting, "settle", body, files, "xdetector.xpfd.")
+    path = deck.write(setting, "settle", body + state + deck.control(stop, 2e-12, saved, "settle.txt", uic=True), files)
+    deck.run(setting, path)
+    data = deck.waves(setting, "settle", saved)
+    level = setting.vdd / 2
+    errors = measure.phase_error_ps(measure.crossings(data["time"], data["v(ref)"], level, +1), measure.crossings(data["time"], data["v(fb)"], level, +1))
+    return errors, data
+
+
+# STARTING STATE OF DECKS WITH THE PFD
+
+IDLE_PFD = ["vpfd_up up vss 0", "vpfd_upb upb vss {vdd}", "vpfd_dn dn vss 0", "vpfd_dnb dnb vss {vdd}"]
+
+
+def node_voltages(path):
+    return {node: float(volts) for node, volts in re.findall(r"(?m)^\.ic v\((\S+)\) = (\S+)$", path.read_text())}
+
+
+def starting_state(setting, name, body, includes, pfd_path):
+    """Node voltages for a run that starts with uic.
+
+    The pfd has no DC solution in ngspice, so the operating point is found with its outputs held at their idle levels
+    by sources, and its own nodes come from a short run of the pfd alone from zero with REF and FB low."""
+    detector = (deck.SPICE / "detector.sp").read_text()
+    idle = detector.replace("xpfd vdd vss ref fb up upb dn dnb pfd", "\n".join(IDLE_PFD))
+    if idle == detector:
+        raise ValueError("detector.sp no longer holds the pfd line that the operating point replaces")
+    (setting.folder / "detector_idle.sp").write_text(idle)
+    files = [setting.folder / "detector_idle.sp" if include == "detector.sp" else include for include in includes]
+    path = deck.write(setting, f"{name}_op", body + [".control", "op", f"wrnodev {name}_op.nodes", "echo bench done", ".endc"], files)
+    deck.run(setting, path)
+    nodes = node_voltages(setting.folder / f"{name}_op.nodes")
+
+    quiet = ["vvdd vdd 0 {vdd}", "xpfd vdd 0 ref fb up upb dn dnb pfd", "rref ref 0 300", "rfb fb 0 300"]
+    quiet += [f"c{node} {node} 0 5f" for node in ("up", "upb", "dn", "dnb")]
+    path = deck.write(setting, "pfd_idle", quiet + [".control", "tran 1p 2n uic", "wrnodev pfd_idle.nodes", "echo bench done", ".endc"])
+    deck.run(setting, path)
+    for node, volts in node_voltages(setting.folder / "pfd_idle.nodes").items():
+        if node.startswith("xpfd."):
+            nodes[pfd_path + node[len("xpfd."):]] = volts
+    return [f".ic v({node})={volts:.6g}" for node, volts in nodes.items()]
+
+
+# TEN REFERENCE CYCLES ON TRANSISTORS
+
+PRE_ROLL = 3  # REF edges placed on the open-loop FB edges before the ten cycles
+CYCLES = 10
+STEP_CYCLE = 4  # first of the ten cycles whose REF edge is moved
+REF_STEP = 20e-12
+SELECT = ["sel4", "sel3", "sel2", "sel1", "sel0"]
+
+
+def transistor_deck(setting, name, code, vctrl, enable, rising, stop):
+    """The whole loop on transistors, SEL from the RTL through d_cosim with spread off."""
+    body = pll_instance() + ["vlogic vdl 0 {vdd}", f"xselect vdl 0 ref rstb spread {' '.join(SELECT)} select_cosim"]
+    body += hold_and_reset(setting) + trim_and_select(setting) + band_inputs(setting, [(0, code)])
+    body += static_logic(setting, {"pd": 0, "preset": 0, "en": enable, "cal": 0, "spread": 0})
+    body += reference_input("refin", rising, setting.vdd) if len(rising) else logic_input("refin", setting.vdd, 0)
+    body += [f".ic v(vctrl)={vctrl:.6f} v(xpll.xdetector.xlfilter.{FILTER_NODE})={vctrl:.6f}", ".option klu"]
+    saved = ["v(ref)", "v(fb)", "v(ckmux)", "v(clkout)", "v(vctrl)", "i(vvdd)"] + [f"v({bit})" for bit in SELECT]
+    files = LOOP_FILES + ["select_cosim.sp"]
+    state = starting_state(setting, name, body, files, "xpll.xdetector.xpfd.")
+    path = deck.write(setting, name, body + state + deck.control(stop, FINE_STEP, saved, f"{name}.txt", uic=True), files)
+    return path, saved
+
+
+def open_loop_edges(setting, code, vctrl):
+    """FB rising edges of the transistor loop with the pump off, from the same start as the closed runs."""
+    stop = HOLD_RELEASE + (PRE_ROLL + 1) / FREF + 1e-9
+    path, saved = transistor_deck(setting, "open", code, vctrl, 0, [], stop)
+    deck.run(setting, path)
+    data = deck.waves(setting, "open", saved)
+    edges = measure.crossings(data["time"], data["v(fb)"], setting.vdd / 2, +1)
+    if len(edges) < PRE_ROLL + 1:
+        raise ValueError(f"the open loop gave {len(edges)} FB edges, {PRE_ROLL + 1} needed")
+    return edges
+
+
+def reference_edges(fb_edges, delay, step):
+    """REFIN rising edges: on the open-loop FB edges first, then periodic, moved by step from STEP_CYCLE on."""
+    placed = list(fb_edges[:PRE_ROLL])
+    for cycle in range(CYCLES):
+        placed.append(fb_edges[PRE_ROLL - 1] + (cycle + 1) / FREF + (step if cycle >= STEP_CYCLE else 0.0))
+    return np.array(placed) - delay
+
+
+def closed_runs(setting, code, vctrl, delay, fb_edges):
+    """The ten cycles with and without the REF step, side by side."""
+    runs = {}
+    for name, step in (("closed", 0.0), ("step", REF_STEP)):
+        rising = reference_edges(fb_edges, delay, step)
+        runs[name] = transistor_deck(setting, name, code, vctrl, 1, rising, rising[-1] + 1e-9)
+    deck.run_all(setting, [path for path, _ in runs.values()])
+    return {name: deck.waves(setting, name, saved) for name, (_, saved) in runs.items()}
+
+
+def cycle_errors(setting, data):
+    level = setting.vdd / 2
+    errors = measure.phase_error_ps(measure.crossings(data["time"], data["v(ref)"], level, +1), measure.crossings(data["time"], data["v(fb)"], level, +1))
+    if len(errors) < PRE_ROLL + CYCLES:
+        raise ValueError(f"{len(errors)} REF cycles paired, {PRE_ROLL + CYCLES} needed")
+    return errors[PRE_ROLL:PRE_ROLL + CYCLES]
+
+
+# PHASE LAW FROM SEVERAL STARTS
+
+STARTS = {"seed1": 1, "seed2": 2, "seed3": 3, "mode8": 8, "mode14": 14}
+HOLD_ON, HOLD_OFF = 1.5e-9, 2.1e-9  # start switches applied after a free run from the planted state
+BEFORE_HOLD = (0.8e-9, 1.45e-9)
+LAW_WINDOW = (4.0e-9, 5.2e-9)
+MODES = (8, 11, 14)
+
+
+def ring_node(step):
+    return f"xclockgen.xosc.n[{step}]"
+
+
+def planted_state(start, vring):
+    """Ring node voltages: a snapshot of phase mode p, or seeded random levels."""
+    if start in MODES:
+        levels = {}
+        for step in range(STEPS):
+            cell = 2 * step % STEPS  # the unit cell at phase s in mode 11
+            phase = (start * (cell % 7) + 14 * (cell // 7)) % STEPS
+            levels[step] = vring if phase < STEPS / 2 else 0.0
+        return levels
+    draw = np.random.default_rng(start)
+    return {step: float(draw.uniform(0, vring)) for step in range(STEPS)}
+
+
+def phases_core(setting, code):
+    lines = open_loop_core(setting, 1) + trim_and_select(setting) + band_inputs(setting, [(0, code)])
+    lines += ["vlogic vdl 0 {vdd}", ".include " + str(deck.ROOT / "build" / "rtl" / "select_walk.mod"),
+              "xfb vdl 0 fb fb_in select_buffer", "xrstb vdl 0 rstb rstb_in select_buffer",
+              "awalkin [fb_in rstb_in] [fb_d rstb_d] walk_adc", f"awalk [fb_d rstb_d] [{' '.join(bit + '_d' for bit in SELECT)}] select_walk_rtl",
+              f"awalkout [{' '.join(bit + '_d' for bit in SELECT)}] [{' '.join(bit + '_a' for bit in SELECT)}] walk_dac",
+              ".model walk_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
+              ".model walk_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1e-11 t_fall=1e-11"]
+    lines += [f"x{bit} vdl 0 {bit}_a {bit} select_buffer" for bit in SELECT]
+    return lines + [".option klu"]
+
+
+def operating_point(setting, code):
+    """Node voltages with the ring free and HOLD low, for the runs that start from a planted ring state."""
+    body = phases_core(setting, code) + logic_input("hold", setting.vdd, 0) + logic_input("rstb", setting.vdd, 1)
+    body += [".control", "op", "wrnodev nodes.txt", "echo bench done", ".endc"]
+    path = deck.write(setting, "phases_op", body, OPEN_LOOP_FILES + ["select_cosim.sp"])
+    deck.run(setting, path)
+    found = {}
+    for node, volts in re.findall(r"(?m)^\.ic v\((\S+)\) = (\S+)$", (setting.folder / "nodes.txt").read_text()):
+        found[node] = float(volts)
+    return found
+
+
+def tap_edges(data, level, after):
+    """The first rising edge of each tap at or after tap 0's first edge past the given time."""
+    zero = measure.crossings(data["time"], data["v(p0)"], level, +1)
+    zero = zero[zero > after]
+    period = float(np.median(np.diff(zero)))
+    found = {}
+    for step in range(STEPS):
+        edges = measure.crossings(data["time"], data[f"v(p{step})"], level, +1)
+        edges = edges[edges >= zero[0] - 1e-15]
+        found[step] = float(edges[0])
+    return found, period
+
+
+def start_runs(setting, code, nodes):
+    vring = nodes.get("xclockgen.vring", setting.vdd / 2)
+    saved = [f"v(p{step})" for step in range(STEPS)]
+    decks = []
+    for name, start in STARTS.items():
+        state = nodes | {ring_node(step): volts for step, volts in planted_state(start, vring).items()}
+        body = phases_core(setting, code) + logic_input("hold", setting.vdd, 0, [(HOLD_ON, 1), (HOLD_OFF, 0)])
+        body += logic_input("rstb", setting.vdd, 1) + [f".ic v({node})={volts:.6g}" for node, volts in state.items()]
+        body += [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}", f"tran {FINE_STEP:.3g} {LAW_WINDOW[1]:.6g} uic",
+                 f"wrdata start_{name}.txt {' '.join(saved)}", "echo bench done", ".endc"]
+        decks.append(deck.write(setting, f"start_{name}", body, OPEN_LOOP_FILES + ["select_cosim.sp"]))
+    deck.run_all(setting, decks)
+    level, figures = setting.vdd / 2, []
+    for name in STARTS:
+        data = deck.waves(setting, f"start_{name}", saved)
+        early, period = tap_edges(data, level, BEFORE_HOLD[0])
+        late, period_late = tap_edges(data, level, LAW_WINDOW[0])
+        figures.append((f"{name}_law_before_hold_lsb", measure.phase_law_error_lsb(early, period), "free run from the planted state"))
+        figures.append((f"{name}_law_lsb", measure.phase_law_error_lsb(late, period_late), "after the start switches"))
+    return figures
+
+
+# MUX WALK
+
+WALK_PERIODS = 38
+
+
+def walk_run(setting, code):
+    """The select walked through every code and every step from -3 to +2, one code for each FB period."""
+    stop = HOLD_RELEASE + (WALK_PERIODS + 1) * NDIV / LOCK_HZ + 1e-9
+    saved = ["v(ckmux)", "v(fb)", "v(p0)"] + [f"v({bit})" for bit in SELECT]
+    body = phases_core(setting, code) + hold_and_reset(setting)
+    body += deck.control(stop, COARSE_STEP, saved, "walk.txt")
+    path = deck.write(setting, "walk", body, OPEN_LOOP_FILES + ["select_cosim.sp"])
+    deck.run(setting, path)
+    data = deck.waves(setting, "walk", saved)
+    level = setting.vdd / 2
+    fb = measure.crossings(data["time"], data["v(fb)"], level, +1)
+    clock = measure.crossings(data["time"], data["v(ckmux)"], level, +1)
+    start = fb[1]
+    pulse = measure.min_pulse_ps(data["time"], data["v(ckmux)"], level, start, data["time"][-1])
+    counted, _ = measure.count_error(clock, fb[1:], NDIV)
+    codes = []
+    for edge in fb[1:-1]:
+        index = np.searchsorted(data["time"], edge + 2e-9)  # mid count, after the select has settled
+        codes.append(sum(int(data[f"v({bit})"][index] > level) << (4 - place) for place, bit in enumerate(SELECT)))
+    zero = measure.crossings(data["time"], data["v(p0)"], level, +1)
+    period = float(np.median(np.diff(zero)))
+    offsets = []
+    for edge, selected in zip(fb[2:], codes):
+        # CKMUX edges late in each FB period, against tap 0, less the selected tap's own offset
+        late = clock[(clock > edge - 6 * period) & (clock < edge - period)]
+        for tick in late:
+            before = zero[zero <= tick][-1]
+            offsets.append(((tick - before) / period * STEPS - (selected if selected < STEPS else 0)) % STEPS)
+    offsets = np.unwrap(np.array(offsets) / STEPS * 2 * np.pi) / (2 * np.pi) * STEPS
+    return [("mux_min_pulse_ps", pulse, "walk over every code and every step from -3 to +2"),
+            ("mux_count_error", counted, "CKMUX cycles per FB period against 16"),
+            ("mux_codes_seen", len(set(codes)), "distinct select codes held for a whole FB period"),
+            ("mux_phase_spread_lsb", float(np.ptp(offsets)), "CKMUX phase less the selected step, over the walk")]
+
+
+# LOOP BENCH
+
+RING_OHMS = 1500.0  # VRING over the ring current near 4 GHz at tt, for the settling run's stand-in of the ring
+SETTLE_RUN = "settling run: refbuf, pfd, cpump, lfilter, bias on transistors, oscillator with mux and div16 behavioural, fitted at this corner"
+TRANSISTOR_RUN = "transistor run: every block on transistors, ten reference cycles from lock"
+MODEL_RUN = "model run: behavioural loop fitted at this corner, same step"
+
+
+def phases(setting):
+    code, _, _ = band_search(setting)
+    nodes = operating_point(setting, code)
+    with ThreadPoolExecutor(1) as pool:
+        walking = pool.submit(walk_run, setting, code)
+        figures = start_runs(setting, code, nodes)
+        figures += walking.result()
+    laws = [value for name, value, _ in figures if name.endswith("_law_lsb")]
+    return [("band_code", code, "band search at VMID"), ("phase_law_error_lsb", max(laws), f"worst of {len(laws)} starts after the start switches")] + figures
+
+
+def model_step(setting, curve, pump, step):
+    values = {"f0": measure.evaluate(curve, curve.centre), "k1": float(curve.coefficients[1]), "k2": float(curve.coefficients[2]),
+              "v0": curve.centre, "vdd0": setting.vdd, "iup": pump["iup"], "idn": pump["idn"], "treset": pump["treset"],
+              "header": setting.header, "step": step, "step_cycle": STEP_CYCLE, "cycles": CYCLES}
+    return np.array(model.step(values, name=f"{setting.corner}_step_{int(step * 1e12)}ps")["errors"]) * 1e12
+
+
+def loop(setting):
+    figures = []
+    code, _, _ = band_search(setting)
+    curve, _, _ = tuning(setting, code)
+    vctrl = lock_voltage(curve)
+    loads = bias_loads(code, RING_OHMS)
+    pump = pump_fit(setting, vctrl, loads)
+    delay = pump["delay"]
+    figures += [("band_code", code, "band search at VMID"), ("vctrl_lock_v", vctrl, "tuning fit"),
+                ("kvco_mhz_per_v", measure.slope(curve, vctrl) / 1e6, "tuning fit")]
+
+    with ThreadPoolExecutor(1) as pool:
+        settling = pool.submit(settle, setting, curve, vctrl, delay, loads)
+        fb_edges = open_loop_edges(setting, code, vctrl)
+        runs = closed_runs(setting, code, vctrl, delay, fb_edges)
+        errors, _ = settling.result()
+    figures += [("settle_start_error_ps", abs(errors[0]), SETTLE_RUN), ("settle_wander_ps", measure.wander_ps(errors, 20), SETTLE_RUN),
+                ("icp_up_ua", pump["iup"] * 1e6, "pump fit"), ("icp_down_ua", pump["idn"] * 1e6, "pump fit"),
+                ("reset_overlap_ps", pump["treset"] * 1e12, "pump fit")]
+
+    level = setting.vdd / 2
+    counts = 0
+    for data in runs.values():
+        fb = measure.crossings(data["time"], data["v(fb)"], level, +1)
+        ref = measure.crossings(data["time"], data["v(ref)"], level, +1)
+        inside = fb[(fb > ref[PRE_ROLL] - 0.5 / FREF) & (fb < ref[-1] + 0.5 / FREF)]
+        counts += measure.count_error(measure.crossings(data["time"], data["v(ckmux)"], level, +1), inside, NDIV)[0]
+    quiet = runs["closed"]
+    ref = measure.crossings(quiet["time"], quiet["v(ref)"], level, +1)
+    clock = measure.crossings(quiet["time"], quiet["v(clkout)"], level, +1)
+    clock = clock[(clock > ref[PRE_ROLL]) & (clock < ref[PRE_ROLL + CYCLES - 1])]
+    power = measure.average_power_mw(quiet["time"], quiet["i(vvdd)"], setting.vdd, ref[PRE_ROLL], ref[PRE_ROLL + 4], delivering=-1)
+    changes = sum(len(measure.crossings(data["time"], data[f"v({bit})"], level, edge)) if np.ptp(data[f"v({bit})"]) > level else 0
+                  for data in runs.values() for bit in SELECT for edge in (+1, -1))
+
+    moved = cycle_errors(setting, runs["step"]) - cycle_errors(setting, runs["closed"])
+    modelled = model_step(setting, curve, pump, REF_STEP) - model_step(setting, curve, pump, 0.0)
+    figures += [("tr_count_error", counts, TRANSISTOR_RUN), ("sel_changes", changes, TRANSISTOR_RUN + ", SEL from the RTL"),
+                ("ref_spur_dbc", measure.spur_dbc(clock, FREF), TRANSISTOR_RUN), ("power_mw", power, TRANSISTOR_RUN),
+                ("tr_correction_ps", measure.correction_ps(moved, STEP_CYCLE), TRANSISTOR_RUN),
+                ("model_correction_ps", measure.correction_ps(modelled, STEP_CYCLE), MODEL_RUN),
+                ("tr_correction_ratio", measure.correction_ratio(measure.correction_ps(moved, STEP_CYCLE), measure.correction_ps(modelled, STEP_CYCLE)),
+                 "transistor run over model run"),
+                ("model_step_error_pct", measure.step_error_pct(moved, modelled, STEP_CYCLE), "transistor run against model run")]
+    figures += [(f"tr_step_response_{cycle}_ps", value, TRANSISTOR_RUN) for cycle, value in enumerate(moved)]
+    figures += [(f"model_step_response_{cycle}_ps", value, MODEL_RUN) for cycle, value in enumerate(modelled)]
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["phases", "loop", "band", "tuning"])
+    parser.add_argument("--corner")
+    args = parser.parse_args()
+    setting = deck.Setting.from_environment(args.corner)
+    if args.bench == "phases":
+        for name, value, source in phases(setting):
+            print(f"{name} = {value:.6g}  ({source})" if isinstance(value, float) else f"{name} = {value}  ({source})")
+    if args.bench == "loop":
+        for name, value, source in loop(setting):
+            print(f"{name} = {value:.6g}  ({source})" if isinstance(value, float) else f"{name} = {value}  ({source})")
+    if args.bench == "tuning":
+        code, frequencies, vmid = band_search(setting)
+        curve, points, vring = tuning(setting, code)
+        print(f"band_code = {code}")
+        for volts, frequency in zip(TUNING_VOLTS, points):
+            print(f"f_{int(volts * 1000)}mv_ghz = {frequency / 1e9:.5f}")
+        print(f"kvco_mhz_per_v = {measure.slope(curve, lock_voltage(curve)) / 1e6:.1f}")
+        print(f"vctrl_lock_v = {lock_voltage(curve):.4f}")
+        print(f"vring_v = {vring:.4f}")
+    if args.bench == "band":
+        code, frequencies, vmid = band_search(setting)
+        print(f"band_code = {code}")
+        print(f"vmid_v = {vmid:.4f}")
+        for each, frequency in zip(BAND_CODES, frequencies):
+            print(f"band_{each}_ghz = {frequency / 1e9:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

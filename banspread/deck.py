@@ -1,0 +1,121 @@
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .corners import ROOT, header as corner_header
+from .measure import read_wrdata
+
+SPICE = ROOT / "spice"
+LOGIC_EDGE = 20e-12  # logic and hold drivers
+LOGIC_OHMS = 1000
+REF_EDGE = 100e-12  # the reference arrives slow and is squared by refbuf
+REF_OHMS = 200
+
+
+@dataclass
+class Setting:
+    """Where a bench runs: its corner header, the leaf netlists and its own folder."""
+
+    corner: str
+    header: str
+    netlist: Path
+    folder: Path
+    vdd: float
+    params: dict = field(default_factory=dict)
+
+    @classmethod
+    def from_environment(cls, corner=None, folder=None):
+        """Inside signoff the corner comes from $SIGNOFF_HEADER; outside, from build/corner."""
+        if "SIGNOFF_HEADER" in os.environ:
+            text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        else:
+            corner = corner or "tt"
+            text = corner_header(corner)
+            netlist = ROOT / "build" / "netlist" / "cells.spice"
+            folder = folder or ROOT / "build" / "run" / "bench" / corner
+        params = {name.lower(): float(value) for name, value in re.findall(r"(?im)^\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
+        if "vdd" not in params:
+            raise ValueError("the corner header sets no vdd")
+        folder.mkdir(parents=True, exist_ok=True)
+        return cls(corner, text, netlist, folder, params["vdd"], params)
+
+
+def pwl(points):
+    """A PWL value list from (time, volts) pairs, times made strictly increasing."""
+    text, last = [], -1.0
+    for time, volts in points:
+        time = max(time, last + 1e-15)
+        text.append(f"{time:.6e} {volts:.6g}")
+        last = time
+    return "pwl(" + " ".join(text) + ")"
+
+
+def logic_levels(changes, vdd, start):
+    """(time, volts) for a logic signal starting at start (0 or 1) and flipping to each level at each time."""
+    points, level = [(0.0, start * vdd)], start
+    for time, new in changes:
+        if new != level:
+            points += [(time - LOGIC_EDGE / 2, level * vdd), (time + LOGIC_EDGE / 2, new * vdd)]
+            level = new
+    return points
+
+
+def logic_input(node, vdd, start, changes=()):
+    """A logic input fed through a real source impedance with real edges."""
+    return [f"v{node}_src {node}_src 0 {pwl(logic_levels(changes, vdd, start))}", f"r{node}_src {node}_src {node} {LOGIC_OHMS}"]
+
+
+def reference_input(node, rising, vdd, high=2e-9):
+    """The 250 MHz reference: rising edges crossing mid-supply at the given times, falling high later."""
+    points = [(0.0, 0.0)]
+    for time in rising:
+        points += [(time - REF_EDGE / 2, 0.0), (time + REF_EDGE / 2, vdd), (time + high - REF_EDGE / 2, vdd), (time + high + REF_EDGE / 2, 0.0)]
+    return [f"v{node}_src {node}_src 0 {pwl(points)}", f"r{node}_src {node}_src {node} {REF_OHMS}"]
+
+
+def code_bits(code, width):
+    return [(code >> bit) & 1 for bit in reversed(range(width))]
+
+
+def write(setting, name, body, includes=()):
+    """A deck with the corner header, the leaf cells and the upper levels that it names."""
+    lines = [f"* banspread {name} at {setting.corner}", setting.header.strip(), f".include {setting.netlist}"]
+    lines += [f".include {include if Path(include).is_absolute() else SPICE / include}" for include in includes]
+    path = setting.folder / f"{name}.sp"
+    path.write_text("\n".join(lines + list(body) + [".end"]) + "\n")
+    return path
+
+
+def run(setting, deck, timeout=3600):
+    """One single-threaded ngspice run in the bench folder. A run that stops early fails."""
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if "SPICE_USERINIT_DIR" not in environment:
+        environment["SPICE_USERINIT_DIR"] = str(ROOT / "build" / "spiceinit")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, env=environment, timeout=timeout)
+    log = done.stdout + done.stderr
+    deck.with_suffix(".log").write_text(log)
+    trouble = re.search(r"(?im)^.*(\berror\b|timestep too small|aborted|singular matrix|no such vector).*$", log)
+    if done.returncode != 0 or trouble or "bench done" not in log:
+        raise RuntimeError(f"ngspice did not finish {deck}: {trouble[0].strip() if trouble else 'exit ' + str(done.returncode)}")
+    return log
+
+
+def run_all(setting, decks, workers=2):
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(lambda deck: run(setting, deck), decks))
+
+
+def control(stop, step, saved, data, uic=False):
+    """The .control block: one transient, the saved vectors written to data, and a closing mark."""
+    return [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}", f"tran {step:.3g} {stop:.6g}" + " uic" * uic,
+            f"wrdata {data} {' '.join(saved)}", "echo bench done", ".endc"]
+
+
+def waves(setting, name, saved):
+    return read_wrdata(setting.folder / f"{name}.txt", saved)
