@@ -7,7 +7,7 @@ OSDI := $(BUILD)/osdi/oscillator.osdi
 
 export SPICE_USERINIT_DIR := $(CURDIR)/$(BUILD)/spiceinit
 
-.PHONY: all netlists corners osdi rtl test clean
+.PHONY: all netlists corners osdi rtl test clean loop-tt phases-tt loop-full plots
 
 all: netlists osdi corners rtl
 
@@ -38,6 +38,21 @@ $(BUILD)/rtl/select_walk.mod: $(BUILD)/rtl/select_walk.vvp
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# BENCHES
+loop-tt: all
+	$(PYTHON) -m banspread.bench loop --corner tt
+
+phases-tt: all
+	$(PYTHON) -m banspread.bench phases --corner tt
+
+# The whole loop on transistors from a 50 ps phase error. The plan expects well over an hour of CPU.
+FULL_NS ?= 1500
+loop-full: all
+	$(PYTHON) -m banspread.bench full --corner tt --nanoseconds $(FULL_NS) | tee $(BUILD)/loop_full.txt
+
+plots:
+	$(PYTHON) -m banspread.plots
 
 netlists: $(BUILD)/netlist/cells.spice
 

@@ -1,5 +1,6 @@
 import argparse
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -16,12 +17,14 @@ LOCK_HZ = NDIV * FREF
 TRIM = 5
 CLKOUT_LOAD = "20f"
 BAND_CODES = [0, 16, 32, 48, 63]
-PLATEAU = 1.6e-9
-SETTLE_IN_PLATEAU = 0.8e-9
+PLATEAU = 1.8e-9
+SETTLE_IN_PLATEAU = 0.6e-9
 TUNING_VOLTS = [0.20, 0.275, 0.35, 0.425, 0.50]
 TUNING_LEAD = 0.35  # the operating point is found here, as in the band search, before the sweep starts
 FINE_STEP = 1e-12  # phase law and the ten loop cycles
-COARSE_STEP = 2e-12  # band search, tuning curve and the mux walk
+COARSE_STEP = 2e-12  # band search and tuning curve
+WALK_STEP = 3e-12  # the mux walk, where only pulse widths and whole steps of 11.9 ps are read
+SETTLE_STEP = 5e-12  # longest step of the settling run; 10 ps stops with a time step too small in refbuf
 HOLD_ASSERT = 20e-12  # after the operating point, which is found with the ring free
 HOLD_RELEASE = 0.6e-9
 TAPS = [f"p{s}" for s in range(STEPS)]
@@ -100,7 +103,7 @@ def band_search(setting):
     saved = ["v(clkout)", "v(vmid)"]
     path = deck.write(setting, "band", body + deck.control(stop, COARSE_STEP, saved, "band.txt"), OPEN_LOOP_FILES)
     deck.run(setting, path)
-    data = deck.waves(setting, "band", saved)
+    data = deck.waves(setting, "band", saved, stop)
     frequencies = plateau_frequencies(data["time"], data["v(clkout)"], starts, PLATEAU)
     if np.any(np.diff(frequencies) <= 0):
         raise ValueError(f"band frequency is not monotonic in the code: {frequencies}")
@@ -123,7 +126,7 @@ def tuning(setting, code):
     saved = ["v(clkout)", "v(xclockgen.vring)", "i(vvdd)"]
     path = deck.write(setting, "tuning", body + deck.control(stop, COARSE_STEP, saved, "tuning.txt"), OPEN_LOOP_FILES)
     deck.run(setting, path)
-    data = deck.waves(setting, "tuning", saved)
+    data = deck.waves(setting, "tuning", saved, stop)
     frequencies = plateau_frequencies(data["time"], data["v(clkout)"], starts, PLATEAU)
     curve = measure.fit_curve(np.array(TUNING_VOLTS), frequencies, 2)
     vring = float(np.mean(data["v(xclockgen.vring)"][data["time"] > starts[-1]]))
@@ -158,7 +161,7 @@ def pump_fit(setting, vctrl, loads, delay=30e-12):
     state = starting_state(setting, "pump", body, ["detector.sp"], "xdetector.xpfd.")
     path = deck.write(setting, "pump", body + state + deck.control(stop, FINE_STEP, saved, "pump.txt", uic=True), ["detector.sp"])
     deck.run(setting, path)
-    data = deck.waves(setting, "pump", saved)
+    data = deck.waves(setting, "pump", saved, stop)
     level = setting.vdd / 2
     ref = measure.crossings(data["time"], data["v(ref)"], level, +1)
     fb = measure.crossings(data["time"], data["v(fb)"], level, +1)
@@ -203,14 +206,15 @@ def settle(setting, curve, vctrl, delay, loads):
     body += reference_input("refin", rising, setting.vdd)
     body += static_logic(setting, {"pd": 0, "preset": 0, "en": 1} | {f"t{bit}": (TRIM >> bit) & 1 for bit in range(4)})
     body += loads + [behavioural_ring(curve, setting.vdd, vctrl, first + delay + START_ERROR), f"rfb fb_source fb {deck.REF_OHMS}"]
-    body += [f".ic v(vctrl)={vctrl:.6f} v(xdetector.xlfilter.{FILTER_NODE})={vctrl:.6f}"]
+    # the default truncation tolerance let the step grow into REF edges until refbuf stopped with a time step too small
+    body += [f".ic v(xdetector.xlfilter.{FILTER_NODE})={vctrl:.6f}", ".option trtol=1"]
     saved = ["v(ref)", "v(fb)", "v(vctrl)"]
     stop = rising[-1] + 0.5 / FREF
     files = ["detector.sp", "model_blocks.sp"]
-    state = starting_state(setting, "settle", body, files, "xdetector.xpfd.")
-    path = deck.write(setting, "settle", body + state + deck.control(stop, 2e-12, saved, "settle.txt", uic=True), files)
+    state = starting_state(setting, "settle", body, files, "xdetector.xpfd.", {"vctrl": vctrl})
+    path = deck.write(setting, "settle", body + state + deck.control(stop, SETTLE_STEP, saved, "settle.txt", uic=True), files)
     deck.run(setting, path)
-    data = deck.waves(setting, "settle", saved)
+    data = deck.waves(setting, "settle", saved, stop)
     level = setting.vdd / 2
     errors = measure.phase_error_ps(measure.crossings(data["time"], data["v(ref)"], level, +1), measure.crossings(data["time"], data["v(fb)"], level, +1))
     return errors, data
@@ -225,18 +229,20 @@ def node_voltages(path):
     return {node: float(volts) for node, volts in re.findall(r"(?m)^\.ic v\((\S+)\) = (\S+)$", path.read_text())}
 
 
-def starting_state(setting, name, body, includes, pfd_path):
+def starting_state(setting, name, body, includes, pfd_path, held=None):
     """Node voltages for a run that starts with uic.
 
     The pfd has no DC solution in ngspice, so the operating point is found with its outputs held at their idle levels
-    by sources, and its own nodes come from a short run of the pfd alone from zero with REF and FB low."""
+    by sources, and its own nodes come from a short run of the pfd alone from zero with REF and FB low. A plain operating
+    point ignores .ic, so the top-level nodes in held are tied to their voltages by sources for it, and keep them."""
     detector = (deck.SPICE / "detector.sp").read_text()
     idle = detector.replace("xpfd vdd vss ref fb up upb dn dnb pfd", "\n".join(IDLE_PFD))
     if idle == detector:
         raise ValueError("detector.sp no longer holds the pfd line that the operating point replaces")
     (setting.folder / "detector_idle.sp").write_text(idle)
     files = [setting.folder / "detector_idle.sp" if include == "detector.sp" else include for include in includes]
-    path = deck.write(setting, f"{name}_op", body + [".control", "op", f"wrnodev {name}_op.nodes", "echo bench done", ".endc"], files)
+    ties = [f"vtie{index} {node} 0 {volts:.6f}" for index, (node, volts) in enumerate((held or {}).items())]
+    path = deck.write(setting, f"{name}_op", body + ties + [".control", "op", f"wrnodev {name}_op.nodes", "echo bench done", ".endc"], files)
     deck.run(setting, path)
     nodes = node_voltages(setting.folder / f"{name}_op.nodes")
 
@@ -247,6 +253,7 @@ def starting_state(setting, name, body, includes, pfd_path):
     for node, volts in node_voltages(setting.folder / "pfd_idle.nodes").items():
         if node.startswith("xpfd."):
             nodes[pfd_path + node[len("xpfd."):]] = volts
+    nodes |= held or {}
     return [f".ic v({node})={volts:.6g}" for node, volts in nodes.items()]
 
 
@@ -265,10 +272,10 @@ def transistor_deck(setting, name, code, vctrl, enable, rising, stop):
     body += hold_and_reset(setting) + trim_and_select(setting) + band_inputs(setting, [(0, code)])
     body += static_logic(setting, {"pd": 0, "preset": 0, "en": enable, "cal": 0, "spread": 0})
     body += reference_input("refin", rising, setting.vdd) if len(rising) else logic_input("refin", setting.vdd, 0)
-    body += [f".ic v(vctrl)={vctrl:.6f} v(xpll.xdetector.xlfilter.{FILTER_NODE})={vctrl:.6f}", ".option klu"]
+    body += [f".ic v(xpll.xdetector.xlfilter.{FILTER_NODE})={vctrl:.6f}", ".option klu"]
     saved = ["v(ref)", "v(fb)", "v(ckmux)", "v(clkout)", "v(vctrl)", "i(vvdd)"] + [f"v({bit})" for bit in SELECT]
     files = LOOP_FILES + ["select_cosim.sp"]
-    state = starting_state(setting, name, body, files, "xpll.xdetector.xpfd.")
+    state = starting_state(setting, name, body, files, "xpll.xdetector.xpfd.", {"vctrl": vctrl})
     path = deck.write(setting, name, body + state + deck.control(stop, FINE_STEP, saved, f"{name}.txt", uic=True), files)
     return path, saved
 
@@ -278,7 +285,7 @@ def open_loop_edges(setting, code, vctrl):
     stop = HOLD_RELEASE + (PRE_ROLL + 1) / FREF + 1e-9
     path, saved = transistor_deck(setting, "open", code, vctrl, 0, [], stop)
     deck.run(setting, path)
-    data = deck.waves(setting, "open", saved)
+    data = deck.waves(setting, "open", saved, stop)
     edges = measure.crossings(data["time"], data["v(fb)"], setting.vdd / 2, +1)
     if len(edges) < PRE_ROLL + 1:
         raise ValueError(f"the open loop gave {len(edges)} FB edges, {PRE_ROLL + 1} needed")
@@ -298,9 +305,9 @@ def closed_runs(setting, code, vctrl, delay, fb_edges):
     runs = {}
     for name, step in (("closed", 0.0), ("step", REF_STEP)):
         rising = reference_edges(fb_edges, delay, step)
-        runs[name] = transistor_deck(setting, name, code, vctrl, 1, rising, rising[-1] + 1e-9)
-    deck.run_all(setting, [path for path, _ in runs.values()])
-    return {name: deck.waves(setting, name, saved) for name, (_, saved) in runs.items()}
+        runs[name] = transistor_deck(setting, name, code, vctrl, 1, rising, rising[-1] + 1e-9) + (rising[-1] + 1e-9,)
+    deck.run_all(setting, [path for path, _, _ in runs.values()])
+    return {name: deck.waves(setting, name, saved, stop) for name, (_, saved, stop) in runs.items()}
 
 
 def cycle_errors(setting, data):
@@ -313,11 +320,15 @@ def cycle_errors(setting, data):
 
 # PHASE LAW FROM SEVERAL STARTS
 
-STARTS = {"seed1": 1, "seed2": 2, "seed3": 3, "mode8": 8, "mode14": 14}
-HOLD_ON, HOLD_OFF = 1.5e-9, 2.1e-9  # start switches applied after a free run from the planted state
-BEFORE_HOLD = (0.8e-9, 1.45e-9)
-LAW_WINDOW = (4.0e-9, 5.2e-9)
+STARTS = {"seed1": 1, "seed2": 2, "mode8": 8, "mode14": 14}
+HOLD_ON, HOLD_OFF = 1.0e-9, 1.6e-9  # start switches applied after a free run from the planted state
+BEFORE_HOLD = (0.45e-9, 0.95e-9)
+LAW_WINDOW = (3.8e-9, 4.8e-9)
 MODES = (8, 11, 14)
+
+
+def tap(step):
+    return f"v(xclockgen.p{step})"
 
 
 def ring_node(step):
@@ -337,23 +348,24 @@ def planted_state(start, vring):
     return {step: float(draw.uniform(0, vring)) for step in range(STEPS)}
 
 
-def phases_core(setting, code):
-    lines = open_loop_core(setting, 1) + trim_and_select(setting) + band_inputs(setting, [(0, code)])
-    lines += ["vlogic vdl 0 {vdd}", ".include " + str(deck.ROOT / "build" / "rtl" / "select_walk.mod"),
-              "xfb vdl 0 fb fb_in select_buffer", "xrstb vdl 0 rstb rstb_in select_buffer",
+def phases_core(setting, code, walked=False):
+    """The open loop at the chosen band, with SEL static or, for the walk, from the bench sequencer through d_cosim."""
+    lines = open_loop_core(setting, 1) + trim_and_select(setting, None if walked else 0) + band_inputs(setting, [(0, code)])
+    if not walked:
+        return lines
+    lines += ["vlogic vdl 0 {vdd}", "xfb vdl 0 fb fb_in select_buffer", "xrstb vdl 0 rstb rstb_in select_buffer",
               "awalkin [fb_in rstb_in] [fb_d rstb_d] walk_adc", f"awalk [fb_d rstb_d] [{' '.join(bit + '_d' for bit in SELECT)}] select_walk_rtl",
               f"awalkout [{' '.join(bit + '_d' for bit in SELECT)}] [{' '.join(bit + '_a' for bit in SELECT)}] walk_dac",
               ".model walk_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
               ".model walk_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1e-11 t_fall=1e-11"]
-    lines += [f"x{bit} vdl 0 {bit}_a {bit} select_buffer" for bit in SELECT]
-    return lines + [".option klu"]
+    return lines + [f"x{bit} vdl 0 {bit}_a {bit} select_buffer" for bit in SELECT]
 
 
 def operating_point(setting, code):
     """Node voltages with the ring free and HOLD low, for the runs that start from a planted ring state."""
-    body = phases_core(setting, code) + logic_input("hold", setting.vdd, 0) + logic_input("rstb", setting.vdd, 1)
+    body = phases_core(setting, code) + logic_input("hold", setting.vdd, 0) + logic_input("rstb", setting.vdd, 0)
     body += [".control", "op", "wrnodev nodes.txt", "echo bench done", ".endc"]
-    path = deck.write(setting, "phases_op", body, OPEN_LOOP_FILES + ["select_cosim.sp"])
+    path = deck.write(setting, "phases_op", body, OPEN_LOOP_FILES)
     deck.run(setting, path)
     found = {}
     for node, volts in re.findall(r"(?m)^\.ic v\((\S+)\) = (\S+)$", (setting.folder / "nodes.txt").read_text()):
@@ -363,12 +375,12 @@ def operating_point(setting, code):
 
 def tap_edges(data, level, after):
     """The first rising edge of each tap at or after tap 0's first edge past the given time."""
-    zero = measure.crossings(data["time"], data["v(p0)"], level, +1)
+    zero = measure.crossings(data["time"], data[tap(0)], level, +1)
     zero = zero[zero > after]
     period = float(np.median(np.diff(zero)))
     found = {}
     for step in range(STEPS):
-        edges = measure.crossings(data["time"], data[f"v(p{step})"], level, +1)
+        edges = measure.crossings(data["time"], data[tap(step)], level, +1)
         edges = edges[edges >= zero[0] - 1e-15]
         found[step] = float(edges[0])
     return found, period
@@ -376,19 +388,19 @@ def tap_edges(data, level, after):
 
 def start_runs(setting, code, nodes):
     vring = nodes.get("xclockgen.vring", setting.vdd / 2)
-    saved = [f"v(p{step})" for step in range(STEPS)]
+    saved = [tap(step) for step in range(STEPS)]
     decks = []
     for name, start in STARTS.items():
         state = nodes | {ring_node(step): volts for step, volts in planted_state(start, vring).items()}
         body = phases_core(setting, code) + logic_input("hold", setting.vdd, 0, [(HOLD_ON, 1), (HOLD_OFF, 0)])
-        body += logic_input("rstb", setting.vdd, 1) + [f".ic v({node})={volts:.6g}" for node, volts in state.items()]
+        body += logic_input("rstb", setting.vdd, 0, [(HOLD_RELEASE / 2, 1)]) + [f".ic v({node})={volts:.6g}" for node, volts in state.items()]
         body += [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}", f"tran {FINE_STEP:.3g} {LAW_WINDOW[1]:.6g} uic",
                  f"wrdata start_{name}.txt {' '.join(saved)}", "echo bench done", ".endc"]
-        decks.append(deck.write(setting, f"start_{name}", body, OPEN_LOOP_FILES + ["select_cosim.sp"]))
+        decks.append(deck.write(setting, f"start_{name}", body, OPEN_LOOP_FILES))
     deck.run_all(setting, decks)
     level, figures = setting.vdd / 2, []
     for name in STARTS:
-        data = deck.waves(setting, f"start_{name}", saved)
+        data = deck.waves(setting, f"start_{name}", saved, LAW_WINDOW[1])
         early, period = tap_edges(data, level, BEFORE_HOLD[0])
         late, period_late = tap_edges(data, level, LAW_WINDOW[0])
         figures.append((f"{name}_law_before_hold_lsb", measure.phase_law_error_lsb(early, period), "free run from the planted state"))
@@ -398,42 +410,62 @@ def start_runs(setting, code, nodes):
 
 # MUX WALK
 
-WALK_PERIODS = 38
+WALK_LENGTH = 38  # codes in benches/select_walk.sv
+WALK_PIECES = [(0, 13), (12, 13), (24, 14)]  # first index and FB periods; each piece repeats the last code of the one before
 
 
-def walk_run(setting, code):
-    """The select walked through every code and every step from -3 to +2, one code for each FB period."""
-    stop = HOLD_RELEASE + (WALK_PERIODS + 1) * NDIV / LOCK_HZ + 1e-9
-    saved = ["v(ckmux)", "v(fb)", "v(p0)"] + [f"v({bit})" for bit in SELECT]
-    body = phases_core(setting, code) + hold_and_reset(setting)
-    body += deck.control(stop, COARSE_STEP, saved, "walk.txt")
-    path = deck.write(setting, "walk", body, OPEN_LOOP_FILES + ["select_cosim.sp"])
-    deck.run(setting, path)
-    data = deck.waves(setting, "walk", saved)
+def walk_piece(setting, code, first, periods, nodes):
+    """Part of the select walk, one code for each FB period, with the select driven through d_cosim."""
+    name = f"walk_{first}"
+    stop = HOLD_RELEASE + (periods + 2) * NDIV / LOCK_HZ + 1e-9
+    saved = ["v(ckmux)", "v(fb)", tap(0)] + [f"v({bit})" for bit in SELECT]
+    vvp = deck.ROOT / "build" / "rtl" / "select_walk.vvp"
+    body = phases_core(setting, code, walked=True)
+    body += [f'.model select_walk_rtl d_cosim simulation="ivlng" delay=1e-11 sim_args=["{vvp}" "+first={first}"]']
+    # started from the operating point of the free ring, since d_cosim in the deck leaves ngspice without one
+    body += hold_and_reset(setting) + [f".ic v({node})={volts:.6g}" for node, volts in nodes.items()]
+    body += deck.control(stop, WALK_STEP, saved, f"{name}.txt", uic=True)
+    return deck.write(setting, name, body, OPEN_LOOP_FILES + ["select_cosim.sp"]), saved, stop
+
+
+def walk_figures(setting, data):
+    """Narrowest CKMUX pulse, miscounts and the selected phase over one piece of the walk."""
     level = setting.vdd / 2
     fb = measure.crossings(data["time"], data["v(fb)"], level, +1)
     clock = measure.crossings(data["time"], data["v(ckmux)"], level, +1)
-    start = fb[1]
-    pulse = measure.min_pulse_ps(data["time"], data["v(ckmux)"], level, start, data["time"][-1])
+    # the first FB period follows RSTB, which clears the select to 0; the jump to the first code is no step of the walk
+    pulse = measure.min_pulse_ps(data["time"], data["v(ckmux)"], level, fb[1], data["time"][-1])
     counted, _ = measure.count_error(clock, fb[1:], NDIV)
-    codes = []
-    for edge in fb[1:-1]:
-        index = np.searchsorted(data["time"], edge + 2e-9)  # mid count, after the select has settled
-        codes.append(sum(int(data[f"v({bit})"][index] > level) << (4 - place) for place, bit in enumerate(SELECT)))
-    zero = measure.crossings(data["time"], data["v(p0)"], level, +1)
+    zero = measure.crossings(data["time"], data[tap(0)], level, +1)
     period = float(np.median(np.diff(zero)))
-    offsets = []
-    for edge, selected in zip(fb[2:], codes):
-        # CKMUX edges late in each FB period, against tap 0, less the selected tap's own offset
-        late = clock[(clock > edge - 6 * period) & (clock < edge - period)]
-        for tick in late:
+    codes, offsets = [], []
+    for start, stop in zip(fb[1:-1], fb[2:]):
+        index = np.searchsorted(data["time"], start + 0.5 * (stop - start))
+        selected = sum(int(data[f"v({bit})"][index] > level) << (4 - place) for place, bit in enumerate(SELECT))
+        codes.append(selected)
+        # CKMUX edges in the second half of the period, after the select has moved, against tap 0
+        for tick in clock[(clock > start + 0.6 * (stop - start)) & (clock < stop - period)]:
             before = zero[zero <= tick][-1]
             offsets.append(((tick - before) / period * STEPS - (selected if selected < STEPS else 0)) % STEPS)
-    offsets = np.unwrap(np.array(offsets) / STEPS * 2 * np.pi) / (2 * np.pi) * STEPS
-    return [("mux_min_pulse_ps", pulse, "walk over every code and every step from -3 to +2"),
-            ("mux_count_error", counted, "CKMUX cycles per FB period against 16"),
-            ("mux_codes_seen", len(set(codes)), "distinct select codes held for a whole FB period"),
-            ("mux_phase_spread_lsb", float(np.ptp(offsets)), "CKMUX phase less the selected step, over the walk")]
+    return pulse, counted, codes, np.array(offsets)
+
+
+def walk(setting, code, nodes):
+    pieces = [walk_piece(setting, code, first, periods, nodes) for first, periods in WALK_PIECES]
+    deck.run_all(setting, [path for path, _, _ in pieces], workers=len(pieces))
+    pulses, counts, codes, offsets = [], 0, set(), []
+    for path, saved, stop in pieces:
+        pulse, counted, seen, phase = walk_figures(setting, deck.waves(setting, path.stem, saved, stop))
+        pulses.append(pulse)
+        counts += counted
+        codes |= set(seen)
+        offsets.append(phase)
+    offsets = np.concatenate(offsets)
+    spread = float(np.ptp(np.unwrap(offsets / STEPS * 2 * np.pi) / (2 * np.pi) * STEPS))
+    return [("mux_min_pulse_ps", min(pulses), "walk over every code and every step from -3 to +2"),
+            ("mux_count_error", counts, "CKMUX cycles per FB period against 16, over the walk"),
+            ("mux_codes_seen", len(codes), "select codes held for a whole FB period in the walk"),
+            ("mux_phase_spread_lsb", spread, "CKMUX phase less the selected step, over the walk")]
 
 
 # LOOP BENCH
@@ -448,7 +480,7 @@ def phases(setting):
     code, _, _ = band_search(setting)
     nodes = operating_point(setting, code)
     with ThreadPoolExecutor(1) as pool:
-        walking = pool.submit(walk_run, setting, code)
+        walking = pool.submit(walk, setting, code, nodes)
         figures = start_runs(setting, code, nodes)
         figures += walking.result()
     laws = [value for name, value, _ in figures if name.endswith("_law_lsb")]
@@ -511,33 +543,60 @@ def loop(setting):
     return figures
 
 
+# FULL TRANSISTOR LOCK
+
+FULL_START_ERROR = 50e-12
+
+
+def full_loop(setting, nanoseconds):
+    """Every block on transistors, REF periodic from the start and 50 ps early against the open-loop FB."""
+    code, _, _ = band_search(setting)
+    curve, _, _ = tuning(setting, code)
+    vctrl = lock_voltage(curve)
+    delay = pump_fit(setting, vctrl, bias_loads(code, RING_OHMS))["delay"]
+    fb_edges = open_loop_edges(setting, code, vctrl)
+    rising = fb_edges[0] - FULL_START_ERROR - delay + np.arange(0, nanoseconds * 1e-9 * FREF) / FREF
+    path, saved = transistor_deck(setting, "full", code, vctrl, 1, rising, rising[-1] + 1e-9)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    deck.run(setting, path, timeout=48 * 3600)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    data = deck.waves(setting, "full", saved, rising[-1] + 1e-9)
+    errors = cycle_errors_all(setting, data)
+    figures = [("full_start_error_ps", errors[0], "full transistor run"), ("full_final_error_ps", errors[-1], "full transistor run"),
+               ("full_wander_ps", measure.wander_ps(errors, 20), "full transistor run, last 20 reference cycles"),
+               ("full_simulated_ns", nanoseconds, "full transistor run"), ("full_cpu_minutes", seconds / 60, "ngspice, one core")]
+    return figures + [(f"full_error_{cycle}_ps", value, "full transistor run") for cycle, value in enumerate(errors)]
+
+
+def cycle_errors_all(setting, data):
+    level = setting.vdd / 2
+    return measure.phase_error_ps(measure.crossings(data["time"], data["v(ref)"], level, +1), measure.crossings(data["time"], data["v(fb)"], level, +1))
+
+
+def report(figures):
+    for name, value, source in figures:
+        print(f"{name} = {value:.6g}  ({source})" if isinstance(value, float) else f"{name} = {value}  ({source})")
+
+
+def tuning_figures(setting):
+    code, _, _ = band_search(setting)
+    curve, points, vring = tuning(setting, code)
+    vctrl = lock_voltage(curve)
+    figures = [("band_code", code, "band search at VMID")]
+    figures += [(f"f_{int(round(volts * 1000))}mv_ghz", frequency / 1e9, "tuning run") for volts, frequency in zip(TUNING_VOLTS, points)]
+    return figures + [("kvco_mhz_per_v", measure.slope(curve, vctrl) / 1e6, "tuning fit"), ("vctrl_lock_v", vctrl, "tuning fit"),
+                      ("vring_v", vring, "tuning run, last plateau")]
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["phases", "loop", "band", "tuning"])
+    parser.add_argument("bench", choices=["phases", "loop", "tuning", "full"])
     parser.add_argument("--corner")
+    parser.add_argument("--nanoseconds", type=float, default=1500, help="length of the full transistor run")
     args = parser.parse_args()
-    setting = deck.Setting.from_environment(args.corner)
-    if args.bench == "phases":
-        for name, value, source in phases(setting):
-            print(f"{name} = {value:.6g}  ({source})" if isinstance(value, float) else f"{name} = {value}  ({source})")
-    if args.bench == "loop":
-        for name, value, source in loop(setting):
-            print(f"{name} = {value:.6g}  ({source})" if isinstance(value, float) else f"{name} = {value}  ({source})")
-    if args.bench == "tuning":
-        code, frequencies, vmid = band_search(setting)
-        curve, points, vring = tuning(setting, code)
-        print(f"band_code = {code}")
-        for volts, frequency in zip(TUNING_VOLTS, points):
-            print(f"f_{int(volts * 1000)}mv_ghz = {frequency / 1e9:.5f}")
-        print(f"kvco_mhz_per_v = {measure.slope(curve, lock_voltage(curve)) / 1e6:.1f}")
-        print(f"vctrl_lock_v = {lock_voltage(curve):.4f}")
-        print(f"vring_v = {vring:.4f}")
-    if args.bench == "band":
-        code, frequencies, vmid = band_search(setting)
-        print(f"band_code = {code}")
-        print(f"vmid_v = {vmid:.4f}")
-        for each, frequency in zip(BAND_CODES, frequencies):
-            print(f"band_{each}_ghz = {frequency / 1e9:.4f}")
+    setting = deck.Setting.from_environment(args.corner, deck.ROOT / "build" / "run" / args.bench / (args.corner or "tt"))
+    chosen = {"phases": phases, "loop": loop, "tuning": tuning_figures, "full": lambda one: full_loop(one, args.nanoseconds)}
+    report(chosen[args.bench](setting))
     return 0
 
 

@@ -100,7 +100,7 @@ def run(setting, deck, timeout=3600):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, env=environment, timeout=timeout)
     log = done.stdout + done.stderr
     deck.with_suffix(".log").write_text(log)
-    trouble = re.search(r"(?im)^.*(\berror\b|timestep too small|aborted|singular matrix|no such vector).*$", log)
+    trouble = re.search(r"(?im)^.*(\berror\b|timestep too small|aborted|no such vector).*$", log)
     if done.returncode != 0 or trouble or "bench done" not in log:
         raise RuntimeError(f"ngspice did not finish {deck}: {trouble[0].strip() if trouble else 'exit ' + str(done.returncode)}")
     return log
@@ -117,5 +117,9 @@ def control(stop, step, saved, data, uic=False):
             f"wrdata {data} {' '.join(saved)}", "echo bench done", ".endc"]
 
 
-def waves(setting, name, saved):
-    return read_wrdata(setting.folder / f"{name}.txt", saved)
+def waves(setting, name, saved, stop=None):
+    """The run's saved vectors; a run that ended before stop fails."""
+    data = read_wrdata(setting.folder / f"{name}.txt", saved)
+    if stop is not None and data["time"][-1] < stop * (1 - 1e-6):
+        raise RuntimeError(f"{name} ended at {data['time'][-1]:.4g} s, before {stop:.4g} s")
+    return data

@@ -24,23 +24,30 @@ NVT vi_in vi_in vi_mid 0 nmos_slvt nfin=8 l=21n
 NVB vi_mid vi_in 0 0 nmos_slvt nfin=5 l=84n
 CMID vmid 0 {20p*cscale}
 
-.tran 2n 14u 0 0.1n
+* The step is held to 20 ps, since longer steps stop ASAP7 with a timestep error at the PD edges (0.1 ns fails at ff).
+.tran 2n 14u 0 0.02n
 
 .control
 run
 let ivdd = -i(vdd)
+
+* SETTLED OUTPUTS
 meas tran ibcp_ua find i(vscp) at=6.5u
 meas tran ibdac_ua find i(vsdac) at=6.5u
 meas tran ibvi_ua find i(vsvi) at=6.5u
 meas tran vmid_v find v(vmid) at=6.5u
 meas tran vdd_v find v(vdd) at=6.5u
 meas tran ivdd_ua find ivdd at=6.5u
+
+* START TIME AND POWER-DOWN
 let threshold = 0.9*ibvi_ua
 meas tran start_us when i(vsvi)=$&threshold rise=1
 meas tran ibvi_pd_na find i(vsvi) at=7.9u
 meas tran ibcp_pd_na find i(vscp) at=7.9u
 meas tran ivdd_pd_na find ivdd at=7.9u
 meas tran ibvi_restart_ua find i(vsvi) at=14u
+
+* FIGURES
 let ibcp_ua = ibcp_ua*1e6
 let ibdac_ua = ibdac_ua*1e6
 let ibvi_ua = ibvi_ua*1e6

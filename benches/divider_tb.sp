@@ -85,24 +85,28 @@ XDIV vdd_div 0 ckmux fb strobe div16
 XFB1 fb fb_pfd vdd 0 bench_inv fins=4
 XFB2 fb fb_logic vdd 0 bench_inv fins=1
 
-* known start for the counter and the enables
+* START STATE
+* The run starts from these values with uic, because the floating TSPC nodes leave the operating point singular at ff.
+* FB edges are counted from 50 ps on, after the start-up settles.
 .ic v(xdiv.half1)=0 v(xdiv.half2)=0 v(xdiv.half3)=0 v(xdiv.half4)=0
+.ic v(xdiv.s3_slave)={vdd} v(xdiv.s3_master)={vdd} v(xdiv.s3_masterb)=0 v(xdiv.s3_ckb)={vdd}
+.ic v(xdiv.s4_slave)={vdd} v(xdiv.s4_master)={vdd} v(xdiv.s4_masterb)=0 v(xdiv.s4_ckb)={vdd}
 
-.tran 1p 32550.0p
+.tran 1p 32550.0p uic
 .options method=trap
 
 .control
 run
 let vh = v(vdd)[0] / 2
 let tck = 250e-12
-meas tran fb_first when v(fb)=$&vh rise=1
+meas tran fb_first when v(fb)=$&vh rise=1 td=50p
 let shown = fb_first * 1e9
 echo "first_fb_rise_ns = $&shown"
 
 * RATIO OF EVERY COUNT
 let worst = 0
-meas tran fb_a when v(fb)=$&vh rise=2
-meas tran fb_b when v(fb)=$&vh rise=3
+meas tran fb_a when v(fb)=$&vh rise=2 td=50p
+meas tran fb_b when v(fb)=$&vh rise=3 td=50p
 meas tran st when v(strobe)=$&vh rise=1 td=$&fb_a
 let ratio = (fb_b - fb_a) / tck
 let error = (ratio - (16 + (0) / 21)) * 21
@@ -116,8 +120,8 @@ let opening = (t_load - t_old) * 1e12
 echo "window_after_old_rise_ps_k_p0 = $&opening"
 echo "ratio_k_p0 = $&ratio"
 echo "strobe_after_sel_ns_k_p0 = $&margin"
-meas tran fb_a when v(fb)=$&vh rise=3
-meas tran fb_b when v(fb)=$&vh rise=4
+meas tran fb_a when v(fb)=$&vh rise=3 td=50p
+meas tran fb_b when v(fb)=$&vh rise=4 td=50p
 meas tran st when v(strobe)=$&vh rise=1 td=$&fb_a
 let ratio = (fb_b - fb_a) / tck
 let error = (ratio - (16 + (-3) / 21)) * 21
@@ -131,8 +135,8 @@ let opening = (t_load - t_old) * 1e12
 echo "window_after_old_rise_ps_k_m3 = $&opening"
 echo "ratio_k_m3 = $&ratio"
 echo "strobe_after_sel_ns_k_m3 = $&margin"
-meas tran fb_a when v(fb)=$&vh rise=4
-meas tran fb_b when v(fb)=$&vh rise=5
+meas tran fb_a when v(fb)=$&vh rise=4 td=50p
+meas tran fb_b when v(fb)=$&vh rise=5 td=50p
 meas tran st when v(strobe)=$&vh rise=1 td=$&fb_a
 let ratio = (fb_b - fb_a) / tck
 let error = (ratio - (16 + (-2) / 21)) * 21
@@ -146,8 +150,8 @@ let opening = (t_load - t_old) * 1e12
 echo "window_after_old_rise_ps_k_m2 = $&opening"
 echo "ratio_k_m2 = $&ratio"
 echo "strobe_after_sel_ns_k_m2 = $&margin"
-meas tran fb_a when v(fb)=$&vh rise=5
-meas tran fb_b when v(fb)=$&vh rise=6
+meas tran fb_a when v(fb)=$&vh rise=5 td=50p
+meas tran fb_b when v(fb)=$&vh rise=6 td=50p
 meas tran st when v(strobe)=$&vh rise=1 td=$&fb_a
 let ratio = (fb_b - fb_a) / tck
 let error = (ratio - (16 + (-1) / 21)) * 21
@@ -161,8 +165,8 @@ let opening = (t_load - t_old) * 1e12
 echo "window_after_old_rise_ps_k_m1 = $&opening"
 echo "ratio_k_m1 = $&ratio"
 echo "strobe_after_sel_ns_k_m1 = $&margin"
-meas tran fb_a when v(fb)=$&vh rise=6
-meas tran fb_b when v(fb)=$&vh rise=7
+meas tran fb_a when v(fb)=$&vh rise=6 td=50p
+meas tran fb_b when v(fb)=$&vh rise=7 td=50p
 meas tran st when v(strobe)=$&vh rise=1 td=$&fb_a
 let ratio = (fb_b - fb_a) / tck
 let error = (ratio - (16 + (1) / 21)) * 21
@@ -176,8 +180,8 @@ let opening = (t_load - t_old) * 1e12
 echo "window_after_old_rise_ps_k_p1 = $&opening"
 echo "ratio_k_p1 = $&ratio"
 echo "strobe_after_sel_ns_k_p1 = $&margin"
-meas tran fb_a when v(fb)=$&vh rise=7
-meas tran fb_b when v(fb)=$&vh rise=8
+meas tran fb_a when v(fb)=$&vh rise=7 td=50p
+meas tran fb_b when v(fb)=$&vh rise=8 td=50p
 meas tran st when v(strobe)=$&vh rise=1 td=$&fb_a
 let ratio = (fb_b - fb_a) / tck
 let error = (ratio - (16 + (2) / 21)) * 21
@@ -194,7 +198,7 @@ echo "strobe_after_sel_ns_k_p2 = $&margin"
 echo "worst_ratio_error_lsb = $&worst"
 
 * DELAY CKMUX TO FB
-meas tran fb_last when v(fb)=$&vh rise=3
+meas tran fb_last when v(fb)=$&vh rise=3 td=50p
 let t_from = fb_last - tck
 meas tran ck_last when v(ckmux)=$&vh rise=1 td=$&t_from
 let delay_ck_fb = (fb_last - ck_last) * 1e12

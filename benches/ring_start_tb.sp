@@ -26,6 +26,7 @@ XOSC vdd 0 vring hold p20 p19 p18 p17 p16 p15 p14 p13 p12 p11 p10 p9 p8 p7 p6 p5
 * LOADS
 CCLK clkout 0 20f
 
+* Each tap drives a 2-fin inverter in place of its phase_mux input.
 NMP0 q0 p0 vddl vddl pmos_slvt nfin=2 l=21n
 NMN0 q0 p0 0 0 nmos_slvt nfin=2 l=21n
 CQ0 q0 0 {cwire}
@@ -91,7 +92,7 @@ NMN20 q20 p20 0 0 nmos_slvt nfin=2 l=21n
 CQ20 q20 0 {cwire}
 
 * START STATE
-* Ring node N[s] belongs to cell 2 s mod 21, which sits at phase mode x cell in a mode snapshot.
+* Ring node N[s] belongs to cell 2s mod 21, which a snapshot of mode p places at phase p times the cell index.
 * The run skips the operating point (uic) because it failed for some random states at ff, so VRING is set too.
 .ic v(vring)={vic}
 .ic v(xosc.n[0])={level(0)} v(xosc.n[1])={level(2)} v(xosc.n[2])={level(4)} v(xosc.n[3])={level(6)} v(xosc.n[4])={level(8)} v(xosc.n[5])={level(10)} v(xosc.n[6])={level(12)}

@@ -23,6 +23,7 @@ XOSC vdd 0 vring hold p20 p19 p18 p17 p16 p15 p14 p13 p12 p11 p10 p9 p8 p7 p6 p5
 * LOADS
 CCLK clkout 0 20f
 
+* Each tap drives a 2-fin inverter in place of its phase_mux input.
 NMP0 q0 p0 vddl vddl pmos_slvt nfin=2 l=21n
 NMN0 q0 p0 0 0 nmos_slvt nfin=2 l=21n
 CQ0 q0 0 {cwire}

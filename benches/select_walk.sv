@@ -9,10 +9,16 @@ module select_walk (
 
   localparam int LENGTH = 38;
 
+  int first = 0;  // +first=N starts the walk part-way, so that a long walk can run in pieces
   int index;
 
+  initial begin
+    void'($value$plusargs("first=%d", first));
+    index = first;
+  end
+
   always_ff @(posedge fb or negedge rst_n) begin
-    if (!rst_n) index <= 0;
+    if (!rst_n) index <= first;
     else if (index < LENGTH - 1) index <= index + 1;
   end
 

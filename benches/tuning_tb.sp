@@ -5,10 +5,10 @@
 
 * SEGMENT SCHEDULE
 * The first run visits codes 0, 16, 32, 48 and 63. The second run works on the band nearest 4 GHz found in the first.
-.param c0=0 c1=0 c2=16 c3=32 c4=48 c5=63 c6=63 c7=0
-.param v0=0.2 v1=0.35 v2=0.35 v3=0.35 v4=0.35 v5=0.35 v6=0.5 v7=0.5
-.param k0=0 k1=0 k2=0 k3=0 k4=0 k5=0 k6=0 k7=0
-.param tstop=25.5n
+.param c0=0 c1=0 c2=16 c3=32 c4=48 c5=63 c6=63 c7=0 c8=0
+.param v0=0.2 v1=0.35 v2=0.35 v3=0.35 v4=0.35 v5=0.35 v6=0.5 v7=0.5 v8=0.5
+.param k0=0 k1=0 k2=0 k3=0 k4=0 k5=0 k6=0 k7=0 k8=0
+.param tstop=42.0n
 
 * SUPPLY
 VDD vdd 0 {vdd}
@@ -19,25 +19,25 @@ VHOLD hold_source 0 pwl(0 0 0.02n {vdd} 0.4n {vdd} 0.42n 0)
 RHOLD hold_source hold 500
 
 * BAND CODE AND CALIBRATION
-VB5 b5_source 0 pwl(0 {vdd*(floor(c0/32)-2*floor(c0/64))} 4.48n {vdd*(floor(c0/32)-2*floor(c0/64))} 4.50n {vdd*(floor(c1/32)-2*floor(c1/64))} 7.48n {vdd*(floor(c1/32)-2*floor(c1/64))} 7.50n {vdd*(floor(c2/32)-2*floor(c2/64))} 10.48n {vdd*(floor(c2/32)-2*floor(c2/64))} 10.50n {vdd*(floor(c3/32)-2*floor(c3/64))} 13.48n {vdd*(floor(c3/32)-2*floor(c3/64))} 13.50n {vdd*(floor(c4/32)-2*floor(c4/64))} 16.48n {vdd*(floor(c4/32)-2*floor(c4/64))} 16.50n {vdd*(floor(c5/32)-2*floor(c5/64))} 19.48n {vdd*(floor(c5/32)-2*floor(c5/64))} 19.50n {vdd*(floor(c6/32)-2*floor(c6/64))} 22.48n {vdd*(floor(c6/32)-2*floor(c6/64))} 22.50n {vdd*(floor(c7/32)-2*floor(c7/64))})
+VB5 b5_source 0 pwl(0 {vdd*(floor(c0/32)-2*floor(c0/64))} 5.98n {vdd*(floor(c0/32)-2*floor(c0/64))} 6.00n {vdd*(floor(c1/32)-2*floor(c1/64))} 10.48n {vdd*(floor(c1/32)-2*floor(c1/64))} 10.50n {vdd*(floor(c2/32)-2*floor(c2/64))} 14.98n {vdd*(floor(c2/32)-2*floor(c2/64))} 15.00n {vdd*(floor(c3/32)-2*floor(c3/64))} 19.48n {vdd*(floor(c3/32)-2*floor(c3/64))} 19.50n {vdd*(floor(c4/32)-2*floor(c4/64))} 23.98n {vdd*(floor(c4/32)-2*floor(c4/64))} 24.00n {vdd*(floor(c5/32)-2*floor(c5/64))} 28.48n {vdd*(floor(c5/32)-2*floor(c5/64))} 28.50n {vdd*(floor(c6/32)-2*floor(c6/64))} 32.98n {vdd*(floor(c6/32)-2*floor(c6/64))} 33.00n {vdd*(floor(c7/32)-2*floor(c7/64))} 37.48n {vdd*(floor(c7/32)-2*floor(c7/64))} 37.50n {vdd*(floor(c8/32)-2*floor(c8/64))})
 RB5 b5_source b5 1k
-VB4 b4_source 0 pwl(0 {vdd*(floor(c0/16)-2*floor(c0/32))} 4.48n {vdd*(floor(c0/16)-2*floor(c0/32))} 4.50n {vdd*(floor(c1/16)-2*floor(c1/32))} 7.48n {vdd*(floor(c1/16)-2*floor(c1/32))} 7.50n {vdd*(floor(c2/16)-2*floor(c2/32))} 10.48n {vdd*(floor(c2/16)-2*floor(c2/32))} 10.50n {vdd*(floor(c3/16)-2*floor(c3/32))} 13.48n {vdd*(floor(c3/16)-2*floor(c3/32))} 13.50n {vdd*(floor(c4/16)-2*floor(c4/32))} 16.48n {vdd*(floor(c4/16)-2*floor(c4/32))} 16.50n {vdd*(floor(c5/16)-2*floor(c5/32))} 19.48n {vdd*(floor(c5/16)-2*floor(c5/32))} 19.50n {vdd*(floor(c6/16)-2*floor(c6/32))} 22.48n {vdd*(floor(c6/16)-2*floor(c6/32))} 22.50n {vdd*(floor(c7/16)-2*floor(c7/32))})
+VB4 b4_source 0 pwl(0 {vdd*(floor(c0/16)-2*floor(c0/32))} 5.98n {vdd*(floor(c0/16)-2*floor(c0/32))} 6.00n {vdd*(floor(c1/16)-2*floor(c1/32))} 10.48n {vdd*(floor(c1/16)-2*floor(c1/32))} 10.50n {vdd*(floor(c2/16)-2*floor(c2/32))} 14.98n {vdd*(floor(c2/16)-2*floor(c2/32))} 15.00n {vdd*(floor(c3/16)-2*floor(c3/32))} 19.48n {vdd*(floor(c3/16)-2*floor(c3/32))} 19.50n {vdd*(floor(c4/16)-2*floor(c4/32))} 23.98n {vdd*(floor(c4/16)-2*floor(c4/32))} 24.00n {vdd*(floor(c5/16)-2*floor(c5/32))} 28.48n {vdd*(floor(c5/16)-2*floor(c5/32))} 28.50n {vdd*(floor(c6/16)-2*floor(c6/32))} 32.98n {vdd*(floor(c6/16)-2*floor(c6/32))} 33.00n {vdd*(floor(c7/16)-2*floor(c7/32))} 37.48n {vdd*(floor(c7/16)-2*floor(c7/32))} 37.50n {vdd*(floor(c8/16)-2*floor(c8/32))})
 RB4 b4_source b4 1k
-VB3 b3_source 0 pwl(0 {vdd*(floor(c0/8)-2*floor(c0/16))} 4.48n {vdd*(floor(c0/8)-2*floor(c0/16))} 4.50n {vdd*(floor(c1/8)-2*floor(c1/16))} 7.48n {vdd*(floor(c1/8)-2*floor(c1/16))} 7.50n {vdd*(floor(c2/8)-2*floor(c2/16))} 10.48n {vdd*(floor(c2/8)-2*floor(c2/16))} 10.50n {vdd*(floor(c3/8)-2*floor(c3/16))} 13.48n {vdd*(floor(c3/8)-2*floor(c3/16))} 13.50n {vdd*(floor(c4/8)-2*floor(c4/16))} 16.48n {vdd*(floor(c4/8)-2*floor(c4/16))} 16.50n {vdd*(floor(c5/8)-2*floor(c5/16))} 19.48n {vdd*(floor(c5/8)-2*floor(c5/16))} 19.50n {vdd*(floor(c6/8)-2*floor(c6/16))} 22.48n {vdd*(floor(c6/8)-2*floor(c6/16))} 22.50n {vdd*(floor(c7/8)-2*floor(c7/16))})
+VB3 b3_source 0 pwl(0 {vdd*(floor(c0/8)-2*floor(c0/16))} 5.98n {vdd*(floor(c0/8)-2*floor(c0/16))} 6.00n {vdd*(floor(c1/8)-2*floor(c1/16))} 10.48n {vdd*(floor(c1/8)-2*floor(c1/16))} 10.50n {vdd*(floor(c2/8)-2*floor(c2/16))} 14.98n {vdd*(floor(c2/8)-2*floor(c2/16))} 15.00n {vdd*(floor(c3/8)-2*floor(c3/16))} 19.48n {vdd*(floor(c3/8)-2*floor(c3/16))} 19.50n {vdd*(floor(c4/8)-2*floor(c4/16))} 23.98n {vdd*(floor(c4/8)-2*floor(c4/16))} 24.00n {vdd*(floor(c5/8)-2*floor(c5/16))} 28.48n {vdd*(floor(c5/8)-2*floor(c5/16))} 28.50n {vdd*(floor(c6/8)-2*floor(c6/16))} 32.98n {vdd*(floor(c6/8)-2*floor(c6/16))} 33.00n {vdd*(floor(c7/8)-2*floor(c7/16))} 37.48n {vdd*(floor(c7/8)-2*floor(c7/16))} 37.50n {vdd*(floor(c8/8)-2*floor(c8/16))})
 RB3 b3_source b3 1k
-VB2 b2_source 0 pwl(0 {vdd*(floor(c0/4)-2*floor(c0/8))} 4.48n {vdd*(floor(c0/4)-2*floor(c0/8))} 4.50n {vdd*(floor(c1/4)-2*floor(c1/8))} 7.48n {vdd*(floor(c1/4)-2*floor(c1/8))} 7.50n {vdd*(floor(c2/4)-2*floor(c2/8))} 10.48n {vdd*(floor(c2/4)-2*floor(c2/8))} 10.50n {vdd*(floor(c3/4)-2*floor(c3/8))} 13.48n {vdd*(floor(c3/4)-2*floor(c3/8))} 13.50n {vdd*(floor(c4/4)-2*floor(c4/8))} 16.48n {vdd*(floor(c4/4)-2*floor(c4/8))} 16.50n {vdd*(floor(c5/4)-2*floor(c5/8))} 19.48n {vdd*(floor(c5/4)-2*floor(c5/8))} 19.50n {vdd*(floor(c6/4)-2*floor(c6/8))} 22.48n {vdd*(floor(c6/4)-2*floor(c6/8))} 22.50n {vdd*(floor(c7/4)-2*floor(c7/8))})
+VB2 b2_source 0 pwl(0 {vdd*(floor(c0/4)-2*floor(c0/8))} 5.98n {vdd*(floor(c0/4)-2*floor(c0/8))} 6.00n {vdd*(floor(c1/4)-2*floor(c1/8))} 10.48n {vdd*(floor(c1/4)-2*floor(c1/8))} 10.50n {vdd*(floor(c2/4)-2*floor(c2/8))} 14.98n {vdd*(floor(c2/4)-2*floor(c2/8))} 15.00n {vdd*(floor(c3/4)-2*floor(c3/8))} 19.48n {vdd*(floor(c3/4)-2*floor(c3/8))} 19.50n {vdd*(floor(c4/4)-2*floor(c4/8))} 23.98n {vdd*(floor(c4/4)-2*floor(c4/8))} 24.00n {vdd*(floor(c5/4)-2*floor(c5/8))} 28.48n {vdd*(floor(c5/4)-2*floor(c5/8))} 28.50n {vdd*(floor(c6/4)-2*floor(c6/8))} 32.98n {vdd*(floor(c6/4)-2*floor(c6/8))} 33.00n {vdd*(floor(c7/4)-2*floor(c7/8))} 37.48n {vdd*(floor(c7/4)-2*floor(c7/8))} 37.50n {vdd*(floor(c8/4)-2*floor(c8/8))})
 RB2 b2_source b2 1k
-VB1 b1_source 0 pwl(0 {vdd*(floor(c0/2)-2*floor(c0/4))} 4.48n {vdd*(floor(c0/2)-2*floor(c0/4))} 4.50n {vdd*(floor(c1/2)-2*floor(c1/4))} 7.48n {vdd*(floor(c1/2)-2*floor(c1/4))} 7.50n {vdd*(floor(c2/2)-2*floor(c2/4))} 10.48n {vdd*(floor(c2/2)-2*floor(c2/4))} 10.50n {vdd*(floor(c3/2)-2*floor(c3/4))} 13.48n {vdd*(floor(c3/2)-2*floor(c3/4))} 13.50n {vdd*(floor(c4/2)-2*floor(c4/4))} 16.48n {vdd*(floor(c4/2)-2*floor(c4/4))} 16.50n {vdd*(floor(c5/2)-2*floor(c5/4))} 19.48n {vdd*(floor(c5/2)-2*floor(c5/4))} 19.50n {vdd*(floor(c6/2)-2*floor(c6/4))} 22.48n {vdd*(floor(c6/2)-2*floor(c6/4))} 22.50n {vdd*(floor(c7/2)-2*floor(c7/4))})
+VB1 b1_source 0 pwl(0 {vdd*(floor(c0/2)-2*floor(c0/4))} 5.98n {vdd*(floor(c0/2)-2*floor(c0/4))} 6.00n {vdd*(floor(c1/2)-2*floor(c1/4))} 10.48n {vdd*(floor(c1/2)-2*floor(c1/4))} 10.50n {vdd*(floor(c2/2)-2*floor(c2/4))} 14.98n {vdd*(floor(c2/2)-2*floor(c2/4))} 15.00n {vdd*(floor(c3/2)-2*floor(c3/4))} 19.48n {vdd*(floor(c3/2)-2*floor(c3/4))} 19.50n {vdd*(floor(c4/2)-2*floor(c4/4))} 23.98n {vdd*(floor(c4/2)-2*floor(c4/4))} 24.00n {vdd*(floor(c5/2)-2*floor(c5/4))} 28.48n {vdd*(floor(c5/2)-2*floor(c5/4))} 28.50n {vdd*(floor(c6/2)-2*floor(c6/4))} 32.98n {vdd*(floor(c6/2)-2*floor(c6/4))} 33.00n {vdd*(floor(c7/2)-2*floor(c7/4))} 37.48n {vdd*(floor(c7/2)-2*floor(c7/4))} 37.50n {vdd*(floor(c8/2)-2*floor(c8/4))})
 RB1 b1_source b1 1k
-VB0 b0_source 0 pwl(0 {vdd*(floor(c0/1)-2*floor(c0/2))} 4.48n {vdd*(floor(c0/1)-2*floor(c0/2))} 4.50n {vdd*(floor(c1/1)-2*floor(c1/2))} 7.48n {vdd*(floor(c1/1)-2*floor(c1/2))} 7.50n {vdd*(floor(c2/1)-2*floor(c2/2))} 10.48n {vdd*(floor(c2/1)-2*floor(c2/2))} 10.50n {vdd*(floor(c3/1)-2*floor(c3/2))} 13.48n {vdd*(floor(c3/1)-2*floor(c3/2))} 13.50n {vdd*(floor(c4/1)-2*floor(c4/2))} 16.48n {vdd*(floor(c4/1)-2*floor(c4/2))} 16.50n {vdd*(floor(c5/1)-2*floor(c5/2))} 19.48n {vdd*(floor(c5/1)-2*floor(c5/2))} 19.50n {vdd*(floor(c6/1)-2*floor(c6/2))} 22.48n {vdd*(floor(c6/1)-2*floor(c6/2))} 22.50n {vdd*(floor(c7/1)-2*floor(c7/2))})
+VB0 b0_source 0 pwl(0 {vdd*(floor(c0/1)-2*floor(c0/2))} 5.98n {vdd*(floor(c0/1)-2*floor(c0/2))} 6.00n {vdd*(floor(c1/1)-2*floor(c1/2))} 10.48n {vdd*(floor(c1/1)-2*floor(c1/2))} 10.50n {vdd*(floor(c2/1)-2*floor(c2/2))} 14.98n {vdd*(floor(c2/1)-2*floor(c2/2))} 15.00n {vdd*(floor(c3/1)-2*floor(c3/2))} 19.48n {vdd*(floor(c3/1)-2*floor(c3/2))} 19.50n {vdd*(floor(c4/1)-2*floor(c4/2))} 23.98n {vdd*(floor(c4/1)-2*floor(c4/2))} 24.00n {vdd*(floor(c5/1)-2*floor(c5/2))} 28.48n {vdd*(floor(c5/1)-2*floor(c5/2))} 28.50n {vdd*(floor(c6/1)-2*floor(c6/2))} 32.98n {vdd*(floor(c6/1)-2*floor(c6/2))} 33.00n {vdd*(floor(c7/1)-2*floor(c7/2))} 37.48n {vdd*(floor(c7/1)-2*floor(c7/2))} 37.50n {vdd*(floor(c8/1)-2*floor(c8/2))})
 RB0 b0_source b0 1k
-VCAL cal_source 0 pwl(0 {vdd*k0} 4.48n {vdd*k0} 4.50n {vdd*k1} 7.48n {vdd*k1} 7.50n {vdd*k2} 10.48n {vdd*k2} 10.50n {vdd*k3} 13.48n {vdd*k3} 13.50n {vdd*k4} 16.48n {vdd*k4} 16.50n {vdd*k5} 19.48n {vdd*k5} 19.50n {vdd*k6} 22.48n {vdd*k6} 22.50n {vdd*k7})
+VCAL cal_source 0 pwl(0 {vdd*k0} 5.98n {vdd*k0} 6.00n {vdd*k1} 10.48n {vdd*k1} 10.50n {vdd*k2} 14.98n {vdd*k2} 15.00n {vdd*k3} 19.48n {vdd*k3} 19.50n {vdd*k4} 23.98n {vdd*k4} 24.00n {vdd*k5} 28.48n {vdd*k5} 28.50n {vdd*k6} 32.98n {vdd*k6} 33.00n {vdd*k7} 37.48n {vdd*k7} 37.50n {vdd*k8})
 RCAL cal_source cal 1k
 VPD pd_source 0 0
 RPD pd_source pd 1k
 
 * CONTROL VOLTAGE
-VC vctrl_source 0 pwl(0 {v0} 4.48n {v0} 4.50n {v1} 7.48n {v1} 7.50n {v2} 10.48n {v2} 10.50n {v3} 13.48n {v3} 13.50n {v4} 16.48n {v4} 16.50n {v5} 19.48n {v5} 19.50n {v6} 22.48n {v6} 22.50n {v7})
+VC vctrl_source 0 pwl(0 {v0} 5.98n {v0} 6.00n {v1} 10.48n {v1} 10.50n {v2} 14.98n {v2} 15.00n {v3} 19.48n {v3} 19.50n {v4} 23.98n {v4} 24.00n {v5} 28.48n {v5} 28.50n {v6} 32.98n {v6} 33.00n {v7} 37.48n {v7} 37.50n {v8})
 RC vctrl_source vctrl 10k
 CC vctrl 0 {cwire}
 
@@ -121,12 +121,12 @@ CQ20 q20 0 {cwire}
 .control
 let freq1 = vector(8)
 let vring1 = vector(8)
-let freq2 = vector(8)
-let vring2 = vector(8)
+let freq2 = vector(9)
+let vring2 = vector(9)
 let iring1 = vector(8)
-let iring2 = vector(8)
+let iring2 = vector(9)
 let tap1 = vector(8)
-let tap2 = vector(8)
+let tap2 = vector(9)
 let vsup = 0
 let vh = 0
 let code4 = 32
@@ -139,7 +139,7 @@ let vsup[0] = v(vdd)[0]
 let vh[0] = vsup/2
 let s = 0
 while s < 8
-  let td = (1.5 + 3*s + 1.3)*1e-9
+  let td = (1.5 + 4.5*s + 2.5)*1e-9
   meas tran ta when v(p0)=$&vh rise=1 td=$&td
   meas tran tb when v(p0)=$&vh rise=5 td=$&td
   meas tran va avg v(vring) from=$&ta to=$&tb
@@ -153,7 +153,7 @@ while s < 8
 end
 
 * BAND NEAREST 4 GHZ
-* Codes 0, 16, 32, 48 and 63 at 0.35 V sit in segments 1 to 5; the crossing is interpolated.
+* Codes 0, 16, 32, 48 and 63 at 0.35 V sit in segments 1 to 5, and the 4 GHz crossing is interpolated between them.
 let coarse = vector(5)
 let coarse[0] = 0
 let coarse[1] = 16
@@ -190,9 +190,10 @@ alterparam c1=$&code4
 alterparam c2=$&code4
 alterparam c3=$&code4
 alterparam c4=$&code4
-alterparam c5=$&below
-alterparam c6=$&above
-alterparam c7=$&code4
+alterparam c5=$&code4
+alterparam c6=$&below
+alterparam c7=$&above
+alterparam c8=$&code4
 alterparam v0=0.2
 alterparam v1=0.275
 alterparam v2=0.35
@@ -201,12 +202,13 @@ alterparam v4=0.5
 alterparam v5=0.35
 alterparam v6=0.35
 alterparam v7=0.35
-alterparam k7=1
+alterparam v8=0.35
+alterparam k8=1
 reset
 run
 let s = 0
-while s < 8
-  let td = (1.5 + 3*s + 1.3)*1e-9
+while s < 9
+  let td = (1.5 + 4.5*s + 2.5)*1e-9
   meas tran ta when v(p0)=$&vh rise=1 td=$&td
   meas tran tb when v(p0)=$&vh rise=5 td=$&td
   meas tran va avg v(vring) from=$&ta to=$&tb
@@ -247,7 +249,7 @@ while s < 8
   echo "point code = $&c   vctrl = $&v   f_ghz = $&f   vring_v = $&r   iring_ua = $&i   tap1_steps = $&p"
   let s = s + 1
 end
-let vctrl2 = vector(8)
+let vctrl2 = vector(9)
 let vctrl2[0] = 0.2
 let vctrl2[1] = 0.275
 let vctrl2[2] = 0.35
@@ -256,18 +258,19 @@ let vctrl2[4] = 0.5
 let vctrl2[5] = 0.35
 let vctrl2[6] = 0.35
 let vctrl2[7] = 0.35
-let codes2 = vector(8)
-let calflag = vector(8)*0
-let calflag[7] = 1
+let vctrl2[8] = 0.35
+let codes2 = vector(9)
+let calflag = vector(9)*0
+let calflag[8] = 1
 let s = 0
-while s < 8
+while s < 9
   let codes2[s] = code4
   let s = s + 1
 end
-let codes2[5] = below
-let codes2[6] = above
+let codes2[6] = below
+let codes2[7] = above
 let s = 0
-while s < 8
+while s < 9
   let c = codes2[s]
   let v = vctrl2[s]
   let f = freq2[s]*1e-9
@@ -281,13 +284,13 @@ end
 
 * FIGURES
 let band_code_4g = code4
-let f_band_4g_ghz = freq2[2]*1e-9
+let f_band_4g_ghz = freq2[5]*1e-9
 let kvco_mhz_per_v = (freq2[3] - freq2[1])/0.15*1e-6
 let kvco_window_mhz_per_v = (freq2[4] - freq2[0])/0.3*1e-6
-let band_step_mhz = (freq2[6] - freq2[5])/2*1e-6
+let band_step_mhz = (freq2[7] - freq2[6])/2*1e-6
 let band_span_mhz = (freq2[4] - freq2[0])*1e-6
 let band_overlap_mhz = band_span_mhz - band_step_mhz
-let cal_step_mhz = (freq2[7] - freq2[2])*1e-6
+let cal_step_mhz = (freq2[8] - freq2[5])*1e-6
 let cal_counts_512 = cal_step_mhz*1e6*128e-9
 let f_lowest_ghz = freq1[0]*1e-9
 let f_highest_ghz = freq1[6]*1e-9

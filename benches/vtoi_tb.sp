@@ -50,6 +50,7 @@ VRD rdeg_node 0 {rdeg*rscale}
 
 .control
 * GAIN OVER THE WINDOW
+* Kvi is the slope of the ring current divided by the mirror ratio, the same scale as the band current.
 dc vc 0.15 0.55 0.01
 alterparam itest=2u
 reset
@@ -59,6 +60,7 @@ let kvi = deriv(dc1.vsr#branch)/ratio_mirror
 let kvi_norm = kvi*dc1.v(rdeg_node)
 let vc = dc1.v(vctrl)
 
+* WORST ERROR, 0.2 TO 0.5 V AND 0.2 TO 0.45 V
 let n = 0
 let worst_window = 0
 let worst_narrow = 0
@@ -77,6 +79,8 @@ while n < length(vc)
   end
   let n = n + 1
 end
+
+* TABLE EVERY 50 MV
 let n = 5
 while n < length(vc)
   let v = vc[n]
@@ -94,6 +98,7 @@ let vdegen_offset_mv = (dc1.v(xv.degen)[20] - vc[20])*1e3
 print kvi_ideal_ua_per_v kvi_error_window_pct kvi_error_to_045_pct vdegen_offset_mv
 
 * OUTPUT COMPLIANCE
+* Compliance is the VRING at which the output falls 5 % below its value at 0.2 V.
 dc vforce 0.2 0.7 0.005
 let iout = vforce#branch
 let ifloor = iout[0]*0.95

@@ -1,0 +1,100 @@
+Design failures
+===============
+
+Each note gives what was seen, its cause and the fix. The runs named are block benches under
+``benches/`` or the ``phases`` and ``loop`` benches, all on the schematic.
+
+Ring
+----
+
+Wrong phase modes
+   A bare coupled ring started by ``.ic`` in mode p = 8 or p = 14 kept running in that mode at tt
+   (p = 5, 11 and 17 ran in mode 11). Cause: the latch couplers pull neighbours toward 180 degrees and
+   all three of 137, 189 and 240 degrees lie within 90 degrees of that. Fix: start switches on HOLD
+   hold every node at its mode-11 level and release them together (``benches/ring_start_tb.sp``).
+
+VRING headroom at ss
+   With 6-fin inverters the ring needed 477 uA and VRING 0.498 V for 4 GHz at ss, leaving vtoi 0.167 V.
+   Cause: the load capacitors grow 20 % at ss on top of slow devices. Fix: 8-fin inverters, which lower
+   VRING at a given current (447 uA at 0.426 V).
+
+Slow phase settling
+   With 8-fin inverters and 1-fin couplers the phase law was 0.136 LSB off 2 ns after HOLD fell.
+   Cause: couplers too weak for the larger inverters. Fix: 2-fin couplers (0.011 LSB at 2 ns), at about
+   6 % of frequency at a given current.
+
+Tap buffer duty
+   The level-restoring stage had a fixed threshold of 0.27 V while VRING moves across corners, so the
+   duty reached 55 % at ff. Fix: rvt PMOS of 1 fin against an slvt NMOS of 3 fins and a stronger first
+   stage (46.5 to 52.2 % over the corners).
+
+Slow CLKOUT
+   An outbuf of 2/2 then 4/4 fins gave a 68 ps rise into 20 fF at tt. Fix: 3/3 then 10/10 fins (28 ps).
+
+Current path
+------------
+
+CAL shorted to a drain
+   Switching CAL lowered the ring current by 36 uA. Cause: an internal net ``cal`` in band_dac is the
+   same node as the port ``CAL`` because ngspice ignores case. Fix: the net is ``cal_drain``.
+
+Kvi error from DIBL
+   Kvi was 12 % off 1/Rdeg at VCTRL = 0.5 V. Cause: drain-induced barrier lowering in 21 nm devices of the
+   sense and copy pairs. Fix: 84 nm lengths with more fins.
+
+vtoi output compliance
+   The ring current fell 5 % at VRING = 0.51 V at tt. Fix: doubled lengths and four times the fins in
+   the output pair (compliance 0.564 V at tt, 0.492 V at ss).
+
+IBDAC squeezed at ss
+   A two-diode DAC input sat near 0.5 V and IBDAC fell to 7.5 uA at ss. Fix: composite cells, input near
+   0.32 V.
+
+Bias current twice the aim
+   The beta multiplier gave 18 uA, not 10 uA, because it runs in moderate inversion. Fix: Rbeta from
+   7 kOhm to 11.3 kOhm.
+
+Detector path
+-------------
+
+PFD without an operating point
+   ngspice finds no DC solution for the pfd: every node goes to NaN, and gmin stepping, source stepping,
+   rshunt and ``.ic`` all fail. The cause is not found; removing the pass gate that aligns UP with UPB
+   lets it converge. Fix in the benches: the operating point of every deck that holds the pfd is found
+   with the pfd's outputs held at their idle levels by sources, the pfd's own nodes come from a short run
+   of the pfd alone, and the transient starts with ``uic`` from those voltages (``banspread/bench.py``).
+
+Reset pulse too long
+   The reset pulse was 54.6 ps at tt with two delay inverters. Cause: the flip-flop loop already gives
+   about 37 ps. Fix: the delay inverters were removed.
+
+Pump window
+   The replica amplifier driving the sink gate lost control above about 0.45 V. Fix: the sinks mirror
+   the reference and the amplifier drives the source gate near 0.41 V. The replica switch was resized
+   from 2 to 3 fins to run at the main switches' current density.
+
+Static offset
+   UPB fell about 3 ps after UP rose, so both source switches were off together and charge went into
+   VCTRL (-7.7 ps offset). Fix: a longer pass gate on the UP side (-5.2 ps).
+
+Preset too slow
+   With the preset switch on VCTRL, C1 charged through R1 and took 1.3 us. Fix: an 8-fin switch on the C1
+   node (0.24 us).
+
+Model and logic
+---------------
+
+Digital node named like a port
+   In the behavioural PFD the internal node ``ref`` was the port ``REF``. Fix: digital nodes end in
+   ``_d``.
+
+Pump charge depending on the time step
+   ``dac_bridge`` posts no time point at the end of its ramp, which put about 0.2 ps on each pump pulse.
+   Fix: a 1 ps bridge ramp followed by an RC that sets the edge.
+
+Simulation time
+---------------
+
+The first phase_mux holds 764 devices, so the whole loop holds about 1,300 and runs at roughly 20 to
+40 s of one core for each nanosecond. The benches use a 2 ps maximum step where only frequency is read
+and split the mux walk into three runs side by side.

@@ -1,0 +1,99 @@
+import numpy as np
+import pytest
+
+from banspread import bench, measure
+from banspread.deck import code_bits, logic_levels, pwl
+
+
+def square(frequencies, plateau, start, step=1e-12):
+    """A 0..1 V clock whose frequency steps at each plateau."""
+    time = np.arange(0, start + plateau * len(frequencies), step)
+    index = np.clip(((time - start) // plateau).astype(int), 0, len(frequencies) - 1)
+    phase = np.cumsum(np.array(frequencies)[index]) * step
+    return time, (np.sin(2 * np.pi * phase) > 0).astype(float)
+
+
+# PLATEAUS
+
+def test_plateau_frequencies_read_each_step():
+    time, volts = square([3.0e9, 4.0e9, 5.0e9], 1.8e-9, 0.6e-9)
+    found = bench.plateau_frequencies(time, volts, [0.6e-9, 2.4e-9, 4.2e-9], 1.8e-9)
+    assert found == pytest.approx([3.0e9, 4.0e9, 5.0e9], rel=0.02)
+
+
+def test_plateau_with_a_stopped_clock_fails():
+    time, volts = square([4.0e9], 1.8e-9, 0.0)
+    volts[time > 1.0e-9] = 0.0
+    with pytest.raises(ValueError):
+        bench.plateau_frequencies(time, volts, [0.0, 1.0e-9], 0.9e-9)
+
+
+# LOCK VOLTAGE
+
+def test_lock_voltage_of_a_known_line():
+    curve = measure.fit_curve(np.array([0.2, 0.3, 0.4, 0.5]), 3.9e9 + 800e6 * (np.array([0.2, 0.3, 0.4, 0.5]) - 0.3), 2)
+    assert bench.lock_voltage(curve) == pytest.approx(0.425, abs=1e-4)
+
+
+def test_lock_voltage_on_a_falling_curve():
+    volts = np.array([0.2, 0.3, 0.4, 0.5])
+    curve = measure.fit_curve(volts, 4.1e9 - 800e6 * (volts - 0.3), 2)
+    assert bench.lock_voltage(curve) == pytest.approx(0.425, abs=1e-4)
+
+
+def test_lock_voltage_out_of_reach_fails():
+    volts = np.array([0.2, 0.3, 0.4, 0.5])
+    curve = measure.fit_curve(volts, 3.5e9 + 100e6 * volts, 2)
+    with pytest.raises(ValueError):
+        bench.lock_voltage(curve)
+
+
+# PLANTED RING STATES
+
+def test_mode_eleven_snapshot_holds_the_first_half_high():
+    levels = bench.planted_state(11, 0.4)
+    assert [step for step, volts in levels.items() if volts > 0] == list(range(11))
+
+
+def test_mode_eight_differs_from_mode_eleven():
+    eight, eleven = bench.planted_state(8, 0.4), bench.planted_state(11, 0.4)
+    # N[1] is unit cell 2 (chain 2, inverter 0): 16 steps in mode 8, 1 step in mode 11
+    assert eight[1] == 0.0 and eleven[1] == 0.4
+    assert sum(volts > 0 for volts in eight.values()) == 11
+
+
+def test_seeded_states_repeat_and_differ():
+    assert bench.planted_state(1, 0.4) == bench.planted_state(1, 0.4)
+    assert bench.planted_state(1, 0.4) != bench.planted_state(2, 0.4)
+
+
+# REFERENCE EDGES
+
+def test_reference_step_moves_only_the_late_cycles():
+    feedback = np.array([10e-9, 14e-9, 18e-9, 22e-9])
+    plain = bench.reference_edges(feedback, 30e-12, 0.0)
+    moved = bench.reference_edges(feedback, 30e-12, 20e-12)
+    assert plain[:bench.PRE_ROLL] == pytest.approx(feedback[:bench.PRE_ROLL] - 30e-12)
+    difference = moved - plain
+    assert difference[:bench.PRE_ROLL + bench.STEP_CYCLE] == pytest.approx(0.0, abs=1e-18)
+    assert difference[bench.PRE_ROLL + bench.STEP_CYCLE:] == pytest.approx(20e-12)
+    assert np.diff(plain[bench.PRE_ROLL - 1:]) == pytest.approx(1 / bench.FREF)
+
+
+# SOURCES
+
+def test_code_bits_most_significant_first():
+    assert code_bits(5, 6) == [0, 0, 0, 1, 0, 1]
+    assert code_bits(33, 6) == [1, 0, 0, 0, 0, 1]
+
+
+def test_logic_levels_flip_only_on_change():
+    points = logic_levels([(1e-9, 1), (2e-9, 1), (3e-9, 0)], 0.7, 0)
+    assert points[0] == (0.0, 0.0)
+    assert [volts for _, volts in points] == [0.0, 0.0, 0.7, 0.7, 0.0]
+
+
+def test_pwl_times_strictly_increase():
+    text = pwl([(0.0, 0.0), (1e-9, 0.7), (1e-9, 0.0)])
+    times = [float(word) for word in text[4:-1].split()[0::2]]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
