@@ -349,16 +349,8 @@ def planted_state(start, vring):
 
 
 def phases_core(setting, code, walked=False):
-    """The open loop at the chosen band, with SEL static or, for the walk, from the bench sequencer through d_cosim."""
-    lines = open_loop_core(setting, 1) + trim_and_select(setting, None if walked else 0) + band_inputs(setting, [(0, code)])
-    if not walked:
-        return lines
-    lines += ["vlogic vdl 0 {vdd}", "xfb vdl 0 fb fb_in select_buffer", "xrstb vdl 0 rstb rstb_in select_buffer",
-              "awalkin [fb_in rstb_in] [fb_d rstb_d] walk_adc", f"awalk [fb_d rstb_d] [{' '.join(bit + '_d' for bit in SELECT)}] select_walk_rtl",
-              f"awalkout [{' '.join(bit + '_d' for bit in SELECT)}] [{' '.join(bit + '_a' for bit in SELECT)}] walk_dac",
-              ".model walk_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
-              ".model walk_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1e-11 t_fall=1e-11"]
-    return lines + [f"x{bit} vdl 0 {bit}_a {bit} select_buffer" for bit in SELECT]
+    """The open loop at the chosen band, with SEL static at 0 or, for the walk, left to the caller's sources."""
+    return open_loop_core(setting, 1) + trim_and_select(setting, None if walked else 0) + band_inputs(setting, [(0, code)])
 
 
 def operating_point(setting, code):
@@ -410,22 +402,44 @@ def start_runs(setting, code, nodes):
 
 # MUX WALK
 
-WALK_LENGTH = 38  # codes in benches/select_walk.sv
-WALK_PIECES = [(0, 13), (12, 13), (24, 14)]  # first index and FB periods; each piece repeats the last code of the one before
+WALK = [0, 2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31,
+        1, 19, 17, 15, 13, 11, 9, 7, 5, 3, 2, 1, 0, 18, 19, 0]  # every code once, every step from -3 to +2
+WALK_PIECES = [(0, 13), (12, 13), (24, 14)]  # first code and FB periods; each piece repeats the last code of the one before
+SELECT_DELAY = 0.3e-9  # SEL moves this long after an FB rising edge, as logic on REF does in lock
 
 
-def walk_piece(setting, code, first, periods, nodes):
-    """Part of the select walk, one code for each FB period, with the select driven through d_cosim."""
+def step_of(old, new):
+    """Phase step in T/21 from one select code to the next; codes 21 to 31 select input 0."""
+    return ((min(new, 21) % STEPS) - (min(old, 21) % STEPS) + 10) % STEPS - 10
+
+
+def walk_probe(setting, code, nodes):
+    """First FB rising edges after the ring starts, with the select at 0, to place the walk's select changes."""
+    stop = HOLD_RELEASE + 4 * NDIV / LOCK_HZ + 1e-9
+    body = phases_core(setting, code) + hold_and_reset(setting) + [f".ic v({node})={volts:.6g}" for node, volts in nodes.items()]
+    path = deck.write(setting, "walk_probe", body + deck.control(stop, WALK_STEP, ["v(fb)"], "walk_probe.txt", uic=True), OPEN_LOOP_FILES)
+    deck.run(setting, path)
+    data = deck.waves(setting, "walk_probe", ["v(fb)"], stop)
+    edges = measure.crossings(data["time"], data["v(fb)"], setting.vdd / 2, +1)
+    return float(edges[0]), float(np.median(np.diff(edges)))
+
+
+def walk_piece(setting, code, first, periods, nodes, start, period):
+    """Part of the select walk, SEL moving just after each predicted FB rising edge."""
     name = f"walk_{first}"
-    stop = HOLD_RELEASE + (periods + 2) * NDIV / LOCK_HZ + 1e-9
+    codes = WALK[first:first + periods]
+    edges, changes = [start], []
+    for index in range(1, len(codes)):
+        changes.append((edges[-1] + SELECT_DELAY, codes[index]))
+        edges.append(edges[-1] + period * (1 + step_of(codes[index - 1], codes[index]) / (NDIV * STEPS)))
+    stop = edges[-1] + period + 0.5e-9
+    body = phases_core(setting, code, walked=True) + hold_and_reset(setting)
+    for bit in range(5):
+        body += logic_input(f"sel{bit}", setting.vdd, (codes[0] >> bit) & 1, [(time, (new >> bit) & 1) for time, new in changes])
+    body += [f".ic v({node})={volts:.6g}" for node, volts in nodes.items()]
     saved = ["v(ckmux)", "v(fb)", tap(0)] + [f"v({bit})" for bit in SELECT]
-    vvp = deck.ROOT / "build" / "rtl" / "select_walk.vvp"
-    body = phases_core(setting, code, walked=True)
-    body += [f'.model select_walk_rtl d_cosim simulation="ivlng" delay=1e-11 sim_args=["{vvp}" "+first={first}"]']
-    # started from the operating point of the free ring, since d_cosim in the deck leaves ngspice without one
-    body += hold_and_reset(setting) + [f".ic v({node})={volts:.6g}" for node, volts in nodes.items()]
     body += deck.control(stop, WALK_STEP, saved, f"{name}.txt", uic=True)
-    return deck.write(setting, name, body, OPEN_LOOP_FILES + ["select_cosim.sp"]), saved, stop
+    return deck.write(setting, name, body, OPEN_LOOP_FILES), saved, stop
 
 
 def walk_figures(setting, data):
@@ -443,15 +457,16 @@ def walk_figures(setting, data):
         index = np.searchsorted(data["time"], start + 0.5 * (stop - start))
         selected = sum(int(data[f"v({bit})"][index] > level) << (4 - place) for place, bit in enumerate(SELECT))
         codes.append(selected)
-        # CKMUX edges in the second half of the period, after the select has moved, against tap 0
-        for tick in clock[(clock > start + 0.6 * (stop - start)) & (clock < stop - period)]:
+        # CKMUX edges late in the period, after the mux has moved, against tap 0
+        for tick in clock[(clock > start + 0.75 * (stop - start)) & (clock < stop - period)]:
             before = zero[zero <= tick][-1]
             offsets.append(((tick - before) / period * STEPS - (selected if selected < STEPS else 0)) % STEPS)
     return pulse, counted, codes, np.array(offsets)
 
 
 def walk(setting, code, nodes):
-    pieces = [walk_piece(setting, code, first, periods, nodes) for first, periods in WALK_PIECES]
+    start, period = walk_probe(setting, code, nodes)
+    pieces = [walk_piece(setting, code, first, periods, nodes, start, period) for first, periods in WALK_PIECES]
     deck.run_all(setting, [path for path, _, _ in pieces], workers=len(pieces))
     pulses, counts, codes, offsets = [], 0, set(), []
     for path, saved, stop in pieces:

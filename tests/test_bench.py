@@ -67,6 +67,23 @@ def test_seeded_states_repeat_and_differ():
     assert bench.planted_state(1, 0.4) != bench.planted_state(2, 0.4)
 
 
+# SELECT WALK
+
+def test_steps_wrap_and_illegal_codes_select_zero():
+    assert bench.step_of(0, 2) == 2
+    assert bench.step_of(2, 20) == -3
+    assert bench.step_of(20, 0) == 1
+    assert bench.step_of(20, 21) == 1
+    assert bench.step_of(25, 31) == 0
+    assert bench.step_of(1, 19) == -3
+
+
+def test_walk_holds_every_code_and_every_step():
+    steps = {bench.step_of(old, new) for old, new in zip(bench.WALK, bench.WALK[1:])}
+    assert set(bench.WALK) == set(range(32))
+    assert steps == {-3, -2, -1, 0, 1, 2}
+
+
 # REFERENCE EDGES
 
 def test_reference_step_moves_only_the_late_cycles():
