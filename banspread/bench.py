@@ -195,7 +195,8 @@ def behavioural_ring(curve, vdd, vctrl, first_fb):
     values = model.merged({"f0": measure.evaluate(curve, curve.centre), "k1": curve.coefficients[1],
                            "k2": curve.coefficients[2] if len(curve.coefficients) > 2 else 0.0, "v0": curve.centre, "vdd0": vdd})
     phase0 = model.ring_phase(values, vctrl, vdd, first_fb)
-    return model.ring_line(values, phase0, name="xring", nodes="vctrl vdd 0 ckmux fb_source")
+    # FB edges are left to the error control: the marks placed for the digital pfd of the model stalled refbuf's steps
+    return model.ring_line(values, phase0, name="xring", nodes="vctrl vdd 0 ckmux fb_source") + " marked=0"
 
 
 def settle(setting, curve, vctrl, delay, loads):

@@ -24,6 +24,7 @@ module oscillator(VCTRL, VDD, VSS, CKMUX, FB);
     // STEP CONTROL
     parameter real overshoot = 10e-15 from (0:inf);
     parameter real window = 2e-12 from (0:inf);
+    parameter integer marked = 1 from [0:1];            // 0 leaves FB edges to the error control, for transistor detectors
 
     real tau, run, dv, frequency, cycles, divided, rate, until, bound, afb, ack;
 
@@ -57,6 +58,7 @@ module oscillator(VCTRL, VDD, VSS, CKMUX, FB);
             bound = min(until - 0.5 * window, 0.25 / rate);
         else
             bound = until + overshoot;
-        $bound_step(bound);
+        if (marked)
+            $bound_step(bound);
     end
 endmodule
