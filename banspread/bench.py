@@ -405,7 +405,7 @@ def start_runs(setting, code, nodes):
 
 WALK = [0, 2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31,
         1, 19, 17, 15, 13, 11, 9, 7, 5, 3, 2, 1, 0, 18, 19, 0]  # every code once, every step from -3 to +2
-WALK_PIECES = [(0, 13), (12, 13), (24, 14)]  # first code and FB periods; each piece repeats the last code of the one before
+WALK_PIECES = [(0, 15), (12, 15), (24, 15)]  # first code and FB periods; pieces overlap, since the first and last periods of each are not judged
 SELECT_DELAY = 0.3e-9  # SEL moves this long after an FB rising edge, as logic on REF does in lock
 
 

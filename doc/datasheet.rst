@@ -108,4 +108,5 @@ Loop
 Measured figures
 ----------------
 
-DATASHEET_TABLE
+The measured figures, each with the run that made it and whether it is schematic, model or estimate, are
+kept once, in the results table of the README. Rows not met or not built yet are in ``signoff/pending``.

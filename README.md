@@ -19,7 +19,24 @@ First cut, every analog block on transistors, typical corner (tt, 0.7 V, 25 C). 
 run that made it and whether it comes from the schematic, the model or an estimate. Nothing is drawn, so
 nothing is extracted.
 
-RESULTS_TABLE
+| figure | value | limit | run | source |
+| --- | --- | --- | --- | --- |
+| phase-law error, worst of 4 starts after HOLD | 0.017 LSB | at most 0.15 | phases bench, tt | schematic |
+| phase-law error before HOLD, starts in modes 8 and 14 | 10.5 and 10.3 LSB | (shows the wrong mode) | phases bench, tt | schematic |
+| narrowest CKMUX pulse, steps -3 to +2 and every code | 93.4 ps | at least 60 | phases bench, tt | schematic |
+| CKMUX cycles miscounted over the walk | 0 | | phases bench, tt | schematic |
+| CKMUX phase less the selected step, spread over the walk | 0.062 LSB | | phases bench, tt | schematic |
+LOOP_ROWS
+| band at 0.35 V nearest 4 GHz, Kvco, band step | code 26, 3.996 GHz, 734 MHz/V, 37.8 MHz | | benches/tuning_tb.sp, tt | schematic |
+| pump window (up and down within 10 %), T = 5 | 0.02 to 0.615 V | | benches/cpump_tb.sp, tt | schematic |
+| pfd reset overlap | 36.5 ps | 30 to 50 | benches/pfd_tb.sp, tt | schematic |
+| divider ratio for k = -3 to +2 | 16 + k/21 within 0.005 LSB | | benches/divider_tb.sp, tt | schematic |
+| ring at 4 GHz: current, VRING | 305 uA, 0.356 V | | benches/ring_tb.sp, tt | schematic |
+| loop unity-gain frequency, phase margin (nominal values) | 3.79 MHz, 64.5 deg with sampling delay | | python3 -m banspread.model linear | model |
+
+At ss the first-cut bands stop near 3.92 GHz, so the loop bench finds no 4 GHz lock point there, and at ff
+ngspice finds no operating point for the open loop; both stand in `signoff/pending`. The phases bench at ss
+gives 0.036 LSB and 104 ps.
 
 Rows not met or not built yet are listed, with their reasons, in `signoff/pending`. CI prints that list.
 
