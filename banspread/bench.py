@@ -174,7 +174,7 @@ def pump_fit(setting, vctrl, loads, delay=30e-12):
     charges = np.array(charges)
     late, early = offsets > 0.2e-9, offsets < -0.2e-9
     up = np.polyfit(offsets[late], charges[late], 1)[0]
-    down = -np.polyfit(offsets[early], charges[early], 1)[0]
+    down = np.polyfit(offsets[early], charges[early], 1)[0]  # early FB gives negative offsets and negative charge
     highs = measure.crossings(data["time"], data["v(xdetector.dn)"], level, +1)
     lows = measure.crossings(data["time"], data["v(xdetector.dn)"], level, -1)
     widths = [lows[lows > start][0] - start for start in highs[:-1] if np.any(lows > start)]
@@ -267,7 +267,7 @@ REF_STEP = 20e-12
 SELECT = ["sel4", "sel3", "sel2", "sel1", "sel0"]
 
 
-def transistor_deck(setting, name, code, vctrl, enable, rising, stop):
+def transistor_deck(setting, name, code, vctrl, enable, rising, stop, state=None):
     """The whole loop on transistors, SEL from the RTL through d_cosim with spread off."""
     body = pll_instance() + ["vlogic vdl 0 {vdd}", f"xselect vdl 0 ref rstb spread {' '.join(SELECT)} select_cosim"]
     body += hold_and_reset(setting) + trim_and_select(setting) + band_inputs(setting, [(0, code)])
@@ -276,21 +276,24 @@ def transistor_deck(setting, name, code, vctrl, enable, rising, stop):
     body += [f".ic v(xpll.xdetector.xlfilter.{FILTER_NODE})={vctrl:.6f}", ".option klu"]
     saved = ["v(ref)", "v(fb)", "v(ckmux)", "v(clkout)", "v(vctrl)", "i(vvdd)"] + [f"v({bit})" for bit in SELECT]
     files = LOOP_FILES + ["select_cosim.sp"]
-    state = starting_state(setting, name, body, files, "xpll.xdetector.xpfd.", {"vctrl": vctrl})
+    if state is None:
+        state = starting_state(setting, name, body, files, "xpll.xdetector.xpfd.", {"vctrl": vctrl})
     path = deck.write(setting, name, body + state + deck.control(stop, FINE_STEP, saved, f"{name}.txt", uic=True), files)
-    return path, saved
+    return path, saved, state
 
 
 def open_loop_edges(setting, code, vctrl):
-    """FB rising edges of the transistor loop with the pump off, from the same start as the closed runs."""
+    """FB rising edges of the transistor loop with the pump off, and the starting state that the closed runs share.
+
+    The divider's operating point is not unique, so every run starts from this one state to keep FB where it was."""
     stop = HOLD_RELEASE + (PRE_ROLL + 1) / FREF + 1e-9
-    path, saved = transistor_deck(setting, "open", code, vctrl, 0, [], stop)
+    path, saved, state = transistor_deck(setting, "open", code, vctrl, 0, [], stop)
     deck.run(setting, path)
     data = deck.waves(setting, "open", saved, stop)
     edges = measure.crossings(data["time"], data["v(fb)"], setting.vdd / 2, +1)
     if len(edges) < PRE_ROLL + 1:
         raise ValueError(f"the open loop gave {len(edges)} FB edges, {PRE_ROLL + 1} needed")
-    return edges
+    return edges, state
 
 
 def reference_edges(fb_edges, delay, step):
@@ -301,12 +304,13 @@ def reference_edges(fb_edges, delay, step):
     return np.array(placed) - delay
 
 
-def closed_runs(setting, code, vctrl, delay, fb_edges):
-    """The ten cycles with and without the REF step, side by side."""
+def closed_runs(setting, code, vctrl, delay, fb_edges, state):
+    """The ten cycles with and without the REF step, side by side, from the open run's starting state."""
     runs = {}
     for name, step in (("closed", 0.0), ("step", REF_STEP)):
         rising = reference_edges(fb_edges, delay, step)
-        runs[name] = transistor_deck(setting, name, code, vctrl, 1, rising, rising[-1] + 1e-9) + (rising[-1] + 1e-9,)
+        path, saved, _ = transistor_deck(setting, name, code, vctrl, 1, rising, rising[-1] + 1e-9, state)
+        runs[name] = (path, saved, rising[-1] + 1e-9)
     deck.run_all(setting, [path for path, _, _ in runs.values()])
     return {name: deck.waves(setting, name, saved, stop) for name, (_, saved, stop) in runs.items()}
 
@@ -523,8 +527,8 @@ def loop(setting):
 
     with ThreadPoolExecutor(1) as pool:
         settling = pool.submit(settle, setting, curve, vctrl, delay, loads)
-        fb_edges = open_loop_edges(setting, code, vctrl)
-        runs = closed_runs(setting, code, vctrl, delay, fb_edges)
+        fb_edges, state = open_loop_edges(setting, code, vctrl)
+        runs = closed_runs(setting, code, vctrl, delay, fb_edges, state)
         errors, _ = settling.result()
     figures += [("settle_start_error_ps", abs(errors[0]), SETTLE_RUN), ("settle_wander_ps", measure.wander_ps(errors, 20), SETTLE_RUN),
                 ("icp_up_ua", pump["iup"] * 1e6, "pump fit"), ("icp_down_ua", pump["idn"] * 1e6, "pump fit"),
@@ -570,9 +574,9 @@ def full_loop(setting, nanoseconds):
     curve, _, _ = tuning(setting, code)
     vctrl = lock_voltage(curve)
     delay = pump_fit(setting, vctrl, bias_loads(code, RING_OHMS))["delay"]
-    fb_edges = open_loop_edges(setting, code, vctrl)
+    fb_edges, state = open_loop_edges(setting, code, vctrl)
     rising = fb_edges[0] - FULL_START_ERROR - delay + np.arange(0, nanoseconds * 1e-9 * FREF) / FREF
-    path, saved = transistor_deck(setting, "full", code, vctrl, 1, rising, rising[-1] + 1e-9)
+    path, saved, _ = transistor_deck(setting, "full", code, vctrl, 1, rising, rising[-1] + 1e-9, state)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     deck.run(setting, path, timeout=48 * 3600)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before

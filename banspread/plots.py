@@ -62,7 +62,10 @@ def main():
     FIGURES.mkdir(parents=True, exist_ok=True)
     tuning_curve(args.folder, FIGURES / "tuning_curve.png")
     settling(args.folder, FIGURES / "settling.png", args.vdd)
-    step_response(args.folder, FIGURES / "step_vctrl.png")
+    if (args.folder / "step.txt").exists():
+        step_response(args.folder, FIGURES / "step_vctrl.png")
+    else:
+        print(f"{args.folder} holds no transistor step run, so step_vctrl.png is not drawn")
 
 
 if __name__ == "__main__":

@@ -26,7 +26,11 @@ nothing is extracted.
 | narrowest CKMUX pulse, steps -3 to +2 and every code | 93.4 ps | at least 60 | phases bench, tt | schematic |
 | CKMUX cycles miscounted over the walk | 0 | | phases bench, tt | schematic |
 | CKMUX phase less the selected step, spread over the walk | 0.062 LSB | | phases bench, tt | schematic |
-LOOP_ROWS
+| settling run: FB - REF at the start, peak-to-peak over the last 20 of 375 cycles | 54.1 ps, 0.001 ps | at least 50, at most 5 | loop bench settling run, tt, `make loop-tt` from a clean clone | transistor detector, pump, filter, bias; fitted behavioural oscillator |
+| settling run: static FB - REF after 1.5 us | -9.6 ps | | same run | as above |
+| tuning fit at the band nearest 3.99 GHz: VCTRL for 4 GHz, Kvco | 0.413 V, 720 MHz/V | | loop bench tuning run, tt | schematic |
+| pump fit: up and down current, reset overlap | 49.1 uA, 49.6 uA, 36.9 ps | | loop bench pump run, tt | schematic |
+| ten transistor cycles: count, correction, spur, power, model agreement | not yet measured | see signoff/pending | loop bench transistor run, tt | schematic |
 | band at 0.35 V nearest 4 GHz, Kvco, band step | code 26, 3.996 GHz, 734 MHz/V, 37.8 MHz | | benches/tuning_tb.sp, tt | schematic |
 | pump window (up and down within 10 %), T = 5 | 0.02 to 0.615 V | | benches/cpump_tb.sp, tt | schematic |
 | pfd reset overlap | 36.5 ps | 30 to 50 | benches/pfd_tb.sp, tt | schematic |
@@ -38,7 +42,11 @@ At ss the first-cut bands stop near 3.92 GHz, so the loop bench finds no 4 GHz l
 ngspice finds no operating point for the open loop; both stand in `signoff/pending`. The phases bench at ss
 gives 0.036 LSB and 104 ps.
 
-Rows not met or not built yet are listed, with their reasons, in `signoff/pending`. CI prints that list.
+The ten transistor reference cycles do not yet give figures: in the recorded run the open-loop and closed
+runs each found their own operating point of the divider, whose TSPC nodes have no unique DC solution, so
+the closed runs started out of lock. The runs now share one starting state; that change has not yet run
+whole. Rows not met or not built yet are listed, with their reasons, in `signoff/pending`. CI prints that
+list.
 
 ## Using it
 
@@ -54,7 +62,7 @@ Two commands set everything up from a clean clone:
 | `make loop-tt` | builds the netlists, model and RTL, then runs the loop bench at tt and prints its figures |
 | `make test` | builds everything and runs the tests (pytest) |
 
-`bash .ci/run` does both and then runs `signoff run signoff/banspread.toml` whole. CI_TIME_NOTE
+`bash .ci/run` does both and then runs `signoff run signoff/banspread.toml` whole. A whole run took 52 minutes on the 8 cores here, with other simulations sharing the machine, which is over the 45 minute aim; most of it is the loop bench's ten transistor cycles and the mux walk of the phases bench.
 
 Other targets: `make phases-tt` runs the phases bench at tt, `make loop-full` runs the whole loop on
 transistors from a 50 ps phase error (long, see doc/full_loop.rst), `make plots` redraws the figures in
