@@ -216,9 +216,7 @@ def settle(setting, curve, vctrl, delay, loads):
     path = deck.write(setting, "settle", body + state + deck.control(stop, SETTLE_STEP, saved, "settle.txt", uic=True), files)
     deck.run(setting, path)
     data = deck.waves(setting, "settle", saved, stop)
-    level = setting.vdd / 2
-    errors = measure.phase_error_ps(measure.crossings(data["time"], data["v(ref)"], level, +1), measure.crossings(data["time"], data["v(fb)"], level, +1))
-    return errors, data
+    return phase_errors(setting, data), data
 
 
 # STARTING STATE OF DECKS WITH THE PFD
@@ -255,7 +253,7 @@ def starting_state(setting, name, body, includes, pfd_path, held=None):
         if node.startswith("xpfd."):
             nodes[pfd_path + node[len("xpfd."):]] = volts
     nodes |= held or {}
-    return [f".ic v({node})={volts:.6g}" for node, volts in nodes.items()]
+    return deck.initial(nodes)
 
 
 # TEN REFERENCE CYCLES ON TRANSISTORS
@@ -315,9 +313,14 @@ def closed_runs(setting, code, vctrl, delay, fb_edges, state):
     return {name: deck.waves(setting, name, saved, stop) for name, (_, saved, stop) in runs.items()}
 
 
-def cycle_errors(setting, data):
+def phase_errors(setting, data):
+    """FB - REF in ps at every REF rising edge of a run."""
     level = setting.vdd / 2
-    errors = measure.phase_error_ps(measure.crossings(data["time"], data["v(ref)"], level, +1), measure.crossings(data["time"], data["v(fb)"], level, +1))
+    return measure.phase_error_ps(measure.crossings(data["time"], data["v(ref)"], level, +1), measure.crossings(data["time"], data["v(fb)"], level, +1))
+
+
+def cycle_errors(setting, data):
+    errors = phase_errors(setting, data)
     if len(errors) < PRE_ROLL + CYCLES:
         raise ValueError(f"{len(errors)} REF cycles paired, {PRE_ROLL + CYCLES} needed")
     return errors[PRE_ROLL:PRE_ROLL + CYCLES]
@@ -364,10 +367,7 @@ def operating_point(setting, code):
     body += [".control", "op", "wrnodev nodes.txt", "echo bench done", ".endc"]
     path = deck.write(setting, "phases_op", body, OPEN_LOOP_FILES)
     deck.run(setting, path)
-    found = {}
-    for node, volts in re.findall(r"(?m)^\.ic v\((\S+)\) = (\S+)$", (setting.folder / "nodes.txt").read_text()):
-        found[node] = float(volts)
-    return found
+    return node_voltages(setting.folder / "nodes.txt")
 
 
 def tap_edges(data, level, after):
@@ -390,9 +390,8 @@ def start_runs(setting, code, nodes):
     for name, start in STARTS.items():
         state = nodes | {ring_node(step): volts for step, volts in planted_state(start, vring).items()}
         body = phases_core(setting, code) + logic_input("hold", setting.vdd, 0, [(HOLD_ON, 1), (HOLD_OFF, 0)])
-        body += logic_input("rstb", setting.vdd, 0, [(HOLD_RELEASE / 2, 1)]) + [f".ic v({node})={volts:.6g}" for node, volts in state.items()]
-        body += [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}", f"tran {FINE_STEP:.3g} {LAW_WINDOW[1]:.6g} uic",
-                 f"wrdata start_{name}.txt {' '.join(saved)}", "echo bench done", ".endc"]
+        body += logic_input("rstb", setting.vdd, 0, [(HOLD_RELEASE / 2, 1)]) + deck.initial(state)
+        body += deck.control(LAW_WINDOW[1], FINE_STEP, saved, f"start_{name}.txt", uic=True)
         decks.append(deck.write(setting, f"start_{name}", body, OPEN_LOOP_FILES))
     deck.run_all(setting, decks)
     level, figures = setting.vdd / 2, []
@@ -421,7 +420,7 @@ def step_of(old, new):
 def walk_probe(setting, code, nodes):
     """First FB rising edges after the ring starts, with the select at 0, to place the walk's select changes."""
     stop = HOLD_RELEASE + 4 * NDIV / LOCK_HZ + 1e-9
-    body = phases_core(setting, code) + hold_and_reset(setting) + [f".ic v({node})={volts:.6g}" for node, volts in nodes.items()]
+    body = phases_core(setting, code) + hold_and_reset(setting) + deck.initial(nodes)
     path = deck.write(setting, "walk_probe", body + deck.control(stop, WALK_STEP, ["v(fb)"], "walk_probe.txt", uic=True), OPEN_LOOP_FILES)
     deck.run(setting, path)
     data = deck.waves(setting, "walk_probe", ["v(fb)"], stop)
@@ -441,7 +440,7 @@ def walk_piece(setting, code, first, periods, nodes, start, period):
     body = phases_core(setting, code, walked=True) + hold_and_reset(setting)
     for bit in range(5):
         body += logic_input(f"sel{bit}", setting.vdd, (codes[0] >> bit) & 1, [(time, (new >> bit) & 1) for time, new in changes])
-    body += [f".ic v({node})={volts:.6g}" for node, volts in nodes.items()]
+    body += deck.initial(nodes)
     saved = ["v(ckmux)", "v(fb)", tap(0)] + [f"v({bit})" for bit in SELECT]
     body += deck.control(stop, WALK_STEP, saved, f"{name}.txt", uic=True)
     return deck.write(setting, name, body, OPEN_LOOP_FILES), saved, stop
@@ -581,16 +580,11 @@ def full_loop(setting, nanoseconds):
     deck.run(setting, path, timeout=48 * 3600)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     data = deck.waves(setting, "full", saved, rising[-1] + 1e-9)
-    errors = cycle_errors_all(setting, data)
+    errors = phase_errors(setting, data)
     figures = [("full_start_error_ps", errors[0], "full transistor run"), ("full_final_error_ps", errors[-1], "full transistor run"),
                ("full_wander_ps", measure.wander_ps(errors, 20), "full transistor run, last 20 reference cycles"),
                ("full_simulated_ns", nanoseconds, "full transistor run"), ("full_cpu_minutes", seconds / 60, "ngspice, one core")]
     return figures + [(f"full_error_{cycle}_ps", value, "full transistor run") for cycle, value in enumerate(errors)]
-
-
-def cycle_errors_all(setting, data):
-    level = setting.vdd / 2
-    return measure.phase_error_ps(measure.crossings(data["time"], data["v(ref)"], level, +1), measure.crossings(data["time"], data["v(fb)"], level, +1))
 
 
 def report(figures):

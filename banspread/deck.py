@@ -117,6 +117,11 @@ def control(stop, step, saved, data, uic=False):
             f"wrdata {data} {' '.join(saved)}", "echo bench done", ".endc"]
 
 
+def initial(nodes):
+    """.ic lines for a run that starts with uic from these node voltages."""
+    return [f".ic v({node})={volts:.6g}" for node, volts in nodes.items()]
+
+
 def waves(setting, name, saved, stop=None):
     """The run's saved vectors; a run that ended before stop fails."""
     data = read_wrdata(setting.folder / f"{name}.txt", saved)
