@@ -2,6 +2,7 @@ import argparse
 import re
 import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -17,14 +18,16 @@ LOCK_HZ = NDIV * FREF
 TRIM = 5
 CLKOUT_LOAD = "20f"
 BAND_CODES = [0, 16, 32, 48, 63]
-PLATEAU = 1.8e-9
-SETTLE_IN_PLATEAU = 0.6e-9
 TUNING_VOLTS = [0.20, 0.275, 0.35, 0.425, 0.50]
-TUNING_LEAD = 0.35  # the operating point is found here, as in the band search, before the sweep starts
+# vtoi answers a VCTRL step with a lag of about 1.5 ns, so every point of a sweep is a run of its own that
+# starts from its own operating point, and the clock is counted once the start from HOLD has died away
+START_SETTLE = 1.5e-9
+COUNT_WINDOW = 1.2e-9
 FINE_STEP = 1e-12  # phase law and the ten loop cycles
 COARSE_STEP = 2e-12  # band search and tuning curve
 WALK_STEP = 3e-12  # the mux walk, where only pulse widths and whole steps of 11.9 ps are read
 SETTLE_STEP = 5e-12  # longest step of the settling run; 10 ps stops with a time step too small in refbuf
+EN_ON = 0.3e-9  # the pump is enabled after the operating point, which is shared by the open and closed runs
 HOLD_ASSERT = 20e-12  # after the operating point, which is found with the ring free
 HOLD_RELEASE = 0.6e-9
 TAPS = [f"p{s}" for s in range(STEPS)]
@@ -80,35 +83,47 @@ def hold_and_reset(setting):
     return logic_input("hold", setting.vdd, 0, [(HOLD_ASSERT, 1), (HOLD_RELEASE, 0)]) + logic_input("rstb", setting.vdd, 0, [(HOLD_RELEASE / 2, 1)])
 
 
-def plateau_frequencies(time, clock, starts, length):
-    """Mean frequency of a clock over the settled part of each plateau."""
+def counted_frequency(time, clock, start, stop):
+    """Mean frequency of a clock from its rising edges between start and stop."""
     edges = measure.crossings(time, clock, clock.max() / 2, +1)
-    found = []
-    for start in starts:
-        inside = edges[(edges > start + SETTLE_IN_PLATEAU) & (edges < start + length)]
-        if len(inside) < 3:
-            raise ValueError(f"the clock stopped in the plateau from {start * 1e9:.2f} ns")
-        found.append((len(inside) - 1) / (inside[-1] - inside[0]))
-    return np.array(found)
+    inside = edges[(edges > start) & (edges < stop)]
+    if len(inside) < 3:
+        raise ValueError(f"the clock gave {len(inside)} edges from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def free_runs(setting, bodies, saved, chain):
+    """The open loop started from HOLD once for each body, side by side, and its CLKOUT frequency counted.
+
+    chain lists (name, near): the order in which the operating points are found, each from the one named near."""
+    stop = HOLD_RELEASE + START_SETTLE + COUNT_WINDOW
+    saved = ["v(clkout)"] + saved
+    paths = []
+    for name, near in chain:
+        body = bodies[name] + hold_and_reset(setting) + resting(setting, bias="xbias.")
+        lines = body + solve(setting, name, body, OPEN_LOOP_FILES, near) + deck.control(stop, COARSE_STEP, saved, f"{name}.txt")
+        paths.append(deck.write(setting, name, lines, OPEN_LOOP_FILES))
+    deck.run_all(setting, paths, workers=len(paths))
+    found = {}
+    for name in bodies:
+        data = deck.waves(setting, name, saved, stop)
+        found[name] = (counted_frequency(data["time"], data["v(clkout)"], stop - COUNT_WINDOW, stop), data)
+    return found
 
 
 # BAND NEAREST THE TARGET
 
 def band_search(setting):
     """Frequency at VMID for a spread of band codes, and the code nearest the target."""
-    starts = [HOLD_RELEASE + k * PLATEAU for k in range(len(BAND_CODES))]
-    stop = starts[-1] + PLATEAU
-    body = open_loop_core(setting, 1) + hold_and_reset(setting) + trim_and_select(setting, 0)
-    body += band_inputs(setting, list(zip(starts, BAND_CODES)))
-    saved = ["v(clkout)", "v(vmid)"]
-    path = deck.write(setting, "band", body + deck.control(stop, COARSE_STEP, saved, "band.txt"), OPEN_LOOP_FILES)
-    deck.run(setting, path)
-    data = deck.waves(setting, "band", saved, stop)
-    frequencies = plateau_frequencies(data["time"], data["v(clkout)"], starts, PLATEAU)
+    bodies = {f"band_{code}": open_loop_core(setting, 1) + trim_and_select(setting, 0) + band_inputs(setting, [(0, code)])
+              for code in BAND_CODES}
+    chain = [("band_32", None), ("band_16", "band_32"), ("band_0", "band_16"), ("band_48", "band_32"), ("band_63", "band_48")]
+    found = free_runs(setting, bodies, ["v(vmid)"], chain)
+    frequencies = np.array([found[name][0] for name in bodies])
     if np.any(np.diff(frequencies) <= 0):
         raise ValueError(f"band frequency is not monotonic in the code: {frequencies}")
     chosen = int(np.clip(round(float(np.interp(TARGET_HZ, frequencies, BAND_CODES))), 0, 63))
-    vmid = float(np.mean(data["v(vmid)"][data["time"] > starts[1]]))
+    vmid = float(np.mean(found[f"band_{BAND_CODES[0]}"][1]["v(vmid)"]))
     return chosen, frequencies, vmid
 
 
@@ -116,21 +131,27 @@ def band_search(setting):
 
 def tuning(setting, code):
     """f against VCTRL with the pump off, VCTRL from a bench source."""
-    starts = [HOLD_RELEASE + (k + 1) * PLATEAU for k in range(len(TUNING_VOLTS))]
-    stop = starts[-1] + PLATEAU
-    body = open_loop_core(setting, 0) + hold_and_reset(setting) + trim_and_select(setting, 0) + band_inputs(setting, [(0, code)])
-    points = [(0.0, TUNING_LEAD)]
-    for start, volts in zip(starts, TUNING_VOLTS):
-        points += [(start - 10e-12, points[-1][1]), (start + 10e-12, volts)]
-    body += [f"vvctrl_src vctrl_src 0 {deck.pwl(points)}", "rvctrl_src vctrl_src vctrl 10"]
-    saved = ["v(clkout)", "v(xclockgen.vring)", "i(vvdd)"]
-    path = deck.write(setting, "tuning", body + deck.control(stop, COARSE_STEP, saved, "tuning.txt"), OPEN_LOOP_FILES)
-    deck.run(setting, path)
-    data = deck.waves(setting, "tuning", saved, stop)
-    frequencies = plateau_frequencies(data["time"], data["v(clkout)"], starts, PLATEAU)
+    bodies = {}
+    for volts in TUNING_VOLTS:
+        source = [f"vvctrl_src vctrl_src 0 {volts}", "rvctrl_src vctrl_src vctrl 10"]
+        bodies[f"tuning_{int(round(volts * 1000))}"] = open_loop_core(setting, 0) + trim_and_select(setting, 0) + band_inputs(setting, [(0, code)]) + source
+    nearest = min(BAND_CODES, key=lambda one: abs(one - code))
+    chain = [("tuning_350", f"band_{nearest}"), ("tuning_275", "tuning_350"), ("tuning_200", "tuning_275"),
+             ("tuning_425", "tuning_350"), ("tuning_500", "tuning_425")]
+    found = free_runs(setting, bodies, ["v(xclockgen.vring)"], chain)
+    frequencies = np.array([found[name][0] for name in bodies])
     curve = measure.fit_curve(np.array(TUNING_VOLTS), frequencies, 2)
-    vring = float(np.mean(data["v(xclockgen.vring)"][data["time"] > starts[-1]]))
+    vring = float(np.mean(found[list(bodies)[-1]][1]["v(xclockgen.vring)"]))
     return curve, frequencies, vring
+
+
+def lock_point(setting, code, vctrl):
+    """The operating point of the open loop at the lock voltage, which the decks of the closed loop start from."""
+    body = open_loop_core(setting, 0) + trim_and_select(setting, 0) + band_inputs(setting, [(0, code)])
+    body += [f"vvctrl_src vctrl_src 0 {vctrl:.6f}", "rvctrl_src vctrl_src vctrl 10"]
+    body += logic_input("hold", setting.vdd, 0) + logic_input("rstb", setting.vdd, 0) + resting(setting, bias="xbias.")
+    near = min(TUNING_VOLTS, key=lambda volts: abs(volts - vctrl))
+    solve(setting, "lock", body, OPEN_LOOP_FILES, f"tuning_{int(round(near * 1000))}")
 
 
 def lock_voltage(curve):
@@ -158,8 +179,9 @@ def pump_fit(setting, vctrl, loads, delay=30e-12):
     body += loads + [f"vhold vhold_src 0 {vctrl:.5f}", "rhold vhold_src vctrl 10"]
     saved = ["v(refin)", "v(ref)", "v(fb)", "i(vhold)", "v(xdetector.up)", "v(xdetector.dn)"]
     stop = rising[-1] + 1 / FREF
-    state = starting_state(setting, "pump", body, ["detector.sp"], "xdetector.xpfd.")
-    path = deck.write(setting, "pump", body + state + deck.control(stop, FINE_STEP, saved, "pump.txt", uic=True), ["detector.sp"])
+    body += resting(setting, "xdetector.", "xdetector.xbias.")
+    state = solve(setting, "pump", body, ["detector.sp"], "lock", DETECTOR_PLACES)
+    path = deck.write(setting, "pump", body + state + deck.control(stop, FINE_STEP, saved, "pump.txt"), ["detector.sp"])
     deck.run(setting, path)
     data = deck.waves(setting, "pump", saved, stop)
     level = setting.vdd / 2
@@ -195,8 +217,9 @@ def behavioural_ring(curve, vdd, vctrl, first_fb):
     values = model.merged({"f0": measure.evaluate(curve, curve.centre), "k1": curve.coefficients[1],
                            "k2": curve.coefficients[2] if len(curve.coefficients) > 2 else 0.0, "v0": curve.centre, "vdd0": vdd})
     phase0 = model.ring_phase(values, vctrl, vdd, first_fb)
-    # FB edges are left to the error control: the marks placed for the digital pfd of the model stalled refbuf's steps
-    return model.ring_line(values, phase0, name="xring", nodes="vctrl vdd 0 ckmux fb_source") + " marked=0"
+    # FB edges are left to the error control: the marks placed for the digital pfd of the model stalled refbuf's steps.
+    # CKMUX is held low, since nothing reads it here and resolving it would set the time step.
+    return model.ring_line(values, phase0, name="xring", nodes="vctrl vdd 0 ckmux fb_source") + " marked=0 clocked=0"
 
 
 def settle(setting, curve, vctrl, delay, loads):
@@ -208,12 +231,13 @@ def settle(setting, curve, vctrl, delay, loads):
     body += static_logic(setting, {"pd": 0, "preset": 0, "en": 1} | {f"t{bit}": (TRIM >> bit) & 1 for bit in range(4)})
     body += loads + [behavioural_ring(curve, setting.vdd, vctrl, first + delay + START_ERROR), f"rfb fb_source fb {deck.REF_OHMS}"]
     # the default truncation tolerance let the step grow into REF edges until refbuf stopped with a time step too small
-    body += [f".ic v(xdetector.xlfilter.{FILTER_NODE})={vctrl:.6f}", ".option trtol=1"]
+    body += [f".ic v(vctrl)={vctrl:.6f} v(xdetector.xlfilter.{FILTER_NODE})={vctrl:.6f}", ".option trtol=1"]
     saved = ["v(ref)", "v(fb)", "v(vctrl)"]
     stop = rising[-1] + 0.5 / FREF
     files = ["detector.sp", "model_blocks.sp"]
-    state = starting_state(setting, "settle", body, files, "xdetector.xpfd.", {"vctrl": vctrl})
-    path = deck.write(setting, "settle", body + state + deck.control(stop, SETTLE_STEP, saved, "settle.txt", uic=True), files)
+    body += resting(setting, "xdetector.", "xdetector.xbias.")
+    state = solve(setting, "settle", body, files, "lock", DETECTOR_PLACES)
+    path = deck.write(setting, "settle", body + state + deck.control(stop, SETTLE_STEP, saved, "settle.txt"), files)
     deck.run(setting, path)
     data = deck.waves(setting, "settle", saved, stop)
     return phase_errors(setting, data), data
@@ -221,93 +245,154 @@ def settle(setting, curve, vctrl, delay, loads):
 
 # STARTING STATE OF DECKS WITH THE PFD
 
-IDLE_PFD = ["vpfd_up up vss 0", "vpfd_upb upb vss {vdd}", "vpfd_dn dn vss 0", "vpfd_dnb dnb vss {vdd}"]
-
-
 def node_voltages(path):
     return {node: float(volts) for node, volts in re.findall(r"(?m)^\.ic v\((\S+)\) = (\S+)$", path.read_text())}
 
 
-def starting_state(setting, name, body, includes, pfd_path, held=None):
-    """Node voltages for a run that starts with uic.
+RESTING_LOCK = threading.RLock()
+RESTING = {}  # node voltages of this process's own rest runs, by bench folder and block
+BIAS_CORE = ("ngate_mid", "ngate", "pgate", "beta_source", "p1_mid", "p2_mid", "pull_1", "pull_2", "pull_3", "start", "kick", "pdb")
 
-    The pfd has no DC solution in ngspice, so the operating point is found with its outputs held at their idle levels
-    by sources, and its own nodes come from a short run of the pfd alone from zero with REF and FB low. A plain operating
-    point ignores .ic, so the top-level nodes in held are tied to their voltages by sources for it, and keep them."""
-    detector = (deck.SPICE / "detector.sp").read_text()
-    idle = detector.replace("xpfd vdd vss ref fb up upb dn dnb pfd", "\n".join(IDLE_PFD))
-    if idle == detector:
-        raise ValueError("detector.sp no longer holds the pfd line that the operating point replaces")
-    (setting.folder / "detector_idle.sp").write_text(idle)
-    files = [setting.folder / "detector_idle.sp" if include == "detector.sp" else include for include in includes]
-    ties = [f"vtie{index} {node} 0 {volts:.6f}" for index, (node, volts) in enumerate((held or {}).items())]
-    path = deck.write(setting, f"{name}_op", body + ties + [".control", "op", f"wrnodev {name}_op.nodes", "echo bench done", ".endc"], files)
-    deck.run(setting, path)
-    nodes = node_voltages(setting.folder / f"{name}_op.nodes")
 
-    quiet = ["vvdd vdd 0 {vdd}", "xpfd vdd 0 ref fb up upb dn dnb pfd", "rref ref 0 300", "rfb fb 0 300"]
-    quiet += [f"c{node} {node} 0 5f" for node in ("up", "upb", "dn", "dnb")]
-    path = deck.write(setting, "pfd_idle", quiet + [".control", "tran 1p 2n uic", "wrnodev pfd_idle.nodes", "echo bench done", ".endc"])
-    deck.run(setting, path)
-    for node, volts in node_voltages(setting.folder / "pfd_idle.nodes").items():
-        if node.startswith("xpfd."):
-            nodes[pfd_path + node[len("xpfd."):]] = volts
-    nodes |= held or {}
+def rest_run(setting, name, body):
+    """Node voltages of a short run made once a bench run, by name."""
+    with RESTING_LOCK:
+        if (setting.folder, name) not in RESTING:
+            (setting.folder / f"{name}.nodes").unlink(missing_ok=True)
+            control = [".control", "tran 1p 2n uic" if name == "pfd_idle" else "op", f"wrnodev {name}.nodes", "echo bench done", ".endc"]
+            deck.run(setting, deck.write(setting, name, body + control))
+            RESTING[setting.folder, name] = node_voltages(setting.folder / f"{name}.nodes")
+    return RESTING[setting.folder, name]
+
+
+# The open loop's nodes as they are named in the decks that hold its blocks
+DETECTOR_PLACES = {"xbias.": "xdetector.xbias.", "xcpump.": "xdetector.xcpump.", "xlfilter.": "xdetector.xlfilter.",
+                   "xclockgen.xvtoi.": "xvtoi.", "xclockgen.xdac.": "xdac."}
+LOOP_PLACES = {"xbias.": "xpll.xdetector.xbias.", "xcpump.": "xpll.xdetector.xcpump.", "xlfilter.": "xpll.xdetector.xlfilter.",
+               "xclockgen.": "xpll.xclockgen."}
+SOLVED = {}  # operating points of this process's own decks, by bench folder and name
+
+
+def guess(setting, near, places=None):
+    """.nodeset lines from the operating point named near, its nodes renamed by places where the decks differ."""
+    if near is None:
+        return []
+    lines = []
+    for node, volts in SOLVED[setting.folder, near].items():
+        if node.endswith("_src"):
+            continue
+        if places is None:
+            lines.append(f".nodeset v({node})={volts:.6g}")
+            continue
+        for old, new in places.items():
+            if node.startswith(old):
+                lines.append(f".nodeset v({new}{node[len(old):]})={volts:.6g}")
+    return lines
+
+
+def solve(setting, name, body, includes, near=None, places=None):
+    """The operating point of a deck, and .nodeset lines that give it back to the deck's transient.
+
+    Newton strays into NaN in some decks and not in others that differ only in a band code or VCTRL, and which ones
+    fail moves with the first guess and with the shunt on every node, so the point is sought from a nearby solution,
+    then from nothing, then with a shunt ten times stronger (a few microvolts at the bias filter). The transient's
+    own operating point then starts on the solution and gives it again."""
+    control = [".control", "tran 1p 1p", f"wrnodev {name}_op.nodes", "echo bench done", ".endc"]
+    attempts = [guess(setting, near, places), [], guess(setting, near, places) + [".option rshunt=1e11"], [".option rshunt=1e11"]]
+    failures = []
+    for number, extra in enumerate(attempts):
+        (setting.folder / f"{name}_op.nodes").unlink(missing_ok=True)
+        try:
+            deck.run(setting, deck.write(setting, f"{name}_op{number}", body + extra + control, includes))
+        except RuntimeError as error:
+            failures.append(str(error))
+            continue
+        SOLVED[setting.folder, name] = node_voltages(setting.folder / f"{name}_op.nodes")
+        return guess(setting, name)
+    raise RuntimeError(f"no operating point for {name}: " + "; ".join(failures))
+
+
+def resting(setting, pfd=None, bias=None):
+    """.ic lines that hold the pfd at rest and the bias core at its operating point while ngspice solves the rest.
+
+    The pfd alone has no DC solution in ngspice, so its node voltages come from a short run of the pfd from zero with
+    REF and FB low. The beta multiplier sent Newton to NaN at some band codes and VCTRL levels, so its core is held at
+    the operating point of the bias alone; the filtered gates are left free, since gate leakage through the 560 kOhm
+    filter sets them. A run started with uic instead leaves the devices' internal nodes at zero, and the kick moves
+    the bias filter, which takes microseconds to recover and shifts the ring by a few percent."""
+    nodes = {}
+    if pfd is not None:
+        quiet = ["vvdd vdd 0 {vdd}", "xpfd vdd 0 ref fb up upb dn dnb pfd", "rref ref 0 300", "rfb fb 0 300"]
+        quiet += [f"c{node} {node} 0 5f" for node in ("up", "upb", "dn", "dnb")]
+        for node, volts in rest_run(setting, "pfd_idle", quiet).items():
+            if node.startswith("xpfd.") or node in ("up", "upb", "dn", "dnb"):
+                nodes[pfd + node] = volts
+    if bias is not None:
+        alone = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibvi vmid bias", "vcp ibcp 0 {vdd/2}", "vctrl vctrl 0 {vdd/2}"]
+        alone += static_logic(setting, {"pd": 0}) + bias_loads(BAND_CODES[len(BAND_CODES) // 2], RING_OHMS)
+        voltages = rest_run(setting, "bias_alone", alone)
+        nodes |= {bias + node: voltages[f"xbias.{node}"] for node in BIAS_CORE}
     return deck.initial(nodes)
 
 
 # TEN REFERENCE CYCLES ON TRANSISTORS
 
-PRE_ROLL = 3  # REF edges placed on the open-loop FB edges before the ten cycles
+PRE_ROLL = 1  # REF edges before the ten cycles, the first on the open run's FB edge
 CYCLES = 10
 STEP_CYCLE = 4  # first of the ten cycles whose REF edge is moved
 REF_STEP = 20e-12
 SELECT = ["sel4", "sel3", "sel2", "sel1", "sel0"]
+FIRST_FB = 1.2e-9  # earliest FB edge that the reference is placed on, well after the pump is enabled
 
 
-def transistor_deck(setting, name, code, vctrl, enable, rising, stop, state=None):
-    """The whole loop on transistors, SEL from the RTL through d_cosim with spread off."""
+def transistor_deck(setting, name, code, vctrl, enable, rising, stop):
+    """The whole loop on transistors, SEL from the RTL through d_cosim with spread off.
+
+    Every run starts from the same operating point with the pump off and REFIN low, so FB keeps the open run's edges
+    until the first REF edge: the divider's TSPC nodes have more than one DC solution, and a deck that differs at time
+    zero can land on another."""
     body = pll_instance() + ["vlogic vdl 0 {vdd}", f"xselect vdl 0 ref rstb spread {' '.join(SELECT)} select_cosim"]
     body += hold_and_reset(setting) + trim_and_select(setting) + band_inputs(setting, [(0, code)])
-    body += static_logic(setting, {"pd": 0, "preset": 0, "en": enable, "cal": 0, "spread": 0})
+    body += static_logic(setting, {"pd": 0, "preset": 0, "cal": 0, "spread": 0})
+    body += logic_input("en", setting.vdd, 0, [(EN_ON, 1)] if enable else [])
     body += reference_input("refin", rising, setting.vdd) if len(rising) else logic_input("refin", setting.vdd, 0)
-    body += [f".ic v(xpll.xdetector.xlfilter.{FILTER_NODE})={vctrl:.6f}", ".option klu"]
+    body += [f".ic v(vctrl)={vctrl:.6f} v(xpll.xdetector.xlfilter.{FILTER_NODE})={vctrl:.6f}", ".option klu"]
     saved = ["v(ref)", "v(fb)", "v(ckmux)", "v(clkout)", "v(vctrl)", "i(vvdd)"] + [f"v({bit})" for bit in SELECT]
     files = LOOP_FILES + ["select_cosim.sp"]
-    if state is None:
-        state = starting_state(setting, name, body, files, "xpll.xdetector.xpfd.", {"vctrl": vctrl})
-    path = deck.write(setting, name, body + state + deck.control(stop, FINE_STEP, saved, f"{name}.txt", uic=True), files)
-    return path, saved, state
+    body += resting(setting, "xpll.xdetector.", "xpll.xdetector.xbias.")
+    if name == "open":
+        state = solve(setting, "open", body, files, "lock", LOOP_PLACES)
+    else:
+        state = guess(setting, "open")
+    path = deck.write(setting, name, body + state + deck.control(stop, FINE_STEP, saved, f"{name}.txt"), files)
+    return path, saved
 
 
-def open_loop_edges(setting, code, vctrl):
-    """FB rising edges of the transistor loop with the pump off, and the starting state that the closed runs share.
-
-    The divider's operating point is not unique, so every run starts from this one state to keep FB where it was."""
-    stop = HOLD_RELEASE + (PRE_ROLL + 1) / FREF + 1e-9
-    path, saved, state = transistor_deck(setting, "open", code, vctrl, 0, [], stop)
+def open_loop_edge(setting, code, vctrl):
+    """The first FB rising edge after FIRST_FB with the pump off, and the CKMUX frequency from then on."""
+    stop = HOLD_RELEASE + 1.25 / FREF
+    path, saved = transistor_deck(setting, "open", code, vctrl, 0, [], stop)
     deck.run(setting, path)
     data = deck.waves(setting, "open", saved, stop)
     edges = measure.crossings(data["time"], data["v(fb)"], setting.vdd / 2, +1)
-    if len(edges) < PRE_ROLL + 1:
-        raise ValueError(f"the open loop gave {len(edges)} FB edges, {PRE_ROLL + 1} needed")
-    return edges, state
+    edges = edges[edges > FIRST_FB]
+    if not len(edges):
+        raise ValueError(f"the open loop gave no FB edge between {FIRST_FB * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return float(edges[0]), counted_frequency(data["time"], data["v(ckmux)"], FIRST_FB, stop)
 
 
-def reference_edges(fb_edges, delay, step):
-    """REFIN rising edges: on the open-loop FB edges first, then periodic, moved by step from STEP_CYCLE on."""
-    placed = list(fb_edges[:PRE_ROLL])
-    for cycle in range(CYCLES):
-        placed.append(fb_edges[PRE_ROLL - 1] + (cycle + 1) / FREF + (step if cycle >= STEP_CYCLE else 0.0))
-    return np.array(placed) - delay
+def reference_edges(first_fb, delay, step):
+    """REFIN rising edges: the first on the open run's FB edge, then periodic, moved by step from STEP_CYCLE on."""
+    cycles = np.arange(PRE_ROLL + CYCLES)
+    return first_fb + cycles / FREF + np.where(cycles >= PRE_ROLL + STEP_CYCLE, step, 0.0) - delay
 
 
-def closed_runs(setting, code, vctrl, delay, fb_edges, state):
-    """The ten cycles with and without the REF step, side by side, from the open run's starting state."""
+def closed_runs(setting, code, vctrl, delay, first_fb):
+    """The ten cycles with and without the REF step, side by side."""
     runs = {}
     for name, step in (("closed", 0.0), ("step", REF_STEP)):
-        rising = reference_edges(fb_edges, delay, step)
-        path, saved, _ = transistor_deck(setting, name, code, vctrl, 1, rising, rising[-1] + 1e-9, state)
+        rising = reference_edges(first_fb, delay, step)
+        path, saved = transistor_deck(setting, name, code, vctrl, 1, rising, rising[-1] + 1e-9)
         runs[name] = (path, saved, rising[-1] + 1e-9)
     deck.run_all(setting, [path for path, _, _ in runs.values()])
     return {name: deck.waves(setting, name, saved, stop) for name, (_, saved, stop) in runs.items()}
@@ -364,10 +449,9 @@ def phases_core(setting, code, walked=False):
 def operating_point(setting, code):
     """Node voltages with the ring free and HOLD low, for the runs that start from a planted ring state."""
     body = phases_core(setting, code) + logic_input("hold", setting.vdd, 0) + logic_input("rstb", setting.vdd, 0)
-    body += [".control", "op", "wrnodev nodes.txt", "echo bench done", ".endc"]
-    path = deck.write(setting, "phases_op", body, OPEN_LOOP_FILES)
-    deck.run(setting, path)
-    return node_voltages(setting.folder / "nodes.txt")
+    body += resting(setting, bias="xbias.")
+    solve(setting, "phases", body, OPEN_LOOP_FILES, f"band_{min(BAND_CODES, key=lambda one: abs(one - code))}")
+    return SOLVED[setting.folder, "phases"]
 
 
 def tap_edges(data, level, after):
@@ -384,6 +468,10 @@ def tap_edges(data, level, after):
 
 
 def start_runs(setting, code, nodes):
+    """The ring from planted states, started with uic from the operating point with the ring nodes replaced.
+
+    ngspice found no operating point with seeded ring levels held by .ic. The uic start moves the bias filter and so
+    the ring's frequency a little over the run, which the phase law, read against the ring's own period, does not see."""
     vring = nodes.get("xclockgen.vring", setting.vdd / 2)
     saved = [tap(step) for step in range(STEPS)]
     decks = []
@@ -417,32 +505,34 @@ def step_of(old, new):
     return ((min(new, 21) % STEPS) - (min(old, 21) % STEPS) + 10) % STEPS - 10
 
 
-def walk_probe(setting, code, nodes):
-    """First FB rising edges after the ring starts, with the select at 0, to place the walk's select changes."""
-    stop = HOLD_RELEASE + 4 * NDIV / LOCK_HZ + 1e-9
-    body = phases_core(setting, code) + hold_and_reset(setting) + deck.initial(nodes)
-    path = deck.write(setting, "walk_probe", body + deck.control(stop, WALK_STEP, ["v(fb)"], "walk_probe.txt", uic=True), OPEN_LOOP_FILES)
+def walk_probe(setting, code):
+    """First FB rising edges after the ring starts, with the select at 0, to place the walk's select changes.
+
+    Every piece of the walk starts with the select at 0 too, so that it starts from the same operating point: the
+    divider's TSPC nodes have more than one DC solution."""
+    stop = HOLD_RELEASE + 2.25 * NDIV / LOCK_HZ
+    body = phases_core(setting, code) + hold_and_reset(setting) + resting(setting, bias="xbias.") + guess(setting, "phases")
+    path = deck.write(setting, "walk_probe", body + deck.control(stop, WALK_STEP, ["v(fb)"], "walk_probe.txt"), OPEN_LOOP_FILES)
     deck.run(setting, path)
     data = deck.waves(setting, "walk_probe", ["v(fb)"], stop)
     edges = measure.crossings(data["time"], data["v(fb)"], setting.vdd / 2, +1)
     return float(edges[0]), float(np.median(np.diff(edges)))
 
 
-def walk_piece(setting, code, first, periods, nodes, start, period):
+def walk_piece(setting, code, first, periods, start, period):
     """Part of the select walk, SEL moving just after each predicted FB rising edge."""
     name = f"walk_{first}"
     codes = WALK[first:first + periods]
-    edges, changes = [start], []
+    edges, changes = [start], [(HOLD_RELEASE, codes[0])]
     for index in range(1, len(codes)):
         changes.append((edges[-1] + SELECT_DELAY, codes[index]))
         edges.append(edges[-1] + period * (1 + step_of(codes[index - 1], codes[index]) / (NDIV * STEPS)))
     stop = edges[-1] + period + 0.5e-9
     body = phases_core(setting, code, walked=True) + hold_and_reset(setting)
     for bit in range(5):
-        body += logic_input(f"sel{bit}", setting.vdd, (codes[0] >> bit) & 1, [(time, (new >> bit) & 1) for time, new in changes])
-    body += deck.initial(nodes)
+        body += logic_input(f"sel{bit}", setting.vdd, 0, [(time, (new >> bit) & 1) for time, new in changes])
     saved = ["v(ckmux)", "v(fb)", tap(0)] + [f"v({bit})" for bit in SELECT]
-    body += deck.control(stop, WALK_STEP, saved, f"{name}.txt", uic=True)
+    body += resting(setting, bias="xbias.") + guess(setting, "phases") + deck.control(stop, WALK_STEP, saved, f"{name}.txt")
     return deck.write(setting, name, body, OPEN_LOOP_FILES), saved, stop
 
 
@@ -468,9 +558,9 @@ def walk_figures(setting, data):
     return pulse, counted, codes, np.array(offsets)
 
 
-def walk(setting, code, nodes):
-    start, period = walk_probe(setting, code, nodes)
-    pieces = [walk_piece(setting, code, first, periods, nodes, start, period) for first, periods in WALK_PIECES]
+def walk(setting, code):
+    start, period = walk_probe(setting, code)
+    pieces = [walk_piece(setting, code, first, periods, start, period) for first, periods in WALK_PIECES]
     deck.run_all(setting, [path for path, _, _ in pieces], workers=len(pieces))
     pulses, counts, codes, offsets = [], 0, set(), []
     for path, saved, stop in pieces:
@@ -499,7 +589,7 @@ def phases(setting):
     code, _, _ = band_search(setting)
     nodes = operating_point(setting, code)
     with ThreadPoolExecutor(1) as pool:
-        walking = pool.submit(walk, setting, code, nodes)
+        walking = pool.submit(walk, setting, code)
         figures = start_runs(setting, code, nodes)
         figures += walking.result()
     laws = [value for name, value, _ in figures if name.endswith("_law_lsb")]
@@ -519,15 +609,20 @@ def loop(setting):
     curve, _, _ = tuning(setting, code)
     vctrl = lock_voltage(curve)
     loads = bias_loads(code, RING_OHMS)
-    pump = pump_fit(setting, vctrl, loads)
+    lock_point(setting, code, vctrl)
+    resting(setting, "", "")
+    with ThreadPoolExecutor(1) as pool:
+        opened = pool.submit(open_loop_edge, setting, code, vctrl)
+        pump = pump_fit(setting, vctrl, loads)
+        first_fb, ckmux = opened.result()
     delay = pump["delay"]
     figures += [("band_code", code, "band search at VMID"), ("vctrl_lock_v", vctrl, "tuning fit"),
                 ("kvco_mhz_per_v", measure.slope(curve, vctrl) / 1e6, "tuning fit")]
+    figures.append(("open_ckmux_error_ppm", (ckmux / LOCK_HZ - 1) * 1e6, "transistor open run at the fitted lock voltage, pump off"))
 
     with ThreadPoolExecutor(1) as pool:
         settling = pool.submit(settle, setting, curve, vctrl, delay, loads)
-        fb_edges, state = open_loop_edges(setting, code, vctrl)
-        runs = closed_runs(setting, code, vctrl, delay, fb_edges, state)
+        runs = closed_runs(setting, code, vctrl, delay, first_fb)
         errors, _ = settling.result()
     figures += [("settle_start_error_ps", abs(errors[0]), SETTLE_RUN), ("settle_wander_ps", measure.wander_ps(errors, 20), SETTLE_RUN),
                 ("icp_up_ua", pump["iup"] * 1e6, "pump fit"), ("icp_down_ua", pump["idn"] * 1e6, "pump fit"),
@@ -572,10 +667,11 @@ def full_loop(setting, nanoseconds):
     code, _, _ = band_search(setting)
     curve, _, _ = tuning(setting, code)
     vctrl = lock_voltage(curve)
+    lock_point(setting, code, vctrl)
     delay = pump_fit(setting, vctrl, bias_loads(code, RING_OHMS))["delay"]
-    fb_edges, state = open_loop_edges(setting, code, vctrl)
-    rising = fb_edges[0] - FULL_START_ERROR - delay + np.arange(0, nanoseconds * 1e-9 * FREF) / FREF
-    path, saved, _ = transistor_deck(setting, "full", code, vctrl, 1, rising, rising[-1] + 1e-9, state)
+    first_fb, _ = open_loop_edge(setting, code, vctrl)
+    rising = first_fb - FULL_START_ERROR - delay + np.arange(0, nanoseconds * 1e-9 * FREF) / FREF
+    path, saved = transistor_deck(setting, "full", code, vctrl, 1, rising, rising[-1] + 1e-9)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     deck.run(setting, path, timeout=48 * 3600)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -610,7 +706,9 @@ def main():
     args = parser.parse_args()
     setting = deck.Setting.from_environment(args.corner, deck.ROOT / "build" / "run" / args.bench / (args.corner or "tt"))
     chosen = {"phases": phases, "loop": loop, "tuning": tuning_figures, "full": lambda one: full_loop(one, args.nanoseconds)}
-    report(chosen[args.bench](setting))
+    figures = chosen[args.bench](setting)
+    used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    report(figures + [("cpu_minutes", used / 60, f"this bench at {setting.corner}, every ngspice run and the script")])
     return 0
 
 

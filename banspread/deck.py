@@ -85,7 +85,9 @@ def code_bits(code, width):
 
 def write(setting, name, body, includes=()):
     """A deck with the corner header, the leaf cells and the upper levels that it names."""
-    lines = [f"* banspread {name} at {setting.corner}", setting.header.strip(), f".include {setting.netlist}"]
+    # A 1 TOhm shunt on every node lets Newton find the operating point directly: without it the beta multiplier
+    # went to NaN at some VCTRL levels and every stepping method failed.
+    lines = [f"* banspread {name} at {setting.corner}", setting.header.strip(), ".option rshunt=1e12", f".include {setting.netlist}"]
     lines += [f".include {include if Path(include).is_absolute() else SPICE / include}" for include in includes]
     path = setting.folder / f"{name}.sp"
     path.write_text("\n".join(lines + list(body) + [".end"]) + "\n")

@@ -25,9 +25,12 @@ def finish(figure, axes, out, xlabel, ylabel, title, legend=False):
 
 
 def tuning_curve(folder, out):
-    data = measure.read_wrdata(folder / "tuning.txt", ["v(clkout)", "v(xclockgen.vring)", "i(vvdd)"])
-    starts = [bench.HOLD_RELEASE + (k + 1) * bench.PLATEAU for k in range(len(bench.TUNING_VOLTS))]
-    frequencies = bench.plateau_frequencies(data["time"], data["v(clkout)"], starts, bench.PLATEAU)
+    stop = bench.HOLD_RELEASE + bench.START_SETTLE + bench.COUNT_WINDOW
+    frequencies = []
+    for volts in bench.TUNING_VOLTS:
+        data = measure.read_wrdata(folder / f"tuning_{int(round(volts * 1000))}.txt", ["v(clkout)", "v(xclockgen.vring)"])
+        frequencies.append(bench.counted_frequency(data["time"], data["v(clkout)"], stop - bench.COUNT_WINDOW, stop))
+    frequencies = np.array(frequencies)
     curve = measure.fit_curve(np.array(bench.TUNING_VOLTS), frequencies, 2)
     grid = np.linspace(curve.low, curve.high, 100)
     figure, axes = plt.subplots(figsize=(5, 3.2))

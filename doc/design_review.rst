@@ -124,3 +124,70 @@ Cases of the second reading
      - medium
      - The first synchroniser stage samples on the falling edge of REF.
      - Not built yet: lock_detect, pending.
+
+Findings of the review of the first loop
+----------------------------------------
+
+These come from a reading of the first closed loop (netlists, benches and recorded figures) and from a
+clean-clone CI run of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The ring draws 305 uA (0.21 mW), about 9 ps rms in this loop at FOM -152 dBc/Hz against 5.
+     - high
+     - Not yet fixed: ring, vtoi output, DAC and tap buffer inputs scaled together for about 2 mW.
+     - Pending: random_jitter in the ``blocks`` bench and the ring line of the noise budget.
+   * - 11
+     - The bands stop near 3.92 GHz at ss.
+     - high
+     - Not yet fixed: less VRING per GHz and a wider DAC span.
+     - Pending: band_high, band_overlap and spread_headroom at every corner. The ``loop`` bench at ss
+       stops with no 4 GHz lock point.
+   * - 12
+     - The bias filter (560 kOhm on the IBDAC mirror gate) adds a noise plateau of 11 to 22 ps rms.
+     - high
+     - Not yet fixed: a corner near 16 kHz with a start-up bypass, or another reference for the DAC.
+     - Pending: the bias line of the noise budget.
+   * - 13
+     - Kvi is set by vtoi's mirrors with a 15 to 40 % sigma, which the trim never sees.
+     - medium
+     - Not yet fixed.
+     - Pending: bandwidth after trim over ten mismatch seeds.
+   * - 14
+     - 2-fin tap buffer inputs give 2.8 ps a tap and break 0.6 LSB of DNL in most seeds.
+     - high
+     - Not yet fixed: 16 fins or more in stage 1, its load taken out of the ring's fixed capacitor.
+     - Pending: the ``dnl`` bench.
+   * - 15
+     - The held ring fights its own inverters and pulls VRING down while HOLD is high.
+     - medium
+     - Not yet fixed.
+     - Pending: starts from HOLD under ten mismatch seeds in the ``phases`` bench.
+   * - 16
+     - The phase mux holds 764 of the loop's 1,300 devices and sets the simulation cost.
+     - medium
+     - MUXFIX
+     - MUXCOVER
+   * - 17
+     - The pfd has no DC solution, and the open loop has none at ff.
+     - medium
+     - No bench starts with uic now (a uic start moved the bias filter and put the ring 1.6 % off its
+       fit). ``.ic`` holds the pfd at rest and the bias core while ngspice solves the rest of each deck,
+       with a 1 TOhm ``rshunt``. The pfd's own cause is not found.
+     - Every deck of the ``phases`` and ``loop`` benches at tt starts from its operating point.
+       Pending: the pfd's cause and the operating point at ff.
+   * - 18
+     - The phases and loop benches ran past their minutes in CI, so signoff passed none of its items.
+     - high
+     - The frequency runs of the band search and tuning fit go side by side, each from its own operating
+       point. The ten transistor cycles start from the open run's operating point with one pre-roll cycle
+       in place of three, and the pump fit runs beside the open run. Each bench prints its CPU minutes.
+     - The CI run recorded in the README, with each bench's minutes from its report.

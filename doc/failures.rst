@@ -92,9 +92,40 @@ Pump charge depending on the time step
    ``dac_bridge`` posts no time point at the end of its ramp, which put about 0.2 ps on each pump pulse.
    Fix: a 1 ps bridge ramp followed by an RC that sets the edge.
 
+Benches
+-------
+
+Ring slow after a uic start
+   In the loop bench's transistor runs the ring ran 1.6 % slow against its tuning fit: at the fitted lock
+   voltage of 0.413 V the open run gave an FB period of 4.064 ns, so the ten cycles started far from lock
+   (``make loop-tt`` at tt, started with uic). Cause: the runs started with uic from the node voltages of an
+   operating point, and ``wrnodev`` writes no internal device nodes, so those started at zero. The kick moved
+   the bias filter node (560 kOhm and 1.5 pF), which takes microseconds to recover. The same tuning deck ran at
+   250 ps from its operating point and at 262 ps from uic. Fix: no run starts with uic. ``.ic`` holds only the
+   pfd at rest (from a short run of the pfd alone) and the bias core while ngspice solves the rest of the deck.
+
+Operating point lost to NaN
+   Started from their own operating points, the tuning runs at 0.2, 0.35 and 0.5 V failed with every node of
+   the bias at NaN after gmin and source stepping, and with ``rshunt`` the band run at code 63 failed the same
+   way. Cause: Newton strays into a region where the beta multiplier's devices give NaN. Fix: a 1 TOhm
+   ``rshunt`` on every node and the bias core held by ``.ic`` at the operating point of the bias alone, which
+   converges. Note that the filtered bias gates are left free, because gate leakage through the 560 kOhm
+   filter sets them.
+
+Tuning curve read before vtoi settled
+   The tuning run stepped VCTRL every 1.8 ns and counted after 0.6 ns. vtoi answers a step with a lag of about
+   1.5 ns, so the curve was not monotonic (3.956 GHz at 0.2 V, 3.933 GHz at 0.275 V) and its lock voltage
+   missed 4 GHz. Fix: one run for each VCTRL point and band code, side by side, each from its own operating
+   point, counted from 1.5 ns after HOLD falls. The same holds for the band search.
+
 Simulation time
 ---------------
 
 The first phase_mux holds 764 devices, so the whole loop holds about 1,300 and runs at roughly 20 to
 40 s of one core for each nanosecond. The benches use a 2 ps maximum step where only frequency is read
 and split the mux walk into three runs side by side.
+
+The settling run takes about 17 minutes of one core at tt, and holding the behavioural CKMUX low made no
+measurable difference (16.7 and 17.3 minutes in two runs on a shared machine): its 5 ps step limit sets the
+time. A 10 or 20 ps limit stops at the first REF edge with a time step too small in refbuf, although refbuf
+alone runs at 20 ps.

@@ -25,6 +25,7 @@ module oscillator(VCTRL, VDD, VSS, CKMUX, FB);
     parameter real overshoot = 10e-15 from (0:inf);
     parameter real window = 2e-12 from (0:inf);
     parameter integer marked = 1 from [0:1];            // 0 leaves FB edges to the error control, for transistor detectors
+    parameter integer clocked = 1 from [0:1];           // 0 holds CKMUX low, for runs that read FB alone
 
     real tau, run, dv, frequency, cycles, divided, rate, until, bound, afb, ack;
 
@@ -44,7 +45,7 @@ module oscillator(VCTRL, VDD, VSS, CKMUX, FB);
         divided = (cycles - delay * f0) / ndiv;
         ack = ln(4.0) / (`M_TWO_PI * f0 * tedge);
         afb = ack * ndiv;
-        V(CKMUX, VSS) <+ 0.5 * V(VDD, VSS) * (1.0 + tanh(ack * sin(`M_TWO_PI * cycles)));
+        V(CKMUX, VSS) <+ clocked * 0.5 * V(VDD, VSS) * (1.0 + tanh(ack * sin(`M_TWO_PI * cycles)));
         V(FB, VSS) <+ 0.5 * V(VDD, VSS) * (1.0 + tanh(afb * sin(`M_TWO_PI * divided)));
 
         // TIME POINT ON EVERY FB RISING EDGE

@@ -1,9 +1,11 @@
 * OSCILLATOR, MUX AND DIVIDER
 .subckt model_ring VCTRL VDD VSS CKMUX FB f0=4e9 k1=800e6 k2=0 v0=0.35 kvdd=0 vdd0=0.7
 + ndiv=16 sel=0 phase0=0 delay=0 tedge=18p marked=1
++ clocked=1
 Nring VCTRL VDD VSS CKMUX FB ring
 .model ring oscillator f0={f0} k1={k1} k2={k2} v0={v0} kvdd={kvdd} vdd0={vdd0}
 + ndiv={ndiv} sel={sel} phase0={phase0} delay={delay} tedge={tedge} marked={marked}
++ clocked={clocked}
 .ends model_ring
 
 * REFERENCE WITH A PHASE STEP

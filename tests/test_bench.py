@@ -13,19 +13,19 @@ def square(frequencies, plateau, start, step=1e-12):
     return time, (np.sin(2 * np.pi * phase) > 0).astype(float)
 
 
-# PLATEAUS
+# COUNTED FREQUENCY
 
-def test_plateau_frequencies_read_each_step():
+def test_counted_frequency_reads_each_step():
     time, volts = square([3.0e9, 4.0e9, 5.0e9], 1.8e-9, 0.6e-9)
-    found = bench.plateau_frequencies(time, volts, [0.6e-9, 2.4e-9, 4.2e-9], 1.8e-9)
+    found = [bench.counted_frequency(time, volts, start + 0.3e-9, start + 1.8e-9) for start in (0.6e-9, 2.4e-9, 4.2e-9)]
     assert found == pytest.approx([3.0e9, 4.0e9, 5.0e9], rel=0.02)
 
 
-def test_plateau_with_a_stopped_clock_fails():
+def test_counted_frequency_of_a_stopped_clock_fails():
     time, volts = square([4.0e9], 1.8e-9, 0.0)
     volts[time > 1.0e-9] = 0.0
     with pytest.raises(ValueError):
-        bench.plateau_frequencies(time, volts, [0.0, 1.0e-9], 0.9e-9)
+        bench.counted_frequency(time, volts, 1.0e-9, 1.8e-9)
 
 
 # LOCK VOLTAGE
@@ -87,14 +87,14 @@ def test_walk_holds_every_code_and_every_step():
 # REFERENCE EDGES
 
 def test_reference_step_moves_only_the_late_cycles():
-    feedback = np.array([10e-9, 14e-9, 18e-9, 22e-9])
-    plain = bench.reference_edges(feedback, 30e-12, 0.0)
-    moved = bench.reference_edges(feedback, 30e-12, 20e-12)
-    assert plain[:bench.PRE_ROLL] == pytest.approx(feedback[:bench.PRE_ROLL] - 30e-12)
+    plain = bench.reference_edges(10e-9, 30e-12, 0.0)
+    moved = bench.reference_edges(10e-9, 30e-12, 20e-12)
+    assert len(plain) == bench.PRE_ROLL + bench.CYCLES
+    assert plain[0] == pytest.approx(10e-9 - 30e-12)
     difference = moved - plain
     assert difference[:bench.PRE_ROLL + bench.STEP_CYCLE] == pytest.approx(0.0, abs=1e-18)
     assert difference[bench.PRE_ROLL + bench.STEP_CYCLE:] == pytest.approx(20e-12)
-    assert np.diff(plain[bench.PRE_ROLL - 1:]) == pytest.approx(1 / bench.FREF)
+    assert np.diff(plain) == pytest.approx(1 / bench.FREF)
 
 
 # SOURCES

@@ -17,36 +17,14 @@ block is designed at transistor level on the kit's BSIM-CMG models.
 
 First cut, every analog block on transistors, typical corner (tt, 0.7 V, 25 C). Each figure names the
 run that made it and whether it comes from the schematic, the model or an estimate. Nothing is drawn, so
-nothing is extracted.
+nothing is extracted. "Loop bench, tt" is `make loop-tt` (`python3 -m banspread.bench loop --corner tt`)
+and "phases bench, tt" is `make phases-tt`, both run on the committed design.
 
-| figure | value | limit | run | source |
-| --- | --- | --- | --- | --- |
-| phase-law error, worst of 4 starts after HOLD | 0.017 LSB | at most 0.15 | phases bench, tt | schematic |
-| phase-law error before HOLD, starts in modes 8 and 14 | 10.5 and 10.3 LSB | (shows the wrong mode) | phases bench, tt | schematic |
-| narrowest CKMUX pulse, steps -3 to +2 and every code | 93.4 ps | at least 60 | phases bench, tt | schematic |
-| CKMUX cycles miscounted over the walk | 0 | | phases bench, tt | schematic |
-| CKMUX phase less the selected step, spread over the walk | 0.062 LSB | | phases bench, tt | schematic |
-| settling run: FB - REF at the start, peak-to-peak over the last 20 of 375 cycles | 54.1 ps, 0.001 ps | at least 50, at most 5 | loop bench settling run, tt, `make loop-tt` from a clean clone | transistor detector, pump, filter, bias; fitted behavioural oscillator |
-| settling run: static FB - REF after 1.5 us | -9.6 ps | | same run | as above |
-| tuning fit at the band nearest 3.99 GHz: VCTRL for 4 GHz, Kvco | 0.413 V, 720 MHz/V | | loop bench tuning run, tt | schematic |
-| pump fit: up and down current, reset overlap | 49.1 uA, 49.6 uA, 36.9 ps | | loop bench pump run, tt | schematic |
-| ten transistor cycles: count, correction, spur, power, model agreement | not yet measured | see signoff/pending | loop bench transistor run, tt | schematic |
-| band at 0.35 V nearest 4 GHz, Kvco, band step | code 26, 3.996 GHz, 734 MHz/V, 37.8 MHz | | benches/tuning_tb.sp, tt | schematic |
-| pump window (up and down within 10 %), T = 5 | 0.02 to 0.615 V | | benches/cpump_tb.sp, tt | schematic |
-| pfd reset overlap | 36.5 ps | 30 to 50 | benches/pfd_tb.sp, tt | schematic |
-| divider ratio for k = -3 to +2 | 16 + k/21 within 0.005 LSB | | benches/divider_tb.sp, tt | schematic |
-| ring at 4 GHz: current, VRING | 305 uA, 0.356 V | | benches/ring_tb.sp, tt | schematic |
-| loop unity-gain frequency, phase margin (nominal values) | 3.79 MHz, 64.5 deg with sampling delay | | python3 -m banspread.model linear | model |
+RESULTS_TABLE
 
 At ss the first-cut bands stop near 3.92 GHz, so the loop bench finds no 4 GHz lock point there, and at ff
-ngspice finds no operating point for the open loop; both stand in `signoff/pending`. The phases bench at ss
-gives 0.036 LSB and 104 ps.
-
-The ten transistor reference cycles do not yet give figures: in the recorded run the open-loop and closed
-runs each found their own operating point of the divider, whose TSPC nodes have no unique DC solution, so
-the closed runs started out of lock. The runs now share one starting state; that change has not yet run
-whole. Rows not met or not built yet are listed, with their reasons, in `signoff/pending`. CI prints that
-list.
+ngspice finds no operating point for the open loop. Rows not met or not built yet are listed, with their
+reasons, in `signoff/pending`. CI prints that list.
 
 ## Using it
 
@@ -62,7 +40,8 @@ Two commands set everything up from a clean clone:
 | `make loop-tt` | builds the netlists, model and RTL, then runs the loop bench at tt and prints its figures |
 | `make test` | builds everything and runs the tests (pytest) |
 
-`bash .ci/run` does both and then runs `signoff run signoff/banspread.toml` whole. A whole run took 52 minutes on the 8 cores here, with other simulations sharing the machine, which is over the 45 minute aim; most of it is the loop bench's ten transistor cycles and the mux walk of the phases bench.
+`bash .ci/run` installs the Python packages, does both builds and tests, and then runs
+`signoff run signoff/banspread.toml` whole. CI_TIME
 
 Other targets: `make phases-tt` runs the phases bench at tt, `make loop-full` runs the whole loop on
 transistors from a 50 ps phase error (long, see doc/full_loop.rst), `make plots` redraws the figures in
