@@ -53,8 +53,9 @@ $(BUILD)/netlist/cells.spice: $(NETLISTS)
 	@mkdir -p $(@D)
 	cat /dev/null $^ > $@
 
-# xschem needs a writable ~/.xschem, and drops runs started together unless undo is kept in memory
-$(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/sym/*.sym) xschem/xschemrc
+# xschem needs a writable ~/.xschem, and drops runs started together unless undo is kept in memory.
+# Subcells sit in xschem/sym beside their symbols, so only their parents netlist them and cells.spice holds each once.
+$(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/sym/*.sym xschem/sym/*.sch) xschem/xschemrc
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x -o $(@D) --tcl 'set undo_type memory' $<
 	@test -s $@ && grep -q '^\.subckt $*' $@

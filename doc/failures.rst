@@ -54,6 +54,36 @@ Bias current twice the aim
    The beta multiplier gave 18 uA, not 10 uA, because it runs in moderate inversion. Fix: Rbeta from
    7 kOhm to 11.3 kOhm.
 
+Phase mux
+---------
+
+Flat slice bus too slow
+   With all 21 slices driving one node through three-device stacks, the node rose 0.3 V in 100 ps at tt.
+   Cause: the node carried the drains of all 21 slices, so each stack mostly charged its own load. Fix: two
+   levels. Each slice drives one of four column buses (six drains, with a dummy drain in row 5 of columns
+   1 to 3), and four column stages drive the merged node.
+
+Load pulse lost
+   The pulse gate drove the ten latch pass gates directly. Its pulse, three light inverters wide, never
+   pulled the load line below half the supply, so the select never moved. Fix: a small pulse gate with a
+   two-inverter driver, and 42 nm inverters in the delay line.
+
+No operating point at ff
+   ngspice found no operating point at ff for this mux or for the previous one. Gmin and source stepping
+   failed and the nodes went to NaN, and three NOR3 gates, each with a node between two off PMOS devices,
+   were enough to fail alone. Cause: at -40 C the off devices leak too little to define a node that sits
+   between them. ``.option rshunt=1e10`` cured it, but it loads every node of every bench, and 100 MOhm on
+   the stack nodes alone was not enough. Fix: a 100 MOhm bleeder to VSS on every local node of the mux,
+   drawing under 8 nA each. The operating point is now found at tt, ss and ff.
+
+Latch writes lost
+   A code change left the old row selected, and at ss the step from code 1 to 3 left no column selected,
+   so CKMUX stopped. When the pass gate opened, the held node and the decode output met near mid-supply,
+   and the keeper restored the old state after the pulse. Cause: a 1-fin 84 nm lvt keeper carries 24 uA,
+   about as much as a 1-fin decode gate can deliver through a 1-fin pass gate. Fix: 1-fin 84 nm SRAM
+   keepers (13 uA), 2-fin decode gates and pass gates, and column codes written active low so that the
+   latch inverter, not the held node, drives the column lines.
+
 Detector path
 -------------
 
