@@ -271,6 +271,12 @@ DETECTOR_PLACES = {"xbias.": "xdetector.xbias.", "xcpump.": "xdetector.xcpump.",
 LOOP_PLACES = {"xbias.": "xpll.xdetector.xbias.", "xcpump.": "xpll.xdetector.xcpump.", "xlfilter.": "xpll.xdetector.xlfilter.",
                "xclockgen.": "xpll.xclockgen."}
 SOLVED = {}  # operating points of this process's own decks, by bench folder and name
+SHUNTS = {}  # the shunt option that each of them needed
+
+
+def solution(setting, name):
+    """Lines that start a transient on the operating point found for name, with the shunt that found it."""
+    return SHUNTS[setting.folder, name] + guess(setting, name)
 
 
 def guess(setting, near, places=None):
@@ -298,17 +304,19 @@ def solve(setting, name, body, includes, near=None, places=None):
     then from nothing, then with a shunt ten times stronger (a few microvolts at the bias filter). The transient's
     own operating point then starts on the solution and gives it again."""
     control = [".control", "tran 1p 1p", f"wrnodev {name}_op.nodes", "echo bench done", ".endc"]
-    attempts = [guess(setting, near, places), [], guess(setting, near, places) + [".option rshunt=1e11"], [".option rshunt=1e11"]]
+    stronger = [".option rshunt=1e11"]
+    attempts = [([], guess(setting, near, places)), ([], []), (stronger, guess(setting, near, places)), (stronger, [])]
     failures = []
-    for number, extra in enumerate(attempts):
+    for number, (options, first) in enumerate(attempts):
         (setting.folder / f"{name}_op.nodes").unlink(missing_ok=True)
         try:
-            deck.run(setting, deck.write(setting, f"{name}_op{number}", body + extra + control, includes))
+            deck.run(setting, deck.write(setting, f"{name}_op{number}", body + options + first + control, includes))
         except RuntimeError as error:
             failures.append(str(error))
             continue
         SOLVED[setting.folder, name] = node_voltages(setting.folder / f"{name}_op.nodes")
-        return guess(setting, name)
+        SHUNTS[setting.folder, name] = options
+        return solution(setting, name)
     raise RuntimeError(f"no operating point for {name}: " + "; ".join(failures))
 
 
@@ -363,7 +371,7 @@ def transistor_deck(setting, name, code, vctrl, enable, rising, stop):
     if name == "open":
         state = solve(setting, "open", body, files, "lock", LOOP_PLACES)
     else:
-        state = guess(setting, "open")
+        state = solution(setting, "open")
     path = deck.write(setting, name, body + state + deck.control(stop, FINE_STEP, saved, f"{name}.txt"), files)
     return path, saved
 
@@ -511,7 +519,7 @@ def walk_probe(setting, code):
     Every piece of the walk starts with the select at 0 too, so that it starts from the same operating point: the
     divider's TSPC nodes have more than one DC solution."""
     stop = HOLD_RELEASE + 2.25 * NDIV / LOCK_HZ
-    body = phases_core(setting, code) + hold_and_reset(setting) + resting(setting, bias="xbias.") + guess(setting, "phases")
+    body = phases_core(setting, code) + hold_and_reset(setting) + resting(setting, bias="xbias.") + solution(setting, "phases")
     path = deck.write(setting, "walk_probe", body + deck.control(stop, WALK_STEP, ["v(fb)"], "walk_probe.txt"), OPEN_LOOP_FILES)
     deck.run(setting, path)
     data = deck.waves(setting, "walk_probe", ["v(fb)"], stop)
@@ -532,7 +540,7 @@ def walk_piece(setting, code, first, periods, start, period):
     for bit in range(5):
         body += logic_input(f"sel{bit}", setting.vdd, 0, [(time, (new >> bit) & 1) for time, new in changes])
     saved = ["v(ckmux)", "v(fb)", tap(0)] + [f"v({bit})" for bit in SELECT]
-    body += resting(setting, bias="xbias.") + guess(setting, "phases") + deck.control(stop, WALK_STEP, saved, f"{name}.txt")
+    body += resting(setting, bias="xbias.") + solution(setting, "phases") + deck.control(stop, WALK_STEP, saved, f"{name}.txt")
     return deck.write(setting, name, body, OPEN_LOOP_FILES), saved, stop
 
 

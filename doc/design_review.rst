@@ -174,14 +174,20 @@ clean-clone CI run of it.
    * - 16
      - The phase mux holds 764 of the loop's 1,300 devices and sets the simulation cost.
      - medium
-     - MUXFIX
-     - MUXCOVER
+     - The mux is rebuilt from one slice drawn once and placed 21 times: a tri-state inverter for each
+       input on six row and four column lines, four equal column stages merged to CKMUX, and one-hot row
+       and column latches loaded inside the both-low window while the column pull-ups are blanked. It holds
+       328 devices, so the loop holds 1,016.
+     - benches/mux_tb.sp at tt, ss and ff (narrowest pulse, periods over every step, codes 21 to 31,
+       clear); the ``phases`` bench walk (mux_min_pulse_ps, mux_count_error, mux_codes_seen).
    * - 17
      - The pfd has no DC solution, and the open loop has none at ff.
      - medium
-     - No bench starts with uic now (a uic start moved the bias filter and put the ring 1.6 % off its
-       fit). ``.ic`` holds the pfd at rest and the bias core while ngspice solves the rest of each deck,
-       with a 1 TOhm ``rshunt``. The pfd's own cause is not found.
+     - The loop bench starts no run with uic now (a uic start moved the bias filter and put the ring
+       1.6 % off its fit). ``.ic`` holds the pfd at rest and the bias core while ngspice solves the rest
+       of each deck from a nearby solution, with a 1 TOhm ``rshunt``. Every local node of the mux has a
+       100 MOhm bleeder, which gives the mux alone an operating point at ff. The pfd's own cause is not
+       found, and the phases bench still starts its planted ring states with uic.
      - Every deck of the ``phases`` and ``loop`` benches at tt starts from its operating point.
        Pending: the pfd's cause and the operating point at ff.
    * - 18

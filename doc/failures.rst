@@ -131,8 +131,10 @@ Ring slow after a uic start
    (``make loop-tt`` at tt, started with uic). Cause: the runs started with uic from the node voltages of an
    operating point, and ``wrnodev`` writes no internal device nodes, so those started at zero. The kick moved
    the bias filter node (560 kOhm and 1.5 pF), which takes microseconds to recover. The same tuning deck ran at
-   250 ps from its operating point and at 262 ps from uic. Fix: no run starts with uic. ``.ic`` holds only the
-   pfd at rest (from a short run of the pfd alone) and the bias core while ngspice solves the rest of the deck.
+   250 ps from its operating point and at 262 ps from uic. Fix: no run of the loop bench starts with uic.
+   ``.ic`` holds only the pfd at rest (from a short run of the pfd alone) and the bias core while ngspice
+   solves the rest of the deck. On the 764-device mux at tt the reference spur of the ten cycles went from
+   -46.8 dBc (uic start) to -66.8 dBc, with no miscount in either run.
 
 Operating point lost to NaN
    Started from their own operating points, the tuning runs at 0.2, 0.35 and 0.5 V failed with every node of
@@ -151,9 +153,10 @@ Tuning curve read before vtoi settled
 Simulation time
 ---------------
 
-The first phase_mux holds 764 devices, so the whole loop holds about 1,300 and runs at roughly 20 to
-40 s of one core for each nanosecond. The benches use a 2 ps maximum step where only frequency is read
-and split the mux walk into three runs side by side.
+The first phase_mux held 764 devices, so the whole loop held 1,452 and ran at roughly 40 s of one core
+for each nanosecond, and a clean-clone CI run finished no bench within its minutes. The mux now holds
+328 devices and the loop 1,016. The benches use a 2 ps maximum step where only frequency is read, and
+split the mux walk into three runs side by side.
 
 The settling run takes about 17 minutes of one core at tt, and holding the behavioural CKMUX low made no
 measurable difference (16.7 and 17.3 minutes in two runs on a shared machine): its 5 ps step limit sets the

@@ -20,11 +20,35 @@ run that made it and whether it comes from the schematic, the model or an estima
 nothing is extracted. "Loop bench, tt" is `make loop-tt` (`python3 -m banspread.bench loop --corner tt`)
 and "phases bench, tt" is `make phases-tt`, both run on the committed design.
 
-RESULTS_TABLE
+| figure | value | limit | run | source |
+| --- | --- | --- | --- | --- |
+| phase-law error, worst of 4 starts after HOLD, tt and ss | 0.014 and 0.005 LSB | at most 0.15 | phases bench, CI run | schematic |
+| phase-law error before HOLD, starts in modes 8 and 14, tt | 10.4 and 10.3 LSB | (shows the wrong mode) | phases bench, CI run | schematic |
+| narrowest CKMUX pulse, steps -3 to +2 and every code, tt and ss | 93.6 and 108.2 ps | at least 60 | phases bench, CI run | schematic |
+| CKMUX cycles miscounted over the walk, codes held a whole FB period | 0, 32 | | phases bench, CI run, tt | schematic |
+| band frequency at VMID for codes 0, 16, 32, 48, 63, tt | 2.910, 3.597, 4.210, 4.765, 5.242 GHz | | loop bench, CI run | schematic |
+| band 63 over VCTRL 0.2 to 0.5 V, ss | 3.835 to 3.936 GHz | (no 4 GHz lock point) | loop bench, CI run | schematic |
+| tuning fit at code 26: VCTRL for 4 GHz, Kvco | 0.362 V, 700 MHz/V | | loop bench, CI run, tt | schematic |
+| CKMUX frequency at that VCTRL, pump off, against 4 GHz | +430 ppm | | loop bench open run, CI run, tt | schematic |
+| pump fit: up and down current, reset overlap | 48.3 uA, 49.1 uA, 37.1 ps | | loop bench, CI run, tt | schematic |
+| settling run: FB - REF at the start, peak-to-peak over the last 20 of 375 cycles | 54.1 ps, 0.0015 ps | at least 50, at most 5 | loop bench settling run, CI run, tt | transistor detector, pump, filter, bias; fitted behavioural oscillator |
+| settling run: static FB - REF after 1.5 us | -9.56 ps | | same run | as above |
+| ten transistor cycles: CKMUX cycles miscounted, SEL changes | 0, 0 | 0 | loop bench transistor run, CI run, tt | schematic |
+| ten transistor cycles: reference spur | -68.7 dBc | at most -35 | same run | schematic |
+| ten transistor cycles: supply power in lock | 0.64 mW | at most 13 | same run | schematic |
+| correction of a 20 ps REF step over the cycles after it: transistors, model, ratio | 4.98 ps, 4.99 ps, 0.998 | ratio at least 0.5 | transistor run and model run, CI run, tt | schematic and model |
+| model against transistors on that step, worst cycle | 0.93 % | at most 20 | same runs | schematic and model |
+| devices in the loop, in the phase mux | 1,016, 328 | | count of the netlists | schematic |
+| phase mux alone: narrowest pulse at tt, ss, ff | 92.1, 103.9, 92.7 ps | | benches/mux_tb.sp | schematic |
+| loop unity-gain frequency, phase margin (nominal values) | 3.79 MHz, 64.5 deg with sampling delay | | python3 -m banspread.model linear | model |
 
-At ss the first-cut bands stop near 3.92 GHz, so the loop bench finds no 4 GHz lock point there, and at ff
-ngspice finds no operating point for the open loop. Rows not met or not built yet are listed, with their
-reasons, in `signoff/pending`. CI prints that list.
+The CI run is a clean-clone run of `.ci/run` of this design, recorded below. The plots in doc/figures
+(tuning curve, settling run, VCTRL of the ten transistor cycles with and without the step) are drawn from
+that run's loop bench at tt by `make plots`.
+
+At ss the first-cut bands stop near 3.94 GHz, so the loop bench finds no 4 GHz lock point there, and at ff
+the band-search runs find no operating point (Newton reaches NaN), so neither bench runs there. Rows not
+met or not built yet are listed, with their reasons, in `signoff/pending`. CI prints that list.
 
 ## Using it
 
@@ -41,7 +65,10 @@ Two commands set everything up from a clean clone:
 | `make test` | builds everything and runs the tests (pytest) |
 
 `bash .ci/run` installs the Python packages, does both builds and tests, and then runs
-`signoff run signoff/banspread.toml` whole. CI_TIME
+`signoff run signoff/banspread.toml` whole. On a clean clone with an empty HOME and 8 cores it took
+40 minutes of wall time and 218 CPU minutes summed over every process (phases bench 55 CPU minutes at tt
+and 48 at ss, loop bench 77 at tt; the benches at ff and the loop bench at ss stop early), with one other
+simulation running beside it. Each bench prints its own CPU minutes as `cpu_minutes`.
 
 Other targets: `make phases-tt` runs the phases bench at tt, `make loop-full` runs the whole loop on
 transistors from a 50 ps phase error (long, see doc/full_loop.rst), `make plots` redraws the figures in
