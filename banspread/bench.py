@@ -685,8 +685,9 @@ def full_loop(setting, nanoseconds):
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     data = deck.waves(setting, "full", saved, rising[-1] + 1e-9)
     errors = phase_errors(setting, data)
+    last = min(20, len(errors))
     figures = [("full_start_error_ps", errors[0], "full transistor run"), ("full_final_error_ps", errors[-1], "full transistor run"),
-               ("full_wander_ps", measure.wander_ps(errors, 20), "full transistor run, last 20 reference cycles"),
+               ("full_wander_ps", measure.wander_ps(errors, last), f"full transistor run, last {last} reference cycles"),
                ("full_simulated_ns", nanoseconds, "full transistor run"), ("full_cpu_minutes", seconds / 60, "ngspice, one core")]
     return figures + [(f"full_error_{cycle}_ps", value, "full transistor run") for cycle, value in enumerate(errors)]
 

@@ -1,6 +1,8 @@
 import os
 import re
 import subprocess
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -94,23 +96,53 @@ def write(setting, name, body, includes=()):
     return path
 
 
-def run(setting, deck, timeout=3600):
-    """One single-threaded ngspice run in the bench folder. A run that stops early fails."""
+def run(setting, deck, timeout=3600, abandon=None):
+    """One single-threaded ngspice run in the bench folder. A run that stops early fails.
+
+    A run whose batch has already failed is ended when abandon is set, since its figures could no longer count."""
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     if "SPICE_USERINIT_DIR" not in environment:
         environment["SPICE_USERINIT_DIR"] = str(ROOT / "build" / "spiceinit")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, env=environment, timeout=timeout)
-    log = done.stdout + done.stderr
+    with subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, env=environment) as process:
+        reader = ThreadPoolExecutor(1)
+        output = reader.submit(process.stdout.read)
+        started = time.monotonic()
+        while process.poll() is None:
+            if abandon is not None and abandon.is_set():
+                process.kill()
+                raise RuntimeError(f"ngspice run {deck} ended because another run of its batch failed")
+            if time.monotonic() - started > timeout:
+                process.kill()
+                raise RuntimeError(f"ngspice run {deck} passed its {timeout} s")
+            time.sleep(0.5)
+        log = output.result()
+        reader.shutdown()
     deck.with_suffix(".log").write_text(log)
     trouble = re.search(r"(?im)^.*(\berror\b|timestep too small|aborted|no such vector).*$", log)
-    if done.returncode != 0 or trouble or "bench done" not in log:
-        raise RuntimeError(f"ngspice did not finish {deck}: {trouble[0].strip() if trouble else 'exit ' + str(done.returncode)}")
+    if process.returncode != 0 or trouble or "bench done" not in log:
+        raise RuntimeError(f"ngspice did not finish {deck}: {trouble[0].strip() if trouble else 'exit ' + str(process.returncode)}")
     return log
 
 
 def run_all(setting, decks, workers=2):
+    """Runs side by side; the first failure ends the others and is raised."""
+    abandon = threading.Event()
+
+    def one(deck):
+        try:
+            return run(setting, deck, abandon=abandon)
+        except Exception:
+            abandon.set()
+            raise
+
     with ThreadPoolExecutor(workers) as pool:
-        return list(pool.map(lambda deck: run(setting, deck), decks))
+        futures = [pool.submit(one, deck) for deck in decks]
+    failures = [future.exception() for future in futures if future.exception() is not None]
+    first = next((error for error in failures if "another run of its batch failed" not in str(error)), None)
+    if first is not None:
+        raise first
+    return [future.result() for future in futures]
 
 
 def control(stop, step, saved, data, uic=False):

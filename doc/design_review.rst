@@ -27,7 +27,7 @@ Findings of the first review
        REF step. The full transistor lock at tt is a make target whose result is recorded.
      - ``loop`` bench (settle_wander_ps, settle_start_error_ps, tr_count_error,
        tr_correction_ratio, model_step_error_pct); ``make loop-full``, recorded in
-       doc/full_loop.rst.
+       the note "Full transistor lock at tt".
    * - 2
      - The band DAC fed the ring straight from VDD, so Kvdd was 1.1 to 3.5 GHz/V and 5 mV of
        50 MHz ripple gave 9 to 28 ps pp.

@@ -71,7 +71,7 @@ and 48 at ss, loop bench 77 at tt; the benches at ff and the loop bench at ss st
 simulation running beside it. Each bench prints its own CPU minutes as `cpu_minutes`.
 
 Other targets: `make phases-tt` runs the phases bench at tt, `make loop-full` runs the whole loop on
-transistors from a 50 ps phase error (long, see doc/full_loop.rst), `make plots` redraws the figures in
+transistors from a 50 ps phase error (long, recorded in the note "Full transistor lock at tt" in doc), `make plots` redraws the figures in
 doc/figures from the last loop run at tt (matplotlib). A block bench runs with
 `python3 -m banspread.run benches/NAME_tb.sp --corner tt`.
 
