@@ -65,10 +65,14 @@ Two commands set everything up from a clean clone:
 | `make test` | builds everything and runs the tests (pytest) |
 
 `bash .ci/run` installs the Python packages, does both builds and tests, and then runs
-`signoff run signoff/banspread.toml` whole. On a clean clone with an empty HOME and 8 cores it took
-40 minutes of wall time and 218 CPU minutes summed over every process (phases bench 55 CPU minutes at tt
-and 48 at ss, loop bench 77 at tt; the benches at ff and the loop bench at ss stop early), with one other
-simulation running beside it. Each bench prints its own CPU minutes as `cpu_minutes`.
+`signoff run signoff/banspread.toml` whole. The last clean-clone run with an empty HOME, on 8 cores and
+with a 60 ns full-loop run beside it for its first 25 minutes, took 41 minutes of wall time and 240 CPU
+minutes summed over every process (phases bench 60 CPU minutes at tt and 55 at ss, loop bench 81 at tt),
+which is at the 240-minute limit, not under it. Most of the rest went to the benches at ff, whose other
+band-search runs went on for up to 16 minutes after the first one had failed. A failed run now ends the
+rest of its batch: run alone afterwards, the loop and phases benches at ff took 14.7 and 14.9 CPU minutes.
+The whole of CI has not been run again since that change, so its new total is not measured. Each bench
+prints its own CPU minutes as `cpu_minutes`.
 
 Other targets: `make phases-tt` runs the phases bench at tt, `make loop-full` runs the whole loop on
 transistors from a 50 ps phase error (long, recorded in the note "Full transistor lock at tt" in doc), `make plots` redraws the figures in
