@@ -129,14 +129,25 @@ def band_search(setting):
 
 # TUNING CURVE AT THE CHOSEN BAND
 
+def tuning_name(volts):
+    return f"tuning_{int(round(volts * 1000))}"
+
+
+def nearest_band(code):
+    """The band-search run whose code is nearest."""
+    return f"band_{min(BAND_CODES, key=lambda one: abs(one - code))}"
+
+
+def held_vctrl(setting, code, volts):
+    """The open loop with the pump off and VCTRL from a bench source."""
+    source = [f"vvctrl_src vctrl_src 0 {volts:.6g}", "rvctrl_src vctrl_src vctrl 10"]
+    return open_loop_core(setting, 0) + trim_and_select(setting, 0) + band_inputs(setting, [(0, code)]) + source
+
+
 def tuning(setting, code):
     """f against VCTRL with the pump off, VCTRL from a bench source."""
-    bodies = {}
-    for volts in TUNING_VOLTS:
-        source = [f"vvctrl_src vctrl_src 0 {volts}", "rvctrl_src vctrl_src vctrl 10"]
-        bodies[f"tuning_{int(round(volts * 1000))}"] = open_loop_core(setting, 0) + trim_and_select(setting, 0) + band_inputs(setting, [(0, code)]) + source
-    nearest = min(BAND_CODES, key=lambda one: abs(one - code))
-    chain = [("tuning_350", f"band_{nearest}"), ("tuning_275", "tuning_350"), ("tuning_200", "tuning_275"),
+    bodies = {tuning_name(volts): held_vctrl(setting, code, volts) for volts in TUNING_VOLTS}
+    chain = [("tuning_350", nearest_band(code)), ("tuning_275", "tuning_350"), ("tuning_200", "tuning_275"),
              ("tuning_425", "tuning_350"), ("tuning_500", "tuning_425")]
     found = free_runs(setting, bodies, ["v(xclockgen.vring)"], chain)
     frequencies = np.array([found[name][0] for name in bodies])
@@ -147,11 +158,9 @@ def tuning(setting, code):
 
 def lock_point(setting, code, vctrl):
     """The operating point of the open loop at the lock voltage, which the decks of the closed loop start from."""
-    body = open_loop_core(setting, 0) + trim_and_select(setting, 0) + band_inputs(setting, [(0, code)])
-    body += [f"vvctrl_src vctrl_src 0 {vctrl:.6f}", "rvctrl_src vctrl_src vctrl 10"]
+    body = held_vctrl(setting, code, vctrl)
     body += logic_input("hold", setting.vdd, 0) + logic_input("rstb", setting.vdd, 0) + resting(setting, bias="xbias.")
-    near = min(TUNING_VOLTS, key=lambda volts: abs(volts - vctrl))
-    solve(setting, "lock", body, OPEN_LOOP_FILES, f"tuning_{int(round(near * 1000))}")
+    solve(setting, "lock", body, OPEN_LOOP_FILES, tuning_name(min(TUNING_VOLTS, key=lambda volts: abs(volts - vctrl))))
 
 
 def lock_voltage(curve):
@@ -254,12 +263,12 @@ RESTING = {}  # node voltages of this process's own rest runs, by bench folder a
 BIAS_CORE = ("ngate_mid", "ngate", "pgate", "beta_source", "p1_mid", "p2_mid", "pull_1", "pull_2", "pull_3", "start", "kick", "pdb")
 
 
-def rest_run(setting, name, body):
-    """Node voltages of a short run made once a bench run, by name."""
+def rest_run(setting, name, body, analysis="op"):
+    """Node voltages at the end of a short run made once a bench run, by name."""
     with RESTING_LOCK:
         if (setting.folder, name) not in RESTING:
             (setting.folder / f"{name}.nodes").unlink(missing_ok=True)
-            control = [".control", "tran 1p 2n uic" if name == "pfd_idle" else "op", f"wrnodev {name}.nodes", "echo bench done", ".endc"]
+            control = [".control", analysis, f"wrnodev {name}.nodes", "echo bench done", ".endc"]
             deck.run(setting, deck.write(setting, name, body + control))
             RESTING[setting.folder, name] = node_voltages(setting.folder / f"{name}.nodes")
     return RESTING[setting.folder, name]
@@ -332,7 +341,7 @@ def resting(setting, pfd=None, bias=None):
     if pfd is not None:
         quiet = ["vvdd vdd 0 {vdd}", "xpfd vdd 0 ref fb up upb dn dnb pfd", "rref ref 0 300", "rfb fb 0 300"]
         quiet += [f"c{node} {node} 0 5f" for node in ("up", "upb", "dn", "dnb")]
-        for node, volts in rest_run(setting, "pfd_idle", quiet).items():
+        for node, volts in rest_run(setting, "pfd_idle", quiet, "tran 1p 2n uic").items():
             if node.startswith("xpfd.") or node in ("up", "upb", "dn", "dnb"):
                 nodes[pfd + node] = volts
     if bias is not None:
@@ -458,7 +467,7 @@ def operating_point(setting, code):
     """Node voltages with the ring free and HOLD low, for the runs that start from a planted ring state."""
     body = phases_core(setting, code) + logic_input("hold", setting.vdd, 0) + logic_input("rstb", setting.vdd, 0)
     body += resting(setting, bias="xbias.")
-    solve(setting, "phases", body, OPEN_LOOP_FILES, f"band_{min(BAND_CODES, key=lambda one: abs(one - code))}")
+    solve(setting, "phases", body, OPEN_LOOP_FILES, nearest_band(code))
     return SOLVED[setting.folder, "phases"]
 
 
@@ -618,7 +627,6 @@ def loop(setting):
     vctrl = lock_voltage(curve)
     loads = bias_loads(code, RING_OHMS)
     lock_point(setting, code, vctrl)
-    resting(setting, "", "")
     with ThreadPoolExecutor(1) as pool:
         opened = pool.submit(open_loop_edge, setting, code, vctrl)
         pump = pump_fit(setting, vctrl, loads)

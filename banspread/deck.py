@@ -96,10 +96,16 @@ def write(setting, name, body, includes=()):
     return path
 
 
+class Abandoned(RuntimeError):
+    """A run ended because another run of its batch failed."""
+
+
 def run(setting, deck, timeout=3600, abandon=None):
     """One single-threaded ngspice run in the bench folder. A run that stops early fails.
 
     A run whose batch has already failed is ended when abandon is set, since its figures could no longer count."""
+    if abandon is not None and abandon.is_set():
+        raise Abandoned(f"ngspice run {deck} not started because another run of its batch failed")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     if "SPICE_USERINIT_DIR" not in environment:
         environment["SPICE_USERINIT_DIR"] = str(ROOT / "build" / "spiceinit")
@@ -111,7 +117,7 @@ def run(setting, deck, timeout=3600, abandon=None):
         while process.poll() is None:
             if abandon is not None and abandon.is_set():
                 process.kill()
-                raise RuntimeError(f"ngspice run {deck} ended because another run of its batch failed")
+                raise Abandoned(f"ngspice run {deck} ended because another run of its batch failed")
             if time.monotonic() - started > timeout:
                 process.kill()
                 raise RuntimeError(f"ngspice run {deck} passed its {timeout} s")
@@ -139,7 +145,7 @@ def run_all(setting, decks, workers=2):
     with ThreadPoolExecutor(workers) as pool:
         futures = [pool.submit(one, deck) for deck in decks]
     failures = [future.exception() for future in futures if future.exception() is not None]
-    first = next((error for error in failures if "another run of its batch failed" not in str(error)), None)
+    first = next((error for error in failures if not isinstance(error, Abandoned)), None)
     if first is not None:
         raise first
     return [future.result() for future in futures]

@@ -28,7 +28,7 @@ def tuning_curve(folder, out):
     stop = bench.HOLD_RELEASE + bench.START_SETTLE + bench.COUNT_WINDOW
     frequencies = []
     for volts in bench.TUNING_VOLTS:
-        data = measure.read_wrdata(folder / f"tuning_{int(round(volts * 1000))}.txt", ["v(clkout)", "v(xclockgen.vring)"])
+        data = measure.read_wrdata(folder / f"{bench.tuning_name(volts)}.txt", ["v(clkout)", "v(xclockgen.vring)"])
         frequencies.append(bench.counted_frequency(data["time"], data["v(clkout)"], stop - bench.COUNT_WINDOW, stop))
     frequencies = np.array(frequencies)
     curve = measure.fit_curve(np.array(bench.TUNING_VOLTS), frequencies, 2)
