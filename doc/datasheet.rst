@@ -110,3 +110,245 @@ Measured figures
 
 The measured figures, each with the run that made it and whether it is schematic, model or estimate, are
 kept once, in the results table of the README. Rows not met or not built yet are in ``signoff/pending``.
+
+Registers
+---------
+
+The logic is an APB3 slave on REF with 32-bit registers at word addresses. Every transfer completes with
+PREADY high, and PSLVERR is asserted for an unmapped address and for a write to a read-only register. The
+counts are FB cycles normalised to 512 reference cycles, and the calibration target carries four fractional
+bits, so its unit is one oscillator cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - name
+     - access
+     - bits
+     - field
+     - reset
+   * - 0x00
+     - CTRL
+     - RW
+     - 0
+     - ENABLE: runs the sequencer; when cleared, the bias is powered down and the loop opened
+     - 1
+   * -
+     -
+     -
+     - 1
+     - RECAL_ENABLE: recalibrates on loss of lock
+     - 1
+   * -
+     -
+     -
+     - 2
+     - SPREAD_ENABLE: runs the triangle while locked
+     - 0
+   * -
+     -
+     - W
+     - 3
+     - START: writing 1 starts a calibration, reads 0
+     - 0
+   * - 0x04
+     - OVERRIDE
+     - RW
+     - 5:0, 6
+     - BAND value and its override enable
+     - 0
+   * -
+     -
+     -
+     - 11:8, 12
+     - TRIM value and its override enable
+     - 0
+   * -
+     -
+     -
+     - 20:16, 21
+     - SEL value and its override enable
+     - 0
+   * - 0x08
+     - SPREAD_DEPTH
+     - RW
+     - 24:0
+     - offset at the bottom of the triangle, in phase steps per reference cycle with 24 fractional bits
+     - 28185723 (1.68)
+   * - 0x0C
+     - SPREAD_PERIOD
+     - RW
+     - 15:0
+     - reference cycles from top to bottom, and again from bottom to top
+     - 4000
+   * - 0x10
+     - CAL_CONFIG
+     - RW
+     - 3:0
+     - COARSE_LOG2: window of the first four band steps, 2 to the power given
+     - 7
+   * -
+     -
+     -
+     - 7:4
+     - FINE_LOG2: window of the last two band steps and of the trim count
+     - 8
+   * -
+     -
+     -
+     - 31:16
+     - BIAS_WAIT: reference cycles from power-up to the ring start
+     - 250
+   * - 0x14
+     - CAL_TARGET
+     - RW
+     - 15:0
+     - band search target, FB counts per 512 reference cycles with 4 fractional bits (3.99 GHz)
+     - 8172
+   * - 0x18
+     - STATUS
+     - R
+     - 3:0
+     - STATE, the sequencer state
+     - 0
+   * -
+     -
+     -
+     - 4
+     - LOCKED
+     - 0
+   * -
+     -
+     -
+     - 10:8
+     - CAL_STATUS, the calibration status code
+     - 0
+   * -
+     -
+     -
+     - 21:16
+     - BAND chosen by the last calibration
+     - 0
+   * -
+     -
+     -
+     - 27:24
+     - TRIM chosen by the last calibration
+     - 0
+   * - 0x1C
+     - COUNTS
+     - R
+     - 15:0
+     - BAND_COUNT, the last count of the chosen band
+     - 0
+   * -
+     -
+     -
+     - 31:16
+     - CAL_COUNT, the count with CAL on
+     - 0
+
+Window exponents outside 4 to 9 act as the nearest end of that range. A depth or period written while the
+spread runs takes effect when the triangle next leaves its top.
+
+.. list-table::
+   :header-rows: 1
+
+   * - STATE
+     - name
+     - PD
+     - HOLD
+     - PRESET
+     - EN
+     - RSTB
+   * - 0
+     - RESET
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0
+   * - 1
+     - BIAS
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+   * - 2
+     - RING_START
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+   * - 3
+     - PREPARE
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
+   * - 4
+     - SEARCH
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+   * - 5
+     - TRIM
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+   * - 6
+     - CLOSE
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+   * - 7
+     - LOCKING
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+   * - 8
+     - LOCKED
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+   * - 9
+     - FAILED
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+
+.. list-table::
+   :header-rows: 1
+
+   * - CAL_STATUS
+     - meaning
+   * - 0
+     - no calibration run since reset
+   * - 1
+     - calibration running
+   * - 2
+     - calibrated
+   * - 3
+     - no band brackets the target, BAND left at the nearest end
+   * - 4
+     - FB does not toggle
+   * - 5
+     - counted step outside the trim range, TRIM clamped
+   * - 6
+     - no lock within 4096 reference cycles of closing the loop
