@@ -1,10 +1,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module oscillator(VCTRL, VDD, VSS, CKMUX, FB);
-    inout VCTRL, VDD, VSS, CKMUX, FB;
-    electrical VCTRL, VDD, VSS, CKMUX, FB;
-    electrical excess;                                  // phase beyond f0 t, in cycles
+module oscillator(VCTRL, VDD, VSS, CKMUX, FB, B5, B4, B3, B2, B1, B0, CAL, RUN, SHIFT, EXCESS);
+    inout VCTRL, VDD, VSS, CKMUX, FB, B5, B4, B3, B2, B1, B0, CAL, RUN, SHIFT, EXCESS;
+    electrical VCTRL, VDD, VSS, CKMUX, FB, B5, B4, B3, B2, B1, B0, CAL, RUN, SHIFT;
+    electrical EXCESS;                                  // phase beyond f0 t, in cycles
 
     // FITTED TUNING CURVE
     parameter real f0 = 4.0e9 from (0:inf);
@@ -13,6 +13,12 @@ module oscillator(VCTRL, VDD, VSS, CKMUX, FB);
     parameter real v0 = 0.35;
     parameter real kvdd = 0;
     parameter real vdd0 = 0.7;
+
+    // BAND DAC AND CALIBRATION CELL
+    parameter real vunit = 0;                           // VCTRL step worth one DAC unit, Idac / Kvi
+    parameter real code0 = 0;                           // band at which the curve was fitted
+    parameter real vmin = -1e3;                         // VCTRL range that vtoi follows
+    parameter real vmax = 1e3;
 
     // MUX AND DIVIDER
     parameter integer ndiv = 16 from [1:inf);
@@ -27,21 +33,44 @@ module oscillator(VCTRL, VDD, VSS, CKMUX, FB);
     parameter integer marked = 1 from [0:1];            // 0 leaves FB edges to the error control, for transistor detectors
     parameter integer clocked = 1 from [0:1];           // 0 holds CKMUX low, for runs that read FB alone
 
-    real tau, run, dv, frequency, cycles, divided, rate, until, bound, afb, ack;
+    real tau, run, dv, x, code, gate, frequency, cycles, divided, rate, until, bound, afb, ack;
+
+    // Smooth threshold at half the supply that is exactly 0 or 1 on the rails, so a
+    // rail-driven code is an exact integer.
+    analog function real level;
+        input v, supply;
+        real v, supply, u;
+        begin
+            u = min(max((v / supply - 0.4) / 0.2, 0.0), 1.0);
+            level = u * u * (3.0 - 2.0 * u);
+        end
+    endfunction
 
     analog begin
         tau = 1e-9;                                     // integrator scale, keeps currents near 0.1 A
         run = ($abstime > 0) ? 1.0 : 0.0;
 
+        // BAND CODE
+        code = 32 * level(V(B5, VSS), V(VDD, VSS)) + 16 * level(V(B4, VSS), V(VDD, VSS))
+             + 8 * level(V(B3, VSS), V(VDD, VSS)) + 4 * level(V(B2, VSS), V(VDD, VSS))
+             + 2 * level(V(B1, VSS), V(VDD, VSS)) + level(V(B0, VSS), V(VDD, VSS))
+             + 16 * level(V(CAL, VSS), V(VDD, VSS));
+
+        // RUN GATE
+        gate = level(V(RUN, VSS), V(VDD, VSS));
+
+        // TUNING LAW
+        dv = min(max(V(VCTRL, VSS), vmin), vmax) - v0;
+        x = dv + vunit * (code - code0);
+        frequency = gate * (f0 + k1 * x + k2 * x * x + kvdd * (V(VDD, VSS) - vdd0));
+
         // PHASE INTEGRATOR
         // The node holds only the phase beyond f0 t, which stays small and keeps the solver's
         // tolerances at femtoseconds over thousands of cycles. It is tied to zero at the operating point.
-        dv = V(VCTRL, VSS) - v0;
-        frequency = f0 + k1 * dv + k2 * dv * dv + kvdd * (V(VDD, VSS) - vdd0);
-        I(excess) <+ tau * ddt(V(excess)) - run * tau * (frequency - f0) + (1.0 - run) * V(excess);
+        I(EXCESS) <+ tau * ddt(V(EXCESS)) - run * tau * (frequency - f0) + (1.0 - run) * V(EXCESS);
 
         // OUTPUTS
-        cycles = f0 * $abstime + V(excess) + phase0 + sel / 21.0;
+        cycles = f0 * $abstime + V(EXCESS) + phase0 + (sel + V(SHIFT, VSS)) / 21.0;
         divided = (cycles - delay * f0) / ndiv;
         ack = ln(4.0) / (`M_TWO_PI * f0 * tedge);
         afb = ack * ndiv;

@@ -1,12 +1,25 @@
 * OSCILLATOR, MUX AND DIVIDER
+* The band pins are tied low and RUN high, so this is the single-band oscillator of the fits.
 .subckt model_ring VCTRL VDD VSS CKMUX FB f0=4e9 k1=800e6 k2=0 v0=0.35 kvdd=0 vdd0=0.7
 + ndiv=16 sel=0 phase0=0 delay=0 tedge=18p marked=1
 + clocked=1
-Nring VCTRL VDD VSS CKMUX FB ring
+Nring VCTRL VDD VSS CKMUX FB VSS VSS VSS VSS VSS VSS VSS VDD VSS excess ring
 .model ring oscillator f0={f0} k1={k1} k2={k2} v0={v0} kvdd={kvdd} vdd0={vdd0}
 + ndiv={ndiv} sel={sel} phase0={phase0} delay={delay} tedge={tedge} marked={marked}
 + clocked={clocked}
 .ends model_ring
+
+* OSCILLATOR WITH BAND DAC AND MUX PHASE
+* SHIFT is the unwrapped mux phase in steps, one volt a step. EXCESS is the phase beyond f0 t in cycles.
+.subckt model_band_ring VCTRL VDD VSS CKMUX FB B5 B4 B3 B2 B1 B0 CAL RUN SHIFT EXCESS
++ f0=4e9 k1=800e6 k2=0 v0=0.35 kvdd=0 vdd0=0.7 vunit=0 code0=0 vmin=-1e3 vmax=1e3
++ ndiv=16 sel=0 phase0=0 delay=0 tedge=18p marked=1 clocked=1
+Nring VCTRL VDD VSS CKMUX FB B5 B4 B3 B2 B1 B0 CAL RUN SHIFT EXCESS band_ring
+.model band_ring oscillator f0={f0} k1={k1} k2={k2} v0={v0} kvdd={kvdd} vdd0={vdd0}
++ vunit={vunit} code0={code0} vmin={vmin} vmax={vmax}
++ ndiv={ndiv} sel={sel} phase0={phase0} delay={delay} tedge={tedge} marked={marked}
++ clocked={clocked}
+.ends model_band_ring
 
 * REFERENCE WITH A PHASE STEP
 * The step is a short frequency pulse on a 250 MHz phase integrator, placed while REF is high
@@ -16,7 +29,7 @@ Nring VCTRL VDD VSS CKMUX FB ring
 .param height={step*fref/(kref*(tramp+tflat))}
 Vshift shift VSS pwl(0 0 {tstep} 0 {tstep+tramp} {-height} {tstep+tramp+tflat} {-height}
 + {tstep+2*tramp+tflat} 0)
-Nreference shift VDD VSS ckref REF reference
+Nreference shift VDD VSS ckref REF VSS VSS VSS VSS VSS VSS VSS VDD VSS excess reference
 .model reference oscillator f0={fref} k1={kref} k2=0 v0=0 kvdd=0 ndiv=1 phase0={-fref*first}
 + tedge={tedge}
 .ends model_reference
@@ -56,6 +69,36 @@ Cdnb DNB VSS {tedge/2.2/1k}
 Bup VDD VCTRL I={iup}*max(0, min(1, v(UP, VSS)/v(VDD, VSS)))
 Bdn VCTRL VSS I={idn}*max(0, min(1, v(DN, VSS)/v(VDD, VSS)))
 .ends model_cpump
+
+* RING START-UP
+* RUN falls as soon as PD or HOLD rises, and rises again only after a lag of tstart (RC),
+* which stands for the bias start-up. The lag holds its own state apart from the oscillator,
+* whose figures change if it gains an integrator.
+.subckt model_ring_start VDD VSS PD HOLD RUN tstart=100n
+Bfree free VSS V=v(VDD, VSS)*(1 - max(level(v(PD, VSS), v(VDD, VSS)), level(v(HOLD, VSS), v(VDD, VSS))))
+Rlag free lag {tstart/1p}
+Clag lag VSS 1p
+Brun RUN VSS V=min(v(free, VSS), v(lag, VSS))
+.func level(v, supply) {max(0, min(1, (v/supply - 0.4)/0.2))}
+.ends model_ring_start
+
+* CHARGE PUMP WITH TRIM AND ENABLE
+* Each current is (10 + T) units, and iup and idn are the currents fitted at code trim0.
+.subckt model_trim_cpump VDD VSS UP DN EN T3 T2 T1 T0 VCTRL iup=49.5u idn=49.5u trim0=5
+Bup VDD VCTRL I={iup/(10+trim0)}*units(v(T3, VSS), v(T2, VSS), v(T1, VSS), v(T0, VSS), v(VDD, VSS))
++ *level(v(EN, VSS), v(VDD, VSS))*max(0, min(1, v(UP, VSS)/v(VDD, VSS)))
+Bdn VCTRL VSS I={idn/(10+trim0)}*units(v(T3, VSS), v(T2, VSS), v(T1, VSS), v(T0, VSS), v(VDD, VSS))
++ *level(v(EN, VSS), v(VDD, VSS))*max(0, min(1, v(DN, VSS)/v(VDD, VSS)))
+.func level(v, supply) {max(0, min(1, (v/supply - 0.4)/0.2))}
+.func units(t3, t2, t1, t0, supply) {10 + 8*level(t3, supply) + 4*level(t2, supply) + 2*level(t1, supply)
++ + level(t0, supply)}
+.ends model_trim_cpump
+
+* PRESET SWITCH
+* The filter's switch to VMID as a resistance that PRESET turns on.
+.subckt model_preset VDD VSS VCTRL VMID PRESET rswitch=2k
+Bswitch VCTRL VMID I=(v(VCTRL)-v(VMID))/{rswitch}*max(0, min(1, (v(PRESET, VSS)/v(VDD, VSS) - 0.4)/0.2))
+.ends model_preset
 
 * LOOP FILTER
 .subckt model_lfilter VCTRL VSS r1=10k c1=20p c2=0.84p
