@@ -1,0 +1,136 @@
+// Pump current trim from the FB count step of the calibration cell.
+`timescale 1ns / 1ps
+
+module gain_trim #(
+    parameter int COUNT_WIDTH = 12,
+    parameter int SETTLE      = 8,
+    // K is Icp in 3.3 uA units times the counted step, both nominal. The bands span 3.6 to 4.4 GHz
+    // over 63 codes, 12.7 MHz a unit, so the 16-unit cell moves the ring by 203 MHz and FB by
+    // 12.7 MHz, which is 26 FB counts in 512 reference cycles (2.048 us). Icp of 50 uA is T = 5,
+    // (10 + 5) x 3.3 uA, so K = 15 x 26 = 390.
+    parameter int K           = 390
+) (
+    input  logic                   clk,
+    input  logic                   rst_n,
+    input  logic                   start,
+    input  logic [15:0]            band_count,        // same band without CAL, per 512 cycles
+    input  logic [3:0]             fine_log2,         // 4 to 9
+    input  logic [COUNT_WIDTH-1:0] fb_count,
+    output logic                   cal,
+    output logic                   busy,
+    output logic                   done,              // one cycle, with status and trim valid
+    output logic [2:0]             status,
+    output logic [3:0]             trim,
+    output logic [15:0]            count              // FB counts per 512 cycles with CAL on
+);
+
+  localparam logic [2:0] STATUS_DONE    = 3'd2;
+  localparam logic [2:0] STATUS_FB_DEAD = 3'd4;
+  localparam logic [2:0] STATUS_RANGE   = 3'd5;
+
+  typedef enum logic [1:0] {IDLE, SETTLING, COUNTING, MAPPING} step_t;
+
+  localparam logic [21:0] TWICE_K = 22'(2 * K);
+
+  step_t                  step;
+  logic [9:0]             cycle;
+  logic [COUNT_WIDTH-1:0] start_count;
+  logic [COUNT_WIDTH-1:0] raw;
+  logic [15:0]            normalised;
+  logic signed [16:0]     difference;
+  logic [15:0]            step_size;
+  logic [21:0]            product;                // (2 u - 1) x step for the code under test
+  logic [4:0]             code;                   // u - 10
+  logic [3:0]             mapped;
+  logic                   below_range;
+
+  assign raw        = fb_count - start_count;
+  assign normalised = 16'(raw) << (4'd9 - fine_log2);
+  assign difference = $signed({1'b0, normalised}) - $signed({1'b0, band_count});
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      step        <= IDLE;
+      cycle       <= '0;
+      start_count <= '0;
+      step_size   <= '0;
+      product     <= '0;
+      code        <= '0;
+      mapped      <= '0;
+      below_range <= 1'b0;
+      cal         <= 1'b0;
+      done        <= 1'b0;
+      status      <= '0;
+      trim        <= 4'd5;
+      count       <= '0;
+    end else begin
+      done <= 1'b0;
+      if (start) begin
+        cal   <= 1'b1;
+        cycle <= '0;
+        step  <= SETTLING;
+      end else begin
+        case (step)
+          IDLE: ;
+
+          SETTLING: begin
+            cycle <= cycle + 1'b1;
+            if (cycle == 10'(SETTLE - 1)) begin
+              cycle       <= '0;
+              start_count <= fb_count;
+              step        <= COUNTING;
+            end
+          end
+
+          COUNTING: begin
+            cycle <= cycle + 1'b1;
+            if (cycle == 10'((1 << fine_log2) - 1)) begin
+              cal   <= 1'b0;
+              count <= normalised;
+              if (raw == 0) begin
+                status <= STATUS_FB_DEAD;
+                step   <= IDLE;
+                done   <= 1'b1;
+              end else if (difference <= 0) begin
+                trim   <= 4'd15;
+                status <= STATUS_RANGE;
+                step   <= IDLE;
+                done   <= 1'b1;
+              end else begin
+                step_size <= 16'(difference);
+                product   <= 22'(difference) * 22'd19;
+                code      <= '0;
+                mapped    <= '0;
+                step      <= MAPPING;
+              end
+            end
+          end
+
+          // STEP TO TRIM CODE
+          // round(K / step) >= u exactly when 2 K >= (2 u - 1) step. Codes u = 10 to 26 are tried
+          // in turn, and T counts those from 11 to 25 that pass.
+          MAPPING: begin
+            product <= product + {5'd0, step_size, 1'b0};
+            code    <= code + 1'b1;
+            if (code == 5'd0) begin
+              below_range <= TWICE_K < product;
+            end else if (code <= 5'd15) begin
+              if (TWICE_K >= product)
+                mapped <= mapped + 1'b1;
+            end else begin
+              trim   <= mapped;
+              status <= (below_range || TWICE_K >= product) ? STATUS_RANGE : STATUS_DONE;
+              step   <= IDLE;
+              done   <= 1'b1;
+            end
+          end
+
+          default: step <= IDLE;
+        endcase
+      end
+    end
+  end
+
+  assign busy = step != IDLE;
+
+endmodule
