@@ -39,6 +39,7 @@ module band_search #(
   logic signed [21:0]     error;
   logic                   below;
   logic                   window_end;
+  logic signed [21:0]     resolution;             // one fine count, in target units
 
   // CANDIDATES FROM FINE COUNTS
   logic                   lower_valid;
@@ -61,6 +62,7 @@ module band_search #(
   assign error       = $signed({2'b00, normalised, 4'b0000}) - $signed({6'd0, target});
   assign below       = error < 0;
   assign window_end  = cycle == 10'((1 << window_log2) - 1);
+  assign resolution  = 22'sd16 <<< (4'd9 - fine_log2);
 
   // SEARCH RESULT
   assign result     = below ? (code | (6'd1 << bit_index)) : code;
@@ -167,10 +169,12 @@ module band_search #(
                 end else begin
                   step <= IDLE;
                   done <= 1'b1;
+                  // An end band within one count of the target still brackets it, as far as a
+                  // count can tell.
                   if (result == 6'd63) begin
                     band   <= 6'd63;
                     count  <= below ? normalised : lower_count;
-                    status <= STATUS_NO_BRACKET;
+                    status <= magnitude(below ? error : lower_error) > resolution ? STATUS_NO_BRACKET : STATUS_DONE;
                   end else begin
                     status <= STATUS_DONE;
                     if (magnitude(below ? error : lower_error)
@@ -197,8 +201,8 @@ module band_search #(
               if (raw == 0) begin
                 status <= STATUS_FB_DEAD;
               end else if (band == code) begin
-                // The lower neighbour: band 0 at or above the target means no band brackets it.
-                if (code == 6'd0 && !below) begin
+                // The lower neighbour: band 0 above the target means no band brackets it.
+                if (code == 6'd0 && !below && error > resolution) begin
                   status <= STATUS_NO_BRACKET;
                   count  <= normalised;
                 end else if (magnitude(error) <= magnitude(upper_error)) begin
