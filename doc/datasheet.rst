@@ -111,13 +111,156 @@ Measured figures
 The measured figures, each with the run that made it and whether it is schematic, model or estimate, are
 kept once, in the results table of the README. Rows not met or not built yet are in ``signoff/pending``.
 
+Start-up sequence
+-----------------
+
+All logic runs on REF. Only the FB counter runs on FB, as a Gray counter whose value crosses into the REF
+domain through two flops. The first of them samples on the falling edge of REF, because in lock the FB and
+REF rising edges coincide and a rising-edge sample would catch the Gray code as it changes.
+
+From reset, with ENABLE at its reset value of 1, the sequencer runs without any register access:
+
+- BIAS powers the bias up (PD falls) and waits BIAS_WAIT reference cycles with the ring held.
+- RING_START keeps HOLD high for 8 cycles more, and the ring starts when HOLD falls.
+- PREPARE holds RSTB low for 8 cycles, which clears the mux retime register. RSTB is also low throughout
+  reset, and every recalibration passes through PREPARE.
+- SEARCH runs a binary search of BAND with the loop open and VCTRL at VMID. The first four steps count FB
+  over 128 reference cycles and the last two over 256. The search then compares the 256-cycle counts of the
+  two bands either side of the target, counting one of them again if it was only counted coarsely, and
+  ends on the nearer one.
+- TRIM counts the same band once more with CAL on and takes the step from the band count of the search.
+  T is round(K / step) - 10, clamped to 0 to 15, with K = 390 for the nominal step of 26 counts at T = 5.
+- CLOSE releases PRESET and enables the pump, and LOCKING waits for four consecutive 64-cycle windows in
+  which FB counts exactly 64.
+- LOCKED keeps the running FB - REF count difference since lock, and flags loss of lock when it reaches
+  2 in either direction.
+
+Counting, with its settling, takes 1350 to 1620 reference cycles. In the logic's own Icarus testbench (``tb_banspread_logic``,
+with a behavioural loop that locks 200 ns after closing) lock came 1947 cycles (7.8 us) after reset.
+
+The select moves only while locked. With SPREAD_ENABLE set, the triangle starts from its top (offset 0),
+runs SPREAD_PERIOD cycles down to SPREAD_DEPTH and as many back up, and stops only at its top, so turning
+the spread on or off never steps the frequency. Loss of lock stops the triangle and holds SEL at once. On
+loss of lock the sequencer recalibrates from PREPARE if RECAL_ENABLE is set, and otherwise waits for lock
+again with the loop closed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - STATE
+     - name
+     - PD
+     - HOLD
+     - PRESET
+     - EN
+     - RSTB
+   * - 0
+     - RESET
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0
+   * - 1
+     - BIAS
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+   * - 2
+     - RING_START
+     - 0
+     - 1
+     - 1
+     - 0
+     - 0
+   * - 3
+     - PREPARE
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
+   * - 4
+     - SEARCH
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+   * - 5
+     - TRIM
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+   * - 6
+     - CLOSE
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+   * - 7
+     - LOCKING
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+   * - 8
+     - LOCKED
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+   * - 9
+     - FAILED
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+
+Calibration failures
+--------------------
+
+A failed calibration stops in FAILED with the loop open (PRESET high, EN low) and its code in CAL_STATUS,
+until START is written or ENABLE is cleared. BAND stays at the code nearest the target. An end band within
+one 256-cycle count of the target counts as bracketing it, since the count cannot tell it apart from one
+that does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CAL_STATUS
+     - meaning
+   * - 0
+     - no calibration run since reset
+   * - 1
+     - calibration running
+   * - 2
+     - calibrated
+   * - 3
+     - no band brackets the target, BAND left at the nearer end
+   * - 4
+     - FB does not toggle
+   * - 5
+     - counted step outside the trim range, TRIM clamped
+   * - 6
+     - no lock within 4096 reference cycles of closing the loop
+
 Registers
 ---------
 
 The logic is an APB3 slave on REF with 32-bit registers at word addresses. Every transfer completes with
-PREADY high, and PSLVERR is asserted for an unmapped address and for a write to a read-only register. The
-counts are FB cycles normalised to 512 reference cycles, and the calibration target carries four fractional
-bits, so its unit is one oscillator cycle.
+PREADY high, and PSLVERR is asserted for an unmapped address and for a write to a read-only register, which
+then changes nothing. The counts are FB cycles normalised to 512 reference cycles. The calibration target
+carries four more fractional bits, so its unit is one oscillator cycle and its reset value is
+3.99/4.0 x 16 x 512.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +275,7 @@ bits, so its unit is one oscillator cycle.
      - CTRL
      - RW
      - 0
-     - ENABLE: runs the sequencer; when cleared, the bias is powered down and the loop opened
+     - ENABLE runs the sequencer, and clearing it powers the bias down and opens the loop
      - 1
    * -
      -
@@ -249,106 +392,15 @@ bits, so its unit is one oscillator cycle.
      - CAL_COUNT, the count with CAL on
      - 0
 
+Overrides
+---------
+
+Each override takes effect when its enable is set. With the BAND override set, the search counts the given
+band once, and with the TRIM override set the trim count is skipped. SEL never jumps: it walks to its target
+by steps of -3 to +2, the steps that the mux is built for, and only while locked. An SEL override takes over
+once a running triangle has reached its top. Codes 21 to 31 can be written and read back, and the select
+then walks to phase 0, the input that the mux selects for those codes. When the override is cleared, the
+select walks back to the modulator and the spread resumes.
+
 Window exponents outside 4 to 9 act as the nearest end of that range. A depth or period written while the
-spread runs takes effect when the triangle next leaves its top.
-
-.. list-table::
-   :header-rows: 1
-
-   * - STATE
-     - name
-     - PD
-     - HOLD
-     - PRESET
-     - EN
-     - RSTB
-   * - 0
-     - RESET
-     - 1
-     - 1
-     - 1
-     - 0
-     - 0
-   * - 1
-     - BIAS
-     - 0
-     - 1
-     - 1
-     - 0
-     - 0
-   * - 2
-     - RING_START
-     - 0
-     - 1
-     - 1
-     - 0
-     - 0
-   * - 3
-     - PREPARE
-     - 0
-     - 0
-     - 1
-     - 0
-     - 0
-   * - 4
-     - SEARCH
-     - 0
-     - 0
-     - 1
-     - 0
-     - 1
-   * - 5
-     - TRIM
-     - 0
-     - 0
-     - 1
-     - 0
-     - 1
-   * - 6
-     - CLOSE
-     - 0
-     - 0
-     - 0
-     - 1
-     - 1
-   * - 7
-     - LOCKING
-     - 0
-     - 0
-     - 0
-     - 1
-     - 1
-   * - 8
-     - LOCKED
-     - 0
-     - 0
-     - 0
-     - 1
-     - 1
-   * - 9
-     - FAILED
-     - 0
-     - 0
-     - 1
-     - 0
-     - 1
-
-.. list-table::
-   :header-rows: 1
-
-   * - CAL_STATUS
-     - meaning
-   * - 0
-     - no calibration run since reset
-   * - 1
-     - calibration running
-   * - 2
-     - calibrated
-   * - 3
-     - no band brackets the target, BAND left at the nearest end
-   * - 4
-     - FB does not toggle
-   * - 5
-     - counted step outside the trim range, TRIM clamped
-   * - 6
-     - no lock within 4096 reference cycles of closing the loop
+spread runs takes effect when the triangle next leaves its top. A SPREAD_PERIOD of 0 keeps the spread off.

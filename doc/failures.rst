@@ -162,3 +162,18 @@ The settling run takes about 17 minutes of one core at tt, and holding the behav
 measurable difference (16.7 and 17.3 minutes in two runs on a shared machine): its 5 ps step limit sets the
 time. A 10 or 20 ps limit stops at the first REF edge with a time step too small in refbuf, although refbuf
 alone runs at 20 ps.
+
+Logic
+-----
+
+End band reported as unbracketed
+   In the band search testbench, a band plan whose top band sat 4.5 MHz above 3.99 GHz read below the
+   target in a 256-cycle count, so the search reported that no band bracketed the target and the loop stayed
+   open. One count there is 15.6 MHz at the oscillator. Fix: an end band within one 256-cycle count of the
+   target counts as bracketing it.
+
+Calibration step counted coarsely
+   The counter runs on FB, so the 16-unit calibration cell, about 203 MHz at the oscillator by the band plan,
+   moves the 256-cycle count by about 13, or 26 once normalised to 512 cycles. One count is then 8 % of the
+   step against the 3 % in the bandwidth budget, and the gain trim testbench reached only 11 of the 16 trim
+   codes. No fix yet: the step needs a longer count, or a count of the oscillator itself.
