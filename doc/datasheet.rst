@@ -136,7 +136,7 @@ From reset, with ENABLE at its reset value of 1, the sequencer runs without any 
   2 in either direction.
 
 Counting, with its settling, takes 1350 to 1620 reference cycles. In the logic's own Icarus testbench (``tb_banspread_logic``,
-with a behavioural loop that locks 200 ns after closing) lock came 1947 cycles (7.8 us) after reset.
+with a behavioural loop that locks 200 ns after closing) lock came 1949 cycles (7.8 us) after reset.
 
 The select moves only while locked. With SPREAD_ENABLE set, the triangle starts from its top (offset 0),
 runs SPREAD_PERIOD cycles down to SPREAD_DEPTH and as many back up, and stops only at its top, so turning

@@ -27,6 +27,20 @@ module banspread_logic (
 
   localparam int PHASES = 21;
 
+  // RESET RELEASE
+  // rst_n is asserted at once and released on REF, two flops later, whatever its source.
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= '0;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
+
   // REGISTER FIELDS
   logic        enable;
   logic        recal_enable;
@@ -82,7 +96,7 @@ module banspread_logic (
   // REGISTERS
   regs registers (
       .clk           (ref_clk),
-      .rst_n         (rst_n),
+      .rst_n         (reset_n),
       .psel          (psel),
       .penable       (penable),
       .pwrite        (pwrite),
@@ -120,14 +134,14 @@ module banspread_logic (
   fb_counter #(.WIDTH(12)) counter (
       .ref_clk (ref_clk),
       .fb_clk  (fb_clk),
-      .rst_n   (rst_n),
+      .rst_n   (reset_n),
       .count   (fb_count)
   );
 
   // SEQUENCE AND CALIBRATION
   sequencer control (
       .clk           (ref_clk),
-      .rst_n         (rst_n),
+      .rst_n         (reset_n),
       .enable        (enable),
       .recal_enable  (recal_enable),
       .start         (start),
@@ -153,7 +167,7 @@ module banspread_logic (
 
   band_search search (
       .clk         (ref_clk),
-      .rst_n       (rst_n),
+      .rst_n       (reset_n),
       .start       (search_start),
       .fixed       (band_override),
       .fixed_band  (band_value),
@@ -170,7 +184,7 @@ module banspread_logic (
 
   gain_trim trimmer (
       .clk        (ref_clk),
-      .rst_n      (rst_n),
+      .rst_n      (reset_n),
       .start      (trim_start),
       .band_count (band_count),
       .fine_log2  (fine_log2),
@@ -189,7 +203,7 @@ module banspread_logic (
   // LOCK
   lock_detect detector (
       .clk      (ref_clk),
-      .rst_n    (rst_n),
+      .rst_n    (reset_n),
       .enable   (lock_enable),
       .fb_count (fb_count),
       .locked   (locked),
@@ -201,7 +215,7 @@ module banspread_logic (
   // override takes over only once the triangle has stopped at its top.
   triangle ramp (
       .clk     (ref_clk),
-      .rst_n   (rst_n),
+      .rst_n   (reset_n),
       .enable  (locked),
       .request (spread_enable && !sel_override && (running || sel == spread_sel)),
       .depth   (spread_depth),
@@ -212,7 +226,7 @@ module banspread_logic (
 
   spread_select modulator (
       .clk           (ref_clk),
-      .rst_n         (rst_n),
+      .rst_n         (reset_n),
       .spread_enable (locked && running),
       .offset        (offset),
       .sel           (spread_sel)
@@ -253,8 +267,8 @@ module banspread_logic (
       moved = moved - 6'sd21;
   end
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n)
       sel <= '0;
     else if (locked)
       sel <= 5'(moved);
