@@ -19,7 +19,9 @@ $(OSDI): models/oscillator.va
 
 SELECT_RTL := rtl/mash11.sv rtl/select_accum.sv rtl/spread_select.sv rtl/select_cosim.sv
 
-rtl: $(BUILD)/rtl/select_cosim.mod
+LOGIC_RTL := $(filter-out %_cosim.sv,$(wildcard rtl/*.sv)) rtl/logic_cosim.sv
+
+rtl: $(BUILD)/rtl/select_cosim.mod $(BUILD)/rtl/logic_cosim.mod
 
 $(BUILD)/rtl/select_cosim.vvp: $(SELECT_RTL)
 	@mkdir -p $(@D)
@@ -28,6 +30,13 @@ $(BUILD)/rtl/select_cosim.vvp: $(SELECT_RTL)
 # vvp opens the compiled file from the run folder, so the model card is written with its absolute path
 $(BUILD)/rtl/select_cosim.mod: $(BUILD)/rtl/select_cosim.vvp
 	printf '.model select_rtl d_cosim simulation="ivlng" delay=1e-11 sim_args=["%s"]\n' '$(abspath $<)' > $@
+
+$(BUILD)/rtl/logic_cosim.vvp: $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s logic_cosim -o $@ $^
+
+$(BUILD)/rtl/logic_cosim.mod: $(BUILD)/rtl/logic_cosim.vvp
+	printf '.model logic_rtl d_cosim simulation="ivlng" delay=1e-11 sim_args=["%s"]\n' '$(abspath $<)' > $@
 
 test: all
 	$(PYTHON) -m pytest -q tests

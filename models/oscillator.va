@@ -70,7 +70,8 @@ module oscillator(VCTRL, VDD, VSS, CKMUX, FB, B5, B4, B3, B2, B1, B0, CAL, RUN, 
         I(EXCESS) <+ tau * ddt(V(EXCESS)) - run * tau * (frequency - f0) + (1.0 - run) * V(EXCESS);
 
         // OUTPUTS
-        cycles = f0 * $abstime + V(EXCESS) + phase0 + (sel + V(SHIFT, VSS)) / 21.0;
+        // SHIFT moves the mux to a later tap, so it delays CKMUX and a rising SHIFT lengthens the count.
+        cycles = f0 * $abstime + V(EXCESS) + phase0 + (sel - V(SHIFT, VSS)) / 21.0;
         divided = (cycles - delay * f0) / ndiv;
         ack = ln(4.0) / (`M_TWO_PI * f0 * tedge);
         afb = ack * ndiv;
@@ -81,14 +82,15 @@ module oscillator(VCTRL, VDD, VSS, CKMUX, FB, B5, B4, B3, B2, B1, B0, CAL, RUN, 
         // The digital side sees a crossing only at the next time point, so a point is placed just
         // past each rising edge. The edge is predicted from the present frequency, and the last
         // step starts within the window to keep the prediction exact while VCTRL moves.
-        // CKMUX gets no bound and needs a small max step when it is counted.
+        // CKMUX gets no bound and needs a small max step when it is counted. A stopped ring gets
+        // no marks, because one held just short of an edge would pin the step at the overshoot.
         rate = max(frequency, 0.1 * f0) / ndiv;
         until = (floor(divided) + 1.0 - divided) / rate;
         if (until > window)
             bound = min(until - 0.5 * window, 0.25 / rate);
         else
             bound = until + overshoot;
-        if (marked)
+        if (marked && gate > 0.5)
             $bound_step(bound);
     end
 endmodule

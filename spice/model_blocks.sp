@@ -71,14 +71,14 @@ Bdn VCTRL VSS I={idn}*max(0, min(1, v(DN, VSS)/v(VDD, VSS)))
 .ends model_cpump
 
 * RING START-UP
-* RUN falls as soon as PD or HOLD rises, and rises again only after a lag of tstart (RC),
-* which stands for the bias start-up. The lag holds its own state apart from the oscillator,
-* whose figures change if it gains an integrator.
-.subckt model_ring_start VDD VSS PD HOLD RUN tstart=100n
-Bfree free VSS V=v(VDD, VSS)*(1 - max(level(v(PD, VSS), v(VDD, VSS)), level(v(HOLD, VSS), v(VDD, VSS))))
-Rlag free lag {tstart/1p}
-Clag lag VSS 1p
-Brun RUN VSS V=min(v(free, VSS), v(lag, VSS))
+* RUN falls as soon as PD or HOLD rises. After PD falls, the bias needs tstart (RC) before RUN can
+* rise again. The lag keeps its own state apart from the oscillator, whose figures would change
+* if it gained an integrator.
+.subckt model_ring_start VDD VSS PD HOLD RUN tstart=300n
+Bbias powered VSS V=v(VDD, VSS)*(1 - level(v(PD, VSS), v(VDD, VSS)))
+Rlag powered biased {tstart/1p}
+Clag biased VSS 1p
+Brun RUN VSS V=min(v(biased, VSS), min(v(powered, VSS), v(VDD, VSS)*(1 - level(v(HOLD, VSS), v(VDD, VSS)))))
 .func level(v, supply) {max(0, min(1, (v/supply - 0.4)/0.2))}
 .ends model_ring_start
 

@@ -1,0 +1,2 @@
+# Cold start from reset with the spread off and every register at its reset value.
+cycles = 2200

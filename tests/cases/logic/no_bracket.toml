@@ -1,0 +1,8 @@
+# Every band runs below 3.99 GHz, so no band brackets the target.
+cycles = 1800
+writes = [
+    [4, 0x10, 0x00640087],   # CAL_CONFIG: bias wait 100, windows 2^7 and 2^8
+]
+
+[params]
+f0 = 3.4e9
