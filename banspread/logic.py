@@ -399,26 +399,58 @@ CASES = {
 
 
 # BENCH
-def run_case(name, folder):
+def run_case(name, folder, keep=None):
     case = system.load_case(system.CASES / f"{name}.toml")
     result = system.run(case=case, name=name, folder=folder / name)
+    if keep is not None:
+        keep[name] = result
     return CASES[name](result, case)
+
+
+def plot_lock(result, path, title):
+    """VCTRL, BAND, T and LOCKED against time from reset."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    trace = result["trace"]
+    cycle_us = [at / 1e3 for at in trace["time_ns"]]
+    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(7, 6.5), height_ratios=[3, 2, 1, 1])
+    axes[0].plot([at * 1e6 for at in result["time"]], result["vctrl"], linewidth=0.8)
+    axes[0].set_ylabel("VCTRL (V)")
+    axes[1].step(cycle_us, trace["band"], where="post")
+    axes[1].set_ylabel("BAND")
+    axes[2].step(cycle_us, trace["trim"], where="post")
+    axes[2].set_ylabel("T")
+    axes[3].step(cycle_us, trace["locked"], where="post")
+    axes[3].set_ylabel("LOCKED")
+    axes[3].set_yticks([0, 1])
+    axes[3].set_xlabel("time from reset (us)")
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("cases", nargs="*", default=list(CASES))
+    parser.add_argument("--plot", type=Path, help="draw the cold start into this file")
     args = parser.parse_args()
+    if args.plot and "cold_start" not in args.cases:
+        sys.exit("--plot draws the cold_start case")
     unknown = set(args.cases) - set(CASES)
     if unknown:
         sys.exit(f"unknown cases: {', '.join(sorted(unknown))}")
     folder = Path(os.environ["SIGNOFF_DIR"]) / "logic" if os.environ.get("SIGNOFF_DIR") else system.RUNS
     failures = 0
     crashed = []
+    results = {}
     for name in args.cases:
         began = sum(os.times()[:4])
         try:
-            checks = run_case(name, folder)
+            checks = run_case(name, folder, results)
         except Exception as error:  # noqa: BLE001
             failures += 1
             crashed.append(name)
@@ -433,6 +465,9 @@ def main():
             print(f"case {name}: pass" + (f" ({notes})" if notes else "") + f" [{spent:.0f} s]")
     print(f"failures = {failures}")
     print(f"cases = {len(args.cases)}")
+    if args.plot and "cold_start" in results:
+        title = "Lock from reset: behavioural model with the logic RTL (cold_start case, nominal parameters)"
+        plot_lock(results["cold_start"], args.plot, title)
     if crashed:
         sys.exit(f"simulation failed in {', '.join(crashed)}")
 

@@ -177,3 +177,30 @@ Calibration step counted coarsely
    moves the 256-cycle count by about 13, or 26 once normalised to 512 cycles. One count is then 8 % of the
    step against the 3 % in the bandwidth budget, and the gain trim testbench reached only 11 of the 16 trim
    codes. No fix yet: the step needs a longer count, or a count of the oscillator itself.
+
+Logic bench and model
+---------------------
+
+Held oscillator pinned the time step
+   The first run with the ring held from reset went on for ten minutes at cycle 19 of 400. The stopped
+   phase sat a rounding error short of an FB edge, so the edge mark asked for a step of the 10 fs overshoot
+   at every point. Fix: the oscillator marks FB edges only while it runs, and the logic bench starts the
+   held ring with FB low, a quarter cycle from an edge.
+
+Start-up lag moved the settling figures
+   With the bias start-up lag inside the oscillator as a second integrator, the settling run's wander moved
+   from 1.20 to 0.97 fs and its mid-run errors by up to 0.3 %, although the lag stayed constant there. Its
+   extra charge state changed the time-step control. Fix: the lag is its own block (model_ring_start) and
+   the single-band oscillator gives the same figures as before to every printed digit.
+
+Spread raised the frequency
+   The first spread case read a peak deviation of 0.008 %. The mux phase input advanced CKMUX, so a falling
+   select shortened the count and the ring went up. Fix: SHIFT delays CKMUX, as a later tap does, and the
+   case now reads 0.51 %.
+
+Band search one band off
+   In one cold start the search ended on band 24, 15.4 MHz below 3.99 GHz, while band 25 sat 2.7 MHz below
+   it. By the law band 24 gives 127.2 FB cycles in a 128-cycle count and the target 127.7, but the count
+   read at least 128 and sent the search down, so the fine counts compared only bands 23 and 24. One coarse count is 31 MHz at the oscillator and one
+   band 12.7 MHz. No fix: the landing stays within half a step and two fine counts, which the band plan's
+   headroom holds, and the logic bench checks that bound.

@@ -65,7 +65,7 @@ module oscillator(VCTRL, VDD, VSS, CKMUX, FB, B5, B4, B3, B2, B1, B0, CAL, RUN, 
         frequency = gate * (f0 + k1 * x + k2 * x * x + kvdd * (V(VDD, VSS) - vdd0));
 
         // PHASE INTEGRATOR
-        // The node holds only the phase beyond f0 t, which stays small and keeps the solver's
+        // The node holds only the phase beyond f0 t, which stays small near lock and keeps the solver's
         // tolerances at femtoseconds over thousands of cycles. It is tied to zero at the operating point.
         I(EXCESS) <+ tau * ddt(V(EXCESS)) - run * tau * (frequency - f0) + (1.0 - run) * V(EXCESS);
 
