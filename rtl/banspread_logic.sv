@@ -213,7 +213,7 @@ module banspread_logic (
   // SPREAD
   // A new triangle starts only once the select has caught up with the modulator, and an SEL
   // override takes over only once the triangle has stopped at its top.
-  triangle ramp (
+  triangle wave (
       .clk     (ref_clk),
       .rst_n   (reset_n),
       .enable  (locked),

@@ -18,7 +18,7 @@ module triangle (
   logic [24:0] depth_latched;
   logic [15:0] ramp_latched;
   logic [24:0] quotient;
-  logic [16:0] remainder;
+  logic [15:0] remainder;
   logic [4:0]  bit_index;
   logic [15:0] fraction;                      // Bresenham remainder of depth / ramp
   logic [15:0] cycle;
@@ -28,12 +28,12 @@ module triangle (
   logic [24:0] increment;
 
   // DIVIDER STEP
-  assign trial = {remainder[15:0], depth_latched[bit_index]};
+  assign trial = {remainder, depth_latched[bit_index]};
 
   // RAMP STEP
   // The remainder of depth / ramp is spread over the ramp, one extra LSB at a time, so the
   // bottom lands on the depth exactly and the top on zero.
-  assign fraction_sum = {1'b0, fraction} + {1'b0, remainder[15:0]};
+  assign fraction_sum = {1'b0, fraction} + {1'b0, remainder};
   assign increment    = quotient + 25'(fraction_sum >= {1'b0, ramp_latched});
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -66,10 +66,10 @@ module triangle (
 
         DIVIDE: begin
           if (trial >= {1'b0, ramp_latched}) begin
-            remainder           <= trial - {1'b0, ramp_latched};
+            remainder           <= 16'(trial - {1'b0, ramp_latched});
             quotient[bit_index] <= 1'b1;
           end else begin
-            remainder <= trial;
+            remainder <= 16'(trial);
           end
           if (bit_index == 0) begin
             fraction <= '0;
