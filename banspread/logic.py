@@ -422,6 +422,7 @@ def plot_lock(result, path, title):
     axes[1].set_ylabel("BAND")
     axes[2].step(cycle_us, trace["trim"], where="post")
     axes[2].set_ylabel("T")
+    axes[2].set_ylim(-0.5, 15.5)
     axes[3].step(cycle_us, trace["locked"], where="post")
     axes[3].set_ylabel("LOCKED")
     axes[3].set_yticks([0, 1])
