@@ -12,7 +12,6 @@ OVERRIDE = 0x04
 SPREAD_DEPTH = 0x08
 SPREAD_PERIOD = 0x0C
 CAL_CONFIG = 0x10
-CAL_TARGET = 0x14
 
 DEPTH_RESET = 28185723
 PERIOD_RESET = 4000
@@ -36,10 +35,6 @@ PHASES = 21
 FB_ALIGN = 50e-12                                       # FB edge to REF edge in lock
 
 
-class CaseFailure(AssertionError):
-    pass
-
-
 # REGISTER SETTINGS OF A CASE
 def register_writes(case, address):
     return [(int(cycle), int(data)) for cycle, where, data in case.get("writes", []) if int(where) == address]
@@ -55,9 +50,9 @@ def setting(case, address, reset, cycle=None):
 
 
 def windows(case):
+    """Coarse and fine count windows as powers of two, clamped as the logic does."""
     config = setting(case, CAL_CONFIG, (250 << 16) | (8 << 4) | 7)
-    clamp = lambda exponent: min(max(exponent, 4), 9)  # noqa: E731
-    return clamp(config & 0xF), clamp((config >> 4) & 0xF)
+    return tuple(min(max(exponent, 4), 9) for exponent in (config & 0xF, (config >> 4) & 0xF))
 
 
 # EXPECTED OUTCOMES FROM THE MODEL'S LAW
@@ -174,8 +169,10 @@ def check_lock(checks, result, case, code):
     expected = system.lock_voltage(values, code)
     measured = mean_vctrl(result, cycles - 64, cycles)
     checks.expect(abs(measured - expected) < 2e-3, f"VCTRL {measured:.4f} V, law gives {expected:.4f} V for band {code}")
+    # The window opens half a period early, so FB edges lying on REF edges fall inside it.
+    half = 0.5 / values["fref"]
     start, end = cycle_time(result, cycles - 201), cycle_time(result, cycles - 1)
-    counted = fb_edges_between(result, start - 2e-9, end - 2e-9)
+    counted = fb_edges_between(result, start - half, end - half)
     checks.expect(counted == 200, f"{counted} FB edges in the last 200 REF cycles")
     align = fb_alignment(result, cycles - 1)
     checks.expect(abs(align) < FB_ALIGN, f"FB {align * 1e12:.1f} ps from REF at the end")
@@ -344,7 +341,7 @@ def case_drift(result, case):
 def case_reset(result, case):
     checks = Checks()
     trace = result["trace"]
-    at, length = case["resets"][0]
+    _, length = case["resets"][0]
     reset = first_index(trace, "rst_n", 0, 10)
     if not checks.expect(reset is not None, "no reset in the trace"):
         return checks

@@ -5,3 +5,7 @@ writes = [
     [410, 0x10, 0x00640087], # again, since reset restores 250
 ]
 resets = [[400, 3]]
+
+# A DAC unit of 0.8 of nominal, so the trim must land away from its reset code of 5.
+[params]
+vunit = 0.0127
