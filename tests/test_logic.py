@@ -115,3 +115,49 @@ def test_missed_check_counts_as_failure(monkeypatch, capsys):
     logic.main()
     printed = capsys.readouterr().out
     assert "case fb_dead: FAIL" in printed and "failures = 1" in printed
+
+
+# SPREAD CHECK
+def spread_result(phase=0, triangles=2.0, sign=1):
+    """A locked run whose select follows an ideal triangle of the spread case's depth and ramp from cycle 805."""
+    case = system.load_case(system.CASES / "spread.toml")
+    ramp = logic.setting(case, logic.SPREAD_PERIOD, logic.PERIOD_RESET)
+    depth = logic.setting(case, logic.SPREAD_DEPTH, logic.DEPTH_RESET) / logic.FRACTION
+    result = locked_result(cycles=case["cycles"])
+    offsets = []
+    for cycle in range(case["cycles"]):
+        moment = cycle - 805 + phase
+        if 0 <= moment - phase < triangles * 2 * ramp:
+            position = moment % (2 * ramp)
+            offsets.append(-depth * (position / ramp if position < ramp else 2 - position / ramp))
+        else:
+            offsets.append(0.0)
+    total, shift, excess = 0.0, [], [0.0, 0.0]
+    for offset in offsets:
+        shift.append(round(total))
+        total += offset
+    for offset in offsets[:-1]:
+        excess.append(excess[-1] + sign * offset / logic.PHASES / 16 * result["values"]["f0"] / FREF)
+    excess.append(excess[-1])
+    result["trace"]["shift"] = shift
+    result["excess"] = excess
+    return result, case
+
+
+def test_spread_from_the_top_passes():
+    result, case = spread_result()
+    checks = logic.case_spread(result, case)
+    assert checks.misses == []
+    deviation = float(checks.notes[0].split("deviation ")[1].split(" %")[0])
+    assert 0.45 < deviation <= 0.5
+
+
+@pytest.mark.parametrize("change, miss", [
+    ({"phase": 100}, "at the start"),
+    ({"triangles": 1.5}, "triangles of"),
+    ({"sign": -1}, "peak deviation"),
+])
+def test_spread_check_catches(change, miss):
+    result, case = spread_result(**change)
+    checks = logic.case_spread(result, case)
+    assert any(miss in text for text in checks.misses), checks.misses
