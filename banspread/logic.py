@@ -387,6 +387,7 @@ CASES = {
     "cold_start": case_cold_start,
     "spread": case_spread,
     "no_bracket": case_no_bracket,
+    "no_bracket_high": case_no_bracket,
     "fb_dead": case_fb_dead,
     "trim_range": case_trim_range,
     "drift": case_drift,
