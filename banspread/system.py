@@ -1,4 +1,3 @@
-import math
 import tomllib
 from pathlib import Path
 
