@@ -1,0 +1,168 @@
+import math
+
+import numpy as np
+import pytest
+
+from banspread import model, noise
+
+F0 = 4e9
+PERIOD = 250e-12
+QMAX = 4e-15
+
+
+def gamma(position):
+    return 0.1 * np.cos(2 * np.pi * position) + 0.02
+
+
+def kick_record(sign=+1, kicks=20):
+    """Ring crossings of a quiet and a kicked run, each kick moving every later crossing at once."""
+    times = 1e-9 + np.arange(kicks) * PERIOD * (1 + 1 / kicks) + 0.3 * PERIOD
+    charges = 0.5e-15 * (-1.0) ** np.arange(kicks)
+    reference = 1e-9 + np.arange(-2, kicks * 2 + 4) * PERIOD
+    quiet = np.sort(np.concatenate([reference + node * PERIOD / 21 + half * PERIOD / 2
+                                    for node in range(21) for half in (0, 1)]))
+    positions = ((times - 1e-9) / PERIOD) % 1
+    steps = sign * gamma(positions) / QMAX * charges
+    kicked = quiet.copy()
+    for time, step in zip(times, steps):
+        kicked[quiet > time] -= step * PERIOD / (2 * np.pi)
+    return times, charges, reference, quiet, kicked, positions
+
+
+# ISF FROM KICKS
+
+def test_isf_from_synthetic_kicks():
+    times, charges, reference, quiet, kicked, truth = kick_record()
+    positions, sensitivity, period = noise.impulse_sensitivity(times, charges, reference, quiet, kicked)
+    assert period == pytest.approx(PERIOD)
+    assert np.allclose(positions, truth)
+    assert np.allclose(sensitivity * QMAX, gamma(truth), atol=1e-6)
+
+
+def test_isf_sign_follows_a_delay():
+    times, charges, reference, quiet, kicked, truth = kick_record(sign=-1)
+    _, sensitivity, _ = noise.impulse_sensitivity(times, charges, reference, quiet, kicked)
+    assert np.allclose(sensitivity * QMAX, -gamma(truth), atol=1e-6)
+
+
+def test_gamma_figures():
+    positions = (np.arange(40) + 0.25) / 40
+    rms, dc = noise.gamma_figures(positions, gamma(positions) / QMAX, QMAX)
+    assert rms == pytest.approx(math.sqrt(0.1 ** 2 / 2 + 0.02 ** 2), rel=0.01)
+    assert dc == pytest.approx(0.02, abs=1e-3)
+
+
+def test_cycle_mean_wraps_scattered_positions():
+    positions = np.array([0.9, 0.1, 0.5, 0.3, 0.7])
+    assert noise.cycle_mean(positions, np.full(5, 3.0)) == pytest.approx(3.0)
+    assert noise.cycle_mean(positions, positions * 0 + np.where(positions < 0.5, 1.0, 2.0)) > 1.0
+
+
+def test_garbled_kick_records_raise():
+    times, charges, reference, quiet, kicked, _ = kick_record()
+    cases = [
+        (times[::-1], charges, reference, quiet, kicked),
+        (times, charges * 0, reference, quiet, kicked),
+        (times, charges[:-1], reference, quiet, kicked),
+        (times, charges, reference[:10], quiet, kicked),
+        (times, charges, reference, quiet, kicked[kicked < times[5]]),
+        (times * 0.5 + 1e-9, charges, reference, quiet, kicked),
+        (times, charges, reference, np.append(quiet, np.nan), kicked),
+    ]
+    for case in cases:
+        with pytest.raises(ValueError):
+            noise.impulse_sensitivity(*case)
+
+
+# PHASE NOISE AND JITTER
+
+def test_jitter_of_a_known_phase_noise():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    density = 2 * 1e-10 * (1e6 / frequency) ** 2  # L = -100 dBc/Hz at 1 MHz, falling 20 dB a decade
+    expected = math.sqrt(2e-10 * 1e12 * (1 / 1e5 - 1 / 1e8)) / (2 * math.pi * F0) * 1e12
+    assert noise.jitter_ps(frequency, density, F0) == pytest.approx(expected, rel=0.005)
+    assert noise.jitter_ps(frequency, density * 4, F0) == pytest.approx(2 * expected, rel=0.005)
+
+
+def test_single_sideband_of_known_density():
+    assert noise.single_sideband_dbc(2e-10) == pytest.approx(-100.0)
+
+
+def test_garbled_phase_noise_raises():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    density = np.full(61, 1e-12)
+    spoiled = density.copy()
+    spoiled[30] = np.nan
+    for case in [(frequency, spoiled), (frequency[:30], density[:30]), (frequency[::-1], density), (frequency, -density),
+                 (frequency, density[:-1])]:
+        with pytest.raises(ValueError):
+            noise.jitter_ps(*case, F0)
+
+
+def test_ring_phase_noise_white_and_flicker():
+    positions = (np.arange(24) + 0.5) / 24
+    frequency = np.array([1e5, 1e6, 1e7])
+    white = np.full(24, 1e-23)
+    flicker = np.zeros((24, 2, 3))
+    sensitivity = gamma(positions) / QMAX
+    only_white = noise.ring_phase_noise(frequency, positions, sensitivity, white, flicker)
+    expected = 21 * noise.cycle_mean(positions, sensitivity ** 2) * 1e-23 / (2 * np.pi * frequency) ** 2
+    assert np.allclose(only_white, expected)
+
+    flicker[:, 0, :] = 1e-18 / frequency  # one device with a 1/f density, the same all cycle
+    both = noise.ring_phase_noise(frequency, positions, sensitivity, white, flicker)
+    dc = 0.02 / QMAX
+    assert np.allclose(both - only_white, 21 * dc ** 2 * 1e-18 / frequency / (2 * np.pi * frequency) ** 2, rtol=1e-3)
+
+
+def test_frequency_noise_to_phase_noise():
+    # 1 kHz rms of frequency in 1 Hz at 1 MHz is 1e-3 rad in 1 Hz
+    assert noise.frequency_noise_phase(1e6, 1e6) == pytest.approx(1e-6)
+
+
+def test_loop_shapes_the_sources():
+    values = model.merged({"k1": 700e6})
+    closed = noise.closed_loop(values, np.array([1e3, 1e9]))
+    assert abs(closed[0]) == pytest.approx(1.0, abs=1e-3)
+    assert abs(closed[1]) < 1e-3
+    assert abs(1 - closed[0]) < 1e-3
+    unity = model.linear(values)["unity_mhz"] * 1e6
+    gain = model.open_loop_gain(values, unity)
+    assert abs(noise.closed_loop(values, [unity])[0]) == pytest.approx(abs(gain / (1 + gain)))
+
+
+def test_sampled_edges_give_known_jitter():
+    frequency = np.geomspace(1e4, 1e9, 51)
+    density = noise.sampled_edge_phase(frequency, 1e-12, 250e6, F0)
+    assert noise.jitter_ps(frequency, density, F0) == pytest.approx(math.sqrt(2 * (1e8 - 1e5) / 250e6), rel=1e-3)
+
+
+def test_edge_sigma_of_one_stage():
+    kt = noise.BOLTZMANN * 300.15
+    assert noise.edge_sigma(27.0, 1) == pytest.approx(math.sqrt(kt / noise.STAGE_CAP) / noise.STAGE_SLEW)
+    assert noise.edge_sigma(27.0, 4) == pytest.approx(2 * noise.edge_sigma(27.0, 1))
+    assert noise.edge_sigma(27.0, 1, noise.STAGE_SLEW / 10) == pytest.approx(10 * noise.edge_sigma(27.0, 1))
+
+
+# NOISE TABLES
+
+def test_read_table(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text("frequency onoise_spectrum\n1e3 2e-9\n1e4 1e-9\n")
+    frequency, table = noise.read_table(path, ["onoise_spectrum"])
+    assert np.allclose(frequency, [1e3, 1e4])
+    assert np.allclose(table["onoise_spectrum"], [2e-9, 1e-9])
+
+
+@pytest.mark.parametrize("text", ["", "frequency other\n1e3 2e-9\n1e4 1e-9\n", "frequency onoise_spectrum\n1e3 x\n1e4 1e-9\n",
+                                  "frequency onoise_spectrum\n1e3 2e-9 5\n1e4 1e-9\n", "frequency onoise_spectrum\n1e3 nan\n1e4 1e-9\n"])
+def test_garbled_tables_raise(tmp_path, text):
+    path = tmp_path / "noise.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        noise.read_table(path, ["onoise_spectrum"])
+
+
+def test_missing_table_raises(tmp_path):
+    with pytest.raises(ValueError):
+        noise.read_table(tmp_path / "absent.txt", ["onoise_spectrum"])
