@@ -17,7 +17,9 @@ ESTIMATE = "estimate: ngspice has no periodic noise analysis and its devices are
 
 # ISF RUN
 KICKS = 24
-KICK_CAP = 0.5e-15  # 0.5 fC a kick, about 14 % of a ring node's charge swing at tt
+# Kicks of 0.25 fC are about 7 % of a ring node's charge swing at tt. Kicks of 0.5 fC read Gamma near the
+# rising crossing at about half its value, while 0.125 fC gave the Gamma rms and dc of 0.25 fC within 3 %.
+KICK_CAP = 0.25e-15
 KICK_VOLTS = 1.0
 KICK_OHMS = 1000
 KICK_EDGE = 2e-12
@@ -475,8 +477,7 @@ def budget(setting, loop_values, lock_state, trim=5):
     """Figures as random_jitter gives them, and the phase noise of every source on the .noise grid."""
     values = model.merged(dict(loop_values) | {"header": setting.header})
     code, vctrl = int(lock_state["band"]), float(lock_state["vctrl"])
-    period = 1 / model.frequency(values, vctrl, setting.vdd)
-    isf = isf_run(setting, code, vctrl, period)
+    isf = isf_run(setting, code, vctrl, 1 / (values["ndiv"] * values["fref"]))
     noise = noise_runs(setting, code, vctrl, isf, trim)
     frequency, sources = phase_noise_by_source(setting, values, isf, noise, vctrl)
     f0 = values["ndiv"] * values["fref"]

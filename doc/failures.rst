@@ -162,3 +162,26 @@ The settling run takes about 17 minutes of one core at tt, and holding the behav
 measurable difference (16.7 and 17.3 minutes in two runs on a shared machine): its 5 ps step limit sets the
 time. A 10 or 20 ps limit stops at the first REF edge with a time step too small in refbuf, although refbuf
 alone runs at 20 ps.
+
+Noise budget
+------------
+
+Random jitter four times the limit at tt
+   The noise budget at tt (band 26, VCTRL 0.362 V, and the loop bench's Kvco of 700 MHz/V) estimates
+   20.4 ps rms from 100 kHz to 100 MHz against 5 ps. The ring's own devices give 2.9 ps. The rest is
+   current noise on VRING, which moves the ring by about 9 MHz per uA. The bias gives 16.0 ps, the band
+   DAC 11.2 ps and vtoi 5.4 ps.
+   Cause: the bias line peaks near -75 dBc/Hz from 0.3 to 1 MHz, below the 3.3 MHz unity-gain frequency,
+   where the loop takes out only part of the oscillator's noise. Fix: not made yet. The bias filter corner
+   must move well below the loop zero, and the DAC and vtoi mirrors must get quieter (longer devices,
+   more degeneration or a filtered DAC gate) until the three VRING lines sum to under about 4 ps.
+
+Bracketed node names in saved vectors
+   ``save v(xosc.n[0])`` stopped the kicked ISF run with "bad v() syntax", so it wrote nothing. Fix: the
+   ISF runs save and write the ring nodes by their quoted names ("xosc.n[0]"), without v().
+
+ISF kicks too large
+   With kicks of 0.5 fC (14 % of a ring node's charge swing) the ISF near the rising crossing read about half
+   of what kicks of 0.25 and 0.125 fC gave, and Gamma rms came out at 0.117 against 0.164. Cause: the ring's
+   response to a kick that large is no longer linear. Fix: 0.25 fC kicks, whose Gamma rms and dc agree with
+   the 0.125 fC kicks within 3 %.
