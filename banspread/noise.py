@@ -16,7 +16,7 @@ BOLTZMANN = 1.380649e-23
 ESTIMATE = "estimate: ngspice has no periodic noise analysis and its devices are silent in transient"
 
 # ISF RUN
-KICKS = 24
+KICKS = 20
 # Kicks of 0.25 fC are about 7 % of a ring node's charge swing at tt. Kicks of 0.5 fC read Gamma near the
 # rising crossing at about half its value, while 0.125 fC gave the Gamma rms and dc of 0.25 fC within 3 %.
 KICK_CAP = 0.25e-15
@@ -27,6 +27,7 @@ KICK_NODE = 0
 ISF_STEP = 1.25e-12  # 200 steps a cycle at 4 GHz
 HOLD_ON, HOLD_OFF = 20e-12, 0.6e-9
 FIRST_KICK = 2.4e-9  # after the start from HOLD and the coupling have settled
+QUIET_MARGIN = 0.05
 
 # NOISE RUNS
 NOISE_POINTS = 6  # a decade
@@ -97,23 +98,15 @@ def control(stop, step, saved, data):
             f"wrdata {data} {names}", "echo bench done", ".endc"]
 
 
-def isf_waves(setting, name, period):
+def isf_waves(setting, name, stop):
     """A run's vectors by their plain names; wrdata keeps the quotes of the names in its header."""
-    data = deck.waves(setting, name, [f'"{name}"' for name in isf_saved()], isf_stop(period))
+    data = deck.waves(setting, name, [f'"{name}"' for name in isf_saved()], stop)
     return {key.strip('"'): value for key, value in data.items()}
 
 
-def isf_decks(setting, code, vctrl, period):
-    """The quiet and the kicked run, both from the same operating point."""
-    body = ring_core(setting, code, vctrl) + resting(setting, bias="xbias.")
-    stop = isf_stop(period)
-    quiet = body + kick_source([])
-    state = solve(setting, "isf", quiet, ["oscillator.sp"])
-    paths = []
-    for name, kicks in (("isf_quiet", []), ("isf_kicked", kick_times(period))):
-        lines = body + kick_source(kicks) + state + control(stop, ISF_STEP, isf_saved(), f"{name}.txt")
-        paths.append(deck.write(setting, name, lines, ["oscillator.sp"]))
-    return paths
+def isf_deck(setting, name, body, state, kicks, stop):
+    lines = body + kick_source(kicks) + state + control(stop, ISF_STEP, isf_saved(), f"{name}.txt")
+    return deck.write(setting, name, lines, ["oscillator.sp"])
 
 
 # ISF FROM THE KICKS
@@ -166,6 +159,10 @@ def impulse_sensitivity(kicks, charges, reference, quiet, kicked):
     steps = np.diff(shifts)
     before = reference[np.searchsorted(reference, kicks, side="right") - 1]
     positions = ((kicks - before) / period) % 1.0
+    ordered = np.sort(positions)
+    gap = max(np.max(np.diff(ordered), initial=0.0), ordered[0] + 1 - ordered[-1])
+    if gap > 3 / kicks.size:
+        raise ValueError(f"the kicks leave {gap:.2f} of the cycle unvisited")
     return positions, steps / charges, period
 
 
@@ -328,7 +325,7 @@ VRING_BLOCKS = {"vtoi": ("xvtoi", "vtoi"), "dac": ("xdac", "band_dac"), "bias": 
 def vring_noise_deck(setting, code, vctrl, ring_ohms):
     """Bias, vtoi and the band DAC into the ring's load: Kvi from a small VCTRL sweep, then the VRING noise."""
     body = vring_body(setting, code, vctrl, ring_ohms) + resting(setting, bias="xbias.")
-    state = solve(setting, "vring", body, [], None)
+    state = solve(setting, "vring_noise", body, [], None)
     columns = ["onoise_spectrum"] + [vector(instance, stem) for instance, cell in VRING_BLOCKS.values() for stem in devices(cell)]
     lines = [".control", "set wr_singlescale", "set wr_vecnames",
              f"dc vvctrl_src {vctrl - KVI_STEP:.6f} {vctrl + KVI_STEP:.6f} {KVI_STEP:.6f}", "wrdata kvi.txt v(vring)",
@@ -390,22 +387,34 @@ def kvco_at(values, vctrl):
     return values["k1"] + 2 * values["k2"] * (vctrl - values["v0"])
 
 
+def ring_crossings(data):
+    """The kicked node's rising crossings, and every crossing of every ring node."""
+    every = [swing_crossings(data["time"], data[ring_node(step)]) for step in range(STEPS)]
+    return every[KICK_NODE][0], np.sort(np.concatenate([both for _, both in every]))
+
+
 def isf_run(setting, code, vctrl, period):
-    quiet, kicked = isf_decks(setting, code, vctrl, period)
-    deck.run_all(setting, [quiet, kicked], workers=2)
-    waves = {path.stem: isf_waves(setting, path.stem, period) for path in (quiet, kicked)}
-    crossings = {}
-    for name, data in waves.items():
-        every = [swing_crossings(data["time"], data[ring_node(step)]) for step in range(STEPS)]
-        crossings[name] = (every[KICK_NODE][0], np.sort(np.concatenate([both for _, both in every])))
-    kicks = kick_times(period)
-    positions, sensitivity, measured = impulse_sensitivity(kicks, kick_charges(), crossings["isf_quiet"][0],
-                                                           crossings["isf_quiet"][1], crossings["isf_kicked"][1])
-    data = waves["isf_quiet"]
-    states = [[float(np.interp(kick, data["time"], data[ring_node(step)])) for step in range(STEPS)] for kick in kicks]
-    steady = data["time"] > kicks[0] - period
-    vring = float(np.mean(data["vring"][steady]))
-    current = float(np.mean(data["vsense#branch"][steady]))
+    """The quiet run, then the kicked run with its kicks spaced from the period that the quiet run shows.
+
+    The ring in this deck drives inverters in place of the mux, so it runs a little off the lock frequency, and
+    kicks spaced from the lock period alone drift through the cycle unevenly."""
+    body = ring_core(setting, code, vctrl) + resting(setting, bias="xbias.")
+    state = solve(setting, "isf", body + kick_source([]), ["oscillator.sp"])
+    longest = isf_stop(period * (1 + QUIET_MARGIN))
+    deck.run(setting, isf_deck(setting, "isf_quiet", body, state, [], longest))
+    quiet = isf_waves(setting, "isf_quiet", longest)
+    reference, every = ring_crossings(quiet)
+    measured = float(np.median(np.diff(reference[reference > FIRST_KICK / 2])))
+    if isf_stop(measured) > longest:
+        raise ValueError(f"the ring runs at {1e-9 / measured:.4f} GHz, more than {QUIET_MARGIN:.0%} below the lock frequency")
+    kicks = kick_times(measured)
+    deck.run(setting, isf_deck(setting, "isf_kicked", body, state, kicks, isf_stop(measured)))
+    _, kicked = ring_crossings(isf_waves(setting, "isf_kicked", isf_stop(measured)))
+    positions, sensitivity, measured = impulse_sensitivity(kicks, kick_charges(), reference, every, kicked)
+    states = [[float(np.interp(kick, quiet["time"], quiet[ring_node(step)])) for step in range(STEPS)] for kick in kicks]
+    steady = quiet["time"] > kicks[0] - measured
+    vring = float(np.mean(quiet["vring"][steady]))
+    current = float(np.mean(quiet["vsense#branch"][steady]))
     return {"positions": positions, "sensitivity": sensitivity, "period": measured, "states": states, "vring": vring, "current": current}
 
 

@@ -168,7 +168,7 @@ Noise budget
 
 Random jitter four times the limit at tt
    The noise budget at tt (band 26, VCTRL 0.362 V, and the loop bench's Kvco of 700 MHz/V) estimates
-   20.4 ps rms from 100 kHz to 100 MHz against 5 ps. The ring's own devices give 2.9 ps. The rest is
+   20.4 ps rms from 100 kHz to 100 MHz against 5 ps. The ring's own devices give 3.0 ps. The rest is
    current noise on VRING, which moves the ring by about 9 MHz per uA. The bias gives 16.0 ps, the band
    DAC 11.2 ps and vtoi 5.4 ps.
    Cause: the bias line peaks near -75 dBc/Hz from 0.3 to 1 MHz, below the 3.3 MHz unity-gain frequency,

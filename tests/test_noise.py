@@ -14,9 +14,9 @@ def gamma(position):
     return 0.1 * np.cos(2 * np.pi * position) + 0.02
 
 
-def kick_record(sign=+1, kicks=20):
+def kick_record(sign=+1, kicks=20, spacing=None):
     """Ring crossings of a quiet and a kicked run, each kick moving every later crossing at once."""
-    times = 1e-9 + np.arange(kicks) * PERIOD * (1 + 1 / kicks) + 0.3 * PERIOD
+    times = 1e-9 + np.arange(kicks) * PERIOD * (spacing or 1 + 1 / kicks) + 0.3 * PERIOD
     charges = 0.5e-15 * (-1.0) ** np.arange(kicks)
     reference = 1e-9 + np.arange(-2, kicks * 2 + 4) * PERIOD
     quiet = np.sort(np.concatenate([reference + node * PERIOD / 21 + half * PERIOD / 2
@@ -43,6 +43,11 @@ def test_isf_sign_follows_a_delay():
     times, charges, reference, quiet, kicked, truth = kick_record(sign=-1)
     _, sensitivity, _ = noise.impulse_sensitivity(times, charges, reference, quiet, kicked)
     assert np.allclose(sensitivity * QMAX, -gamma(truth), atol=1e-6)
+
+
+def test_kicks_that_miss_part_of_the_cycle_raise():
+    with pytest.raises(ValueError, match="unvisited"):
+        noise.impulse_sensitivity(*kick_record(spacing=1.01)[:5])
 
 
 def test_gamma_figures():
