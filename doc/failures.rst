@@ -185,3 +185,18 @@ ISF kicks too large
    of what kicks of 0.25 and 0.125 fC gave, and Gamma rms came out at 0.117 against 0.164. Cause: the ring's
    response to a kick that large is no longer linear. Fix: 0.25 fC kicks, whose Gamma rms and dc agree with
    the 0.125 fC kicks within 3 %.
+
+Blocks bench
+------------
+
+vtoi read from held levels
+   A transient staircase of VCTRL levels held 2.5 ns each read the ring current at code 0 as flat up to
+   0.24 V and then rising at about 400 uA/V near VMID, while DC sweeps of the same deck give a straight
+   line of 79 uA/V at tt. Cause: vtoi slews for several nanoseconds after each step, so no level had
+   settled. Fix: the vtoi curve comes from DC sweeps that start at mid-supply and run outwards. The band
+   code staircase is kept, because its levels agree with DC points within 0.05 uA.
+
+DC sweep of the band code
+   A DC sweep of the band code failed at scattered codes with Newton lost in the beta multiplier, and with
+   a ten times stronger shunt it finished but took 150 s of one core at tt. Fix: the DAC currents are read
+   from a transient staircase of codes started from the held bias core.

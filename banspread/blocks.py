@@ -1,0 +1,733 @@
+import argparse
+import math
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, deck, measure, model
+from .deck import code_bits, logic_input
+
+FREF = 250e6
+NDIV = 16
+LOCK_HZ = NDIV * FREF
+TARGET_HZ = 3.99e9  # the band search aims at the centre of the down-spread
+BANDWIDTH_HZ = 4.0e6
+CODES = 64
+CAL_UNITS = 16
+TRIM_CODES = 16
+TRIM_UNIT = 3.3e-6  # Icp = (10 + T) units
+TRIM_OFFSET = 10
+MATCH = 0.10  # up and down within 10 % inside the control window
+SPREAD_HZ = 20e6
+COUNT_CYCLES = 256  # reference cycles of the last two search counts
+TRIM_CYCLES = 512  # the trim step is normalised to this many reference cycles
+DRIFT = 0.01
+HIGH_BAND_HZ = 4.4e9
+RIPPLE_VOLTS = 5e-3
+RIPPLE_HZ = 50e6
+BUFFER_STEP_VOLTS = 10e-3
+SWEEP_STEP = 20e-3
+RING_OHMS = 1500.0  # stand-in ring for the bias loads of the pump deck, as in the loop bench
+COMPLIANCE_DROP = 0.05
+LOGIC_OHMS = 1000
+
+# RING RUNS
+# VCTRL is held for a whole run and only the band code steps, because vtoi answers a VCTRL step with a lag of
+# about 1.5 ns while a code step settles well inside a segment.
+FIRST_SEGMENT = 2.9e-9  # HOLD falls at 0.6 ns and the start needs 1.5 ns more
+SEGMENT = 1.8e-9
+COUNT = 1.0e-9
+RING_STEP = 2e-12
+CHECKED = {"low": [0, 8, 32, 56], "high": [63, 56, 31, 8]}  # codes at the low and high end of the control window
+CHECK_POINTS = [("low", 0), ("low", 32), ("high", 31), ("high", 63)]
+
+# SUPPLY RUNS
+RIPPLE_START = 2.4e-9
+RIPPLE_PERIODS = 1.0
+BUFFER_RUN = 5.0e-9
+BUFFER_STEP_AT = 3.2e-9
+STARTED = 1.6e-9  # the ring has left HOLD and settled
+
+TAPS = 21
+
+
+def oscillator_lines(buffer_supply):
+    """The ring with its 21 tap buffers and the output buffer on tap 0.
+
+    The dummy output buffers of taps 1 to 20 are left out: they load only the tap buffers' outputs, which the ring
+    does not see."""
+    lines = ["xring vring 0 hold " + " ".join(f"n{step}" for step in reversed(range(TAPS))) + " ring"]
+    lines += [f"xtap{step} {buffer_supply} 0 vring n{step} p{step} tapbuf" for step in range(TAPS)]
+    lines += [f"cw_p{step} p{step} 0 {{cwire}}" for step in range(TAPS)]
+    return lines + [f"xout0 {buffer_supply} 0 p0 clkout outbuf", "cclkout clkout 0 20f"]
+
+
+class BenchError(RuntimeError):
+    """A run or a measurement of the blocks bench that cannot give its figure."""
+
+
+# NETLIST VALUES
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SUFFIX.get(match[2], 1.0)
+
+
+def filter_values(netlist):
+    """R1, C1 and C2 of the lfilter cell at nominal passives, read from the netlist."""
+    text = Path(netlist).read_text()
+    block = re.search(r"(?ims)^\.subckt\s+lfilter\b(.*?)^\.ends", text)
+    if block is None:
+        raise ValueError(f"{netlist} holds no lfilter subcircuit")
+    values = {}
+    for name in ("r1", "c1", "c2"):
+        line = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+(\S+)", block[1])
+        if line is None:
+            raise ValueError(f"lfilter in {netlist} has no {name.upper()}")
+        value = re.fullmatch(r"\{?\s*([^*}\s]+)\s*(?:\*\s*(rscale|cscale))?\s*\}?", line[1], re.I)
+        if value is None:
+            raise ValueError(f"lfilter {name.upper()} value {line[1]!r} is not a number times its scale")
+        values[name] = spice_number(value[1])
+    return values
+
+
+# DC TABLES
+
+def read_table(path, count):
+    """A wrdata table of count vectors with one sweep column; a missing, short or garbled file raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no ngspice output")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if rows and not all(_number(token) for token in rows[0]):
+        rows = rows[1:]
+    if len(rows) < 2:
+        raise BenchError(f"{path}: fewer than two data rows")
+    table = []
+    for index, row in enumerate(rows):
+        if len(row) != count + 1 or not all(_number(token) for token in row):
+            raise BenchError(f"{path}: row {index + 1} is garbled: {' '.join(row)}")
+        table.append([float(token) for token in row])
+    table = np.array(table)
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: NaN or infinite value")
+    return table
+
+
+def _number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def dc_control(sweeps, analysis_lines=()):
+    """A .control block that runs each (source, start, stop, step, file, vectors) sweep and writes its table."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", *analysis_lines]
+    for prelude, source, start, stop, step, data, vectors in sweeps:
+        lines += list(prelude) + [f"dc {source} {start:.6g} {stop:.6g} {step:.6g}", f"wrdata {data} {' '.join(vectors)}"]
+    return lines + ["echo bench done", ".endc"]
+
+
+def dc_source(node, volts):
+    return [f"v{node}_src {node}_src 0 dc {volts:.6g}", f"r{node}_src {node}_src {node} {LOGIC_OHMS}"]
+
+
+def held_bias(setting, prefix):
+    """.nodeset lines that start Newton on the bias core of the bias alone, for DC sweeps."""
+    return [line.replace(".ic", ".nodeset", 1) for line in bench.resting(setting, bias=prefix)]
+
+
+# CHARGE PUMP
+
+def pump_deck(setting, trims, name):
+    """Pump up and down currents against VCTRL at the given trim codes, fed by its own bias."""
+    vdd = setting.vdd
+    body = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibvi vmid bias",
+            "xcpump vdd 0 up upb dn dnb t3 t2 t1 t0 ibcp en vctrl cpump", "vmeter vctrl vsweep 0", f"vsweep vsweep 0 {vdd / 2:.6g}"]
+    body += bench.bias_loads(CODES // 2, RING_OHMS) + bench.static_logic(setting, {"pd": 0, "en": 1})
+    body = [line.replace("xvtoi vdd 0 vctrl", "xvtoi vdd 0 vload") for line in body] + [f"vload vload 0 {vdd / 2:.6g}"]
+    for node in ("up", "upb", "dn", "dnb", "t3", "t2", "t1", "t0"):
+        body += dc_source(node, 0.0)
+    body += held_bias(setting, "xbias.")
+    sweeps = []
+    for trim in trims:
+        for direction, levels in (("up", {"up": 1, "upb": 0, "dn": 0, "dnb": 1}), ("down", {"up": 0, "upb": 1, "dn": 1, "dnb": 0})):
+            levels = levels | {f"t{bit}": (trim >> bit) & 1 for bit in range(4)}
+            prelude = [f"alter v{node}_src dc = {level * vdd:.6g}" for node, level in levels.items()]
+            sweeps.append((prelude, "vsweep", 0.0, vdd, SWEEP_STEP, f"pump_{direction}_{trim}.txt", ["i(vmeter)"]))
+    return deck.write(setting, name, body + dc_control(sweeps))
+
+
+def pump_tables(setting, trims):
+    """Up and down currents (A, both positive when the pump works) on the VCTRL grid, by trim code."""
+    tables = {}
+    for trim in trims:
+        up = read_table(setting.folder / f"pump_up_{trim}.txt", 1)
+        down = read_table(setting.folder / f"pump_down_{trim}.txt", 1)
+        if not np.allclose(up[:, 0], down[:, 0]):
+            raise BenchError(f"trim {trim}: up and down sweeps differ")
+        # the meter carries the up current out of VCTRL into the sweep source, and the down current the other way
+        tables[trim] = (up[:, 0], up[:, 1], -down[:, 1])
+    return tables
+
+
+def control_window(volts, up, down, limit=MATCH):
+    """The contiguous VCTRL range around the best match where up and down agree within limit."""
+    volts, up, down = (np.asarray(values, dtype=float) for values in (volts, up, down))
+    if not volts.size == up.size == down.size or volts.size < 3:
+        raise ValueError("the pump sweep needs at least three points of VCTRL, up and down")
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("VCTRL of the pump sweep is not increasing")
+    working = (up > 0) & (down > 0)
+    if not np.any(working):
+        raise ValueError("the pump never gives both up and down current")
+    match = np.full(volts.size, np.inf)
+    match[working] = 2 * np.abs(up[working] - down[working]) / (up[working] + down[working])
+    best = int(np.argmin(match))
+    if match[best] > limit:
+        raise ValueError(f"up and down never match within {limit:.0%} (best {match[best]:.1%})")
+    low = best
+    while low > 0 and match[low - 1] <= limit:
+        low -= 1
+    high = best
+    while high < volts.size - 1 and match[high + 1] <= limit:
+        high += 1
+    edge = lambda inner, outer: float(volts[inner]) if not np.isfinite(match[outer]) else float(
+        np.interp(limit, [match[inner], match[outer]], [volts[inner], volts[outer]]))
+    return (edge(low, low - 1) if low > 0 else float(volts[0])), (edge(high, high + 1) if high < volts.size - 1 else float(volts[-1]))
+
+
+# OSCILLATOR CORE
+
+def core_lines(setting, supply="vdd", buffer_supply="vdd"):
+    """Bias, pump, filter, vtoi, band DAC and the ring with its tap and output buffers."""
+    lines = [f"xbias {supply} 0 pd ibcp ibdac ibvi vmid bias", f"xcpump {supply} 0 up upb dn dnb t3 t2 t1 t0 ibcp en vctrl cpump",
+             "xlfilter vctrl 0 vmid preset lfilter", f"xvtoi {supply} 0 vctrl ibvi isum vring_feed vtoi",
+             "vring vring_feed vring 0", "xdac 0 b5 b4 b3 b2 b1 b0 cal ibdac isum band_dac",
+             "cw_isum isum 0 {cwire}", "cw_vring vring 0 {cwire}"] + oscillator_lines(buffer_supply)
+    levels = {"pd": 0, "en": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1, "preset": 0} | {f"t{bit}": 0 for bit in range(4)}
+    return lines + bench.static_logic(setting, levels)
+
+
+def held_vctrl(volts):
+    return [f"vvctrl_src vctrl_src 0 {volts:.6g}", "rvctrl_src vctrl_src vctrl 10"]
+
+
+def ring_schedule(codes):
+    """(start of count, end of count) of each segment, and the code changes that make them."""
+    changes, windows, start = [], [], 0.0
+    for index, code in enumerate(codes):
+        length = FIRST_SEGMENT if index == 0 else SEGMENT
+        changes.append((start, code))
+        windows.append((start + length - COUNT, start + length))
+        start += length
+    return changes, windows
+
+
+RING_SAVED = ["v(p0)", "i(vring)", "v(vring)"]
+
+
+def ring_deck(setting, name, vctrl, codes):
+    changes, windows = ring_schedule(codes)
+    body = ["vvdd vdd 0 {vdd}"] + core_lines(setting) + held_vctrl(vctrl) + bench.band_inputs(setting, changes)
+    body += logic_input("cal", setting.vdd, 0) + bench.hold_and_reset(setting)[:2] + bench.resting(setting, bias="xbias.")
+    state = bench.solve(setting, name, body, [])
+    stop = windows[-1][1]
+    return deck.write(setting, name, body + state + deck.control(stop, RING_STEP, RING_SAVED, f"{name}.txt")), windows
+
+
+def ring_points(time, clock, current, vring, windows):
+    """Frequency, mean ring current and mean VRING in each count window, over whole clock periods."""
+    points = []
+    for start, stop in windows:
+        edges = measure.crossings(time, clock, 0.5 * (clock.max() + clock.min()), +1)
+        edges = edges[(edges > start) & (edges < stop)]
+        if edges.size < 2:
+            raise BenchError(f"the ring gave {edges.size} edges from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+        inside = (time >= edges[0]) & (time <= edges[-1])
+        covered = time[inside][-1] - time[inside][0]
+        mean = lambda values: float(np.trapezoid(values[inside], time[inside]) / covered)
+        points.append(((edges.size - 1) / (edges[-1] - edges[0]), mean(current), mean(vring)))
+    return points
+
+
+# VTOI AND DAC
+# The currents are read from slow staircases in transient runs, not from DC sweeps: Newton lost the beta
+# multiplier to NaN between DC points, while a transient started from the held bias core stays on it.
+CODE_HOLD = 1.5e-9
+VCTRL_STEP = 10e-3
+SETTLED = 0.4e-9  # each level is read over the end of its hold
+STAIR_STEP = 20e-12
+COMPLIANCE_RAMP = 20e-9
+
+
+def copy_lines(setting, tag, ring_line, vctrl_node, cal):
+    """One bias, pump, vtoi and DAC, loaded by the ring's line (VRING = offset + slope x current)."""
+    lines = [f"xbias{tag} vdd 0 pd ibcp{tag} ibdac{tag} ibvi{tag} vmid{tag} bias",
+             f"xcpump{tag} vdd 0 up upb dn dnb t3 t2 t1 t0 ibcp{tag} en {vctrl_node} cpump",
+             f"xvtoi{tag} vdd 0 {vctrl_node} ibvi{tag} isum{tag} vring{tag} vtoi",
+             f"xdac{tag} 0 {' '.join(f'b{bit}{tag}' for bit in reversed(range(6)))} cal{tag} ibdac{tag} isum{tag} band_dac",
+             f"vmeter{tag} vring{tag} load{tag} 0", f"rload{tag} load{tag} offset{tag} {ring_line[1]:.6g}",
+             f"voffset{tag} offset{tag} 0 {ring_line[0]:.6g}"]
+    return lines + logic_input(f"cal{tag}", setting.vdd, cal) + bench.resting(setting, bias=f"xbias{tag}.")
+
+
+def shared_logic(setting):
+    levels = {"pd": 0, "en": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1} | {f"t{bit}": 0 for bit in range(4)}
+    return ["vvdd vdd 0 {vdd}"] + bench.static_logic(setting, levels)
+
+
+def code_lines(setting, tag, changes):
+    lines = []
+    for bit in range(6):
+        start = code_bits(changes[0][1], 6)[5 - bit]
+        lines += logic_input(f"b{bit}{tag}", setting.vdd, start, [(time, code_bits(code, 6)[5 - bit]) for time, code in changes[1:]])
+    return lines
+
+
+def code_deck(setting, ring_line):
+    """Ring current at every code with VCTRL preset to VMID by the filter's switch, CAL off and on."""
+    changes = [(index * CODE_HOLD, code) for index, code in enumerate(range(CODES))]
+    body = shared_logic(setting) + logic_input("preset", setting.vdd, 1)
+    for tag, cal in (("a", 0), ("b", 1)):
+        body += copy_lines(setting, tag, ring_line, f"vctrl{tag}", cal) + code_lines(setting, tag, changes)
+        body += [f"xlfilter{tag} vctrl{tag} 0 vmid{tag} preset lfilter"]
+    state = bench.solve(setting, "blocks_codes", body, [])
+    saved = ["i(vmetera)", "i(vmeterb)", "v(vctrla)"]
+    stop = CODES * CODE_HOLD
+    return deck.write(setting, "blocks_codes", body + state + deck.control(stop, STAIR_STEP, saved, "blocks_codes.txt")), saved, stop
+
+
+def vtoi_deck(setting, ring_line, low, high):
+    """Ring current at code 0 against VCTRL by DC sweeps that start at mid-supply and run outwards.
+
+    Held levels in a transient do not serve here: vtoi slews for several nanoseconds after each VCTRL step."""
+    body = shared_logic(setting) + copy_lines(setting, "c", ring_line, "vctrlc", 0) + code_lines(setting, "c", [(0, 0)])
+    body = [line.replace(".ic", ".nodeset", 1) for line in body] + [f"vsweep vctrlc 0 {setting.vdd / 2:.6g}"]
+    middle = setting.vdd / 2
+    sweeps = [((), "vsweep", middle, max(high, middle + VCTRL_STEP), VCTRL_STEP, "vtoi_up.txt", ["i(vmeterc)"]),
+              ((), "vsweep", middle, min(low, middle - VCTRL_STEP), -VCTRL_STEP, "vtoi_down.txt", ["i(vmeterc)"])]
+    return deck.write(setting, "blocks_vtoi", body + dc_control(sweeps))
+
+
+def vtoi_curve(setting):
+    up = read_table(setting.folder / "vtoi_up.txt", 1)
+    down = read_table(setting.folder / "vtoi_down.txt", 1)
+    table = np.concatenate([down[::-1], up[1:]])
+    return table[:, 0], table[:, 1]
+
+
+def staircase(time, values, hold, count):
+    """The mean of values over the settled end of each of count holds."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    levels = []
+    for index in range(count):
+        inside = (time > (index + 1) * hold - SETTLED) & (time <= (index + 1) * hold)
+        if inside.sum() < 2:
+            raise BenchError(f"hold {index} holds {inside.sum()} time points")
+        levels.append(float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])))
+    return np.array(levels)
+
+
+def compliance_deck(setting, code, vctrl):
+    """vtoi's output current against a slowly rising forced VRING at the given band and VCTRL."""
+    body = shared_logic(setting) + copy_lines(setting, "c", (0.0, 1.0), "vctrlc", 0) + code_lines(setting, "c", [(0, code)])
+    body = [line for line in body if not line.startswith(("rloadc", "voffsetc"))]
+    body += ["rloadc loadc offsetc 1", f"voffsetc offsetc 0 pwl(0 0.2 {COMPLIANCE_RAMP:.6g} {setting.vdd:.6g})",
+             f"vvctrl_src vctrlc 0 {vctrl:.6g}"]
+    state = bench.solve(setting, "blocks_compliance", body, [])
+    saved = ["i(vmeterc)", "v(vringc)"]
+    return deck.write(setting, "blocks_compliance", body + state + deck.control(COMPLIANCE_RAMP, STAIR_STEP, saved, "blocks_compliance.txt")), saved
+
+
+def compliance_volts(vring, current, drop=COMPLIANCE_DROP):
+    """VRING at which the output current first falls drop below its value at the lowest VRING."""
+    vring, current = np.asarray(vring, dtype=float), np.asarray(current, dtype=float)
+    if vring.size < 2 or vring.size != current.size or np.any(np.diff(vring) <= 0):
+        raise ValueError("the compliance sweep needs increasing VRING and one current for each")
+    if current[0] <= 0:
+        raise ValueError("vtoi gives no output current at the bottom of the compliance sweep")
+    floor = (1 - drop) * current[0]
+    below = np.flatnonzero(current < floor)
+    if below.size == 0:
+        raise ValueError("the output current never falls to the compliance level inside the sweep")
+    index = below[0]
+    if index == 0:
+        raise ValueError("the output current falls at the first point of the sweep")
+    return float(np.interp(floor, [current[index], current[index - 1]], [vring[index], vring[index - 1]]))
+
+
+# STRUCTURE OF THE BANDS
+
+class Bands:
+    """f of code, CAL and VCTRL: the band code adds DAC current to vtoi's, and f is a function of the ring current."""
+
+    def __init__(self, dac_on, dac_off, vmid, vtoi_volts, vtoi_current, ring_current, ring_hz):
+        self.dac_off = np.asarray(dac_off, dtype=float)  # ring current at VMID, CAL off, by code
+        self.dac_on = np.asarray(dac_on, dtype=float)
+        if self.dac_off.size != CODES or self.dac_on.size != CODES:
+            raise ValueError(f"the DAC table needs {CODES} codes")
+        if self.dac_off[-1] <= self.dac_off[0]:
+            raise ValueError("the ring current does not rise from the lowest to the highest band code")
+        self.vmid = float(vmid)
+        self.volts = np.asarray(vtoi_volts, dtype=float)
+        self.current = np.asarray(vtoi_current, dtype=float)  # ring current at code 0, by VCTRL
+        if np.any(np.diff(self.volts) <= 0):
+            raise ValueError("VCTRL of the vtoi sweep is not increasing")
+        if self.current[-1] <= self.current[0]:
+            raise ValueError("the ring current does not rise with VCTRL over the window")
+        if not self.volts[0] <= self.vmid <= self.volts[-1]:
+            raise ValueError(f"VMID {self.vmid:.4f} V lies outside the vtoi sweep")
+        order = np.argsort(ring_current)
+        self.ring_current = np.asarray(ring_current, dtype=float)[order]
+        self.ring_hz = np.asarray(ring_hz, dtype=float)[order]
+        if self.ring_current.size < 3 or np.any(np.diff(self.ring_hz) <= 0):
+            raise ValueError("the ring's frequency does not rise with its current over the fitted points")
+        self.fit = np.polynomial.polynomial.polyfit(self.ring_current, self.ring_hz, 2)
+
+    def ring_at(self, code, vctrl, cal=0):
+        table = self.dac_on if cal else self.dac_off
+        return table[code] + np.interp(vctrl, self.volts, self.current) - np.interp(self.vmid, self.volts, self.current)
+
+    def frequency(self, code, vctrl, cal=0):
+        return float(np.polynomial.polynomial.polyval(self.ring_at(code, vctrl, cal), self.fit))
+
+    def slope(self, code, vctrl, delta=5e-3):
+        return (self.frequency(code, vctrl + delta) - self.frequency(code, vctrl - delta)) / (2 * delta)
+
+    def kvi(self, vctrl, delta=5e-3):
+        """dI/dVCTRL of the ring current at vctrl."""
+        return float((np.interp(vctrl + delta, self.volts, self.current) - np.interp(vctrl - delta, self.volts, self.current)) / (2 * delta))
+
+    def unit_current(self):
+        """Mean DAC step in ring current, from the straight line through every code."""
+        return float(np.polyfit(np.arange(CODES), self.dac_off, 1)[0])
+
+
+def band_figures(bands, low, high):
+    """Band edges over the control window and the smallest overlap of adjacent bands, in % of a band's range."""
+    bottoms = np.array([bands.frequency(code, low) for code in range(CODES)])
+    tops = np.array([bands.frequency(code, high) for code in range(CODES)])
+    overlaps = 100 * (tops[:-1] - bottoms[1:]) / (tops[1:] - bottoms[1:])
+    worst = int(np.argmin(overlaps))
+    return {"band_low_ghz": float(bottoms.min()) / 1e9, "band_high_ghz": float(tops.max()) / 1e9,
+            "band_overlap_pct": float(overlaps[worst]), "overlap_code": worst}
+
+
+def chosen_band(bands):
+    """The code whose frequency at VMID is nearest the target, as the search ends."""
+    return int(np.argmin([abs(bands.frequency(code, bands.vmid) - TARGET_HZ) for code in range(CODES)]))
+
+
+def spread_headroom(preset, bottom, top, band_step, drift=DRIFT):
+    """Least margin of a band's range around the preset point beyond spread, count error and drift (Hz)."""
+    if not bottom < preset < top:
+        return min(preset - bottom, top - preset) - band_step / 2
+    count_step = NDIV * FREF / COUNT_CYCLES
+    below = (preset - bottom) - (band_step / 2 + SPREAD_HZ + 2 * count_step + drift * preset)
+    above = (top - preset) - (band_step / 2 + 2 * count_step + drift * preset)
+    return min(below, above)
+
+
+def lock_vctrl(bands, code, low, high, target=LOCK_HZ):
+    """VCTRL on the band at which f reaches target; a target beyond the window fails."""
+    grid = np.linspace(low, high, 401)
+    values = np.array([bands.frequency(code, volts) for volts in grid])
+    if not values[0] <= target <= values[-1]:
+        raise BenchError(f"band {code} spans {values[0] / 1e9:.4f} to {values[-1] / 1e9:.4f} GHz over the window, not {target / 1e9:.3f} GHz")
+    return float(np.interp(target, values, grid))
+
+
+def model_fit(bands, code, low, high, vunit):
+    """f0, k1 and k2 of f on x = (VCTRL - v0) + vunit (code + 16 CAL - code0), around the chosen band."""
+    xs, fs = [], []
+    for offset in (-2, -1, 0, 1, 2):
+        if 0 <= code + offset < CODES:
+            for volts in np.linspace(low, high, 9):
+                xs.append(volts - bands.vmid + vunit * offset)
+                fs.append(bands.frequency(code + offset, volts))
+    for volts in np.linspace(low, high, 9):
+        xs.append(volts - bands.vmid + vunit * CAL_UNITS)
+        fs.append(bands.frequency(code, volts, cal=1))
+    xs, fs = np.array(xs), np.array(fs)
+    coefficients = np.polynomial.polynomial.polyfit(xs, fs, 2)
+    error = float(np.abs(np.polynomial.polynomial.polyval(xs, coefficients) - fs).max())
+    return {"f0": float(coefficients[0]), "k1": float(coefficients[1]), "k2": float(coefficients[2]), "v0": bands.vmid,
+            "vunit": vunit, "code0": code, "error": error}
+
+
+# GAIN TRIM AND LOOP
+
+def trim_constant(filter_nominal, vunit):
+    """The RTL's constant C = (10 + T) x counted step that puts the unity-gain frequency at 4 MHz with nominal passives."""
+    icp = (TRIM_OFFSET + 5) * TRIM_UNIT
+    values = {"r1": filter_nominal["r1"], "c1": filter_nominal["c1"], "c2": filter_nominal["c2"], "iup": icp, "idn": icp}
+    low, high = 1e6, 1e11
+    for _ in range(60):
+        kvco = math.sqrt(low * high)
+        if model.linear(values | {"k1": kvco})["unity_mhz"] * 1e6 < BANDWIDTH_HZ:
+            low = kvco
+        else:
+            high = kvco
+    step_counts = kvco * CAL_UNITS * vunit * TRIM_CYCLES / (NDIV * FREF)
+    return (TRIM_OFFSET + 5) * step_counts
+
+
+def gain_trim(step_hz, constant):
+    """Stand-in for the RTL's gain trim: T from the counted CAL step, Icp times the step held constant.
+
+    Returns the trim code, the counted step and whether the step lay inside the trim range."""
+    counts = int(round(step_hz * TRIM_CYCLES / (NDIV * FREF)))
+    if counts <= 0:
+        raise ValueError(f"the CAL step counts {counts}, so the oscillator gain is not positive")
+    trim = round(constant / counts) - TRIM_OFFSET
+    return int(min(max(trim, 0), TRIM_CODES - 1)), counts, 0 <= trim < TRIM_CODES
+
+
+def loop_figures(kvco, iup, idn, filter_nominal, rscale, cscale):
+    values = {"k1": kvco, "iup": iup, "idn": idn, "r1": filter_nominal["r1"] * rscale, "c1": filter_nominal["c1"] * cscale,
+              "c2": filter_nominal["c2"] * cscale}
+    return model.linear(values)
+
+
+# SUPPLY SENSITIVITY
+
+def tone(edges, frequency):
+    """Amplitude (s) and in-phase part of a tone at frequency in the edge times, beside a line and a slow bend."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 8 or np.any(np.diff(edges) <= 0):
+        raise ValueError("at least eight increasing edges are needed")
+    if (edges[-1] - edges[0]) * frequency < 0.9:
+        raise ValueError("the edges span less than 0.9 periods of the tone")
+    index = np.arange(edges.size, dtype=float) / edges.size
+    angle = 2 * np.pi * frequency * edges
+    basis = np.column_stack([np.ones_like(index), index, index ** 2, np.cos(angle), np.sin(angle)])
+    solution, *_ = np.linalg.lstsq(basis, edges, rcond=None)
+    return float(math.hypot(solution[3], solution[4])), float(solution[3])
+
+
+def supply_gain(edges, ripple_volts, ripple_hz, carrier_hz):
+    """Kvdd (Hz/V) from the edge-time tone of a ripple A sin(2 pi fm t): t_n moves by Kvdd A cos(2 pi fm t) / (2 pi fm f0)."""
+    amplitude, in_phase = tone(edges, ripple_hz)
+    gain = amplitude * 2 * np.pi * ripple_hz * carrier_hz / ripple_volts
+    return gain if in_phase >= 0 else -gain
+
+
+def supply_jitter_ps(kvdd, delay_per_volt, ripple_volts, ripple_hz, carrier_hz):
+    return (ripple_volts * abs(kvdd) / (math.pi * ripple_hz * carrier_hz) + 2 * ripple_volts * abs(delay_per_volt)) * 1e12
+
+
+def ripple_deck(setting, code, vctrl):
+    """Ripple on VDD of bias, vtoi, DAC and ring together, the buffers on a quiet supply, tap 0 timed."""
+    stop = RIPPLE_START + RIPPLE_PERIODS / RIPPLE_HZ
+    body = [f"vvdd vdd 0 dc {{vdd}} sin({{vdd}} {RIPPLE_VOLTS:.6g} {RIPPLE_HZ:.6g} {RIPPLE_START:.6g})", "vquiet quiet 0 {vdd}"]
+    body += core_lines(setting, buffer_supply="quiet") + held_vctrl(vctrl)
+    # the band bits come from logic on the rippled supply
+    body += [f"rb{bit} {'vdd' if level else '0'} b{bit} {LOGIC_OHMS}" for bit, level in zip(reversed(range(6)), code_bits(code, 6))]
+    body += logic_input("cal", setting.vdd, 0) + bench.hold_and_reset(setting)[:2] + bench.resting(setting, bias="xbias.")
+    state = bench.solve(setting, "blocks_ripple", body, [])
+    saved = ["v(p0)"]
+    return deck.write(setting, "blocks_ripple", body + state + deck.control(stop, RING_STEP, saved, "blocks_ripple.txt")), stop
+
+
+MUX_SELECT = ["sel4", "sel3", "sel2", "sel1", "sel0"]
+
+
+def buffer_deck(setting, code, vctrl):
+    """Tap buffers, phase mux and divider on a supply that steps once, the core quiet; ring node to CKMUX timed."""
+    vdd = setting.vdd
+    body = ["vvdd vdd 0 {vdd}", f"vbuffer buffer 0 pwl(0 {vdd:.6g} {BUFFER_STEP_AT:.6g} {vdd:.6g} {BUFFER_STEP_AT + 20e-12:.6g} {vdd + BUFFER_STEP_VOLTS:.6g})"]
+    body += core_lines(setting, buffer_supply="buffer") + held_vctrl(vctrl) + bench.band_inputs(setting, [(0, code)])
+    body += ["xmux buffer 0 " + " ".join(f"p{step}" for step in reversed(range(21))) + " " + " ".join(MUX_SELECT) + " strobe rstb ckmux phase_mux",
+             "xdiv buffer 0 ckmux fb strobe div16", "cw_ckmux ckmux 0 {cwire}", "cw_strobe strobe 0 {cwire}", "cw_fb fb 0 {cwire}"]
+    body += bench.static_logic(setting, {bit: 0 for bit in MUX_SELECT})
+    body += logic_input("cal", vdd, 0) + bench.hold_and_reset(setting) + bench.resting(setting, bias="xbias.")
+    state = bench.solve(setting, "blocks_buffer", body, [])
+    saved = ["v(ckmux)", "v(xtap0.a1)", "v(vring)"]
+    return deck.write(setting, "blocks_buffer", body + state + deck.control(BUFFER_RUN, RING_STEP, saved, "blocks_buffer.txt"))
+
+
+def path_delays(time, ring_node, vring, output, level, start, stop):
+    """Delay from each ring node rising edge to the next output rising edge, between start and stop."""
+    inputs = measure.crossings(time, ring_node, float(np.mean(vring[(time > start) & (time < stop)])) / 2, +1)
+    outputs = measure.crossings(time, output, level, +1)
+    delays = []
+    for edge in inputs[(inputs > start) & (inputs < stop)]:
+        later = outputs[outputs > edge]
+        if later.size:
+            delays.append(later[0] - edge)
+    if len(delays) < 3:
+        raise BenchError(f"{len(delays)} ring-to-CKMUX delays between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return float(np.median(delays))
+
+
+# THE BENCH
+
+def measure_blocks(setting):
+    figures = []
+    netlist_filter = filter_values(setting.netlist)
+    rscale, cscale = setting.params.get("rscale", 1.0), setting.params.get("cscale", 1.0)
+
+    # pump and control window
+    # the window at the middle trim code places the ring runs; the chosen code's own window is measured later
+    middle = TRIM_CODES // 2
+    deck.run(setting, pump_deck(setting, [middle], "blocks_pump"))
+    pumps = pump_tables(setting, [middle])
+    low, high = control_window(*pumps[middle])
+
+    # ring frequency against its current
+    decks = {side: ring_deck(setting, f"blocks_ring_{side}", volts, CHECKED[side]) for side, volts in (("low", low), ("high", high))}
+    deck.run_all(setting, [path for path, _ in decks.values()])
+    runs = {}
+    for side, (path, windows_of_run) in decks.items():
+        data = deck.waves(setting, path.stem, RING_SAVED, windows_of_run[-1][1])
+        for code, point in zip(CHECKED[side], ring_points(data["time"], data["v(p0)"], data["i(vring)"], data["v(vring)"], windows_of_run)):
+            runs[side, code] = point
+    fitted = [point for key, point in runs.items() if key not in CHECK_POINTS]
+    currents = np.array([point[1] for point in runs.values()])
+    vrings = np.array([point[2] for point in runs.values()])
+    slope, offset = np.polyfit(currents, vrings, 1)
+
+    # DAC and vtoi currents with the ring's line as load
+    line = (offset, slope)
+    (codes_path, codes_saved, codes_stop) = code_deck(setting, line)
+    deck.run_all(setting, [codes_path, vtoi_deck(setting, line, max(low - 2 * VCTRL_STEP, 0.0), min(high + 2 * VCTRL_STEP, setting.vdd))])
+    data = deck.waves(setting, "blocks_codes", codes_saved, codes_stop)
+    dac_off, dac_on = (staircase(data["time"], data[name], CODE_HOLD, CODES) for name in ("i(vmetera)", "i(vmeterb)"))
+    vmid = float(staircase(data["time"], data["v(vctrla)"], CODE_HOLD, CODES).mean())
+    vtoi_volts, vtoi_current = vtoi_curve(setting)
+    bands = Bands(dac_on, dac_off, vmid, vtoi_volts, vtoi_current, [point[1] for point in fitted], [point[0] for point in fitted])
+
+    # checked against direct runs
+    checks = []
+    for side, code in CHECK_POINTS:
+        volts = low if side == "low" else high
+        predicted = bands.frequency(code, volts)
+        direct = runs[side, code][0]
+        checks.append((side, code, predicted, direct))
+    fit_error = max(abs(predicted - direct) for _, _, predicted, direct in checks)
+
+    band_step = lambda code: bands.frequency(min(code + 1, CODES - 1), vmid) - bands.frequency(max(code - 1, 0), vmid)
+    code = chosen_band(bands)
+    step = band_step(code) / 2
+    preset = bands.frequency(code, vmid)
+
+    # gain trim with CAL on
+    kvi = bands.kvi(vmid)
+    vunit = bands.unit_current() / kvi
+    constant = trim_constant(netlist_filter, vunit)
+    cal_step = bands.frequency(code, vmid, cal=1) - preset
+    trim, counts, in_range = gain_trim(cal_step, constant)
+    # supply, and the pump at the chosen trim code
+    vlock = lock_vctrl(bands, code, low, high)
+    reaching = [one for one in range(CODES) if bands.frequency(one, high) >= HIGH_BAND_HZ]
+    high_code = reaching[0] if reaching else CODES - 1
+    if not reaching:
+        high_vctrl = high
+    elif bands.frequency(high_code, low) >= HIGH_BAND_HZ:
+        high_vctrl = low
+    else:
+        high_vctrl = lock_vctrl(bands, high_code, low, high, HIGH_BAND_HZ)
+    ripple, ripple_stop = ripple_deck(setting, code, vlock)
+    buffer = buffer_deck(setting, code, vlock)
+    compliance, compliance_saved = compliance_deck(setting, high_code, high_vctrl)
+    decks = [ripple, buffer, compliance] + ([] if trim == middle else [pump_deck(setting, [trim], "blocks_pump_trim")])
+    deck.run_all(setting, decks)
+    pumps |= pump_tables(setting, [trim])
+    low, high = control_window(*pumps[trim])
+    edges = band_figures(bands, low, high)
+    headroom = spread_headroom(preset, bands.frequency(code, low), bands.frequency(code, high), step)
+    vlock = lock_vctrl(bands, code, low, high)
+    kvco = bands.slope(code, vlock)
+    volts, up, down = pumps[trim]
+    iup, idn = float(np.interp(vlock, volts, up)), float(np.interp(vlock, volts, down))
+    loop = loop_figures(kvco, iup, idn, netlist_filter, rscale, cscale)
+    fit = model_fit(bands, code, low, high, vunit)
+
+    # headroom of vtoi's output on the band that reaches 4.4 GHz
+    ring_order = np.argsort([point[0] for point in runs.values()])
+    vring_high = float(np.interp(bands.frequency(high_code, high_vctrl), np.array([point[0] for point in runs.values()])[ring_order],
+                                 vrings[ring_order]))
+
+    data = deck.waves(setting, "blocks_ripple", ["v(p0)"], ripple_stop)
+    p0 = measure.crossings(data["time"], data["v(p0)"], setting.vdd / 2, +1)
+    p0 = p0[p0 > RIPPLE_START]
+    carrier = measure.frequency(p0)
+    kvdd = supply_gain(p0 - RIPPLE_START, RIPPLE_VOLTS, RIPPLE_HZ, carrier)
+    data = deck.waves(setting, "blocks_buffer", ["v(ckmux)", "v(xtap0.a1)", "v(vring)"], BUFFER_RUN)
+    before = path_delays(data["time"], data["v(xtap0.a1)"], data["v(vring)"], data["v(ckmux)"], setting.vdd / 2, STARTED + 0.4e-9, BUFFER_STEP_AT)
+    after = path_delays(data["time"], data["v(xtap0.a1)"], data["v(vring)"], data["v(ckmux)"], (setting.vdd + BUFFER_STEP_VOLTS) / 2,
+                        BUFFER_STEP_AT + 0.3e-9, BUFFER_RUN)
+    delay_per_volt = (after - before) / BUFFER_STEP_VOLTS
+    data = deck.waves(setting, "blocks_compliance", compliance_saved, COMPLIANCE_RAMP)
+    compliance_v = compliance_volts(data["v(vringc)"], data["i(vmeterc)"])
+
+    corner = setting.corner
+    structure = f"blocks bench at {corner}: DC DAC and vtoi currents, ring f(I) from transient runs, schematic"
+    figures += [("band_low_ghz", edges["band_low_ghz"], structure), ("band_high_ghz", edges["band_high_ghz"], structure),
+                ("band_overlap_pct", edges["band_overlap_pct"], structure + f", bands {edges['overlap_code']} and {edges['overlap_code'] + 1}"),
+                ("spread_headroom_mhz", headroom / 1e6, structure + f", band {code}")]
+    for side, one, predicted, direct in checks:
+        figures += [(f"band_{one}_{side}_ghz", predicted / 1e9, structure), (f"band_{one}_{side}_transient_ghz", direct / 1e9, f"transient run at {corner}, schematic")]
+    figures += [("band_fit_error_mhz", fit_error / 1e6, "structure against the transient runs"),
+                ("window_low_v", low, f"pump DC sweep at {corner}, T = {trim}"), ("window_high_v", high, f"pump DC sweep at {corner}, T = {trim}"),
+                ("vmid_v", vmid, f"DC run at {corner}"), ("band_code", code, "band nearest 3.99 GHz at VMID, structure"),
+                ("preset_ghz", preset / 1e9, structure), ("band_step_mhz", step / 1e6, structure),
+                ("kvi_ua_per_v", kvi * 1e6, f"DC run at {corner}, ring current per volt at VMID"),
+                ("dac_unit_ua", bands.unit_current() * 1e6, f"DC run at {corner}, ring current per code"),
+                ("cal_step_counts", counts, f"CAL step counted over {TRIM_CYCLES} reference cycles, structure"),
+                ("gain_trim_code", trim, "stand-in for the RTL gain trim, computed in Python from the trim rule"),
+                ("gain_trim_in_range", int(in_range), "stand-in for the RTL gain trim"),
+                ("vctrl_lock_v", vlock, structure), ("kvco_mhz_per_v", kvco / 1e6, structure + " at the lock VCTRL"),
+                ("icp_up_ua", iup * 1e6, f"pump DC sweep at {corner}, T = {trim}"), ("icp_down_ua", idn * 1e6, f"pump DC sweep at {corner}, T = {trim}"),
+                ("bandwidth_mhz", loop["unity_mhz"], f"model, linear loop at {corner} passives"),
+                ("phase_margin_deg", loop["phase_margin_sampled_deg"], "model, linear loop with half a reference period of sampling delay"),
+                ("phase_margin_unsampled_deg", loop["phase_margin_deg"], "model, linear loop"),
+                ("closed_loop_3db_mhz", loop["closed_3db_mhz"], "model, linear loop"),
+                ("kvdd_ghz_per_v", kvdd / 1e9, f"transient run at {corner}, {RIPPLE_VOLTS * 1e3:g} mV at {RIPPLE_HZ / 1e6:g} MHz on bias, vtoi, DAC and ring, schematic"),
+                ("buffer_delay_ps_per_mv", delay_per_volt * 1e12 / 1e3, f"transient run at {corner}, tap buffer and mux supply stepped {BUFFER_STEP_VOLTS * 1e3:g} mV, schematic"),
+                ("supply_jitter_pp_ps", supply_jitter_ps(kvdd, delay_per_volt, RIPPLE_VOLTS, RIPPLE_HZ, carrier),
+                 "model row, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs"),
+                ("high_band_code", high_code, "first band reaching 4.4 GHz, structure"),
+                ("vring_at_4p4_ghz_v", vring_high, f"transient runs at {corner}"),
+                ("vtoi_compliance_v", compliance_v, f"DC run at {corner}, output 5 % down"),
+                ("vtoi_headroom_mv", (compliance_v - vring_high) * 1e3, f"DC and transient runs at {corner}, compliance less VRING at 4.4 GHz"),
+                ("model_f0_ghz", fit["f0"] / 1e9, "model fit"), ("model_k1_mhz_per_v", fit["k1"] / 1e6, "model fit"),
+                ("model_k2_mhz_per_v2", fit["k2"] / 1e6, "model fit"), ("model_v0_v", fit["v0"], "model fit"),
+                ("model_vunit_mv", fit["vunit"] * 1e3, "model fit, DAC unit over Kvi"), ("model_code0", fit["code0"], "model fit"),
+                ("model_kvdd_ghz_per_v", kvdd / 1e9, "model fit"), ("model_vdd0_v", setting.vdd, "model fit"),
+                ("model_fit_error_mhz", fit["error"] / 1e6, "model fit against the structure, two bands each side and CAL")]
+    return figures
+
+
+def report(figures):
+    for name, value, source in figures:
+        print(f"{name} = {value:.6g}  ({source})" if isinstance(value, float) else f"{name} = {value}  ({source})")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner")
+    args = parser.parse_args()
+    setting = deck.Setting.from_environment(args.corner, deck.ROOT / "build" / "run" / "blocks" / (args.corner or "tt"))
+    figures = measure_blocks(setting)
+    used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    report(figures + [("cpu_minutes", used / 60, f"this bench at {setting.corner}, every ngspice run and the script")])
+    print("random_jitter_ps, peak_deviation_pct, spectral_reduction_db, lock_time_us and spread_jitter_ps are not printed:"
+          " the noise budget and the model loop with the RTL are not in this tree", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

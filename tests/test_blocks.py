@@ -1,0 +1,291 @@
+import math
+
+import numpy as np
+import pytest
+
+from banspread import blocks, model
+
+VOLTS = np.round(np.arange(0.0, 0.7001, 0.01), 6)
+
+
+def linear_bands(step=4e-6, carry=0.0, carry_code=32, hz_per_amp=1e13):
+    """Bands with a DAC of equal steps (one step changed by carry), vtoi at 80 uA/V and f = hz_per_amp x I."""
+    off = 250e-6 + step * np.arange(blocks.CODES) + np.where(np.arange(blocks.CODES) >= carry_code, carry, 0.0)
+    currents = np.linspace(50e-6, 600e-6, 6)
+    return blocks.Bands(off + 64e-6, off, 0.35, VOLTS, 80e-6 * VOLTS, currents, hz_per_amp * currents)
+
+
+# NETLIST VALUES
+
+def test_spice_numbers():
+    assert blocks.spice_number("10k") == pytest.approx(1e4)
+    assert blocks.spice_number("0.84p") == pytest.approx(0.84e-12)
+    assert blocks.spice_number("2meg") == pytest.approx(2e6)
+    assert blocks.spice_number("20pF") == pytest.approx(20e-12)
+    with pytest.raises(ValueError):
+        blocks.spice_number("ten")
+
+
+def test_filter_values_read_at_nominal(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other A B\nR1 A B {1k*rscale}\n.ends\n.subckt lfilter VCTRL VSS VMID PRESET\n"
+                       "R1 VCTRL VZERO {10k*rscale}\nC1 VZERO VSS {20p*cscale}\nC2 VCTRL VSS {0.84p*cscale}\n.ends\n")
+    assert blocks.filter_values(netlist) == pytest.approx({"r1": 1e4, "c1": 20e-12, "c2": 0.84e-12})
+
+
+def test_filter_without_c2_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lfilter VCTRL VSS VMID PRESET\nR1 VCTRL VZERO {10k*rscale}\nC1 VZERO VSS {20p*cscale}\n.ends\n")
+    with pytest.raises(ValueError):
+        blocks.filter_values(netlist)
+
+
+def test_netlist_without_filter_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other A B\nR1 A B 1k\n.ends\n")
+    with pytest.raises(ValueError):
+        blocks.filter_values(netlist)
+
+
+# TABLES
+
+def test_table_is_read(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("v-sweep i(vmeter)\n0.0 1e-6\n0.1 2e-6\n0.2 4e-6\n")
+    table = blocks.read_table(path, 1)
+    assert table[:, 1] == pytest.approx([1e-6, 2e-6, 4e-6])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(blocks.BenchError):
+        blocks.read_table(tmp_path / "none.txt", 1)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("v-sweep i(vmeter)\n0.0 1e-6\n0.1 nope\n")
+    with pytest.raises(blocks.BenchError):
+        blocks.read_table(path, 1)
+    path.write_text("v-sweep i(vmeter)\n0.0 1e-6\n0.1\n")
+    with pytest.raises(blocks.BenchError):
+        blocks.read_table(path, 1)
+
+
+def test_staircase_reads_each_level():
+    time = np.linspace(0, 4e-9, 4001)
+    values = np.floor(time / 1e-9) * 2.0 + 1.0
+    assert blocks.staircase(time, values, 1e-9, 4) == pytest.approx([1.0, 3.0, 5.0, 7.0], abs=0.01)
+
+
+# CONTROL WINDOW
+
+def test_control_window_edges():
+    up = np.full(VOLTS.size, 50e-6)
+    down = 50e-6 * (1 + 2 * (VOLTS - 0.35))  # 10 % apart at 0.35 -+ 0.05 V, roughly
+    low, high = blocks.control_window(VOLTS, up, down)
+    match = lambda volts: 2 * abs(1 - (1 + 2 * (volts - 0.35))) / (2 + 2 * (volts - 0.35))
+    assert match(low) == pytest.approx(0.1, abs=0.002)
+    assert match(high) == pytest.approx(0.1, abs=0.002)
+    assert low < 0.35 < high
+
+
+def test_control_window_ignores_a_dead_pump_at_the_rails():
+    up = np.where(VOLTS > 0.6, 0.0, 50e-6)
+    down = np.where(VOLTS < 0.05, 0.0, 50e-6)
+    low, high = blocks.control_window(VOLTS, up, down)
+    assert 0.04 <= low <= 0.06 and 0.59 <= high <= 0.61
+
+
+def test_pump_twice_too_strong_has_no_window():
+    with pytest.raises(ValueError):
+        blocks.control_window(VOLTS, np.full(VOLTS.size, 100e-6), np.full(VOLTS.size, 50e-6))
+
+
+def test_ragged_pump_sweep_fails():
+    with pytest.raises(ValueError):
+        blocks.control_window(VOLTS, np.full(VOLTS.size - 1, 50e-6), np.full(VOLTS.size, 50e-6))
+
+
+# STRUCTURE OF THE BANDS
+
+def test_band_frequency_from_currents():
+    bands = linear_bands()
+    assert bands.frequency(10, 0.45) == pytest.approx(1e13 * (290e-6 + 80e-6 * 0.1), rel=1e-6)
+    assert bands.frequency(10, 0.35, cal=1) - bands.frequency(10, 0.35) == pytest.approx(1e13 * 64e-6, rel=1e-6)
+    assert bands.slope(10, 0.35) == pytest.approx(0.8e9, rel=1e-4)
+    assert bands.kvi(0.35) == pytest.approx(80e-6, rel=1e-6)
+    assert bands.unit_current() == pytest.approx(4e-6, rel=1e-6)
+
+
+def test_ring_slowing_with_current_fails():
+    currents = np.linspace(50e-6, 600e-6, 6)
+    off = 250e-6 + 4e-6 * np.arange(blocks.CODES)
+    with pytest.raises(ValueError):
+        blocks.Bands(off + 64e-6, off, 0.35, VOLTS, 80e-6 * VOLTS, currents, 1e13 * currents[::-1])
+
+
+def test_band_edges_and_overlap():
+    figures = blocks.band_figures(linear_bands(), 0.25, 0.45)
+    assert figures["band_low_ghz"] == pytest.approx(1e13 * (250e-6 - 8e-6) / 1e9, rel=1e-6)
+    assert figures["band_high_ghz"] == pytest.approx(1e13 * (250e-6 + 63 * 4e-6 + 8e-6) / 1e9, rel=1e-6)
+    # range 160 MHz, step 40 MHz
+    assert figures["band_overlap_pct"] == pytest.approx(75.0, abs=0.01)
+
+
+@pytest.mark.parametrize("carry_code", [5, 40])
+def test_worst_overlap_is_found_wherever_it_lies(carry_code):
+    figures = blocks.band_figures(linear_bands(carry=12e-6, carry_code=carry_code), 0.25, 0.45)
+    assert figures["overlap_code"] == carry_code - 1
+    assert figures["band_overlap_pct"] == pytest.approx(100 * (160 - 160) / 160, abs=0.01)
+
+
+def test_gap_between_bands_is_negative():
+    figures = blocks.band_figures(linear_bands(carry=16e-6), 0.25, 0.45)
+    assert figures["band_overlap_pct"] == pytest.approx(-25.0, abs=0.01)
+
+
+def test_chosen_band_is_nearest_the_target():
+    bands = linear_bands()
+    # 3.98 GHz at code 37 and 4.02 GHz at code 38
+    assert blocks.chosen_band(bands) == 37
+
+
+def test_lock_vctrl_and_out_of_reach():
+    bands = linear_bands()
+    code = blocks.chosen_band(bands)
+    volts = blocks.lock_vctrl(bands, code, 0.1, 0.6)
+    assert bands.frequency(code, volts) == pytest.approx(blocks.LOCK_HZ, rel=1e-5)
+    with pytest.raises(blocks.BenchError):
+        blocks.lock_vctrl(bands, 0, 0.1, 0.6)
+
+
+# SPREAD HEADROOM
+
+COUNT_HZ = blocks.NDIV * blocks.FREF / blocks.COUNT_CYCLES
+
+
+def test_headroom_below_the_preset_point():
+    below = 40e6 / 2 + 20e6 + 2 * COUNT_HZ + 0.01 * 4e9
+    headroom = blocks.spread_headroom(4e9, 4e9 - below - 7e6, 4e9 + 1e9, 40e6)
+    assert headroom == pytest.approx(7e6, rel=1e-9)
+
+
+def test_headroom_above_the_preset_point():
+    above = 40e6 / 2 + 2 * COUNT_HZ + 0.01 * 4e9
+    headroom = blocks.spread_headroom(4e9, 4e9 - 1e9, 4e9 + above - 3e6, 40e6)
+    assert headroom == pytest.approx(-3e6, rel=1e-9)
+
+
+def test_headroom_takes_the_worse_side_in_both_orders():
+    need_below = 40e6 / 2 + 20e6 + 2 * COUNT_HZ + 0.01 * 4e9
+    need_above = 40e6 / 2 + 2 * COUNT_HZ + 0.01 * 4e9
+    first = blocks.spread_headroom(4e9, 4e9 - need_below - 5e6, 4e9 + need_above + 9e6, 40e6)
+    second = blocks.spread_headroom(4e9, 4e9 - need_below - 9e6, 4e9 + need_above + 5e6, 40e6)
+    assert first == pytest.approx(5e6) and second == pytest.approx(5e6)
+
+
+# GAIN TRIM
+
+FILTER = {"r1": 10e3, "c1": 20e-12, "c2": 0.84e-12}
+
+
+def test_trim_constant_puts_the_nominal_loop_at_four_megahertz():
+    vunit = 0.05
+    constant = blocks.trim_constant(FILTER, vunit)
+    counts = constant / 15
+    kvco = counts * blocks.NDIV * blocks.FREF / blocks.TRIM_CYCLES / (blocks.CAL_UNITS * vunit)
+    figures = model.linear(FILTER | {"k1": kvco, "iup": 15 * blocks.TRIM_UNIT, "idn": 15 * blocks.TRIM_UNIT})
+    assert figures["unity_mhz"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_gain_trim_holds_the_product():
+    counts_hz = blocks.NDIV * blocks.FREF / blocks.TRIM_CYCLES
+    assert blocks.gain_trim(80 * counts_hz, 15 * 80) == (5, 80, True)
+    assert blocks.gain_trim(60 * counts_hz, 15 * 80) == (10, 60, True)
+    # a step twice the nominal asks for half the current, below the trim range
+    assert blocks.gain_trim(160 * counts_hz, 15 * 80) == (0, 160, False)
+
+
+def test_gain_trim_of_a_dead_step_fails():
+    with pytest.raises(ValueError):
+        blocks.gain_trim(-5e6, 1200)
+
+
+# SUPPLY SENSITIVITY
+
+def rippled_edges(kvdd, volts=5e-3, ripple=50e6, carrier=4e9, stop=25e-9):
+    """Edge times of a clock at carrier + kvdd volts sin(2 pi ripple t)."""
+    cycles = lambda time: carrier * time + kvdd * volts / (2 * np.pi * ripple) * (1 - np.cos(2 * np.pi * ripple * time))
+    edges = np.arange(1, int(carrier * stop)) / carrier
+    for _ in range(20):
+        edges = edges - (cycles(edges) - np.arange(1, edges.size + 1)) / carrier
+    return edges
+
+
+@pytest.mark.parametrize("kvdd", [0.7e9, -0.35e9, 1.4e9])
+def test_supply_gain_keeps_size_and_sign(kvdd):
+    edges = rippled_edges(kvdd)
+    assert blocks.supply_gain(edges, 5e-3, 50e6, 4e9) == pytest.approx(kvdd, rel=0.02)
+
+
+def test_supply_gain_needs_a_whole_period():
+    with pytest.raises(ValueError):
+        blocks.supply_gain(rippled_edges(0.7e9, stop=10e-9), 5e-3, 50e6, 4e9)
+
+
+def test_supply_jitter_budget_example():
+    assert blocks.supply_jitter_ps(0.7e9, 0.0, 5e-3, 50e6, 4e9) == pytest.approx(5.57, abs=0.01)
+    assert blocks.supply_jitter_ps(0.7e9, 0.1e-12 / 1e-3, 5e-3, 50e6, 4e9) == pytest.approx(6.57, abs=0.01)
+    assert blocks.supply_jitter_ps(-0.7e9, -0.1e-12 / 1e-3, 5e-3, 50e6, 4e9) == pytest.approx(6.57, abs=0.01)
+
+
+def test_path_delay_of_a_known_lag():
+    time = np.linspace(0, 3e-9, 30001)
+    ring = 0.2 + 0.2 * np.sin(2 * np.pi * 4e9 * time)
+    output = 0.35 + 0.35 * np.sin(2 * np.pi * 4e9 * (time - 30e-12))
+    vring = np.full(time.size, 0.4)
+    assert blocks.path_delays(time, ring, vring, output, 0.35, 0.5e-9, 2.5e-9) == pytest.approx(30e-12, abs=0.2e-12)
+
+
+def test_ring_points_read_frequency_and_mean_current():
+    time = np.linspace(0, 2e-9, 20001)
+    clock = (np.sin(2 * np.pi * 4e9 * time) > 0).astype(float)
+    current = 300e-6 + 50e-6 * np.sin(2 * np.pi * 8e9 * time)
+    (frequency, mean, vring), = blocks.ring_points(time, clock, current, np.full(time.size, 0.36), [(0.5e-9, 2e-9)])
+    assert frequency == pytest.approx(4e9, rel=1e-3)
+    assert mean == pytest.approx(300e-6, rel=1e-3)
+    assert vring == pytest.approx(0.36)
+
+
+def test_stopped_ring_fails():
+    time = np.linspace(0, 2e-9, 2001)
+    clock = np.where(time < 0.6e-9, (np.sin(2 * np.pi * 4e9 * time) > 0).astype(float), 0.0)
+    with pytest.raises(blocks.BenchError):
+        blocks.ring_points(time, clock, np.full(time.size, 1e-4), np.full(time.size, 0.36), [(1e-9, 2e-9)])
+
+
+# VTOI COMPLIANCE
+
+def test_compliance_of_a_known_knee():
+    vring = np.linspace(0.2, 0.7, 501)
+    current = 400e-6 * np.where(vring < 0.5, 1.0, 1 - (vring - 0.5))
+    assert blocks.compliance_volts(vring, current) == pytest.approx(0.55, abs=1e-3)
+
+
+def test_compliance_never_reached_fails():
+    vring = np.linspace(0.2, 0.7, 51)
+    with pytest.raises(ValueError):
+        blocks.compliance_volts(vring, np.full(vring.size, 4e-4))
+
+
+# MODEL FIT
+
+def test_model_fit_of_linear_bands():
+    bands = linear_bands()
+    fit = blocks.model_fit(bands, 30, 0.2, 0.5, bands.unit_current() / bands.kvi(0.35))
+    assert fit["vunit"] == pytest.approx(0.05, rel=1e-6)
+    assert fit["k1"] == pytest.approx(0.8e9, rel=1e-4)
+    assert abs(fit["k2"]) < 1e3
+    assert fit["f0"] == pytest.approx(bands.frequency(30, 0.35), rel=1e-6)
+    assert fit["error"] < 1e3
+    assert math.isclose(fit["v0"], 0.35)
