@@ -3,7 +3,6 @@ import math
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -131,9 +130,9 @@ def _number(token):
     return True
 
 
-def dc_control(sweeps, analysis_lines=()):
-    """A .control block that runs each (source, start, stop, step, file, vectors) sweep and writes its table."""
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", *analysis_lines]
+def dc_control(sweeps):
+    """A .control block that runs each (prelude, source, start, stop, step, file, vectors) sweep and writes its table."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     for prelude, source, start, stop, step, data, vectors in sweeps:
         lines += list(prelude) + [f"dc {source} {start:.6g} {stop:.6g} {step:.6g}", f"wrdata {data} {' '.join(vectors)}"]
     return lines + ["echo bench done", ".endc"]
@@ -449,6 +448,14 @@ def lock_vctrl(bands, code, low, high, target=LOCK_HZ):
     return float(np.interp(target, values, grid))
 
 
+def operating_vctrl(bands, code, low, high, target=LOCK_HZ):
+    """The lock VCTRL on the band, or the window edge nearest the target when the band does not reach it."""
+    try:
+        return lock_vctrl(bands, code, low, high, target), True
+    except BenchError:
+        return (high if bands.frequency(code, high) < target else low), False
+
+
 def model_fit(bands, code, low, high, vunit):
     """f0, k1 and k2 of f on x = (VCTRL - v0) + vunit (code + 16 CAL - code0), around the chosen band."""
     xs, fs = [], []
@@ -630,7 +637,7 @@ def measure_blocks(setting):
     cal_step = bands.frequency(code, vmid, cal=1) - preset
     trim, counts, in_range = gain_trim(cal_step, constant)
     # supply, and the pump at the chosen trim code
-    vlock = lock_vctrl(bands, code, low, high)
+    vlock, _ = operating_vctrl(bands, code, low, high)
     reaching = [one for one in range(CODES) if bands.frequency(one, high) >= HIGH_BAND_HZ]
     high_code = reaching[0] if reaching else CODES - 1
     if not reaching:
@@ -648,7 +655,7 @@ def measure_blocks(setting):
     low, high = control_window(*pumps[trim])
     edges = band_figures(bands, low, high)
     headroom = spread_headroom(preset, bands.frequency(code, low), bands.frequency(code, high), step)
-    vlock = lock_vctrl(bands, code, low, high)
+    vlock, locked = operating_vctrl(bands, code, low, high)
     kvco = bands.slope(code, vlock)
     volts, up, down = pumps[trim]
     iup, idn = float(np.interp(vlock, volts, up)), float(np.interp(vlock, volts, down))
@@ -656,9 +663,9 @@ def measure_blocks(setting):
     fit = model_fit(bands, code, low, high, vunit)
 
     # headroom of vtoi's output on the band that reaches 4.4 GHz
-    ring_order = np.argsort([point[0] for point in runs.values()])
-    vring_high = float(np.interp(bands.frequency(high_code, high_vctrl), np.array([point[0] for point in runs.values()])[ring_order],
-                                 vrings[ring_order]))
+    # VRING against f is close to a line, so the VRING that 4.4 GHz needs is read from a line through the ring runs,
+    # which also serves where no band reaches 4.4 GHz.
+    vring_high = float(np.polyval(np.polyfit([point[0] for point in runs.values()], vrings, 1), HIGH_BAND_HZ))
 
     data = deck.waves(setting, "blocks_ripple", ["v(p0)"], ripple_stop)
     p0 = measure.crossings(data["time"], data["v(p0)"], setting.vdd / 2, +1)
@@ -674,40 +681,52 @@ def measure_blocks(setting):
     compliance_v = compliance_volts(data["v(vringc)"], data["i(vmeterc)"])
 
     corner = setting.corner
-    structure = f"blocks bench at {corner}: DC DAC and vtoi currents, ring f(I) from transient runs, schematic"
+    structure = f"schematic, blocks bench at {corner}: DC currents of the DAC and vtoi, ring f(I) from its transient runs"
+    transient = f"schematic, transient run of the blocks bench at {corner}"
+    dc = f"schematic, DC run of the blocks bench at {corner}"
+    pump = f"schematic, pump DC sweep of the blocks bench at {corner}, T = {trim}"
+    fitted = f"model, fitted at {corner} from the schematic runs of this bench"
     figures += [("band_low_ghz", edges["band_low_ghz"], structure), ("band_high_ghz", edges["band_high_ghz"], structure),
                 ("band_overlap_pct", edges["band_overlap_pct"], structure + f", bands {edges['overlap_code']} and {edges['overlap_code'] + 1}"),
                 ("spread_headroom_mhz", headroom / 1e6, structure + f", band {code}")]
     for side, one, predicted, direct in checks:
-        figures += [(f"band_{one}_{side}_ghz", predicted / 1e9, structure), (f"band_{one}_{side}_transient_ghz", direct / 1e9, f"transient run at {corner}, schematic")]
-    figures += [("band_fit_error_mhz", fit_error / 1e6, "structure against the transient runs"),
-                ("window_low_v", low, f"pump DC sweep at {corner}, T = {trim}"), ("window_high_v", high, f"pump DC sweep at {corner}, T = {trim}"),
-                ("vmid_v", vmid, f"DC run at {corner}"), ("band_code", code, "band nearest 3.99 GHz at VMID, structure"),
-                ("preset_ghz", preset / 1e9, structure), ("band_step_mhz", step / 1e6, structure),
-                ("kvi_ua_per_v", kvi * 1e6, f"DC run at {corner}, ring current per volt at VMID"),
-                ("dac_unit_ua", bands.unit_current() * 1e6, f"DC run at {corner}, ring current per code"),
-                ("cal_step_counts", counts, f"CAL step counted over {TRIM_CYCLES} reference cycles, structure"),
-                ("gain_trim_code", trim, "stand-in for the RTL gain trim, computed in Python from the trim rule"),
+        figures += [(f"band_{one}_{side}_ghz", predicted / 1e9, structure), (f"band_{one}_{side}_transient_ghz", direct / 1e9, transient)]
+    figures += [("band_fit_error_mhz", fit_error / 1e6, "structure against its transient runs, worst of four"),
+                ("window_low_v", low, pump), ("window_high_v", high, pump), ("vmid_v", vmid, dc),
+                ("band_code", code, "band nearest 3.99 GHz at VMID, " + structure), ("preset_ghz", preset / 1e9, structure),
+                ("band_step_mhz", step / 1e6, structure), ("kvi_ua_per_v", kvi * 1e6, dc + ", ring current per volt at VMID"),
+                ("dac_unit_ua", bands.unit_current() * 1e6, dc + ", ring current per code"),
+                ("cal_step_counts", counts, f"CAL step over {TRIM_CYCLES} reference cycles, " + structure),
+                ("gain_trim_code", trim, "stand-in for the RTL gain trim: the trim rule computed in Python"),
                 ("gain_trim_in_range", int(in_range), "stand-in for the RTL gain trim"),
-                ("vctrl_lock_v", vlock, structure), ("kvco_mhz_per_v", kvco / 1e6, structure + " at the lock VCTRL"),
-                ("icp_up_ua", iup * 1e6, f"pump DC sweep at {corner}, T = {trim}"), ("icp_down_ua", idn * 1e6, f"pump DC sweep at {corner}, T = {trim}"),
-                ("bandwidth_mhz", loop["unity_mhz"], f"model, linear loop at {corner} passives"),
-                ("phase_margin_deg", loop["phase_margin_sampled_deg"], "model, linear loop with half a reference period of sampling delay"),
-                ("phase_margin_unsampled_deg", loop["phase_margin_deg"], "model, linear loop"),
-                ("closed_loop_3db_mhz", loop["closed_3db_mhz"], "model, linear loop"),
-                ("kvdd_ghz_per_v", kvdd / 1e9, f"transient run at {corner}, {RIPPLE_VOLTS * 1e3:g} mV at {RIPPLE_HZ / 1e6:g} MHz on bias, vtoi, DAC and ring, schematic"),
-                ("buffer_delay_ps_per_mv", delay_per_volt * 1e12 / 1e3, f"transient run at {corner}, tap buffer and mux supply stepped {BUFFER_STEP_VOLTS * 1e3:g} mV, schematic"),
-                ("supply_jitter_pp_ps", supply_jitter_ps(kvdd, delay_per_volt, RIPPLE_VOLTS, RIPPLE_HZ, carrier),
-                 "model row, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs"),
-                ("high_band_code", high_code, "first band reaching 4.4 GHz, structure"),
-                ("vring_at_4p4_ghz_v", vring_high, f"transient runs at {corner}"),
-                ("vtoi_compliance_v", compliance_v, f"DC run at {corner}, output 5 % down"),
-                ("vtoi_headroom_mv", (compliance_v - vring_high) * 1e3, f"DC and transient runs at {corner}, compliance less VRING at 4.4 GHz"),
-                ("model_f0_ghz", fit["f0"] / 1e9, "model fit"), ("model_k1_mhz_per_v", fit["k1"] / 1e6, "model fit"),
-                ("model_k2_mhz_per_v2", fit["k2"] / 1e6, "model fit"), ("model_v0_v", fit["v0"], "model fit"),
-                ("model_vunit_mv", fit["vunit"] * 1e3, "model fit, DAC unit over Kvi"), ("model_code0", fit["code0"], "model fit"),
-                ("model_kvdd_ghz_per_v", kvdd / 1e9, "model fit"), ("model_vdd0_v", setting.vdd, "model fit"),
-                ("model_fit_error_mhz", fit["error"] / 1e6, "model fit against the structure, two bands each side and CAL")]
+                ("icp_up_ua", iup * 1e6, pump), ("icp_down_ua", idn * 1e6, pump),
+                ("kvdd_ghz_per_v", kvdd / 1e9, transient + f", {RIPPLE_VOLTS * 1e3:g} mV at {RIPPLE_HZ / 1e6:g} MHz on bias, vtoi, DAC and ring"),
+                ("buffer_delay_ps_per_mv", delay_per_volt * 1e12 / 1e3, transient + f", tap buffer and mux supply stepped {BUFFER_STEP_VOLTS * 1e3:g} mV")]
+
+    # rows at the lock point
+    jitter = supply_jitter_ps(kvdd, delay_per_volt, RIPPLE_VOLTS, RIPPLE_HZ, carrier)
+    at_lock = [("vctrl_lock_v", vlock, structure), ("kvco_mhz_per_v", kvco / 1e6, structure),
+               ("bandwidth_mhz", loop["unity_mhz"], f"model, linear loop with the fitted Kvco and {corner} passives"),
+               ("phase_margin_deg", loop["phase_margin_sampled_deg"], "model, linear loop with half a reference period of sampling delay"),
+               ("phase_margin_unsampled_deg", loop["phase_margin_deg"], "model, linear loop"),
+               ("closed_loop_3db_mhz", loop["closed_3db_mhz"], "model, linear loop"),
+               ("supply_jitter_pp_ps", jitter, "model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs")]
+    if locked:
+        figures += at_lock
+    else:
+        # The rows stay unprinted, so that they fail as not measured, and the same figures at the window edge are shown.
+        figures += [(f"{name}_at_window_edge", value, f"{source}; band {code} does not reach 4.0 GHz") for name, value, source in at_lock]
+
+    reach = "first band reaching 4.4 GHz" if reaching else "no band reaches 4.4 GHz, so the top band at the window's top"
+    figures += [("high_band_code", high_code, f"{reach}, " + structure),
+                ("vring_at_4p4_ghz_v", vring_high, f"schematic, line through the ring's transient runs at {corner}"),
+                ("vtoi_compliance_v", compliance_v, f"schematic, forced VRING ramp of the blocks bench at {corner}, output current 5 % down on band {high_code} at VCTRL {high_vctrl:.3f} V"),
+                ("vtoi_headroom_mv", (compliance_v - vring_high) * 1e3, "compliance less the VRING that 4.4 GHz needs, schematic runs of the blocks bench"),
+                ("model_f0_ghz", fit["f0"] / 1e9, fitted), ("model_k1_mhz_per_v", fit["k1"] / 1e6, fitted),
+                ("model_k2_mhz_per_v2", fit["k2"] / 1e6, fitted), ("model_v0_v", fit["v0"], fitted),
+                ("model_vunit_mv", fit["vunit"] * 1e3, fitted + ", DAC unit over Kvi"), ("model_code0", fit["code0"], fitted),
+                ("model_kvdd_ghz_per_v", kvdd / 1e9, fitted), ("model_vdd0_v", setting.vdd, fitted),
+                ("model_fit_error_mhz", fit["error"] / 1e6, "model against the structure over two bands each side and CAL")]
     return figures
 
 
@@ -725,7 +744,7 @@ def main():
     used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
     report(figures + [("cpu_minutes", used / 60, f"this bench at {setting.corner}, every ngspice run and the script")])
     print("random_jitter_ps, peak_deviation_pct, spectral_reduction_db, lock_time_us and spread_jitter_ps are not printed:"
-          " the noise budget and the model loop with the RTL are not in this tree", file=sys.stderr)
+          " the noise budget is not run here and the model loop with the RTL is not in this tree", file=sys.stderr)
     return 0
 
 
