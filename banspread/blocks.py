@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, deck, measure, model
+from . import bench, deck, measure, model, noise
 from .deck import code_bits, logic_input
 
 FREF = 250e6
@@ -38,16 +38,16 @@ LOGIC_OHMS = 1000
 # VCTRL is held for a whole run and only the band code steps, because vtoi answers a VCTRL step with a lag of
 # about 1.5 ns while a code step settles well inside a segment.
 FIRST_SEGMENT = 2.9e-9  # HOLD falls at 0.6 ns and the start needs 1.5 ns more
-SEGMENT = 1.8e-9
-COUNT = 1.0e-9
-RING_STEP = 2e-12
+SEGMENT = 1.5e-9
+COUNT = 0.8e-9
+RING_STEP = 2.5e-12
 CHECKED = {"low": [0, 8, 32, 56], "high": [63, 56, 31, 8]}  # codes at the low and high end of the control window
 CHECK_POINTS = [("low", 0), ("low", 32), ("high", 31), ("high", 63)]
 
 # SUPPLY RUNS
-RIPPLE_START = 2.4e-9
+RIPPLE_START = 2.1e-9
 RIPPLE_PERIODS = 1.0
-BUFFER_RUN = 5.0e-9
+BUFFER_RUN = 4.4e-9
 BUFFER_STEP_AT = 3.2e-9
 STARTED = 1.6e-9  # the ring has left HOLD and settled
 
@@ -579,6 +579,51 @@ def path_delays(time, ring_node, vring, output, level, start, stop):
     return float(np.median(delays))
 
 
+# DETECTOR RESET AND RANDOM JITTER
+
+RESET_EDGES = [0.6e-9, 1.6e-9, 2.6e-9]
+FB_LAG = 20e-12
+
+
+def reset_deck(setting):
+    """refbuf and pfd with REF and FB rising together, loaded by the pump with VCTRL held."""
+    vdd = setting.vdd
+    body = ["vvdd vdd 0 {vdd}", "xrefbuf vdd 0 refin ref refbuf", "xpfd vdd 0 ref fb up upb dn dnb pfd",
+            "xbias vdd 0 pd ibcp ibdac ibvi vmid bias", "xcpump vdd 0 up upb dn dnb t3 t2 t1 t0 ibcp en vhold cpump",
+            f"vhold vhold_src 0 {vdd / 2:.6g}", "rhold vhold_src vhold 10"]
+    body += [line.replace("xvtoi vdd 0 vctrl", "xvtoi vdd 0 vhold") for line in bench.bias_loads(CODES // 2, RING_OHMS)]
+    body += [f"cw_{node} {node} 0 {{cwire}}" for node in ("up", "upb", "dn", "dnb", "ref", "fb")]
+    body += deck.reference_input("refin", RESET_EDGES, vdd, high=0.4e-9)
+    body += logic_input("fb", vdd, 0, [change for edge in RESET_EDGES for change in ((edge + FB_LAG, 1), (edge + FB_LAG + 0.4e-9, 0))])
+    body += bench.static_logic(setting, {"pd": 0, "en": 1} | {f"t{bit}": 0 for bit in range(4)})
+    body += bench.resting(setting, pfd="", bias="xbias.")
+    state = bench.solve(setting, "blocks_reset", body, [])
+    saved = ["v(up)", "v(dn)"]
+    stop = RESET_EDGES[-1] + 0.6e-9
+    return deck.write(setting, "blocks_reset", body + state + deck.control(stop, 1e-12, saved, "blocks_reset.txt")), saved, stop
+
+
+def reset_overlap(time, up, down, level):
+    """The narrower of the UP and DN pulses of each detector cycle, as a median."""
+    widths = []
+    for signal in (up, down):
+        rising = measure.crossings(time, signal, level, +1)
+        falling = measure.crossings(time, signal, level, -1)
+        widths.append([falling[falling > edge][0] - edge for edge in rising if np.any(falling > edge)])
+    if not widths[0] or len(widths[0]) != len(widths[1]):
+        raise BenchError(f"UP gave {len(widths[0])} pulses and DN {len(widths[1])}")
+    return float(np.median(np.minimum(widths[0], widths[1])))
+
+
+def random_jitter_figures(setting, fit, code, vctrl, pump, treset, filter_nominal, trim):
+    """The noise budget's figures at the lock point, with the fitted model and the measured pump."""
+    values = {"k1": fit["k1"], "k2": fit["k2"], "v0": fit["v0"], "iup": pump[0], "idn": pump[1], "treset": treset,
+              "r1": filter_nominal["r1"] * setting.params.get("rscale", 1.0), "c1": filter_nominal["c1"] * setting.params.get("cscale", 1.0),
+              "c2": filter_nominal["c2"] * setting.params.get("cscale", 1.0)}
+    _, figures = noise.random_jitter(setting, values, {"band": code, "vctrl": vctrl}, trim)
+    return figures
+
+
 # THE BENCH
 
 def measure_blocks(setting):
@@ -625,9 +670,9 @@ def measure_blocks(setting):
         checks.append((side, code, predicted, direct))
     fit_error = max(abs(predicted - direct) for _, _, predicted, direct in checks)
 
-    band_step = lambda code: bands.frequency(min(code + 1, CODES - 1), vmid) - bands.frequency(max(code - 1, 0), vmid)
     code = chosen_band(bands)
-    step = band_step(code) / 2
+    below, above = max(code - 1, 0), min(code + 1, CODES - 1)
+    step = (bands.frequency(above, vmid) - bands.frequency(below, vmid)) / (above - below)
     preset = bands.frequency(code, vmid)
 
     # gain trim with CAL on
@@ -649,7 +694,8 @@ def measure_blocks(setting):
     ripple, ripple_stop = ripple_deck(setting, code, vlock)
     buffer = buffer_deck(setting, code, vlock)
     compliance, compliance_saved = compliance_deck(setting, high_code, high_vctrl)
-    decks = [ripple, buffer, compliance] + ([] if trim == middle else [pump_deck(setting, [trim], "blocks_pump_trim")])
+    reset, reset_saved, reset_stop = reset_deck(setting)
+    decks = [ripple, buffer, compliance, reset] + ([] if trim == middle else [pump_deck(setting, [trim], "blocks_pump_trim")])
     deck.run_all(setting, decks)
     pumps |= pump_tables(setting, [trim])
     low, high = control_window(*pumps[trim])
@@ -679,6 +725,8 @@ def measure_blocks(setting):
     delay_per_volt = (after - before) / BUFFER_STEP_VOLTS
     data = deck.waves(setting, "blocks_compliance", compliance_saved, COMPLIANCE_RAMP)
     compliance_v = compliance_volts(data["v(vringc)"], data["i(vmeterc)"])
+    data = deck.waves(setting, "blocks_reset", reset_saved, reset_stop)
+    treset = reset_overlap(data["time"], data["v(up)"], data["v(dn)"], setting.vdd / 2)
 
     corner = setting.corner
     structure = f"schematic, blocks bench at {corner}: DC currents of the DAC and vtoi, ring f(I) from its transient runs"
@@ -711,8 +759,10 @@ def measure_blocks(setting):
                ("phase_margin_unsampled_deg", loop["phase_margin_deg"], "model, linear loop"),
                ("closed_loop_3db_mhz", loop["closed_3db_mhz"], "model, linear loop"),
                ("supply_jitter_pp_ps", jitter, "model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs")]
+    figures.append(("reset_overlap_ps", treset * 1e12, transient + ", refbuf and pfd with REF and FB 20 ps apart"))
     if locked:
         figures += at_lock
+        figures += random_jitter_figures(setting, fit, code, vlock, (iup, idn), treset, netlist_filter, trim)
     else:
         # The rows stay unprinted, so that they fail as not measured, and the same figures at the window edge are shown.
         figures += [(f"{name}_at_window_edge", value, f"{source}; band {code} does not reach 4.0 GHz") for name, value, source in at_lock]
@@ -743,8 +793,8 @@ def main():
     figures = measure_blocks(setting)
     used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
     report(figures + [("cpu_minutes", used / 60, f"this bench at {setting.corner}, every ngspice run and the script")])
-    print("random_jitter_ps, peak_deviation_pct, spectral_reduction_db, lock_time_us and spread_jitter_ps are not printed:"
-          " the noise budget is not run here and the model loop with the RTL is not in this tree", file=sys.stderr)
+    print("peak_deviation_pct, spectral_reduction_db, lock_time_us and spread_jitter_ps are not printed:"
+          " the model loop with the RTL is not in this tree", file=sys.stderr)
     return 0
 
 

@@ -159,6 +159,14 @@ def test_lock_vctrl_and_out_of_reach():
         blocks.lock_vctrl(bands, 0, 0.1, 0.6)
 
 
+def test_operating_point_falls_back_to_the_nearer_window_edge():
+    bands = linear_bands()
+    assert blocks.operating_vctrl(bands, 0, 0.1, 0.6) == (0.6, False)
+    assert blocks.operating_vctrl(bands, 63, 0.1, 0.6) == (0.1, False)
+    volts, locked = blocks.operating_vctrl(bands, 37, 0.1, 0.6)
+    assert locked and bands.frequency(37, volts) == pytest.approx(blocks.LOCK_HZ, rel=1e-5)
+
+
 # SPREAD HEADROOM
 
 COUNT_HZ = blocks.NDIV * blocks.FREF / blocks.COUNT_CYCLES
@@ -289,3 +297,23 @@ def test_model_fit_of_linear_bands():
     assert fit["f0"] == pytest.approx(bands.frequency(30, 0.35), rel=1e-6)
     assert fit["error"] < 1e3
     assert math.isclose(fit["v0"], 0.35)
+
+
+# DETECTOR RESET
+
+def pulses(time, starts, width):
+    return np.where(np.any([(time >= start) & (time < start + width) for start in starts], axis=0), 0.7, 0.0)
+
+
+@pytest.mark.parametrize("up_width, down_width", [(60e-12, 40e-12), (40e-12, 60e-12)])
+def test_reset_overlap_is_the_narrower_pulse(up_width, down_width):
+    time = np.linspace(0, 3e-9, 30001)
+    starts = [0.5e-9, 1.5e-9, 2.5e-9]
+    overlap = blocks.reset_overlap(time, pulses(time, starts, up_width), pulses(time, starts, down_width), 0.35)
+    assert overlap == pytest.approx(40e-12, abs=0.2e-12)
+
+
+def test_missing_down_pulse_fails():
+    time = np.linspace(0, 3e-9, 30001)
+    with pytest.raises((ValueError, blocks.BenchError)):
+        blocks.reset_overlap(time, pulses(time, [0.5e-9, 1.5e-9, 2.5e-9], 40e-12), pulses(time, [0.5e-9, 1.5e-9], 40e-12), 0.35)
