@@ -268,7 +268,7 @@ CODE_HOLD = 1.5e-9
 VCTRL_STEP = 10e-3
 SETTLED = 0.4e-9  # each level is read over the end of its hold
 STAIR_STEP = 20e-12
-COMPLIANCE_RAMP = 20e-9
+COMPLIANCE_STEP = 5e-3
 
 
 def copy_lines(setting, tag, ring_line, vctrl_node, cal):
@@ -340,14 +340,12 @@ def staircase(time, values, hold, count):
 
 
 def compliance_deck(setting, code, vctrl):
-    """vtoi's output current against a slowly rising forced VRING at the given band and VCTRL."""
+    """vtoi's output current against a forced VRING at the given band and VCTRL, by a DC sweep."""
     body = shared_logic(setting) + copy_lines(setting, "c", (0.0, 1.0), "vctrlc", 0) + code_lines(setting, "c", [(0, code)])
-    body = [line for line in body if not line.startswith(("rloadc", "voffsetc"))]
-    body += ["rloadc loadc offsetc 1", f"voffsetc offsetc 0 pwl(0 0.2 {COMPLIANCE_RAMP:.6g} {setting.vdd:.6g})",
-             f"vvctrl_src vctrlc 0 {vctrl:.6g}"]
-    state = bench.solve(setting, "blocks_compliance", body, [])
-    saved = ["i(vmeterc)", "v(vringc)"]
-    return deck.write(setting, "blocks_compliance", body + state + deck.control(COMPLIANCE_RAMP, STAIR_STEP, saved, "blocks_compliance.txt")), saved
+    body = [line.replace(".ic", ".nodeset", 1) for line in body if not line.startswith(("rloadc", "voffsetc"))]
+    body += ["rloadc loadc offsetc 1", "voffsetc offsetc 0 0.2", f"vvctrl_src vctrlc 0 {vctrl:.6g}"]
+    sweeps = [((), "voffsetc", 0.2, setting.vdd, COMPLIANCE_STEP, "compliance.txt", ["i(vmeterc)", "v(vringc)"])]
+    return deck.write(setting, "blocks_compliance", body + dc_control(sweeps))
 
 
 def compliance_volts(vring, current, drop=COMPLIANCE_DROP):
@@ -581,8 +579,9 @@ def path_delays(time, ring_node, vring, output, level, start, stop):
 
 # DETECTOR RESET AND RANDOM JITTER
 
-RESET_EDGES = [0.6e-9, 1.6e-9, 2.6e-9]
+RESET_EDGES = [0.4e-9, 1.0e-9, 1.6e-9]
 FB_LAG = 20e-12
+RESET_STEP = 2e-12
 
 
 def reset_deck(setting):
@@ -593,14 +592,14 @@ def reset_deck(setting):
             f"vhold vhold_src 0 {vdd / 2:.6g}", "rhold vhold_src vhold 10"]
     body += [line.replace("xvtoi vdd 0 vctrl", "xvtoi vdd 0 vhold") for line in bench.bias_loads(CODES // 2, RING_OHMS)]
     body += [f"cw_{node} {node} 0 {{cwire}}" for node in ("up", "upb", "dn", "dnb", "ref", "fb")]
-    body += deck.reference_input("refin", RESET_EDGES, vdd, high=0.4e-9)
-    body += logic_input("fb", vdd, 0, [change for edge in RESET_EDGES for change in ((edge + FB_LAG, 1), (edge + FB_LAG + 0.4e-9, 0))])
+    body += deck.reference_input("refin", RESET_EDGES, vdd, high=0.25e-9)
+    body += logic_input("fb", vdd, 0, [change for edge in RESET_EDGES for change in ((edge + FB_LAG, 1), (edge + FB_LAG + 0.25e-9, 0))])
     body += bench.static_logic(setting, {"pd": 0, "en": 1} | {f"t{bit}": 0 for bit in range(4)})
     body += bench.resting(setting, pfd="", bias="xbias.")
     state = bench.solve(setting, "blocks_reset", body, [])
     saved = ["v(up)", "v(dn)"]
-    stop = RESET_EDGES[-1] + 0.6e-9
-    return deck.write(setting, "blocks_reset", body + state + deck.control(stop, 1e-12, saved, "blocks_reset.txt")), saved, stop
+    stop = RESET_EDGES[-1] + 0.4e-9
+    return deck.write(setting, "blocks_reset", body + state + deck.control(stop, RESET_STEP, saved, "blocks_reset.txt")), saved, stop
 
 
 def reset_overlap(time, up, down, level):
@@ -693,7 +692,7 @@ def measure_blocks(setting):
         high_vctrl = lock_vctrl(bands, high_code, low, high, HIGH_BAND_HZ)
     ripple, ripple_stop = ripple_deck(setting, code, vlock)
     buffer = buffer_deck(setting, code, vlock)
-    compliance, compliance_saved = compliance_deck(setting, high_code, high_vctrl)
+    compliance = compliance_deck(setting, high_code, high_vctrl)
     reset, reset_saved, reset_stop = reset_deck(setting)
     decks = [ripple, buffer, compliance, reset] + ([] if trim == middle else [pump_deck(setting, [trim], "blocks_pump_trim")])
     deck.run_all(setting, decks)
@@ -723,8 +722,8 @@ def measure_blocks(setting):
     after = path_delays(data["time"], data["v(xtap0.a1)"], data["v(vring)"], data["v(ckmux)"], (setting.vdd + BUFFER_STEP_VOLTS) / 2,
                         BUFFER_STEP_AT + 0.3e-9, BUFFER_RUN)
     delay_per_volt = (after - before) / BUFFER_STEP_VOLTS
-    data = deck.waves(setting, "blocks_compliance", compliance_saved, COMPLIANCE_RAMP)
-    compliance_v = compliance_volts(data["v(vringc)"], data["i(vmeterc)"])
+    table = read_table(setting.folder / "compliance.txt", 2)
+    compliance_v = compliance_volts(table[:, 2], table[:, 1])
     data = deck.waves(setting, "blocks_reset", reset_saved, reset_stop)
     treset = reset_overlap(data["time"], data["v(up)"], data["v(dn)"], setting.vdd / 2)
 
@@ -770,7 +769,7 @@ def measure_blocks(setting):
     reach = "first band reaching 4.4 GHz" if reaching else "no band reaches 4.4 GHz, so the top band at the window's top"
     figures += [("high_band_code", high_code, f"{reach}, " + structure),
                 ("vring_at_4p4_ghz_v", vring_high, f"schematic, line through the ring's transient runs at {corner}"),
-                ("vtoi_compliance_v", compliance_v, f"schematic, forced VRING ramp of the blocks bench at {corner}, output current 5 % down on band {high_code} at VCTRL {high_vctrl:.3f} V"),
+                ("vtoi_compliance_v", compliance_v, f"schematic, DC sweep of a forced VRING in the blocks bench at {corner}, output current 5 % down on band {high_code} at VCTRL {high_vctrl:.3f} V"),
                 ("vtoi_headroom_mv", (compliance_v - vring_high) * 1e3, "compliance less the VRING that 4.4 GHz needs, schematic runs of the blocks bench"),
                 ("model_f0_ghz", fit["f0"] / 1e9, fitted), ("model_k1_mhz_per_v", fit["k1"] / 1e6, fitted),
                 ("model_k2_mhz_per_v2", fit["k2"] / 1e6, fitted), ("model_v0_v", fit["v0"], fitted),
