@@ -49,6 +49,7 @@ RIPPLE_START = 2.1e-9
 RIPPLE_PERIODS = 1.0
 BUFFER_RUN = 4.4e-9
 BUFFER_STEP_AT = 3.2e-9
+BUFFER_TIME_STEP = 2e-12  # at 2.5 ps the faulted bias stopped this run with a time step too small at ff
 STARTED = 1.6e-9  # the ring has left HOLD and settled
 
 TAPS = 21
@@ -558,9 +559,10 @@ def buffer_deck(setting, code, vctrl):
              "xdiv buffer 0 ckmux fb strobe div16", "cw_ckmux ckmux 0 {cwire}", "cw_strobe strobe 0 {cwire}", "cw_fb fb 0 {cwire}"]
     body += bench.static_logic(setting, {bit: 0 for bit in MUX_SELECT})
     body += logic_input("cal", vdd, 0) + bench.hold_and_reset(setting) + bench.resting(setting, bias="xbias.")
-    state = bench.solve(setting, "blocks_buffer", body, [])
+    # the ripple run's operating point shares the core's nodes, and Newton found none for this deck at ff without it
+    state = bench.solve(setting, "blocks_buffer", body, [], "blocks_ripple")
     saved = ["v(ckmux)", "v(xtap0.a1)", "v(vring)"]
-    return deck.write(setting, "blocks_buffer", body + state + deck.control(BUFFER_RUN, RING_STEP, saved, "blocks_buffer.txt"))
+    return deck.write(setting, "blocks_buffer", body + state + deck.control(BUFFER_RUN, BUFFER_TIME_STEP, saved, "blocks_buffer.txt"))
 
 
 def path_delays(time, ring_node, vring, output, level, start, stop):
