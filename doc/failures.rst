@@ -204,3 +204,41 @@ Band search one band off
    read at least 128 and sent the search down, so the fine counts compared only bands 23 and 24. One coarse count is 31 MHz at the oscillator and one
    band 12.7 MHz. No fix: the landing stays within half a step and two fine counts, which the band plan's
    headroom holds, and the logic bench checks that bound.
+
+Noise budget
+------------
+
+Random jitter four times the limit at tt
+   The noise budget at tt (band 26, VCTRL 0.362 V, and the loop bench's Kvco of 700 MHz/V) estimates
+   20.4 ps rms from 100 kHz to 100 MHz against 5 ps. The ring's own devices give 3.0 ps. The rest is
+   current noise on VRING, which moves the ring by about 9 MHz per uA. The bias gives 16.0 ps, the band
+   DAC 11.2 ps and vtoi 5.4 ps.
+   Cause: the bias line peaks near -75 dBc/Hz from 0.3 to 1 MHz, below the 3.3 MHz unity-gain frequency,
+   where the loop takes out only part of the oscillator's noise. Fix: not made yet. The bias filter corner
+   must move well below the loop zero, and the DAC and vtoi mirrors must get quieter (longer devices,
+   more degeneration or a filtered DAC gate) until the three VRING lines sum to under about 4 ps.
+
+Bracketed node names in saved vectors
+   ``save v(xosc.n[0])`` stopped the kicked ISF run with "bad v() syntax", so it wrote nothing. Fix: the
+   ISF runs save and write the ring nodes by their quoted names ("xosc.n[0]"), without v().
+
+ISF kicks too large
+   With kicks of 0.5 fC (14 % of a ring node's charge swing) the ISF near the rising crossing read about half
+   of what kicks of 0.25 and 0.125 fC gave, and Gamma rms came out at 0.117 against 0.164. Cause: the ring's
+   response to a kick that large is no longer linear. Fix: 0.25 fC kicks, whose Gamma rms and dc agree with
+   the 0.125 fC kicks within 3 %.
+
+Blocks bench
+------------
+
+vtoi read from held levels
+   A transient staircase of VCTRL levels held 2.5 ns each read the ring current at code 0 as flat up to
+   0.24 V and then rising at about 400 uA/V near VMID, while DC sweeps of the same deck give a straight
+   line of 79 uA/V at tt. Cause: vtoi slews for several nanoseconds after each step, so no level had
+   settled. Fix: the vtoi curve comes from DC sweeps that start at mid-supply and run outwards. The band
+   code staircase is kept, because its levels agree with DC points within 0.05 uA.
+
+DC sweep of the band code
+   A DC sweep of the band code failed at scattered codes with Newton lost in the beta multiplier, and with
+   a ten times stronger shunt it finished but took 150 s of one core at tt. Fix: the DAC currents are read
+   from a transient staircase of codes started from the held bias core.
