@@ -34,15 +34,14 @@ XPFD vdd 0 ref fb up upb dn dnb pfd
 * PUMP SWITCH LOADS
 * Each output drives the gate of one 14-fin steering switch, with its channel near VCTRL.
 VCH ch 0 0.35
-VCHS chs 0 0.35
+RCHS chs ch 10k
 NLUP1 ch up chs vdd pmos_slvt nfin=14 l=21n
 NLUPB1 ch upb chs vdd pmos_slvt nfin=14 l=21n
 NLDN1 ch dn chs 0 nmos_slvt nfin=14 l=21n
 NLDNB1 ch dnb chs 0 nmos_slvt nfin=14 l=21n
 
 .control
-* The pfd's dynamic nodes give no DC operating point, so the run starts from zero with uic.
-tran 1p 64n uic
+tran 1p 64n
 let half = v(vdd)[0] / 2
 * Offsets are listed plus 100 ps because compose reads a leading minus as a subtraction.
 compose shifted values 100 0 40 60 80 90 95 98 100 102 105 110 120 140 160 200

@@ -53,6 +53,12 @@ C {lab_pin.sym} 2820 270 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 2780 300 0 0 {name=l30 lab=UPI}
 C {lab_pin.sym} 2820 330 0 1 {name=l31 lab=YU}
 C {lab_pin.sym} 2820 300 0 1 {name=l32 lab=VDD}
+C {nfet.sym} 3200 300 0 0 {name=NU9 model=nmos_rvt nfin=1 l=42n}
+T {1 fin long: weak keeper of Y low, off through the stack at reset} 3260 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 270 0 1 {name=l301 lab=YU}
+C {lab_pin.sym} 3180 300 0 0 {name=l302 lab=UPI}
+C {lab_pin.sym} 3220 330 0 1 {name=l303 lab=USTACK}
+C {lab_pin.sym} 3220 300 0 1 {name=l304 lab=VSS}
 C {pfet.sym} 0 560 0 0 {name=NUAP model=pmos_lvt nfin=2 l=21n}
 T {2 fins: drives reset gate and output stage} 60 500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 530 0 1 {name=l33 lab=VDD}
@@ -174,6 +180,12 @@ C {lab_pin.sym} 2820 1050 0 1 {name=l109 lab=VDD}
 C {lab_pin.sym} 2780 1080 0 0 {name=l110 lab=DNI}
 C {lab_pin.sym} 2820 1110 0 1 {name=l111 lab=YD}
 C {lab_pin.sym} 2820 1080 0 1 {name=l112 lab=VDD}
+C {nfet.sym} 3200 1080 0 0 {name=ND9 model=nmos_rvt nfin=1 l=42n}
+T {1 fin long: weak keeper of Y low, off through the stack at reset} 3260 1020 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 1050 0 1 {name=l305 lab=YD}
+C {lab_pin.sym} 3180 1080 0 0 {name=l306 lab=DNI}
+C {lab_pin.sym} 3220 1110 0 1 {name=l307 lab=DSTACK}
+C {lab_pin.sym} 3220 1080 0 1 {name=l308 lab=VSS}
 C {pfet.sym} 0 1340 0 0 {name=NDAP model=pmos_lvt nfin=2 l=21n}
 T {2 fins: drives reset gate and output stage} 60 1280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1310 0 1 {name=l113 lab=VDD}
