@@ -23,7 +23,8 @@ TUNING_VOLTS = [0.20, 0.275, 0.35, 0.425, 0.50]
 # starts from its own operating point, and the clock is counted once the start from HOLD has died away
 START_SETTLE = 1.5e-9
 COUNT_WINDOW = 1.2e-9
-FINE_STEP = 1e-12  # phase law and the ten loop cycles
+FINE_STEP = 1e-12  # phase law and pump fit
+LOOP_STEP = 2e-12  # the open run and the ten loop cycles, where REF, FB and CLKOUT edges are read
 COARSE_STEP = 2e-12  # band search and tuning curve
 WALK_STEP = 3e-12  # the mux walk, where only pulse widths and whole steps of 11.9 ps are read
 SETTLE_STEP = 5e-12  # longest step of the settling run; 10 ps stops with a time step too small in refbuf
@@ -100,7 +101,7 @@ def free_runs(setting, bodies, saved, chain):
     saved = ["v(clkout)"] + saved
     paths = []
     for name, near in chain:
-        body = bodies[name] + hold_and_reset(setting) + resting(setting, bias="xbias.")
+        body = bodies[name] + hold_and_reset(setting) + resting(setting, "xbias.")
         lines = body + solve(setting, name, body, OPEN_LOOP_FILES, near) + deck.control(stop, COARSE_STEP, saved, f"{name}.txt")
         paths.append(deck.write(setting, name, lines, OPEN_LOOP_FILES))
     deck.run_all(setting, paths, workers=len(paths))
@@ -159,7 +160,7 @@ def tuning(setting, code):
 def lock_point(setting, code, vctrl):
     """The operating point of the open loop at the lock voltage, which the decks of the closed loop start from."""
     body = held_vctrl(setting, code, vctrl)
-    body += logic_input("hold", setting.vdd, 0) + logic_input("rstb", setting.vdd, 0) + resting(setting, bias="xbias.")
+    body += logic_input("hold", setting.vdd, 0) + logic_input("rstb", setting.vdd, 0) + resting(setting, "xbias.")
     solve(setting, "lock", body, OPEN_LOOP_FILES, tuning_name(min(TUNING_VOLTS, key=lambda volts: abs(volts - vctrl))))
 
 
@@ -188,7 +189,7 @@ def pump_fit(setting, vctrl, loads, delay=30e-12):
     body += loads + [f"vhold vhold_src 0 {vctrl:.5f}", "rhold vhold_src vctrl 10"]
     saved = ["v(refin)", "v(ref)", "v(fb)", "i(vhold)", "v(xdetector.up)", "v(xdetector.dn)"]
     stop = rising[-1] + 1 / FREF
-    body += resting(setting, "xdetector.", "xdetector.xbias.")
+    body += resting(setting, "xdetector.xbias.")
     state = solve(setting, "pump", body, ["detector.sp"], "lock", DETECTOR_PLACES)
     path = deck.write(setting, "pump", body + state + deck.control(stop, FINE_STEP, saved, "pump.txt"), ["detector.sp"])
     deck.run(setting, path)
@@ -244,7 +245,7 @@ def settle(setting, curve, vctrl, delay, loads):
     saved = ["v(ref)", "v(fb)", "v(vctrl)"]
     stop = rising[-1] + 0.5 / FREF
     files = ["detector.sp", "model_blocks.sp"]
-    body += resting(setting, "xdetector.", "xdetector.xbias.")
+    body += resting(setting, "xdetector.xbias.")
     state = solve(setting, "settle", body, files, "lock", DETECTOR_PLACES)
     path = deck.write(setting, "settle", body + state + deck.control(stop, SETTLE_STEP, saved, "settle.txt"), files)
     deck.run(setting, path)
@@ -280,12 +281,11 @@ DETECTOR_PLACES = {"xbias.": "xdetector.xbias.", "xcpump.": "xdetector.xcpump.",
 LOOP_PLACES = {"xbias.": "xpll.xdetector.xbias.", "xcpump.": "xpll.xdetector.xcpump.", "xlfilter.": "xpll.xdetector.xlfilter.",
                "xclockgen.": "xpll.xclockgen."}
 SOLVED = {}  # operating points of this process's own decks, by bench folder and name
-SHUNTS = {}  # the shunt option that each of them needed
 
 
 def solution(setting, name):
-    """Lines that start a transient on the operating point found for name, with the shunt that found it."""
-    return SHUNTS[setting.folder, name] + guess(setting, name)
+    """Lines that start a transient on the operating point found for name."""
+    return guess(setting, name)
 
 
 def guess(setting, near, places=None):
@@ -309,47 +309,34 @@ def solve(setting, name, body, includes, near=None, places=None):
     """The operating point of a deck, and .nodeset lines that give it back to the deck's transient.
 
     Newton strays into NaN in some decks and not in others that differ only in a band code or VCTRL, and which ones
-    fail moves with the first guess and with the shunt on every node, so the point is sought from a nearby solution,
-    then from nothing, then with a shunt ten times stronger (a few microvolts at the bias filter). The transient's
-    own operating point then starts on the solution and gives it again."""
+    fail moves with the first guess, so the point is sought from a nearby solution and then from nothing. The
+    transient's own operating point then starts on the solution and gives it again."""
     control = [".control", "tran 1p 1p", f"wrnodev {name}_op.nodes", "echo bench done", ".endc"]
-    stronger = [".option rshunt=1e11"]
-    attempts = [([], guess(setting, near, places)), ([], []), (stronger, guess(setting, near, places)), (stronger, [])]
+    attempts = [guess(setting, near, places), []] if near is not None else [[]]
     failures = []
-    for number, (options, first) in enumerate(attempts):
+    for number, first in enumerate(attempts):
         (setting.folder / f"{name}_op.nodes").unlink(missing_ok=True)
         try:
-            deck.run(setting, deck.write(setting, f"{name}_op{number}", body + options + first + control, includes))
+            deck.run(setting, deck.write(setting, f"{name}_op{number}", body + first + control, includes))
         except RuntimeError as error:
             failures.append(str(error))
             continue
         SOLVED[setting.folder, name] = node_voltages(setting.folder / f"{name}_op.nodes")
-        SHUNTS[setting.folder, name] = options
-        return solution(setting, name)
+        return guess(setting, name)
     raise RuntimeError(f"no operating point for {name}: " + "; ".join(failures))
 
 
-def resting(setting, pfd=None, bias=None):
-    """.ic lines that hold the pfd at rest and the bias core at its operating point while ngspice solves the rest.
+def resting(setting, bias):
+    """.ic lines that hold the bias core at its operating point while ngspice solves the rest.
 
-    The pfd alone has no DC solution in ngspice, so its node voltages come from a short run of the pfd from zero with
-    REF and FB low. The beta multiplier sent Newton to NaN at some band codes and VCTRL levels, so its core is held at
-    the operating point of the bias alone; the filtered gates are left free, since gate leakage through the 560 kOhm
-    filter sets them. A run started with uic instead leaves the devices' internal nodes at zero, and the kick moves
-    the bias filter, which takes microseconds to recover and shifts the ring by a few percent."""
-    nodes = {}
-    if pfd is not None:
-        quiet = ["vvdd vdd 0 {vdd}", "xpfd vdd 0 ref fb up upb dn dnb pfd", "rref ref 0 300", "rfb fb 0 300"]
-        quiet += [f"c{node} {node} 0 5f" for node in ("up", "upb", "dn", "dnb")]
-        for node, volts in rest_run(setting, "pfd_idle", quiet, "tran 1p 2n uic").items():
-            if node.startswith("xpfd.") or node in ("up", "upb", "dn", "dnb"):
-                nodes[pfd + node] = volts
-    if bias is not None:
-        alone = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibvi vmid bias", "vcp ibcp 0 {vdd/2}", "vctrl vctrl 0 {vdd/2}"]
-        alone += static_logic(setting, {"pd": 0}) + bias_loads(BAND_CODES[len(BAND_CODES) // 2], RING_OHMS)
-        voltages = rest_run(setting, "bias_alone", alone)
-        nodes |= {bias + node: voltages[f"xbias.{node}"] for node in BIAS_CORE}
-    return deck.initial(nodes)
+    The beta multiplier sent Newton to NaN at some band codes and VCTRL levels, so its core is held at the operating
+    point of the bias alone; the filtered gates are left free, since gate leakage through the 560 kOhm filter sets
+    them. A run started with uic instead leaves the devices' internal nodes at zero, and the kick moves the bias
+    filter, which takes microseconds to recover and shifts the ring by a few percent."""
+    alone = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibvi vmid bias", "vcp ibcp 0 {vdd/2}", "vctrl vctrl 0 {vdd/2}"]
+    alone += static_logic(setting, {"pd": 0}) + bias_loads(BAND_CODES[len(BAND_CODES) // 2], RING_OHMS)
+    voltages = rest_run(setting, "bias_alone", alone)
+    return deck.initial({bias + node: voltages[f"xbias.{node}"] for node in BIAS_CORE})
 
 
 # TEN REFERENCE CYCLES ON TRANSISTORS
@@ -376,12 +363,12 @@ def transistor_deck(setting, name, code, vctrl, enable, rising, stop):
     body += [f".ic v(vctrl)={vctrl:.6f} v(xpll.xdetector.xlfilter.{FILTER_NODE})={vctrl:.6f}", ".option klu"]
     saved = ["v(ref)", "v(fb)", "v(ckmux)", "v(clkout)", "v(vctrl)", "i(vvdd)"] + [f"v({bit})" for bit in SELECT]
     files = LOOP_FILES + ["select_cosim.sp"]
-    body += resting(setting, "xpll.xdetector.", "xpll.xdetector.xbias.")
+    body += resting(setting, "xpll.xdetector.xbias.")
     if name == "open":
         state = solve(setting, "open", body, files, "lock", LOOP_PLACES)
     else:
         state = solution(setting, "open")
-    path = deck.write(setting, name, body + state + deck.control(stop, FINE_STEP, saved, f"{name}.txt"), files)
+    path = deck.write(setting, name, body + state + deck.control(stop, LOOP_STEP, saved, f"{name}.txt"), files)
     return path, saved
 
 
@@ -466,7 +453,7 @@ def phases_core(setting, code, walked=False):
 def operating_point(setting, code):
     """Node voltages with the ring free and HOLD low, for the runs that start from a planted ring state."""
     body = phases_core(setting, code) + logic_input("hold", setting.vdd, 0) + logic_input("rstb", setting.vdd, 0)
-    body += resting(setting, bias="xbias.")
+    body += resting(setting, "xbias.")
     solve(setting, "phases", body, OPEN_LOOP_FILES, nearest_band(code))
     return SOLVED[setting.folder, "phases"]
 
@@ -513,7 +500,8 @@ def start_runs(setting, code, nodes):
 
 WALK = [0, 2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31,
         1, 19, 17, 15, 13, 11, 9, 7, 5, 3, 2, 1, 0, 18, 19, 0]  # every code once, every step from -3 to +2
-WALK_PIECES = [(0, 15), (12, 15), (24, 15)]  # first code and FB periods; pieces overlap, since the first and last periods of each are not judged
+RING_WALK = [0, 0, 2, 3, 3, 2, 0, 18]  # every step from -3 to +2 once, after an unjudged first period
+CODE_PIECES = [(0, 21), (19, 19)]  # first code of WALK and FB periods; the first and last periods of each are not judged
 SELECT_DELAY = 0.3e-9  # SEL moves this long after an FB rising edge, as logic on REF does in lock
 
 
@@ -522,76 +510,165 @@ def step_of(old, new):
     return ((min(new, 21) % STEPS) - (min(old, 21) % STEPS) + 10) % STEPS - 10
 
 
-def walk_probe(setting, code):
-    """First FB rising edges after the ring starts, with the select at 0, to place the walk's select changes.
-
-    Every piece of the walk starts with the select at 0 too, so that it starts from the same operating point: the
-    divider's TSPC nodes have more than one DC solution."""
-    stop = HOLD_RELEASE + 2.25 * NDIV / LOCK_HZ
-    body = phases_core(setting, code) + hold_and_reset(setting) + resting(setting, bias="xbias.") + solution(setting, "phases")
-    path = deck.write(setting, "walk_probe", body + deck.control(stop, WALK_STEP, ["v(fb)"], "walk_probe.txt"), OPEN_LOOP_FILES)
-    deck.run(setting, path)
-    data = deck.waves(setting, "walk_probe", ["v(fb)"], stop)
-    edges = measure.crossings(data["time"], data["v(fb)"], setting.vdd / 2, +1)
-    return float(edges[0]), float(np.median(np.diff(edges)))
+def input_of(code):
+    return min(code, 21) % STEPS
 
 
-def walk_piece(setting, code, first, periods, start, period):
-    """Part of the select walk, SEL moving just after each predicted FB rising edge."""
-    name = f"walk_{first}"
-    codes = WALK[first:first + periods]
+def select_edges(codes, start, period):
+    """Predicted FB rising edges and the SEL changes, each just after an edge, for a list of codes."""
     edges, changes = [start], [(HOLD_RELEASE, codes[0])]
     for index in range(1, len(codes)):
         changes.append((edges[-1] + SELECT_DELAY, codes[index]))
         edges.append(edges[-1] + period * (1 + step_of(codes[index - 1], codes[index]) / (NDIV * STEPS)))
-    stop = edges[-1] + period + 0.5e-9
-    body = phases_core(setting, code, walked=True) + hold_and_reset(setting)
+    return edges, changes
+
+
+def select_inputs(setting, changes):
+    lines = []
     for bit in range(5):
-        body += logic_input(f"sel{bit}", setting.vdd, 0, [(time, (new >> bit) & 1) for time, new in changes])
-    saved = ["v(ckmux)", "v(fb)", tap(0)] + [f"v({bit})" for bit in SELECT]
-    body += resting(setting, bias="xbias.") + solution(setting, "phases") + deck.control(stop, WALK_STEP, saved, f"{name}.txt")
-    return deck.write(setting, name, body, OPEN_LOOP_FILES), saved, stop
+        lines += logic_input(f"sel{bit}", setting.vdd, 0, [(time, (new >> bit) & 1) for time, new in changes])
+    return lines
 
 
-def walk_figures(setting, data):
-    """Narrowest CKMUX pulse, miscounts and the selected phase over one piece of the walk."""
+def walk_probe(setting, code):
+    """The first FB rising edge after the ring starts, with the select at 0, and the FB period from the CKMUX count.
+
+    The walk starts with the select at 0 too, so that it starts from the same operating point: the divider's TSPC
+    nodes have more than one DC solution."""
+    stop = HOLD_RELEASE + 1.25 * NDIV / LOCK_HZ
+    saved = ["v(fb)", "v(ckmux)"]
+    body = phases_core(setting, code) + hold_and_reset(setting) + resting(setting, "xbias.") + solution(setting, "phases")
+    path = deck.write(setting, "walk_probe", body + deck.control(stop, WALK_STEP, saved, "walk_probe.txt"), OPEN_LOOP_FILES)
+    deck.run(setting, path)
+    data = deck.waves(setting, "walk_probe", saved, stop)
+    edges = measure.crossings(data["time"], data["v(fb)"], setting.vdd / 2, +1)
+    if not len(edges):
+        raise ValueError(f"the divider gave no FB edge before {stop * 1e9:.2f} ns")
+    return float(edges[0]), NDIV / counted_frequency(data["time"], data["v(ckmux)"], HOLD_RELEASE + START_SETTLE, stop)
+
+
+def walk_figures(setting, data, zero, period):
+    """Narrowest CKMUX pulse, miscounts, the codes held and the selected phase over one run of the walk.
+
+    zero holds the rising edges of input 0 and period is the clock period of the inputs."""
     level = setting.vdd / 2
     fb = measure.crossings(data["time"], data["v(fb)"], level, +1)
     clock = measure.crossings(data["time"], data["v(ckmux)"], level, +1)
     # the first FB period follows RSTB, which clears the select to 0; the jump to the first code is no step of the walk
     pulse = measure.min_pulse_ps(data["time"], data["v(ckmux)"], level, fb[1], data["time"][-1])
     counted, _ = measure.count_error(clock, fb[1:], NDIV)
-    zero = measure.crossings(data["time"], data[tap(0)], level, +1)
-    period = float(np.median(np.diff(zero)))
     codes, offsets = [], []
     for start, stop in zip(fb[1:-1], fb[2:]):
         index = np.searchsorted(data["time"], start + 0.5 * (stop - start))
         selected = sum(int(data[f"v({bit})"][index] > level) << (4 - place) for place, bit in enumerate(SELECT))
         codes.append(selected)
-        # CKMUX edges late in the period, after the mux has moved, against tap 0
+        # CKMUX edges late in the period, after the mux has moved, against input 0
         for tick in clock[(clock > start + 0.75 * (stop - start)) & (clock < stop - period)]:
             before = zero[zero <= tick][-1]
-            offsets.append(((tick - before) / period * STEPS - (selected if selected < STEPS else 0)) % STEPS)
+            offsets.append(((tick - before) / period * STEPS - input_of(selected)) % STEPS)
     return pulse, counted, codes, np.array(offsets)
 
 
+def phase_spread(offsets):
+    return float(np.ptp(np.unwrap(offsets / STEPS * 2 * np.pi) / (2 * np.pi) * STEPS))
+
+
 def walk(setting, code):
+    """The ring, tap buffers, mux and divider through one select step of every size."""
     start, period = walk_probe(setting, code)
-    pieces = [walk_piece(setting, code, first, periods, start, period) for first, periods in WALK_PIECES]
+    edges, changes = select_edges(RING_WALK, start, period)
+    stop = edges[-1] + period + 0.5e-9
+    body = phases_core(setting, code, walked=True) + hold_and_reset(setting) + select_inputs(setting, changes)
+    saved = ["v(ckmux)", "v(fb)", tap(0)] + [f"v({bit})" for bit in SELECT]
+    body += resting(setting, "xbias.") + solution(setting, "phases") + deck.control(stop, WALK_STEP, saved, "walk.txt")
+    deck.run(setting, deck.write(setting, "walk", body, OPEN_LOOP_FILES))
+    data = deck.waves(setting, "walk", saved, stop)
+    zero = measure.crossings(data["time"], data[tap(0)], setting.vdd / 2, +1)
+    pulse, counted, codes, offsets = walk_figures(setting, data, zero, float(np.median(np.diff(zero))))
+    return [("mux_min_pulse_ps", pulse, "ring walk over every step from -3 to +2"),
+            ("mux_count_error", counted, "CKMUX cycles per FB period against 16, over the ring walk"),
+            ("mux_phase_spread_lsb", phase_spread(offsets), "CKMUX phase less the selected step, over the ring walk")]
+
+
+# EVERY SELECT CODE ON THE MUX AND DIVIDER
+
+CLOCK_PERIOD = 1 / LOCK_HZ
+CLOCK_START = 0.1e-9  # the sources first switch after the run has left its operating point
+
+
+def clock_points(step, windows, vdd):
+    """Input step of a 4 GHz phase set, switching only inside the windows and low outside them."""
+    merged = []
+    for first, last in sorted(windows):
+        first = max(first, CLOCK_START)
+        if merged and first <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], last))
+        else:
+            merged.append((first, last))
+    points = [(0.0, 0.0)]
+    for first, last in merged:
+        cycle = max(0, int(np.ceil((first - step * CLOCK_PERIOD / STEPS) / CLOCK_PERIOD)))
+        while (rising := cycle * CLOCK_PERIOD + step * CLOCK_PERIOD / STEPS) + CLOCK_PERIOD < last:
+            falling = rising + CLOCK_PERIOD / 2
+            points += [(rising - deck.LOGIC_EDGE / 2, 0.0), (rising + deck.LOGIC_EDGE / 2, vdd),
+                       (falling - deck.LOGIC_EDGE / 2, vdd), (falling + deck.LOGIC_EDGE / 2, 0.0)]
+            cycle += 1
+    return points
+
+
+def divider_path(setting, windows, changes):
+    """The mux and divider alone, every input a 4 GHz phase source live inside its windows."""
+    body = ["vvdd vdd 0 {vdd}", f"xmux vdd 0 {' '.join(f'p{step}' for step in reversed(range(STEPS)))} {' '.join(SELECT)} strobe rstb ckmux phase_mux",
+            "xdiv vdd 0 ckmux fb strobe div16"]
+    body += [f"cw_{node} {node} 0 {{cwire}}" for node in ["ckmux", "strobe", "fb"] + [f"p{step}" for step in range(STEPS)]]
+    for step in range(STEPS):
+        body += [f"vp{step}_src p{step}_src 0 {deck.pwl(clock_points(step, windows.get(step, []), setting.vdd))}",
+                 f"rp{step}_src p{step}_src p{step} {deck.LOGIC_OHMS}"]
+    body += logic_input("rstb", setting.vdd, 0, [(HOLD_RELEASE / 2, 1)]) + select_inputs(setting, changes)
+    return body
+
+
+def code_probe(setting):
+    """The first FB rising edges of the divider path with the select at 0."""
+    stop = HOLD_RELEASE + 2.25 * NDIV * CLOCK_PERIOD
+    body = divider_path(setting, {0: [(0.0, stop)]}, [(0.0, 0)])
+    state = solve(setting, "codes", body, [])
+    path = deck.write(setting, "code_probe", body + state + deck.control(stop, WALK_STEP, ["v(fb)"], "code_probe.txt"))
+    deck.run(setting, path)
+    data = deck.waves(setting, "code_probe", ["v(fb)"], stop)
+    return float(measure.crossings(data["time"], data["v(fb)"], setting.vdd / 2, +1)[0])
+
+
+def code_piece(setting, first, periods, start):
+    """Part of WALK on the divider path; each input switches from a period before it is selected to a period after."""
+    codes = WALK[first:first + periods]
+    edges, changes = select_edges(codes, start, NDIV * CLOCK_PERIOD)
+    stop = edges[-1] + NDIV * CLOCK_PERIOD + 0.5e-9
+    windows = {0: [(0.0, edges[0] + NDIV * CLOCK_PERIOD)]}
+    for index in range(1, len(codes)):
+        windows.setdefault(input_of(codes[index]), []).append((edges[index - 1] - 1e-9, edges[index] + NDIV * CLOCK_PERIOD))
+    body = divider_path(setting, windows, changes)
+    saved = ["v(ckmux)", "v(fb)"] + [f"v({bit})" for bit in SELECT]
+    body += solution(setting, "codes") + deck.control(stop, WALK_STEP, saved, f"codes_{first}.txt")
+    return deck.write(setting, f"codes_{first}", body), saved, stop
+
+
+def every_code(setting):
+    """WALK on the mux and divider alone, with RSTB held high, so that every one of the 32 codes is held a period."""
+    start = code_probe(setting)
+    pieces = [code_piece(setting, first, periods, start) for first, periods in CODE_PIECES]
     deck.run_all(setting, [path for path, _, _ in pieces], workers=len(pieces))
     pulses, counts, codes, offsets = [], 0, set(), []
     for path, saved, stop in pieces:
-        pulse, counted, seen, phase = walk_figures(setting, deck.waves(setting, path.stem, saved, stop))
+        zero = np.arange(0.0, stop, CLOCK_PERIOD)
+        pulse, counted, seen, phase = walk_figures(setting, deck.waves(setting, path.stem, saved, stop), zero, CLOCK_PERIOD)
         pulses.append(pulse)
         counts += counted
         codes |= set(seen)
         offsets.append(phase)
-    offsets = np.concatenate(offsets)
-    spread = float(np.ptp(np.unwrap(offsets / STEPS * 2 * np.pi) / (2 * np.pi) * STEPS))
-    return [("mux_min_pulse_ps", min(pulses), "walk over every code and every step from -3 to +2"),
-            ("mux_count_error", counts, "CKMUX cycles per FB period against 16, over the walk"),
-            ("mux_codes_seen", len(codes), "select codes held for a whole FB period in the walk"),
-            ("mux_phase_spread_lsb", spread, "CKMUX phase less the selected step, over the walk")]
+    source = "divider path from 4 GHz phase sources over every code and step, RSTB high"
+    return [("codes_min_pulse_ps", min(pulses), source), ("codes_count_error", counts, source),
+            ("mux_codes_seen", len(codes), source), ("codes_phase_spread_lsb", phase_spread(np.concatenate(offsets)), source)]
 
 
 # LOOP BENCH
@@ -609,6 +686,7 @@ def phases(setting):
         walking = pool.submit(walk, setting, code)
         figures = start_runs(setting, code, nodes)
         figures += walking.result()
+    figures += every_code(setting)
     laws = [value for name, value, _ in figures if name.endswith("_law_lsb")]
     return [("band_code", code, "band search at VMID"), ("phase_law_error_lsb", max(laws), f"worst of {len(laws)} starts after the start switches")] + figures
 
@@ -726,6 +804,8 @@ def main():
     figures = chosen[args.bench](setting)
     used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
     report(figures + [("cpu_minutes", used / 60, f"this bench at {setting.corner}, every ngspice run and the script")])
+    for name, seconds in sorted(deck.CPU_SECONDS.items(), key=lambda item: -item[1]):
+        print(f"{name}: {seconds / 60:.2f} CPU minutes", file=sys.stderr)
     return 0
 
 

@@ -87,13 +87,18 @@ def code_bits(code, width):
 
 def write(setting, name, body, includes=()):
     """A deck with the corner header, the leaf cells and the upper levels that it names."""
-    # A 1 TOhm shunt on every node lets Newton find the operating point directly: without it the beta multiplier
-    # went to NaN at some VCTRL levels and every stepping method failed.
-    lines = [f"* banspread {name} at {setting.corner}", setting.header.strip(), ".option rshunt=1e12", f".include {setting.netlist}"]
+    # A 100 GOhm shunt on every node lets Newton find the operating point directly. With 1 TOhm the open loop at ff
+    # failed twice before it converged, at about 45 s of CPU a try, and the beta multiplier went to NaN at some
+    # VCTRL levels. It draws 7 pA at most.
+    lines = [f"* banspread {name} at {setting.corner}", setting.header.strip(), ".option rshunt=1e11", f".include {setting.netlist}"]
     lines += [f".include {include if Path(include).is_absolute() else SPICE / include}" for include in includes]
     path = setting.folder / f"{name}.sp"
     path.write_text("\n".join(lines + list(body) + [".end"]) + "\n")
     return path
+
+
+CPU_LOCK = threading.Lock()
+CPU_SECONDS = {}  # ngspice CPU time of this process's own runs, by deck name
 
 
 class Abandoned(RuntimeError):
@@ -114,7 +119,12 @@ def run(setting, deck, timeout=3600, abandon=None):
         reader = ThreadPoolExecutor(1)
         output = reader.submit(process.stdout.read)
         started = time.monotonic()
-        while process.poll() is None:
+        while True:
+            # wait4 reaps the run with its own resource usage, which the bench reports run by run
+            finished, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if finished:
+                process.returncode = os.waitstatus_to_exitcode(status)
+                break
             if abandon is not None and abandon.is_set():
                 process.kill()
                 raise Abandoned(f"ngspice run {deck} ended because another run of its batch failed")
@@ -124,7 +134,10 @@ def run(setting, deck, timeout=3600, abandon=None):
             time.sleep(0.5)
         log = output.result()
         reader.shutdown()
-    deck.with_suffix(".log").write_text(log)
+    seconds = usage.ru_utime + usage.ru_stime
+    with CPU_LOCK:
+        CPU_SECONDS[deck.stem] = CPU_SECONDS.get(deck.stem, 0.0) + seconds
+    deck.with_suffix(".log").write_text(log + f"cpu seconds {seconds:.1f}\n")
     trouble = re.search(r"(?im)^.*(\berror\b|timestep too small|aborted|no such vector).*$", log)
     if process.returncode != 0 or trouble or "bench done" not in log:
         raise RuntimeError(f"ngspice did not finish {deck}: {trouble[0].strip() if trouble else 'exit ' + str(process.returncode)}")

@@ -84,6 +84,39 @@ def test_walk_holds_every_code_and_every_step():
     assert steps == {-3, -2, -1, 0, 1, 2}
 
 
+def test_ring_walk_judges_every_step():
+    steps = [bench.step_of(old, new) for old, new in zip(bench.RING_WALK[1:], bench.RING_WALK[2:])]
+    assert sorted(steps) == [-3, -2, -1, 0, 1, 2]
+
+
+def test_code_pieces_hold_every_code_in_a_judged_period():
+    judged = set()
+    for first, periods in bench.CODE_PIECES:
+        judged |= set(bench.WALK[first:first + periods][2:])
+    assert judged == set(range(32))
+
+
+def test_select_edges_lengthen_by_the_step():
+    edges, changes = bench.select_edges([0, 2, 19], 5e-9, 4e-9)
+    assert np.diff(edges) == pytest.approx([4e-9 * (1 + 2 / 336), 4e-9 * (1 - 4 / 336)])
+    assert changes[1] == (pytest.approx(5e-9 + bench.SELECT_DELAY), 2)
+    assert changes[2][0] == pytest.approx(edges[1] + bench.SELECT_DELAY)
+
+
+def test_clock_points_switch_on_their_phase_inside_the_window():
+    points = bench.clock_points(7, [(2e-9, 3e-9), (2.5e-9, 3.5e-9)], 0.7)
+    times = np.array([time for time, _ in points])
+    assert np.all(np.diff(times) > 0)
+    rising = np.array([time for (time, volts), (_, before) in zip(points[1:], points) if volts > before]) - 10e-12
+    assert rising[0] == pytest.approx(8 * 250e-12 + 7 * 250e-12 / 21)
+    assert np.diff(rising) == pytest.approx(250e-12)
+    assert rising[-1] + 250e-12 < 3.5e-9 and rising[0] >= 2e-9
+
+
+def test_clock_points_stay_low_without_a_window():
+    assert bench.clock_points(3, [], 0.7) == [(0.0, 0.0)]
+
+
 # REFERENCE EDGES
 
 def test_reference_step_moves_only_the_late_cycles():
