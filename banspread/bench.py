@@ -23,7 +23,8 @@ TUNING_VOLTS = [0.20, 0.275, 0.35, 0.425, 0.50]
 # starts from its own operating point, and the clock is counted once the start from HOLD has died away
 START_SETTLE = 1.5e-9
 COUNT_WINDOW = 1.2e-9
-FINE_STEP = 1e-12  # phase law and pump fit
+FINE_STEP = 1e-12  # pump fit
+LAW_STEP = 2e-12  # planted starts: seed 1 at tt read 0.01397 LSB at 1 ps and 0.01405 at 2 ps, 0.0191 at 3 ps
 LOOP_STEP = 2e-12  # the open run and the ten loop cycles, where REF, FB and CLKOUT edges are read
 COARSE_STEP = 2e-12  # band search and tuning curve
 WALK_STEP = 3e-12  # the mux walk, where only pulse widths and whole steps of 11.9 ps are read
@@ -483,7 +484,7 @@ def start_runs(setting, code, nodes):
         state = nodes | {ring_node(step): volts for step, volts in planted_state(start, vring).items()}
         body = phases_core(setting, code) + logic_input("hold", setting.vdd, 0, [(HOLD_ON, 1), (HOLD_OFF, 0)])
         body += logic_input("rstb", setting.vdd, 0, [(HOLD_RELEASE / 2, 1)]) + deck.initial(state)
-        body += deck.control(LAW_WINDOW[1], FINE_STEP, saved, f"start_{name}.txt", uic=True)
+        body += deck.control(LAW_WINDOW[1], LAW_STEP, saved, f"start_{name}.txt", uic=True)
         decks.append(deck.write(setting, f"start_{name}", body, OPEN_LOOP_FILES))
     deck.run_all(setting, decks)
     level, figures = setting.vdd / 2, []

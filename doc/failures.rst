@@ -162,3 +162,36 @@ The settling run takes about 17 minutes of one core at tt, and holding the behav
 measurable difference (16.7 and 17.3 minutes in two runs on a shared machine): its 5 ps step limit sets the
 time. A 10 or 20 ps limit stops at the first REF edge with a time step too small in refbuf, although refbuf
 alone runs at 20 ps.
+
+Operating points
+----------------
+
+PFD Y nodes held one way only
+   With REF and FB low, ngspice found no DC solution for the pfd (every node at NaN, trouble at ``UCLK``),
+   although the rest state with Y high converges when it is given as ``.nodeset``. Cause: each Y node had a
+   keeper for its high state only. Wherever Newton took Y low with the clock input low, Y and the pass-gate
+   node behind it were left on off devices alone. Fix: a 1-fin 42 nm keeper of Y low (``NU9``, ``ND9``),
+   gated by ``UPI`` or ``DNI`` and returned through the clock stack, so that it is off while the reset pulls
+   Y high. The pfd now has an operating point at tt, ss and ff, and the benches start from it without the
+   rest run of the pfd alone. The point found with REF and FB low sits near mid-supply on both Y nodes,
+   and the reset clears it within 150 ps at tt, before any REF edge of the benches. In ``pfd_tb`` the reset
+   pulse went from 36.5 to 37.7 ps at tt and from 49.4 to 50.9 ps at ss (UP side), and the net width at zero
+   offset from -0.89 to -0.74 ps at tt.
+
+Shunt too weak at ff
+   The band run at code 32 at ff found no operating point with the 1 TOhm shunt, from a nearby solution or
+   from nothing (NaN in the bias and div16, about 45 s of CPU for each try), and converged with 100 GOhm.
+   The cause was not isolated. div16's TSPC nodes, which sit between off devices, were among the NaN nodes,
+   as in the note on the mux at ff above. Fix for now: a 100 GOhm shunt on every node of the bench decks
+   (7 pA at most), and two tries instead of four. Keepers or DC paths on the dynamic nodes of div16 and
+   phase_mux are still to be drawn.
+
+Phase sources from time zero
+   The mux-and-divider run from phase sources stopped with a time step too small (trouble at the mux's
+   SEL0 inverter) at 49 ps when the sources switched from time zero, and at 448 ps with a 6 ps step limit.
+   Fix: the sources first switch at 0.1 ns, and the run keeps the 3 ps limit of the ring walk.
+
+PFD bench loads
+   Started from its operating point instead of ``uic``, ``pfd_tb`` logged a singular matrix at the internal
+   drain node of the 14-fin switch loads during gmin stepping, because both channel ends sat on voltage
+   sources. Fix: the loads' source ends are tied to their drains through 10 kOhm.
