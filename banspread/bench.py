@@ -502,7 +502,6 @@ def start_runs(setting, code, nodes):
 WALK = [0, 2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31,
         1, 19, 17, 15, 13, 11, 9, 7, 5, 3, 2, 1, 0, 18, 19, 0]  # every code once, every step from -3 to +2
 RING_WALK = [0, 0, 2, 3, 3, 2, 0, 18]  # every step from -3 to +2 once, after an unjudged first period
-CODE_PIECES = [(0, 21), (19, 19)]  # first code of WALK and FB periods; the first and last periods of each are not judged
 SELECT_DELAY = 0.3e-9  # SEL moves this long after an FB rising edge, as logic on REF does in lock
 
 
@@ -640,36 +639,27 @@ def code_probe(setting):
     return float(measure.crossings(data["time"], data["v(fb)"], setting.vdd / 2, +1)[0])
 
 
-def code_piece(setting, first, periods, start):
-    """Part of WALK on the divider path; each input switches from a period before it is selected to a period after."""
-    codes = WALK[first:first + periods]
-    edges, changes = select_edges(codes, start, NDIV * CLOCK_PERIOD)
+def code_walk(setting, start):
+    """WALK on the divider path; each input switches from a period before it is selected to a period after."""
+    edges, changes = select_edges(WALK, start, NDIV * CLOCK_PERIOD)
     stop = edges[-1] + NDIV * CLOCK_PERIOD + 0.5e-9
     windows = {0: [(0.0, edges[0] + NDIV * CLOCK_PERIOD)]}
-    for index in range(1, len(codes)):
-        windows.setdefault(input_of(codes[index]), []).append((edges[index - 1] - 1e-9, edges[index] + NDIV * CLOCK_PERIOD))
+    for index in range(1, len(WALK)):
+        windows.setdefault(input_of(WALK[index]), []).append((edges[index - 1] - 1e-9, edges[index] + NDIV * CLOCK_PERIOD))
     body = divider_path(setting, windows, changes)
     saved = ["v(ckmux)", "v(fb)"] + [f"v({bit})" for bit in SELECT]
-    body += solution(setting, "codes") + deck.control(stop, WALK_STEP, saved, f"codes_{first}.txt")
-    return deck.write(setting, f"codes_{first}", body), saved, stop
+    body += solution(setting, "codes") + deck.control(stop, WALK_STEP, saved, "codes.txt")
+    deck.run(setting, deck.write(setting, "codes", body))
+    return deck.waves(setting, "codes", saved, stop)
 
 
 def every_code(setting):
     """WALK on the mux and divider alone, with RSTB held high, so that every one of the 32 codes is held a period."""
-    start = code_probe(setting)
-    pieces = [code_piece(setting, first, periods, start) for first, periods in CODE_PIECES]
-    deck.run_all(setting, [path for path, _, _ in pieces], workers=len(pieces))
-    pulses, counts, codes, offsets = [], 0, set(), []
-    for path, saved, stop in pieces:
-        zero = np.arange(0.0, stop, CLOCK_PERIOD)
-        pulse, counted, seen, phase = walk_figures(setting, deck.waves(setting, path.stem, saved, stop), zero, CLOCK_PERIOD)
-        pulses.append(pulse)
-        counts += counted
-        codes |= set(seen)
-        offsets.append(phase)
+    data = code_walk(setting, code_probe(setting))
+    pulse, counted, codes, offsets = walk_figures(setting, data, np.arange(0.0, data["time"][-1], CLOCK_PERIOD), CLOCK_PERIOD)
     source = "divider path from 4 GHz phase sources over every code and step, RSTB high"
-    return [("codes_min_pulse_ps", min(pulses), source), ("codes_count_error", counts, source),
-            ("mux_codes_seen", len(codes), source), ("codes_phase_spread_lsb", phase_spread(np.concatenate(offsets)), source)]
+    return [("codes_min_pulse_ps", pulse, source), ("codes_count_error", counted, source),
+            ("mux_codes_seen", len(set(codes)), source), ("codes_phase_spread_lsb", phase_spread(offsets), source)]
 
 
 # LOOP BENCH
@@ -683,11 +673,11 @@ MODEL_RUN = "model run: behavioural loop fitted at this corner, same step"
 def phases(setting):
     code, _, _ = band_search(setting)
     nodes = operating_point(setting, code)
-    with ThreadPoolExecutor(1) as pool:
+    with ThreadPoolExecutor(2) as pool:
         walking = pool.submit(walk, setting, code)
-        figures = start_runs(setting, code, nodes)
-        figures += walking.result()
-    figures += every_code(setting)
+        coding = pool.submit(every_code, setting)
+        figures = walking.result() + coding.result()
+    figures = start_runs(setting, code, nodes) + figures
     laws = [value for name, value, _ in figures if name.endswith("_law_lsb")]
     return [("band_code", code, "band search at VMID"), ("phase_law_error_lsb", max(laws), f"worst of {len(laws)} starts after the start switches")] + figures
 

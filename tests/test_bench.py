@@ -89,11 +89,8 @@ def test_ring_walk_judges_every_step():
     assert sorted(steps) == [-3, -2, -1, 0, 1, 2]
 
 
-def test_code_pieces_hold_every_code_in_a_judged_period():
-    judged = set()
-    for first, periods in bench.CODE_PIECES:
-        judged |= set(bench.WALK[first:first + periods][2:])
-    assert judged == set(range(32))
+def test_walk_holds_every_code_in_a_judged_period():
+    assert set(bench.WALK[2:]) == set(range(32))
 
 
 def test_select_edges_lengthen_by_the_step():
