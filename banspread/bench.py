@@ -27,7 +27,8 @@ FINE_STEP = 1e-12  # pump fit
 LAW_STEP = 2e-12  # planted starts: seed 1 at tt read 0.01397 LSB at 1 ps and 0.01405 at 2 ps, 0.0191 at 3 ps
 LOOP_STEP = 2e-12  # the open run and the ten loop cycles, where REF, FB and CLKOUT edges are read
 COARSE_STEP = 2e-12  # band search and tuning curve
-WALK_STEP = 3e-12  # the mux walk, where only pulse widths and whole steps of 11.9 ps are read
+WALK_STEP = 2e-12  # the ring walk and its probe; at 3 ps the probe at ff stopped with a time step too small in the bias
+CODE_STEP = 3e-12  # the mux and divider from phase sources; at 6 ps they stopped with a time step too small
 SETTLE_STEP = 5e-12  # longest step of the settling run; 10 ps stops with a time step too small in refbuf
 EN_ON = 0.3e-9  # the pump is enabled after the operating point, which is shared by the open and closed runs
 HOLD_ASSERT = 20e-12  # after the operating point, which is found with the ring free
@@ -633,7 +634,7 @@ def code_probe(setting):
     stop = HOLD_RELEASE + 2.25 * NDIV * CLOCK_PERIOD
     body = divider_path(setting, {0: [(0.0, stop)]}, [(0.0, 0)])
     state = solve(setting, "codes", body, [])
-    path = deck.write(setting, "code_probe", body + state + deck.control(stop, WALK_STEP, ["v(fb)"], "code_probe.txt"))
+    path = deck.write(setting, "code_probe", body + state + deck.control(stop, CODE_STEP, ["v(fb)"], "code_probe.txt"))
     deck.run(setting, path)
     data = deck.waves(setting, "code_probe", ["v(fb)"], stop)
     return float(measure.crossings(data["time"], data["v(fb)"], setting.vdd / 2, +1)[0])
@@ -648,7 +649,7 @@ def code_walk(setting, start):
         windows.setdefault(input_of(WALK[index]), []).append((edges[index - 1] - 1e-9, edges[index] + NDIV * CLOCK_PERIOD))
     body = divider_path(setting, windows, changes)
     saved = ["v(ckmux)", "v(fb)"] + [f"v({bit})" for bit in SELECT]
-    body += solution(setting, "codes") + deck.control(stop, WALK_STEP, saved, "codes.txt")
+    body += solution(setting, "codes") + deck.control(stop, CODE_STEP, saved, "codes.txt")
     deck.run(setting, deck.write(setting, "codes", body))
     return deck.waves(setting, "codes", saved, stop)
 

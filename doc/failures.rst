@@ -189,7 +189,13 @@ Shunt too weak at ff
 Phase sources from time zero
    The mux-and-divider run from phase sources stopped with a time step too small (trouble at the mux's
    SEL0 inverter) at 49 ps when the sources switched from time zero, and at 448 ps with a 6 ps step limit.
-   Fix: the sources first switch at 0.1 ns, and the run keeps the 3 ps limit of the ring walk.
+   Fix: the sources first switch at 0.1 ns, and the run keeps a 3 ps limit.
+
+Ring walk at ff
+   With the shunt above, every band run at ff reached its end, but the probe run of the ring walk at ff
+   stopped at 0.75 ns, just after HOLD fell, with a time step too small at the bias node ``ngate_mid``. It
+   did so with and without the bias core held by ``.ic``. The same deck ran through at a 2 ps or 1 ps step
+   limit. Fix: the ring walk and its probe use a 2 ps limit, as the band runs do.
 
 PFD bench loads
    Started from its operating point instead of ``uic``, ``pfd_tb`` logged a singular matrix at the internal
