@@ -201,3 +201,11 @@ PFD bench loads
    Started from its operating point instead of ``uic``, ``pfd_tb`` logged a singular matrix at the internal
    drain node of the 14-fin switch loads during gmin stepping, because both channel ends sat on voltage
    sources. Fix: the loads' source ends are tied to their drains through 10 kOhm.
+
+Whole loop at ff without operating point
+   With the changes above the loop bench at ff passes the band search, the tuning runs, the lock point and
+   the pump fit, and then finds no operating point for the whole transistor loop (the open run): gmin and
+   source stepping fail after singular-matrix warnings at a ring device and at the bias, and the transient
+   operating point stops with a time step too small. Without KLU, without the bias core held, with a
+   10 GOhm shunt and with the pfd given its rest state as ``.nodeset`` it failed the same way. Not fixed.
+   The dynamic nodes of div16 and phase_mux, which still have no keepers, are the first suspects.
