@@ -166,7 +166,7 @@ def run_all(setting, decks, workers=2):
 
 def control(stop, step, saved, data, uic=False):
     """The .control block: one transient, the saved vectors written to data, and a closing mark."""
-    return [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}", f"tran {step:.3g} {stop:.6g}" + " uic" * uic,
+    return [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}", f"tran {step:.3g} {stop:.9g}" + " uic" * uic,
             f"wrdata {data} {' '.join(saved)}", "echo bench done", ".endc"]
 
 
