@@ -597,7 +597,7 @@ def reset_deck(setting):
     body += deck.reference_input("refin", RESET_EDGES, vdd, high=0.25e-9)
     body += logic_input("fb", vdd, 0, [change for edge in RESET_EDGES for change in ((edge + FB_LAG, 1), (edge + FB_LAG + 0.25e-9, 0))])
     body += bench.static_logic(setting, {"pd": 0, "en": 1} | {f"t{bit}": 0 for bit in range(4)})
-    body += bench.resting(setting, pfd="", bias="xbias.")
+    body += bench.resting(setting, bias="xbias.")
     state = bench.solve(setting, "blocks_reset", body, [])
     saved = ["v(up)", "v(dn)"]
     stop = RESET_EDGES[-1] + 0.4e-9

@@ -4,9 +4,9 @@ banspread datasheet
 banspread multiplies a 250 MHz reference by 16 to 4.0 GHz. The oscillator is a phase-coupled ring of
 seven three-inverter chains whose 21 taps, one T/21 (11.9 ps) apart, feed a glitch-free 21:1 mux ahead
 of the divide-by-16. Moving the mux select by k during a count makes that count 16 + k/21, so a MASH 1-1
-modulator on the select spreads the clock down by 0.5 % while the divider stays fixed. This first cut has
-every analog block on transistors and the select path in RTL; the start-up and calibration logic and the
-triangle come next.
+modulator on the select spreads the clock down by 0.5 % while the divider stays fixed. Every analog block
+is on transistors. Logic on REF starts the loop, searches the band, trims the pump, watches lock and runs
+the triangle and the modulator.
 
 Conditions
 ----------
