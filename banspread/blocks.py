@@ -604,11 +604,12 @@ def reset_deck(setting):
     return deck.write(setting, "blocks_reset", body + state + deck.control(stop, RESET_STEP, saved, "blocks_reset.txt")), saved, stop
 
 
-def reset_overlap(time, up, down, level):
-    """The narrower of the UP and DN pulses of each detector cycle, as a median."""
+def reset_overlap(time, up, down, level, after=0.0):
+    """The narrower of the UP and DN pulses of each detector cycle that starts after the given time, as a median."""
     widths = []
     for signal in (up, down):
         rising = measure.crossings(time, signal, level, +1)
+        rising = rising[rising > after]
         falling = measure.crossings(time, signal, level, -1)
         widths.append([falling[falling > edge][0] - edge for edge in rising if np.any(falling > edge)])
     if not widths[0] or len(widths[0]) != len(widths[1]):
@@ -727,7 +728,8 @@ def measure_blocks(setting):
     table = read_table(setting.folder / "compliance.txt", 2)
     compliance_v = compliance_volts(table[:, 2], table[:, 1])
     data = deck.waves(setting, "blocks_reset", reset_saved, reset_stop)
-    treset = reset_overlap(data["time"], data["v(up)"], data["v(dn)"], setting.vdd / 2)
+    # the operating point leaves the pfd with UP and DN high, which the first cycle clears
+    treset = reset_overlap(data["time"], data["v(up)"], data["v(dn)"], setting.vdd / 2, after=(RESET_EDGES[0] + RESET_EDGES[1]) / 2)
 
     corner = setting.corner
     structure = f"schematic, blocks bench at {corner}: DC currents of the DAC and vtoi, ring f(I) from its transient runs"

@@ -317,3 +317,12 @@ def test_missing_down_pulse_fails():
     time = np.linspace(0, 3e-9, 30001)
     with pytest.raises((ValueError, blocks.BenchError)):
         blocks.reset_overlap(time, pulses(time, [0.5e-9, 1.5e-9, 2.5e-9], 40e-12), pulses(time, [0.5e-9, 1.5e-9], 40e-12), 0.35)
+
+
+def test_reset_overlap_skips_cycles_before_the_given_time():
+    time = np.linspace(0, 3e-9, 30001)
+    up = pulses(time, [0.5e-9, 1.5e-9, 2.5e-9], 40e-12)
+    down = pulses(time, [1.5e-9, 2.5e-9], 60e-12)
+    assert blocks.reset_overlap(time, up, down, 0.35, after=1e-9) == pytest.approx(40e-12, abs=0.2e-12)
+    with pytest.raises((ValueError, blocks.BenchError)):
+        blocks.reset_overlap(time, up, down, 0.35)
