@@ -34,38 +34,45 @@ Findings of the first review
      - high
      - The DAC sinks from vtoi's input branch (ISUM), so one cascoded PMOS output carries the whole
        ring current. Built in vtoi and band_dac.
-     - Pending: the ``blocks`` bench (supply_jitter, Kvdd and headroom at each corner).
+     - ``blocks`` bench: Kvdd measured with 5 mV of 50 MHz ripple on the transistor bias, vtoi, DAC and
+       ring, supply_jitter_pp_ps and vtoi_headroom_mv at every corner. Met at tt and ff; at ss no band
+       reaches 4.0 GHz, so the row is not measured there (pending).
    * - 3
      - A band's analog range left no room for spread, count error and drift (VCTRL 27 mV past the
        window at ss).
      - high
      - Band nearest 3.99 GHz and a headroom row. The loop and phases benches already choose the
        code nearest 3.99 GHz at VMID.
-     - Pending: the ``blocks`` bench (spread_headroom) and the band search logic.
+     - ``blocks`` bench (spread_headroom_mhz), met at tt and ff and missed at ss; rtl/band_search.sv ends
+       on the nearest band, shown by its Icarus testbench and the ``logic`` bench's cold start.
    * - 4
      - The gain trim could not hold the bandwidth within 4 MHz +-35 %.
      - high
      - Open-loop unity-gain bandwidth, a 16-unit calibration cell (built in band_dac, common-centroid
        with the binary cells), Icp = (10 + T) x 3.3 uA (built in cpump), Kvi held by local feedback.
-     - Pending: the ``blocks`` bench (bandwidth, phase_margin) and the gain trim logic.
+     - ``blocks`` bench (bandwidth_mhz, phase_margin_deg, closed-loop -3 dB point beside), met at tt and ff.
+       Pending: the trim there is the RTL's rule computed in Python, not rtl/gain_trim.sv run in the same
+       bench, and the RTL's trim constant is set for 12.7 MHz a DAC unit while the transistor bands step
+       about 38 MHz a code at tt.
    * - 5
      - An illegal select code stopped CKMUX and STROBE for good.
      - high
      - Codes 21 to 31 select input 0 and RSTB clears the retime register (built in phase_mux).
      - ``phases`` bench: a walk through all 32 codes and every step from -3 to +2
-       (mux_codes_seen, mux_count_error, mux_min_pulse_ps). Pending: the logic bench's
-       loss-of-lock case.
+       (mux_codes_seen, mux_count_error, mux_min_pulse_ps); the ``logic`` bench's case
+       select_override (SEL 13, then 31, after lock: SEL walks to 0 and lock and FB are kept).
    * - 6
      - Loss of lock below 1.6 % frequency error was never flagged.
      - high
      - Running FB - REF difference from the moment lock is declared.
-     - Pending: lock_detect and the ``logic`` bench.
+     - rtl/lock_detect.sv; the ``logic`` bench's case drift (1 % slow after lock, flagged by the running
+       count) and the planted fault logic_window_difference, which that case catches.
    * - 7
      - The random-jitter budget assumed a ring at FOM -157 dBc/Hz.
      - medium
      - Ring budgeted at FOM -152 and 4 mW, VRING current noise added, bias filtered below 300 kHz.
-     - Pending: the ``blocks`` bench (random_jitter). The first-cut ring dissipates 0.1 to 0.2 mW,
-       so this row is expected to need more ring current.
+     - ``blocks`` bench (random_jitter_ps, an estimate from .noise and the ISF, by source). Missed at tt
+       and ff, mostly through VRING current noise from the bias, DAC and vtoi; see findings 10 and 12.
    * - 8
      - Tap 0 carried the output buffer, so P0 lagged by 0.17 to 0.25 LSB.
      - medium
@@ -76,7 +83,9 @@ Findings of the first review
      - Counting alone took 9.2 us of the 10 us lock-time stretch.
      - low
      - 128-cycle coarse counts, 256 for the last two, trim reuses the last band count.
-     - Pending: the logic and the lock_time stretch row.
+     - rtl/band_search.sv and rtl/gain_trim.sv: counting with its settling takes 1,350 to 1,620 reference
+       cycles, and the ``logic`` bench's cold start locks 7.8 us after reset in the model. The lock_time
+       stretch row is not printed yet.
 
 Cases of the second reading
 ---------------------------
@@ -117,13 +126,14 @@ Cases of the second reading
      - Supply jitter at 50 MHz computed from a static Kvdd can pass while the real jitter fails.
      - medium
      - Kvdd is to be measured with a 50 MHz sine on VDD on the transistor bias, vtoi, DAC and ring.
-     - Not built yet: the ``blocks`` bench, pending (supply_jitter).
+     - ``blocks`` bench (kvdd_ghz_per_v from the 50 MHz ripple run, supply_jitter_pp_ps).
    * - 5
      - The lock detector samples the FB Gray count as it changes, so equal windows can take an
        unbounded time to appear.
      - medium
      - The first synchroniser stage samples on the falling edge of REF.
-     - Not built yet: lock_detect, pending.
+     - rtl/fb_counter.sv: the first synchroniser stage samples on the falling edge of REF; the Icarus
+       testbenches of the counter and lock detect, and the ``logic`` bench.
 
 Findings of the review of the first loop
 ----------------------------------------
@@ -183,17 +193,25 @@ clean-clone CI run of it.
    * - 17
      - The pfd has no DC solution, and the open loop has none at ff.
      - medium
-     - The loop bench starts no run with uic now (a uic start moved the bias filter and put the ring
-       1.6 % off its fit). ``.ic`` holds the pfd at rest and the bias core while ngspice solves the rest
-       of each deck from a nearby solution, with a 1 TOhm ``rshunt``. Every local node of the mux has a
-       100 MOhm bleeder, which gives the mux alone an operating point at ff. The pfd's own cause is not
-       found, and the phases bench still starts its planted ring states with uic.
-     - Every deck of the ``phases`` and ``loop`` benches at tt starts from its operating point.
-       Pending: the pfd's cause and the operating point at ff.
+     - The pfd's cause was its Y nodes, which float once the reset has pulled them high: a 1-fin keeper on
+       each, gated by UPI or DNI and returned through the clock stack, holds it low and is off while the
+       reset pulls it up, so the pfd has an operating point at every corner and no rest run. The loop
+       bench starts no run with uic (a uic start moved the bias filter and put the ring 1.6 % off its fit).
+       ``.ic`` still holds the bias core while ngspice solves each deck from a nearby solution, with a
+       100 GOhm ``rshunt``. Every local node of the mux has a 100 MOhm bleeder in place of a keeper.
+     - Every deck of the ``phases`` bench at tt, ss and ff and of the ``loop`` bench at tt starts from its
+       operating point. Pending: at ff the whole transistor loop (the open run) finds none, although the
+       band search, tuning and pump fit do; the planted ring starts of the ``phases`` bench still use uic,
+       since ngspice finds no operating point with seeded ring levels held; div16 and the mux have no
+       keepers yet.
    * - 18
      - The phases and loop benches ran past their minutes in CI, so signoff passed none of its items.
      - high
      - The frequency runs of the band search and tuning fit go side by side, each from its own operating
        point. The ten transistor cycles start from the open run's operating point with one pre-roll cycle
-       in place of three, and the pump fit runs beside the open run. Each bench prints its CPU minutes.
+       in place of three, and the pump fit runs beside the open run. The mux walk on the ring covers each
+       step from -3 to +2 once, and a run of the mux and divider from phase sources shows all 32 codes.
+       The ten cycles, the open run and the planted starts run at a 2 ps step (the phase law of one start
+       moved from 0.01397 to 0.01405 LSB). Operating points get two attempts, not four. Each bench prints
+       its CPU minutes, and each run's minutes go to standard error.
      - The CI run recorded in the README, with each bench's minutes from its report.
