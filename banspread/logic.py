@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import system
+from . import model, system
 
 # REGISTER MAP
 CTRL = 0x00
@@ -100,16 +100,7 @@ def trim_outcomes(values, case, code):
 
 # WAVE READERS
 def value_at(result, wave, at):
-    time = result["time"]
-    low, high = 0, len(time) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if time[middle] <= at:
-            low = middle
-        else:
-            high = middle
-    fraction = (at - time[low]) / (time[high] - time[low])
-    return result[wave][low] + fraction * (result[wave][high] - result[wave][low])
+    return model.sample(result["time"], result[wave], at)
 
 
 def cycle_time(result, cycle):

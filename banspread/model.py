@@ -56,11 +56,12 @@ class ModelOutputError(RuntimeError):
 
 
 # PARAMETERS
-def merged(params=None, **defaults):
-    values = dict(NOMINAL)
+def merged(params=None, nominal=None, **defaults):
+    nominal = NOMINAL if nominal is None else nominal
+    values = dict(nominal)
     values.update(defaults)
     values.update(params or {})
-    unknown = set(values) - set(NOMINAL)
+    unknown = set(values) - set(nominal)
     if unknown:
         raise KeyError(f"unknown model parameters: {', '.join(sorted(unknown))}")
     if values["header"] is None:

@@ -2,7 +2,7 @@ import tomllib
 from pathlib import Path
 
 from . import model
-from .corners import ROOT, header
+from .corners import ROOT
 from .run import ngspice
 
 COSIM = ROOT / "build" / "rtl" / "logic_cosim.mod"
@@ -39,14 +39,7 @@ class SystemOutputError(RuntimeError):
 
 # PARAMETERS AND LAW
 def merged(params=None):
-    values = dict(NOMINAL)
-    values.update(params or {})
-    unknown = set(values) - set(NOMINAL)
-    if unknown:
-        raise KeyError(f"unknown model parameters: {', '.join(sorted(unknown))}")
-    if values["header"] is None:
-        values["header"] = header("tt")
-    return values
+    return model.merged(params, NOMINAL)
 
 
 def frequency(values, vctrl, code, cal=0, vdd=None):
