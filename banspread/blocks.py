@@ -797,7 +797,7 @@ def main():
     used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
     report(figures + [("cpu_minutes", used / 60, f"this bench at {setting.corner}, every ngspice run and the script")])
     print("peak_deviation_pct, spectral_reduction_db, lock_time_us and spread_jitter_ps are not printed:"
-          " the model loop with the RTL is not in this tree", file=sys.stderr)
+          " this bench does not run the model loop with the RTL yet", file=sys.stderr)
     return 0
 
 
