@@ -154,18 +154,21 @@ clean-clone CI run of it.
      - The ring draws 305 uA (0.21 mW), about 9 ps rms in this loop at FOM -152 dBc/Hz against 5.
      - high
      - Not yet fixed: ring, vtoi output, DAC and tap buffer inputs scaled together for about 2 mW.
-     - Pending: random_jitter in the ``blocks`` bench and the ring line of the noise budget.
+     - ``blocks`` bench (random_jitter_ps by source). In the CI run recorded in the README the ring's own
+       devices give 2.7 ps at tt, while VRING current noise from the bias, DAC and vtoi gives 13.4, 10.2 and
+       4.9 ps, so the row misses at 17.8 ps. Pending.
    * - 11
      - The bands stop near 3.92 GHz at ss.
      - high
      - Not yet fixed: less VRING per GHz and a wider DAC span.
-     - Pending: band_high, band_overlap and spread_headroom at every corner. The ``loop`` bench at ss
-       stops with no 4 GHz lock point.
+     - ``blocks`` bench: band_high is 3.94 GHz and spread_headroom -8.3 MHz at ss (met at tt and ff);
+       band_overlap is met at every corner. The ``loop`` bench at ss stops with no 4 GHz lock point. Pending.
    * - 12
      - The bias filter (560 kOhm on the IBDAC mirror gate) adds a noise plateau of 11 to 22 ps rms.
      - high
      - Not yet fixed: a corner near 16 kHz with a start-up bypass, or another reference for the DAC.
-     - Pending: the bias line of the noise budget.
+     - The bias line of the noise budget in the ``blocks`` bench: 13.4 ps at tt and 19.3 ps at ff in the CI
+       run, the largest source. Pending.
    * - 13
      - Kvi is set by vtoi's mirrors with a 15 to 40 % sigma, which the trim never sees.
      - medium

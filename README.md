@@ -15,40 +15,50 @@ block is designed at transistor level on the kit's BSIM-CMG models.
 
 ## Results
 
-First cut, every analog block on transistors, typical corner (tt, 0.7 V, 25 C). Each figure names the
-run that made it and whether it comes from the schematic, the model or an estimate. Nothing is drawn, so
-nothing is extracted. "Loop bench, tt" is `make loop-tt` (`python3 -m banspread.bench loop --corner tt`)
-and "phases bench, tt" is `make phases-tt`, both run on the committed design.
+Every analog block is on transistors. Each figure names the run that made it and whether it comes from the
+schematic, the model or an estimate. Nothing is drawn, so nothing is extracted. "CI run" is the clean-clone
+run of `.ci/run` recorded below (commit f19913b); its benches ran inside `signoff run` at tt (0.7 V, 25 C),
+ss (0.665 V, 125 C, passives +20 %) and ff (0.735 V, -40 C, passives -20 %).
 
 | figure | value | limit | run | source |
 | --- | --- | --- | --- | --- |
-| phase-law error, worst of 4 starts after HOLD, tt and ss | 0.014 and 0.005 LSB | at most 0.15 | phases bench, CI run | schematic |
-| phase-law error before HOLD, starts in modes 8 and 14, tt | 10.4 and 10.3 LSB | (shows the wrong mode) | phases bench, CI run | schematic |
-| narrowest CKMUX pulse, steps -3 to +2 and every code, tt and ss | 93.6 and 108.2 ps | at least 60 | phases bench, CI run | schematic |
-| CKMUX cycles miscounted over the walk, codes held a whole FB period | 0, 32 | | phases bench, CI run, tt | schematic |
-| band frequency at VMID for codes 0, 16, 32, 48, 63, tt | 2.910, 3.597, 4.210, 4.765, 5.242 GHz | | loop bench, CI run | schematic |
-| band 63 over VCTRL 0.2 to 0.5 V, ss | 3.835 to 3.936 GHz | (no 4 GHz lock point) | loop bench, CI run | schematic |
-| tuning fit at code 26: VCTRL for 4 GHz, Kvco | 0.362 V, 700 MHz/V | | loop bench, CI run, tt | schematic |
-| CKMUX frequency at that VCTRL, pump off, against 4 GHz | +430 ppm | | loop bench open run, CI run, tt | schematic |
-| pump fit: up and down current, reset overlap | 48.3 uA, 49.1 uA, 37.1 ps | | loop bench, CI run, tt | schematic |
-| settling run: FB - REF at the start, peak-to-peak over the last 20 of 375 cycles | 54.1 ps, 0.0015 ps | at least 50, at most 5 | loop bench settling run, CI run, tt | transistor detector, pump, filter, bias; fitted behavioural oscillator |
-| settling run: static FB - REF after 1.5 us | -9.56 ps | | same run | as above |
-| ten transistor cycles: CKMUX cycles miscounted, SEL changes | 0, 0 | 0 | loop bench transistor run, CI run, tt | schematic |
-| ten transistor cycles: reference spur | -68.7 dBc | at most -35 | same run | schematic |
-| ten transistor cycles: supply power in lock | 0.64 mW | at most 13 | same run | schematic |
-| correction of a 20 ps REF step over the cycles after it: transistors, model, ratio | 4.98 ps, 4.99 ps, 0.998 | ratio at least 0.5 | transistor run and model run, CI run, tt | schematic and model |
-| model against transistors on that step, worst cycle | 0.93 % | at most 20 | same runs | schematic and model |
+| phase-law error, worst of 4 starts after HOLD, tt, ss, ff | 0.014, 0.0074, 0.066 LSB | at most 0.15 | phases bench, CI run | schematic |
+| narrowest CKMUX pulse, ring walk over every step from -3 to +2, tt, ss, ff | 94.1, 108.0, 87.8 ps | at least 60 | phases bench, CI run | schematic |
+| mux and divider from 4 GHz phase sources, all 32 codes with RSTB high: narrowest pulse, miscounts, tt | 92.8 ps, 0 | | phases bench, CI run | schematic |
+| lowest and highest band frequency over the control window, tt, ss, ff | 2.64 to 5.43, 2.14 to 3.94, 3.15 to 6.96 GHz | at most 3.6, at least 4.4 | blocks bench, CI run | schematic (DC currents and ring transients) |
+| smallest overlap of adjacent bands, tt, ss, ff | 92.0, 88.3, 92.6 % | at least 0 | blocks bench, CI run | schematic |
+| spread headroom of the chosen band, tt (band 26), ss (63), ff (7) | 124.8, -8.3, 231.2 MHz | at least 0 | blocks bench, CI run | schematic |
+| CAL step over 512 reference cycles, trim code, tt, ss, ff | 74, 34, 111 counts; T = 9, 15 (out of range), 0 | | blocks bench, CI run | schematic, trim rule computed in Python |
+| loop unity-gain frequency, phase margin with sampling delay, closed-loop -3 dB, tt | 4.23 MHz, 64.2 deg, 6.14 MHz | 2.6 to 5.4 MHz, at least 55 deg | blocks bench, CI run | model |
+| the same at ff | 3.52 MHz, 61.5 deg, 4.99 MHz | | blocks bench, CI run | model |
+| Kvdd from 5 mV of 50 MHz ripple on bias, vtoi, DAC and ring, tt, ss, ff | 0.61, 0.90, 0.79 GHz/V | | blocks bench, CI run | schematic |
+| added jitter for 5 mV of 50 MHz ripple, tt, ff (ss at the top of band 63) | 5.07, 6.33 (8.20) ps pp | at most 8 | blocks bench, CI run | model fed by the schematic Kvdd |
+| random jitter, spread off, 100 kHz to 100 MHz, tt, ff | 17.8, 23.8 ps rms | at most 5 | blocks bench, CI run | estimate from .noise and the ISF |
+| random jitter by source at tt: VRING current from the bias, DAC and vtoi; ring devices; pump and R1 | 13.4, 10.2, 4.9; 2.65; 0.36 ps | | blocks bench, CI run | estimate from .noise and the ISF |
+| vtoi headroom for 4.4 GHz, tt, ss, ff | 196, 29, 302 mV | | blocks bench, CI run | schematic |
+| band search and tuning at tt: code, VCTRL for 4 GHz, Kvco | 26, 0.362 V, 700 MHz/V | | loop bench, CI run | schematic |
+| pump fit at tt: up and down current, reset overlap | 48.2 uA, 49.1 uA, 38.1 ps | | loop bench, CI run | schematic |
+| settling run at tt: FB - REF at the start, peak-to-peak over the last 20 of 375 cycles | 54.1 ps, 0.0014 ps | at least 50, at most 5 | loop bench settling run, CI run | transistor detector, pump, filter, bias; fitted behavioural oscillator |
+| ten transistor cycles at tt: CKMUX cycles miscounted, SEL changes | 0, 0 | 0 | loop bench transistor run, CI run | schematic |
+| ten transistor cycles at tt: reference spur, supply power in lock | -62.9 dBc, 0.64 mW | at most -35, at most 13 | same run | schematic |
+| correction of a 20 ps REF step at tt: transistors, model, ratio | 5.13 ps, 4.99 ps, 1.03 | ratio at least 0.5 | transistor run and model run, CI run | schematic and model |
+| model against transistors on that step, worst cycle, tt | 1.36 % | at most 20 | same runs | schematic and model |
+| logic bench: failed checks, cases | 0, 9 | 0, at least 6 | logic bench, CI run | model with the RTL through d_cosim |
+| lock from reset, cold start, nominal model parameters | 7.81 us (band 25, T = 5) | (stretch 10 us, not yet a row) | logic bench case cold_start, CI run | model with the RTL |
+| spread case: peak deviation over two shortened triangles | 0.513 % | | logic bench case spread, CI run | model with the RTL |
+| outputs unknown after reset in Icarus | 0 | 0 | reset bench, CI run | RTL |
+| planted fault logic_window_difference (running count cleared every window) | caught by logic_failures | | faults check, CI run | model with the RTL |
 | devices in the loop, in the phase mux | 1,016, 328 | | count of the netlists | schematic |
-| phase mux alone: narrowest pulse at tt, ss, ff | 92.1, 103.9, 92.7 ps | | benches/mux_tb.sp | schematic |
-| loop unity-gain frequency, phase margin (nominal values) | 3.79 MHz, 64.5 deg with sampling delay | | python3 -m banspread.model linear | model |
 
-The CI run is a clean-clone run of `.ci/run` of this design, recorded below. The plots in doc/figures
-(tuning curve, settling run, VCTRL of the ten transistor cycles with and without the step) are drawn from
-that run's loop bench at tt by `make plots`.
-
-At ss the first-cut bands stop near 3.94 GHz, so the loop bench finds no 4 GHz lock point there, and at ff
-the band-search runs find no operating point (Newton reaches NaN), so neither bench runs there. Rows not
-met or not built yet are listed, with their reasons, in `signoff/pending`. CI prints that list.
+The loop bench at ss stops in its tuning fit (band 63 reaches 3.835 to 3.935 GHz over VCTRL 0.2 to 0.5 V,
+so there is no 4 GHz lock point), and at ff the whole transistor loop finds no operating point for its open
+run, though the band search, tuning and pump fit run there. The blocks bench at ss prints its loop figures
+at the top of the control window only, since no band reaches 4.0 GHz. The random-jitter estimate misses by
+more than three times, mostly through current noise on VRING. The plots in doc/figures are drawn from the
+CI run's loop bench at tt (`make plots`: tuning curve, settling run, VCTRL of the ten transistor cycles with
+and without the step), from the blocks bench's noise budget at tt (phase noise by source, an estimate) and
+from the logic bench's cold start (lock from reset, model). Rows not met or not built yet are listed, with
+their reasons, in `signoff/pending`. CI prints that list.
 
 ## Using it
 
@@ -65,19 +75,30 @@ Two commands set everything up from a clean clone:
 | `make test` | builds everything and runs the tests (pytest) |
 
 `bash .ci/run` installs the Python packages, does both builds and tests, and then runs
-`signoff run signoff/banspread.toml` whole. The last clean-clone run with an empty HOME, on 8 cores and
-with a 60 ns full-loop run beside it for its first 25 minutes, took 41 minutes of wall time and 240 CPU
-minutes summed over every process (phases bench 60 CPU minutes at tt and 55 at ss, loop bench 81 at tt),
-which is at the 240-minute limit, not under it. Most of the rest went to the benches at ff, whose other
-band-search runs went on for up to 16 minutes after the first one had failed. A failed run now ends the
-rest of its batch: run alone afterwards, the loop and phases benches at ff took 14.7 and 14.9 CPU minutes.
-The whole of CI has not been run again since that change, so its new total is not measured. Each bench
-prints its own CPU minutes as `cpu_minutes`.
+`signoff run signoff/banspread.toml` whole. The last clean-clone run (commit f19913b, an empty HOME, 8
+cores, nothing else running) ended SIGNOFF OPEN with exit 0 in 42 minutes of wall time and 226 CPU
+minutes summed over every process (user 13,434 s, system 114 s). Signoff took 40 minutes of it. CPU
+minutes a bench a corner, as each bench printed them:
+
+| bench | tt | ss | ff |
+| --- | --- | --- | --- |
+| phases | 33.9 | 32.3 | 35.1 |
+| loop | 62.3 (settling run 19.5, closed and step runs 13.9 and 13.3) | stops after its tuning fit | stops at the open run's operating point |
+| blocks | 9.7 | 5.9 | 9.9 |
+| logic, reset | about 5.5 and 0.1, no corner | | |
+
+The planted logic fault reran the logic bench in 340 s. A failed bench prints no total, so the loop bench's
+minutes at ss and ff are only in the whole run's sum. On 2 cores the same work would take about two hours of
+wall time, which is at the edge of CI's 120 minutes.
 
 Other targets: `make phases-tt` runs the phases bench at tt, `make loop-full` runs the whole loop on
 transistors from a 50 ps phase error (long, recorded in the note "Full transistor lock at tt" in doc), `make plots` redraws the figures in
-doc/figures from the last loop run at tt (matplotlib). A block bench runs with
-`python3 -m banspread.run benches/NAME_tb.sp --corner tt`.
+doc/figures from the last loop run at tt (matplotlib). The other benches of the sign-off run by hand as
+`python3 -m banspread.blocks --corner tt` (blocks, the model fit and the noise budget),
+`python3 -m banspread.logic` (the RTL around the behavioural loop, every case or the cases named) and
+`python3 -m banspread.reset` (the logic in Icarus from reset). A block bench runs with
+`python3 -m banspread.run benches/NAME_tb.sp --corner tt`. The phase-noise plot is drawn by
+`python3 -m banspread.noise` with `--plot`, and the lock from reset by `python3 -m banspread.logic cold_start --plot FILE`.
 
 ## Layout of the project
 
@@ -85,10 +106,10 @@ doc/figures from the last loop run at tt (matplotlib). A block bench runs with
 | --- | --- |
 | xschem | leaf cells (bias, vtoi, band_dac, ring, tapbuf, outbuf, phase_mux, div16, pfd, cpump, lfilter, refbuf) and the project's device symbols |
 | spice | hand-written upper levels (oscillator, clockgen, detector, pll), the behavioural blocks and the d_cosim wrapper |
-| models | the Verilog-A oscillator of the behavioural model |
-| rtl | MASH 1-1 modulator and select accumulator, with their Icarus benches in rtl/tb |
+| models | the Verilog-A oscillator of the behavioural model, with band, calibration and mux-phase inputs |
+| rtl | the logic on REF (registers, sequencer, band search, gain trim, lock detect, FB counter, triangle, MASH 1-1 and select) under banspread_logic, the d_cosim wrappers, and Icarus testbenches in rtl/tb |
 | benches | block benches (plain ngspice decks) and the select walk used by the phases bench |
-| banspread | bench scripts, measurements, the behavioural model runner and plots |
+| banspread | bench scripts (phases, loop, blocks, logic, reset), measurements, the noise budget, the behavioural model runners and plots |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | design review table, design notes and failure notes |
-| tests | pytest tests; tests/cases holds inputs written here |
+| tests | pytest tests; tests/cases holds inputs written here (the logic bench's cases among them) and tests/faults the planted faults |
