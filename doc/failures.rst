@@ -243,6 +243,12 @@ DC sweep of the band code
    a ten times stronger shunt it finished but took 150 s of one core at tt. Fix: the DAC currents are read
    from a transient staircase of codes started from the held bias core.
 
+Reset overlap read from the operating point's state
+   Once the pfd had an operating point of its own, the blocks bench's detector run started with UP and DN
+   both high, as the operating point leaves them, so the first cycle gave an UP pulse and no DN pulse and
+   the overlap measurement stopped on unequal counts. Fix: the overlap is read over the cycles after the
+   first, which clears that state.
+
 Operating points
 ----------------
 
