@@ -794,8 +794,7 @@ def main():
     setting = deck.Setting.from_environment(args.corner, deck.ROOT / "build" / "run" / args.bench / (args.corner or "tt"))
     chosen = {"phases": phases, "loop": loop, "tuning": tuning_figures, "full": lambda one: full_loop(one, args.nanoseconds)}
     figures = chosen[args.bench](setting)
-    used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-    report(figures + [("cpu_minutes", used / 60, f"this bench at {setting.corner}, every ngspice run and the script")])
+    report(figures + [("cpu_minutes", deck.cpu_minutes(), f"this bench at {setting.corner}, every ngspice run and the script")])
     for name, seconds in sorted(deck.CPU_SECONDS.items(), key=lambda item: -item[1]):
         print(f"{name}: {seconds / 60:.2f} CPU minutes", file=sys.stderr)
     return 0

@@ -1,7 +1,6 @@
 import argparse
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -783,19 +782,13 @@ def measure_blocks(setting):
     return figures
 
 
-def report(figures):
-    for name, value, source in figures:
-        print(f"{name} = {value:.6g}  ({source})" if isinstance(value, float) else f"{name} = {value}  ({source})")
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
     args = parser.parse_args()
     setting = deck.Setting.from_environment(args.corner, deck.ROOT / "build" / "run" / "blocks" / (args.corner or "tt"))
     figures = measure_blocks(setting)
-    used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-    report(figures + [("cpu_minutes", used / 60, f"this bench at {setting.corner}, every ngspice run and the script")])
+    bench.report(figures + [("cpu_minutes", deck.cpu_minutes(), f"this bench at {setting.corner}, every ngspice run and the script")])
     print("peak_deviation_pct, spectral_reduction_db, lock_time_us and spread_jitter_ps are not printed:"
           " this bench does not run the model loop with the RTL yet", file=sys.stderr)
     return 0

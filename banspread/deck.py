@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import threading
 import time
@@ -99,6 +100,11 @@ def write(setting, name, body, includes=()):
 
 CPU_LOCK = threading.Lock()
 CPU_SECONDS = {}  # ngspice CPU time of this process's own runs, by deck name
+
+
+def cpu_minutes():
+    """CPU time of this process and every ngspice run it has waited for."""
+    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)) / 60
 
 
 class Abandoned(RuntimeError):

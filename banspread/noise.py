@@ -1,13 +1,12 @@
 import argparse
 import math
 import re
-import resource
 import sys
 
 import numpy as np
 
 from . import deck, measure, model
-from .bench import band_inputs, resting, solve, static_logic
+from .bench import band_inputs, report, resting, solve, static_logic
 from .deck import logic_input
 
 STEPS = 21
@@ -555,10 +554,8 @@ def main():
               "r1": model.NOMINAL["r1"] * setting.params["rscale"], "c1": model.NOMINAL["c1"] * setting.params["cscale"],
               "c2": model.NOMINAL["c2"] * setting.params["cscale"]}
     total, figures, frequency, sources = budget(setting, values, {"band": args.band, "vctrl": args.vctrl})
-    used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-    figures.append(("cpu_minutes", used / 60, f"noise budget at {setting.corner}, every ngspice run and the script"))
-    for name, value, source in figures:
-        print(f"{name} = {value:.6g}  ({source})")
+    figures.append(("cpu_minutes", deck.cpu_minutes(), f"noise budget at {setting.corner}, every ngspice run and the script"))
+    report(figures)
     if args.plot:
         title = (f"Phase noise by source, {args.corner}, band {args.band}, VCTRL {args.vctrl:g} V, {total:.1f} ps rms (shaded band)\n"
                  "estimate from .noise and the ISF on the schematic (banspread.noise)")
