@@ -41,7 +41,13 @@ meas tran ivdd_ua find ivdd at=6.5u
 
 * START TIME AND POWER-DOWN
 let threshold = 0.9*ibvi_ua
+let low_band = 0.99*ibvi_ua
+let half_supply = vdd_v/2
 meas tran start_us when i(vsvi)=$&threshold rise=1
+meas tran settle_us when i(vsvi)=$&low_band rise=1
+meas tran bypass_us when v(xb.bypass)=$&half_supply fall=1
+meas tran restart_us when i(vsvi)=$&low_band td=8.02u cross=last
+meas tran rebypass_us when v(xb.bypass)=$&half_supply td=8.02u fall=1
 meas tran ibvi_pd_na find i(vsvi) at=7.9u
 meas tran ibcp_pd_na find i(vscp) at=7.9u
 meas tran ivdd_pd_na find ivdd at=7.9u
@@ -54,11 +60,15 @@ let ibvi_ua = ibvi_ua*1e6
 let bias_power_uw = vdd_v*(ivdd_ua*1e6 - ibdac_ua - ibvi_ua)
 let vmid_over_vdd = vmid_v/vdd_v
 let start_us = start_us*1e6
+let settle_us = settle_us*1e6
+let bypass_us = bypass_us*1e6
+let restart_us = restart_us*1e6 - 8.02
+let rebypass_us = rebypass_us*1e6 - 8.02
 let ibvi_pd_na = ibvi_pd_na*1e9
 let ibcp_pd_na = ibcp_pd_na*1e9
 let ivdd_pd_na = ivdd_pd_na*1e9
 let ibvi_restart_ua = ibvi_restart_ua*1e6
-print ibcp_ua ibdac_ua ibvi_ua vmid_v vmid_over_vdd bias_power_uw start_us
-print ibvi_pd_na ibcp_pd_na ivdd_pd_na ibvi_restart_ua
+print ibcp_ua ibdac_ua ibvi_ua vmid_v vmid_over_vdd bias_power_uw start_us settle_us bypass_us
+print ibvi_pd_na ibcp_pd_na ivdd_pd_na ibvi_restart_ua restart_us rebypass_us
 .endc
 .end

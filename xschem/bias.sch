@@ -34,224 +34,259 @@ C {lab_pin.sym} 900 -30 0 1 {name=l13 lab=beta_source}
 C {lab_pin.sym} 900 30 0 1 {name=l14 lab=VSS}
 T {sets about 10 uA at tt} 960 -60 0 0 0.2 0.2 {}
 C {pfet.sym} 1200 0 0 0 {name=NP1a model=pmos_slvt nfin=16 l=84n}
-C {lab_pin.sym} 1220 -30 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 1220 30 0 1 {name=l16 lab=p1_mid}
+C {lab_pin.sym} 1220 -30 0 1 {name=l15 lab=p1_mid}
+C {lab_pin.sym} 1220 30 0 1 {name=l16 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l17 lab=pgate}
 C {lab_pin.sym} 1220 0 0 1 {name=l18 lab=VDD}
 T {16 fins keep Vsg low at 0.665 V} 1260 -60 0 0 0.2 0.2 {}
 C {pfet.sym} 1500 0 0 0 {name=NP1b model=pmos_slvt nfin=128 l=84n}
-C {lab_pin.sym} 1520 -30 0 1 {name=l19 lab=p1_mid}
-C {lab_pin.sym} 1520 30 0 1 {name=l20 lab=ngate}
+C {lab_pin.sym} 1520 -30 0 1 {name=l19 lab=ngate}
+C {lab_pin.sym} 1520 30 0 1 {name=l20 lab=p1_mid}
 C {lab_pin.sym} 1480 0 0 0 {name=l21 lab=pgate}
 C {lab_pin.sym} 1520 0 0 1 {name=l22 lab=VDD}
 T {wide upper device keeps NP1a near saturation} 1560 -60 0 0 0.2 0.2 {}
 C {pfet.sym} 0 220 0 0 {name=NP2a model=pmos_slvt nfin=16 l=84n}
-C {lab_pin.sym} 20 190 0 1 {name=l23 lab=VDD}
-C {lab_pin.sym} 20 250 0 1 {name=l24 lab=p2_mid}
+C {lab_pin.sym} 20 190 0 1 {name=l23 lab=p2_mid}
+C {lab_pin.sym} 20 250 0 1 {name=l24 lab=VDD}
 C {lab_pin.sym} -20 220 0 0 {name=l25 lab=pgate}
 C {lab_pin.sym} 20 220 0 1 {name=l26 lab=VDD}
 T {matched to NP1a} 60 160 0 0 0.2 0.2 {}
 C {pfet.sym} 300 220 0 0 {name=NP2b model=pmos_slvt nfin=128 l=84n}
-C {lab_pin.sym} 320 190 0 1 {name=l27 lab=p2_mid}
-C {lab_pin.sym} 320 250 0 1 {name=l28 lab=pgate}
+C {lab_pin.sym} 320 190 0 1 {name=l27 lab=pgate}
+C {lab_pin.sym} 320 250 0 1 {name=l28 lab=p2_mid}
 C {lab_pin.sym} 280 220 0 0 {name=l29 lab=pgate}
 C {lab_pin.sym} 320 220 0 1 {name=l30 lab=VDD}
 T {matched to NP1b} 360 160 0 0 0.2 0.2 {}
-C {pfet.sym} 600 220 0 0 {name=NPU1 model=pmos_rvt nfin=1 l=210n}
-C {lab_pin.sym} 620 190 0 1 {name=l31 lab=VDD}
-C {lab_pin.sym} 620 250 0 1 {name=l32 lab=pull_1}
+C {pfet.sym} 600 220 0 0 {name=NPU model=pmos_rvt nfin=1 l=840n}
+C {lab_pin.sym} 620 190 0 1 {name=l31 lab=start}
+C {lab_pin.sym} 620 250 0 1 {name=l32 lab=VDD}
 C {lab_pin.sym} 580 220 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 620 220 0 1 {name=l34 lab=VDD}
-T {four long rvt in series, a pull-up of about 1.4 uA at tt} 660 160 0 0 0.2 0.2 {}
-C {pfet.sym} 900 220 0 0 {name=NPU2 model=pmos_rvt nfin=1 l=210n}
-C {lab_pin.sym} 920 190 0 1 {name=l35 lab=pull_1}
-C {lab_pin.sym} 920 250 0 1 {name=l36 lab=pull_2}
-C {lab_pin.sym} 880 220 0 0 {name=l37 lab=VSS}
-C {lab_pin.sym} 920 220 0 1 {name=l38 lab=VDD}
-T {second of the pull-up stack} 960 160 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 220 0 0 {name=NPU3 model=pmos_rvt nfin=1 l=210n}
-C {lab_pin.sym} 1220 190 0 1 {name=l39 lab=pull_2}
-C {lab_pin.sym} 1220 250 0 1 {name=l40 lab=pull_3}
-C {lab_pin.sym} 1180 220 0 0 {name=l41 lab=VSS}
-C {lab_pin.sym} 1220 220 0 1 {name=l42 lab=VDD}
-T {third of the pull-up stack} 1260 160 0 0 0.2 0.2 {}
-C {pfet.sym} 1500 220 0 0 {name=NPU4 model=pmos_rvt nfin=1 l=210n}
-C {lab_pin.sym} 1520 190 0 1 {name=l43 lab=pull_3}
-C {lab_pin.sym} 1520 250 0 1 {name=l44 lab=start}
-C {lab_pin.sym} 1480 220 0 0 {name=l45 lab=VSS}
-C {lab_pin.sym} 1520 220 0 1 {name=l46 lab=VDD}
-T {last of the pull-up stack} 1560 160 0 0 0.2 0.2 {}
-C {nfet.sym} 0 440 0 0 {name=NK1 model=nmos_slvt nfin=4 l=21n}
-C {lab_pin.sym} 20 410 0 1 {name=l47 lab=start}
-C {lab_pin.sym} 20 470 0 1 {name=l48 lab=VSS}
-C {lab_pin.sym} -20 440 0 0 {name=l49 lab=ngate}
-C {lab_pin.sym} 20 440 0 1 {name=l50 lab=VSS}
-T {overpowers the pull-up once ngate is up} 60 380 0 0 0.2 0.2 {}
-C {nfet.sym} 300 440 0 0 {name=NK2 model=nmos_slvt nfin=1 l=21n}
-C {lab_pin.sym} 320 410 0 1 {name=l51 lab=pgate}
-C {lab_pin.sym} 320 470 0 1 {name=l52 lab=kick}
-C {lab_pin.sym} 280 440 0 0 {name=l53 lab=start}
+T {one long rvt device, a pull-up of about 1.4 uA at tt} 660 160 0 0 0.2 0.2 {}
+C {nfet.sym} 900 220 0 0 {name=NK1 model=nmos_slvt nfin=4 l=21n}
+C {lab_pin.sym} 920 190 0 1 {name=l35 lab=start}
+C {lab_pin.sym} 920 250 0 1 {name=l36 lab=VSS}
+C {lab_pin.sym} 880 220 0 0 {name=l37 lab=ngate}
+C {lab_pin.sym} 920 220 0 1 {name=l38 lab=VSS}
+T {overpowers the pull-up once ngate is up} 960 160 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 220 0 0 {name=NK2 model=nmos_slvt nfin=1 l=21n}
+C {lab_pin.sym} 1220 190 0 1 {name=l39 lab=pgate}
+C {lab_pin.sym} 1220 250 0 1 {name=l40 lab=kick}
+C {lab_pin.sym} 1180 220 0 0 {name=l41 lab=start}
+C {lab_pin.sym} 1220 220 0 1 {name=l42 lab=VSS}
+T {start kick} 1260 160 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 220 0 0 {name=NK3 model=nmos_slvt nfin=1 l=21n}
+C {lab_pin.sym} 1520 190 0 1 {name=l43 lab=kick}
+C {lab_pin.sym} 1520 250 0 1 {name=l44 lab=VSS}
+C {lab_pin.sym} 1480 220 0 0 {name=l45 lab=pdb}
+C {lab_pin.sym} 1520 220 0 1 {name=l46 lab=VSS}
+T {opens the kick path in power-down} 1560 160 0 0 0.2 0.2 {}
+C {pfet.sym} 0 440 0 0 {name=NPI model=pmos_slvt nfin=1 l=21n}
+C {lab_pin.sym} 20 410 0 1 {name=l47 lab=pdb}
+C {lab_pin.sym} 20 470 0 1 {name=l48 lab=VDD}
+C {lab_pin.sym} -20 440 0 0 {name=l49 lab=PD}
+C {lab_pin.sym} 20 440 0 1 {name=l50 lab=VDD}
+T {inverter for PD} 60 380 0 0 0.2 0.2 {}
+C {nfet.sym} 300 440 0 0 {name=NNI model=nmos_slvt nfin=1 l=21n}
+C {lab_pin.sym} 320 410 0 1 {name=l51 lab=pdb}
+C {lab_pin.sym} 320 470 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} 280 440 0 0 {name=l53 lab=PD}
 C {lab_pin.sym} 320 440 0 1 {name=l54 lab=VSS}
-T {start kick} 360 380 0 0 0.2 0.2 {}
-C {nfet.sym} 600 440 0 0 {name=NK3 model=nmos_slvt nfin=1 l=21n}
-C {lab_pin.sym} 620 410 0 1 {name=l55 lab=kick}
+T {inverter for PD} 360 380 0 0 0.2 0.2 {}
+C {nfet.sym} 600 440 0 0 {name=NDN1 model=nmos_slvt nfin=1 l=21n}
+C {lab_pin.sym} 620 410 0 1 {name=l55 lab=ngate}
 C {lab_pin.sym} 620 470 0 1 {name=l56 lab=VSS}
-C {lab_pin.sym} 580 440 0 0 {name=l57 lab=pdb}
+C {lab_pin.sym} 580 440 0 0 {name=l57 lab=PD}
 C {lab_pin.sym} 620 440 0 1 {name=l58 lab=VSS}
-T {opens the kick path in power-down} 660 380 0 0 0.2 0.2 {}
-C {pfet.sym} 900 440 0 0 {name=NPI model=pmos_slvt nfin=1 l=21n}
-C {lab_pin.sym} 920 410 0 1 {name=l59 lab=VDD}
-C {lab_pin.sym} 920 470 0 1 {name=l60 lab=pdb}
-C {lab_pin.sym} 880 440 0 0 {name=l61 lab=PD}
+T {power-down clamp, minimum size} 660 380 0 0 0.2 0.2 {}
+C {pfet.sym} 900 440 0 0 {name=NDP1 model=pmos_slvt nfin=1 l=21n}
+C {lab_pin.sym} 920 410 0 1 {name=l59 lab=pgate}
+C {lab_pin.sym} 920 470 0 1 {name=l60 lab=VDD}
+C {lab_pin.sym} 880 440 0 0 {name=l61 lab=pdb}
 C {lab_pin.sym} 920 440 0 1 {name=l62 lab=VDD}
-T {inverter for PD} 960 380 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 440 0 0 {name=NNI model=nmos_slvt nfin=1 l=21n}
-C {lab_pin.sym} 1220 410 0 1 {name=l63 lab=pdb}
-C {lab_pin.sym} 1220 470 0 1 {name=l64 lab=VSS}
-C {lab_pin.sym} 1180 440 0 0 {name=l65 lab=PD}
-C {lab_pin.sym} 1220 440 0 1 {name=l66 lab=VSS}
-T {inverter for PD} 1260 380 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 440 0 0 {name=NDN1 model=nmos_slvt nfin=1 l=21n}
-C {lab_pin.sym} 1520 410 0 1 {name=l67 lab=ngate}
-C {lab_pin.sym} 1520 470 0 1 {name=l68 lab=VSS}
-C {lab_pin.sym} 1480 440 0 0 {name=l69 lab=PD}
-C {lab_pin.sym} 1520 440 0 1 {name=l70 lab=VSS}
-T {power-down clamp, minimum size} 1560 380 0 0 0.2 0.2 {}
-C {pfet.sym} 0 660 0 0 {name=NDP1 model=pmos_slvt nfin=1 l=21n}
-C {lab_pin.sym} 20 630 0 1 {name=l71 lab=VDD}
-C {lab_pin.sym} 20 690 0 1 {name=l72 lab=pgate}
-C {lab_pin.sym} -20 660 0 0 {name=l73 lab=pdb}
-C {lab_pin.sym} 20 660 0 1 {name=l74 lab=VDD}
-T {power-down clamp, minimum size} 60 600 0 0 0.2 0.2 {}
-C {nfet.sym} 300 660 0 0 {name=NDN2 model=nmos_slvt nfin=1 l=21n}
-C {lab_pin.sym} 320 630 0 1 {name=l75 lab=nfilt}
-C {lab_pin.sym} 320 690 0 1 {name=l76 lab=VSS}
-C {lab_pin.sym} 280 660 0 0 {name=l77 lab=PD}
-C {lab_pin.sym} 320 660 0 1 {name=l78 lab=VSS}
-T {power-down clamp, minimum size} 360 600 0 0 0.2 0.2 {}
-C {pfet.sym} 600 660 0 0 {name=NDP2 model=pmos_slvt nfin=1 l=21n}
-C {lab_pin.sym} 620 630 0 1 {name=l79 lab=VDD}
-C {lab_pin.sym} 620 690 0 1 {name=l80 lab=pfilt}
-C {lab_pin.sym} 580 660 0 0 {name=l81 lab=pdb}
-C {lab_pin.sym} 620 660 0 1 {name=l82 lab=VDD}
-T {power-down clamp, minimum size} 660 600 0 0 0.2 0.2 {}
-C {res.sym} 900 660 0 0 {name=Rfp value=\{560k*rscale\}}
-C {lab_pin.sym} 900 630 0 1 {name=l83 lab=pgate}
-C {lab_pin.sym} 900 690 0 1 {name=l84 lab=pfilt}
-T {560 kOhm and 1.5 pF put the filter near 190 kHz} 960 600 0 0 0.2 0.2 {}
-C {cap.sym} 1200 660 0 0 {name=Cfp value=\{1.5p*cscale\}}
-C {lab_pin.sym} 1200 630 0 1 {name=l85 lab=pfilt}
-C {lab_pin.sym} 1200 690 0 1 {name=l86 lab=VDD}
-T {referred to VDD like the PMOS gates} 1260 600 0 0 0.2 0.2 {}
-C {res.sym} 1500 660 0 0 {name=Rfn value=\{560k*rscale\}}
-C {lab_pin.sym} 1500 630 0 1 {name=l87 lab=ngate}
-C {lab_pin.sym} 1500 690 0 1 {name=l88 lab=nfilt}
-C {cap.sym} 0 880 0 0 {name=Cfn value=\{1.5p*cscale\}}
-C {lab_pin.sym} 0 850 0 1 {name=l89 lab=nfilt}
-C {lab_pin.sym} 0 910 0 1 {name=l90 lab=VSS}
-C {pfet.sym} 300 880 0 0 {name=NODa model=pmos_slvt nfin=16 l=84n}
-C {lab_pin.sym} 320 850 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} 320 910 0 1 {name=l92 lab=dac_mid}
-C {lab_pin.sym} 280 880 0 0 {name=l93 lab=pfilt}
-C {lab_pin.sym} 320 880 0 1 {name=l94 lab=VDD}
-T {1x NP2a} 360 820 0 0 0.2 0.2 {}
-C {pfet.sym} 600 880 0 0 {name=NODb model=pmos_slvt nfin=128 l=84n}
-C {lab_pin.sym} 620 850 0 1 {name=l95 lab=dac_mid}
-C {lab_pin.sym} 620 910 0 1 {name=l96 lab=IBDAC}
-C {lab_pin.sym} 580 880 0 0 {name=l97 lab=pfilt}
-C {lab_pin.sym} 620 880 0 1 {name=l98 lab=VDD}
-T {1x NP2b} 660 820 0 0 0.2 0.2 {}
-C {pfet.sym} 900 880 0 0 {name=NOVa model=pmos_slvt nfin=16 l=84n}
-C {lab_pin.sym} 920 850 0 1 {name=l99 lab=VDD}
-C {lab_pin.sym} 920 910 0 1 {name=l100 lab=vi_mid}
-C {lab_pin.sym} 880 880 0 0 {name=l101 lab=pfilt}
-C {lab_pin.sym} 920 880 0 1 {name=l102 lab=VDD}
-T {1x NP2a} 960 820 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 880 0 0 {name=NOVb model=pmos_slvt nfin=128 l=84n}
-C {lab_pin.sym} 1220 850 0 1 {name=l103 lab=vi_mid}
-C {lab_pin.sym} 1220 910 0 1 {name=l104 lab=IBVI}
-C {lab_pin.sym} 1180 880 0 0 {name=l105 lab=pfilt}
-C {lab_pin.sym} 1220 880 0 1 {name=l106 lab=VDD}
-T {1x NP2b} 1260 820 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 880 0 0 {name=NOCa model=nmos_slvt nfin=4 l=84n}
-C {lab_pin.sym} 1520 850 0 1 {name=l107 lab=cp_mid}
-C {lab_pin.sym} 1520 910 0 1 {name=l108 lab=VSS}
-C {lab_pin.sym} 1480 880 0 0 {name=l109 lab=nfilt}
-C {lab_pin.sym} 1520 880 0 1 {name=l110 lab=VSS}
-T {1x NN1a} 1560 820 0 0 0.2 0.2 {}
-C {nfet.sym} 0 1100 0 0 {name=NOCb model=nmos_slvt nfin=16 l=21n}
-C {lab_pin.sym} 20 1070 0 1 {name=l111 lab=IBCP}
-C {lab_pin.sym} 20 1130 0 1 {name=l112 lab=cp_mid}
-C {lab_pin.sym} -20 1100 0 0 {name=l113 lab=nfilt}
-C {lab_pin.sym} 20 1100 0 1 {name=l114 lab=VSS}
-T {1x NN1b} 60 1040 0 0 0.2 0.2 {}
-C {pfet.sym} 300 1100 0 0 {name=NPM model=pmos_slvt nfin=4 l=21n}
-C {lab_pin.sym} 320 1070 0 1 {name=l115 lab=VDD}
-C {lab_pin.sym} 320 1130 0 1 {name=l116 lab=divider_top}
-C {lab_pin.sym} 280 1100 0 0 {name=l117 lab=PD}
-C {lab_pin.sym} 320 1100 0 1 {name=l118 lab=VDD}
-T {4 fins, 2 mV drop at 7 uA} 360 1040 0 0 0.2 0.2 {}
-C {res.sym} 600 1100 0 0 {name=Rm1 value=\{50k*rscale\}}
-C {lab_pin.sym} 600 1070 0 1 {name=l119 lab=divider_top}
-C {lab_pin.sym} 600 1130 0 1 {name=l120 lab=VMID}
-T {50 kOhm pair, 25 kOhm source for the preset switch} 660 1040 0 0 0.2 0.2 {}
-C {res.sym} 900 1100 0 0 {name=Rm2 value=\{50k*rscale\}}
-C {lab_pin.sym} 900 1070 0 1 {name=l121 lab=VMID}
-C {lab_pin.sym} 900 1130 0 1 {name=l122 lab=VSS}
-C {cap.sym} 1200 1100 0 0 {name=Cw_beta_source value=\{cwire\}}
-C {lab_pin.sym} 1200 1070 0 1 {name=l123 lab=beta_source}
-C {lab_pin.sym} 1200 1130 0 1 {name=l124 lab=VSS}
-C {cap.sym} 1500 1100 0 0 {name=Cw_cp_mid value=\{cwire\}}
-C {lab_pin.sym} 1500 1070 0 1 {name=l125 lab=cp_mid}
-C {lab_pin.sym} 1500 1130 0 1 {name=l126 lab=VSS}
-C {cap.sym} 0 1320 0 0 {name=Cw_dac_mid value=\{cwire\}}
-C {lab_pin.sym} 0 1290 0 1 {name=l127 lab=dac_mid}
-C {lab_pin.sym} 0 1350 0 1 {name=l128 lab=VSS}
-C {cap.sym} 300 1320 0 0 {name=Cw_divider_top value=\{cwire\}}
-C {lab_pin.sym} 300 1290 0 1 {name=l129 lab=divider_top}
-C {lab_pin.sym} 300 1350 0 1 {name=l130 lab=VSS}
-C {cap.sym} 600 1320 0 0 {name=Cw_kick value=\{cwire\}}
-C {lab_pin.sym} 600 1290 0 1 {name=l131 lab=kick}
-C {lab_pin.sym} 600 1350 0 1 {name=l132 lab=VSS}
-C {cap.sym} 900 1320 0 0 {name=Cw_nfilt value=\{cwire\}}
-C {lab_pin.sym} 900 1290 0 1 {name=l133 lab=nfilt}
-C {lab_pin.sym} 900 1350 0 1 {name=l134 lab=VSS}
-C {cap.sym} 1200 1320 0 0 {name=Cw_ngate value=\{cwire\}}
-C {lab_pin.sym} 1200 1290 0 1 {name=l135 lab=ngate}
-C {lab_pin.sym} 1200 1350 0 1 {name=l136 lab=VSS}
-C {cap.sym} 1500 1320 0 0 {name=Cw_ngate_mid value=\{cwire\}}
-C {lab_pin.sym} 1500 1290 0 1 {name=l137 lab=ngate_mid}
-C {lab_pin.sym} 1500 1350 0 1 {name=l138 lab=VSS}
-C {cap.sym} 0 1540 0 0 {name=Cw_p1_mid value=\{cwire\}}
-C {lab_pin.sym} 0 1510 0 1 {name=l139 lab=p1_mid}
-C {lab_pin.sym} 0 1570 0 1 {name=l140 lab=VSS}
-C {cap.sym} 300 1540 0 0 {name=Cw_p2_mid value=\{cwire\}}
-C {lab_pin.sym} 300 1510 0 1 {name=l141 lab=p2_mid}
-C {lab_pin.sym} 300 1570 0 1 {name=l142 lab=VSS}
-C {cap.sym} 600 1540 0 0 {name=Cw_pdb value=\{cwire\}}
-C {lab_pin.sym} 600 1510 0 1 {name=l143 lab=pdb}
-C {lab_pin.sym} 600 1570 0 1 {name=l144 lab=VSS}
-C {cap.sym} 900 1540 0 0 {name=Cw_pfilt value=\{cwire\}}
-C {lab_pin.sym} 900 1510 0 1 {name=l145 lab=pfilt}
-C {lab_pin.sym} 900 1570 0 1 {name=l146 lab=VSS}
-C {cap.sym} 1200 1540 0 0 {name=Cw_pgate value=\{cwire\}}
-C {lab_pin.sym} 1200 1510 0 1 {name=l147 lab=pgate}
-C {lab_pin.sym} 1200 1570 0 1 {name=l148 lab=VSS}
-C {cap.sym} 1500 1540 0 0 {name=Cw_pull_1 value=\{cwire\}}
-C {lab_pin.sym} 1500 1510 0 1 {name=l149 lab=pull_1}
-C {lab_pin.sym} 1500 1570 0 1 {name=l150 lab=VSS}
-C {cap.sym} 0 1760 0 0 {name=Cw_pull_2 value=\{cwire\}}
-C {lab_pin.sym} 0 1730 0 1 {name=l151 lab=pull_2}
-C {lab_pin.sym} 0 1790 0 1 {name=l152 lab=VSS}
-C {cap.sym} 300 1760 0 0 {name=Cw_pull_3 value=\{cwire\}}
-C {lab_pin.sym} 300 1730 0 1 {name=l153 lab=pull_3}
-C {lab_pin.sym} 300 1790 0 1 {name=l154 lab=VSS}
-C {cap.sym} 600 1760 0 0 {name=Cw_start value=\{cwire\}}
-C {lab_pin.sym} 600 1730 0 1 {name=l155 lab=start}
-C {lab_pin.sym} 600 1790 0 1 {name=l156 lab=VSS}
-C {cap.sym} 900 1760 0 0 {name=Cw_vi_mid value=\{cwire\}}
-C {lab_pin.sym} 900 1730 0 1 {name=l157 lab=vi_mid}
-C {lab_pin.sym} 900 1790 0 1 {name=l158 lab=VSS}
-T {Beta multiplier in weak inversion, so I = n kT/q ln(8) / Rbeta (10 uA at tt). Every output copies its rail line through the RC filter.} -200 -475 0 0 0.25 0.25 {}
-T {The multiplier also rests at zero current. A weak pull-up raises start in that state and NK2 pulls pgate down until ngate carries current.} -200 -450 0 0 0.25 0.25 {}
-T {NK3 opens the kick path in power-down, so the clamps never fight the kick.} -200 -425 0 0 0.25 0.25 {}
+T {power-down clamp, minimum size} 960 380 0 0 0.2 0.2 {}
+C {res.sym} 1200 440 0 0 {name=Rfp value=\{480k*rscale\}}
+C {lab_pin.sym} 1200 410 0 1 {name=l63 lab=pgate}
+C {lab_pin.sym} 1200 470 0 1 {name=l64 lab=pfilt}
+T {with NCF, a corner near 16 kHz at tt} 1260 380 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 440 0 0 {name=NCF model=nmos_slvt nfin=17000 l=1u}
+C {lab_pin.sym} 1520 410 0 1 {name=l65 lab=pfilt}
+C {lab_pin.sym} 1520 470 0 1 {name=l66 lab=pfilt}
+C {lab_pin.sym} 1480 440 0 0 {name=l67 lab=VDD}
+C {lab_pin.sym} 1520 440 0 1 {name=l68 lab=VSS}
+T {about 20 pF in inversion at tt, gate on VDD so pfilt follows the supply} 1560 380 0 0 0.2 0.2 {}
+C {nfet.sym} 0 660 0 0 {name=NCL model=nmos_slvt nfin=1500 l=1u}
+C {lab_pin.sym} 20 630 0 1 {name=l69 lab=VSS}
+C {lab_pin.sym} 20 690 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} -20 660 0 0 {name=l71 lab=pfilt}
+C {lab_pin.sym} 20 660 0 1 {name=l72 lab=VSS}
+T {leaks to VSS about what NCF leaks in at tt} 60 600 0 0 0.2 0.2 {}
+C {res.sym} 300 660 0 0 {name=Rfn value=\{560k*rscale\}}
+C {lab_pin.sym} 300 630 0 1 {name=l73 lab=ngate}
+C {lab_pin.sym} 300 690 0 1 {name=l74 lab=nfilt}
+T {near 190 kHz with Cfn} 360 600 0 0 0.2 0.2 {}
+C {cap.sym} 600 660 0 0 {name=Cfn value=\{1.5p*cscale\}}
+C {lab_pin.sym} 600 630 0 1 {name=l75 lab=nfilt}
+C {lab_pin.sym} 600 690 0 1 {name=l76 lab=VSS}
+C {pfet.sym} 900 660 0 0 {name=NBP model=pmos_slvt nfin=16 l=21n}
+C {lab_pin.sym} 920 630 0 1 {name=l77 lab=pfilt}
+C {lab_pin.sym} 920 690 0 1 {name=l78 lab=pgate}
+C {lab_pin.sym} 880 660 0 0 {name=l79 lab=hold}
+C {lab_pin.sym} 920 660 0 1 {name=l80 lab=VDD}
+T {16 fins, a few kOhm, PMOS because pgate sits near VDD} 960 600 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 660 0 0 {name=NBN model=nmos_slvt nfin=4 l=21n}
+C {lab_pin.sym} 1220 630 0 1 {name=l81 lab=nfilt}
+C {lab_pin.sym} 1220 690 0 1 {name=l82 lab=ngate}
+C {lab_pin.sym} 1180 660 0 0 {name=l83 lab=bypass}
+C {lab_pin.sym} 1220 660 0 1 {name=l84 lab=VSS}
+T {bypass of Rfn} 1260 600 0 0 0.2 0.2 {}
+C {pfet.sym} 1500 660 0 0 {name=NTS model=pmos_slvt nfin=1 l=210n}
+C {lab_pin.sym} 1520 630 0 1 {name=l85 lab=settle}
+C {lab_pin.sym} 1520 690 0 1 {name=l86 lab=VDD}
+C {lab_pin.sym} 1480 660 0 0 {name=l87 lab=pgate}
+C {lab_pin.sym} 1520 660 0 1 {name=l88 lab=VDD}
+T {long device, a fraction of a microampere once the core runs} 1560 600 0 0 0.2 0.2 {}
+C {nfet.sym} 0 880 0 0 {name=NTC model=nmos_slvt nfin=2200 l=1u}
+C {lab_pin.sym} 20 850 0 1 {name=l89 lab=VSS}
+C {lab_pin.sym} 20 910 0 1 {name=l90 lab=VSS}
+C {lab_pin.sym} -20 880 0 0 {name=l91 lab=settle}
+C {lab_pin.sym} 20 880 0 1 {name=l92 lab=VSS}
+T {about 2.5 pF, holds the bypass about 1.5 us after the core starts} 60 820 0 0 0.2 0.2 {}
+C {nfet.sym} 300 880 0 0 {name=NTR model=nmos_slvt nfin=1 l=21n}
+C {lab_pin.sym} 320 850 0 1 {name=l93 lab=settle}
+C {lab_pin.sym} 320 910 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 280 880 0 0 {name=l95 lab=PD}
+C {lab_pin.sym} 320 880 0 1 {name=l96 lab=VSS}
+T {clears the timer in power-down} 360 820 0 0 0.2 0.2 {}
+C {pfet.sym} 600 880 0 0 {name=NBI model=pmos_slvt nfin=1 l=42n}
+C {lab_pin.sym} 620 850 0 1 {name=l97 lab=bypass}
+C {lab_pin.sym} 620 910 0 1 {name=l98 lab=VDD}
+C {lab_pin.sym} 580 880 0 0 {name=l99 lab=settle}
+C {lab_pin.sym} 620 880 0 1 {name=l100 lab=VDD}
+T {timer inverter} 660 820 0 0 0.2 0.2 {}
+C {nfet.sym} 900 880 0 0 {name=NBJ model=nmos_slvt nfin=1 l=42n}
+C {lab_pin.sym} 920 850 0 1 {name=l101 lab=bypass}
+C {lab_pin.sym} 920 910 0 1 {name=l102 lab=VSS}
+C {lab_pin.sym} 880 880 0 0 {name=l103 lab=settle}
+C {lab_pin.sym} 920 880 0 1 {name=l104 lab=VSS}
+T {timer inverter} 960 820 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 880 0 0 {name=NHI model=pmos_slvt nfin=1 l=21n}
+C {lab_pin.sym} 1220 850 0 1 {name=l105 lab=hold}
+C {lab_pin.sym} 1220 910 0 1 {name=l106 lab=VDD}
+C {lab_pin.sym} 1180 880 0 0 {name=l107 lab=bypass}
+C {lab_pin.sym} 1220 880 0 1 {name=l108 lab=VDD}
+T {gate drive of NBP} 1260 820 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 880 0 0 {name=NHJ model=nmos_slvt nfin=1 l=21n}
+C {lab_pin.sym} 1520 850 0 1 {name=l109 lab=hold}
+C {lab_pin.sym} 1520 910 0 1 {name=l110 lab=VSS}
+C {lab_pin.sym} 1480 880 0 0 {name=l111 lab=bypass}
+C {lab_pin.sym} 1520 880 0 1 {name=l112 lab=VSS}
+T {gate drive of NBP} 1560 820 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1100 0 0 {name=NODa model=pmos_slvt nfin=16 l=84n}
+C {lab_pin.sym} 20 1070 0 1 {name=l113 lab=dac_mid}
+C {lab_pin.sym} 20 1130 0 1 {name=l114 lab=VDD}
+C {lab_pin.sym} -20 1100 0 0 {name=l115 lab=pfilt}
+C {lab_pin.sym} 20 1100 0 1 {name=l116 lab=VDD}
+T {1x NP2a} 60 1040 0 0 0.2 0.2 {}
+C {pfet.sym} 300 1100 0 0 {name=NODb model=pmos_slvt nfin=128 l=84n}
+C {lab_pin.sym} 320 1070 0 1 {name=l117 lab=IBDAC}
+C {lab_pin.sym} 320 1130 0 1 {name=l118 lab=dac_mid}
+C {lab_pin.sym} 280 1100 0 0 {name=l119 lab=pfilt}
+C {lab_pin.sym} 320 1100 0 1 {name=l120 lab=VDD}
+T {1x NP2b} 360 1040 0 0 0.2 0.2 {}
+C {pfet.sym} 600 1100 0 0 {name=NOVa model=pmos_slvt nfin=16 l=84n}
+C {lab_pin.sym} 620 1070 0 1 {name=l121 lab=vi_mid}
+C {lab_pin.sym} 620 1130 0 1 {name=l122 lab=VDD}
+C {lab_pin.sym} 580 1100 0 0 {name=l123 lab=pfilt}
+C {lab_pin.sym} 620 1100 0 1 {name=l124 lab=VDD}
+T {1x NP2a} 660 1040 0 0 0.2 0.2 {}
+C {pfet.sym} 900 1100 0 0 {name=NOVb model=pmos_slvt nfin=128 l=84n}
+C {lab_pin.sym} 920 1070 0 1 {name=l125 lab=IBVI}
+C {lab_pin.sym} 920 1130 0 1 {name=l126 lab=vi_mid}
+C {lab_pin.sym} 880 1100 0 0 {name=l127 lab=pfilt}
+C {lab_pin.sym} 920 1100 0 1 {name=l128 lab=VDD}
+T {1x NP2b} 960 1040 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 1100 0 0 {name=NOCa model=nmos_slvt nfin=4 l=84n}
+C {lab_pin.sym} 1220 1070 0 1 {name=l129 lab=cp_mid}
+C {lab_pin.sym} 1220 1130 0 1 {name=l130 lab=VSS}
+C {lab_pin.sym} 1180 1100 0 0 {name=l131 lab=nfilt}
+C {lab_pin.sym} 1220 1100 0 1 {name=l132 lab=VSS}
+T {1x NN1a} 1260 1040 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 1100 0 0 {name=NOCb model=nmos_slvt nfin=16 l=21n}
+C {lab_pin.sym} 1520 1070 0 1 {name=l133 lab=IBCP}
+C {lab_pin.sym} 1520 1130 0 1 {name=l134 lab=cp_mid}
+C {lab_pin.sym} 1480 1100 0 0 {name=l135 lab=nfilt}
+C {lab_pin.sym} 1520 1100 0 1 {name=l136 lab=VSS}
+T {1x NN1b} 1560 1040 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1320 0 0 {name=NPM model=pmos_slvt nfin=4 l=21n}
+C {lab_pin.sym} 20 1290 0 1 {name=l137 lab=divider_top}
+C {lab_pin.sym} 20 1350 0 1 {name=l138 lab=VDD}
+C {lab_pin.sym} -20 1320 0 0 {name=l139 lab=PD}
+C {lab_pin.sym} 20 1320 0 1 {name=l140 lab=VDD}
+T {4 fins, 2 mV drop at 7 uA} 60 1260 0 0 0.2 0.2 {}
+C {res.sym} 300 1320 0 0 {name=Rm1 value=\{50k*rscale\}}
+C {lab_pin.sym} 300 1290 0 1 {name=l141 lab=divider_top}
+C {lab_pin.sym} 300 1350 0 1 {name=l142 lab=VMID}
+T {50 kOhm pair, 25 kOhm source for the preset switch} 360 1260 0 0 0.2 0.2 {}
+C {res.sym} 600 1320 0 0 {name=Rm2 value=\{50k*rscale\}}
+C {lab_pin.sym} 600 1290 0 1 {name=l143 lab=VMID}
+C {lab_pin.sym} 600 1350 0 1 {name=l144 lab=VSS}
+C {cap.sym} 900 1320 0 0 {name=Cw_beta_source value=\{cwire\}}
+C {lab_pin.sym} 900 1290 0 1 {name=l145 lab=beta_source}
+C {lab_pin.sym} 900 1350 0 1 {name=l146 lab=VSS}
+C {cap.sym} 1200 1320 0 0 {name=Cw_bypass value=\{cwire\}}
+C {lab_pin.sym} 1200 1290 0 1 {name=l147 lab=bypass}
+C {lab_pin.sym} 1200 1350 0 1 {name=l148 lab=VSS}
+C {cap.sym} 1500 1320 0 0 {name=Cw_cp_mid value=\{cwire\}}
+C {lab_pin.sym} 1500 1290 0 1 {name=l149 lab=cp_mid}
+C {lab_pin.sym} 1500 1350 0 1 {name=l150 lab=VSS}
+C {cap.sym} 0 1540 0 0 {name=Cw_dac_mid value=\{cwire\}}
+C {lab_pin.sym} 0 1510 0 1 {name=l151 lab=dac_mid}
+C {lab_pin.sym} 0 1570 0 1 {name=l152 lab=VSS}
+C {cap.sym} 300 1540 0 0 {name=Cw_divider_top value=\{cwire\}}
+C {lab_pin.sym} 300 1510 0 1 {name=l153 lab=divider_top}
+C {lab_pin.sym} 300 1570 0 1 {name=l154 lab=VSS}
+C {cap.sym} 600 1540 0 0 {name=Cw_hold value=\{cwire\}}
+C {lab_pin.sym} 600 1510 0 1 {name=l155 lab=hold}
+C {lab_pin.sym} 600 1570 0 1 {name=l156 lab=VSS}
+C {cap.sym} 900 1540 0 0 {name=Cw_kick value=\{cwire\}}
+C {lab_pin.sym} 900 1510 0 1 {name=l157 lab=kick}
+C {lab_pin.sym} 900 1570 0 1 {name=l158 lab=VSS}
+C {cap.sym} 1200 1540 0 0 {name=Cw_nfilt value=\{cwire\}}
+C {lab_pin.sym} 1200 1510 0 1 {name=l159 lab=nfilt}
+C {lab_pin.sym} 1200 1570 0 1 {name=l160 lab=VSS}
+C {cap.sym} 1500 1540 0 0 {name=Cw_ngate value=\{cwire\}}
+C {lab_pin.sym} 1500 1510 0 1 {name=l161 lab=ngate}
+C {lab_pin.sym} 1500 1570 0 1 {name=l162 lab=VSS}
+C {cap.sym} 0 1760 0 0 {name=Cw_ngate_mid value=\{cwire\}}
+C {lab_pin.sym} 0 1730 0 1 {name=l163 lab=ngate_mid}
+C {lab_pin.sym} 0 1790 0 1 {name=l164 lab=VSS}
+C {cap.sym} 300 1760 0 0 {name=Cw_p1_mid value=\{cwire\}}
+C {lab_pin.sym} 300 1730 0 1 {name=l165 lab=p1_mid}
+C {lab_pin.sym} 300 1790 0 1 {name=l166 lab=VSS}
+C {cap.sym} 600 1760 0 0 {name=Cw_p2_mid value=\{cwire\}}
+C {lab_pin.sym} 600 1730 0 1 {name=l167 lab=p2_mid}
+C {lab_pin.sym} 600 1790 0 1 {name=l168 lab=VSS}
+C {cap.sym} 900 1760 0 0 {name=Cw_pdb value=\{cwire\}}
+C {lab_pin.sym} 900 1730 0 1 {name=l169 lab=pdb}
+C {lab_pin.sym} 900 1790 0 1 {name=l170 lab=VSS}
+C {cap.sym} 1200 1760 0 0 {name=Cw_pfilt value=\{cwire\}}
+C {lab_pin.sym} 1200 1730 0 1 {name=l171 lab=pfilt}
+C {lab_pin.sym} 1200 1790 0 1 {name=l172 lab=VSS}
+C {cap.sym} 1500 1760 0 0 {name=Cw_pgate value=\{cwire\}}
+C {lab_pin.sym} 1500 1730 0 1 {name=l173 lab=pgate}
+C {lab_pin.sym} 1500 1790 0 1 {name=l174 lab=VSS}
+C {cap.sym} 0 1980 0 0 {name=Cw_settle value=\{cwire\}}
+C {lab_pin.sym} 0 1950 0 1 {name=l175 lab=settle}
+C {lab_pin.sym} 0 2010 0 1 {name=l176 lab=VSS}
+C {cap.sym} 300 1980 0 0 {name=Cw_start value=\{cwire\}}
+C {lab_pin.sym} 300 1950 0 1 {name=l177 lab=start}
+C {lab_pin.sym} 300 2010 0 1 {name=l178 lab=VSS}
+C {cap.sym} 600 1980 0 0 {name=Cw_vi_mid value=\{cwire\}}
+C {lab_pin.sym} 600 1950 0 1 {name=l179 lab=vi_mid}
+C {lab_pin.sym} 600 2010 0 1 {name=l180 lab=VSS}
+T {Beta multiplier in weak inversion, so I = n kT/q ln(8) / Rbeta (10 uA at tt). Every output copies its rail line through an RC filter.} -200 -525 0 0 0.25 0.25 {}
+T {The multiplier also rests at zero current. A weak pull-up raises start in that state and NK2 pulls pgate down until ngate carries current.} -200 -500 0 0 0.25 0.25 {}
+T {NK3 opens the kick path in power-down, so the clamps never fight the kick.} -200 -475 0 0 0.25 0.25 {}
+T {Gate leakage of NCF flows through Rfp and would shift IBDAC and IBVI by the leakage times Rfp. NCL draws a matching leakage to VSS. A PMOS capacitor would leak about twenty times more a farad.} -200 -450 0 0 0.25 0.25 {}
+T {NTS charges settle once the core carries current. Until settle crosses the inverter threshold, NBP and NBN short Rfp and Rfn, so the filter capacitors follow the core after PD falls. In power-down they also carry the clamps to pfilt and nfilt, which have no clamp of their own because its leakage would cross the filter resistor.} -200 -425 0 0 0.25 0.25 {}
