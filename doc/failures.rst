@@ -167,15 +167,14 @@ Bias
 ----
 
 Filter capacitor leakage
-   A MOS capacitor on the IBDAC and IBVI mirror gate leaks through the filter resistor and moves the
-   output current by the leakage times the resistor. At the bias of pfilt a PMOS capacitor leaks about
-   12,700 A a farad at tt and 30,000 at ss, an NMOS capacitor with its gate on VDD about 540 at tt and
-   1,800 at ss, so a 10 us corner would have cost 126 mV and 18 mV at ss respectively (operating points of
-   single devices at each corner). With the NMOS capacitor alone, the off clamps on pfilt and nfilt added
-   a further 2.5 mV at ss through 240 kOhm. Fix: the capacitor is an NMOS with its gate on VDD (NCF),
-   NCL leaks a matching current from pfilt to VSS, and the bypass switches carry the power-down clamps, so
-   pfilt and nfilt have no clamp of their own. What crosses Rfp is now 0.19, 0.17 and 0.32 mV at tt, ss
-   and ff (operating point of ``benches/bias_noise_tb.sp``).
+   A MOS capacitor on the IBDAC and IBVI mirror gate leaks through the filter resistor and moves the output
+   current by the leakage times the resistor. At the bias of pfilt a PMOS capacitor leaks about 12,700 A a
+   farad at tt and 30,000 at ss, an NMOS capacitor with its gate on VDD about 540 at tt and 1,800 at ss, so
+   a 10 us time constant would cost about 300 mV and 18 mV at ss (operating points of single devices at each
+   corner). The off clamp on pfilt added about 4.9 mV more at ss through 200 kOhm. Fix: the capacitor is an
+   NMOS with its gate on VDD (NCF), NCL leaks a matching current from pfilt to VSS, and the bypass switches
+   carry the power-down clamps, so pfilt and nfilt have no clamp of their own. What crosses Rfp is now 0.19,
+   0.17 and 0.32 mV at tt, ss and ff (operating point of ``benches/bias_noise_tb.sp``).
 
 Slow restart with the bypass on the core
    With 40 pF and 100 kOhm, the bypass hung the capacitor on pgate while the core restarted, so the core's
@@ -184,14 +183,14 @@ Slow restart with the bypass on the core
    1.25 to 1.33 us after PD falls at tt, ss and ff.
 
 Singular pivots in the operating point
-   The bias, old and new, never reaches its operating point by plain Newton. Gmin stepping finds it at
-   every corner, but on the large capacitor devices ngspice reports singular pivots at their internal
-   nodes (``#t``, ``#di``), and ``banspread.run`` counts that warning as a failure. Workaround: the noise
-   bench finds its operating point by source stepping, which passes at tt and ss. At ff the warning
-   remains, although the figures agree with those of gmin stepping.
+   The bias never reaches its operating point by plain Newton (the old one at tt, the new one at every
+   corner). Gmin stepping finds it, but on the large capacitor devices ngspice reports singular pivots at
+   their internal nodes (``#t``, ``#di``), and ``banspread.run`` counts that warning as a failure.
+   Workaround: the noise bench finds its operating point by source stepping, which passes at tt and ss. At
+   ff the warning remains, although the figures agree with those of gmin stepping.
 
 Open loop at ff without an operating point
-   The open-loop band deck at code 32 found no operating point at ff from the bias alone, and none with
-   the bias core held by ``.ic`` either. With the bias replaced by ideal current sources in a copy of
-   the deck, 446 nodes of the clock generator still went to NaN, so the cause lies outside the bias. The
-   same decks without the bias ``.ic`` find their operating point at tt and ss on the first attempt.
+   The open-loop band deck at code 32 found no operating point at ff without the bias ``.ic``, and none with
+   the bias core held by ``.ic`` either. With the bias replaced by ideal current sources in a copy of the
+   deck, 446 nodes of the clock generator still went to NaN, so the cause lies outside the bias. The same
+   decks without the bias ``.ic`` find their operating point at tt and ss on the first attempt.
