@@ -192,5 +192,5 @@ Singular pivots in the operating point
 Open loop at ff without an operating point
    The open-loop band deck at code 32 found no operating point at ff without the bias ``.ic``, and none with
    the bias core held by ``.ic`` either. With the bias replaced by ideal current sources in a copy of the
-   deck, 446 nodes of the clock generator still went to NaN, so the cause lies outside the bias. The same
+   deck, with the committed cells as with the ones being resized, 446 nodes of the clock generator still went to NaN, so the cause lies outside the bias. The same
    decks without the bias ``.ic`` find their operating point at tt and ss on the first attempt.
