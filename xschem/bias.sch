@@ -133,7 +133,7 @@ C {lab_pin.sym} 920 630 0 1 {name=l77 lab=pfilt}
 C {lab_pin.sym} 920 690 0 1 {name=l78 lab=pgate}
 C {lab_pin.sym} 880 660 0 0 {name=l79 lab=hold}
 C {lab_pin.sym} 920 660 0 1 {name=l80 lab=VDD}
-T {16 fins, a few kOhm, PMOS because pgate sits near VDD} 960 600 0 0 0.2 0.2 {}
+T {about 600 Ohm at tt, PMOS because pgate sits near VDD} 960 600 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 660 0 0 {name=NBN model=nmos_slvt nfin=4 l=21n}
 C {lab_pin.sym} 1220 630 0 1 {name=l81 lab=nfilt}
 C {lab_pin.sym} 1220 690 0 1 {name=l82 lab=ngate}
