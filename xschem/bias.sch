@@ -115,191 +115,195 @@ C {lab_pin.sym} 1520 470 0 1 {name=l66 lab=pfilt}
 C {lab_pin.sym} 1480 440 0 0 {name=l67 lab=VDD}
 C {lab_pin.sym} 1520 440 0 1 {name=l68 lab=VSS}
 T {about 20 pF in inversion at tt, gate on VDD so pfilt follows the supply} 1560 380 0 0 0.2 0.2 {}
-C {nfet.sym} 0 660 0 0 {name=NCL model=nmos_slvt nfin=1700 l=1u}
+C {nfet.sym} 0 660 0 0 {name=NCL model=nmos_slvt nfin=1500 l=1u}
 C {lab_pin.sym} 20 630 0 1 {name=l69 lab=leak_return}
 C {lab_pin.sym} 20 690 0 1 {name=l70 lab=leak_return}
 C {lab_pin.sym} -20 660 0 0 {name=l71 lab=pfilt}
 C {lab_pin.sym} 20 660 0 1 {name=l72 lab=VSS}
 T {leaks out about what NCF leaks in at tt} 60 600 0 0 0.2 0.2 {}
-C {res.sym} 300 660 0 0 {name=Rreturn value=\{400k*rscale\}}
+C {res.sym} 300 660 0 0 {name=Rreturn value=\{100k*rscale\}}
 C {lab_pin.sym} 300 630 0 1 {name=l73 lab=leak_return}
 C {lab_pin.sym} 300 690 0 1 {name=l74 lab=VSS}
-T {with NCR, leak_return follows VDD above about 80 kHz} 360 600 0 0 0.2 0.2 {}
-C {nfet.sym} 600 660 0 0 {name=NCR model=nmos_rvt nfin=2400 l=1u}
-C {lab_pin.sym} 620 630 0 1 {name=l75 lab=leak_return}
-C {lab_pin.sym} 620 690 0 1 {name=l76 lab=leak_return}
-C {lab_pin.sym} 580 660 0 0 {name=l77 lab=VDD}
-C {lab_pin.sym} 620 660 0 1 {name=l78 lab=VSS}
-T {about 5 pF, rvt for the least leakage at full gate voltage} 660 600 0 0 0.2 0.2 {}
-C {res.sym} 900 660 0 0 {name=Rfn value=\{560k*rscale\}}
-C {lab_pin.sym} 900 630 0 1 {name=l79 lab=ngate}
-C {lab_pin.sym} 900 690 0 1 {name=l80 lab=nfilt}
-T {near 190 kHz with Cfn} 960 600 0 0 0.2 0.2 {}
-C {cap.sym} 1200 660 0 0 {name=Cfn value=\{1.5p*cscale\}}
-C {lab_pin.sym} 1200 630 0 1 {name=l81 lab=nfilt}
-C {lab_pin.sym} 1200 690 0 1 {name=l82 lab=VSS}
-C {pfet.sym} 1500 660 0 0 {name=NBP model=pmos_slvt nfin=16 l=21n}
-C {lab_pin.sym} 1520 630 0 1 {name=l83 lab=pfilt}
-C {lab_pin.sym} 1520 690 0 1 {name=l84 lab=pgate}
-C {lab_pin.sym} 1480 660 0 0 {name=l85 lab=hold}
-C {lab_pin.sym} 1520 660 0 1 {name=l86 lab=VDD}
-T {about 600 Ohm at tt, PMOS because pgate sits near VDD} 1560 600 0 0 0.2 0.2 {}
-C {nfet.sym} 0 880 0 0 {name=NBN model=nmos_slvt nfin=4 l=21n}
-C {lab_pin.sym} 20 850 0 1 {name=l87 lab=nfilt}
-C {lab_pin.sym} 20 910 0 1 {name=l88 lab=ngate}
-C {lab_pin.sym} -20 880 0 0 {name=l89 lab=bypass}
-C {lab_pin.sym} 20 880 0 1 {name=l90 lab=VSS}
-T {bypass of Rfn} 60 820 0 0 0.2 0.2 {}
-C {pfet.sym} 300 880 0 0 {name=NTS model=pmos_slvt nfin=1 l=210n}
-C {lab_pin.sym} 320 850 0 1 {name=l91 lab=settle}
-C {lab_pin.sym} 320 910 0 1 {name=l92 lab=VDD}
-C {lab_pin.sym} 280 880 0 0 {name=l93 lab=pgate}
-C {lab_pin.sym} 320 880 0 1 {name=l94 lab=VDD}
-T {long device, a fraction of a microampere once the core runs} 360 820 0 0 0.2 0.2 {}
-C {nfet.sym} 600 880 0 0 {name=NTC model=nmos_slvt nfin=2200 l=1u}
-C {lab_pin.sym} 620 850 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 620 910 0 1 {name=l96 lab=VSS}
-C {lab_pin.sym} 580 880 0 0 {name=l97 lab=settle}
-C {lab_pin.sym} 620 880 0 1 {name=l98 lab=VSS}
-T {about 2.5 pF, holds the bypass about 1.5 us after the core starts} 660 820 0 0 0.2 0.2 {}
-C {nfet.sym} 900 880 0 0 {name=NTR model=nmos_slvt nfin=1 l=21n}
-C {lab_pin.sym} 920 850 0 1 {name=l99 lab=settle}
-C {lab_pin.sym} 920 910 0 1 {name=l100 lab=VSS}
-C {lab_pin.sym} 880 880 0 0 {name=l101 lab=PD}
-C {lab_pin.sym} 920 880 0 1 {name=l102 lab=VSS}
-T {clears the timer in power-down} 960 820 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 880 0 0 {name=NBI model=pmos_slvt nfin=1 l=42n}
-C {lab_pin.sym} 1220 850 0 1 {name=l103 lab=bypass}
-C {lab_pin.sym} 1220 910 0 1 {name=l104 lab=VDD}
-C {lab_pin.sym} 1180 880 0 0 {name=l105 lab=settle}
-C {lab_pin.sym} 1220 880 0 1 {name=l106 lab=VDD}
-T {timer inverter} 1260 820 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 880 0 0 {name=NBJ model=nmos_slvt nfin=1 l=42n}
-C {lab_pin.sym} 1520 850 0 1 {name=l107 lab=bypass}
-C {lab_pin.sym} 1520 910 0 1 {name=l108 lab=VSS}
-C {lab_pin.sym} 1480 880 0 0 {name=l109 lab=settle}
-C {lab_pin.sym} 1520 880 0 1 {name=l110 lab=VSS}
+T {with Creturn and NCL, leak_return follows VDD above about 120 kHz} 360 600 0 0 0.2 0.2 {}
+C {cap.sym} 600 660 0 0 {name=Creturn value=\{10p*cscale\}}
+C {lab_pin.sym} 600 630 0 1 {name=l75 lab=leak_return}
+C {lab_pin.sym} 600 690 0 1 {name=l76 lab=VDD}
+T {carries no leakage, so leak_return rests within a few mV of VSS} 660 600 0 0 0.2 0.2 {}
+C {nfet.sym} 900 660 0 0 {name=NLR model=nmos_slvt nfin=2 l=21n}
+C {lab_pin.sym} 920 630 0 1 {name=l77 lab=leak_return}
+C {lab_pin.sym} 920 690 0 1 {name=l78 lab=VSS}
+C {lab_pin.sym} 880 660 0 0 {name=l79 lab=bypass}
+C {lab_pin.sym} 920 660 0 1 {name=l80 lab=VSS}
+T {clears leak_return while the bypass is on} 960 600 0 0 0.2 0.2 {}
+C {res.sym} 1200 660 0 0 {name=Rfn value=\{560k*rscale\}}
+C {lab_pin.sym} 1200 630 0 1 {name=l81 lab=ngate}
+C {lab_pin.sym} 1200 690 0 1 {name=l82 lab=nfilt}
+T {near 190 kHz with Cfn} 1260 600 0 0 0.2 0.2 {}
+C {cap.sym} 1500 660 0 0 {name=Cfn value=\{1.5p*cscale\}}
+C {lab_pin.sym} 1500 630 0 1 {name=l83 lab=nfilt}
+C {lab_pin.sym} 1500 690 0 1 {name=l84 lab=VSS}
+C {pfet.sym} 0 880 0 0 {name=NBP model=pmos_slvt nfin=16 l=21n}
+C {lab_pin.sym} 20 850 0 1 {name=l85 lab=pfilt}
+C {lab_pin.sym} 20 910 0 1 {name=l86 lab=pgate}
+C {lab_pin.sym} -20 880 0 0 {name=l87 lab=hold}
+C {lab_pin.sym} 20 880 0 1 {name=l88 lab=VDD}
+T {about 600 Ohm at tt, PMOS because pgate sits near VDD} 60 820 0 0 0.2 0.2 {}
+C {nfet.sym} 300 880 0 0 {name=NBN model=nmos_slvt nfin=4 l=21n}
+C {lab_pin.sym} 320 850 0 1 {name=l89 lab=nfilt}
+C {lab_pin.sym} 320 910 0 1 {name=l90 lab=ngate}
+C {lab_pin.sym} 280 880 0 0 {name=l91 lab=bypass}
+C {lab_pin.sym} 320 880 0 1 {name=l92 lab=VSS}
+T {bypass of Rfn} 360 820 0 0 0.2 0.2 {}
+C {pfet.sym} 600 880 0 0 {name=NTS model=pmos_slvt nfin=1 l=210n}
+C {lab_pin.sym} 620 850 0 1 {name=l93 lab=settle}
+C {lab_pin.sym} 620 910 0 1 {name=l94 lab=VDD}
+C {lab_pin.sym} 580 880 0 0 {name=l95 lab=pgate}
+C {lab_pin.sym} 620 880 0 1 {name=l96 lab=VDD}
+T {long device, a fraction of a microampere once the core runs} 660 820 0 0 0.2 0.2 {}
+C {nfet.sym} 900 880 0 0 {name=NTC model=nmos_slvt nfin=2200 l=1u}
+C {lab_pin.sym} 920 850 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 920 910 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} 880 880 0 0 {name=l99 lab=settle}
+C {lab_pin.sym} 920 880 0 1 {name=l100 lab=VSS}
+T {about 2.5 pF, holds the bypass about 1.5 us after the core starts} 960 820 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 880 0 0 {name=NTR model=nmos_slvt nfin=1 l=21n}
+C {lab_pin.sym} 1220 850 0 1 {name=l101 lab=settle}
+C {lab_pin.sym} 1220 910 0 1 {name=l102 lab=VSS}
+C {lab_pin.sym} 1180 880 0 0 {name=l103 lab=PD}
+C {lab_pin.sym} 1220 880 0 1 {name=l104 lab=VSS}
+T {clears the timer in power-down} 1260 820 0 0 0.2 0.2 {}
+C {pfet.sym} 1500 880 0 0 {name=NBI model=pmos_slvt nfin=1 l=42n}
+C {lab_pin.sym} 1520 850 0 1 {name=l105 lab=bypass}
+C {lab_pin.sym} 1520 910 0 1 {name=l106 lab=VDD}
+C {lab_pin.sym} 1480 880 0 0 {name=l107 lab=settle}
+C {lab_pin.sym} 1520 880 0 1 {name=l108 lab=VDD}
 T {timer inverter} 1560 820 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1100 0 0 {name=NHI model=pmos_slvt nfin=1 l=21n}
-C {lab_pin.sym} 20 1070 0 1 {name=l111 lab=hold}
-C {lab_pin.sym} 20 1130 0 1 {name=l112 lab=VDD}
-C {lab_pin.sym} -20 1100 0 0 {name=l113 lab=bypass}
-C {lab_pin.sym} 20 1100 0 1 {name=l114 lab=VDD}
-T {gate drive of NBP} 60 1040 0 0 0.2 0.2 {}
-C {nfet.sym} 300 1100 0 0 {name=NHJ model=nmos_slvt nfin=1 l=21n}
-C {lab_pin.sym} 320 1070 0 1 {name=l115 lab=hold}
-C {lab_pin.sym} 320 1130 0 1 {name=l116 lab=VSS}
-C {lab_pin.sym} 280 1100 0 0 {name=l117 lab=bypass}
-C {lab_pin.sym} 320 1100 0 1 {name=l118 lab=VSS}
+C {nfet.sym} 0 1100 0 0 {name=NBJ model=nmos_slvt nfin=1 l=42n}
+C {lab_pin.sym} 20 1070 0 1 {name=l109 lab=bypass}
+C {lab_pin.sym} 20 1130 0 1 {name=l110 lab=VSS}
+C {lab_pin.sym} -20 1100 0 0 {name=l111 lab=settle}
+C {lab_pin.sym} 20 1100 0 1 {name=l112 lab=VSS}
+T {timer inverter} 60 1040 0 0 0.2 0.2 {}
+C {pfet.sym} 300 1100 0 0 {name=NHI model=pmos_slvt nfin=1 l=21n}
+C {lab_pin.sym} 320 1070 0 1 {name=l113 lab=hold}
+C {lab_pin.sym} 320 1130 0 1 {name=l114 lab=VDD}
+C {lab_pin.sym} 280 1100 0 0 {name=l115 lab=bypass}
+C {lab_pin.sym} 320 1100 0 1 {name=l116 lab=VDD}
 T {gate drive of NBP} 360 1040 0 0 0.2 0.2 {}
-C {pfet.sym} 600 1100 0 0 {name=NODa model=pmos_slvt nfin=16 l=84n}
-C {lab_pin.sym} 620 1070 0 1 {name=l119 lab=dac_mid}
-C {lab_pin.sym} 620 1130 0 1 {name=l120 lab=VDD}
-C {lab_pin.sym} 580 1100 0 0 {name=l121 lab=pfilt}
-C {lab_pin.sym} 620 1100 0 1 {name=l122 lab=VDD}
-T {1x NP2a} 660 1040 0 0 0.2 0.2 {}
-C {pfet.sym} 900 1100 0 0 {name=NODb model=pmos_slvt nfin=128 l=84n}
-C {lab_pin.sym} 920 1070 0 1 {name=l123 lab=IBDAC}
-C {lab_pin.sym} 920 1130 0 1 {name=l124 lab=dac_mid}
-C {lab_pin.sym} 880 1100 0 0 {name=l125 lab=pfilt}
-C {lab_pin.sym} 920 1100 0 1 {name=l126 lab=VDD}
-T {1x NP2b} 960 1040 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 1100 0 0 {name=NOVa model=pmos_slvt nfin=16 l=84n}
-C {lab_pin.sym} 1220 1070 0 1 {name=l127 lab=vi_mid}
-C {lab_pin.sym} 1220 1130 0 1 {name=l128 lab=VDD}
-C {lab_pin.sym} 1180 1100 0 0 {name=l129 lab=pfilt}
-C {lab_pin.sym} 1220 1100 0 1 {name=l130 lab=VDD}
-T {1x NP2a} 1260 1040 0 0 0.2 0.2 {}
-C {pfet.sym} 1500 1100 0 0 {name=NOVb model=pmos_slvt nfin=128 l=84n}
-C {lab_pin.sym} 1520 1070 0 1 {name=l131 lab=IBVI}
-C {lab_pin.sym} 1520 1130 0 1 {name=l132 lab=vi_mid}
-C {lab_pin.sym} 1480 1100 0 0 {name=l133 lab=pfilt}
-C {lab_pin.sym} 1520 1100 0 1 {name=l134 lab=VDD}
-T {1x NP2b} 1560 1040 0 0 0.2 0.2 {}
-C {nfet.sym} 0 1320 0 0 {name=NOCa model=nmos_slvt nfin=4 l=84n}
-C {lab_pin.sym} 20 1290 0 1 {name=l135 lab=cp_mid}
-C {lab_pin.sym} 20 1350 0 1 {name=l136 lab=VSS}
-C {lab_pin.sym} -20 1320 0 0 {name=l137 lab=nfilt}
-C {lab_pin.sym} 20 1320 0 1 {name=l138 lab=VSS}
-T {1x NN1a} 60 1260 0 0 0.2 0.2 {}
-C {nfet.sym} 300 1320 0 0 {name=NOCb model=nmos_slvt nfin=16 l=21n}
-C {lab_pin.sym} 320 1290 0 1 {name=l139 lab=IBCP}
-C {lab_pin.sym} 320 1350 0 1 {name=l140 lab=cp_mid}
-C {lab_pin.sym} 280 1320 0 0 {name=l141 lab=nfilt}
-C {lab_pin.sym} 320 1320 0 1 {name=l142 lab=VSS}
-T {1x NN1b} 360 1260 0 0 0.2 0.2 {}
-C {pfet.sym} 600 1320 0 0 {name=NPM model=pmos_slvt nfin=4 l=21n}
-C {lab_pin.sym} 620 1290 0 1 {name=l143 lab=divider_top}
-C {lab_pin.sym} 620 1350 0 1 {name=l144 lab=VDD}
-C {lab_pin.sym} 580 1320 0 0 {name=l145 lab=PD}
-C {lab_pin.sym} 620 1320 0 1 {name=l146 lab=VDD}
-T {4 fins, 2 mV drop at 7 uA} 660 1260 0 0 0.2 0.2 {}
-C {res.sym} 900 1320 0 0 {name=Rm1 value=\{50k*rscale\}}
-C {lab_pin.sym} 900 1290 0 1 {name=l147 lab=divider_top}
-C {lab_pin.sym} 900 1350 0 1 {name=l148 lab=VMID}
-T {50 kOhm pair, 25 kOhm source for the preset switch} 960 1260 0 0 0.2 0.2 {}
-C {res.sym} 1200 1320 0 0 {name=Rm2 value=\{50k*rscale\}}
-C {lab_pin.sym} 1200 1290 0 1 {name=l149 lab=VMID}
-C {lab_pin.sym} 1200 1350 0 1 {name=l150 lab=VSS}
-C {cap.sym} 1500 1320 0 0 {name=Cw_beta_source value=\{cwire\}}
-C {lab_pin.sym} 1500 1290 0 1 {name=l151 lab=beta_source}
+C {nfet.sym} 600 1100 0 0 {name=NHJ model=nmos_slvt nfin=1 l=21n}
+C {lab_pin.sym} 620 1070 0 1 {name=l117 lab=hold}
+C {lab_pin.sym} 620 1130 0 1 {name=l118 lab=VSS}
+C {lab_pin.sym} 580 1100 0 0 {name=l119 lab=bypass}
+C {lab_pin.sym} 620 1100 0 1 {name=l120 lab=VSS}
+T {gate drive of NBP} 660 1040 0 0 0.2 0.2 {}
+C {pfet.sym} 900 1100 0 0 {name=NODa model=pmos_slvt nfin=16 l=84n}
+C {lab_pin.sym} 920 1070 0 1 {name=l121 lab=dac_mid}
+C {lab_pin.sym} 920 1130 0 1 {name=l122 lab=VDD}
+C {lab_pin.sym} 880 1100 0 0 {name=l123 lab=pfilt}
+C {lab_pin.sym} 920 1100 0 1 {name=l124 lab=VDD}
+T {1x NP2a} 960 1040 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 1100 0 0 {name=NODb model=pmos_slvt nfin=128 l=84n}
+C {lab_pin.sym} 1220 1070 0 1 {name=l125 lab=IBDAC}
+C {lab_pin.sym} 1220 1130 0 1 {name=l126 lab=dac_mid}
+C {lab_pin.sym} 1180 1100 0 0 {name=l127 lab=pfilt}
+C {lab_pin.sym} 1220 1100 0 1 {name=l128 lab=VDD}
+T {1x NP2b} 1260 1040 0 0 0.2 0.2 {}
+C {pfet.sym} 1500 1100 0 0 {name=NOVa model=pmos_slvt nfin=16 l=84n}
+C {lab_pin.sym} 1520 1070 0 1 {name=l129 lab=vi_mid}
+C {lab_pin.sym} 1520 1130 0 1 {name=l130 lab=VDD}
+C {lab_pin.sym} 1480 1100 0 0 {name=l131 lab=pfilt}
+C {lab_pin.sym} 1520 1100 0 1 {name=l132 lab=VDD}
+T {1x NP2a} 1560 1040 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1320 0 0 {name=NOVb model=pmos_slvt nfin=128 l=84n}
+C {lab_pin.sym} 20 1290 0 1 {name=l133 lab=IBVI}
+C {lab_pin.sym} 20 1350 0 1 {name=l134 lab=vi_mid}
+C {lab_pin.sym} -20 1320 0 0 {name=l135 lab=pfilt}
+C {lab_pin.sym} 20 1320 0 1 {name=l136 lab=VDD}
+T {1x NP2b} 60 1260 0 0 0.2 0.2 {}
+C {nfet.sym} 300 1320 0 0 {name=NOCa model=nmos_slvt nfin=4 l=84n}
+C {lab_pin.sym} 320 1290 0 1 {name=l137 lab=cp_mid}
+C {lab_pin.sym} 320 1350 0 1 {name=l138 lab=VSS}
+C {lab_pin.sym} 280 1320 0 0 {name=l139 lab=nfilt}
+C {lab_pin.sym} 320 1320 0 1 {name=l140 lab=VSS}
+T {1x NN1a} 360 1260 0 0 0.2 0.2 {}
+C {nfet.sym} 600 1320 0 0 {name=NOCb model=nmos_slvt nfin=16 l=21n}
+C {lab_pin.sym} 620 1290 0 1 {name=l141 lab=IBCP}
+C {lab_pin.sym} 620 1350 0 1 {name=l142 lab=cp_mid}
+C {lab_pin.sym} 580 1320 0 0 {name=l143 lab=nfilt}
+C {lab_pin.sym} 620 1320 0 1 {name=l144 lab=VSS}
+T {1x NN1b} 660 1260 0 0 0.2 0.2 {}
+C {pfet.sym} 900 1320 0 0 {name=NPM model=pmos_slvt nfin=4 l=21n}
+C {lab_pin.sym} 920 1290 0 1 {name=l145 lab=divider_top}
+C {lab_pin.sym} 920 1350 0 1 {name=l146 lab=VDD}
+C {lab_pin.sym} 880 1320 0 0 {name=l147 lab=PD}
+C {lab_pin.sym} 920 1320 0 1 {name=l148 lab=VDD}
+T {4 fins, 2 mV drop at 7 uA} 960 1260 0 0 0.2 0.2 {}
+C {res.sym} 1200 1320 0 0 {name=Rm1 value=\{50k*rscale\}}
+C {lab_pin.sym} 1200 1290 0 1 {name=l149 lab=divider_top}
+C {lab_pin.sym} 1200 1350 0 1 {name=l150 lab=VMID}
+T {50 kOhm pair, 25 kOhm source for the preset switch} 1260 1260 0 0 0.2 0.2 {}
+C {res.sym} 1500 1320 0 0 {name=Rm2 value=\{50k*rscale\}}
+C {lab_pin.sym} 1500 1290 0 1 {name=l151 lab=VMID}
 C {lab_pin.sym} 1500 1350 0 1 {name=l152 lab=VSS}
-C {cap.sym} 0 1540 0 0 {name=Cw_bypass value=\{cwire\}}
-C {lab_pin.sym} 0 1510 0 1 {name=l153 lab=bypass}
+C {cap.sym} 0 1540 0 0 {name=Cw_beta_source value=\{cwire\}}
+C {lab_pin.sym} 0 1510 0 1 {name=l153 lab=beta_source}
 C {lab_pin.sym} 0 1570 0 1 {name=l154 lab=VSS}
-C {cap.sym} 300 1540 0 0 {name=Cw_cp_mid value=\{cwire\}}
-C {lab_pin.sym} 300 1510 0 1 {name=l155 lab=cp_mid}
+C {cap.sym} 300 1540 0 0 {name=Cw_bypass value=\{cwire\}}
+C {lab_pin.sym} 300 1510 0 1 {name=l155 lab=bypass}
 C {lab_pin.sym} 300 1570 0 1 {name=l156 lab=VSS}
-C {cap.sym} 600 1540 0 0 {name=Cw_dac_mid value=\{cwire\}}
-C {lab_pin.sym} 600 1510 0 1 {name=l157 lab=dac_mid}
+C {cap.sym} 600 1540 0 0 {name=Cw_cp_mid value=\{cwire\}}
+C {lab_pin.sym} 600 1510 0 1 {name=l157 lab=cp_mid}
 C {lab_pin.sym} 600 1570 0 1 {name=l158 lab=VSS}
-C {cap.sym} 900 1540 0 0 {name=Cw_divider_top value=\{cwire\}}
-C {lab_pin.sym} 900 1510 0 1 {name=l159 lab=divider_top}
+C {cap.sym} 900 1540 0 0 {name=Cw_dac_mid value=\{cwire\}}
+C {lab_pin.sym} 900 1510 0 1 {name=l159 lab=dac_mid}
 C {lab_pin.sym} 900 1570 0 1 {name=l160 lab=VSS}
-C {cap.sym} 1200 1540 0 0 {name=Cw_hold value=\{cwire\}}
-C {lab_pin.sym} 1200 1510 0 1 {name=l161 lab=hold}
+C {cap.sym} 1200 1540 0 0 {name=Cw_divider_top value=\{cwire\}}
+C {lab_pin.sym} 1200 1510 0 1 {name=l161 lab=divider_top}
 C {lab_pin.sym} 1200 1570 0 1 {name=l162 lab=VSS}
-C {cap.sym} 1500 1540 0 0 {name=Cw_kick value=\{cwire\}}
-C {lab_pin.sym} 1500 1510 0 1 {name=l163 lab=kick}
+C {cap.sym} 1500 1540 0 0 {name=Cw_hold value=\{cwire\}}
+C {lab_pin.sym} 1500 1510 0 1 {name=l163 lab=hold}
 C {lab_pin.sym} 1500 1570 0 1 {name=l164 lab=VSS}
-C {cap.sym} 0 1760 0 0 {name=Cw_leak_return value=\{cwire\}}
-C {lab_pin.sym} 0 1730 0 1 {name=l165 lab=leak_return}
+C {cap.sym} 0 1760 0 0 {name=Cw_kick value=\{cwire\}}
+C {lab_pin.sym} 0 1730 0 1 {name=l165 lab=kick}
 C {lab_pin.sym} 0 1790 0 1 {name=l166 lab=VSS}
-C {cap.sym} 300 1760 0 0 {name=Cw_nfilt value=\{cwire\}}
-C {lab_pin.sym} 300 1730 0 1 {name=l167 lab=nfilt}
+C {cap.sym} 300 1760 0 0 {name=Cw_leak_return value=\{cwire\}}
+C {lab_pin.sym} 300 1730 0 1 {name=l167 lab=leak_return}
 C {lab_pin.sym} 300 1790 0 1 {name=l168 lab=VSS}
-C {cap.sym} 600 1760 0 0 {name=Cw_ngate value=\{cwire\}}
-C {lab_pin.sym} 600 1730 0 1 {name=l169 lab=ngate}
+C {cap.sym} 600 1760 0 0 {name=Cw_nfilt value=\{cwire\}}
+C {lab_pin.sym} 600 1730 0 1 {name=l169 lab=nfilt}
 C {lab_pin.sym} 600 1790 0 1 {name=l170 lab=VSS}
-C {cap.sym} 900 1760 0 0 {name=Cw_ngate_mid value=\{cwire\}}
-C {lab_pin.sym} 900 1730 0 1 {name=l171 lab=ngate_mid}
+C {cap.sym} 900 1760 0 0 {name=Cw_ngate value=\{cwire\}}
+C {lab_pin.sym} 900 1730 0 1 {name=l171 lab=ngate}
 C {lab_pin.sym} 900 1790 0 1 {name=l172 lab=VSS}
-C {cap.sym} 1200 1760 0 0 {name=Cw_p1_mid value=\{cwire\}}
-C {lab_pin.sym} 1200 1730 0 1 {name=l173 lab=p1_mid}
+C {cap.sym} 1200 1760 0 0 {name=Cw_ngate_mid value=\{cwire\}}
+C {lab_pin.sym} 1200 1730 0 1 {name=l173 lab=ngate_mid}
 C {lab_pin.sym} 1200 1790 0 1 {name=l174 lab=VSS}
-C {cap.sym} 1500 1760 0 0 {name=Cw_p2_mid value=\{cwire\}}
-C {lab_pin.sym} 1500 1730 0 1 {name=l175 lab=p2_mid}
+C {cap.sym} 1500 1760 0 0 {name=Cw_p1_mid value=\{cwire\}}
+C {lab_pin.sym} 1500 1730 0 1 {name=l175 lab=p1_mid}
 C {lab_pin.sym} 1500 1790 0 1 {name=l176 lab=VSS}
-C {cap.sym} 0 1980 0 0 {name=Cw_pdb value=\{cwire\}}
-C {lab_pin.sym} 0 1950 0 1 {name=l177 lab=pdb}
+C {cap.sym} 0 1980 0 0 {name=Cw_p2_mid value=\{cwire\}}
+C {lab_pin.sym} 0 1950 0 1 {name=l177 lab=p2_mid}
 C {lab_pin.sym} 0 2010 0 1 {name=l178 lab=VSS}
-C {cap.sym} 300 1980 0 0 {name=Cw_pfilt value=\{cwire\}}
-C {lab_pin.sym} 300 1950 0 1 {name=l179 lab=pfilt}
+C {cap.sym} 300 1980 0 0 {name=Cw_pdb value=\{cwire\}}
+C {lab_pin.sym} 300 1950 0 1 {name=l179 lab=pdb}
 C {lab_pin.sym} 300 2010 0 1 {name=l180 lab=VSS}
-C {cap.sym} 600 1980 0 0 {name=Cw_pgate value=\{cwire\}}
-C {lab_pin.sym} 600 1950 0 1 {name=l181 lab=pgate}
+C {cap.sym} 600 1980 0 0 {name=Cw_pfilt value=\{cwire\}}
+C {lab_pin.sym} 600 1950 0 1 {name=l181 lab=pfilt}
 C {lab_pin.sym} 600 2010 0 1 {name=l182 lab=VSS}
-C {cap.sym} 900 1980 0 0 {name=Cw_settle value=\{cwire\}}
-C {lab_pin.sym} 900 1950 0 1 {name=l183 lab=settle}
+C {cap.sym} 900 1980 0 0 {name=Cw_pgate value=\{cwire\}}
+C {lab_pin.sym} 900 1950 0 1 {name=l183 lab=pgate}
 C {lab_pin.sym} 900 2010 0 1 {name=l184 lab=VSS}
-C {cap.sym} 1200 1980 0 0 {name=Cw_start value=\{cwire\}}
-C {lab_pin.sym} 1200 1950 0 1 {name=l185 lab=start}
+C {cap.sym} 1200 1980 0 0 {name=Cw_settle value=\{cwire\}}
+C {lab_pin.sym} 1200 1950 0 1 {name=l185 lab=settle}
 C {lab_pin.sym} 1200 2010 0 1 {name=l186 lab=VSS}
-C {cap.sym} 1500 1980 0 0 {name=Cw_vi_mid value=\{cwire\}}
-C {lab_pin.sym} 1500 1950 0 1 {name=l187 lab=vi_mid}
+C {cap.sym} 1500 1980 0 0 {name=Cw_start value=\{cwire\}}
+C {lab_pin.sym} 1500 1950 0 1 {name=l187 lab=start}
 C {lab_pin.sym} 1500 2010 0 1 {name=l188 lab=VSS}
+C {cap.sym} 0 2200 0 0 {name=Cw_vi_mid value=\{cwire\}}
+C {lab_pin.sym} 0 2170 0 1 {name=l189 lab=vi_mid}
+C {lab_pin.sym} 0 2230 0 1 {name=l190 lab=VSS}
 T {Beta multiplier in weak inversion, so I = n kT/q ln(8) / Rbeta (10 uA at tt). Every output copies its rail line through an RC filter.} -200 -525 0 0 0.25 0.25 {}
 T {The multiplier also rests at zero current. A weak pull-up raises start in that state and NK2 pulls pgate down until ngate carries current.} -200 -500 0 0 0.25 0.25 {}
 T {NK3 opens the kick path in power-down, so the clamps never fight the kick.} -200 -475 0 0 0.25 0.25 {}
-T {Gate leakage of NCF flows through Rfp and would shift IBDAC and IBVI by the leakage times Rfp. NCL draws a matching leakage out of pfilt. Its channel returns to leak_return, which Rreturn holds near VSS and NCR ties to VDD at the ripple frequencies, so pfilt keeps following VDD. A PMOS capacitor would leak about twenty times more a farad.} -200 -450 0 0 0.25 0.25 {}
+T {Gate leakage of NCF flows through Rfp and would shift IBDAC and IBVI by the leakage times Rfp. NCL draws a matching leakage out of pfilt. Its channel returns to leak_return, which Rreturn holds near VSS and Creturn ties to VDD at the ripple frequencies, so pfilt keeps following VDD. NLR clears leak_return during the bypass, because the step on pfilt after PD falls would otherwise couple back through NCL for microseconds. A PMOS capacitor would leak about twenty times more a farad.} -200 -450 0 0 0.25 0.25 {}
 T {NTS charges settle once the core carries current. Until settle crosses the inverter threshold, NBP and NBN short Rfp and Rfn, so the filter capacitors follow the core after PD falls. In power-down they also carry the clamps to pfilt and nfilt, which have no clamp of their own because its leakage would cross the filter resistor.} -200 -425 0 0 0.25 0.25 {}
