@@ -596,7 +596,7 @@ def walk(setting, code):
 
 # LOOP BENCH
 
-RING_OHMS = 1500.0  # VRING over the ring current near 4 GHz at tt, for the settling run's stand-in of the ring
+RING_OHMS = 124.0  # VRING over the ring current near 4 GHz at tt, for the settling run's stand-in of the ring
 SETTLE_RUN = "settling run: refbuf, pfd, cpump, lfilter, bias on transistors, oscillator with mux and div16 behavioural, fitted at this corner"
 TRANSISTOR_RUN = "transistor run: every block on transistors, ten reference cycles from lock"
 MODEL_RUN = "model run: behavioural loop fitted at this corner, same step"

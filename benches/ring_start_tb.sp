@@ -3,7 +3,7 @@ Ring oscillator start from wrong modes and random states, with a HOLD pulse
 .include ../build/netlist/cells.spice
 .include ../spice/oscillator.sp
 
-.param iring=300u
+.param iring=2.8m
 .param mode=8 seed=0 vic=0.4
 .func frac(x) {x - floor(x)}
 .func level(k) {seed > 0 ? vic*frac(sin(12.9898*k + 78.233*seed)*43758.5453) : (mode*k - 21*floor(mode*k/21) < 10.5 ? vic : 0)}

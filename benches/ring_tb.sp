@@ -3,7 +3,7 @@ Ring oscillator core at the band nearest 4 GHz, with a feed current sweep
 .include ../build/netlist/cells.spice
 .include ../spice/oscillator.sp
 
-.param iring=300u
+.param iring=2.8m
 .param tstop=6.2n
 
 * SUPPLIES
@@ -98,7 +98,7 @@ let isweep = vector(8)*0
 * FEED SWEEP
 let n = 0
 while n < 8
-  let isweep[n] = 150u + 50u*n
+  let isweep[n] = 1.6m + 0.5m*n
   let ival = isweep[n]
   alterparam iring = $&ival
   alterparam tstop = 5n

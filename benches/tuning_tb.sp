@@ -315,5 +315,67 @@ end
 let headroom_4g4_mv = (vsup - vring_4g4_v)*1e3
 print band_code_4g f_band_4g_ghz kvco_mhz_per_v kvco_window_mhz_per_v band_step_mhz band_span_mhz band_overlap_mhz
 print cal_step_mhz cal_counts_512 f_lowest_ghz f_highest_ghz covers_3g6_to_4g4 vring_4g4_v headroom_4g4_mv
+* BAND EDGES
+* Bands 0, 31, 32 and 63 at both ends of 0.2 to 0.5 V, which lies inside the control window at every corner.
+* Each point is a run of its own from its own operating point, because ISUM settles slowly after a code step.
+* The vectors are made in the constants plot, so that they outlive the runs.
+setplot const
+let edge_codes = vector(8)
+let edge_volts = vector(8)
+let edge_freq = vector(8)
+let edge_codes[2] = 31
+let edge_codes[3] = 31
+let edge_codes[4] = 32
+let edge_codes[5] = 32
+let edge_codes[6] = 63
+let edge_codes[7] = 63
+let s = 0
+while s < 8
+  let edge_volts[s] = 0.2 + 0.3*(s - 2*floor(s/2))
+  let s = s + 1
+end
+alterparam tstop = 5.5n
+alterparam k8 = 0
+let s = 0
+while s < 8
+  let c = edge_codes[s]
+  let v = edge_volts[s]
+  alterparam c0 = $&c
+  alterparam c1 = $&c
+  alterparam c2 = $&c
+  alterparam c3 = $&c
+  alterparam c4 = $&c
+  alterparam c5 = $&c
+  alterparam c6 = $&c
+  alterparam c7 = $&c
+  alterparam c8 = $&c
+  alterparam v0 = $&v
+  alterparam v1 = $&v
+  alterparam v2 = $&v
+  alterparam v3 = $&v
+  alterparam v4 = $&v
+  alterparam v5 = $&v
+  alterparam v6 = $&v
+  alterparam v7 = $&v
+  alterparam v8 = $&v
+  reset
+  run
+  meas tran ta when v(p0)=$&vh rise=1 td=4.0n
+  meas tran tb when v(p0)=$&vh rise=5 td=4.0n
+  let edge_freq[s] = 4/(tb - ta)
+  let f = edge_freq[s]*1e-9
+  echo "edge code = $&c   vctrl = $&v   f_ghz = $&f"
+  let s = s + 1
+end
+let band_0_low_ghz = edge_freq[0]*1e-9
+let band_0_high_ghz = edge_freq[1]*1e-9
+let band_31_low_ghz = edge_freq[2]*1e-9
+let band_31_high_ghz = edge_freq[3]*1e-9
+let band_32_low_ghz = edge_freq[4]*1e-9
+let band_32_high_ghz = edge_freq[5]*1e-9
+let band_63_low_ghz = edge_freq[6]*1e-9
+let band_63_high_ghz = edge_freq[7]*1e-9
+let overlap_31_32_mhz = (edge_freq[3] - edge_freq[4])*1e-6
+print band_0_low_ghz band_0_high_ghz band_31_low_ghz band_31_high_ghz band_32_low_ghz band_32_high_ghz band_63_low_ghz band_63_high_ghz overlap_31_32_mhz
 .endc
 .end

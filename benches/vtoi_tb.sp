@@ -3,7 +3,7 @@
 .include ../build/netlist/cells.spice
 
 * Rdeg of vtoi, for the gain normalised to 1/Rdeg
-.param rdeg=51k
+.param rdeg=9.1k
 .param vctrl=0.35
 .param itest=0
 
@@ -29,7 +29,7 @@ XV vdd 0 vctrl ibvi isum vring vtoi
 XD 0 b5 b4 b3 b2 b1 b0 cal ibdac isum band_dac
 
 * COMPLIANCE COPY
-* A second set at code 48 (about 400 uA out) with VRING forced, for the output headroom.
+* A second set at code 48 (about 4.5 mA out) with VRING forced, for the output headroom.
 XB2 vdd 0 pd ibcp2 ibdac2 ibvi2 vmid2 bias
 XV2 vdd 0 vctrl ibvi2 isum2 vforced vtoi
 XD2 0 hi2 hi2 lo lo lo lo lo ibdac2 isum2 band_dac
@@ -39,9 +39,9 @@ NCP2 ibcp2 ibcp2 vdd vdd pmos_slvt nfin=4 l=42n
 CMID2 vmid2 0 {20p*cscale}
 
 * LOADS
-* The ring is replaced by a diode-connected slvt NMOS with its I-V near the oscillator's at tt (about 280 uA at 0.35 V).
+* The ring is replaced by a diode-connected slvt NMOS with its I-V near the oscillator's at tt (about 2.8 mA at 0.35 V).
 VSR vring ring_load 0
-NRING ring_load ring_load 0 0 nmos_slvt nfin=25 l=21n
+NRING ring_load ring_load 0 0 nmos_slvt nfin=250 l=21n
 NCP ibcp ibcp vdd vdd pmos_slvt nfin=4 l=42n
 CMID vmid 0 {20p*cscale}
 * Probe current into ISUM for the mirror ratio

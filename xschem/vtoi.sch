@@ -22,36 +22,36 @@ C {lab_pin.sym} 320 30 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 280 0 0 0 {name=l7 lab=IBVI}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
 T {5 long fins at 2 uA each} 360 -60 0 0 0.2 0.2 {}
-C {nfet.sym} 600 0 0 0 {name=NTt model=nmos_slvt nfin=2 l=21n}
+C {nfet.sym} 600 0 0 0 {name=NTt model=nmos_slvt nfin=8 l=21n}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=tail_mid}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=IBVI}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VSS}
-T {tail at IBVI/5} 660 -60 0 0 0.2 0.2 {}
-C {nfet.sym} 900 0 0 0 {name=NTb model=nmos_slvt nfin=1 l=84n}
+T {tail at IBVI, for amplifier gain against the wide sense gates} 660 -60 0 0 0.2 0.2 {}
+C {nfet.sym} 900 0 0 0 {name=NTb model=nmos_slvt nfin=5 l=84n}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=tail_mid}
 C {lab_pin.sym} 920 30 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 880 0 0 0 {name=l15 lab=IBVI}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=VSS}
-T {1 long fin for the 2 uA tail} 960 -60 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 0 0 0 {name=NIa model=nmos_slvt nfin=4 l=42n}
+T {5 long fins, a copy of NBb} 960 -60 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 0 0 0 {name=NIa model=nmos_slvt nfin=16 l=42n}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=load}
 C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=tail}
 C {lab_pin.sym} 1180 0 0 0 {name=l19 lab=degen}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=VSS}
-T {4 fins in weak inversion keep the tail alive at VCTRL 0.2 V} 1260 -60 0 0 0.2 0.2 {}
+T {16 fins near weak inversion keep the tail alive at VCTRL 0.2 V} 1260 -60 0 0 0.2 0.2 {}
 C {nfet.sym} 1500 0 0 0 {name=NIb model=nmos_slvt nfin=4 l=42n}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=drive}
 C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=tail}
 C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=VCTRL}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=VSS}
 T {matched to NIa} 1560 -60 0 0 0.2 0.2 {}
-C {pfet.sym} 0 220 0 0 {name=NLa model=pmos_slvt nfin=2 l=84n}
+C {pfet.sym} 0 220 0 0 {name=NLa model=pmos_slvt nfin=8 l=84n}
 C {lab_pin.sym} 20 190 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 20 250 0 1 {name=l26 lab=load}
 C {lab_pin.sym} -20 220 0 0 {name=l27 lab=load}
 C {lab_pin.sym} 20 220 0 1 {name=l28 lab=VDD}
-T {long load for gain} 60 160 0 0 0.2 0.2 {}
+T {long load for gain, 8 fins for the 5 uA branch} 60 160 0 0 0.2 0.2 {}
 C {pfet.sym} 300 220 0 0 {name=NLb model=pmos_slvt nfin=2 l=84n}
 C {lab_pin.sym} 320 190 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 320 250 0 1 {name=l30 lab=drive}
@@ -62,77 +62,77 @@ C {cap.sym} 600 220 0 0 {name=CG value=\{200f*cscale\}}
 C {lab_pin.sym} 600 190 0 1 {name=l33 lab=drive}
 C {lab_pin.sym} 600 250 0 1 {name=l34 lab=VDD}
 T {dominant pole of the local loop} 660 160 0 0 0.2 0.2 {}
-C {pfet.sym} 900 220 0 0 {name=NSa model=pmos_slvt nfin=32 l=84n}
+C {pfet.sym} 900 220 0 0 {name=NSa model=pmos_slvt nfin=160 l=84n}
 C {lab_pin.sym} 920 190 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 920 250 0 1 {name=l36 lab=sense_mid}
 C {lab_pin.sym} 880 220 0 0 {name=l37 lab=drive}
 C {lab_pin.sym} 920 220 0 1 {name=l38 lab=VDD}
-T {32 long fins, near weak inversion at 13 uA} 960 160 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 220 0 0 {name=NSb model=pmos_slvt nfin=256 l=84n}
+T {160 long fins, near weak inversion at 60 uA} 960 160 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 220 0 0 {name=NSb model=pmos_slvt nfin=1280 l=84n}
 C {lab_pin.sym} 1220 190 0 1 {name=l39 lab=sense_mid}
 C {lab_pin.sym} 1220 250 0 1 {name=l40 lab=degen}
 C {lab_pin.sym} 1180 220 0 0 {name=l41 lab=drive}
 C {lab_pin.sym} 1220 220 0 1 {name=l42 lab=VDD}
-T {256 long fins keep the pair saturated down to 0.2 V} 1260 160 0 0 0.2 0.2 {}
-C {res.sym} 1500 220 0 0 {name=Rdeg value=\{51k*rscale\}}
+T {1280 long fins keep the pair saturated down to 0.2 V} 1260 160 0 0 0.2 0.2 {}
+C {res.sym} 1500 220 0 0 {name=Rdeg value=\{9.1k*rscale\}}
 C {lab_pin.sym} 1500 190 0 1 {name=l43 lab=degen}
 C {lab_pin.sym} 1500 250 0 1 {name=l44 lab=VSS}
-T {51 kOhm gives Kvco near 800 MHz/V at VMID with the mirror ratio of 4} 1560 160 0 0 0.2 0.2 {}
-C {pfet.sym} 0 440 0 0 {name=NCa model=pmos_slvt nfin=32 l=84n}
+T {9.1 kOhm gives Kvco near 400 MHz/V at VMID with the mirror ratio of 4} 1560 160 0 0 0.2 0.2 {}
+C {pfet.sym} 0 440 0 0 {name=NCa model=pmos_slvt nfin=160 l=84n}
 C {lab_pin.sym} 20 410 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 20 470 0 1 {name=l46 lab=copy_mid}
 C {lab_pin.sym} -20 440 0 0 {name=l47 lab=drive}
 C {lab_pin.sym} 20 440 0 1 {name=l48 lab=VDD}
 T {copy of NSa} 60 380 0 0 0.2 0.2 {}
-C {pfet.sym} 300 440 0 0 {name=NCb model=pmos_slvt nfin=256 l=84n}
+C {pfet.sym} 300 440 0 0 {name=NCb model=pmos_slvt nfin=1280 l=84n}
 C {lab_pin.sym} 320 410 0 1 {name=l49 lab=copy_mid}
 C {lab_pin.sym} 320 470 0 1 {name=l50 lab=fold}
 C {lab_pin.sym} 280 440 0 0 {name=l51 lab=drive}
 C {lab_pin.sym} 320 440 0 1 {name=l52 lab=VDD}
 T {copy of NSb} 360 380 0 0 0.2 0.2 {}
-C {nfet.sym} 600 440 0 0 {name=NFt model=nmos_slvt nfin=8 l=21n}
+C {nfet.sym} 600 440 0 0 {name=NFt model=nmos_slvt nfin=40 l=21n}
 C {lab_pin.sym} 620 410 0 1 {name=l53 lab=fold}
 C {lab_pin.sym} 620 470 0 1 {name=l54 lab=fold_mid}
 C {lab_pin.sym} 580 440 0 0 {name=l55 lab=fold}
 C {lab_pin.sym} 620 440 0 1 {name=l56 lab=VSS}
 T {upper device of the fold diode} 660 380 0 0 0.2 0.2 {}
-C {nfet.sym} 900 440 0 0 {name=NFb model=nmos_slvt nfin=2 l=84n}
+C {nfet.sym} 900 440 0 0 {name=NFb model=nmos_slvt nfin=10 l=84n}
 C {lab_pin.sym} 920 410 0 1 {name=l57 lab=fold_mid}
 C {lab_pin.sym} 920 470 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 880 440 0 0 {name=l59 lab=fold}
 C {lab_pin.sym} 920 440 0 1 {name=l60 lab=VSS}
-T {2 long fins at 6 uA each at the top of the window} 960 380 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 440 0 0 {name=NGt model=nmos_slvt nfin=8 l=21n}
+T {10 long fins at 6 uA each at the top of the window} 960 380 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 440 0 0 {name=NGt model=nmos_slvt nfin=40 l=21n}
 C {lab_pin.sym} 1220 410 0 1 {name=l61 lab=ISUM}
 C {lab_pin.sym} 1220 470 0 1 {name=l62 lab=sink_mid}
 C {lab_pin.sym} 1180 440 0 0 {name=l63 lab=fold}
 C {lab_pin.sym} 1220 440 0 1 {name=l64 lab=VSS}
 T {sinks the copy from ISUM} 1260 380 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 440 0 0 {name=NGb model=nmos_slvt nfin=2 l=84n}
+C {nfet.sym} 1500 440 0 0 {name=NGb model=nmos_slvt nfin=10 l=84n}
 C {lab_pin.sym} 1520 410 0 1 {name=l65 lab=sink_mid}
 C {lab_pin.sym} 1520 470 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 1480 440 0 0 {name=l67 lab=fold}
 C {lab_pin.sym} 1520 440 0 1 {name=l68 lab=VSS}
 T {matched to NFb} 1560 380 0 0 0.2 0.2 {}
-C {pfet.sym} 0 660 0 0 {name=NAa model=pmos_slvt nfin=160 l=84n}
+C {pfet.sym} 0 660 0 0 {name=NAa model=pmos_slvt nfin=1440 l=84n}
 C {lab_pin.sym} 20 630 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 20 690 0 1 {name=l70 lab=input_mid}
 C {lab_pin.sym} -20 660 0 0 {name=l71 lab=ISUM}
 C {lab_pin.sym} 20 660 0 1 {name=l72 lab=VDD}
-T {160 long fins carry 130 uA and keep ISUM high enough for the DAC} 60 600 0 0 0.2 0.2 {}
-C {pfet.sym} 300 660 0 0 {name=NAb model=pmos_slvt nfin=320 l=42n}
+T {1440 long fins carry up to 1.4 mA and keep ISUM high enough for the DAC} 60 600 0 0 0.2 0.2 {}
+C {pfet.sym} 300 660 0 0 {name=NAb model=pmos_slvt nfin=2880 l=42n}
 C {lab_pin.sym} 320 630 0 1 {name=l73 lab=input_mid}
 C {lab_pin.sym} 320 690 0 1 {name=l74 lab=ISUM}
 C {lab_pin.sym} 280 660 0 0 {name=l75 lab=ISUM}
 C {lab_pin.sym} 320 660 0 1 {name=l76 lab=VDD}
-T {320 fins at 2x length, upper device of the input diode} 360 600 0 0 0.2 0.2 {}
-C {pfet.sym} 600 660 0 0 {name=NOa model=pmos_slvt nfin=640 l=84n}
+T {2880 fins at 2x length, upper device of the input diode} 360 600 0 0 0.2 0.2 {}
+C {pfet.sym} 600 660 0 0 {name=NOa model=pmos_slvt nfin=5760 l=84n}
 C {lab_pin.sym} 620 630 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 620 690 0 1 {name=l78 lab=output_mid}
 C {lab_pin.sym} 580 660 0 0 {name=l79 lab=ISUM}
 C {lab_pin.sym} 620 660 0 1 {name=l80 lab=VDD}
 T {4x NAa for the mirror ratio of 4} 660 600 0 0 0.2 0.2 {}
-C {pfet.sym} 900 660 0 0 {name=NOb model=pmos_slvt nfin=1280 l=42n}
+C {pfet.sym} 900 660 0 0 {name=NOb model=pmos_slvt nfin=11520 l=42n}
 C {lab_pin.sym} 920 630 0 1 {name=l81 lab=output_mid}
 C {lab_pin.sym} 920 690 0 1 {name=l82 lab=VRING}
 C {lab_pin.sym} 880 660 0 0 {name=l83 lab=ISUM}
@@ -179,4 +179,4 @@ C {lab_pin.sym} 1200 1070 0 1 {name=l109 lab=tail_mid}
 C {lab_pin.sym} 1200 1130 0 1 {name=l110 lab=VSS}
 T {Every current path uses a composite pair (a long rail device under a wide device on the same gate) in place of a cascode, so no cascode bias is needed.} -200 -475 0 0 0.25 0.25 {}
 T {The amplifier holds degen at VCTRL, so Rdeg carries VCTRL/Rdeg. NC copies that current into the fold, which sinks it from ISUM beside the band current.} -200 -450 0 0 0.25 0.25 {}
-T {Above VCTRL 0.5 V at tt (about 0.43 V at ss) the sense pair leaves saturation and the copy runs high, so Kvi rises.} -200 -425 0 0 0.25 0.25 {}
+T {Above VCTRL 0.48 V at tt (about 0.42 V at ss) the sense pair leaves saturation and the copy runs high, so Kvi rises.} -200 -425 0 0 0.25 0.25 {}
