@@ -194,3 +194,30 @@ Open loop at ff without an operating point
    the bias core held by ``.ic`` either. With the bias replaced by ideal current sources in a copy of the
    deck, with the committed cells as with the ones being resized, 446 nodes of the clock generator still went to NaN, so the cause lies outside the bias. The same
    decks without the bias ``.ic`` find their operating point at tt and ss on the first attempt.
+
+Frequency path at 2 mW
+----------------------
+
+Bands short at ss
+   The first-cut bands stopped near 3.93 GHz at ss on code 63. Cause: the DAC's full scale was too small,
+   and 4.4 GHz needed VRING near 0.48 V, at vtoi's compliance at 0.665 V. Fix: 128-fin inverters at 42 nm
+   on 56 fF, so the ring reaches 4.4 GHz at ss with VRING at 0.43 V, and a DAC unit of two IBDAC (four-fin
+   units against a two-fin reference) on a floor of 27 units. ``benches/tuning_tb.sp`` at ss now gives
+   4.478 GHz on code 63 at VCTRL 0.5 V.
+
+No operating point with the larger vtoi
+   With the vtoi mirror nine times its first size (NOb of 11,520 fins), ``benches/vtoi_tb.sp`` found no
+   operating point at tt and ff on the bias of that time. Gmin and source stepping failed and the nodes went
+   to NaN. A mirror of 4.5 times converged in one of the bench's three sweeps at tt and in none at ff. The
+   cause was not found. With the bias that filters its mirror gate through a MOS capacitor, the nine-fold
+   mirror converges at tt, ss and ff, so it was kept. Note that ngspice then warns of a singular matrix at
+   internal nodes of the bias capacitors, which ``banspread.run`` reports as a failure.
+
+Kvi high at the top of the window at ss
+   Kvi is 9.6 % above 1/Rdeg at VCTRL 0.45 V and 53 % above at 0.5 V at ss, against 2.3 % and 6.1 % at tt.
+   Cause: at 0.665 V the sense pair leaves saturation near VCTRL 0.42 V. Not fixed.
+
+Calibration step short at ss
+   The 16-unit calibration cell moves the ring 420 MHz at ss, which is 53.8 counts in 512 reference cycles
+   against the 60 that the gain trim needs (115 counts at tt). Cause: the band step at ss is 29 MHz, half
+   the 61 MHz at tt, because the ring needs 1.4 times the current for 4 GHz there. Not fixed.
