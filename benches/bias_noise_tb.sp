@@ -21,8 +21,8 @@ NVT vi_in vi_in vi_mid 0 nmos_slvt nfin=8 l=21n
 NVB vi_mid vi_in 0 0 nmos_slvt nfin=5 l=84n
 CMID vmid 0 {20p*cscale}
 
-* Source stepping finds the operating point here, since gmin stepping reports singular pivots at the internal
-* nodes of the filter capacitors, which the runner counts as failures.
+* Source stepping finds the operating point here. Gmin stepping reports singular pivots at the internal nodes of
+* the large capacitor devices at tt and ff, which the runner counts as failures, and source stepping still does at tt.
 .option gminsteps=0
 
 * CURRENT PROBES

@@ -172,22 +172,34 @@ Filter capacitor leakage
    farad at tt and 30,000 at ss, an NMOS capacitor with its gate on VDD about 540 at tt and 1,800 at ss, so
    a 10 us time constant would cost about 300 mV and 18 mV at ss (operating points of single devices at each
    corner). The off clamp on pfilt added about 4.9 mV more at ss through 200 kOhm. Fix: the capacitor is an
-   NMOS with its gate on VDD (NCF), NCL leaks a matching current from pfilt to VSS, and the bypass switches
-   carry the power-down clamps, so pfilt and nfilt have no clamp of their own. What crosses Rfp is now 0.19,
-   0.17 and 0.32 mV at tt, ss and ff (operating point of ``benches/bias_noise_tb.sp``).
+   NMOS with its gate on VDD (NCF), NCL leaks a matching current out of pfilt, and the bypass switches carry
+   the power-down clamps, so pfilt and nfilt have no clamp of their own. What crosses Rfp is now 0.16, 0.27
+   and 0.31 mV at tt, ss and ff (operating point of the deck of ``benches/bias_noise_tb.sp``).
+
+Supply rejection lost to the leakage match
+   The first leakage-matching capacitor returned to VSS, so 12 % of the filter capacitance held pfilt to VSS
+   and supply ripple reached the mirror gate. An AC run from VDD into IBDAC at tt gave 2.2 % of IBDAC for 10
+   mV from 100 kHz to 1 GHz, against 0.06 to 0.11 % from 1 to 100 MHz with the first bias. A return node
+   held to VSS by 400 kOhm and tied to VDD by an rvt MOS capacitor restored the rejection, but that
+   capacitor leaked 45 nA into the node, which rested at 18 mV and took microseconds to get back there after
+   PD fell, pulling pfilt through NCL. At tt IBVI did not come back within 1 % in the 6 us after PD fell
+   (``benches/bias_tb.sp``), with or without a switch that cleared the node during the bypass. Fix: NCL
+   returns to leak_return, which Rreturn (100 kOhm) holds within 1 mV of VSS, Creturn (10 pF, which does not
+   leak) ties to VDD above about 120 kHz, and NLR clears during the bypass. IBDAC now moves 0.28, 0.03 and
+   0.09 % for 10 mV at 1, 10 and 100 MHz, and 1.7 % at 100 kHz, where the loop takes out most of it.
 
 Slow restart with the bypass on the core
    With 40 pF and 100 kOhm, the bypass hung the capacitor on pgate while the core restarted, so the core's
    own 10 uA slewed it and IBVI took 4.5 us after PD fell to come within 1 % (``benches/bias_tb.sp`` at tt).
    Fix: 20 pF and 480 kOhm, which keep the corner near 16 kHz and halve the charge. IBVI is now within 1 %
-   1.25 to 1.33 us after PD falls at tt, ss and ff.
+   1.26, 1.21 and 1.36 us after PD falls at tt, ss and ff.
 
 Singular pivots in the operating point
-   The bias never reaches its operating point by plain Newton (the old one at tt, the new one at every
-   corner). Gmin stepping finds it, but on the large capacitor devices ngspice reports singular pivots at
-   their internal nodes (``#t``, ``#di``), and ``banspread.run`` counts that warning as a failure.
-   Workaround: the noise bench finds its operating point by source stepping, which passes at tt and ss. At
-   ff the warning remains, although the figures agree with those of gmin stepping.
+   The first bias found its operating point at tt only by gmin stepping. With the large capacitor devices,
+   gmin stepping and source stepping both report singular pivots at their internal nodes (``#t``, ``#di``)
+   at some corners, and ``banspread.run`` counts that warning as a failure. The noise bench uses source
+   stepping, which passes at ss and ff. At tt the warning remains, although the operating point agrees with
+   that of gmin stepping to 0.01 %.
 
 Open loop at ff without an operating point
    The open-loop band deck at code 32 found no operating point at ff without the bias ``.ic``, and none with
