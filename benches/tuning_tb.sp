@@ -320,7 +320,7 @@ print cal_step_mhz cal_counts_512 f_lowest_ghz f_highest_ghz covers_3g6_to_4g4 v
 * Each point is a run of its own from its own operating point, because ISUM settles slowly after a code step.
 * The vectors are made in the constants plot, so that they outlive the runs.
 setplot const
-let edge_codes = vector(8)
+let edge_codes = vector(8)*0
 let edge_volts = vector(8)
 let edge_freq = vector(8)
 let edge_codes[2] = 31
@@ -334,7 +334,7 @@ while s < 8
   let edge_volts[s] = 0.2 + 0.3*(s - 2*floor(s/2))
   let s = s + 1
 end
-alterparam tstop = 5.5n
+alterparam tstop = 6.5n
 alterparam k8 = 0
 let s = 0
 while s < 8
@@ -364,6 +364,8 @@ while s < 8
   meas tran tb when v(p0)=$&vh rise=5 td=4.0n
   let edge_freq[s] = 4/(tb - ta)
   let f = edge_freq[s]*1e-9
+  let c = edge_codes[s]
+  let v = edge_volts[s]
   echo "edge code = $&c   vctrl = $&v   f_ghz = $&f"
   let s = s + 1
 end

@@ -226,8 +226,9 @@ No operating point with the larger vtoi
    internal nodes of the bias capacitors, which ``banspread.run`` reports as a failure.
 
 Kvi high at the top of the window at ss
-   Kvi is 9.6 % above 1/Rdeg at VCTRL 0.45 V and 53 % above at 0.5 V at ss, against 2.3 % and 6.1 % at tt.
-   Cause: at 0.665 V the sense pair leaves saturation near VCTRL 0.42 V. Not fixed.
+   Kvi is 12 % above 1/Rdeg at VCTRL 0.45 V and 79 % above at 0.5 V at ss, against 2.3 % and 6.1 % at tt
+   and 1.6 % and 2.4 % at ff (``benches/vtoi_tb.sp``). Cause: at 0.665 V the sense pair leaves saturation
+   near VCTRL 0.42 V. Not fixed.
 
 Calibration step short at ss
    The 16-unit calibration cell moves the ring 420 MHz at ss, which is 53.8 counts in 512 reference cycles
