@@ -295,3 +295,75 @@ Whole loop at ff without operating point
    operating point stops with a time step too small. Without KLU, without the bias core held, with a
    10 GOhm shunt and with the pfd given its rest state as ``.nodeset`` it failed the same way. Not fixed.
    The dynamic nodes of div16 and phase_mux, which still have no keepers, are the first suspects.
+
+Bias
+----
+
+Filter capacitor leakage
+   A MOS capacitor on the IBDAC and IBVI mirror gate leaks through the filter resistor and moves the output
+   current by the leakage times the resistor. At the bias of pfilt a PMOS capacitor leaks about 12,700 A a
+   farad at tt and 30,000 at ss, an NMOS capacitor with its gate on VDD about 540 at tt and 1,800 at ss, so
+   a 10 us time constant would cost about 300 mV and 18 mV at ss (operating points of single devices at each
+   corner). The off clamp on pfilt added about 4.9 mV more at ss through 200 kOhm. Fix: the capacitor is an
+   NMOS with its gate on VDD (NCF), NCL leaks a matching current out of pfilt, and the bypass switches carry
+   the power-down clamps, so pfilt and nfilt have no clamp of their own. What crosses Rfp is now 0.16, 0.27
+   and 0.31 mV at tt, ss and ff (operating point of the deck of ``benches/bias_noise_tb.sp``).
+
+Supply rejection lost to the leakage match
+   The first leakage-matching capacitor returned to VSS, so 12 % of the filter capacitance held pfilt to VSS
+   and supply ripple reached the mirror gate. An AC run from VDD into IBDAC at tt gave 2.2 % of IBDAC for 10
+   mV from 100 kHz to 1 GHz, against 0.06 to 0.11 % from 1 to 100 MHz with the first bias. A return node
+   held to VSS by 400 kOhm and tied to VDD by an rvt MOS capacitor restored the rejection, but that
+   capacitor leaked 45 nA into the node, which rested at 18 mV and took microseconds to get back there after
+   PD fell, pulling pfilt through NCL. At tt IBVI did not come back within 1 % in the 6 us after PD fell
+   (``benches/bias_tb.sp``), with or without a switch that cleared the node during the bypass. Fix: NCL
+   returns to leak_return, which Rreturn (100 kOhm) holds within 1 mV of VSS, Creturn (10 pF, which does not
+   leak) ties to VDD above about 120 kHz, and NLR clears during the bypass. IBDAC now moves 0.28, 0.03 and
+   0.09 % for 10 mV at 1, 10 and 100 MHz, and 1.7 % at 100 kHz, where the loop takes out most of it.
+
+Slow restart with the bypass on the core
+   With 40 pF and 100 kOhm, the bypass hung the capacitor on pgate while the core restarted, so the core's
+   own 10 uA slewed it and IBVI took 4.5 us after PD fell to come within 1 % (``benches/bias_tb.sp`` at tt).
+   Fix: 20 pF and 480 kOhm, which keep the corner near 16 kHz and halve the charge. IBVI is now within 1 %
+   1.26, 1.21 and 1.36 us after PD falls at tt, ss and ff.
+
+Singular pivots in the operating point
+   The first bias found its operating point at tt only by gmin stepping. With the large capacitor devices,
+   gmin stepping and source stepping both report singular pivots at their internal nodes (``#t``, ``#di``)
+   at some corners, and ``banspread.run`` counts that warning as a failure. The noise bench uses source
+   stepping, which passes at ss and ff. At tt the warning remains, although the operating point agrees with
+   that of gmin stepping to 0.01 %.
+
+Open loop at ff without an operating point
+   The open-loop band deck at code 32 found no operating point at ff without the bias ``.ic``, and none with
+   the bias core held by ``.ic`` either. With the bias replaced by ideal current sources in a copy of the
+   deck, with the committed cells as with the ones being resized, 446 nodes of the clock generator still went to NaN, so the cause lies outside the bias. The same
+   decks without the bias ``.ic`` find their operating point at tt and ss on the first attempt.
+
+Frequency path at 2 mW
+----------------------
+
+Bands short at ss
+   The first-cut bands stopped near 3.93 GHz at ss on code 63. Cause: the DAC's full scale was too small,
+   and 4.4 GHz needed VRING near 0.48 V, at vtoi's compliance at 0.665 V. Fix: 128-fin inverters at 42 nm
+   on 56 fF, so the ring reaches 4.4 GHz at ss with VRING at 0.43 V, and a DAC unit of two IBDAC (four-fin
+   units against a two-fin reference) on a floor of 27 units. ``benches/tuning_tb.sp`` at ss now gives
+   4.478 GHz on code 63 at VCTRL 0.5 V.
+
+No operating point with the larger vtoi
+   With the vtoi mirror nine times its first size (NOb of 11,520 fins), ``benches/vtoi_tb.sp`` found no
+   operating point at tt and ff on the bias of that time. Gmin and source stepping failed and the nodes went
+   to NaN. A mirror of 4.5 times converged in one of the bench's three sweeps at tt and in none at ff. The
+   cause was not found. With the bias that filters its mirror gate through a MOS capacitor, the nine-fold
+   mirror converges at tt, ss and ff, so it was kept. Note that ngspice then warns of a singular matrix at
+   internal nodes of the bias capacitors, which ``banspread.run`` reports as a failure.
+
+Kvi high at the top of the window at ss
+   Kvi is 12 % above 1/Rdeg at VCTRL 0.45 V and 79 % above at 0.5 V at ss, against 2.3 % and 6.1 % at tt
+   and 1.6 % and 2.4 % at ff (``benches/vtoi_tb.sp``). Cause: at 0.665 V the sense pair leaves saturation
+   near VCTRL 0.42 V. Not fixed.
+
+Calibration step short at ss
+   The 16-unit calibration cell moves the ring 420 MHz at ss, which is 53.8 counts in 512 reference cycles
+   against the 60 that the gain trim needs (115 counts at tt). Cause: the band step at ss is 29 MHz, half
+   the 61 MHz at tt, because the ring needs 1.4 times the current for 4 GHz there. Not fixed.
