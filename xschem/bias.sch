@@ -108,33 +108,11 @@ T {power-down clamp, minimum size} 960 380 0 0 0.2 0.2 {}
 C {res.sym} 1200 440 0 0 {name=Rfp value=\{480k*rscale\}}
 C {lab_pin.sym} 1200 410 0 1 {name=l63 lab=pgate}
 C {lab_pin.sym} 1200 470 0 1 {name=l64 lab=pfilt}
-T {with NCF, a corner near 16 kHz at tt} 1260 380 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 440 0 0 {name=NCF model=nmos_slvt nfin=17000 l=1u}
-C {lab_pin.sym} 1520 410 0 1 {name=l65 lab=pfilt}
-C {lab_pin.sym} 1520 470 0 1 {name=l66 lab=pfilt}
-C {lab_pin.sym} 1480 440 0 0 {name=l67 lab=VDD}
-C {lab_pin.sym} 1520 440 0 1 {name=l68 lab=VSS}
-T {about 20 pF in inversion at tt, gate on VDD so pfilt follows the supply} 1560 380 0 0 0.2 0.2 {}
-C {nfet.sym} 0 660 0 0 {name=NCL model=nmos_slvt nfin=1500 l=1u}
-C {lab_pin.sym} 20 630 0 1 {name=l69 lab=leak_return}
-C {lab_pin.sym} 20 690 0 1 {name=l70 lab=leak_return}
-C {lab_pin.sym} -20 660 0 0 {name=l71 lab=pfilt}
-C {lab_pin.sym} 20 660 0 1 {name=l72 lab=VSS}
-T {leaks out about what NCF leaks in at tt} 60 600 0 0 0.2 0.2 {}
-C {res.sym} 300 660 0 0 {name=Rreturn value=\{100k*rscale\}}
-C {lab_pin.sym} 300 630 0 1 {name=l73 lab=leak_return}
-C {lab_pin.sym} 300 690 0 1 {name=l74 lab=VSS}
-T {with Creturn and NCL, leak_return follows VDD above about 120 kHz} 360 600 0 0 0.2 0.2 {}
-C {cap.sym} 600 660 0 0 {name=Creturn value=\{10p*cscale\}}
-C {lab_pin.sym} 600 630 0 1 {name=l75 lab=leak_return}
-C {lab_pin.sym} 600 690 0 1 {name=l76 lab=VDD}
-T {carries no leakage, so leak_return rests within a few mV of VSS} 660 600 0 0 0.2 0.2 {}
-C {nfet.sym} 900 660 0 0 {name=NLR model=nmos_slvt nfin=2 l=21n}
-C {lab_pin.sym} 920 630 0 1 {name=l77 lab=leak_return}
-C {lab_pin.sym} 920 690 0 1 {name=l78 lab=VSS}
-C {lab_pin.sym} 880 660 0 0 {name=l79 lab=bypass}
-C {lab_pin.sym} 920 660 0 1 {name=l80 lab=VSS}
-T {clears leak_return while the bypass is on} 960 600 0 0 0.2 0.2 {}
+T {with Cfp, a corner near 16 kHz at tt} 1260 380 0 0 0.2 0.2 {}
+C {cap.sym} 1500 440 0 0 {name=Cfp value=\{20p*cscale\}}
+C {lab_pin.sym} 1500 410 0 1 {name=l65 lab=pfilt}
+C {lab_pin.sym} 1500 470 0 1 {name=l66 lab=VDD}
+T {to VDD, so pfilt follows the supply and IBDAC and IBVI do not} 1560 380 0 0 0.2 0.2 {}
 C {res.sym} 1200 660 0 0 {name=Rfn value=\{560k*rscale\}}
 C {lab_pin.sym} 1200 630 0 1 {name=l81 lab=ngate}
 C {lab_pin.sym} 1200 690 0 1 {name=l82 lab=nfilt}
@@ -160,12 +138,10 @@ C {lab_pin.sym} 620 910 0 1 {name=l94 lab=VDD}
 C {lab_pin.sym} 580 880 0 0 {name=l95 lab=pgate}
 C {lab_pin.sym} 620 880 0 1 {name=l96 lab=VDD}
 T {long device, a fraction of a microampere once the core runs} 660 820 0 0 0.2 0.2 {}
-C {nfet.sym} 900 880 0 0 {name=NTC model=nmos_slvt nfin=2200 l=1u}
-C {lab_pin.sym} 920 850 0 1 {name=l97 lab=VSS}
-C {lab_pin.sym} 920 910 0 1 {name=l98 lab=VSS}
-C {lab_pin.sym} 880 880 0 0 {name=l99 lab=settle}
-C {lab_pin.sym} 920 880 0 1 {name=l100 lab=VSS}
-T {about 2.5 pF, holds the bypass about 1.5 us after the core starts} 960 820 0 0 0.2 0.2 {}
+C {cap.sym} 900 880 0 0 {name=Ctimer value=\{2.5p*cscale\}}
+C {lab_pin.sym} 900 850 0 1 {name=l97 lab=settle}
+C {lab_pin.sym} 900 910 0 1 {name=l98 lab=VSS}
+T {holds the bypass about 1.5 us after the core starts} 960 820 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 880 0 0 {name=NTR model=nmos_slvt nfin=1 l=21n}
 C {lab_pin.sym} 1220 850 0 1 {name=l101 lab=settle}
 C {lab_pin.sym} 1220 910 0 1 {name=l102 lab=VSS}
@@ -266,9 +242,6 @@ C {lab_pin.sym} 1500 1570 0 1 {name=l164 lab=VSS}
 C {cap.sym} 0 1760 0 0 {name=Cw_kick value=\{cwire\}}
 C {lab_pin.sym} 0 1730 0 1 {name=l165 lab=kick}
 C {lab_pin.sym} 0 1790 0 1 {name=l166 lab=VSS}
-C {cap.sym} 300 1760 0 0 {name=Cw_leak_return value=\{cwire\}}
-C {lab_pin.sym} 300 1730 0 1 {name=l167 lab=leak_return}
-C {lab_pin.sym} 300 1790 0 1 {name=l168 lab=VSS}
 C {cap.sym} 600 1760 0 0 {name=Cw_nfilt value=\{cwire\}}
 C {lab_pin.sym} 600 1730 0 1 {name=l169 lab=nfilt}
 C {lab_pin.sym} 600 1790 0 1 {name=l170 lab=VSS}
@@ -305,5 +278,5 @@ C {lab_pin.sym} 0 2230 0 1 {name=l190 lab=VSS}
 T {Beta multiplier in weak inversion, so I = n kT/q ln(8) / Rbeta (10 uA at tt). Every output copies its rail line through an RC filter.} -200 -525 0 0 0.25 0.25 {}
 T {The multiplier also rests at zero current. A weak pull-up raises start in that state and NK2 pulls pgate down until ngate carries current.} -200 -500 0 0 0.25 0.25 {}
 T {NK3 opens the kick path in power-down, so the clamps never fight the kick.} -200 -475 0 0 0.25 0.25 {}
-T {Gate leakage of NCF flows through Rfp and would shift IBDAC and IBVI by the leakage times Rfp. NCL draws a matching leakage out of pfilt. Its channel returns to leak_return, which Rreturn holds near VSS and Creturn ties to VDD at the ripple frequencies, so pfilt keeps following VDD. NLR clears leak_return during the bypass, because the step on pfilt after PD falls would otherwise couple back through NCL for microseconds. A PMOS capacitor would leak about twenty times more a farad.} -200 -450 0 0 0.25 0.25 {}
+T {Cfp returns to VDD and Cfn to VSS, the rail that each mirror gate follows, so supply ripple above the filter corner leaves the mirror currents alone. Both are plain capacitors, so no leakage crosses the filter resistors.} -200 -450 0 0 0.25 0.25 {}
 T {NTS charges settle once the core carries current. Until settle crosses the inverter threshold, NBP and NBN short Rfp and Rfn, so the filter capacitors follow the core after PD falls. In power-down they also carry the clamps to pfilt and nfilt, which have no clamp of their own because its leakage would cross the filter resistor.} -200 -425 0 0 0.25 0.25 {}
