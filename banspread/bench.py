@@ -263,7 +263,7 @@ def node_voltages(path):
 
 RESTING_LOCK = threading.RLock()
 RESTING = {}  # node voltages of this process's own rest runs, by bench folder and block
-BIAS_CORE = ("ngate_mid", "ngate", "pgate", "beta_source", "p1_mid", "p2_mid", "pull_1", "pull_2", "pull_3", "start", "kick", "pdb")
+BIAS_CORE = ("ngate_mid", "ngate", "pgate", "beta_source", "p1_mid", "p2_mid", "start", "kick", "pdb")
 
 
 def rest_run(setting, name, body, analysis="op"):

@@ -14,16 +14,13 @@ XB vdd 0 pd ibcp ibdac ibvi vmid bias
 VSCP vdd cp_diode 0
 NCP ibcp ibcp cp_diode cp_diode pmos_slvt nfin=4 l=42n
 VSDAC ibdac dac_in 0
-NDT dac_in dac_in dac_mid 0 nmos_slvt nfin=1 l=21n
-NDB dac_mid dac_in 0 0 nmos_lvt nfin=2 l=210n
+NDT dac_in dac_in dac_mid 0 nmos_slvt nfin=4 l=21n
+NDB dac_mid dac_in 0 0 nmos_slvt nfin=8 l=210n
 VSVI ibvi vi_in 0
 NVT vi_in vi_in vi_mid 0 nmos_slvt nfin=8 l=21n
 NVB vi_mid vi_in 0 0 nmos_slvt nfin=5 l=84n
 CMID vmid 0 {20p*cscale}
 
-* Source stepping finds the operating point here. Gmin stepping reports singular pivots at the internal nodes of
-* the large capacitor devices at tt and ff, which the runner counts as failures, and source stepping still does at tt.
-.option gminsteps=0
 
 * CURRENT PROBES
 * Each probe reads the current through a zero-volt source as 1 V per ampere on a node that nothing else loads.
@@ -37,6 +34,27 @@ op
 let ibdac_ua = i(vsdac)*1e6
 let ibvi_ua = i(vsvi)*1e6
 print ibdac_ua ibvi_ua
+
+* SUPPLY REJECTION
+* Percent of each current for 10 mV on VDD.
+ac dec 10 100k 1g
+let dac_pct = mag(i(vsdac))*0.01/op1.ibdac_ua*1e8
+let vi_pct = mag(i(vsvi))*0.01/op1.ibvi_ua*1e8
+let ibdac_100k_pct = dac_pct[0]
+let ibdac_1m_pct = dac_pct[10]
+let ibdac_10m_pct = dac_pct[20]
+let ibdac_50m_pct = dac_pct[27]
+let ibdac_1g_pct = dac_pct[40]
+let ibdac_worst_pct = vecmax(dac_pct)
+let ibvi_100k_pct = vi_pct[0]
+let ibvi_1m_pct = vi_pct[10]
+let ibvi_10m_pct = vi_pct[20]
+let ibvi_50m_pct = vi_pct[27]
+let ibvi_1g_pct = vi_pct[40]
+let ibvi_worst_pct = vecmax(vi_pct)
+print ibdac_100k_pct ibdac_1m_pct ibdac_10m_pct ibdac_50m_pct ibdac_1g_pct ibdac_worst_pct
+print ibvi_100k_pct ibvi_1m_pct ibvi_10m_pct ibvi_50m_pct ibvi_1g_pct ibvi_worst_pct
+setplot op1
 
 * IBDAC NOISE
 noise v(dac_probe) vdd dec 10 100k 100meg

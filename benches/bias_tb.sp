@@ -17,8 +17,8 @@ XB vdd 0 pd ibcp ibdac ibvi vmid bias
 VSCP vdd cp_diode 0
 NCP ibcp ibcp cp_diode cp_diode pmos_slvt nfin=4 l=42n
 VSDAC ibdac dac_in 0
-NDT dac_in dac_in dac_mid 0 nmos_slvt nfin=1 l=21n
-NDB dac_mid dac_in 0 0 nmos_lvt nfin=2 l=210n
+NDT dac_in dac_in dac_mid 0 nmos_slvt nfin=4 l=21n
+NDB dac_mid dac_in 0 0 nmos_slvt nfin=8 l=210n
 VSVI ibvi vi_in 0
 NVT vi_in vi_in vi_mid 0 nmos_slvt nfin=8 l=21n
 NVB vi_mid vi_in 0 0 nmos_slvt nfin=5 l=84n

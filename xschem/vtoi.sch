@@ -126,18 +126,6 @@ C {lab_pin.sym} 320 690 0 1 {name=l74 lab=ISUM}
 C {lab_pin.sym} 280 660 0 0 {name=l75 lab=ISUM}
 C {lab_pin.sym} 320 660 0 1 {name=l76 lab=VDD}
 T {2880 fins at 2x length, upper device of the input diode} 360 600 0 0 0.2 0.2 {}
-C {pfet.sym} 600 660 0 0 {name=NOa model=pmos_slvt nfin=5760 l=84n}
-C {lab_pin.sym} 620 630 0 1 {name=l77 lab=VDD}
-C {lab_pin.sym} 620 690 0 1 {name=l78 lab=output_mid}
-C {lab_pin.sym} 580 660 0 0 {name=l79 lab=ISUM}
-C {lab_pin.sym} 620 660 0 1 {name=l80 lab=VDD}
-T {4x NAa for the mirror ratio of 4} 660 600 0 0 0.2 0.2 {}
-C {pfet.sym} 900 660 0 0 {name=NOb model=pmos_slvt nfin=11520 l=42n}
-C {lab_pin.sym} 920 630 0 1 {name=l81 lab=output_mid}
-C {lab_pin.sym} 920 690 0 1 {name=l82 lab=VRING}
-C {lab_pin.sym} 880 660 0 0 {name=l83 lab=ISUM}
-C {lab_pin.sym} 920 660 0 1 {name=l84 lab=VDD}
-T {4x NAb} 960 600 0 0 0.2 0.2 {}
 C {cap.sym} 1200 660 0 0 {name=Cw_bias_mid value=\{cwire\}}
 C {lab_pin.sym} 1200 630 0 1 {name=l85 lab=bias_mid}
 C {lab_pin.sym} 1200 690 0 1 {name=l86 lab=VSS}
@@ -177,6 +165,55 @@ C {lab_pin.sym} 900 1130 0 1 {name=l108 lab=VSS}
 C {cap.sym} 1200 1100 0 0 {name=Cw_tail_mid value=\{cwire\}}
 C {lab_pin.sym} 1200 1070 0 1 {name=l109 lab=tail_mid}
 C {lab_pin.sym} 1200 1130 0 1 {name=l110 lab=VSS}
+C {pfet.sym} 0 1340 0 0 {name=NOa1 model=pmos_slvt nfin=1440 l=84n}
+C {lab_pin.sym} 20 1310 0 1 {name=l300 lab=VDD}
+C {lab_pin.sym} 20 1370 0 1 {name=l301 lab=output_mid}
+C {lab_pin.sym} -20 1340 0 0 {name=l302 lab=ISUM}
+C {lab_pin.sym} 20 1340 0 1 {name=l303 lab=VDD}
+T {a quarter of 4x NAa} 60 1280 0 0 0.2 0.2 {}
+C {pfet.sym} 300 1340 0 0 {name=NOa2 model=pmos_slvt nfin=1440 l=84n}
+C {lab_pin.sym} 320 1310 0 1 {name=l304 lab=VDD}
+C {lab_pin.sym} 320 1370 0 1 {name=l305 lab=output_mid}
+C {lab_pin.sym} 280 1340 0 0 {name=l306 lab=ISUM}
+C {lab_pin.sym} 320 1340 0 1 {name=l307 lab=VDD}
+T {a quarter of 4x NAa} 360 1280 0 0 0.2 0.2 {}
+C {pfet.sym} 600 1340 0 0 {name=NOa3 model=pmos_slvt nfin=1440 l=84n}
+C {lab_pin.sym} 620 1310 0 1 {name=l308 lab=VDD}
+C {lab_pin.sym} 620 1370 0 1 {name=l309 lab=output_mid}
+C {lab_pin.sym} 580 1340 0 0 {name=l310 lab=ISUM}
+C {lab_pin.sym} 620 1340 0 1 {name=l311 lab=VDD}
+T {a quarter of 4x NAa} 660 1280 0 0 0.2 0.2 {}
+C {pfet.sym} 900 1340 0 0 {name=NOa4 model=pmos_slvt nfin=1440 l=84n}
+C {lab_pin.sym} 920 1310 0 1 {name=l312 lab=VDD}
+C {lab_pin.sym} 920 1370 0 1 {name=l313 lab=output_mid}
+C {lab_pin.sym} 880 1340 0 0 {name=l314 lab=ISUM}
+C {lab_pin.sym} 920 1340 0 1 {name=l315 lab=VDD}
+T {a quarter of 4x NAa} 960 1280 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1560 0 0 {name=NOb1 model=pmos_slvt nfin=2880 l=42n}
+C {lab_pin.sym} 20 1530 0 1 {name=l316 lab=output_mid}
+C {lab_pin.sym} 20 1590 0 1 {name=l317 lab=VRING}
+C {lab_pin.sym} -20 1560 0 0 {name=l318 lab=ISUM}
+C {lab_pin.sym} 20 1560 0 1 {name=l319 lab=VDD}
+T {a quarter of 4x NAb} 60 1500 0 0 0.2 0.2 {}
+C {pfet.sym} 300 1560 0 0 {name=NOb2 model=pmos_slvt nfin=2880 l=42n}
+C {lab_pin.sym} 320 1530 0 1 {name=l320 lab=output_mid}
+C {lab_pin.sym} 320 1590 0 1 {name=l321 lab=VRING}
+C {lab_pin.sym} 280 1560 0 0 {name=l322 lab=ISUM}
+C {lab_pin.sym} 320 1560 0 1 {name=l323 lab=VDD}
+T {a quarter of 4x NAb} 360 1500 0 0 0.2 0.2 {}
+C {pfet.sym} 600 1560 0 0 {name=NOb3 model=pmos_slvt nfin=2880 l=42n}
+C {lab_pin.sym} 620 1530 0 1 {name=l324 lab=output_mid}
+C {lab_pin.sym} 620 1590 0 1 {name=l325 lab=VRING}
+C {lab_pin.sym} 580 1560 0 0 {name=l326 lab=ISUM}
+C {lab_pin.sym} 620 1560 0 1 {name=l327 lab=VDD}
+T {a quarter of 4x NAb} 660 1500 0 0 0.2 0.2 {}
+C {pfet.sym} 900 1560 0 0 {name=NOb4 model=pmos_slvt nfin=2880 l=42n}
+C {lab_pin.sym} 920 1530 0 1 {name=l328 lab=output_mid}
+C {lab_pin.sym} 920 1590 0 1 {name=l329 lab=VRING}
+C {lab_pin.sym} 880 1560 0 0 {name=l330 lab=ISUM}
+C {lab_pin.sym} 920 1560 0 1 {name=l331 lab=VDD}
+T {a quarter of 4x NAb} 960 1500 0 0 0.2 0.2 {}
 T {Every current path uses a composite pair (a long rail device under a wide device on the same gate) in place of a cascode, so no cascode bias is needed.} -200 -475 0 0 0.25 0.25 {}
+T {The output is four quarter devices in parallel, because ngspice sent Newton to NaN on one device of 11,520 fins.} -200 -400 0 0 0.25 0.25 {}
 T {The amplifier holds degen at VCTRL, so Rdeg carries VCTRL/Rdeg. NC copies that current into the fold, which sinks it from ISUM beside the band current.} -200 -450 0 0 0.25 0.25 {}
 T {Above VCTRL 0.48 V at tt (about 0.42 V at ss) the sense pair leaves saturation and the copy runs high, so Kvi rises.} -200 -425 0 0 0.25 0.25 {}
