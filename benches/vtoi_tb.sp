@@ -3,9 +3,13 @@
 .include ../build/netlist/cells.spice
 
 * Rdeg of vtoi, for the gain normalised to 1/Rdeg
-.param rdeg=9.1k
+.param rdeg=4.55k
 .param vctrl=0.35
 .param itest=0
+
+* The off DAC cells leave nodes with no DC path, which went singular at ss, so every node gets 100 GOhm as in the
+* generated decks.
+.option rshunt=1e11
 
 * SUPPLY AND LOGIC
 VDD vdd 0 {vdd}

@@ -62,53 +62,53 @@ C {cap.sym} 600 220 0 0 {name=CG value=\{200f*cscale\}}
 C {lab_pin.sym} 600 190 0 1 {name=l33 lab=drive}
 C {lab_pin.sym} 600 250 0 1 {name=l34 lab=VDD}
 T {dominant pole of the local loop} 660 160 0 0 0.2 0.2 {}
-C {pfet.sym} 900 220 0 0 {name=NSa model=pmos_slvt nfin=160 l=84n}
+C {pfet.sym} 900 220 0 0 {name=NSa model=pmos_slvt nfin=320 l=84n}
 C {lab_pin.sym} 920 190 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 920 250 0 1 {name=l36 lab=sense_mid}
 C {lab_pin.sym} 880 220 0 0 {name=l37 lab=drive}
 C {lab_pin.sym} 920 220 0 1 {name=l38 lab=VDD}
-T {160 long fins, near weak inversion at 60 uA} 960 160 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 220 0 0 {name=NSb model=pmos_slvt nfin=1280 l=84n}
+T {320 long fins, near weak inversion at 120 uA} 960 160 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 220 0 0 {name=NSb model=pmos_slvt nfin=2560 l=84n}
 C {lab_pin.sym} 1220 190 0 1 {name=l39 lab=sense_mid}
 C {lab_pin.sym} 1220 250 0 1 {name=l40 lab=degen}
 C {lab_pin.sym} 1180 220 0 0 {name=l41 lab=drive}
 C {lab_pin.sym} 1220 220 0 1 {name=l42 lab=VDD}
-T {1280 long fins keep the pair saturated down to 0.2 V} 1260 160 0 0 0.2 0.2 {}
-C {res.sym} 1500 220 0 0 {name=Rdeg value=\{9.1k*rscale\}}
+T {2560 long fins keep the pair saturated down to 0.2 V} 1260 160 0 0 0.2 0.2 {}
+C {res.sym} 1500 220 0 0 {name=Rdeg value=\{4.55k*rscale\}}
 C {lab_pin.sym} 1500 190 0 1 {name=l43 lab=degen}
 C {lab_pin.sym} 1500 250 0 1 {name=l44 lab=VSS}
-T {9.1 kOhm gives Kvco near 400 MHz/V at VMID with the mirror ratio of 4} 1560 160 0 0 0.2 0.2 {}
-C {pfet.sym} 0 440 0 0 {name=NCa model=pmos_slvt nfin=160 l=84n}
+T {4.55 kOhm gives Kvco near 800 MHz/V at VMID with the mirror ratio of 4} 1560 160 0 0 0.2 0.2 {}
+C {pfet.sym} 0 440 0 0 {name=NCa model=pmos_slvt nfin=320 l=84n}
 C {lab_pin.sym} 20 410 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 20 470 0 1 {name=l46 lab=copy_mid}
 C {lab_pin.sym} -20 440 0 0 {name=l47 lab=drive}
 C {lab_pin.sym} 20 440 0 1 {name=l48 lab=VDD}
 T {copy of NSa} 60 380 0 0 0.2 0.2 {}
-C {pfet.sym} 300 440 0 0 {name=NCb model=pmos_slvt nfin=1280 l=84n}
+C {pfet.sym} 300 440 0 0 {name=NCb model=pmos_slvt nfin=2560 l=84n}
 C {lab_pin.sym} 320 410 0 1 {name=l49 lab=copy_mid}
 C {lab_pin.sym} 320 470 0 1 {name=l50 lab=fold}
 C {lab_pin.sym} 280 440 0 0 {name=l51 lab=drive}
 C {lab_pin.sym} 320 440 0 1 {name=l52 lab=VDD}
 T {copy of NSb} 360 380 0 0 0.2 0.2 {}
-C {nfet.sym} 600 440 0 0 {name=NFt model=nmos_slvt nfin=40 l=21n}
+C {nfet.sym} 600 440 0 0 {name=NFt model=nmos_slvt nfin=80 l=21n}
 C {lab_pin.sym} 620 410 0 1 {name=l53 lab=fold}
 C {lab_pin.sym} 620 470 0 1 {name=l54 lab=fold_mid}
 C {lab_pin.sym} 580 440 0 0 {name=l55 lab=fold}
 C {lab_pin.sym} 620 440 0 1 {name=l56 lab=VSS}
 T {upper device of the fold diode} 660 380 0 0 0.2 0.2 {}
-C {nfet.sym} 900 440 0 0 {name=NFb model=nmos_slvt nfin=10 l=84n}
+C {nfet.sym} 900 440 0 0 {name=NFb model=nmos_slvt nfin=20 l=84n}
 C {lab_pin.sym} 920 410 0 1 {name=l57 lab=fold_mid}
 C {lab_pin.sym} 920 470 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 880 440 0 0 {name=l59 lab=fold}
 C {lab_pin.sym} 920 440 0 1 {name=l60 lab=VSS}
-T {10 long fins at 6 uA each at the top of the window} 960 380 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 440 0 0 {name=NGt model=nmos_slvt nfin=40 l=21n}
+T {20 long fins at 6 uA each at the top of the window} 960 380 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 440 0 0 {name=NGt model=nmos_slvt nfin=80 l=21n}
 C {lab_pin.sym} 1220 410 0 1 {name=l61 lab=ISUM}
 C {lab_pin.sym} 1220 470 0 1 {name=l62 lab=sink_mid}
 C {lab_pin.sym} 1180 440 0 0 {name=l63 lab=fold}
 C {lab_pin.sym} 1220 440 0 1 {name=l64 lab=VSS}
 T {sinks the copy from ISUM} 1260 380 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 440 0 0 {name=NGb model=nmos_slvt nfin=10 l=84n}
+C {nfet.sym} 1500 440 0 0 {name=NGb model=nmos_slvt nfin=20 l=84n}
 C {lab_pin.sym} 1520 410 0 1 {name=l65 lab=sink_mid}
 C {lab_pin.sym} 1520 470 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 1480 440 0 0 {name=l67 lab=fold}
