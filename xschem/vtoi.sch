@@ -68,12 +68,12 @@ C {lab_pin.sym} 920 250 0 1 {name=l36 lab=sense_mid}
 C {lab_pin.sym} 880 220 0 0 {name=l37 lab=drive}
 C {lab_pin.sym} 920 220 0 1 {name=l38 lab=VDD}
 T {320 long fins, near weak inversion at 120 uA} 960 160 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 220 0 0 {name=NSb model=pmos_slvt nfin=2560 l=84n}
+C {pfet.sym} 1200 220 0 0 {name=NSb1 model=pmos_slvt nfin=1280 l=84n}
 C {lab_pin.sym} 1220 190 0 1 {name=l39 lab=sense_mid}
 C {lab_pin.sym} 1220 250 0 1 {name=l40 lab=degen}
 C {lab_pin.sym} 1180 220 0 0 {name=l41 lab=drive}
 C {lab_pin.sym} 1220 220 0 1 {name=l42 lab=VDD}
-T {2560 long fins keep the pair saturated down to 0.2 V} 1260 160 0 0 0.2 0.2 {}
+T {one of two halves of 2560 long fins, which keep the pair saturated down to 0.2 V} 1260 160 0 0 0.2 0.2 {}
 C {res.sym} 1500 220 0 0 {name=Rdeg value=\{4.55k*rscale\}}
 C {lab_pin.sym} 1500 190 0 1 {name=l43 lab=degen}
 C {lab_pin.sym} 1500 250 0 1 {name=l44 lab=VSS}
@@ -84,12 +84,12 @@ C {lab_pin.sym} 20 470 0 1 {name=l46 lab=copy_mid}
 C {lab_pin.sym} -20 440 0 0 {name=l47 lab=drive}
 C {lab_pin.sym} 20 440 0 1 {name=l48 lab=VDD}
 T {copy of NSa} 60 380 0 0 0.2 0.2 {}
-C {pfet.sym} 300 440 0 0 {name=NCb model=pmos_slvt nfin=2560 l=84n}
+C {pfet.sym} 300 440 0 0 {name=NCb1 model=pmos_slvt nfin=1280 l=84n}
 C {lab_pin.sym} 320 410 0 1 {name=l49 lab=copy_mid}
 C {lab_pin.sym} 320 470 0 1 {name=l50 lab=fold}
 C {lab_pin.sym} 280 440 0 0 {name=l51 lab=drive}
 C {lab_pin.sym} 320 440 0 1 {name=l52 lab=VDD}
-T {copy of NSb} 360 380 0 0 0.2 0.2 {}
+T {one of two halves, a copy of NSb} 360 380 0 0 0.2 0.2 {}
 C {nfet.sym} 600 440 0 0 {name=NFt model=nmos_slvt nfin=80 l=21n}
 C {lab_pin.sym} 620 410 0 1 {name=l53 lab=fold}
 C {lab_pin.sym} 620 470 0 1 {name=l54 lab=fold_mid}
@@ -120,12 +120,12 @@ C {lab_pin.sym} 20 690 0 1 {name=l70 lab=input_mid}
 C {lab_pin.sym} -20 660 0 0 {name=l71 lab=ISUM}
 C {lab_pin.sym} 20 660 0 1 {name=l72 lab=VDD}
 T {1440 long fins carry up to 1.4 mA and keep ISUM high enough for the DAC} 60 600 0 0 0.2 0.2 {}
-C {pfet.sym} 300 660 0 0 {name=NAb model=pmos_slvt nfin=2880 l=42n}
+C {pfet.sym} 300 660 0 0 {name=NAb1 model=pmos_slvt nfin=1440 l=42n}
 C {lab_pin.sym} 320 630 0 1 {name=l73 lab=input_mid}
 C {lab_pin.sym} 320 690 0 1 {name=l74 lab=ISUM}
 C {lab_pin.sym} 280 660 0 0 {name=l75 lab=ISUM}
 C {lab_pin.sym} 320 660 0 1 {name=l76 lab=VDD}
-T {2880 fins at 2x length, upper device of the input diode} 360 600 0 0 0.2 0.2 {}
+T {one of two halves of 2880 fins at 2x length, upper device of the input diode} 360 600 0 0 0.2 0.2 {}
 C {cap.sym} 1200 660 0 0 {name=Cw_bias_mid value=\{cwire\}}
 C {lab_pin.sym} 1200 630 0 1 {name=l85 lab=bias_mid}
 C {lab_pin.sym} 1200 690 0 1 {name=l86 lab=VSS}
@@ -189,31 +189,73 @@ C {lab_pin.sym} 920 1370 0 1 {name=l313 lab=output_mid}
 C {lab_pin.sym} 880 1340 0 0 {name=l314 lab=ISUM}
 C {lab_pin.sym} 920 1340 0 1 {name=l315 lab=VDD}
 T {a quarter of 4x NAa} 960 1280 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1560 0 0 {name=NOb1 model=pmos_slvt nfin=2880 l=42n}
+C {pfet.sym} 0 1560 0 0 {name=NOb1 model=pmos_slvt nfin=1440 l=42n}
 C {lab_pin.sym} 20 1530 0 1 {name=l316 lab=output_mid}
 C {lab_pin.sym} 20 1590 0 1 {name=l317 lab=VRING}
 C {lab_pin.sym} -20 1560 0 0 {name=l318 lab=ISUM}
 C {lab_pin.sym} 20 1560 0 1 {name=l319 lab=VDD}
-T {a quarter of 4x NAb} 60 1500 0 0 0.2 0.2 {}
-C {pfet.sym} 300 1560 0 0 {name=NOb2 model=pmos_slvt nfin=2880 l=42n}
+T {an eighth of 4x NAb} 60 1500 0 0 0.2 0.2 {}
+C {pfet.sym} 300 1560 0 0 {name=NOb2 model=pmos_slvt nfin=1440 l=42n}
 C {lab_pin.sym} 320 1530 0 1 {name=l320 lab=output_mid}
 C {lab_pin.sym} 320 1590 0 1 {name=l321 lab=VRING}
 C {lab_pin.sym} 280 1560 0 0 {name=l322 lab=ISUM}
 C {lab_pin.sym} 320 1560 0 1 {name=l323 lab=VDD}
-T {a quarter of 4x NAb} 360 1500 0 0 0.2 0.2 {}
-C {pfet.sym} 600 1560 0 0 {name=NOb3 model=pmos_slvt nfin=2880 l=42n}
+T {an eighth of 4x NAb} 360 1500 0 0 0.2 0.2 {}
+C {pfet.sym} 600 1560 0 0 {name=NOb3 model=pmos_slvt nfin=1440 l=42n}
 C {lab_pin.sym} 620 1530 0 1 {name=l324 lab=output_mid}
 C {lab_pin.sym} 620 1590 0 1 {name=l325 lab=VRING}
 C {lab_pin.sym} 580 1560 0 0 {name=l326 lab=ISUM}
 C {lab_pin.sym} 620 1560 0 1 {name=l327 lab=VDD}
-T {a quarter of 4x NAb} 660 1500 0 0 0.2 0.2 {}
-C {pfet.sym} 900 1560 0 0 {name=NOb4 model=pmos_slvt nfin=2880 l=42n}
+T {an eighth of 4x NAb} 660 1500 0 0 0.2 0.2 {}
+C {pfet.sym} 900 1560 0 0 {name=NOb4 model=pmos_slvt nfin=1440 l=42n}
 C {lab_pin.sym} 920 1530 0 1 {name=l328 lab=output_mid}
 C {lab_pin.sym} 920 1590 0 1 {name=l329 lab=VRING}
 C {lab_pin.sym} 880 1560 0 0 {name=l330 lab=ISUM}
 C {lab_pin.sym} 920 1560 0 1 {name=l331 lab=VDD}
-T {a quarter of 4x NAb} 960 1500 0 0 0.2 0.2 {}
+T {an eighth of 4x NAb} 960 1500 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1780 0 0 {name=NSb2 model=pmos_slvt nfin=1280 l=84n}
+C {lab_pin.sym} 20 1750 0 1 {name=l332 lab=sense_mid}
+C {lab_pin.sym} 20 1810 0 1 {name=l333 lab=degen}
+C {lab_pin.sym} -20 1780 0 0 {name=l334 lab=drive}
+C {lab_pin.sym} 20 1780 0 1 {name=l335 lab=VDD}
+T {one of two halves of 2560 long fins, which keep the pair saturated down to 0.2 V} 60 1720 0 0 0.2 0.2 {}
+C {pfet.sym} 300 1780 0 0 {name=NCb2 model=pmos_slvt nfin=1280 l=84n}
+C {lab_pin.sym} 320 1750 0 1 {name=l336 lab=copy_mid}
+C {lab_pin.sym} 320 1810 0 1 {name=l337 lab=fold}
+C {lab_pin.sym} 280 1780 0 0 {name=l338 lab=drive}
+C {lab_pin.sym} 320 1780 0 1 {name=l339 lab=VDD}
+T {one of two halves, a copy of NSb} 360 1720 0 0 0.2 0.2 {}
+C {pfet.sym} 600 1780 0 0 {name=NAb2 model=pmos_slvt nfin=1440 l=42n}
+C {lab_pin.sym} 620 1750 0 1 {name=l340 lab=input_mid}
+C {lab_pin.sym} 620 1810 0 1 {name=l341 lab=ISUM}
+C {lab_pin.sym} 580 1780 0 0 {name=l342 lab=ISUM}
+C {lab_pin.sym} 620 1780 0 1 {name=l343 lab=VDD}
+T {one of two halves of 2880 fins at 2x length, upper device of the input diode} 660 1720 0 0 0.2 0.2 {}
+C {pfet.sym} 900 1780 0 0 {name=NOb5 model=pmos_slvt nfin=1440 l=42n}
+C {lab_pin.sym} 920 1750 0 1 {name=l344 lab=output_mid}
+C {lab_pin.sym} 920 1810 0 1 {name=l345 lab=VRING}
+C {lab_pin.sym} 880 1780 0 0 {name=l346 lab=ISUM}
+C {lab_pin.sym} 920 1780 0 1 {name=l347 lab=VDD}
+T {an eighth of 4x NAb} 960 1720 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 1780 0 0 {name=NOb6 model=pmos_slvt nfin=1440 l=42n}
+C {lab_pin.sym} 1220 1750 0 1 {name=l348 lab=output_mid}
+C {lab_pin.sym} 1220 1810 0 1 {name=l349 lab=VRING}
+C {lab_pin.sym} 1180 1780 0 0 {name=l350 lab=ISUM}
+C {lab_pin.sym} 1220 1780 0 1 {name=l351 lab=VDD}
+T {an eighth of 4x NAb} 1260 1720 0 0 0.2 0.2 {}
+C {pfet.sym} 1500 1780 0 0 {name=NOb7 model=pmos_slvt nfin=1440 l=42n}
+C {lab_pin.sym} 1520 1750 0 1 {name=l352 lab=output_mid}
+C {lab_pin.sym} 1520 1810 0 1 {name=l353 lab=VRING}
+C {lab_pin.sym} 1480 1780 0 0 {name=l354 lab=ISUM}
+C {lab_pin.sym} 1520 1780 0 1 {name=l355 lab=VDD}
+T {an eighth of 4x NAb} 1560 1720 0 0 0.2 0.2 {}
+C {pfet.sym} 0 2000 0 0 {name=NOb8 model=pmos_slvt nfin=1440 l=42n}
+C {lab_pin.sym} 20 1970 0 1 {name=l356 lab=output_mid}
+C {lab_pin.sym} 20 2030 0 1 {name=l357 lab=VRING}
+C {lab_pin.sym} -20 2000 0 0 {name=l358 lab=ISUM}
+C {lab_pin.sym} 20 2000 0 1 {name=l359 lab=VDD}
+T {an eighth of 4x NAb} 60 1940 0 0 0.2 0.2 {}
 T {Every current path uses a composite pair (a long rail device under a wide device on the same gate) in place of a cascode, so no cascode bias is needed.} -200 -475 0 0 0.25 0.25 {}
-T {The output is four quarter devices in parallel, because ngspice sent Newton to NaN on one device of 11,520 fins.} -200 -400 0 0 0.25 0.25 {}
+T {No device has more than 1440 fins. ngspice sent Newton to NaN on single devices of 2560 fins and more at ff, so wider ones are split into parallel halves and eighths.} -200 -400 0 0 0.25 0.25 {}
 T {The amplifier holds degen at VCTRL, so Rdeg carries VCTRL/Rdeg. NC copies that current into the fold, which sinks it from ISUM beside the band current.} -200 -450 0 0 0.25 0.25 {}
 T {Above VCTRL 0.48 V at tt (about 0.42 V at ss) the sense pair leaves saturation and the copy runs high, so Kvi rises.} -200 -425 0 0 0.25 0.25 {}
