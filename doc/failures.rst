@@ -367,3 +367,51 @@ Calibration step short at ss
    The 16-unit calibration cell moves the ring 420 MHz at ss, which is 53.8 counts in 512 reference cycles
    against the 60 that the gain trim needs (115 counts at tt). Cause: the band step at ss is 29 MHz, half
    the 61 MHz at tt, because the ring needs 1.4 times the current for 4 GHz there. Not fixed.
+
+Landing the frequency path
+--------------------------
+
+Bias filter on MOS capacitors
+   The MOS capacitor on the IBDAC and IBVI mirror gate leaked through Rfp, needed a matching leakage path,
+   and its internal nodes gave singular pivots that ``banspread.run`` counts as failures. Fix: Cfp (20 pF)
+   from pfilt to VDD and Cfn (1.5 pF) from nfilt to VSS, each on the rail that its mirror gate follows, and a
+   plain 2.5 pF timer capacitor. ``benches/bias_tb.sp`` and ``benches/bias_noise_tb.sp`` now find their
+   operating points at tt, ss and ff without a singular pivot.
+
+IBDAC mirror out of saturation at ss
+   The band DAC's reference (two lvt fins at 210 nm under one top fin, about 5 uA a fin) held IBDAC at
+   0.57 V at ss, 93 mV below VDD, so the bias delivered 8.4 uA into it against 10.8 uA into IBVI, and IBDAC
+   moved 2.6 % for 10 mV of VDD (0.25 % at tt) in the AC run of ``benches/bias_noise_tb.sp``. Fix: slvt cells
+   at about 1.2 uA a fin, a reference of eight fins under four top fins and units of sixteen fins under
+   eight. IBDAC now rests near 0.33, 0.35 and 0.31 V at tt, ss and ff.
+
+No operating point with wide vtoi devices
+   With vtoi's output as one device of 11,520 fins, the reset deck of the blocks bench (refbuf, pfd, bias,
+   pump, vtoi and DAC) found no operating point at tt. Gmin stepping, source stepping and the transient
+   operating point failed, and every node went to NaN. The same deck converged with the output devices
+   removed, with the DAC at code 0, or with the output split into four devices of the same total width.
+   With the sense and copy devices at 2,560 fins the deck then failed the same way at ff until every vtoi
+   device wider than 1,440 fins was split as well. The cause inside the device model was not found. Fix: no
+   vtoi device is wider than 1,440 fins.
+
+Kvco half the loop's aim
+   vtoi with Rdeg of 9.1 kOhm gave Kvco of 394 MHz/V at tt, against the 800 MHz/V for which the loop filter
+   (R1 10 kOhm, C1 20 pF) is set, so the trim stand-in ran out of range and held T at 15 (bandwidth
+   3.19 MHz). Fix: Rdeg of 4.55 kOhm, with the sense, copy and fold devices doubled so that their current
+   density and the sense pair's saturation stay as they were.
+
+Reference noise through the DAC
+   The random-jitter estimate at tt was 13.1 ps, of which 9.8 ps came from the bias and 8.4 ps from the DAC.
+   The largest terms were the bias's IBDAC output device and the DAC's reference diode, whose noise the
+   units copy into ISUM about sixty times. Fix: the unit gates take the reference through 60 kOhm and 10 pF
+   to VSS, a corner near 270 kHz. The estimate at tt fell to 3.2 ps (blocks bench at tt).
+
+vtoi bench singular at ss
+   After the DAC change ``benches/vtoi_tb.sp`` stopped at ss on a singular matrix at an internal node of an
+   off DAC unit, whose cell has no DC path while its switch is open. Fix: the bench sets rshunt to
+   100 GOhm, as the generated decks do.
+
+Band 0 above 3.6 GHz at ff
+   With the exact two-to-one unit ratio the floor of 27 units put band 0 at 4.38 GHz at VMID at ff, so
+   band_low was 3.94 GHz and the band search chose band 0 at VCTRL 0.08 V, where Kvdd is 1.15 GHz/V
+   (blocks bench at ff). Fix: a floor of 20 units.
