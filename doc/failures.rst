@@ -415,3 +415,18 @@ Band 0 above 3.6 GHz at ff
    With the exact two-to-one unit ratio the floor of 27 units put band 0 at 4.38 GHz at VMID at ff, so
    band_low was 3.94 GHz and the band search chose band 0 at VCTRL 0.08 V, where Kvdd is 1.15 GHz/V
    (blocks bench at ff). Fix: a floor of 20 units.
+
+Kvdd above its budget at ss and ff
+   The blocks bench gives Kvdd of 0.68, 0.83 and 0.90 GHz/V at tt, ss and ff against the budget of 0.7, so
+   supply_jitter is met with little margin at ss (7.5 ps against 8). ISUM is a PMOS diode and follows VDD,
+   so the DAC cells and the sink of vtoi's copy see the whole ripple on their drains, and vtoi's output sees
+   it across its self-cascode. An AC run on the deck of ``benches/vtoi_tb.sp`` gave 0.25 to 0.46 of the ring
+   current a volt at 50 MHz, of which the DAC cells carried about 0.1. Longer DAC top devices, a longer
+   output top device and a true output cascode held by an ideal source each moved it by less than a
+   quarter. Not fixed.
+
+Gain trim at the end of its range at ss
+   The CAL step counts 139, 92 and 192 in 512 reference cycles at tt, ss and ff, and Kvco at lock is 831,
+   456 and 1408 MHz/V. The trim stand-in of the blocks bench, which takes its constant from each corner's
+   own DAC unit in VCTRL volts, puts T at 7, at 15 out of range, and at 0. The spread comes from the ring's
+   gain against current (0.94, 0.62 and 1.27 GHz/mA) and from Rdeg at plus and minus 20 %. Not fixed.
