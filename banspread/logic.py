@@ -1,10 +1,12 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 from . import model, system
+from .corners import ROOT
 
 # REGISTER MAP
 CTRL = 0x00
@@ -27,12 +29,22 @@ STATUS_RANGE = 5
 
 # DESIGN RULES
 TARGET_HZ = 3.99e9                                      # the band search aims at the centre of the down-spread
-TRIM_K = 390                                            # (10 + T) x counted step, nominal 15 x 26
 TRIM_UNITS = (10, 25)
 LOSS = 2                                                # FB - REF cycles since lock that flag a loss
 LOCK_WINDOW = 64
 PHASES = 21
 FB_ALIGN = 50e-12                                       # FB edge to REF edge in lock
+
+
+TRIM_RTL = ROOT / "rtl" / "gain_trim.sv"
+
+
+def trim_constant(path=TRIM_RTL):
+    """K of the gain trim, (10 + T) x counted step, read from the RTL so that the rule has one source."""
+    found = re.findall(r"(?m)^\s*parameter\s+int\s+K\s*=\s*(\d+)\s*$", Path(path).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{path} sets K {len(found)} times, not once")
+    return int(found[0])
 
 
 # REGISTER SETTINGS OF A CASE
@@ -92,7 +104,7 @@ def trim_outcomes(values, case, code):
         if counted <= 0:
             outcomes.add((15, True))
             continue
-        units = math.floor(TRIM_K / counted + 0.5)
+        units = math.floor(trim_constant() / counted + 0.5)
         flagged = not TRIM_UNITS[0] <= units <= TRIM_UNITS[1]
         outcomes.add((min(max(units - 10, 0), 15), flagged))
     return outcomes

@@ -4,11 +4,16 @@
 module gain_trim #(
     parameter int COUNT_WIDTH = 12,
     parameter int SETTLE      = 8,
-    // K is Icp in 3.3 uA units times the counted step, both nominal. The bands span 3.6 to 4.4 GHz
-    // over 63 codes, 12.7 MHz a unit, so the 16-unit cell moves the ring by 203 MHz and FB by
-    // 12.7 MHz, which is 26 FB counts in 512 reference cycles (2.048 us). Icp of 50 uA is T = 5,
-    // (10 + 5) x 3.3 uA, so K = 15 x 26 = 390.
-    parameter int K           = 390
+    // K = (10 + T) x step, the product that puts the open-loop unity gain at 4 MHz. The loop sets
+    // it by Icp Kvco = P, and P = 41.93e3 A Hz/V for 4 MHz with R1 10 kOhm, C1 20 pF, C2 0.84 pF
+    // (about 1.04 x 2 pi N fc / R1). With Icp = (10 + T) x 3.3 uA this gives
+    //   K = P / 3.3 uA x S / Kvco
+    // where S is the counted step and Kvco the slope at lock, both at tt. The blocks bench at tt
+    // gave S = 74 counts and Kvco = 708 MHz/V, so K = 1.2706e10 x 74 / 708e6 = 1328. S / Kvco is
+    // 16 vunit x 512 / (N fref), and vunit (DAC unit over Kvi) follows R like R1, so the product
+    // holds the bandwidth at every corner. T covers 10 to 25 units, which trims any step from
+    // K / 25.5 to K / 9.5 counts (52 to 139); a step outside that range is flagged.
+    parameter int K           = 1328
 ) (
     input  logic                   clk,
     input  logic                   rst_n,

@@ -1,6 +1,6 @@
 import pytest
 
-from banspread import logic, system
+from banspread import logic, model, system
 
 FREF = 250e6
 
@@ -66,12 +66,37 @@ def test_value_at_interpolates():
 
 
 # RULES FROM THE MODEL
-def test_nominal_trim_is_five():
+def test_trim_constant_is_read_from_the_rtl(tmp_path):
+    assert logic.trim_constant() == 1328
+    source = tmp_path / "gain_trim.sv"
+    source.write_text("module gain_trim #(\n    parameter int K           = 77\n) ();\nendmodule\n")
+    assert logic.trim_constant(source) == 77
+
+
+@pytest.mark.parametrize("text", ["module gain_trim; endmodule\n", "parameter int K = 5\nparameter int K = 6\n",
+                                  "parameter int K = five\n"])
+def test_trim_constant_missing_or_garbled_fails(tmp_path, text):
+    source = tmp_path / "gain_trim.sv"
+    source.write_text(text)
+    with pytest.raises(ValueError):
+        logic.trim_constant(source)
+
+
+def test_trim_constant_holds_the_loop_at_four_megahertz():
+    # (10 + T) x 3.3 uA x Kvco = K / S x 3.3 uA x Kvco with S / Kvco of the nominal model
+    values = system.merged()
+    counts = logic.step_counts(values, 25)
+    icp = logic.trim_constant() / counts * 3.3e-6
+    loop = {key: values[key] for key in ("k1", "r1", "c1", "c2", "ndiv", "fref")} | {"iup": icp, "idn": icp}
+    assert model.linear(loop)["unity_mhz"] == pytest.approx(4.0, rel=0.01)
+
+
+def test_nominal_trim_is_six():
     values = system.merged()
     assert logic.step_counts(values, 25) == pytest.approx(16 * system.UNIT_HZ * 512 / 4e9, rel=1e-9)
     outcomes = logic.trim_outcomes(values, {}, 25)
-    assert (5, False) in outcomes
-    assert all(3 <= trim <= 8 and not flagged for trim, flagged in outcomes)
+    assert (6, False) in outcomes
+    assert all(4 <= trim <= 8 and not flagged for trim, flagged in outcomes)
 
 
 @pytest.mark.parametrize("scale, trim", [(0.25, 15), (3.0, 0)])

@@ -52,9 +52,9 @@ module tb_banspread_logic;
   // With the loop open the ring runs at base + slope x BAND (GHz), plus the calibration step
   // when CAL is high. Some 200 ns after the loop closes, FB sits on the rising REF edges, with
   // a period error of drift, so that loss of lock can be forced.
-  real base     = 3.6;
-  real slope    = 0.8 / 63.0;
-  real cal_step = 0.203;
+  real base     = 2.73;
+  real slope    = 0.65 / 16.0;                // a DAC unit, so K puts T near 6
+  real cal_step = 0.65;                       // the 16-unit cell
   real drift    = 0.0;
   bit  dead     = 1'b0;
 
@@ -247,7 +247,7 @@ module tb_banspread_logic;
       fail(sequence_failures, "sequence", "no lock after reset");
     if (cycles > 2500)
       fail(sequence_failures, "sequence", $sformatf("lock took %0d cycles", cycles));
-    if (band < 6'd29 || band > 6'd33 || trim < 4'd4 || trim > 4'd6)
+    if (band < 6'd29 || band > 6'd33 || trim < 4'd5 || trim > 4'd7)
       fail(calibration_failures, "calibration", $sformatf("band %0d, T = %0d", band, trim));
     apb_read(8'h18, value);
     checks++;
@@ -348,14 +348,14 @@ module tb_banspread_logic;
     dead = 1'b0;
 
     // Every band below the target fails with BAND at the top code
-    base = 3.0;
+    base = 1.0;
     apb_write(8'h00, 32'hB);
     expect_return(4'd9, 3000, "no bracket");
     apb_read(8'h18, value);
     checks++;
     if (value[10:8] != 3'd3 || band != 6'd63)
       fail(calibration_failures, "calibration", $sformatf("no bracket: status %0d, band %0d", value[10:8], band));
-    base = 3.6;
+    base = 2.73;
 
     // Clearing ENABLE powers down, setting it starts again
     apb_write(8'h00, 32'h0);

@@ -5,4 +5,4 @@ writes = [
 ]
 
 [params]
-vunit = 0.0039688
+vunit = 0.01275
