@@ -12,7 +12,7 @@ CASES = ROOT / "tests" / "cases" / "logic"
 BAND_BITS = 6
 TRIM_BITS = 4
 SHIFT_BITS = 24
-UNIT_HZ = 12.7e6                                        # one DAC unit, the step the gain trim is built for
+UNIT_HZ = 40.8e6                                        # one DAC unit; its 16-unit step puts T at 6 with the RTL's K
 
 NOMINAL = dict(model.NOMINAL) | {
     # band DAC and calibration cell, x = (VCTRL - v0) + vunit (code + 16 cal - code0)
@@ -85,11 +85,34 @@ def supply_source(values, case, vdd):
 
 
 # DECK
+# The pump, the preset switch and the mux phase are polynomial sources on the bridged logic levels,
+# which are exactly 0 or VDD outside their 10 ps edges. Behavioural sources with the same law took
+# more than half of the run's CPU time, since each is parsed and differentiated at every iteration.
+def pump_lines(values, vdd):
+    """Pump currents of (10 + T) units, gated by EN, and the preset switch to VMID."""
+    number = model.number
+    weights = " ".join(number(2 ** bit / vdd) for bit in reversed(range(TRIM_BITS)))
+    lines = [f"Eunits units 0 poly({TRIM_BITS}) {' '.join(f'{name} 0' for name in bits('t', TRIM_BITS))} 10 {weights}",
+             f"Eactive active 0 poly(2) units 0 en 0 0 0 0 0 {number(1 / vdd)}"]
+    for name, source, sink, current in (("up", "vdd", "vctrl", values["iup"]), ("dn", "vctrl", "0", values["idn"])):
+        unit = current / (10 + values["trim0"])
+        lines.append(f"G{name} {source} {sink} poly(2) active 0 {name} 0 0 0 0 0 {number(unit / vdd)}")
+    lines.append(f"Gpreset vctrl vmid poly(2) vctrl vmid preset 0 0 0 0 0 {number(1 / (values['rswitch'] * vdd))}")
+    return lines
+
+
+def shift_line(vdd):
+    """SHIFT in volts, one a step, from the two's complement bits."""
+    weights = [2 ** bit for bit in range(SHIFT_BITS - 1)] + [-(2 ** (SHIFT_BITS - 1))]
+    controls = " ".join(f"s{bit} 0" for bit in range(SHIFT_BITS))
+    return f"Eshift shift 0 poly({SHIFT_BITS}) {controls} 0 {' '.join(f'{weight / vdd:.17g}' for weight in weights)}"
+
+
 def bits(name, count):
     return [f"{name}{index}" for index in reversed(range(count))]
 
 
-def deck(values, case, title):
+def deck(values, case, title, step=1e-9):
     vdd = model.header_value(values["header"], "vdd")
     for name in ("rscale", "cscale"):
         model.header_value(values["header"], name)
@@ -97,7 +120,6 @@ def deck(values, case, title):
     stop = values["first"] + (int(case["cycles"]) - 0.5) * period
     outputs = ["pd", "hold", "preset", "en"] + bits("b", BAND_BITS) + ["cal"] + bits("t", TRIM_BITS) + ["rstb", "locked"]
     outputs += bits("s", SHIFT_BITS)
-    weights = " + ".join(f"{2 ** index}*v(s{index})" for index in range(SHIFT_BITS - 1))
     ring = ("f0", "k1", "k2", "v0", "kvdd", "vdd0", "vunit", "code0", "vmin", "vmax", "ndiv", "sel", "delay", "tedge")
     ring_settings = " ".join(f"{key}={model.number(values[key])}" for key in ring)
     number = model.number
@@ -117,16 +139,14 @@ def deck(values, case, title):
         "* DETECTOR, PUMP AND FILTER",
         f"Xpfd vdd 0 ref fb up upb dn dnb model_pfd treset={number(values['treset'])}"
         f" tclk={number(values['tclk'])} tedge={number(values['tpump'])}",
-        f"Xpump vdd 0 up dn en t3 t2 t1 t0 vctrl model_trim_cpump iup={number(values['iup'])}"
-        f" idn={number(values['idn'])} trim0={number(values['trim0'])}",
-        f"Xpreset vdd 0 vctrl vmid preset model_preset rswitch={number(values['rswitch'])}",
+        *pump_lines(values, vdd),
         f"Xfilter vctrl 0 model_lfilter r1={number(values['r1'])} c1={number(values['c1'])} c2={number(values['c2'])}",
         "",
         "* OSCILLATOR",
         f"Xstart vdd 0 pd hold run model_ring_start tstart={number(values['tstart'])}",
         f"Xring vctrl vring 0 ckmux fb {' '.join(bits('b', BAND_BITS))} cal run shift excess model_band_ring"
         f" {ring_settings} phase0={number(0.75 * values['ndiv'])} marked=1 clocked=0",
-        f"Bshift shift 0 V=({weights} - {2 ** (SHIFT_BITS - 1)}*v(s{SHIFT_BITS - 1}))/{number(vdd)}",
+        shift_line(vdd),
         "",
         "* LOGIC",
         "ainputs [ref fb] [ref_d fb_d] logic_adc",
@@ -141,7 +161,8 @@ def deck(values, case, title):
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=15",
-        f"tran 1n {number(stop)}",
+        "save v(ref) v(fb) v(vctrl) v(excess)",
+        f"tran 1n {number(stop)} 0 {number(step)}",
         "wrdata system.txt v(ref) v(fb) v(vctrl) v(excess)",
         ".endc",
         ".end",
@@ -181,7 +202,7 @@ def status_fields(word):
 
 
 # RUN
-def run(params=None, case=None, name="system", folder=None, timeout=1800):
+def run(params=None, case=None, name="system", folder=None, timeout=1800, step=1e-9):
     """Runs the behavioural loop with the logic RTL in the loop and returns its waves.
 
     params: model parameters by name, those of banspread.model.NOMINAL and the band DAC, start-up,
@@ -193,6 +214,7 @@ def run(params=None, case=None, name="system", folder=None, timeout=1800):
     applied under params.
     folder: the run folder, by default build/run/system/NAME. It holds the deck, the log, case.txt,
     trace.txt and system.txt.
+    step: the largest time step (s).
 
     The returned dict holds:
       values: the merged parameters
@@ -217,7 +239,7 @@ def run(params=None, case=None, name="system", folder=None, timeout=1800):
     for stale in ("system.txt", "trace.txt"):
         (folder / stale).unlink(missing_ok=True)
     (folder / "case.txt").write_text(case_lines(case))
-    text, stop = deck(values, case, case.get("name", name))
+    text, stop = deck(values, case, case.get("name", name), step)
     path = folder / f"{name}.sp"
     path.write_text(text)
     ngspice(path, folder, timeout=timeout)

@@ -117,3 +117,38 @@ def test_open_loop_ring_follows_the_band_law():
 def test_run_without_a_case_is_refused():
     with pytest.raises(ValueError):
         system.run()
+
+
+# POLYNOMIAL SOURCES
+def poly_value(line, levels):
+    """The value of a linear or two-input product poly source at the given control voltages."""
+    fields = line.split()
+    order = int(fields[3][5:-1])
+    names = fields[4:4 + 2 * order:2]
+    coefficients = [float(field) for field in fields[4 + 2 * order:]]
+    inputs = [levels[name] for name in names]
+    if order == 2 and len(coefficients) == 5:
+        return coefficients[4] * inputs[0] * inputs[1]
+    return coefficients[0] + sum(weight * level for weight, level in zip(coefficients[1:], inputs))
+
+
+def test_shift_reads_twos_complement_steps():
+    line = system.shift_line(0.7)
+    bits = lambda value: {f"s{bit}": 0.7 * ((value >> bit) & 1) for bit in range(system.SHIFT_BITS)}
+    assert poly_value(line, bits(13)) == pytest.approx(13)
+    assert poly_value(line, bits(2 ** 24 - 3)) == pytest.approx(-3)
+
+
+def test_pump_is_ten_plus_trim_units_gated_by_enable():
+    values = system.merged({"iup": 60e-6, "idn": 45e-6, "trim0": 5})
+    lines = {line.split()[0]: line for line in system.pump_lines(values, 0.7)}
+    levels = {"t3": 0.7, "t2": 0.0, "t1": 0.0, "t0": 0.7, "en": 0.7, "up": 0.7, "dn": 0.7}
+    levels["units"] = poly_value(lines["Eunits"], levels)
+    assert levels["units"] == pytest.approx(19)
+    levels["active"] = poly_value(lines["Eactive"], levels)
+    assert poly_value(lines["Gup"], levels) == pytest.approx(60e-6 / 15 * 19)
+    assert poly_value(lines["Gdn"], levels) == pytest.approx(45e-6 / 15 * 19)
+    assert lines["Gup"].split()[1:3] == ["vdd", "vctrl"] and lines["Gdn"].split()[1:3] == ["vctrl", "0"]
+    levels["en"] = 0.0
+    levels["active"] = poly_value(lines["Eactive"], levels)
+    assert poly_value(lines["Gup"], levels) == 0
