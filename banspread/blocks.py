@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, deck, measure, model, noise
+from . import bench, deck, measure, model, noise, spectrum, system
 from .deck import code_bits, logic_input
 
 FREF = 250e6
@@ -474,36 +474,99 @@ def model_fit(bands, code, low, high, vunit):
 
 # GAIN TRIM AND LOOP
 
-def trim_constant(filter_nominal, vunit):
-    """The RTL's constant C = (10 + T) x counted step that puts the unity-gain frequency at 4 MHz with nominal passives."""
-    icp = (TRIM_OFFSET + 5) * TRIM_UNIT
-    values = {"r1": filter_nominal["r1"], "c1": filter_nominal["c1"], "c2": filter_nominal["c2"], "iup": icp, "idn": icp}
-    low, high = 1e6, 1e11
-    for _ in range(60):
-        kvco = math.sqrt(low * high)
-        if model.linear(values | {"k1": kvco})["unity_mhz"] * 1e6 < BANDWIDTH_HZ:
-            low = kvco
-        else:
-            high = kvco
-    step_counts = kvco * CAL_UNITS * vunit * TRIM_CYCLES / (NDIV * FREF)
-    return (TRIM_OFFSET + 5) * step_counts
-
-
-def gain_trim(step_hz, constant):
-    """Stand-in for the RTL's gain trim: T from the counted CAL step, Icp times the step held constant.
-
-    Returns the trim code, the counted step and whether the step lay inside the trim range."""
-    counts = int(round(step_hz * TRIM_CYCLES / (NDIV * FREF)))
-    if counts <= 0:
-        raise ValueError(f"the CAL step counts {counts}, so the oscillator gain is not positive")
-    trim = round(constant / counts) - TRIM_OFFSET
-    return int(min(max(trim, 0), TRIM_CODES - 1)), counts, 0 <= trim < TRIM_CODES
-
-
 def loop_figures(kvco, iup, idn, filter_nominal, rscale, cscale):
     values = {"k1": kvco, "iup": iup, "idn": idn, "r1": filter_nominal["r1"] * rscale, "c1": filter_nominal["c1"] * cscale,
               "c2": filter_nominal["c2"] * cscale}
     return model.linear(values)
+
+
+# MODEL LOOP WITH THE RTL
+# The run starts from reset with the spread enabled, so the triangle starts at its top as soon as
+# the RTL flags lock. The record after the first select move must hold a whole triangle period and
+# the window of the 100 kHz resolution.
+CTRL_SPREAD = 0x7  # enable, recalibrate, spread
+LOCK_ALLOWANCE = 2600  # reference cycles from reset, the 10 us stretch and a margin
+MODEL_STEP = 1e-9  # largest time step of the model run
+RBW_SIGMA = math.sqrt(math.log(2)) / (math.pi * spectrum.RBW)
+RECORD = 1 / spectrum.TRIANGLE_HZ + 2 * spectrum.WINDOW_SIGMAS * RBW_SIGMA
+MODEL_CYCLES = LOCK_ALLOWANCE + int(math.ceil(RECORD * FREF)) + 40
+STATE_LOCKED = 8
+
+
+def model_values(setting, fit, kvdd, vmid, pump, trim0, treset, filter_nominal):
+    """Parameters of the behavioural loop at this corner: the fit, the measured pump at trim0 and the built filter."""
+    return {"f0": fit["f0"], "k1": fit["k1"], "k2": fit["k2"], "v0": fit["v0"], "kvdd": kvdd, "vdd0": setting.vdd,
+            "vunit": fit["vunit"], "code0": fit["code0"], "iup": pump[0], "idn": pump[1], "trim0": trim0,
+            "treset": treset, "vmid": vmid, "r1": filter_nominal["r1"], "c1": filter_nominal["c1"],
+            "c2": filter_nominal["c2"], "header": setting.header}
+
+
+def model_run(setting, values, step=MODEL_STEP):
+    case = {"name": "blocks model loop", "cycles": MODEL_CYCLES, "writes": [[4, 0x00, CTRL_SPREAD]]}
+    return system.run(values, case, name="blocks_model", folder=setting.folder / "blocks_model", step=step)
+
+
+def rtl_choice(trace):
+    """BAND and T that the RTL chose, and the cycle of its lock flag; a run that never locks fails."""
+    for column in ("band", "trim", "locked", "status", "rst_n"):
+        if not trace.get(column):
+            raise BenchError(f"the model run's trace has no {column}")
+    status = system.status_fields(trace["status"][-1])
+    locked = next((index for index, flag in enumerate(trace["locked"]) if flag), None)
+    if locked is None or status["state"] != STATE_LOCKED:
+        raise BenchError(f"the RTL did not lock: state {status['state']}, calibration status {status['cal_status']},"
+                         f" BAND {trace['band'][-1]}, T {trace['trim'][-1]}")
+    if not all(trace["locked"][locked:]):
+        lost = locked + trace["locked"][locked:].index(0)
+        raise BenchError(f"the RTL lost lock at cycle {lost} after locking at cycle {locked}")
+    return trace["band"][locked], trace["trim"][locked], locked
+
+
+def lock_time(trace):
+    """Seconds from the release of rst_n to the RTL's lock flag, both from the cycle trace."""
+    released = next((index for index, level in enumerate(trace["rst_n"]) if level), None)
+    if released is None:
+        raise BenchError("rst_n is never released in the trace")
+    locked = next((index for index in range(released, len(trace["locked"])) if trace["locked"][index]), None)
+    if locked is None:
+        raise BenchError("the lock flag never rises after reset")
+    return (trace["time_ns"][locked] - trace["time_ns"][released]) * 1e-9
+
+
+def spread_record(time, excess, ref_edges, trace, f0, carrier=LOCK_HZ):
+    """Time and phase (cycles beyond carrier t) from the REF edge of the first select move to the end.
+
+    excess is the ring's phase beyond f0 t, so carrier t is taken off as well."""
+    shift = trace["shift"]
+    moved = next((index for index in range(1, len(shift)) if shift[index] != shift[index - 1]), None)
+    if moved is None:
+        raise BenchError("the select never moved, so the spread did not start")
+    start = ref_edges[moved - 1]
+    time, excess = np.asarray(time, dtype=float), np.asarray(excess, dtype=float)
+    inside = time >= start
+    if inside.sum() < 3:
+        raise BenchError("the run ends where the spread starts")
+    return time[inside], excess[inside] + (f0 - carrier) * (time[inside] - start)
+
+
+def spread_figures(result, values, locked_cycle, run):
+    """Lock time, and the spread rows from the record after the first select move."""
+    trace = result["trace"]
+    time, phase = spread_record(result["time"], result["excess"], result["ref_edges"], trace, values["f0"])
+    source = f"model, {run}"
+    return [("lock_time_us", lock_time(trace) * 1e6, f"{source}, rst_n release to the RTL's lock flag (cycle {locked_cycle})"),
+            ("spread_record_us", (time[-1] - time[0]) * 1e6, f"{source}, from the first select move"),
+            ("peak_deviation_pct", spectrum.peak_deviation_pct(time, phase, LOCK_HZ), f"{source}, frequency averaged over 0.5 us"),
+            ("spectral_reduction_db", spectrum.spectral_reduction_db(time, phase),
+             f"{source}, at 100 kHz resolution against the unspread carrier, which the noiseless model gives as a clean line"),
+            ("spread_jitter_ps", spectrum.spread_jitter_ps(time, phase, LOCK_HZ),
+             f"{source}, rms after the triangle's harmonics are removed; the model is noiseless, so this is deterministic error and not random jitter")]
+
+
+def fitted_kvco(fit, band, vctrl):
+    """Slope of the fitted law at band and VCTRL (Hz/V)."""
+    x = vctrl - fit["v0"] + fit["vunit"] * (band - fit["code0"])
+    return fit["k1"] + 2 * fit["k2"] * x
 
 
 # SUPPLY SENSITIVITY
@@ -627,7 +690,7 @@ def random_jitter_figures(setting, fit, code, vctrl, pump, treset, filter_nomina
 
 # THE BENCH
 
-def measure_blocks(setting):
+def measure_blocks(setting, step=MODEL_STEP):
     figures = []
     netlist_filter = filter_values(setting.netlist)
     rscale, cscale = setting.params.get("rscale", 1.0), setting.params.get("cscale", 1.0)
@@ -641,7 +704,8 @@ def measure_blocks(setting):
 
     # ring frequency against its current
     decks = {side: ring_deck(setting, f"blocks_ring_{side}", volts, CHECKED[side]) for side, volts in (("low", low), ("high", high))}
-    deck.run_all(setting, [path for path, _ in decks.values()])
+    reset, reset_saved, reset_stop = reset_deck(setting)
+    deck.run_all(setting, [path for path, _ in decks.values()] + [reset])
     runs = {}
     for side, (path, windows_of_run) in decks.items():
         data = deck.waves(setting, path.stem, RING_SAVED, windows_of_run[-1][1])
@@ -673,17 +737,35 @@ def measure_blocks(setting):
 
     code = chosen_band(bands)
     below, above = max(code - 1, 0), min(code + 1, CODES - 1)
-    step = (bands.frequency(above, vmid) - bands.frequency(below, vmid)) / (above - below)
+    band_step = (bands.frequency(above, vmid) - bands.frequency(below, vmid)) / (above - below)
     preset = bands.frequency(code, vmid)
 
-    # gain trim with CAL on
+    # CAL step and the fit around the nearest band
     kvi = bands.kvi(vmid)
     vunit = bands.unit_current() / kvi
-    constant = trim_constant(netlist_filter, vunit)
-    cal_step = bands.frequency(code, vmid, cal=1) - preset
-    trim, counts, in_range = gain_trim(cal_step, constant)
+    counts = (bands.frequency(code, vmid, cal=1) - preset) * TRIM_CYCLES / (NDIV * FREF)
+    fit = model_fit(bands, code, low, high, vunit)
+    data = deck.waves(setting, "blocks_reset", reset_saved, reset_stop)
+    # the operating point leaves the pfd with UP and DN high, which the first cycle clears
+    treset = reset_overlap(data["time"], data["v(up)"], data["v(dn)"], setting.vdd / 2, after=(RESET_EDGES[0] + RESET_EDGES[1]) / 2)
+
+    # model loop with the RTL from reset: band search, gain trim, lock, then the spread
+    # VDD is steady in this run, so Kvdd, measured later on the RTL's band, does not enter it.
+    vpreset, _ = operating_vctrl(bands, code, low, high)
+    volts, up, down = pumps[middle]
+    pump_middle = (float(np.interp(vpreset, volts, up)), float(np.interp(vpreset, volts, down)))
+    values = model_values(setting, fit, 0.0, vmid, pump_middle, middle, treset, netlist_filter)
+    failure = None
+    try:
+        result = model_run(setting, values, step)
+        rtl_band, trim, locked_cycle = rtl_choice(result["trace"])
+    except (BenchError, RuntimeError, system.SystemOutputError, model.ModelOutputError) as error:
+        failure = f"model loop with the RTL at {setting.corner}: {error}"
+        result, rtl_band, trim, locked_cycle = None, code, middle, None
+    status = system.status_fields(result["trace"]["status"][-1]) if result else None
+
     # supply, and the pump at the chosen trim code
-    vlock, _ = operating_vctrl(bands, code, low, high)
+    vlock, _ = operating_vctrl(bands, rtl_band, low, high)
     reaching = [one for one in range(CODES) if bands.frequency(one, high) >= HIGH_BAND_HZ]
     high_code = reaching[0] if reaching else CODES - 1
     if not reaching:
@@ -692,22 +774,22 @@ def measure_blocks(setting):
         high_vctrl = low
     else:
         high_vctrl = lock_vctrl(bands, high_code, low, high, HIGH_BAND_HZ)
-    ripple, ripple_stop = ripple_deck(setting, code, vlock)
-    buffer = buffer_deck(setting, code, vlock)
+    ripple, ripple_stop = ripple_deck(setting, rtl_band, vlock)
+    buffer = buffer_deck(setting, rtl_band, vlock)
     compliance = compliance_deck(setting, high_code, high_vctrl)
-    reset, reset_saved, reset_stop = reset_deck(setting)
-    decks = [ripple, buffer, compliance, reset] + ([] if trim == middle else [pump_deck(setting, [trim], "blocks_pump_trim")])
+    decks = [ripple, buffer, compliance] + ([] if trim == middle else [pump_deck(setting, [trim], "blocks_pump_trim")])
     deck.run_all(setting, decks)
     pumps |= pump_tables(setting, [trim])
     low, high = control_window(*pumps[trim])
     edges = band_figures(bands, low, high)
-    headroom = spread_headroom(preset, bands.frequency(code, low), bands.frequency(code, high), step)
-    vlock, locked = operating_vctrl(bands, code, low, high)
-    kvco = bands.slope(code, vlock)
+    headroom = spread_headroom(preset, bands.frequency(code, low), bands.frequency(code, high), band_step)
+    vlock, locked = operating_vctrl(bands, rtl_band, low, high)
+    if locked:
+        vlock = system.lock_voltage(system.merged(values), rtl_band)
+    kvco = fitted_kvco(fit, rtl_band, vlock)
     volts, up, down = pumps[trim]
     iup, idn = float(np.interp(vlock, volts, up)), float(np.interp(vlock, volts, down))
     loop = loop_figures(kvco, iup, idn, netlist_filter, rscale, cscale)
-    fit = model_fit(bands, code, low, high, vunit)
 
     # headroom of vtoi's output on the band that reaches 4.4 GHz
     # VRING against f is close to a line, so the VRING that 4.4 GHz needs is read from a line through the ring runs,
@@ -726,9 +808,6 @@ def measure_blocks(setting):
     delay_per_volt = (after - before) / BUFFER_STEP_VOLTS
     table = read_table(setting.folder / "compliance.txt", 2)
     compliance_v = compliance_volts(table[:, 2], table[:, 1])
-    data = deck.waves(setting, "blocks_reset", reset_saved, reset_stop)
-    # the operating point leaves the pfd with UP and DN high, which the first cycle clears
-    treset = reset_overlap(data["time"], data["v(up)"], data["v(dn)"], setting.vdd / 2, after=(RESET_EDGES[0] + RESET_EDGES[1]) / 2)
 
     corner = setting.corner
     structure = f"schematic, blocks bench at {corner}: DC currents of the DAC and vtoi, ring f(I) from its transient runs"
@@ -744,30 +823,38 @@ def measure_blocks(setting):
     figures += [("band_fit_error_mhz", fit_error / 1e6, "structure against its transient runs, worst of four"),
                 ("window_low_v", low, pump), ("window_high_v", high, pump), ("vmid_v", vmid, dc),
                 ("band_code", code, "band nearest 3.99 GHz at VMID, " + structure), ("preset_ghz", preset / 1e9, structure),
-                ("band_step_mhz", step / 1e6, structure), ("kvi_ua_per_v", kvi * 1e6, dc + ", ring current per volt at VMID"),
+                ("band_step_mhz", band_step / 1e6, structure), ("kvi_ua_per_v", kvi * 1e6, dc + ", ring current per volt at VMID"),
                 ("dac_unit_ua", bands.unit_current() * 1e6, dc + ", ring current per code"),
-                ("cal_step_counts", counts, f"CAL step over {TRIM_CYCLES} reference cycles, " + structure),
-                ("gain_trim_code", trim, "stand-in for the RTL gain trim: the trim rule computed in Python"),
-                ("gain_trim_in_range", int(in_range), "stand-in for the RTL gain trim"),
+                ("cal_step_counts", counts, f"CAL step over {TRIM_CYCLES} reference cycles, unrounded, band {code}, " + structure),
                 ("icp_up_ua", iup * 1e6, pump), ("icp_down_ua", idn * 1e6, pump),
                 ("kvdd_ghz_per_v", kvdd / 1e9, transient + f", {RIPPLE_VOLTS * 1e3:g} mV at {RIPPLE_HZ / 1e6:g} MHz on bias, vtoi, DAC and ring"),
                 ("buffer_delay_ps_per_mv", delay_per_volt * 1e12 / 1e3, transient + f", tap buffer and mux supply stepped {BUFFER_STEP_VOLTS * 1e3:g} mV")]
 
     # rows at the lock point
+    run = f"model loop with the RTL from reset at {corner} (blocks bench, {MODEL_CYCLES} reference cycles)"
     jitter = supply_jitter_ps(kvdd, delay_per_volt, RIPPLE_VOLTS, RIPPLE_HZ, carrier)
-    at_lock = [("vctrl_lock_v", vlock, structure), ("kvco_mhz_per_v", kvco / 1e6, structure),
-               ("bandwidth_mhz", loop["unity_mhz"], f"model, linear loop with the fitted Kvco and {corner} passives"),
-               ("phase_margin_deg", loop["phase_margin_sampled_deg"], "model, linear loop with half a reference period of sampling delay"),
-               ("phase_margin_unsampled_deg", loop["phase_margin_deg"], "model, linear loop"),
-               ("closed_loop_3db_mhz", loop["closed_3db_mhz"], "model, linear loop"),
-               ("supply_jitter_pp_ps", jitter, "model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs")]
+    linear = f"model, linear loop at the T that the RTL chose in the {run}, pump measured at that T, fitted Kvco, {corner} passives"
+    at_lock = [("vctrl_lock_v", vlock, f"model, fitted law on band {rtl_band}"), ("kvco_mhz_per_v", kvco / 1e6, f"model, fitted law on band {rtl_band}"),
+               ("bandwidth_mhz", loop["unity_mhz"], linear),
+               ("phase_margin_deg", loop["phase_margin_sampled_deg"], linear + ", half a reference period of sampling delay"),
+               ("phase_margin_unsampled_deg", loop["phase_margin_deg"], linear),
+               ("closed_loop_3db_mhz", loop["closed_3db_mhz"], linear),
+               ("supply_jitter_pp_ps", jitter, f"model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band {rtl_band}")]
     figures.append(("reset_overlap_ps", treset * 1e12, transient + ", refbuf and pfd with REF and FB 20 ps apart"))
-    if locked:
+    if failure is None:
+        figures += [("rtl_band_code", rtl_band, f"model, BAND that the RTL chose in the {run}"),
+                    ("gain_trim_code", trim, f"model, T that the RTL chose in the {run}"),
+                    ("gain_trim_in_range", int(status["cal_status"] == 2), f"model, calibration status {status['cal_status']} of the RTL in the {run}")]
+        try:
+            figures += spread_figures(result, values, locked_cycle, run)
+        except (BenchError, ValueError) as error:
+            failure = f"spread figures of the {run}: {error}"
+    if locked and failure is None:
         figures += at_lock
-        figures += random_jitter_figures(setting, fit, code, vlock, (iup, idn), treset, netlist_filter, trim)
-    else:
+        figures += random_jitter_figures(setting, fit, rtl_band, vlock, (iup, idn), treset, netlist_filter, trim)
+    elif failure is None:
         # The rows stay unprinted, so that they fail as not measured, and the same figures at the window edge are shown.
-        figures += [(f"{name}_at_window_edge", value, f"{source}; band {code} does not reach 4.0 GHz") for name, value, source in at_lock]
+        figures += [(f"{name}_at_window_edge", value, f"{source}; band {rtl_band} does not reach 4.0 GHz") for name, value, source in at_lock]
 
     reach = "first band reaching 4.4 GHz" if reaching else "no band reaches 4.4 GHz, so the top band at the window's top"
     figures += [("high_band_code", high_code, f"{reach}, " + structure),
@@ -779,18 +866,20 @@ def measure_blocks(setting):
                 ("model_vunit_mv", fit["vunit"] * 1e3, fitted + ", DAC unit over Kvi"), ("model_code0", fit["code0"], fitted),
                 ("model_kvdd_ghz_per_v", kvdd / 1e9, fitted), ("model_vdd0_v", setting.vdd, fitted),
                 ("model_fit_error_mhz", fit["error"] / 1e6, "model against the structure over two bands each side and CAL")]
-    return figures
+    return figures, failure
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
+    parser.add_argument("--model-step", type=float, default=MODEL_STEP, help="largest time step of the model run (s)")
     args = parser.parse_args()
     setting = deck.Setting.from_environment(args.corner, deck.ROOT / "build" / "run" / "blocks" / (args.corner or "tt"))
-    figures = measure_blocks(setting)
+    figures, failure = measure_blocks(setting, args.model_step)
     bench.report(figures + [("cpu_minutes", deck.cpu_minutes(), f"this bench at {setting.corner}, every ngspice run and the script")])
-    print("peak_deviation_pct, spectral_reduction_db, lock_time_us and spread_jitter_ps are not printed:"
-          " this bench does not run the model loop with the RTL yet", file=sys.stderr)
+    if failure is not None:
+        print(failure, file=sys.stderr)
+        return 1
     return 0
 
 

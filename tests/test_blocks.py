@@ -192,31 +192,89 @@ def test_headroom_takes_the_worse_side_in_both_orders():
     assert first == pytest.approx(5e6) and second == pytest.approx(5e6)
 
 
-# GAIN TRIM
+# MODEL LOOP WITH THE RTL
 
-FILTER = {"r1": 10e3, "c1": 20e-12, "c2": 0.84e-12}
-
-
-def test_trim_constant_puts_the_nominal_loop_at_four_megahertz():
-    vunit = 0.05
-    constant = blocks.trim_constant(FILTER, vunit)
-    counts = constant / 15
-    kvco = counts * blocks.NDIV * blocks.FREF / blocks.TRIM_CYCLES / (blocks.CAL_UNITS * vunit)
-    figures = model.linear(FILTER | {"k1": kvco, "iup": 15 * blocks.TRIM_UNIT, "idn": 15 * blocks.TRIM_UNIT})
-    assert figures["unity_mhz"] == pytest.approx(4.0, rel=1e-3)
-
-
-def test_gain_trim_holds_the_product():
-    counts_hz = blocks.NDIV * blocks.FREF / blocks.TRIM_CYCLES
-    assert blocks.gain_trim(80 * counts_hz, 15 * 80) == (5, 80, True)
-    assert blocks.gain_trim(60 * counts_hz, 15 * 80) == (10, 60, True)
-    # a step twice the nominal asks for half the current, below the trim range
-    assert blocks.gain_trim(160 * counts_hz, 15 * 80) == (0, 160, False)
+def rtl_trace(locked, count=12, band=26, trim=8, state=8, released=2, moves=()):
+    """A cycle trace with rst_n released at cycle released, the lock flag from cycle locked and shift steps at moves."""
+    shift, shifts = 0, []
+    for cycle in range(count):
+        shift -= cycle in moves
+        shifts.append(shift)
+    status = state | (2 << 8) | (band << 16) | (trim << 24)
+    return {"cycle": list(range(count)), "time_ns": [1 + 4 * cycle for cycle in range(count)],
+            "rst_n": [int(cycle >= released) for cycle in range(count)],
+            "locked": [int(locked is not None and cycle >= locked) for cycle in range(count)],
+            "band": [band] * count, "trim": [trim] * count, "status": [status] * count, "shift": shifts}
 
 
-def test_gain_trim_of_a_dead_step_fails():
-    with pytest.raises(ValueError):
-        blocks.gain_trim(-5e6, 1200)
+def test_rtl_choice_reads_band_trim_and_lock_cycle():
+    assert blocks.rtl_choice(rtl_trace(7, band=27, trim=3)) == (27, 3, 7)
+
+
+def test_rtl_choice_without_lock_fails():
+    with pytest.raises(blocks.BenchError, match="did not lock"):
+        blocks.rtl_choice(rtl_trace(None, state=9))
+
+
+def test_rtl_choice_with_lock_lost_fails():
+    trace = rtl_trace(5)
+    trace["locked"][9] = 0
+    with pytest.raises(blocks.BenchError, match="lost lock at cycle 9"):
+        blocks.rtl_choice(trace)
+
+
+def test_rtl_choice_of_an_empty_trace_fails():
+    trace = rtl_trace(5)
+    trace["trim"] = []
+    with pytest.raises(blocks.BenchError):
+        blocks.rtl_choice(trace)
+
+
+def test_lock_time_runs_from_reset_release():
+    # released at cycle 2 (9 ns), locked at cycle 10 (41 ns)
+    assert blocks.lock_time(rtl_trace(10)) == pytest.approx(32e-9)
+    assert blocks.lock_time(rtl_trace(10, released=6)) == pytest.approx(16e-9)
+
+
+def test_lock_time_without_a_lock_flag_fails():
+    with pytest.raises(blocks.BenchError):
+        blocks.lock_time(rtl_trace(None))
+
+
+def test_spread_record_starts_at_the_first_move_and_takes_off_the_carrier():
+    time = np.linspace(0.0, 40e-9, 401)
+    f0, carrier = 3.99e9, 4.0e9
+    excess = (carrier - f0) * time + 0.25  # a ring exactly on the carrier
+    edges = [1e-9 + 4e-9 * cycle for cycle in range(10)]
+    start, phase = blocks.spread_record(time, excess, edges, rtl_trace(3, count=10, moves=(6, 7)), f0, carrier)
+    assert start[0] == pytest.approx(edges[5])
+    assert np.allclose(phase, phase[0]) and phase[0] == pytest.approx(0.25 + (carrier - f0) * edges[5])
+
+
+def test_spread_record_of_a_ring_below_the_carrier_falls():
+    time = np.linspace(0.0, 40e-9, 401)
+    _, phase = blocks.spread_record(time, np.zeros_like(time), [1e-9 + 4e-9 * cycle for cycle in range(10)],
+                                    rtl_trace(3, count=10, moves=(2,)), 3.98e9, 4.0e9)
+    assert phase[-1] - phase[0] == pytest.approx(-0.02e9 * (time[-1] - 5e-9))
+
+
+def test_spread_record_without_a_select_move_fails():
+    time = np.linspace(0.0, 40e-9, 401)
+    with pytest.raises(blocks.BenchError, match="never moved"):
+        blocks.spread_record(time, np.zeros_like(time), [4e-9 * cycle for cycle in range(10)], rtl_trace(3, count=10), 4e9)
+
+
+def test_fitted_kvco_is_the_slope_of_the_law():
+    fit = {"k1": 700e6, "k2": -50e6, "v0": 0.35, "vunit": 0.05, "code0": 26}
+    assert blocks.fitted_kvco(fit, 26, 0.35) == pytest.approx(700e6)
+    # one band up and 50 mV down is the same point of the law
+    assert blocks.fitted_kvco(fit, 27, 0.30) == pytest.approx(700e6)
+    assert blocks.fitted_kvco(fit, 26, 0.45) == pytest.approx(700e6 - 2 * 50e6 * 0.1)
+
+
+def test_record_holds_a_triangle_and_the_resolution_window():
+    assert blocks.RECORD == pytest.approx(32e-6 + 7 * math.sqrt(math.log(2)) / (math.pi * 100e3))
+    assert (blocks.MODEL_CYCLES - blocks.LOCK_ALLOWANCE) / blocks.FREF > blocks.RECORD
 
 
 # SUPPLY SENSITIVITY
