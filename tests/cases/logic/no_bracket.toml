@@ -5,4 +5,4 @@ writes = [
 ]
 
 [params]
-f0 = 3.4e9
+f0 = 2.3e9

@@ -5,4 +5,4 @@ writes = [
 ]
 
 [params]
-f0 = 4.5e9
+f0 = 5.2e9
