@@ -507,7 +507,9 @@ def model_run(setting, values, step=MODEL_STEP):
 
 
 def rtl_choice(trace):
-    """BAND and T that the RTL chose, and the cycle of its lock flag; a run that never locks fails."""
+    """BAND and T that the RTL chose, read back from STATUS against its pins, and the cycle of its lock flag.
+
+    A run that never locks, loses lock or reads back other codes fails."""
     for column in ("band", "trim", "locked", "status", "rst_n"):
         if not trace.get(column):
             raise BenchError(f"the model run's trace has no {column}")
@@ -519,7 +521,10 @@ def rtl_choice(trace):
     if not all(trace["locked"][locked:]):
         lost = locked + trace["locked"][locked:].index(0)
         raise BenchError(f"the RTL lost lock at cycle {lost} after locking at cycle {locked}")
-    return trace["band"][locked], trace["trim"][locked], locked
+    pins = (trace["band"][locked], trace["trim"][locked])
+    if (status["band_chosen"], status["trim_chosen"]) != pins:
+        raise BenchError(f"STATUS reads BAND {status['band_chosen']} and T {status['trim_chosen']}, the pins {pins[0]} and {pins[1]}")
+    return pins + (locked,)
 
 
 def lock_time(trace):

@@ -295,3 +295,15 @@ Whole loop at ff without operating point
    operating point stops with a time step too small. Without KLU, without the bias core held, with a
    10 GOhm shunt and with the pfd given its rest state as ``.nodeset`` it failed the same way. Not fixed.
    The dynamic nodes of div16 and phase_mux, which still have no keepers, are the first suspects.
+
+Gain trim constant off by a factor of three
+   The trim's K (390) was set for 12.7 MHz a DAC unit, while the bands on transistors step about 38 MHz a
+   code at tt. The counted step at tt is 74 counts, so round(390 / 74) fell below 10 units and the trim
+   would have flagged every corner out of range. Fix: K is derived from the loop budget on the built
+   filter and the ratio of counted step to Kvco at tt (1328), and the logic bench reads it from the RTL.
+
+Model loop with the logic too slow for the blocks bench
+   The model loop with the RTL ran 25 s of CPU for 1000 reference cycles, and the spread rows need about
+   15,000. Half of it was the behavioural sources of the trimmed pump, the preset switch and the mux
+   phase, which ngspice parses and differentiates at every iteration. Fix: polynomial sources with the
+   same law. The rest is mostly the co-simulation step at every accepted time point.

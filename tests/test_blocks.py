@@ -223,6 +223,13 @@ def test_rtl_choice_with_lock_lost_fails():
         blocks.rtl_choice(trace)
 
 
+def test_rtl_choice_with_status_unlike_the_pins_fails():
+    trace = rtl_trace(5, band=27, trim=3)
+    trace["trim"] = [4] * len(trace["trim"])
+    with pytest.raises(blocks.BenchError, match="STATUS reads"):
+        blocks.rtl_choice(trace)
+
+
 def test_rtl_choice_of_an_empty_trace_fails():
     trace = rtl_trace(5)
     trace["trim"] = []
