@@ -12,6 +12,7 @@ CASES = ROOT / "tests" / "cases" / "logic"
 BAND_BITS = 6
 TRIM_BITS = 4
 SHIFT_BITS = 24
+BRIDGED = 16                                            # low bits of the mux phase that reach the ring
 UNIT_HZ = 40.8e6                                        # one DAC unit; its 16-unit step puts T at 6 with the RTL's K
 
 NOMINAL = dict(model.NOMINAL) | {
@@ -85,27 +86,32 @@ def supply_source(values, case, vdd):
 
 
 # DECK
-# The pump, the preset switch and the mux phase are polynomial sources on the bridged logic levels,
-# which are exactly 0 or VDD outside their 10 ps edges. Behavioural sources with the same law took
-# more than half of the run's CPU time, since each is parsed and differentiated at every iteration.
+# The pump, the preset switch, the ring's start and the mux phase are sums and products of the bridged
+# logic levels, which are exactly 0 or VDD outside their 10 ps edges. Behavioural sources with level
+# functions, and polynomial sources, took more than half of the run's CPU time.
 def pump_lines(values, vdd):
     """Pump currents of (10 + T) units, gated by EN, and the preset switch to VMID."""
     number = model.number
-    weights = " ".join(number(2 ** bit / vdd) for bit in reversed(range(TRIM_BITS)))
-    lines = [f"Eunits units 0 poly({TRIM_BITS}) {' '.join(f'{name} 0' for name in bits('t', TRIM_BITS))} 10 {weights}",
-             f"Eactive active 0 poly(2) units 0 en 0 0 0 0 0 {number(1 / vdd)}"]
+    lines = ["Runits units 0 1", "Iunits 0 units 10"]
+    lines += [f"Gunits_{name} 0 units {name} 0 {number(2 ** bit / vdd)}" for name, bit in zip(bits("t", TRIM_BITS), reversed(range(TRIM_BITS)))]
+    lines.append(f"Bactive active 0 V=v(units)*v(en)*{number(1 / vdd)}")
     for name, source, sink, current in (("up", "vdd", "vctrl", values["iup"]), ("dn", "vctrl", "0", values["idn"])):
         unit = current / (10 + values["trim0"])
-        lines.append(f"G{name} {source} {sink} poly(2) active 0 {name} 0 0 0 0 0 {number(unit / vdd)}")
-    lines.append(f"Gpreset vctrl vmid poly(2) vctrl vmid preset 0 0 0 0 0 {number(1 / (values['rswitch'] * vdd))}")
+        lines.append(f"B{name} {source} {sink} I=v(active)*v({name})*{number(unit / vdd)}")
+    lines.append(f"Bpreset vctrl vmid I=(v(vctrl)-v(vmid))*v(preset)*{number(1 / (values['rswitch'] * vdd))}")
     return lines
 
 
-def shift_line(vdd):
-    """SHIFT in volts, one a step, from the two's complement bits."""
-    weights = [2 ** bit for bit in range(SHIFT_BITS - 1)] + [-(2 ** (SHIFT_BITS - 1))]
-    controls = " ".join(f"s{bit} 0" for bit in range(SHIFT_BITS))
-    return f"Eshift shift 0 poly({SHIFT_BITS}) {controls} 0 {' '.join(f'{weight / vdd:.17g}' for weight in weights)}"
+def start_lines(values):
+    """RUN follows PD and HOLD at once, and rises only tstart (RC) after PD falls."""
+    return ["Epowered powered 0 vdd pd 1", f"Rlag powered biased {model.number(values['tstart'] / 1e-12)}", "Clag biased 0 1p",
+            "Brun run 0 V=min(v(biased), min(v(powered), v(vdd)-v(hold)))"]
+
+
+def shift_lines(vdd):
+    """SHIFT in volts, one a step, from the low BRIDGED bits of the two's complement phase."""
+    weights = [2 ** bit for bit in range(BRIDGED - 1)] + [-(2 ** (BRIDGED - 1))]
+    return ["Rshift shift 0 1"] + [f"Gshift_s{bit} 0 shift s{bit} 0 {weight / vdd:.17g}" for bit, weight in enumerate(weights)]
 
 
 def bits(name, count):
@@ -120,6 +126,7 @@ def deck(values, case, title, step=1e-9):
     stop = values["first"] + (int(case["cycles"]) - 0.5) * period
     outputs = ["pd", "hold", "preset", "en"] + bits("b", BAND_BITS) + ["cal"] + bits("t", TRIM_BITS) + ["rstb", "locked"]
     outputs += bits("s", SHIFT_BITS)
+    bridged = outputs[:outputs.index("rstb")] + bits("s", BRIDGED)
     ring = ("f0", "k1", "k2", "v0", "kvdd", "vdd0", "vunit", "code0", "vmin", "vmax", "ndiv", "sel", "delay", "tedge")
     ring_settings = " ".join(f"{key}={model.number(values[key])}" for key in ring)
     number = model.number
@@ -143,18 +150,18 @@ def deck(values, case, title, step=1e-9):
         f"Xfilter vctrl 0 model_lfilter r1={number(values['r1'])} c1={number(values['c1'])} c2={number(values['c2'])}",
         "",
         "* OSCILLATOR",
-        f"Xstart vdd 0 pd hold run model_ring_start tstart={number(values['tstart'])}",
+        *start_lines(values),
         f"Xring vctrl vring 0 ckmux fb {' '.join(bits('b', BAND_BITS))} cal run shift excess model_band_ring"
         f" {ring_settings} phase0={number(0.75 * values['ndiv'])} marked=1 clocked=0",
-        shift_line(vdd),
+        *shift_lines(vdd),
         "",
         "* LOGIC",
         "ainputs [ref fb] [ref_d fb_d] logic_adc",
         f"alogic [ref_d fb_d] [{' '.join(name + '_d' for name in outputs)}] logic_rtl",
-        f"aoutputs [{' '.join(name + '_d' for name in outputs)}] [{' '.join(outputs)}] logic_dac",
+        f"aoutputs [{' '.join(name + '_d' for name in bridged)}] [{' '.join(bridged)}] logic_dac",
         ".model logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
         ".model logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1e-11 t_fall=1e-11",
-        f".ic v(vctrl)={number(values['vmid'])} v(xfilter.series)={number(values['vmid'])} v(xstart.biased)=0",
+        f".ic v(vctrl)={number(values['vmid'])} v(xfilter.series)={number(values['vmid'])} v(biased)=0",
         "",
         ".control",
         f"pre_osdi {model.OSDI}",
@@ -252,6 +259,8 @@ def run(params=None, case=None, name="system", folder=None, timeout=1800, step=1
         raise SystemOutputError(f"{folder}: {len(reference)} REF edges, expected {case['cycles']}")
     if len(trace["cycle"]) < int(case["cycles"]) - 1:
         raise SystemOutputError(f"{folder}: trace ends at cycle {trace['cycle'][-1]} of {case['cycles']}")
+    if max(abs(shift) for shift in trace["shift"]) >= 2 ** (BRIDGED - 1):
+        raise SystemOutputError(f"{folder}: the mux phase passes the {BRIDGED} bits that reach the ring")
     return {
         "values": values,
         "time": waves["time"],

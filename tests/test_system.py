@@ -119,36 +119,63 @@ def test_run_without_a_case_is_refused():
         system.run()
 
 
-# POLYNOMIAL SOURCES
-def poly_value(line, levels):
-    """The value of a linear or two-input product poly source at the given control voltages."""
-    fields = line.split()
-    order = int(fields[3][5:-1])
-    names = fields[4:4 + 2 * order:2]
-    coefficients = [float(field) for field in fields[4 + 2 * order:]]
-    inputs = [levels[name] for name in names]
-    if order == 2 and len(coefficients) == 5:
-        return coefficients[4] * inputs[0] * inputs[1]
-    return coefficients[0] + sum(weight * level for weight, level in zip(coefficients[1:], inputs))
+# SOURCES ON THE LOGIC LEVELS
+def summed(lines, node, levels):
+    """The voltage that G sources from levels drive into a 1 Ohm resistor at node, with any fixed current."""
+    total = 0.0
+    for line in lines:
+        fields = line.split()
+        if fields[0].startswith("G") and fields[2] == node:
+            total += float(fields[5]) * levels[fields[3]]
+        elif fields[0].startswith("I") and fields[2] == node:
+            total += float(fields[3])
+        elif fields[0].startswith("R") and fields[1] == node:
+            assert float(fields[3]) == 1
+    return total
+
+
+def factor(line):
+    return float(line.rsplit("*", 1)[1])
 
 
 def test_shift_reads_twos_complement_steps():
-    line = system.shift_line(0.7)
+    lines = system.shift_lines(0.7)
     bits = lambda value: {f"s{bit}": 0.7 * ((value >> bit) & 1) for bit in range(system.SHIFT_BITS)}
-    assert poly_value(line, bits(13)) == pytest.approx(13)
-    assert poly_value(line, bits(2 ** 24 - 3)) == pytest.approx(-3)
+    assert summed(lines, "shift", bits(13)) == pytest.approx(13)
+    assert summed(lines, "shift", bits(2 ** 24 - 3)) == pytest.approx(-3)
+    assert summed(lines, "shift", bits(2 ** 24 - 2 ** 14)) == pytest.approx(-(2 ** 14))
 
 
 def test_pump_is_ten_plus_trim_units_gated_by_enable():
     values = system.merged({"iup": 60e-6, "idn": 45e-6, "trim0": 5})
-    lines = {line.split()[0]: line for line in system.pump_lines(values, 0.7)}
-    levels = {"t3": 0.7, "t2": 0.0, "t1": 0.0, "t0": 0.7, "en": 0.7, "up": 0.7, "dn": 0.7}
-    levels["units"] = poly_value(lines["Eunits"], levels)
-    assert levels["units"] == pytest.approx(19)
-    levels["active"] = poly_value(lines["Eactive"], levels)
-    assert poly_value(lines["Gup"], levels) == pytest.approx(60e-6 / 15 * 19)
-    assert poly_value(lines["Gdn"], levels) == pytest.approx(45e-6 / 15 * 19)
-    assert lines["Gup"].split()[1:3] == ["vdd", "vctrl"] and lines["Gdn"].split()[1:3] == ["vctrl", "0"]
-    levels["en"] = 0.0
-    levels["active"] = poly_value(lines["Eactive"], levels)
-    assert poly_value(lines["Gup"], levels) == 0
+    lines = system.pump_lines(values, 0.7)
+    named = {line.split()[0]: line for line in lines}
+    levels = {"t3": 0.7, "t2": 0.0, "t1": 0.0, "t0": 0.7}
+    units = summed(lines, "units", levels)
+    assert units == pytest.approx(19)
+    active = units * 0.7 * factor(named["Bactive"])  # EN high
+    assert active * 0.7 * factor(named["Bup"]) == pytest.approx(60e-6 / 15 * 19)
+    assert active * 0.7 * factor(named["Bdn"]) == pytest.approx(45e-6 / 15 * 19)
+    assert named["Bup"].split()[1:3] == ["vdd", "vctrl"] and named["Bdn"].split()[1:3] == ["vctrl", "0"]
+    assert named["Bactive"].startswith("Bactive active 0 V=v(units)*v(en)*")
+
+
+def test_mux_phase_past_the_bridged_bits_fails(tmp_path, monkeypatch):
+    period = 4e-9
+    rows = [f"{index} {1 + 4 * index:.4f} 1 0 0 0 1 25 0 5 0 1 1 0 0 {-(2 ** 15) if index == 2 else 0}\n" for index in range(3)]
+    times = [index * 0.25e-9 for index in range(50)]
+    waves = "time v(ref) v(fb) v(vctrl) v(excess)\n" + "".join(
+        f"{time:.6e} {0.7 if time >= 1e-9 and (time - 1e-9) % period < period / 2 else 0.0} 0 0.35 0\n" for time in times)
+
+    def simulated(deck, folder, timeout):
+        (folder / "trace.txt").write_text(HEADER + "".join(rows))
+        (folder / "system.txt").write_text(waves)
+        return ""
+
+    built = tmp_path / "built"
+    built.write_text("")
+    monkeypatch.setattr(system, "ngspice", simulated)
+    monkeypatch.setattr(system.model, "OSDI", built)
+    monkeypatch.setattr(system, "COSIM", built)
+    with pytest.raises(system.SystemOutputError, match="16 bits"):
+        system.run(case={"cycles": 3}, folder=tmp_path / "run")
