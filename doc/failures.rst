@@ -304,6 +304,9 @@ Gain trim constant off by a factor of three
 
 Model loop with the logic too slow for the blocks bench
    The model loop with the RTL ran 25 s of CPU for 1000 reference cycles, and the spread rows need about
-   15,000. Half of it was the behavioural sources of the trimmed pump, the preset switch and the mux
-   phase, which ngspice parses and differentiates at every iteration. Fix: polynomial sources with the
-   same law. The rest is mostly the co-simulation step at every accepted time point.
+   15,000. Over half of it went to the behavioural sources of the trimmed pump, the preset switch, the
+   ring's start and the mux phase, whose level functions ngspice evaluates and differentiates at every
+   iteration, and polynomial sources in their place were still slow. Fix: linear G sources into 1 Ohm
+   for the sums, behavioural sources with bare products, and only the low 16 bits of the mux phase
+   bridged, at about 0.45 of the CPU time. The rest is mostly the co-simulation step at every accepted
+   time point.
