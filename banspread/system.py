@@ -12,7 +12,8 @@ CASES = ROOT / "tests" / "cases" / "logic"
 BAND_BITS = 6
 TRIM_BITS = 4
 SHIFT_BITS = 24
-UNIT_HZ = 12.7e6                                        # one DAC unit, the step the gain trim is built for
+BRIDGED = 16                                            # low bits of the mux phase that reach the ring
+UNIT_HZ = 40.8e6                                        # one DAC unit; its 16-unit step puts T at 6 with the RTL's K
 
 NOMINAL = dict(model.NOMINAL) | {
     # band DAC and calibration cell, x = (VCTRL - v0) + vunit (code + 16 cal - code0)
@@ -85,11 +86,39 @@ def supply_source(values, case, vdd):
 
 
 # DECK
+# The pump, the preset switch, the ring's start and the mux phase are sums and products of the bridged
+# logic levels, which are exactly 0 or VDD outside their 10 ps edges. Behavioural sources with level
+# functions, and polynomial sources, took more than half of the run's CPU time.
+def pump_lines(values, vdd):
+    """Pump currents of (10 + T) units, gated by EN, and the preset switch to VMID."""
+    number = model.number
+    lines = ["Runits units 0 1", "Iunits 0 units 10"]
+    lines += [f"Gunits_{name} 0 units {name} 0 {number(2 ** bit / vdd)}" for name, bit in zip(bits("t", TRIM_BITS), reversed(range(TRIM_BITS)))]
+    lines.append(f"Bactive active 0 V=v(units)*v(en)*{number(1 / vdd)}")
+    for name, source, sink, current in (("up", "vdd", "vctrl", values["iup"]), ("dn", "vctrl", "0", values["idn"])):
+        unit = current / (10 + values["trim0"])
+        lines.append(f"B{name} {source} {sink} I=v(active)*v({name})*{number(unit / vdd)}")
+    lines.append(f"Bpreset vctrl vmid I=(v(vctrl)-v(vmid))*v(preset)*{number(1 / (values['rswitch'] * vdd))}")
+    return lines
+
+
+def start_lines(values):
+    """RUN follows PD and HOLD at once, and rises only tstart (RC) after PD falls."""
+    return ["Epowered powered 0 vdd pd 1", f"Rlag powered biased {model.number(values['tstart'] / 1e-12)}", "Clag biased 0 1p",
+            "Brun run 0 V=min(v(biased), min(v(powered), v(vdd)-v(hold)))"]
+
+
+def shift_lines(vdd):
+    """SHIFT in volts, one a step, from the low BRIDGED bits of the two's complement phase."""
+    weights = [2 ** bit for bit in range(BRIDGED - 1)] + [-(2 ** (BRIDGED - 1))]
+    return ["Rshift shift 0 1"] + [f"Gshift_s{bit} 0 shift s{bit} 0 {weight / vdd:.17g}" for bit, weight in enumerate(weights)]
+
+
 def bits(name, count):
     return [f"{name}{index}" for index in reversed(range(count))]
 
 
-def deck(values, case, title):
+def deck(values, case, title, step=1e-9):
     vdd = model.header_value(values["header"], "vdd")
     for name in ("rscale", "cscale"):
         model.header_value(values["header"], name)
@@ -97,7 +126,7 @@ def deck(values, case, title):
     stop = values["first"] + (int(case["cycles"]) - 0.5) * period
     outputs = ["pd", "hold", "preset", "en"] + bits("b", BAND_BITS) + ["cal"] + bits("t", TRIM_BITS) + ["rstb", "locked"]
     outputs += bits("s", SHIFT_BITS)
-    weights = " + ".join(f"{2 ** index}*v(s{index})" for index in range(SHIFT_BITS - 1))
+    bridged = outputs[:outputs.index("rstb")] + bits("s", BRIDGED)
     ring = ("f0", "k1", "k2", "v0", "kvdd", "vdd0", "vunit", "code0", "vmin", "vmax", "ndiv", "sel", "delay", "tedge")
     ring_settings = " ".join(f"{key}={model.number(values[key])}" for key in ring)
     number = model.number
@@ -117,31 +146,30 @@ def deck(values, case, title):
         "* DETECTOR, PUMP AND FILTER",
         f"Xpfd vdd 0 ref fb up upb dn dnb model_pfd treset={number(values['treset'])}"
         f" tclk={number(values['tclk'])} tedge={number(values['tpump'])}",
-        f"Xpump vdd 0 up dn en t3 t2 t1 t0 vctrl model_trim_cpump iup={number(values['iup'])}"
-        f" idn={number(values['idn'])} trim0={number(values['trim0'])}",
-        f"Xpreset vdd 0 vctrl vmid preset model_preset rswitch={number(values['rswitch'])}",
+        *pump_lines(values, vdd),
         f"Xfilter vctrl 0 model_lfilter r1={number(values['r1'])} c1={number(values['c1'])} c2={number(values['c2'])}",
         "",
         "* OSCILLATOR",
-        f"Xstart vdd 0 pd hold run model_ring_start tstart={number(values['tstart'])}",
+        *start_lines(values),
         f"Xring vctrl vring 0 ckmux fb {' '.join(bits('b', BAND_BITS))} cal run shift excess model_band_ring"
         f" {ring_settings} phase0={number(0.75 * values['ndiv'])} marked=1 clocked=0",
-        f"Bshift shift 0 V=({weights} - {2 ** (SHIFT_BITS - 1)}*v(s{SHIFT_BITS - 1}))/{number(vdd)}",
+        *shift_lines(vdd),
         "",
         "* LOGIC",
         "ainputs [ref fb] [ref_d fb_d] logic_adc",
         f"alogic [ref_d fb_d] [{' '.join(name + '_d' for name in outputs)}] logic_rtl",
-        f"aoutputs [{' '.join(name + '_d' for name in outputs)}] [{' '.join(outputs)}] logic_dac",
+        f"aoutputs [{' '.join(name + '_d' for name in bridged)}] [{' '.join(bridged)}] logic_dac",
         ".model logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
         ".model logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1e-11 t_fall=1e-11",
-        f".ic v(vctrl)={number(values['vmid'])} v(xfilter.series)={number(values['vmid'])} v(xstart.biased)=0",
+        f".ic v(vctrl)={number(values['vmid'])} v(xfilter.series)={number(values['vmid'])} v(biased)=0",
         "",
         ".control",
         f"pre_osdi {model.OSDI}",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=15",
-        f"tran 1n {number(stop)}",
+        "save v(ref) v(fb) v(vctrl) v(excess)",
+        f"tran 1n {number(stop)} 0 {number(step)}",
         "wrdata system.txt v(ref) v(fb) v(vctrl) v(excess)",
         ".endc",
         ".end",
@@ -181,7 +209,7 @@ def status_fields(word):
 
 
 # RUN
-def run(params=None, case=None, name="system", folder=None, timeout=1800):
+def run(params=None, case=None, name="system", folder=None, timeout=1800, step=1e-9):
     """Runs the behavioural loop with the logic RTL in the loop and returns its waves.
 
     params: model parameters by name, those of banspread.model.NOMINAL and the band DAC, start-up,
@@ -193,6 +221,7 @@ def run(params=None, case=None, name="system", folder=None, timeout=1800):
     applied under params.
     folder: the run folder, by default build/run/system/NAME. It holds the deck, the log, case.txt,
     trace.txt and system.txt.
+    step: the largest time step (s).
 
     The returned dict holds:
       values: the merged parameters
@@ -217,7 +246,7 @@ def run(params=None, case=None, name="system", folder=None, timeout=1800):
     for stale in ("system.txt", "trace.txt"):
         (folder / stale).unlink(missing_ok=True)
     (folder / "case.txt").write_text(case_lines(case))
-    text, stop = deck(values, case, case.get("name", name))
+    text, stop = deck(values, case, case.get("name", name), step)
     path = folder / f"{name}.sp"
     path.write_text(text)
     ngspice(path, folder, timeout=timeout)
@@ -230,6 +259,8 @@ def run(params=None, case=None, name="system", folder=None, timeout=1800):
         raise SystemOutputError(f"{folder}: {len(reference)} REF edges, expected {case['cycles']}")
     if len(trace["cycle"]) < int(case["cycles"]) - 1:
         raise SystemOutputError(f"{folder}: trace ends at cycle {trace['cycle'][-1]} of {case['cycles']}")
+    if max(abs(shift) for shift in trace["shift"]) >= 2 ** (BRIDGED - 1):
+        raise SystemOutputError(f"{folder}: the mux phase passes the {BRIDGED} bits that reach the ring")
     return {
         "values": values,
         "time": waves["time"],

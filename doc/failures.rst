@@ -430,3 +430,18 @@ Gain trim at the end of its range at ss
    456 and 1408 MHz/V. The trim stand-in of the blocks bench, which takes its constant from each corner's
    own DAC unit in VCTRL volts, puts T at 7, at 15 out of range, and at 0. The spread comes from the ring's
    gain against current (0.94, 0.62 and 1.27 GHz/mA) and from Rdeg at plus and minus 20 %. Not fixed.
+
+Gain trim constant off by a factor of three
+   The trim's K (390) was set for 12.7 MHz a DAC unit, while the bands on transistors step about 38 MHz a
+   code at tt. The counted step at tt is 74 counts, so round(390 / 74) fell below 10 units and the trim
+   would have flagged every corner out of range. Fix: K is derived from the loop budget on the built
+   filter and the ratio of counted step to Kvco at tt (1328), and the logic bench reads it from the RTL.
+
+Model loop with the logic too slow for the blocks bench
+   The model loop with the RTL ran 25 s of CPU for 1000 reference cycles, and the spread rows need about
+   15,000. Over half of it went to the behavioural sources of the trimmed pump, the preset switch, the
+   ring's start and the mux phase, whose level functions ngspice evaluates and differentiates at every
+   iteration, and polynomial sources in their place were still slow. Fix: linear G sources into 1 Ohm
+   for the sums, behavioural sources with bare products, and only the low 16 bits of the mux phase
+   bridged, at about 0.45 of the CPU time. The rest is mostly the co-simulation step at every accepted
+   time point.
