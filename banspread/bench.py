@@ -23,13 +23,15 @@ TUNING_VOLTS = [0.20, 0.275, 0.35, 0.425, 0.50]
 # starts from its own operating point, and the clock is counted once the start from HOLD has died away
 START_SETTLE = 1.5e-9
 COUNT_WINDOW = 1.2e-9
-FINE_STEP = 1e-12  # pump fit
+PUMP_STEP = 50e-12  # pump fit, between edges; at tt the currents moved 0.02 % and the reset overlap 0.05 % from a 1 ps step
+PUMP_GUIDE = 5e-12  # with 10 ps the reset overlap moved 1.7 %
 LAW_STEP = 2e-12  # planted starts: seed 1 at tt read 0.01397 LSB at 1 ps and 0.01405 at 2 ps, 0.0191 at 3 ps
 LOOP_STEP = 2e-12  # the open run and the ten loop cycles, where REF, FB and CLKOUT edges are read
 COARSE_STEP = 2e-12  # band search and tuning curve
 WALK_STEP = 2e-12  # the ring walk and its probe; at 3 ps the probe at ff stopped with a time step too small in the bias
-CODE_STEP = 3e-12  # the mux and divider from phase sources; at 6 ps they stopped with a time step too small
-SETTLE_STEP = 5e-12  # longest step of the settling run; 10 ps stops with a time step too small in refbuf
+CODE_STEP = 5e-12  # the mux and divider from phase sources; over 40 ns at tt CKMUX edges moved 0.3 ps at most from 3 ps
+SETTLE_STEP = 200e-12  # between REF edges; over the first 50 cycles at tt the phase error moved 1.5 ps at most from a 5 ps step
+SETTLE_GUIDE = 10e-12
 EN_ON = 0.3e-9  # the pump is enabled after the operating point, which is shared by the open and closed runs
 HOLD_ASSERT = 20e-12  # after the operating point, which is found with the ring free
 HOLD_RELEASE = 0.6e-9
@@ -117,16 +119,30 @@ def free_runs(setting, bodies, saved, chain):
 # BAND NEAREST THE TARGET
 
 def band_search(setting):
-    """Frequency at VMID for a spread of band codes, and the code nearest the target."""
-    bodies = {f"band_{code}": open_loop_core(setting, 1) + trim_and_select(setting, 0) + band_inputs(setting, [(0, code)])
-              for code in BAND_CODES}
-    chain = [("band_32", None), ("band_16", "band_32"), ("band_0", "band_16"), ("band_48", "band_32"), ("band_63", "band_48")]
-    found = free_runs(setting, bodies, ["v(vmid)"], chain)
-    frequencies = np.array([found[name][0] for name in bodies])
+    """Frequency at VMID for the band codes around the target, and the code nearest the target.
+
+    The code is read between the two runs on either side of the target, so the inner codes run first, and an end code
+    runs only when the target lies beyond them."""
+    def body(code):
+        return open_loop_core(setting, 1) + trim_and_select(setting, 0) + band_inputs(setting, [(0, code)])
+
+    inner = BAND_CODES[1:-1]
+    middle = inner[len(inner) // 2]
+    chain = [(f"band_{middle}", None)] + [(f"band_{code}", f"band_{middle}") for code in inner if code != middle]
+    found = free_runs(setting, {name: body(int(name[5:])) for name, _ in chain}, ["v(vmid)"], chain)
+    vmid = float(np.mean(found[f"band_{middle}"][1]["v(vmid)"]))
+    beyond = []
+    if TARGET_HZ < min(found[f"band_{code}"][0] for code in inner):
+        beyond = [(f"band_{BAND_CODES[0]}", f"band_{inner[0]}")]
+    elif TARGET_HZ > max(found[f"band_{code}"][0] for code in inner):
+        beyond = [(f"band_{BAND_CODES[-1]}", f"band_{inner[-1]}")]
+    if beyond:
+        found |= free_runs(setting, {name: body(int(name[5:])) for name, _ in beyond}, ["v(vmid)"], beyond)
+    codes = [code for code in BAND_CODES if f"band_{code}" in found]
+    frequencies = np.array([found[f"band_{code}"][0] for code in codes])
     if np.any(np.diff(frequencies) <= 0):
-        raise ValueError(f"band frequency is not monotonic in the code: {frequencies}")
-    chosen = int(np.clip(round(float(np.interp(TARGET_HZ, frequencies, BAND_CODES))), 0, 63))
-    vmid = float(np.mean(found[f"band_{BAND_CODES[0]}"][1]["v(vmid)"]))
+        raise ValueError(f"band frequency is not monotonic in the code: {dict(zip(codes, frequencies))}")
+    chosen = int(np.clip(round(float(np.interp(TARGET_HZ, frequencies, codes))), 0, 63))
     return chosen, frequencies, vmid
 
 
@@ -136,9 +152,9 @@ def tuning_name(volts):
     return f"tuning_{int(round(volts * 1000))}"
 
 
-def nearest_band(code):
-    """The band-search run whose code is nearest."""
-    return f"band_{min(BAND_CODES, key=lambda one: abs(one - code))}"
+def nearest_band(setting, code):
+    """The band-search run of this bench whose code is nearest."""
+    return f"band_{min((one for one in BAND_CODES if (setting.folder, f'band_{one}') in SOLVED), key=lambda one: abs(one - code))}"
 
 
 def held_vctrl(setting, code, volts):
@@ -150,7 +166,7 @@ def held_vctrl(setting, code, volts):
 def tuning(setting, code):
     """f against VCTRL with the pump off, VCTRL from a bench source."""
     bodies = {tuning_name(volts): held_vctrl(setting, code, volts) for volts in TUNING_VOLTS}
-    chain = [("tuning_350", nearest_band(code)), ("tuning_275", "tuning_350"), ("tuning_200", "tuning_275"),
+    chain = [("tuning_350", nearest_band(setting, code)), ("tuning_275", "tuning_350"), ("tuning_200", "tuning_275"),
              ("tuning_425", "tuning_350"), ("tuning_500", "tuning_425")]
     found = free_runs(setting, bodies, ["v(xclockgen.vring)"], chain)
     frequencies = np.array([found[name][0] for name in bodies])
@@ -185,15 +201,15 @@ def pump_fit(setting, vctrl, loads, delay=30e-12):
     first = 1e-9
     rising = first + np.arange(len(PUMP_OFFSETS)) / FREF
     body = ["vvdd vdd 0 {vdd}", "xdetector vdd 0 refin pd preset en t3 t2 t1 t0 fb vctrl ref ibdac ibvi detector"]
-    body += reference_input("refin", rising, setting.vdd)
-    body += [line.replace("refin", "fb") for line in reference_input("refin", rising + delay + np.array(PUMP_OFFSETS), setting.vdd)]
+    body += reference_input("refin", rising, setting.vdd, guide=PUMP_GUIDE)
+    body += [line.replace("refin", "fb") for line in reference_input("refin", rising + delay + np.array(PUMP_OFFSETS), setting.vdd, guide=PUMP_GUIDE)]
     body += static_logic(setting, {"pd": 0, "preset": 0, "en": 1} | {f"t{bit}": (TRIM >> bit) & 1 for bit in range(4)})
-    body += loads + [f"vhold vhold_src 0 {vctrl:.5f}", "rhold vhold_src vctrl 10"]
+    body += loads + [f"vhold vhold_src 0 {vctrl:.5f}", "rhold vhold_src vctrl 10"] + pfd_rest(setting, "xdetector.")
     saved = ["v(refin)", "v(ref)", "v(fb)", "i(vhold)", "v(xdetector.up)", "v(xdetector.dn)"]
     stop = rising[-1] + 1 / FREF
     body += resting(setting, "xdetector.xbias.")
     state = solve(setting, "pump", body, ["detector.sp"], "lock", DETECTOR_PLACES)
-    path = deck.write(setting, "pump", body + state + deck.control(stop, FINE_STEP, saved, "pump.txt"), ["detector.sp"])
+    path = deck.write(setting, "pump", body + state + deck.control(stop, PUMP_STEP, saved, "pump.txt"), ["detector.sp"])
     deck.run(setting, path)
     data = deck.waves(setting, "pump", saved, stop)
     level = setting.vdd / 2
@@ -239,7 +255,7 @@ def settle(setting, curve, vctrl, delay, loads):
     first = 1e-9
     rising = first + np.arange(SETTLE_CYCLES) / FREF
     body = ["vvdd vdd 0 {vdd}", "xdetector vdd 0 refin pd preset en t3 t2 t1 t0 fb vctrl ref ibdac ibvi detector"]
-    body += reference_input("refin", rising, setting.vdd)
+    body += reference_input("refin", rising, setting.vdd, guide=SETTLE_GUIDE) + pfd_rest(setting, "xdetector.")
     body += static_logic(setting, {"pd": 0, "preset": 0, "en": 1} | {f"t{bit}": (TRIM >> bit) & 1 for bit in range(4)})
     body += loads + [behavioural_ring(curve, setting.vdd, vctrl, first + delay + START_ERROR), f"rfb fb_source fb {deck.REF_OHMS}"]
     # the default truncation tolerance let the step grow into REF edges until refbuf stopped with a time step too small
@@ -256,6 +272,21 @@ def settle(setting, curve, vctrl, delay, loads):
 
 
 # STARTING STATE OF DECKS WITH THE PFD
+
+PFD_HIGH = ["uclk", "xu", "yu", "yut", "dclk", "xd", "yd", "ydt", "rstb0"]
+PFD_LOW = ["upi", "ustack", "dni", "dstack", "rst", "rsts"]
+
+
+def pfd_rest(setting, detector):
+    """.ic lines that hold the pfd at rest (X and Y high, UP and DN low) while ngspice solves the rest of the deck.
+
+    Left free, Newton stopped on a metastable point of the reset loop (UP and DN near 0.6 V, RST near 0.3 V) at tt,
+    and at ff the whole loop found no operating point at all, while it converged at once with the pfd held. The
+    transient releases the pfd at time zero, so an FB that starts high only gives one reset pulse there."""
+    levels = {f"{detector}xpfd.{node}": setting.vdd for node in PFD_HIGH} | {f"{detector}xpfd.{node}": 0.0 for node in PFD_LOW}
+    levels |= {f"{detector}up": 0.0, f"{detector}upb": setting.vdd, f"{detector}dn": 0.0, f"{detector}dnb": setting.vdd}
+    return deck.initial(levels)
+
 
 def node_voltages(path):
     return {node: float(volts) for node, volts in re.findall(r"(?m)^\.ic v\((\S+)\) = (\S+)$", path.read_text())}
@@ -351,26 +382,44 @@ SELECT = ["sel4", "sel3", "sel2", "sel1", "sel0"]
 FIRST_FB = 1.2e-9  # earliest FB edge that the reference is placed on, well after the pump is enabled
 
 
-def transistor_deck(setting, name, code, vctrl, enable, rising, stop):
+def transistor_deck(setting, name, code, vctrl, enable, rising, stop, resume=None, nodes=None):
     """The whole loop on transistors, SEL from the RTL through d_cosim with spread off.
 
     Every run starts from the same operating point with the pump off and REFIN low, so FB keeps the open run's edges
     until the first REF edge: the divider's TSPC nodes have more than one DC solution, and a deck that differs at time
-    zero can land on another."""
-    body = pll_instance() + ["vlogic vdl 0 {vdd}", f"xselect vdl 0 ref rstb spread {' '.join(SELECT)} select_cosim"]
-    body += hold_and_reset(setting) + trim_and_select(setting) + band_inputs(setting, [(0, code)])
+    zero can land on another. resume is (time, node voltages) from a lead run that wrote them (nodes): the deck then
+    goes on from that time, its sources shifted by it and every node held at the lead's voltage while ngspice finds
+    the devices' internal nodes."""
+    since = 0.0 if resume is None else resume[0]
+    body = pll_instance() + ["vlogic vdl 0 {vdd}"]
+    if resume is None:
+        body += [f"xselect vdl 0 ref rstb spread {' '.join(SELECT)} select_cosim"] + hold_and_reset(setting)
+        body += logic_input("en", setting.vdd, 0, [(EN_ON, 1)] if enable else [])
+    else:
+        if since < HOLD_RELEASE + deck.LOGIC_EDGE or since < EN_ON + deck.LOGIC_EDGE:
+            raise ValueError(f"a run can go on from {since * 1e9:.2f} ns only once HOLD, RSTB and EN have settled")
+        # The select logic's registers do not carry over, so its own reset is pulsed at the start. With spread off it
+        # holds SEL at 0 throughout, as it did in the lead run.
+        body += [f"xselect vdl 0 ref rstb_logic spread {' '.join(SELECT)} select_cosim"]
+        body += logic_input("rstb_logic", setting.vdd, 0, [(deck.LOGIC_EDGE, 1)]) + static_logic(setting, {"hold": 0, "rstb": 1, "en": enable})
+    body += trim_and_select(setting) + band_inputs(setting, [(0, code)])
     body += static_logic(setting, {"pd": 0, "preset": 0, "cal": 0, "spread": 0})
-    body += logic_input("en", setting.vdd, 0, [(EN_ON, 1)] if enable else [])
-    body += reference_input("refin", rising, setting.vdd) if len(rising) else logic_input("refin", setting.vdd, 0)
-    body += [f".ic v(vctrl)={vctrl:.6f} v(xpll.xdetector.xlfilter.{FILTER_NODE})={vctrl:.6f}", ".option klu"]
+    rising = np.asarray(rising, dtype=float)
+    if np.any((rising > since - 2e-9 - deck.REF_EDGE) & (rising <= since + deck.REF_EDGE)):
+        raise ValueError(f"REFIN must be low and still at {since * 1e9:.2f} ns")
+    later = rising[rising > since] - since
+    body += reference_input("refin", later, setting.vdd) if len(later) else logic_input("refin", setting.vdd, 0)
+    body += [".option klu"]
     saved = ["v(ref)", "v(fb)", "v(ckmux)", "v(clkout)", "v(vctrl)", "i(vvdd)"] + [f"v({bit})" for bit in SELECT]
     files = LOOP_FILES + ["select_cosim.sp"]
-    body += resting(setting, "xpll.xdetector.xbias.")
-    if name == "open":
-        state = solve(setting, "open", body, files, "lock", LOOP_PLACES)
+    if resume is not None:
+        state = deck.initial({node: volts for node, volts in resume[1].items() if not node.endswith("_src")})
     else:
-        state = solution(setting, "open")
-    path = deck.write(setting, name, body + state + deck.control(stop, LOOP_STEP, saved, f"{name}.txt"), files)
+        body += [f".ic v(vctrl)={vctrl:.6f} v(xpll.xdetector.xlfilter.{FILTER_NODE})={vctrl:.6f}"] + pfd_rest(setting, "xpll.xdetector.")
+        body += resting(setting, "xpll.xdetector.xbias.")
+        state = solve(setting, "open", body, files, "lock", LOOP_PLACES) if name == "open" else solution(setting, "open")
+    control = deck.control(stop - since, LOOP_STEP, saved, f"{name}.txt", nodes=nodes)
+    path = deck.write(setting, name, body + state + control, files)
     return path, saved
 
 
@@ -393,15 +442,33 @@ def reference_edges(first_fb, delay, step):
     return first_fb + cycles / FREF + np.where(cycles >= PRE_ROLL + STEP_CYCLE, step, 0.0) - delay
 
 
+SPLIT_LEAD = 1e-9  # the lead run ends this long before the first moved REF edge, with REF low and the pump idle
+
+
 def closed_runs(setting, code, vctrl, delay, first_fb):
-    """The ten cycles with and without the REF step, side by side."""
+    """The ten cycles with and without the REF step, which share one lead run up to just before the step.
+
+    Both go on from the lead's node voltages in the same way, and restarted at 12 ns at tt a run kept the
+    uninterrupted run's CKMUX edges within 0.06 ps and VCTRL within 3 uV."""
+    split = reference_edges(first_fb, delay, 0.0)[PRE_ROLL + STEP_CYCLE] - SPLIT_LEAD
+    path, saved = transistor_deck(setting, "lead", code, vctrl, 1, reference_edges(first_fb, delay, 0.0), split, nodes="lead.nodes")
+    (setting.folder / "lead.nodes").unlink(missing_ok=True)
+    deck.run(setting, path)
+    lead = deck.waves(setting, "lead", saved, split)
+    resume = (split, node_voltages(setting.folder / "lead.nodes"))
     runs = {}
     for name, step in (("closed", 0.0), ("step", REF_STEP)):
         rising = reference_edges(first_fb, delay, step)
-        path, saved = transistor_deck(setting, name, code, vctrl, 1, rising, rising[-1] + 1e-9)
+        path, saved = transistor_deck(setting, name, code, vctrl, 1, rising, rising[-1] + 1e-9, resume)
         runs[name] = (path, saved, rising[-1] + 1e-9)
     deck.run_all(setting, [path for path, _, _ in runs.values()])
-    return {name: deck.waves(setting, name, saved, stop) for name, (_, saved, stop) in runs.items()}
+    return {name: joined(lead, deck.waves(setting, name, saved, stop - split), split) for name, (_, saved, stop) in runs.items()}
+
+
+def joined(lead, rest, split):
+    """One run's vectors from a lead run up to split and the run that went on from there."""
+    before = lead["time"] < split
+    return {key: np.concatenate([lead[key][before], rest[key] + (split if key == "time" else 0.0)]) for key in lead}
 
 
 def phase_errors(setting, data):
@@ -456,7 +523,7 @@ def operating_point(setting, code):
     """Node voltages with the ring free and HOLD low, for the runs that start from a planted ring state."""
     body = phases_core(setting, code) + logic_input("hold", setting.vdd, 0) + logic_input("rstb", setting.vdd, 0)
     body += resting(setting, "xbias.")
-    solve(setting, "phases", body, OPEN_LOOP_FILES, nearest_band(code))
+    solve(setting, "phases", body, OPEN_LOOP_FILES, nearest_band(setting, code))
     return SOLVED[setting.folder, "phases"]
 
 

@@ -8,6 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from .corners import ROOT, header as corner_header
 from .measure import read_wrdata
 
@@ -74,12 +76,36 @@ def logic_input(node, vdd, start, changes=()):
     return [f"v{node}_src {node}_src 0 {pwl(logic_levels(changes, vdd, start))}", f"r{node}_src {node}_src {node} {LOGIC_OHMS}"]
 
 
-def reference_input(node, rising, vdd, high=2e-9):
-    """The 250 MHz reference: rising edges crossing mid-supply at the given times, falling high later."""
+def reference_input(node, rising, vdd, high=2e-9, guide=None):
+    """The 250 MHz reference: rising edges crossing mid-supply at the given times, falling high later.
+
+    guide, a spacing in seconds, adds points on the same waveform around every edge (see guide_points)."""
     points = [(0.0, 0.0)]
     for time in rising:
         points += [(time - REF_EDGE / 2, 0.0), (time + REF_EDGE / 2, vdd), (time + high - REF_EDGE / 2, vdd), (time + high + REF_EDGE / 2, 0.0)]
+    if guide is not None:
+        points = guide_points(points, [(time, GUIDE_RISE) for time in rising] + [(time + high, GUIDE_FALL) for time in rising], guide)
     return [f"v{node}_src {node}_src 0 {pwl(points)}", f"r{node}_src {node}_src {node} {REF_OHMS}"]
+
+
+# Every PWL point is a breakpoint, after which ngspice restarts with a step a tenth of the distance to the next.
+# Points a few picoseconds apart from 50 ps before an edge to the end of its window keep the step short while
+# refbuf, the pfd and the pump switch, and leave it free to grow between edges. Grown into an edge, the step made
+# refbuf's first stage fail to converge at any step (time step too small at 10 ps and above).
+GUIDE_RISE = (-50e-12, 200e-12)  # REF edge, refbuf, FB near lock, both pump pulses and the reset
+GUIDE_FALL = (-50e-12, 100e-12)
+
+
+def guide_points(points, windows, spacing):
+    """The same piecewise-linear waveform with extra points every spacing inside each (centre, (before, after))."""
+    times = np.array([time for time, _ in points])
+    levels = np.array([volts for _, volts in points])
+    extra = [np.arange(centre + before, centre + after, spacing) for centre, (before, after) in windows]
+    merged = np.unique(np.concatenate([times] + extra))
+    merged = merged[merged >= 0]
+    keep = np.concatenate([[True], np.diff(merged) > 1e-15])
+    merged = merged[keep]
+    return list(zip(merged.tolist(), np.interp(merged, times, levels).tolist()))
 
 
 def code_bits(code, width):
@@ -170,10 +196,12 @@ def run_all(setting, decks, workers=2):
     return [future.result() for future in futures]
 
 
-def control(stop, step, saved, data, uic=False):
-    """The .control block: one transient, the saved vectors written to data, and a closing mark."""
+def control(stop, step, saved, data, uic=False, nodes=None):
+    """The .control block: one transient, the saved vectors written to data, and a closing mark.
+
+    nodes names a file for the node voltages at the end of the run, from which another deck can continue."""
     return [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}", f"tran {step:.3g} {stop:.9g}" + " uic" * uic,
-            f"wrdata {data} {' '.join(saved)}", "echo bench done", ".endc"]
+            f"wrdata {data} {' '.join(saved)}"] + ([f"wrnodev {nodes}"] if nodes else []) + ["echo bench done", ".endc"]
 
 
 def initial(nodes):

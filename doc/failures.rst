@@ -295,3 +295,22 @@ Whole loop at ff without operating point
    operating point stops with a time step too small. Without KLU, without the bias core held, with a
    10 GOhm shunt and with the pfd given its rest state as ``.nodeset`` it failed the same way. Not fixed.
    The dynamic nodes of div16 and phase_mux, which still have no keepers, are the first suspects.
+
+Settling run step limit
+   The settling run stopped with a time step too small at refbuf's first stage whenever its step limit was
+   10 ps or more, so it ran at 5 ps through 1.5 us (19.5 CPU minutes at tt). A refbuf alone with only its
+   wire load on the output failed the same way in the middle of a REF edge, and ran through with 2 fF on the
+   output or with PWL points every 5 ps along the edge. Fix: the reference of the settling run and the pump
+   fit carries extra points on the same waveform from 50 ps before each edge to 200 ps after a rising and
+   100 ps after a falling edge (10 ps apart in the settling run, 5 ps in the pump fit). Every point is a
+   breakpoint, so the step stays short while refbuf, the pfd and the pump switch and grows to 200 ps
+   between edges. The settling run took 7.1 CPU minutes at tt and the pump fit 0.6 instead of 3.3.
+
+PFD operating point on a metastable point
+   In the settling run, the pump fit and the open run, Newton stopped on a point of the pfd's reset loop with
+   UP and DN near 0.6 V and RST near 0.3 V (tt), and the transient left it in the first 100 ps. At ff the
+   whole loop found no operating point at all. With the pfd's internal nodes held at rest by ``.ic`` (X and
+   Y high, UP and DN low), the open run at ff converged in 6 s, from a nearby solution or from nothing,
+   while with the rest state given as ``.nodeset`` it did not. The same deck without the pfd converged, and
+   100 MOhm bleeders on every dynamic node of div16 did not help. Fix: every bench deck that holds the pfd
+   holds it at rest while the operating point is found, as the bias core is held.

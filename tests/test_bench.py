@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from banspread import bench, measure
+from banspread import bench, deck, measure
 from banspread.deck import code_bits, logic_levels, pwl
 
 
@@ -144,3 +144,49 @@ def test_pwl_times_strictly_increase():
     text = pwl([(0.0, 0.0), (1e-9, 0.7), (1e-9, 0.0)])
     times = [float(word) for word in text[4:-1].split()[0::2]]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+# GUIDED REFERENCE
+
+def reference_points(lines):
+    words = lines[0].split("pwl(")[1].rstrip(")").split()
+    return np.array([float(word) for word in words[0::2]]), np.array([float(word) for word in words[1::2]])
+
+
+def test_guided_reference_keeps_the_waveform():
+    plain = reference_points(deck.reference_input("refin", [1e-9, 5e-9], 0.7))
+    guided = reference_points(deck.reference_input("refin", [1e-9, 5e-9], 0.7, guide=10e-12))
+    assert len(guided[0]) > len(plain[0])
+    assert np.all(np.diff(guided[0]) > 0)
+    assert np.interp(guided[0], *plain) == pytest.approx(guided[1], abs=1e-9)
+    assert np.interp(plain[0], *guided) == pytest.approx(plain[1], abs=1e-9)
+
+
+def test_guide_points_fill_only_the_windows():
+    times, _ = reference_points(deck.reference_input("refin", [1e-9], 0.7, guide=10e-12))
+    rising = times[(times > 1e-9 - 60e-12) & (times < 1e-9 + 210e-12)]
+    falling = times[(times > 3e-9 - 60e-12) & (times < 3e-9 + 110e-12)]
+    assert np.diff(rising).max() == pytest.approx(10e-12, rel=1e-6)
+    assert rising[0] == pytest.approx(1e-9 - 50e-12) and rising[-1] == pytest.approx(1e-9 + 190e-12)
+    assert falling[0] == pytest.approx(3e-9 - 50e-12) and falling[-1] <= 3e-9 + 100e-12 + 1e-15
+    assert np.diff(falling).max() == pytest.approx(10e-12, rel=1e-6)
+    assert not np.any((times > 1.3e-9) & (times < 2.9e-9))
+
+
+# PFD REST AND SHARED LEAD RUN
+
+def test_pfd_rest_holds_outputs_low_and_precharged_nodes_high():
+    setting = type("Setting", (), {"vdd": 0.7})()
+    lines = bench.pfd_rest(setting, "xdetector.")
+    levels = dict(line[len(".ic v("):].split(")=") for line in lines)
+    assert float(levels["xdetector.up"]) == 0.0 and float(levels["xdetector.dnb"]) == pytest.approx(0.7)
+    assert float(levels["xdetector.xpfd.yu"]) == pytest.approx(0.7) and float(levels["xdetector.xpfd.rst"]) == 0.0
+    assert all(line.startswith(".ic v(xdetector.") for line in lines)
+
+
+def test_joined_run_keeps_the_lead_before_the_split_and_shifts_the_rest():
+    lead = {"time": np.array([0.0, 1e-9, 2e-9]), "v(fb)": np.array([0.0, 0.1, 0.2])}
+    rest = {"time": np.array([0.0, 1e-9]), "v(fb)": np.array([0.2, 0.3])}
+    joined = bench.joined(lead, rest, 2e-9)
+    assert joined["time"] == pytest.approx([0.0, 1e-9, 2e-9, 3e-9])
+    assert joined["v(fb)"] == pytest.approx([0.0, 0.1, 0.2, 0.3])
