@@ -314,3 +314,12 @@ PFD operating point on a metastable point
    while with the rest state given as ``.nodeset`` it did not. The same deck without the pfd converged, and
    100 MOhm bleeders on every dynamic node of div16 did not help. Fix: every bench deck that holds the pfd
    holds it at rest while the operating point is found, as the bias core is held.
+
+PFD reset pulse wider than its window
+   With lvt logic and the Y keepers, ``pfd_tb`` gave a reset pulse of 29.5 ps (UP) and 30.3 ps (DN) at ff and
+   50.9 and 51.8 ps at ss, so both ends missed the 30 to 50 ps window. The pulse of lvt logic spreads by 1.73
+   from ff to ss, more than the window's 1.67, so no sizing could hold both ends: wider reset devices moved
+   both corners together, and a larger reset inverter made the pulse longer. All-slvt logic spreads by 1.63,
+   and delay from a resistor, which only scales with rscale, by 1.47. Fix: every pfd device is slvt and a
+   6.3 kOhm resistor feeds the reset inverter. The pulse is now 30.3 and 31.1 ps at ff, 37.4 and 38.1 ps at
+   tt and 48.8 and 49.6 ps at ss (UP and DN, ``pfd_tb``).
