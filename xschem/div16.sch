@@ -463,6 +463,80 @@ C {lab_pin.sym} 1200 5630 0 1 {name=l298 lab=VSS}
 C {cap.sym} 1200 5800 0 0 {name=C30 value=\{cwire\}}
 C {lab_pin.sym} 1200 5770 0 1 {name=l299 lab=s4_sn}
 C {lab_pin.sym} 1200 5830 0 1 {name=l300 lab=VSS}
+T {BLEEDERS} 8000 -120 0 0 0.3 0.3 {}
+T {100 MOhm to VSS on every node that can float between off devices: the TSPC stages hold their state on a node charge, and with a DC path each node has one operating point at every corner. Each draws under 8 nA and discharges its node over microseconds, far slower than a 4 GHz clock.} 8000 -80 0 0 0.2 0.2 {}
+C {res.sym} 8000 0 0 0 {name=RB1 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 -30 0 1 {name=l1000 lab=t1_a}
+C {lab_pin.sym} 8000 30 0 1 {name=l1001 lab=VSS}
+C {res.sym} 8000 200 0 0 {name=RB2 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 170 0 1 {name=l1002 lab=half1}
+C {lab_pin.sym} 8000 230 0 1 {name=l1003 lab=VSS}
+C {res.sym} 8000 400 0 0 {name=RB3 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 370 0 1 {name=l1004 lab=t1_x}
+C {lab_pin.sym} 8000 430 0 1 {name=l1005 lab=VSS}
+C {res.sym} 8000 600 0 0 {name=RB4 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 570 0 1 {name=l1006 lab=t1_y}
+C {lab_pin.sym} 8000 630 0 1 {name=l1007 lab=VSS}
+C {res.sym} 8000 800 0 0 {name=RB5 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 770 0 1 {name=l1008 lab=t1_b}
+C {lab_pin.sym} 8000 830 0 1 {name=l1009 lab=VSS}
+C {res.sym} 8000 1000 0 0 {name=RB6 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 970 0 1 {name=l1010 lab=t1_c}
+C {lab_pin.sym} 8000 1030 0 1 {name=l1011 lab=VSS}
+C {res.sym} 8000 1200 0 0 {name=RB7 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 1170 0 1 {name=l1012 lab=t2_a}
+C {lab_pin.sym} 8000 1230 0 1 {name=l1013 lab=VSS}
+C {res.sym} 8000 1400 0 0 {name=RB8 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 1370 0 1 {name=l1014 lab=half2}
+C {lab_pin.sym} 8000 1430 0 1 {name=l1015 lab=VSS}
+C {res.sym} 8000 1600 0 0 {name=RB9 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 1570 0 1 {name=l1016 lab=t2_x}
+C {lab_pin.sym} 8000 1630 0 1 {name=l1017 lab=VSS}
+C {res.sym} 8000 1800 0 0 {name=RB10 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 1770 0 1 {name=l1018 lab=t2_y}
+C {lab_pin.sym} 8000 1830 0 1 {name=l1019 lab=VSS}
+C {res.sym} 8000 2000 0 0 {name=RB11 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 1970 0 1 {name=l1020 lab=t2_b}
+C {lab_pin.sym} 8000 2030 0 1 {name=l1021 lab=VSS}
+C {res.sym} 8000 2200 0 0 {name=RB12 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 2170 0 1 {name=l1022 lab=t2_c}
+C {lab_pin.sym} 8000 2230 0 1 {name=l1023 lab=VSS}
+C {res.sym} 8000 2400 0 0 {name=RB13 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 2370 0 1 {name=l1024 lab=s3_master}
+C {lab_pin.sym} 8000 2430 0 1 {name=l1025 lab=VSS}
+C {res.sym} 8000 2600 0 0 {name=RB14 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 2570 0 1 {name=l1026 lab=s3_slave}
+C {lab_pin.sym} 8000 2630 0 1 {name=l1027 lab=VSS}
+C {res.sym} 8000 2800 0 0 {name=RB15 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 2770 0 1 {name=l1028 lab=s3_mp}
+C {lab_pin.sym} 8000 2830 0 1 {name=l1029 lab=VSS}
+C {res.sym} 8000 3000 0 0 {name=RB16 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 2970 0 1 {name=l1030 lab=s3_mn}
+C {lab_pin.sym} 8000 3030 0 1 {name=l1031 lab=VSS}
+C {res.sym} 8000 3200 0 0 {name=RB17 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 3170 0 1 {name=l1032 lab=s3_sp}
+C {lab_pin.sym} 8000 3230 0 1 {name=l1033 lab=VSS}
+C {res.sym} 8000 3400 0 0 {name=RB18 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 3370 0 1 {name=l1034 lab=s3_sn}
+C {lab_pin.sym} 8000 3430 0 1 {name=l1035 lab=VSS}
+C {res.sym} 8000 3600 0 0 {name=RB19 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 3570 0 1 {name=l1036 lab=s4_master}
+C {lab_pin.sym} 8000 3630 0 1 {name=l1037 lab=VSS}
+C {res.sym} 8000 3800 0 0 {name=RB20 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 3770 0 1 {name=l1038 lab=s4_slave}
+C {lab_pin.sym} 8000 3830 0 1 {name=l1039 lab=VSS}
+C {res.sym} 8000 4000 0 0 {name=RB21 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 3970 0 1 {name=l1040 lab=s4_mp}
+C {lab_pin.sym} 8000 4030 0 1 {name=l1041 lab=VSS}
+C {res.sym} 8000 4200 0 0 {name=RB22 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 4170 0 1 {name=l1042 lab=s4_mn}
+C {lab_pin.sym} 8000 4230 0 1 {name=l1043 lab=VSS}
+C {res.sym} 8000 4400 0 0 {name=RB23 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 4370 0 1 {name=l1044 lab=s4_sp}
+C {lab_pin.sym} 8000 4430 0 1 {name=l1045 lab=VSS}
+C {res.sym} 8000 4600 0 0 {name=RB24 value=\{100meg*rscale\}}
+C {lab_pin.sym} 8000 4570 0 1 {name=l1046 lab=s4_sn}
+C {lab_pin.sym} 8000 4630 0 1 {name=l1047 lab=VSS}
 C {cap.sym} 1350 0 0 0 {name=C31 value=\{cwire\}}
 C {lab_pin.sym} 1350 -30 0 1 {name=l301 lab=count_b}
 C {lab_pin.sym} 1350 30 0 1 {name=l302 lab=VSS}
