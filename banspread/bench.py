@@ -29,7 +29,7 @@ LAW_STEP = 2e-12  # planted starts: seed 1 at tt read 0.01397 LSB at 1 ps and 0.
 LOOP_STEP = 2e-12  # the open run and the ten loop cycles, where REF, FB and CLKOUT edges are read
 COARSE_STEP = 2e-12  # band search and tuning curve
 WALK_STEP = 2e-12  # the ring walk and its probe; at 3 ps the probe at ff stopped with a time step too small in the bias
-CODE_STEP = 5e-12  # the mux and divider from phase sources; over 40 ns at tt CKMUX edges moved 0.3 ps at most from 3 ps
+CODE_STEP = 3e-12  # the mux and divider from phase sources; the probe stopped at 5 ps with a time step too small at the mux's SEL0 inverter
 SETTLE_STEP = 200e-12  # between REF edges; over the first 50 cycles at tt the phase error moved 1.5 ps at most from a 5 ps step
 SETTLE_GUIDE = 10e-12
 EN_ON = 0.3e-9  # the pump is enabled after the operating point, which is shared by the open and closed runs
@@ -541,10 +541,11 @@ def tap_edges(data, level, after):
 
 
 def start_runs(setting, code, nodes):
-    """The ring from planted states, started with uic from the operating point with the ring nodes replaced.
+    """The ring from planted states: every node is held by .ic at the operating point with the ring nodes replaced
+    while ngspice solves the devices' internal nodes, and released at time zero.
 
-    ngspice found no operating point with seeded ring levels held by .ic. The uic start moves the bias filter and so
-    the ring's frequency a little over the run, which the phase law, read against the ring's own period, does not see."""
+    Started with uic instead, the internal nodes began at zero, and the kick moved the bias and put the ring 4 % slow
+    (the phase law of seed 1 at tt read 0.014 LSB, against 0.0017 from the held start)."""
     vring = nodes.get("xclockgen.vring", setting.vdd / 2)
     saved = [tap(step) for step in range(STEPS)]
     decks = []
@@ -552,7 +553,7 @@ def start_runs(setting, code, nodes):
         state = nodes | {ring_node(step): volts for step, volts in planted_state(start, vring).items()}
         body = phases_core(setting, code) + logic_input("hold", setting.vdd, 0, [(HOLD_ON, 1), (HOLD_OFF, 0)])
         body += logic_input("rstb", setting.vdd, 0, [(HOLD_RELEASE / 2, 1)]) + deck.initial(state)
-        body += deck.control(LAW_WINDOW[1], LAW_STEP, saved, f"start_{name}.txt", uic=True)
+        body += deck.control(LAW_WINDOW[1], LAW_STEP, saved, f"start_{name}.txt")
         decks.append(deck.write(setting, f"start_{name}", body, OPEN_LOOP_FILES))
     deck.run_all(setting, decks)
     level, figures = setting.vdd / 2, []
@@ -645,7 +646,7 @@ def walk(setting, code):
     """The ring, tap buffers, mux and divider through one select step of every size."""
     start, period = walk_probe(setting, code)
     edges, changes = select_edges(RING_WALK, start, period)
-    stop = edges[-1] + period + 0.5e-9
+    stop = edges[-1] + 0.5e-9  # the last step ends on the last FB edge, and a further period would hold its code only
     body = phases_core(setting, code, walked=True) + hold_and_reset(setting) + select_inputs(setting, changes)
     saved = ["v(ckmux)", "v(fb)", tap(0)] + [f"v({bit})" for bit in SELECT]
     body += resting(setting, "xbias.") + solution(setting, "phases") + deck.control(stop, WALK_STEP, saved, "walk.txt")
@@ -710,7 +711,7 @@ def code_probe(setting):
 def code_walk(setting, start):
     """WALK on the divider path; each input switches from a period before it is selected to a period after."""
     edges, changes = select_edges(WALK, start, NDIV * CLOCK_PERIOD)
-    stop = edges[-1] + NDIV * CLOCK_PERIOD + 0.5e-9
+    stop = edges[-1] + 0.5e-9
     windows = {0: [(0.0, edges[0] + NDIV * CLOCK_PERIOD)]}
     for index in range(1, len(WALK)):
         windows.setdefault(input_of(WALK[index]), []).append((edges[index - 1] - 1e-9, edges[index] + NDIV * CLOCK_PERIOD))

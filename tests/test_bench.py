@@ -190,3 +190,41 @@ def test_joined_run_keeps_the_lead_before_the_split_and_shifts_the_rest():
     joined = bench.joined(lead, rest, 2e-9)
     assert joined["time"] == pytest.approx([0.0, 1e-9, 2e-9, 3e-9])
     assert joined["v(fb)"] == pytest.approx([0.0, 0.1, 0.2, 0.3])
+
+
+# BAND SEARCH ORDER
+
+def fake_band_runs(monkeypatch, hertz_per_code, base):
+    ran = []
+
+    def free_runs(setting, bodies, saved, chain):
+        ran.extend(name for name, _ in chain)
+        return {name: (base + hertz_per_code * int(name[5:]), {"v(vmid)": np.array([0.35])}) for name, _ in chain}
+
+    monkeypatch.setattr(bench, "free_runs", free_runs)
+    monkeypatch.setattr(bench, "open_loop_core", lambda setting, preset: [])
+    monkeypatch.setattr(bench, "trim_and_select", lambda setting, select=None: [])
+    monkeypatch.setattr(bench, "band_inputs", lambda setting, changes: [])
+    return ran
+
+
+def test_band_search_reads_the_code_between_inner_runs(monkeypatch):
+    ran = fake_band_runs(monkeypatch, 38e6, bench.TARGET_HZ - 38e6 * 26.4)
+    code, _, vmid = bench.band_search(None)
+    assert code == 26 and vmid == pytest.approx(0.35)
+    assert sorted(ran) == sorted(f"band_{code}" for code in bench.BAND_CODES[1:-1])
+
+
+def test_band_search_runs_an_end_code_only_beyond_the_inner_runs(monkeypatch):
+    ran = fake_band_runs(monkeypatch, 38e6, bench.TARGET_HZ - 38e6 * 57.0)
+    code, _, _ = bench.band_search(None)
+    assert code == 57 and ran[-1] == f"band_{bench.BAND_CODES[-1]}" and f"band_{bench.BAND_CODES[0]}" not in ran
+    ran = fake_band_runs(monkeypatch, 38e6, bench.TARGET_HZ + 38e6 * 30.0)
+    code, _, _ = bench.band_search(None)
+    assert code == 0 and ran[-1] == f"band_{bench.BAND_CODES[0]}"
+
+
+def test_band_search_falling_with_the_code_fails(monkeypatch):
+    fake_band_runs(monkeypatch, -38e6, bench.TARGET_HZ + 38e6 * 26.0)
+    with pytest.raises(ValueError):
+        bench.band_search(None)
