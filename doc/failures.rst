@@ -445,3 +445,31 @@ Model loop with the logic too slow for the blocks bench
    for the sums, behavioural sources with bare products, and only the low 16 bits of the mux phase
    bridged, at about 0.45 of the CPU time. The rest is mostly the co-simulation step at every accepted
    time point.
+
+Settling run step limit
+   The settling run stopped with a time step too small at refbuf's first stage whenever its step limit was
+   10 ps or more, so it ran at 5 ps through 1.5 us (19.5 CPU minutes at tt). A refbuf alone with only its
+   wire load on the output failed the same way in the middle of a REF edge, and ran through with 2 fF on the
+   output or with PWL points every 5 ps along the edge. Fix: the reference of the settling run and the pump
+   fit carries extra points on the same waveform from 50 ps before each edge to 200 ps after a rising and
+   100 ps after a falling edge (10 ps apart in the settling run, 5 ps in the pump fit). Every point is a
+   breakpoint, so the step stays short while refbuf, the pfd and the pump switch and grows to 200 ps
+   between edges. The settling run took 7.1 CPU minutes at tt and the pump fit 0.6 instead of 3.3.
+
+PFD operating point on a metastable point
+   In the settling run, the pump fit and the open run, Newton stopped on a point of the pfd's reset loop with
+   UP and DN near 0.6 V and RST near 0.3 V (tt), and the transient left it in the first 100 ps. At ff the
+   whole loop found no operating point at all. With the pfd's internal nodes held at rest by ``.ic`` (X and
+   Y high, UP and DN low), the open run at ff converged in 6 s, from a nearby solution or from nothing,
+   while with the rest state given as ``.nodeset`` it did not. The same deck without the pfd converged, and
+   100 MOhm bleeders on every dynamic node of div16 did not help. Fix: every bench deck that holds the pfd
+   holds it at rest while the operating point is found, as the bias core is held.
+
+PFD reset pulse wider than its window
+   With lvt logic and the Y keepers, ``pfd_tb`` gave a reset pulse of 29.5 ps (UP) and 30.3 ps (DN) at ff and
+   50.9 and 51.8 ps at ss, so both ends missed the 30 to 50 ps window. The pulse of lvt logic spreads by 1.73
+   from ff to ss, more than the window's 1.67, so no sizing could hold both ends: wider reset devices moved
+   both corners together, and a larger reset inverter made the pulse longer. All-slvt logic spreads by 1.63,
+   and delay from a resistor, which only scales with rscale, by 1.47. Fix: every pfd device is slvt and a
+   6.3 kOhm resistor feeds the reset inverter. The pulse is now 30.3 and 31.1 ps at ff, 37.4 and 38.1 ps at
+   tt and 48.8 and 49.6 ps at ss (UP and DN, ``pfd_tb``).
