@@ -430,3 +430,10 @@ Gain trim at the end of its range at ss
    456 and 1408 MHz/V. The trim stand-in of the blocks bench, which takes its constant from each corner's
    own DAC unit in VCTRL volts, puts T at 7, at 15 out of range, and at 0. The spread comes from the ring's
    gain against current (0.94, 0.62 and 1.27 GHz/mA) and from Rdeg at plus and minus 20 %. Not fixed.
+
+Open loop at ss and -40 C without an operating point
+   The tuning bench at ss devices, -40 C and 0.665 V (a corner header under build/, not a signoff corner)
+   found no operating point for the band search's run at code 32, and 468 nodes went to NaN. The same deck
+   without the ``.ic`` lines that hold the bias core converged, with the bias at the voltages that the lines
+   hold. In a trial run with no bias nodes held, codes 0, 16, 32 and 48 converged and code 63 failed from
+   both of its starts. Not fixed.
