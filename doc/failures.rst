@@ -437,3 +437,10 @@ Open loop at ss and -40 C without an operating point
    without the ``.ic`` lines that hold the bias core converged, with the bias at the voltages that the lines
    hold. In a trial run with no bias nodes held, codes 0, 16, 32 and 48 converged and code 63 failed from
    both of its starts. Not fixed.
+
+No band near 4 GHz at ff and 125 C
+   The tuning bench at ff devices, 125 C and 0.665 V (a corner header under build/) found band 0 at
+   5.07 GHz at VMID and 4.93 to 5.27 GHz over VCTRL 0.2 to 0.5 V, and codes 16, 32, 48 and 63 at 6.79,
+   8.13, 9.17 and 9.91 GHz, against 3.7 GHz for band 0 at ff and -40 C. Cause: the band current follows the
+   beta multiplier's current, which rises with absolute temperature, so the floor alone carries about 1.7
+   times the current of the cold corner. Not fixed; it is the band drift that the open items already list.
