@@ -444,3 +444,12 @@ No band near 4 GHz at ff and 125 C
    8.13, 9.17 and 9.91 GHz, against 3.7 GHz for band 0 at ff and -40 C. Cause: the band current follows the
    beta multiplier's current, which rises with absolute temperature, so the floor alone carries about 1.7
    times the current of the cold corner. Not fixed; it is the band drift that the open items already list.
+
+No band near 4 GHz at tt with resistors and capacitors at 0.8
+   The tuning bench at tt devices with rscale and cscale of 0.8 (a corner header under build/) found band 0
+   at 4.38 GHz at VMID and 4.20 to 4.57 GHz over VCTRL 0.2 to 0.5 V, so no band reaches 4 GHz. At 1.2 the
+   bench locked on band 32 (3.93 to 4.10 GHz, Kvco 572 MHz/V), with band 0 at 2.28 GHz and band 63 at
+   5.29 GHz at VMID. Cause: the band current scales as 1/Rbeta, so the floor of 20 units carries a quarter
+   more at 0.8, and the ff corner escapes only because -40 C lowers the same current. A floor near 14 units
+   would cover this crossing; the drift with temperature needs a band current that follows neither Rbeta
+   nor absolute temperature. Not fixed.
