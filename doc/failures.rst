@@ -422,7 +422,7 @@ Kvdd above its budget at ss and ff
    so the DAC cells and the sink of vtoi's copy see the whole ripple on their drains, and vtoi's output sees
    it across its self-cascode. An AC run on the deck of ``benches/vtoi_tb.sp`` gave 0.25 to 0.46 of the ring
    current a volt at 50 MHz, of which the DAC cells carried about 0.1. Longer DAC top devices and a longer
-   output top device each moved it by less than a tenth, and a true output cascode held by an ideal source
+   output top device each moved it by a tenth or less, and a true output cascode held by an ideal source
    by a quarter to a third at tt and ff (and not at ss, where it left no headroom). Not fixed.
 
 Gain trim at the end of its range at ss
