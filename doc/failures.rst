@@ -421,9 +421,9 @@ Kvdd above its budget at ss and ff
    supply_jitter is met with little margin at ss (7.5 ps against 8). ISUM is a PMOS diode and follows VDD,
    so the DAC cells and the sink of vtoi's copy see the whole ripple on their drains, and vtoi's output sees
    it across its self-cascode. An AC run on the deck of ``benches/vtoi_tb.sp`` gave 0.25 to 0.46 of the ring
-   current a volt at 50 MHz, of which the DAC cells carried about 0.1. Longer DAC top devices, a longer
-   output top device and a true output cascode held by an ideal source each moved it by less than a
-   quarter. Not fixed.
+   current a volt at 50 MHz, of which the DAC cells carried about 0.1. Longer DAC top devices and a longer
+   output top device each moved it by a tenth or less, and a true output cascode held by an ideal source
+   by a quarter to a third at tt and ff (and not at ss, where it left no headroom). Not fixed.
 
 Gain trim at the end of its range at ss
    The CAL step counts 139, 92 and 192 in 512 reference cycles at tt, ss and ff, and Kvco at lock is 831,
@@ -473,3 +473,26 @@ PFD reset pulse wider than its window
    and delay from a resistor, which only scales with rscale, by 1.47. Fix: every pfd device is slvt and a
    6.3 kOhm resistor feeds the reset inverter. The pulse is now 30.3 and 31.1 ps at ff, 37.4 and 38.1 ps at
    tt and 48.8 and 49.6 ps at ss (UP and DN, ``pfd_tb``).
+
+Open loop at ss and -40 C without an operating point
+   The tuning bench at ss devices, -40 C and 0.665 V (a corner header under build/, not a signoff corner)
+   found no operating point for the band search's run at code 32, and 468 nodes went to NaN. The same deck
+   without the ``.ic`` lines that hold the bias core converged, with the bias at the voltages that the lines
+   hold. In a trial run with no bias nodes held, codes 0, 16, 32 and 48 converged and code 63 failed from
+   both of its starts. Not fixed.
+
+No band near 4 GHz at ff and 125 C
+   The tuning bench at ff devices, 125 C and 0.665 V (a corner header under build/) found band 0 at
+   5.07 GHz at VMID and 4.93 to 5.27 GHz over VCTRL 0.2 to 0.5 V, and codes 16, 32, 48 and 63 at 6.79,
+   8.13, 9.17 and 9.91 GHz, against 3.7 GHz for band 0 at ff and -40 C. Cause: the band current follows the
+   beta multiplier's current, which rises with absolute temperature, so the floor alone carries about 1.7
+   times the current of the cold corner. Not fixed; it is the band drift that the open items already list.
+
+No band near 4 GHz at tt with resistors and capacitors at 0.8
+   The tuning bench at tt devices with rscale and cscale of 0.8 (a corner header under build/) found band 0
+   at 4.38 GHz at VMID and 4.20 to 4.57 GHz over VCTRL 0.2 to 0.5 V, so no band reaches 4 GHz. At 1.2 the
+   bench locked on band 32 (3.93 to 4.10 GHz, Kvco 572 MHz/V), with band 0 at 2.28 GHz and band 63 at
+   5.29 GHz at VMID. Cause: the band current scales as 1/Rbeta, so the floor of 20 units carries a quarter
+   more at 0.8, and the ff corner escapes only because -40 C lowers the same current. A floor near 14 units
+   would cover this crossing; the drift with temperature needs a band current that follows neither Rbeta
+   nor absolute temperature. Not fixed.
