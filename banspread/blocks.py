@@ -760,13 +760,19 @@ def measure_blocks(setting, step=MODEL_STEP):
     volts, up, down = pumps[middle]
     pump_middle = (float(np.interp(vpreset, volts, up)), float(np.interp(vpreset, volts, down)))
     values = model_values(setting, fit, 0.0, vmid, pump_middle, middle, treset, netlist_filter)
-    failure = None
+    # A run that fails is a failure of the bench. A run in which the RTL does not lock is an outcome of
+    # the design: the rows that need the lock stay unprinted, so they fail as not measured.
+    failure, unlocked = None, None
     try:
         result = model_run(setting, values, step)
-        rtl_band, trim, locked_cycle = rtl_choice(result["trace"])
-    except (BenchError, RuntimeError, system.SystemOutputError, model.ModelOutputError) as error:
+    except (RuntimeError, system.SystemOutputError, model.ModelOutputError) as error:
         failure = f"model loop with the RTL at {setting.corner}: {error}"
-        result, rtl_band, trim, locked_cycle = None, code, middle, None
+        result = None
+    try:
+        rtl_band, trim, locked_cycle = rtl_choice(result["trace"]) if result else (code, middle, None)
+    except BenchError as error:
+        unlocked = f"model loop with the RTL at {setting.corner}: {error}"
+        rtl_band, trim, locked_cycle = result["trace"]["band"][-1], middle, None
     status = system.status_fields(result["trace"]["status"][-1]) if result else None
 
     # supply, and the pump at the chosen trim code
@@ -846,20 +852,24 @@ def measure_blocks(setting, step=MODEL_STEP):
                ("closed_loop_3db_mhz", loop["closed_3db_mhz"], linear),
                ("supply_jitter_pp_ps", jitter, f"model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band {rtl_band}")]
     figures.append(("reset_overlap_ps", treset * 1e12, transient + ", refbuf and pfd with REF and FB 20 ps apart"))
-    if failure is None:
-        figures += [("rtl_band_code", rtl_band, f"model, BAND that the RTL chose in the {run}"),
+    if unlocked is not None:
+        figures.append(("rtl_locked", 0, f"model, {unlocked}"))
+    elif failure is None:
+        figures += [("rtl_locked", 1, f"model, lock flag of the RTL in the {run}"),
+                    ("rtl_band_code", rtl_band, f"model, BAND that the RTL chose in the {run}"),
                     ("gain_trim_code", trim, f"model, T that the RTL chose in the {run}"),
                     ("gain_trim_in_range", int(status["cal_status"] == 2), f"model, calibration status {status['cal_status']} of the RTL in the {run}")]
         try:
             figures += spread_figures(result, values, locked_cycle, run)
         except (BenchError, ValueError) as error:
             failure = f"spread figures of the {run}: {error}"
-    if locked and failure is None:
+    if locked and failure is None and unlocked is None:
         figures += at_lock
         figures += random_jitter_figures(setting, fit, rtl_band, vlock, (iup, idn), treset, netlist_filter, trim)
     elif failure is None:
         # The rows stay unprinted, so that they fail as not measured, and the same figures at the window edge are shown.
-        figures += [(f"{name}_at_window_edge", value, f"{source}; band {rtl_band} does not reach 4.0 GHz") for name, value, source in at_lock]
+        reason = f"band {rtl_band} does not reach 4.0 GHz" if not locked else "the RTL did not lock"
+        figures += [(f"{name}_at_window_edge", value, f"{source}; {reason}") for name, value, source in at_lock]
 
     reach = "first band reaching 4.4 GHz" if reaching else "no band reaches 4.4 GHz, so the top band at the window's top"
     figures += [("high_band_code", high_code, f"{reach}, " + structure),
@@ -871,7 +881,7 @@ def measure_blocks(setting, step=MODEL_STEP):
                 ("model_vunit_mv", fit["vunit"] * 1e3, fitted + ", DAC unit over Kvi"), ("model_code0", fit["code0"], fitted),
                 ("model_kvdd_ghz_per_v", kvdd / 1e9, fitted), ("model_vdd0_v", setting.vdd, fitted),
                 ("model_fit_error_mhz", fit["error"] / 1e6, "model against the structure over two bands each side and CAL")]
-    return figures, failure
+    return figures, failure, unlocked
 
 
 def main():
@@ -880,8 +890,10 @@ def main():
     parser.add_argument("--model-step", type=float, default=MODEL_STEP, help="largest time step of the model run (s)")
     args = parser.parse_args()
     setting = deck.Setting.from_environment(args.corner, deck.ROOT / "build" / "run" / "blocks" / (args.corner or "tt"))
-    figures, failure = measure_blocks(setting, args.model_step)
+    figures, failure, unlocked = measure_blocks(setting, args.model_step)
     bench.report(figures + [("cpu_minutes", deck.cpu_minutes(), f"this bench at {setting.corner}, every ngspice run and the script")])
+    if unlocked is not None:
+        print(f"{unlocked}; bandwidth, phase margin and the spread rows are not printed", file=sys.stderr)
     if failure is not None:
         print(failure, file=sys.stderr)
         return 1
