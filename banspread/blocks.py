@@ -844,7 +844,8 @@ def measure_blocks(setting, step=MODEL_STEP):
     # rows at the lock point
     run = f"model loop with the RTL from reset at {corner} (blocks bench, {MODEL_CYCLES} reference cycles)"
     jitter = supply_jitter_ps(kvdd, delay_per_volt, RIPPLE_VOLTS, RIPPLE_HZ, carrier)
-    linear = f"model, linear loop at the T that the RTL chose in the {run}, pump measured at that T, fitted Kvco, {corner} passives"
+    chosen = f"the T that the RTL chose in the {run}" if unlocked is None and failure is None else f"T = {trim}, the middle code, since the RTL chose none"
+    linear = f"model, linear loop at {chosen}, pump measured at that T, fitted Kvco, {corner} passives"
     at_lock = [("vctrl_lock_v", vlock, f"model, fitted law on band {rtl_band}"), ("kvco_mhz_per_v", kvco / 1e6, f"model, fitted law on band {rtl_band}"),
                ("bandwidth_mhz", loop["unity_mhz"], linear),
                ("phase_margin_deg", loop["phase_margin_sampled_deg"], linear + ", half a reference period of sampling delay"),
