@@ -29,7 +29,6 @@ RIPPLE_VOLTS = 5e-3
 RIPPLE_HZ = 50e6
 BUFFER_STEP_VOLTS = 10e-3
 SWEEP_STEP = 20e-3
-RING_OHMS = 1500.0  # stand-in ring for the bias loads of the pump deck, as in the loop bench
 COMPLIANCE_DROP = 0.05
 LOGIC_OHMS = 1000
 
@@ -154,7 +153,7 @@ def pump_deck(setting, trims, name):
     vdd = setting.vdd
     body = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibvi vmid bias",
             "xcpump vdd 0 up upb dn dnb t3 t2 t1 t0 ibcp en vctrl cpump", "vmeter vctrl vsweep 0", f"vsweep vsweep 0 {vdd / 2:.6g}"]
-    body += bench.bias_loads(CODES // 2, RING_OHMS) + bench.static_logic(setting, {"pd": 0, "en": 1})
+    body += bench.bias_loads(CODES // 2, bench.RING_OHMS) + bench.static_logic(setting, {"pd": 0, "en": 1})
     body = [line.replace("xvtoi vdd 0 vctrl", "xvtoi vdd 0 vload") for line in body] + [f"vload vload 0 {vdd / 2:.6g}"]
     for node in ("up", "upb", "dn", "dnb", "t3", "t2", "t1", "t0"):
         body += dc_source(node, 0.0)
@@ -659,7 +658,7 @@ def reset_deck(setting):
     body = ["vvdd vdd 0 {vdd}", "xrefbuf vdd 0 refin ref refbuf", "xpfd vdd 0 ref fb up upb dn dnb pfd",
             "xbias vdd 0 pd ibcp ibdac ibvi vmid bias", "xcpump vdd 0 up upb dn dnb t3 t2 t1 t0 ibcp en vhold cpump",
             f"vhold vhold_src 0 {vdd / 2:.6g}", "rhold vhold_src vhold 10"]
-    body += [line.replace("xvtoi vdd 0 vctrl", "xvtoi vdd 0 vhold") for line in bench.bias_loads(CODES // 2, RING_OHMS)]
+    body += [line.replace("xvtoi vdd 0 vctrl", "xvtoi vdd 0 vhold") for line in bench.bias_loads(CODES // 2, bench.RING_OHMS)]
     body += [f"cw_{node} {node} 0 {{cwire}}" for node in ("up", "upb", "dn", "dnb", "ref", "fb")]
     body += deck.reference_input("refin", RESET_EDGES, vdd, high=0.25e-9)
     body += logic_input("fb", vdd, 0, [change for edge in RESET_EDGES for change in ((edge + FB_LAG, 1), (edge + FB_LAG + 0.25e-9, 0))])

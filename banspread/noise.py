@@ -2,6 +2,7 @@ import argparse
 import math
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -259,19 +260,26 @@ def read_table(path, columns):
     return table[:, 0], {name: table[:, index + 1] for index, name in enumerate(columns)}
 
 
-def devices(cell, nodes=None):
-    """Noise vector stems of a leaf cell's devices, optionally only those with a terminal on one of nodes."""
-    text = (deck.SPICE.parent / "build" / "netlist" / f"{cell}.spice").read_text()
-    found = []
-    for line in text.splitlines():
+def devices(netlist, cell, nodes=None):
+    """Noise vector stems of a leaf cell's devices in the run's netlist, optionally only those with a terminal on one of nodes."""
+    lines, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
         fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == cell.lower()
+        elif fields and fields[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            lines.append(fields)
+    found = []
+    for fields in lines:
         if not fields or fields[0][0].upper() not in "NR":
             continue
         terminals = fields[1:5] if fields[0][0].upper() == "N" else fields[1:3]
         if nodes is None or any(terminal.upper() in nodes for terminal in terminals):
             found.append(fields[0].lower())
     if not found:
-        raise ValueError(f"no noisy device found in {cell}")
+        raise ValueError(f"no noisy device found in {cell} of {netlist}")
     return found
 
 
@@ -294,7 +302,7 @@ def ring_noise_deck(setting, states, vring):
     Each node is held through a noiseless 1 Ohm resistor, so the noise current into node KICK_NODE is the noise
     voltage across its resistor."""
     kicked = f"N[{KICK_NODE}]"
-    stems = devices("ring", {kicked})
+    stems = devices(setting.netlist, "ring", {kicked})
     nodes = " ".join(f"n{step}" for step in reversed(range(STEPS)))
     body = [f"xring vring_hold 0 0 {nodes} ring", f"vvring vring_hold 0 dc {vring:.6f} ac 1"]
     for step in range(STEPS):
@@ -325,7 +333,7 @@ def vring_noise_deck(setting, code, vctrl, ring_ohms):
     """Bias, vtoi and the band DAC into the ring's load: Kvi from a small VCTRL sweep, then the VRING noise."""
     body = vring_body(setting, code, vctrl, ring_ohms) + resting(setting, bias="xbias.")
     state = solve(setting, "vring_noise", body, [], None)
-    columns = ["onoise_spectrum"] + [vector(instance, stem) for instance, cell in VRING_BLOCKS.values() for stem in devices(cell)]
+    columns = ["onoise_spectrum"] + [vector(instance, stem) for instance, cell in VRING_BLOCKS.values() for stem in devices(setting.netlist, cell)]
     lines = [".control", "set wr_singlescale", "set wr_vecnames",
              f"dc vvctrl_src {vctrl - KVI_STEP:.6f} {vctrl + KVI_STEP:.6f} {KVI_STEP:.6f}", "wrdata kvi.txt v(vring)",
              noise_command("v(vring)", "vvctrl_src"), "setplot noise1", f"wrdata vring_noise.txt {' '.join(columns)}",
@@ -439,7 +447,7 @@ def noise_runs(setting, code, vctrl, isf, trim):
         raise ValueError("the noise runs do not share one frequency grid")
     blocks = {}
     for block, (instance, cell) in VRING_BLOCKS.items():
-        blocks[block] = sum(table[vector(instance, stem)] ** 2 for stem in devices(cell)) / ring_ohms ** 2
+        blocks[block] = sum(table[vector(instance, stem)] ** 2 for stem in devices(setting.netlist, cell)) / ring_ohms ** 2
     _, pump = read_table(setting.folder / "pump_noise.txt", ["onoise_spectrum"])
     return {"frequency": frequency, "white": np.array(white), "flicker": np.array(flicker), "kvi": kvi, "ring_ohms": ring_ohms,
             "vring_blocks": blocks, "pump": pump["onoise_spectrum"] ** 2 / SENSE_OHMS ** 2}

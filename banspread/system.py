@@ -13,7 +13,7 @@ BAND_BITS = 6
 TRIM_BITS = 4
 SHIFT_BITS = 24
 BRIDGED = 16                                            # low bits of the mux phase that reach the ring
-UNIT_HZ = 40.8e6                                        # one DAC unit; its 16-unit step puts T at 6 with the RTL's K
+UNIT_HZ = 65.0e6                                        # one DAC unit; its 16-unit step puts T at 6 with the RTL's K
 
 NOMINAL = dict(model.NOMINAL) | {
     # band DAC and calibration cell, x = (VCTRL - v0) + vunit (code + 16 cal - code0)

@@ -129,7 +129,7 @@ From reset, with ENABLE at its reset value of 1, the sequencer runs without any 
   two bands either side of the target, counting one of them again if it was only counted coarsely, and
   ends on the nearer one.
 - TRIM counts the same band once more with CAL on and takes the step from the band count of the search.
-  T is round(K / step) - 10, clamped to 0 to 15, with K = 1328. A step outside 52 to 139 counts is
+  T is round(K / step) - 10, clamped to 0 to 15, with K = 2125. A step outside 84 to 223 counts is
   flagged, because T cannot hold the product there. K's derivation is given beside it in the RTL.
 - CLOSE releases PRESET and enables the pump, and LOCKING waits for four consecutive 64-cycle windows in
   which FB counts exactly 64.

@@ -9,11 +9,11 @@ module gain_trim #(
     // (about 1.04 x 2 pi N fc / R1). With Icp = (10 + T) x 3.3 uA this gives
     //   K = P / 3.3 uA x S / Kvco
     // where S is the counted step and Kvco the slope at lock, both at tt. The blocks bench at tt
-    // gave S = 74 counts and Kvco = 708 MHz/V, so K = 1.2706e10 x 74 / 708e6 = 1328. S / Kvco is
+    // gave S = 139 counts and Kvco = 831 MHz/V, so K = 1.2706e10 x 139 / 831e6 = 2125. S / Kvco is
     // 16 vunit x 512 / (N fref), and vunit (DAC unit over Kvi) follows R like R1, so the product
     // holds the bandwidth at every corner. T covers 10 to 25 units, which trims any step from
-    // K / 25.5 to K / 9.5 counts (52 to 139); a step outside that range is flagged.
-    parameter int K           = 1328
+    // K / 25.5 to K / 9.5 counts (84 to 223); a step outside that range is flagged.
+    parameter int K           = 2125
 ) (
     input  logic                   clk,
     input  logic                   rst_n,

@@ -67,7 +67,7 @@ def test_value_at_interpolates():
 
 # RULES FROM THE MODEL
 def test_trim_constant_is_read_from_the_rtl(tmp_path):
-    assert logic.trim_constant() == 1328
+    assert logic.trim_constant() == 2125
     source = tmp_path / "gain_trim.sv"
     source.write_text("module gain_trim #(\n    parameter int K           = 77\n) ();\nendmodule\n")
     assert logic.trim_constant(source) == 77

@@ -171,3 +171,18 @@ def test_garbled_tables_raise(tmp_path, text):
 def test_missing_table_raises(tmp_path):
     with pytest.raises(ValueError):
         noise.read_table(tmp_path / "absent.txt", ["onoise_spectrum"])
+
+
+def test_devices_read_the_cell_from_the_run_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join([
+        ".subckt ringx A B", "NA A B 0 0 nmos_slvt nfin=2 l=21n", ".ends",
+        ".subckt ring VRING VSS N[0] N[1]", "NP0 N[1] N[0] VRING VRING pmos_slvt nfin=8 l=42n",
+        "NN0 N[1] N[0] VSS VSS nmos_slvt nfin=8 l=42n", "R1 N[0] VSS 1k", "CL0 N[0] VSS 7f", ".ends"]))
+    assert noise.devices(netlist, "ring") == ["np0", "nn0", "r1"]
+    assert noise.devices(netlist, "ring", {"N[0]"}) == ["np0", "nn0", "r1"]
+    assert noise.devices(netlist, "ring", {"VRING"}) == ["np0"]
+    with pytest.raises(ValueError):
+        noise.devices(netlist, "pfd")
+    with pytest.raises(OSError):
+        noise.devices(tmp_path / "missing.spice", "ring")

@@ -2,7 +2,7 @@
 
 module tb_gain_trim;
 
-  localparam int K = 1328;                  // the design's own K, checked below
+  localparam int K = 2125;                  // the design's own K, checked below
 
   logic        clk        = 1'b0;
   logic        fb_clk     = 1'b0;
@@ -47,7 +47,7 @@ module tb_gain_trim;
   // The band runs at 3.99 GHz, and CAL adds the step under test. 512 reference cycles hold
   // 128 FB counts for each GHz.
   real band_ghz = 3.99;
-  real step_ghz = 0.65;
+  real step_ghz = 1.04;
   bit  dead     = 1'b0;
 
   initial begin
@@ -126,14 +126,14 @@ module tb_gain_trim;
       fail(trim_failures, "trim", $sformatf("the design's K is %0d, this testbench expects %0d", dut.K, K));
 
     // Nominal step gives the nominal code
-    check_step(0.65);
+    check_step(1.04);
     checks++;
     if (trim < 4'd5 || trim > 4'd7 || status != 3'd2)
       fail(trim_failures, "trim", $sformatf("nominal step: T = %0d, status %0d", trim, status));
 
     // Sweep through the trim range and past both ends
     for (int i = 0; i <= 60; i++)
-      check_step(0.3 + 0.015 * real'(i));
+      check_step(0.5 + 0.025 * real'(i));
     covered = 0;
     foreach (codes_seen[code])
       covered += codes_seen[code] > 0;
@@ -143,9 +143,9 @@ module tb_gain_trim;
       fail(trim_failures, "trim", $sformatf("%0d of 16 codes reached", covered));
 
     // A larger step gives a smaller current, so the product stays constant
-    check_step(0.5);
+    check_step(0.8);
     cycles = int'(trim);
-    check_step(1.0);
+    check_step(1.6);
     checks++;
     if (int'(trim) >= cycles)
       fail(trim_failures, "trim", "T did not fall as the step grew");

@@ -10,4 +10,4 @@ ring_supply = [[3.4e-6, -0.048, 100e-9]]
 
 [params]
 kvdd = 1e9
-vmax = 0.411
+vmax = 0.441

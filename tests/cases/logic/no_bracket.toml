@@ -5,4 +5,4 @@ writes = [
 ]
 
 [params]
-f0 = 2.3e9
+f0 = 1.2e9

@@ -5,4 +5,4 @@ writes = [
 ]
 
 [params]
-f0 = 5.2e9
+f0 = 6.0e9

@@ -8,4 +8,4 @@ resets = [[400, 3]]
 
 # A DAC unit of 0.8 of nominal, so the trim must land away from its reset code of 5.
 [params]
-vunit = 0.043
+vunit = 0.065

@@ -5,4 +5,4 @@ writes = [
 ]
 
 [params]
-vunit = 0.01275
+vunit = 0.0203
