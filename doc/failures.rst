@@ -323,3 +323,8 @@ PFD reset pulse wider than its window
    and delay from a resistor, which only scales with rscale, by 1.47. Fix: every pfd device is slvt and a
    6.3 kOhm resistor feeds the reset inverter. The pulse is now 30.3 and 31.1 ps at ff, 37.4 and 38.1 ps at
    tt and 48.8 and 49.6 ps at ss (UP and DN, ``pfd_tb``).
+
+Code walk at 5 ps
+   Over its first 40 ns at tt the code walk ran through with a 5 ps step limit (CKMUX edges within 0.3 ps of
+   the 3 ps run, a third less CPU), but the code probe at tt then stopped at 3.37 ns with a time step too
+   small at the mux's ``sel0_b``. Fix for now: both keep the 3 ps limit.
