@@ -79,12 +79,14 @@ def logic_input(node, vdd, start, changes=()):
 def reference_input(node, rising, vdd, high=2e-9, guide=None):
     """The 250 MHz reference: rising edges crossing mid-supply at the given times, falling high later.
 
-    guide, a spacing in seconds, adds points on the same waveform around every edge (see guide_points)."""
+    guide, spacings in seconds for rising and falling edges, adds points on the same waveform around every edge (see
+    guide_points)."""
     points = [(0.0, 0.0)]
     for time in rising:
         points += [(time - REF_EDGE / 2, 0.0), (time + REF_EDGE / 2, vdd), (time + high - REF_EDGE / 2, vdd), (time + high + REF_EDGE / 2, 0.0)]
     if guide is not None:
-        points = guide_points(points, [(time, GUIDE_RISE) for time in rising] + [(time + high, GUIDE_FALL) for time in rising], guide)
+        windows = [(time, GUIDE_RISE, guide[0]) for time in rising] + [(time + high, GUIDE_FALL, guide[1]) for time in rising]
+        points = guide_points(points, windows)
     return [f"v{node}_src {node}_src 0 {pwl(points)}", f"r{node}_src {node}_src {node} {REF_OHMS}"]
 
 
@@ -96,11 +98,11 @@ GUIDE_RISE = (-50e-12, 200e-12)  # REF edge, refbuf, FB near lock, both pump pul
 GUIDE_FALL = (-50e-12, 100e-12)
 
 
-def guide_points(points, windows, spacing):
-    """The same piecewise-linear waveform with extra points every spacing inside each (centre, (before, after))."""
+def guide_points(points, windows):
+    """The same piecewise-linear waveform with extra points inside each window (centre, (before, after), spacing)."""
     times = np.array([time for time, _ in points])
     levels = np.array([volts for _, volts in points])
-    extra = [np.arange(centre + before, centre + after, spacing) for centre, (before, after) in windows]
+    extra = [np.arange(centre + before, centre + after, spacing) for centre, (before, after), spacing in windows]
     merged = np.unique(np.concatenate([times] + extra))
     merged = merged[merged >= 0]
     keep = np.concatenate([[True], np.diff(merged) > 1e-15])

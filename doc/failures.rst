@@ -328,3 +328,8 @@ Code walk at 5 ps
    Over its first 40 ns at tt the code walk ran through with a 5 ps step limit (CKMUX edges within 0.3 ps of
    the 3 ps run, a third less CPU), but the code probe at tt then stopped at 3.37 ns with a time step too
    small at the mux's ``sel0_b``. Fix for now: both keep the 3 ps limit.
+
+Settling run at ff
+   With points every 10 ps around both REF edges, the settling run at ff stopped at 3.03 ns, inside the first
+   falling REF edge, with a time step too small at refbuf's first stage. Fix: 5 ps around falling edges in
+   the settling run (the first 120 ns at ff then ran through), 10 ps around rising edges as before.

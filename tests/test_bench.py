@@ -155,7 +155,7 @@ def reference_points(lines):
 
 def test_guided_reference_keeps_the_waveform():
     plain = reference_points(deck.reference_input("refin", [1e-9, 5e-9], 0.7))
-    guided = reference_points(deck.reference_input("refin", [1e-9, 5e-9], 0.7, guide=10e-12))
+    guided = reference_points(deck.reference_input("refin", [1e-9, 5e-9], 0.7, guide=(10e-12, 10e-12)))
     assert len(guided[0]) > len(plain[0])
     assert np.all(np.diff(guided[0]) > 0)
     assert np.interp(guided[0], *plain) == pytest.approx(guided[1], abs=1e-9)
@@ -163,13 +163,13 @@ def test_guided_reference_keeps_the_waveform():
 
 
 def test_guide_points_fill_only_the_windows():
-    times, _ = reference_points(deck.reference_input("refin", [1e-9], 0.7, guide=10e-12))
+    times, _ = reference_points(deck.reference_input("refin", [1e-9], 0.7, guide=(10e-12, 5e-12)))
     rising = times[(times > 1e-9 - 60e-12) & (times < 1e-9 + 210e-12)]
     falling = times[(times > 3e-9 - 60e-12) & (times < 3e-9 + 110e-12)]
     assert np.diff(rising).max() == pytest.approx(10e-12, rel=1e-6)
     assert rising[0] == pytest.approx(1e-9 - 50e-12) and rising[-1] == pytest.approx(1e-9 + 190e-12)
     assert falling[0] == pytest.approx(3e-9 - 50e-12) and falling[-1] <= 3e-9 + 100e-12 + 1e-15
-    assert np.diff(falling).max() == pytest.approx(10e-12, rel=1e-6)
+    assert np.diff(falling).max() == pytest.approx(5e-12, rel=1e-6)
     assert not np.any((times > 1.3e-9) & (times < 2.9e-9))
 
 
