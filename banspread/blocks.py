@@ -663,7 +663,7 @@ def reset_deck(setting):
     body += deck.reference_input("refin", RESET_EDGES, vdd, high=0.25e-9)
     body += logic_input("fb", vdd, 0, [change for edge in RESET_EDGES for change in ((edge + FB_LAG, 1), (edge + FB_LAG + 0.25e-9, 0))])
     body += bench.static_logic(setting, {"pd": 0, "en": 1} | {f"t{bit}": 0 for bit in range(4)})
-    body += bench.resting(setting, bias="xbias.")
+    body += bench.resting(setting, bias="xbias.") + bench.pfd_rest(setting, "")
     state = bench.solve(setting, "blocks_reset", body, [])
     saved = ["v(up)", "v(dn)"]
     stop = RESET_EDGES[-1] + 0.4e-9
@@ -750,7 +750,7 @@ def measure_blocks(setting, step=MODEL_STEP):
     counts = (bands.frequency(code, vmid, cal=1) - preset) * TRIM_CYCLES / (NDIV * FREF)
     fit = model_fit(bands, code, low, high, vunit)
     data = deck.waves(setting, "blocks_reset", reset_saved, reset_stop)
-    # the operating point leaves the pfd with UP and DN high, which the first cycle clears
+    # the first cycle starts from the pfd held at rest, so it is skipped
     treset = reset_overlap(data["time"], data["v(up)"], data["v(dn)"], setting.vdd / 2, after=(RESET_EDGES[0] + RESET_EDGES[1]) / 2)
 
     # model loop with the RTL from reset: band search, gain trim, lock, then the spread
