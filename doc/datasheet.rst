@@ -101,9 +101,9 @@ Loop
    * - filter
      - R1 = 10 kOhm, C1 = 20 pF, C2 = 0.84 pF
    * - pump
-     - (10 + T) x 3.3 uA, T = 5 nominal
-   * - oscillator gain
-     - aimed at 800 MHz/V at the band nearest 3.99 GHz
+     - (10 + T) x 3.3 uA, T chosen by the gain trim at start-up so that Icp Kvco stays near its 4 MHz value
+   * - oscillator
+     - ring at about 2.8 mA from VRING at 4 GHz (tt), 64 bands from a 6-bit DAC on a floor of 20 units
 
 Measured figures
 ----------------

@@ -35,25 +35,24 @@ Findings of the first review
      - The DAC sinks from vtoi's input branch (ISUM), so one cascoded PMOS output carries the whole
        ring current. Built in vtoi and band_dac.
      - ``blocks`` bench: Kvdd measured with 5 mV of 50 MHz ripple on the transistor bias, vtoi, DAC and
-       ring, supply_jitter_pp_ps and vtoi_headroom_mv at every corner. Met at tt and ff; at ss no band
-       reaches 4.0 GHz, so the row is not measured there (pending).
+       ring, supply_jitter_pp_ps and vtoi_headroom_mv at every corner. Met at tt, ss and ff in the CI run
+       recorded in the README (5.77, 6.97 and 7.19 ps).
    * - 3
      - A band's analog range left no room for spread, count error and drift (VCTRL 27 mV past the
        window at ss).
      - high
      - Band nearest 3.99 GHz and a headroom row. The loop and phases benches already choose the
        code nearest 3.99 GHz at VMID.
-     - ``blocks`` bench (spread_headroom_mhz), met at tt and ff and missed at ss; rtl/band_search.sv ends
+     - ``blocks`` bench (spread_headroom_mhz), met at tt, ss and ff in the CI run; rtl/band_search.sv ends
        on the nearest band, shown by its Icarus testbench and the ``logic`` bench's cold start.
    * - 4
      - The gain trim could not hold the bandwidth within 4 MHz +-35 %.
      - high
      - Open-loop unity-gain bandwidth, a 16-unit calibration cell (built in band_dac, common-centroid
        with the binary cells), Icp = (10 + T) x 3.3 uA (built in cpump), Kvi held by local feedback.
-     - ``blocks`` bench (bandwidth_mhz, phase_margin_deg, closed-loop -3 dB point beside), met at tt and ff.
-       Pending: the trim there is the RTL's rule computed in Python, not rtl/gain_trim.sv run in the same
-       bench, and the RTL's trim constant is set for 12.7 MHz a DAC unit while the transistor bands step
-       about 38 MHz a code at tt.
+     - ``blocks`` bench (bandwidth_mhz, phase_margin_deg, closed-loop -3 dB point beside) at the T that
+       rtl/gain_trim.sv chose in the bench's own model run from reset, met at tt, ss and ff in the CI run.
+       The trim constant K is derived beside it in the RTL from the counted step and Kvco at tt.
    * - 5
      - An illegal select code stopped CKMUX and STROBE for good.
      - high
@@ -120,8 +119,8 @@ Cases of the second reading
      - high
      - Kvco aimed at 800 MHz/V, R1 = 10 kOhm, C1 = 20 pF, C2 = 0.84 pF, so the loop dynamics stay
        and the window needed falls to about 0.24 V.
-     - benches/cpump_tb.sp (window at tt, ss, ff); the ``loop`` bench prints kvco_mhz_per_v.
-       Pending: spread_headroom in the ``blocks`` bench.
+     - benches/cpump_tb.sp (window at tt, ss, ff); the ``loop`` bench prints kvco_mhz_per_v; the
+       ``blocks`` bench (spread_headroom_mhz, met at every corner in the CI run).
    * - 4
      - Supply jitter at 50 MHz computed from a static Kvdd can pass while the real jitter fails.
      - medium
@@ -153,22 +152,27 @@ clean-clone CI run of it.
    * - 10
      - The ring draws 305 uA (0.21 mW), about 9 ps rms in this loop at FOM -152 dBc/Hz against 5.
      - high
-     - Not yet fixed: ring, vtoi output, DAC and tap buffer inputs scaled together for about 2 mW.
-     - ``blocks`` bench (random_jitter_ps by source). In the CI run recorded in the README the ring's own
-       devices give 2.7 ps at tt, while VRING current noise from the bias, DAC and vtoi gives 13.4, 10.2 and
-       4.9 ps, so the row misses at 17.8 ps. Pending.
+     - Ring at about 2.8 mA at 4 GHz (tt) with 128-fin 42 nm inverters on 56 fF, 16-fin tap buffer
+       inputs, vtoi's output split into devices of at most 1,440 fins, and DAC units at low current density
+       with their gates filtered near 270 kHz.
+     - ``blocks`` bench (random_jitter_ps by source): 3.55, 2.55 and 4.35 ps at tt, ss and ff in the CI
+       run recorded in the README, an estimate. At tt the DAC gives 2.77 ps, vtoi 1.72, the bias 0.95 and
+       the ring's own devices 0.95. Power in lock 2.94 mW at tt (``loop`` bench).
    * - 11
      - The bands stop near 3.92 GHz at ss.
      - high
-     - Not yet fixed: less VRING per GHz and a wider DAC span.
-     - ``blocks`` bench: band_high is 3.94 GHz and spread_headroom -8.3 MHz at ss (met at tt and ff);
-       band_overlap is met at every corner. The ``loop`` bench at ss stops with no 4 GHz lock point. Pending.
+     - Less VRING per GHz (the larger ring) and a DAC of two IBDAC a unit on a floor of 20 units.
+     - ``blocks`` bench: band_high 5.48 GHz and spread_headroom 15.1 MHz at ss, every band row met at tt, ss
+       and ff in the CI run. The ``loop`` bench at ss now has a lock point but stops in its pump fit
+       (pending, with the reason).
    * - 12
      - The bias filter (560 kOhm on the IBDAC mirror gate) adds a noise plateau of 11 to 22 ps rms.
      - high
-     - Not yet fixed: a corner near 16 kHz with a start-up bypass, or another reference for the DAC.
-     - The bias line of the noise budget in the ``blocks`` bench: 13.4 ps at tt and 19.3 ps at ff in the CI
-       run, the largest source. Pending.
+     - The mirror gates are filtered by plain capacitors to the rail each follows (20 pF from pfilt to VDD
+       with 480 kOhm, near 16 kHz), with a bypass after power-down; the MOS capacitors tried first leaked
+       through the filter resistor (note "Filter capacitor leakage").
+     - The bias line of the noise budget in the ``blocks`` bench: 0.95 ps at tt and 1.21 ps at ff in the CI
+       run.
    * - 13
      - Kvi is set by vtoi's mirrors with a 15 to 40 % sigma, which the trim never sees.
      - medium
@@ -177,8 +181,8 @@ clean-clone CI run of it.
    * - 14
      - 2-fin tap buffer inputs give 2.8 ps a tap and break 0.6 LSB of DNL in most seeds.
      - high
-     - Not yet fixed: 16 fins or more in stage 1, its load taken out of the ring's fixed capacitor.
-     - Pending: the ``dnl`` bench.
+     - Stage 1 of the tap buffer now has 16 fins, built with the re-sized ring.
+     - Pending: the ``dnl`` bench, which shows the sigma a tap.
    * - 15
      - The held ring fights its own inverters and pulls VRING down while HOLD is high.
      - medium
@@ -202,11 +206,12 @@ clean-clone CI run of it.
        bench starts no run with uic (a uic start moved the bias filter and put the ring 1.6 % off its fit).
        ``.ic`` still holds the bias core while ngspice solves each deck from a nearby solution, with a
        100 GOhm ``rshunt``. Every local node of the mux has a 100 MOhm bleeder in place of a keeper.
-     - Every deck of the ``phases`` bench at tt, ss and ff and of the ``loop`` bench at tt starts from its
-       operating point. Pending: at ff the whole transistor loop (the open run) finds none, although the
-       band search, tuning and pump fit do; the planted ring starts of the ``phases`` bench still use uic,
-       since ngspice finds no operating point with seeded ring levels held; div16 and the mux have no
-       keepers yet.
+     - Every deck of the ``phases``, ``loop`` and ``blocks`` benches at tt, ss and ff starts from its
+       operating point in the CI run, the ``loop`` bench's open run at ff included. The cause at ff was the
+       pfd's reset loop, on whose metastable point Newton stopped: every deck that holds the pfd gives it
+       its rest state by ``.ic`` while the operating point is found. The planted ring starts hold every
+       node by ``.ic`` in place of uic. div16's floating nodes have 100 MOhm bleeders, as the mux has; there
+       are no keepers.
    * - 18
      - The phases and loop benches ran past their minutes in CI, so signoff passed none of its items.
      - high
@@ -216,5 +221,8 @@ clean-clone CI run of it.
        step from -3 to +2 once, and a run of the mux and divider from phase sources shows all 32 codes.
        The ten cycles, the open run and the planted starts run at a 2 ps step (the phase law of one start
        moved from 0.01397 to 0.01405 LSB). Operating points get two attempts, not four. Each bench prints
-       its CPU minutes, and each run's minutes go to standard error.
-     - The CI run recorded in the README, with each bench's minutes from its report.
+       its CPU minutes, and each run's minutes go to standard error. The settling run and pump fit take a
+       longer step between REF edges with extra points on each edge, the closed and step runs share one lead
+       run, and the band search counts the inner codes first.
+     - The CI run recorded in the README, with each bench's minutes from its report: 36 minutes of wall
+       time and 220 CPU minutes in all.

@@ -506,3 +506,14 @@ Settling run at ff
    With points every 10 ps around both REF edges, the settling run at ff stopped at 3.03 ns, inside the first
    falling REF edge, with a time step too small at refbuf's first stage. Fix: 5 ps around falling edges in
    the settling run (the first 120 ns at ff then ran through), 10 ps around rising edges as before.
+
+Planted faults
+--------------
+
+Bias filter capacitor on the wrong rail
+   The planted circuit fault first written for the blocks bench returned the bias filter capacitor Cfp
+   to VSS, so that pfilt holds still while VDD ripples and IBDAC and IBVI follow the supply. On the
+   re-sized frequency path it lowered Kvdd instead (0.715 to 0.635 GHz/V at tt, supply jitter 5.77 to
+   5.13 ps, ``python3 -m banspread.blocks --corner tt`` on a patched copy). The band DAC's own gate filter
+   (near 270 kHz) already keeps 50 MHz ripple out of the DAC units; why the ripple through IBVI lowers
+   Kvdd was not analysed. The patch was dropped, since it catches nothing.
