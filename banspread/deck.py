@@ -198,16 +198,16 @@ def run_all(setting, decks, workers=2):
     return [future.result() for future in futures]
 
 
-def control(stop, step, saved, data, uic=False, nodes=None):
+def control(stop, step, saved, data, nodes=None):
     """The .control block: one transient, the saved vectors written to data, and a closing mark.
 
     nodes names a file for the node voltages at the end of the run, from which another deck can continue."""
-    return [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}", f"tran {step:.3g} {stop:.9g}" + " uic" * uic,
+    return [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}", f"tran {step:.3g} {stop:.9g}",
             f"wrdata {data} {' '.join(saved)}"] + ([f"wrnodev {nodes}"] if nodes else []) + ["echo bench done", ".endc"]
 
 
 def initial(nodes):
-    """.ic lines for a run that starts with uic from these node voltages."""
+    """.ic lines that hold these node voltages while ngspice finds the operating point, released at time zero."""
     return [f".ic v({node})={volts:.6g}" for node, volts in nodes.items()]
 
 

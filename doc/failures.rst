@@ -190,8 +190,9 @@ Held oscillator pinned the time step
 Start-up lag moved the settling figures
    With the bias start-up lag inside the oscillator as a second integrator, the settling run's wander moved
    from 1.20 to 0.97 fs and its mid-run errors by up to 0.3 %, although the lag stayed constant there. Its
-   extra charge state changed the time-step control. Fix: the lag is its own block (model_ring_start) and
-   the single-band oscillator gives the same figures as before to every printed digit.
+   extra charge state changed the time-step control. Fix: the lag is its own RC beside the oscillator (the
+   start lines of the model loop's deck in banspread/system.py), and the single-band oscillator gives the
+   same figures as before to every printed digit.
 
 Spread raised the frequency
    The first spread case read a peak deviation of 0.008 %. The mux phase input advanced CKMUX, so a falling

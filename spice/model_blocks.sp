@@ -70,36 +70,6 @@ Bup VDD VCTRL I={iup}*max(0, min(1, v(UP, VSS)/v(VDD, VSS)))
 Bdn VCTRL VSS I={idn}*max(0, min(1, v(DN, VSS)/v(VDD, VSS)))
 .ends model_cpump
 
-* RING START-UP
-* RUN falls as soon as PD or HOLD rises. After PD falls, the bias needs tstart (RC) before RUN can
-* rise again. The lag keeps its own state apart from the oscillator, whose figures would change
-* if it gained an integrator.
-.subckt model_ring_start VDD VSS PD HOLD RUN tstart=300n
-Bbias powered VSS V=v(VDD, VSS)*(1 - level(v(PD, VSS), v(VDD, VSS)))
-Rlag powered biased {tstart/1p}
-Clag biased VSS 1p
-Brun RUN VSS V=min(v(biased, VSS), min(v(powered, VSS), v(VDD, VSS)*(1 - level(v(HOLD, VSS), v(VDD, VSS)))))
-.func level(v, supply) {max(0, min(1, (v/supply - 0.4)/0.2))}
-.ends model_ring_start
-
-* CHARGE PUMP WITH TRIM AND ENABLE
-* Each current is (10 + T) units, and iup and idn are the currents fitted at code trim0.
-.subckt model_trim_cpump VDD VSS UP DN EN T3 T2 T1 T0 VCTRL iup=49.5u idn=49.5u trim0=5
-Bup VDD VCTRL I={iup/(10+trim0)}*units(v(T3, VSS), v(T2, VSS), v(T1, VSS), v(T0, VSS), v(VDD, VSS))
-+ *level(v(EN, VSS), v(VDD, VSS))*max(0, min(1, v(UP, VSS)/v(VDD, VSS)))
-Bdn VCTRL VSS I={idn/(10+trim0)}*units(v(T3, VSS), v(T2, VSS), v(T1, VSS), v(T0, VSS), v(VDD, VSS))
-+ *level(v(EN, VSS), v(VDD, VSS))*max(0, min(1, v(DN, VSS)/v(VDD, VSS)))
-.func level(v, supply) {max(0, min(1, (v/supply - 0.4)/0.2))}
-.func units(t3, t2, t1, t0, supply) {10 + 8*level(t3, supply) + 4*level(t2, supply) + 2*level(t1, supply)
-+ + level(t0, supply)}
-.ends model_trim_cpump
-
-* PRESET SWITCH
-* The filter's switch to VMID as a resistance that PRESET turns on.
-.subckt model_preset VDD VSS VCTRL VMID PRESET rswitch=2k
-Bswitch VCTRL VMID I=(v(VCTRL)-v(VMID))/{rswitch}*max(0, min(1, (v(PRESET, VSS)/v(VDD, VSS) - 0.4)/0.2))
-.ends model_preset
-
 * LOOP FILTER
 .subckt model_lfilter VCTRL VSS r1=10k c1=20p c2=0.84p
 R1 VCTRL series {r1*rscale}
