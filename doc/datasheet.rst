@@ -103,7 +103,7 @@ Loop
    * - pump
      - (10 + T) x 3.3 uA, T chosen by the gain trim at start-up so that Icp Kvco stays near its 4 MHz value
    * - oscillator
-     - ring at about 2.8 mA from VRING at 4 GHz (tt), 64 bands from a 6-bit DAC on a floor of 20 units
+     - coupled ring on VRING from vtoi, 64 bands from a 6-bit DAC on a floor of 20 units
 
 Measured figures
 ----------------

@@ -518,3 +518,10 @@ Bias filter capacitor on the wrong rail
    5.13 ps, ``python3 -m banspread.blocks --corner tt`` on a patched copy). The band DAC's own gate filter
    (near 270 kHz) already keeps 50 MHz ripple out of the DAC units; why the ripple through IBVI lowers
    Kvdd was not analysed. The patch was dropped, since it catches nothing.
+
+Pump fit at ss
+   On the re-sized frequency path the loop bench at ss stopped in its pump fit with a time step too small
+   at refbuf's first stage (node sq1, 2.57 ns), between REF edges, at the run's 50 ps longest step (clean
+   clone CI run). A copy of the deck stopped again at 20 ps (2.65 ns) and finished at 10 ps. The cause in
+   refbuf was not found. Not fixed in the bench, because the whole loop bench at ss would then add about
+   45 CPU minutes to CI.
