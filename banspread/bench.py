@@ -862,7 +862,7 @@ def main():
     setting = deck.Setting.from_environment(args.corner, deck.ROOT / "build" / "run" / args.bench / (args.corner or "tt"))
     chosen = {"phases": phases, "loop": loop, "tuning": tuning_figures, "full": lambda one: full_loop(one, args.nanoseconds)}
     figures = chosen[args.bench](setting)
-    report(figures + [("cpu_minutes", deck.cpu_minutes(), f"this bench at {setting.corner}, every ngspice run and the script")])
+    report(figures + (deck.cpu_figures(args.bench, setting.corner) if args.bench in deck.BUDGET_MINUTES else []))
     for name, seconds in sorted(deck.CPU_SECONDS.items(), key=lambda item: -item[1]):
         print(f"{name}: {seconds / 60:.2f} CPU minutes", file=sys.stderr)
     return 0

@@ -891,7 +891,7 @@ def main():
     args = parser.parse_args()
     setting = deck.Setting.from_environment(args.corner, deck.ROOT / "build" / "run" / "blocks" / (args.corner or "tt"))
     figures, failure, unlocked = measure_blocks(setting, args.model_step)
-    bench.report(figures + [("cpu_minutes", deck.cpu_minutes(), f"this bench at {setting.corner}, every ngspice run and the script")])
+    bench.report(figures + deck.cpu_figures("blocks", setting.corner))
     if unlocked is not None:
         print(f"{unlocked}; bandwidth, phase margin and the spread rows are not printed", file=sys.stderr)
     if failure is not None:

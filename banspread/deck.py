@@ -135,6 +135,22 @@ def cpu_minutes():
     return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)) / 60
 
 
+# CPU BUDGET
+# CPU minutes a corner for each bench, so that every bench and fault of the specification fits 360 CPU minutes
+# and 60 minutes of wall time on 8 cores. Benches that are not built yet hold their lines too.
+BUDGET_MINUTES = {"phases": 15, "loop": 35, "blocks": 20, "crossings": 20, "logic": 4, "reset": 0.5,
+                  "dnl": 22, "supply": 4, "flow": 8}
+
+
+def cpu_figures(bench, corner):
+    """The bench's CPU minutes so far and its budget line, as figures."""
+    if bench not in BUDGET_MINUTES:
+        raise KeyError(f"no CPU budget line for the {bench} bench")
+    where = f"this bench at {corner}" if corner else "this bench"
+    return [("cpu_minutes", cpu_minutes(), f"{where}, every ngspice run and the script"),
+            ("cpu_budget_minutes", float(BUDGET_MINUTES[bench]), f"budget line of the {bench} bench a corner")]
+
+
 class Abandoned(RuntimeError):
     """A run ended because another run of its batch failed."""
 

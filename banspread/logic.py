@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import model, system
+from . import bench, deck, model, system
 from .corners import ROOT
 
 # REGISTER MAP
@@ -467,6 +467,7 @@ def main():
             print(f"case {name}: pass" + (f" ({notes})" if notes else "") + f" [{spent:.0f} s]")
     print(f"failures = {failures}")
     print(f"cases = {len(args.cases)}")
+    bench.report(deck.cpu_figures("logic", None))
     if args.plot and "cold_start" in results:
         title = "Lock from reset: behavioural model with the logic RTL (cold_start case, nominal parameters)"
         plot_lock(results["cold_start"], args.plot, title)

@@ -9,6 +9,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from . import bench, deck
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "rtl" / "tb" / "tb_reset.sv"
 PORTS = {"prdata": 32, "pready": 1, "pslverr": 1, "pd": 1, "hold": 1, "preset": 1, "en": 1, "band": 6, "cal": 1,
@@ -93,6 +95,7 @@ def main(arguments=None):
         print(f"reset test failed: {error}", file=sys.stderr)
         return 1
     print(f"unknown_outputs = {count}")
+    bench.report(deck.cpu_figures("reset", None))
     return 0
 
 

@@ -228,3 +228,11 @@ def test_band_search_falling_with_the_code_fails(monkeypatch):
     fake_band_runs(monkeypatch, -38e6, bench.TARGET_HZ + 38e6 * 26.0)
     with pytest.raises(ValueError):
         bench.band_search(None)
+
+
+def test_cpu_figures_print_the_budget_line_beside_the_minutes():
+    figures = dict((name, value) for name, value, _ in deck.cpu_figures("loop", "ss"))
+    assert figures["cpu_budget_minutes"] == deck.BUDGET_MINUTES["loop"]
+    assert figures["cpu_minutes"] >= 0
+    with pytest.raises(KeyError):
+        deck.cpu_figures("nokit", "tt")
