@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, deck, measure, model, noise, spectrum, system
+from . import bench, deck, logic, measure, model, noise, spectrum, system
 from .deck import code_bits, logic_input
 
 FREF = 250e6
@@ -37,10 +37,13 @@ LOGIC_OHMS = 1000
 # about 1.5 ns while a code step settles well inside a segment.
 FIRST_SEGMENT = 2.9e-9  # HOLD falls at 0.6 ns and the start needs 1.5 ns more
 SEGMENT = 1.5e-9
-COUNT = 0.8e-9
+COUNT = 0.8e-9  # shortest count window, at the end of each segment
+COUNT_PERIODS = 3  # least periods of the slowest ring point in a count window
+PROBE_COUNT = 1.6e-9  # two edges down to 1.25 GHz
 RING_STEP = 2.5e-12
 CHECKED = {"low": [0, 8, 32, 56], "high": [63, 56, 31, 8]}  # codes at the low and high end of the control window
 CHECK_POINTS = [("low", 0), ("low", 32), ("high", 31), ("high", 63)]
+LOW_BAND_HZ = 3.6e9
 
 # SUPPLY RUNS
 RIPPLE_START = 2.1e-9
@@ -222,22 +225,31 @@ def held_vctrl(volts):
     return [f"vvctrl_src vctrl_src 0 {volts:.6g}", "rvctrl_src vctrl_src vctrl 10"]
 
 
-def ring_schedule(codes):
-    """(start of count, end of count) of each segment, and the code changes that make them."""
+def ring_schedule(codes, count=COUNT):
+    """(start of count, end of count) of each segment, and the code changes that make them.
+
+    A count window longer than COUNT lengthens its segment, so the settling time before it stays the same."""
     changes, windows, start = [], [], 0.0
     for index, code in enumerate(codes):
-        length = FIRST_SEGMENT if index == 0 else SEGMENT
+        length = (FIRST_SEGMENT if index == 0 else SEGMENT) - COUNT + count
         changes.append((start, code))
-        windows.append((start + length - COUNT, start + length))
+        windows.append((start + length - count, start + length))
         start += length
     return changes, windows
+
+
+def count_window(period):
+    """A count window that holds COUNT_PERIODS of the given period, and never less than COUNT."""
+    if not period > 0:
+        raise BenchError(f"a ring period of {period} s cannot size a count window")
+    return max(COUNT, COUNT_PERIODS * period)
 
 
 RING_SAVED = ["v(p0)", "i(vring)", "v(vring)"]
 
 
-def ring_deck(setting, name, vctrl, codes):
-    changes, windows = ring_schedule(codes)
+def ring_deck(setting, name, vctrl, codes, count=COUNT):
+    changes, windows = ring_schedule(codes, count)
     body = ["vvdd vdd 0 {vdd}"] + core_lines(setting) + held_vctrl(vctrl) + bench.band_inputs(setting, changes)
     body += logic_input("cal", setting.vdd, 0) + bench.hold_and_reset(setting)[:2] + bench.resting(setting, bias="xbias.")
     state = bench.solve(setting, name, body, [])
@@ -258,6 +270,25 @@ def ring_points(time, clock, current, vring, windows):
         mean = lambda values: float(np.trapezoid(values[inside], time[inside]) / covered)
         points.append(((edges.size - 1) / (edges[-1] - edges[0]), mean(current), mean(vring)))
     return points
+
+
+def ring_run(setting, path, windows):
+    """(frequency, ring current, VRING) of each count window of a finished ring deck."""
+    data = deck.waves(setting, path.stem, RING_SAVED, windows[-1][1])
+    return ring_points(data["time"], data["v(p0)"], data["i(vring)"], data["v(vring)"], windows)
+
+
+def probe_deck(setting, name, vctrl):
+    """Code 0 at the bottom of the window, the slowest point of the bands, over a long count."""
+    return ring_deck(setting, name, vctrl, [0], PROBE_COUNT)
+
+
+def vring_at(frequencies, vrings, target):
+    """VRING at a frequency from a line through the ring points, which also serves outside their range."""
+    frequencies, vrings = np.asarray(frequencies, dtype=float), np.asarray(vrings, dtype=float)
+    if frequencies.size < 2 or frequencies.size != vrings.size or np.ptp(frequencies) <= 0:
+        raise BenchError("a VRING line needs two ring points at different frequencies")
+    return float(np.polyval(np.polyfit(frequencies, vrings, 1), target))
 
 
 # VTOI AND DAC
@@ -294,17 +325,24 @@ def code_lines(setting, tag, changes):
     return lines
 
 
-def code_deck(setting, ring_line):
+def code_deck(setting, ring_line, hold=CODE_HOLD):
     """Ring current at every code with VCTRL preset to VMID by the filter's switch, CAL off and on."""
-    changes = [(index * CODE_HOLD, code) for index, code in enumerate(range(CODES))]
+    changes = [(index * hold, code) for index, code in enumerate(range(CODES))]
     body = shared_logic(setting) + logic_input("preset", setting.vdd, 1)
     for tag, cal in (("a", 0), ("b", 1)):
         body += copy_lines(setting, tag, ring_line, f"vctrl{tag}", cal) + code_lines(setting, tag, changes)
         body += [f"xlfilter{tag} vctrl{tag} 0 vmid{tag} preset lfilter"]
     state = bench.solve(setting, "blocks_codes", body, [])
     saved = ["i(vmetera)", "i(vmeterb)", "v(vctrla)"]
-    stop = CODES * CODE_HOLD
+    stop = CODES * hold
     return deck.write(setting, "blocks_codes", body + state + deck.control(stop, STAIR_STEP, saved, "blocks_codes.txt")), saved, stop
+
+
+def dac_tables(setting, saved, stop, hold=CODE_HOLD, settled=SETTLED):
+    """Ring current by code with CAL off and on, and VMID, from a finished code deck."""
+    data = deck.waves(setting, "blocks_codes", saved, stop)
+    dac_off, dac_on = (staircase(data["time"], data[name], hold, CODES, settled) for name in ("i(vmetera)", "i(vmeterb)"))
+    return dac_off, dac_on, float(staircase(data["time"], data["v(vctrla)"], hold, CODES, settled).mean())
 
 
 def vtoi_deck(setting, ring_line, low, high):
@@ -326,12 +364,12 @@ def vtoi_curve(setting):
     return table[:, 0], table[:, 1]
 
 
-def staircase(time, values, hold, count):
+def staircase(time, values, hold, count, settled=SETTLED):
     """The mean of values over the settled end of each of count holds."""
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
     levels = []
     for index in range(count):
-        inside = (time > (index + 1) * hold - SETTLED) & (time <= (index + 1) * hold)
+        inside = (time > (index + 1) * hold - settled) & (time <= (index + 1) * hold)
         if inside.sum() < 2:
             raise BenchError(f"hold {index} holds {inside.sum()} time points")
         levels.append(float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])))
@@ -426,6 +464,35 @@ def chosen_band(bands):
     return int(np.argmin([abs(bands.frequency(code, bands.vmid) - TARGET_HZ) for code in range(CODES)]))
 
 
+def band_step(bands, code):
+    """Mean step of the bands around code at VMID (Hz)."""
+    below, above = max(code - 1, 0), min(code + 1, CODES - 1)
+    return (bands.frequency(above, bands.vmid) - bands.frequency(below, bands.vmid)) / (above - below)
+
+
+def cal_step_counts(bands, code):
+    """The CAL step of band code at VMID in FB counts over TRIM_CYCLES reference cycles, unrounded."""
+    return (bands.frequency(code, bands.vmid, cal=1) - bands.frequency(code, bands.vmid)) * TRIM_CYCLES / (NDIV * FREF)
+
+
+def trim_range(k):
+    """Least and greatest counted step that the gain trim maps inside its codes, K / 25.5 and K / 9.5."""
+    return k / (TRIM_OFFSET + TRIM_CODES - 0.5), k / (TRIM_OFFSET - 0.5)
+
+
+def trim_margin_pct(counts, k):
+    """How far the counted step lies inside the trim's range, in % of the nearer end; negative outside it."""
+    least, greatest = trim_range(k)
+    return 100 * min((counts - least) / least, (greatest - counts) / greatest)
+
+
+def trim_code(counts, k):
+    """T that the gain trim maps from a counted step: round(K / step) - 10, held inside its codes."""
+    if not counts > 0:
+        raise BenchError(f"a counted CAL step of {counts:.4g} maps to no trim code")
+    return int(min(max(math.floor(k / counts + 0.5) - TRIM_OFFSET, 0), TRIM_CODES - 1))
+
+
 def spread_headroom(preset, bottom, top, band_step, drift=DRIFT):
     """Least margin of a band's range around the preset point beyond spread, count error and drift (Hz)."""
     if not bottom < preset < top:
@@ -434,6 +501,17 @@ def spread_headroom(preset, bottom, top, band_step, drift=DRIFT):
     below = (preset - bottom) - (band_step / 2 + SPREAD_HZ + 2 * count_step + drift * preset)
     above = (top - preset) - (band_step / 2 + 2 * count_step + drift * preset)
     return min(below, above)
+
+
+def high_band(bands, low, high):
+    """The first band that reaches 4.4 GHz and the VCTRL where it does, or the top band at the window's top."""
+    reaching = [code for code in range(CODES) if bands.frequency(code, high) >= HIGH_BAND_HZ]
+    if not reaching:
+        return CODES - 1, high, False
+    code = reaching[0]
+    if bands.frequency(code, low) >= HIGH_BAND_HZ:
+        return code, low, True
+    return code, lock_vctrl(bands, code, low, high, HIGH_BAND_HZ), True
 
 
 def lock_vctrl(bands, code, low, high, target=LOCK_HZ):
@@ -707,13 +785,18 @@ def measure_blocks(setting, step=MODEL_STEP):
     low, high = control_window(*pumps[middle])
 
     # ring frequency against its current
-    decks = {side: ring_deck(setting, f"blocks_ring_{side}", volts, CHECKED[side]) for side, volts in (("low", low), ("high", high))}
+    # The probe's period sizes the count windows of the other ring runs, since a band near 2 GHz gives a single
+    # edge in the shortest window.
+    probe, probe_windows = probe_deck(setting, "blocks_ring_probe", low)
     reset, reset_saved, reset_stop = reset_deck(setting)
-    deck.run_all(setting, [path for path, _ in decks.values()] + [reset])
-    runs = {}
+    deck.run_all(setting, [probe, reset])
+    runs = {("low", CHECKED["low"][0]): ring_run(setting, probe, probe_windows)[0]}
+    count = count_window(1 / runs["low", CHECKED["low"][0]][0])
+    codes_of = {"low": CHECKED["low"][1:], "high": CHECKED["high"]}
+    decks = {side: ring_deck(setting, f"blocks_ring_{side}", volts, codes_of[side], count) for side, volts in (("low", low), ("high", high))}
+    deck.run_all(setting, [path for path, _ in decks.values()])
     for side, (path, windows_of_run) in decks.items():
-        data = deck.waves(setting, path.stem, RING_SAVED, windows_of_run[-1][1])
-        for code, point in zip(CHECKED[side], ring_points(data["time"], data["v(p0)"], data["i(vring)"], data["v(vring)"], windows_of_run)):
+        for code, point in zip(codes_of[side], ring_run(setting, path, windows_of_run)):
             runs[side, code] = point
     fitted = [point for key, point in runs.items() if key not in CHECK_POINTS]
     currents = np.array([point[1] for point in runs.values()])
@@ -724,9 +807,7 @@ def measure_blocks(setting, step=MODEL_STEP):
     line = (offset, slope)
     (codes_path, codes_saved, codes_stop) = code_deck(setting, line)
     deck.run_all(setting, [codes_path, vtoi_deck(setting, line, max(low - 2 * VCTRL_STEP, 0.0), min(high + 2 * VCTRL_STEP, setting.vdd))])
-    data = deck.waves(setting, "blocks_codes", codes_saved, codes_stop)
-    dac_off, dac_on = (staircase(data["time"], data[name], CODE_HOLD, CODES) for name in ("i(vmetera)", "i(vmeterb)"))
-    vmid = float(staircase(data["time"], data["v(vctrla)"], CODE_HOLD, CODES).mean())
+    dac_off, dac_on, vmid = dac_tables(setting, codes_saved, codes_stop)
     vtoi_volts, vtoi_current = vtoi_curve(setting)
     bands = Bands(dac_on, dac_off, vmid, vtoi_volts, vtoi_current, [point[1] for point in fitted], [point[0] for point in fitted])
 
@@ -740,14 +821,14 @@ def measure_blocks(setting, step=MODEL_STEP):
     fit_error = max(abs(predicted - direct) for _, _, predicted, direct in checks)
 
     code = chosen_band(bands)
-    below, above = max(code - 1, 0), min(code + 1, CODES - 1)
-    band_step = (bands.frequency(above, vmid) - bands.frequency(below, vmid)) / (above - below)
+    step = band_step(bands, code)
     preset = bands.frequency(code, vmid)
 
     # CAL step and the fit around the nearest band
     kvi = bands.kvi(vmid)
     vunit = bands.unit_current() / kvi
-    counts = (bands.frequency(code, vmid, cal=1) - preset) * TRIM_CYCLES / (NDIV * FREF)
+    counts = cal_step_counts(bands, code)
+    trim_k = logic.trim_constant()
     fit = model_fit(bands, code, low, high, vunit)
     data = deck.waves(setting, "blocks_reset", reset_saved, reset_stop)
     # the first cycle starts from the pfd held at rest, so it is skipped
@@ -776,14 +857,7 @@ def measure_blocks(setting, step=MODEL_STEP):
 
     # supply, and the pump at the chosen trim code
     vlock, _ = operating_vctrl(bands, rtl_band, low, high)
-    reaching = [one for one in range(CODES) if bands.frequency(one, high) >= HIGH_BAND_HZ]
-    high_code = reaching[0] if reaching else CODES - 1
-    if not reaching:
-        high_vctrl = high
-    elif bands.frequency(high_code, low) >= HIGH_BAND_HZ:
-        high_vctrl = low
-    else:
-        high_vctrl = lock_vctrl(bands, high_code, low, high, HIGH_BAND_HZ)
+    high_code, high_vctrl, reaching = high_band(bands, low, high)
     ripple, ripple_stop = ripple_deck(setting, rtl_band, vlock)
     buffer = buffer_deck(setting, rtl_band, vlock)
     compliance = compliance_deck(setting, high_code, high_vctrl)
@@ -792,7 +866,7 @@ def measure_blocks(setting, step=MODEL_STEP):
     pumps |= pump_tables(setting, [trim])
     low, high = control_window(*pumps[trim])
     edges = band_figures(bands, low, high)
-    headroom = spread_headroom(preset, bands.frequency(code, low), bands.frequency(code, high), band_step)
+    headroom = spread_headroom(preset, bands.frequency(code, low), bands.frequency(code, high), step)
     vlock, locked = operating_vctrl(bands, rtl_band, low, high)
     if locked:
         vlock = system.lock_voltage(system.merged(values), rtl_band)
@@ -804,7 +878,7 @@ def measure_blocks(setting, step=MODEL_STEP):
     # headroom of vtoi's output on the band that reaches 4.4 GHz
     # VRING against f is close to a line, so the VRING that 4.4 GHz needs is read from a line through the ring runs,
     # which also serves where no band reaches 4.4 GHz.
-    vring_high = float(np.polyval(np.polyfit([point[0] for point in runs.values()], vrings, 1), HIGH_BAND_HZ))
+    vring_high = vring_at([point[0] for point in runs.values()], vrings, HIGH_BAND_HZ)
 
     data = deck.waves(setting, "blocks_ripple", ["v(p0)"], ripple_stop)
     p0 = measure.crossings(data["time"], data["v(p0)"], setting.vdd / 2, +1)
@@ -833,9 +907,10 @@ def measure_blocks(setting, step=MODEL_STEP):
     figures += [("band_fit_error_mhz", fit_error / 1e6, "structure against its transient runs, worst of four"),
                 ("window_low_v", low, pump), ("window_high_v", high, pump), ("vmid_v", vmid, dc),
                 ("band_code", code, "band nearest 3.99 GHz at VMID, " + structure), ("preset_ghz", preset / 1e9, structure),
-                ("band_step_mhz", band_step / 1e6, structure), ("kvi_ua_per_v", kvi * 1e6, dc + ", ring current per volt at VMID"),
+                ("band_step_mhz", step / 1e6, structure), ("kvi_ua_per_v", kvi * 1e6, dc + ", ring current per volt at VMID"),
                 ("dac_unit_ua", bands.unit_current() * 1e6, dc + ", ring current per code"),
                 ("cal_step_counts", counts, f"CAL step over {TRIM_CYCLES} reference cycles, unrounded, band {code}, " + structure),
+                ("trim_margin_pct", trim_margin_pct(counts, trim_k), f"CAL step inside the trim's range for K = {trim_k}, in % of the nearer end"),
                 ("icp_up_ua", iup * 1e6, pump), ("icp_down_ua", idn * 1e6, pump),
                 ("kvdd_ghz_per_v", kvdd / 1e9, transient + f", {RIPPLE_VOLTS * 1e3:g} mV at {RIPPLE_HZ / 1e6:g} MHz on bias, vtoi, DAC and ring"),
                 ("buffer_delay_ps_per_mv", delay_per_volt * 1e12 / 1e3, transient + f", tap buffer and mux supply stepped {BUFFER_STEP_VOLTS * 1e3:g} mV")]

@@ -15,11 +15,21 @@ def corners():
 
 def header(name):
     """The same lines that signoff puts in $SIGNOFF_HEADER, for a run outside signoff."""
-    corner = corners()[name]
+    return corner_header(corners()[name])
+
+
+def corner_header(corner):
+    """Header lines for a corner given as process, temp, vdd and params, named or not."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice"
     lines = [f".include {kit}/7nm_{corner['process'].upper()}.pm", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     lines += [f".param {key}={value}" for key, value in corner["params"].items()]
     return "\n".join(lines) + "\n"
+
+
+def temperature_range():
+    """Coldest and hottest temperature of the locked corners."""
+    temperatures = [corner["temp"] for corner in corners().values()]
+    return min(temperatures), max(temperatures)
 
 
 def spiceinit(osdi=()):

@@ -44,11 +44,27 @@ class Setting:
             text = corner_header(corner)
             netlist = ROOT / "build" / "netlist" / "cells.spice"
             folder = folder or ROOT / "build" / "run" / "bench" / corner
+        return cls.from_header(corner, text, netlist, folder)
+
+    @classmethod
+    def from_header(cls, corner, text, netlist, folder):
         params = {name.lower(): float(value) for name, value in re.findall(r"(?im)^\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
         if "vdd" not in params:
             raise ValueError("the corner header sets no vdd")
         folder.mkdir(parents=True, exist_ok=True)
         return cls(corner, text, netlist, folder, params["vdd"], params)
+
+    def temperature(self):
+        match = re.search(r"(?im)^\.temp\s+([-+0-9.eE]+)\s*$", self.header)
+        if match is None:
+            raise ValueError(f"the header of {self.corner} sets no temperature")
+        return float(match[1])
+
+    def at_temperature(self, temp, corner, folder):
+        """The same process, supply and passives at another temperature, in a folder of its own."""
+        self.temperature()
+        text = re.sub(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp:g}", self.header)
+        return Setting.from_header(corner, text, self.netlist, folder)
 
 
 def pwl(points):

@@ -167,6 +167,51 @@ def test_operating_point_falls_back_to_the_nearer_window_edge():
     assert locked and bands.frequency(37, volts) == pytest.approx(blocks.LOCK_HZ, rel=1e-5)
 
 
+def test_band_step_and_cal_step():
+    bands = linear_bands()
+    assert blocks.band_step(bands, 20) == pytest.approx(40e6, rel=1e-6)
+    assert blocks.band_step(bands, 0) == pytest.approx(40e6, rel=1e-6)
+    # 64 uA of CAL at 1e13 Hz/A is 640 MHz, 81.92 counts of FB over 512 reference cycles
+    assert blocks.cal_step_counts(bands, 20) == pytest.approx(81.92, rel=1e-6)
+
+
+def test_high_band_is_the_first_to_reach_4p4_ghz():
+    bands = linear_bands()
+    code, volts, reaching = blocks.high_band(bands, 0.25, 0.45)
+    assert reaching and bands.frequency(code, 0.45) >= blocks.HIGH_BAND_HZ > bands.frequency(code - 1, 0.45)
+    assert bands.frequency(code, volts) == pytest.approx(blocks.HIGH_BAND_HZ, rel=1e-5)
+    slow = linear_bands(hz_per_amp=5e12)
+    assert blocks.high_band(slow, 0.25, 0.45) == (blocks.CODES - 1, 0.45, False)
+
+
+# GAIN TRIM RANGE
+
+def test_trim_range_ends():
+    assert blocks.trim_range(2125) == pytest.approx((2125 / 25.5, 2125 / 9.5))
+
+
+@pytest.mark.parametrize("counts, margin", [(139, 100 * (1 - 139 / (2125 / 9.5))), (92, 100 * (92 / (2125 / 25.5) - 1)),
+                                            (212, 100 * (1 - 212 / (2125 / 9.5))), (80, 100 * (80 / (2125 / 25.5) - 1)),
+                                            (240, 100 * (1 - 240 / (2125 / 9.5)))])
+def test_trim_margin_takes_the_nearer_end(counts, margin):
+    assert blocks.trim_margin_pct(counts, 2125) == pytest.approx(margin, rel=1e-9)
+
+
+def test_trim_margin_is_negative_outside_the_range():
+    assert blocks.trim_margin_pct(80, 2125) < 0 < blocks.trim_margin_pct(90, 2125)
+    assert blocks.trim_margin_pct(230, 2125) < 0 < blocks.trim_margin_pct(220, 2125)
+
+
+@pytest.mark.parametrize("counts, code", [(139, 5), (92, 13), (192, 1), (300, 0), (50, 15)])
+def test_trim_code_as_the_rtl_maps_it(counts, code):
+    assert blocks.trim_code(counts, 2125) == code
+
+
+def test_trim_code_of_no_step_fails():
+    with pytest.raises(blocks.BenchError):
+        blocks.trim_code(0.0, 2125)
+
+
 # SPREAD HEADROOM
 
 COUNT_HZ = blocks.NDIV * blocks.FREF / blocks.COUNT_CYCLES
@@ -328,6 +373,41 @@ def test_ring_points_read_frequency_and_mean_current():
     assert frequency == pytest.approx(4e9, rel=1e-3)
     assert mean == pytest.approx(300e-6, rel=1e-3)
     assert vring == pytest.approx(0.36)
+
+
+def test_longer_count_keeps_the_settling_time():
+    changes, windows = blocks.ring_schedule([0, 8, 32], 1.5e-9)
+    assert [end - start for start, end in windows] == pytest.approx([1.5e-9] * 3)
+    settling = [start - change for (start, _), (change, _) in zip(windows, changes)]
+    assert settling == pytest.approx([blocks.FIRST_SEGMENT - blocks.COUNT] + [blocks.SEGMENT - blocks.COUNT] * 2)
+    assert [code for _, code in changes] == [0, 8, 32]
+    assert changes[1][0] == pytest.approx(windows[0][1])
+
+
+def test_count_window_follows_the_period():
+    assert blocks.count_window(1 / 2e9) == pytest.approx(1.5e-9)
+    assert blocks.count_window(1 / 4e9) == pytest.approx(blocks.COUNT)
+    with pytest.raises(blocks.BenchError):
+        blocks.count_window(0.0)
+
+
+def test_two_gigahertz_ring_is_measured_in_a_window_from_its_period():
+    time = np.linspace(0, 4e-9, 40001)
+    clock = (np.sin(2 * np.pi * 2e9 * (time - 0.1e-9)) > 0).astype(float)
+    flat = np.full(time.size, 1e-4)
+    with pytest.raises(blocks.BenchError):
+        blocks.ring_points(time, clock, flat, flat, [(1.15e-9, 1.95e-9)])
+    (frequency, _, _), = blocks.ring_points(time, clock, flat, flat, [(3.9e-9 - blocks.count_window(0.5e-9), 3.9e-9)])
+    assert frequency == pytest.approx(2e9, rel=1e-3)
+
+
+def test_vring_from_a_line_through_the_ring_points():
+    frequencies = [3e9, 4e9, 5e9]
+    vrings = [0.30, 0.35, 0.40]
+    assert blocks.vring_at(frequencies, vrings, 4.4e9) == pytest.approx(0.37)
+    assert blocks.vring_at(frequencies[::-1], vrings[::-1], 2.5e9) == pytest.approx(0.275)
+    with pytest.raises(blocks.BenchError):
+        blocks.vring_at([4e9], [0.35], 4.4e9)
 
 
 def test_stopped_ring_fails():
