@@ -7,7 +7,7 @@ OSDI := $(BUILD)/osdi/oscillator.osdi
 
 export SPICE_USERINIT_DIR := $(CURDIR)/$(BUILD)/spiceinit
 
-.PHONY: all netlists corners osdi rtl test clean loop-tt phases-tt loop-full plots
+.PHONY: all netlists corners osdi rtl test clean loop-tt phases-tt loop-full plots crossings crossings-record
 
 all: netlists osdi corners rtl
 
@@ -52,6 +52,13 @@ phases-tt: all
 FULL_NS ?= 1500
 loop-full: all
 	$(PYTHON) -m banspread.bench full --corner tt --nanoseconds $(FULL_NS) | tee $(BUILD)/loop_full.txt
+
+crossings: all
+	$(PYTHON) -m banspread.crossings
+
+# The whole blocks bench at every crossing, two crossings side by side, each running two decks at once (four cores)
+crossings-record: all
+	$(PYTHON) -m banspread.record doc/crossings.rst $(CROSSINGS)
 
 plots:
 	$(PYTHON) -m banspread.plots
