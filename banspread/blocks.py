@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, deck, logic, measure, model, noise, spectrum, system
+from . import bench, corners, deck, logic, measure, model, noise, spectrum, system
 from .deck import code_bits, logic_input
 
 FREF = 250e6
@@ -211,13 +211,13 @@ def control_window(volts, up, down, limit=MATCH):
 
 # OSCILLATOR CORE
 
-def core_lines(setting, supply="vdd", buffer_supply="vdd"):
+def core_lines(setting, supply="vdd", buffer_supply="vdd", preset=0):
     """Bias, pump, filter, vtoi, band DAC and the ring with its tap and output buffers."""
     lines = [f"xbias {supply} 0 pd ibcp ibdac ibvi vmid bias", f"xcpump {supply} 0 up upb dn dnb t3 t2 t1 t0 ibcp en vctrl cpump",
              "xlfilter vctrl 0 vmid preset lfilter", f"xvtoi {supply} 0 vctrl ibvi isum vring_feed vtoi",
              "vring vring_feed vring 0", "xdac 0 b5 b4 b3 b2 b1 b0 cal ibdac isum band_dac",
              "cw_isum isum 0 {cwire}", "cw_vring vring 0 {cwire}"] + oscillator_lines(buffer_supply)
-    levels = {"pd": 0, "en": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1, "preset": 0} | {f"t{bit}": 0 for bit in range(4)}
+    levels = {"pd": 0, "en": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1, "preset": preset} | {f"t{bit}": 0 for bit in range(4)}
     return lines + bench.static_logic(setting, levels)
 
 
@@ -281,6 +281,42 @@ def ring_run(setting, path, windows):
 def probe_deck(setting, name, vctrl):
     """Code 0 at the bottom of the window, the slowest point of the bands, over a long count."""
     return ring_deck(setting, name, vctrl, [0], PROBE_COUNT)
+
+
+# TEMPERATURE DRIFT
+# After calibration BAND and T stay frozen while the die moves across the temperature range. The drift is the
+# frequency of the calibrated band with VCTRL preset to VMID at the other end, against the same run at the corner's
+# own temperature.
+
+def drift_deck(setting, name, code):
+    """The ring on band code with VCTRL preset to VMID by the filter's switch, as the loop-open calibration holds it."""
+    changes, windows = ring_schedule([code], PROBE_COUNT)
+    body = ["vvdd vdd 0 {vdd}"] + core_lines(setting, preset=1) + bench.band_inputs(setting, changes)
+    body += logic_input("cal", setting.vdd, 0) + bench.hold_and_reset(setting)[:2] + bench.resting(setting, bias="xbias.")
+    state = bench.solve(setting, name, body, [])
+    stop = windows[-1][1]
+    return deck.write(setting, name, body + state + deck.control(stop, RING_STEP, RING_SAVED, f"{name}.txt")), windows
+
+
+def drift_ends(temp, coldest, hottest):
+    """The ends of the temperature range that a die calibrated at temp can reach: the far end, or both from inside."""
+    return [end for end in (coldest, hottest) if end != temp]
+
+
+def drift_pct(calibrated, moved):
+    """Frequency at the other end over the calibrated one, less 1, in %."""
+    if not calibrated > 0 or not moved > 0:
+        raise BenchError(f"a drift needs two ring frequencies, not {calibrated:.4g} and {moved:.4g} Hz")
+    return 100 * (moved / calibrated - 1)
+
+
+def charged_drift(drifts):
+    """The drift charged to spread_headroom, as a fraction: the largest either way.
+
+    It is charged on both sides of the preset point, as the assumed 1 % was."""
+    if not drifts:
+        raise BenchError("no drift was measured")
+    return max(abs(value) for value in drifts.values()) / 100
 
 
 def vring_at(frequencies, vrings, target):
@@ -861,12 +897,21 @@ def measure_blocks(setting, step=MODEL_STEP):
     ripple, ripple_stop = ripple_deck(setting, rtl_band, vlock)
     buffer = buffer_deck(setting, rtl_band, vlock)
     compliance = compliance_deck(setting, high_code, high_vctrl)
-    decks = [ripple, buffer, compliance] + ([] if trim == middle else [pump_deck(setting, [trim], "blocks_pump_trim")])
-    deck.run_all(setting, decks)
+    coldest, hottest = corners.temperature_range()
+    temp = setting.temperature()
+    drifts = {"calibrated": (setting,) + drift_deck(setting, "blocks_drift", code)}
+    for end in drift_ends(temp, coldest, hottest):
+        side = "cold" if end == coldest else "hot"
+        moved = setting.at_temperature(end, f"{setting.corner} at {end:g} C", setting.folder / f"drift_{side}")
+        drifts[side] = (moved,) + drift_deck(moved, "blocks_drift", code)
+    decks = [ripple, buffer, compliance] + [path for _, path, _ in drifts.values()]
+    deck.run_all(setting, decks + ([] if trim == middle else [pump_deck(setting, [trim], "blocks_pump_trim")]))
+    drift_hz = {side: ring_run(where, path, windows)[0][0] for side, (where, path, windows) in drifts.items()}
+    drift = {side: drift_pct(drift_hz["calibrated"], hz) for side, hz in drift_hz.items() if side != "calibrated"}
     pumps |= pump_tables(setting, [trim])
     low, high = control_window(*pumps[trim])
     edges = band_figures(bands, low, high)
-    headroom = spread_headroom(preset, bands.frequency(code, low), bands.frequency(code, high), step)
+    headroom = spread_headroom(preset, bands.frequency(code, low), bands.frequency(code, high), step, charged_drift(drift))
     vlock, locked = operating_vctrl(bands, rtl_band, low, high)
     if locked:
         vlock = system.lock_voltage(system.merged(values), rtl_band)
@@ -901,7 +946,13 @@ def measure_blocks(setting, step=MODEL_STEP):
     fitted = f"model, fitted at {corner} from the schematic runs of this bench"
     figures += [("band_low_ghz", edges["band_low_ghz"], structure), ("band_high_ghz", edges["band_high_ghz"], structure),
                 ("band_overlap_pct", edges["band_overlap_pct"], structure + f", bands {edges['overlap_code']} and {edges['overlap_code'] + 1}"),
-                ("spread_headroom_mhz", headroom / 1e6, structure + f", band {code}")]
+                ("spread_headroom_mhz", headroom / 1e6, structure + f", band {code}, {100 * charged_drift(drift):.2f} % drift charged")]
+    ends = {"cold": coldest, "hot": hottest}
+    for side, value in drift.items():
+        figures.append((f"band_drift_{side}_pct", value, f"schematic, ring runs on band {code} with VCTRL preset to VMID: {drift_hz[side] / 1e9:.4f} GHz"
+                        f" at {ends[side]:g} C against {drift_hz['calibrated'] / 1e9:.4f} GHz at {temp:g} C, same process, supply and passives"))
+    worst_side = max(drift, key=lambda side: abs(drift[side]))
+    figures.append(("band_drift_pct", drift[worst_side], f"the larger drift, to {ends[worst_side]:g} C, charged to spread_headroom_mhz"))
     for side, one, predicted, direct in checks:
         figures += [(f"band_{one}_{side}_ghz", predicted / 1e9, structure), (f"band_{one}_{side}_transient_ghz", direct / 1e9, transient)]
     figures += [("band_fit_error_mhz", fit_error / 1e6, "structure against its transient runs, worst of four"),

@@ -471,3 +471,32 @@ def test_reset_overlap_skips_cycles_before_the_given_time():
     assert blocks.reset_overlap(time, up, down, 0.35, after=1e-9) == pytest.approx(40e-12, abs=0.2e-12)
     with pytest.raises((ValueError, blocks.BenchError)):
         blocks.reset_overlap(time, up, down, 0.35)
+
+
+# TEMPERATURE DRIFT
+
+@pytest.mark.parametrize("temp, ends", [(-40, [125]), (125, [-40]), (25, [-40, 125])])
+def test_drift_goes_to_the_far_end_or_both(temp, ends):
+    assert blocks.drift_ends(temp, -40, 125) == ends
+
+
+def test_drift_keeps_its_size_and_sign():
+    assert blocks.drift_pct(4e9, 5.2e9) == pytest.approx(30.0)
+    assert blocks.drift_pct(5.2e9, 4e9) == pytest.approx(-23.0769, rel=1e-5)
+    with pytest.raises(blocks.BenchError):
+        blocks.drift_pct(4e9, 0.0)
+
+
+def test_charged_drift_is_the_larger_either_way():
+    assert blocks.charged_drift({"hot": 30.0, "cold": -35.0}) == pytest.approx(0.35)
+    assert blocks.charged_drift({"cold": -35.0, "hot": 30.0}) == pytest.approx(0.35)
+    assert blocks.charged_drift({"hot": 2.0}) == pytest.approx(0.02)
+    with pytest.raises(blocks.BenchError):
+        blocks.charged_drift({})
+
+
+def test_measured_drift_enters_the_headroom():
+    need_above = 40e6 / 2 + 2 * COUNT_HZ
+    assumed = blocks.spread_headroom(4e9, 3e9, 4e9 + need_above + 0.01 * 4e9 + 5e6, 40e6)
+    measured = blocks.spread_headroom(4e9, 3e9, 4e9 + need_above + 0.01 * 4e9 + 5e6, 40e6, blocks.charged_drift({"hot": 30.0}))
+    assert assumed == pytest.approx(5e6) and measured == pytest.approx(5e6 - 0.29 * 4e9)
