@@ -41,7 +41,7 @@ FLOOR_POINTS = 16  # PWL points an input cycle
 FLOOR_LOWEST = 0.1  # of VDD
 FULL_SWING = 0.1  # the output must come within this share of VDD of each rail
 FLOOR_OHMS = 200
-FLOOR_TIME_STEP = 5e-12
+FLOOR_TIME_STEP = 2e-12  # at 5 ps the run stopped with a time step too small at VRING at tt and ff, with or without 100 fF on it
 
 # WORST OVER THE CROSSINGS
 WORST = {"band_low_ghz": max, "band_high_ghz": min, "band_overlap_pct": min, "spread_headroom_mhz": min,
@@ -93,9 +93,7 @@ def floor_deck(setting):
             signal.append((time, level / 2 * (1 - np.cos(2 * np.pi * FLOOR_HZ * (time - start)))))
     signal.append((schedule[-1][2], 0.0))
     supply[0] = (0.0, supply[0][1])
-    # VRING stands for vtoi's output and the ring's supply node, so it carries 100 fF. Fed through 10 Ohm alone, the
-    # run stopped with a time step too small at VRING in the middle of a level at tt and at ff.
-    body = ["vvdd vdd 0 {vdd}", f"vvring_src vring_src 0 {pwl(supply)}", "rvring_src vring_src vring 10", "cvring vring 0 100f",
+    body = ["vvdd vdd 0 {vdd}", f"vvring_src vring_src 0 {pwl(supply)}", "rvring_src vring_src vring 10",
             f"vin_src in_src 0 {pwl(signal)}", f"rin_src in_src in {FLOOR_OHMS}",
             "xtap vdd 0 vring in out tapbuf", "cw_out out 0 {cwire}", "xout vdd 0 out clkout outbuf", "cclkout clkout 0 20f"]
     saved = ["v(out)", "v(vring)"]
