@@ -105,9 +105,9 @@ def table(rows, header):
 
 def render(results, commit):
     lines = ["Blocks bench at the crossings", "=============================", "",
-             "The whole blocks bench was run at each crossing of the corner ranges, on the schematic, with a header",
-             "written for the crossing in place of signoff's, two crossings side by side (``make crossings-record``",
-             f"at commit {commit}). Each figure is judged against the blocks bench's rows, which are locked at the three",
+             "The whole blocks bench was run on the schematic at the crossings of the corner ranges below, each with a",
+             "header written for it in place of signoff's and two crossings side by side (``make crossings-record`` at",
+             f"commit {commit}). Each figure is judged against the blocks bench's rows, which are locked at the three",
              "corners only, so a row not met here is a finding and not a sign-off failure.", ""]
     for entry in results:
         corner = crossing(entry["name"])

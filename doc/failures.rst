@@ -250,6 +250,22 @@ Reset overlap read from the operating point's state
    the overlap measurement stopped on unequal counts. Fix: the overlap is read over the cycles after the
    first, which clears that state.
 
+One edge in a count window
+   The design review found that with C at 1.2 at -40 C band 0 runs near 2.0 GHz, so the ring run's 0.8 ns count
+   window held one rising edge and the blocks bench stopped. On today's cells the first count of the blocks
+   bench at ss put band 0 at the bottom of the control window at 1.66 GHz, 1.3 periods in 0.8 ns. Cause: the
+   count windows were fixed in time while the period grows at the slow corners. Fix: a probe run counts code 0
+   at the bottom of the window over 1.6 ns, and every count window of the other ring runs holds at least three
+   of its periods (1.81 ns at ss) after the same settling time. The blocks bench at ss now measures every ring
+   point, and the crossings bench does the same.
+
+Model loop at ss
+   In the blocks bench at ss the model loop with the RTL stopped at 40 ps with a time step too small at node
+   ``run`` after about 18 CPU minutes, with a d_cosim warning at the same time that ``alogic`` scheduled an
+   output with an impossible delay (-30 ps). At tt the same deck ran its 15,278 reference cycles in about 3
+   minutes. The bench counts it as a failed run and still prints its schematic rows, but it took 25.7 CPU
+   minutes at ss against its line of 20. Cause not found. Not fixed.
+
 Operating points
 ----------------
 

@@ -62,4 +62,4 @@ def test_render_lists_figures_and_failures():
     assert "tt_low_rc: tt devices, 25 C, 0.7 V, R x0.8, C x0.8" in text
     assert "   * - band_low_ghz\n     - 4.05\n     - not met\n     - at most 3.6 GHz\n     - schematic" in text
     assert "- the bench exited with 1: no operating point for blocks_ripple" in text
-    assert "at commit abc1234" in text
+    assert "commit abc1234)" in text

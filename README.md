@@ -105,6 +105,13 @@ doc/figures from the last loop run at tt (matplotlib). The other benches of the 
 `python3 -m banspread.run benches/NAME_tb.sp --corner tt`. The phase-noise plot is drawn by
 `python3 -m banspread.noise` with `--plot`, and the lock from reset by `python3 -m banspread.logic cold_start --plot FILE`.
 
+The crossings bench (`make crossings`, or `python3 -m banspread.crossings` with crossing names) writes its own
+corner headers for seven crossings of the corner ranges and runs DC currents and ring runs at each, two
+crossings side by side. It prints the band range, the smallest overlap, the spread headroom, the trim margin and
+the VRING margins against vtoi's compliance and the tap buffers' floor at each crossing, then the worst of each,
+which its rows judge. `make crossings-record` runs the whole blocks bench at every crossing instead
+(`CROSSINGS="ss_hot tt_low_rc"` picks some) and writes every figure with its status to doc/crossings.rst.
+
 ## Layout of the project
 
 | folder | contents |
@@ -114,7 +121,7 @@ doc/figures from the last loop run at tt (matplotlib). The other benches of the 
 | models | the Verilog-A oscillator of the behavioural model, with band, calibration and mux-phase inputs |
 | rtl | the logic on REF (registers, sequencer, band search, gain trim, lock detect, FB counter, triangle, MASH 1-1 and select) under banspread_logic, the d_cosim wrappers, and Icarus testbenches in rtl/tb |
 | benches | block benches (plain ngspice decks) and the select walk used by the phases bench |
-| banspread | bench scripts (phases, loop, blocks, logic, reset), measurements, the noise budget, the behavioural model runners and plots |
+| banspread | bench scripts (phases, loop, blocks, crossings, logic, reset), the crossings record, measurements, the noise budget, the behavioural model runners and plots |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | design review table, design notes and failure notes |
 | tests | pytest tests; tests/cases holds inputs written here (the logic bench's cases among them) and tests/faults the planted faults |
