@@ -31,6 +31,29 @@ Tap buffer duty
 Slow CLKOUT
    An outbuf of 2/2 then 4/4 fins gave a 68 ps rise into 20 fF at tt. Fix: 3/3 then 10/10 fins (28 ps).
 
+Ring frequency following cscale
+   With 56 fF ideal node capacitors the ring's frequency at a given current moved with cscale, so the bands
+   at a fixed code spread with R and C as well as with the devices. Without the capacitors a node held about
+   6 fC (4.5 GHz at 0.6 mA at tt), far below the 33 fC that the random-jitter budget needs. Fix: an NMOS
+   gate load on every node (NCL0 to NCL20, nmos_slvt at 84 nm, source, drain and body on VSS), which holds
+   the charge and does not follow cscale. The runs in this and the next two notes are scratch decks of the
+   ring with its 21 tap buffers, fed from a current source.
+
+VRING below the tap buffers' floor at ff
+   With 128-fin inverters and the ideal capacitors (at 0.8) the ring needed VRING 0.256 V for 3.6 GHz at ff,
+   125 C, below the 0.3 V at which tapbuf stops restoring a full-swing edge. Cause: hot ff devices carry the
+   ring current at a low voltage. Fix: 96-fin inverters raise VRING by about 25 mV at a given current, and
+   the NMOS loads hold more charge where the threshold is low, so that 3.6 GHz at ff needs 2.9 mA at VRING
+   0.328 V.
+
+First NMOS load too heavy
+   128-fin inverters on 1024-fin NMOS loads met the floor at ff (0.328 V at 3.6 GHz) but needed 4.1 mA for
+   4 GHz at tt, and f went as I to the 0.43, so df/dI fell to 0.44 of the ideal-capacitor ring's. On a hand
+   estimate the band's range over the VCTRL window would then no longer hold the spread, count and drift
+   margins. Cause: the gate charge rises with VRING, which lowers the exponent, and the larger current
+   lowers f/I further. Fix: 96-fin inverters on 704-fin loads (4 GHz at 3.2 mA, 38 fC a node, df/dI 0.57 of
+   before).
+
 Current path
 ------------
 
@@ -53,6 +76,14 @@ IBDAC squeezed at ss
 Bias current twice the aim
    The beta multiplier gave 18 uA, not 10 uA, because it runs in moderate inversion. Fix: Rbeta from
    7 kOhm to 11.3 kOhm.
+
+Gain trim out of range with the NMOS-loaded ring
+   With the NMOS-loaded ring and vtoi's mirror ratio of 4 the blocks bench at tt counted a CAL step of 77
+   counts, below the trim's 84, and the RTL ended calibration with status 5, so the rows that need lock went
+   unprinted. Cause: df/dI near 4 GHz fell to 0.57 of the ideal-capacitor ring's while the DAC unit stayed
+   the same. Fix: vtoi's output pair from four to five times the input diode (NOa5, NOb9, NOb10), which
+   raises the ring current a code and Kvi by a quarter. The same bench then counted 92.4 and the RTL locked
+   with T = 13.
 
 Phase mux
 ---------

@@ -77,7 +77,7 @@ T {one of two halves of 2560 long fins, which keep the pair saturated down to 0.
 C {res.sym} 1500 220 0 0 {name=Rdeg value=\{4.55k*rscale\}}
 C {lab_pin.sym} 1500 190 0 1 {name=l43 lab=degen}
 C {lab_pin.sym} 1500 250 0 1 {name=l44 lab=VSS}
-T {4.55 kOhm gives Kvco near 800 MHz/V at VMID with the mirror ratio of 4} 1560 160 0 0 0.2 0.2 {}
+T {4.55 kOhm gives Kvco near 670 MHz/V at VMID with the mirror ratio of 5} 1560 160 0 0 0.2 0.2 {}
 C {pfet.sym} 0 440 0 0 {name=NCa model=pmos_slvt nfin=320 l=84n}
 C {lab_pin.sym} 20 410 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 20 470 0 1 {name=l46 lab=copy_mid}
@@ -170,49 +170,49 @@ C {lab_pin.sym} 20 1310 0 1 {name=l300 lab=VDD}
 C {lab_pin.sym} 20 1370 0 1 {name=l301 lab=output_mid}
 C {lab_pin.sym} -20 1340 0 0 {name=l302 lab=ISUM}
 C {lab_pin.sym} 20 1340 0 1 {name=l303 lab=VDD}
-T {a quarter of 4x NAa} 60 1280 0 0 0.2 0.2 {}
+T {a fifth of 5x NAa} 60 1280 0 0 0.2 0.2 {}
 C {pfet.sym} 300 1340 0 0 {name=NOa2 model=pmos_slvt nfin=1440 l=84n}
 C {lab_pin.sym} 320 1310 0 1 {name=l304 lab=VDD}
 C {lab_pin.sym} 320 1370 0 1 {name=l305 lab=output_mid}
 C {lab_pin.sym} 280 1340 0 0 {name=l306 lab=ISUM}
 C {lab_pin.sym} 320 1340 0 1 {name=l307 lab=VDD}
-T {a quarter of 4x NAa} 360 1280 0 0 0.2 0.2 {}
+T {a fifth of 5x NAa} 360 1280 0 0 0.2 0.2 {}
 C {pfet.sym} 600 1340 0 0 {name=NOa3 model=pmos_slvt nfin=1440 l=84n}
 C {lab_pin.sym} 620 1310 0 1 {name=l308 lab=VDD}
 C {lab_pin.sym} 620 1370 0 1 {name=l309 lab=output_mid}
 C {lab_pin.sym} 580 1340 0 0 {name=l310 lab=ISUM}
 C {lab_pin.sym} 620 1340 0 1 {name=l311 lab=VDD}
-T {a quarter of 4x NAa} 660 1280 0 0 0.2 0.2 {}
+T {a fifth of 5x NAa} 660 1280 0 0 0.2 0.2 {}
 C {pfet.sym} 900 1340 0 0 {name=NOa4 model=pmos_slvt nfin=1440 l=84n}
 C {lab_pin.sym} 920 1310 0 1 {name=l312 lab=VDD}
 C {lab_pin.sym} 920 1370 0 1 {name=l313 lab=output_mid}
 C {lab_pin.sym} 880 1340 0 0 {name=l314 lab=ISUM}
 C {lab_pin.sym} 920 1340 0 1 {name=l315 lab=VDD}
-T {a quarter of 4x NAa} 960 1280 0 0 0.2 0.2 {}
+T {a fifth of 5x NAa} 960 1280 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1560 0 0 {name=NOb1 model=pmos_slvt nfin=1440 l=42n}
 C {lab_pin.sym} 20 1530 0 1 {name=l316 lab=output_mid}
 C {lab_pin.sym} 20 1590 0 1 {name=l317 lab=VRING}
 C {lab_pin.sym} -20 1560 0 0 {name=l318 lab=ISUM}
 C {lab_pin.sym} 20 1560 0 1 {name=l319 lab=VDD}
-T {an eighth of 4x NAb} 60 1500 0 0 0.2 0.2 {}
+T {a tenth of 5x NAb} 60 1500 0 0 0.2 0.2 {}
 C {pfet.sym} 300 1560 0 0 {name=NOb2 model=pmos_slvt nfin=1440 l=42n}
 C {lab_pin.sym} 320 1530 0 1 {name=l320 lab=output_mid}
 C {lab_pin.sym} 320 1590 0 1 {name=l321 lab=VRING}
 C {lab_pin.sym} 280 1560 0 0 {name=l322 lab=ISUM}
 C {lab_pin.sym} 320 1560 0 1 {name=l323 lab=VDD}
-T {an eighth of 4x NAb} 360 1500 0 0 0.2 0.2 {}
+T {a tenth of 5x NAb} 360 1500 0 0 0.2 0.2 {}
 C {pfet.sym} 600 1560 0 0 {name=NOb3 model=pmos_slvt nfin=1440 l=42n}
 C {lab_pin.sym} 620 1530 0 1 {name=l324 lab=output_mid}
 C {lab_pin.sym} 620 1590 0 1 {name=l325 lab=VRING}
 C {lab_pin.sym} 580 1560 0 0 {name=l326 lab=ISUM}
 C {lab_pin.sym} 620 1560 0 1 {name=l327 lab=VDD}
-T {an eighth of 4x NAb} 660 1500 0 0 0.2 0.2 {}
+T {a tenth of 5x NAb} 660 1500 0 0 0.2 0.2 {}
 C {pfet.sym} 900 1560 0 0 {name=NOb4 model=pmos_slvt nfin=1440 l=42n}
 C {lab_pin.sym} 920 1530 0 1 {name=l328 lab=output_mid}
 C {lab_pin.sym} 920 1590 0 1 {name=l329 lab=VRING}
 C {lab_pin.sym} 880 1560 0 0 {name=l330 lab=ISUM}
 C {lab_pin.sym} 920 1560 0 1 {name=l331 lab=VDD}
-T {an eighth of 4x NAb} 960 1500 0 0 0.2 0.2 {}
+T {a tenth of 5x NAb} 960 1500 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1780 0 0 {name=NSb2 model=pmos_slvt nfin=1280 l=84n}
 C {lab_pin.sym} 20 1750 0 1 {name=l332 lab=sense_mid}
 C {lab_pin.sym} 20 1810 0 1 {name=l333 lab=degen}
@@ -236,25 +236,43 @@ C {lab_pin.sym} 920 1750 0 1 {name=l344 lab=output_mid}
 C {lab_pin.sym} 920 1810 0 1 {name=l345 lab=VRING}
 C {lab_pin.sym} 880 1780 0 0 {name=l346 lab=ISUM}
 C {lab_pin.sym} 920 1780 0 1 {name=l347 lab=VDD}
-T {an eighth of 4x NAb} 960 1720 0 0 0.2 0.2 {}
+T {a tenth of 5x NAb} 960 1720 0 0 0.2 0.2 {}
 C {pfet.sym} 1200 1780 0 0 {name=NOb6 model=pmos_slvt nfin=1440 l=42n}
 C {lab_pin.sym} 1220 1750 0 1 {name=l348 lab=output_mid}
 C {lab_pin.sym} 1220 1810 0 1 {name=l349 lab=VRING}
 C {lab_pin.sym} 1180 1780 0 0 {name=l350 lab=ISUM}
 C {lab_pin.sym} 1220 1780 0 1 {name=l351 lab=VDD}
-T {an eighth of 4x NAb} 1260 1720 0 0 0.2 0.2 {}
+T {a tenth of 5x NAb} 1260 1720 0 0 0.2 0.2 {}
 C {pfet.sym} 1500 1780 0 0 {name=NOb7 model=pmos_slvt nfin=1440 l=42n}
 C {lab_pin.sym} 1520 1750 0 1 {name=l352 lab=output_mid}
 C {lab_pin.sym} 1520 1810 0 1 {name=l353 lab=VRING}
 C {lab_pin.sym} 1480 1780 0 0 {name=l354 lab=ISUM}
 C {lab_pin.sym} 1520 1780 0 1 {name=l355 lab=VDD}
-T {an eighth of 4x NAb} 1560 1720 0 0 0.2 0.2 {}
+T {a tenth of 5x NAb} 1560 1720 0 0 0.2 0.2 {}
 C {pfet.sym} 0 2000 0 0 {name=NOb8 model=pmos_slvt nfin=1440 l=42n}
 C {lab_pin.sym} 20 1970 0 1 {name=l356 lab=output_mid}
 C {lab_pin.sym} 20 2030 0 1 {name=l357 lab=VRING}
 C {lab_pin.sym} -20 2000 0 0 {name=l358 lab=ISUM}
 C {lab_pin.sym} 20 2000 0 1 {name=l359 lab=VDD}
-T {an eighth of 4x NAb} 60 1940 0 0 0.2 0.2 {}
+T {a tenth of 5x NAb} 60 1940 0 0 0.2 0.2 {}
+C {pfet.sym} 300 2000 0 0 {name=NOa5 model=pmos_slvt nfin=1440 l=84n}
+C {lab_pin.sym} 320 1970 0 1 {name=lo_NOa5_top lab=VDD}
+C {lab_pin.sym} 320 2030 0 1 {name=lo_NOa5_bottom lab=output_mid}
+C {lab_pin.sym} 280 2000 0 0 {name=lo_NOa5_g lab=ISUM}
+C {lab_pin.sym} 320 2000 0 1 {name=lo_NOa5_b lab=VDD}
+T {a fifth of 5x NAa} 360 1940 0 0 0.2 0.2 {}
+C {pfet.sym} 600 2000 0 0 {name=NOb9 model=pmos_slvt nfin=1440 l=42n}
+C {lab_pin.sym} 620 1970 0 1 {name=lo_NOb9_top lab=output_mid}
+C {lab_pin.sym} 620 2030 0 1 {name=lo_NOb9_bottom lab=VRING}
+C {lab_pin.sym} 580 2000 0 0 {name=lo_NOb9_g lab=ISUM}
+C {lab_pin.sym} 620 2000 0 1 {name=lo_NOb9_b lab=VDD}
+T {a tenth of 5x NAb} 660 1940 0 0 0.2 0.2 {}
+C {pfet.sym} 900 2000 0 0 {name=NOb10 model=pmos_slvt nfin=1440 l=42n}
+C {lab_pin.sym} 920 1970 0 1 {name=lo_NOb10_top lab=output_mid}
+C {lab_pin.sym} 920 2030 0 1 {name=lo_NOb10_bottom lab=VRING}
+C {lab_pin.sym} 880 2000 0 0 {name=lo_NOb10_g lab=ISUM}
+C {lab_pin.sym} 920 2000 0 1 {name=lo_NOb10_b lab=VDD}
+T {a tenth of 5x NAb} 960 1940 0 0 0.2 0.2 {}
 T {Every current path uses a composite pair (a long rail device under a wide device on the same gate) in place of a cascode, so no cascode bias is needed.} -200 -475 0 0 0.25 0.25 {}
 T {No device has more than 1440 fins. ngspice sent Newton to NaN on single devices of 2560 fins and more at ff, so wider ones are split into parallel halves and eighths.} -200 -400 0 0 0.25 0.25 {}
 T {The amplifier holds degen at VCTRL, so Rdeg carries VCTRL/Rdeg. NC copies that current into the fold, which sinks it from ISUM beside the band current.} -200 -450 0 0 0.25 0.25 {}
