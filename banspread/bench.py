@@ -294,7 +294,9 @@ def node_voltages(path):
 
 RESTING_LOCK = threading.RLock()
 RESTING = {}  # node voltages of this process's own rest runs, by bench folder and block
-BIAS_CORE = ("ngate_mid", "ngate", "pgate", "beta_source", "p1_mid", "p2_mid", "start", "kick", "pdb")
+BIAS_CORE = ("ctat_sense", "ctat_drain", "ctat_gate", "ctat_feed_mid", "ctat_load_mid", "ctat_diode_mid", "ctat_start", "ctat_kick",
+             "ptat_ngate_mid", "ptat_ngate", "ptat_pgate", "ptat_source", "ptat_p1_mid", "ptat_p2_mid", "ptat_start", "ptat_kick",
+             "sum_ptat_mid", "sum_copy_mid", "ngate_mid", "ngate", "pgate", "p2_mid", "pdb")
 
 
 def rest_run(setting, name, body, analysis="op"):
@@ -362,9 +364,9 @@ def solve(setting, name, body, includes, near=None, places=None):
 def resting(setting, bias):
     """.ic lines that hold the bias core at its operating point while ngspice solves the rest.
 
-    The beta multiplier sent Newton to NaN at some band codes and VCTRL levels, so its core is held at the operating
-    point of the bias alone; the filtered gates are left free, since gate leakage through the 560 kOhm filter sets
-    them. A run started with uic instead leaves the devices' internal nodes at zero, and the kick moves the bias
+    The bias sent Newton to NaN at some band codes and VCTRL levels, so its two cores and their sum are held at the
+    operating point of the bias alone; the filtered gates are left free, since gate leakage through the 560 kOhm
+    filter sets them. A run started with uic instead leaves the devices' internal nodes at zero, and the kick moves the bias
     filter, which takes microseconds to recover and shifts the ring by a few percent."""
     alone = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibvi vmid bias", "vcp ibcp 0 {vdd/2}", "vctrl vctrl 0 {vdd/2}"]
     alone += static_logic(setting, {"pd": 0}) + bias_loads(BAND_CODES[len(BAND_CODES) // 2], RING_OHMS)

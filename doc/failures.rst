@@ -341,6 +341,27 @@ Open loop at ff without an operating point
    deck, with the committed cells as with the ones being resized, 446 nodes of the clock generator still went to NaN, so the cause lies outside the bias. The same
    decks without the bias ``.ic`` find their operating point at tt and ss on the first attempt.
 
+Ring coefficient read from band currents
+   The band reference was first aimed at 1.27 to 1.33 times the current cold, from the claim that the ring
+   runs about 17 % slower at -40 C than at 125 C at equal current. The ring with its ideal 56 fF node
+   capacitors needs 2.84, 2.82 and 2.82 mA for 4 GHz at -40, 25 and 125 C at tt, 2.99 to 3.14 mA at ss and
+   2.75 to 2.59 mA at ff (scratch runs of the ring and its buffers fed by a current source). The 17 % came
+   from band 0 at two supplies and two DAC currents, not from equal currents. The device-loaded ring runs 7
+   to 12 % faster cold at equal current. Fix: the reference rises about 19 % from -40 to 125 C, set for the
+   device-loaded ring.
+
+PTAT core flat at 1.8 uA
+   With Rbeta at 36 kOhm (1.8 uA, 0.11 uA a fin in NN1a) the beta multiplier gave 2.72, 2.39 and 2.77 uA at
+   ff -40, 25 and 125 C and moved 16 % between 0.7 and 0.735 V at ff -40 C (scratch operating points). The
+   cause was not isolated. Deep in weak inversion the PMOS mirror's ratio follows the difference of its two
+   drain voltages (about 0.5 and 0.25 V). Fix: the core runs near 4 uA (Rbeta 17.4 kOhm), where it rises
+   1.72 times from -40 to 125 C at tt, ss and ff.
+
+One temperature slope for every process
+   The sum rises by the same 19 % at tt, ss and ff, while the device-loaded ring at ss wants more rise and
+   at ff less. At code 17 the band moves 0.7 % over -40 to 125 C at tt, 3.7 % at ff and 2.9 % from 25 to
+   125 C at ss (scratch runs with the device-loaded ring). Not fixed.
+
 Frequency path at 2 mW
 ----------------------
 

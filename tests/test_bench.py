@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -236,3 +238,10 @@ def test_cpu_figures_print_the_budget_line_beside_the_minutes():
     assert figures["cpu_minutes"] >= 0
     with pytest.raises(KeyError):
         deck.cpu_figures("nokit", "tt")
+
+
+# HELD BIAS CORE
+
+def test_held_bias_nodes_are_drawn_in_the_bias_schematic():
+    drawn = set(re.findall(r"lab=(\w+)", (deck.ROOT / "xschem" / "bias.sch").read_text()))
+    assert set(bench.BIAS_CORE) <= drawn
