@@ -18,7 +18,10 @@ LOCK_HZ = NDIV * FREF
 TRIM = 5
 CLKOUT_LOAD = "20f"
 BAND_CODES = [0, 16, 32, 48, 63]
-TUNING_VOLTS = [0.20, 0.275, 0.35, 0.425, 0.50]
+BAND_START = 16  # the band search starts here; at tt and ff the target lies between it and code 0
+# three points for the quadratic that the loop takes; at tt the two inner points of a five-point sweep moved the lock
+# voltage by 2 uV and Kvco at it by 0.13 %
+TUNING_VOLTS = [0.20, 0.35, 0.50]
 # vtoi answers a VCTRL step with a lag of about 1.5 ns, so every point of a sweep is a run of its own that
 # starts from its own operating point, and the clock is counted once the start from HOLD has died away
 START_SETTLE = 1.5e-9
@@ -108,7 +111,7 @@ def free_runs(setting, bodies, saved, chain):
         body = bodies[name] + hold_and_reset(setting) + resting(setting, "xbias.")
         lines = body + solve(setting, name, body, OPEN_LOOP_FILES, near) + deck.control(stop, COARSE_STEP, saved, f"{name}.txt")
         paths.append(deck.write(setting, name, lines, OPEN_LOOP_FILES))
-    deck.run_all(setting, paths, workers=len(paths))
+    deck.run_all(setting, paths, workers=min(2, len(paths)))
     found = {}
     for name in bodies:
         data = deck.waves(setting, name, saved, stop)
@@ -119,29 +122,29 @@ def free_runs(setting, bodies, saved, chain):
 # BAND NEAREST THE TARGET
 
 def band_search(setting):
-    """Frequency at VMID for the band codes around the target, and the code nearest the target.
+    """Frequency at VMID for band codes walked from BAND_START toward the target, and the code nearest the target.
 
-    The code is read between the two runs on either side of the target, so the inner codes run first, and an end code
-    runs only when the target lies beyond them."""
+    The code is read between the two runs on either side of the target, so the walk goes one code of BAND_CODES at a
+    time toward the target and stops once two runs hold it between them, or at an end code. Every run is solved from
+    the one before it."""
     def body(code):
         return open_loop_core(setting, 1) + trim_and_select(setting, 0) + band_inputs(setting, [(0, code)])
 
-    inner = BAND_CODES[1:-1]
-    middle = inner[len(inner) // 2]
-    chain = [(f"band_{middle}", None)] + [(f"band_{code}", f"band_{middle}") for code in inner if code != middle]
-    found = free_runs(setting, {name: body(int(name[5:])) for name, _ in chain}, ["v(vmid)"], chain)
-    vmid = float(np.mean(found[f"band_{middle}"][1]["v(vmid)"]))
-    beyond = []
-    if TARGET_HZ < min(found[f"band_{code}"][0] for code in inner):
-        beyond = [(f"band_{BAND_CODES[0]}", f"band_{inner[0]}")]
-    elif TARGET_HZ > max(found[f"band_{code}"][0] for code in inner):
-        beyond = [(f"band_{BAND_CODES[-1]}", f"band_{inner[-1]}")]
-    if beyond:
-        found |= free_runs(setting, {name: body(int(name[5:])) for name, _ in beyond}, ["v(vmid)"], beyond)
-    codes = [code for code in BAND_CODES if f"band_{code}" in found]
-    frequencies = np.array([found[f"band_{code}"][0] for code in codes])
-    if np.any(np.diff(frequencies) <= 0):
-        raise ValueError(f"band frequency is not monotonic in the code: {dict(zip(codes, frequencies))}")
+    first = f"band_{BAND_START}"
+    found = free_runs(setting, {first: body(BAND_START)}, ["v(vmid)"], [(first, None)])
+    vmid = float(np.mean(found[first][1]["v(vmid)"]))
+    while True:
+        codes = [code for code in BAND_CODES if f"band_{code}" in found]
+        frequencies = np.array([found[f"band_{code}"][0] for code in codes])
+        if np.any(np.diff(frequencies) <= 0):
+            raise ValueError(f"band frequency is not monotonic in the code: {dict(zip(codes, frequencies))}")
+        if TARGET_HZ < frequencies[0] and codes[0] != BAND_CODES[0]:
+            step, near = BAND_CODES[BAND_CODES.index(codes[0]) - 1], codes[0]
+        elif TARGET_HZ > frequencies[-1] and codes[-1] != BAND_CODES[-1]:
+            step, near = BAND_CODES[BAND_CODES.index(codes[-1]) + 1], codes[-1]
+        else:
+            break
+        found |= free_runs(setting, {f"band_{step}": body(step)}, ["v(vmid)"], [(f"band_{step}", f"band_{near}")])
     chosen = int(np.clip(round(float(np.interp(TARGET_HZ, frequencies, codes))), 0, 63))
     return chosen, frequencies, vmid
 
@@ -166,8 +169,11 @@ def held_vctrl(setting, code, volts):
 def tuning(setting, code):
     """f against VCTRL with the pump off, VCTRL from a bench source."""
     bodies = {tuning_name(volts): held_vctrl(setting, code, volts) for volts in TUNING_VOLTS}
-    chain = [("tuning_350", nearest_band(setting, code)), ("tuning_275", "tuning_350"), ("tuning_200", "tuning_275"),
-             ("tuning_425", "tuning_350"), ("tuning_500", "tuning_425")]
+    # the middle point is solved from the nearest band run, and each point outward from its inner neighbour
+    middle = len(TUNING_VOLTS) // 2
+    chain = [(tuning_name(TUNING_VOLTS[middle]), nearest_band(setting, code))]
+    chain += [(tuning_name(TUNING_VOLTS[index]), tuning_name(TUNING_VOLTS[index + 1])) for index in reversed(range(middle))]
+    chain += [(tuning_name(TUNING_VOLTS[index]), tuning_name(TUNING_VOLTS[index - 1])) for index in range(middle + 1, len(TUNING_VOLTS))]
     found = free_runs(setting, bodies, ["v(xclockgen.vring)"], chain)
     frequencies = np.array([found[name][0] for name in bodies])
     curve = measure.fit_curve(np.array(TUNING_VOLTS), frequencies, 2)
@@ -235,7 +241,9 @@ def pump_fit(setting, vctrl, loads, delay=30e-12):
 
 # SETTLING RUN
 
-SETTLE_CYCLES = 375  # 1.5 us
+# 0.6 us: the wander row reads the last 20 cycles. At tt (55 ps start, static error -7.9 ps) the wander over the last
+# 20 read 3.7 ps at 80 cycles, 0.85 at 120, 0.21 at 150 and 0.0006 at 375
+SETTLE_CYCLES = 150
 START_ERROR = 55e-12  # FB late at the first edge
 FILTER_NODE = "vzero"  # between R1 and C1
 
@@ -445,24 +453,36 @@ def reference_edges(first_fb, delay, step):
 SPLIT_LEAD = 1e-9  # the lead run ends this long before the first moved REF edge, with REF low and the pump idle
 
 
-def closed_runs(setting, code, vctrl, delay, first_fb):
-    """The ten cycles with and without the REF step, which share one lead run up to just before the step.
+STOP_AFTER = 0.6e-9  # the runs end this long after the last REFIN edge: REF, FB and the CKMUX edge after FB have crossed
 
-    Both go on from the lead's node voltages in the same way, and restarted at 12 ns at tt a run kept the
-    uninterrupted run's CKMUX edges within 0.06 ps and VCTRL within 3 uV."""
+
+def lead_run(setting, code, vctrl, delay, first_fb):
+    """The lead run that the ten cycles with and without the REF step share, up to just before the step.
+
+    Returns its vectors and where it ended (time, node voltages), from which both go on."""
     split = reference_edges(first_fb, delay, 0.0)[PRE_ROLL + STEP_CYCLE] - SPLIT_LEAD
     path, saved = transistor_deck(setting, "lead", code, vctrl, 1, reference_edges(first_fb, delay, 0.0), split, nodes="lead.nodes")
     (setting.folder / "lead.nodes").unlink(missing_ok=True)
     deck.run(setting, path)
-    lead = deck.waves(setting, "lead", saved, split)
-    resume = (split, node_voltages(setting.folder / "lead.nodes"))
+    return deck.waves(setting, "lead", saved, split), (split, node_voltages(setting.folder / "lead.nodes"))
+
+
+def closed_runs(setting, code, vctrl, delay, first_fb, lead):
+    """The ten cycles with and without the REF step, which go on side by side from the lead run.
+
+    Both go on from the lead's node voltages in the same way, and restarted at 12 ns at tt a run kept the
+    uninterrupted run's CKMUX edges within 0.06 ps and VCTRL within 3 uV. The run without the step is needed whole:
+    at tt its FB - REF moved from -0.4 to +16.1 ps over the ten cycles, so the baseline of the step response
+    cannot be drawn from the lead's four cycles."""
+    data, resume = lead
+    split = resume[0]
     runs = {}
     for name, step in (("closed", 0.0), ("step", REF_STEP)):
         rising = reference_edges(first_fb, delay, step)
-        path, saved = transistor_deck(setting, name, code, vctrl, 1, rising, rising[-1] + 1e-9, resume)
-        runs[name] = (path, saved, rising[-1] + 1e-9)
+        path, saved = transistor_deck(setting, name, code, vctrl, 1, rising, rising[-1] + STOP_AFTER, resume)
+        runs[name] = (path, saved, rising[-1] + STOP_AFTER)
     deck.run_all(setting, [path for path, _, _ in runs.values()])
-    return {name: joined(lead, deck.waves(setting, name, saved, stop - split), split) for name, (_, saved, stop) in runs.items()}
+    return {name: joined(data, deck.waves(setting, name, saved, stop - split), split) for name, (_, saved, stop) in runs.items()}
 
 
 def joined(lead, rest, split):
@@ -774,10 +794,12 @@ def loop(setting):
                 ("kvco_mhz_per_v", measure.slope(curve, vctrl) / 1e6, "tuning fit")]
     figures.append(("open_ckmux_error_ppm", (ckmux / LOCK_HZ - 1) * 1e6, "transistor open run at the fitted lock voltage, pump off"))
 
+    # the settling run goes beside the lead run, and the two runs that go on from the lead side by side after it
     with ThreadPoolExecutor(1) as pool:
         settling = pool.submit(settle, setting, curve, vctrl, delay, loads)
-        runs = closed_runs(setting, code, vctrl, delay, first_fb)
+        lead = lead_run(setting, code, vctrl, delay, first_fb)
         errors, _ = settling.result()
+    runs = closed_runs(setting, code, vctrl, delay, first_fb, lead)
     figures += [("settle_start_error_ps", abs(errors[0]), SETTLE_RUN), ("settle_wander_ps", measure.wander_ps(errors, 20), SETTLE_RUN),
                 ("icp_up_ua", pump["iup"] * 1e6, "pump fit"), ("icp_down_ua", pump["idn"] * 1e6, "pump fit"),
                 ("reset_overlap_ps", pump["treset"] * 1e12, "pump fit")]

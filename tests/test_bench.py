@@ -208,20 +208,52 @@ def fake_band_runs(monkeypatch, hertz_per_code, base):
     return ran
 
 
-def test_band_search_reads_the_code_between_inner_runs(monkeypatch):
+def test_band_search_reads_the_code_between_the_two_runs_around_the_target(monkeypatch):
     ran = fake_band_runs(monkeypatch, 38e6, bench.TARGET_HZ - 38e6 * 26.4)
-    code, _, vmid = bench.band_search(None)
+    code, frequencies, vmid = bench.band_search(None)
     assert code == 26 and vmid == pytest.approx(0.35)
-    assert sorted(ran) == sorted(f"band_{code}" for code in bench.BAND_CODES[1:-1])
+    assert ran == [f"band_{bench.BAND_START}", "band_32"] and len(frequencies) == 2
 
 
-def test_band_search_runs_an_end_code_only_beyond_the_inner_runs(monkeypatch):
+def test_band_search_walks_toward_the_target_one_code_at_a_time(monkeypatch):
     ran = fake_band_runs(monkeypatch, 38e6, bench.TARGET_HZ - 38e6 * 57.0)
     code, _, _ = bench.band_search(None)
-    assert code == 57 and ran[-1] == f"band_{bench.BAND_CODES[-1]}" and f"band_{bench.BAND_CODES[0]}" not in ran
+    assert code == 57 and ran == [f"band_{one}" for one in bench.BAND_CODES if one >= bench.BAND_START]
+    ran = fake_band_runs(monkeypatch, 38e6, bench.TARGET_HZ - 38e6 * 11.6)
+    code, _, _ = bench.band_search(None)
+    assert code == 12 and ran == [f"band_{bench.BAND_START}", f"band_{bench.BAND_CODES[0]}"]
+
+
+def test_band_search_stops_at_an_end_code(monkeypatch):
     ran = fake_band_runs(monkeypatch, 38e6, bench.TARGET_HZ + 38e6 * 30.0)
     code, _, _ = bench.band_search(None)
-    assert code == 0 and ran[-1] == f"band_{bench.BAND_CODES[0]}"
+    assert code == 0 and ran == [f"band_{bench.BAND_START}", f"band_{bench.BAND_CODES[0]}"]
+    ran = fake_band_runs(monkeypatch, 38e6, bench.TARGET_HZ - 38e6 * 90.0)
+    code, _, _ = bench.band_search(None)
+    assert code == 63 and ran[-1] == f"band_{bench.BAND_CODES[-1]}"
+
+
+def test_band_search_chooses_as_a_search_over_every_code(monkeypatch):
+    # the code comes from the two runs around the target alone, so walking to them changes nothing
+    def law(code):
+        return 2.8e9 * (1 + code / 40) ** 0.9
+
+    for target in (3.0e9, 3.99e9, 4.6e9, 5.3e9):
+        monkeypatch.setattr(bench, "TARGET_HZ", target)
+        ran = []
+
+        def free_runs(setting, bodies, saved, chain):
+            ran.extend(name for name, _ in chain)
+            return {name: (law(int(name[5:])), {"v(vmid)": np.array([0.35])}) for name, _ in chain}
+
+        monkeypatch.setattr(bench, "free_runs", free_runs)
+        monkeypatch.setattr(bench, "open_loop_core", lambda setting, preset: [])
+        monkeypatch.setattr(bench, "trim_and_select", lambda setting, select=None: [])
+        monkeypatch.setattr(bench, "band_inputs", lambda setting, changes: [])
+        code, _, _ = bench.band_search(None)
+        every = [law(one) for one in bench.BAND_CODES]
+        assert code == int(np.clip(round(float(np.interp(target, every, bench.BAND_CODES))), 0, 63))
+        assert len(ran) <= 3
 
 
 def test_band_search_falling_with_the_code_fails(monkeypatch):
