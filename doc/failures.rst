@@ -163,6 +163,35 @@ measurable difference (16.7 and 17.3 minutes in two runs on a shared machine): i
 time. A 10 or 20 ps limit stops at the first REF edge with a time step too small in refbuf, although refbuf
 alone runs at 20 ps.
 
+The loop bench at tt took 44.1 CPU minutes on a shared machine (load near 6 on 8 cores): the ten cycles'
+step, closed and lead runs 8.9, 7.9 and 6.3, the 375-cycle settling run 8.8, five tuning runs 5.4 and four
+band runs 3.9 with their operating points, the open run 1.9 and the pump fit 0.9. The cuts, each of work
+and none of a row: the band search walks from code 16 one code of its list at a time and stops at the two
+runs around the target (2 runs at tt and ff, 3 at ss, against 4); the tuning fit takes three points for its
+quadratic, not five (at tt the lock voltage moved 2 uV and Kvco 0.13 %); the settling run is 150 cycles,
+not 375 (at tt the wander over the last 20 read 0.21 ps, against 0.0006 at 375 and 5 allowed); and the two
+runs that go on from the lead end 0.6 ns after the last REFIN edge, not 1 ns. The same bench then took
+41.9 CPU minutes at a heavier load (near 8): lead 9.4, closed 7.9, step 7.7, settling 5.8, tuning 4.2,
+band 3.0, open 2.6, pump 1.2. The same lead deck read 6.3 and 9.4 CPU minutes in the two runs, so the
+minutes of one run move by half with the load; counted in work, the cuts remove about 9 of the 44.
+
+Unstepped ten cycles not in lock
+   The closed run was to become the lead's four cycles alone, with the spur, the power and the baseline of
+   the step response read there. At tt the run without the step is not in lock: FB - REF went -0.36, 2.77,
+   7.83, 12.14, 14.69, 15.93, 16.09, 15.65, 14.67 and 13.67 ps over the ten cycles, so a baseline drawn from
+   the first four would be off by more than the step response's own correction (5.6 ps). VCTRL fell 2.3,
+   4.4 and 3.7 mV at the first three REF edges (1.9 to 3.7 fC on C2) while the UP and DN pulses matched
+   within 1.3 ps (37.0 and 38.3 ps at the first edge), and the kick died out by the fourth edge, so the
+   pump's start from its operating point puts a charge on VCTRL that its fitted currents do not carry.
+   Over 3 cycles the spur read -62.1 dBc against -71.7 over 9, and the power 2.940 against 2.944 mW. Not
+   fixed: the closed run stays whole.
+
+Ten cycles at a longer step
+   The closed run, resumed from the same lead at tt, ran 22 % faster at a 3 ps limit (369 against 473 CPU
+   seconds), but FB - REF moved by 0.9 to 3.1 ps against the 2 ps run over its six cycles. At 4 ps it
+   stopped 0.68 ns after the split, with REF still, at refbuf's sq1 with a time step too small. The ten
+   cycles keep 2 ps.
+
 Logic
 -----
 

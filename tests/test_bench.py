@@ -268,3 +268,33 @@ def test_cpu_figures_print_the_budget_line_beside_the_minutes():
     assert figures["cpu_minutes"] >= 0
     with pytest.raises(KeyError):
         deck.cpu_figures("nokit", "tt")
+
+
+# TUNING CHAIN
+
+def test_tuning_solves_the_middle_point_first_and_each_point_from_its_inner_neighbour(monkeypatch):
+    chains = []
+
+    def free_runs(setting, bodies, saved, chain):
+        chains.append(chain)
+        volts = {bench.tuning_name(one): one for one in bench.TUNING_VOLTS}
+        return {name: (4.0e9 + 800e6 * (volts[name] - 0.35), {"v(xclockgen.vring)": np.array([0.3])}) for name in bodies}
+
+    monkeypatch.setattr(bench, "free_runs", free_runs)
+    monkeypatch.setattr(bench, "held_vctrl", lambda setting, code, volts: [])
+    monkeypatch.setattr(bench, "nearest_band", lambda setting, code: "band_16")
+    curve, frequencies, _ = bench.tuning(None, 12)
+    chain = dict(chains[0])
+    names = [bench.tuning_name(one) for one in bench.TUNING_VOLTS]
+    middle = len(names) // 2
+    assert chains[0][0] == (names[middle], "band_16") and len(chain) == len(names)
+    assert all(chain[names[index]] == names[index + 1] for index in range(middle))
+    assert all(chain[names[index]] == names[index - 1] for index in range(middle + 1, len(names)))
+    # three points hold the quadratic that the loop takes
+    assert len(bench.TUNING_VOLTS) >= 3 and bench.lock_voltage(curve) == pytest.approx(0.35, abs=1e-4)
+    assert measure.slope(curve, 0.35) == pytest.approx(800e6, rel=1e-6)
+
+
+def test_transistor_runs_end_after_the_last_feedback_edge():
+    # the last REF edge crosses about a refbuf delay after REFIN, and FB within a few tens of ps of it
+    assert 0.3e-9 <= bench.STOP_AFTER < 1e-9
