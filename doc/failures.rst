@@ -517,6 +517,9 @@ No band near 4 GHz at ff and 125 C
    8.13, 9.17 and 9.91 GHz, against 3.7 GHz for band 0 at ff and -40 C. Cause: the band current follows the
    beta multiplier's current, which rises with absolute temperature, so the floor alone carries about 1.7
    times the current of the cold corner. Not fixed; it is the band drift that the open items already list.
+   At the locked ff of now (125 C, 0.735 V, R and C at 0.8) the loop bench found band 0 at 5.17 GHz and
+   band 16 at 6.92 GHz at VMID, and band 0 at 4.99, 5.16 and 5.32 GHz at VCTRL 0.2, 0.35 and 0.5 V (VRING
+   0.306 to 0.317 V), so it stopped at its lock voltage after 6.9 CPU minutes.
 
 No band near 4 GHz at tt with resistors and capacitors at 0.8
    The tuning bench at tt devices with rscale and cscale of 0.8 (a corner header under build/) found band 0
@@ -554,3 +557,11 @@ Pump fit at ss
    clone CI run). A copy of the deck stopped again at 20 ps (2.65 ns) and finished at 10 ps. The cause in
    refbuf was not found. Not fixed in the bench, because the whole loop bench at ss would then add about
    45 CPU minutes to CI.
+   At the locked ss of now (-40 C, 0.665 V, R and C at 1.2) the pump fit ran through at 50 ps, and so did
+   the whole loop bench (band 43, every loop row met). A refbuf alone, driven by the bench's 100 ps REF
+   edge through 200 Ohm with 1 fF on its output and no guide points, still stops at a 50 ps limit at tt, ss
+   and ff with a time step too small in the middle of an edge (at 0.985, 1.02 or 2.985 ns) and runs through
+   at 10 ps; it stops the same with 0.001 Ohm in place of the 200, with l=21n in every stage, with gear,
+   gmin 1e-10, itl4 100, vntol 1e-5 or trtol 1 (tt), and its first stage alone stops only when N1N is 42 nm
+   long (tt). Held at either level it runs at 50 ps. 0.5, 1 or 2 fF on SQ1 let some corners through and
+   stopped others, so no capacitor was added. The guide points stay the bench's answer.
