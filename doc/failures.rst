@@ -519,7 +519,7 @@ No band near 4 GHz at ff and 125 C
    times the current of the cold corner. Not fixed; it is the band drift that the open items already list.
    At the locked ff of now (125 C, 0.735 V, R and C at 0.8) the loop bench found band 0 at 5.17 GHz and
    band 16 at 6.92 GHz at VMID, and band 0 at 4.99, 5.16 and 5.32 GHz at VCTRL 0.2, 0.35 and 0.5 V (VRING
-   0.306 to 0.317 V), so it stopped at its lock voltage after 6.9 CPU minutes.
+   0.306 to 0.317 V), so it stopped at its lock voltage after about 6.7 CPU minutes of ngspice.
 
 No band near 4 GHz at tt with resistors and capacitors at 0.8
    The tuning bench at tt devices with rscale and cscale of 0.8 (a corner header under build/) found band 0
