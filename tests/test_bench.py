@@ -210,20 +210,52 @@ def fake_band_runs(monkeypatch, hertz_per_code, base):
     return ran
 
 
-def test_band_search_reads_the_code_between_inner_runs(monkeypatch):
+def test_band_search_reads_the_code_between_the_two_runs_around_the_target(monkeypatch):
     ran = fake_band_runs(monkeypatch, 38e6, bench.TARGET_HZ - 38e6 * 26.4)
-    code, _, vmid = bench.band_search(None)
+    code, frequencies, vmid = bench.band_search(None)
     assert code == 26 and vmid == pytest.approx(0.35)
-    assert sorted(ran) == sorted(f"band_{code}" for code in bench.BAND_CODES[1:-1])
+    assert ran == [f"band_{bench.BAND_START}", "band_32"] and len(frequencies) == 2
 
 
-def test_band_search_runs_an_end_code_only_beyond_the_inner_runs(monkeypatch):
+def test_band_search_walks_toward_the_target_one_code_at_a_time(monkeypatch):
     ran = fake_band_runs(monkeypatch, 38e6, bench.TARGET_HZ - 38e6 * 57.0)
     code, _, _ = bench.band_search(None)
-    assert code == 57 and ran[-1] == f"band_{bench.BAND_CODES[-1]}" and f"band_{bench.BAND_CODES[0]}" not in ran
+    assert code == 57 and ran == [f"band_{one}" for one in bench.BAND_CODES if one >= bench.BAND_START]
+    ran = fake_band_runs(monkeypatch, 38e6, bench.TARGET_HZ - 38e6 * 11.6)
+    code, _, _ = bench.band_search(None)
+    assert code == 12 and ran == [f"band_{bench.BAND_START}", f"band_{bench.BAND_CODES[0]}"]
+
+
+def test_band_search_stops_at_an_end_code(monkeypatch):
     ran = fake_band_runs(monkeypatch, 38e6, bench.TARGET_HZ + 38e6 * 30.0)
     code, _, _ = bench.band_search(None)
-    assert code == 0 and ran[-1] == f"band_{bench.BAND_CODES[0]}"
+    assert code == 0 and ran == [f"band_{bench.BAND_START}", f"band_{bench.BAND_CODES[0]}"]
+    ran = fake_band_runs(monkeypatch, 38e6, bench.TARGET_HZ - 38e6 * 90.0)
+    code, _, _ = bench.band_search(None)
+    assert code == 63 and ran[-1] == f"band_{bench.BAND_CODES[-1]}"
+
+
+def test_band_search_chooses_as_a_search_over_every_code(monkeypatch):
+    # the code comes from the two runs around the target alone, so walking to them changes nothing
+    def law(code):
+        return 2.8e9 * (1 + code / 40) ** 0.9
+
+    for target in (3.0e9, 3.99e9, 4.6e9, 5.3e9):
+        monkeypatch.setattr(bench, "TARGET_HZ", target)
+        ran = []
+
+        def free_runs(setting, bodies, saved, chain):
+            ran.extend(name for name, _ in chain)
+            return {name: (law(int(name[5:])), {"v(vmid)": np.array([0.35])}) for name, _ in chain}
+
+        monkeypatch.setattr(bench, "free_runs", free_runs)
+        monkeypatch.setattr(bench, "open_loop_core", lambda setting, preset: [])
+        monkeypatch.setattr(bench, "trim_and_select", lambda setting, select=None: [])
+        monkeypatch.setattr(bench, "band_inputs", lambda setting, changes: [])
+        code, _, _ = bench.band_search(None)
+        every = [law(one) for one in bench.BAND_CODES]
+        assert code == int(np.clip(round(float(np.interp(target, every, bench.BAND_CODES))), 0, 63))
+        assert len(ran) <= 3
 
 
 def test_band_search_falling_with_the_code_fails(monkeypatch):
@@ -245,3 +277,33 @@ def test_cpu_figures_print_the_budget_line_beside_the_minutes():
 def test_held_bias_nodes_are_drawn_in_the_bias_schematic():
     drawn = set(re.findall(r"lab=(\w+)", (deck.ROOT / "xschem" / "bias.sch").read_text()))
     assert set(bench.BIAS_CORE) <= drawn
+
+
+# TUNING CHAIN
+
+def test_tuning_solves_the_middle_point_first_and_each_point_from_its_inner_neighbour(monkeypatch):
+    chains = []
+
+    def free_runs(setting, bodies, saved, chain):
+        chains.append(chain)
+        volts = {bench.tuning_name(one): one for one in bench.TUNING_VOLTS}
+        return {name: (4.0e9 + 800e6 * (volts[name] - 0.35), {"v(xclockgen.vring)": np.array([0.3])}) for name in bodies}
+
+    monkeypatch.setattr(bench, "free_runs", free_runs)
+    monkeypatch.setattr(bench, "held_vctrl", lambda setting, code, volts: [])
+    monkeypatch.setattr(bench, "nearest_band", lambda setting, code: "band_16")
+    curve, frequencies, _ = bench.tuning(None, 12)
+    chain = dict(chains[0])
+    names = [bench.tuning_name(one) for one in bench.TUNING_VOLTS]
+    middle = len(names) // 2
+    assert chains[0][0] == (names[middle], "band_16") and len(chain) == len(names)
+    assert all(chain[names[index]] == names[index + 1] for index in range(middle))
+    assert all(chain[names[index]] == names[index - 1] for index in range(middle + 1, len(names)))
+    # three points hold the quadratic that the loop takes
+    assert len(bench.TUNING_VOLTS) >= 3 and bench.lock_voltage(curve) == pytest.approx(0.35, abs=1e-4)
+    assert measure.slope(curve, 0.35) == pytest.approx(800e6, rel=1e-6)
+
+
+def test_transistor_runs_end_after_the_last_feedback_edge():
+    # the last REF edge crosses about a refbuf delay after REFIN, and FB within a few tens of ps of it
+    assert 0.3e-9 <= bench.STOP_AFTER < 1e-9
