@@ -25,10 +25,12 @@ START_SETTLE = 1.5e-9
 COUNT_WINDOW = 1.2e-9
 PUMP_STEP = 50e-12  # pump fit, between edges; at tt the currents moved 0.02 % and the reset overlap 0.05 % from a 1 ps step
 PUMP_GUIDE = (5e-12, 5e-12)  # rising and falling edges; with 10 ps the reset overlap moved 1.7 %
-LAW_STEP = 2e-12  # planted starts: seed 1 at tt read 0.01397 LSB at 1 ps and 0.01405 at 2 ps, 0.0191 at 3 ps
+# Planted starts, the ring walk and the phases bench's band search. Held at the operating point, seed 1 at tt read
+# 0.00265 LSB at 2 ps and 0.00650 at 3 ps, a tenth of the phase law's margin being 0.0147. At 3 ps the walk's former
+# probe at ff, -40 C, stopped with a time step too small in the bias.
+LAW_STEP = 3e-12
 LOOP_STEP = 2e-12  # the open run and the ten loop cycles, where REF, FB and CLKOUT edges are read
 COARSE_STEP = 2e-12  # band search and tuning curve
-WALK_STEP = 2e-12  # the ring walk and its probe; at 3 ps the probe at ff stopped with a time step too small in the bias
 CODE_STEP = 3e-12  # the mux and divider from phase sources; the probe stopped at 5 ps with a time step too small at the mux's SEL0 inverter
 SETTLE_STEP = 200e-12  # between REF edges; over the first 50 cycles at tt the phase error moved 1.5 ps at most from a 5 ps step
 SETTLE_GUIDE = (10e-12, 5e-12)  # at ff refbuf stopped in a falling REF edge with 10 ps
@@ -97,7 +99,7 @@ def counted_frequency(time, clock, start, stop):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
-def free_runs(setting, bodies, saved, chain):
+def free_runs(setting, bodies, saved, chain, step=COARSE_STEP):
     """The open loop started from HOLD once for each body, side by side, and its CLKOUT frequency counted.
 
     chain lists (name, near): the order in which the operating points are found, each from the one named near."""
@@ -106,7 +108,7 @@ def free_runs(setting, bodies, saved, chain):
     paths = []
     for name, near in chain:
         body = bodies[name] + hold_and_reset(setting) + resting(setting, "xbias.")
-        lines = body + solve(setting, name, body, OPEN_LOOP_FILES, near) + deck.control(stop, COARSE_STEP, saved, f"{name}.txt")
+        lines = body + solve(setting, name, body, OPEN_LOOP_FILES, near) + deck.control(stop, step, saved, f"{name}.txt")
         paths.append(deck.write(setting, name, lines, OPEN_LOOP_FILES))
     deck.run_all(setting, paths, workers=len(paths))
     found = {}
@@ -118,7 +120,7 @@ def free_runs(setting, bodies, saved, chain):
 
 # BAND NEAREST THE TARGET
 
-def band_search(setting):
+def band_search(setting, step=COARSE_STEP):
     """Frequency at VMID for the band codes around the target, and the code nearest the target.
 
     The code is read between the two runs on either side of the target, so the inner codes run first, and an end code
@@ -129,7 +131,7 @@ def band_search(setting):
     inner = BAND_CODES[1:-1]
     middle = inner[len(inner) // 2]
     chain = [(f"band_{middle}", None)] + [(f"band_{code}", f"band_{middle}") for code in inner if code != middle]
-    found = free_runs(setting, {name: body(int(name[5:])) for name, _ in chain}, ["v(vmid)"], chain)
+    found = free_runs(setting, {name: body(int(name[5:])) for name, _ in chain}, ["v(vmid)"], chain, step)
     vmid = float(np.mean(found[f"band_{middle}"][1]["v(vmid)"]))
     beyond = []
     if TARGET_HZ < min(found[f"band_{code}"][0] for code in inner):
@@ -137,7 +139,7 @@ def band_search(setting):
     elif TARGET_HZ > max(found[f"band_{code}"][0] for code in inner):
         beyond = [(f"band_{BAND_CODES[-1]}", f"band_{inner[-1]}")]
     if beyond:
-        found |= free_runs(setting, {name: body(int(name[5:])) for name, _ in beyond}, ["v(vmid)"], beyond)
+        found |= free_runs(setting, {name: body(int(name[5:])) for name, _ in beyond}, ["v(vmid)"], beyond, step)
     codes = [code for code in BAND_CODES if f"band_{code}" in found]
     frequencies = np.array([found[f"band_{code}"][0] for code in codes])
     if np.any(np.diff(frequencies) <= 0):
@@ -489,8 +491,9 @@ def cycle_errors(setting, data):
 STARTS = {"seed1": 1, "seed2": 2, "mode8": 8, "mode14": 14}
 HOLD_ON, HOLD_OFF = 1.0e-9, 1.6e-9  # start switches applied after a free run from the planted state
 BEFORE_HOLD = (0.45e-9, 0.95e-9)
-LAW_WINDOW = (3.8e-9, 4.8e-9)
+LAW_WINDOW = (3.8e-9, 4.4e-9)  # from 2.2 ns after the start switches open, over two ring periods and more
 MODES = (8, 11, 14)
+WALK_HOST = "seed1"  # the start that goes on through the ring walk once its phase law has been read
 
 
 def tap(step):
@@ -527,51 +530,118 @@ def operating_point(setting, code):
     return SOLVED[setting.folder, "phases"]
 
 
-def tap_edges(data, level, after):
-    """The first rising edge of each tap at or after tap 0's first edge past the given time."""
+def tap_edges(data, level, after, until):
+    """The first rising edge of each tap at or after tap 0's first edge past after, and the period up to until."""
     zero = measure.crossings(data["time"], data[tap(0)], level, +1)
-    zero = zero[zero > after]
+    zero = zero[(zero > after) & (zero <= until)]
+    if len(zero) < 2:
+        raise ValueError(f"tap 0 rose {len(zero)} times from {after * 1e9:.2f} to {until * 1e9:.2f} ns, 2 needed")
     period = float(np.median(np.diff(zero)))
     found = {}
     for step in range(STEPS):
         edges = measure.crossings(data["time"], data[tap(step)], level, +1)
         edges = edges[edges >= zero[0] - 1e-15]
+        if not len(edges):
+            raise ValueError(f"tap {step} did not rise after {zero[0] * 1e9:.3f} ns")
         found[step] = float(edges[0])
     return found, period
 
 
-def start_runs(setting, code, nodes):
+def walk_stop(fb_period):
+    """Latest end of the host run, which the sequencer ends at its done state: the walk's FB periods from the first FB
+    edge after the release, which comes up to a period late, with 10 % to spare."""
+    return LAW_WINDOW[0] + (len(RING_WALK) + 1) * fb_period * 1.1
+
+
+def start_decks(setting, code, nodes, fb_period):
     """The ring from planted states: every node is held by .ic at the operating point with the ring nodes replaced
     while ngspice solves the devices' internal nodes, and released at time zero.
 
     Started with uic instead, the internal nodes began at zero, and the kick moved the bias and put the ring 4 % slow
-    (the phase law of seed 1 at tt read 0.014 LSB, against 0.0017 from the held start)."""
+    (the phase law of seed 1 at tt read 0.014 LSB, against 0.0017 from the held start). The host start then walks the
+    select, from FB, through every step from -3 to +2."""
     vring = nodes.get("xclockgen.vring", setting.vdd / 2)
-    saved = [tap(step) for step in range(STEPS)]
-    decks = []
+    decks = {}
     for name, start in STARTS.items():
         state = nodes | {ring_node(step): volts for step, volts in planted_state(start, vring).items()}
-        body = phases_core(setting, code) + logic_input("hold", setting.vdd, 0, [(HOLD_ON, 1), (HOLD_OFF, 0)])
+        hosted = name == WALK_HOST
+        body = phases_core(setting, code, walked=hosted) + logic_input("hold", setting.vdd, 0, [(HOLD_ON, 1), (HOLD_OFF, 0)])
         body += logic_input("rstb", setting.vdd, 0, [(HOLD_RELEASE / 2, 1)]) + deck.initial(state)
-        body += deck.control(LAW_WINDOW[1], LAW_STEP, saved, f"start_{name}.txt")
-        decks.append(deck.write(setting, f"start_{name}", body, OPEN_LOOP_FILES))
-    deck.run_all(setting, decks)
-    level, figures = setting.vdd / 2, []
-    for name in STARTS:
-        data = deck.waves(setting, f"start_{name}", saved, LAW_WINDOW[1])
-        early, period = tap_edges(data, level, BEFORE_HOLD[0])
-        late, period_late = tap_edges(data, level, LAW_WINDOW[0])
+        if hosted:
+            # the first SEL change lands inside the law window and the first load after it; SEL reaches no tap
+            body += select_sequence(setting, f"start_{name}", RING_WALK, LAW_WINDOW[0])
+        stop = walk_stop(fb_period) if hosted else LAW_WINDOW[1]
+        control = deck.control(stop, LAW_STEP, start_saved(hosted), f"start_{name}.txt")
+        if hosted:
+            control.insert(next(index for index, line in enumerate(control) if line.startswith("tran ")), f"stop when v(walk_done) > {setting.vdd / 2:.4g}")
+        decks[name] = (deck.write(setting, f"start_{name}", body + control, OPEN_LOOP_FILES), stop)
+    return decks
+
+
+def start_saved(hosted):
+    return [tap(step) for step in range(STEPS)] + (["v(ckmux)", "v(fb)", "v(walk_done)"] + [f"v({bit})" for bit in SELECT] if hosted else [])
+
+
+def start_figures(setting, decks):
+    """Phase law before and after the start switches for every start, and the host's own record for its walk."""
+    level, figures, host = setting.vdd / 2, [], None
+    for name, (_, stop) in decks.items():
+        if name == WALK_HOST:
+            data = deck.waves(setting, f"start_{name}", start_saved(True))
+            if data["v(walk_done)"][-1] < setting.vdd / 2:
+                raise RuntimeError(f"start_{name} ended at {data['time'][-1] * 1e9:.3f} ns before its select walk was done")
+        else:
+            data = deck.waves(setting, f"start_{name}", start_saved(False), stop)
+        early, period = tap_edges(data, level, BEFORE_HOLD[0], LAW_WINDOW[1])
+        late, period_late = tap_edges(data, level, *LAW_WINDOW)
         figures.append((f"{name}_law_before_hold_lsb", measure.phase_law_error_lsb(early, period), "free run from the planted state"))
         figures.append((f"{name}_law_lsb", measure.phase_law_error_lsb(late, period_late), "after the start switches"))
-    return figures
+        host = data if name == WALK_HOST else host
+    return figures, host
+
+
+# SELECT SEQUENCE FROM FB
+
+def sequence_states(codes):
+    """d_state table: code 0 in reset, then the next code of the list at each clock, and at the clock after the last
+    one the same code with the done output high."""
+    lines = []
+    table = [(code, 0) for code in [0] + list(codes)] + [(codes[-1], 1)]
+    for state, (code, done) in enumerate(table):
+        bits = " ".join("1s" if level else "0s" for level in code_bits(code, 5) + [done])
+        lines += [f"{state} {bits} {idle} -> {min(state + 1, len(table) - 1)}" for idle in (0, 1)]
+    return "\n".join(lines) + "\n"
+
+
+def select_sequence(setting, name, codes, release):
+    """SEL held at 0 until release, then moved to the next code SELECT_DELAY after each FB rising edge.
+
+    In lock the select logic runs on REF, which lies on FB, so a sequence clocked by FB keeps that timing and
+    needs no probe run to place its edges. It drives the SEL pins as logic_input does, through LOGIC_OHMS, and
+    raises walk_done on the FB edge that closes the last code's period, which ends the run."""
+    (setting.folder / f"{name}.states").write_text(sequence_states(codes))
+    reset = deck.pwl([(0.0, setting.vdd), (release - deck.LOGIC_EDGE / 2, setting.vdd), (release + deck.LOGIC_EDGE / 2, 0.0)])
+    logic = " ".join(f"{bit}_logic" for bit in SELECT)
+    lines = [f"vwalk_reset walk_reset 0 {reset}", "vwalk_idle walk_idle 0 0",
+             "awalk_sense [fb walk_reset walk_idle] [walk_clock walk_clear walk_input] walk_sense",
+             f"awalk [walk_input] walk_clock walk_clear [{logic} done_logic] walk_states",
+             f"awalk_drive [{logic} done_logic] [{' '.join(f'{bit}_src' for bit in SELECT)} walk_done] walk_drive",
+             "rwalk_done walk_done 0 1meg"]
+    lines += [f"r{bit}_src {bit}_src {bit} {deck.LOGIC_OHMS}" for bit in SELECT]
+    # bridge delays are set, since the XSPICE default is 1 ns
+    lines += [".model walk_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
+              f'.model walk_states d_state(clk_delay={SELECT_DELAY:.4g} reset_delay=1e-12 state_file="{name}.states" reset_state=0)',
+              f".model walk_drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={deck.LOGIC_EDGE:.4g} t_fall={deck.LOGIC_EDGE:.4g})"]
+    return lines
 
 
 # MUX WALK
 
-WALK = [0, 2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31,
-        1, 19, 17, 15, 13, 11, 9, 7, 5, 3, 2, 1, 0, 18, 19, 0]  # every code once, every step from -3 to +2
-RING_WALK = [0, 0, 2, 3, 3, 2, 0, 18]  # every step from -3 to +2 once, after an unjudged first period
+WALK = [0, 2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 19, 17, 15, 13, 11, 9, 7, 5, 3, 0,
+        21, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31, 1]  # after the cleared 0, every code once and every step from -3 to +2
+RING_WALK = [2, 3, 3, 2, 0, 18]  # from the cleared 0, every step from -3 to +2 once
 SELECT_DELAY = 0.3e-9  # SEL moves this long after an FB rising edge, as logic on REF does in lock
+WALK_TAIL = 0.1e-9  # a run goes on this long after its last judged FB edge
 
 
 def step_of(old, new):
@@ -599,63 +669,41 @@ def select_inputs(setting, changes):
     return lines
 
 
-def walk_probe(setting, code):
-    """The first FB rising edge after the ring starts, with the select at 0, and the FB period from the CKMUX count.
-
-    The walk starts with the select at 0 too, so that it starts from the same operating point: the divider's TSPC
-    nodes have more than one DC solution."""
-    stop = HOLD_RELEASE + 1.25 * NDIV / LOCK_HZ
-    saved = ["v(fb)", "v(ckmux)"]
-    body = phases_core(setting, code) + hold_and_reset(setting) + resting(setting, "xbias.") + solution(setting, "phases")
-    path = deck.write(setting, "walk_probe", body + deck.control(stop, WALK_STEP, saved, "walk_probe.txt"), OPEN_LOOP_FILES)
-    deck.run(setting, path)
-    data = deck.waves(setting, "walk_probe", saved, stop)
-    edges = measure.crossings(data["time"], data["v(fb)"], setting.vdd / 2, +1)
-    if not len(edges):
-        raise ValueError(f"the divider gave no FB edge before {stop * 1e9:.2f} ns")
-    return float(edges[0]), NDIV / counted_frequency(data["time"], data["v(ckmux)"], HOLD_RELEASE + START_SETTLE, stop)
-
-
-def walk_figures(setting, data, zero, period):
-    """Narrowest CKMUX pulse, miscounts, the codes held and the selected phase over one run of the walk.
+def walk_figures(setting, data, zero, period, since, codes):
+    """Narrowest CKMUX pulse, miscounts and the selected phase over the FB periods after since, which must hold codes.
 
     zero holds the rising edges of input 0 and period is the clock period of the inputs."""
     level = setting.vdd / 2
     fb = measure.crossings(data["time"], data["v(fb)"], level, +1)
+    fb = fb[fb > since]
     clock = measure.crossings(data["time"], data["v(ckmux)"], level, +1)
-    # the first FB period follows RSTB, which clears the select to 0; the jump to the first code is no step of the walk
-    pulse = measure.min_pulse_ps(data["time"], data["v(ckmux)"], level, fb[1], data["time"][-1])
-    counted, _ = measure.count_error(clock, fb[1:], NDIV)
-    codes, offsets = [], []
-    for start, stop in zip(fb[1:-1], fb[2:]):
+    held, offsets = [], []
+    for start, stop in zip(fb[:-1], fb[1:]):
         index = np.searchsorted(data["time"], start + 0.5 * (stop - start))
         selected = sum(int(data[f"v({bit})"][index] > level) << (4 - place) for place, bit in enumerate(SELECT))
-        codes.append(selected)
+        held.append(selected)
         # CKMUX edges late in the period, after the mux has moved, against input 0
         for tick in clock[(clock > start + 0.75 * (stop - start)) & (clock < stop - period)]:
             before = zero[zero <= tick][-1]
             offsets.append(((tick - before) / period * STEPS - input_of(selected)) % STEPS)
-    return pulse, counted, codes, np.array(offsets)
+    if held[:len(codes)] != list(codes):
+        raise ValueError(f"the FB periods after {since * 1e9:.2f} ns held codes {held}, not {list(codes)}")
+    pulse = measure.min_pulse_ps(data["time"], data["v(ckmux)"], level, fb[0], data["time"][-1])
+    counted, _ = measure.count_error(clock, fb, NDIV)
+    return pulse, counted, held, np.array(offsets)
 
 
 def phase_spread(offsets):
     return float(np.ptp(np.unwrap(offsets / STEPS * 2 * np.pi) / (2 * np.pi) * STEPS))
 
 
-def walk(setting, code):
-    """The ring, tap buffers, mux and divider through one select step of every size."""
-    start, period = walk_probe(setting, code)
-    edges, changes = select_edges(RING_WALK, start, period)
-    stop = edges[-1] + 0.5e-9  # the last step ends on the last FB edge, and a further period would hold its code only
-    body = phases_core(setting, code, walked=True) + hold_and_reset(setting) + select_inputs(setting, changes)
-    saved = ["v(ckmux)", "v(fb)", tap(0)] + [f"v({bit})" for bit in SELECT]
-    body += resting(setting, "xbias.") + solution(setting, "phases") + deck.control(stop, WALK_STEP, saved, "walk.txt")
-    deck.run(setting, deck.write(setting, "walk", body, OPEN_LOOP_FILES))
-    data = deck.waves(setting, "walk", saved, stop)
+def ring_walk(setting, data):
+    """The host start's ring, tap buffers, mux and divider through one select step of every size."""
     zero = measure.crossings(data["time"], data[tap(0)], setting.vdd / 2, +1)
-    pulse, counted, codes, offsets = walk_figures(setting, data, zero, float(np.median(np.diff(zero))))
-    return [("mux_min_pulse_ps", pulse, "ring walk over every step from -3 to +2"),
-            ("mux_count_error", counted, "CKMUX cycles per FB period against 16, over the ring walk"),
+    zero = zero[zero > LAW_WINDOW[0]]
+    pulse, counted, _, offsets = walk_figures(setting, data, zero, float(np.median(np.diff(zero))), LAW_WINDOW[0], RING_WALK)
+    source = f"ring walk over every step from -3 to +2, after the {WALK_HOST} start"
+    return [("mux_min_pulse_ps", pulse, source), ("mux_count_error", counted, "CKMUX cycles per FB period against 16, over the ring walk"),
             ("mux_phase_spread_lsb", phase_spread(offsets), "CKMUX phase less the selected step, over the ring walk")]
 
 
@@ -663,6 +711,7 @@ def walk(setting, code):
 
 CLOCK_PERIOD = 1 / LOCK_HZ
 CLOCK_START = 0.1e-9  # the sources first switch after the run has left its operating point
+LIVE = (1e-9, 0.5e-9)  # an input runs from this long before the load that selects it to this long after the next load
 
 
 def clock_points(step, windows, vdd):
@@ -697,35 +746,42 @@ def divider_path(setting, windows, changes):
     return body
 
 
-def code_probe(setting):
-    """The first FB rising edges of the divider path with the select at 0."""
-    stop = HOLD_RELEASE + 2.25 * NDIV * CLOCK_PERIOD
+def code_probe(setting, abandon=None):
+    """The first FB rising edge of the divider path after HOLD_RELEASE, with the select at 0."""
+    stop = HOLD_RELEASE + 1.25 * NDIV * CLOCK_PERIOD
     body = divider_path(setting, {0: [(0.0, stop)]}, [(0.0, 0)])
     state = solve(setting, "codes", body, [])
     path = deck.write(setting, "code_probe", body + state + deck.control(stop, CODE_STEP, ["v(fb)"], "code_probe.txt"))
-    deck.run(setting, path)
+    deck.run(setting, path, abandon=abandon)
     data = deck.waves(setting, "code_probe", ["v(fb)"], stop)
-    return float(measure.crossings(data["time"], data["v(fb)"], setting.vdd / 2, +1)[0])
+    edges = measure.crossings(data["time"], data["v(fb)"], setting.vdd / 2, +1)
+    edges = edges[edges > HOLD_RELEASE]
+    if not len(edges):
+        raise ValueError(f"the divider path gave no FB edge from {HOLD_RELEASE * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return float(edges[0])
 
 
-def code_walk(setting, start):
-    """WALK on the divider path; each input switches from a period before it is selected to a period after."""
+def code_walk(setting, start, abandon=None):
+    """WALK on the divider path. The mux loads a code when STROBE rises, half an FB period after the edge that
+    moved SEL, and each input runs only around the FB periods that select it."""
+    half = NDIV * CLOCK_PERIOD / 2
     edges, changes = select_edges(WALK, start, NDIV * CLOCK_PERIOD)
-    stop = edges[-1] + 0.5e-9
-    windows = {0: [(0.0, edges[0] + NDIV * CLOCK_PERIOD)]}
+    stop = edges[-1] + WALK_TAIL
+    windows = {0: [(0.0, edges[0] + half + LIVE[1])]}
     for index in range(1, len(WALK)):
-        windows.setdefault(input_of(WALK[index]), []).append((edges[index - 1] - 1e-9, edges[index] + NDIV * CLOCK_PERIOD))
+        windows.setdefault(input_of(WALK[index]), []).append((edges[index - 1] + half - LIVE[0], edges[index] + half + LIVE[1]))
     body = divider_path(setting, windows, changes)
     saved = ["v(ckmux)", "v(fb)"] + [f"v({bit})" for bit in SELECT]
     body += solution(setting, "codes") + deck.control(stop, CODE_STEP, saved, "codes.txt")
-    deck.run(setting, deck.write(setting, "codes", body))
+    deck.run(setting, deck.write(setting, "codes", body), abandon=abandon)
     return deck.waves(setting, "codes", saved, stop)
 
 
-def every_code(setting):
+def every_code(setting, abandon=None):
     """WALK on the mux and divider alone, with RSTB held high, so that every one of the 32 codes is held a period."""
-    data = code_walk(setting, code_probe(setting))
-    pulse, counted, codes, offsets = walk_figures(setting, data, np.arange(0.0, data["time"][-1], CLOCK_PERIOD), CLOCK_PERIOD)
+    data = code_walk(setting, code_probe(setting, abandon), abandon)
+    zero = np.arange(0.0, data["time"][-1], CLOCK_PERIOD)
+    pulse, counted, codes, offsets = walk_figures(setting, data, zero, CLOCK_PERIOD, HOLD_RELEASE, WALK[1:])
     source = "divider path from 4 GHz phase sources over every code and step, RSTB high"
     return [("codes_min_pulse_ps", pulse, source), ("codes_count_error", counted, source),
             ("mux_codes_seen", len(set(codes)), source), ("codes_phase_spread_lsb", phase_spread(offsets), source)]
@@ -739,16 +795,42 @@ TRANSISTOR_RUN = "transistor run: every block on transistors, ten reference cycl
 MODEL_RUN = "model run: behavioural loop fitted at this corner, same step"
 
 
+def side_by_side(jobs, workers=2):
+    """Jobs that each take their batch's abandon event, run two at a time; the first failure ends the others and is raised."""
+    abandon = threading.Event()
+
+    def one(job):
+        try:
+            return job(abandon)
+        except Exception:
+            abandon.set()
+            raise
+
+    with ThreadPoolExecutor(workers) as pool:
+        futures = [pool.submit(one, job) for job in jobs]
+    failures = [future.exception() for future in futures if future.exception() is not None]
+    first = next((error for error in failures if not isinstance(error, deck.Abandoned)), None)
+    if first is not None:
+        raise first
+    return [future.result() for future in futures]
+
+
 def phases(setting):
-    code, _, _ = band_search(setting)
+    code, frequencies, _ = band_search(setting, LAW_STEP)
+    searched = [one for one in BAND_CODES if (setting.folder, f"band_{one}") in SOLVED]
+    fb_period = NDIV / float(np.interp(code, searched, frequencies))
     nodes = operating_point(setting, code)
-    with ThreadPoolExecutor(2) as pool:
-        walking = pool.submit(walk, setting, code)
-        coding = pool.submit(every_code, setting)
-        figures = walking.result() + coding.result()
-    figures = start_runs(setting, code, nodes) + figures
+    decks = start_decks(setting, code, nodes, fb_period)
+
+    # the host start is the longest run, so it goes first beside the code run
+    jobs = [lambda abandon: deck.run(setting, decks[WALK_HOST][0], abandon=abandon), lambda abandon: every_code(setting, abandon)]
+    jobs += [lambda abandon, path=path: deck.run(setting, path, abandon=abandon) for name, (path, _) in decks.items() if name != WALK_HOST]
+    coded = side_by_side(jobs)[1]
+
+    figures, host = start_figures(setting, decks)
     laws = [value for name, value, _ in figures if name.endswith("_law_lsb")]
-    return [("band_code", code, "band search at VMID"), ("phase_law_error_lsb", max(laws), f"worst of {len(laws)} starts after the start switches")] + figures
+    return ([("band_code", code, "band search at VMID"), ("phase_law_error_lsb", max(laws), f"worst of {len(laws)} starts after the start switches")]
+            + figures + ring_walk(setting, host) + coded)
 
 
 def model_step(setting, curve, pump, step):

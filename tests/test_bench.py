@@ -78,19 +78,21 @@ def test_steps_wrap_and_illegal_codes_select_zero():
     assert bench.step_of(1, 19) == -3
 
 
-def test_walk_holds_every_code_and_every_step():
+def test_walk_holds_every_code_once_and_every_step():
     steps = {bench.step_of(old, new) for old, new in zip(bench.WALK, bench.WALK[1:])}
-    assert set(bench.WALK) == set(range(32))
+    assert bench.WALK[0] == 0 and sorted(bench.WALK[1:]) == list(range(32))
     assert steps == {-3, -2, -1, 0, 1, 2}
 
 
-def test_ring_walk_judges_every_step():
-    steps = [bench.step_of(old, new) for old, new in zip(bench.RING_WALK[1:], bench.RING_WALK[2:])]
+def test_ring_walk_takes_every_step_once_from_the_cleared_select():
+    steps = [bench.step_of(old, new) for old, new in zip([0] + bench.RING_WALK, bench.RING_WALK)]
     assert sorted(steps) == [-3, -2, -1, 0, 1, 2]
 
 
-def test_walk_holds_every_code_in_a_judged_period():
-    assert set(bench.WALK[2:]) == set(range(32))
+def test_walk_stop_leaves_room_for_a_late_first_edge():
+    stop = bench.walk_stop(4e-9)
+    assert stop > bench.LAW_WINDOW[0] + (len(bench.RING_WALK) + 1) * 4e-9
+    assert stop < bench.LAW_WINDOW[0] + (len(bench.RING_WALK) + 2) * 4e-9
 
 
 def test_select_edges_lengthen_by_the_step():
@@ -112,6 +114,95 @@ def test_clock_points_switch_on_their_phase_inside_the_window():
 
 def test_clock_points_stay_low_without_a_window():
     assert bench.clock_points(3, [], 0.7) == [(0.0, 0.0)]
+
+
+# SELECT SEQUENCE
+
+def test_sequence_states_hold_zero_then_step_through_the_codes():
+    lines = bench.sequence_states([2, 19]).splitlines()
+    assert lines[:2] == ["0 0s 0s 0s 0s 0s 0s 0 -> 1", "0 0s 0s 0s 0s 0s 0s 1 -> 1"]
+    assert lines[2] == "1 0s 0s 0s 1s 0s 0s 0 -> 2"
+    assert lines[4] == "2 1s 0s 0s 1s 1s 0s 0 -> 3"
+    assert lines[6:] == ["3 1s 0s 0s 1s 1s 1s 0 -> 3", "3 1s 0s 0s 1s 1s 1s 1 -> 3"]
+
+
+def test_select_sequence_drives_every_pin_through_the_logic_resistance(tmp_path):
+    setting = type("Setting", (), {"vdd": 0.7, "folder": tmp_path})()
+    lines = bench.select_sequence(setting, "host", [2, 3], 3.8e-9)
+    assert (tmp_path / "host.states").read_text() == bench.sequence_states([2, 3])
+    for bit in bench.SELECT:
+        assert f"r{bit}_src {bit}_src {bit} {deck.LOGIC_OHMS}" in lines
+    model = next(line for line in lines if "d_state" in line)
+    assert "clk_delay=3e-10" in model and 'state_file="host.states"' in model
+
+
+# WALK FIGURES
+
+def walk_record(codes, narrow=None, missing=None, late=0.0):
+    """CKMUX at 4 GHz on input 0, FB rising every 16 cycles from 1 ns and SEL moving 0.3 ns after each FB edge."""
+    step, period = 1e-12, 250e-12
+    time = np.arange(0.0, 1e-9 + (len(codes) + 1.2) * 16 * period, step)
+    phase = (time % period) / period
+    clock = (phase < 0.5).astype(float)
+    cycle = (time // period).astype(int)
+    if narrow is not None:
+        clock[(cycle == narrow[0]) & (phase >= narrow[1] / period)] = 0.0
+    if missing is not None:
+        clock[cycle == missing] = 0.0
+    fb_edges = 1e-9 + 60e-12 + np.arange(len(codes) + 1) * 16 * period
+    fb = np.zeros_like(time)
+    for edge in fb_edges:
+        fb[(time >= edge) & (time < edge + 8 * period)] = 1.0
+    selected = np.zeros_like(time, dtype=int)
+    for edge, code in zip(fb_edges, codes):
+        selected[time >= edge + 0.3e-9 + late] = code
+    data = {"time": time, "v(ckmux)": 0.7 * clock, "v(fb)": 0.7 * fb}
+    for place, bit in enumerate(bench.SELECT):
+        data[f"v({bit})"] = 0.7 * ((selected >> (4 - place)) & 1)
+    return data, np.arange(0.0, time[-1], period), period
+
+
+def test_walk_figures_read_a_known_walk():
+    setting = type("Setting", (), {"vdd": 0.7})()
+    data, zero, period = walk_record([21, 25, 31], narrow=(28, 70e-12))
+    pulse, counted, held, offsets = bench.walk_figures(setting, data, zero, period, 0.5e-9, [21, 25, 31])
+    assert pulse == pytest.approx(70, abs=1.5)
+    assert counted == 0 and held == [21, 25, 31]
+    assert bench.phase_spread(offsets) == pytest.approx(0.0, abs=0.15)
+
+
+def test_walk_figures_see_a_select_that_leaves_the_clock_on_input_zero():
+    setting = type("Setting", (), {"vdd": 0.7})()
+    data, zero, period = walk_record([21, 2, 2])
+    _, _, _, offsets = bench.walk_figures(setting, data, zero, period, 0.5e-9, [21, 2, 2])
+    assert bench.phase_spread(offsets) == pytest.approx(2.0, abs=0.15)
+
+
+def test_walk_figures_count_a_lost_cycle():
+    setting = type("Setting", (), {"vdd": 0.7})()
+    data, zero, period = walk_record([0, 21, 0], missing=30)
+    _, counted, _, _ = bench.walk_figures(setting, data, zero, period, 0.5e-9, [0, 21, 0])
+    assert counted == 1
+
+
+def test_walk_figures_with_other_codes_or_too_few_periods_fail():
+    setting = type("Setting", (), {"vdd": 0.7})()
+    data, zero, period = walk_record([0, 21, 0])
+    with pytest.raises(ValueError):
+        bench.walk_figures(setting, data, zero, period, 0.5e-9, [21, 0, 0])
+    with pytest.raises(ValueError):
+        bench.walk_figures(setting, data, zero, period, 0.5e-9, [0, 21, 0, 21])
+
+
+def test_tap_edges_need_two_periods_in_the_window():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    data = {bench.tap(step): 0.35 - 0.35 * np.cos(2 * np.pi * (time - step * 250e-12 / 21) / 250e-12) for step in range(bench.STEPS)}
+    data["time"] = time
+    found, period = bench.tap_edges(data, 0.35, 0.5e-9, 1.5e-9)
+    assert period == pytest.approx(250e-12, rel=1e-3)
+    assert measure.phase_law_error_lsb(found, period) == pytest.approx(0.0, abs=0.01)
+    with pytest.raises(ValueError):
+        bench.tap_edges(data, 0.35, 0.5e-9, 0.6e-9)
 
 
 # REFERENCE EDGES
@@ -197,7 +288,7 @@ def test_joined_run_keeps_the_lead_before_the_split_and_shifts_the_rest():
 def fake_band_runs(monkeypatch, hertz_per_code, base):
     ran = []
 
-    def free_runs(setting, bodies, saved, chain):
+    def free_runs(setting, bodies, saved, chain, step=None):
         ran.extend(name for name, _ in chain)
         return {name: (base + hertz_per_code * int(name[5:]), {"v(vmid)": np.array([0.35])}) for name, _ in chain}
 
