@@ -701,10 +701,12 @@ def ring_walk(setting, data):
     """The host start's ring, tap buffers, mux and divider through one select step of every size."""
     zero = measure.crossings(data["time"], data[tap(0)], setting.vdd / 2, +1)
     zero = zero[zero > LAW_WINDOW[0]]
-    pulse, counted, _, offsets = walk_figures(setting, data, zero, float(np.median(np.diff(zero))), LAW_WINDOW[0], RING_WALK)
+    period = float(np.median(np.diff(zero)))
+    pulse, counted, _, offsets = walk_figures(setting, data, zero, period, LAW_WINDOW[0], RING_WALK)
     source = f"ring walk over every step from -3 to +2, after the {WALK_HOST} start"
     return [("mux_min_pulse_ps", pulse, source), ("mux_count_error", counted, "CKMUX cycles per FB period against 16, over the ring walk"),
-            ("mux_phase_spread_lsb", phase_spread(offsets), "CKMUX phase less the selected step, over the ring walk")]
+            ("mux_phase_spread_lsb", phase_spread(offsets), "CKMUX phase less the selected step, over the ring walk"),
+            ("walk_ring_ghz", 1e-9 / period, "tap 0 over the ring walk, at the band search's code")]
 
 
 # EVERY SELECT CODE ON THE MUX AND DIVIDER

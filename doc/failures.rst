@@ -150,6 +150,12 @@ Tuning curve read before vtoi settled
    missed 4 GHz. Fix: one run for each VCTRL point and band code, side by side, each from its own operating
    point, counted from 1.5 ns after HOLD falls. The same holds for the band search.
 
+Free-run period of a planted start
+   With the free-run period read only between 0.45 and 0.95 ns, the mode-8 start at tt gave a single rising
+   edge of tap 0 there (mode 8 runs with a period near 275 ps), and the phases bench stopped before its
+   figures. Fix: the period of the free run is read from 0.45 ns to the end of the law window, as it was
+   before the law window was shortened.
+
 Simulation time
 ---------------
 
@@ -162,6 +168,19 @@ The settling run takes about 17 minutes of one core at tt, and holding the behav
 measurable difference (16.7 and 17.3 minutes in two runs on a shared machine): its 5 ps step limit sets the
 time. A 10 or 20 ps limit stops at the first REF edge with a time step too small in refbuf, although refbuf
 alone runs at 20 ps.
+
+The phases bench carries its ring walk in the seed1 start. Once that start's phase law has been read, an
+XSPICE state machine clocked by FB steps SEL through 2, 3, 3, 2, 0 and 18 and stops the run on the FB edge
+after the last code, so the walk needs neither a probe run nor a start of its own. The mux-and-divider run
+shows the 32 codes in 32 FB periods, and each phase source runs only from 1 ns before the load that selects
+it to 0.5 ns after the next load. The ring runs and the bench's band search use a 3 ps limit. Seed 1 at tt
+read 0.0027 LSB at 2 ps and 0.0065 LSB at 3 ps, and the band frequencies at tt moved less than 0.03 %. On a
+machine shared with other runs (load near 6 on 8 cores) the bench took 25.9, 31.6 and 25.7 CPU minutes at tt,
+ss and ff, against its line of 15. The code run (10.3, 12.8 and 11.0 minutes) and the walk's host start (8.1,
+9.7 and 6.4) set that figure. The code run alone costs about 10 minutes of one core at its 3 ps limit. At 4
+ps it took 39,783 points against 51,176 at tt but no less CPU (12.1 against 10.3 minutes on the same shared
+machine, narrowest pulse 94.06 against 94.34 ps), and at 5 ps the mux stops with a time step too small, so
+the code run keeps 3 ps.
 
 Logic
 -----
@@ -507,6 +526,13 @@ Settling run at ff
    With points every 10 ps around both REF edges, the settling run at ff stopped at 3.03 ns, inside the first
    falling REF edge, with a time step too small at refbuf's first stage. Fix: 5 ps around falling edges in
    the settling run (the first 120 ns at ff then ran through), 10 ps around rising edges as before.
+
+Phases bench off 4 GHz at the new ff
+   At ff, 0.735 V and 125 C with R and C at 0.8, the phases bench's band search read 5.17, 6.91, 8.27 and
+   9.39 GHz at codes 0, 16, 32 and 48 at VMID, so the starts and the ring walk ran on band 0 at 5.17 GHz.
+   The phase law (0.0116 LSB) and the narrowest CKMUX pulse (76.4 ps) were met there, but not near 4 GHz.
+   Cause: the band current at 125 C, as in the note on ff and 125 C above. Not fixed. The bench now prints
+   the ring frequency of its walk as walk_ring_ghz.
 
 Planted faults
 --------------

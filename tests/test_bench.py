@@ -194,6 +194,15 @@ def test_walk_figures_with_other_codes_or_too_few_periods_fail():
         bench.walk_figures(setting, data, zero, period, 0.5e-9, [0, 21, 0, 21])
 
 
+def test_ring_walk_reads_the_walk_after_the_law_window():
+    setting = type("Setting", (), {"vdd": 0.7})()
+    data, _, _ = walk_record([0] + bench.RING_WALK + [18], narrow=(40, 80e-12))
+    data[bench.tap(0)] = data["v(ckmux)"]
+    figures = {name: value for name, value, _ in bench.ring_walk(setting, data)}
+    assert figures["walk_ring_ghz"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["mux_min_pulse_ps"] == pytest.approx(80, abs=1.5) and figures["mux_count_error"] == 0
+
+
 def test_tap_edges_need_two_periods_in_the_window():
     time = np.arange(0.0, 2e-9, 1e-12)
     data = {bench.tap(step): 0.35 - 0.35 * np.cos(2 * np.pi * (time - step * 250e-12 / 21) / 250e-12) for step in range(bench.STEPS)}
