@@ -568,7 +568,8 @@ def start_decks(setting, code, nodes, fb_period):
         body = phases_core(setting, code, walked=hosted) + logic_input("hold", setting.vdd, 0, [(HOLD_ON, 1), (HOLD_OFF, 0)])
         body += logic_input("rstb", setting.vdd, 0, [(HOLD_RELEASE / 2, 1)]) + deck.initial(state)
         if hosted:
-            # the first SEL change lands inside the law window and the first load after it; SEL reaches no tap
+            # The first SEL change can fall inside the law window, which it leaves alone because SEL reaches no
+            # tap. The first load comes after the window.
             body += select_sequence(setting, f"start_{name}", RING_WALK, LAW_WINDOW[0])
         stop = walk_stop(fb_period) if hosted else LAW_WINDOW[1]
         control = deck.control(stop, LAW_STEP, start_saved(hosted), f"start_{name}.txt")
