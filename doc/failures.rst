@@ -328,6 +328,13 @@ Whole loop at ff without operating point
    10 GOhm shunt and with the pfd given its rest state as ``.nodeset`` it failed the same way. Not fixed.
    The dynamic nodes of div16 and phase_mux, which still have no keepers, are the first suspects.
 
+Ring deck without an operating point at ss
+   With the NMOS-loaded ring the blocks bench at ss (-40 C, 0.665 V) stopped in the operating point of its
+   first ring deck: gmin and source stepping failed, then the transient op, with the trouble at the bias
+   node ``xbias.ngate_mid``. ngspice also warned of a singular matrix at internal nodes of the ring's NMOS
+   loads (``ncl#t``, ``ncl#di``), as it does at tt, where the same deck converges. The cause was not found,
+   so it is not known whether the loads or the bias at -40 C stop it. Not fixed.
+
 Bias
 ----
 
