@@ -362,6 +362,12 @@ One temperature slope for every process
    at ff less. At code 17 the band moves 0.7 % over -40 to 125 C at tt, 3.7 % at ff and 2.9 % from 25 to
    125 C at ss (scratch runs with the device-loaded ring). Not fixed.
 
+Power-down release at ss
+   ``benches/bias_tb.sp`` at ss stopped at 8.011 us, halfway down the PD edge, with a time step too small at
+   node pd just as both kicks turned on. A short deck that releases PD at 1 us stopped the same way at 1.011
+   us. Fix: NCK2 at 84 nm, four times the length, with which that deck runs through and both cores carry
+   current within 50 ns of the edge.
+
 Frequency path at 2 mW
 ----------------------
 

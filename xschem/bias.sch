@@ -79,12 +79,12 @@ C {lab_pin.sym} 1520 250 0 1 {name=l42 lab=VSS}
 C {lab_pin.sym} 1480 220 0 0 {name=l43 lab=ctat_sense}
 C {lab_pin.sym} 1520 220 0 1 {name=l44 lab=VSS}
 T {overpowers the pull-up once ctat_sense is up} 1560 160 0 0 0.2 0.2 {}
-C {nfet.sym} 0 440 0 0 {name=NCK2 model=nmos_slvt nfin=1 l=21n}
+C {nfet.sym} 0 440 0 0 {name=NCK2 model=nmos_slvt nfin=1 l=84n}
 C {lab_pin.sym} 20 410 0 1 {name=l45 lab=ctat_gate}
 C {lab_pin.sym} 20 470 0 1 {name=l46 lab=ctat_kick}
 C {lab_pin.sym} -20 440 0 0 {name=l47 lab=ctat_start}
 C {lab_pin.sym} 20 440 0 1 {name=l48 lab=VSS}
-T {start kick} 60 380 0 0 0.2 0.2 {}
+T {start kick at four times the length, since a minimum-length kick stopped the power-down release at ss on a time step too small} 60 380 0 0 0.2 0.2 {}
 C {nfet.sym} 300 440 0 0 {name=NCK3 model=nmos_slvt nfin=1 l=21n}
 C {lab_pin.sym} 320 410 0 1 {name=l49 lab=ctat_kick}
 C {lab_pin.sym} 320 470 0 1 {name=l50 lab=VSS}
