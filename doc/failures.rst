@@ -264,7 +264,8 @@ Model loop at ss
    ``run`` after about 18 CPU minutes, with a d_cosim warning at the same time that ``alogic`` scheduled an
    output with an impossible delay (-30 ps). At tt the same deck ran its 15,278 reference cycles in about 3
    minutes. The bench counts it as a failed run and still prints its schematic rows, but it took 25.7 CPU
-   minutes at ss against its line of 20. Cause not found. Not fixed.
+   minutes at ss against its line of 20. At ff devices and -40 C (the crossings record) the same run had not
+   finished after 21 CPU minutes and was stopped by hand, so both cold runs hang. Cause not found. Not fixed.
 
 Operating points
 ----------------
@@ -541,3 +542,24 @@ Pump fit at ss
    clone CI run). A copy of the deck stopped again at 20 ps (2.65 ns) and finished at 10 ps. The cause in
    refbuf was not found. Not fixed in the bench, because the whole loop bench at ss would then add about
    45 CPU minutes to CI.
+
+Crossings
+---------
+
+Tap buffer floor run at 5 ps
+   The floor run of the crossings bench (one tapbuf and its outbuf, VRING stepped down under a ring-swing sine)
+   stopped with a time step too small at VRING in the middle of a level at tt with R and C at 0.8 and at 1.2
+   and at ff and -40 C. 100 fF on VRING did not help. Fix: a 2 ps step limit, at about 10 s of CPU a run.
+
+Band 0 above 3.6 GHz with the passives low
+   The crossings bench put band 0 at the bottom of the control window at 4.78 GHz at ff, 125 C and 0.665 V
+   and at 4.03 GHz at tt with R and C at 0.8, against 3.6 GHz. Cause: the band current follows the beta
+   multiplier, about 1/R squared and rising with temperature, and the ring is loaded by ideal capacitors, so
+   the spreads multiply. Not fixed; the frequency path is being re-designed for it.
+
+CAL step near the ends of the trim range
+   The counted CAL step was 217.8, 215.9 and 208.7 counts at ff, 125 C and 0.665 V, at tt with R and C at 0.8,
+   and at ss and -40 C with R and C at 0.8 (crossings bench), against the trim's upper end of 223.7 (K / 9.5),
+   so the margins are 2.6, 3.5 and 6.7 % against 10 %. At the ss corner itself the step is 77.7 counts,
+   below the lower end of 83.3 (blocks bench at ss). Cause: the step follows the band current and the ring's
+   gain, which spread as the bands do. Not fixed.

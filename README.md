@@ -42,6 +42,11 @@ ss (0.665 V, 125 C, passives +20 %) and ff (0.735 V, -40 C, passives -20 %).
 | lock time from reset, tt, ss, ff | 8.59, 8.85, 8.59 us | stretch, at most 10 | blocks bench, CI run | model with the RTL |
 | spread jitter (deterministic, the model has no noise), tt, ss, ff | 0.21, 0.20, 0.23 ps | stretch, at most 15 | blocks bench, CI run | model with the RTL |
 | vtoi headroom for 4.4 GHz, tt, ss, ff | 204, 48, 302 mV | | blocks bench, CI run | schematic |
+| worst over seven crossings: lowest and highest band frequency (ff at 125 C and 0.665 V; ss at 125 C) | 4.78, 5.49 GHz | at most 3.6, at least 4.4 | crossings bench at commit dd83c29, outside CI | schematic |
+| worst over the crossings: overlap and spread headroom with 1 % drift (both ss at 125 C) | 78.9 %, 16.4 MHz | at least 0 | same run | schematic |
+| worst over the crossings: trim margin (ff at 125 C and 0.665 V) | 2.6 % | at least 10 | same run | schematic |
+| worst over the crossings: VRING margin to vtoi's compliance at 4.4 GHz (ss at 125 C) and to the tap buffers' floor at 3.6 GHz (ff at 125 C and 0.665 V) | 47.9, 40.8 mV | at least 0 | same run | schematic |
+| band drift with BAND frozen and VCTRL at VMID: tt band 12 to -40 C and to 125 C; ss band 42 to 125 C; ff devices at -40 C, band 3, to 125 C | -13.8, +17.3; +23.0; +39.9 % | | drift runs of the blocks bench alone at tt and ss; crossings record | schematic |
 | band search and tuning, tt, ff: code, VCTRL for 4 GHz, Kvco | 12, 0.319 V, 839 MHz/V; 4, 0.322 V, 1454 MHz/V | | loop bench, CI run | schematic |
 | pump fit, tt, ff: up and down current, reset overlap | 48.0, 49.0 uA, 37.3 ps; 47.5, 49.2 uA, 30.3 ps | | loop bench, CI run | schematic |
 | settling run, tt, ff: FB - REF at the start, peak-to-peak over the last 20 of 375 cycles | 54.7, 54.9 ps; 0.0006, 0.00001 ps | at least 50, at most 5 | loop bench settling run, CI run | transistor detector, pump, filter, bias; fitted behavioural oscillator |
