@@ -563,3 +563,10 @@ CAL step near the ends of the trim range
    so the margins are 2.6, 3.5 and 6.7 % against 10 %. At the ss corner itself the step is 77.7 counts,
    below the lower end of 83.3 (blocks bench at ss). Cause: the step follows the band current and the ring's
    gain, which spread as the bands do. Not fixed.
+
+Band drift with BAND frozen
+   With the calibrated band frozen and VCTRL preset to VMID, band 12 at tt ran 13.8 % slower at -40 C and
+   17.3 % faster at 125 C, band 42 at ss ran 23.0 % faster at 125 C (drift runs of the blocks bench run alone),
+   and band 3 at ff devices and -40 C ran 39.9 % faster at 125 C, which took spread_headroom to -1290 MHz
+   (crossings record). Cause: the DAC unit follows the beta multiplier's current, which rises with
+   temperature. Not fixed; the frequency path is being re-designed for it.
