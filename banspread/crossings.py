@@ -26,7 +26,7 @@ CROSSINGS = {
 }
 PASSIVES = ("rscale", "cscale")
 
-HIGH_CODES = [63, 31, 8]  # ring run at the top of the window, after the probe at code 0 and the bottom
+HIGH_CODES = [63, 31, 8]  # at the top of the window; the probe gives code 0 at the bottom
 # Read over its last 0.2 ns, each code of a 0.8 ns hold came within 0.27 uA of its level at the end of the blocks
 # bench's 1.5 ns hold, at tt and at ss, where the code step is 78 and 53 uA.
 CODE_HOLD = 0.8e-9

@@ -569,4 +569,5 @@ Band drift with BAND frozen
    17.3 % faster at 125 C, band 42 at ss ran 23.0 % faster at 125 C (drift runs of the blocks bench run alone),
    and band 3 at ff devices and -40 C ran 39.9 % faster at 125 C, which took spread_headroom to -1290 MHz
    (crossings record). Cause: the DAC unit follows the beta multiplier's current, which rises with
-   temperature. Not fixed; the frequency path is being re-designed for it.
+   temperature, and at equal current the ring itself runs faster hot. Not fixed; the frequency path is being
+   re-designed for it.
