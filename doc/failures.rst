@@ -343,7 +343,8 @@ Model loop at ss
    ``run`` after about 18 CPU minutes, with a d_cosim warning at the same time that ``alogic`` scheduled an
    output with an impossible delay (-30 ps). At tt the same deck ran its 15,278 reference cycles in about 3
    minutes. The bench counts it as a failed run and still prints its schematic rows, but it took 25.7 CPU
-   minutes at ss against its line of 20. Cause not found. Not fixed.
+   minutes at ss against its line of 20. At ff devices and -40 C (the crossings record) the same run had not
+   finished after 21 CPU minutes and was stopped by hand, so both cold runs hang. Cause not found. Not fixed.
 
 Operating points
 ----------------
@@ -391,6 +392,13 @@ Whole loop at ff without operating point
    operating point stops with a time step too small. Without KLU, without the bias core held, with a
    10 GOhm shunt and with the pfd given its rest state as ``.nodeset`` it failed the same way. Not fixed.
    The dynamic nodes of div16 and phase_mux, which still have no keepers, are the first suspects.
+
+Ring deck without an operating point at ss
+   With the NMOS-loaded ring the blocks bench at ss (-40 C, 0.665 V) stopped in the operating point of its
+   first ring deck: gmin and source stepping failed, then the transient op, with the trouble at the bias
+   node ``xbias.ngate_mid``. ngspice also warned of a singular matrix at internal nodes of the ring's NMOS
+   loads (``ncl#t``, ``ncl#di``), as it does at tt, where the same deck converges. The cause was not found,
+   so it is not known whether the loads or the bias at -40 C stop it. Not fixed.
 
 Bias
 ----
@@ -456,6 +464,12 @@ One temperature slope for every process
    The sum rises by the same 19 % at tt, ss and ff, while the device-loaded ring at ss wants more rise and
    at ff less. At code 17 the band moves 0.7 % over -40 to 125 C at tt, 3.7 % at ff and 2.9 % from 25 to
    125 C at ss (scratch runs with the device-loaded ring). Not fixed.
+
+Power-down release at ss
+   ``benches/bias_tb.sp`` at ss stopped at 8.011 us, halfway down the PD edge, with a time step too small at
+   node pd just as both kicks turned on. A short deck that releases PD at 1 us stopped the same way at 1.011
+   us. Fix: NCK2 at 84 nm, four times the length, with which that deck runs through and both cores carry
+   current within 50 ns of the edge.
 
 Frequency path at 2 mW
 ----------------------
@@ -659,3 +673,32 @@ Pump fit at ss
    gmin 1e-10, itl4 100, vntol 1e-5 or trtol 1 (tt), and its first stage alone stops only when N1N is 42 nm
    long (tt). Held at either level it runs at 50 ps. 0.5, 1 or 2 fF on SQ1 let some corners through and
    stopped others, so no capacitor was added. The guide points stay the bench's answer.
+
+Crossings
+---------
+
+Tap buffer floor run at 5 ps
+   The floor run of the crossings bench (one tapbuf and its outbuf, VRING stepped down under a ring-swing sine)
+   stopped with a time step too small at VRING in the middle of a level at tt with R and C at 0.8 and at 1.2
+   and at ff and -40 C. 100 fF on VRING did not help. Fix: a 2 ps step limit, at about 10 s of CPU a run.
+
+Band 0 above 3.6 GHz with the passives low
+   The crossings bench put band 0 at the bottom of the control window at 4.78 GHz at ff, 125 C and 0.665 V
+   and at 4.03 GHz at tt with R and C at 0.8, against 3.6 GHz. Cause: the band current follows the beta
+   multiplier, about 1/R squared and rising with temperature, and the ring is loaded by ideal capacitors, so
+   the spreads multiply. Not fixed; the frequency path is being re-designed for it.
+
+CAL step near the ends of the trim range
+   The counted CAL step was 217.8, 215.9 and 208.7 counts at ff, 125 C and 0.665 V, at tt with R and C at 0.8,
+   and at ss and -40 C with R and C at 0.8 (crossings bench), against the trim's upper end of 223.7 (K / 9.5),
+   so the margins are 2.6, 3.5 and 6.7 % against 10 %. At the ss corner itself the step is 77.7 counts,
+   below the lower end of 83.3 (blocks bench at ss). Cause: the step follows the band current and the ring's
+   gain, which spread as the bands do. Not fixed.
+
+Band drift with BAND frozen
+   With the calibrated band frozen and VCTRL preset to VMID, band 12 at tt ran 13.8 % slower at -40 C and
+   17.3 % faster at 125 C, band 42 at ss ran 23.0 % faster at 125 C (drift runs of the blocks bench run alone),
+   and band 3 at ff devices and -40 C ran 39.9 % faster at 125 C, which took spread_headroom to -1290 MHz
+   (crossings record). Cause: the DAC unit follows the beta multiplier's current, which rises with
+   temperature, and at equal current the ring itself runs faster hot. Not fixed; the frequency path is being
+   re-designed for it.
