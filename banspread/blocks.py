@@ -857,7 +857,7 @@ def measure_blocks(setting, step=MODEL_STEP):
     fit_error = max(abs(predicted - direct) for _, _, predicted, direct in checks)
 
     code = chosen_band(bands)
-    step = band_step(bands, code)
+    band_hz = band_step(bands, code)
     preset = bands.frequency(code, vmid)
 
     # CAL step and the fit around the nearest band
@@ -911,7 +911,7 @@ def measure_blocks(setting, step=MODEL_STEP):
     pumps |= pump_tables(setting, [trim])
     low, high = control_window(*pumps[trim])
     edges = band_figures(bands, low, high)
-    headroom = spread_headroom(preset, bands.frequency(code, low), bands.frequency(code, high), step, charged_drift(drift))
+    headroom = spread_headroom(preset, bands.frequency(code, low), bands.frequency(code, high), band_hz, charged_drift(drift))
     vlock, locked = operating_vctrl(bands, rtl_band, low, high)
     if locked:
         vlock = system.lock_voltage(system.merged(values), rtl_band)
@@ -958,7 +958,7 @@ def measure_blocks(setting, step=MODEL_STEP):
     figures += [("band_fit_error_mhz", fit_error / 1e6, "structure against its transient runs, worst of four"),
                 ("window_low_v", low, pump), ("window_high_v", high, pump), ("vmid_v", vmid, dc),
                 ("band_code", code, "band nearest 3.99 GHz at VMID, " + structure), ("preset_ghz", preset / 1e9, structure),
-                ("band_step_mhz", step / 1e6, structure), ("kvi_ua_per_v", kvi * 1e6, dc + ", ring current per volt at VMID"),
+                ("band_step_mhz", band_hz / 1e6, structure), ("kvi_ua_per_v", kvi * 1e6, dc + ", ring current per volt at VMID"),
                 ("dac_unit_ua", bands.unit_current() * 1e6, dc + ", ring current per code"),
                 ("cal_step_counts", counts, f"CAL step over {TRIM_CYCLES} reference cycles, unrounded, band {code}, " + structure),
                 ("trim_margin_pct", trim_margin_pct(counts, trim_k), f"CAL step inside the trim's range for K = {trim_k}, in % of the nearer end"),

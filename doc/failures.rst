@@ -259,13 +259,12 @@ One edge in a count window
    of its periods (1.81 ns at ss) after the same settling time. The blocks bench at ss now measures every ring
    point, and the crossings bench does the same.
 
-Model loop at ss
-   In the blocks bench at ss the model loop with the RTL stopped at 40 ps with a time step too small at node
-   ``run`` after about 18 CPU minutes, with a d_cosim warning at the same time that ``alogic`` scheduled an
-   output with an impossible delay (-30 ps). At tt the same deck ran its 15,278 reference cycles in about 3
-   minutes. The bench counts it as a failed run and still prints its schematic rows, but it took 25.7 CPU
-   minutes at ss against its line of 20. At ff devices and -40 C (the crossings record) the same run had not
-   finished after 21 CPU minutes and was stopped by hand, so both cold runs hang. Cause not found. Not fixed.
+Model loop with a step limit of 41 million seconds
+   After the band step got a name of its own in the blocks bench, the model loop with the RTL stopped at 40 ps
+   with a time step too small at node ``run`` after about 18 CPU minutes at ss, and ran over 14 CPU minutes
+   without finishing at ff and at ff devices with -40 C, against about 3 minutes at tt before the change. Cause:
+   the band step took the name of the model run's step limit, so the run was given the band step in Hz (41.3
+   MHz at ss) as its longest step in seconds. Fix: the band step is ``band_hz``.
 
 Operating points
 ----------------
@@ -553,7 +552,8 @@ Tap buffer floor run at 5 ps
 
 Band 0 above 3.6 GHz with the passives low
    The crossings bench put band 0 at the bottom of the control window at 4.78 GHz at ff, 125 C and 0.665 V
-   and at 4.03 GHz at tt with R and C at 0.8, against 3.6 GHz. Cause: the band current follows the beta
+   and at 4.03 GHz at tt with R and C at 0.8, against 3.6 GHz. At the ff corner itself it starts at 4.89 GHz,
+   read from the ring, DAC and vtoi runs of a blocks bench at ff that was stopped in its model loop. Cause: the band current follows the beta
    multiplier, about 1/R squared and rising with temperature, and the ring is loaded by ideal capacitors, so
    the spreads multiply. Not fixed; the frequency path is being re-designed for it.
 
@@ -567,7 +567,7 @@ CAL step near the ends of the trim range
 Band drift with BAND frozen
    With the calibrated band frozen and VCTRL preset to VMID, band 12 at tt ran 13.8 % slower at -40 C and
    17.3 % faster at 125 C, band 42 at ss ran 23.0 % faster at 125 C (drift runs of the blocks bench run alone),
-   and band 3 at ff devices and -40 C ran 39.9 % faster at 125 C, which took spread_headroom to -1290 MHz
-   (crossings record). Cause: the DAC unit follows the beta multiplier's current, which rises with
+   band 0 at ff ran 29.6 % slower at -40 C (the same runs), and band 3 at ff devices and -40 C ran 39.9 %
+   faster at 125 C, which took spread_headroom to -1290 MHz (blocks bench at that crossing). Cause: the DAC unit follows the beta multiplier's current, which rises with
    temperature, and at equal current the ring itself runs faster hot. Not fixed; the frequency path is being
    re-designed for it.

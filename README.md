@@ -46,7 +46,7 @@ ss (0.665 V, 125 C, passives +20 %) and ff (0.735 V, -40 C, passives -20 %).
 | worst over the crossings: overlap and spread headroom with 1 % drift (both ss at 125 C) | 78.9 %, 16.4 MHz | at least 0 | same run | schematic |
 | worst over the crossings: trim margin (ff at 125 C and 0.665 V) | 2.6 % | at least 10 | same run | schematic |
 | worst over the crossings: VRING margin to vtoi's compliance at 4.4 GHz (ss at 125 C) and to the tap buffers' floor at 3.6 GHz (ff at 125 C and 0.665 V) | 47.9, 40.8 mV | at least 0 | same run | schematic |
-| band drift with BAND frozen and VCTRL at VMID: tt band 12 to -40 C and to 125 C; ss band 42 to 125 C; ff devices at -40 C, band 3, to 125 C | -13.8, +17.3; +23.0; +39.9 % | | drift runs of the blocks bench alone at tt and ss; crossings record | schematic |
+| band drift with BAND frozen and VCTRL at VMID: tt band 12 to -40 C and to 125 C; ss band 42 to 125 C; ff band 0 to -40 C; ff devices at -40 C, band 3, to 125 C | -13.8, +17.3; +23.0; -29.6; +39.9 % | | drift runs of the blocks bench alone at tt, ss and ff; blocks bench at that crossing | schematic |
 | band search and tuning, tt, ff: code, VCTRL for 4 GHz, Kvco | 12, 0.319 V, 839 MHz/V; 4, 0.322 V, 1454 MHz/V | | loop bench, CI run | schematic |
 | pump fit, tt, ff: up and down current, reset overlap | 48.0, 49.0 uA, 37.3 ps; 47.5, 49.2 uA, 30.3 ps | | loop bench, CI run | schematic |
 | settling run, tt, ff: FB - REF at the start, peak-to-peak over the last 20 of 375 cycles | 54.7, 54.9 ps; 0.0006, 0.00001 ps | at least 50, at most 5 | loop bench settling run, CI run | transistor detector, pump, filter, bias; fitted behavioural oscillator |
