@@ -473,6 +473,14 @@ class Bands:
     def frequency(self, code, vctrl, cal=0):
         return float(np.polynomial.polynomial.polyval(self.ring_at(code, vctrl, cal), self.fit))
 
+    def current_for(self, hertz):
+        """Ring current at which the fitted f(I) gives hertz; a frequency beyond the ring runs fails."""
+        grid = np.linspace(self.ring_current[0], self.ring_current[-1], 401)
+        values = np.polynomial.polynomial.polyval(grid, self.fit)
+        if np.any(np.diff(values) <= 0) or not values[0] <= hertz <= values[-1]:
+            raise BenchError(f"the ring runs span {values[0] / 1e9:.3f} to {values[-1] / 1e9:.3f} GHz, not {hertz / 1e9:.3f} GHz")
+        return float(np.interp(hertz, values, grid))
+
     def slope(self, code, vctrl, delta=5e-3):
         return (self.frequency(code, vctrl + delta) - self.frequency(code, vctrl - delta)) / (2 * delta)
 
@@ -960,6 +968,7 @@ def measure_blocks(setting, step=MODEL_STEP):
                 ("band_code", code, "band nearest 3.99 GHz at VMID, " + structure), ("preset_ghz", preset / 1e9, structure),
                 ("band_step_mhz", band_hz / 1e6, structure), ("kvi_ua_per_v", kvi * 1e6, dc + ", ring current per volt at VMID"),
                 ("dac_unit_ua", bands.unit_current() * 1e6, dc + ", ring current per code"),
+                ("ring_current_at_4ghz_ma", bands.current_for(LOCK_HZ) * 1e3, f"schematic, ring f(I) from the transient runs of the blocks bench at {corner}"),
                 ("cal_step_counts", counts, f"CAL step over {TRIM_CYCLES} reference cycles, unrounded, band {code}, " + structure),
                 ("trim_margin_pct", trim_margin_pct(counts, trim_k), f"CAL step inside the trim's range for K = {trim_k}, in % of the nearer end"),
                 ("icp_up_ua", iup * 1e6, pump), ("icp_down_ua", idn * 1e6, pump),

@@ -226,3 +226,108 @@ clean-clone CI run of it.
        run, and the band search counts the inner codes first.
      - The CI run recorded in the README, with each bench's minutes from its report: 36 minutes of wall
        time and 220 CPU minutes in all.
+
+Findings of the review of the logic and model
+---------------------------------------------
+
+These come from a reading of the design with its logic, model and blocks bench, a clean-clone CI run and
+the blocks bench run outside CI at six crossings of the corner ranges. Findings 26 to 30 come from a
+reading of the revised band plan and finding 31 from the corners themselves. The frequency path at every
+crossing (19 to 21, 25, 26, 30, 31) and the simulation time (24, 29) are covered here; findings 22, 23, 27
+and 28 wait for the supply bench, the ring-noise transient, the Kvi seeds and the dnl bench, and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The bands missed 4 GHz wherever the passives ran low against the devices, because the DAC unit
+       followed the beta multiplier (about 1/R squared) and the ring its ideal 56 fF node capacitors.
+     - high
+     - The ring nodes are loaded by NMOS gates (704 fins, 84 nm) in place of the ideal capacitors, so the
+       ring no longer follows cscale. IBDAC, IBVI and IBCP come from the sum of a Vgs/R core and a beta
+       multiplier, so the DAC unit goes about as R to the -1.07. The DAC floor is 16 units.
+     - ``crossings`` bench (rows crossing_band_low, crossing_band_high, crossing_band_overlap,
+       crossing_spread_headroom) at seven crossings; ``blocks`` bench rows at tt, ss and ff.
+   * - 20
+     - A band chosen at one temperature ran some 30 % off at the other, against an assumed 1 % of drift.
+     - high
+     - The device-loaded ring runs 3 to 12 % faster cold at equal current, and the reference sum rises
+       about 19 % from -40 to 125 C against it. The blocks bench freezes the calibrated band, runs the DAC
+       and ring at the other end of the range and charges the measured drift to spread_headroom.
+     - ``blocks`` bench (band_drift_pct, spread_headroom_mhz) at tt, ss and ff.
+   * - 21
+     - The counted CAL step ran outside the gain trim's range at the crossings.
+     - high
+     - The step now follows a DAC unit near 1/R and a ring whose gain spreads less. The trim margin is
+       printed at every corner and crossing.
+     - ``blocks`` bench (trim_margin_pct); ``crossings`` bench (crossing_trim_margin). Not met at every
+       crossing: see ``signoff/pending``.
+   * - 22
+     - The supply row timed the divider path, not the output.
+     - medium
+     - The row moves to a supply bench of its own with the output path to CLKOUT.
+     - Pending: the ``supply`` bench.
+   * - 23
+     - The ring's noise line is checked by nothing, and the noise loop is not the reported loop.
+     - medium
+     - A seeded transient-noise run of the ring and one Kvco for both loops.
+     - Pending.
+   * - 24
+     - CI ran over its time (56.5 minutes, 347 CPU minutes).
+     - high
+     - Each bench prints its CPU minutes beside a budget line a corner. The band search walks from code
+       16 to the two runs around the target, the tuning fit takes three points, the settling run 150
+       cycles, the ring walk runs inside the first seeded start with SEL stepped from FB, and the 32 codes
+       come in 32 FB periods with each phase source live only around its load.
+     - The CI run recorded in the README, with each bench's minutes beside its budget line.
+   * - 25
+     - Benches stopped at legal points for reasons of their own (one edge in a 0.8 ns count window, no
+       operating point, a time step too small in refbuf).
+     - medium
+     - The ring runs' count windows are sized from a first count of the slowest band. At the locked ss
+       of now the loop bench's pump fit runs through at its 50 ps step.
+     - ``crossings`` bench at every crossing; the ``loop`` bench at ss in the CI run.
+   * - 26
+     - Dropping the ideal node capacitors would drop the ring's charge.
+     - high
+     - The NMOS gate loads keep about 38 fC a node (3.2 mA at 4 GHz at tt, VRING 0.389 V) with 96-fin
+       inverters, and vtoi's output mirror is five times its input.
+     - ``blocks`` bench (random_jitter_ps, ring current at 4 GHz) at tt, ss and ff.
+   * - 27
+     - The supply row is read at one VCTRL.
+     - medium
+     - Kvdd and the output path at both ends of the admitted VCTRL range.
+     - Pending: the ``supply`` bench.
+   * - 28
+     - The dnl bench as first drafted costs two to three times its share.
+     - medium
+     - The select moves once a ring cycle on a strobe from CKMUX.
+     - Pending: the ``dnl`` bench.
+   * - 29
+     - 240 CPU minutes cannot hold the whole specification.
+     - high
+     - A budget line for each bench (deck.BUDGET_MINUTES), printed beside its CPU minutes, adding up to
+       about 360 CPU minutes with every bench and fault in. The specification's 30-minute aim is written
+       down as not met in the README.
+     - README budget table from the clean-clone run.
+   * - 30
+     - A band flat in temperature needs more VRING cold than vtoi gives at ss.
+     - high
+     - With the device-loaded ring, 4.4 GHz at ss, -40 C and 0.665 V needs 3.4 mA at VRING 0.426 V,
+       inside vtoi's compliance near 0.55 V, and 3.6 GHz at ff, 125 C needs VRING 0.328 V, above the tap
+       buffers' floor near 0.22 V.
+     - ``crossings`` bench (crossing_vtoi_margin, crossing_buffer_margin); ``blocks`` bench
+       (vtoi_headroom_mv) at ss.
+   * - 31
+     - The slow corner was hot and the fast corner cold.
+     - high
+     - The locked corners put ss at -40 C and ff at 125 C. The former ss and ff are crossings of the
+       crossings bench (ss_hot, ff_cold).
+     - Every bench at the new ss and ff in the CI run.

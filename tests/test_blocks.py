@@ -500,3 +500,11 @@ def test_measured_drift_enters_the_headroom():
     assumed = blocks.spread_headroom(4e9, 3e9, 4e9 + need_above + 0.01 * 4e9 + 5e6, 40e6)
     measured = blocks.spread_headroom(4e9, 3e9, 4e9 + need_above + 0.01 * 4e9 + 5e6, 40e6, blocks.charged_drift({"hot": 30.0}))
     assert assumed == pytest.approx(5e6) and measured == pytest.approx(5e6 - 0.29 * 4e9)
+
+
+def test_ring_current_for_a_frequency_reads_the_fitted_law():
+    bands = linear_bands(hz_per_amp=1e13)
+    assert bands.current_for(4.0e9) == pytest.approx(400e-6, rel=1e-4)
+    assert bands.current_for(2.0e9) == pytest.approx(200e-6, rel=1e-4)
+    with pytest.raises(blocks.BenchError):
+        bands.current_for(8.0e9)
