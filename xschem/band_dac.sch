@@ -26,13 +26,13 @@ C {lab_pin.sym} 320 30 0 1 {name=l6 lab=ref_mid}
 C {lab_pin.sym} 280 0 0 0 {name=l7 lab=IBDAC}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
 T {half the top fins of a unit} 360 -60 0 0 0.2 0.2 {}
-C {nfet.sym} 600 0 0 0 {name=NBb model=nmos_slvt nfin=320 l=210n}
+C {nfet.sym} 600 0 0 0 {name=NBb model=nmos_slvt nfin=256 l=210n}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=base_mid}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=dac_gate}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VSS}
-T {20 units always on, so band 0 stays below 3.6 GHz at ff} 660 -60 0 0 0.2 0.2 {}
-C {nfet.sym} 900 0 0 0 {name=NBa model=nmos_slvt nfin=160 l=21n}
+T {16 units always on, so band 0 stays below 3.6 GHz with R low and devices slow} 660 -60 0 0 0.2 0.2 {}
+C {nfet.sym} 900 0 0 0 {name=NBa model=nmos_slvt nfin=128 l=21n}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=ISUM}
 C {lab_pin.sym} 920 30 0 1 {name=l14 lab=base_mid}
 C {lab_pin.sym} 880 0 0 0 {name=l15 lab=dac_gate}
