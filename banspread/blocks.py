@@ -166,7 +166,10 @@ def pump_deck(setting, trims, name):
         for direction, levels in (("up", {"up": 1, "upb": 0, "dn": 0, "dnb": 1}), ("down", {"up": 0, "upb": 1, "dn": 1, "dnb": 0})):
             levels = levels | {f"t{bit}": (trim >> bit) & 1 for bit in range(4)}
             prelude = [f"alter v{node}_src dc = {level * vdd:.6g}" for node, level in levels.items()]
-            sweeps.append((prelude, "vsweep", 0.0, vdd, SWEEP_STEP, f"pump_{direction}_{trim}.txt", ["i(vmeter)"]))
+            # the up sweep starts at the top, since at the largest trim code Newton found no point for the up
+            # source with VCTRL at 0 V (tt devices with R and C at 1.2)
+            start, stop = (vdd, 0.0) if direction == "up" else (0.0, vdd)
+            sweeps.append((prelude, "vsweep", start, stop, SWEEP_STEP if stop > start else -SWEEP_STEP, f"pump_{direction}_{trim}.txt", ["i(vmeter)"]))
     return deck.write(setting, name, body + dc_control(sweeps))
 
 
@@ -174,8 +177,8 @@ def pump_tables(setting, trims):
     """Up and down currents (A, both positive when the pump works) on the VCTRL grid, by trim code."""
     tables = {}
     for trim in trims:
-        up = read_table(setting.folder / f"pump_up_{trim}.txt", 1)
-        down = read_table(setting.folder / f"pump_down_{trim}.txt", 1)
+        up, down = (read_table(setting.folder / f"pump_{direction}_{trim}.txt", 1) for direction in ("up", "down"))
+        up, down = (table[np.argsort(table[:, 0])] for table in (up, down))
         if not np.allclose(up[:, 0], down[:, 0]):
             raise BenchError(f"trim {trim}: up and down sweeps differ")
         # the meter carries the up current out of VCTRL into the sweep source, and the down current the other way

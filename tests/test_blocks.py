@@ -508,3 +508,19 @@ def test_ring_current_for_a_frequency_reads_the_fitted_law():
     assert bands.current_for(2.0e9) == pytest.approx(200e-6, rel=1e-4)
     with pytest.raises(blocks.BenchError):
         bands.current_for(8.0e9)
+
+
+def test_pump_tables_put_a_falling_sweep_in_rising_order(tmp_path):
+    class Setting:
+        folder = tmp_path
+
+    volts = np.round(np.arange(0.0, 0.7001, 0.02), 6)
+    (tmp_path / "pump_up_3.txt").write_text("v-sweep i(vmeter)\n" + "".join(f"{v:.6g} {30e-6 + 1e-6 * v:.6g}\n" for v in volts[::-1]))
+    (tmp_path / "pump_down_3.txt").write_text("v-sweep i(vmeter)\n" + "".join(f"{v:.6g} {-(40e-6 - 2e-6 * v):.6g}\n" for v in volts))
+    grid, up, down = blocks.pump_tables(Setting, [3])[3]
+    assert np.all(np.diff(grid) > 0)
+    assert up[0] == pytest.approx(30e-6) and up[-1] == pytest.approx(30e-6 + 0.7e-6)
+    assert down[0] == pytest.approx(40e-6) and down[-1] == pytest.approx(40e-6 - 1.4e-6)
+    (tmp_path / "pump_down_3.txt").write_text("v-sweep i(vmeter)\n" + "".join(f"{v + 0.01:.6g} 1e-6\n" for v in volts))
+    with pytest.raises(blocks.BenchError):
+        blocks.pump_tables(Setting, [3])
