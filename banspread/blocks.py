@@ -168,7 +168,8 @@ def pump_deck(setting, trims, name):
             prelude = [f"alter v{node}_src dc = {level * vdd:.6g}" for node, level in levels.items()]
             # the up sweep starts at the top, since at the largest trim code Newton found no point for the up
             # source with VCTRL at 0 V (tt devices with R and C at 1.2)
-            start, stop = (vdd, 0.0) if direction == "up" else (0.0, vdd)
+            top = math.floor(vdd / SWEEP_STEP + 1e-6) * SWEEP_STEP  # the last point of the rising sweep
+            start, stop = (top, 0.0) if direction == "up" else (0.0, vdd)
             sweeps.append((prelude, "vsweep", start, stop, SWEEP_STEP if stop > start else -SWEEP_STEP, f"pump_{direction}_{trim}.txt", ["i(vmeter)"]))
     return deck.write(setting, name, body + dc_control(sweeps))
 

@@ -619,7 +619,9 @@ No band near 4 GHz at ff and 125 C
    times the current of the cold corner. Not fixed; it is the band drift that the open items already list.
    At the locked ff of now (125 C, 0.735 V, R and C at 0.8) the loop bench found band 0 at 5.17 GHz and
    band 16 at 6.92 GHz at VMID, and band 0 at 4.99, 5.16 and 5.32 GHz at VCTRL 0.2, 0.35 and 0.5 V (VRING
-   0.306 to 0.317 V), so it stopped at its lock voltage after about 6.7 CPU minutes of ngspice.
+   0.306 to 0.317 V), so it stopped at its lock voltage after about 6.7 CPU minutes of ngspice. Fixed by
+   the device-loaded ring and the summed reference (see the crossings notes): the phases bench at ff then
+   chose band 8 and the blocks bench put the bands at 3.69 to 5.69 GHz (floor of 20 units).
 
 No band near 4 GHz at tt with resistors and capacitors at 0.8
    The tuning bench at tt devices with rscale and cscale of 0.8 (a corner header under build/) found band 0
@@ -628,7 +630,8 @@ No band near 4 GHz at tt with resistors and capacitors at 0.8
    5.29 GHz at VMID. Cause: the band current scales as 1/Rbeta, so the floor of 20 units carries a quarter
    more at 0.8, and the ff corner escapes only because -40 C lowers the same current. A floor near 14 units
    would cover this crossing; the drift with temperature needs a band current that follows neither Rbeta
-   nor absolute temperature. Not fixed.
+   nor absolute temperature. Fixed by the device-loaded ring, the summed reference and a floor of 16 units:
+   the crossings bench put band 0 at 3.31 GHz at this crossing.
 
 Code walk at 5 ps
    Over its first 40 ns at tt the code walk ran through with a 5 ps step limit (CKMUX edges within 0.3 ps of
@@ -644,8 +647,9 @@ Phases bench off 4 GHz at the new ff
    At ff, 0.735 V and 125 C with R and C at 0.8, the phases bench's band search read 5.17, 6.91, 8.27 and
    9.39 GHz at codes 0, 16, 32 and 48 at VMID, so the starts and the ring walk ran on band 0 at 5.17 GHz.
    The phase law (0.0116 LSB) and the narrowest CKMUX pulse (76.4 ps) were met there, but not near 4 GHz.
-   Cause: the band current at 125 C, as in the note on ff and 125 C above. Not fixed. The bench now prints
-   the ring frequency of its walk as walk_ring_ghz.
+   Cause: the band current at 125 C, as in the note on ff and 125 C above. The bench now prints the ring
+   frequency of its walk as walk_ring_ghz. On the device-loaded ring with the summed reference and a floor of
+   16 units the bench chose band 8 at ff (phase law 0.0086 LSB, narrowest pulse 86.2 ps, hand run).
 
 Planted faults
 --------------
@@ -683,22 +687,47 @@ Tap buffer floor run at 5 ps
 
 Band 0 above 3.6 GHz with the passives low
    The crossings bench put band 0 at the bottom of the control window at 4.78 GHz at ff, 125 C and 0.665 V
-   and at 4.03 GHz at tt with R and C at 0.8, against 3.6 GHz. At the ff corner itself it starts at 4.89 GHz,
-   read from the ring, DAC and vtoi runs of a blocks bench at ff that was stopped in its model loop. Cause: the band current follows the beta
-   multiplier, about 1/R squared and rising with temperature, and the ring is loaded by ideal capacitors, so
-   the spreads multiply. Not fixed; the frequency path is being re-designed for it.
+   and at 4.03 GHz at tt with R and C at 0.8, against 3.6 GHz, and at the ff corner itself at 4.89 GHz.
+   Cause: the band current followed the beta multiplier, about 1/R squared and rising with temperature, and
+   the ring was loaded by ideal capacitors, so the spreads multiplied. Fix: NMOS gate loads on the ring nodes,
+   a reference summed from a Vgs/R core and a beta multiplier (about R to the -1.07), and, since band 0 then
+   still sat at 3.74 GHz at ss, -40 C with R and C at 0.8 and 3.65 GHz at tt with R and C at 0.8, a DAC floor
+   of 16 units in place of 20. With the floor at 16 the crossings bench put band 0 at 2.89 to 3.35 GHz at the
+   six crossings it finished.
 
 CAL step near the ends of the trim range
-   The counted CAL step was 217.8, 215.9 and 208.7 counts at ff, 125 C and 0.665 V, at tt with R and C at 0.8,
-   and at ss and -40 C with R and C at 0.8 (crossings bench), against the trim's upper end of 223.7 (K / 9.5),
-   so the margins are 2.6, 3.5 and 6.7 % against 10 %. At the ss corner itself the step is 77.7 counts,
-   below the lower end of 83.3 (blocks bench at ss). Cause: the step follows the band current and the ring's
-   gain, which spread as the bands do. Not fixed.
+   On the ideal-capacitor ring the counted CAL step reached 217.8 counts at ff, 125 C and 0.665 V against the
+   trim's upper end of 223.7 (K / 9.5). On the device-loaded ring the step spreads from about 64 counts (ss
+   at 125 C, and ff at 125 C with R and C at 1.2) to 140 (ss at -40 C with R and C at 0.8), and it is 82.3 at
+   the ff corner, below the lower end of 83.3 (K / 25.5), so the RTL stops calibration there with status 5.
+   Cause: the step goes as the DAC unit (about 1/R) times the ring's gain, whose exponent falls from 0.49
+   cold to 0.36 hot, so the two multiply to about 2.2:1, while K was derived on the old ring and leaves tt at
+   92.5 counts, near the lower end. Tried: K re-derived for the new ring (1.2706e10 x 92.5 / 633e6 = 1856,
+   range 73 to 195), which centres the corners, but the logic bench's nominal model and the RTL testbenches
+   still hold the old ring's fit (the nominal trim test read T = 4 where it expects 6, and the model loop at
+   the nominal fit crossed over at 3.54 MHz), so it was not landed. Not fixed: the nominal model must be
+   refitted to the new ring with K, and the 2.2:1 spread needs a CAL cell or trim range that follows the
+   ring's gain to stay 10 % inside the ends at every crossing.
 
 Band drift with BAND frozen
    With the calibrated band frozen and VCTRL preset to VMID, band 12 at tt ran 13.8 % slower at -40 C and
-   17.3 % faster at 125 C, band 42 at ss ran 23.0 % faster at 125 C (drift runs of the blocks bench run alone),
-   band 0 at ff ran 29.6 % slower at -40 C (the same runs), and band 3 at ff devices and -40 C ran 39.9 %
-   faster at 125 C, which took spread_headroom to -1290 MHz (blocks bench at that crossing). Cause: the DAC unit follows the beta multiplier's current, which rises with
-   temperature, and at equal current the ring itself runs faster hot. Not fixed; the frequency path is being
-   re-designed for it.
+   17.3 % faster at 125 C, band 42 at ss ran 23.0 % faster at 125 C, and band 3 at ff devices and -40 C ran
+   39.9 % faster at 125 C (blocks bench drift runs on the beta-multiplier reference and ideal-capacitor ring).
+   Cause: the DAC unit followed the beta multiplier's current, which rises with temperature, and at equal
+   current that ring ran faster hot. Fix: the device-loaded ring runs 3 to 12 % faster cold at equal current,
+   and the summed reference rises about 19 % from -40 to 125 C against it. The blocks bench then measured
+   -0.37 and -0.45 % at tt, -2.66 % at ss to 125 C and -2.89 % at ff to -40 C (hand runs of the blocks bench
+   at tt, ss and ff on the merged design). At ff the 2.89 % charged to spread_headroom leaves it at -33.6 MHz,
+   because one temperature slope serves every process while ff wants less rise than tt and ss more.
+
+Crossings bench without an operating point at tt with R and C at 1.2
+   The pump sweep at the trim code of that crossing (T = 15, the clamp, since its CAL step is 82 counts)
+   stopped with "Transient op failed, timestep too small" after gmin and source stepping in its up sweep,
+   which started at VCTRL 0 V, so the bench ended before printing its worst figures. Fix: the up sweep starts
+   at the top of VCTRL and runs down, and the tables are put in rising order when read. The crossing then ran
+   through (3.5 CPU minutes alone).
+
+Loop bench pump fit at ff
+   At the locked ff of now (125 C, 0.735 V, R and C at 0.8) the pump fit stopped with a time step too small
+   at refbuf's node sq1 (2.37 ns) at its 50 ps longest step, as it did at the former ss. Not fixed; the
+   cause in refbuf is still open (see the note on the pump fit at ss).
