@@ -298,6 +298,14 @@ def pfd_rest(setting, detector):
     return deck.initial(levels)
 
 
+def refbuf_rest(setting, prefix):
+    """.ic lines that hold refbuf at rest with its input low while ngspice solves the rest of the deck.
+
+    At ss and -40 C the blocks bench's reset deck found no operating point, with Newton stuck at SQ1."""
+    levels = {"sq1": setting.vdd, "sq2": 0.0, "sq3": setting.vdd}
+    return deck.initial({f"{prefix}xrefbuf.{node}": volts for node, volts in levels.items()})
+
+
 def node_voltages(path):
     return {node: float(volts) for node, volts in re.findall(r"(?m)^\.ic v\((\S+)\) = (\S+)$", path.read_text())}
 

@@ -734,7 +734,8 @@ def ripple_deck(setting, code, vctrl):
     # the band bits come from logic on the rippled supply
     body += [f"rb{bit} {'vdd' if level else '0'} b{bit} {LOGIC_OHMS}" for bit, level in zip(reversed(range(6)), code_bits(code, 6))]
     body += logic_input("cal", setting.vdd, 0) + bench.hold_and_reset(setting)[:2] + bench.resting(setting, bias="xbias.")
-    state = bench.solve(setting, "blocks_ripple", body, [])
+    # Newton found no point from nothing at ss with xbias.ctat_drain stuck, and did from the ring run's point
+    state = bench.solve(setting, "blocks_ripple", body, [], "blocks_ring_high")
     saved = ["v(p0)"]
     return deck.write(setting, "blocks_ripple", body + state + deck.control(stop, RING_STEP, saved, "blocks_ripple.txt")), stop
 
@@ -789,7 +790,7 @@ def reset_deck(setting):
     body += deck.reference_input("refin", RESET_EDGES, vdd, high=0.25e-9)
     body += logic_input("fb", vdd, 0, [change for edge in RESET_EDGES for change in ((edge + FB_LAG, 1), (edge + FB_LAG + 0.25e-9, 0))])
     body += bench.static_logic(setting, {"pd": 0, "en": 1} | {f"t{bit}": 0 for bit in range(4)})
-    body += bench.resting(setting, bias="xbias.") + bench.pfd_rest(setting, "")
+    body += bench.resting(setting, bias="xbias.") + bench.pfd_rest(setting, "") + bench.refbuf_rest(setting, "")
     state = bench.solve(setting, "blocks_reset", body, [])
     saved = ["v(up)", "v(dn)"]
     stop = RESET_EDGES[-1] + 0.4e-9

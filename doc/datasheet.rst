@@ -29,15 +29,62 @@ Conditions
    * - ss
      - ss
      - 0.665
-     - 125
+     - -40
      - 1.2
      - 0.15 fF
    * - ff
      - ff
      - 0.735
-     - -40
+     - 125
      - 0.8
      - 0.15 fF
+
+The band plan must also hold where the ranges cross. The crossings bench runs seven of them with corner
+headers of its own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - VDD (V)
+     - temperature (C)
+     - R and C scale
+   * - ss_hot
+     - ss
+     - 0.665
+     - 125
+     - 1.2
+   * - ff_cold
+     - ff
+     - 0.735
+     - -40
+     - 0.8
+   * - ff_hot_low_vdd
+     - ff
+     - 0.665
+     - 125
+     - 0.8
+   * - ss_cold_low_rc
+     - ss
+     - 0.665
+     - -40
+     - 0.8
+   * - ff_hot_high_rc
+     - ff
+     - 0.735
+     - 125
+     - 1.2
+   * - tt_low_rc
+     - tt
+     - 0.70
+     - 25
+     - 0.8
+   * - tt_high_rc
+     - tt
+     - 0.70
+     - 25
+     - 1.2
 
 Ports of the analog core
 ------------------------
@@ -103,7 +150,12 @@ Loop
    * - pump
      - (10 + T) x 3.3 uA, T chosen by the gain trim at start-up so that Icp Kvco stays near its 4 MHz value
    * - oscillator
-     - coupled ring on VRING from vtoi, 64 bands from a 6-bit DAC on a floor of 20 units
+     - coupled ring on VRING from vtoi, 64 bands from a 6-bit DAC on a floor of 16 units; every ring node
+       is loaded by an NMOS gate (704 fins, 84 nm) in place of an ideal capacitor, about 38 fC a node
+   * - band reference
+     - IBDAC, IBVI and IBCP from the sum of a Vgs/R core (falling with temperature) and a beta multiplier
+       (rising), so the DAC unit goes about as R to the -1.07 and rises about 19 % from -40 to 125 C, against
+       a ring that runs 3 to 12 % faster cold at equal current
 
 Measured figures
 ----------------

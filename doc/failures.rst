@@ -731,3 +731,18 @@ Loop bench pump fit at ff
    At the locked ff of now (125 C, 0.735 V, R and C at 0.8) the pump fit stopped with a time step too small
    at refbuf's node sq1 (2.37 ns) at its 50 ps longest step, as it did at the former ss. Not fixed; the
    cause in refbuf is still open (see the note on the pump fit at ss).
+
+Reset deck without an operating point at ss
+   In the clean-clone CI run the blocks bench at ss stopped in its reset deck (refbuf, pfd and the pump with
+   bias, vtoi and DAC as its load): "Transient op failed, timestep too small", trouble with node xrefbuf.sq1
+   at the initial time point. The same deck had converged with the DAC floor at 20 units, so the floor of 16
+   only moved Newton's path. Fix: refbuf is held at rest (SQ1 high, SQ2 low, SQ3 high, its input low) by
+   ``.ic`` while the operating point is found, as the pfd already is; the failing deck then converged.
+
+Ripple deck without an operating point at ss
+   With the reset deck mended, the blocks bench at ss then stopped in its ripple deck (bias, vtoi, DAC and
+   ring on the rippled supply): "Transient op failed, timestep too small", trouble with node
+   xbias.ctat_drain at the initial time point. Fix: the ripple deck's point is sought first from the
+   operating point of the ring run at the top of the window, whose core lines are the same; a copy of the
+   failing deck with those node voltages as .nodeset converged at once.
+

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -407,3 +408,9 @@ def test_tuning_solves_the_middle_point_first_and_each_point_from_its_inner_neig
 def test_transistor_runs_end_after_the_last_feedback_edge():
     # the last REF edge crosses about a refbuf delay after REFIN, and FB within a few tens of ps of it
     assert 0.3e-9 <= bench.STOP_AFTER < 1e-9
+
+
+def test_refbuf_rest_holds_each_stage_opposite_its_input():
+    setting = deck.Setting("tt", "", Path("cells.spice"), Path("."), 0.7)
+    lines = bench.refbuf_rest(setting, "xdetector.")
+    assert lines == [".ic v(xdetector.xrefbuf.sq1)=0.7", ".ic v(xdetector.xrefbuf.sq2)=0", ".ic v(xdetector.xrefbuf.sq3)=0.7"]
