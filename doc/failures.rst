@@ -746,3 +746,10 @@ Ripple deck without an operating point at ss
    operating point of the ring run at the top of the window, whose core lines are the same; a copy of the
    failing deck with those node voltages as .nodeset converged at once.
 
+Noise deck without an operating point at ss
+   With the reset and ripple decks mended, the blocks bench at ss then stopped in its noise budget: the
+   pump_noise deck found no operating point ("Transient op failed, timestep too small", trouble with node
+   xbias.ctat_drain at the initial time point). Cause: the CTAT core of the summed reference is hard for
+   Newton from nothing at ss and -40 C once the DAC floor moved. Not fixed: every deck that solves the
+   bias from nothing should start from a nearby solution or hold the CTAT core, as the ripple deck now does.
+
