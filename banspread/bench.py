@@ -828,26 +828,6 @@ TRANSISTOR_RUN = "transistor run: every block on transistors, ten reference cycl
 MODEL_RUN = "model run: behavioural loop fitted at this corner, same step"
 
 
-def side_by_side(jobs, workers=2):
-    """Jobs that each take their batch's abandon event, run two at a time; the first failure ends the others and is raised."""
-    abandon = threading.Event()
-
-    def one(job):
-        try:
-            return job(abandon)
-        except Exception:
-            abandon.set()
-            raise
-
-    with ThreadPoolExecutor(workers) as pool:
-        futures = [pool.submit(one, job) for job in jobs]
-    failures = [future.exception() for future in futures if future.exception() is not None]
-    first = next((error for error in failures if not isinstance(error, deck.Abandoned)), None)
-    if first is not None:
-        raise first
-    return [future.result() for future in futures]
-
-
 def phases(setting):
     code, frequencies, _ = band_search(setting, LAW_STEP)
     searched = [one for one in BAND_CODES if (setting.folder, f"band_{one}") in SOLVED]
@@ -858,7 +838,7 @@ def phases(setting):
     # the host start is the longest run, so it goes first beside the code run
     jobs = [lambda abandon: deck.run(setting, decks[WALK_HOST][0], abandon=abandon), lambda abandon: every_code(setting, abandon)]
     jobs += [lambda abandon, path=path: deck.run(setting, path, abandon=abandon) for name, (path, _) in decks.items() if name != WALK_HOST]
-    coded = side_by_side(jobs)[1]
+    coded = deck.side_by_side(jobs)[1]
 
     figures, host = start_figures(setting, decks)
     laws = [value for name, value, _ in figures if name.endswith("_law_lsb")]

@@ -210,24 +210,29 @@ def run(setting, deck, timeout=3600, abandon=None):
     return log
 
 
-def run_all(setting, decks, workers=2):
-    """Runs side by side; the first failure ends the others and is raised."""
+def side_by_side(jobs, workers=2):
+    """Jobs that each take their batch's abandon event, run side by side; the first failure ends the others and is raised."""
     abandon = threading.Event()
 
-    def one(deck):
+    def one(job):
         try:
-            return run(setting, deck, abandon=abandon)
+            return job(abandon)
         except Exception:
             abandon.set()
             raise
 
     with ThreadPoolExecutor(workers) as pool:
-        futures = [pool.submit(one, deck) for deck in decks]
+        futures = [pool.submit(one, job) for job in jobs]
     failures = [future.exception() for future in futures if future.exception() is not None]
     first = next((error for error in failures if not isinstance(error, Abandoned)), None)
     if first is not None:
         raise first
     return [future.result() for future in futures]
+
+
+def run_all(setting, decks, workers=2):
+    """Runs side by side; the first failure ends the others and is raised."""
+    return side_by_side([lambda abandon, deck=deck: run(setting, deck, abandon=abandon) for deck in decks], workers)
 
 
 def control(stop, step, saved, data, nodes=None):
