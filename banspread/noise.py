@@ -342,7 +342,10 @@ def vring_noise_deck(setting, code, vctrl, ring_ohms):
 
 
 def pump_noise_deck(setting, code, vctrl, ring_ohms, trim):
-    """The pump with UP and DN both on, as in the reset overlap, into VCTRL held through a noiseless 1 Ohm."""
+    """The pump with UP and DN both on, as in the reset overlap, into VCTRL held through a noiseless 1 Ohm.
+
+    Its point is sought from the VRING deck's first, which shares bias, vtoi and DAC: at ss Newton found none from
+    nothing with the bias core held."""
     levels = {"pd": 0, "en": 1, "up": 1, "upb": 0, "dn": 1, "dnb": 0} | {f"t{bit}": (trim >> bit) & 1 for bit in range(4)}
     body = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibvi vmid bias", "xcpump vdd 0 up upb dn dnb t3 t2 t1 t0 ibcp en vctrl cpump",
             "xvtoi vdd 0 vctrl_hold ibvi isum vring vtoi", "xdac 0 b5 b4 b3 b2 b1 b0 cal ibdac isum band_dac",
@@ -350,7 +353,7 @@ def pump_noise_deck(setting, code, vctrl, ring_ohms, trim):
             "cw_ibcp ibcp 0 {cwire}", "cw_vmid vmid 0 {cwire}", "cw_isum isum 0 {cwire}"]
     body += band_inputs(setting, [(0, code)]) + static_logic(setting, levels | {"cal": 0})
     body = quiet_resistors(body) + resting(setting, bias="xbias.")
-    state = solve(setting, "pump_noise", body, [], None)
+    state = solve(setting, "pump_noise", body, [], near="vring_noise")
     lines = [".control", "set wr_singlescale", "set wr_vecnames", noise_command("v(vctrl,vctrl_hold)", "vvctrl"), "setplot noise1",
              "wrdata pump_noise.txt onoise_spectrum", "echo bench done", ".endc"]
     return deck.write(setting, "pump_noise", body + state + lines)

@@ -59,6 +59,18 @@ C {lab_pin.sym} 3220 270 0 1 {name=l301 lab=YU}
 C {lab_pin.sym} 3180 300 0 0 {name=l302 lab=UPI}
 C {lab_pin.sym} 3220 330 0 1 {name=l303 lab=USTACK}
 C {lab_pin.sym} 3220 300 0 1 {name=l304 lab=VSS}
+C {nfet.sym} 3600 300 0 0 {name=NUKA model=nmos_slvt nfin=1 l=84n}
+T {1 fin, 84 nm: holds X low after reset while the clock is high, against off-state leakage at ff and 125 C} 3660 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3620 270 0 1 {name=l401 lab=XU}
+C {lab_pin.sym} 3580 300 0 0 {name=l402 lab=YU}
+C {lab_pin.sym} 3620 330 0 1 {name=l403 lab=UKEEP}
+C {lab_pin.sym} 3620 300 0 1 {name=l404 lab=VSS}
+C {nfet.sym} 4000 300 0 0 {name=NUKB model=nmos_slvt nfin=1 l=84n}
+T {1 fin, 84 nm: opens the hold while X precharges} 4060 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4020 270 0 1 {name=l405 lab=UKEEP}
+C {lab_pin.sym} 3980 300 0 0 {name=l406 lab=REF}
+C {lab_pin.sym} 4020 330 0 1 {name=l407 lab=VSS}
+C {lab_pin.sym} 4020 300 0 1 {name=l408 lab=VSS}
 C {pfet.sym} 0 560 0 0 {name=NUAP model=pmos_slvt nfin=2 l=21n}
 T {2 fins: drives reset gate and output stage} 60 500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 530 0 1 {name=l33 lab=VDD}
@@ -186,6 +198,18 @@ C {lab_pin.sym} 3220 1050 0 1 {name=l305 lab=YD}
 C {lab_pin.sym} 3180 1080 0 0 {name=l306 lab=DNI}
 C {lab_pin.sym} 3220 1110 0 1 {name=l307 lab=DSTACK}
 C {lab_pin.sym} 3220 1080 0 1 {name=l308 lab=VSS}
+C {nfet.sym} 3600 1080 0 0 {name=NDKA model=nmos_slvt nfin=1 l=84n}
+T {1 fin, 84 nm: holds X low after reset while the clock is high, against off-state leakage at ff and 125 C} 3660 1020 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3620 1050 0 1 {name=l411 lab=XD}
+C {lab_pin.sym} 3580 1080 0 0 {name=l412 lab=YD}
+C {lab_pin.sym} 3620 1110 0 1 {name=l413 lab=DKEEP}
+C {lab_pin.sym} 3620 1080 0 1 {name=l414 lab=VSS}
+C {nfet.sym} 4000 1080 0 0 {name=NDKB model=nmos_slvt nfin=1 l=84n}
+T {1 fin, 84 nm: opens the hold while X precharges} 4060 1020 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4020 1050 0 1 {name=l415 lab=DKEEP}
+C {lab_pin.sym} 3980 1080 0 0 {name=l416 lab=FB}
+C {lab_pin.sym} 4020 1110 0 1 {name=l417 lab=VSS}
+C {lab_pin.sym} 4020 1080 0 1 {name=l418 lab=VSS}
 C {pfet.sym} 0 1340 0 0 {name=NDAP model=pmos_slvt nfin=2 l=21n}
 T {2 fins: drives reset gate and output stage} 60 1280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1310 0 1 {name=l113 lab=VDD}
