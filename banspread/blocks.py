@@ -17,8 +17,7 @@ BANDWIDTH_HZ = 4.0e6
 CODES = 64
 CAL_UNITS = 16
 TRIM_CODES = 16
-TRIM_UNIT = 3.3e-6  # Icp = (10 + T) units
-TRIM_OFFSET = 10
+TRIM_OFFSET = system.TRIM_OFFSET
 MATCH = 0.10  # up and down within 10 % inside the control window
 SPREAD_HZ = 20e6
 COUNT_CYCLES = 256  # reference cycles of the last two search counts
@@ -524,7 +523,7 @@ def cal_step_counts(bands, code):
 
 
 def trim_range(k):
-    """Least and greatest counted step that the gain trim maps inside its codes, K / 25.5 and K / 9.5."""
+    """Least and greatest counted step that the gain trim maps inside its codes, K / 22.5 and K / 6.5."""
     return k / (TRIM_OFFSET + TRIM_CODES - 0.5), k / (TRIM_OFFSET - 0.5)
 
 
@@ -535,7 +534,7 @@ def trim_margin_pct(counts, k):
 
 
 def trim_code(counts, k):
-    """T that the gain trim maps from a counted step: round(K / step) - 10, held inside its codes."""
+    """T that the gain trim maps from a counted step: round(K / step) - 7, held inside its codes."""
     if not counts > 0:
         raise BenchError(f"a counted CAL step of {counts:.4g} maps to no trim code")
     return int(min(max(math.floor(k / counts + 0.5) - TRIM_OFFSET, 0), TRIM_CODES - 1))

@@ -29,7 +29,7 @@ STATUS_RANGE = 5
 
 # DESIGN RULES
 TARGET_HZ = 3.99e9                                      # the band search aims at the centre of the down-spread
-TRIM_UNITS = (10, 25)
+TRIM_UNITS = (system.TRIM_OFFSET, system.TRIM_OFFSET + 15)
 LOSS = 2                                                # FB - REF cycles since lock that flag a loss
 LOCK_WINDOW = 64
 PHASES = 21
@@ -39,12 +39,17 @@ FB_ALIGN = 50e-12                                       # FB edge to REF edge in
 TRIM_RTL = ROOT / "rtl" / "gain_trim.sv"
 
 
-def trim_constant(path=TRIM_RTL):
-    """K of the gain trim, (10 + T) x counted step, read from the RTL so that the rule has one source."""
-    found = re.findall(r"(?m)^\s*parameter\s+int\s+K\s*=\s*(\d+)\s*$", Path(path).read_text())
+def rtl_parameter(name, path=TRIM_RTL):
+    """An integer parameter of the gain trim, read from the RTL so that the rule has one source."""
+    found = re.findall(rf"(?m)^\s*parameter\s+int\s+{name}\s*=\s*(\d+)\s*,?\s*$", Path(path).read_text())
     if len(found) != 1:
-        raise ValueError(f"{path} sets K {len(found)} times, not once")
+        raise ValueError(f"{path} sets {name} {len(found)} times, not once")
     return int(found[0])
+
+
+def trim_constant(path=TRIM_RTL):
+    """K of the gain trim, (7 + T) x counted step."""
+    return rtl_parameter("K", path)
 
 
 # REGISTER SETTINGS OF A CASE
@@ -106,7 +111,7 @@ def trim_outcomes(values, case, code):
             continue
         units = math.floor(trim_constant() / counted + 0.5)
         flagged = not TRIM_UNITS[0] <= units <= TRIM_UNITS[1]
-        outcomes.add((min(max(units - 10, 0), 15), flagged))
+        outcomes.add((min(max(units - system.TRIM_OFFSET, 0), 15), flagged))
     return outcomes
 
 

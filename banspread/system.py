@@ -11,13 +11,18 @@ CASES = ROOT / "tests" / "cases" / "logic"
 
 BAND_BITS = 6
 TRIM_BITS = 4
+TRIM_OFFSET = 7                                         # fixed pump units, Icp = (7 + T) x 5 uA
 SHIFT_BITS = 24
 BRIDGED = 16                                            # low bits of the mux phase that reach the ring
-UNIT_HZ = 65.0e6                                        # one DAC unit; its 16-unit step puts T at 6 with the RTL's K
+UNIT_HZ = 44.8e6                                        # one DAC unit; its 16-unit step puts T at 6 with the RTL's K
 
 NOMINAL = dict(model.NOMINAL) | {
+    # tuning slope and pump at trim0, as the blocks bench gave them at tt
+    "k1": 645e6,
+    "iup": 60e-6,
+    "idn": 60e-6,
     # band DAC and calibration cell, x = (VCTRL - v0) + vunit (code + 16 cal - code0)
-    "vunit": UNIT_HZ / model.NOMINAL["k1"],
+    "vunit": UNIT_HZ / 645e6,
     "code0": 26,
     "vmin": -1e3,                                       # VCTRL range that the ring follows
     "vmax": 1e3,
@@ -90,13 +95,13 @@ def supply_source(values, case, vdd):
 # logic levels, which are exactly 0 or VDD outside their 10 ps edges. Behavioural sources with level
 # functions, and polynomial sources, took more than half of the run's CPU time.
 def pump_lines(values, vdd):
-    """Pump currents of (10 + T) units, gated by EN, and the preset switch to VMID."""
+    """Pump currents of (7 + T) units, gated by EN, and the preset switch to VMID."""
     number = model.number
-    lines = ["Runits units 0 1", "Iunits 0 units 10"]
+    lines = ["Runits units 0 1", f"Iunits 0 units {TRIM_OFFSET}"]
     lines += [f"Gunits_{name} 0 units {name} 0 {number(2 ** bit / vdd)}" for name, bit in zip(bits("t", TRIM_BITS), reversed(range(TRIM_BITS)))]
     lines.append(f"Bactive active 0 V=v(units)*v(en)*{number(1 / vdd)}")
     for name, source, sink, current in (("up", "vdd", "vctrl", values["iup"]), ("dn", "vctrl", "0", values["idn"])):
-        unit = current / (10 + values["trim0"])
+        unit = current / (TRIM_OFFSET + values["trim0"])
         lines.append(f"B{name} {source} {sink} I=v(active)*v({name})*{number(unit / vdd)}")
     lines.append(f"Bpreset vctrl vmid I=(v(vctrl)-v(vmid))*v(preset)*{number(1 / (values['rswitch'] * vdd))}")
     return lines

@@ -49,7 +49,7 @@ Findings of the first review
      - The gain trim could not hold the bandwidth within 4 MHz +-35 %.
      - high
      - Open-loop unity-gain bandwidth, a 16-unit calibration cell (built in band_dac, common-centroid
-       with the binary cells), Icp = (10 + T) x 3.3 uA (built in cpump), Kvi held by local feedback.
+       with the binary cells), Icp = (7 + T) x 5 uA (built in cpump), Kvi held by local feedback.
      - ``blocks`` bench (bandwidth_mhz, phase_margin_deg, closed-loop -3 dB point beside) at the T that
        rtl/gain_trim.sv chose in the bench's own model run from reset, met at tt, ss and ff in the CI run.
        The trim constant K is derived beside it in the RTL from the counted step and Kvco at tt.

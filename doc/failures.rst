@@ -705,9 +705,14 @@ CAL step near the ends of the trim range
    92.5 counts, near the lower end. Tried: K re-derived for the new ring (1.2706e10 x 92.5 / 633e6 = 1856,
    range 73 to 195), which centres the corners, but the logic bench's nominal model and the RTL testbenches
    still hold the old ring's fit (the nominal trim test read T = 4 where it expects 6, and the model loop at
-   the nominal fit crossed over at 3.54 MHz), so it was not landed. Not fixed: the nominal model must be
-   refitted to the new ring with K, and the 2.2:1 spread needs a CAL cell or trim range that follows the
-   ring's gain to stay 10 % inside the ends at every crossing.
+   the nominal fit crossed over at 3.54 MHz), so it was not landed. Fix: the step spreads with the band
+   code (the band current in DAC units) across the crossings, so it needs a trim range of about 2.7:1 to
+   stay 10 % inside both ends, and (10 + T) units reach only 25.5 / 9.5. The pump is now seven fixed units
+   and T binary units of 5 uA (3 fins a sink unit, 6 a source unit, the reference unchanged), so (7 + T)
+   covers 22.5 / 6.5, and K = 1193 comes from the step (93.3 counts) and Kvco (656 MHz/V) that the blocks
+   bench gave at tt. The bottom step is 1/7 of the current, so T rounds the bandwidth to within 7 %, which
+   the 35 % bandwidth limit holds beside the other terms of the budget. The logic's nominal model was
+   refitted with it (645 MHz/V, a 44.8 MHz DAC unit, 60 uA at T = 5), so the nominal trim is 6 again.
 
 Band drift with BAND frozen
    With the calibrated band frozen and VCTRL preset to VMID, band 12 at tt ran 13.8 % slower at -40 C and
@@ -729,8 +734,13 @@ Crossings bench without an operating point at tt with R and C at 1.2
 
 Loop bench pump fit at ff
    At the locked ff of now (125 C, 0.735 V, R and C at 0.8) the pump fit stopped with a time step too small
-   at refbuf's node sq1 (2.37 ns) at its 50 ps longest step, as it did at the former ss. Not fixed; the
-   cause in refbuf is still open (see the note on the pump fit at ss).
+   at refbuf's node sq1 (2.37 ns) at its 50 ps longest step, as it did at the former ss. Cause: not refbuf,
+   but the pfd. After the reset pulse the X node of each flip-flop is left low and floating while its clock
+   is high, and off-state leakage at ff and 125 C raised it from 0.02 V to 0.29 V in 1.2 ns (a 1 ps run of
+   the failing deck). Y then drooped toward a false UP, and Newton failed as the flip-flop began to turn.
+   A 10 ps longest step failed the same way at 2.50 ns. Fix: each X node has a weak hold to VSS (two 1-fin,
+   84 nm NMOS in series, gated by Y and by the clock), which is off while X precharges and while Y is low.
+   The failing deck then ran to its end, and so did the loop bench's pump fit at ff.
 
 Reset deck without an operating point at ss
    In the clean-clone CI run the blocks bench at ss stopped in its reset deck (refbuf, pfd and the pump with
@@ -750,6 +760,9 @@ Noise deck without an operating point at ss
    With the reset and ripple decks mended, the blocks bench at ss then stopped in its noise budget: the
    pump_noise deck found no operating point ("Transient op failed, timestep too small", trouble with node
    xbias.ctat_drain at the initial time point). Cause: the CTAT core of the summed reference is hard for
-   Newton from nothing at ss and -40 C once the DAC floor moved. Not fixed: every deck that solves the
-   bias from nothing should start from a nearby solution or hold the CTAT core, as the ripple deck now does.
+   Newton from nothing at ss and -40 C once the DAC floor moved, even with the bias core held by ``.ic``.
+   Copies of the deck converged with the pump switched off, with the kick nodes left free, or with the held
+   core given as ``.nodeset``, so the failure lies in Newton's path, not in the circuit. Fix: the deck's point
+   is sought first from the VRING noise deck's solution, which shares bias, vtoi and DAC; the blocks bench at
+   ss then ran to its end (21.1 CPU minutes).
 

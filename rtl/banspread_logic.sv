@@ -19,7 +19,7 @@ module banspread_logic (
     output logic        en,                // pump enable
     output logic [5:0]  band,
     output logic        cal,               // 16-unit calibration cell
-    output logic [3:0]  trim,              // T[3:0], Icp = (10 + T) x 3.3 uA
+    output logic [3:0]  trim,              // T[3:0], Icp = (7 + T) x 5 uA
     output logic [4:0]  sel,
     output logic        rstb,              // clears the mux retime register
     output logic        locked

@@ -4,16 +4,17 @@
 module gain_trim #(
     parameter int COUNT_WIDTH = 12,
     parameter int SETTLE      = 8,
-    // K = (10 + T) x step, the product that puts the open-loop unity gain at 4 MHz. The loop sets
+    // K = (7 + T) x step, the product that puts the open-loop unity gain at 4 MHz. The loop sets
     // it by Icp Kvco = P, and P = 41.93e3 A Hz/V for 4 MHz with R1 10 kOhm, C1 20 pF, C2 0.84 pF
-    // (about 1.04 x 2 pi N fc / R1). With Icp = (10 + T) x 3.3 uA this gives
-    //   K = P / 3.3 uA x S / Kvco
+    // (about 1.04 x 2 pi N fc / R1). With Icp = (7 + T) x 5 uA this gives
+    //   K = P / 5 uA x S / Kvco
     // where S is the counted step and Kvco the slope at lock, both at tt. The blocks bench at tt
-    // gave S = 139 counts and Kvco = 831 MHz/V, so K = 1.2706e10 x 139 / 831e6 = 2125. S / Kvco is
+    // gave S = 93.3 counts and Kvco = 656 MHz/V, so K = 8.386e9 x 93.3 / 656e6 = 1193. S / Kvco is
     // 16 vunit x 512 / (N fref), and vunit (DAC unit over Kvi) follows R like R1, so the product
-    // holds the bandwidth at every corner. T covers 10 to 25 units, which trims any step from
-    // K / 25.5 to K / 9.5 counts (84 to 223); a step outside that range is flagged.
-    parameter int K           = 2125
+    // holds the bandwidth at every corner. T covers 7 to 22 units, which trims any step from
+    // K / 22.5 to K / 6.5 counts (53 to 184); a step outside that range is flagged.
+    parameter int OFFSET      = 7,
+    parameter int K           = 1193
 ) (
     input  logic                   clk,
     input  logic                   rst_n,
@@ -45,7 +46,7 @@ module gain_trim #(
   logic signed [16:0]     difference;
   logic [15:0]            step_size;
   logic [21:0]            product;                // (2 u - 1) x step for the code under test
-  logic [4:0]             code;                   // u - 10
+  logic [4:0]             code;                   // u - OFFSET
   logic [3:0]             mapped;
   logic                   below_range;
 
@@ -103,7 +104,7 @@ module gain_trim #(
                 done   <= 1'b1;
               end else begin
                 step_size <= 16'(difference);
-                product   <= 22'(difference) * 22'd19;
+                product   <= 22'(difference) * 22'(2 * OFFSET - 1);
                 code      <= '0;
                 mapped    <= '0;
                 step      <= MAPPING;
@@ -112,8 +113,8 @@ module gain_trim #(
           end
 
           // STEP TO TRIM CODE
-          // round(K / step) >= u exactly when 2 K >= (2 u - 1) step. Codes u = 10 to 26 are tried
-          // in turn, and T counts those from 11 to 25 that pass.
+          // round(K / step) >= u exactly when 2 K >= (2 u - 1) step. Codes u = OFFSET to OFFSET + 16
+          // are tried in turn, and T counts those from OFFSET + 1 to OFFSET + 15 that pass.
           MAPPING: begin
             product <= product + {5'd0, step_size, 1'b0};
             code    <= code + 1'b1;

@@ -187,29 +187,29 @@ def test_high_band_is_the_first_to_reach_4p4_ghz():
 # GAIN TRIM RANGE
 
 def test_trim_range_ends():
-    assert blocks.trim_range(2125) == pytest.approx((2125 / 25.5, 2125 / 9.5))
+    assert blocks.trim_range(1193) == pytest.approx((1193 / 22.5, 1193 / 6.5))
 
 
-@pytest.mark.parametrize("counts, margin", [(139, 100 * (1 - 139 / (2125 / 9.5))), (92, 100 * (92 / (2125 / 25.5) - 1)),
-                                            (212, 100 * (1 - 212 / (2125 / 9.5))), (80, 100 * (80 / (2125 / 25.5) - 1)),
-                                            (240, 100 * (1 - 240 / (2125 / 9.5)))])
+@pytest.mark.parametrize("counts, margin", [(139, 100 * (1 - 139 / (1193 / 6.5))), (60, 100 * (60 / (1193 / 22.5) - 1)),
+                                            (170, 100 * (1 - 170 / (1193 / 6.5))), (50, 100 * (50 / (1193 / 22.5) - 1)),
+                                            (200, 100 * (1 - 200 / (1193 / 6.5)))])
 def test_trim_margin_takes_the_nearer_end(counts, margin):
-    assert blocks.trim_margin_pct(counts, 2125) == pytest.approx(margin, rel=1e-9)
+    assert blocks.trim_margin_pct(counts, 1193) == pytest.approx(margin, rel=1e-9)
 
 
 def test_trim_margin_is_negative_outside_the_range():
-    assert blocks.trim_margin_pct(80, 2125) < 0 < blocks.trim_margin_pct(90, 2125)
-    assert blocks.trim_margin_pct(230, 2125) < 0 < blocks.trim_margin_pct(220, 2125)
+    assert blocks.trim_margin_pct(52, 1193) < 0 < blocks.trim_margin_pct(54, 1193)
+    assert blocks.trim_margin_pct(185, 1193) < 0 < blocks.trim_margin_pct(183, 1193)
 
 
-@pytest.mark.parametrize("counts, code", [(139, 5), (92, 13), (192, 1), (300, 0), (50, 15)])
+@pytest.mark.parametrize("counts, code", [(93.3, 6), (60, 13), (150, 1), (300, 0), (40, 15)])
 def test_trim_code_as_the_rtl_maps_it(counts, code):
-    assert blocks.trim_code(counts, 2125) == code
+    assert blocks.trim_code(counts, 1193) == code
 
 
 def test_trim_code_of_no_step_fails():
     with pytest.raises(blocks.BenchError):
-        blocks.trim_code(0.0, 2125)
+        blocks.trim_code(0.0, 1193)
 
 
 # SPREAD HEADROOM

@@ -67,10 +67,14 @@ def test_value_at_interpolates():
 
 # RULES FROM THE MODEL
 def test_trim_constant_is_read_from_the_rtl(tmp_path):
-    assert logic.trim_constant() == 2125
+    assert logic.trim_constant() == 1193
     source = tmp_path / "gain_trim.sv"
     source.write_text("module gain_trim #(\n    parameter int K           = 77\n) ();\nendmodule\n")
     assert logic.trim_constant(source) == 77
+
+
+def test_trim_offset_matches_the_rtl():
+    assert logic.rtl_parameter("OFFSET") == system.TRIM_OFFSET == 7
 
 
 @pytest.mark.parametrize("text", ["module gain_trim; endmodule\n", "parameter int K = 5\nparameter int K = 6\n",
@@ -83,10 +87,10 @@ def test_trim_constant_missing_or_garbled_fails(tmp_path, text):
 
 
 def test_trim_constant_holds_the_loop_at_four_megahertz():
-    # (10 + T) x 3.3 uA x Kvco = K / S x 3.3 uA x Kvco with S / Kvco of the nominal model
+    # (7 + T) x 5 uA x Kvco = K / S x 5 uA x Kvco with S / Kvco of the nominal model
     values = system.merged()
     counts = logic.step_counts(values, 25)
-    icp = logic.trim_constant() / counts * 3.3e-6
+    icp = logic.trim_constant() / counts * 5e-6
     loop = {key: values[key] for key in ("k1", "r1", "c1", "c2", "ndiv", "fref")} | {"iup": icp, "idn": icp}
     assert model.linear(loop)["unity_mhz"] == pytest.approx(4.0, rel=0.01)
 

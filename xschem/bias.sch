@@ -185,13 +185,13 @@ C {lab_pin.sym} 1520 910 0 1 {name=l112 lab=VDD}
 C {lab_pin.sym} 1480 880 0 0 {name=l113 lab=pdb}
 C {lab_pin.sym} 1520 880 0 1 {name=l114 lab=VDD}
 T {power-down clamp, minimum size} 1560 820 0 0 0.2 0.2 {}
-C {nfet.sym} 0 1100 0 0 {name=NSPa model=nmos_slvt nfin=19 l=84n}
+C {nfet.sym} 0 1100 0 0 {name=NSPa model=nmos_slvt nfin=18 l=84n}
 C {lab_pin.sym} 20 1070 0 1 {name=l115 lab=sum_ptat_mid}
 C {lab_pin.sym} 20 1130 0 1 {name=l116 lab=VSS}
 C {lab_pin.sym} -20 1100 0 0 {name=l117 lab=ptat_ngate}
 C {lab_pin.sym} 20 1100 0 1 {name=l118 lab=VSS}
-T {19 fins against 16 in NN1a set a PTAT share of about half at tt} 60 1040 0 0 0.2 0.2 {}
-C {nfet.sym} 300 1100 0 0 {name=NSPb model=nmos_slvt nfin=76 l=21n}
+T {18 fins against 16 in NN1a set a PTAT share a little under half, which splits the band drift evenly between ss and ff} 60 1040 0 0 0.2 0.2 {}
+C {nfet.sym} 300 1100 0 0 {name=NSPb model=nmos_slvt nfin=72 l=21n}
 C {lab_pin.sym} 320 1070 0 1 {name=l119 lab=pgate}
 C {lab_pin.sym} 320 1130 0 1 {name=l120 lab=sum_ptat_mid}
 C {lab_pin.sym} 280 1100 0 0 {name=l121 lab=ptat_ngate}

@@ -18,7 +18,7 @@ C {lab_pin.sym} 380 300 0 0 {name=l6 lab=EN}
 C {lab_pin.sym} 420 330 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 300 0 1 {name=l8 lab=VSS}
 C {pfet.sym} 800 300 0 0 {name=NBD model=pmos_lvt nfin=6 l=42n}
-T {6 fins: reference diode, three pump units} 860 240 0 0 0.2 0.2 {}
+T {6 fins: reference diode, two pump units} 860 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 270 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 780 300 0 0 {name=l10 lab=IBCP}
 C {lab_pin.sym} 820 330 0 1 {name=l11 lab=IBCP}
@@ -61,21 +61,21 @@ C {lab_pin.sym} -20 560 0 0 {name=l34 lab=PBIAS}
 C {lab_pin.sym} 20 590 0 1 {name=l35 lab=NBIAS}
 C {lab_pin.sym} 20 560 0 1 {name=l36 lab=VDD}
 C {nfet.sym} 400 560 0 0 {name=NND model=nmos_lvt nfin=6 l=42n}
-T {6 fins: sink diode, three units} 460 500 0 0 0.2 0.2 {}
+T {6 fins: sink diode, two units} 460 500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 530 0 1 {name=l37 lab=NBIAS}
 C {lab_pin.sym} 380 560 0 0 {name=l38 lab=NBIAS}
 C {lab_pin.sym} 420 590 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 420 560 0 1 {name=l40 lab=VSS}
 T {SOURCES AND SINKS} -300 760 0 0 0.4 0.4 {}
 T {The sinks mirror the reference. The replica amplifier sets the source gate PAMP so that the replica node sits at VCTRL, which matches the up current to the down current at the VCTRL in use.} -300 810 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1080 0 0 {name=NSRC model=pmos_lvt nfin=40 l=42n}
-T {40 fins: ten fixed units, low density for headroom} 60 1020 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1080 0 0 {name=NSRC model=pmos_lvt nfin=42 l=42n}
+T {42 fins: seven fixed units of 6 fins, low density for headroom} 60 1020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1050 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} -20 1080 0 0 {name=l42 lab=PAMP}
 C {lab_pin.sym} 20 1110 0 1 {name=l43 lab=SP}
 C {lab_pin.sym} 20 1080 0 1 {name=l44 lab=VDD}
-C {nfet.sym} 400 1080 0 0 {name=NSNK model=nmos_lvt nfin=20 l=42n}
-T {20 fins: ten fixed units} 460 1020 0 0 0.2 0.2 {}
+C {nfet.sym} 400 1080 0 0 {name=NSNK model=nmos_lvt nfin=21 l=42n}
+T {21 fins: seven fixed units of 3 fins} 460 1020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 1050 0 1 {name=l45 lab=SN}
 C {lab_pin.sym} 380 1080 0 0 {name=l46 lab=NBIAS}
 C {lab_pin.sym} 420 1110 0 1 {name=l47 lab=VSS}
@@ -110,8 +110,8 @@ C {lab_pin.sym} 2420 1050 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 2380 1080 0 0 {name=l66 lab=T[3]}
 C {lab_pin.sym} 2420 1110 0 1 {name=l67 lab=PG3}
 C {lab_pin.sym} 2420 1080 0 1 {name=l68 lab=VDD}
-C {pfet.sym} 2800 1080 0 0 {name=NSRC3 model=pmos_lvt nfin=32 l=42n}
-T {32 fins: 8 units of trim} 2860 1020 0 0 0.2 0.2 {}
+C {pfet.sym} 2800 1080 0 0 {name=NSRC3 model=pmos_lvt nfin=48 l=42n}
+T {48 fins: 8 units of trim} 2860 1020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2820 1050 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 2780 1080 0 0 {name=l70 lab=PG3}
 C {lab_pin.sym} 2820 1110 0 1 {name=l71 lab=SP}
@@ -134,8 +134,8 @@ C {lab_pin.sym} 820 1310 0 1 {name=l81 lab=NG3}
 C {lab_pin.sym} 780 1340 0 0 {name=l82 lab=TB3}
 C {lab_pin.sym} 820 1370 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 820 1340 0 1 {name=l84 lab=VSS}
-C {nfet.sym} 1200 1340 0 0 {name=NSNK3 model=nmos_lvt nfin=16 l=42n}
-T {16 fins: 8 units of trim} 1260 1280 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 1340 0 0 {name=NSNK3 model=nmos_lvt nfin=24 l=42n}
+T {24 fins: 8 units of trim} 1260 1280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1310 0 1 {name=l85 lab=SN}
 C {lab_pin.sym} 1180 1340 0 0 {name=l86 lab=NG3}
 C {lab_pin.sym} 1220 1370 0 1 {name=l87 lab=VSS}
@@ -170,8 +170,8 @@ C {lab_pin.sym} 20 1570 0 1 {name=l105 lab=VDD}
 C {lab_pin.sym} -20 1600 0 0 {name=l106 lab=T[2]}
 C {lab_pin.sym} 20 1630 0 1 {name=l107 lab=PG2}
 C {lab_pin.sym} 20 1600 0 1 {name=l108 lab=VDD}
-C {pfet.sym} 400 1600 0 0 {name=NSRC2 model=pmos_lvt nfin=16 l=42n}
-T {16 fins: 4 units of trim} 460 1540 0 0 0.2 0.2 {}
+C {pfet.sym} 400 1600 0 0 {name=NSRC2 model=pmos_lvt nfin=24 l=42n}
+T {24 fins: 4 units of trim} 460 1540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 1570 0 1 {name=l109 lab=VDD}
 C {lab_pin.sym} 380 1600 0 0 {name=l110 lab=PG2}
 C {lab_pin.sym} 420 1630 0 1 {name=l111 lab=SP}
@@ -194,8 +194,8 @@ C {lab_pin.sym} 1620 1570 0 1 {name=l121 lab=NG2}
 C {lab_pin.sym} 1580 1600 0 0 {name=l122 lab=TB2}
 C {lab_pin.sym} 1620 1630 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 1620 1600 0 1 {name=l124 lab=VSS}
-C {nfet.sym} 2000 1600 0 0 {name=NSNK2 model=nmos_lvt nfin=8 l=42n}
-T {8 fins: 4 units of trim} 2060 1540 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 1600 0 0 {name=NSNK2 model=nmos_lvt nfin=12 l=42n}
+T {12 fins: 4 units of trim} 2060 1540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 1570 0 1 {name=l125 lab=SN}
 C {lab_pin.sym} 1980 1600 0 0 {name=l126 lab=NG2}
 C {lab_pin.sym} 2020 1630 0 1 {name=l127 lab=VSS}
@@ -230,8 +230,8 @@ C {lab_pin.sym} 820 1830 0 1 {name=l145 lab=VDD}
 C {lab_pin.sym} 780 1860 0 0 {name=l146 lab=T[1]}
 C {lab_pin.sym} 820 1890 0 1 {name=l147 lab=PG1}
 C {lab_pin.sym} 820 1860 0 1 {name=l148 lab=VDD}
-C {pfet.sym} 1200 1860 0 0 {name=NSRC1 model=pmos_lvt nfin=8 l=42n}
-T {8 fins: 2 units of trim} 1260 1800 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 1860 0 0 {name=NSRC1 model=pmos_lvt nfin=12 l=42n}
+T {12 fins: 2 units of trim} 1260 1800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1830 0 1 {name=l149 lab=VDD}
 C {lab_pin.sym} 1180 1860 0 0 {name=l150 lab=PG1}
 C {lab_pin.sym} 1220 1890 0 1 {name=l151 lab=SP}
@@ -254,8 +254,8 @@ C {lab_pin.sym} 2420 1830 0 1 {name=l161 lab=NG1}
 C {lab_pin.sym} 2380 1860 0 0 {name=l162 lab=TB1}
 C {lab_pin.sym} 2420 1890 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 2420 1860 0 1 {name=l164 lab=VSS}
-C {nfet.sym} 2800 1860 0 0 {name=NSNK1 model=nmos_lvt nfin=4 l=42n}
-T {4 fins: 2 units of trim} 2860 1800 0 0 0.2 0.2 {}
+C {nfet.sym} 2800 1860 0 0 {name=NSNK1 model=nmos_lvt nfin=6 l=42n}
+T {6 fins: 2 units of trim} 2860 1800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2820 1830 0 1 {name=l165 lab=SN}
 C {lab_pin.sym} 2780 1860 0 0 {name=l166 lab=NG1}
 C {lab_pin.sym} 2820 1890 0 1 {name=l167 lab=VSS}
@@ -290,8 +290,8 @@ C {lab_pin.sym} 1620 2090 0 1 {name=l185 lab=VDD}
 C {lab_pin.sym} 1580 2120 0 0 {name=l186 lab=T[0]}
 C {lab_pin.sym} 1620 2150 0 1 {name=l187 lab=PG0}
 C {lab_pin.sym} 1620 2120 0 1 {name=l188 lab=VDD}
-C {pfet.sym} 2000 2120 0 0 {name=NSRC0 model=pmos_lvt nfin=4 l=42n}
-T {4 fins: 1 units of trim} 2060 2060 0 0 0.2 0.2 {}
+C {pfet.sym} 2000 2120 0 0 {name=NSRC0 model=pmos_lvt nfin=6 l=42n}
+T {6 fins: 1 unit of trim} 2060 2060 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 2090 0 1 {name=l189 lab=VDD}
 C {lab_pin.sym} 1980 2120 0 0 {name=l190 lab=PG0}
 C {lab_pin.sym} 2020 2150 0 1 {name=l191 lab=SP}
@@ -314,15 +314,15 @@ C {lab_pin.sym} 20 2350 0 1 {name=l201 lab=NG0}
 C {lab_pin.sym} -20 2380 0 0 {name=l202 lab=TB0}
 C {lab_pin.sym} 20 2410 0 1 {name=l203 lab=VSS}
 C {lab_pin.sym} 20 2380 0 1 {name=l204 lab=VSS}
-C {nfet.sym} 400 2380 0 0 {name=NSNK0 model=nmos_lvt nfin=2 l=42n}
-T {2 fins: 1 units of trim} 460 2320 0 0 0.2 0.2 {}
+C {nfet.sym} 400 2380 0 0 {name=NSNK0 model=nmos_lvt nfin=3 l=42n}
+T {3 fins: 1 unit of trim, 5 uA} 460 2320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 2350 0 1 {name=l205 lab=SN}
 C {lab_pin.sym} 380 2380 0 0 {name=l206 lab=NG0}
 C {lab_pin.sym} 420 2410 0 1 {name=l207 lab=VSS}
 C {lab_pin.sym} 420 2380 0 1 {name=l208 lab=VSS}
 T {STEERING SWITCHES} -300 2580 0 0 0.4 0.4 {}
 C {pfet.sym} 0 2640 0 0 {name=NUPS model=pmos_slvt nfin=14 l=21n}
-T {14 fins: small drop at 25 units} 60 2580 0 0 0.2 0.2 {}
+T {14 fins: small drop at 22 units} 60 2580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2610 0 1 {name=l209 lab=VCTRL}
 C {lab_pin.sym} -20 2640 0 0 {name=l210 lab=UPB}
 C {lab_pin.sym} 20 2670 0 1 {name=l211 lab=SP}
@@ -334,7 +334,7 @@ C {lab_pin.sym} 380 2640 0 0 {name=l214 lab=UP}
 C {lab_pin.sym} 420 2670 0 1 {name=l215 lab=SP}
 C {lab_pin.sym} 420 2640 0 1 {name=l216 lab=VDD}
 C {nfet.sym} 800 2640 0 0 {name=NDNS model=nmos_slvt nfin=14 l=21n}
-T {14 fins: small drop at 25 units} 860 2580 0 0 0.2 0.2 {}
+T {14 fins: small drop at 22 units} 860 2580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 2610 0 1 {name=l217 lab=VCTRL}
 C {lab_pin.sym} 780 2640 0 0 {name=l218 lab=DN}
 C {lab_pin.sym} 820 2670 0 1 {name=l219 lab=SN}
@@ -347,25 +347,25 @@ C {lab_pin.sym} 1220 2670 0 1 {name=l223 lab=SN}
 C {lab_pin.sym} 1220 2640 0 1 {name=l224 lab=VSS}
 T {REPLICA BRANCH} -300 2840 0 0 0.4 0.4 {}
 C {pfet.sym} 0 2900 0 0 {name=NRS model=pmos_lvt nfin=12 l=42n}
-T {12 fins: three source units} 60 2840 0 0 0.2 0.2 {}
+T {12 fins: two source units} 60 2840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2870 0 1 {name=l225 lab=VDD}
 C {lab_pin.sym} -20 2900 0 0 {name=l226 lab=PAMP}
 C {lab_pin.sym} 20 2930 0 1 {name=l227 lab=RSP}
 C {lab_pin.sym} 20 2900 0 1 {name=l228 lab=VDD}
 C {pfet.sym} 400 2900 0 0 {name=NRSW model=pmos_slvt nfin=3 l=21n}
-T {3 fins: switch scaled to three units} 460 2840 0 0 0.2 0.2 {}
+T {3 fins: switch of the two replica units} 460 2840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 2870 0 1 {name=l229 lab=VREP}
 C {lab_pin.sym} 380 2900 0 0 {name=l230 lab=VSS}
 C {lab_pin.sym} 420 2930 0 1 {name=l231 lab=RSP}
 C {lab_pin.sym} 420 2900 0 1 {name=l232 lab=VDD}
 C {nfet.sym} 800 2900 0 0 {name=NRNSW model=nmos_slvt nfin=3 l=21n}
-T {3 fins: switch scaled to three units} 860 2840 0 0 0.2 0.2 {}
+T {3 fins: switch of the two replica units} 860 2840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 2870 0 1 {name=l233 lab=VREP}
 C {lab_pin.sym} 780 2900 0 0 {name=l234 lab=VDD}
 C {lab_pin.sym} 820 2930 0 1 {name=l235 lab=RSN}
 C {lab_pin.sym} 820 2900 0 1 {name=l236 lab=VSS}
 C {nfet.sym} 1200 2900 0 0 {name=NRN model=nmos_lvt nfin=6 l=42n}
-T {6 fins: three units} 1260 2840 0 0 0.2 0.2 {}
+T {6 fins: two units} 1260 2840 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 2870 0 1 {name=l237 lab=RSN}
 C {lab_pin.sym} 1180 2900 0 0 {name=l238 lab=NBIAS}
 C {lab_pin.sym} 1220 2930 0 1 {name=l239 lab=VSS}

@@ -52,9 +52,9 @@ module tb_banspread_logic;
   // With the loop open the ring runs at base + slope x BAND (GHz), plus the calibration step
   // when CAL is high. Some 200 ns after the loop closes, FB sits on the rising REF edges, with
   // a period error of drift, so that loss of lock can be forced.
-  real base     = 1.975;
-  real slope    = 1.04 / 16.0;                // a DAC unit, so K puts T near 6
-  real cal_step = 1.04;                       // the 16-unit cell
+  real base     = 2.576;
+  real slope    = 0.73 / 16.0;                // a DAC unit, so K puts T near 6
+  real cal_step = 0.73;                       // the 16-unit cell
   real drift    = 0.0;
   bit  dead     = 1'b0;
 
@@ -356,8 +356,8 @@ module tb_banspread_logic;
     checks++;
     if (value[10:8] != 3'd3 || band != 6'd63)
       fail(calibration_failures, "calibration", $sformatf("no bracket: status %0d, band %0d", value[10:8], band));
-    base = 1.975;
-    slope = 1.04 / 16.0;
+    base = 2.576;
+    slope = 0.73 / 16.0;
 
     // Clearing ENABLE powers down, setting it starts again
     apb_write(8'h00, 32'h0);

@@ -2,7 +2,8 @@
 
 module tb_gain_trim;
 
-  localparam int K = 2125;                  // the design's own K, checked below
+  localparam int K      = 1193;             // the design's own K and offset, checked below
+  localparam int OFFSET = 7;
 
   logic        clk        = 1'b0;
   logic        fb_clk     = 1'b0;
@@ -47,7 +48,7 @@ module tb_gain_trim;
   // The band runs at 3.99 GHz, and CAL adds the step under test. 512 reference cycles hold
   // 128 FB counts for each GHz.
   real band_ghz = 3.99;
-  real step_ghz = 1.04;
+  real step_ghz = 0.73;
   bit  dead     = 1'b0;
 
   initial begin
@@ -87,7 +88,7 @@ module tb_gain_trim;
       fail(cal_failures, "cal", "CAL, busy or done still high after the trim");
   endtask
 
-  // Expected code from the reported count: u = round(K / step), T = u - 10 within 0 to 15.
+  // Expected code from the reported count: u = round(K / step), T = u - OFFSET within 0 to 15.
   task automatic check_step(input real step);
     int cycles;
     int difference;
@@ -98,14 +99,14 @@ module tb_gain_trim;
     run_trim(cycles);
     difference = int'(count) - int'(band_count);
     rounded    = difference > 0 ? (2 * K + difference) / (2 * difference) : 1000;
-    expected   = rounded < 10 ? 0 : (rounded > 25 ? 15 : rounded - 10);
+    expected   = rounded < OFFSET ? 0 : (rounded > OFFSET + 15 ? 15 : rounded - OFFSET);
     ideal      = step * 128.0;
     checks += 4;
     if (real'(difference) < ideal - 3.0 || real'(difference) > ideal + 3.0)
       fail(count_failures, "count", $sformatf("step %.3f GHz: counted %0d, expected %.1f", step, difference, ideal));
     if (int'(trim) != expected)
       fail(trim_failures, "trim", $sformatf("step %0d: T = %0d, expected %0d", difference, trim, expected));
-    if ((status == 3'd5) != (rounded < 10 || rounded > 25) || (status != 3'd5 && status != 3'd2))
+    if ((status == 3'd5) != (rounded < OFFSET || rounded > OFFSET + 15) || (status != 3'd5 && status != 3'd2))
       fail(status_failures, "status", $sformatf("step %0d: status %0d", difference, status));
     if (cycles > 8 + 256 + 20)
       fail(status_failures, "status", $sformatf("trim took %0d cycles", cycles));
@@ -122,18 +123,19 @@ module tb_gain_trim;
     repeat (4) @(posedge clk);
 
     checks++;
-    if (dut.K != K)
-      fail(trim_failures, "trim", $sformatf("the design's K is %0d, this testbench expects %0d", dut.K, K));
+    if (dut.K != K || dut.OFFSET != OFFSET)
+      fail(trim_failures, "trim", $sformatf("the design's K and offset are %0d and %0d, this testbench expects %0d and %0d",
+                                            dut.K, dut.OFFSET, K, OFFSET));
 
     // Nominal step gives the nominal code
-    check_step(1.04);
+    check_step(0.73);
     checks++;
     if (trim < 4'd5 || trim > 4'd7 || status != 3'd2)
       fail(trim_failures, "trim", $sformatf("nominal step: T = %0d, status %0d", trim, status));
 
     // Sweep through the trim range and past both ends
-    for (int i = 0; i <= 60; i++)
-      check_step(0.5 + 0.025 * real'(i));
+    for (int i = 0; i <= 70; i++)
+      check_step(0.3 + 0.02 * real'(i));
     covered = 0;
     foreach (codes_seen[code])
       covered += codes_seen[code] > 0;
