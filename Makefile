@@ -56,9 +56,10 @@ loop-full: all
 crossings: all
 	$(PYTHON) -m banspread.crossings
 
-# The whole blocks bench at every crossing, two crossings side by side, each running two decks at once (four cores)
+# The whole blocks bench at every crossing, RECORD_WORKERS crossings side by side, each running two decks at once
+RECORD_WORKERS ?= 2
 crossings-record: all
-	$(PYTHON) -m banspread.record doc/crossings.rst $(CROSSINGS)
+	$(PYTHON) -m banspread.record doc/crossings.rst --workers $(RECORD_WORKERS) $(CROSSINGS)
 
 plots:
 	$(PYTHON) -m banspread.plots

@@ -103,10 +103,10 @@ def table(rows, header):
     return lines + [""]
 
 
-def render(results, commit):
+def render(results, commit, workers=WORKERS):
     lines = ["Blocks bench at the crossings", "=============================", "",
              "The whole blocks bench was run on the schematic at the crossings of the corner ranges below, each with a",
-             "header written for it in place of signoff's and two crossings side by side (``make crossings-record`` at",
+             f"header written for it in place of signoff's and {workers} crossings side by side (``make crossings-record`` at",
              f"commit {commit}). Each figure is judged against the blocks bench's rows, which are locked at the three",
              "corners only, so a row not met here is a finding and not a sign-off failure.", ""]
     for entry in results:
@@ -135,17 +135,20 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("output", type=Path)
     parser.add_argument("names", nargs="*", help="crossings to run, every one by default: " + ", ".join(CROSSINGS))
+    parser.add_argument("--workers", type=int, default=WORKERS, help="crossings run side by side, each on two cores")
     args = parser.parse_args()
+    if args.workers < 1:
+        parser.error("--workers must be at least 1")
     unknown = [name for name in args.names if name not in CROSSINGS]
     if unknown:
         parser.error(f"no crossing named {', '.join(unknown)}")
     names = args.names or list(CROSSINGS)
     rows = blocks_rows()
     folder = ROOT / "build" / "run" / "crossings_record"
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(args.workers) as pool:
         runs = list(pool.map(lambda name: run_blocks(name, folder / name), names))
     results = [result(name, *run, rows) for name, run in zip(names, runs)]
-    args.output.write_text(render(results, commit_name()))
+    args.output.write_text(render(results, commit_name(), args.workers))
     return 1 if any(entry["failures"] for entry in results) else 0
 
 

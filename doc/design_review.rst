@@ -293,9 +293,10 @@ and 28 wait for the supply bench, the ring-noise transient, the Kvi seeds and th
      - medium
      - The ring runs' count windows are sized from a first count of the slowest band. At the locked ss
        of now the loop bench's pump fit runs through at its 50 ps step. The blocks bench's reset deck holds
-       refbuf at rest while its point is found, and its ripple deck starts from the ring run's point. The
-       pump fit at ff still stops in refbuf (pending).
-     - ``crossings`` bench at every crossing; the ``loop`` bench at ss in the CI run.
+       refbuf at rest while its point is found, its ripple deck starts from the ring run's point and its
+       pump noise deck from the VRING noise deck's point. The pump fit at ff stopped because the pfd's X
+       nodes leaked high after reset at 125 C, and each now has a weak hold to VSS while its clock is high.
+     - ``crossings`` bench at every crossing; the ``loop`` and ``blocks`` benches at ss and ff in the CI run.
    * - 26
      - Dropping the ideal node capacitors would drop the ring's charge.
      - high

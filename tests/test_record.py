@@ -63,3 +63,5 @@ def test_render_lists_figures_and_failures():
     assert "   * - band_low_ghz\n     - 4.05\n     - not met\n     - at most 3.6 GHz\n     - schematic" in text
     assert "- the bench exited with 1: no operating point for blocks_ripple" in text
     assert "commit abc1234)" in text
+    assert "and 2 crossings side by side" in text
+    assert "and 4 crossings side by side" in record.render(entries, "abc1234", 4)
