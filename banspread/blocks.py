@@ -165,11 +165,11 @@ def pump_deck(setting, trims, name):
         for direction, levels in (("up", {"up": 1, "upb": 0, "dn": 0, "dnb": 1}), ("down", {"up": 0, "upb": 1, "dn": 1, "dnb": 0})):
             levels = levels | {f"t{bit}": (trim >> bit) & 1 for bit in range(4)}
             prelude = [f"alter v{node}_src dc = {level * vdd:.6g}" for node, level in levels.items()]
-            # the up sweep starts at the top, since at the largest trim code Newton found no point for the up
-            # source with VCTRL at 0 V (tt devices with R and C at 1.2)
-            top = math.floor(vdd / SWEEP_STEP + 1e-6) * SWEEP_STEP  # the last point of the rising sweep
-            start, stop = (top, 0.0) if direction == "up" else (0.0, vdd)
-            sweeps.append((prelude, "vsweep", start, stop, SWEEP_STEP if stop > start else -SWEEP_STEP, f"pump_{direction}_{trim}.txt", ["i(vmeter)"]))
+            # Both sweeps start at the top, since Newton found no point with VCTRL at 0 V for the up source at
+            # the largest trim code (tt devices with R and C at 1.2), nor for the down source at T = 8 with ss
+            # devices at -40 C and R and C at 0.8.
+            top = math.floor(vdd / SWEEP_STEP + 1e-6) * SWEEP_STEP
+            sweeps.append((prelude, "vsweep", top, 0.0, -SWEEP_STEP, f"pump_{direction}_{trim}.txt", ["i(vmeter)"]))
     return deck.write(setting, name, body + dc_control(sweeps))
 
 

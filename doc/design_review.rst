@@ -259,16 +259,19 @@ and 28 wait for the supply bench, the ring-noise transient, the Kvi seeds and th
      - A band chosen at one temperature ran some 30 % off at the other, against an assumed 1 % of drift.
      - high
      - The device-loaded ring runs 3 to 12 % faster cold at equal current, and the reference sum rises
-       about 19 % from -40 to 125 C against it. The blocks bench freezes the calibrated band, runs the DAC
-       and ring at the other end of the range and charges the measured drift to spread_headroom.
+       about 18 % from -40 to 125 C against it, with its PTAT share set so that ss and ff drift about
+       alike. VMID sits at 0.575 VDD, so the room below the preset, which also carries the down-spread,
+       matches the room above it. The blocks bench freezes the calibrated band, runs the DAC and ring at
+       the other end of the range and charges the measured drift to spread_headroom.
      - ``blocks`` bench (band_drift_pct, spread_headroom_mhz) at tt, ss and ff.
    * - 21
      - The counted CAL step ran outside the gain trim's range at the crossings.
      - high
-     - The step now follows a DAC unit near 1/R and a ring whose gain spreads less. The trim margin is
-       printed at every corner and crossing.
-     - ``blocks`` bench (trim_margin_pct); ``crossings`` bench (crossing_trim_margin). Not met at every
-       crossing: see ``signoff/pending``.
+     - The step goes as one over the band code in DAC units, which spreads about 2.2:1 over the
+       crossings. The pump is seven fixed units and T units of 5 uA, so the trim covers 22.5 / 6.5 of its
+       bottom step, and K is derived at tt from the step and Kvco of the device-loaded ring. The trim
+       margin is printed at every corner and crossing.
+     - ``blocks`` bench (trim_margin_pct); ``crossings`` bench (crossing_trim_margin).
    * - 22
      - The supply row timed the divider path, not the output.
      - medium

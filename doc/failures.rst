@@ -725,6 +725,21 @@ Band drift with BAND frozen
    at tt, ss and ff on the merged design). At ff the 2.89 % charged to spread_headroom leaves it at -33.6 MHz,
    because one temperature slope serves every process while ff wants less rise than tt and ss more.
 
+   The drift was then worked on in three recorded attempts (hand runs of the blocks bench, one corner each):
+
+   - The clean-clone CI run of commit 90fb3c1 gave -2.87 % at ff and a headroom of -22.7 MHz on band 7, and
+     a run at ss alone gave -2.69 % and +29.1 MHz on band 16, so ss and ff drift by about the same amount in
+     opposite senses of temperature and ss had the larger room.
+   - The PTAT share of the summed reference was lowered (18 fins against 16 in place of 19, which moves the
+     rise of the DAC current from -40 to 125 C from 1.200 to 1.190 at ff and from 1.190 to 1.181 at ss in DC
+     runs of the bias), with the pump trim widened in the same commit. The drift moved to -2.36 % at ff and
+     -3.09 % at ss, and the headroom to +0.03 and +13.3 MHz: met, with no margin at ff.
+   - A probe of those two runs' band tables showed the room below the preset (168.5 MHz at ff, 214.9 at ss)
+     short of the room above it (204.2 and 310.1), because the room below also carries the 20 MHz down-spread
+     and the window above VMID is the narrower in volts but has the higher Kvco. VMID moved from 0.5 to 0.575
+     VDD (42.5 and 57.5 kOhm). The headroom became +43.9 MHz at ff (band 8, drift -1.91 %) and +51.5 MHz at
+     ss (band 16, drift -3.04 %).
+
 Crossings bench without an operating point at tt with R and C at 1.2
    The pump sweep at the trim code of that crossing (T = 15, the clamp, since its CAL step is 82 counts)
    stopped with "Transient op failed, timestep too small" after gmin and source stepping in its up sweep,
