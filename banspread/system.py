@@ -28,7 +28,7 @@ NOMINAL = dict(model.NOMINAL) | {
     "vmax": 1e3,
     # start-up, preset and pump trim
     "tstart": 300e-9,                                   # bias start-up after PD falls (RC)
-    "vmid": 0.40,                                       # 0.575 VDD
+    "vmid": 0.35,
     "rswitch": 2e3,
     "trim0": 5,                                         # code at which iup and idn are given
 }

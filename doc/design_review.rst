@@ -260,9 +260,9 @@ and 28 wait for the supply bench, the ring-noise transient, the Kvi seeds and th
      - high
      - The device-loaded ring runs 3 to 12 % faster cold at equal current, and the reference sum rises
        about 18 % from -40 to 125 C against it, with its PTAT share set so that ss and ff drift about
-       alike. VMID sits at 0.575 VDD, so the room below the preset, which also carries the down-spread,
-       matches the room above it. The blocks bench freezes the calibrated band, runs the DAC and ring at
-       the other end of the range and charges the measured drift to spread_headroom.
+       alike. The blocks bench freezes the calibrated band, runs the DAC and ring at the other end of the
+       range and charges the measured drift to spread_headroom, which is met at ff with almost no margin
+       (see the failure note on band drift).
      - ``blocks`` bench (band_drift_pct, spread_headroom_mhz) at tt, ss and ff.
    * - 21
      - The counted CAL step ran outside the gain trim's range at the crossings.

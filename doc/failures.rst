@@ -737,8 +737,19 @@ Band drift with BAND frozen
    - A probe of those two runs' band tables showed the room below the preset (168.5 MHz at ff, 214.9 at ss)
      short of the room above it (204.2 and 310.1), because the room below also carries the 20 MHz down-spread
      and the window above VMID is the narrower in volts but has the higher Kvco. VMID moved from 0.5 to 0.575
-     VDD (42.5 and 57.5 kOhm). The headroom became +43.9 MHz at ff (band 8, drift -1.91 %) and +51.5 MHz at
-     ss (band 16, drift -3.04 %).
+     VDD (42.5 and 57.5 kOhm). The headroom became +43.9 MHz at ff (band 8, drift -1.91 %), +51.5 MHz at ss
+     (band 16, drift -3.04 %) and 119.4 MHz at tt, but the crossings bench then gave -17.8 MHz at ss, 125 C
+     with R and C at 1.2 (ss_hot), where the room above the preset ran out: at T = 12 the pump's window ends
+     at 0.521 V there, against 0.595 V at ss with T = 5, because the source units lose compliance at the
+     larger current. Re-reading those runs' band tables with VMID moved gave ss_hot -11.1, -4.4 and +2.3 MHz at
+     0.55, 0.525 and 0.5 VDD, so no single ratio of VDD serves ss_hot and the ff corner together. Source units
+     of 7 or 8 fins in place of 6 raised the window's top at ss_hot (0.541 and 0.552 V) but lowered it at tt,
+     ss and ff (0.555 V at tt with 8 fins) and cut its bottom at ss_hot, where up and down already differ by
+     10 % near 0.06 V. VMID went back to 0.5 VDD.
+
+   So spread_headroom is met at ff with almost no margin (+0.03 MHz in the second attempt's run) and the
+   ss_hot crossing with about 2 MHz. Not fixed: a VMID that follows the pump's window (the source units'
+   compliance at the trimmed current) would give both sides their room; it is not built.
 
 Crossings bench without an operating point at tt with R and C at 1.2
    The pump sweep at the trim code of that crossing (T = 15, the clamp, since its CAL step is 82 counts)

@@ -372,11 +372,11 @@ C {lab_pin.sym} 620 2230 0 1 {name=l234 lab=VDD}
 C {lab_pin.sym} 580 2200 0 0 {name=l235 lab=PD}
 C {lab_pin.sym} 620 2200 0 1 {name=l236 lab=VDD}
 T {4 fins, 2 mV drop at 7 uA} 660 2140 0 0 0.2 0.2 {}
-C {res.sym} 900 2200 0 0 {name=Rm1 value=\{42.5k*rscale\}}
+C {res.sym} 900 2200 0 0 {name=Rm1 value=\{50k*rscale\}}
 C {lab_pin.sym} 900 2170 0 1 {name=l237 lab=divider_top}
 C {lab_pin.sym} 900 2230 0 1 {name=l238 lab=VMID}
-T {42.5 and 57.5 kOhm put VMID at 0.575 VDD, so a band has as much room below the preset for the down-spread and drift as above it; 24 kOhm source for the preset switch} 960 2140 0 0 0.2 0.2 {}
-C {res.sym} 1200 2200 0 0 {name=Rm2 value=\{57.5k*rscale\}}
+T {50 kOhm pair, 25 kOhm source for the preset switch} 960 2140 0 0 0.2 0.2 {}
+C {res.sym} 1200 2200 0 0 {name=Rm2 value=\{50k*rscale\}}
 C {lab_pin.sym} 1200 2170 0 1 {name=l239 lab=VMID}
 C {lab_pin.sym} 1200 2230 0 1 {name=l240 lab=VSS}
 C {cap.sym} 1500 2200 0 0 {name=Cw_bypass value=\{cwire\}}
