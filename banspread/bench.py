@@ -34,7 +34,12 @@ PUMP_GUIDE = (5e-12, 5e-12)  # rising and falling edges; with 10 ps the reset ov
 LAW_STEP = 3e-12
 LOOP_STEP = 2e-12  # the open run and the ten loop cycles, where REF, FB and CLKOUT edges are read
 COARSE_STEP = 2e-12  # band search and tuning curve
-CODE_STEP = 3e-12  # the mux and divider from phase sources; the probe stopped at 5 ps with a time step too small at the mux's SEL0 inverter
+# The mux and divider from phase sources. The probe stopped at 5 ps with a time step too small at the mux's SEL0
+# inverter (at 0.45 ns, as RSTB rises), and at 6 ps the walk stopped so at 1.3 ns even with that start held to 2 ps
+# steps. Over the walk's first 16 ns at tt, 4 ps took 18 % fewer Newton iterations than 3 ps and, run side by side,
+# 14 % less CPU; over the whole walk it moved the narrowest pulse from 94.34 to 94.06 ps and the phase spread from
+# 0.0226 to 0.0245 LSB, and at ss and ff it ran through with no miscount (93.53 and 94.01 ps).
+CODE_STEP = 4e-12
 SETTLE_STEP = 200e-12  # between REF edges; over the first 50 cycles at tt the phase error moved 1.5 ps at most from a 5 ps step
 SETTLE_GUIDE = (10e-12, 5e-12)  # at ff refbuf stopped in a falling REF edge with 10 ps
 EN_ON = 0.3e-9  # the pump is enabled after the operating point, which is shared by the open and closed runs
@@ -102,16 +107,17 @@ def counted_frequency(time, clock, start, stop):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
-def free_runs(setting, bodies, saved, chain, step=COARSE_STEP):
+def free_runs(setting, bodies, saved, chain, step=COARSE_STEP, quick=False):
     """The open loop started from HOLD once for each body, side by side, and its CLKOUT frequency counted.
 
-    chain lists (name, near): the order in which the operating points are found, each from the one named near."""
+    chain lists (name, near): the order in which the operating points are found, each from the one named near; quick
+    is passed to solve."""
     stop = HOLD_RELEASE + START_SETTLE + COUNT_WINDOW
     saved = ["v(clkout)"] + saved
     paths = []
     for name, near in chain:
         body = bodies[name] + hold_and_reset(setting) + resting(setting, "xbias.")
-        lines = body + solve(setting, name, body, OPEN_LOOP_FILES, near) + deck.control(stop, step, saved, f"{name}.txt")
+        lines = body + solve(setting, name, body, OPEN_LOOP_FILES, near, quick=quick) + deck.control(stop, step, saved, f"{name}.txt")
         paths.append(deck.write(setting, name, lines, OPEN_LOOP_FILES))
     deck.run_all(setting, paths, workers=min(2, len(paths)))
     found = {}
@@ -123,17 +129,17 @@ def free_runs(setting, bodies, saved, chain, step=COARSE_STEP):
 
 # BAND NEAREST THE TARGET
 
-def band_search(setting, step=COARSE_STEP):
+def band_search(setting, step=COARSE_STEP, quick=False):
     """Frequency at VMID for band codes walked from BAND_START toward the target, and the code nearest the target.
 
     The code is read between the two runs on either side of the target, so the walk goes one code of BAND_CODES at a
     time toward the target and stops once two runs hold it between them, or at an end code. Every run is solved from
-    the one before it."""
+    the one before it, quick as solve takes it."""
     def body(code):
         return open_loop_core(setting, 1) + trim_and_select(setting, 0) + band_inputs(setting, [(0, code)])
 
     first = f"band_{BAND_START}"
-    found = free_runs(setting, {first: body(BAND_START)}, ["v(vmid)"], [(first, None)], step)
+    found = free_runs(setting, {first: body(BAND_START)}, ["v(vmid)"], [(first, None)], step, quick)
     vmid = float(np.mean(found[first][1]["v(vmid)"]))
     while True:
         codes = [code for code in BAND_CODES if f"band_{code}" in found]
@@ -146,7 +152,7 @@ def band_search(setting, step=COARSE_STEP):
             next_code, near = BAND_CODES[BAND_CODES.index(codes[-1]) + 1], codes[-1]
         else:
             break
-        found |= free_runs(setting, {f"band_{next_code}": body(next_code)}, ["v(vmid)"], [(f"band_{next_code}", f"band_{near}")], step)
+        found |= free_runs(setting, {f"band_{next_code}": body(next_code)}, ["v(vmid)"], [(f"band_{next_code}", f"band_{near}")], step, quick)
     chosen = int(np.clip(round(float(np.interp(TARGET_HZ, frequencies, codes))), 0, 63))
     return chosen, frequencies, vmid
 
@@ -358,14 +364,24 @@ def guess(setting, near, places=None):
     return lines
 
 
-def solve(setting, name, body, includes, near=None, places=None):
+# Source stepping at once when Newton fails from the first guess. At tt the open loop's first point (band 16, no
+# guess) took 45 s through failed dynamic and true gmin stepping and then source stepping, and 8 s this way, landing
+# within 8 uV; the phases deck 24 s through dynamic gmin stepping and 9 s this way, within 35 uV (the idle pump's
+# floating nodes). At ff the first point took 7 s against 22; at ss source stepping failed there after 26 s and
+# dynamic gmin stepping then found it in 26 s.
+QUICK_OP = [".option gminsteps=0"]
+
+
+def solve(setting, name, body, includes, near=None, places=None, quick=False):
     """The operating point of a deck, and .nodeset lines that give it back to the deck's transient.
 
     Newton strays into NaN in some decks and not in others that differ only in a band code or VCTRL, and which ones
     fail moves with the first guess, so the point is sought from a nearby solution and then from nothing. The
-    transient's own operating point then starts on the solution and gives it again."""
+    transient's own operating point then starts on the solution and gives it again. quick tries every start with
+    QUICK_OP first, and then again without it."""
     control = [".control", "tran 1p 1p", f"wrnodev {name}_op.nodes", "echo bench done", ".endc"]
     attempts = [guess(setting, near, places), []] if near is not None else [[]]
+    attempts = [QUICK_OP + first for first in attempts] + attempts if quick else attempts
     failures = []
     for number, first in enumerate(attempts):
         (setting.folder / f"{name}_op.nodes").unlink(missing_ok=True)
@@ -556,7 +572,7 @@ def operating_point(setting, code):
     """Node voltages with the ring free and HOLD low, for the runs that start from a planted ring state."""
     body = phases_core(setting, code) + logic_input("hold", setting.vdd, 0) + logic_input("rstb", setting.vdd, 0)
     body += resting(setting, "xbias.")
-    solve(setting, "phases", body, OPEN_LOOP_FILES, nearest_band(setting, code))
+    solve(setting, "phases", body, OPEN_LOOP_FILES, nearest_band(setting, code), quick=True)
     return SOLVED[setting.folder, "phases"]
 
 
@@ -579,8 +595,14 @@ def tap_edges(data, level, after, until):
 
 def walk_stop(fb_period):
     """Latest end of the host run, which the sequencer ends at its done state: the walk's FB periods from the first FB
-    edge after the release, which comes up to a period late, with 10 % to spare."""
-    return LAW_WINDOW[0] + (len(RING_WALK) + 1) * fb_period * 1.1
+    edge after WALK_RELEASE, which comes up to a period late, with 10 % to spare."""
+    return WALK_RELEASE + (len(RING_WALK) + 1) * fb_period * 1.1
+
+
+def stopping(control, condition):
+    """A .control block with a stop condition set before its transient."""
+    index = next(index for index, line in enumerate(control) if line.startswith("tran "))
+    return control[:index] + [f"stop {condition}"] + control[index:]
 
 
 def start_decks(setting, code, nodes, fb_period):
@@ -598,13 +620,14 @@ def start_decks(setting, code, nodes, fb_period):
         body = phases_core(setting, code, walked=hosted) + logic_input("hold", setting.vdd, 0, [(HOLD_ON, 1), (HOLD_OFF, 0)])
         body += logic_input("rstb", setting.vdd, 0, [(HOLD_RELEASE / 2, 1)]) + deck.initial(state)
         if hosted:
-            # The first SEL change can fall inside the law window, which it leaves alone because SEL reaches no
-            # tap. The first load comes after the window.
-            body += select_sequence(setting, f"start_{name}", RING_WALK, LAW_WINDOW[0])
+            # The walk's first period holds 0 and reloads it, its step of 0, on a STROBE that can fall inside the law
+            # window, which it leaves alone: SEL has not moved and reaches no tap. SEL first moves a period later,
+            # and that load comes after the window.
+            body += select_sequence(setting, f"start_{name}", RING_WALK, WALK_RELEASE)
         stop = walk_stop(fb_period) if hosted else LAW_WINDOW[1]
         control = deck.control(stop, LAW_STEP, start_saved(hosted), f"start_{name}.txt")
         if hosted:
-            control.insert(next(index for index, line in enumerate(control) if line.startswith("tran ")), f"stop when v(walk_done) > {setting.vdd / 2:.4g}")
+            control = stopping(control, f"when v(walk_done) > {setting.vdd / 2:.4g}")
         decks[name] = (deck.write(setting, f"start_{name}", body + control, OPEN_LOOP_FILES), stop)
     return decks
 
@@ -670,7 +693,12 @@ def select_sequence(setting, name, codes, release):
 
 WALK = [0, 2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 19, 17, 15, 13, 11, 9, 7, 5, 3, 0,
         21, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31, 1]  # after the cleared 0, every code once and every step from -3 to +2
-RING_WALK = [2, 3, 3, 2, 0, 18]  # from the cleared 0, every step from -3 to +2 once
+# From the cleared 0, every step from -3 to +2 once. The sequencer leaves reset as the start switches release the
+# ring, so the first FB period after that holds 0 and its STROBE reloads it, the step of 0; the phase is read late in
+# each period, in this one after the law window. Led by 2, 3, 3, 2, 0, 18 from the law window, the walk took a period
+# more (the first FB edge after the window came 1.45 ns after it at tt).
+RING_WALK = [0, 2, 3, 2, 0, 18]
+WALK_RELEASE = HOLD_OFF
 SELECT_DELAY = 0.3e-9  # SEL moves this long after an FB rising edge, as logic on REF does in lock
 WALK_TAIL = 0.1e-9  # a run goes on this long after its last judged FB edge
 
@@ -729,12 +757,13 @@ def phase_spread(offsets):
 
 
 def ring_walk(setting, data):
-    """The host start's ring, tap buffers, mux and divider through one select step of every size."""
+    """The host start's ring, tap buffers, mux and divider through one select step of every size, over the FB periods
+    from the first after the start switches release the ring."""
     zero = measure.crossings(data["time"], data[tap(0)], setting.vdd / 2, +1)
-    zero = zero[zero > LAW_WINDOW[0]]
+    zero = zero[zero > WALK_RELEASE]
     period = float(np.median(np.diff(zero)))
-    pulse, counted, _, offsets = walk_figures(setting, data, zero, period, LAW_WINDOW[0], RING_WALK)
-    source = f"ring walk over every step from -3 to +2, after the {WALK_HOST} start"
+    pulse, counted, _, offsets = walk_figures(setting, data, zero, period, WALK_RELEASE, RING_WALK)
+    source = f"ring walk over every step from -3 to +2, step 0 first, from the first FB period after the {WALK_HOST} start's HOLD"
     return [("mux_min_pulse_ps", pulse, source), ("mux_count_error", counted, "CKMUX cycles per FB period against 16, over the ring walk"),
             ("mux_phase_spread_lsb", phase_spread(offsets), "CKMUX phase less the selected step, over the ring walk"),
             ("walk_ring_ghz", 1e-9 / period, "tap 0 over the ring walk, at the band search's code")]
@@ -780,13 +809,14 @@ def divider_path(setting, windows, changes):
 
 
 def code_probe(setting, abandon=None):
-    """The first FB rising edge of the divider path after HOLD_RELEASE, with the select at 0."""
+    """The first FB rising edge of the divider path after HOLD_RELEASE, with the select at 0. The run stops on it (1.4
+    ns at tt), or at the latest 1.25 FB periods after HOLD_RELEASE."""
     stop = HOLD_RELEASE + 1.25 * NDIV * CLOCK_PERIOD
     body = divider_path(setting, {0: [(0.0, stop)]}, [(0.0, 0)])
-    state = solve(setting, "codes", body, [])
-    path = deck.write(setting, "code_probe", body + state + deck.control(stop, CODE_STEP, ["v(fb)"], "code_probe.txt"))
-    deck.run(setting, path, abandon=abandon)
-    data = deck.waves(setting, "code_probe", ["v(fb)"], stop)
+    state = solve(setting, "codes", body, [], quick=True)
+    control = stopping(deck.control(stop, CODE_STEP, ["v(fb)"], "code_probe.txt"), f"when v(fb) > {setting.vdd / 2:.4g} when time > {HOLD_RELEASE:.4g}")
+    deck.run(setting, deck.write(setting, "code_probe", body + state + control), abandon=abandon)
+    data = deck.waves(setting, "code_probe", ["v(fb)"])
     edges = measure.crossings(data["time"], data["v(fb)"], setting.vdd / 2, +1)
     edges = edges[edges > HOLD_RELEASE]
     if not len(edges):
@@ -829,7 +859,7 @@ MODEL_RUN = "model run: behavioural loop fitted at this corner, same step"
 
 
 def phases(setting):
-    code, frequencies, _ = band_search(setting, LAW_STEP)
+    code, frequencies, _ = band_search(setting, LAW_STEP, quick=True)
     searched = [one for one in BAND_CODES if (setting.folder, f"band_{one}") in SOLVED]
     fb_period = NDIV / float(np.interp(code, searched, frequencies))
     nodes = operating_point(setting, code)

@@ -229,18 +229,49 @@ Ten cycles at a longer step
    stopped 0.68 ns after the split, with REF still, at refbuf's sq1 with a time step too small. The ten
    cycles keep 2 ps.
 
-The phases bench carries its ring walk in the seed1 start. Once that start's phase law has been read, an
-XSPICE state machine clocked by FB steps SEL through 2, 3, 3, 2, 0 and 18 and stops the run on the FB edge
-after the last code, so the walk needs neither a probe run nor a start of its own. The mux-and-divider run
-shows the 32 codes in 32 FB periods, and each phase source runs only from 1 ns before the load that selects
-it to 0.5 ns after the next load. The ring runs and the bench's band search use a 3 ps limit. Seed 1 at tt
-read 0.0027 LSB at 2 ps and 0.0065 LSB at 3 ps, and the band frequencies at tt moved less than 0.03 %. On a
-machine shared with other runs (load near 6 on 8 cores) the bench took 25.9, 31.6 and 25.7 CPU minutes at tt,
-ss and ff, against its line of 15. The code run (10.3, 12.8 and 11.0 minutes) and the walk's host start (8.1,
-9.7 and 6.4) set that figure. The code run alone costs about 10 minutes of one core at its 3 ps limit. At 4
-ps it took 39,783 points against 51,176 at tt but no less CPU (12.1 against 10.3 minutes on the same shared
-machine, narrowest pulse 94.06 against 94.34 ps), and at 5 ps the mux stops with a time step too small, so
-the code run keeps 3 ps.
+The phases bench carries its ring walk in the seed1 start. An XSPICE state machine clocked by FB leaves reset as
+the start switches release the ring, holds 0 through the first FB period after that (its STROBE reloads 0, the
+walk's step of 0, and can fall inside the law window while SEL stays put), then steps SEL through 2, 3, 2, 0 and
+18 and stops the run on the FB edge after the last code, so the walk needs neither a probe run nor a start of its
+own. The mux-and-divider run shows the 32 codes in 32 FB periods, and each phase source runs only from 1 ns before
+the load that selects it to 0.5 ns after the next load. The ring runs and the bench's band search use a 3 ps
+limit, the code run 4 ps. Seed 1 at tt read 0.0027 LSB at 2 ps and 0.0065 LSB at 3 ps, and the band frequencies
+at tt moved less than 0.03 %. On a machine shared with other runs (load near 10 on 8 cores) the bench took 29.0
+CPU minutes at tt, against its line of 15: the code run 11.8, the walk's host start 9.6, the three other starts
+3.7, the band search 2.8 with its first operating point 0.7, the code probe 0.6. The cuts, none of a row: the code
+run at 4 ps (18 % fewer Newton iterations over its first 16 ns, 14 % less CPU side by side with the 3 ps run; the
+narrowest pulse 94.06 against 94.34 ps, the phase spread 0.0245 against 0.0226 LSB, and at ss and ff it ran
+through, 93.53 and 94.01 ps); the walk's step of 0 taken in the period that ran ahead of the walk anyway (the host
+run ends at 26.0 ns, not 30.0); the code probe stopped on its FB edge (1.4 ns, not 5.6); and the phases bench's own
+operating points sought by source stepping first. The same bench then took 24.0 CPU minutes at tt and 23.3 at ss
+(the code run 9.4 and 8.8, the host start 8.7 and 7.4). What is left is work the figures need: a ring run costs
+14 to 20 CPU seconds a nanosecond at that load and the code run 4.3, the four starts need 4.4 ns each, the walk six
+FB periods and the code run 32.
+
+Code walk at 4 ps
+   An earlier comparison put the code run at 4 ps at 12.1 CPU minutes against 10.3 at 3 ps, on a shared
+   machine. Counted in work, over the walk's first 16 ns at tt 4 ps took 18,592 Newton iterations against
+   22,699 (5,003 against 6,410 points), and the two run side by side took 75.9 and 88.6 CPU seconds. The
+   device loads take 91 % of every run here, so CPU follows the iterations; the minutes of one run move by
+   half with the load. Fix: the code run takes 4 ps.
+
+Step limits with the OSDI devices
+   The step limit is the only control of the time step in these decks: with ngspice's default CHGTOL of
+   1e-14 C the BSIM-CMG charges (a few 1e-17 C a node) never trip the truncation test, so the steps sit at the
+   limit even across a CKMUX edge (at a 6 ps limit CKMUX rose from -0.01 to 0.24 V in one step), and TRTOL=1
+   changed no step. With CHGTOL=1e-18 the test acts, but over the code walk's first 4 ns it took 4,147 points
+   against 1,603 at the 3 ps limit, so the fixed limit is the cheaper of the two. Once Newton fails on a step,
+   every retry fails too, down to a step of 1e-23 s, which sets how high the limit can go: the code run stops
+   at 6 ps (at 0.45 ns, or at 1.3 ns with its start held to 2 ps steps). Neither RELTOL=1e-2 (-8 % iterations
+   on a ring run) nor VNTOL nor KLU (the matrix takes 6 % of a run) buys enough to count. Not fixed.
+
+Operating points by gmin stepping
+   The phases bench's first operating point (band 16, no guess) took 45 CPU seconds at tt: dynamic and true
+   gmin stepping failed before source stepping found it. With GMINSTEPS=0, so that source stepping follows a
+   failed Newton at once, it took 8 s, and the phases deck 9 s against 24 (dynamic gmin stepping), on the
+   same node voltages within 35 uV (the idle pump's floating nodes). At ff the first point took 7 s against
+   22; at ss source stepping failed on it after 26 s, and dynamic gmin stepping then found it in 26 s. Fix: the
+   phases bench's own points try that first and then the usual way; the loop and blocks benches keep theirs.
 
 Logic
 -----
@@ -636,7 +667,8 @@ No band near 4 GHz at tt with resistors and capacitors at 0.8
 Code walk at 5 ps
    Over its first 40 ns at tt the code walk ran through with a 5 ps step limit (CKMUX edges within 0.3 ps of
    the 3 ps run, a third less CPU), but the code probe at tt then stopped at 3.37 ns with a time step too
-   small at the mux's ``sel0_b``. Fix for now: both keep the 3 ps limit.
+   small at the mux's ``sel0_b``. Fix for now: both keep the 3 ps limit (both later took 4 ps; see Code walk
+   at 4 ps).
 
 Settling run at ff
    With points every 10 ps around both REF edges, the settling run at ff stopped at 3.03 ns, inside the first

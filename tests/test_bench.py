@@ -94,8 +94,20 @@ def test_ring_walk_takes_every_step_once_from_the_cleared_select():
 
 def test_walk_stop_leaves_room_for_a_late_first_edge():
     stop = bench.walk_stop(4e-9)
-    assert stop > bench.LAW_WINDOW[0] + (len(bench.RING_WALK) + 1) * 4e-9
-    assert stop < bench.LAW_WINDOW[0] + (len(bench.RING_WALK) + 2) * 4e-9
+    assert stop > bench.WALK_RELEASE + (len(bench.RING_WALK) + 1) * 4e-9
+    assert stop < bench.WALK_RELEASE + (len(bench.RING_WALK) + 2) * 4e-9
+
+
+def test_ring_walk_moves_sel_first_a_period_after_the_ring_restarts():
+    # the first period after the release holds the cleared 0, so the first load of a new code, half a period after
+    # the next FB edge, comes after the law window
+    assert bench.RING_WALK[0] == 0 and bench.RING_WALK[1] != 0
+    assert bench.WALK_RELEASE + 1.5 * 3.6e-9 > bench.LAW_WINDOW[1]
+
+
+def test_stopping_sets_the_condition_before_the_transient():
+    control = bench.stopping(deck.control(1e-9, 1e-12, ["v(fb)"], "probe.txt"), "when v(fb) > 0.35")
+    assert control[control.index("stop when v(fb) > 0.35") + 1].startswith("tran ")
 
 
 def test_select_edges_lengthen_by_the_step():
@@ -197,7 +209,7 @@ def test_walk_figures_with_other_codes_or_too_few_periods_fail():
         bench.walk_figures(setting, data, zero, period, 0.5e-9, [0, 21, 0, 21])
 
 
-def test_ring_walk_reads_the_walk_after_the_law_window():
+def test_ring_walk_reads_the_walk_after_its_release():
     setting = type("Setting", (), {"vdd": 0.7})()
     data, _, _ = walk_record([0] + bench.RING_WALK + [18], narrow=(40, 80e-12))
     data[bench.tap(0)] = data["v(ckmux)"]
@@ -300,7 +312,7 @@ def test_joined_run_keeps_the_lead_before_the_split_and_shifts_the_rest():
 def fake_band_runs(monkeypatch, hertz_per_code, base):
     ran = []
 
-    def free_runs(setting, bodies, saved, chain, step=None):
+    def free_runs(setting, bodies, saved, chain, step=None, quick=False):
         ran.extend(name for name, _ in chain)
         return {name: (base + hertz_per_code * int(name[5:]), {"v(vmid)": np.array([0.35])}) for name, _ in chain}
 
@@ -345,7 +357,7 @@ def test_band_search_chooses_as_a_search_over_every_code(monkeypatch):
         monkeypatch.setattr(bench, "TARGET_HZ", target)
         ran = []
 
-        def free_runs(setting, bodies, saved, chain, step=None):
+        def free_runs(setting, bodies, saved, chain, step=None, quick=False):
             ran.extend(name for name, _ in chain)
             return {name: (law(int(name[5:])), {"v(vmid)": np.array([0.35])}) for name, _ in chain}
 
@@ -371,6 +383,33 @@ def test_cpu_figures_print_the_budget_line_beside_the_minutes():
     assert figures["cpu_minutes"] >= 0
     with pytest.raises(KeyError):
         deck.cpu_figures("nokit", "tt")
+
+
+# OPERATING POINTS
+
+def test_quick_solve_tries_source_stepping_first_and_then_the_usual_way(monkeypatch, tmp_path):
+    setting = type("Setting", (), {"folder": tmp_path})()
+    tried = []
+
+    def write(setting, name, body, includes=()):
+        path = tmp_path / f"{name}.sp"
+        path.write_text("\n".join(body))
+        return path
+
+    def run(setting, path, **_):
+        quick = bench.QUICK_OP[0] in path.read_text()
+        tried.append((path.stem, quick))
+        if quick:
+            raise RuntimeError("no convergence")
+        (tmp_path / "probe_op.nodes").write_text(".ic v(a) = 0.5\n")
+
+    monkeypatch.setattr(deck, "write", write)
+    monkeypatch.setattr(deck, "run", run)
+    assert bench.solve(setting, "probe", ["r1 a 0 1"], [], quick=True) == [".nodeset v(a)=0.5"]
+    assert tried == [("probe_op0", True), ("probe_op1", False)]
+    tried.clear()
+    bench.solve(setting, "probe", ["r1 a 0 1"], [])
+    assert tried == [("probe_op0", False)]
 
 
 # HELD BIAS CORE
