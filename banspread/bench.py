@@ -34,11 +34,8 @@ PUMP_GUIDE = (5e-12, 5e-12)  # rising and falling edges; with 10 ps the reset ov
 LAW_STEP = 3e-12
 LOOP_STEP = 2e-12  # the open run and the ten loop cycles, where REF, FB and CLKOUT edges are read
 COARSE_STEP = 2e-12  # band search and tuning curve
-# The mux and divider from phase sources. The probe stopped at 5 ps with a time step too small at the mux's SEL0
-# inverter (at 0.45 ns, as RSTB rises), and at 6 ps the walk stopped so at 1.3 ns even with that start held to 2 ps
-# steps. Over the walk's first 16 ns at tt, 4 ps took 18 % fewer Newton iterations than 3 ps and, run side by side,
-# 14 % less CPU; over the whole walk it moved the narrowest pulse from 94.34 to 94.06 ps and the phase spread from
-# 0.0226 to 0.0245 LSB, and at ss and ff it ran through with no miscount (93.53 and 94.01 ps).
+# The mux and divider from phase sources. At 5 ps the probe stopped with a time step too small at the mux's SEL0
+# inverter as RSTB rose, and at 6 ps the walk stopped at 1.3 ns.
 CODE_STEP = 4e-12
 SETTLE_STEP = 200e-12  # between REF edges; over the first 50 cycles at tt the phase error moved 1.5 ps at most from a 5 ps step
 SETTLE_GUIDE = (10e-12, 5e-12)  # at ff refbuf stopped in a falling REF edge with 10 ps
@@ -364,11 +361,8 @@ def guess(setting, near, places=None):
     return lines
 
 
-# Source stepping at once when Newton fails from the first guess. At tt the open loop's first point (band 16, no
-# guess) took 45 s through failed dynamic and true gmin stepping and then source stepping, and 8 s this way, landing
-# within 8 uV; the phases deck 24 s through dynamic gmin stepping and 9 s this way, within 35 uV (the idle pump's
-# floating nodes). At ff the first point took 7 s against 22; at ss source stepping failed there after 26 s and
-# dynamic gmin stepping then found it in 26 s.
+# Source stepping at once when Newton fails from the first guess, which found the open loop's first point in 8 s
+# at tt against 45 s through gmin stepping, within 8 uV. At ss source stepping fails there and gmin stepping follows.
 QUICK_OP = [".option gminsteps=0"]
 
 
