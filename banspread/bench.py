@@ -372,15 +372,20 @@ def solve(setting, name, body, includes, near=None, places=None, quick=False):
     Newton strays into NaN in some decks and not in others that differ only in a band code or VCTRL, and which ones
     fail moves with the first guess, so the point is sought from a nearby solution and then from nothing. The
     transient's own operating point then starts on the solution and gives it again. quick tries every start with
-    QUICK_OP first, and then again without it."""
+    QUICK_OP first, and then again without it. A deck that holds nodes by .ic is last tried with those voltages
+    as a guess only, since at ss and -40 C the held bias core sent Newton to a time step too small at its drain
+    in decks whose copies with .nodeset converged."""
     control = [".control", "tran 1p 1p", f"wrnodev {name}_op.nodes", "echo bench done", ".endc"]
     attempts = [guess(setting, near, places), []] if near is not None else [[]]
     attempts = [QUICK_OP + first for first in attempts] + attempts if quick else attempts
+    tries = [(body, first) for first in attempts]
+    if any(line.startswith(".ic ") for line in body):
+        tries.append(([".nodeset " + line[4:] if line.startswith(".ic ") else line for line in body], []))
     failures = []
-    for number, first in enumerate(attempts):
+    for number, (lines, first) in enumerate(tries):
         (setting.folder / f"{name}_op.nodes").unlink(missing_ok=True)
         try:
-            deck.run(setting, deck.write(setting, f"{name}_op{number}", body + first + control, includes))
+            deck.run(setting, deck.write(setting, f"{name}_op{number}", lines + first + control, includes))
         except RuntimeError as error:
             failures.append(str(error))
             continue

@@ -412,6 +412,32 @@ def test_quick_solve_tries_source_stepping_first_and_then_the_usual_way(monkeypa
     assert tried == [("probe_op0", False)]
 
 
+def test_solve_tries_held_nodes_as_a_guess_last(monkeypatch, tmp_path):
+    setting = type("Setting", (), {"folder": tmp_path})()
+    tried = []
+
+    def write(setting, name, body, includes=()):
+        path = tmp_path / f"{name}.sp"
+        path.write_text("\n".join(body))
+        return path
+
+    def run(setting, path, **_):
+        text = path.read_text()
+        tried.append((path.stem, ".ic v(b)=0.3" in text, ".nodeset v(b)=0.3" in text))
+        if ".ic v(b)" in text:
+            raise RuntimeError("timestep too small")
+        (tmp_path / "held_op.nodes").write_text(".ic v(a) = 0.5\n")
+
+    monkeypatch.setattr(deck, "write", write)
+    monkeypatch.setattr(deck, "run", run)
+    assert bench.solve(setting, "held", ["r1 a 0 1", ".ic v(b)=0.3"], []) == [".nodeset v(a)=0.5"]
+    assert tried == [("held_op0", True, False), ("held_op1", False, True)]
+    tried.clear()
+    monkeypatch.setattr(deck, "run", lambda setting, path, **_: (_ for _ in ()).throw(RuntimeError("timestep too small")))
+    with pytest.raises(RuntimeError, match="no operating point for held"):
+        bench.solve(setting, "held", ["r1 a 0 1", ".ic v(b)=0.3"], [])
+
+
 # HELD BIAS CORE
 
 def test_held_bias_nodes_are_drawn_in_the_bias_schematic():
