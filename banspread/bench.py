@@ -1,9 +1,11 @@
 import argparse
+import os
 import re
 import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -864,15 +866,15 @@ def phases(setting):
     nodes = operating_point(setting, code)
     decks = start_decks(setting, code, nodes, fb_period)
 
-    # the host start is the longest run, so it goes first beside the code run
-    jobs = [lambda abandon: deck.run(setting, decks[WALK_HOST][0], abandon=abandon), lambda abandon: every_code(setting, abandon)]
+    # the host start is the longest run, so it goes first
+    jobs = [lambda abandon: deck.run(setting, decks[WALK_HOST][0], abandon=abandon)]
     jobs += [lambda abandon, path=path: deck.run(setting, path, abandon=abandon) for name, (path, _) in decks.items() if name != WALK_HOST]
-    coded = deck.side_by_side(jobs)[1]
+    deck.side_by_side(jobs)
 
     figures, host = start_figures(setting, decks)
     laws = [value for name, value, _ in figures if name.endswith("_law_lsb")]
     return ([("band_code", code, "band search at VMID"), ("phase_law_error_lsb", max(laws), f"worst of {len(laws)} starts after the start switches")]
-            + figures + ring_walk(setting, host) + coded)
+            + figures + ring_walk(setting, host))
 
 
 def model_step(setting, curve, pump, step):
@@ -981,12 +983,15 @@ def tuning_figures(setting):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["phases", "loop", "tuning", "full"])
+    parser.add_argument("bench", choices=["phases", "codes", "loop", "tuning", "full"])
     parser.add_argument("--corner")
     parser.add_argument("--nanoseconds", type=float, default=1500, help="length of the full transistor run")
     args = parser.parse_args()
-    setting = deck.Setting.from_environment(args.corner, deck.ROOT / "build" / "run" / args.bench / (args.corner or "tt"))
-    chosen = {"phases": phases, "loop": loop, "tuning": tuning_figures, "full": lambda one: full_loop(one, args.nanoseconds)}
+    folder = deck.ROOT / "build" / "run" / args.bench / (args.corner or "tt")
+    if "SIGNOFF_DIR" in os.environ and "SIGNOFF_HEADER" not in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"])  # a bench that signoff runs in no corner, so at tt
+    setting = deck.Setting.from_environment(args.corner, folder)
+    chosen = {"phases": phases, "codes": every_code, "loop": loop, "tuning": tuning_figures, "full": lambda one: full_loop(one, args.nanoseconds)}
     figures = chosen[args.bench](setting)
     report(figures + (deck.cpu_figures(args.bench, setting.corner) if args.bench in deck.BUDGET_MINUTES else []))
     for name, seconds in sorted(deck.CPU_SECONDS.items(), key=lambda item: -item[1]):
