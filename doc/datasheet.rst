@@ -154,8 +154,8 @@ Loop
        is loaded by an NMOS gate (704 fins, 84 nm) in place of an ideal capacitor, about 38 fC a node
    * - band reference
      - IBDAC, IBVI and IBCP from the sum of a Vgs/R core (falling with temperature) and a beta multiplier
-       (rising), so the DAC unit goes about as R to the -1.07 and rises about 19 % from -40 to 125 C, against
-       a ring that runs 3 to 12 % faster cold at equal current
+       (rising), so the DAC unit goes about as R to the -1.07 and rises about 18 % from -40 to 125 C, against
+       a ring that runs 3 to 12 % faster cold at equal current; VMID at half the supply for the preset
 
 Measured figures
 ----------------
