@@ -32,8 +32,13 @@ PUMP_GUIDE = (5e-12, 5e-12)  # rising and falling edges; with 10 ps the reset ov
 # 0.00265 LSB at 2 ps and 0.00650 at 3 ps, a tenth of the phase law's margin being 0.0147. At 3 ps the walk's former
 # probe at ff, -40 C, stopped with a time step too small in the bias.
 LAW_STEP = 3e-12
-LOOP_STEP = 2e-12  # the open run and the ten loop cycles, where REF, FB and CLKOUT edges are read
-COARSE_STEP = 2e-12  # band search and tuning curve
+# The open run and the ten loop cycles, where REF, FB and CLKOUT edges are read. Against a 2 ps limit in every run at tt,
+# 3 ps took a fifth less CPU and moved the step response by 0.22 ps at most; a closed run at 3.5 ps stopped 1.9 ns
+# after the split with a time step too small in the pfd's reset node.
+LOOP_STEP = 3e-12
+# Band search and tuning curve. At 3 ps the ring runs 64 ppm slower than at 2 ps (tuning_350 at tt), which the tuning fit
+# takes in since the open and transistor runs share the step; at 3.5 and 4 ps the runs stopped at HOLD's release.
+COARSE_STEP = 3e-12
 CODE_STEP = 3e-12  # the mux and divider from phase sources; the probe stopped at 5 ps with a time step too small at the mux's SEL0 inverter
 SETTLE_STEP = 200e-12  # between REF edges; over the first 50 cycles at tt the phase error moved 1.5 ps at most from a 5 ps step
 SETTLE_GUIDE = (10e-12, 5e-12)  # at ff refbuf stopped in a falling REF edge with 10 ps
@@ -49,6 +54,16 @@ def bias_loads(code, ring_ohms):
     """The bias outputs that go to vtoi and the band DAC are loaded by those cells, and vtoi by a resistor for the ring."""
     bits = " ".join(("vdd" if level else "0") for level in code_bits(code, 6))
     return ["xvtoi vdd 0 vctrl ibvi isum vring vtoi", f"xdac 0 {bits} 0 ibdac isum band_dac", f"rring vring 0 {ring_ohms:.1f}"]
+
+
+def held_outputs(setting):
+    """The bias outputs that go to vtoi and the band DAC, held at their voltages at the lock point (lock_point).
+
+    The decks that hold the detector and bias alone need no oscillator, and vtoi's and the DAC's input mirrors only
+    set these two voltages; holding them in place of both cells at tt moved the settling run's FB - REF at most
+    0.001 ps and VCTRL 1 uV over its first ten cycles, in 53 % of its CPU."""
+    nodes = SOLVED[setting.folder, "lock"]
+    return [f"v{node}_hold {node} 0 {nodes[node]:.6g}" for node in ("ibvi", "ibdac")]
 
 
 def pll_instance():
@@ -102,16 +117,18 @@ def counted_frequency(time, clock, start, stop):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
-def free_runs(setting, bodies, saved, chain, step=COARSE_STEP):
+def free_runs(setting, bodies, saved, chain, step=COARSE_STEP, first_options=()):
     """The open loop started from HOLD once for each body, side by side, and its CLKOUT frequency counted.
 
-    chain lists (name, near): the order in which the operating points are found, each from the one named near."""
+    chain lists (name, near): the order in which the operating points are found, each from the one named near;
+    first_options go to solve."""
     stop = HOLD_RELEASE + START_SETTLE + COUNT_WINDOW
     saved = ["v(clkout)"] + saved
     paths = []
     for name, near in chain:
         body = bodies[name] + hold_and_reset(setting) + resting(setting, "xbias.")
-        lines = body + solve(setting, name, body, OPEN_LOOP_FILES, near) + deck.control(stop, step, saved, f"{name}.txt")
+        state = solve(setting, name, body, OPEN_LOOP_FILES, near, first_options=first_options)
+        lines = body + state + deck.control(stop, step, saved, f"{name}.txt")
         paths.append(deck.write(setting, name, lines, OPEN_LOOP_FILES))
     deck.run_all(setting, paths, workers=min(2, len(paths)))
     found = {}
@@ -123,7 +140,7 @@ def free_runs(setting, bodies, saved, chain, step=COARSE_STEP):
 
 # BAND NEAREST THE TARGET
 
-def band_search(setting, step=COARSE_STEP):
+def band_search(setting, step=COARSE_STEP, first_options=()):
     """Frequency at VMID for band codes walked from BAND_START toward the target, and the code nearest the target.
 
     The code is read between the two runs on either side of the target, so the walk goes one code of BAND_CODES at a
@@ -133,7 +150,7 @@ def band_search(setting, step=COARSE_STEP):
         return open_loop_core(setting, 1) + trim_and_select(setting, 0) + band_inputs(setting, [(0, code)])
 
     first = f"band_{BAND_START}"
-    found = free_runs(setting, {first: body(BAND_START)}, ["v(vmid)"], [(first, None)], step)
+    found = free_runs(setting, {first: body(BAND_START)}, ["v(vmid)"], [(first, None)], step, first_options)
     vmid = float(np.mean(found[first][1]["v(vmid)"]))
     while True:
         codes = [code for code in BAND_CODES if f"band_{code}" in found]
@@ -146,7 +163,8 @@ def band_search(setting, step=COARSE_STEP):
             next_code, near = BAND_CODES[BAND_CODES.index(codes[-1]) + 1], codes[-1]
         else:
             break
-        found |= free_runs(setting, {f"band_{next_code}": body(next_code)}, ["v(vmid)"], [(f"band_{next_code}", f"band_{near}")], step)
+        found |= free_runs(setting, {f"band_{next_code}": body(next_code)}, ["v(vmid)"], [(f"band_{next_code}", f"band_{near}")], step,
+                           first_options)
     chosen = int(np.clip(round(float(np.interp(TARGET_HZ, frequencies, codes))), 0, 63))
     return chosen, frequencies, vmid
 
@@ -168,15 +186,15 @@ def held_vctrl(setting, code, volts):
     return open_loop_core(setting, 0) + trim_and_select(setting, 0) + band_inputs(setting, [(0, code)]) + source
 
 
-def tuning(setting, code):
-    """f against VCTRL with the pump off, VCTRL from a bench source."""
+def tuning(setting, code, first_options=()):
+    """f against VCTRL with the pump off, VCTRL from a bench source; first_options go to solve."""
     bodies = {tuning_name(volts): held_vctrl(setting, code, volts) for volts in TUNING_VOLTS}
     # the middle point is solved from the nearest band run, and each point outward from its inner neighbour
     middle = len(TUNING_VOLTS) // 2
     chain = [(tuning_name(TUNING_VOLTS[middle]), nearest_band(setting, code))]
     chain += [(tuning_name(TUNING_VOLTS[index]), tuning_name(TUNING_VOLTS[index + 1])) for index in reversed(range(middle))]
     chain += [(tuning_name(TUNING_VOLTS[index]), tuning_name(TUNING_VOLTS[index - 1])) for index in range(middle + 1, len(TUNING_VOLTS))]
-    found = free_runs(setting, bodies, ["v(xclockgen.vring)"], chain)
+    found = free_runs(setting, bodies, ["v(xclockgen.vring)"], chain, first_options=first_options)
     frequencies = np.array([found[name][0] for name in bodies])
     curve = measure.fit_curve(np.array(TUNING_VOLTS), frequencies, 2)
     vring = float(np.mean(found[list(bodies)[-1]][1]["v(xclockgen.vring)"]))
@@ -204,7 +222,7 @@ def lock_voltage(curve):
 PUMP_OFFSETS = [0, 0.5e-9, 0.5e-9, 1.0e-9, 1.0e-9, 0, -0.5e-9, -0.5e-9, -1.0e-9, -1.0e-9, 0, 0]
 
 
-def pump_fit(setting, vctrl, loads, delay=30e-12):
+def pump_fit(setting, vctrl, delay=30e-12):
     """Up and down currents and the reset overlap, from the detector with FB offset from REF and VCTRL held."""
     first = 1e-9
     rising = first + np.arange(len(PUMP_OFFSETS)) / FREF
@@ -212,7 +230,7 @@ def pump_fit(setting, vctrl, loads, delay=30e-12):
     body += reference_input("refin", rising, setting.vdd, guide=PUMP_GUIDE)
     body += [line.replace("refin", "fb") for line in reference_input("refin", rising + delay + np.array(PUMP_OFFSETS), setting.vdd, guide=PUMP_GUIDE)]
     body += static_logic(setting, {"pd": 0, "preset": 0, "en": 1} | {f"t{bit}": (TRIM >> bit) & 1 for bit in range(4)})
-    body += loads + [f"vhold vhold_src 0 {vctrl:.5f}", "rhold vhold_src vctrl 10"] + pfd_rest(setting, "xdetector.")
+    body += held_outputs(setting) + [f"vhold vhold_src 0 {vctrl:.5f}", "rhold vhold_src vctrl 10"] + pfd_rest(setting, "xdetector.")
     saved = ["v(refin)", "v(ref)", "v(fb)", "i(vhold)", "v(xdetector.up)", "v(xdetector.dn)"]
     stop = rising[-1] + 1 / FREF
     body += resting(setting, "xdetector.xbias.")
@@ -243,9 +261,10 @@ def pump_fit(setting, vctrl, loads, delay=30e-12):
 
 # SETTLING RUN
 
-# 0.6 us: the wander row reads the last 20 cycles. At tt (55 ps start, static error -7.9 ps) the wander over the last
-# 20 read 3.7 ps at 80 cycles, 0.85 at 120, 0.21 at 150 and 0.0006 at 375
-SETTLE_CYCLES = 150
+# 0.48 us: the wander row reads the last 20 cycles against 5 ps. Read from 150-cycle runs of this bench, the wander over
+# the last 20 of the first 100, 110, 120 and 150 cycles was 3.53, 3.20, 1.65 and 0.30 ps at tt, 1.77, 1.02, 1.18 and
+# 0.36 at ss and 4.35, 3.37, 1.02 and 0.08 at ff: the slow tail after the loop's undershoot sets it
+SETTLE_CYCLES = 120
 START_ERROR = 55e-12  # FB late at the first edge
 FILTER_NODE = "vzero"  # between R1 and C1
 
@@ -260,14 +279,14 @@ def behavioural_ring(curve, vdd, vctrl, first_fb):
     return model.ring_line(values, phase0, name="xring", nodes="vctrl vdd 0 ckmux fb_source") + " marked=0 clocked=0"
 
 
-def settle(setting, curve, vctrl, delay, loads):
+def settle(setting, curve, vctrl, delay):
     """Transistor reference path, detector, pump, filter and bias around the fitted oscillator, from 55 ps off."""
     first = 1e-9
     rising = first + np.arange(SETTLE_CYCLES) / FREF
     body = ["vvdd vdd 0 {vdd}", "xdetector vdd 0 refin pd preset en t3 t2 t1 t0 fb vctrl ref ibdac ibvi detector"]
     body += reference_input("refin", rising, setting.vdd, guide=SETTLE_GUIDE) + pfd_rest(setting, "xdetector.")
     body += static_logic(setting, {"pd": 0, "preset": 0, "en": 1} | {f"t{bit}": (TRIM >> bit) & 1 for bit in range(4)})
-    body += loads + [behavioural_ring(curve, setting.vdd, vctrl, first + delay + START_ERROR), f"rfb fb_source fb {deck.REF_OHMS}"]
+    body += held_outputs(setting) + [behavioural_ring(curve, setting.vdd, vctrl, first + delay + START_ERROR), f"rfb fb_source fb {deck.REF_OHMS}"]
     # the default truncation tolerance let the step grow into REF edges until refbuf stopped with a time step too small
     body += [f".ic v(vctrl)={vctrl:.6f} v(xdetector.xlfilter.{FILTER_NODE})={vctrl:.6f}", ".option trtol=1"]
     saved = ["v(ref)", "v(fb)", "v(vctrl)"]
@@ -329,8 +348,7 @@ def rest_run(setting, name, body, analysis="op"):
 
 
 # The open loop's nodes as they are named in the decks that hold its blocks
-DETECTOR_PLACES = {"xbias.": "xdetector.xbias.", "xcpump.": "xdetector.xcpump.", "xlfilter.": "xdetector.xlfilter.",
-                   "xclockgen.xvtoi.": "xvtoi.", "xclockgen.xdac.": "xdac."}
+DETECTOR_PLACES = {"xbias.": "xdetector.xbias.", "xcpump.": "xdetector.xcpump.", "xlfilter.": "xdetector.xlfilter."}
 LOOP_PLACES = {"xbias.": "xpll.xdetector.xbias.", "xcpump.": "xpll.xdetector.xcpump.", "xlfilter.": "xpll.xdetector.xlfilter.",
                "xclockgen.": "xpll.xclockgen."}
 SOLVED = {}  # operating points of this process's own decks, by bench folder and name
@@ -358,19 +376,28 @@ def guess(setting, near, places=None):
     return lines
 
 
-def solve(setting, name, body, includes, near=None, places=None):
+# Newton's first try failing, ngspice steps gmin and then the sources. In the free runs of the loop bench at tt and ff
+# both gmin stepping passes failed before source stepping found the point (52 and 58 CPU seconds for band_16 and
+# tuning_350 at tt); going to source stepping at once found the same point within 0.04 mV in 8 and 10 s. At ss
+# source stepping fails for band_16 from nothing, and the try without the option finds it (about 30 s more).
+SOURCES_FIRST = [".option gminsteps=0"]
+
+
+def solve(setting, name, body, includes, near=None, places=None, first_options=()):
     """The operating point of a deck, and .nodeset lines that give it back to the deck's transient.
 
     Newton strays into NaN in some decks and not in others that differ only in a band code or VCTRL, and which ones
     fail moves with the first guess, so the point is sought from a nearby solution and then from nothing. The
-    transient's own operating point then starts on the solution and gives it again."""
+    transient's own operating point then starts on the solution and gives it again. first_options, option lines
+    such as SOURCES_FIRST, go into a first try from each guess; if that try fails the guess is tried again without."""
     control = [".control", "tran 1p 1p", f"wrnodev {name}_op.nodes", "echo bench done", ".endc"]
-    attempts = [guess(setting, near, places), []] if near is not None else [[]]
+    guesses = [guess(setting, near, places), []] if near is not None else [[]]
+    attempts = [(first, options) for first in guesses for options in ([list(first_options), []] if first_options else [[]])]
     failures = []
-    for number, first in enumerate(attempts):
+    for number, (first, options) in enumerate(attempts):
         (setting.folder / f"{name}_op.nodes").unlink(missing_ok=True)
         try:
-            deck.run(setting, deck.write(setting, f"{name}_op{number}", body + first + control, includes))
+            deck.run(setting, deck.write(setting, f"{name}_op{number}", body + first + options + control, includes))
         except RuntimeError as error:
             failures.append(str(error))
             continue
@@ -822,7 +849,7 @@ def every_code(setting, abandon=None):
 
 # LOOP BENCH
 
-RING_OHMS = 124.0  # VRING over the ring current near 4 GHz at tt, for the settling run's stand-in of the ring
+RING_OHMS = 124.0  # VRING over the ring current near 4 GHz at tt, the ring's stand-in where the bias is solved alone
 SETTLE_RUN = "settling run: refbuf, pfd, cpump, lfilter, bias on transistors, oscillator with mux and div16 behavioural, fitted at this corner"
 TRANSISTOR_RUN = "transistor run: every block on transistors, ten reference cycles from lock"
 MODEL_RUN = "model run: behavioural loop fitted at this corner, same step"
@@ -855,14 +882,13 @@ def model_step(setting, curve, pump, step):
 
 def loop(setting):
     figures = []
-    code, _, _ = band_search(setting)
-    curve, _, _ = tuning(setting, code)
+    code, _, _ = band_search(setting, first_options=SOURCES_FIRST)
+    curve, _, _ = tuning(setting, code, SOURCES_FIRST)
     vctrl = lock_voltage(curve)
-    loads = bias_loads(code, RING_OHMS)
     lock_point(setting, code, vctrl)
     with ThreadPoolExecutor(1) as pool:
         opened = pool.submit(open_loop_edge, setting, code, vctrl)
-        pump = pump_fit(setting, vctrl, loads)
+        pump = pump_fit(setting, vctrl)
         first_fb, ckmux = opened.result()
     delay = pump["delay"]
     figures += [("band_code", code, "band search at VMID"), ("vctrl_lock_v", vctrl, "tuning fit"),
@@ -871,7 +897,7 @@ def loop(setting):
 
     # the settling run goes beside the lead run, and the two runs that go on from the lead side by side after it
     with ThreadPoolExecutor(1) as pool:
-        settling = pool.submit(settle, setting, curve, vctrl, delay, loads)
+        settling = pool.submit(settle, setting, curve, vctrl, delay)
         lead = lead_run(setting, code, vctrl, delay, first_fb)
         errors, _ = settling.result()
     runs = closed_runs(setting, code, vctrl, delay, first_fb, lead)
@@ -915,11 +941,11 @@ FULL_START_ERROR = 50e-12
 
 def full_loop(setting, nanoseconds):
     """Every block on transistors, REF periodic from the start and 50 ps early against the open-loop FB."""
-    code, _, _ = band_search(setting)
-    curve, _, _ = tuning(setting, code)
+    code, _, _ = band_search(setting, first_options=SOURCES_FIRST)
+    curve, _, _ = tuning(setting, code, SOURCES_FIRST)
     vctrl = lock_voltage(curve)
     lock_point(setting, code, vctrl)
-    delay = pump_fit(setting, vctrl, bias_loads(code, RING_OHMS))["delay"]
+    delay = pump_fit(setting, vctrl)["delay"]
     first_fb, _ = open_loop_edge(setting, code, vctrl)
     rising = first_fb - FULL_START_ERROR - delay + np.arange(0, nanoseconds * 1e-9 * FREF) / FREF
     path, saved = transistor_deck(setting, "full", code, vctrl, 1, rising, rising[-1] + 1e-9)
@@ -941,8 +967,8 @@ def report(figures):
 
 
 def tuning_figures(setting):
-    code, _, _ = band_search(setting)
-    curve, points, vring = tuning(setting, code)
+    code, _, _ = band_search(setting, first_options=SOURCES_FIRST)
+    curve, points, vring = tuning(setting, code, SOURCES_FIRST)
     vctrl = lock_voltage(curve)
     figures = [("band_code", code, "band search at VMID")]
     figures += [(f"f_{int(round(volts * 1000))}mv_ghz", frequency / 1e9, "tuning run") for volts, frequency in zip(TUNING_VOLTS, points)]

@@ -212,6 +212,20 @@ runs that go on from the lead end 0.6 ns after the last REFIN edge, not 1 ns. Th
 band 3.0, open 2.6, pump 1.2. The same lead deck read 6.3 and 9.4 CPU minutes in the two runs, so the
 minutes of one run move by half with the load; counted in work, the cuts remove about 9 of the 44.
 
+The loop bench at tt then took 47.6 CPU minutes on a shared machine (load near 9 on 8 cores; the CI run read 46.3
+at tt and 46.0 at ss): step 10.0, closed 9.6, lead 9.1, settling run 6.0, open run 2.6, the five free runs of the
+band search and tuning fit 6.7, their operating points 1.9 and the pump fit 1.2. The cuts: the free runs, the open
+run and the ten cycles take a 3 ps limit (see the note below); the free runs' operating points go to source
+stepping at once (see Operating points); the settling run and the pump fit hold the bias outputs IBVI and IBDAC at
+their voltages at the lock point in place of vtoi and the band DAC, which stand in those decks only as loads on
+the bias (at tt over the first ten cycles of the settling run FB - REF moved 0.001 ps at most and VCTRL 1 uV, in
+53 % of the CPU); and the settling run is 120 cycles, not 150 (the wander over its last 20 reads 1.65, 1.18 and
+1.02 ps at tt, ss and ff, against 0.30, 0.36 and 0.08 at 150, 3.53, 1.77 and 4.35 at 100, and 5 allowed). The
+bench then took 29.0, 30.4 and 27.9 CPU minutes at tt, ss and ff, the three corners side by side with other work
+(load 6 to 15 on 8 cores); with the lead ending 0.3 ns before the step (a quarter of a minute less work) they
+read 31.7, 32.4 and 30.3 at a load near 10 and 27.5, 28.7 and 26.3 near 5. Against the bench before the cuts at tt, the settling start stayed at 54.64 ps, the pump fit's currents moved
+0.02 % and its reset overlap 0.002 ps, and the rest moved as the 3 ps limit moves them (see the note below).
+
 Unstepped ten cycles not in lock
    The closed run was to become the lead's four cycles alone, with the spur, the power and the baseline of
    the step response read there. At tt the run without the step is not in lock: FB - REF went -0.36, 2.77,
@@ -227,7 +241,27 @@ Ten cycles at a longer step
    The closed run, resumed from the same lead at tt, ran 22 % faster at a 3 ps limit (369 against 473 CPU
    seconds), but FB - REF moved by 0.9 to 3.1 ps against the 2 ps run over its six cycles. At 4 ps it
    stopped 0.68 ns after the split, with REF still, at refbuf's sq1 with a time step too small. The ten
-   cycles keep 2 ps.
+   cycles kept 2 ps. Most of that move came from changing the limit at the split: at 3 ps the free ring
+   runs 64 ppm slower (tuning_350 at tt, 4.02783 against 4.02809 GHz), so a 3 ps run going on from a 2 ps
+   lead drifts. With every run of the bench at 3 ps (free runs, open run, lead and both runs after it), the
+   closed run's FB - REF at tt stayed within 0.4 ps of the 2 ps bench and the step response within 0.22 ps
+   at every cycle, at a fifth less CPU in each run. The lock voltage moved 0.46 mV (the 64 ppm), the open
+   run's CKMUX error 129 to 87 ppm, the spur -75.8 to -80.3 dBc (a modulation of about 0.01 ps either way)
+   and the power 3.164 to 3.167 mW. The transistor correction read 3.55 against 3.84 ps, so its ratio to the
+   model went from 0.902 to 0.833 and the model agreement from 2.2 to 3.0 %; at ss the ratio read 0.776,
+   against 0.871 at 2 ps in the CI run of commit 90fb3c1. At 3.5 ps a closed run stopped 1.9 ns after the
+   split in the pfd's reset node, and the free runs stopped at HOLD's release at 3.5 and 4 ps (time step too
+   small at PD and at the bias filter), so 3 ps sits near the edge. Fix: the ten cycles, the open run and
+   the free runs take 3 ps.
+
+Shared breakpoints in the runs after the lead
+   Giving the closed and step runs each other's REFIN breakpoints, so that both take the same time steps
+   until their REF edges part, put the step response at tt at -20.00 ps at the step with a 2 ps limit
+   (against -19.94), but at 3 ps and ss it read -19.43: the closed run's REF crossed 0.32 ps later at every
+   edge after the split, since refbuf's delay through the slow REFIN ramp depends on where breakpoints fall
+   on the ramp, and they no longer fell alike on the two runs' ramps. Each run keeps its own breakpoints.
+   Ending the lead 0.3 ns before the moved edge instead of 1 ns moved the step at the step cycle by about
+   0.1 ps at every corner (the restart's own settling), so the lead still ends 1 ns before it.
 
 The phases bench carries its ring walk in the seed1 start. Once that start's phase law has been read, an
 XSPICE state machine clocked by FB steps SEL through 2, 3, 3, 2, 0 and 18 and stops the run on the FB edge
@@ -391,6 +425,14 @@ Whole loop at ff without operating point
    operating point stops with a time step too small. Without KLU, without the bias core held, with a
    10 GOhm shunt and with the pfd given its rest state as ``.nodeset`` it failed the same way. Not fixed.
    The dynamic nodes of div16 and phase_mux, which still have no keepers, are the first suspects.
+
+Gmin stepping before source stepping
+   Found from nothing, the loop bench's first band run (band_16) at tt and ff, and at tt the middle tuning
+   point from it, failed Newton's first try, then dynamic and true gmin stepping, before source stepping
+   found the point: 52 and 58 CPU seconds at tt, 1.8 of the bench's 47.6 minutes. Going to source stepping
+   at once (``.option gminsteps=0``) found the same point within 0.04 mV in 8 and 10 s. At ss source
+   stepping fails for band_16, where gmin stepping finds it. Fix: the loop bench's free runs try each guess
+   with ``gminsteps=0`` first and then without (about 30 s more at ss, 1.5 minutes less at tt).
 
 Ring deck without an operating point at ss
    With the NMOS-loaded ring the blocks bench at ss (-40 C, 0.665 V) stopped in the operating point of its

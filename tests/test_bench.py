@@ -300,7 +300,7 @@ def test_joined_run_keeps_the_lead_before_the_split_and_shifts_the_rest():
 def fake_band_runs(monkeypatch, hertz_per_code, base):
     ran = []
 
-    def free_runs(setting, bodies, saved, chain, step=None):
+    def free_runs(setting, bodies, saved, chain, step=None, first_options=()):
         ran.extend(name for name, _ in chain)
         return {name: (base + hertz_per_code * int(name[5:]), {"v(vmid)": np.array([0.35])}) for name, _ in chain}
 
@@ -345,7 +345,7 @@ def test_band_search_chooses_as_a_search_over_every_code(monkeypatch):
         monkeypatch.setattr(bench, "TARGET_HZ", target)
         ran = []
 
-        def free_runs(setting, bodies, saved, chain, step=None):
+        def free_runs(setting, bodies, saved, chain, step=None, first_options=()):
             ran.extend(name for name, _ in chain)
             return {name: (law(int(name[5:])), {"v(vmid)": np.array([0.35])}) for name, _ in chain}
 
@@ -385,7 +385,7 @@ def test_held_bias_nodes_are_drawn_in_the_bias_schematic():
 def test_tuning_solves_the_middle_point_first_and_each_point_from_its_inner_neighbour(monkeypatch):
     chains = []
 
-    def free_runs(setting, bodies, saved, chain):
+    def free_runs(setting, bodies, saved, chain, first_options=()):
         chains.append(chain)
         volts = {bench.tuning_name(one): one for one in bench.TUNING_VOLTS}
         return {name: (4.0e9 + 800e6 * (volts[name] - 0.35), {"v(xclockgen.vring)": np.array([0.3])}) for name in bodies}
@@ -414,3 +414,55 @@ def test_refbuf_rest_holds_each_stage_opposite_its_input():
     setting = deck.Setting("tt", "", Path("cells.spice"), Path("."), 0.7)
     lines = bench.refbuf_rest(setting, "xdetector.")
     assert lines == [".ic v(xdetector.xrefbuf.sq1)=0.7", ".ic v(xdetector.xrefbuf.sq2)=0", ".ic v(xdetector.xrefbuf.sq3)=0.7"]
+
+
+# OPERATING POINTS
+
+def test_solve_tries_each_guess_with_the_first_options_and_then_without(tmp_path, monkeypatch):
+    setting = deck.Setting("tt", "", Path("cells.spice"), tmp_path, 0.7)
+    monkeypatch.setitem(bench.SOLVED, (tmp_path, "near"), {"a": 0.1, "b_src": 0.7})
+    tried = []
+
+    def write(setting, name, body, includes=()):
+        tried.append((name, [line for line in body if line.startswith(".option") or line.startswith(".nodeset")]))
+        return tmp_path / f"{name}.sp"
+
+    def run(setting, path, abandon=None):
+        if len(tried) < 4:
+            raise RuntimeError("no convergence")
+        (tmp_path / "deck_op.nodes").write_text(".ic v(a) = 0.2\n.ic v(b_src) = 0.7\n")
+
+    monkeypatch.setattr(deck, "write", write)
+    monkeypatch.setattr(deck, "run", run)
+    lines = bench.solve(setting, "deck", [], [], "near", first_options=bench.SOURCES_FIRST)
+    guessed = [".nodeset v(a)=0.1"]
+    assert tried == [("deck_op0", guessed + bench.SOURCES_FIRST), ("deck_op1", guessed), ("deck_op2", bench.SOURCES_FIRST), ("deck_op3", [])]
+    assert lines == [".nodeset v(a)=0.2"]
+
+
+def test_solve_without_first_options_tries_the_guess_and_then_nothing(tmp_path, monkeypatch):
+    setting = deck.Setting("tt", "", Path("cells.spice"), tmp_path, 0.7)
+    monkeypatch.setitem(bench.SOLVED, (tmp_path, "near"), {"a": 0.1})
+    tried = []
+    monkeypatch.setattr(deck, "write", lambda setting, name, body, includes=(): tried.append(name) or tmp_path / f"{name}.sp")
+
+    def run(setting, path, abandon=None):
+        raise RuntimeError("no convergence")
+
+    monkeypatch.setattr(deck, "run", run)
+    with pytest.raises(RuntimeError, match="no operating point for deck"):
+        bench.solve(setting, "deck", [], [], "near")
+    assert tried == ["deck_op0", "deck_op1"]
+
+
+def test_held_outputs_hold_the_bias_outputs_at_the_lock_point(tmp_path, monkeypatch):
+    setting = deck.Setting("tt", "", Path("cells.spice"), tmp_path, 0.7)
+    monkeypatch.setitem(bench.SOLVED, (tmp_path, "lock"), {"ibvi": 0.2965054, "ibdac": 0.325159, "vctrl": 0.3})
+    assert bench.held_outputs(setting) == ["vibvi_hold ibvi 0 0.296505", "vibdac_hold ibdac 0 0.325159"]
+    # the decks with the detector alone hold no oscillator cell, so no guess is carried to one
+    assert not any(old.startswith("xclockgen.") for old in bench.DETECTOR_PLACES)
+
+
+def test_tuning_fit_and_transistor_runs_share_the_step_limit():
+    # the ring runs slower at a longer step, so the lock voltage holds only for runs at the tuning runs' limit
+    assert bench.LOOP_STEP == bench.COARSE_STEP
