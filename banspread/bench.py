@@ -34,8 +34,11 @@ PUMP_GUIDE = (5e-12, 5e-12)  # rising and falling edges; with 10 ps the reset ov
 # 0.00265 LSB at 2 ps and 0.00650 at 3 ps, a tenth of the phase law's margin being 0.0147. At 3 ps the walk's former
 # probe at ff, -40 C, stopped with a time step too small in the bias.
 LAW_STEP = 3e-12
-LOOP_STEP = 2e-12  # the open run and the ten loop cycles, where REF, FB and CLKOUT edges are read
-COARSE_STEP = 2e-12  # band search and tuning curve
+# The open run and the ten loop cycles, where REF, FB and CLKOUT edges are read, and the band search and tuning
+# curve, at one limit, since the free ring runs 64 ppm slower at 3 ps than at 2 ps and the tuning fit takes that in
+# only if the transistor runs share it. At 3.5 ps the runs stopped with a time step too small.
+LOOP_STEP = 3e-12
+COARSE_STEP = 3e-12
 # The mux and divider from phase sources. At 5 ps the probe stopped with a time step too small at the mux's SEL0
 # inverter as RSTB rose, and at 6 ps the walk stopped at 1.3 ns.
 CODE_STEP = 4e-12
@@ -173,15 +176,15 @@ def held_vctrl(setting, code, volts):
     return open_loop_core(setting, 0) + trim_and_select(setting, 0) + band_inputs(setting, [(0, code)]) + source
 
 
-def tuning(setting, code):
-    """f against VCTRL with the pump off, VCTRL from a bench source."""
+def tuning(setting, code, quick=False):
+    """f against VCTRL with the pump off, VCTRL from a bench source; quick as solve takes it."""
     bodies = {tuning_name(volts): held_vctrl(setting, code, volts) for volts in TUNING_VOLTS}
     # the middle point is solved from the nearest band run, and each point outward from its inner neighbour
     middle = len(TUNING_VOLTS) // 2
     chain = [(tuning_name(TUNING_VOLTS[middle]), nearest_band(setting, code))]
     chain += [(tuning_name(TUNING_VOLTS[index]), tuning_name(TUNING_VOLTS[index + 1])) for index in reversed(range(middle))]
     chain += [(tuning_name(TUNING_VOLTS[index]), tuning_name(TUNING_VOLTS[index - 1])) for index in range(middle + 1, len(TUNING_VOLTS))]
-    found = free_runs(setting, bodies, ["v(xclockgen.vring)"], chain)
+    found = free_runs(setting, bodies, ["v(xclockgen.vring)"], chain, quick=quick)
     frequencies = np.array([found[name][0] for name in bodies])
     curve = measure.fit_curve(np.array(TUNING_VOLTS), frequencies, 2)
     vring = float(np.mean(found[list(bodies)[-1]][1]["v(xclockgen.vring)"]))
@@ -248,9 +251,9 @@ def pump_fit(setting, vctrl, loads, delay=30e-12):
 
 # SETTLING RUN
 
-# 0.6 us: the wander row reads the last 20 cycles. At tt (55 ps start, static error -7.9 ps) the wander over the last
-# 20 read 3.7 ps at 80 cycles, 0.85 at 120, 0.21 at 150 and 0.0006 at 375
-SETTLE_CYCLES = 150
+# 0.48 us: the wander row reads the last 20 cycles against 5 ps. From 150-cycle runs, the wander over the last 20 of
+# the first 100 and 120 cycles read 3.53 and 1.65 ps at tt, 1.77 and 1.18 at ss, 4.35 and 1.02 at ff
+SETTLE_CYCLES = 120
 START_ERROR = 55e-12  # FB late at the first edge
 FILTER_NODE = "vzero"  # between R1 and C1
 
@@ -886,8 +889,8 @@ def model_step(setting, curve, pump, step):
 
 def loop(setting):
     figures = []
-    code, _, _ = band_search(setting)
-    curve, _, _ = tuning(setting, code)
+    code, _, _ = band_search(setting, quick=True)
+    curve, _, _ = tuning(setting, code, quick=True)
     vctrl = lock_voltage(curve)
     loads = bias_loads(code, RING_OHMS)
     lock_point(setting, code, vctrl)
@@ -946,8 +949,8 @@ FULL_START_ERROR = 50e-12
 
 def full_loop(setting, nanoseconds):
     """Every block on transistors, REF periodic from the start and 50 ps early against the open-loop FB."""
-    code, _, _ = band_search(setting)
-    curve, _, _ = tuning(setting, code)
+    code, _, _ = band_search(setting, quick=True)
+    curve, _, _ = tuning(setting, code, quick=True)
     vctrl = lock_voltage(curve)
     lock_point(setting, code, vctrl)
     delay = pump_fit(setting, vctrl, bias_loads(code, RING_OHMS))["delay"]

@@ -450,7 +450,7 @@ def test_held_bias_nodes_are_drawn_in_the_bias_schematic():
 def test_tuning_solves_the_middle_point_first_and_each_point_from_its_inner_neighbour(monkeypatch):
     chains = []
 
-    def free_runs(setting, bodies, saved, chain):
+    def free_runs(setting, bodies, saved, chain, quick=False):
         chains.append(chain)
         volts = {bench.tuning_name(one): one for one in bench.TUNING_VOLTS}
         return {name: (4.0e9 + 800e6 * (volts[name] - 0.35), {"v(xclockgen.vring)": np.array([0.3])}) for name in bodies}
@@ -479,3 +479,8 @@ def test_refbuf_rest_holds_each_stage_opposite_its_input():
     setting = deck.Setting("tt", "", Path("cells.spice"), Path("."), 0.7)
     lines = bench.refbuf_rest(setting, "xdetector.")
     assert lines == [".ic v(xdetector.xrefbuf.sq1)=0.7", ".ic v(xdetector.xrefbuf.sq2)=0", ".ic v(xdetector.xrefbuf.sq3)=0.7"]
+
+
+def test_tuning_fit_and_transistor_runs_share_the_step_limit():
+    # the ring runs slower at a longer step, so the lock voltage holds only for runs at the tuning runs' limit
+    assert bench.LOOP_STEP == bench.COARSE_STEP
