@@ -476,14 +476,6 @@ class Bands:
     def frequency(self, code, vctrl, cal=0):
         return float(np.polynomial.polynomial.polyval(self.ring_at(code, vctrl, cal), self.fit))
 
-    def current_for(self, hertz):
-        """Ring current at which the fitted f(I) gives hertz; a frequency beyond the ring runs fails."""
-        grid = np.linspace(self.ring_current[0], self.ring_current[-1], 401)
-        values = np.polynomial.polynomial.polyval(grid, self.fit)
-        if np.any(np.diff(values) <= 0) or not values[0] <= hertz <= values[-1]:
-            raise BenchError(f"the ring runs span {values[0] / 1e9:.3f} to {values[-1] / 1e9:.3f} GHz, not {hertz / 1e9:.3f} GHz")
-        return float(np.interp(hertz, values, grid))
-
     def slope(self, code, vctrl, delta=5e-3):
         return (self.frequency(code, vctrl + delta) - self.frequency(code, vctrl - delta)) / (2 * delta)
 
@@ -494,6 +486,20 @@ class Bands:
     def unit_current(self):
         """Mean DAC step in ring current, from the straight line through every code."""
         return float(np.polyfit(np.arange(CODES), self.dac_off, 1)[0])
+
+
+def measured_current(points, hertz):
+    """Ring current at hertz between the two ring runs (frequency, current, ...) that bracket it.
+
+    The fitted f(I) leaves out the check runs, so at R and C 0.8 with ss devices its lowest run lay above 4 GHz."""
+    ordered = sorted((float(point[0]), float(point[1])) for point in points)
+    frequencies = np.array([frequency for frequency, _ in ordered])
+    currents = np.array([current for _, current in ordered])
+    if frequencies.size < 2 or np.any(np.diff(frequencies) <= 0) or np.any(np.diff(currents) <= 0):
+        raise BenchError("the ring runs do not rise in frequency with their current")
+    if not frequencies[0] <= hertz <= frequencies[-1]:
+        raise BenchError(f"the ring runs span {frequencies[0] / 1e9:.3f} to {frequencies[-1] / 1e9:.3f} GHz, not {hertz / 1e9:.3f} GHz")
+    return float(np.interp(hertz, frequencies, currents))
 
 
 def band_figures(bands, low, high):
@@ -972,7 +978,8 @@ def measure_blocks(setting, step=MODEL_STEP):
                 ("band_code", code, "band nearest 3.99 GHz at VMID, " + structure), ("preset_ghz", preset / 1e9, structure),
                 ("band_step_mhz", band_hz / 1e6, structure), ("kvi_ua_per_v", kvi * 1e6, dc + ", ring current per volt at VMID"),
                 ("dac_unit_ua", bands.unit_current() * 1e6, dc + ", ring current per code"),
-                ("ring_current_at_4ghz_ma", bands.current_for(LOCK_HZ) * 1e3, f"schematic, ring f(I) from the transient runs of the blocks bench at {corner}"),
+                ("ring_current_at_4ghz_ma", measured_current(list(runs.values()), LOCK_HZ) * 1e3,
+                 f"schematic, between the ring's transient runs of the blocks bench at {corner} that bracket 4 GHz"),
                 ("cal_step_counts", counts, f"CAL step over {TRIM_CYCLES} reference cycles, unrounded, band {code}, " + structure),
                 ("trim_margin_pct", trim_margin_pct(counts, trim_k), f"CAL step inside the trim's range for K = {trim_k}, in % of the nearer end"),
                 ("icp_up_ua", iup * 1e6, pump), ("icp_down_ua", idn * 1e6, pump),

@@ -502,12 +502,17 @@ def test_measured_drift_enters_the_headroom():
     assert assumed == pytest.approx(5e6) and measured == pytest.approx(5e6 - 0.29 * 4e9)
 
 
-def test_ring_current_for_a_frequency_reads_the_fitted_law():
-    bands = linear_bands(hz_per_amp=1e13)
-    assert bands.current_for(4.0e9) == pytest.approx(400e-6, rel=1e-4)
-    assert bands.current_for(2.0e9) == pytest.approx(200e-6, rel=1e-4)
+def test_measured_current_interpolates_between_bracketing_runs():
+    points = [(5.0e9, 500e-6, 0.4), (3.0e9, 300e-6, 0.3), (4.5e9, 450e-6, 0.38)]
+    assert blocks.measured_current(points, 4.0e9) == pytest.approx(400e-6, rel=1e-9)
+    assert blocks.measured_current(points, 3.0e9) == pytest.approx(300e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("points, hertz", [([(5.0e9, 500e-6), (4.5e9, 450e-6)], 4.0e9), ([(5.0e9, 500e-6)], 5.0e9),
+                                           ([(5.0e9, 400e-6), (3.0e9, 500e-6)], 4.0e9)])
+def test_measured_current_outside_or_falling_runs_fails(points, hertz):
     with pytest.raises(blocks.BenchError):
-        bands.current_for(8.0e9)
+        blocks.measured_current(points, hertz)
 
 
 def test_pump_tables_put_a_falling_sweep_in_rising_order(tmp_path):
