@@ -326,12 +326,23 @@ BIAS_CORE = ("ctat_sense", "ctat_drain", "ctat_gate", "ctat_feed_mid", "ctat_loa
 
 
 def rest_run(setting, name, body, analysis="op"):
-    """Node voltages at the end of a short run made once a bench run, by name."""
+    """Node voltages at the end of a short run made once a bench run, by name.
+
+    A run that fails from nothing is tried again from the same run made in another folder of this process (the
+    bias alone at the other end of the temperature range), since at tt, -40 C with R and C at 1.2 the bias alone
+    found no point from nothing and did from the 25 C solution."""
     with RESTING_LOCK:
         if (setting.folder, name) not in RESTING:
             (setting.folder / f"{name}.nodes").unlink(missing_ok=True)
             control = [".control", analysis, f"wrnodev {name}.nodes", "echo bench done", ".endc"]
-            deck.run(setting, deck.write(setting, name, body + control))
+            try:
+                deck.run(setting, deck.write(setting, name, body + control))
+            except RuntimeError:
+                known = [voltages for (folder, other), voltages in RESTING.items() if other == name and folder != setting.folder]
+                if not known:
+                    raise
+                first = [f".nodeset v({node})={volts:.6g}" for node, volts in known[0].items() if not node.endswith("_src")]
+                deck.run(setting, deck.write(setting, f"{name}_near", body + first + control))
             RESTING[setting.folder, name] = node_voltages(setting.folder / f"{name}.nodes")
     return RESTING[setting.folder, name]
 

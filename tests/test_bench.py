@@ -484,3 +484,31 @@ def test_refbuf_rest_holds_each_stage_opposite_its_input():
 def test_tuning_fit_and_transistor_runs_share_the_step_limit():
     # the ring runs slower at a longer step, so the lock voltage holds only for runs at the tuning runs' limit
     assert bench.LOOP_STEP == bench.COARSE_STEP
+
+
+def test_rest_run_tries_again_from_the_same_run_in_another_folder(monkeypatch, tmp_path):
+    ran = []
+
+    def write(setting, name, body, includes=()):
+        path = setting.folder / f"{name}.sp"
+        path.write_text("\n".join(body))
+        return path
+
+    def run(setting, path, **_):
+        ran.append(path.name)
+        if ".nodeset v(a)=0.4" not in path.read_text() and setting.folder.name == "cold":
+            raise RuntimeError("timestep too small")
+        (setting.folder / "alone.nodes").write_text(".ic v(a) = 0.45\n")
+
+    monkeypatch.setattr(deck, "write", write)
+    monkeypatch.setattr(deck, "run", run)
+    monkeypatch.setattr(bench, "RESTING", {(tmp_path / "warm", "alone"): {"a": 0.4, "b_src": 0.7}})
+    cold = tmp_path / "cold"
+    cold.mkdir()
+    setting = type("Setting", (), {"folder": cold})()
+    assert bench.rest_run(setting, "alone", ["r1 a 0 1"]) == {"a": 0.45}
+    assert ran == ["alone.sp", "alone_near.sp"]
+
+    monkeypatch.setattr(bench, "RESTING", {})
+    with pytest.raises(RuntimeError, match="timestep too small"):
+        bench.rest_run(setting, "alone", ["r1 a 0 1"])
