@@ -864,3 +864,19 @@ Noise deck without an operating point at ss
    is sought first from the VRING noise deck's solution, which shares bias, vtoi and DAC; the blocks bench at
    ss then ran to its end (21.1 CPU minutes).
 
+
+Blocks bench at the crossings with the drift measured
+   ``make crossings-record`` at commit 108f532 ran the whole blocks bench at the seven crossings (doc/crossings.rst).
+   With the drift measured at each crossing in place of the crossings bench's 1 %, spread_headroom was not met at
+   ss_hot (-137.5 MHz, the band chosen at 125 C runs 4.21 % faster at -40 C), ff_hot_low_vdd (-15.8 MHz, -2.37 %)
+   and ff_hot_high_rc (-53.5 MHz, -2.74 %). Every other figure with a row was met where the bench ran through.
+   Cause: the reference's one temperature slope leaves ss devices drifting up when cold and ff devices drifting
+   down, and at the slow hot crossing the band sits near the top of its window. Not fixed; see the note on band
+   drift for the attempts at the corners.
+
+   Two crossings stopped before their figures. At ss_cold_low_rc the ring current at 4 GHz was read from the
+   fitted ring runs, which leave out the check runs and all lay above 4 GHz (4.033 to 6.222 GHz); it is now read
+   between the two ring runs that bracket 4 GHz. At tt_high_rc the bias alone at -40 C (the drift run) found no
+   operating point from nothing ("Transient op failed", trouble at xbias.ctat_drain); a copy with the 25 C
+   solution as .nodeset converged, and a rest run that fails is now tried again from the same run at the other
+   temperature. Both fixes came after the record, which was not run again.
