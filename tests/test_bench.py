@@ -387,14 +387,15 @@ def test_cpu_figures_print_the_budget_line_beside_the_minutes():
 
 # OPERATING POINTS
 
+def write_deck(setting, name, body, includes=()):
+    path = setting.folder / f"{name}.sp"
+    path.write_text("\n".join(body))
+    return path
+
+
 def test_quick_solve_tries_source_stepping_first_and_then_the_usual_way(monkeypatch, tmp_path):
     setting = type("Setting", (), {"folder": tmp_path})()
     tried = []
-
-    def write(setting, name, body, includes=()):
-        path = tmp_path / f"{name}.sp"
-        path.write_text("\n".join(body))
-        return path
 
     def run(setting, path, **_):
         quick = bench.QUICK_OP[0] in path.read_text()
@@ -403,7 +404,7 @@ def test_quick_solve_tries_source_stepping_first_and_then_the_usual_way(monkeypa
             raise RuntimeError("no convergence")
         (tmp_path / "probe_op.nodes").write_text(".ic v(a) = 0.5\n")
 
-    monkeypatch.setattr(deck, "write", write)
+    monkeypatch.setattr(deck, "write", write_deck)
     monkeypatch.setattr(deck, "run", run)
     assert bench.solve(setting, "probe", ["r1 a 0 1"], [], quick=True) == [".nodeset v(a)=0.5"]
     assert tried == [("probe_op0", True), ("probe_op1", False)]
@@ -416,11 +417,6 @@ def test_solve_tries_held_nodes_as_a_guess_last(monkeypatch, tmp_path):
     setting = type("Setting", (), {"folder": tmp_path})()
     tried = []
 
-    def write(setting, name, body, includes=()):
-        path = tmp_path / f"{name}.sp"
-        path.write_text("\n".join(body))
-        return path
-
     def run(setting, path, **_):
         text = path.read_text()
         tried.append((path.stem, ".ic v(b)=0.3" in text, ".nodeset v(b)=0.3" in text))
@@ -428,7 +424,7 @@ def test_solve_tries_held_nodes_as_a_guess_last(monkeypatch, tmp_path):
             raise RuntimeError("timestep too small")
         (tmp_path / "held_op.nodes").write_text(".ic v(a) = 0.5\n")
 
-    monkeypatch.setattr(deck, "write", write)
+    monkeypatch.setattr(deck, "write", write_deck)
     monkeypatch.setattr(deck, "run", run)
     assert bench.solve(setting, "held", ["r1 a 0 1", ".ic v(b)=0.3"], []) == [".nodeset v(a)=0.5"]
     assert tried == [("held_op0", True, False), ("held_op1", False, True)]
@@ -489,18 +485,13 @@ def test_tuning_fit_and_transistor_runs_share_the_step_limit():
 def test_rest_run_tries_again_from_the_same_run_in_another_folder(monkeypatch, tmp_path):
     ran = []
 
-    def write(setting, name, body, includes=()):
-        path = setting.folder / f"{name}.sp"
-        path.write_text("\n".join(body))
-        return path
-
     def run(setting, path, **_):
         ran.append(path.name)
         if ".nodeset v(a)=0.4" not in path.read_text() and setting.folder.name == "cold":
             raise RuntimeError("timestep too small")
         (setting.folder / "alone.nodes").write_text(".ic v(a) = 0.45\n")
 
-    monkeypatch.setattr(deck, "write", write)
+    monkeypatch.setattr(deck, "write", write_deck)
     monkeypatch.setattr(deck, "run", run)
     monkeypatch.setattr(bench, "RESTING", {(tmp_path / "warm", "alone"): {"a": 0.4, "b_src": 0.7}})
     cold = tmp_path / "cold"
