@@ -116,7 +116,8 @@ the loop bench's minutes at ff are only in the whole run's sum. On 2 cores the s
 135 minutes of wall time (270 CPU minutes over 2 cores, more with the blocks bench at ss whole), past CI's
 120, so the benches must come under their lines before this CI fits a 2-core machine.
 
-Other targets: `make phases-tt` runs the phases bench at tt, `make loop-full` runs the whole loop on
+Other targets: `make phases-tt` runs the phases bench at tt, `python3 -m banspread.bench codes` the codes bench (all 32
+select codes on the mux and divider from phase sources, with RSTB, at tt), `make loop-full` runs the whole loop on
 transistors from a 50 ps phase error (long, recorded in the note "Full transistor lock at tt" in doc), `make plots` redraws the figures in
 doc/figures from the last loop run at tt (matplotlib). The other benches of the sign-off run by hand as
 `python3 -m banspread.blocks --corner tt` (blocks, the model fit and the noise budget),
@@ -130,7 +131,11 @@ corner headers for seven crossings of the corner ranges and runs DC currents and
 crossings side by side. It prints the band range, the smallest overlap, the spread headroom, the trim margin and
 the VRING margins against vtoi's compliance and the tap buffers' floor at each crossing, then the worst of each,
 which its rows judge. `make crossings-record` runs the whole blocks bench at every crossing instead
-(`CROSSINGS="ss_hot tt_low_rc"` picks some) and writes every figure with its status to doc/crossings.rst.
+(`CROSSINGS="ss_hot tt_low_rc"` picks some, `RECORD_WORKERS=4` runs four side by side) and writes every figure with
+its status to doc/crossings.rst. It was run once, at commit 108f532 with four side by side (about 35 minutes while
+other benches shared the machine); with the drift measured at each crossing, spread_headroom was not met at ss_hot,
+ff_hot_low_vdd and ff_hot_high_rc, and two crossings stopped before their figures (both mended after the record,
+which was not run again; see the failure notes).
 
 ## Layout of the project
 
