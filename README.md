@@ -109,8 +109,8 @@ specification in. CPU minutes a bench a corner in that run, with every corner si
 | dnl, supply, flow (not built) | 22, 4, 8 | | | |
 
 Phases at ss, loop at every corner, blocks at tt and ss, and crossings ran over their lines in this run. Under a
-lighter load the loop bench read 29.0, 30.4 and 27.9 CPU minutes at tt, ss and ff and the codes bench 8.6 at tt
-(hand runs). The planted logic fault reran the logic bench in 176 s. The codes bench holds the 32-code run of the
+lighter load the loop bench read 29.0, 30.4 and 27.9 CPU minutes at tt, ss and ff (hand runs), and two hand runs
+of the codes bench at tt read 8.6 and 10.4 against its line of 10. The planted logic fault reran the logic bench in 176 s. The codes bench holds the 32-code run of the
 mux and divider, which left the phases bench in this commit; signoff runs only benches that a row uses, so it
 did not run in the CI run ("not run, as no row uses them: codes"). Its rows (codes_seen, codes_count_error,
 codes_min_pulse) were added after the CI run, from the hand runs of the bench at tt (also run with signoff's
