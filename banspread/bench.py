@@ -341,8 +341,7 @@ def rest_run(setting, name, body, analysis="op"):
                 known = [voltages for (folder, other), voltages in RESTING.items() if other == name and folder != setting.folder]
                 if not known:
                     raise
-                first = [f".nodeset v({node})={volts:.6g}" for node, volts in known[0].items() if not node.endswith("_src")]
-                deck.run(setting, deck.write(setting, f"{name}_near", body + first + control))
+                deck.run(setting, deck.write(setting, f"{name}_near", body + nodeset_lines(known[0]) + control))
             RESTING[setting.folder, name] = node_voltages(setting.folder / f"{name}.nodes")
     return RESTING[setting.folder, name]
 
@@ -364,8 +363,13 @@ def guess(setting, near, places=None):
     """.nodeset lines from the operating point named near, its nodes renamed by places where the decks differ."""
     if near is None:
         return []
+    return nodeset_lines(SOLVED[setting.folder, near], places)
+
+
+def nodeset_lines(voltages, places=None):
+    """.nodeset lines from node voltages, sources left out, the nodes renamed by places where the decks differ."""
     lines = []
-    for node, volts in SOLVED[setting.folder, near].items():
+    for node, volts in voltages.items():
         if node.endswith("_src"):
             continue
         if places is None:
