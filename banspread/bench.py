@@ -1,11 +1,9 @@
 import argparse
-import os
 import re
 import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -1005,10 +1003,7 @@ def main():
     parser.add_argument("--corner")
     parser.add_argument("--nanoseconds", type=float, default=1500, help="length of the full transistor run")
     args = parser.parse_args()
-    folder = deck.ROOT / "build" / "run" / args.bench / (args.corner or "tt")
-    if "SIGNOFF_DIR" in os.environ and "SIGNOFF_HEADER" not in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])  # a bench that signoff runs in no corner, so at tt
-    setting = deck.Setting.from_environment(args.corner, folder)
+    setting = deck.Setting.from_environment(args.corner, deck.bench_folder(deck.ROOT / "build" / "run" / args.bench / (args.corner or "tt")))
     chosen = {"phases": phases, "codes": every_code, "loop": loop, "tuning": tuning_figures, "full": lambda one: full_loop(one, args.nanoseconds)}
     figures = chosen[args.bench](setting)
     report(figures + (deck.cpu_figures(args.bench, setting.corner) if args.bench in deck.BUDGET_MINUTES else []))

@@ -239,8 +239,7 @@ def main():
     if unknown:
         parser.error(f"no crossing named {', '.join(unknown)}")
     names = args.names or list(CROSSINGS)
-    folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "run" / "crossings"
-    figures, failures = measure_crossings(names, folder)
+    figures, failures = measure_crossings(names, deck.bench_folder(ROOT / "build" / "run" / "crossings"))
     report(figures + deck.cpu_figures("crossings", None))
     for name, error in failures.items():
         print(f"crossing {name}: {error}", file=sys.stderr)

@@ -20,6 +20,11 @@ REF_EDGE = 100e-12  # the reference arrives slow and is squared by refbuf
 REF_OHMS = 200
 
 
+def bench_folder(default):
+    """The run folder that signoff gives a bench, with or without a corner, else default."""
+    return Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else Path(default)
+
+
 @dataclass
 class Setting:
     """Where a bench runs: its corner header, the leaf netlists and its own folder."""

@@ -503,3 +503,10 @@ def test_rest_run_tries_again_from_the_same_run_in_another_folder(monkeypatch, t
     monkeypatch.setattr(bench, "RESTING", {})
     with pytest.raises(RuntimeError, match="timestep too small"):
         bench.rest_run(setting, "alone", ["r1 a 0 1"])
+
+
+def test_bench_folder_takes_signoffs_folder_else_the_default(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert deck.bench_folder(tmp_path / "own") == tmp_path / "own"
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "given"))
+    assert deck.bench_folder(tmp_path / "own") == tmp_path / "given"
