@@ -23,6 +23,7 @@ SPREAD_HZ = 20e6
 COUNT_CYCLES = 256  # reference cycles of the last two search counts
 TRIM_CYCLES = 512  # the trim step is normalised to this many reference cycles
 DRIFT = 0.01
+DRIFT_LEAST = 0.9  # the drift runs' count window holds two periods down to this share of the preset frequency
 HIGH_BAND_HZ = 4.4e9
 RIPPLE_VOLTS = 5e-3
 RIPPLE_HZ = 50e6
@@ -34,23 +35,26 @@ LOGIC_OHMS = 1000
 # RING RUNS
 # VCTRL is held for a whole run and only the band code steps, because vtoi answers a VCTRL step with a lag of
 # about 1.5 ns while a code step settles well inside a segment.
-FIRST_SEGMENT = 2.9e-9  # HOLD falls at 0.6 ns and the start needs 1.5 ns more
-SEGMENT = 1.5e-9
-COUNT = 0.8e-9  # shortest count window, at the end of each segment
-COUNT_PERIODS = 3  # least periods of the slowest ring point in a count window
-PROBE_COUNT = 1.6e-9  # two edges down to 1.25 GHz
-RING_STEP = 2.5e-12
+FIRST_SEGMENT = 2.3e-9  # HOLD falls at 0.6 ns, and 1.2 ns later the probe's current at tt is within 0.02 % of its end
+SEGMENT = 1.2e-9
+COUNT = 0.5e-9  # shortest count window, at the end of each segment
+COUNT_PERIODS = 2  # least periods of the slowest ring point in a count window, counted on every tap
+CODE_RISE = 0.5  # least rise of the ring frequency from code 0 to code 63, in probe frequencies
+PROBE_COUNT = 1.0e-9  # two periods down to 2 GHz
+PROBE_LONG = 1.6e-9  # two edges down to 1.25 GHz, for a probe with too few edges in PROBE_COUNT
+RING_STEP = 2.5e-12  # at 3 ps the high ring run at ff_cold stopped with a time step too small at xbias.bypass
 CHECKED = {"low": [0, 8, 32, 56], "high": [63, 56, 31, 8]}  # codes at the low and high end of the control window
 CHECK_POINTS = [("low", 0), ("low", 32), ("high", 31), ("high", 63)]
 LOW_BAND_HZ = 3.6e9
 
 # SUPPLY RUNS
-RIPPLE_START = 2.1e-9
+STARTED = 1.6e-9  # the ring has left HOLD and settled
+RIPPLE_START = STARTED
 RIPPLE_PERIODS = 1.0
+RIPPLE_STEP = 4e-12  # at tt Kvdd read 0.6 % above the 2.5 ps run, inside its fit's 2 %, and at 5 ps the run stopped in the bias
 BUFFER_RUN = 4.4e-9
 BUFFER_STEP_AT = 3.2e-9
 BUFFER_TIME_STEP = 2e-12  # at 2.5 ps the faulted bias stopped this run with a time step too small at ff
-STARTED = 1.6e-9  # the ring has left HOLD and settled
 
 TAPS = 21
 
@@ -231,9 +235,13 @@ def held_vctrl(volts):
 def ring_schedule(codes, count=COUNT):
     """(start of count, end of count) of each segment, and the code changes that make them.
 
-    A count window longer than COUNT lengthens its segment, so the settling time before it stays the same."""
+    count is one window for every segment or a list with one for each. A count window longer than COUNT
+    lengthens its segment, so the settling time before it stays the same."""
+    counts = [count] * len(codes) if np.isscalar(count) else list(count)
+    if len(counts) != len(codes):
+        raise BenchError(f"{len(counts)} count windows for {len(codes)} codes")
     changes, windows, start = [], [], 0.0
-    for index, code in enumerate(codes):
+    for index, (code, count) in enumerate(zip(codes, counts)):
         length = (FIRST_SEGMENT if index == 0 else SEGMENT) - COUNT + count
         changes.append((start, code))
         windows.append((start + length - count, start + length))
@@ -248,7 +256,26 @@ def count_window(period):
     return max(COUNT, COUNT_PERIODS * period)
 
 
-RING_SAVED = ["v(p0)", "i(vring)", "v(vring)"]
+def code_windows(probe_hz, codes):
+    """A count window for each code, sized from a least frequency that rises with the code from the probe's.
+
+    The probe counts code 0 at the bottom of the control window, the slowest point. At tt and at the crossings
+    code 63 ran at 1.65 to 2.15 times the probe's frequency and code 8 at 1.2 to 1.45 times, so CODE_RISE allows
+    for less than half of that rise, spread evenly over the codes. A window that still comes out short is run
+    again by ring_runs."""
+    return [count_window(1 / (probe_hz * (1 + CODE_RISE * code / (CODES - 1)))) for code in codes]
+
+
+def resized_windows(points, windows, margin=0.05):
+    """Count windows from the measured frequencies, less margin, if any window held fewer than COUNT_PERIODS periods, else None."""
+    if len(points) != len(windows):
+        raise BenchError(f"{len(points)} ring points for {len(windows)} count windows")
+    if all((stop - start) * hertz >= COUNT_PERIODS * (1 - 1e-9) for (hertz, _, _), (start, stop) in zip(points, windows)):
+        return None
+    return [count_window(1 / (hertz * (1 - margin))) for hertz, _, _ in points]
+
+
+RING_SAVED = [f"v(p{step})" for step in range(TAPS)] + ["i(vring)", "v(vring)"]
 
 
 def ring_deck(setting, name, vctrl, codes, count=COUNT):
@@ -260,30 +287,84 @@ def ring_deck(setting, name, vctrl, codes, count=COUNT):
     return deck.write(setting, name, body + state + deck.control(stop, RING_STEP, RING_SAVED, f"{name}.txt")), windows
 
 
-def ring_points(time, clock, current, vring, windows):
-    """Frequency, mean ring current and mean VRING in each count window, over whole clock periods."""
+def ring_points(time, clocks, current, vring, windows):
+    """Frequency, mean ring current and mean VRING in each count window.
+
+    Each tap output is counted over its own whole periods and the frequency is the mean over the taps. A tap
+    buffer's edge spans only three or four time steps, so one tap's crossings scatter by up to 0.1 % of a period
+    with the step grid, and the taps cross at other points of the grid. The means are taken over whole periods of
+    the first tap."""
+    clocks = np.atleast_2d(np.asarray(clocks, dtype=float))
+    rising = []
+    for tap, clock in enumerate(clocks):
+        try:
+            rising.append(measure.crossings(time, clock, 0.5 * (clock.max() + clock.min()), +1))
+        except ValueError:
+            raise BenchError(f"tap {tap} of the ring never rises") from None
     points = []
     for start, stop in windows:
-        edges = measure.crossings(time, clock, 0.5 * (clock.max() + clock.min()), +1)
-        edges = edges[(edges > start) & (edges < stop)]
-        if edges.size < 2:
-            raise BenchError(f"the ring gave {edges.size} edges from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
-        inside = (time >= edges[0]) & (time <= edges[-1])
+        rates = []
+        for tap, edges in enumerate(rising):
+            edges = edges[(edges > start) & (edges < stop)]
+            if edges.size < 2:
+                raise BenchError(f"tap {tap} of the ring gave {edges.size} edges from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+            rates.append((edges.size - 1) / (edges[-1] - edges[0]))
+            if tap == 0:
+                inside = (time >= edges[0]) & (time <= edges[-1])
         covered = time[inside][-1] - time[inside][0]
         mean = lambda values: float(np.trapezoid(values[inside], time[inside]) / covered)
-        points.append(((edges.size - 1) / (edges[-1] - edges[0]), mean(current), mean(vring)))
+        points.append((float(np.mean(rates)), mean(current), mean(vring)))
     return points
 
 
 def ring_run(setting, path, windows):
     """(frequency, ring current, VRING) of each count window of a finished ring deck."""
     data = deck.waves(setting, path.stem, RING_SAVED, windows[-1][1])
-    return ring_points(data["time"], data["v(p0)"], data["i(vring)"], data["v(vring)"], windows)
+    clocks = [data[f"v(p{step})"] for step in range(TAPS)]
+    return ring_points(data["time"], clocks, data["i(vring)"], data["v(vring)"], windows)
 
 
-def probe_deck(setting, name, vctrl):
+def ring_runs(setting, wanted, probe_hz):
+    """Points of ring decks given as (name, VCTRL, codes), run side by side with count windows from the probe.
+
+    A deck in which a window held fewer than COUNT_PERIODS periods runs again with windows from the frequencies
+    that it measured."""
+    decks = [ring_deck(setting, name, vctrl, codes, code_windows(probe_hz, codes)) for name, vctrl, codes in wanted]
+    deck.run_all(setting, [path for path, _ in decks])
+    results = []
+    for (name, vctrl, codes), (path, windows) in zip(wanted, decks):
+        points = ring_run(setting, path, windows)
+        counts = resized_windows(points, windows)
+        if counts is not None:
+            path, windows = ring_deck(setting, name, vctrl, codes, counts)
+            deck.run(setting, path)
+            points = ring_run(setting, path, windows)
+            if resized_windows(points, windows) is not None:
+                raise BenchError(f"{name}: a count window still holds fewer than {COUNT_PERIODS} periods")
+        results.append(points)
+    return results
+
+
+def probe_deck(setting, name, vctrl, count=PROBE_COUNT):
     """Code 0 at the bottom of the window, the slowest point of the bands, over a long count."""
-    return ring_deck(setting, name, vctrl, [0], PROBE_COUNT)
+    return ring_deck(setting, name, vctrl, [0], count)
+
+
+def probe_point(setting, name, vctrl, path, windows):
+    """The point of a finished probe deck, or of its run again over a window that holds COUNT_PERIODS periods.
+
+    A probe whose taps gave fewer than two edges in PROBE_COUNT runs again over PROBE_LONG."""
+    try:
+        points = ring_run(setting, path, windows)
+    except BenchError:
+        counts = [PROBE_LONG]
+    else:
+        counts = resized_windows(points, windows)
+        if counts is None:
+            return points[0]
+    path, windows = probe_deck(setting, name, vctrl, counts[0])
+    deck.run(setting, path)
+    return ring_run(setting, path, windows)[0]
 
 
 # TEMPERATURE DRIFT
@@ -291,9 +372,9 @@ def probe_deck(setting, name, vctrl):
 # frequency of the calibrated band with VCTRL preset to VMID at the other end, against the same run at the corner's
 # own temperature.
 
-def drift_deck(setting, name, code):
+def drift_deck(setting, name, code, count=COUNT):
     """The ring on band code with VCTRL preset to VMID by the filter's switch, as the loop-open calibration holds it."""
-    changes, windows = ring_schedule([code], PROBE_COUNT)
+    changes, windows = ring_schedule([code], count)
     body = ["vvdd vdd 0 {vdd}"] + core_lines(setting, preset=1) + bench.band_inputs(setting, changes)
     body += logic_input("cal", setting.vdd, 0) + bench.hold_and_reset(setting)[:2] + bench.resting(setting, bias="xbias.")
     state = bench.solve(setting, name, body, [])
@@ -336,7 +417,7 @@ def vring_at(frequencies, vrings, target):
 CODE_HOLD = 1.5e-9
 VCTRL_STEP = 10e-3
 SETTLED = 0.4e-9  # each level is read over the end of its hold
-STAIR_STEP = 20e-12
+STAIR_STEP = 40e-12  # at tt every level of the DAC table came within 0.01 uA of a 20 ps run
 COMPLIANCE_STEP = 5e-3
 
 
@@ -742,23 +823,39 @@ def ripple_deck(setting, code, vctrl):
     # Newton found no point from nothing at ss with xbias.ctat_drain stuck, and did from the ring run's point
     state = bench.solve(setting, "blocks_ripple", body, [], "blocks_ring_high")
     saved = ["v(p0)"]
-    return deck.write(setting, "blocks_ripple", body + state + deck.control(stop, RING_STEP, saved, "blocks_ripple.txt")), stop
+    return deck.write(setting, "blocks_ripple", body + state + deck.control(stop, RIPPLE_STEP, saved, "blocks_ripple.txt")), stop
 
 
 MUX_SELECT = ["sel4", "sel3", "sel2", "sel1", "sel0"]
+
+
+def path_lines(setting):
+    """Phase mux and divider on the buffer supply, SEL at tap 0."""
+    lines = ["xmux buffer 0 " + " ".join(f"p{step}" for step in reversed(range(TAPS))) + " " + " ".join(MUX_SELECT) + " strobe rstb ckmux phase_mux",
+             "xdiv buffer 0 ckmux fb strobe div16", "cw_ckmux ckmux 0 {cwire}", "cw_strobe strobe 0 {cwire}", "cw_fb fb 0 {cwire}"]
+    return lines + bench.static_logic(setting, {bit: 0 for bit in MUX_SELECT})
+
+
+def buffer_guess(setting, near):
+    """A first guess for the buffer deck: the point of near, and that of the mux and divider with the taps held at near's levels.
+
+    From near's point alone, which leaves the mux and divider nodes at zero, Newton went to gmin stepping and took
+    17 to 27 CPU seconds at tt, against about 7 for the mux and divider point and the deck's own."""
+    taps = bench.SOLVED[setting.folder, near]
+    body = ["vvdd vdd 0 {vdd}", "vbuffer buffer 0 {vdd}"] + [f"vp{step} p{step} 0 {taps[f'p{step}']:.6g}" for step in range(TAPS)]
+    bench.solve(setting, "blocks_path", body + path_lines(setting) + logic_input("rstb", setting.vdd, 0), [])
+    bench.SOLVED[setting.folder, "blocks_buffer_guess"] = taps | bench.SOLVED[setting.folder, "blocks_path"]
+    return "blocks_buffer_guess"
 
 
 def buffer_deck(setting, code, vctrl):
     """Tap buffers, phase mux and divider on a supply that steps once, the core quiet; ring node to CKMUX timed."""
     vdd = setting.vdd
     body = ["vvdd vdd 0 {vdd}", f"vbuffer buffer 0 pwl(0 {vdd:.6g} {BUFFER_STEP_AT:.6g} {vdd:.6g} {BUFFER_STEP_AT + 20e-12:.6g} {vdd + BUFFER_STEP_VOLTS:.6g})"]
-    body += core_lines(setting, buffer_supply="buffer") + held_vctrl(vctrl) + bench.band_inputs(setting, [(0, code)])
-    body += ["xmux buffer 0 " + " ".join(f"p{step}" for step in reversed(range(21))) + " " + " ".join(MUX_SELECT) + " strobe rstb ckmux phase_mux",
-             "xdiv buffer 0 ckmux fb strobe div16", "cw_ckmux ckmux 0 {cwire}", "cw_strobe strobe 0 {cwire}", "cw_fb fb 0 {cwire}"]
-    body += bench.static_logic(setting, {bit: 0 for bit in MUX_SELECT})
+    body += core_lines(setting, buffer_supply="buffer") + held_vctrl(vctrl) + bench.band_inputs(setting, [(0, code)]) + path_lines(setting)
     body += logic_input("cal", vdd, 0) + bench.hold_and_reset(setting) + bench.resting(setting, bias="xbias.")
     # the ripple run's operating point shares the core's nodes, and Newton found none for this deck at ff without it
-    state = bench.solve(setting, "blocks_buffer", body, [], "blocks_ripple")
+    state = bench.solve(setting, "blocks_buffer", body, [], buffer_guess(setting, "blocks_ripple"))
     saved = ["v(ckmux)", "v(xtap0.a1)", "v(vring)"]
     return deck.write(setting, "blocks_buffer", body + state + deck.control(BUFFER_RUN, BUFFER_TIME_STEP, saved, "blocks_buffer.txt"))
 
@@ -820,7 +917,7 @@ def random_jitter_figures(setting, fit, code, vctrl, pump, treset, filter_nomina
     values = {"k1": fit["k1"], "k2": fit["k2"], "v0": fit["v0"], "iup": pump[0], "idn": pump[1], "treset": treset,
               "r1": filter_nominal["r1"] * setting.params.get("rscale", 1.0), "c1": filter_nominal["c1"] * setting.params.get("cscale", 1.0),
               "c2": filter_nominal["c2"] * setting.params.get("cscale", 1.0)}
-    _, figures = noise.random_jitter(setting, values, {"band": code, "vctrl": vctrl}, trim)
+    _, figures = noise.random_jitter(setting, values, {"band": code, "vctrl": vctrl}, trim, near="blocks_ripple")
     return figures
 
 
@@ -839,18 +936,17 @@ def measure_blocks(setting, step=MODEL_STEP):
     low, high = control_window(*pumps[middle])
 
     # ring frequency against its current
-    # The probe's period sizes the count windows of the other ring runs, since a band near 2 GHz gives a single
+    # The probe's frequency sizes the count windows of the other ring runs, since a band near 2 GHz gives a single
     # edge in the shortest window.
     probe, probe_windows = probe_deck(setting, "blocks_ring_probe", low)
     reset, reset_saved, reset_stop = reset_deck(setting)
     deck.run_all(setting, [probe, reset])
-    runs = {("low", CHECKED["low"][0]): ring_run(setting, probe, probe_windows)[0]}
-    count = count_window(1 / runs["low", CHECKED["low"][0]][0])
+    runs = {("low", CHECKED["low"][0]): probe_point(setting, "blocks_ring_probe", low, probe, probe_windows)}
     codes_of = {"low": CHECKED["low"][1:], "high": CHECKED["high"]}
-    decks = {side: ring_deck(setting, f"blocks_ring_{side}", volts, codes_of[side], count) for side, volts in (("low", low), ("high", high))}
-    deck.run_all(setting, [path for path, _ in decks.values()])
-    for side, (path, windows_of_run) in decks.items():
-        for code, point in zip(codes_of[side], ring_run(setting, path, windows_of_run)):
+    sides = [("low", low), ("high", high)]
+    measured = ring_runs(setting, [(f"blocks_ring_{side}", volts, codes_of[side]) for side, volts in sides], runs["low", CHECKED["low"][0]][0])
+    for (side, _), points in zip(sides, measured):
+        for code, point in zip(codes_of[side], points):
             runs[side, code] = point
     fitted = [point for key, point in runs.items() if key not in CHECK_POINTS]
     currents = np.array([point[1] for point in runs.values()])
@@ -917,11 +1013,13 @@ def measure_blocks(setting, step=MODEL_STEP):
     compliance = compliance_deck(setting, high_code, high_vctrl)
     coldest, hottest = corners.temperature_range()
     temp = setting.temperature()
-    drifts = {"calibrated": (setting,) + drift_deck(setting, "blocks_drift", code)}
+    # at ff the band ran 2.4 % slower at -40 C, so the window is sized below the preset frequency
+    drift_count = count_window(1 / (DRIFT_LEAST * preset))
+    drifts = {"calibrated": (setting,) + drift_deck(setting, "blocks_drift", code, drift_count)}
     for end in drift_ends(temp, coldest, hottest):
         side = "cold" if end == coldest else "hot"
         moved = setting.at_temperature(end, f"{setting.corner} at {end:g} C", setting.folder / f"drift_{side}")
-        drifts[side] = (moved,) + drift_deck(moved, "blocks_drift", code)
+        drifts[side] = (moved,) + drift_deck(moved, "blocks_drift", code, drift_count)
     decks = [ripple, buffer, compliance] + [path for _, path, _ in drifts.values()]
     deck.run_all(setting, decks + ([] if trim == middle else [pump_deck(setting, [trim], "blocks_pump_trim")]))
     drift_hz = {side: ring_run(where, path, windows)[0][0] for side, (where, path, windows) in drifts.items()}

@@ -144,10 +144,8 @@ def measure_crossing(setting, figures, trim_k):
     # ring frequency against its current
     probe, probe_windows = blocks.probe_deck(setting, "blocks_ring_probe", low)
     deck.run(setting, probe)
-    points = blocks.ring_run(setting, probe, probe_windows)
-    ring, windows = blocks.ring_deck(setting, "blocks_ring_high", high, HIGH_CODES, blocks.count_window(1 / points[0][0]))
-    deck.run(setting, ring)
-    points += blocks.ring_run(setting, ring, windows)
+    points = [blocks.probe_point(setting, "blocks_ring_probe", low, probe, probe_windows)]
+    points += blocks.ring_runs(setting, [("blocks_ring_high", high, HIGH_CODES)], points[0][0])[0]
     frequencies, currents, vrings = (np.array(values) for values in zip(*points))
     slope, offset = np.polyfit(currents, vrings, 1)
 

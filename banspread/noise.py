@@ -26,8 +26,10 @@ KICK_EDGE = 2e-12
 KICK_NODE = 0
 ISF_STEP = 1.25e-12  # 200 steps a cycle at 4 GHz
 HOLD_ON, HOLD_OFF = 20e-12, 0.6e-9
-FIRST_KICK = 2.4e-9  # after the start from HOLD and the coupling have settled
-QUIET_MARGIN = 0.05
+FIRST_KICK = 2.6e-9  # the quiet run ends here; at tt the free period had settled within 1e-5 by 1.9 ns
+FREE_PERIODS = 2  # lock periods of the free ring before the first kick that give its period, levels and states
+SETTLED = 1e-4  # largest change of the free period from the stretch before those periods
+CORE_PLACES = {name: name for name in ("xbias.", "xvtoi.", "xdac.", "ibcp", "ibdac", "ibvi", "isum", "vmid", "vring")}  # as the blocks decks name them
 
 # NOISE RUNS
 NOISE_POINTS = 6  # a decade
@@ -84,7 +86,8 @@ def kick_charges():
 
 
 def isf_stop(period):
-    return kick_times(period)[-1] + 2 * period
+    """The last kick's window ends a period after it, and its crossings find partners within a quarter period."""
+    return kick_times(period)[-1] + 1.5 * period
 
 
 def isf_saved():
@@ -111,12 +114,35 @@ def isf_deck(setting, name, body, state, kicks, stop):
 
 # ISF FROM THE KICKS
 
-def swing_crossings(time, volts):
-    """Rising and falling crossings of a ring node at the middle of its swing over the second half of the run."""
-    steady = time > time[0] + (time[-1] - time[0]) / 2
-    level = (volts[steady].max() + volts[steady].min()) / 2
-    rising = measure.crossings(time, volts, level, +1)
-    return rising, np.concatenate([rising, measure.crossings(time, volts, level, -1)])
+def swing_level(time, volts, start):
+    """The middle of a ring node's swing from start to the end of the run."""
+    steady = time >= start
+    if steady.sum() < 2:
+        raise ValueError(f"the run holds no swing after {start * 1e9:.4f} ns")
+    return float((volts[steady].max() + volts[steady].min()) / 2)
+
+
+def mean_period(sequences, start, stop):
+    """Mean spacing of the crossings from start to stop, pooled over every sequence with two or more there."""
+    span, periods = 0.0, 0
+    for sequence in sequences:
+        inside = np.asarray(sequence, dtype=float)
+        inside = inside[(inside >= start) & (inside <= stop)]
+        if inside.size >= 2:
+            span += inside[-1] - inside[0]
+            periods += inside.size - 1
+    if periods == 0 or not span > 0:
+        raise ValueError(f"no ring node crosses twice from {start * 1e9:.4f} to {stop * 1e9:.4f} ns")
+    return span / periods
+
+
+def continued(sequence, period, stop):
+    """A free ring's crossings continued by whole periods from the last one up to stop."""
+    sequence = np.asarray(sequence, dtype=float)
+    if sequence.size == 0 or not period > 0 or not np.all(np.isfinite(sequence)):
+        raise ValueError("a crossing sequence and a positive period are needed to continue it")
+    later = sequence[-1] + period * np.arange(1, max(int(np.floor((stop - sequence[-1]) / period)), 0) + 1)
+    return np.concatenate([sequence, later])
 
 
 def common_shift(quiet, kicked, start, stop, period):
@@ -397,35 +423,74 @@ def kvco_at(values, vctrl):
     return values["k1"] + 2 * values["k2"] * (vctrl - values["v0"])
 
 
-def ring_crossings(data):
-    """The kicked node's rising crossings, and every crossing of every ring node."""
-    every = [swing_crossings(data["time"], data[ring_node(step)]) for step in range(STEPS)]
-    return every[KICK_NODE][0], np.sort(np.concatenate([both for _, both in every]))
+def ring_crossings(data, levels):
+    """Rising and falling crossings of every ring node at its level, the rising ones of node step at index 2 step."""
+    sequences = []
+    for step in range(STEPS):
+        for edge in (+1, -1):
+            sequences.append(measure.crossings(data["time"], data[ring_node(step)], levels[step], edge))
+    return sequences
 
 
-def isf_run(setting, code, vctrl, period):
-    """The quiet run, then the kicked run with its kicks spaced from the period that the quiet run shows.
+def free_ring(quiet, period, end=FIRST_KICK):
+    """The free ring of a quiet run that ends at end: its period, node levels, crossings and means.
+
+    The last FREE_PERIODS lock periods give the levels and the period, pooled over every node's rising and
+    falling crossings, and the stretch before them gives the period again. Past end the ring is taken as
+    periodic, so the two must agree within SETTLED. VRING and the ring current are averaged over whole periods of
+    the kicked node."""
+    time = quiet["time"]
+    if time[-1] < end * (1 - 1e-9):
+        raise ValueError(f"the quiet run ends at {time[-1] * 1e9:.4f} ns, before {end * 1e9:.4f} ns")
+    start = end - FREE_PERIODS * period
+    levels = [swing_level(time, quiet[ring_node(step)], start) for step in range(STEPS)]
+    sequences = ring_crossings(quiet, levels)
+    free = mean_period(sequences, start, end)
+    before = mean_period(sequences, start - FREE_PERIODS * period, start)
+    if abs(free - before) > SETTLED * free:
+        raise ValueError(f"the free ring has not settled before the first kick: its period moved {(free - before) * 1e15:.1f} fs"
+                         f" from {(start - FREE_PERIODS * period) * 1e9:.3f} to {end * 1e9:.3f} ns")
+    rising = sequences[2 * KICK_NODE]
+    whole = rising[(rising >= start) & (rising <= end)]
+    if whole.size < 2:
+        raise ValueError(f"node {KICK_NODE} gives {whole.size} rising crossings from {start * 1e9:.4f} to {end * 1e9:.4f} ns")
+    inside = (time >= whole[0]) & (time <= whole[-1])
+    mean = lambda values: float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return {"period": free, "levels": levels, "sequences": sequences, "end": end,
+            "vring": mean(quiet["vring"]), "current": mean(quiet["vsense#branch"])}
+
+
+def free_state(quiet, free, at):
+    """Ring node voltages of the free ring at a time past the quiet run, from its last period before the end."""
+    back = at - free["period"] * np.floor((at - free["end"] + free["period"]) / free["period"])
+    return [float(np.interp(back, quiet["time"], quiet[ring_node(step)])) for step in range(STEPS)]
+
+
+def isf_run(setting, code, vctrl, period, near=None):
+    """The quiet run up to the first kick, then the kicked run with its kicks spaced from the period that it shows.
 
     The ring in this deck drives inverters in place of the mux, so it runs a little off the lock frequency, and
-    kicks spaced from the lock period alone drift through the cycle unevenly."""
+    kicks spaced from the lock period alone drift through the cycle unevenly. Up to the first kick the two runs
+    are the same deck, and past it the quiet ring's crossings are continued by whole free periods from its last
+    ones, so the quiet run stops at the first kick.
+
+    near names a solved deck of the same bench with bias, vtoi and DAC at the same band and VCTRL, whose nodes
+    are tried first: at ss Newton found no point from nothing for one lock voltage and did from the ripple run's."""
     body = ring_core(setting, code, vctrl) + resting(setting, bias="xbias.")
-    state = solve(setting, "isf", body + kick_source([]), ["oscillator.sp"])
-    longest = isf_stop(period * (1 + QUIET_MARGIN))
-    deck.run(setting, isf_deck(setting, "isf_quiet", body, state, [], longest))
-    quiet = isf_waves(setting, "isf_quiet", longest)
-    reference, every = ring_crossings(quiet)
-    measured = float(np.median(np.diff(reference[reference > FIRST_KICK / 2])))
-    if isf_stop(measured) > longest:
-        raise ValueError(f"the ring runs at {1e-9 / measured:.4f} GHz, more than {QUIET_MARGIN:.0%} below the lock frequency")
-    kicks = kick_times(measured)
-    deck.run(setting, isf_deck(setting, "isf_kicked", body, state, kicks, isf_stop(measured)))
-    _, kicked = ring_crossings(isf_waves(setting, "isf_kicked", isf_stop(measured)))
-    positions, sensitivity, measured = impulse_sensitivity(kicks, kick_charges(), reference, every, kicked)
-    states = [[float(np.interp(kick, quiet["time"], quiet[ring_node(step)])) for step in range(STEPS)] for kick in kicks]
-    steady = quiet["time"] > kicks[0] - measured
-    vring = float(np.mean(quiet["vring"][steady]))
-    current = float(np.mean(quiet["vsense#branch"][steady]))
-    return {"positions": positions, "sensitivity": sensitivity, "period": measured, "states": states, "vring": vring, "current": current}
+    state = solve(setting, "isf", body + kick_source([]), ["oscillator.sp"], near, CORE_PLACES if near else None)
+    deck.run(setting, isf_deck(setting, "isf_quiet", body, state, [], FIRST_KICK))
+    quiet = isf_waves(setting, "isf_quiet", FIRST_KICK)
+    free = free_ring(quiet, period)
+    kicks = kick_times(free["period"])
+    stop = isf_stop(free["period"])
+    deck.run(setting, isf_deck(setting, "isf_kicked", body, state, kicks, stop))
+    kicked = np.sort(np.concatenate(ring_crossings(isf_waves(setting, "isf_kicked", stop), free["levels"])))
+    sequences = [continued(sequence, free["period"], stop) for sequence in free["sequences"]]
+    every = np.sort(np.concatenate(sequences))
+    positions, sensitivity, measured = impulse_sensitivity(kicks, kick_charges(), sequences[2 * KICK_NODE], every, kicked)
+    states = [free_state(quiet, free, kick) for kick in kicks]
+    return {"positions": positions, "sensitivity": sensitivity, "period": measured, "states": states,
+            "vring": free["vring"], "current": free["current"]}
 
 
 def noise_runs(setting, code, vctrl, isf, trim):
@@ -492,11 +557,11 @@ SOURCES = {
 }
 
 
-def budget(setting, loop_values, lock_state, trim=5):
+def budget(setting, loop_values, lock_state, trim=5, near=None):
     """Figures as random_jitter gives them, and the phase noise of every source on the .noise grid."""
     values = model.merged(dict(loop_values) | {"header": setting.header})
     code, vctrl = int(lock_state["band"]), float(lock_state["vctrl"])
-    isf = isf_run(setting, code, vctrl, 1 / (values["ndiv"] * values["fref"]))
+    isf = isf_run(setting, code, vctrl, 1 / (values["ndiv"] * values["fref"]), near)
     noise = noise_runs(setting, code, vctrl, isf, trim)
     frequency, sources = phase_noise_by_source(setting, values, isf, noise, vctrl)
     f0 = values["ndiv"] * values["fref"]
@@ -516,12 +581,13 @@ def budget(setting, loop_values, lock_state, trim=5):
     return total, figures, frequency, sources
 
 
-def random_jitter(setting, loop_values, lock_state, trim=5):
+def random_jitter(setting, loop_values, lock_state, trim=5, near=None):
     """Random jitter with spread off, 100 kHz to 100 MHz, in ps: the total and the figures by source.
 
     loop_values are the fitted model values (banspread.model names); lock_state gives the band code ("band")
-    and the lock voltage ("vctrl") at this corner."""
-    total, figures, _, _ = budget(setting, loop_values, lock_state, trim)
+    and the lock voltage ("vctrl") at this corner. near names a solved deck whose bias, vtoi and DAC nodes are
+    the ISF deck's first guess."""
+    total, figures, _, _ = budget(setting, loop_values, lock_state, trim, near)
     return total, figures
 
 

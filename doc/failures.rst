@@ -304,6 +304,43 @@ Operating points by gmin stepping
    22; at ss source stepping failed on it after 26 s, and dynamic gmin stepping then found it in 26 s. Fix: the
    phases bench's own points try that first and then the usual way; the loop and blocks benches keep theirs.
 
+On a machine shared with other runs (load near 10 on 8 cores) the blocks bench at tt took 22.9 CPU minutes and
+the crossings bench 20.8 (six crossings, with ss_cold_low_rc stopped in its pump deck), against lines of 20.
+The cuts, each of work and none of a row:
+
+- A ring run counts each of the 21 tap outputs over its own whole periods and takes the mean. A tap buffer's
+  edge spans three or four time steps, so tap 0 alone read up to 0.05 % apart in 0.8 ns windows placed along
+  one run, while the mean over the taps agreed within 0.001 %. With every tap counted, a count window holds
+  two periods of its point and at least 0.5 ns, where it held three and 0.8 ns. The settling before it is
+  1.8 ns in the first segment, where it was 2.1, and 0.7 ns after a code step as before. At tt the shorter
+  windows moved the ring frequencies by at most 0.012 % and the ring current at 4 GHz by 0.023 %.
+- The low and high ring runs size each window from a least frequency that rises with the code from the
+  probe's, where every window held the probe's periods, and a run whose window comes out short runs again.
+  The drift runs count over two periods of a frequency a tenth below the preset one instead of 1.6 ns, since
+  at ff the band ran 2.4 % slower at -40 C. The probe counts over 1.0 ns instead of 1.6 ns and runs again
+  over two of its periods if that window held fewer, or over 1.6 ns if a tap gave fewer than two edges.
+- The ripple run starts its ripple at 1.6 ns and uses a 4 ps step. Kvdd at tt read 0.494, 0.495 and 0.497
+  GHz/V at 2.5, 3.125 and 4 ps, inside the tone fit's 2 %, and at 5 ps the run stopped at 2.06 ns with a time
+  step too small at ``xbias.ctat_kick``. The ring runs keep 2.5 ps, because at 3 ps the high ring run at
+  ff_cold stopped at 1.5 ns with a time step too small at ``xbias.bypass`` and both drifts at tt moved by
+  0.02 to 0.03 %.
+- The quiet ISF run stops at the first kick, now at 2.6 ns, and past it the free ring's crossings are
+  continued by whole periods of its last two lock periods. The kicked run ends 1.5 periods after its last
+  kick. On the same tt runs the continued crossings put Gamma rms and dc 1.0 and 1.8 % below the whole quiet
+  run, and Gamma rms moved by 1.2 % between two runs whose lock voltage differed by 0.6 mV.
+- The DAC staircase uses a 40 ps step, and every level at tt came within 0.01 uA of the 20 ps run.
+- The buffer run's point is sought from the ripple run's together with a point of the mux and divider
+  alone, about 5 CPU seconds in all, where gmin stepping from the ripple run's point had taken 17 to 27.
+- The ISF deck's point is sought first from the ripple run's bias, vtoi and DAC nodes. At ss the deck found
+  no point from nothing once the lock voltage had moved by 0.5 mV, and from those nodes it did.
+
+Counted at the first run's CPU seconds for each time point, the cuts take 5.7 CPU minutes off the blocks
+bench at tt and 39 CPU seconds, a fifth, off each crossing. On the same machine at a lighter load (near 2)
+the blocks bench then took 16.6 CPU minutes at tt and 11.8 at ff, and the crossings bench 13.4 over the
+same six crossings and the stopped one. At ss, with the load near 10 in both runs, the blocks bench took 16.9
+CPU minutes against 20.7 before the cuts. The drift rows moved beyond their old scatter, from -0.138 to -0.164 %
+cold and from -0.696 to -0.714 % hot at tt. The first run's decks, counted on every tap, read -0.160 % cold.
+
 Logic
 -----
 
@@ -469,6 +506,12 @@ Ring deck without an operating point at ss
    node ``xbias.ngate_mid``. ngspice also warned of a singular matrix at internal nodes of the ring's NMOS
    loads (``ncl#t``, ``ncl#di``), as it does at tt, where the same deck converges. The cause was not found,
    so it is not known whether the loads or the bias at -40 C stop it. Not fixed.
+
+Pump down sweep at ss_cold_low_rc
+   At the crossing ss_cold_low_rc the pump deck's down sweep at T = 8 found no point at VCTRL = 0 (gmin and
+   source stepping failed, then the transient op, with the trouble at ``xbias.ctat_drain``), so the crossings
+   bench stopped that crossing before its ring runs and printed none of the worst-case rows. A copy of the
+   deck with the down sweep run from the top, as the up sweep is, ran through. Not fixed.
 
 Bias
 ----

@@ -375,6 +375,30 @@ def test_ring_points_read_frequency_and_mean_current():
     assert vring == pytest.approx(0.36)
 
 
+def test_ring_points_average_the_taps():
+    time = np.linspace(0, 2e-9, 40001)
+    # each tap's edges wander by up to 0.5 ps with its own phase, as a tap buffer's crossings do on the step grid
+    clocks = [(np.sin(2 * np.pi * 4e9 * (time - tap * 250e-12 / 21 - 0.5e-12 * np.sin(2 * np.pi * 1.3e9 * time + tap))) > 0).astype(float)
+              for tap in range(21)]
+    flat = np.full(time.size, 1e-4)
+    window = [(0.55e-9, 1.35e-9)]
+    (single, _, _), = blocks.ring_points(time, clocks[0], flat, flat, window)
+    (averaged, _, _), = blocks.ring_points(time, clocks, flat, flat, window)
+    assert abs(averaged / 4e9 - 1) < abs(single / 4e9 - 1)
+    assert averaged == pytest.approx(4e9, rel=2e-4)
+    slower = [(np.sin(2 * np.pi * 2e9 * (time - tap * 500e-12 / 21)) > 0).astype(float) for tap in range(21)]
+    (halved, _, _), = blocks.ring_points(time, slower, flat, flat, [(0.1e-9, 1.9e-9)])
+    assert halved == pytest.approx(2e9, rel=1e-3)
+
+
+def test_a_tap_that_never_rises_fails():
+    time = np.linspace(0, 2e-9, 20001)
+    clocks = [(np.sin(2 * np.pi * 4e9 * time) > 0).astype(float)] * 20 + [np.zeros(time.size)]
+    flat = np.full(time.size, 1e-4)
+    with pytest.raises(blocks.BenchError, match="tap 20"):
+        blocks.ring_points(time, clocks, flat, flat, [(0.5e-9, 1.5e-9)])
+
+
 def test_longer_count_keeps_the_settling_time():
     changes, windows = blocks.ring_schedule([0, 8, 32], 1.5e-9)
     assert [end - start for start, end in windows] == pytest.approx([1.5e-9] * 3)
@@ -385,10 +409,36 @@ def test_longer_count_keeps_the_settling_time():
 
 
 def test_count_window_follows_the_period():
-    assert blocks.count_window(1 / 2e9) == pytest.approx(1.5e-9)
-    assert blocks.count_window(1 / 4e9) == pytest.approx(blocks.COUNT)
+    assert blocks.count_window(1 / 2e9) == pytest.approx(blocks.COUNT_PERIODS * 0.5e-9)
+    assert blocks.count_window(1 / 2e9) > blocks.COUNT
+    assert blocks.count_window(1 / 8e9) == pytest.approx(blocks.COUNT)
     with pytest.raises(blocks.BenchError):
         blocks.count_window(0.0)
+
+
+def test_count_windows_by_segment():
+    changes, windows = blocks.ring_schedule([63, 8], [blocks.COUNT, 1.2e-9])
+    assert [end - start for start, end in windows] == pytest.approx([blocks.COUNT, 1.2e-9])
+    assert changes[1][0] == pytest.approx(blocks.FIRST_SEGMENT)
+    assert windows[1][0] - changes[1][0] == pytest.approx(blocks.SEGMENT - blocks.COUNT)
+    with pytest.raises(blocks.BenchError):
+        blocks.ring_schedule([63, 8], [blocks.COUNT])
+
+
+def test_code_windows_shrink_with_the_code():
+    low, middle, top = blocks.code_windows(2e9, [0, 31, 63])
+    assert low == pytest.approx(blocks.COUNT_PERIODS / 2e9)
+    assert top == pytest.approx(blocks.COUNT_PERIODS / (2e9 * (1 + blocks.CODE_RISE)))
+    assert low > middle > top
+    assert blocks.code_windows(5e9, [8]) == pytest.approx([blocks.COUNT])
+
+
+def test_short_count_window_is_sized_again():
+    windows = [(1.8e-9, 2.6e-9), (3.3e-9, 4.1e-9)]
+    assert blocks.resized_windows([(4e9, 0, 0), (5e9, 0, 0)], windows) is None
+    assert blocks.resized_windows([(5e9, 0, 0), (2e9, 0, 0)], windows) == pytest.approx([blocks.COUNT, blocks.COUNT_PERIODS / 1.9e9])
+    with pytest.raises(blocks.BenchError):
+        blocks.resized_windows([(4e9, 0, 0)], windows)
 
 
 def test_two_gigahertz_ring_is_measured_in_a_window_from_its_period():

@@ -79,6 +79,85 @@ def test_garbled_kick_records_raise():
             noise.impulse_sensitivity(*case)
 
 
+
+# FREE RING BEFORE THE KICKS
+
+def free_run(end=2.6e-9, drift=0.0, settle=0.3e-9, period=PERIOD):
+    """A quiet run of the ring up to end: node step lags node 0 by step / 21 of a half period, the period drifting
+    by drift of itself with the time constant settle."""
+    time = np.arange(0.0, end + 0.1e-12, 0.5e-12)
+    phase = time / period - drift * settle / period * np.exp(-time / settle)
+    data = {"time": time, "vring": np.full(time.size, 0.38), "vsense#branch": 3e-3 + 1e-4 * np.sin(2 * np.pi * phase)}
+    for step in range(noise.STEPS):
+        data[noise.ring_node(step)] = 0.19 + 0.19 * np.sin(2 * np.pi * (phase - step / (2 * noise.STEPS)))
+    return data
+
+
+
+def test_swing_level_is_the_middle_of_the_late_swing():
+    time = np.linspace(0, 2e-9, 2001)
+    volts = np.where(time < 1e-9, 0.5, 0.1 + 0.3 * (np.sin(2 * np.pi * 4e9 * time) > 0))
+    assert noise.swing_level(time, volts, 1e-9) == pytest.approx(0.25)
+    assert noise.swing_level(time, volts, 0.0) == pytest.approx(0.3)
+    with pytest.raises(ValueError):
+        noise.swing_level(time, volts, 3e-9)
+
+def test_mean_period_pools_every_sequence():
+    sequences = [np.arange(10) * 2.0 + 0.3, np.arange(10) * 2.0 + 1.1, np.array([5.0])]
+    assert noise.mean_period(sequences, 3.0, 13.0) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        noise.mean_period(sequences, 30.0, 40.0)
+
+
+def test_continued_crossings_keep_the_period():
+    assert np.allclose(noise.continued([1.0, 3.0, 5.0], 2.0, 10.5), [1, 3, 5, 7, 9])
+    assert np.allclose(noise.continued([1.0, 3.0], 2.0, 2.0), [1, 3])
+    for sequence, period in (([], 2.0), ([1.0, 3.0], 0.0), ([1.0, np.nan], 2.0)):
+        with pytest.raises(ValueError):
+            noise.continued(sequence, period, 10.0)
+
+
+def test_free_ring_reads_period_levels_and_means():
+    data = free_run()
+    free = noise.free_ring(data, PERIOD)
+    assert free["period"] == pytest.approx(PERIOD, rel=1e-6)
+    assert free["levels"] == pytest.approx([0.19] * noise.STEPS, abs=1e-3)
+    assert free["vring"] == pytest.approx(0.38)
+    assert free["current"] == pytest.approx(3e-3, rel=1e-4)
+    rising = free["sequences"][2 * noise.KICK_NODE]
+    assert np.allclose(np.diff(rising), PERIOD, rtol=1e-6)
+    falling = free["sequences"][2 * 5 + 1]
+    assert falling[-1] - rising[rising < falling[-1]][-1] == pytest.approx(PERIOD / 2 + 5 * PERIOD / (2 * noise.STEPS), rel=1e-3)
+
+
+def test_free_state_repeats_the_last_period():
+    data = free_run()
+    free = noise.free_ring(data, PERIOD)
+    later = 2.6e-9 + 7.3 * PERIOD
+    expected = [0.19 + 0.19 * np.sin(2 * np.pi * (later / PERIOD - step / (2 * noise.STEPS))) for step in range(noise.STEPS)]
+    assert noise.free_state(data, free, later) == pytest.approx(expected, abs=2e-3)
+    assert noise.free_state(data, free, 2.6e-9) == pytest.approx(noise.free_state(data, free, 2.6e-9 - PERIOD), abs=1e-9)
+
+
+def test_unsettled_or_short_free_ring_raises():
+    with pytest.raises(ValueError, match="settled"):
+        noise.free_ring(free_run(drift=0.02, settle=1e-9), PERIOD)
+    noise.free_ring(free_run(drift=0.02, settle=0.1e-9), PERIOD)
+    with pytest.raises(ValueError):
+        noise.free_ring(free_run(end=2.0e-9), PERIOD)
+
+
+def test_continued_quiet_run_gives_the_isf_of_the_whole_one():
+    times, charges, reference, quiet, kicked, truth = kick_record()
+    end, stop = times[0], kicked[-1]
+    offsets = [node * PERIOD / 21 + half * PERIOD / 2 for node in range(21) for half in (0, 1)]
+    cut = [reference[reference + offset <= end] + offset for offset in offsets]
+    every = np.sort(np.concatenate([noise.continued(sequence, PERIOD, stop) for sequence in cut]))
+    assert every.size > quiet[quiet <= stop].size - 42
+    _, sensitivity, _ = noise.impulse_sensitivity(times, charges, noise.continued(cut[0], PERIOD, stop), every, kicked)
+    assert np.allclose(sensitivity * QMAX, gamma(truth), atol=1e-6)
+
+
 # PHASE NOISE AND JITTER
 
 def test_jitter_of_a_known_phase_noise():
