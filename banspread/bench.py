@@ -42,6 +42,10 @@ COARSE_STEP = 3e-12
 CODE_STEP = 4e-12
 SETTLE_STEP = 200e-12  # between REF edges; over the first 50 cycles at tt the phase error moved 1.5 ps at most from a 5 ps step
 SETTLE_GUIDE = (10e-12, 5e-12)  # at ff refbuf stopped in a falling REF edge with 10 ps
+# KLU in the transients of the free runs and the pump fit, which at ss took 10 and 17 % off their CPU over the same
+# timepoints. Their operating points keep Sparse, with which each deck's starts were found, and the settling run
+# keeps it too, since KLU took only 3 % off there.
+TRANSIENT_SOLVER = ".option klu"
 EN_ON = 0.3e-9  # the pump is enabled after the operating point, which is shared by the open and closed runs
 HOLD_ASSERT = 20e-12  # after the operating point, which is found with the ring free
 HOLD_RELEASE = 0.6e-9
@@ -117,7 +121,8 @@ def free_runs(setting, bodies, saved, chain, step=COARSE_STEP, quick=False):
     paths = []
     for name, near in chain:
         body = bodies[name] + hold_and_reset(setting) + resting(setting, "xbias.")
-        lines = body + solve(setting, name, body, OPEN_LOOP_FILES, near, quick=quick) + deck.control(stop, step, saved, f"{name}.txt")
+        lines = body + solve(setting, name, body, OPEN_LOOP_FILES, near, quick=quick) + [TRANSIENT_SOLVER]
+        lines += deck.control(stop, step, saved, f"{name}.txt")
         paths.append(deck.write(setting, name, lines, OPEN_LOOP_FILES))
     deck.run_all(setting, paths, workers=min(2, len(paths)))
     found = {}
@@ -223,7 +228,7 @@ def pump_fit(setting, vctrl, loads, delay=30e-12):
     stop = rising[-1] + 1 / FREF
     body += resting(setting, "xdetector.xbias.")
     state = solve(setting, "pump", body, ["detector.sp"], "lock", DETECTOR_PLACES)
-    path = deck.write(setting, "pump", body + state + deck.control(stop, PUMP_STEP, saved, "pump.txt"), ["detector.sp"])
+    path = deck.write(setting, "pump", body + state + [TRANSIENT_SOLVER] + deck.control(stop, PUMP_STEP, saved, "pump.txt"), ["detector.sp"])
     deck.run(setting, path)
     data = deck.waves(setting, "pump", saved, stop)
     level = setting.vdd / 2
@@ -249,9 +254,10 @@ def pump_fit(setting, vctrl, loads, delay=30e-12):
 
 # SETTLING RUN
 
-# 0.48 us: the wander row reads the last 20 cycles against 5 ps. From 150-cycle runs, the wander over the last 20 of
-# the first 100 and 120 cycles read 3.53 and 1.65 ps at tt, 1.77 and 1.18 at ss, 4.35 and 1.02 at ff
-SETTLE_CYCLES = 120
+# 0.44 us: the wander row reads the last 20 cycles against 5 ps. From 120-cycle runs, the wander over the last 20 of
+# the first 100, 110 and 120 cycles read 3.50, 1.50 and 0.89 ps at tt, 1.45, 0.88 and 0.98 at ss, 3.84, 2.02 and
+# 0.56 at ff
+SETTLE_CYCLES = 110
 START_ERROR = 55e-12  # FB late at the first edge
 FILTER_NODE = "vzero"  # between R1 and C1
 
@@ -380,8 +386,11 @@ def nodeset_lines(voltages, places=None):
 
 
 # Source stepping at once when Newton fails from the first guess, which found the open loop's first point in 8 s
-# at tt against 45 s through gmin stepping, within 8 uV. At ss source stepping fails there and gmin stepping follows.
+# at tt against 45 s through gmin stepping, within 8 uV. At ss source stepping failed for every free run of the loop
+# bench (19 to 27 s a try) and gmin stepping followed, so once a quick try has failed in a bench's folder, the
+# bench's later decks go straight to gmin stepping.
 QUICK_OP = [".option gminsteps=0"]
+QUICK_FAILED = set()  # bench folders in which a quick try has failed
 
 
 def solve(setting, name, body, includes, near=None, places=None, quick=False):
@@ -390,9 +399,9 @@ def solve(setting, name, body, includes, near=None, places=None, quick=False):
     Newton strays into NaN in some decks and not in others that differ only in a band code or VCTRL, and which ones
     fail moves with the first guess, so the point is sought from a nearby solution and then from nothing. The
     transient's own operating point then starts on the solution and gives it again. quick tries every start with
-    QUICK_OP first, and then again without it. A deck that holds nodes by .ic is last tried with those voltages
-    as a guess only, since at ss and -40 C the held bias core sent Newton to a time step too small at its drain
-    in decks whose copies with .nodeset converged."""
+    QUICK_OP first, and then again without it, until a quick try fails in the bench's folder. A deck that holds
+    nodes by .ic is last tried with those voltages as a guess only, since at ss and -40 C the held bias core sent
+    Newton to a time step too small at its drain in decks whose copies with .nodeset converged."""
     control = [".control", "tran 1p 1p", f"wrnodev {name}_op.nodes", "echo bench done", ".endc"]
     attempts = [guess(setting, near, places), []] if near is not None else [[]]
     attempts = [QUICK_OP + first for first in attempts] + attempts if quick else attempts
@@ -401,11 +410,16 @@ def solve(setting, name, body, includes, near=None, places=None, quick=False):
         tries.append(([".nodeset " + line[4:] if line.startswith(".ic ") else line for line in body], []))
     failures = []
     for number, (lines, first) in enumerate(tries):
+        hurried = first[:len(QUICK_OP)] == QUICK_OP
+        if hurried and setting.folder in QUICK_FAILED:
+            continue
         (setting.folder / f"{name}_op.nodes").unlink(missing_ok=True)
         try:
             deck.run(setting, deck.write(setting, f"{name}_op{number}", lines + first + control, includes))
         except RuntimeError as error:
             failures.append(str(error))
+            if hurried:
+                QUICK_FAILED.add(setting.folder)
             continue
         SOLVED[setting.folder, name] = node_voltages(setting.folder / f"{name}_op.nodes")
         return guess(setting, name)
@@ -498,7 +512,9 @@ def reference_edges(first_fb, delay, step):
 SPLIT_LEAD = 1e-9  # the lead run ends this long before the first moved REF edge, with REF low and the pump idle
 
 
-STOP_AFTER = 0.6e-9  # the runs end this long after the last REFIN edge: REF, FB and the CKMUX edge after FB have crossed
+# The runs end this long after the last REFIN edge, once REF, FB and the CKMUX edge after FB have crossed. That CKMUX
+# edge came 0.19 to 0.22 ns after the last REFIN edge at tt, ss and ff.
+STOP_AFTER = 0.4e-9
 
 
 def lead_run(setting, code, vctrl, delay, first_fb):
@@ -528,6 +544,21 @@ def closed_runs(setting, code, vctrl, delay, first_fb, lead):
         runs[name] = (path, saved, rising[-1] + STOP_AFTER)
     deck.run_all(setting, [path for path, _, _ in runs.values()])
     return {name: joined(data, deck.waves(setting, name, saved, stop - split), split) for name, (_, saved, stop) in runs.items()}
+
+
+def miscounts(name, data, level):
+    """CKMUX cycles miscounted over a run's FB periods from the FB edge on its first counted REF edge to the last.
+
+    The runs end soon after their last FB edge, so a period that the CKMUX record does not close fails."""
+    fb = measure.crossings(data["time"], data["v(fb)"], level, +1)
+    ref = measure.crossings(data["time"], data["v(ref)"], level, +1)
+    if len(ref) < PRE_ROLL + 2:
+        raise ValueError(f"the {name} run gave {len(ref)} REF edges, at least {PRE_ROLL + 2} needed")
+    inside = fb[(fb > ref[PRE_ROLL] - 0.5 / FREF) & (fb < ref[-1] + 0.5 / FREF)]
+    counted, periods = measure.count_error(measure.crossings(data["time"], data["v(ckmux)"], level, +1), inside, NDIV)
+    if len(periods) != len(inside) - 1:
+        raise ValueError(f"the {name} run's CKMUX record closes {len(periods)} of its {len(inside) - 1} FB periods")
+    return counted
 
 
 def joined(lead, rest, split):
@@ -927,12 +958,7 @@ def loop(setting):
                 ("reset_overlap_ps", pump["treset"] * 1e12, "pump fit")]
 
     level = setting.vdd / 2
-    counts = 0
-    for data in runs.values():
-        fb = measure.crossings(data["time"], data["v(fb)"], level, +1)
-        ref = measure.crossings(data["time"], data["v(ref)"], level, +1)
-        inside = fb[(fb > ref[PRE_ROLL] - 0.5 / FREF) & (fb < ref[-1] + 0.5 / FREF)]
-        counts += measure.count_error(measure.crossings(data["time"], data["v(ckmux)"], level, +1), inside, NDIV)[0]
+    counts = sum(miscounts(name, data, level) for name, data in runs.items())
     quiet = runs["closed"]
     ref = measure.crossings(quiet["time"], quiet["v(ref)"], level, +1)
     clock = measure.crossings(quiet["time"], quiet["v(clkout)"], level, +1)

@@ -286,7 +286,7 @@ and 28 wait for the supply bench, the ring-noise transient, the Kvi seeds and th
      - CI ran over its time (56.5 minutes, 347 CPU minutes).
      - high
      - Each bench prints its CPU minutes beside a budget line a corner. The band search walks from code
-       16 to the two runs around the target, the tuning fit takes three points, the settling run 120
+       16 to the two runs around the target, the tuning fit takes three points, the settling run 110
        cycles, the loop's free, open and transistor runs a 3 ps limit, the ring walk runs inside the first
        seeded start with SEL stepped from FB, and the 32 codes come in 32 FB periods with each phase source
        live only around its load, in a codes bench of their own at tt, since they feed no row.

@@ -223,6 +223,39 @@ halved the settling run's CPU, but it puts ideal sources where the bias's own lo
 vtoi and the DAC. Against the bench before the cuts at tt, the settling start stayed at 54.64 ps, and the rest
 moved as the 3 ps limit moves them (see the note below).
 
+In the clean-clone CI run of commit 1050c15 the loop bench took 35.6, 40.0 and 35.4 CPU minutes at tt, ss and ff,
+against its line of 35. At ss: closed 7.9, step 7.8, lead 7.2, settling run 5.8, open run 1.9, pump fit 1.3, the
+five free runs 4.3 and their operating points 3.1, of which 1.9 went to quick tries that failed. The cuts, each of
+work and none of a row:
+
+* Once a quick try has failed in a bench's folder, the bench's later decks go straight to gmin stepping (see
+  Operating points). At ss this drops four failed tries (1.4 minutes in the CI run).
+* The free runs and the pump fit solve their transients with KLU. At ss, over the same timepoints, 0.9 ns of
+  band_16 took 12.4 CPU seconds against 13.8 with Sparse, and 10 ns of the pump fit 15.5 against 18.5. The
+  settling run gained 3 % and keeps Sparse.
+* The settling run is 110 cycles, not 120. Over the last 20 of the first 110 cycles of the CI run's settling
+  runs the wander read 1.50, 0.88 and 2.02 ps at tt, ss and ff, against 0.89, 0.98 and 0.56 over the last 20
+  of 120, 3.50, 1.45 and 3.84 over those of 100, and 5 allowed.
+* The closed and step runs end 0.4 ns after the last REFIN edge, not 0.6, since the CKMUX edge after the last
+  FB came 0.19 to 0.22 ns after it in the CI run. A run whose CKMUX record leaves one of its FB periods open
+  now fails, where the count used to pass over that period.
+
+On a shared machine (load near 3 to 6 on 8 cores) the bench then took 32.1 CPU minutes at ss and 29.4 at tt.
+At ss: lead 6.2, step 5.6, closed 5.6, settling run 4.4, open run 1.7, pump fit 1.1, the five free runs 4.7 and
+their operating points 2.2. Over the shorter run the settling wander read 0.877 ps at ss and 1.504 at tt, and
+every other figure at both corners moved from the CI run by at most 0.0014 ps in the step response, 0.14 ppm in
+the open run, 0.003 dB in the spur, 0.0005 in the correction ratio and 0.004 points in the model agreement. The
+load moves these minutes more than the cuts do: the closed run at ss, 0.2 ns shorter, read 5.6 CPU minutes against
+7.9 in CI. Counted in work, the cuts remove about 2.7 of the 40 minutes at ss and about 1.2 at tt and ff, so at the
+CI run's load the bench would still take about 37 minutes at ss and 34 at tt and ff.
+
+The three runs of the ten cycles hold 64 ns of the whole loop at the 3 ps limit, 23 of the 40 minutes at ss in
+the CI run, and past their tails none of them can be shortened while the step response keeps its baseline (see
+Unstepped ten cycles not in lock and Shared breakpoints in the runs after the lead). Nor can the free runs' count
+start earlier: in the CI run the frequency counted from 1.2 to 2.4 ns read up to 340 ppm off the count from 2.1 to
+3.3 ns at ff. The pump fit keeps its pairs of equal offsets, because the first and second of a pair gave currents
+about 1 % apart at ss (43.60 against 43.15 uA up).
+
 Unstepped ten cycles not in lock
    The closed run was to become the lead's four cycles alone, with the spur, the power and the baseline of
    the step response read there. At tt the run without the step is not in lock: FB - REF went -0.36, 2.77,
@@ -259,6 +292,16 @@ Shared breakpoints in the runs after the lead
    on the ramp, and they no longer fell alike on the two runs' ramps. Each run keeps its own breakpoints.
    Ending the lead 0.3 ns before the moved edge instead of 1 ns moved the step at the step cycle by about
    0.1 ps at every corner (the restart's own settling), so the lead still ends 1 ns before it.
+
+Shorter guide windows in the settling run
+   Most of the settling run's points lie in its guide windows, because after every guide point ngspice
+   restarts at a tenth of the spacing: of 33,342 points at ss, 15,925 fell in the falling windows and 13,637
+   in the rising ones. With the falling windows ending 60 ps after the REFIN edge, in place of 100, copies of
+   the CI run's decks stopped at ss and ff at 3.08 ns, in the first falling edge, with a time step too small
+   at refbuf's sq1. With both windows opening 20 ps before the edge, in place of 50, the run at ff took 12 %
+   fewer points and FB - REF moved 0.04 ps at most over the first six cycles, but over 120 cycles it wrote two
+   rows with the same time at 161.15 ns (a step under 1e-16 s at a guide point), and read_wrdata rejects a
+   time that does not increase. The windows are kept.
 
 The phases bench carries its ring walk in the seed1 start. An XSPICE state machine clocked by FB leaves reset as
 the start switches release the ring, holds 0 through the first FB period after that (its STROBE reloads 0, the
@@ -499,6 +542,10 @@ Gmin stepping before source stepping
    stepping fails for band_16, where gmin stepping finds it. Fix: the loop and phases benches' free runs try
    every guess with ``gminsteps=0`` first and then every guess without (about 30 s more at ss, 1.5 minutes less
    at tt).
+   In the CI run of commit 1050c15 every quick try of the loop bench at ss failed (band_16 from nothing, then
+   band_32 and the middle tuning point, each from its guess and from nothing), at 19 to 27 CPU seconds a try
+   and 1.9 minutes in all, while gmin stepping found each point. Fix: once a quick try has failed in a bench's
+   folder, the bench's later decks go straight to gmin stepping. At tt and ff no quick try failed.
 
 Ring deck without an operating point at ss
    With the NMOS-loaded ring the blocks bench at ss (-40 C, 0.665 V) stopped in the operating point of its

@@ -413,6 +413,31 @@ def test_quick_solve_tries_source_stepping_first_and_then_the_usual_way(monkeypa
     assert tried == [("probe_op0", False)]
 
 
+def test_quick_solve_skips_source_stepping_once_it_has_failed_in_the_folder(monkeypatch, tmp_path):
+    tried = []
+
+    def run(setting, path, **_):
+        quick = bench.QUICK_OP[0] in path.read_text()
+        tried.append((setting.folder.name, path.stem, quick))
+        if quick and setting.folder.name == "cold":
+            raise RuntimeError("timestep too small")
+        (setting.folder / f"{path.stem[:-4]}_op.nodes").write_text(".ic v(a) = 0.5\n")
+
+    monkeypatch.setattr(deck, "write", write_deck)
+    monkeypatch.setattr(deck, "run", run)
+    monkeypatch.setattr(bench, "QUICK_FAILED", set())
+    monkeypatch.setattr(bench, "SOLVED", {})
+    settings = {}
+    for name in ("cold", "warm"):
+        (tmp_path / name).mkdir()
+        settings[name] = type("Setting", (), {"folder": tmp_path / name})()
+    bench.solve(settings["cold"], "first", ["r1 a 0 1"], [], quick=True)
+    bench.solve(settings["cold"], "second", ["r1 a 0 1"], [], "first", quick=True)
+    bench.solve(settings["warm"], "first", ["r1 a 0 1"], [], quick=True)
+    assert tried == [("cold", "first_op0", True), ("cold", "first_op1", False), ("cold", "second_op2", False),
+                     ("warm", "first_op0", True)]
+
+
 def test_solve_tries_held_nodes_as_a_guess_last(monkeypatch, tmp_path):
     setting = type("Setting", (), {"folder": tmp_path})()
     tried = []
@@ -464,6 +489,41 @@ def test_tuning_solves_the_middle_point_first_and_each_point_from_its_inner_neig
     # three points hold the quadratic that the loop takes
     assert len(bench.TUNING_VOLTS) >= 3 and bench.lock_voltage(curve) == pytest.approx(0.35, abs=1e-4)
     assert measure.slope(curve, 0.35) == pytest.approx(800e6, rel=1e-6)
+
+
+def pulses(time, rising, width, vdd=0.7):
+    """Square pulses of the given width from each rising edge, with 2 ps ramps."""
+    rising = np.asarray(rising)
+    index = np.searchsorted(rising, time, side="right") - 1
+    since = np.where(index >= 0, time - rising[np.clip(index, 0, None)], np.inf)
+    return vdd * np.clip(np.minimum(since, width - since) / 2e-12 + 0.5, 0, 1)
+
+
+def loop_record(after, clock_period=0.25e-9, extra=None):
+    """REF at 250 MHz from 1 ns with FB 10 ps after each edge and CKMUX from 1.1 ns, ending after the last REF edge."""
+    ref = 1e-9 + np.arange(bench.PRE_ROLL + bench.CYCLES) / bench.FREF
+    time = np.arange(0, ref[-1] + after, 1e-12)
+    clock = np.arange(1.1e-9, time[-1], clock_period)
+    ckmux = pulses(time, clock, 0.4 * clock_period)
+    if extra is not None:
+        ckmux = np.maximum(ckmux, pulses(time, [extra], 0.1e-9))
+    return {"time": time, "v(ref)": pulses(time, ref, 2e-9), "v(fb)": pulses(time, ref + 10e-12, 2e-9), "v(ckmux)": ckmux}
+
+
+def test_miscounts_reads_the_clock_cycles_of_every_fb_period():
+    assert bench.miscounts("closed", loop_record(bench.STOP_AFTER), 0.35) == 0
+    # one pulse more in one period, then every period at twice the clock
+    assert bench.miscounts("closed", loop_record(bench.STOP_AFTER, extra=11.975e-9), 0.35) == 1
+    assert bench.miscounts("closed", loop_record(bench.STOP_AFTER, clock_period=0.125e-9), 0.35) == (bench.CYCLES - 1) * bench.NDIV
+
+
+def test_miscounts_fails_on_a_record_that_leaves_a_period_open_or_lacks_ref():
+    with pytest.raises(ValueError, match=f"closes {bench.CYCLES - 2} of its {bench.CYCLES - 1} FB periods"):
+        bench.miscounts("step", loop_record(0.05e-9), 0.35)
+    record = loop_record(bench.STOP_AFTER)
+    record["v(ref)"][record["time"] > 3e-9] = 0.0
+    with pytest.raises(ValueError, match="REF edges"):
+        bench.miscounts("step", record, 0.35)
 
 
 def test_transistor_runs_end_after_the_last_feedback_edge():
