@@ -240,14 +240,15 @@ work and none of a row:
   FB came 0.19 to 0.22 ns after it in the CI run. A run whose CKMUX record leaves one of its FB periods open
   now fails, where the count used to pass over that period.
 
-On a shared machine (load near 3 to 6 on 8 cores) the bench then took 32.1 CPU minutes at ss and 29.4 at tt.
-At ss: lead 6.2, step 5.6, closed 5.6, settling run 4.4, open run 1.7, pump fit 1.1, the five free runs 4.7 and
-their operating points 2.2. Over the shorter run the settling wander read 0.877 ps at ss and 1.504 at tt, and
-every other figure at both corners moved from the CI run by at most 0.0014 ps in the step response, 0.14 ppm in
-the open run, 0.003 dB in the spur, 0.0005 in the correction ratio and 0.004 points in the model agreement. The
-load moves these minutes more than the cuts do: the closed run at ss, 0.2 ns shorter, read 5.6 CPU minutes against
-7.9 in CI. Counted in work, the cuts remove about 2.7 of the 40 minutes at ss and about 1.2 at tt and ff, so at the
-CI run's load the bench would still take about 37 minutes at ss and 34 at tt and ff.
+On a shared machine (load near 2 to 6 on 8 cores) the bench then took 32.1 and 29.9 CPU minutes in two runs at ss,
+with the same figures, and 29.4 at tt. At ss in the first run: lead 6.2, step 5.6, closed 5.6, settling run 4.4,
+open run 1.7, pump fit 1.1, the five free runs 4.7 and their operating points 2.2. Over the shorter run the settling
+wander read 0.877 ps at ss and 1.504 at tt, and every other figure at both corners moved from the CI run by at most
+0.0014 ps in the step response, 0.14 ppm in the open run, 0.003 dB in the spur, 0.0005 in the correction ratio and
+0.004 points in the model agreement. The load moves these minutes more than the cuts do: the closed run at ss, 0.2
+ns shorter, read 5.6 CPU minutes against 7.9 in CI. Counted in work, the cuts remove about 2.7 of the 40 minutes at
+ss and about 1.2 at tt and ff, so at the CI run's load the bench would still take about 37 minutes at ss and 34 at
+tt and ff.
 
 The three runs of the ten cycles hold 64 ns of the whole loop at the 3 ps limit, 23 of the 40 minutes at ss in
 the CI run, and past their tails none of them can be shortened while the step response keeps its baseline (see
