@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import resource
 import sys
@@ -319,7 +320,16 @@ def refbuf_rest(setting, prefix):
 
 
 def node_voltages(path):
-    return {node: float(volts) for node, volts in re.findall(r"(?m)^\.ic v\((\S+)\) = (\S+)$", path.read_text())}
+    """Node voltages that ngspice wrote with wrnodev; a file with none, or with a NaN or infinite one, fails.
+
+    Newton can end on NaN nodes with no error in the log, so such a point is no solution."""
+    voltages = {node: float(volts) for node, volts in re.findall(r"(?m)^\.ic v\((\S+)\) = (\S+)$", path.read_text())}
+    if not voltages:
+        raise RuntimeError(f"{path.name} holds no node voltages")
+    strange = [node for node, volts in voltages.items() if not math.isfinite(volts)]
+    if strange:
+        raise RuntimeError(f"{path.name}: {len(strange)} nodes are not finite, {strange[0]} first")
+    return voltages
 
 
 RESTING_LOCK = threading.RLock()
@@ -341,12 +351,14 @@ def rest_run(setting, name, body, analysis="op"):
             control = [".control", analysis, f"wrnodev {name}.nodes", "echo bench done", ".endc"]
             try:
                 deck.run(setting, deck.write(setting, name, body + control))
+                RESTING[setting.folder, name] = node_voltages(setting.folder / f"{name}.nodes")
             except RuntimeError:
                 known = [voltages for (folder, other), voltages in RESTING.items() if other == name and folder != setting.folder]
                 if not known:
                     raise
+                (setting.folder / f"{name}.nodes").unlink(missing_ok=True)
                 deck.run(setting, deck.write(setting, f"{name}_near", body + nodeset_lines(known[0]) + control))
-            RESTING[setting.folder, name] = node_voltages(setting.folder / f"{name}.nodes")
+                RESTING[setting.folder, name] = node_voltages(setting.folder / f"{name}.nodes")
     return RESTING[setting.folder, name]
 
 
@@ -416,12 +428,12 @@ def solve(setting, name, body, includes, near=None, places=None, quick=False):
         (setting.folder / f"{name}_op.nodes").unlink(missing_ok=True)
         try:
             deck.run(setting, deck.write(setting, f"{name}_op{number}", lines + first + control, includes))
+            SOLVED[setting.folder, name] = node_voltages(setting.folder / f"{name}_op.nodes")
         except RuntimeError as error:
             failures.append(str(error))
             if hurried:
                 QUICK_FAILED.add(setting.folder)
             continue
-        SOLVED[setting.folder, name] = node_voltages(setting.folder / f"{name}_op.nodes")
         return guess(setting, name)
     raise RuntimeError(f"no operating point for {name}: " + "; ".join(failures))
 

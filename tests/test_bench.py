@@ -570,3 +570,17 @@ def test_bench_folder_takes_signoffs_folder_else_the_default(monkeypatch, tmp_pa
     assert deck.bench_folder(tmp_path / "own") == tmp_path / "own"
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "given"))
     assert deck.bench_folder(tmp_path / "own") == tmp_path / "given"
+
+
+def test_node_voltages_reads_wrnodev_lines(tmp_path):
+    path = tmp_path / "deck.nodes"
+    path.write_text("* comment\n.ic v(vring) = 0.389\n.ic v(xbias.ngate) = -1.5e-3\n")
+    assert bench.node_voltages(path) == {"vring": 0.389, "xbias.ngate": -1.5e-3}
+
+
+@pytest.mark.parametrize("text", [".ic v(vring) = nan\n.ic v(vdd) = 0.7\n", ".ic v(vdd) = 0.7\n.ic v(vring) = -inf\n", "* nothing written\n"])
+def test_node_voltages_fail_on_a_nan_or_empty_solution(tmp_path, text):
+    path = tmp_path / "deck.nodes"
+    path.write_text(text)
+    with pytest.raises(RuntimeError):
+        bench.node_voltages(path)
