@@ -243,8 +243,10 @@ def run_all(setting, decks, workers=2):
 def control(stop, step, saved, data, nodes=None):
     """The .control block: one transient, the saved vectors written to data, and a closing mark.
 
-    nodes names a file for the node voltages at the end of the run, from which another deck can continue."""
-    return [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}", f"tran {step:.3g} {stop:.9g}",
+    nodes names a file for the node voltages at the end of the run, from which another deck can continue. Times are
+    written to 15 digits, since at 11 two points of a guide edge less than 1e-16 s apart in a microsecond run print
+    alike and the record then fails for a time that does not increase."""
+    return [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", f"save {' '.join(saved)}", f"tran {step:.3g} {stop:.9g}",
             f"wrdata {data} {' '.join(saved)}"] + ([f"wrnodev {nodes}"] if nodes else []) + ["echo bench done", ".endc"]
 
 
