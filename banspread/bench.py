@@ -31,16 +31,20 @@ PUMP_STEP = 50e-12  # pump fit, between edges; at tt the currents moved 0.02 % a
 PUMP_GUIDE = (5e-12, 5e-12)  # rising and falling edges; with 10 ps the reset overlap moved 1.7 %
 # Planted starts, the ring walk and the phases bench's band search. Held at the operating point, seed 1 at tt read
 # 0.00265 LSB at 2 ps and 0.00650 at 3 ps, a tenth of the phase law's margin being 0.0147. At 3 ps the walk's former
-# probe at ff, -40 C, stopped with a time step too small in the bias.
+# probe at ff, -40 C, stopped with a time step too small in the bias. Resumed at ss from seed 1's node voltages at
+# the end of the law window, the walk stopped with a time step too small 35 ps later at 4 ps and 0.93 ns later at
+# 3.5 ps (at IBDAC), so it keeps 3 ps.
 LAW_STEP = 3e-12
 # The open run and the ten loop cycles, where REF, FB and CLKOUT edges are read, and the band search and tuning
 # curve, at one limit, since the free ring runs 64 ppm slower at 3 ps than at 2 ps and the tuning fit takes that in
 # only if the transistor runs share it. At 3.5 ps the runs stopped with a time step too small.
 LOOP_STEP = 3e-12
 COARSE_STEP = 3e-12
-# The mux and divider from phase sources. At 5 ps the probe stopped with a time step too small at the mux's SEL0
-# inverter as RSTB rose, and at 6 ps the walk stopped at 1.3 ns.
-CODE_STEP = 4e-12
+# The mux and divider from phase sources. At 6 ps the walk stopped at 1.3 ns with a time step too small, and at 5 ps
+# at 127 ns of its 129, at the mux's SEL0 inverter (with ITL4=50 too). On the same deck at tt, 4.5 ps against 4 ps
+# moved the narrowest pulse from 94.055 to 94.016 ps (60 allowed), the phase spread from 0.0245 to 0.0257 LSB and
+# the last FB edge by 0.03 ps, with 10 % fewer points; the miscounts and codes seen stayed at 0 and 32.
+CODE_STEP = 4.5e-12
 SETTLE_STEP = 200e-12  # between REF edges; over the first 50 cycles at tt the phase error moved 1.5 ps at most from a 5 ps step
 SETTLE_GUIDE = (10e-12, 5e-12)  # at ff refbuf stopped in a falling REF edge with 10 ps
 # KLU in the transients of the free runs and the pump fit, which at ss took 10 and 17 % off their CPU over the same
@@ -375,11 +379,54 @@ def solution(setting, name):
     return guess(setting, name)
 
 
-def guess(setting, near, places=None):
-    """.nodeset lines from the operating point named near, its nodes renamed by places where the decks differ."""
+def guess(setting, near, places=None, body=None):
+    """.nodeset lines from the operating point named near, its nodes renamed by places where the decks differ.
+
+    Given the deck's body, the band DAC is first moved to the deck's own band code (see recoded)."""
     if near is None:
         return []
-    return nodeset_lines(SOLVED[setting.folder, near], places)
+    voltages = SOLVED[setting.folder, near]
+    if body is not None:
+        voltages = recoded(voltages, band_levels(body, setting.vdd), setting.vdd)
+    return nodeset_lines(voltages, places)
+
+
+def band_levels(body, vdd):
+    """B[5:0] at time zero, by bit, from the deck's band sources; empty for a deck without them."""
+    levels = {}
+    for line in body:
+        if not re.match(r"vb\d_src ", line):
+            continue
+        match = re.match(r"vb(\d)_src b(\d)_src 0 pwl\(\s*0(?:\.0*)?(?:e[-+]?0+)?\s+([-+0-9.eE]+)[\s)]", line)
+        if match is None or match[1] != match[2]:
+            raise ValueError(f"unreadable band source: {line}")
+        levels[int(match[1])] = int(float(match[3]) > vdd / 2)
+    if levels and sorted(levels) != list(range(6)):
+        raise ValueError(f"the deck drives band bits {sorted(levels)}, not B[5:0]")
+    return levels
+
+
+def recoded(voltages, levels, vdd):
+    """A solution's node voltages with each band DAC slice whose bit differs from levels set like a slice of the
+    same solution that is already at the new level.
+
+    The slices share one current density, so every on slice sits at the same voltages, and every off slice too. At
+    ss, Newton, source stepping and the transient op failed from the neighbouring band's point until gmin stepping
+    found it (17 to 25 s a try), while the same guess with the turned-on slice set like an on slice converged at
+    once (1.8 s)."""
+    old = {bit: int(voltages[f"b{bit}"] > vdd / 2) for bit in levels if f"b{bit}" in voltages}
+    moved = dict(voltages)
+    for prefix in sorted({node[:-len("xdac.bit0")] for node in voltages if re.search(r"xdac\.bit\d$", node)}):
+        for bit, level in levels.items():
+            if bit not in old or old[bit] == level:
+                continue
+            donor = next((other for other in sorted(old) if old[other] == level), None)
+            if donor is None:
+                continue
+            moved[f"b{bit}"] = voltages[f"b{donor}"]
+            for suffix in ("", "_mid"):
+                moved[f"{prefix}xdac.bit{bit}{suffix}"] = voltages[f"{prefix}xdac.bit{donor}{suffix}"]
+    return moved
 
 
 def nodeset_lines(voltages, places=None):
@@ -403,6 +450,10 @@ def nodeset_lines(voltages, places=None):
 # bench's later decks go straight to gmin stepping.
 QUICK_OP = [".option gminsteps=0"]
 QUICK_FAILED = set()  # bench folders in which a quick try has failed
+# At ss (-40 C) every quick try from nothing failed after 18 to 27 s, on the band runs' first point and on the
+# decks whose guess failed, while gmin stepping found the first point in 25 to 27 s. Below this temperature (C)
+# quick keeps QUICK_OP for a guess only.
+QUICK_COLDEST = 0.0
 
 
 def solve(setting, name, body, includes, near=None, places=None, quick=False):
@@ -411,12 +462,15 @@ def solve(setting, name, body, includes, near=None, places=None, quick=False):
     Newton strays into NaN in some decks and not in others that differ only in a band code or VCTRL, and which ones
     fail moves with the first guess, so the point is sought from a nearby solution and then from nothing. The
     transient's own operating point then starts on the solution and gives it again. quick tries every start with
-    QUICK_OP first, and then again without it, until a quick try fails in the bench's folder. A deck that holds
-    nodes by .ic is last tried with those voltages as a guess only, since at ss and -40 C the held bias core sent
-    Newton to a time step too small at its drain in decks whose copies with .nodeset converged."""
+    QUICK_OP first, and then again without it, except the start from nothing below QUICK_COLDEST, until a quick
+    try fails in the bench's folder. A deck that holds nodes by .ic is last tried with those voltages as a guess
+    only, since at ss and -40 C the held bias core sent Newton to a time step too small at its drain in decks whose
+    copies with .nodeset converged."""
     control = [".control", "tran 1p 1p", f"wrnodev {name}_op.nodes", "echo bench done", ".endc"]
-    attempts = [guess(setting, near, places), []] if near is not None else [[]]
-    attempts = [QUICK_OP + first for first in attempts] + attempts if quick else attempts
+    attempts = [guess(setting, near, places, body), []] if near is not None else [[]]
+    if quick:
+        cold = setting.temperature() < QUICK_COLDEST
+        attempts = [QUICK_OP + first for first in attempts if first or not cold] + attempts
     tries = [(body, first) for first in attempts]
     if any(line.startswith(".ic ") for line in body):
         tries.append(([".nodeset " + line[4:] if line.startswith(".ic ") else line for line in body], []))

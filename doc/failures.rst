@@ -1,5 +1,5 @@
 Design failures
-===============
+========
 
 Each note gives what was seen, its cause and the fix. The runs named are block benches under
 ``benches/`` or the ``phases`` and ``loop`` benches, all on the schematic.
@@ -323,12 +323,37 @@ operating points sought by source stepping first. The same bench then took 24.0 
 14 to 20 CPU seconds a nanosecond at that load and the code run 4.3, the four starts need 4.4 ns each, the walk six
 FB periods and the code run 32.
 
+In the CI run of commit 1050c15 the phases bench read 16.5 CPU minutes at ss, 2.9 of them on operating points
+(see Operating points from another band's point). With the band DAC moved to each deck's own code in the guess,
+and quick going to gmin stepping at once from nothing below 0 C, a hand run at ss (load near 3 on 8 cores) read
+12.7 CPU minutes: the host start 7.1, the three other starts 3.5, the two band runs 1.7 and the operating points
+0.45. The figures moved in the fifth digit at most (the phase law 0.00483957 against 0.00483959 LSB, seed 1
+before HOLD 0.09813 against 0.09817, the phase spread 0.0526008 against 0.0525997 LSB, the narrowest pulse
+92.1415 ps in both). Its ring runs took 5 to 10 % less CPU than the CI run's at the lighter load, and with the
+CI run's own ring runs the bench would read about 14.0.
+
 Code walk at 4 ps
    An earlier comparison put the code run at 4 ps at 12.1 CPU minutes against 10.3 at 3 ps, on a shared
    machine. Counted in work, over the walk's first 16 ns at tt 4 ps took 18,592 Newton iterations against
    22,699 (5,003 against 6,410 points), and the two run side by side took 75.9 and 88.6 CPU seconds. The
    device loads take 91 % of every run here, so CPU follows the iterations; the minutes of one run move by
    half with the load. Fix: the code run takes 4 ps.
+
+Code walk at 4.5 ps
+   At 5 ps the code run stopped at 127 ns of its 129 with a time step too small at the mux's SEL0 inverter,
+   with ITL4 at its default and at 50. At 4.5 ps it ran through on 35,853 points against 39,782 at 4 ps: the
+   narrowest pulse read 94.016 ps against 94.055, the phase spread 0.0257 LSB against 0.0245, and there were no
+   miscounts with all 32 codes seen. The codes bench then took 6.4 CPU minutes against 9.7 at 4 ps, but at a
+   load near 3 against near 5 on 8 cores, so about a tenth of that is work. Phase sources written as B sources
+   that follow the same points as a function of time set no breakpoints and cut the probe's points from 411 to
+   357, but the code run at 4 ps then stopped at 28 ns at the same inverter. Fix: the code run takes 4.5 ps.
+
+Ring walk resumed at a longer step
+   Resumed at ss from seed 1's node voltages at the end of the law window, the walk ran through at 3 ps (the
+   narrowest pulse 92.01 ps against 92.14 without the restart, the phase spread 0.0533 against 0.0526 LSB),
+   but stopped with a time step too small 35 ps after the restart at 4 ps (with ITL4 at its default and at 50),
+   10 ps after it at 5 ps (ITL4=50) and 0.93 ns after it at 3.5 ps (at IBDAC). Not fixed: the walk stays in the
+   seed 1 run at 3 ps.
 
 Step limits with the OSDI devices
    The step limit is the only control of the time step in these decks: with ngspice's default CHGTOL of
@@ -384,6 +409,20 @@ the blocks bench then took 16.6 CPU minutes at tt and 11.8 at ff, and the crossi
 same six crossings and the stopped one. At ss, with the load near 10 in both runs, the blocks bench took 16.9
 CPU minutes against 20.7 before the cuts. The drift rows moved beyond their old scatter, from -0.138 to -0.164 %
 cold and from -0.696 to -0.714 % hot at tt. The first run's decks, counted on every tap, read -0.160 % cold.
+=======
+Operating points from another band's point
+   In the CI run of commit 1050c15 the phases bench at ss spent 2.9 CPU minutes on operating points that tt
+   and ff found in seconds: band 16 took two tries (53 s), band 32 and the phases deck at band 17 three each
+   (67 and 56 s), and the loop bench's tuning deck at band 17 three (66 s). From the neighbouring band's point,
+   Newton, source stepping and the transient op all failed, and only dynamic gmin stepping from that guess
+   found the point. The guess held the band DAC of the other code: the slice that the new code turns on sat
+   at its off voltages (near 0 V, against 0.34 and 0.078 V on an on slice). The phases deck with band 16's
+   point and that one slice set as band 16's on slice converged at once (1.8 s); with the slice left out of
+   the guess it still failed. The DAC slices share one current density, so every on slice sits at the same
+   voltages, and so does every off slice. Fix: solve gives each slice whose bit changes the voltages of a slice
+   of the same solution at the new level. Band 32 from band 16 then converged in 1.4 s, within 0.11 mV of the
+   gmin-stepped point (the tap buffers' first stage and the idle pump). Every quick try from nothing at ss had
+   failed (18 to 27 s), so below 0 C quick keeps source stepping first for a guess only.
 
 Logic
 -----

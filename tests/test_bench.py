@@ -394,7 +394,7 @@ def write_deck(setting, name, body, includes=()):
 
 
 def test_quick_solve_tries_source_stepping_first_and_then_the_usual_way(monkeypatch, tmp_path):
-    setting = type("Setting", (), {"folder": tmp_path})()
+    setting = deck.Setting("tt", ".temp 25", Path("cells.spice"), tmp_path, 0.7)
     tried = []
 
     def run(setting, path, **_):
@@ -430,12 +430,34 @@ def test_quick_solve_skips_source_stepping_once_it_has_failed_in_the_folder(monk
     settings = {}
     for name in ("cold", "warm"):
         (tmp_path / name).mkdir()
-        settings[name] = type("Setting", (), {"folder": tmp_path / name})()
+        settings[name] = type("Setting", (), {"folder": tmp_path / name, "vdd": 0.7, "temperature": lambda self: 25.0})()
     bench.solve(settings["cold"], "first", ["r1 a 0 1"], [], quick=True)
     bench.solve(settings["cold"], "second", ["r1 a 0 1"], [], "first", quick=True)
     bench.solve(settings["warm"], "first", ["r1 a 0 1"], [], quick=True)
     assert tried == [("cold", "first_op0", True), ("cold", "first_op1", False), ("cold", "second_op2", False),
                      ("warm", "first_op0", True)]
+
+
+def test_quick_solve_below_the_coldest_keeps_source_stepping_first_for_a_guess_only(monkeypatch, tmp_path):
+    setting = deck.Setting("ss", ".temp -40", Path("cells.spice"), tmp_path, 0.665)
+    monkeypatch.setitem(bench.SOLVED, (tmp_path, "near"), {"a": 0.4})
+    monkeypatch.setattr(bench, "QUICK_FAILED", set())
+    tried = []
+
+    def run(setting, path, **_):
+        text = path.read_text()
+        tried.append((path.stem, bench.QUICK_OP[0] in text, ".nodeset v(a)=0.4" in text))
+        raise RuntimeError("no convergence")
+
+    monkeypatch.setattr(deck, "write", write_deck)
+    monkeypatch.setattr(deck, "run", run)
+    with pytest.raises(RuntimeError, match="no operating point for probe"):
+        bench.solve(setting, "probe", ["r1 a 0 1"], [], quick=True)
+    assert tried == [("probe_op0", False, False)]
+    tried.clear()
+    with pytest.raises(RuntimeError, match="no operating point for probe"):
+        bench.solve(setting, "probe", ["r1 a 0 1"], [], "near", quick=True)
+    assert tried == [("probe_op0", True, True), ("probe_op1", False, True), ("probe_op2", False, False)]
 
 
 def test_solve_tries_held_nodes_as_a_guess_last(monkeypatch, tmp_path):
@@ -457,6 +479,80 @@ def test_solve_tries_held_nodes_as_a_guess_last(monkeypatch, tmp_path):
     monkeypatch.setattr(deck, "run", lambda setting, path, **_: (_ for _ in ()).throw(RuntimeError("timestep too small")))
     with pytest.raises(RuntimeError, match="no operating point for held"):
         bench.solve(setting, "held", ["r1 a 0 1", ".ic v(b)=0.3"], [])
+
+
+# GUESS AT ANOTHER BAND CODE
+
+def band_solution(code):
+    """Open-loop node voltages with each on slice of the band DAC at 0.34 and 0.078 V and each off slice near 0."""
+    voltages = {"xclockgen.vring": 0.52, "xclockgen.xdac.dac_gate": 0.31}
+    for bit in range(6):
+        on = (code >> bit) & 1
+        voltages |= {f"b{bit}": 0.7 if on else 1e-10 * (bit + 1), f"xclockgen.xdac.bit{bit}": 0.34 if on else 5e-7 + 1e-9 * bit,
+                     f"xclockgen.xdac.bit{bit}_mid": 0.078 if on else 4e-7 + 1e-9 * bit}
+    return voltages
+
+
+def test_band_levels_read_the_code_at_time_zero():
+    setting = type("Setting", (), {"vdd": 0.7})()
+    body = ["vvdd vdd 0 {vdd}"] + bench.band_inputs(setting, [(0, 17), (2e-9, 46)])
+    assert bench.band_levels(body, 0.7) == {0: 1, 1: 0, 2: 0, 3: 0, 4: 1, 5: 0}
+    assert bench.band_levels(["vvdd vdd 0 {vdd}", "vhold hold 0 0.3"], 0.7) == {}
+
+
+def test_band_levels_of_a_partial_or_garbled_code_fail():
+    setting = type("Setting", (), {"vdd": 0.7})()
+    body = bench.band_inputs(setting, [(0, 17)])
+    with pytest.raises(ValueError, match="band bits"):
+        bench.band_levels([line for line in body if not line.startswith("vb3_src")], 0.7)
+    with pytest.raises(ValueError, match="unreadable"):
+        bench.band_levels([line.replace("pwl(0.000000e+00", "pwl(1.000000e-09") for line in body], 0.7)
+    with pytest.raises(ValueError, match="unreadable"):
+        bench.band_levels(["vb2_src b4_src 0 pwl(0 0.7)"], 0.7)
+
+
+def test_recoded_moves_the_slices_whose_bits_change():
+    solved = band_solution(16)
+    moved = bench.recoded(solved, {bit: (17 >> bit) & 1 for bit in range(6)}, 0.7)
+    # the turned-on slice takes bit 4's voltages, and nothing else moves
+    assert moved["xclockgen.xdac.bit0"] == 0.34 and moved["xclockgen.xdac.bit0_mid"] == 0.078 and moved["b0"] == 0.7
+    assert {node for node in solved if moved[node] != solved[node]} == {"b0", "xclockgen.xdac.bit0", "xclockgen.xdac.bit0_mid"}
+    assert solved == band_solution(16)
+
+    # 16 to 32 turns bit 4 off, like bit 0, and bit 5 on, like bit 4
+    moved = bench.recoded(solved, {bit: (32 >> bit) & 1 for bit in range(6)}, 0.7)
+    assert moved["xclockgen.xdac.bit5"] == 0.34 and moved["b5"] == 0.7
+    assert moved["xclockgen.xdac.bit4"] == solved["xclockgen.xdac.bit0"] and moved["xclockgen.xdac.bit4_mid"] == solved["xclockgen.xdac.bit0_mid"]
+    assert moved["b4"] == solved["b0"] and moved["xclockgen.vring"] == 0.52
+
+
+def test_recoded_without_a_slice_at_the_new_level_leaves_the_solution():
+    solved = band_solution(0)
+    assert bench.recoded(solved, {bit: (1 >> bit) & 1 for bit in range(6)}, 0.7) == solved
+    assert bench.recoded(solved, {}, 0.7) == solved
+
+
+def test_recoded_solution_with_a_slice_missing_fails():
+    solved = band_solution(16)
+    del solved["xclockgen.xdac.bit4_mid"]
+    with pytest.raises(KeyError):
+        bench.recoded(solved, {bit: (17 >> bit) & 1 for bit in range(6)}, 0.7)
+
+
+def test_solve_guesses_from_a_near_band_moved_to_its_own_code(monkeypatch, tmp_path):
+    setting = type("Setting", (), {"folder": tmp_path, "vdd": 0.7})()
+    monkeypatch.setitem(bench.SOLVED, (tmp_path, "band_16"), band_solution(16))
+    texts = []
+
+    def run(setting, path, **_):
+        texts.append(path.read_text())
+        (tmp_path / "band_17_op.nodes").write_text(".ic v(a) = 0.5\n")
+
+    monkeypatch.setattr(deck, "write", write_deck)
+    monkeypatch.setattr(deck, "run", run)
+    bench.solve(setting, "band_17", bench.band_inputs(setting, [(0, 17)]), [], "band_16")
+    assert ".nodeset v(xclockgen.xdac.bit0)=0.34" in texts[0] and ".nodeset v(b0)=0.7" in texts[0]
+    assert ".nodeset v(xclockgen.xdac.bit4)=0.34" in texts[0]
 
 
 # HELD BIAS CORE

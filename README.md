@@ -26,7 +26,7 @@ ranges with headers of its own (the datasheet lists them).
 | --- | --- | --- | --- | --- |
 | phase-law error, worst of 4 starts after HOLD, tt, ss, ff | 0.0070, 0.0048, 0.0086 LSB | at most 0.15 | phases bench, CI run | schematic |
 | narrowest CKMUX pulse, ring walk over every step from -3 to +2, tt, ss, ff | 84.8, 92.1, 85.9 ps | at least 60 | phases bench, CI run | schematic |
-| mux and divider from 4 GHz phase sources, all 32 codes in 32 FB periods with RSTB high, tt: narrowest pulse, miscounts, codes seen | 94.06 ps, 0, 32 | | codes bench, hand run at tt (not run in the CI run, see below) | schematic |
+| mux and divider from 4 GHz phase sources, all 32 codes in 32 FB periods with RSTB high, tt: narrowest pulse, miscounts, codes seen | 94.02 ps, 0, 32 | | codes bench, hand run at tt (not run in the CI run, see below) | schematic |
 | lowest and highest band frequency over the control window, tt, ss, ff | 3.01 to 5.71, 2.70 to 5.76, 3.40 to 5.57 GHz | at most 3.6, at least 4.4 | blocks bench, CI run | schematic (DC currents and ring transients) |
 | smallest overlap of adjacent bands, tt, ss, ff | 90.1, 90.4, 88.1 % | at least 0 | blocks bench, CI run | schematic |
 | band drift with BAND frozen and VCTRL at VMID, to the farther end of -40 to 125 C, tt, ss, ff | -0.70, -3.09, -2.36 % | | blocks bench drift runs, CI run | schematic |
@@ -110,7 +110,9 @@ specification in. CPU minutes a bench a corner in that run, with every corner si
 
 Phases at ss, loop at every corner, blocks at tt and ss, and crossings ran over their lines in this run. Under a
 lighter load the loop bench read 29.0, 30.4 and 27.9 CPU minutes at tt, ss and ff (hand runs), and two hand runs
-of the codes bench at tt read 8.6 and 10.4 against its line of 10. The planted logic fault reran the logic bench in 176 s. The codes bench holds the 32-code run of the
+of the codes bench at tt read 8.6 and 10.4 against its line of 10. After that run the operating points took a guess
+moved to each deck's own band code and the code run a 4.5 ps limit; hand runs at a load near 3 then read 12.7 CPU
+minutes for phases at ss and 6.4 for codes (doc/failures.rst). The planted logic fault reran the logic bench in 176 s. The codes bench holds the 32-code run of the
 mux and divider, which left the phases bench in this commit; signoff runs only benches that a row uses, so it
 did not run in the CI run ("not run, as no row uses them: codes"). Its rows (codes_seen, codes_count_error,
 codes_min_pulse) were added after the CI run, from the hand runs of the bench at tt (also run with signoff's
