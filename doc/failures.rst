@@ -343,10 +343,11 @@ Code walk at 4.5 ps
    At 5 ps the code run stopped at 127 ns of its 129 with a time step too small at the mux's SEL0 inverter,
    with ITL4 at its default and at 50. At 4.5 ps it ran through on 35,853 points against 39,782 at 4 ps: the
    narrowest pulse read 94.016 ps against 94.055, the phase spread 0.0257 LSB against 0.0245, and there were no
-   miscounts with all 32 codes seen. The codes bench then took 6.4 CPU minutes against 9.7 at 4 ps, but at a
-   load near 3 against near 5 on 8 cores, so about a tenth of that is work. Phase sources written as B sources
-   that follow the same points as a function of time set no breakpoints and cut the probe's points from 411 to
-   357, but the code run at 4 ps then stopped at 28 ns at the same inverter. Fix: the code run takes 4.5 ps.
+   miscounts with all 32 codes seen. The code run took 377 CPU seconds against 448 for the 4 ps deck run at a
+   similar load (near 3 on 8 cores), and the codes bench 6.4 CPU minutes (9.7 at 4 ps, near 5). Phase sources
+   written as B sources that follow the same points as a function of time set no breakpoints and cut the
+   probe's points from 411 to 357, but the code run at 4 ps then stopped at 28 ns at the same inverter. Fix:
+   the code run takes 4.5 ps.
 
 Ring walk resumed at a longer step
    Resumed at ss from seed 1's node voltages at the end of the law window, the walk ran through at 3 ps (the
