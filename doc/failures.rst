@@ -1,5 +1,5 @@
 Design failures
-========
+===============
 
 Each note gives what was seen, its cause and the fix. The runs named are block benches under
 ``benches/`` or the ``phases`` and ``loop`` benches, all on the schematic.
@@ -410,7 +410,7 @@ the blocks bench then took 16.6 CPU minutes at tt and 11.8 at ff, and the crossi
 same six crossings and the stopped one. At ss, with the load near 10 in both runs, the blocks bench took 16.9
 CPU minutes against 20.7 before the cuts. The drift rows moved beyond their old scatter, from -0.138 to -0.164 %
 cold and from -0.696 to -0.714 % hot at tt. The first run's decks, counted on every tap, read -0.160 % cold.
-=======
+
 Operating points from another band's point
    In the CI run of commit 1050c15 the phases bench at ss spent 2.9 CPU minutes on operating points that tt
    and ff found in seconds: band 16 took two tries (53 s), band 32 and the phases deck at band 17 three each
