@@ -862,7 +862,9 @@ def walk_figures(setting, data, zero, period, since, codes):
     if held[:len(codes)] != list(codes):
         raise ValueError(f"the FB periods after {since * 1e9:.2f} ns held codes {held}, not {list(codes)}")
     pulse = measure.min_pulse_ps(data["time"], data["v(ckmux)"], level, fb[0], data["time"][-1])
-    counted, _ = measure.count_error(clock, fb, NDIV)
+    counted, periods = measure.count_error(clock, fb, NDIV, data["time"][-1])
+    if len(periods) != len(fb) - 1:
+        raise ValueError(f"the CKMUX record spans {len(periods)} of the {len(fb) - 1} FB periods after {since * 1e9:.2f} ns")
     return pulse, counted, held, np.array(offsets)
 
 

@@ -210,13 +210,19 @@ def wander_ps(errors, last=20):
     return float(tail.max() - tail.min())
 
 
-def count_error(clock_edges, fb_edges, expected=16):
+def count_error(clock_edges, fb_edges, expected=16, end=None):
+    """Clock edges miscounted over the FB periods, and each complete period's count.
+
+    A period is complete when the clock record spans it: from its first clock edge to end, the time at which the
+    record stops, or to its last clock edge when end is not given."""
     clock = _increasing(clock_edges, "clock edges", 2)
     fb = _increasing(fb_edges, "FB edges", 2)
+    end = clock[-1] if end is None else _number(end, "record end")
+    if end < clock[-1]:
+        raise ValueError(f"the record ends at {end:.6g} s, before its last clock edge at {clock[-1]:.6g} s")
 
-    # Only FB periods that the clock record spans are complete.
     first, stop = fb[:-1], fb[1:]
-    complete = (first >= clock[0]) & (stop <= clock[-1])
+    complete = (first >= clock[0]) & (stop <= end)
     if not np.any(complete):
         raise ValueError("no complete FB period inside the clock record")
     counts = np.searchsorted(clock, stop[complete]) - np.searchsorted(clock, first[complete])

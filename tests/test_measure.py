@@ -127,6 +127,22 @@ def test_count_error():
         measure.count_error(clock, fb[:1])
 
 
+def test_count_error_counts_a_last_period_that_the_record_closes():
+    # the divider's FB edge lags the clock edge that makes it, so the last FB edge follows the last clock edge
+    clock = np.arange(145) * T_VCO
+    fb = np.arange(10) * 16 * T_VCO + 20e-12
+    total, counts = measure.count_error(clock, fb)
+    assert total == 0 and len(counts) == 8
+    total, counts = measure.count_error(clock, fb, end=fb[-1] + 5e-12)
+    assert total == 0 and list(counts) == [16] * 9
+    total, counts = measure.count_error(np.delete(clock, 140), fb, end=fb[-1] + 5e-12)
+    assert total == 1 and list(counts) == [16] * 8 + [15]
+    with pytest.raises(ValueError):
+        measure.count_error(clock, fb, end=clock[-1] - 1e-12)
+    with pytest.raises(ValueError):
+        measure.count_error(clock, fb, end=float("nan"))
+
+
 def test_spur_of_known_phase_modulation():
     phi_peak = 0.02
     edges = np.arange(80) * T_VCO
