@@ -954,6 +954,102 @@ Band drift with BAND frozen
    ss_hot crossing with about 2 MHz. Not fixed: a VMID that follows the pump's window (the source units'
    compliance at the trimmed current) would give both sides their room; it is not built.
 
+   The drift was then studied outside the benches, with the blocks bench's drift deck run at three band
+   codes around the calibrated band at each end of the range, at the three corners and the seven crossings.
+   At equal current the ring runs faster cold, and the more so the higher VRING sits, while VRING at 4 GHz is
+   set by the devices (0.40 to 0.43 V at ss, 0.39 V at tt, 0.36 V at ff). To hold the calibrated band the ring
+   current must rise from -40 to 125 C by 28 % with ss devices (ss and ss_hot alike), 21 % at tt and 13 to
+   14 % with ff devices (ff, ff_cold, ff_hot_high_rc), whatever R and the supply. The summed reference rose
+   17 to 20 % at every corner. Its two shares sit in weak inversion, where the corners move a Vgs by little
+   more than 10 mV, so no mix of them spreads the slope with process. Each attempt below was judged first by
+   DC runs of bias, vtoi and DAC on the calibrated band, the drift predicted from the ring runs' f(I):
+
+   - NC1 as an slvt device at 42 nm (Rctat 35 kOhm, a PTAT share of 24 or 30 fins). The ss and ff corners
+     moved together, worst -4.75 % and -3.36 % at ss.
+   - A third share, an slvt NMOS at 42 nm with its gate at a voltage from copies of both cores through a
+     resistor. Worst -3.72 % at ff. That share does not follow R while the other two do, and the ss corner
+     has R at 1.2 and the ff corner R at 0.8, so the two effects cancel at the corners.
+   - The whole sum from that NMOS. Worst -2.4 % and -2.6 % at ff, because the falling part of its gate comes
+     from the rvt NMOS of the CTAT core, whose threshold follows the NMOS corner.
+   - A Vsg/R core on a one-fin slvt PMOS at 10 to 17 uA less copies of both cores. As first drawn it held at a
+     second state with its sense node near VSS; with a one-fin feedback device it settled, but its Vsg fell
+     with temperature and the worst drift was -8.5 % at ss.
+   - The reference as the drain current of one slvt NMOS in weak inversion (NX, 11 fins at 42 nm).
+     Its gate takes 0.72 of the Vsg of an rvt PMOS diode (NPW, 12 fins, on a copy of the beta multiplier)
+     less a PTAT drop (NKS, 1/16 of NN1a, across the divider), so the gate falls about 45 mV from -40 to
+     125 C and moves with process by under 1 mV. In weak inversion the current then rises faster with
+     temperature the higher the threshold of NX: 31 % at ss, 23 % at tt and 14 % at ff in DC runs. The PMOS
+     diode is used because its Vsg moves less with process than the NMOS threshold. The CTAT core and the two
+     shares were removed. IBDAC at tt was 9.42 uA against 9.48 uA before, and Kvi did not move.
+
+   Drift on that netlist in the drift decks (transient ring runs; of the three bands run at each point, the
+   one nearest 3.99 GHz at the calibration temperature):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - point
+        - band
+        - to -40 C
+        - to 125 C
+      * - tt
+        - 13
+        - +0.16 %
+        - +0.82 %
+      * - ss
+        - 25
+        -
+        - +0.82 %
+      * - ff
+        - 5
+        - -0.67 %
+        -
+      * - ss_hot
+        - 25
+        - -0.81 %
+        -
+      * - ff_cold
+        - 5
+        -
+        - +0.68 %
+      * - ff_hot_low_vdd
+        - 6
+        - -1.06 %
+        -
+      * - ss_cold_low_rc
+        - 13
+        -
+        - +1.48 %
+      * - ff_hot_high_rc
+        - 14
+        - +1.24 %
+        -
+      * - tt_low_rc
+        - 8
+        - -0.28 %
+        - +1.00 %
+      * - tt_high_rc
+        - 18
+        - +0.62 %
+        - +0.57 %
+
+   What is left follows R. The bias of NPW goes as 1/R, which moves its Vsg by nVt ln of R and with it the
+   slope, so the reference rises about 38 % at ss with R at 0.8 against 31 % at R 1.2, and 14 % at ff with
+   R at 0.8 against 9 % at R 1.2. The reference itself goes about as R to the -0.7.
+
+   The blocks bench on that design (hand runs, ss and then ff) gave spread_headroom_mhz +129.2 MHz at ss
+   (band 26, +0.54 % to 125 C) and +53.5 MHz at ff (band 5, -0.72 % to -40 C), against +13.3 and +0.03 MHz,
+   with random_jitter_ps 3.51 and 1.93 ps (3.22 and 2.06 before) and trim_margin_pct 47.0 and 49.8 %
+   (47.2 and 54.5). The weak-inversion NMOS spreads the reference's size with process as well as its slope,
+   so dac_unit_ua went to 58.2 uA at ss and 144.4 uA at ff (73.5 and 129.4 before). With the floor of 16
+   units band_low_ghz at ff rose to 3.575 GHz against its 3.6 GHz limit. The crossings bench then gave
+   trim_margin_pct 6.33 % at ss_hot against its row's 10 % (17.8 % before), because the smaller unit at ss
+   and 125 C makes the CAL step 56.4 counts, near the trim's lowest 53.0. Every other crossing row was met
+   (spread_headroom_mhz 1.23 MHz at ss_hot, band_low_ghz 3.47 GHz at ff_hot_low_vdd). The change was taken
+   back, since it fails a row that was met. Not fixed: a reference that keeps this slope but spreads its
+   size with process no more than before, for example NX with a few hundred ohms of source degeneration
+   and its divider set again, is not built.
+
 Crossings bench without an operating point at tt with R and C at 1.2
    The pump sweep at the trim code of that crossing (T = 15, the clamp, since its CAL step is 82 counts)
    stopped with "Transient op failed, timestep too small" after gmin and source stepping in its up sweep,
