@@ -261,9 +261,13 @@ and 28 wait for the supply bench, the ring-noise transient, the Kvi seeds and th
      - The device-loaded ring runs 3 to 12 % faster cold at equal current, and the reference sum rises
        about 18 % from -40 to 125 C against it, with its PTAT share set so that ss and ff drift about
        alike. The blocks bench freezes the calibrated band, runs the DAC and ring at the other end of the
-       range and charges the measured drift to spread_headroom, which is met at ff with almost no margin
-       (see the failure note on band drift).
-     - ``blocks`` bench (band_drift_pct, spread_headroom_mhz) at tt, ss and ff.
+       range and charges the measured drift to spread_headroom, which is met at ff with little margin
+       (0.43 MHz in the CI run). With the drift measured at each crossing the headroom is not met at three
+       of them, because the ring needs a current that rises 28 % from -40 to 125 C with ss devices and 13 %
+       with ff devices. A weak-inversion reference that followed this held the drift near 1 % but cut the
+       trim margin at ss_hot to 6.3 %, and was taken back (see the failure note on band drift).
+     - ``blocks`` bench (band_drift_pct, spread_headroom_mhz) at tt, ss and ff; the crossings record.
+       Pending: crossing_drift_headroom.
    * - 21
      - The counted CAL step ran outside the gain trim's range at the crossings.
      - high
@@ -289,7 +293,8 @@ and 28 wait for the supply bench, the ring-noise transient, the Kvi seeds and th
        16 to the two runs around the target, the tuning fit takes three points, the settling run 110
        cycles, the loop's free, open and transistor runs a 3 ps limit, the ring walk runs inside the first
        seeded start with SEL stepped from FB, and the 32 codes come in 32 FB periods with each phase source
-       live only around its load, in a codes bench of their own at tt, since they feed no row.
+       live only around its load, in a codes bench of their own with rows of the project's own at every
+       corner. Operating points take a guess moved to each deck's own band code.
      - The CI run recorded in the README, with each bench's minutes beside its budget line.
    * - 25
      - Benches stopped at legal points for reasons of their own (one edge in a 0.8 ns count window, no
