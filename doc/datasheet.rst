@@ -162,6 +162,30 @@ Measured figures
 
 The measured figures, each with the run that made it and whether it is schematic, model or estimate, are
 kept once, in the results table of the README. Rows not met or not built yet are in ``signoff/pending``.
+The plots below come from the clean-clone CI run of commit adc1756.
+
+.. figure:: figures/tuning_curve.png
+
+   Tuning of the band nearest 3.99 GHz at tt, three transistor runs of the loop bench and their fit
+   (schematic).
+
+.. figure:: figures/step_vctrl.png
+
+   VCTRL over the ten transistor reference cycles at tt, with and without a 20 ps REF step (schematic).
+
+.. figure:: figures/settling.png
+
+   FB - REF over the loop bench's settling run at tt (transistor detector, pump, filter and bias, fitted
+   behavioural oscillator).
+
+.. figure:: figures/lock_from_reset.png
+
+   Lock from reset with the logic RTL around the behavioural loop (logic bench, cold start, model).
+
+.. figure:: figures/phase_noise.png
+
+   Phase noise by source at tt on the band and lock point that the blocks bench chose (estimate from
+   ``.noise`` and the ring's impulse sensitivity; ngspice's devices are silent in transient).
 
 Start-up sequence
 -----------------

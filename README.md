@@ -67,11 +67,13 @@ serves every process (see the failure note on band drift). With the drift measur
 (`make crossings-record`, doc/crossings.rst) the headroom is not met at ss_hot, ff_hot_low_vdd and
 ff_hot_high_rc; a study of the drift and a reference that held it near 1 % but cut the trim margin at ss_hot
 are recorded in the same note. The random jitter is an estimate from small-signal noise and the ring's impulse
-sensitivity, since ngspice's devices are silent in transient. The plots in doc/figures were drawn from the CI run
-of commit d7c7e32, before the ring's ideal capacitors and the beta-multiplier reference were replaced, and were
-not redrawn on this design (`make plots`: tuning curve, settling run, VCTRL of the ten transistor cycles with and
-without the step; `python3 -m banspread.noise --plot`: phase noise by source, an estimate; the logic bench's cold
-start: lock from reset, model). Rows not met or not built yet are listed, with their reasons, in
+sensitivity, since ngspice's devices are silent in transient. The plots in doc/figures come from the CI run
+of commit adc1756: `python3 -m banspread.plots --folder` on the loop bench's tt folder (tuning curve of the
+band nearest 3.99 GHz, settling run, VCTRL of the ten transistor cycles with and without the step; schematic,
+with the fitted behavioural oscillator in the settling run), `python3 -m banspread.noise --plot` at the blocks
+bench's tt lock point of that run (phase noise by source, an estimate; it gave 2.73 ps rms against the blocks
+bench's 2.72) and the logic bench's cold start (lock from reset, model with the RTL; matplotlib draws all five).
+Rows not met or not built yet are listed, with their reasons, in
 `signoff/pending`. CI prints that list.
 
 ## Using it
