@@ -338,9 +338,8 @@ def node_voltages(path):
 
 RESTING_LOCK = threading.RLock()
 RESTING = {}  # node voltages of this process's own rest runs, by bench folder and block
-BIAS_CORE = ("ctat_sense", "ctat_drain", "ctat_gate", "ctat_feed_mid", "ctat_load_mid", "ctat_diode_mid", "ctat_start", "ctat_kick",
-             "ptat_ngate_mid", "ptat_ngate", "ptat_pgate", "ptat_source", "ptat_p1_mid", "ptat_p2_mid", "ptat_start", "ptat_kick",
-             "sum_ptat_mid", "sum_copy_mid", "ngate_mid", "ngate", "pgate", "p2_mid", "pdb")
+BIAS_CORE = ("ptat_ngate_mid", "ptat_ngate", "ptat_pgate", "ptat_source", "ptat_p1_mid", "ptat_p2_mid", "ptat_start", "ptat_kick",
+             "w_mid", "w_top", "vg_x", "sum_copy_mid", "ngate_mid", "ngate", "pgate", "p2_mid", "pdb")
 
 
 def rest_run(setting, name, body, analysis="op"):

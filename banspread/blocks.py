@@ -820,7 +820,7 @@ def ripple_deck(setting, code, vctrl):
     # the band bits come from logic on the rippled supply
     body += [f"rb{bit} {'vdd' if level else '0'} b{bit} {LOGIC_OHMS}" for bit, level in zip(reversed(range(6)), code_bits(code, 6))]
     body += logic_input("cal", setting.vdd, 0) + bench.hold_and_reset(setting)[:2] + bench.resting(setting, bias="xbias.")
-    # Newton found no point from nothing at ss with xbias.ctat_drain stuck, and did from the ring run's point
+    # Newton found no point from nothing at ss with the bias held, and did from the ring run's point
     state = bench.solve(setting, "blocks_ripple", body, [], "blocks_ring_high")
     saved = ["v(p0)"]
     return deck.write(setting, "blocks_ripple", body + state + deck.control(stop, RIPPLE_STEP, saved, "blocks_ripple.txt")), stop

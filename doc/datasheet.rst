@@ -153,9 +153,10 @@ Loop
      - coupled ring on VRING from vtoi, 64 bands from a 6-bit DAC on a floor of 16 units; every ring node
        is loaded by an NMOS gate (704 fins, 84 nm) in place of an ideal capacitor, about 38 fC a node
    * - band reference
-     - IBDAC, IBVI and IBCP from the sum of a Vgs/R core (falling with temperature) and a beta multiplier
-       (rising), so the DAC unit goes about as R to the -1.07 and rises about 18 % from -40 to 125 C, against
-       a ring that runs 3 to 12 % faster cold at equal current; VMID at half the supply for the preset
+     - IBDAC, IBVI and IBCP from one slvt NMOS in weak inversion, its gate at 0.72 of the Vsg of an rvt
+       PMOS diode less a PTAT drop; the current rises from -40 to 125 C by about 31 % at ss, 23 % at tt and
+       14 % at ff, as the device-loaded ring needs at a fixed band, and goes about as R to the -0.7;
+       VMID at half the supply for the preset
 
 Measured figures
 ----------------

@@ -11,98 +11,6 @@ C {iopin.sym} -200 -140 0 0 {name=p4 lab=IBCP}
 C {opin.sym} -200 -120 0 0 {name=p5 lab=IBDAC}
 C {opin.sym} -200 -100 0 0 {name=p6 lab=IBVI}
 C {opin.sym} -200 -80 0 0 {name=p7 lab=VMID}
-C {nfet.sym} 0 0 0 0 {name=NC1 model=nmos_rvt nfin=16 l=84n}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ctat_drain}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VSS}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ctat_sense}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {rvt near 0.3 uA a fin, so Vgs falls with temperature and moves little with current} 60 -60 0 0 0.2 0.2 {}
-C {res.sym} 300 0 0 0 {name=Rctat value=\{65k*rscale\}}
-C {lab_pin.sym} 300 -30 0 1 {name=l5 lab=ctat_sense}
-C {lab_pin.sym} 300 30 0 1 {name=l6 lab=VSS}
-T {Vgs of NC1 across it, about 5.2 uA at tt} 360 -60 0 0 0.2 0.2 {}
-C {pfet.sym} 600 0 0 0 {name=NCFa model=pmos_slvt nfin=16 l=84n}
-C {lab_pin.sym} 620 -30 0 1 {name=l7 lab=ctat_feed_mid}
-C {lab_pin.sym} 620 30 0 1 {name=l8 lab=VDD}
-C {lab_pin.sym} 580 0 0 0 {name=l9 lab=ctat_gate}
-C {lab_pin.sym} 620 0 0 1 {name=l10 lab=VDD}
-T {feeds Rctat, matched to NCDa} 660 -60 0 0 0.2 0.2 {}
-C {pfet.sym} 900 0 0 0 {name=NCFb model=pmos_slvt nfin=128 l=84n}
-C {lab_pin.sym} 920 -30 0 1 {name=l11 lab=ctat_sense}
-C {lab_pin.sym} 920 30 0 1 {name=l12 lab=ctat_feed_mid}
-C {lab_pin.sym} 880 0 0 0 {name=l13 lab=ctat_gate}
-C {lab_pin.sym} 920 0 0 1 {name=l14 lab=VDD}
-T {matched to NCDb} 960 -60 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 0 0 0 {name=NCLa model=pmos_slvt nfin=16 l=84n}
-C {lab_pin.sym} 1220 -30 0 1 {name=l15 lab=ctat_load_mid}
-C {lab_pin.sym} 1220 30 0 1 {name=l16 lab=VDD}
-C {lab_pin.sym} 1180 0 0 0 {name=l17 lab=ctat_gate}
-C {lab_pin.sym} 1220 0 0 1 {name=l18 lab=VDD}
-T {load of NC1, matched to NCDa} 1260 -60 0 0 0.2 0.2 {}
-C {pfet.sym} 1500 0 0 0 {name=NCLb model=pmos_slvt nfin=128 l=84n}
-C {lab_pin.sym} 1520 -30 0 1 {name=l19 lab=ctat_drain}
-C {lab_pin.sym} 1520 30 0 1 {name=l20 lab=ctat_load_mid}
-C {lab_pin.sym} 1480 0 0 0 {name=l21 lab=ctat_gate}
-C {lab_pin.sym} 1520 0 0 1 {name=l22 lab=VDD}
-T {matched to NCDb} 1560 -60 0 0 0.2 0.2 {}
-C {nfet.sym} 0 220 0 0 {name=NCG model=nmos_slvt nfin=8 l=84n}
-C {lab_pin.sym} 20 190 0 1 {name=l23 lab=ctat_gate}
-C {lab_pin.sym} 20 250 0 1 {name=l24 lab=VSS}
-C {lab_pin.sym} -20 220 0 0 {name=l25 lab=ctat_drain}
-C {lab_pin.sym} 20 220 0 1 {name=l26 lab=VSS}
-T {8 fins hold ctat_drain near 0.22 V at tt, so NC1 stays saturated} 60 160 0 0 0.2 0.2 {}
-C {pfet.sym} 300 220 0 0 {name=NCDa model=pmos_slvt nfin=16 l=84n}
-C {lab_pin.sym} 320 190 0 1 {name=l27 lab=ctat_diode_mid}
-C {lab_pin.sym} 320 250 0 1 {name=l28 lab=VDD}
-C {lab_pin.sym} 280 220 0 0 {name=l29 lab=ctat_gate}
-C {lab_pin.sym} 320 220 0 1 {name=l30 lab=VDD}
-T {diode of the CTAT core, as the output mirrors} 360 160 0 0 0.2 0.2 {}
-C {pfet.sym} 600 220 0 0 {name=NCDb model=pmos_slvt nfin=128 l=84n}
-C {lab_pin.sym} 620 190 0 1 {name=l31 lab=ctat_gate}
-C {lab_pin.sym} 620 250 0 1 {name=l32 lab=ctat_diode_mid}
-C {lab_pin.sym} 580 220 0 0 {name=l33 lab=ctat_gate}
-C {lab_pin.sym} 620 220 0 1 {name=l34 lab=VDD}
-T {wide upper device keeps NCDa near saturation} 660 160 0 0 0.2 0.2 {}
-C {cap.sym} 900 220 0 0 {name=Cctat value=\{1p*cscale\}}
-C {lab_pin.sym} 900 190 0 1 {name=l35 lab=ctat_drain}
-C {lab_pin.sym} 900 250 0 1 {name=l36 lab=VSS}
-T {dominant pole of the CTAT loop} 960 160 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 220 0 0 {name=NCU model=pmos_rvt nfin=1 l=840n}
-C {lab_pin.sym} 1220 190 0 1 {name=l37 lab=ctat_start}
-C {lab_pin.sym} 1220 250 0 1 {name=l38 lab=VDD}
-C {lab_pin.sym} 1180 220 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 1220 220 0 1 {name=l40 lab=VDD}
-T {one long rvt device, a pull-up of about 1.4 uA at tt} 1260 160 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 220 0 0 {name=NCK1 model=nmos_slvt nfin=4 l=21n}
-C {lab_pin.sym} 1520 190 0 1 {name=l41 lab=ctat_start}
-C {lab_pin.sym} 1520 250 0 1 {name=l42 lab=VSS}
-C {lab_pin.sym} 1480 220 0 0 {name=l43 lab=ctat_sense}
-C {lab_pin.sym} 1520 220 0 1 {name=l44 lab=VSS}
-T {overpowers the pull-up once ctat_sense is up} 1560 160 0 0 0.2 0.2 {}
-C {nfet.sym} 0 440 0 0 {name=NCK2 model=nmos_slvt nfin=1 l=84n}
-C {lab_pin.sym} 20 410 0 1 {name=l45 lab=ctat_gate}
-C {lab_pin.sym} 20 470 0 1 {name=l46 lab=ctat_kick}
-C {lab_pin.sym} -20 440 0 0 {name=l47 lab=ctat_start}
-C {lab_pin.sym} 20 440 0 1 {name=l48 lab=VSS}
-T {start kick at four times the length, since a minimum-length kick stopped the power-down release at ss on a time step too small} 60 380 0 0 0.2 0.2 {}
-C {nfet.sym} 300 440 0 0 {name=NCK3 model=nmos_slvt nfin=1 l=21n}
-C {lab_pin.sym} 320 410 0 1 {name=l49 lab=ctat_kick}
-C {lab_pin.sym} 320 470 0 1 {name=l50 lab=VSS}
-C {lab_pin.sym} 280 440 0 0 {name=l51 lab=pdb}
-C {lab_pin.sym} 320 440 0 1 {name=l52 lab=VSS}
-T {opens the kick path in power-down} 360 380 0 0 0.2 0.2 {}
-C {nfet.sym} 600 440 0 0 {name=NCPD model=nmos_slvt nfin=1 l=21n}
-C {lab_pin.sym} 620 410 0 1 {name=l53 lab=ctat_drain}
-C {lab_pin.sym} 620 470 0 1 {name=l54 lab=VSS}
-C {lab_pin.sym} 580 440 0 0 {name=l55 lab=PD}
-C {lab_pin.sym} 620 440 0 1 {name=l56 lab=VSS}
-T {power-down clamp, minimum size} 660 380 0 0 0.2 0.2 {}
-C {pfet.sym} 900 440 0 0 {name=NCPU model=pmos_slvt nfin=1 l=21n}
-C {lab_pin.sym} 920 410 0 1 {name=l57 lab=ctat_gate}
-C {lab_pin.sym} 920 470 0 1 {name=l58 lab=VDD}
-C {lab_pin.sym} 880 440 0 0 {name=l59 lab=pdb}
-C {lab_pin.sym} 920 440 0 1 {name=l60 lab=VDD}
-T {power-down clamp, minimum size} 960 380 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 440 0 0 {name=NN1a model=nmos_slvt nfin=16 l=84n}
 C {lab_pin.sym} 1220 410 0 1 {name=l61 lab=ptat_ngate_mid}
 C {lab_pin.sym} 1220 470 0 1 {name=l62 lab=VSS}
@@ -185,24 +93,6 @@ C {lab_pin.sym} 1520 910 0 1 {name=l112 lab=VDD}
 C {lab_pin.sym} 1480 880 0 0 {name=l113 lab=pdb}
 C {lab_pin.sym} 1520 880 0 1 {name=l114 lab=VDD}
 T {power-down clamp, minimum size} 1560 820 0 0 0.2 0.2 {}
-C {nfet.sym} 0 1100 0 0 {name=NSPa model=nmos_slvt nfin=18 l=84n}
-C {lab_pin.sym} 20 1070 0 1 {name=l115 lab=sum_ptat_mid}
-C {lab_pin.sym} 20 1130 0 1 {name=l116 lab=VSS}
-C {lab_pin.sym} -20 1100 0 0 {name=l117 lab=ptat_ngate}
-C {lab_pin.sym} 20 1100 0 1 {name=l118 lab=VSS}
-T {18 fins against 16 in NN1a set a PTAT share a little under half, which splits the band drift evenly between ss and ff} 60 1040 0 0 0.2 0.2 {}
-C {nfet.sym} 300 1100 0 0 {name=NSPb model=nmos_slvt nfin=72 l=21n}
-C {lab_pin.sym} 320 1070 0 1 {name=l119 lab=pgate}
-C {lab_pin.sym} 320 1130 0 1 {name=l120 lab=sum_ptat_mid}
-C {lab_pin.sym} 280 1100 0 0 {name=l121 lab=ptat_ngate}
-C {lab_pin.sym} 320 1100 0 1 {name=l122 lab=VSS}
-T {4x NSPa, as in NN1b} 360 1040 0 0 0.2 0.2 {}
-C {nfet.sym} 600 1100 0 0 {name=NSC model=nmos_slvt nfin=8 l=84n}
-C {lab_pin.sym} 620 1070 0 1 {name=l123 lab=pgate}
-C {lab_pin.sym} 620 1130 0 1 {name=l124 lab=VSS}
-C {lab_pin.sym} 580 1100 0 0 {name=l125 lab=ctat_drain}
-C {lab_pin.sym} 620 1100 0 1 {name=l126 lab=VSS}
-T {copy of NCG, the CTAT share} 660 1040 0 0 0.2 0.2 {}
 C {pfet.sym} 900 1100 0 0 {name=NSDa model=pmos_slvt nfin=16 l=84n}
 C {lab_pin.sym} 920 1070 0 1 {name=l127 lab=p2_mid}
 C {lab_pin.sym} 920 1130 0 1 {name=l128 lab=VDD}
@@ -385,30 +275,6 @@ C {lab_pin.sym} 1500 2230 0 1 {name=l242 lab=VSS}
 C {cap.sym} 0 2420 0 0 {name=Cw_cp_mid value=\{cwire\}}
 C {lab_pin.sym} 0 2390 0 1 {name=l243 lab=cp_mid}
 C {lab_pin.sym} 0 2450 0 1 {name=l244 lab=VSS}
-C {cap.sym} 300 2420 0 0 {name=Cw_ctat_diode_mid value=\{cwire\}}
-C {lab_pin.sym} 300 2390 0 1 {name=l245 lab=ctat_diode_mid}
-C {lab_pin.sym} 300 2450 0 1 {name=l246 lab=VSS}
-C {cap.sym} 600 2420 0 0 {name=Cw_ctat_drain value=\{cwire\}}
-C {lab_pin.sym} 600 2390 0 1 {name=l247 lab=ctat_drain}
-C {lab_pin.sym} 600 2450 0 1 {name=l248 lab=VSS}
-C {cap.sym} 900 2420 0 0 {name=Cw_ctat_feed_mid value=\{cwire\}}
-C {lab_pin.sym} 900 2390 0 1 {name=l249 lab=ctat_feed_mid}
-C {lab_pin.sym} 900 2450 0 1 {name=l250 lab=VSS}
-C {cap.sym} 1200 2420 0 0 {name=Cw_ctat_gate value=\{cwire\}}
-C {lab_pin.sym} 1200 2390 0 1 {name=l251 lab=ctat_gate}
-C {lab_pin.sym} 1200 2450 0 1 {name=l252 lab=VSS}
-C {cap.sym} 1500 2420 0 0 {name=Cw_ctat_kick value=\{cwire\}}
-C {lab_pin.sym} 1500 2390 0 1 {name=l253 lab=ctat_kick}
-C {lab_pin.sym} 1500 2450 0 1 {name=l254 lab=VSS}
-C {cap.sym} 0 2640 0 0 {name=Cw_ctat_load_mid value=\{cwire\}}
-C {lab_pin.sym} 0 2610 0 1 {name=l255 lab=ctat_load_mid}
-C {lab_pin.sym} 0 2670 0 1 {name=l256 lab=VSS}
-C {cap.sym} 300 2640 0 0 {name=Cw_ctat_sense value=\{cwire\}}
-C {lab_pin.sym} 300 2610 0 1 {name=l257 lab=ctat_sense}
-C {lab_pin.sym} 300 2670 0 1 {name=l258 lab=VSS}
-C {cap.sym} 600 2640 0 0 {name=Cw_ctat_start value=\{cwire\}}
-C {lab_pin.sym} 600 2610 0 1 {name=l259 lab=ctat_start}
-C {lab_pin.sym} 600 2670 0 1 {name=l260 lab=VSS}
 C {cap.sym} 900 2640 0 0 {name=Cw_dac_mid value=\{cwire\}}
 C {lab_pin.sym} 900 2610 0 1 {name=l261 lab=dac_mid}
 C {lab_pin.sym} 900 2670 0 1 {name=l262 lab=VSS}
@@ -469,14 +335,57 @@ C {lab_pin.sym} 900 3330 0 1 {name=l298 lab=VSS}
 C {cap.sym} 1200 3300 0 0 {name=Cw_sum_copy_mid value=\{cwire\}}
 C {lab_pin.sym} 1200 3270 0 1 {name=l299 lab=sum_copy_mid}
 C {lab_pin.sym} 1200 3330 0 1 {name=l300 lab=VSS}
-C {cap.sym} 1500 3300 0 0 {name=Cw_sum_ptat_mid value=\{cwire\}}
-C {lab_pin.sym} 1500 3270 0 1 {name=l301 lab=sum_ptat_mid}
-C {lab_pin.sym} 1500 3330 0 1 {name=l302 lab=VSS}
 C {cap.sym} 0 3520 0 0 {name=Cw_vi_mid value=\{cwire\}}
 C {lab_pin.sym} 0 3490 0 1 {name=l303 lab=vi_mid}
 C {lab_pin.sym} 0 3550 0 1 {name=l304 lab=VSS}
-T {Two self-biased cores and their sum. Vgs of NC1 across Rctat gives a current that falls with temperature, and the beta multiplier gives nVt ln(8) / Rbeta, which rises. Both currents meet in the diode NSDa and NSDb, so the sum goes about as 1/R and rises about 19 % from -40 to 125 C. The device-loaded ring runs about 8 % faster cold at equal current, so that rise holds the band at a fixed code.} -200 -525 0 0 0.25 0.25 {}
-T {The CTAT loop closes through NC1, NCG and the diode. Cctat on ctat_drain sets its dominant pole.} -200 -500 0 0 0.25 0.25 {}
-T {Each core also rests at zero current. A weak pull-up raises its start node in that state, and a kick device pulls the core's PMOS gate down until the sense node carries current. NK3 and NCK3 open the kick paths in power-down, so the clamps never fight the kick.} -200 -475 0 0 0.25 0.25 {}
 T {Cfp returns to VDD and Cfn to VSS, the rail that each mirror gate follows, so supply ripple above the filter corner leaves the mirror currents alone. Both are plain capacitors, so no leakage crosses the filter resistors.} -200 -450 0 0 0.25 0.25 {}
 T {NTS charges settle once the sum carries current. Until settle crosses the inverter threshold, NBP and NBN short Rfp and Rfn, so the filter capacitors follow the cores after PD falls. In power-down they also carry the clamps to pfilt and nfilt, which have no clamp of their own because its leakage would cross the filter resistor.} -200 -425 0 0 0.25 0.25 {}
+C {pfet.sym} 0 0 0 0 {name=NWa model=pmos_slvt nfin=16 l=84n}
+C {lab_pin.sym} 20 -30 0 1 {name=l_NWa_t lab=w_mid}
+C {lab_pin.sym} 20 30 0 1 {name=l_NWa_b lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l_NWa_g lab=ptat_pgate}
+C {lab_pin.sym} 20 0 0 1 {name=l_NWa_k lab=VDD}
+T {copy of the beta multiplier, 1x NP2a} 60 -60 0 0 0.2 0.2 {}
+C {pfet.sym} 300 0 0 0 {name=NWb model=pmos_slvt nfin=128 l=84n}
+C {lab_pin.sym} 320 -30 0 1 {name=l_NWb_t lab=w_top}
+C {lab_pin.sym} 320 30 0 1 {name=l_NWb_b lab=w_mid}
+C {lab_pin.sym} 280 0 0 0 {name=l_NWb_g lab=ptat_pgate}
+C {lab_pin.sym} 320 0 0 1 {name=l_NWb_k lab=VDD}
+T {1x NP2b} 360 -60 0 0 0.2 0.2 {}
+C {pfet.sym} 600 0 0 0 {name=NPW model=pmos_rvt nfin=12 l=84n}
+C {lab_pin.sym} 620 -30 0 1 {name=l_NPW_t lab=VSS}
+C {lab_pin.sym} 620 30 0 1 {name=l_NPW_b lab=w_top}
+C {lab_pin.sym} 580 0 0 0 {name=l_NPW_g lab=VSS}
+C {lab_pin.sym} 620 0 0 1 {name=l_NPW_k lab=VDD}
+T {12 fins near 0.3 uA a fin, deep in weak inversion; an rvt PMOS, whose Vsg moves with process far less than the threshold of NX} 660 -60 0 0 0.2 0.2 {}
+C {res.sym} 900 0 0 0 {name=Ra value=\{69k*rscale\}}
+C {lab_pin.sym} 900 -30 0 1 {name=l_Ra_t lab=w_top}
+C {lab_pin.sym} 900 30 0 1 {name=l_Ra_b lab=vg_x}
+T {with Rb, passes 0.72 of the Vsg of NPW to vg_x} 960 -60 0 0 0.2 0.2 {}
+C {res.sym} 1200 0 0 0 {name=Rb value=\{176k*rscale\}}
+C {lab_pin.sym} 1200 -30 0 1 {name=l_Rb_t lab=vg_x}
+C {lab_pin.sym} 1200 30 0 1 {name=l_Rb_b lab=VSS}
+T {divider ratio, not value, sets vg_x; about 1.3 uA} 1260 -60 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 0 0 0 {name=NKS model=nmos_slvt nfin=1 l=84n}
+C {lab_pin.sym} 1520 -30 0 1 {name=l_NKS_t lab=vg_x}
+C {lab_pin.sym} 1520 30 0 1 {name=l_NKS_b lab=VSS}
+C {lab_pin.sym} 1480 0 0 0 {name=l_NKS_g lab=ptat_ngate}
+C {lab_pin.sym} 1520 0 0 1 {name=l_NKS_k lab=VSS}
+T {1/16 of NN1a, a PTAT pull on vg_x through Ra parallel Rb, so vg_x falls about 45 mV from -40 to 125 C} 1560 -60 0 0 0.2 0.2 {}
+C {nfet.sym} 0 220 0 0 {name=NX model=nmos_slvt nfin=11 l=42n}
+C {lab_pin.sym} 20 190 0 1 {name=l_NX_t lab=pgate}
+C {lab_pin.sym} 20 250 0 1 {name=l_NX_b lab=VSS}
+C {lab_pin.sym} -20 220 0 0 {name=l_NX_g lab=vg_x}
+C {lab_pin.sym} 20 220 0 1 {name=l_NX_k lab=VSS}
+T {the summed reference, 9.5 uA at tt; slvt at the ring's 42 nm in weak inversion, so its current rises faster with temperature the higher its threshold} 60 160 0 0 0.2 0.2 {}
+C {cap.sym} 300 220 0 0 {name=Cw_w_mid value=\{cwire\}}
+C {lab_pin.sym} 300 190 0 1 {name=l_Cw_w_mid_t lab=w_mid}
+C {lab_pin.sym} 300 250 0 1 {name=l_Cw_w_mid_b lab=VSS}
+C {cap.sym} 600 220 0 0 {name=Cw_w_top value=\{cwire\}}
+C {lab_pin.sym} 600 190 0 1 {name=l_Cw_w_top_t lab=w_top}
+C {lab_pin.sym} 600 250 0 1 {name=l_Cw_w_top_b lab=VSS}
+C {cap.sym} 900 220 0 0 {name=Cw_vg_x value=\{cwire\}}
+C {lab_pin.sym} 900 190 0 1 {name=l_Cw_vg_x_t lab=vg_x}
+C {lab_pin.sym} 900 250 0 1 {name=l_Cw_vg_x_b lab=VSS}
+T {The reference is the drain current of NX, an slvt NMOS in weak inversion. Its gate vg_x is 0.72 of the Vsg of the rvt PMOS diode NPW less a PTAT drop, so vg_x falls with temperature and barely moves with process. The current then rises from -40 to 125 C by more when the threshold of NX is high (about 31 % at ss) and by less when it is low (about 14 % at ff). The device-loaded ring needs that spread to hold a band in temperature, because at a fixed band it needs about 28 % more current at 125 C than at -40 C with ss devices, 21 % at tt and 13 % at ff. The bias of NPW goes as 1/R, so the reference goes about as R to the -0.7, and its rise grows a little as R falls.} -200 -525 0 0 0.25 0.25 {}
+T {The beta multiplier gives nVt ln(8) / Rbeta, which biases NPW and NKS. It also rests at zero current. A weak pull-up raises ptat_start in that state, and NK2 pulls ptat_pgate down until ptat_ngate carries current. NK3 opens the kick path in power-down, so the clamps never fight the kick.} -200 -500 0 0 0.25 0.25 {}
