@@ -358,7 +358,7 @@ C {lab_pin.sym} 620 30 0 1 {name=l_NPW_b lab=w_top}
 C {lab_pin.sym} 580 0 0 0 {name=l_NPW_g lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l_NPW_k lab=VDD}
 T {12 fins near 0.3 uA a fin, deep in weak inversion; an rvt PMOS, whose Vsg moves with process far less than the threshold of NX} 660 -60 0 0 0.2 0.2 {}
-C {res.sym} 900 0 0 0 {name=Ra value=\{51.5k*rscale\}}
+C {res.sym} 900 0 0 0 {name=Ra value=\{53.3k*rscale\}}
 C {lab_pin.sym} 900 -30 0 1 {name=l_Ra_t lab=w_top}
 C {lab_pin.sym} 900 30 0 1 {name=l_Ra_b lab=vg_x}
 T {with Rb, passes 0.77 of the Vsg of NPW to vg_x} 960 -60 0 0 0.2 0.2 {}
@@ -374,7 +374,7 @@ C {lab_pin.sym} 1520 0 0 1 {name=l_NKS_k lab=VSS}
 T {1/16 of NN1a, a PTAT pull on vg_x through Ra parallel Rb, so vg_x falls about 46 mV from -40 to 125 C} 1560 -60 0 0 0.2 0.2 {}
 C {nfet.sym} 0 220 0 0 {name=NX model=nmos_slvt nfin=5 l=42n}
 C {lab_pin.sym} 20 190 0 1 {name=l_NX_t lab=pgate}
-C {lab_pin.sym} 20 250 0 1 {name=l_NX_b lab=x_source}
+C {lab_pin.sym} 20 250 0 1 {name=l_NX_b lab=VSS}
 C {lab_pin.sym} -20 220 0 0 {name=l_NX_g lab=vg_x}
 C {lab_pin.sym} 20 220 0 1 {name=l_NX_k lab=VSS}
 T {about 6.5 uA at tt, two thirds of the reference; slvt at the ring's 42 nm in weak inversion, so its current rises faster with temperature the higher its threshold} 60 160 0 0 0.2 0.2 {}
@@ -387,13 +387,6 @@ C {lab_pin.sym} 600 250 0 1 {name=l_Cw_w_top_b lab=VSS}
 C {cap.sym} 900 220 0 0 {name=Cw_vg_x value=\{cwire\}}
 C {lab_pin.sym} 900 190 0 1 {name=l_Cw_vg_x_t lab=vg_x}
 C {lab_pin.sym} 900 250 0 1 {name=l_Cw_vg_x_b lab=VSS}
-C {res.sym} 1200 220 0 0 {name=Rs value=\{250*rscale\}}
-C {lab_pin.sym} 1200 190 0 1 {name=l_Rs_t lab=x_source}
-C {lab_pin.sym} 1200 250 0 1 {name=l_Rs_b lab=VSS}
-T {about 1.6 mV at tt; it follows R and trims the fall of the rise at R 1.2 with ff devices} 1260 160 0 0 0.2 0.2 {}
-C {cap.sym} 1500 220 0 0 {name=Cw_x_source value=\{cwire\}}
-C {lab_pin.sym} 1500 190 0 1 {name=l_Cw_x_source_t lab=x_source}
-C {lab_pin.sym} 1500 250 0 1 {name=l_Cw_x_source_b lab=VSS}
 C {nfet.sym} 0 440 0 0 {name=NSPa model=nmos_slvt nfin=12 l=84n}
 C {lab_pin.sym} 20 410 0 1 {name=l_NSPa_t lab=share_mid}
 C {lab_pin.sym} 20 470 0 1 {name=l_NSPa_b lab=VSS}
@@ -409,5 +402,5 @@ T {3/4 of NN1b, the upper device of the composite} 360 380 0 0 0.2 0.2 {}
 C {cap.sym} 600 440 0 0 {name=Cw_share_mid value=\{cwire\}}
 C {lab_pin.sym} 600 410 0 1 {name=l_Cw_share_mid_t lab=share_mid}
 C {lab_pin.sym} 600 470 0 1 {name=l_Cw_share_mid_b lab=VSS}
-T {The reference is the drain current of NX, an slvt NMOS in weak inversion, and a PTAT share mirrored from the beta multiplier (NSPa, NSPb). The gate of NX, vg_x, is 0.77 of the Vsg of the rvt PMOS diode NPW less a PTAT drop, so vg_x falls with temperature and barely moves with process. The current of NX then rises from -40 to 125 C by more when its threshold is high and by less when it is low, and its size spreads with process too. The PTAT share does not spread with process, so it narrows the sum's spread (IBDAC 6.45 uA at ss against 14.5 uA at ff), while its own rise is made up by a higher vg_x. The sum rises about 27 % at ss, 21 % at tt and 15 % at ff from -40 to 125 C, and the device-loaded ring needs about 28 %, 21 % and 13 % to hold a band in temperature. The bias of NPW and the PTAT share go as 1/R, so the rise grows a little as R falls.} -200 -525 0 0 0.25 0.25 {}
+T {The reference is the drain current of NX, an slvt NMOS in weak inversion, and a PTAT share mirrored from the beta multiplier (NSPa, NSPb). The gate of NX, vg_x, is 0.77 of the Vsg of the rvt PMOS diode NPW less a PTAT drop, so vg_x falls with temperature and barely moves with process. The current of NX then rises from -40 to 125 C by more when its threshold is high and by less when it is low, and its size spreads with process too. The PTAT share does not spread with process, so it narrows the sum's spread (IBDAC 6.45 uA at ss against 14.5 uA at ff), while its own rise is made up by a higher vg_x. The sum rises about 28 % at ss, 21 % at tt and 15 % at ff from -40 to 125 C, and the device-loaded ring needs about 28 %, 21 % and 13 % to hold a band in temperature. The bias of NPW and the PTAT share go as 1/R, so the rise grows a little as R falls.} -200 -525 0 0 0.25 0.25 {}
 T {The beta multiplier gives nVt ln(8) / Rbeta, which biases NPW and NKS. It also rests at zero current. A weak pull-up raises ptat_start in that state, and NK2 pulls ptat_pgate down until ptat_ngate carries current. NK3 opens the kick path in power-down, so the clamps never fight the kick.} -200 -500 0 0 0.25 0.25 {}
