@@ -1046,9 +1046,41 @@ Band drift with BAND frozen
    trim_margin_pct 6.33 % at ss_hot against its row's 10 % (17.8 % before), because the smaller unit at ss
    and 125 C makes the CAL step 56.4 counts, near the trim's lowest 53.0. Every other crossing row was met
    (spread_headroom_mhz 1.23 MHz at ss_hot, band_low_ghz 3.47 GHz at ff_hot_low_vdd). The change was taken
-   back, since it fails a row that was met. Not fixed: a reference that keeps this slope but spreads its
-   size with process no more than before, for example NX with a few hundred ohms of source degeneration
-   and its divider set again, is not built.
+   back, since it fails a row that was met.
+
+   The reference was then built again with a share whose size does not spread with process. Each attempt
+   was judged by DC runs of bias, vtoi and DAC on the calibrated band at the corners and crossings (IBDAC,
+   the ring current's rise from -40 to 125 C, and the drift that rise predicts, which came within 0.25 % of
+   the drift decks on the design above). IBDAC is taken at each point's own temperature; the design above
+   gave 5.82 uA at ss, 9.42 at tt, 15.22 at ff, 7.65 at ss_hot and 13.34 at ff_cold.
+
+   - 1 kOhm of source degeneration on NX alone left the ss/ff ratio of IBDAC at 0.38 and raised the rise
+     at every corner by about 0.04 in ln, so the divider must be set again, and each step of degeneration
+     also cut the spread of the rise between ss and ff (0.118 in ln with none, 0.069 with 1 kOhm).
+   - A PTAT share mirrored from the beta multiplier (NSPa and NSPb, 8 to 16 fins against the 16 of NN1a)
+     beside NX, with fewer fins on NX and vg_x raised by a smaller Ra to take back the share's own rise.
+     IBDAC at ss_hot over ff went from 0.50 to 0.55 with 8 fins, 0.56 with 12 and 0.58 with 16, while the
+     ss to ff spread of the rise fell to 0.087 and 0.080 in ln, so 16 fins pushed the ff crossings past
+     -1.5 %.
+   - 12 fins with NX at 5 fins, Ra 51.5 kOhm and 250 Ohm of degeneration gave IBDAC 6.45, 9.42, 14.48, 8.18
+     and 12.61 uA and a predicted drift within 1.32 %. The crossings bench code, run one deck at a time,
+     gave trim_margin_pct 10.9 % at ss_hot, but its code deck at ff_cold found no operating point (NaN in
+     the first Newton steps with the bias core held). The two copies of that deck each converged alone.
+   - The same without degeneration and with Ra 53.3 kOhm (now drawn) gave IBDAC 6.36, 9.36, 14.46, 8.13
+     and 12.58 uA (ss/ff 0.44 against 0.38) and a predicted drift of +0.44 % at tt, +0.07 % at ss, -0.99 % at
+     ff, +0.26 % at ss_hot, +0.92 % at ff_cold, -1.40 % at ff_hot_low_vdd, +0.87 % at ss_cold_low_rc and
+     +1.30 % at ff_hot_high_rc. The sum rises 28 % at ss, 21 % at tt and 15 % at ff.
+
+   The crossings bench on that design (all seven crossings) met every row: trim_margin_pct 11.06 % at ss_hot
+   (CAL step 58.9 counts against 56.4), spread_headroom_mhz 3.55 MHz at ss_hot, band_low_ghz 3.41 GHz at
+   ff_hot_low_vdd, band_high_ghz 4.82 GHz, band_overlap_pct 82.6 %, vtoi_margin_mv 10.6 mV at ss_hot and
+   buffer_margin_mv 95.7 mV at ff_hot_high_rc (14.7 CPU minutes).
+
+   The blocks bench at ss then met every row: dac_unit_ua 63.2 uA (58.2 before), band 23 with a drift of
+   -0.47 % to 125 C (+0.54 %), spread_headroom_mhz 126.4 MHz, trim_margin_pct 54.3 %, band_low_ghz 2.47 GHz,
+   band_high_ghz 5.47 GHz, bandwidth_mhz 3.63 MHz, phase_margin_deg 63.9 and random_jitter_ps 3.27 ps
+   (12.4 CPU minutes). The blocks bench was not run at ff or tt on this design, nor the drift decks at the
+   crossings, so the drift figures above at ff and the crossings are DC predictions only.
 
 Crossings bench without an operating point at tt with R and C at 1.2
    The pump sweep at the trim code of that crossing (T = 15, the clamp, since its CAL step is 82 counts)
