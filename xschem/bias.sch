@@ -402,5 +402,5 @@ T {3/4 of NN1b, the upper device of the composite} 360 380 0 0 0.2 0.2 {}
 C {cap.sym} 600 440 0 0 {name=Cw_share_mid value=\{cwire\}}
 C {lab_pin.sym} 600 410 0 1 {name=l_Cw_share_mid_t lab=share_mid}
 C {lab_pin.sym} 600 470 0 1 {name=l_Cw_share_mid_b lab=VSS}
-T {The reference is the drain current of NX, an slvt NMOS in weak inversion, and a PTAT share mirrored from the beta multiplier (NSPa, NSPb). The gate of NX, vg_x, is 0.77 of the Vsg of the rvt PMOS diode NPW less a PTAT drop, so vg_x falls with temperature and barely moves with process. The current of NX then rises from -40 to 125 C by more when its threshold is high and by less when it is low, and its size spreads with process too. The PTAT share does not spread with process, so it narrows the sum's spread (IBDAC 6.45 uA at ss against 14.5 uA at ff), while its own rise is made up by a higher vg_x. The sum rises about 28 % at ss, 21 % at tt and 15 % at ff from -40 to 125 C, and the device-loaded ring needs about 28 %, 21 % and 13 % to hold a band in temperature. The bias of NPW and the PTAT share go as 1/R, so the rise grows a little as R falls.} -200 -525 0 0 0.25 0.25 {}
+T {The reference is the drain current of NX, an slvt NMOS in weak inversion, and a PTAT share mirrored from the beta multiplier (NSPa, NSPb). The gate of NX, vg_x, is 0.77 of the Vsg of the rvt PMOS diode NPW less a PTAT drop, so vg_x falls with temperature and barely moves with process. The current of NX then rises from -40 to 125 C by more when its threshold is high and by less when it is low, and its size spreads with process too. The PTAT share does not spread with process, so it narrows the sum's spread (IBDAC 6.36 uA at ss against 14.5 uA at ff), while its own rise is made up by a higher vg_x. The sum rises about 28 % at ss, 21 % at tt and 15 % at ff from -40 to 125 C, and the device-loaded ring needs about 28 %, 21 % and 13 % to hold a band in temperature. The bias of NPW and the PTAT share go as 1/R, so the rise grows a little as R falls.} -200 -525 0 0 0.25 0.25 {}
 T {The beta multiplier gives nVt ln(8) / Rbeta, which biases NPW and NKS. It also rests at zero current. A weak pull-up raises ptat_start in that state, and NK2 pulls ptat_pgate down until ptat_ngate carries current. NK3 opens the kick path in power-down, so the clamps never fight the kick.} -200 -500 0 0 0.25 0.25 {}
