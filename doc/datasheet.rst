@@ -153,17 +153,18 @@ Loop
      - coupled ring on VRING from vtoi, 64 bands from a 6-bit DAC on a floor of 16 units; every ring node
        is loaded by an NMOS gate (704 fins, 84 nm) in place of an ideal capacitor, about 38 fC a node
    * - band reference
-     - IBDAC, IBVI and IBCP from one slvt NMOS in weak inversion, its gate at 0.72 of the Vsg of an rvt
-       PMOS diode less a PTAT drop; the current rises from -40 to 125 C by about 31 % at ss, 23 % at tt and
-       14 % at ff, as the device-loaded ring needs at a fixed band, and goes about as R to the -0.7;
-       VMID at half the supply for the preset
+     - IBDAC, IBVI and IBCP from the sum of one slvt NMOS in weak inversion, its gate at 0.77 of the Vsg
+       of an rvt PMOS diode less a PTAT drop, and a PTAT share mirrored from the beta multiplier; the sum
+       rises from -40 to 125 C by about 28 % at ss, 21 % at tt and 15 % at ff, as the device-loaded ring
+       needs at a fixed band (DC runs of the bias); VMID at half the supply for the preset
 
 Measured figures
 ----------------
 
 The measured figures, each with the run that made it and whether it is schematic, model or estimate, are
 kept once, in the results table of the README. Rows not met or not built yet are in ``signoff/pending``.
-The plots below come from the clean-clone CI run of commit adc1756.
+The plots below come from the clean-clone CI run of commit a11635b, but for the lock from reset, which is
+the logic bench's cold start run by hand on the nominal model.
 
 .. figure:: figures/tuning_curve.png
 

@@ -251,23 +251,22 @@ and 28 wait for the supply bench, the ring-noise transient, the Kvi seeds and th
        followed the beta multiplier (about 1/R squared) and the ring its ideal 56 fF node capacitors.
      - high
      - The ring nodes are loaded by NMOS gates (704 fins, 84 nm) in place of the ideal capacitors, so the
-       ring no longer follows cscale. IBDAC, IBVI and IBCP come from the sum of a Vgs/R core and a beta
-       multiplier, so the DAC unit goes about as R to the -1.07. The DAC floor is 16 units.
+       ring no longer follows cscale. IBDAC, IBVI and IBCP come from a weak-inversion NMOS and a
+       PTAT share of the beta multiplier, whose sum falls as R rises. The DAC floor is 16 units.
      - ``crossings`` bench (rows crossing_band_low, crossing_band_high, crossing_band_overlap,
        crossing_spread_headroom) at seven crossings; ``blocks`` bench rows at tt, ss and ff.
    * - 20
      - A band chosen at one temperature ran some 30 % off at the other, against an assumed 1 % of drift.
      - high
-     - The device-loaded ring runs 3 to 12 % faster cold at equal current, and the reference sum rises
-       about 18 % from -40 to 125 C against it, with its PTAT share set so that ss and ff drift about
-       alike. The blocks bench freezes the calibrated band, runs the DAC and ring at the other end of the
-       range and charges the measured drift to spread_headroom, which is met at ff with little margin
-       (0.43 MHz in the CI run). With the drift measured at each crossing the headroom is not met at three
-       of them, because the ring needs a current that rises 28 % from -40 to 125 C with ss devices and 13 %
-       with ff devices. A weak-inversion reference that followed this held the drift near 1 % but cut the
-       trim margin at ss_hot to 6.3 %, and was taken back (see the failure note on band drift).
-     - ``blocks`` bench (band_drift_pct, spread_headroom_mhz) at tt, ss and ff; the crossings record.
-       Pending: crossing_drift_headroom.
+     - To hold a band the ring's current must rise from -40 to 125 C by about 28 % with ss devices, 21 %
+       at tt and 13 % with ff devices, whatever R and the supply. The reference is now the sum of an slvt
+       NMOS in weak inversion, whose gate follows a divided rvt PMOS Vsg less a PTAT drop so that its rise
+       grows with the threshold, and a PTAT share of the beta multiplier that holds down the spread of its
+       size. It rises 28, 21 and 15 %. The blocks bench freezes the calibrated band, runs the DAC and ring
+       at the other end of the range and charges the measured drift to spread_headroom (see the failure
+       note on band drift for the study and the attempts).
+     - ``blocks`` bench (band_drift_pct, spread_headroom_mhz) at tt, ss and ff; ``crossings`` bench.
+       Pending: crossing_drift_headroom, the crossings record on this reference.
    * - 21
      - The counted CAL step ran outside the gain trim's range at the crossings.
      - high

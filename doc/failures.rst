@@ -1079,8 +1079,11 @@ Band drift with BAND frozen
    The blocks bench at ss then met every row: dac_unit_ua 63.2 uA (58.2 before), band 23 with a drift of
    -0.47 % to 125 C (+0.54 %), spread_headroom_mhz 126.4 MHz, trim_margin_pct 54.3 %, band_low_ghz 2.47 GHz,
    band_high_ghz 5.47 GHz, bandwidth_mhz 3.63 MHz, phase_margin_deg 63.9 and random_jitter_ps 3.27 ps
-   (12.4 CPU minutes). The blocks bench was not run at ff or tt on this design, nor the drift decks at the
-   crossings, so the drift figures above at ff and the crossings are DC predictions only.
+   (12.4 CPU minutes). In the clean-clone CI run of commit a11635b the blocks bench then met every row at
+   tt, ss and ff, with drifts of +0.59, -0.47 and -1.06 % (bands 14, 23 and 6), spread_headroom_mhz 99.4,
+   126.4 and 44.4 MHz, dac_unit_ua 93.0, 63.2 and 139.6 uA, trim_margin_pct 50.4, 54.3 and 51.4 % and
+   random_jitter_ps 2.70, 3.27 and 2.02 ps. The loop bench met its rows there too, with the correction ratio
+   at ss at 0.641 against 0.853 on the former reference (limit 0.5).
 
 Crossings bench without an operating point at tt with R and C at 1.2
    The pump sweep at the trim code of that crossing (T = 15, the clamp, since its CAL step is 82 counts)
