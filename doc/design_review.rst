@@ -266,7 +266,8 @@ and 28 wait for the supply bench, the ring-noise transient, the Kvi seeds and th
        at the other end of the range and charges the measured drift to spread_headroom (see the failure
        note on band drift for the study and the attempts).
      - ``blocks`` bench (band_drift_pct, spread_headroom_mhz) at tt, ss and ff; ``crossings`` bench.
-       Pending: crossing_drift_headroom, the crossings record on this reference.
+       The crossings record on this reference meets the headroom at every crossing that ran through.
+       Pending: crossing_record (trim margin at ss_hot, ff_cold's ripple deck).
    * - 21
      - The counted CAL step ran outside the gain trim's range at the crossings.
      - high

@@ -1142,3 +1142,12 @@ Blocks bench at the crossings with the drift measured
    operating point from nothing ("Transient op failed", trouble at xbias.ctat_drain); a copy with the 25 C
    solution as .nodeset converged, and a rest run that fails is now tried again from the same run at the other
    temperature. Both fixes came after the record, which was not run again.
+
+   On the band reference that follows the ring's slope, ``make crossings-record`` at commit 4da708a (four
+   crossings side by side, 26.7 minutes of wall time) met spread_headroom_mhz at every crossing that ran
+   through, with the drift measured there: +12.9 MHz at ss_hot (+0.48 %), +15.6 at ff_hot_low_vdd (-1.43 %),
+   +3.6 at ff_hot_high_rc (+1.11 %), +205.8 at ss_cold_low_rc, +119.6 at tt_low_rc and +55.7 at tt_high_rc.
+   Both crossings that had stopped ran through. Two findings are not fixed. The trim margin at ss_hot read
+   7.34 % (CAL step 56.9 counts on band 23), where the crossings bench's own count gave 11.06 % (58.9
+   counts), so the margin there is within the scatter of the two counts. ff_cold stopped in its ripple deck
+   at 0.71 ns with a time step too small at ``xbias.ptat_ngate_mid`` (4 ps limit), before its figures.

@@ -129,10 +129,10 @@ crossings side by side. It prints the band range, the smallest overlap, the spre
 the VRING margins against vtoi's compliance and the tap buffers' floor at each crossing, then the worst of each,
 which its rows judge. `make crossings-record` runs the whole blocks bench at every crossing instead
 (`CROSSINGS="ss_hot tt_low_rc"` picks some, `RECORD_WORKERS=4` runs four side by side) and writes every figure with
-its status to doc/crossings.rst. It was run once, at commit 108f532 with four side by side (about 35 minutes while
-other benches shared the machine); with the drift measured at each crossing, spread_headroom was not met at ss_hot,
-ff_hot_low_vdd and ff_hot_high_rc, and two crossings stopped before their figures (both mended after the record,
-which was not run again; see the failure notes).
+its status to doc/crossings.rst. It was last run at commit 4da708a with four side by side (26.7 minutes of
+wall time, nothing else running). With the drift measured at each crossing, spread_headroom was met at every
+crossing that ran through (least +3.6 MHz, at ff_hot_high_rc); the trim margin at ss_hot read 7.34 % against
+the 10 % wanted, and ff_cold stopped in its ripple deck (see the failure notes and `signoff/pending`).
 
 ## Layout of the project
 
