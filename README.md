@@ -130,7 +130,7 @@ the VRING margins against vtoi's compliance and the tap buffers' floor at each c
 which its rows judge. `make crossings-record` runs the whole blocks bench at every crossing instead
 (`CROSSINGS="ss_hot tt_low_rc"` picks some, `RECORD_WORKERS=4` runs four side by side) and writes every figure with
 its status to doc/crossings.rst. It was last run at commit 4da708a with four side by side (26.7 minutes of
-wall time, nothing else running). With the drift measured at each crossing, spread_headroom was met at every
+wall time; a four-minute noise-budget run shared the machine at its start). With the drift measured at each crossing, spread_headroom was met at every
 crossing that ran through (least +3.6 MHz, at ff_hot_high_rc); the trim margin at ss_hot read 7.34 % against
 the 10 % wanted, and ff_cold stopped in its ripple deck (see the failure notes and `signoff/pending`).
 
