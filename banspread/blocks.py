@@ -311,9 +311,7 @@ def ring_points(time, clocks, current, vring, windows):
             rates.append((edges.size - 1) / (edges[-1] - edges[0]))
             if tap == 0:
                 inside = (time >= edges[0]) & (time <= edges[-1])
-        covered = time[inside][-1] - time[inside][0]
-        mean = lambda values: float(np.trapezoid(values[inside], time[inside]) / covered)
-        points.append((float(np.mean(rates)), mean(current), mean(vring)))
+        points.append((float(np.mean(rates)), measure.time_mean(time, current, inside), measure.time_mean(time, vring, inside)))
     return points
 
 
@@ -492,7 +490,7 @@ def staircase(time, values, hold, count, settled=SETTLED):
         inside = (time > (index + 1) * hold - settled) & (time <= (index + 1) * hold)
         if inside.sum() < 2:
             raise BenchError(f"hold {index} holds {inside.sum()} time points")
-        levels.append(float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])))
+        levels.append(measure.time_mean(time, values, inside))
     return np.array(levels)
 
 

@@ -144,6 +144,16 @@ def read_wrdata(path, names):
 
 
 
+def time_mean(time, values, inside):
+    """Time-weighted mean of values over the samples that the mask inside picks, which must span time."""
+    time, values, inside = np.asarray(time, dtype=float), np.asarray(values, dtype=float), np.asarray(inside, dtype=bool)
+    if time.shape != values.shape or time.shape != inside.shape:
+        raise ValueError("time, values and mask differ in length")
+    if inside.sum() < 2 or not time[inside][-1] > time[inside][0]:
+        raise ValueError("a time mean needs two samples at different times")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
 # EDGES AND PERIODS
 
 def crossings(time, volts, level, edge):

@@ -455,9 +455,8 @@ def free_ring(quiet, period, end=FIRST_KICK):
     if whole.size < 2:
         raise ValueError(f"node {KICK_NODE} gives {whole.size} rising crossings from {start * 1e9:.4f} to {end * 1e9:.4f} ns")
     inside = (time >= whole[0]) & (time <= whole[-1])
-    mean = lambda values: float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
     return {"period": free, "levels": levels, "sequences": sequences, "end": end,
-            "vring": mean(quiet["vring"]), "current": mean(quiet["vsense#branch"])}
+            "vring": measure.time_mean(time, quiet["vring"], inside), "current": measure.time_mean(time, quiet["vsense#branch"], inside)}
 
 
 def free_state(quiet, free, at):

@@ -297,3 +297,15 @@ def test_bad_errors_raise(errors):
         measure.wander_ps(errors, last=2)
     with pytest.raises(ValueError):
         measure.correction_ps(errors, 1)
+
+
+def test_time_mean_weights_by_time_over_the_mask():
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    values = np.array([0.0, 2.0, 2.0, 10.0])
+    assert measure.time_mean(time, values, [True, True, True, False]) == pytest.approx(5.0 / 3.0)
+    assert measure.time_mean(time, values, [False, True, True, False]) == pytest.approx(2.0)
+    assert measure.time_mean(time, values, [True] * 4) == pytest.approx(11.0 / 4.0)
+    with pytest.raises(ValueError):
+        measure.time_mean(time, values, [True, False, False, False])
+    with pytest.raises(ValueError):
+        measure.time_mean(time, values[:3], [True] * 4)
