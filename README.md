@@ -110,7 +110,9 @@ fault of the specification in. CPU minutes a bench a corner in that run, with ev
 | logic, reset (once) | 4, 0.5 | 2.6, 0.01 | | |
 | dnl, supply, flow (not built) | 22, 4, 8 | | | |
 
-Every bench ran inside its line. The codes bench's rows name no corner, so it runs at every corner; the
+The commits after a11635b change the docs and the pending list, and one (b80a117) takes three copies of a
+time-weighted mean from one measure helper; that one was checked by the tests and a blocks bench run at tt,
+whose figures matched the CI run's, not by CI. Every bench ran inside its line. The codes bench's rows name no corner, so it runs at every corner; the
 blocks line was lowered from 20 to 17 to keep the sum. The planted logic fault reran the logic bench in 195 s.
 
 Other targets: `make phases-tt` runs the phases bench at tt, `python3 -m banspread.bench codes` the codes bench (all 32
