@@ -1,0 +1,297 @@
+import math
+import re
+import sys
+
+import numpy as np
+import pytest
+
+from banspread import blocks, deck, matching
+from banspread.deck import code_bits
+
+VOLTS = np.round(np.arange(0.0, 0.7001, 0.01), 6)
+
+NETLIST = """** sch_path: bias.sch
+.subckt bias VDD VSS PD
+*.PININFO VDD:B VSS:B PD:I
+NN1 a b VSS VSS nmos_slvt nfin=16 l=84n
+NP1 VDD c a VDD pmos_slvt
++ nfin=4 l=21n
+Rb a VSS {17.4k*rscale}
+.ends
+.subckt ring VRING VSS
+NR1 VRING x VSS VSS nmos_slvt nfin=2 l=21n
+.ends
+.subckt cpump VDD VSS
+NSRC SP PAMP VDD VDD pmos_lvt nfin=1 l=42n
+.ends
+"""
+
+
+def draws_of(text):
+    """delvtrand values by device, read back from the written netlist."""
+    found, device = {}, None
+    for line in text.splitlines():
+        if line.startswith("N"):
+            device = line.split()[0]
+        match = re.fullmatch(r"\+ delvtrand=(\S+)", line)
+        if match:
+            found[device] = float(match[1])
+    return found
+
+
+# MISMATCH
+
+def test_every_transistor_of_the_named_cells_gets_its_draw():
+    text, draws = matching.mismatched(NETLIST, ("bias", "cpump"), 3)
+    assert set(draws) == {"bias", "cpump"}
+    assert set(draws["bias"]) == {"NN1", "NP1"} and set(draws["cpump"]) == {"NSRC"}
+    written = draws_of(text)
+    assert set(written) == {"NN1", "NP1", "NSRC"}
+    assert written["NP1"] == pytest.approx(draws["bias"]["NP1"], rel=1e-6)
+    lines = text.splitlines()
+    assert lines[lines.index("+ nfin=4 l=21n") + 1].startswith("+ delvtrand=")
+    assert "NR1 VRING x VSS VSS nmos_slvt nfin=2 l=21n" in lines and lines[lines.index("NR1 VRING x VSS VSS nmos_slvt nfin=2 l=21n") + 1] == ".ends"
+
+
+def test_draws_are_fixed_by_the_seed():
+    first = matching.mismatched(NETLIST, ("bias", "cpump"), 3)[1]
+    again = matching.mismatched(NETLIST, ("bias", "cpump"), 3)[1]
+    other = matching.mismatched(NETLIST, ("bias", "cpump"), 4)[1]
+    assert first == again and first != other
+
+
+def test_sigma_falls_as_the_square_root_of_the_fins():
+    devices = [f"NA{index} d g VSS VSS nmos_slvt nfin=1 l=21n" for index in range(3000)]
+    devices += [f"NB{index} d g VSS VSS nmos_slvt nfin=16 l=21n" for index in range(3000)]
+    text = ".subckt vtoi VDD VSS\n" + "\n".join(devices) + "\n.ends\n"
+    draws = matching.mismatched(text, ("vtoi",), 1)[1]["vtoi"]
+    one = np.array([value for name, value in draws.items() if name.startswith("NA")])
+    sixteen = np.array([value for name, value in draws.items() if name.startswith("NB")])
+    assert one.std() == pytest.approx(25e-3, rel=0.05)
+    assert sixteen.std() == pytest.approx(25e-3 / 4, rel=0.05)
+    assert abs(one.mean()) < 2e-3
+
+
+@pytest.mark.parametrize("text, cells", [
+    (NETLIST, ("bias", "vtoi")),
+    (".subckt vtoi A B\nRa A B 1k\n.ends\n", ("vtoi",)),
+    (".subckt vtoi A B\nNA A B 0 0 nmos_slvt l=21n\n.ends\n", ("vtoi",)),
+    (".subckt vtoi A B\nNA A B 0 0 nmos_slvt nfin={fins} l=21n\n.ends\n", ("vtoi",)),
+    (".subckt vtoi A B\nNA A B 0 0 nmos_slvt nfin=4 l=21n delvtrand=0.01\n.ends\n", ("vtoi",)),
+    (".subckt vtoi A B\nNA A B 0 0 nmos_slvt nfin=4 l=21n\nxunit A B unit\n.ends\n", ("vtoi",)),
+    (".subckt vtoi A B\nMA A B 0 0 nmos nfin=4\n.ends\n", ("vtoi",)),
+])
+def test_a_device_left_without_its_draw_fails(text, cells):
+    with pytest.raises(blocks.BenchError):
+        matching.mismatched(text, cells, 1)
+
+
+def test_seed_netlist_is_written_in_its_own_folder(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.replace(".subckt ring", ".subckt band_dac VSS\nND a b VSS VSS nmos_slvt nfin=8 l=21n\n.ends\n"
+                                       ".subckt vtoi VDD\nNV a b VSS VSS nmos_slvt nfin=8 l=21n\n.ends\n.subckt ring"))
+    setting = deck.Setting.from_header("tt", ".param vdd=0.7\n", netlist, tmp_path)
+    seeded = matching.seed_setting(setting, 2, tmp_path / "seed2")
+    assert seeded.folder == tmp_path / "seed2" and seeded.netlist == (tmp_path / "seed2" / "cells.spice").resolve()
+    assert len(draws_of(seeded.netlist.read_text())) == 5 and netlist.read_text().count("delvtrand") == 0
+    assert len((tmp_path / "seed2" / "delvtrand.txt").read_text().splitlines()) == 5
+
+
+# CODE SWEEP
+
+def level_at(expression, code, vdd=0.7):
+    python = expression.replace("{vdd}", repr(vdd)).replace("v(code)", repr(float(code))).replace("floor", "math.floor")
+    return eval(python, {"math": math})
+
+
+def bit_levels(code):
+    """B[5:0] of the copy tagged a at a sweep value, from the deck's own source lines."""
+    levels = {}
+    for line in matching.code_sources("a"):
+        match = re.fullmatch(r"bb(\d)a b\da_src 0 v=(.*)", line)
+        if match:
+            levels[int(match[1])] = level_at(match[2], code)
+    return [levels[bit] for bit in reversed(range(6))]
+
+
+@pytest.mark.parametrize("code", [0, 1, 2, 5, 31, 32, 42, 62, 63])
+def test_code_sources_give_the_bits_of_each_whole_code(code):
+    assert bit_levels(code) == pytest.approx([0.7 * bit for bit in code_bits(code, 6)])
+    assert bit_levels(code - 1e-9 if code else code) == pytest.approx([0.7 * bit for bit in code_bits(code, 6)], abs=1e-6)
+
+
+def test_code_sources_move_linearly_between_codes():
+    halfway = bit_levels(31.5)
+    assert halfway == pytest.approx([0.35] * 6)
+    assert bit_levels(4.25) == pytest.approx([0, 0, 0, 0.7, 0, 0.175])
+
+
+def test_code_sources_go_through_the_logic_resistance():
+    lines = matching.code_sources("b")
+    assert f"rb5b_src b5b_src b5b {deck.LOGIC_OHMS}" in lines and len(lines) == 12
+
+
+def write_sweep(path, codes, step=matching.CODE_STEP):
+    values = np.arange(codes[0], codes[-1] + step / 2, step)
+    rows = [f"{value:.8e} {1e-3 + 1e-5 * value:.8e} {2e-3 + 1e-5 * value:.8e} 3.45e-01" for value in values]
+    path.write_text("v-sweep i(vmetera) i(vmeterb) v(vctrla)\n" + "\n".join(rows) + "\n")
+
+
+def test_code_table_reads_the_whole_codes(tmp_path):
+    write_sweep(tmp_path / "matching_codes.txt", [0, 63])
+    setting = deck.Setting.from_header("tt", ".param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+    off, on, vmid = matching.code_table(setting)
+    assert off.size == on.size == blocks.CODES
+    assert off[10] == pytest.approx(1e-3 + 1e-4) and on[63] == pytest.approx(2e-3 + 63e-5) and vmid == pytest.approx(0.345)
+
+
+def test_code_table_of_three_codes(tmp_path):
+    write_sweep(tmp_path / "matching_codes.txt", [20, 22])
+    setting = deck.Setting.from_header("tt", ".param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+    off, _, _ = matching.code_table(setting, first=20, last=22)
+    assert off == pytest.approx([1.2e-3, 1.21e-3, 1.22e-3])
+
+
+@pytest.mark.parametrize("codes", [[0, 62], [1, 63]])
+def test_code_table_short_of_a_code_fails(tmp_path, codes):
+    write_sweep(tmp_path / "matching_codes.txt", codes)
+    setting = deck.Setting.from_header("tt", ".param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(blocks.BenchError):
+        matching.code_table(setting)
+
+
+def test_missing_or_garbled_code_table_fails(tmp_path):
+    setting = deck.Setting.from_header("tt", ".param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(blocks.BenchError):
+        matching.code_table(setting)
+    (tmp_path / "matching_codes.txt").write_text("v-sweep a b c\n0 1e-3 2e-3 0.3\n0.1 nan 2e-3 0.3\n")
+    with pytest.raises(blocks.BenchError):
+        matching.code_table(setting)
+
+
+# RING AND DRIFT
+
+def quadratic_law():
+    currents = np.array([1.5e-3, 8e-3, 5e-3, 3e-3])
+    frequencies = 2e9 + 6e11 * currents - 1e13 * currents ** 2
+    return frequencies, currents, 0.2 + 40.0 * currents
+
+
+def test_ring_frequency_and_line_from_its_points():
+    law = quadratic_law()
+    assert matching.ring_hz(law, 4e-3) == pytest.approx(2e9 + 2.4e9 - 0.16e9)
+    assert matching.ring_line(law) == pytest.approx((0.2, 40.0))
+
+
+def test_drift_to_each_end_keeps_size_and_sign():
+    law = (1e12 * np.array([2e-3, 3e-3, 4e-3, 5e-3]), np.array([2e-3, 3e-3, 4e-3, 5e-3]), np.zeros(4))
+    drift = matching.drift_figures(4e9, {-40: (3.8e-3, law), 125: (4.2e-3, law)})
+    assert drift[-40] == pytest.approx(-5.0) and drift[125] == pytest.approx(5.0)
+
+
+# ONE SEED'S BAND PLAN
+
+def linear_bands():
+    """A DAC of 4 uA steps from 250 uA, vtoi at 80 uA/V, f = 1e13 x I, VMID 0.35 V."""
+    off = 250e-6 + 4e-6 * np.arange(blocks.CODES)
+    currents = np.linspace(50e-6, 600e-6, 6)
+    return blocks.Bands(off + 64e-6, off, 0.35, VOLTS, 80e-6 * VOLTS, currents, 1e13 * currents)
+
+
+def flat_pump(up=60e-6, down=40e-6):
+    return VOLTS, np.full(VOLTS.size, up), np.full(VOLTS.size, down)
+
+
+FILTER = {"r1": 1e4, "c1": 1e-6, "c2": 1e-18}  # a zero far below and no pole: the loop gain is Icp R1 Kvco / (N 2 pi f)
+
+
+def test_plan_figures_of_a_known_band_plan():
+    bands = linear_bands()
+    code = blocks.chosen_band(bands)
+    assert code == 37
+    plan = matching.plan_figures(bands, code, (0.1, 0.6), {-40: 0.5}, flat_pump(), FILTER, 1.0, 1.0)
+    assert plan["band_low_ghz"] == pytest.approx(2.3) and plan["band_high_ghz"] == pytest.approx(5.22)
+    assert plan["band_overlap_pct"] == pytest.approx(90.0)
+    assert plan["vctrl_lock_v"] == pytest.approx(0.375, abs=1e-3) and plan["locked"]
+    assert plan["kvco_mhz_per_v"] == pytest.approx(800.0)
+    # 200 MHz of range below the preset point, less half a band step, the spread, two count steps and 0.5 % drift
+    assert plan["spread_headroom_mhz"] == pytest.approx(200 - (20 + 20 + 31.25 + 0.005 * 3980), abs=1e-6)
+    assert plan["icp_up_ua"] == pytest.approx(60.0) and plan["icp_down_ua"] == pytest.approx(40.0)
+    unity = 50e-6 * 1e4 * 800e6 / (2 * math.pi * 16) / 1e6
+    assert plan["bandwidth_mhz"] == pytest.approx(unity, rel=1e-3)
+    assert plan["phase_margin_deg"] == pytest.approx(90 - 180 * unity / 250, abs=0.1)
+
+
+def test_plan_figures_follow_the_passives_and_the_larger_drift():
+    bands = linear_bands()
+    plan = matching.plan_figures(bands, 37, (0.1, 0.6), {-40: 0.5}, flat_pump(), FILTER, 2.0, 1.0)
+    wider = matching.plan_figures(bands, 37, (0.1, 0.6), {-40: -1.5, 125: 0.5}, flat_pump(), FILTER, 1.0, 1.0)
+    unity = 50e-6 * 1e4 * 800e6 / (2 * math.pi * 16) / 1e6
+    assert plan["bandwidth_mhz"] == pytest.approx(2 * unity, rel=1e-3)
+    assert wider["spread_headroom_mhz"] == pytest.approx(200 - (20 + 20 + 31.25 + 0.015 * 3980), abs=1e-6)
+
+
+def test_band_beyond_the_window_is_measured_at_its_edge():
+    plan = matching.plan_figures(linear_bands(), 37, (0.1, 0.36), {-40: 0.5}, flat_pump(), FILTER, 1.0, 1.0)
+    assert not plan["locked"] and plan["vctrl_lock_v"] == pytest.approx(0.36)
+
+
+# WORST OVER THE SEEDS
+
+def seed(value, **changes):
+    figures = {"band_low_ghz": 3.0, "band_high_ghz": 5.0, "band_overlap_pct": 50.0, "trim_margin_pct": 30.0, "band_drift_pct": 1.0,
+               "spread_headroom_mhz": 80.0, "bandwidth_mhz": 4.0, "phase_margin_deg": 62.0, "drift_end": -40, "locked": True}
+    return figures | {name: value for name, value in changes.items()}
+
+
+@pytest.mark.parametrize("figure, worse, better, name", [
+    ("band_low_ghz", 3.7, 3.5, "band_low_ghz"), ("band_high_ghz", 4.3, 4.5, "band_high_ghz"),
+    ("band_overlap_pct", -10.0, 20.0, "band_overlap_pct"), ("trim_margin_pct", 5.0, 25.0, "trim_margin_pct"),
+    ("band_drift_pct", -3.0, 2.0, "band_drift_pct"), ("band_drift_pct", 3.0, -2.0, "band_drift_pct"),
+    ("spread_headroom_mhz", -20.0, 10.0, "spread_headroom_mhz"), ("bandwidth_mhz", 2.5, 4.0, "bandwidth_low_mhz"),
+    ("bandwidth_mhz", 5.6, 4.0, "bandwidth_high_mhz"), ("phase_margin_deg", 54.0, 60.0, "phase_margin_deg")])
+def test_worst_seed_is_picked_in_either_order(figure, worse, better, name):
+    for order in ((worse, better), (better, worse)):
+        results = {1: seed(0, **{figure: order[0]}), 2: seed(0, **{figure: order[1]})}
+        worst, missing = matching.worst_over_seeds(results, [1, 2])
+        assert not missing
+        assert worst[name] == (worse, 1 if order[0] == worse else 2)
+
+
+def test_bandwidth_low_and_high_come_from_different_seeds():
+    results = {1: seed(0, bandwidth_mhz=3.0), 2: seed(0, bandwidth_mhz=5.0), 3: seed(0, bandwidth_mhz=4.0)}
+    worst, _ = matching.worst_over_seeds(results, [1, 2, 3])
+    assert worst["bandwidth_low_mhz"] == (3.0, 1) and worst["bandwidth_high_mhz"] == (5.0, 2)
+
+
+def test_a_seed_without_its_figures_leaves_no_worst():
+    results = {1: seed(0), 2: {"band_low_ghz": 3.2}, 3: seed(0, trim_margin_pct=math.nan)}
+    worst, missing = matching.worst_over_seeds(results, [1, 2, 3])
+    assert worst["band_low_ghz"] == (3.2, 2)
+    assert "trim_margin_pct" not in worst and "phase_margin_deg" not in worst
+    assert any("trim_margin_pct" in line and "2, 3" in line for line in missing)
+    worst, missing = matching.worst_over_seeds({1: seed(0)}, [1, 2])
+    assert not worst and len(missing) == len(matching.WORST)
+
+
+def test_printed_seed_count_leaves_out_a_partial_seed():
+    results = {None: {}, 1: seed(0), 2: seed(0)}
+    del results[2]["phase_margin_deg"]
+    figures, missing = matching.bench_lines("tt", results, [1, 2])
+    counted = {name: value for name, value, _ in figures}
+    assert counted["seeds"] == 1 and "phase_margin_deg" not in counted and counted["band_low_ghz"] == 3.0
+    assert missing
+
+
+def test_bench_with_a_failed_seed_exits_non_zero(monkeypatch, tmp_path, capsys):
+    setting = deck.Setting.from_header("tt", ".param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+    monkeypatch.setattr(deck.Setting, "from_environment", classmethod(lambda cls, corner=None, folder=None: setting))
+    full = {index: seed(0) for index in matching.SEEDS}
+    monkeypatch.setattr(matching, "measure_matching", lambda where, seeds: ({None: {}, **full}, {}))
+    monkeypatch.setattr(sys, "argv", ["matching"])
+    assert matching.main() == 0
+    full[4] = {"band_low_ghz": 3.0}
+    monkeypatch.setattr(matching, "measure_matching", lambda where, seeds: ({None: {}, **full}, {4: "RuntimeError: stopped"}))
+    assert matching.main() == 1
+    printed = capsys.readouterr()
+    assert "seed 4: RuntimeError: stopped" in printed.err and "seeds = 9" in printed.out
