@@ -23,55 +23,125 @@ HIGH_CODES = [63, 31, 8]  # at the top of the window; the probe gives code 0 at 
 
 # MISMATCH
 
-def statements(lines, start):
-    """The end of the statement that starts at lines[start], with its continuation lines, and its joined text."""
-    end = start + 1
-    while end < len(lines) and lines[end].lstrip().startswith("+"):
-        end += 1
-    return end, " ".join([lines[start]] + [line.lstrip()[1:] for line in lines[start + 1:end]])
+def statements(lines):
+    """The netlist's statements, each the list of its lines with their continuation lines."""
+    grouped = []
+    for line in lines:
+        if line.lstrip().startswith("+") and grouped:
+            grouped[-1].append(line)
+        else:
+            grouped.append([line])
+    return grouped
+
+
+def joined(statement):
+    return " ".join([statement[0]] + [line.lstrip()[1:] for line in statement[1:]])
+
+
+def subcircuits(grouped):
+    """The body statements of every subcircuit, by lower-case name."""
+    found, name = {}, None
+    for statement in grouped:
+        words = joined(statement).split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1:
+            name = words[1].lower()
+            if name in found:
+                raise BenchError(f"the netlist defines {name} twice")
+            found[name] = {"header": statement, "body": []}
+        elif head == ".ends":
+            name = None
+        elif name is not None:
+            found[name]["body"].append(statement)
+    return found
+
+
+class Draws:
+    """Draws of delvtrand for the transistors of one seed, in netlist order, and the subcircuit copies that hold
+    the draws of each placed instance of a child cell."""
+
+    def __init__(self, seed, sigma, definitions):
+        self.generator = np.random.default_rng(seed)
+        self.sigma = sigma
+        self.definitions = definitions
+        self.values = {}
+        self.copies = []
+
+    def body(self, name, path):
+        """The body of subcircuit name with a draw on every transistor, placed at path."""
+        result = []
+        for statement in self.definitions[name]["body"]:
+            text = joined(statement)
+            words = text.split()
+            head = words[0].lower() if words else ""
+            where = f"{path}.{words[0]}" if words else path
+            if head[:1] == "n":
+                result += statement + [f"+ delvtrand={self.draw(where, text):.6e}"]
+            elif head[:1] == "x":
+                result.append(self.placed(words, where))
+            elif head[:1] == "m":
+                raise BenchError(f"{where} is no kit transistor and would get no mismatch")
+            else:
+                result += statement
+        return result
+
+    def draw(self, where, text):
+        if re.search(r"(?i)\bdelvtrand\s*=", text):
+            raise BenchError(f"{where} already has a delvtrand")
+        fins = re.search(r"(?i)\bnfin\s*=\s*([0-9]+(?:\.[0-9]*)?(?:e[-+]?[0-9]+)?)(?=\s|$)", text)
+        if fins is None or not float(fins[1]) >= 1:
+            raise BenchError(f"{where} has no plain nfin: {text.strip()}")
+        value = float(self.generator.normal(0.0, self.sigma / math.sqrt(float(fins[1]))))
+        self.values[where] = value
+        return value
+
+    def placed(self, words, where):
+        """An instance line that places a copy of its child cell with draws of its own."""
+        index = max(position for position, word in enumerate(words) if "=" not in word)
+        child = words[index].lower()
+        if index == 0 or child not in self.definitions:
+            raise BenchError(f"{where} places {words[index]}, which the netlist does not define")
+        if any(re.fullmatch(r"(?i)m=.*", word) for word in words):
+            raise BenchError(f"{where} has an m=, which would share one draw among its copies")
+        copy = f"{child}_{where.replace('.', '_').lower()}"
+        header = joined(self.definitions[child]["header"]).split()
+        self.copies += [" ".join([header[0], copy] + header[2:])] + self.body(child, where) + [".ends"]
+        return " ".join(words[:index] + [copy] + words[index + 1:])
 
 
 def mismatched(text, cells, seed, sigma=SIGMA_ONE_FIN):
-    """The netlist with a delvtrand on every transistor of the named cells, and the draws by cell and device.
+    """The netlist with a delvtrand on every transistor of the named cells, and the draws by device path.
 
-    Each draw is normal with sigma / sqrt(nfin) and comes from one generator seeded by seed, in netlist order. A cell
-    that is missing or holds no transistor, a device without a plain nfin, a device that already has a delvtrand and
-    a subcircuit placed inside a named cell all fail, since any of them would leave devices without their draw."""
-    wanted = {cell.lower() for cell in cells}
-    generator = np.random.default_rng(seed)
-    lines = text.splitlines()
-    result, draws, cell, index = [], {}, None, 0
-    while index < len(lines):
-        words = lines[index].split()
+    Each draw is normal with sigma / sqrt(nfin) and comes from one generator seeded by seed, in netlist order. A child
+    cell placed inside a named cell is copied for each placement, so that every placed transistor has a draw of its
+    own. A named cell that is missing or holds no transistor, a device without a plain nfin or with a delvtrand of
+    its own, and a built-in MOSFET all fail, since any of them would leave devices without their draw."""
+    grouped = statements(text.splitlines())
+    definitions = subcircuits(grouped)
+    wanted = [cell.lower() for cell in cells]
+    draws = Draws(seed, sigma, definitions)
+    missing = [cell for cell in wanted if cell not in definitions]
+    if missing:
+        raise BenchError(f"the netlist holds no subcircuit {', '.join(missing)}")
+    bodies = {}
+    for cell in [name for name in definitions if name in wanted]:
+        before = len(draws.values)
+        bodies[cell] = draws.body(cell, cell)
+        if len(draws.values) == before:
+            raise BenchError(f"the netlist holds no transistor of {cell}")
+    result, inside = [], None
+    for statement in grouped:
+        words = joined(statement).split()
         head = words[0].lower() if words else ""
         if head == ".subckt" and len(words) > 1:
-            cell = words[1].lower() if words[1].lower() in wanted else None
-            if cell is not None:
-                if cell in draws:
-                    raise BenchError(f"the netlist defines {cell} twice")
-                draws[cell] = {}
+            inside = words[1].lower()
+            result += statement + (bodies[inside] if inside in bodies else [])
         elif head == ".ends":
-            cell = None
-        elif cell is not None and head[:1] in ("n", "m", "x"):
-            end, statement = statements(lines, index)
-            if head[0] != "n":
-                raise BenchError(f"{cell} holds {words[0]}, which is no kit transistor and would get no mismatch")
-            if re.search(r"(?i)\bdelvtrand\s*=", statement):
-                raise BenchError(f"{cell}.{words[0]} already has a delvtrand")
-            fins = re.search(r"(?i)\bnfin\s*=\s*([0-9]+(?:\.[0-9]*)?(?:e[-+]?[0-9]+)?)(?=\s|$)", statement)
-            if fins is None or not float(fins[1]) >= 1:
-                raise BenchError(f"{cell}.{words[0]} has no plain nfin: {statement.strip()}")
-            value = float(generator.normal(0.0, sigma / math.sqrt(float(fins[1]))))
-            draws[cell][words[0]] = value
-            result += lines[index:end] + [f"+ delvtrand={value:.6e}"]
-            index = end
-            continue
-        result.append(lines[index])
-        index += 1
-    for name in sorted(wanted):
-        if not draws.get(name):
-            raise BenchError(f"the netlist holds no transistor of {name}")
-    return "\n".join(result) + "\n", draws
+            inside = None
+            result += statement
+        elif inside not in bodies:
+            result += statement
+    return "\n".join(result + draws.copies) + "\n", draws.values
 
 
 def seed_setting(setting, seed, folder):
@@ -80,8 +150,7 @@ def seed_setting(setting, seed, folder):
     text, draws = mismatched(setting.netlist.read_text(), MATCHED, seed)
     netlist = folder / "cells.spice"
     netlist.write_text(text)
-    (folder / "delvtrand.txt").write_text("".join(f"{cell}.{device} {value:.6e}\n" for cell, devices in draws.items()
-                                                  for device, value in devices.items()))
+    (folder / "delvtrand.txt").write_text("".join(f"{device} {value:.6e}\n" for device, value in draws.items()))
     return dataclasses.replace(setting, netlist=netlist.resolve(), folder=folder)
 
 

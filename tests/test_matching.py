@@ -43,11 +43,10 @@ def draws_of(text):
 
 def test_every_transistor_of_the_named_cells_gets_its_draw():
     text, draws = matching.mismatched(NETLIST, ("bias", "cpump"), 3)
-    assert set(draws) == {"bias", "cpump"}
-    assert set(draws["bias"]) == {"NN1", "NP1"} and set(draws["cpump"]) == {"NSRC"}
+    assert set(draws) == {"bias.NN1", "bias.NP1", "cpump.NSRC"}
     written = draws_of(text)
     assert set(written) == {"NN1", "NP1", "NSRC"}
-    assert written["NP1"] == pytest.approx(draws["bias"]["NP1"], rel=1e-6)
+    assert written["NP1"] == pytest.approx(draws["bias.NP1"], rel=1e-6)
     lines = text.splitlines()
     assert lines[lines.index("+ nfin=4 l=21n") + 1].startswith("+ delvtrand=")
     assert "NR1 VRING x VSS VSS nmos_slvt nfin=2 l=21n" in lines and lines[lines.index("NR1 VRING x VSS VSS nmos_slvt nfin=2 l=21n") + 1] == ".ends"
@@ -64,9 +63,9 @@ def test_sigma_falls_as_the_square_root_of_the_fins():
     devices = [f"NA{index} d g VSS VSS nmos_slvt nfin=1 l=21n" for index in range(3000)]
     devices += [f"NB{index} d g VSS VSS nmos_slvt nfin=16 l=21n" for index in range(3000)]
     text = ".subckt vtoi VDD VSS\n" + "\n".join(devices) + "\n.ends\n"
-    draws = matching.mismatched(text, ("vtoi",), 1)[1]["vtoi"]
-    one = np.array([value for name, value in draws.items() if name.startswith("NA")])
-    sixteen = np.array([value for name, value in draws.items() if name.startswith("NB")])
+    draws = matching.mismatched(text, ("vtoi",), 1)[1]
+    one = np.array([value for name, value in draws.items() if name.startswith("vtoi.NA")])
+    sixteen = np.array([value for name, value in draws.items() if name.startswith("vtoi.NB")])
     assert one.std() == pytest.approx(25e-3, rel=0.05)
     assert sixteen.std() == pytest.approx(25e-3 / 4, rel=0.05)
     assert abs(one.mean()) < 2e-3
@@ -79,11 +78,39 @@ def test_sigma_falls_as_the_square_root_of_the_fins():
     (".subckt vtoi A B\nNA A B 0 0 nmos_slvt nfin={fins} l=21n\n.ends\n", ("vtoi",)),
     (".subckt vtoi A B\nNA A B 0 0 nmos_slvt nfin=4 l=21n delvtrand=0.01\n.ends\n", ("vtoi",)),
     (".subckt vtoi A B\nNA A B 0 0 nmos_slvt nfin=4 l=21n\nxunit A B unit\n.ends\n", ("vtoi",)),
+    (".subckt unit A B\nNU A B 0 0 nmos_slvt nfin=4 l=21n\n.ends\n.subckt vtoi A B\nxunit A B unit m=2\n.ends\n", ("vtoi",)),
+    (".subckt vtoi A B\nNA A B 0 0 nmos_slvt nfin=4 l=21n\n.ends\n.subckt vtoi A B\n.ends\n", ("vtoi",)),
     (".subckt vtoi A B\nMA A B 0 0 nmos nfin=4\n.ends\n", ("vtoi",)),
 ])
 def test_a_device_left_without_its_draw_fails(text, cells):
     with pytest.raises(blocks.BenchError):
         matching.mismatched(text, cells, 1)
+
+
+HIERARCHY = """.subckt unit D G S
+NU D G S S nmos_slvt nfin=4 l=84n
+.ends
+.subckt bias VDD VSS
+Xa ga ga VSS unit
+Xb gb ga VSS unit
+NP VDD ga ga VDD pmos_slvt nfin=16 l=84n
+.ends
+.subckt phase_mux A B
+X0 A B B unit
+.ends
+"""
+
+
+def test_each_placed_child_gets_draws_of_its_own():
+    text, draws = matching.mismatched(HIERARCHY, ("bias",), 5)
+    assert set(draws) == {"bias.Xa.NU", "bias.Xb.NU", "bias.NP"}
+    assert draws["bias.Xa.NU"] != draws["bias.Xb.NU"]
+    lines = text.splitlines()
+    assert "Xa ga ga VSS unit_bias_xa" in lines and "Xb gb ga VSS unit_bias_xb" in lines and "X0 A B B unit" in lines
+    copy = lines.index(".subckt unit_bias_xa D G S")
+    assert lines[copy + 1] == "NU D G S S nmos_slvt nfin=4 l=84n" and lines[copy + 2] == f"+ delvtrand={draws['bias.Xa.NU']:.6e}"
+    original = lines.index(".subckt unit D G S")
+    assert lines[original + 2] == ".ends"
 
 
 def test_seed_netlist_is_written_in_its_own_folder(tmp_path):
