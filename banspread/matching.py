@@ -253,6 +253,7 @@ def plan_figures(bands, code, window, drift, sweep, filter_nominal, rscale, csca
     iup, idn = float(np.interp(vlock, volts, up)), float(np.interp(vlock, volts, down))
     loop = blocks.loop_figures(kvco, iup, idn, filter_nominal, rscale, cscale)
     return {"window_low_v": low, "window_high_v": high, "band_low_ghz": edges["band_low_ghz"], "band_high_ghz": edges["band_high_ghz"],
+            "band0_top_ghz": bands.frequency(0, high) / 1e9,
             "band_overlap_pct": edges["band_overlap_pct"], "overlap_code": edges["overlap_code"], "spread_headroom_mhz": headroom / 1e6,
             "vctrl_lock_v": vlock, "locked": locked, "kvco_mhz_per_v": kvco / 1e6, "icp_up_ua": iup * 1e6, "icp_down_ua": idn * 1e6,
             "bandwidth_mhz": loop["unity_mhz"], "phase_margin_deg": loop["phase_margin_sampled_deg"]}
@@ -272,7 +273,7 @@ def largest(found):
     return max(found, key=lambda seed: abs(found[seed]))
 
 
-WORST = [("band_low_ghz", "band_low_ghz", highest), ("band_high_ghz", "band_high_ghz", lowest),
+WORST = [("band_low_ghz", "band_low_ghz", highest), ("band0_top_ghz", "band0_top_ghz", highest), ("band_high_ghz", "band_high_ghz", lowest),
          ("band_overlap_pct", "band_overlap_pct", lowest), ("trim_margin_pct", "trim_margin_pct", lowest),
          ("band_drift_pct", "band_drift_pct", largest), ("spread_headroom_mhz", "spread_headroom_mhz", lowest),
          ("bandwidth_low_mhz", "bandwidth_mhz", lowest), ("bandwidth_high_mhz", "bandwidth_mhz", highest),
@@ -387,7 +388,8 @@ SHOWN = [("band_code", "band nearest 3.99 GHz at VMID"), ("gain_trim_code", "T t
          ("cal_step_counts", f"CAL step over {blocks.TRIM_CYCLES} reference cycles, unrounded"),
          ("trim_margin_pct", "CAL step inside the trim's range, in % of the nearer end"),
          ("window_low_v", "pump's control window at the chosen T"), ("window_high_v", "pump's control window at the chosen T"),
-         ("band_low_ghz", "window at the chosen T"), ("band_high_ghz", "window at the chosen T"),
+         ("band_low_ghz", "window at the chosen T"), ("band0_top_ghz", "band 0 at the top of the window at the chosen T"),
+         ("band_high_ghz", "window at the chosen T"),
          ("band_overlap_pct", "window at the chosen T"), ("band_drift_pct", "chosen band at VMID, the larger drift to an end of the range"),
          ("spread_headroom_mhz", "chosen band, its own drift charged"), ("kvco_mhz_per_v", "slope of the band plan at the lock point"),
          ("icp_up_ua", "pump at the chosen T and the lock point"), ("icp_down_ua", "pump at the chosen T and the lock point"),

@@ -238,6 +238,7 @@ def test_plan_figures_of_a_known_band_plan():
     assert code == 37
     plan = matching.plan_figures(bands, code, (0.1, 0.6), {-40: 0.5}, flat_pump(), FILTER, 1.0, 1.0)
     assert plan["band_low_ghz"] == pytest.approx(2.3) and plan["band_high_ghz"] == pytest.approx(5.22)
+    assert plan["band0_top_ghz"] == pytest.approx(2.7)
     assert plan["band_overlap_pct"] == pytest.approx(90.0)
     assert plan["vctrl_lock_v"] == pytest.approx(0.375, abs=1e-3) and plan["locked"]
     assert plan["kvco_mhz_per_v"] == pytest.approx(800.0)
@@ -266,13 +267,13 @@ def test_band_beyond_the_window_is_measured_at_its_edge():
 # WORST OVER THE SEEDS
 
 def seed(value, **changes):
-    figures = {"band_low_ghz": 3.0, "band_high_ghz": 5.0, "band_overlap_pct": 50.0, "trim_margin_pct": 30.0, "band_drift_pct": 1.0,
+    figures = {"band_low_ghz": 3.0, "band0_top_ghz": 3.4, "band_high_ghz": 5.0, "band_overlap_pct": 50.0, "trim_margin_pct": 30.0, "band_drift_pct": 1.0,
                "spread_headroom_mhz": 80.0, "bandwidth_mhz": 4.0, "phase_margin_deg": 62.0, "drift_end": -40, "locked": True}
     return figures | {name: value for name, value in changes.items()}
 
 
 @pytest.mark.parametrize("figure, worse, better, name", [
-    ("band_low_ghz", 3.7, 3.5, "band_low_ghz"), ("band_high_ghz", 4.3, 4.5, "band_high_ghz"),
+    ("band_low_ghz", 3.7, 3.5, "band_low_ghz"), ("band0_top_ghz", 3.8, 3.4, "band0_top_ghz"), ("band_high_ghz", 4.3, 4.5, "band_high_ghz"),
     ("band_overlap_pct", -10.0, 20.0, "band_overlap_pct"), ("trim_margin_pct", 5.0, 25.0, "trim_margin_pct"),
     ("band_drift_pct", -3.0, 2.0, "band_drift_pct"), ("band_drift_pct", 3.0, -2.0, "band_drift_pct"),
     ("spread_headroom_mhz", -20.0, 10.0, "spread_headroom_mhz"), ("bandwidth_mhz", 2.5, 4.0, "bandwidth_low_mhz"),
