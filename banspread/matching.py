@@ -228,13 +228,49 @@ def code_table(setting, name="matching_codes", first=0, last=CODES - 1):
     return whole[:, 1], whole[:, 2], float(whole[:, 3].mean())
 
 
+TEMPERATURE_STEP = 5.0  # C
+
+
+def drift_deck(setting, lines, code, name="matching_drift"):
+    """The ring current of band code with VCTRL preset to VMID and CAL off, as DC sweeps of the temperature from the
+    corner's own out to each far end of the range.
+
+    lines holds the ring's line by temperature, the corner's own under None, and the load follows them piecewise
+    linearly. Newton then carries the point found at the corner's temperature out to each end, since at ff a DC run
+    started at -40 C found no point (gmin and source stepping and the transient op all failed)."""
+    temp = setting.temperature()
+    points = sorted([(temp, lines[None])] + [(end, line) for end, line in lines.items() if end is not None])
+    law = lambda index: "pwl(temper, " + ", ".join(f"{end:g}, {line[index]:.6g}" for end, line in points) + ")"
+    body = blocks.shared_logic(setting) + logic_input("preset", setting.vdd, 1) + [f"vcode code 0 {code}"]
+    body += [line for line in blocks.copy_lines(setting, "a", lines[None], "vctrla", 0) if not line.startswith(("rloada ", "voffseta "))]
+    body += [f"bloada loada 0 v={law(0)}+{law(1)}*i(vmetera)"] + code_sources("a") + ["xlfiltera vctrla 0 vmida preset lfilter"]
+    body = [line.replace(".ic", ".nodeset", 1) for line in body]
+    ends = [end for end in lines if end is not None]
+    sweeps = [((), "temp", temp, end, math.copysign(TEMPERATURE_STEP, end - temp), f"{name}_{end:g}.txt", ["i(vmetera)"]) for end in ends]
+    return deck.write(setting, name, body + blocks.dc_control(sweeps))
+
+
+def drift_currents(setting, ends, name="matching_drift"):
+    """The ring current at the corner's temperature and at each far end, from a finished drift deck."""
+    temp = setting.temperature()
+    currents = {}
+    for end in ends:
+        table = blocks.read_table(setting.folder / f"{name}_{end:g}.txt", 1)
+        for where in (temp, end):
+            rows = table[np.abs(table[:, 0] - where) < 1e-6]
+            if rows.shape[0] != 1:
+                raise BenchError(f"{name}_{end:g}: the temperature sweep holds {rows.shape[0]} points at {where:g} C")
+            currents.setdefault(where, float(rows[0, 1]))
+    return currents
+
+
 # FIGURES OF ONE SEED
 
-def drift_figures(calibrated, far):
-    """The drift from the calibrated frequency to each end of the temperature range in far, in %.
-
-    far holds, by end, the ring current of the chosen band at VMID there and the ring's points there."""
-    return {end: blocks.drift_pct(calibrated, ring_hz(law, current)) for end, (current, law) in far.items()}
+def drift_figures(currents, laws, temp):
+    """The drift of a band from the corner's temperature temp to each far end, in %, from its ring current and the
+    ring's points at each temperature (the corner's own points under None)."""
+    calibrated = ring_hz(laws[None], currents[temp])
+    return {end: blocks.drift_pct(calibrated, ring_hz(law, currents[end])) for end, law in laws.items() if end is not None}
 
 
 def plan_figures(bands, code, window, drift, sweep, filter_nominal, rscale, cscale):
@@ -298,29 +334,25 @@ def worst_over_seeds(results, seeds):
 
 # THE BENCH
 
-def measure_seed(seed, far, line, law, trim_k, filter_nominal, figures):
+def measure_seed(seed, lines, laws, trim_k, filter_nominal, figures):
     """The figures of one seed, added to figures as they are measured, so that a later failure keeps them.
 
-    The seed's DAC table and vtoi curve give its band plan and the T that its count chooses, its chosen band is run
-    again at each far end of the temperature range (far holds the seed's setting there, the ring's line and its
-    points), and its pump is swept at that T."""
+    The seed's DAC table and vtoi curve give its band plan and the T that its count chooses, its chosen band is
+    carried to each far end of the temperature range, and its pump is swept at that T. lines and laws hold the
+    ring's line and points by temperature, the corner's own under None."""
+    line, law = lines[None], laws[None]
     deck.run(seed, code_deck(seed, line))
     dac_off, dac_on, vmid = code_table(seed)
     deck.run(seed, blocks.vtoi_deck(seed, line, 0.0, seed.vdd))
     bands = blocks.Bands(dac_on, dac_off, vmid, *blocks.vtoi_curve(seed), law[1], law[0])
     code = blocks.chosen_band(bands)
     counts = blocks.cal_step_counts(bands, code)
-    preset = bands.frequency(code, vmid)
-    figures |= {"band_code": code, "preset_ghz": preset / 1e9, "cal_step_counts": counts, "trim_margin_pct": blocks.trim_margin_pct(counts, trim_k),
-                "ibdac_ua": float(np.mean(np.diff(dac_off))) * 1e6, "vmid_v": vmid}
+    figures |= {"band_code": code, "preset_ghz": bands.frequency(code, vmid) / 1e9, "cal_step_counts": counts,
+                "trim_margin_pct": blocks.trim_margin_pct(counts, trim_k), "ibdac_ua": float(np.mean(np.diff(dac_off))) * 1e6, "vmid_v": vmid}
 
     # the chosen band at the far ends
-    first = min(max(code - 1, 0), CODES - 3)
-    currents = {}
-    for end, (moved, moved_line, moved_law) in far.items():
-        deck.run(moved, code_deck(moved, moved_line, first=first, last=first + 2))
-        currents[end] = (code_table(moved, first=first, last=first + 2)[0][code - first], moved_law)
-    drift = drift_figures(preset, currents)
+    deck.run(seed, drift_deck(seed, lines, code))
+    drift = drift_figures(drift_currents(seed, [end for end in laws if end is not None]), laws, seed.temperature())
     worst_end = max(drift, key=lambda end: abs(drift[end]))
     figures |= {"band_drift_pct": drift[worst_end], "drift_end": worst_end}
 
@@ -372,9 +404,7 @@ def measure_matching(setting, seeds=SEEDS):
                 own.folder.mkdir(parents=True, exist_ok=True)
             else:
                 own = seed_setting(setting, seed, folder / name)
-            far = {end: (own.at_temperature(end, f"{setting.corner} {name} at {end:g} C", folder / f"{name}_{side_of(end)}"), lines[end], laws[end])
-                   for end in ends}
-            measure_seed(own, far, lines[None], laws[None], trim_k, filter_nominal, figures)
+            measure_seed(own, lines, laws, trim_k, filter_nominal, figures)
         except Exception as error:
             with lock:
                 failures[seed] = f"{type(error).__name__}: {error}"

@@ -210,10 +210,49 @@ def test_ring_frequency_and_line_from_its_points():
     assert matching.ring_line(law) == pytest.approx((0.2, 40.0))
 
 
+def linear_law(hz_per_amp):
+    currents = np.array([2e-3, 3e-3, 4e-3, 5e-3])
+    return hz_per_amp * currents, currents, np.zeros(4)
+
+
 def test_drift_to_each_end_keeps_size_and_sign():
-    law = (1e12 * np.array([2e-3, 3e-3, 4e-3, 5e-3]), np.array([2e-3, 3e-3, 4e-3, 5e-3]), np.zeros(4))
-    drift = matching.drift_figures(4e9, {-40: (3.8e-3, law), 125: (4.2e-3, law)})
-    assert drift[-40] == pytest.approx(-5.0) and drift[125] == pytest.approx(5.0)
+    laws = {None: linear_law(1e12), -40: linear_law(1e12), 125: linear_law(0.9e12)}
+    drift = matching.drift_figures({25.0: 4e-3, -40: 3.8e-3, 125: 4.2e-3}, laws, 25.0)
+    assert drift[-40] == pytest.approx(-5.0) and drift[125] == pytest.approx(100 * (0.9 * 4.2 / 4.0 - 1))
+
+
+def test_drift_deck_sweeps_from_the_corner_out_to_each_end(monkeypatch, tmp_path):
+    monkeypatch.setattr(matching.blocks.bench, "resting", lambda setting, bias: [f".ic v({bias}pgate)=0.4"])
+    setting = deck.Setting.from_header("tt", ".temp 25\n.param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+    lines = {None: (0.29, 28.0), 125: (0.25, 30.0), -40: (0.33, 26.0)}
+    text = matching.drift_deck(setting, lines, 37).read_text().splitlines()
+    assert "dc temp 25 -40 -5" in text and "dc temp 25 125 5" in text
+    assert "wrdata matching_drift_-40.txt i(vmetera)" in text and "wrdata matching_drift_125.txt i(vmetera)" in text
+    assert "bloada loada 0 v=pwl(temper, -40, 0.33, 25, 0.29, 125, 0.25)+pwl(temper, -40, 26, 25, 28, 125, 30)*i(vmetera)" in text
+    assert "vcode code 0 37" in text and ".nodeset v(xbiasa.pgate)=0.4" in text
+    assert not any(line.startswith(("rloada ", "voffseta ", ".ic ")) for line in text)
+
+
+def write_temperatures(path, start, stop, step=5.0):
+    temps = np.arange(start, stop + step / 2 * np.sign(stop - start), step * np.sign(stop - start))
+    path.write_text("temp-sweep i(vmetera)\n" + "\n".join(f"{temp:.8e} {3e-3 + 1e-6 * temp:.8e}" for temp in temps) + "\n")
+
+
+def test_drift_currents_at_the_corner_and_each_end(tmp_path):
+    setting = deck.Setting.from_header("tt", ".temp 25\n.param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+    write_temperatures(tmp_path / "matching_drift_-40.txt", 25, -40)
+    write_temperatures(tmp_path / "matching_drift_125.txt", 25, 125)
+    currents = matching.drift_currents(setting, [-40, 125])
+    assert currents == pytest.approx({25.0: 3.025e-3, -40: 2.96e-3, 125: 3.125e-3})
+
+
+def test_drift_sweep_short_of_its_end_fails(tmp_path):
+    setting = deck.Setting.from_header("ss", ".temp -40\n.param vdd=0.665\n", tmp_path / "cells.spice", tmp_path)
+    write_temperatures(tmp_path / "matching_drift_125.txt", -40, 60)
+    with pytest.raises(blocks.BenchError):
+        matching.drift_currents(setting, [125])
+    with pytest.raises(blocks.BenchError):
+        matching.drift_currents(setting, [25])
 
 
 # ONE SEED'S BAND PLAN
