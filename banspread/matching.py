@@ -4,6 +4,7 @@ import math
 import re
 import sys
 import threading
+import zlib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -57,11 +58,14 @@ def subcircuits(grouped):
 
 
 class Draws:
-    """Draws of delvtrand for the transistors of one seed, in netlist order, and the subcircuit copies that hold
-    the draws of each placed instance of a child cell."""
+    """Draws of delvtrand for the transistors of one seed, and the subcircuit copies that hold the draws of each
+    placed instance of a child cell.
+
+    Each device draws from a generator seeded by the seed and its own path, so that its draw does not move with the
+    order of the netlist or with devices added or removed elsewhere (signoff writes the cells in another order)."""
 
     def __init__(self, seed, sigma, definitions):
-        self.generator = np.random.default_rng(seed)
+        self.seed = seed
         self.sigma = sigma
         self.definitions = definitions
         self.values = {}
@@ -91,7 +95,8 @@ class Draws:
         fins = re.search(r"(?i)\bnfin\s*=\s*([0-9]+(?:\.[0-9]*)?(?:e[-+]?[0-9]+)?)(?=\s|$)", text)
         if fins is None or not float(fins[1]) >= 1:
             raise BenchError(f"{where} has no plain nfin: {text.strip()}")
-        value = float(self.generator.normal(0.0, self.sigma / math.sqrt(float(fins[1]))))
+        generator = np.random.default_rng([self.seed, zlib.crc32(where.lower().encode())])
+        value = float(generator.normal(0.0, self.sigma / math.sqrt(float(fins[1]))))
         self.values[where] = value
         return value
 
@@ -112,7 +117,7 @@ class Draws:
 def mismatched(text, cells, seed, sigma=SIGMA_ONE_FIN):
     """The netlist with a delvtrand on every transistor of the named cells, and the draws by device path.
 
-    Each draw is normal with sigma / sqrt(nfin) and comes from one generator seeded by seed, in netlist order. A child
+    Each draw is normal with sigma / sqrt(nfin), fixed by the seed and the device's path. A child
     cell placed inside a named cell is copied for each placement, so that every placed transistor has a draw of its
     own. A named cell that is missing or holds no transistor, a device without a plain nfin or with a delvtrand of
     its own, and a built-in MOSFET all fail, since any of them would leave devices without their draw."""
@@ -124,7 +129,7 @@ def mismatched(text, cells, seed, sigma=SIGMA_ONE_FIN):
     if missing:
         raise BenchError(f"the netlist holds no subcircuit {', '.join(missing)}")
     bodies = {}
-    for cell in [name for name in definitions if name in wanted]:
+    for cell in wanted:
         before = len(draws.values)
         bodies[cell] = draws.body(cell, cell)
         if len(draws.values) == before:

@@ -56,7 +56,16 @@ def test_draws_are_fixed_by_the_seed():
     first = matching.mismatched(NETLIST, ("bias", "cpump"), 3)[1]
     again = matching.mismatched(NETLIST, ("bias", "cpump"), 3)[1]
     other = matching.mismatched(NETLIST, ("bias", "cpump"), 4)[1]
-    assert first == again and first != other
+    assert first == again and all(first[device] != other[device] for device in first)
+
+
+def test_draws_stay_with_their_devices_when_the_netlist_changes():
+    bias, rest = NETLIST.split(".subckt ring")
+    reordered = ".subckt ring" + rest + bias.replace("Rb a VSS", "NN2 a b VSS VSS nmos_slvt nfin=64 l=84n\nRb a VSS")
+    first = matching.mismatched(NETLIST, ("bias", "cpump"), 3)[1]
+    moved = matching.mismatched(reordered, ("cpump", "bias"), 3)[1]
+    assert set(moved) == set(first) | {"bias.NN2"}
+    assert all(moved[device] == first[device] for device in first)
 
 
 def test_sigma_falls_as_the_square_root_of_the_fins():
