@@ -293,11 +293,16 @@ def plan_figures(bands, code, window, drift, sweep, filter_nominal, rscale, csca
     volts, up, down = sweep
     iup, idn = float(np.interp(vlock, volts, up)), float(np.interp(vlock, volts, down))
     loop = blocks.loop_figures(kvco, iup, idn, filter_nominal, rscale, cscale)
-    return {"window_low_v": low, "window_high_v": high, "band_low_ghz": edges["band_low_ghz"], "band_high_ghz": edges["band_high_ghz"],
-            "band0_top_ghz": bands.frequency(0, high) / 1e9,
-            "band_overlap_pct": edges["band_overlap_pct"], "overlap_code": edges["overlap_code"], "spread_headroom_mhz": headroom / 1e6,
-            "vctrl_lock_v": vlock, "locked": locked, "kvco_mhz_per_v": kvco / 1e6, "icp_up_ua": iup * 1e6, "icp_down_ua": idn * 1e6,
-            "bandwidth_mhz": loop["unity_mhz"], "phase_margin_deg": loop["phase_margin_sampled_deg"]}
+    figures = {"window_low_v": low, "window_high_v": high, "band_low_ghz": edges["band_low_ghz"], "band0_top_ghz": bands.frequency(0, high) / 1e9,
+               "band_high_ghz": edges["band_high_ghz"], "band_overlap_pct": edges["band_overlap_pct"], "overlap_code": edges["overlap_code"],
+               "spread_headroom_mhz": headroom / 1e6, "vctrl_lock_v": vlock, "locked": locked, "kvco_mhz_per_v": kvco / 1e6,
+               "icp_up_ua": iup * 1e6, "icp_down_ua": idn * 1e6}
+    if locked:
+        return figures | {"bandwidth_mhz": loop["unity_mhz"], "phase_margin_deg": loop["phase_margin_sampled_deg"]}
+    # As in the blocks bench, a band that does not reach the lock frequency leaves the loop rows unprinted, so that
+    # they fail as not measured, and the same figures at the window edge are shown.
+    return figures | {"bandwidth_at_window_edge_mhz": loop["unity_mhz"], "phase_margin_at_window_edge_deg": loop["phase_margin_sampled_deg"],
+                      "outcome": f"band {code} does not reach {blocks.LOCK_HZ / 1e9:.1f} GHz inside the window at the chosen T"}
 
 
 # WORST OVER THE SEEDS
@@ -369,7 +374,9 @@ def measure_seed(seed, lines, laws, trim_k, filter_nominal, figures):
     try:
         window = blocks.control_window(*sweep)
     except ValueError as error:
-        raise BenchError(f"the pump at T = {trim} gives no control window: {error}") from None
+        # an outcome of the design, not of the bench: the figures that need the window stay unprinted
+        figures["outcome"] = f"the pump at T = {trim} gives no control window: {error}"
+        return
     rscale, cscale = seed.params.get("rscale", 1.0), seed.params.get("cscale", 1.0)
     figures |= plan_figures(bands, code, window, drift, sweep, filter_nominal, rscale, cscale)
 
@@ -429,6 +436,8 @@ SHOWN = [("band_code", "band nearest 3.99 GHz at VMID"), ("gain_trim_code", "T t
          ("spread_headroom_mhz", "chosen band, its own drift charged"), ("kvco_mhz_per_v", "slope of the band plan at the lock point"),
          ("icp_up_ua", "pump at the chosen T and the lock point"), ("icp_down_ua", "pump at the chosen T and the lock point"),
          ("bandwidth_mhz", "linear loop at the chosen T"), ("phase_margin_deg", "linear loop at the chosen T, half a reference period of sampling delay"),
+         ("bandwidth_at_window_edge_mhz", "linear loop at the chosen T at the window edge nearer 4.0 GHz"),
+         ("phase_margin_at_window_edge_deg", "linear loop at the chosen T at the window edge nearer 4.0 GHz, with sampling delay"),
          ("ibdac_ua", "mean DAC step in ring current")]
 
 
@@ -442,22 +451,20 @@ def seed_report(corner, name, figures):
         note = about
         if figure == "band_drift_pct":
             note += f", to {figures['drift_end']:g} C"
-        if figure in ("bandwidth_mhz", "phase_margin_deg") and not figures["locked"]:
-            note += f", band {figures['band_code']} does not reach 4.0 GHz, so at the window edge"
         lines.append((f"{figure}_{name}", figures[figure], f"{where}; {note}"))
     return lines
 
 
-def bench_lines(corner, results, seeds):
-    """Every seed's figures, the nominal die's first, the number of seeds that gave them all, and the worst over the
-    seeds, with what is missing from it."""
+def bench_lines(corner, results, seeds, failures):
+    """Every seed's figures, the nominal die's first, the number of seeds whose runs all finished, and the worst
+    over the seeds, with what is missing from it."""
     figures = seed_report(corner, "nominal", results.get(None, {}))
     for seed in seeds:
         figures += seed_report(corner, f"seed{seed}", results.get(seed, {}))
     worst, missing = worst_over_seeds(results, seeds)
-    counted = sum(all(figure in results.get(seed, {}) for _, figure, _ in WORST) for seed in seeds)
+    counted = sum(seed in results and seed not in failures for seed in seeds)
     figures.append(("seeds", counted, f"seeds of {SIGMA_ONE_FIN * 1e3:g} mV over sqrt(nfin) on every transistor of {', '.join(MATCHED)}"
-                    " that gave every figure; the ring's f(I) from nominal transient runs"))
+                    " whose runs all finished; the ring's f(I) from nominal transient runs"))
     figures += [(name, value, f"worst of {len(seeds)} seeds at {corner}, at seed {seed}") for name, (value, seed) in worst.items()]
     return figures, missing
 
@@ -470,13 +477,19 @@ def main():
     seeds = SEEDS[:args.seeds]
     setting = deck.Setting.from_environment(args.corner, deck.ROOT / "build" / "run" / "matching" / (args.corner or "tt"))
     results, failures = measure_matching(setting, seeds)
-    figures, missing = bench_lines(setting.corner, results, seeds)
+    figures, missing = bench_lines(setting.corner, results, seeds, failures)
     report(figures + deck.cpu_figures("matching", setting.corner))
-    for seed, error in failures.items():
-        print(f"{'nominal' if seed is None else f'seed {seed}'}: {error}", file=sys.stderr)
+    for seed in [None] + seeds:
+        name = "nominal" if seed is None else f"seed {seed}"
+        if "outcome" in results.get(seed, {}):
+            print(f"{name}: {results[seed]['outcome']}", file=sys.stderr)
+        if seed in failures:
+            print(f"{name}: {failures[seed]}", file=sys.stderr)
     for line in missing:
         print(line, file=sys.stderr)
-    return 1 if failures or missing else 0
+    # A seed whose band plan has no window or no lock point leaves its rows unprinted, so they fail as not measured,
+    # while only a run that stopped fails the bench.
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -307,9 +307,12 @@ def test_plan_figures_follow_the_passives_and_the_larger_drift():
     assert wider["spread_headroom_mhz"] == pytest.approx(200 - (20 + 20 + 31.25 + 0.015 * 3980), abs=1e-6)
 
 
-def test_band_beyond_the_window_is_measured_at_its_edge():
+def test_band_beyond_the_window_gives_its_loop_at_the_edge_only():
     plan = matching.plan_figures(linear_bands(), 37, (0.1, 0.36), {-40: 0.5}, flat_pump(), FILTER, 1.0, 1.0)
     assert not plan["locked"] and plan["vctrl_lock_v"] == pytest.approx(0.36)
+    assert "bandwidth_mhz" not in plan and "phase_margin_deg" not in plan and "band 37" in plan["outcome"]
+    unity = 50e-6 * 1e4 * 800e6 / (2 * math.pi * 16) / 1e6
+    assert plan["bandwidth_at_window_edge_mhz"] == pytest.approx(unity, rel=1e-3)
 
 
 # WORST OVER THE SEEDS
@@ -350,24 +353,40 @@ def test_a_seed_without_its_figures_leaves_no_worst():
     assert not worst and len(missing) == len(matching.WORST)
 
 
-def test_printed_seed_count_leaves_out_a_partial_seed():
-    results = {None: {}, 1: seed(0), 2: seed(0)}
+def test_printed_seed_count_leaves_out_a_seed_whose_runs_stopped():
+    results = {None: {}, 1: seed(0), 2: seed(0), 3: {"band_low_ghz": 3.1}}
     del results[2]["phase_margin_deg"]
-    figures, missing = matching.bench_lines("tt", results, [1, 2])
-    counted = {name: value for name, value, _ in figures}
-    assert counted["seeds"] == 1 and "phase_margin_deg" not in counted and counted["band_low_ghz"] == 3.0
-    assert missing
+    figures, missing = matching.bench_lines("tt", results, [1, 2, 3], {3: "RuntimeError: stopped"})
+    printed = {name: value for name, value, _ in figures}
+    assert printed["seeds"] == 2 and "phase_margin_deg" not in printed and printed["band_low_ghz"] == 3.1
+    assert printed["band_low_ghz_seed3"] == 3.1 and any("phase_margin_deg" in line for line in missing)
 
 
-def test_bench_with_a_failed_seed_exits_non_zero(monkeypatch, tmp_path, capsys):
+def run_main(monkeypatch, tmp_path, results, failures):
     setting = deck.Setting.from_header("tt", ".param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
     monkeypatch.setattr(deck.Setting, "from_environment", classmethod(lambda cls, corner=None, folder=None: setting))
-    full = {index: seed(0) for index in matching.SEEDS}
-    monkeypatch.setattr(matching, "measure_matching", lambda where, seeds: ({None: {}, **full}, {}))
+    monkeypatch.setattr(matching, "measure_matching", lambda where, seeds: ({None: {}, **results}, failures))
     monkeypatch.setattr(sys, "argv", ["matching"])
-    assert matching.main() == 0
-    full[4] = {"band_low_ghz": 3.0}
-    monkeypatch.setattr(matching, "measure_matching", lambda where, seeds: ({None: {}, **full}, {4: "RuntimeError: stopped"}))
-    assert matching.main() == 1
+    return matching.main()
+
+
+def test_bench_with_every_seed_exits_zero(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, tmp_path, {index: seed(0) for index in matching.SEEDS}, {}) == 0
+    printed = capsys.readouterr().out
+    assert "seeds = 10" in printed and "\nphase_margin_deg = 62" in printed
+
+
+def test_bench_with_a_stopped_seed_exits_non_zero(monkeypatch, tmp_path, capsys):
+    results = {index: seed(0) for index in matching.SEEDS} | {4: {"band_low_ghz": 3.0}}
+    assert run_main(monkeypatch, tmp_path, results, {4: "RuntimeError: stopped"}) == 1
     printed = capsys.readouterr()
-    assert "seed 4: RuntimeError: stopped" in printed.err and "seeds = 9" in printed.out
+    assert "seed 4: RuntimeError: stopped" in printed.err and "seeds = 9" in printed.out and "\nphase_margin_deg =" not in printed.out
+
+
+def test_seed_without_a_window_leaves_its_rows_unprinted(monkeypatch, tmp_path, capsys):
+    results = {index: seed(0) for index in matching.SEEDS}
+    results[6] = {"trim_margin_pct": 20.0, "band_drift_pct": 2.0, "drift_end": 125, "outcome": "the pump at T = 15 gives no control window"}
+    assert run_main(monkeypatch, tmp_path, results, {}) == 0
+    printed = capsys.readouterr()
+    assert "seed 6: the pump at T = 15 gives no control window" in printed.err
+    assert "seeds = 10" in printed.out and "\ntrim_margin_pct = 20" in printed.out and "\nband_low_ghz =" not in printed.out
