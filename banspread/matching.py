@@ -278,6 +278,15 @@ def drift_figures(currents, laws, temp):
     return {end: blocks.drift_pct(calibrated, ring_hz(law, currents[end])) for end, law in laws.items() if end is not None}
 
 
+def pump_mismatch_pct(sweep, vctrl):
+    """Up less down current over their mean at vctrl, in %."""
+    volts, up, down = sweep
+    up, down = float(np.interp(vctrl, volts, up)), float(np.interp(vctrl, volts, down))
+    if not up + down > 0:
+        raise BenchError(f"the pump gives no current at {vctrl:.3f} V")
+    return 200 * (up - down) / (up + down)
+
+
 def plan_figures(bands, code, window, drift, sweep, filter_nominal, rscale, cscale):
     """Band range, overlap, headroom and the loop after the trim of one seed's band plan.
 
@@ -371,6 +380,7 @@ def measure_seed(seed, lines, laws, trim_k, filter_nominal, figures):
     figures["gain_trim_code"] = trim
     deck.run(seed, blocks.pump_deck(seed, [trim], "matching_pump"))
     sweep = blocks.pump_tables(seed, [trim])[trim]
+    figures["pump_mismatch_pct"] = pump_mismatch_pct(sweep, vmid)
     try:
         window = blocks.control_window(*sweep)
     except ValueError as error:
@@ -429,6 +439,7 @@ def measure_matching(setting, seeds=SEEDS):
 SHOWN = [("band_code", "band nearest 3.99 GHz at VMID"), ("gain_trim_code", "T that the counted CAL step maps to"),
          ("cal_step_counts", f"CAL step over {blocks.TRIM_CYCLES} reference cycles, unrounded"),
          ("trim_margin_pct", "CAL step inside the trim's range, in % of the nearer end"),
+         ("pump_mismatch_pct", "pump's up less down current over their mean at VMID and the chosen T"),
          ("window_low_v", "pump's control window at the chosen T"), ("window_high_v", "pump's control window at the chosen T"),
          ("band_low_ghz", "window at the chosen T"), ("band0_top_ghz", "band 0 at the top of the window at the chosen T"),
          ("band_high_ghz", "window at the chosen T"),

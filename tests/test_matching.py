@@ -307,6 +307,16 @@ def test_plan_figures_follow_the_passives_and_the_larger_drift():
     assert wider["spread_headroom_mhz"] == pytest.approx(200 - (20 + 20 + 31.25 + 0.015 * 3980), abs=1e-6)
 
 
+@pytest.mark.parametrize("up, down, mismatch", [(66e-6, 54e-6, 20.0), (54e-6, 66e-6, -20.0)])
+def test_pump_mismatch_keeps_size_and_sign(up, down, mismatch):
+    volts = np.array([0.0, 0.35, 0.7])
+    sweep = (volts, np.array([0.0, up, 2 * up]), np.array([0.0, down, 2 * down]))
+    assert matching.pump_mismatch_pct(sweep, 0.35) == pytest.approx(mismatch)
+    assert matching.pump_mismatch_pct(sweep, 0.175) == pytest.approx(mismatch)
+    with pytest.raises(blocks.BenchError):
+        matching.pump_mismatch_pct(sweep, 0.0)
+
+
 def test_band_beyond_the_window_gives_its_loop_at_the_edge_only():
     plan = matching.plan_figures(linear_bands(), 37, (0.1, 0.36), {-40: 0.5}, flat_pump(), FILTER, 1.0, 1.0)
     assert not plan["locked"] and plan["vctrl_lock_v"] == pytest.approx(0.36)
