@@ -1151,3 +1151,40 @@ Blocks bench at the crossings with the drift measured
    7.34 % (CAL step 56.9 counts on band 23), where the crossings bench's own count gave 11.06 % (58.9
    counts), so the margin there is within the scatter of the two counts. ff_cold stopped in its ripple deck
    at 0.71 ns with a time step too small at ``xbias.ptat_ngate_mid`` (4 ps limit), before its figures.
+
+
+Band plan under mismatch
+   ``signoff sim signoff/banspread.toml matching --corner tt`` (then ss and ff) at commit a95a265 drew ten fixed
+   seeds of delvtrand, 25 mV over the square root of the fins, on every transistor of the bias, vtoi, DAC and
+   pump. Each seed's band plan was built from DC runs as the blocks bench builds it, with the ring's f(I) from
+   nominal transient runs. Every run of every seed finished, and the rows missed as follows (worst over the seeds).
+
+   - tt: band_low_ghz 4.408 (seed 10), band_high_ghz 4.107 (seed 9), band_overlap_pct -577, trim_margin_pct
+     -22.4 (seed 9), band drift -31.5 % (seed 9) and spread_headroom_mhz -1169.
+   - ss: trim_margin_pct -56.0 and band drift +68.6 % (seed 9). The band plan rows were not printed, because
+     the pump of seed 10 gave no control window (best match of up and down 11.5 %).
+   - ff: band_low_ghz 4.419 (seed 10), band_overlap_pct -244, trim_margin_pct 4.2, band drift -31.0 % and
+     spread_headroom_mhz -1188 (seed 9). band_high_ghz was met (4.964).
+   - The loop rows were not printed at any corner, because the chosen band of six seeds at tt and ff, and of
+     eight at ss, does not reach 4.0 GHz inside the window (and seed 10 at ss has none). Where it does, the
+     bandwidth spans 1.67 to 4.19 MHz at tt and 2.19 to 4.37 MHz at ff, and the phase margin falls to 54.8
+     degrees at ff (seed 7).
+
+   Cause: the DAC unit, which the band reference sets, spans 36.7 to 111.4 uA over the seeds at tt (90.5 uA
+   nominal), 10.5 to 84.1 uA at ss (62.1) and 81.6 to 149.7 uA at ff (133.7), and its temperature slope moves
+   with it. So the band nearest 3.99 GHz moves across the whole code range, the CAL step leaves the trim's
+   range, and the frozen band drifts by as much as -31 % (tt and ff) and +69 % (ss) over the temperature range.
+   The pump's up and down currents at VMID differ by -23.8 to +39.8 % at tt (-0.1 % nominal), -29.6 to +49.0 %
+   at ss and -18.4 to +31.4 % at ff. The 10 % control window then shrinks to 8 to 49 mV near a rail (six seeds
+   at tt) or vanishes, and the band range, overlap, headroom and lock point are read over that window. Not
+   fixed.
+
+Matching bench DC runs
+   The DAC table as one DC sweep of the code sent every point to gmin stepping when the bits moved a whole code
+   at once (144 CPU seconds a sweep at tt). The bits now move linearly from one code to the next in tenths of a
+   code, and the sweep takes about 8 s. With quarter codes a seed at -40 C failed at code 51.25. At ff the
+   drift runs started at -40 C found no operating point for the nominal die and four seeds (gmin stepping,
+   source stepping and the transient op all failed, trouble at node pd). The chosen band is now carried from the
+   corner's temperature to each end by a DC sweep of the temperature, with a load that follows the ring's line.
+   At tt this gave the same drift as the separate runs for two seeds (-4.811 and -11.05 %), and 0.714 against
+   0.737 % for the nominal die.
