@@ -1175,9 +1175,11 @@ Band plan under mismatch
    with it. So the band nearest 3.99 GHz moves across the whole code range, the CAL step leaves the trim's
    range, and the frozen band drifts by as much as -31 % (tt and ff) and +69 % (ss) over the temperature range.
    The pump's up and down currents at VMID differ by -23.8 to +39.8 % at tt (-0.1 % nominal), -29.6 to +49.0 %
-   at ss and -18.4 to +31.4 % at ff. The 10 % control window then shrinks to 8 to 49 mV near a rail (six seeds
-   at tt) or vanishes, and the band range, overlap, headroom and lock point are read over that window. Not
-   fixed.
+   at ss and -18.4 to +31.4 % at ff. The pump's replica sets that balance. One sigma on NRN (6 fins) alone
+   moves it by +19.9 % and on NRS (12 fins) by -14.9 %, with the output mirrors NSNK and NSRC next (-6.1 and
+   +4.1 %), from one-device DC sweeps of the blocks bench's pump deck at tt and T = 6 at commit bb86f24. The
+   10 % control window then shrinks to 8 to 49 mV near a rail (six seeds at tt) or vanishes, and the band range,
+   overlap, headroom and lock point are read over that window. Not fixed.
 
 Matching bench DC runs
    The DAC table as one DC sweep of the code sent every point to gmin stepping when the bits moved a whole code
