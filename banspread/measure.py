@@ -352,9 +352,10 @@ def step_error_pct(transistor_errors, model_errors, step_cycle):
 
     transistor_move = transistor[step_cycle:] - transistor[:step_cycle].mean()
     model_move = model[step_cycle:] - model[:step_cycle].mean()
-    scale = np.abs(model_move).max()
+    # Scaled by the model's correction, not its largest move, which is the step itself and passes either loop open.
+    scale = abs(correction_ps(model, step_cycle))
     if scale < 0.1:
-        raise ValueError(f"model moves by {scale:.3g} ps after the step, too little to compare against")
+        raise ValueError(f"the model corrects {scale:.3g} ps after the step, too little to compare against")
     return float(100 * np.abs(transistor_move - model_move).max() / scale)
 
 

@@ -228,7 +228,7 @@ def test_correction_ratio():
 
 def test_step_error_picks_worst_cycle_in_both_orders():
     model = np.array(MODEL)
-    scale = 20.0 - model[:4].mean()
+    scale = measure.correction_ps(MODEL, 4)
     first = model + 7.0
     first[6] += 2.0
     first[8] -= 1.0
@@ -240,6 +240,33 @@ def test_step_error_picks_worst_cycle_in_both_orders():
     assert measure.step_error_pct(model, model, 4) == pytest.approx(0)
     with pytest.raises(ValueError):
         measure.step_error_pct(model[:-1], model, 4)
+
+
+def test_step_error_is_scaled_by_the_model_correction():
+    model = [0.0] * 4 + [-20.0, -18.0, -16.0, -14.0, -12.0, -12.0]
+    late = [0.0] * 4 + [-20.0, -19.0, -18.0, -17.0, -16.0, -16.0]
+    assert measure.step_error_pct(late, model, 4) == pytest.approx(50.0)
+    assert measure.step_error_pct(model, late, 4) == pytest.approx(100.0)
+
+    # a transistor loop that moves away from the step is judged against the model's correction too
+    wrong = [0.0] * 4 + [-20.0, -22.0, -24.0, -26.0, -28.0, -28.0]
+    assert measure.step_error_pct(wrong, model, 4) == pytest.approx(200.0)
+    assert measure.step_error_pct(model, wrong, 4) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("model", [[0.0] * 4 + [-20.0] * 6, [0.0] * 4 + [-20.0, -19.0, -18.0, -19.0, -20.0, -20.05]])
+def test_step_error_fails_without_a_model_correction(model):
+    with pytest.raises(ValueError):
+        measure.step_error_pct(model, model, 4)
+
+
+@pytest.mark.parametrize("broken", [None, [], [0.0, np.nan, 0.0, 0.0, -20.0, -18.0, -16.0, -14.0, -12.0, -12.0], "errors"])
+def test_step_error_fails_on_a_missing_run(broken):
+    model = [0.0] * 4 + [-20.0, -18.0, -16.0, -14.0, -12.0, -12.0]
+    with pytest.raises(ValueError):
+        measure.step_error_pct(broken, model, 4)
+    with pytest.raises(ValueError):
+        measure.step_error_pct(model, broken, 4)
 
 
 # TUNING FIT
