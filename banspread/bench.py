@@ -51,7 +51,10 @@ SETTLE_GUIDE = (10e-12, 5e-12)  # at ff refbuf stopped in a falling REF edge wit
 # timepoints. Their operating points keep Sparse, with which each deck's starts were found, and the settling run
 # keeps it too, since KLU took only 3 % off there.
 TRANSIENT_SOLVER = ".option klu"
-EN_ON = 0.3e-9  # the pump is enabled after the operating point, which is shared by the open and closed runs
+# Every transistor run of the loop finds its operating point with the pump enabled, and the open run turns the pump
+# off at EN_OFF. Enabled after the operating point instead, the pump's source amplifier slewed its 0.2 pF from the
+# supply for about 30 ns at ss, and the source delivered too little over the step.
+EN_OFF = 0.3e-9
 HOLD_ASSERT = 20e-12  # after the operating point, which is found with the ring free
 HOLD_RELEASE = 0.6e-9
 TAPS = [f"p{s}" for s in range(STEPS)]
@@ -511,13 +514,13 @@ CYCLES = 10
 STEP_CYCLE = 4  # first of the ten cycles whose REF edge is moved
 REF_STEP = 20e-12
 SELECT = ["sel4", "sel3", "sel2", "sel1", "sel0"]
-FIRST_FB = 1.2e-9  # earliest FB edge that the reference is placed on, well after the pump is enabled
+FIRST_FB = 1.2e-9  # earliest FB edge that the reference is placed on, well after the open run turns the pump off
 
 
 def transistor_deck(setting, name, code, vctrl, enable, rising, stop, resume=None, nodes=None):
     """The whole loop on transistors, SEL from the RTL through d_cosim with spread off.
 
-    Every run starts from the same operating point with the pump off and REFIN low, so FB keeps the open run's edges
+    Every run starts from the same operating point with the pump on and REFIN low, so FB keeps the open run's edges
     until the first REF edge: the divider's TSPC nodes have more than one DC solution, and a deck that differs at time
     zero can land on another. resume is (time, node voltages) from a lead run that wrote them (nodes): the deck then
     goes on from that time, its sources shifted by it and every node held at the lead's voltage while ngspice finds
@@ -526,9 +529,9 @@ def transistor_deck(setting, name, code, vctrl, enable, rising, stop, resume=Non
     body = pll_instance() + ["vlogic vdl 0 {vdd}"]
     if resume is None:
         body += [f"xselect vdl 0 ref rstb spread {' '.join(SELECT)} select_cosim"] + hold_and_reset(setting)
-        body += logic_input("en", setting.vdd, 0, [(EN_ON, 1)] if enable else [])
+        body += logic_input("en", setting.vdd, 1, [] if enable else [(EN_OFF, 0)])
     else:
-        if since < HOLD_RELEASE + deck.LOGIC_EDGE or since < EN_ON + deck.LOGIC_EDGE:
+        if since < HOLD_RELEASE + deck.LOGIC_EDGE or since < EN_OFF + deck.LOGIC_EDGE:
             raise ValueError(f"a run can go on from {since * 1e9:.2f} ns only once HOLD, RSTB and EN have settled")
         # The select logic's registers do not carry over, so its own reset is pulsed at the start. With spread off it
         # holds SEL at 0 throughout, as it did in the lead run.

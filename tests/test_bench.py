@@ -680,3 +680,25 @@ def test_node_voltages_fail_on_a_nan_or_empty_solution(tmp_path, text):
     path.write_text(text)
     with pytest.raises(RuntimeError):
         bench.node_voltages(path)
+
+
+def en_source(lines):
+    return next(line for line in lines if line.startswith("ven_src "))
+
+
+def test_every_transistor_run_finds_its_operating_point_with_the_pump_on(monkeypatch, tmp_path):
+    setting = deck.Setting("tt", ".param vdd=0.7\n", tmp_path / "cells.spice", tmp_path, 0.7)
+    written = {}
+    monkeypatch.setattr(bench, "resting", lambda setting, bias: [])
+    monkeypatch.setattr(bench, "solve", lambda setting, name, body, *rest, **options: [])
+    monkeypatch.setattr(bench, "solution", lambda setting, name: [])
+    monkeypatch.setattr(deck, "write", lambda setting, name, body, files=(): written.setdefault(name, list(body)) and tmp_path / name)
+    bench.transistor_deck(setting, "open", 20, 0.33, 0, [], 3e-9)
+    bench.transistor_deck(setting, "lead", 20, 0.33, 1, [2e-9], 5e-9)
+    # the pump is on at time zero in both, and only the open run turns it off
+    closed = en_source(written["lead"])
+    opened = en_source(written["open"])
+    assert re.search(r"pwl\(0\.000000e\+00 0\.7\)", closed)
+    assert opened.startswith("ven_src en_src 0 pwl(0.000000e+00 0.7 ") and opened.endswith(" 0)")
+    off = float(re.findall(r"([0-9.e+-]+) 0\)$", opened)[0])
+    assert bench.EN_OFF <= off < bench.HOLD_RELEASE
