@@ -663,22 +663,45 @@ def operating_vctrl(bands, code, low, high, target=LOCK_HZ):
         return (high if bands.frequency(code, high) < target else low), False
 
 
-def model_fit(bands, code, low, high, vunit):
-    """f0, k1 and k2 of f on x = (VCTRL - v0) + vunit (code + 16 CAL - code0), around the chosen band."""
-    xs, fs = [], []
-    for offset in (-2, -1, 0, 1, 2):
-        if 0 <= code + offset < CODES:
-            for volts in np.linspace(low, high, 9):
-                xs.append(volts - bands.vmid + vunit * offset)
-                fs.append(bands.frequency(code + offset, volts))
-    for volts in np.linspace(low, high, 9):
-        xs.append(volts - bands.vmid + vunit * CAL_UNITS)
-        fs.append(bands.frequency(code, volts, cal=1))
-    xs, fs = np.array(xs), np.array(fs)
-    coefficients = np.polynomial.polynomial.polyfit(xs, fs, 2)
-    error = float(np.abs(np.polynomial.polynomial.polyval(xs, coefficients) - fs).max())
-    return {"f0": float(coefficients[0]), "k1": float(coefficients[1]), "k2": float(coefficients[2]), "v0": bands.vmid,
-            "vunit": vunit, "code0": code, "error": error}
+def model_fit(bands, code, low, high, vunit, rounds=60):
+    """f0, k1 and k2 of f on x = (VCTRL - v0) + vunit (code + 16 CAL - code0), with code0 = code, fitted where the RTL
+    reads the bands: at VMID on every band that its search counts, with CAL on the two bands around the target, and on
+    those two over the VCTRL of lock and spread.
+
+    The least-squares fit is reweighted in rounds toward the least worst error (Lawson's iteration), because the
+    RTL's choice turns on the worst band rather than the mean."""
+    # one code a bit from the top, as the search counts them, then both codes around the target
+    kept, counted = 0, set()
+    for bit in reversed(range(6)):
+        band = kept | (1 << bit)
+        counted.add(band)
+        if bands.frequency(band, bands.vmid) < TARGET_HZ:
+            kept = band
+    pair = sorted({kept, min(kept + 1, CODES - 1)})
+    counted |= set(pair)
+
+    # points on x, with code0 = code and v0 = VMID
+    points = [(vunit * (one - code), bands.frequency(one, bands.vmid)) for one in sorted(counted)]
+    points += [(vunit * (one - code + CAL_UNITS), bands.frequency(one, bands.vmid, cal=1)) for one in pair]
+    # lock lies within half a band step of VMID and the spread takes 0.5 % below it, so 1.5 band steps hold both
+    reach = 1.5 * vunit
+    for volts in np.linspace(max(low, bands.vmid - reach), min(high, bands.vmid + reach), 9):
+        points += [(volts - bands.vmid + vunit * (one - code), bands.frequency(one, volts)) for one in pair]
+    xs, fs = np.array(points).T
+
+    # Lawson's iteration
+    weights = np.full(xs.size, 1.0 / xs.size)
+    best, error = None, math.inf
+    for _ in range(rounds):
+        coefficients = np.polynomial.polynomial.polyfit(xs, fs, 2, w=np.sqrt(weights))
+        residual = np.abs(np.polynomial.polynomial.polyval(xs, coefficients) - fs)
+        if residual.max() < error:
+            best, error = coefficients, float(residual.max())
+        if not np.sum(weights * residual) > 0:
+            break
+        weights = weights * residual / np.sum(weights * residual)
+    return {"f0": float(best[0]), "k1": float(best[1]), "k2": float(best[2]), "v0": bands.vmid, "vunit": vunit, "code0": code,
+            "error": error, "step": band_step(bands, code), "counted": sorted(counted), "pair": pair}
 
 
 # GAIN TRIM AND LOOP
@@ -1122,7 +1145,11 @@ def measure_blocks(setting, step=MODEL_STEP):
                 ("model_k2_mhz_per_v2", fit["k2"] / 1e6, fitted), ("model_v0_v", fit["v0"], fitted),
                 ("model_vunit_mv", fit["vunit"] * 1e3, fitted + ", DAC unit over Kvi"), ("model_code0", fit["code0"], fitted),
                 ("model_kvdd_ghz_per_v", kvdd / 1e9, fitted), ("model_vdd0_v", setting.vdd, fitted),
-                ("model_fit_error_mhz", fit["error"] / 1e6, "model against the structure over two bands each side and CAL")]
+                ("model_fit_error_mhz", fit["error"] / 1e6, f"model against the structure at VMID on the bands that the RTL's search"
+                 f" counts ({', '.join(map(str, fit['counted']))}), with CAL on {fit['pair'][0]} and {fit['pair'][-1]}, and on"
+                 f" those two over 1.5 band steps of VCTRL each side of VMID"),
+                ("model_fit_limit_mhz", fit["step"] / 4e6, f"a quarter of the band step at band {code}, " + structure),
+                ("model_fit_error_steps", fit["error"] / fit["step"], "model_fit_error_mhz in band steps")]
     return figures, failure, unlocked
 
 

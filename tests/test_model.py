@@ -1,8 +1,9 @@
 import math
 
+import numpy as np
 import pytest
 
-from banspread import model
+from banspread import model, system
 
 
 # LINEAR LOOP
@@ -84,3 +85,56 @@ def test_missing_output_raises(tmp_path):
 def test_header_without_corner_values_raises():
     with pytest.raises(ValueError):
         model.settle({"header": ".param vdd=0.7\n"}, name="test_bad_header")
+
+
+# BAND LAW FITTED TO THE STRUCTURE
+UNIT = 4e-6  # DAC step, A
+KVI = 80e-6  # vtoi, A/V
+BAND_HZ = (40e6, 1e15)  # f = 3.0 GHz + 40 MHz per unit + 1e15 Hz/A^2 (I - I at code 0)^2
+
+
+def quadratic_bands(bent=0.0):
+    """Bands of a linear DAC and vtoi with f quadratic in the ring current, and bent adds a cubic term (Hz/A^3)."""
+    from banspread import blocks
+
+    volts = np.linspace(0.1, 0.6, 51)
+    off = 250e-6 + UNIT * np.arange(blocks.CODES)
+    currents = np.linspace(250e-6, 600e-6, 16)
+    rise = currents - 250e-6
+    hertz = 3.0e9 + BAND_HZ[0] / UNIT * rise + BAND_HZ[1] * rise ** 2 + bent * rise ** 3
+    bands = blocks.Bands(off + blocks.CAL_UNITS * UNIT, off, 0.35, volts, KVI * volts, currents, hertz)
+    if bent:
+        bands.fit = np.polynomial.polynomial.polyfit(currents, hertz, 3)
+    return bands
+
+
+def test_band_fit_of_a_quadratic_structure_is_exact():
+    from banspread import blocks
+
+    bands = quadratic_bands()
+    code = blocks.chosen_band(bands)
+    fit = blocks.model_fit(bands, code, 0.15, 0.55, UNIT / KVI)
+    # 3.99 GHz lies between codes 24 and 25 (3.9692 and 4.0100 GHz), so the search counts 32, 16, 24, 28, 26 and 25
+    assert code == 25 and fit["pair"] == [24, 25] and fit["counted"] == [16, 24, 25, 26, 28, 32]
+    rise = UNIT * code
+    assert fit["f0"] == pytest.approx(3.0e9 + BAND_HZ[0] * code + BAND_HZ[1] * rise ** 2, rel=1e-9)
+    assert fit["k1"] == pytest.approx((BAND_HZ[0] / UNIT + 2 * BAND_HZ[1] * rise) * KVI, rel=1e-7)
+    assert fit["k2"] == pytest.approx(BAND_HZ[1] * KVI ** 2, rel=1e-5)
+    assert fit["error"] < 1e3 and fit["step"] == pytest.approx(BAND_HZ[0] + 2 * BAND_HZ[1] * UNIT ** 2 * code, rel=1e-6)
+
+
+def test_band_fit_error_is_the_worst_point_of_a_bent_structure():
+    from banspread import blocks
+
+    bands = quadratic_bands(bent=-2e19)
+    code = blocks.chosen_band(bands)
+    vunit = UNIT / KVI
+    fit = blocks.model_fit(bands, code, 0.15, 0.55, vunit)
+    law = system.merged({key: fit[key] for key in ("f0", "k1", "k2", "v0", "vunit", "code0")})
+    worst = max([abs(system.frequency(law, 0.35, one) - bands.frequency(one, 0.35)) for one in fit["counted"]]
+                + [abs(system.frequency(law, volts, one) - bands.frequency(one, volts)) for one in fit["pair"]
+                   for volts in np.linspace(0.35 - 1.5 * vunit, 0.35 + 1.5 * vunit, 9)]
+                + [abs(system.frequency(law, 0.35, one, cal=1) - bands.frequency(one, 0.35, cal=1)) for one in fit["pair"]])
+    assert fit["error"] == pytest.approx(worst, rel=1e-9) and fit["error"] > 1e5
+    # the reweighted rounds hold the worst point lower than least squares alone
+    assert fit["error"] < 0.9 * blocks.model_fit(bands, code, 0.15, 0.55, vunit, rounds=1)["error"]
