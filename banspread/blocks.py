@@ -51,6 +51,7 @@ LOW_BAND_HZ = 3.6e9
 STARTED = 1.6e-9  # the ring has left HOLD and settled
 RIPPLE_START = STARTED
 RIPPLE_PERIODS = 1.0
+RIPPLE_STOP = RIPPLE_START + RIPPLE_PERIODS / RIPPLE_HZ
 RIPPLE_STEP = 4e-12  # at tt Kvdd read 0.6 % above the 2.5 ps run, inside its fit's 2 %, and at 5 ps the run stopped in the bias
 BUFFER_RUN = 4.4e-9
 BUFFER_STEP_AT = 3.2e-9
@@ -72,6 +73,53 @@ def oscillator_lines(buffer_supply):
 
 class BenchError(RuntimeError):
     """A run or a measurement of the blocks bench that cannot give its figure."""
+
+
+# DECK BATCHES
+# Every deck of a batch runs to its end, so a deck that stops takes with it only the figures that need it.
+
+class DeckStopped(BenchError):
+    """Decks that stopped, by deck file, where every later figure needs them."""
+
+    def __init__(self, stopped):
+        self.stopped = dict(stopped)
+        super().__init__("; ".join(f"{path.name}: {error}" for path, error in self.stopped.items()))
+
+
+def run_batch(setting, decks, stopped, workers=2):
+    """Runs the decks side by side, each to its end, and adds every deck that stopped to stopped with its error."""
+    def job(path):
+        def one(abandon):
+            try:
+                deck.run(setting, path)
+            except RuntimeError as error:
+                return str(error)
+            return None
+        return one
+
+    errors = deck.side_by_side([job(path) for path in decks], workers)
+    stopped |= {path: error for path, error in zip(decks, errors) if error is not None}
+
+
+def prepared(stopped, path, make):
+    """The deck that make writes at path, or None with the error kept in stopped when its operating point was not found."""
+    try:
+        return make()
+    except RuntimeError as error:
+        stopped[path] = str(error)
+        return None
+
+
+def require(stopped, decks):
+    """Raises when any of the decks stopped."""
+    if any(path in stopped for path in decks):
+        raise DeckStopped({path: stopped[path] for path in decks if path in stopped})
+
+
+def figures_with_values(figures):
+    """The figures that have a value, and the names of those left without one because a deck they need stopped."""
+    missing = lambda value: isinstance(value, float) and math.isnan(value)
+    return [figure for figure in figures if not missing(figure[1])], [figure[0] for figure in figures if missing(figure[1])]
 
 
 # NETLIST VALUES
@@ -328,7 +376,9 @@ def ring_runs(setting, wanted, probe_hz):
     A deck in which a window held fewer than COUNT_PERIODS periods runs again with windows from the frequencies
     that it measured."""
     decks = [ring_deck(setting, name, vctrl, codes, code_windows(probe_hz, codes)) for name, vctrl, codes in wanted]
-    deck.run_all(setting, [path for path, _ in decks])
+    stopped = {}
+    run_batch(setting, [path for path, _ in decks], stopped)
+    require(stopped, [path for path, _ in decks])
     results = []
     for (name, vctrl, codes), (path, windows) in zip(wanted, decks):
         points = ring_run(setting, path, windows)
@@ -371,13 +421,15 @@ def probe_point(setting, name, vctrl, path, windows):
 # own temperature.
 
 def drift_deck(setting, name, code, count=COUNT):
-    """The ring on band code with VCTRL preset to VMID by the filter's switch, as the loop-open calibration holds it."""
+    """The ring on band code with VCTRL preset to VMID by the filter's switch, as the loop-open calibration holds it.
+
+    Its count window is that of ring_schedule([code], count)."""
     changes, windows = ring_schedule([code], count)
     body = ["vvdd vdd 0 {vdd}"] + core_lines(setting, preset=1) + bench.band_inputs(setting, changes)
     body += logic_input("cal", setting.vdd, 0) + bench.hold_and_reset(setting)[:2] + bench.resting(setting, bias="xbias.")
     state = bench.solve(setting, name, body, [])
     stop = windows[-1][1]
-    return deck.write(setting, name, body + state + deck.control(stop, RING_STEP, RING_SAVED, f"{name}.txt")), windows
+    return deck.write(setting, name, body + state + deck.control(stop, RING_STEP, RING_SAVED, f"{name}.txt"))
 
 
 def drift_ends(temp, coldest, hottest):
@@ -386,7 +438,9 @@ def drift_ends(temp, coldest, hottest):
 
 
 def drift_pct(calibrated, moved):
-    """Frequency at the other end over the calibrated one, less 1, in %."""
+    """Frequency at the other end over the calibrated one, less 1, in %; NaN where a run that stopped left NaN."""
+    if math.isnan(calibrated) or math.isnan(moved):
+        return math.nan
     if not calibrated > 0 or not moved > 0:
         raise BenchError(f"a drift needs two ring frequencies, not {calibrated:.4g} and {moved:.4g} Hz")
     return 100 * (moved / calibrated - 1)
@@ -395,10 +449,19 @@ def drift_pct(calibrated, moved):
 def charged_drift(drifts):
     """The drift charged to spread_headroom, as a fraction: the largest either way.
 
-    It is charged on both sides of the preset point, as the assumed 1 % was."""
+    It is charged on both sides of the preset point, as the assumed 1 % was. A drift left NaN by a run that stopped
+    leaves the charge NaN, since the larger one is then not known."""
+    return abs(larger_drift(drifts)[1]) / 100
+
+
+def larger_drift(drifts):
+    """The side and signed value of the larger drift either way, or (None, NaN) when a drift is NaN."""
     if not drifts:
         raise BenchError("no drift was measured")
-    return max(abs(value) for value in drifts.values()) / 100
+    if any(math.isnan(value) for value in drifts.values()):
+        return None, math.nan
+    side = max(drifts, key=lambda name: abs(drifts[name]))
+    return side, drifts[side]
 
 
 def vring_at(frequencies, vrings, target):
@@ -518,6 +581,12 @@ def compliance_volts(vring, current, drop=COMPLIANCE_DROP):
     if index == 0:
         raise ValueError("the output current falls at the first point of the sweep")
     return float(np.interp(floor, [current[index], current[index - 1]], [vring[index], vring[index - 1]]))
+
+
+def compliance_of(setting):
+    """vtoi's compliance from a finished compliance deck."""
+    table = read_table(setting.folder / "compliance.txt", 2)
+    return compliance_volts(table[:, 2], table[:, 1])
 
 
 # STRUCTURE OF THE BANDS
@@ -812,7 +881,6 @@ def supply_jitter_ps(kvdd, delay_per_volt, ripple_volts, ripple_hz, carrier_hz):
 
 def ripple_deck(setting, code, vctrl):
     """Ripple on VDD of bias, vtoi, DAC and ring together, the buffers on a quiet supply, tap 0 timed."""
-    stop = RIPPLE_START + RIPPLE_PERIODS / RIPPLE_HZ
     body = [f"vvdd vdd 0 dc {{vdd}} sin({{vdd}} {RIPPLE_VOLTS:.6g} {RIPPLE_HZ:.6g} {RIPPLE_START:.6g})", "vquiet quiet 0 {vdd}"]
     body += core_lines(setting, buffer_supply="quiet") + held_vctrl(vctrl)
     # the band bits come from logic on the rippled supply
@@ -820,11 +888,20 @@ def ripple_deck(setting, code, vctrl):
     body += logic_input("cal", setting.vdd, 0) + bench.hold_and_reset(setting)[:2] + bench.resting(setting, bias="xbias.")
     # Newton found no point from nothing at ss with the bias held, and did from the ring run's point
     state = bench.solve(setting, "blocks_ripple", body, [], "blocks_ring_high")
-    saved = ["v(p0)"]
-    return deck.write(setting, "blocks_ripple", body + state + deck.control(stop, RIPPLE_STEP, saved, "blocks_ripple.txt")), stop
+    return deck.write(setting, "blocks_ripple", body + state + deck.control(RIPPLE_STOP, RIPPLE_STEP, ["v(p0)"], "blocks_ripple.txt"))
+
+
+def ripple_gain(setting):
+    """Kvdd (Hz/V) and the carrier (Hz) from a finished ripple deck."""
+    data = deck.waves(setting, "blocks_ripple", ["v(p0)"], RIPPLE_STOP)
+    p0 = measure.crossings(data["time"], data["v(p0)"], setting.vdd / 2, +1)
+    p0 = p0[p0 > RIPPLE_START]
+    carrier = measure.frequency(p0)
+    return supply_gain(p0 - RIPPLE_START, RIPPLE_VOLTS, RIPPLE_HZ, carrier), carrier
 
 
 MUX_SELECT = ["sel4", "sel3", "sel2", "sel1", "sel0"]
+BUFFER_SAVED = ["v(ckmux)", "v(xtap0.a1)", "v(vring)"]
 
 
 def path_lines(setting):
@@ -846,16 +923,26 @@ def buffer_guess(setting, near):
     return "blocks_buffer_guess"
 
 
-def buffer_deck(setting, code, vctrl):
-    """Tap buffers, phase mux and divider on a supply that steps once, the core quiet; ring node to CKMUX timed."""
+def buffer_deck(setting, code, vctrl, near="blocks_ripple"):
+    """Tap buffers, phase mux and divider on a supply that steps once, the core quiet; ring node to CKMUX timed.
+
+    near names the solved deck whose core nodes start Newton."""
     vdd = setting.vdd
     body = ["vvdd vdd 0 {vdd}", f"vbuffer buffer 0 pwl(0 {vdd:.6g} {BUFFER_STEP_AT:.6g} {vdd:.6g} {BUFFER_STEP_AT + 20e-12:.6g} {vdd + BUFFER_STEP_VOLTS:.6g})"]
     body += core_lines(setting, buffer_supply="buffer") + held_vctrl(vctrl) + bench.band_inputs(setting, [(0, code)]) + path_lines(setting)
     body += logic_input("cal", vdd, 0) + bench.hold_and_reset(setting) + bench.resting(setting, bias="xbias.")
     # the ripple run's operating point shares the core's nodes, and Newton found none for this deck at ff without it
-    state = bench.solve(setting, "blocks_buffer", body, [], buffer_guess(setting, "blocks_ripple"))
-    saved = ["v(ckmux)", "v(xtap0.a1)", "v(vring)"]
-    return deck.write(setting, "blocks_buffer", body + state + deck.control(BUFFER_RUN, BUFFER_TIME_STEP, saved, "blocks_buffer.txt"))
+    state = bench.solve(setting, "blocks_buffer", body, [], buffer_guess(setting, near))
+    return deck.write(setting, "blocks_buffer", body + state + deck.control(BUFFER_RUN, BUFFER_TIME_STEP, BUFFER_SAVED, "blocks_buffer.txt"))
+
+
+def buffer_gain(setting):
+    """Change of the ring-to-CKMUX delay per volt of the buffer supply (s/V), from a finished buffer deck."""
+    data = deck.waves(setting, "blocks_buffer", BUFFER_SAVED, BUFFER_RUN)
+    before = path_delays(data["time"], data["v(xtap0.a1)"], data["v(vring)"], data["v(ckmux)"], setting.vdd / 2, STARTED + 0.4e-9, BUFFER_STEP_AT)
+    after = path_delays(data["time"], data["v(xtap0.a1)"], data["v(vring)"], data["v(ckmux)"], (setting.vdd + BUFFER_STEP_VOLTS) / 2,
+                        BUFFER_STEP_AT + 0.3e-9, BUFFER_RUN)
+    return (after - before) / BUFFER_STEP_VOLTS
 
 
 def path_delays(time, ring_node, vring, output, level, start, stop):
@@ -877,6 +964,8 @@ def path_delays(time, ring_node, vring, output, level, start, stop):
 RESET_EDGES = [0.4e-9, 1.0e-9, 1.6e-9]
 FB_LAG = 20e-12
 RESET_STEP = 2e-12
+RESET_SAVED = ["v(up)", "v(dn)"]
+RESET_STOP = RESET_EDGES[-1] + 0.4e-9
 
 
 def reset_deck(setting):
@@ -892,9 +981,7 @@ def reset_deck(setting):
     body += bench.static_logic(setting, {"pd": 0, "en": 1} | {f"t{bit}": 0 for bit in range(4)})
     body += bench.resting(setting, bias="xbias.") + bench.pfd_rest(setting, "") + bench.refbuf_rest(setting, "")
     state = bench.solve(setting, "blocks_reset", body, [])
-    saved = ["v(up)", "v(dn)"]
-    stop = RESET_EDGES[-1] + 0.4e-9
-    return deck.write(setting, "blocks_reset", body + state + deck.control(stop, RESET_STEP, saved, "blocks_reset.txt")), saved, stop
+    return deck.write(setting, "blocks_reset", body + state + deck.control(RESET_STOP, RESET_STEP, RESET_SAVED, "blocks_reset.txt"))
 
 
 def reset_overlap(time, up, down, level, after=0.0):
@@ -910,26 +997,40 @@ def reset_overlap(time, up, down, level, after=0.0):
     return float(np.median(np.minimum(widths[0], widths[1])))
 
 
+def detector_overlap(setting):
+    """The reset overlap of a finished reset deck; the first cycle starts from the pfd held at rest, so it is skipped."""
+    data = deck.waves(setting, "blocks_reset", RESET_SAVED, RESET_STOP)
+    return reset_overlap(data["time"], data["v(up)"], data["v(dn)"], setting.vdd / 2, after=(RESET_EDGES[0] + RESET_EDGES[1]) / 2)
+
+
 def random_jitter_figures(setting, fit, code, vctrl, pump, treset, filter_nominal, trim):
     """The noise budget's figures at the lock point, with the fitted model and the measured pump."""
     values = {"k1": fit["k1"], "k2": fit["k2"], "v0": fit["v0"], "iup": pump[0], "idn": pump[1], "treset": treset,
               "r1": filter_nominal["r1"] * setting.params.get("rscale", 1.0), "c1": filter_nominal["c1"] * setting.params.get("cscale", 1.0),
               "c2": filter_nominal["c2"] * setting.params.get("cscale", 1.0)}
-    _, figures = noise.random_jitter(setting, values, {"band": code, "vctrl": vctrl}, trim, near="blocks_ripple")
+    # the ripple deck's point starts the ISF deck, or the high ring run's where the ripple deck found none
+    near = "blocks_ripple" if (setting.folder, "blocks_ripple") in bench.SOLVED else "blocks_ring_high"
+    _, figures = noise.random_jitter(setting, values, {"band": code, "vctrl": vctrl}, trim, near=near)
     return figures
 
 
 # THE BENCH
 
-def measure_blocks(setting, step=MODEL_STEP):
+def measure_blocks(setting, step=MODEL_STEP, stopped=None):
+    """Figures, the failure and the reason the RTL did not lock; every deck that stopped goes into stopped.
+
+    A figure that needs a deck that stopped is NaN; a deck that every later figure needs raises DeckStopped."""
     figures = []
+    stopped = {} if stopped is None else stopped
     netlist_filter = filter_values(setting.netlist)
     rscale, cscale = setting.params.get("rscale", 1.0), setting.params.get("cscale", 1.0)
 
     # pump and control window
     # the window at the middle trim code places the ring runs; the chosen code's own window is measured later
     middle = TRIM_CODES // 2
-    deck.run(setting, pump_deck(setting, [middle], "blocks_pump"))
+    first_pump = pump_deck(setting, [middle], "blocks_pump")
+    run_batch(setting, [first_pump], stopped)
+    require(stopped, [first_pump])
     pumps = pump_tables(setting, [middle])
     low, high = control_window(*pumps[middle])
 
@@ -937,8 +1038,9 @@ def measure_blocks(setting, step=MODEL_STEP):
     # The probe's frequency sizes the count windows of the other ring runs, since a band near 2 GHz gives a single
     # edge in the shortest window.
     probe, probe_windows = probe_deck(setting, "blocks_ring_probe", low)
-    reset, reset_saved, reset_stop = reset_deck(setting)
-    deck.run_all(setting, [probe, reset])
+    reset = setting.folder / "blocks_reset.sp"
+    run_batch(setting, [probe] + ([reset] if prepared(stopped, reset, lambda: reset_deck(setting)) else []), stopped)
+    require(stopped, [probe])
     runs = {("low", CHECKED["low"][0]): probe_point(setting, "blocks_ring_probe", low, probe, probe_windows)}
     codes_of = {"low": CHECKED["low"][1:], "high": CHECKED["high"]}
     sides = [("low", low), ("high", high)]
@@ -954,7 +1056,9 @@ def measure_blocks(setting, step=MODEL_STEP):
     # DAC and vtoi currents with the ring's line as load
     line = (offset, slope)
     (codes_path, codes_saved, codes_stop) = code_deck(setting, line)
-    deck.run_all(setting, [codes_path, vtoi_deck(setting, line, max(low - 2 * VCTRL_STEP, 0.0), min(high + 2 * VCTRL_STEP, setting.vdd))])
+    structure_decks = [codes_path, vtoi_deck(setting, line, max(low - 2 * VCTRL_STEP, 0.0), min(high + 2 * VCTRL_STEP, setting.vdd))]
+    run_batch(setting, structure_decks, stopped)
+    require(stopped, structure_decks)
     dac_off, dac_on, vmid = dac_tables(setting, codes_saved, codes_stop)
     vtoi_volts, vtoi_current = vtoi_curve(setting)
     bands = Bands(dac_on, dac_off, vmid, vtoi_volts, vtoi_current, [point[1] for point in fitted], [point[0] for point in fitted])
@@ -978,9 +1082,7 @@ def measure_blocks(setting, step=MODEL_STEP):
     counts = cal_step_counts(bands, code)
     trim_k = logic.trim_constant()
     fit = model_fit(bands, code, low, high, vunit)
-    data = deck.waves(setting, "blocks_reset", reset_saved, reset_stop)
-    # the first cycle starts from the pfd held at rest, so it is skipped
-    treset = reset_overlap(data["time"], data["v(up)"], data["v(dn)"], setting.vdd / 2, after=(RESET_EDGES[0] + RESET_EDGES[1]) / 2)
+    treset = math.nan if reset in stopped else detector_overlap(setting)
 
     # model loop with the RTL from reset: band search, gain trim, lock, then the spread
     # VDD is steady in this run, so Kvdd, measured later on the RTL's band, does not enter it.
@@ -990,12 +1092,14 @@ def measure_blocks(setting, step=MODEL_STEP):
     values = model_values(setting, fit, 0.0, vmid, pump_middle, middle, treset, netlist_filter)
     # A run that fails is a failure of the bench. A run in which the RTL does not lock is an outcome of
     # the design: the rows that need the lock stay unprinted, so they fail as not measured.
-    failure, unlocked = None, None
-    try:
-        result = model_run(setting, values, step)
-    except (RuntimeError, system.SystemOutputError, model.ModelOutputError) as error:
-        failure = f"model loop with the RTL at {setting.corner}: {error}"
-        result = None
+    failure, unlocked, result = None, None, None
+    if reset in stopped:
+        failure = f"model loop with the RTL at {setting.corner} not run, since it needs the detector's reset overlap"
+    else:
+        try:
+            result = model_run(setting, values, step)
+        except (RuntimeError, system.SystemOutputError, model.ModelOutputError) as error:
+            failure = f"model loop with the RTL at {setting.corner}: {error}"
     try:
         rtl_band, trim, locked_cycle = rtl_choice(result["trace"]) if result else (code, middle, None)
     except BenchError as error:
@@ -1003,26 +1107,37 @@ def measure_blocks(setting, step=MODEL_STEP):
         rtl_band, trim, locked_cycle = result["trace"]["band"][-1], middle, None
     status = system.status_fields(result["trace"]["status"][-1]) if result else None
 
-    # supply, and the pump at the chosen trim code
+    # the pump at the chosen trim code
+    if trim != middle:
+        trim_pump = pump_deck(setting, [trim], "blocks_pump_trim")
+        run_batch(setting, [trim_pump], stopped)
+        require(stopped, [trim_pump])
+    pumps |= pump_tables(setting, [trim])
+
+    # supply, vtoi's compliance and the drift
+    # Each of these decks runs to its end; a figure that needs one that stopped is left NaN and is not printed.
     vlock, _ = operating_vctrl(bands, rtl_band, low, high)
     high_code, high_vctrl, reaching = high_band(bands, low, high)
-    ripple, ripple_stop = ripple_deck(setting, rtl_band, vlock)
-    buffer = buffer_deck(setting, rtl_band, vlock)
-    compliance = compliance_deck(setting, high_code, high_vctrl)
+    ripple, buffer, compliance = (setting.folder / f"{name}.sp" for name in ("blocks_ripple", "blocks_buffer", "blocks_compliance"))
+    near = "blocks_ripple" if prepared(stopped, ripple, lambda: ripple_deck(setting, rtl_band, vlock)) else "blocks_ring_high"
+    prepared(stopped, buffer, lambda: buffer_deck(setting, rtl_band, vlock, near))
+    compliance_deck(setting, high_code, high_vctrl)
     coldest, hottest = corners.temperature_range()
     temp = setting.temperature()
     # at ff the band ran 2.4 % slower at -40 C, so the window is sized below the preset frequency
     drift_count = count_window(1 / (DRIFT_LEAST * preset))
-    drifts = {"calibrated": (setting,) + drift_deck(setting, "blocks_drift", code, drift_count)}
+    drifts = {"calibrated": setting}
     for end in drift_ends(temp, coldest, hottest):
         side = "cold" if end == coldest else "hot"
-        moved = setting.at_temperature(end, f"{setting.corner} at {end:g} C", setting.folder / f"drift_{side}")
-        drifts[side] = (moved,) + drift_deck(moved, "blocks_drift", code, drift_count)
-    decks = [ripple, buffer, compliance] + [path for _, path, _ in drifts.values()]
-    deck.run_all(setting, decks + ([] if trim == middle else [pump_deck(setting, [trim], "blocks_pump_trim")]))
-    drift_hz = {side: ring_run(where, path, windows)[0][0] for side, (where, path, windows) in drifts.items()}
+        drifts[side] = setting.at_temperature(end, f"{setting.corner} at {end:g} C", setting.folder / f"drift_{side}")
+    for where in drifts.values():
+        prepared(stopped, where.folder / "blocks_drift.sp", lambda where=where: drift_deck(where, "blocks_drift", code, drift_count))
+    decks = [ripple, buffer, compliance] + [where.folder / "blocks_drift.sp" for where in drifts.values()]
+    run_batch(setting, [path for path in decks if path not in stopped], stopped)
+    windows = ring_schedule([code], drift_count)[1]
+    drift_hz = {side: math.nan if where.folder / "blocks_drift.sp" in stopped else ring_run(where, where.folder / "blocks_drift.sp", windows)[0][0]
+                for side, where in drifts.items()}
     drift = {side: drift_pct(drift_hz["calibrated"], hz) for side, hz in drift_hz.items() if side != "calibrated"}
-    pumps |= pump_tables(setting, [trim])
     low, high = control_window(*pumps[trim])
     edges = band_figures(bands, low, high)
     headroom = spread_headroom(preset, bands.frequency(code, low), bands.frequency(code, high), band_hz, charged_drift(drift))
@@ -1039,18 +1154,9 @@ def measure_blocks(setting, step=MODEL_STEP):
     # which also serves where no band reaches 4.4 GHz.
     vring_high = vring_at([point[0] for point in runs.values()], vrings, HIGH_BAND_HZ)
 
-    data = deck.waves(setting, "blocks_ripple", ["v(p0)"], ripple_stop)
-    p0 = measure.crossings(data["time"], data["v(p0)"], setting.vdd / 2, +1)
-    p0 = p0[p0 > RIPPLE_START]
-    carrier = measure.frequency(p0)
-    kvdd = supply_gain(p0 - RIPPLE_START, RIPPLE_VOLTS, RIPPLE_HZ, carrier)
-    data = deck.waves(setting, "blocks_buffer", ["v(ckmux)", "v(xtap0.a1)", "v(vring)"], BUFFER_RUN)
-    before = path_delays(data["time"], data["v(xtap0.a1)"], data["v(vring)"], data["v(ckmux)"], setting.vdd / 2, STARTED + 0.4e-9, BUFFER_STEP_AT)
-    after = path_delays(data["time"], data["v(xtap0.a1)"], data["v(vring)"], data["v(ckmux)"], (setting.vdd + BUFFER_STEP_VOLTS) / 2,
-                        BUFFER_STEP_AT + 0.3e-9, BUFFER_RUN)
-    delay_per_volt = (after - before) / BUFFER_STEP_VOLTS
-    table = read_table(setting.folder / "compliance.txt", 2)
-    compliance_v = compliance_volts(table[:, 2], table[:, 1])
+    kvdd, carrier = (math.nan, LOCK_HZ) if ripple in stopped else ripple_gain(setting)
+    delay_per_volt = math.nan if buffer in stopped else buffer_gain(setting)
+    compliance_v = math.nan if compliance in stopped else compliance_of(setting)
 
     corner = setting.corner
     structure = f"schematic, blocks bench at {corner}: DC currents of the DAC and vtoi, ring f(I) from its transient runs"
@@ -1065,8 +1171,8 @@ def measure_blocks(setting, step=MODEL_STEP):
     for side, value in drift.items():
         figures.append((f"band_drift_{side}_pct", value, f"schematic, ring runs on band {code} with VCTRL preset to VMID: {drift_hz[side] / 1e9:.4f} GHz"
                         f" at {ends[side]:g} C against {drift_hz['calibrated'] / 1e9:.4f} GHz at {temp:g} C, same process, supply and passives"))
-    worst_side = max(drift, key=lambda side: abs(drift[side]))
-    figures.append(("band_drift_pct", drift[worst_side], f"the larger drift, to {ends[worst_side]:g} C, charged to spread_headroom_mhz"))
+    worst_side, worst = larger_drift(drift)
+    figures.append(("band_drift_pct", worst, f"the larger drift, to {ends.get(worst_side, math.nan):g} C, charged to spread_headroom_mhz"))
     for side, one, predicted, direct in checks:
         figures += [(f"band_{one}_{side}_ghz", predicted / 1e9, structure), (f"band_{one}_{side}_transient_ghz", direct / 1e9, transient)]
     figures += [("band_fit_error_mhz", fit_error / 1e6, "structure against its transient runs, worst of four"),
@@ -1132,14 +1238,31 @@ def main():
     parser.add_argument("--model-step", type=float, default=MODEL_STEP, help="largest time step of the model run (s)")
     args = parser.parse_args()
     setting = deck.Setting.from_environment(args.corner, deck.ROOT / "build" / "run" / "blocks" / (args.corner or "tt"))
-    figures, failure, unlocked = measure_blocks(setting, args.model_step)
-    bench.report(figures + deck.cpu_figures("blocks", setting.corner))
+    stopped = {}
+    try:
+        figures, failure, unlocked = measure_blocks(setting, args.model_step, stopped)
+    except DeckStopped as error:
+        stopped |= error.stopped
+        figures, failure, unlocked = [], "the bench stopped, since every later figure needs the decks that stopped", None
+    return report(setting, figures, failure, unlocked, stopped)
+
+
+def report(setting, figures, failure, unlocked, stopped):
+    """Prints every figure that has a value, then on stderr each deck that stopped and each figure left without one.
+
+    Returns the exit code: 1 when the bench failed, a deck stopped or a figure has no value."""
+    printed, missing = figures_with_values(figures)
+    bench.report(printed + deck.cpu_figures("blocks", setting.corner))
+    for path, error in stopped.items():
+        print(f"deck {path.relative_to(setting.folder) if path.is_relative_to(setting.folder) else path} stopped: {error}", file=sys.stderr)
+    if missing:
+        reason = "a deck they need stopped" if stopped else "they came out NaN"
+        print(f"not printed, since {reason}: " + ", ".join(missing), file=sys.stderr)
     if unlocked is not None:
         print(f"{unlocked}; bandwidth, phase margin and the spread rows are not printed", file=sys.stderr)
     if failure is not None:
         print(failure, file=sys.stderr)
-        return 1
-    return 0
+    return 1 if failure is not None or stopped or missing else 0
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
 import math
+import shutil
+import sys
 
 import numpy as np
 import pytest
@@ -579,3 +581,84 @@ def test_pump_tables_put_a_falling_sweep_in_rising_order(tmp_path):
     (tmp_path / "pump_down_3.txt").write_text("v-sweep i(vmeter)\n" + "".join(f"{v + 0.01:.6g} 1e-6\n" for v in volts))
     with pytest.raises(blocks.BenchError):
         blocks.pump_tables(Setting, [3])
+
+
+# DECK BATCHES
+
+STOPPING_DECK = "* stub deck whose operating point fails\nv1 a 0 1\nv2 a 0 2\nr1 a 0 1k\n.control\ntran 1p 1n\necho bench done\n.endc\n.end\n"
+FINISHING_DECK = ("* stub deck that runs for about a second\nv1 a 0 pulse(0 1 0 10p 10p 1n 2n)\nr1 a b 1k\nc1 b 0 1p\n"
+                  ".control\ntran 1p 600n\necho bench done\n.endc\n.end\n")
+
+
+@pytest.mark.parametrize("stopping_first", [True, False])
+def test_batch_runs_every_deck_to_its_end_and_names_the_one_that_stopped(tmp_path, stopping_first):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    stopping, finishing = tmp_path / "stopping.sp", tmp_path / "finishing.sp"
+    stopping.write_text(STOPPING_DECK)
+    finishing.write_text(FINISHING_DECK)
+    stopped = {}
+    blocks.run_batch(None, [stopping, finishing] if stopping_first else [finishing, stopping], stopped)
+    assert list(stopped) == [stopping]
+    assert "timestep too small" in stopped[stopping].lower()
+    assert "bench done" in (tmp_path / "finishing.log").read_text()
+    with pytest.raises(blocks.DeckStopped) as raised:
+        blocks.require(stopped, [finishing, stopping])
+    assert raised.value.stopped == stopped and "stopping.sp" in str(raised.value)
+    blocks.require(stopped, [finishing])
+
+
+def test_deck_without_an_operating_point_is_kept_as_stopped(tmp_path):
+    def no_point():
+        raise RuntimeError("no operating point for blocks_ripple")
+
+    stopped = {}
+    assert blocks.prepared(stopped, tmp_path / "blocks_ripple.sp", no_point) is None
+    assert stopped == {tmp_path / "blocks_ripple.sp": "no operating point for blocks_ripple"}
+    assert blocks.prepared(stopped, tmp_path / "blocks_buffer.sp", lambda: tmp_path / "blocks_buffer.sp") == tmp_path / "blocks_buffer.sp"
+    assert list(stopped) == [tmp_path / "blocks_ripple.sp"]
+
+
+class ReportSetting:
+    corner = "ss"
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def test_report_prints_what_it_can_and_names_the_stopped_deck(tmp_path, capsys):
+    figures = [("band_code", 23, "structure"), ("kvdd_ghz_per_v", math.nan, "ripple"), ("vmid_v", 0.33, "dc")]
+    stopped = {tmp_path / "blocks_ripple.sp": "ngspice did not finish blocks_ripple.sp: timestep too small"}
+    assert blocks.report(ReportSetting(tmp_path), figures, None, None, stopped) == 1
+    printed = capsys.readouterr()
+    assert "band_code = 23" in printed.out and "vmid_v = 0.33" in printed.out and "kvdd" not in printed.out
+    assert "deck blocks_ripple.sp stopped: ngspice did not finish blocks_ripple.sp: timestep too small" in printed.err
+    assert "kvdd_ghz_per_v" in printed.err
+
+
+def test_report_of_a_whole_bench_passes_and_a_lone_nan_fails(tmp_path, capsys):
+    assert blocks.report(ReportSetting(tmp_path), [("vmid_v", 0.33, "dc")], None, None, {}) == 0
+    assert blocks.report(ReportSetting(tmp_path), [("vmid_v", math.nan, "dc")], None, None, {}) == 1
+    assert "came out NaN: vmid_v" in capsys.readouterr().err
+
+
+def test_bench_stopped_early_prints_its_cpu_and_fails(tmp_path, monkeypatch, capsys):
+    def stopping(setting, step, stopped):
+        raise blocks.DeckStopped({setting.folder / "blocks_ring_high.sp": "ngspice did not finish blocks_ring_high.sp: exit 1"})
+
+    monkeypatch.setattr(blocks, "measure_blocks", stopping)
+    monkeypatch.setattr(blocks.deck.Setting, "from_environment", lambda corner, folder: ReportSetting(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["blocks", "--corner", "ss"])
+    assert blocks.main() == 1
+    printed = capsys.readouterr()
+    assert "cpu_minutes" in printed.out
+    assert "deck blocks_ring_high.sp stopped" in printed.err
+
+
+def test_missing_drift_leaves_the_charge_unknown():
+    assert blocks.drift_pct(4e9, math.nan) != blocks.drift_pct(4e9, math.nan)
+    assert blocks.larger_drift({"cold": 1.2, "hot": -1.5}) == ("hot", -1.5)
+    assert blocks.larger_drift({"hot": -1.5, "cold": 1.2}) == ("hot", -1.5)
+    side, value = blocks.larger_drift({"cold": 3.0, "hot": math.nan})
+    assert side is None and math.isnan(value)
+    assert math.isnan(blocks.charged_drift({"hot": math.nan, "cold": 3.0}))
