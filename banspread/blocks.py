@@ -2,6 +2,7 @@ import argparse
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -1014,6 +1015,143 @@ def random_jitter_figures(setting, fit, code, vctrl, pump, treset, filter_nomina
     return figures
 
 
+# TRIM HELD OVER TEMPERATURE
+# BAND and T are chosen where the die is when calibration runs and are held while it moves. Each end of -40 to
+# 125 C that is not the setting's own temperature gets its bands from shorter runs of the same cells at the
+# setting's process, supply and passives.
+END_CODES = [63, 31, 8]  # at the top of the window; the probe gives code 0 at the bottom
+# Read over its last 0.2 ns, each code of a 0.8 ns hold came within 0.27 uA of its level at the end of the 1.5 ns
+# hold, at tt and at ss, where the code step is 78 and 53 uA.
+END_HOLD = 0.8e-9
+END_SETTLED = 0.2e-9
+
+
+def end_bands(setting, workers=2):
+    """Bands and the pump table at the middle trim code at this setting, from the probe, END_CODES and END_HOLD."""
+    middle = TRIM_CODES // 2
+    stopped = {}
+    first = pump_deck(setting, [middle], "blocks_pump")
+    run_batch(setting, [first], stopped)
+    require(stopped, [first])
+    pumps = pump_tables(setting, [middle])
+    low, high = control_window(*pumps[middle])
+
+    probe, windows = probe_deck(setting, "blocks_ring_probe", low)
+    run_batch(setting, [probe], stopped)
+    require(stopped, [probe])
+    points = [probe_point(setting, "blocks_ring_probe", low, probe, windows)]
+    points += ring_runs(setting, [("blocks_ring_high", high, END_CODES)], points[0][0])[0]
+    frequencies, currents, vrings = (np.array(values) for values in zip(*points))
+    slope, offset = np.polyfit(currents, vrings, 1)
+
+    codes, saved, stop = code_deck(setting, (offset, slope), END_HOLD)
+    decks = [codes, vtoi_deck(setting, (offset, slope), max(low - 2 * VCTRL_STEP, 0.0), min(high + 2 * VCTRL_STEP, setting.vdd))]
+    run_batch(setting, decks, stopped, workers)
+    require(stopped, decks)
+    dac_off, dac_on, vmid = dac_tables(setting, saved, stop, END_HOLD, END_SETTLED)
+    return Bands(dac_on, dac_off, vmid, *vtoi_curve(setting), currents, frequencies), pumps
+
+
+def calibration(bands, trim_k):
+    """BAND as the search ends, and the T that the gain trim maps from its counted CAL step, with that step."""
+    code = chosen_band(bands)
+    counts = cal_step_counts(bands, code)
+    return code, trim_code(counts, trim_k), counts
+
+
+def band_kvco(bands, code, low, high, vctrl):
+    """Slope of band code at vctrl, from a parabola through nine points over the window (Hz/V)."""
+    grid = np.linspace(low, high, 9)
+    fit = np.polyfit(grid, [bands.frequency(code, volts) for volts in grid], 2)
+    return float(np.polyval(np.polyder(fit), vctrl))
+
+
+def held_loop(bands, code, pump, filter_nominal, rscale, cscale):
+    """The linear loop on band code with the pump table (VCTRL, up, down) of the held T.
+
+    Returns the loop figures with the lock VCTRL, Kvco, the pump currents there and whether the band reaches 4.0 GHz
+    inside the window; a band that does not is taken at the nearer window edge."""
+    low, high = control_window(*pump)
+    vctrl, locked = operating_vctrl(bands, code, low, high)
+    kvco = band_kvco(bands, code, low, high, vctrl)
+    volts, up, down = pump
+    iup, idn = float(np.interp(vctrl, volts, up)), float(np.interp(vctrl, volts, down))
+    return loop_figures(kvco, iup, idn, filter_nominal, rscale, cscale) | {"vctrl": vctrl, "kvco": kvco, "iup": iup, "idn": idn, "locked": locked}
+
+
+def held_figures(ends, filter_nominal, rscale, cscale, trim_k, corner):
+    """Figures of the loop at each end with BAND and T from calibration at each end.
+
+    ends holds (temperature, bands, pump tables by trim code, source) for "cold" and "hot"; the pump tables must
+    hold the T that either end chooses."""
+    chosen = {side: calibration(bands, trim_k) for side, (_, bands, _, _) in ends.items()}
+    figures = []
+    for side, (code, trim, counts) in chosen.items():
+        temp, _, _, source = ends[side]
+        figures += [(f"band_code_{side}", code, f"band nearest 3.99 GHz at VMID at {temp:g} C, {source}"),
+                    (f"gain_trim_{side}_code", trim, f"T that the gain trim maps from the CAL step of {counts:.1f} counts on band {code} at {temp:g} C, K = {trim_k}")]
+    for calibrated, (code, trim, _) in chosen.items():
+        for running, (temp, bands, pumps, source) in ends.items():
+            if trim not in pumps:
+                raise BenchError(f"no pump table at T = {trim} at {temp:g} C")
+            loop = held_loop(bands, code, pumps[trim], filter_nominal, rscale, cscale)
+            way = f"trim_{calibrated}_loop_{running}"
+            suffix = "" if loop["locked"] else "_at_window_edge"
+            held = (f"model, linear loop at {temp:g} C on band {code} with T = {trim} held from {ends[calibrated][0]:g} C:"
+                    f" Kvco {loop['kvco'] / 1e6:.0f} MHz/V at VCTRL {loop['vctrl']:.3f} V, pump {loop['iup'] * 1e6:.1f} and"
+                    f" {loop['idn'] * 1e6:.1f} uA, {corner} passives; {source}")
+            if not loop["locked"]:
+                held += f"; band {code} does not reach 4.0 GHz inside the window at {temp:g} C"
+            figures.append((f"bandwidth_{way}_mhz{suffix}", loop["unity_mhz"], held))
+            if calibrated != running:
+                figures.append((f"phase_margin_{way}_deg{suffix}", loop["phase_margin_sampled_deg"], held + ", half a reference period of sampling delay"))
+    return figures
+
+
+def held_trim_figures(setting, bands, pumps, filter_nominal, trim_k, stopped):
+    """The held-trim figures at both ends of the temperature range, the setting's own temperature from the bench's
+    full runs; an end whose runs stopped goes into stopped, and then no figure is given."""
+    coldest, hottest = corners.temperature_range()
+    temp = setting.temperature()
+    wheres = {side: setting if end == temp else setting.at_temperature(end, f"{setting.corner} at {end:g} C", setting.folder / f"held_{side}")
+              for side, end in (("cold", coldest), ("hot", hottest))}
+    measured = [side for side, where in wheres.items() if where is not setting]
+
+    def one(side):
+        try:
+            return end_bands(wheres[side], max(1, 2 // len(measured)))
+        except DeckStopped as error:
+            return error.stopped
+        except (RuntimeError, ValueError) as error:
+            return {wheres[side].folder: f"{type(error).__name__}: {error}"}
+
+    found = {side: (bands, dict(pumps)) for side, where in wheres.items() if where is setting}
+    with ThreadPoolExecutor(max(1, len(measured))) as pool:
+        for side, result in zip(measured, pool.map(one, measured)):
+            if isinstance(result, dict):
+                stopped |= result
+            else:
+                found[side] = result
+    if len(found) != len(wheres):
+        return []
+
+    # the pump at every T either end chooses
+    trims = {calibration(found_bands, trim_k)[1] for found_bands, _ in found.values()}
+    wanted = {side: sorted(trims - set(tables)) for side, (_, tables) in found.items()}
+    decks = {side: pump_deck(wheres[side], codes, "blocks_pump_held") for side, codes in wanted.items() if codes}
+    run_batch(setting, list(decks.values()), stopped)
+    if any(path in stopped for path in decks.values()):
+        return []
+    for side in decks:
+        found[side][1].update(pump_tables(wheres[side], wanted[side]))
+
+    structure = {"own": f"schematic, blocks bench runs at {setting.corner}",
+                 "short": f"schematic, DC and short transient runs of the blocks bench's cells at {setting.corner} process, supply and passives"}
+    ends = {side: (wheres[side].temperature(), found[side][0], found[side][1], structure["own" if wheres[side] is setting else "short"])
+            for side in wheres}
+    return held_figures(ends, filter_nominal, setting.params.get("rscale", 1.0), setting.params.get("cscale", 1.0), trim_k, setting.corner)
+
+
 # THE BENCH
 
 def measure_blocks(setting, step=MODEL_STEP, stopped=None):
@@ -1229,6 +1367,7 @@ def measure_blocks(setting, step=MODEL_STEP, stopped=None):
                 ("model_vunit_mv", fit["vunit"] * 1e3, fitted + ", DAC unit over Kvi"), ("model_code0", fit["code0"], fitted),
                 ("model_kvdd_ghz_per_v", kvdd / 1e9, fitted), ("model_vdd0_v", setting.vdd, fitted),
                 ("model_fit_error_mhz", fit["error"] / 1e6, "model against the structure over two bands each side and CAL")]
+    figures += held_trim_figures(setting, bands, pumps, netlist_filter, trim_k, stopped)
     return figures, failure, unlocked
 
 

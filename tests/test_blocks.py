@@ -662,3 +662,60 @@ def test_missing_drift_leaves_the_charge_unknown():
     side, value = blocks.larger_drift({"cold": 3.0, "hot": math.nan})
     assert side is None and math.isnan(value)
     assert math.isnan(blocks.charged_drift({"hot": math.nan, "cold": 3.0}))
+
+
+# TRIM HELD OVER TEMPERATURE
+# Cold: f = 1e13 x I, band 37 nearest 3.99 GHz, CAL step 81.9 counts, T = 8, Kvco 800 MHz/V.
+# Hot: f = 1.06e13 x I, band 32, CAL step 86.8 counts, T = 7, Kvco 848 MHz/V.
+
+def flat_pump(trim):
+    current = (blocks.TRIM_OFFSET + trim) * 5e-6
+    return VOLTS, np.full(VOLTS.size, current), np.full(VOLTS.size, current)
+
+
+def held_ends(trims=(7, 8), hot_hz_per_amp=1.06e13):
+    pumps = {trim: flat_pump(trim) for trim in trims}
+    return {"cold": (-40.0, linear_bands(), pumps, "cold runs"), "hot": (125.0, linear_bands(hz_per_amp=hot_hz_per_amp), pumps, "hot runs")}
+
+
+def expected_loop(kvco, trim):
+    _, up, down = flat_pump(trim)
+    return model.linear({"k1": kvco, "iup": up[0], "idn": down[0], "r1": 10e3, "c1": 20e-12, "c2": 0.84e-12})
+
+
+FILTER = {"r1": 10e3, "c1": 20e-12, "c2": 0.84e-12}
+
+
+def test_band_kvco_is_the_slope_of_the_band():
+    assert blocks.band_kvco(linear_bands(), 37, 0.0, 0.7, 0.2) == pytest.approx(800e6, rel=1e-9)
+    assert blocks.band_kvco(linear_bands(hz_per_amp=1.06e13), 37, 0.0, 0.7, 0.2) == pytest.approx(848e6, rel=1e-9)
+
+
+def test_calibration_picks_band_and_trim_at_its_own_end():
+    assert blocks.calibration(linear_bands(), 1193)[:2] == (37, 8)
+    assert blocks.calibration(linear_bands(hz_per_amp=1.06e13), 1193)[:2] == (32, 7)
+
+
+def test_held_loop_takes_kvco_of_the_running_end_and_pump_of_the_calibrated_one():
+    figures = {name: value for name, value, _ in blocks.held_figures(held_ends(), FILTER, 1.0, 1.0, 1193, "tt")}
+    assert (figures["band_code_cold"], figures["gain_trim_cold_code"], figures["band_code_hot"], figures["gain_trim_hot_code"]) == (37, 8, 32, 7)
+    cold_then_hot, hot_then_cold = expected_loop(848e6, 8), expected_loop(800e6, 7)
+    assert figures["bandwidth_trim_cold_loop_hot_mhz"] == pytest.approx(cold_then_hot["unity_mhz"], rel=1e-6)
+    assert figures["phase_margin_trim_cold_loop_hot_deg"] == pytest.approx(cold_then_hot["phase_margin_sampled_deg"], rel=1e-6)
+    assert figures["bandwidth_trim_hot_loop_cold_mhz"] == pytest.approx(hot_then_cold["unity_mhz"], rel=1e-6)
+    assert figures["phase_margin_trim_hot_loop_cold_deg"] == pytest.approx(hot_then_cold["phase_margin_sampled_deg"], rel=1e-6)
+    assert figures["bandwidth_trim_cold_loop_cold_mhz"] == pytest.approx(expected_loop(800e6, 8)["unity_mhz"], rel=1e-6)
+    assert figures["bandwidth_trim_hot_loop_hot_mhz"] == pytest.approx(expected_loop(848e6, 7)["unity_mhz"], rel=1e-6)
+    assert figures["bandwidth_trim_cold_loop_hot_mhz"] > figures["bandwidth_trim_hot_loop_cold_mhz"] * 1.1
+    assert "phase_margin_trim_cold_loop_cold_deg" not in figures
+
+
+def test_held_band_out_of_reach_is_given_at_the_window_edge():
+    figures = {name: value for name, value, _ in blocks.held_figures(held_ends(trims=(4, 7, 8), hot_hz_per_amp=1.3e13), FILTER, 1.0, 1.0, 1193, "tt")}
+    assert "bandwidth_trim_cold_loop_hot_mhz_at_window_edge" in figures and "phase_margin_trim_cold_loop_hot_deg_at_window_edge" in figures
+    assert "bandwidth_trim_cold_loop_hot_mhz" not in figures and "phase_margin_trim_cold_loop_hot_deg" not in figures
+
+
+def test_held_loop_without_the_pump_at_the_held_trim_fails():
+    with pytest.raises(blocks.BenchError):
+        blocks.held_figures(held_ends(trims=(7,)), FILTER, 1.0, 1.0, 1193, "tt")
