@@ -1024,6 +1024,9 @@ END_CODES = [63, 31, 8]  # at the top of the window; the probe gives code 0 at t
 # hold, at tt and at ss, where the code step is 78 and 53 uA.
 END_HOLD = 0.8e-9
 END_SETTLED = 0.2e-9
+# Kvco is the band's slope over +-20 mV at the lock point. A parabola through the whole window read 784 MHz/V on
+# band 23 at ss, where the slope at lock is 674 MHz/V.
+KVCO_SPAN = 20e-3
 
 
 def end_bands(setting, workers=2):
@@ -1059,13 +1062,6 @@ def calibration(bands, trim_k):
     return code, trim_code(counts, trim_k), counts
 
 
-def band_kvco(bands, code, low, high, vctrl):
-    """Slope of band code at vctrl, from a parabola through nine points over the window (Hz/V)."""
-    grid = np.linspace(low, high, 9)
-    fit = np.polyfit(grid, [bands.frequency(code, volts) for volts in grid], 2)
-    return float(np.polyval(np.polyder(fit), vctrl))
-
-
 def held_loop(bands, code, pump, filter_nominal, rscale, cscale):
     """The linear loop on band code with the pump table (VCTRL, up, down) of the held T.
 
@@ -1073,7 +1069,7 @@ def held_loop(bands, code, pump, filter_nominal, rscale, cscale):
     inside the window; a band that does not is taken at the nearer window edge."""
     low, high = control_window(*pump)
     vctrl, locked = operating_vctrl(bands, code, low, high)
-    kvco = band_kvco(bands, code, low, high, vctrl)
+    kvco = bands.slope(code, vctrl, KVCO_SPAN)
     volts, up, down = pump
     iup, idn = float(np.interp(vctrl, volts, up)), float(np.interp(vctrl, volts, down))
     return loop_figures(kvco, iup, idn, filter_nominal, rscale, cscale) | {"vctrl": vctrl, "kvco": kvco, "iup": iup, "idn": idn, "locked": locked}

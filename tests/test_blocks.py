@@ -686,9 +686,15 @@ def expected_loop(kvco, trim):
 FILTER = {"r1": 10e3, "c1": 20e-12, "c2": 0.84e-12}
 
 
-def test_band_kvco_is_the_slope_of_the_band():
-    assert blocks.band_kvco(linear_bands(), 37, 0.0, 0.7, 0.2) == pytest.approx(800e6, rel=1e-9)
-    assert blocks.band_kvco(linear_bands(hz_per_amp=1.06e13), 37, 0.0, 0.7, 0.2) == pytest.approx(848e6, rel=1e-9)
+def test_held_kvco_is_the_slope_at_lock_not_across_the_window():
+    # vtoi gives 80 + 1200 (V - 0.35)^2 uA/V, which a parabola across the window reads about 29 uA/V high at VMID
+    bent = linear_bands()
+    bent.current = 80e-6 * (VOLTS - 0.35) + 400e-6 * (VOLTS - 0.35) ** 3
+    vctrl = blocks.lock_vctrl(bent, 37, 0.0, 0.7)
+    kvco = 1e13 * (80e-6 + 1200e-6 * (vctrl - 0.35) ** 2)
+    loop = blocks.held_loop(bent, 37, flat_pump(8), FILTER, 1.0, 1.0)
+    assert loop["vctrl"] == pytest.approx(vctrl) and loop["kvco"] == pytest.approx(kvco, rel=5e-3)
+    assert loop["unity_mhz"] == pytest.approx(expected_loop(kvco, 8)["unity_mhz"], rel=5e-3)
 
 
 def test_calibration_picks_band_and_trim_at_its_own_end():
