@@ -635,6 +635,79 @@ def spread_headroom(preset, bottom, top, band_step, drift=DRIFT):
     return min(below, above)
 
 
+# CHOSEN BAND FROM RING RUNS
+# The headroom and the CAL step are read from the chosen band's own ring runs, not from the DAC table at VMID plus
+# vtoi's increment. At the window ends that sum ran up to 79 MHz high against the ring runs, more than the thinnest
+# headroom, and its CAL step moved by two counts with the ring points that the quadratic f(I) went through.
+
+def cal_deck(setting, name, code, count):
+    """The ring on band code with VCTRL preset to VMID, CAL off in the first segment and on in the second.
+
+    The first segment is the drift deck's run at the same count, since CAL rises only after its count window."""
+    changes, windows = ring_schedule([code, code], count)
+    body = ["vvdd vdd 0 {vdd}"] + core_lines(setting, preset=1) + bench.band_inputs(setting, changes)
+    body += logic_input("cal", setting.vdd, 0, [(windows[0][1] + deck.LOGIC_EDGE, 1)]) + bench.hold_and_reset(setting)[:2]
+    body += bench.resting(setting, bias="xbias.")
+    state = bench.solve(setting, name, body, [])
+    stop = windows[-1][1]
+    return deck.write(setting, name, body + state + deck.control(stop, RING_STEP, RING_SAVED, f"{name}.txt")), windows
+
+
+def cal_counts(off_hz, on_hz):
+    """The CAL step in FB counts over TRIM_CYCLES reference cycles, from the band's frequency with CAL off and on."""
+    if not 0 < off_hz < on_hz:
+        raise BenchError(f"CAL must raise the band's frequency, not take it from {off_hz:.6g} to {on_hz:.6g} Hz")
+    return (on_hz - off_hz) * TRIM_CYCLES / (NDIV * FREF)
+
+
+def band_count(hertz):
+    """A count window sized from a frequency of the structure as the drift runs' window is from the preset one."""
+    return count_window(1 / (DRIFT_LEAST * hertz))
+
+
+def band_cal_deck(setting, bands, code):
+    """Band code at VMID with CAL off and then on, each count window sized from the structure's frequency."""
+    counts = [band_count(bands.frequency(code, bands.vmid, cal)) for cal in (0, 1)]
+    return cal_deck(setting, "blocks_band_cal", code, counts)
+
+
+def band_end_decks(setting, bands, code, low, high):
+    """Band code with VCTRL held at each end of the window."""
+    return {side: ring_deck(setting, f"blocks_band_{side}", volts, [code], band_count(bands.frequency(code, volts)))
+            for side, volts in (("low", low), ("high", high))}
+
+
+def band_points(setting, decks):
+    """Frequencies of the band from its finished decks: preset and CAL on at VMID, bottom and top of the window."""
+    (preset, _, _), (cal, _, _) = ring_run(setting, *decks["cal"])
+    bottom, top = (ring_run(setting, *decks[side])[0][0] for side in ("low", "high"))
+    if not bottom < top:
+        raise BenchError(f"the band runs {bottom / 1e9:.4f} GHz at the bottom of the window and {top / 1e9:.4f} GHz at its top")
+    cal_counts(preset, cal)
+    return {"preset": preset, "cal": cal, "bottom": bottom, "top": top}
+
+
+def band_runs(setting, bands, code, low, high, workers=2):
+    decks = {"cal": band_cal_deck(setting, bands, code)} | band_end_decks(setting, bands, code, low, high)
+    deck.run_all(setting, [path for path, _ in decks.values()], workers)
+    return band_points(setting, decks)
+
+
+def run_headroom(points, band_step, drifts):
+    """spread_headroom of the band's ring runs, with the larger measured drift (% by side) charged."""
+    return spread_headroom(points["preset"], points["bottom"], points["top"], band_step, charged_drift(drifts))
+
+
+def band_run_figures(points, code, low, high, source):
+    """The chosen band's frequencies from its ring runs, and the CAL step counted from them."""
+    counts = cal_counts(points["preset"], points["cal"])
+    return [("preset_transient_ghz", points["preset"] / 1e9, f"{source}, band {code} with VCTRL preset to VMID"),
+            ("cal_on_transient_ghz", points["cal"] / 1e9, f"{source}, band {code} with VCTRL preset to VMID and CAL on"),
+            ("band_bottom_transient_ghz", points["bottom"] / 1e9, f"{source}, band {code} at VCTRL {low:.4f} V"),
+            ("band_top_transient_ghz", points["top"] / 1e9, f"{source}, band {code} at VCTRL {high:.4f} V"),
+            ("cal_step_counts", counts, f"{source}, band {code}, CAL on less off over {TRIM_CYCLES} reference cycles, unrounded")]
+
+
 def high_band(bands, low, high):
     """The first band that reaches 4.4 GHz and the VCTRL where it does, or the top band at the window's top."""
     reaching = [code for code in range(CODES) if bands.frequency(code, high) >= HIGH_BAND_HZ]
@@ -1025,7 +1098,9 @@ def measure_blocks(setting, step=MODEL_STEP):
     pumps |= pump_tables(setting, [trim])
     low, high = control_window(*pumps[trim])
     edges = band_figures(bands, low, high)
-    headroom = spread_headroom(preset, bands.frequency(code, low), bands.frequency(code, high), band_hz, charged_drift(drift))
+    chosen = band_runs(setting, bands, code, low, high)
+    headroom = run_headroom(chosen, band_hz, drift)
+    counted = cal_counts(chosen["preset"], chosen["cal"])
     vlock, locked = operating_vctrl(bands, rtl_band, low, high)
     if locked:
         vlock = system.lock_voltage(system.merged(values), rtl_band)
@@ -1060,7 +1135,10 @@ def measure_blocks(setting, step=MODEL_STEP):
     fitted = f"model, fitted at {corner} from the schematic runs of this bench"
     figures += [("band_low_ghz", edges["band_low_ghz"], structure), ("band_high_ghz", edges["band_high_ghz"], structure),
                 ("band_overlap_pct", edges["band_overlap_pct"], structure + f", bands {edges['overlap_code']} and {edges['overlap_code'] + 1}"),
-                ("spread_headroom_mhz", headroom / 1e6, structure + f", band {code}, {100 * charged_drift(drift):.2f} % drift charged")]
+                ("spread_headroom_mhz", headroom / 1e6, f"schematic, ring runs of the blocks bench at {corner} on band {code}, {100 * charged_drift(drift):.2f} % drift charged"),
+                ("spread_headroom_structure_mhz", spread_headroom(preset, bands.frequency(code, low), bands.frequency(code, high), band_hz, charged_drift(drift)) / 1e6,
+                 structure + f", band {code}, the same drift charged")]
+    figures += band_run_figures(chosen, code, low, high, f"schematic, ring runs of the blocks bench at {corner}")
     ends = {"cold": coldest, "hot": hottest}
     for side, value in drift.items():
         figures.append((f"band_drift_{side}_pct", value, f"schematic, ring runs on band {code} with VCTRL preset to VMID: {drift_hz[side] / 1e9:.4f} GHz"
@@ -1076,8 +1154,8 @@ def measure_blocks(setting, step=MODEL_STEP):
                 ("dac_unit_ua", bands.unit_current() * 1e6, dc + ", ring current per code"),
                 ("ring_current_at_4ghz_ma", measured_current(list(runs.values()), LOCK_HZ) * 1e3,
                  f"schematic, between the ring's transient runs of the blocks bench at {corner} that bracket 4 GHz"),
-                ("cal_step_counts", counts, f"CAL step over {TRIM_CYCLES} reference cycles, unrounded, band {code}, " + structure),
-                ("trim_margin_pct", trim_margin_pct(counts, trim_k), f"CAL step inside the trim's range for K = {trim_k}, in % of the nearer end"),
+                ("cal_step_structure_counts", counts, f"CAL step over {TRIM_CYCLES} reference cycles, unrounded, band {code}, " + structure),
+                ("trim_margin_pct", trim_margin_pct(counted, trim_k), f"CAL step of the ring runs inside the trim's range for K = {trim_k}, in % of the nearer end"),
                 ("icp_up_ua", iup * 1e6, pump), ("icp_down_ua", idn * 1e6, pump),
                 ("kvdd_ghz_per_v", kvdd / 1e9, transient + f", {RIPPLE_VOLTS * 1e3:g} mV at {RIPPLE_HZ / 1e6:g} MHz on bias, vtoi, DAC and ring"),
                 ("buffer_delay_ps_per_mv", delay_per_volt * 1e12 / 1e3, transient + f", tap buffer and mux supply stepped {BUFFER_STEP_VOLTS * 1e3:g} mV")]

@@ -10,7 +10,7 @@ import numpy as np
 from . import blocks, deck
 from .bench import report
 from .blocks import BenchError
-from .corners import ROOT, corner_header, corners
+from .corners import ROOT, corner_header, corners, temperature_range
 from .deck import pwl
 from .logic import trim_constant
 
@@ -45,7 +45,7 @@ FLOOR_TIME_STEP = 2e-12  # at 5 ps the run stopped with a time step too small at
 
 # WORST OVER THE CROSSINGS
 WORST = {"band_low_ghz": max, "band_high_ghz": min, "band_overlap_pct": min, "spread_headroom_mhz": min,
-         "trim_margin_pct": min, "vtoi_margin_mv": min, "buffer_margin_mv": min}
+         "trim_margin_pct": min, "band_drift_pct": max, "vtoi_margin_mv": min, "buffer_margin_mv": min}
 
 
 def crossing(name):
@@ -121,6 +121,24 @@ def buffer_floor(time, output, vring, vdd, schedule):
     return floor
 
 
+# BAND DRIFT
+# BAND and T stay frozen after calibration while the die moves across the temperature range. The band's frequency
+# with VCTRL preset to VMID at the crossing's own temperature is the first segment of its CAL deck, which runs the
+# drift deck's schedule at the same count.
+
+def band_drift(setting, code, count):
+    """End temperature and frequency of band code at VMID at each end of the range that the crossing can reach, by side."""
+    temp = setting.temperature()
+    moved_hz = {}
+    for end in blocks.drift_ends(temp, *temperature_range()):
+        side = "cold" if end < temp else "hot"
+        moved = setting.at_temperature(end, f"{setting.corner} at {end:g} C", setting.folder / f"drift_{side}")
+        path, windows = blocks.drift_deck(moved, "blocks_drift", code, count)
+        deck.run(moved, path)
+        moved_hz[side] = (end, blocks.ring_run(moved, path, windows)[0][0])
+    return moved_hz
+
+
 # ONE CROSSING
 
 def measure_crossing(setting, figures, trim_k):
@@ -157,25 +175,47 @@ def measure_crossing(setting, figures, trim_k):
                                        min(high + 2 * blocks.VCTRL_STEP, setting.vdd)))
     bands = blocks.Bands(dac_on, dac_off, vmid, *blocks.vtoi_curve(setting), currents, frequencies)
 
-    # the pump window at the trim code that the counted step maps to
+    # CAL step of the chosen band from its ring runs, and the pump window at the trim code that it maps to
     code = blocks.chosen_band(bands)
-    counts = blocks.cal_step_counts(bands, code)
+    cal_path, cal_windows = blocks.band_cal_deck(setting, bands, code)
+    deck.run(setting, cal_path)
+    (preset, _, _), (cal, _, _) = blocks.ring_run(setting, cal_path, cal_windows)
+    counts = blocks.cal_counts(preset, cal)
     trim = blocks.trim_code(counts, trim_k)
     if trim != middle:
         deck.run(setting, blocks.pump_deck(setting, [trim], "blocks_pump_trim"))
         pumps |= blocks.pump_tables(setting, [trim])
     low, high = blocks.control_window(*pumps[trim])
     edges = blocks.band_figures(bands, low, high)
-    headroom = blocks.spread_headroom(bands.frequency(code, vmid), bands.frequency(code, low), bands.frequency(code, high),
-                                      blocks.band_step(bands, code))
     add("band_low_ghz", edges["band_low_ghz"], structure + f", window at T = {trim}")
     add("band_high_ghz", edges["band_high_ghz"], structure + f", window at T = {trim}")
     add("band_overlap_pct", edges["band_overlap_pct"], structure + f", bands {edges['overlap_code']} and {edges['overlap_code'] + 1}")
-    add("spread_headroom_mhz", headroom / 1e6, structure + f", band {code}, {blocks.DRIFT:.0%} drift")
     least, greatest = blocks.trim_range(trim_k)
-    add("cal_step_counts", counts, structure + f", band {code}, over {blocks.TRIM_CYCLES} reference cycles")
+    runs = f"schematic, ring runs of the crossings bench at {name}"
+    add("cal_step_structure_counts", blocks.cal_step_counts(bands, code), structure + f", band {code}, over {blocks.TRIM_CYCLES} reference cycles")
+    add("cal_step_counts", counts, runs + f", band {code} with VCTRL preset to VMID, CAL on less off over {blocks.TRIM_CYCLES} reference cycles")
     add("trim_margin_pct", blocks.trim_margin_pct(counts, trim_k),
-        f"CAL step of band {code} inside the trim's {least:.1f} to {greatest:.1f} counts (K = {trim_k}), " + structure)
+        f"CAL step of band {code} inside the trim's {least:.1f} to {greatest:.1f} counts (K = {trim_k}), " + runs)
+
+    # drift of the chosen band to the other ends of the temperature range
+    drift = {}
+    for side, (end, moved_hz) in band_drift(setting, code, blocks.band_count(bands.frequency(code, bands.vmid))).items():
+        drift[side] = blocks.drift_pct(preset, moved_hz)
+        add(f"band_drift_{side}_pct", drift[side], runs + f", band {code} with VCTRL preset to VMID: {moved_hz / 1e9:.4f} GHz at {end:g} C"
+            f" against {preset / 1e9:.4f} GHz at {setting.temperature():g} C")
+    charged = blocks.charged_drift(drift)
+    add("band_drift_pct", 100 * charged, "the larger drift either way, charged to spread_headroom_mhz")
+
+    # headroom of the chosen band from its ring runs at the window ends
+    ends = blocks.band_end_decks(setting, bands, code, low, high)
+    for path, _ in ends.values():
+        deck.run(setting, path)
+    points = blocks.band_points(setting, {"cal": (cal_path, cal_windows)} | ends)
+    headroom = blocks.run_headroom(points, blocks.band_step(bands, code), drift)
+    add("spread_headroom_mhz", headroom / 1e6, runs + f", band {code}: {points['bottom'] / 1e9:.4f} and {points['top'] / 1e9:.4f} GHz"
+        f" at VCTRL {low:.4f} and {high:.4f} V, {preset / 1e9:.4f} GHz at VMID, {100 * charged:.2f} % drift charged")
+    add("spread_headroom_structure_mhz", blocks.spread_headroom(bands.frequency(code, bands.vmid), bands.frequency(code, low), bands.frequency(code, high),
+                                                                blocks.band_step(bands, code), charged) / 1e6, structure + f", band {code}, the same drift charged")
 
     # VRING at both ends of the band plan
     high_code, high_vctrl, _ = blocks.high_band(bands, low, high)

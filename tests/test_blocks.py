@@ -579,3 +579,109 @@ def test_pump_tables_put_a_falling_sweep_in_rising_order(tmp_path):
     (tmp_path / "pump_down_3.txt").write_text("v-sweep i(vmeter)\n" + "".join(f"{v + 0.01:.6g} 1e-6\n" for v in volts))
     with pytest.raises(blocks.BenchError):
         blocks.pump_tables(Setting, [3])
+
+
+# CHOSEN BAND FROM RING RUNS
+
+def test_cal_counts_of_a_known_step():
+    assert blocks.cal_counts(4.0e9, 4.4e9) == pytest.approx(51.2, rel=1e-9)
+    assert blocks.cal_counts(4.0e9, 4.8e9) == pytest.approx(102.4, rel=1e-9)
+
+
+@pytest.mark.parametrize("off, on", [(4.4e9, 4.0e9), (4.0e9, 4.0e9), (0.0, 4.4e9), (math.nan, 4.4e9), (4.0e9, math.nan)])
+def test_cal_counts_of_a_falling_or_missing_step_fail(off, on):
+    with pytest.raises(blocks.BenchError):
+        blocks.cal_counts(off, on)
+
+
+def unsolved(monkeypatch):
+    monkeypatch.setattr(blocks.bench, "solve", lambda setting, name, body, includes, *rest, **named: [])
+    monkeypatch.setattr(blocks.bench, "resting", lambda setting, bias: [])
+
+
+def pwl_points(text, source):
+    line = next(line for line in text.splitlines() if line.startswith(source + " "))
+    values = [float(token) for token in line[line.index("pwl(") + 4:-1].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_cal_deck_turns_cal_on_for_the_second_segment_only(tmp_path, monkeypatch):
+    unsolved(monkeypatch)
+    setting = blocks.deck.Setting.from_header("tt", ".temp 25\n.param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+    path, windows = blocks.cal_deck(setting, "cal", 23, [0.6e-9, 0.5e-9])
+    _, expected = blocks.ring_schedule([23, 23], [0.6e-9, 0.5e-9])
+    assert windows == expected and len(windows) == 2
+    text = path.read_text()
+    times, volts = pwl_points(text, "vcal_src")
+    assert np.interp(windows[0][1], times, volts) == 0.0 and np.interp(windows[1][0], times, volts) == pytest.approx(0.7)
+    assert times[volts > 0].min() >= windows[0][1]
+    assert pwl_points(text, "vpreset_src")[1].min() == pytest.approx(0.7)
+    for bit in range(6):
+        assert np.ptp(pwl_points(text, f"vb{bit}_src")[1]) == 0.0
+    _, drift_windows = blocks.drift_deck(setting, "drift", 23, 0.6e-9)
+    assert drift_windows[0] == windows[0]
+
+
+def test_band_decks_hold_each_window_end_and_size_the_counts(tmp_path, monkeypatch):
+    unsolved(monkeypatch)
+    setting = blocks.deck.Setting.from_header("tt", ".temp 25\n.param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+    bands = linear_bands(hz_per_amp=1e12)  # slow enough that every window is sized beyond COUNT
+    code = 20
+    ends = blocks.band_end_decks(setting, bands, code, 0.1, 0.6)
+    for side, volts in (("low", 0.1), ("high", 0.6)):
+        path, windows = ends[side]
+        assert f"vvctrl_src vctrl_src 0 {volts:.6g}" in path.read_text()
+        count = windows[0][1] - windows[0][0]
+        assert count == pytest.approx(2 / (blocks.DRIFT_LEAST * bands.frequency(code, volts)), rel=1e-9)
+    _, windows = blocks.band_cal_deck(setting, bands, code)
+    counts = [stop - start for start, stop in windows]
+    assert counts[0] == pytest.approx(2 / (blocks.DRIFT_LEAST * bands.frequency(code, bands.vmid)), rel=1e-9)
+    assert counts[1] == pytest.approx(2 / (blocks.DRIFT_LEAST * bands.frequency(code, bands.vmid, cal=1)), rel=1e-9)
+
+
+BAND_RUNS = {"cal": [(3.98e9, 3.5e-3, 0.42), (4.41e9, 4.7e-3, 0.47)], "low": [(3.89e9, 3.3e-3, 0.41)], "high": [(4.05e9, 3.7e-3, 0.43)]}
+
+
+def fake_band_runs(monkeypatch, runs):
+    monkeypatch.setattr(blocks, "ring_run", lambda setting, path, windows: runs[path])
+    return {side: (side, []) for side in runs}
+
+
+def test_band_points_take_each_frequency_from_its_own_run(monkeypatch):
+    decks = fake_band_runs(monkeypatch, BAND_RUNS)
+    points = blocks.band_points(None, decks)
+    assert points == {"preset": 3.98e9, "cal": 4.41e9, "bottom": 3.89e9, "top": 4.05e9}
+    figures = {name: value for name, value, _ in blocks.band_run_figures(points, 23, 0.09, 0.51, "test")}
+    assert figures["cal_step_counts"] == pytest.approx(0.43e9 * 512 / 4e9)
+    assert figures["preset_transient_ghz"] == pytest.approx(3.98) and figures["band_top_transient_ghz"] == pytest.approx(4.05)
+
+
+def test_band_points_of_swapped_ends_or_cal_fail(monkeypatch):
+    decks = fake_band_runs(monkeypatch, BAND_RUNS | {"low": BAND_RUNS["high"], "high": BAND_RUNS["low"]})
+    with pytest.raises(blocks.BenchError):
+        blocks.band_points(None, decks)
+    decks = fake_band_runs(monkeypatch, BAND_RUNS | {"cal": BAND_RUNS["cal"][::-1]})
+    with pytest.raises(blocks.BenchError):
+        blocks.band_points(None, decks)
+
+
+def test_band_points_of_a_missing_run_fail(tmp_path):
+    setting = blocks.deck.Setting.from_header("tt", ".temp 25\n.param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+    decks = {side: (tmp_path / f"blocks_band_{side}.sp", [(1.8e-9, 2.3e-9)]) for side in ("cal", "low", "high")}
+    with pytest.raises(ValueError):
+        blocks.band_points(setting, decks)
+
+
+def test_band_points_without_an_end_run_fail(monkeypatch):
+    decks = fake_band_runs(monkeypatch, {"cal": BAND_RUNS["cal"], "low": BAND_RUNS["low"]})
+    with pytest.raises(KeyError):
+        blocks.band_points(None, decks)
+
+
+def test_headroom_of_the_runs_charges_the_larger_measured_drift_in_both_orders():
+    points = {"preset": 4e9, "cal": 4.4e9, "bottom": 3e9, "top": 4e9 + 100e6}
+    above = 100e6 - (40e6 / 2 + 2 * COUNT_HZ)
+    for drifts in ({"cold": 0.5, "hot": -1.43}, {"hot": -1.43, "cold": 0.5}):
+        assert blocks.run_headroom(points, 40e6, drifts) == pytest.approx(above - 0.0143 * 4e9, rel=1e-9)
+    with pytest.raises(blocks.BenchError):
+        blocks.run_headroom(points, 40e6, {})

@@ -108,6 +108,41 @@ def test_floor_deck_feeds_a_ring_swing_sine(tmp_path):
     assert stop == pytest.approx(crossings.floor_schedule(0.7)[-1][2]) and saved == ["v(out)", "v(vring)"]
 
 
+# BAND DRIFT
+
+def fake_drift_runs(monkeypatch, hertz_by_temperature):
+    ran = []
+
+    def drift_deck(setting, name, code, count):
+        ran.append((setting.temperature(), code, count, setting.folder.name))
+        return setting.folder / f"{name}.sp", [(1.8e-9, 1.8e-9 + count)]
+
+    monkeypatch.setattr(crossings.blocks, "drift_deck", drift_deck)
+    monkeypatch.setattr(crossings.deck, "run", lambda setting, path: "")
+    monkeypatch.setattr(crossings.blocks, "ring_run", lambda setting, path, windows: [(hertz_by_temperature[setting.temperature()], 3e-3, 0.4)])
+    return ran
+
+
+def test_hot_crossing_drifts_to_the_cold_end_only(tmp_path, monkeypatch):
+    ran = fake_drift_runs(monkeypatch, {-40.0: 4.0014e9, 125.0: 5e9})
+    moved = crossings.band_drift(crossings.crossing_setting("ss_hot", tmp_path), 23, 0.55e-9)
+    assert moved == {"cold": (-40.0, 4.0014e9)} and ran == [(-40.0, 23, 0.55e-9, "drift_cold")]
+
+
+def test_room_temperature_crossing_drifts_to_both_ends(tmp_path, monkeypatch):
+    ran = fake_drift_runs(monkeypatch, {-40.0: 3.95e9, 125.0: 4.05e9})
+    moved = crossings.band_drift(crossings.crossing_setting("tt_low_rc", tmp_path), 8, 0.55e-9)
+    assert moved == {"cold": (-40.0, 3.95e9), "hot": (125.0, 4.05e9)}
+    assert sorted(folder for *_, folder in ran) == ["drift_cold", "drift_hot"]
+
+
+def test_largest_drift_is_the_worst_in_both_orders():
+    first, second = [("band_drift_pct", 1.43, "")], [("band_drift_pct", 0.48, "")]
+    for figures in ({"one": first, "two": second}, {"two": second, "one": first}):
+        worst = {name: (value, source) for name, value, source in crossings.worst_figures(figures)}
+        assert worst["band_drift_pct"][0] == 1.43 and worst["band_drift_pct"][1].endswith("at one")
+
+
 # WORST OVER THE CROSSINGS
 
 def test_worst_of_each_figure_in_both_orders():
