@@ -174,7 +174,7 @@ def test_failed_crossing_keeps_its_figures_and_fails_the_bench(tmp_path, monkeyp
     printed = capsys.readouterr()
     assert "band_low_ghz_ss_hot = 3" in printed.out and "band_low_ghz_ff_cold = 3.1" in printed.out
     assert "band_low_ghz = 3.1" in printed.out and "band_high_ghz =" not in printed.out
-    assert "cpu_minutes =" in printed.out and "cpu_budget_minutes = 20" in printed.out
+    assert "cpu_minutes =" in printed.out and f"cpu_budget_minutes = {crossings.deck.BUDGET_MINUTES['crossings']:g}" in printed.out
     assert "crossing ff_cold: RuntimeError: ngspice did not finish" in printed.err
 
 
