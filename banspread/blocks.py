@@ -671,6 +671,14 @@ def band_cal_deck(setting, bands, code):
     return cal_deck(setting, "blocks_band_cal", code, counts)
 
 
+def run_band(bands, code, preset_hz):
+    """The band nearest the target at VMID once the structure is moved by the error that the ring run on code found."""
+    if not preset_hz > 0:
+        raise BenchError(f"a ring run of {preset_hz:.4g} Hz on band {code} cannot place the bands")
+    error = preset_hz - bands.frequency(code, bands.vmid)
+    return int(np.argmin([abs(bands.frequency(other, bands.vmid) + error - TARGET_HZ) for other in range(CODES)]))
+
+
 def band_end_decks(setting, bands, code, low, high):
     """Band code with VCTRL held at each end of the window."""
     return {side: ring_deck(setting, f"blocks_band_{side}", volts, [code], band_count(bands.frequency(code, volts)))
@@ -698,10 +706,12 @@ def run_headroom(points, band_step, drifts):
     return spread_headroom(points["preset"], points["bottom"], points["top"], band_step, charged_drift(drifts))
 
 
-def band_run_figures(points, code, low, high, source):
+def band_run_figures(bands, points, code, low, high, source):
     """The chosen band's frequencies from its ring runs, and the CAL step counted from them."""
     counts = cal_counts(points["preset"], points["cal"])
     return [("preset_transient_ghz", points["preset"] / 1e9, f"{source}, band {code} with VCTRL preset to VMID"),
+            ("run_band_code", run_band(bands, code, points["preset"]), f"band nearest 3.99 GHz at VMID once the structure is moved by the error of the"
+             f" ring run on band {code}"),
             ("cal_on_transient_ghz", points["cal"] / 1e9, f"{source}, band {code} with VCTRL preset to VMID and CAL on"),
             ("band_bottom_transient_ghz", points["bottom"] / 1e9, f"{source}, band {code} at VCTRL {low:.4f} V"),
             ("band_top_transient_ghz", points["top"] / 1e9, f"{source}, band {code} at VCTRL {high:.4f} V"),
@@ -1138,7 +1148,7 @@ def measure_blocks(setting, step=MODEL_STEP):
                 ("spread_headroom_mhz", headroom / 1e6, f"schematic, ring runs of the blocks bench at {corner} on band {code}, {100 * charged_drift(drift):.2f} % drift charged"),
                 ("spread_headroom_structure_mhz", spread_headroom(preset, bands.frequency(code, low), bands.frequency(code, high), band_hz, charged_drift(drift)) / 1e6,
                  structure + f", band {code}, the same drift charged")]
-    figures += band_run_figures(chosen, code, low, high, f"schematic, ring runs of the blocks bench at {corner}")
+    figures += band_run_figures(bands, chosen, code, low, high, f"schematic, ring runs of the blocks bench at {corner}")
     ends = {"cold": coldest, "hot": hottest}
     for side, value in drift.items():
         figures.append((f"band_drift_{side}_pct", value, f"schematic, ring runs on band {code} with VCTRL preset to VMID: {drift_hz[side] / 1e9:.4f} GHz"

@@ -121,6 +121,23 @@ def buffer_floor(time, output, vring, vdd, schedule):
     return floor
 
 
+# BAND SEARCH
+# The structure's band runs first. Where its run puts another band nearer the target, as the search would find, that
+# band runs instead, once. At four of the seven crossings the structure's band ran 25 to 63 MHz faster than the
+# structure read at VMID, and a lower band was the nearer.
+
+def search_band(setting, bands, code):
+    """The band that the search ends on, from the structure's band code, and its finished CAL deck."""
+    cal_deck = blocks.band_cal_deck(setting, bands, code)
+    deck.run(setting, cal_deck[0])
+    nearest = blocks.run_band(bands, code, blocks.ring_run(setting, *cal_deck)[0][0])
+    if nearest == code:
+        return code, cal_deck
+    cal_deck = blocks.band_cal_deck(setting, bands, nearest)
+    deck.run(setting, cal_deck[0])
+    return nearest, cal_deck
+
+
 # BAND DRIFT
 # BAND and T stay frozen after calibration while the die moves across the temperature range. The band's frequency
 # with VCTRL preset to VMID at the crossing's own temperature is the first segment of its CAL deck, which runs the
@@ -175,11 +192,10 @@ def measure_crossing(setting, figures, trim_k):
                                        min(high + 2 * blocks.VCTRL_STEP, setting.vdd)))
     bands = blocks.Bands(dac_on, dac_off, vmid, *blocks.vtoi_curve(setting), currents, frequencies)
 
-    # CAL step of the chosen band from its ring runs, and the pump window at the trim code that it maps to
-    code = blocks.chosen_band(bands)
-    cal_path, cal_windows = blocks.band_cal_deck(setting, bands, code)
-    deck.run(setting, cal_path)
-    (preset, _, _), (cal, _, _) = blocks.ring_run(setting, cal_path, cal_windows)
+    # band and CAL step from the ring runs
+    structure_code = blocks.chosen_band(bands)
+    code, cal_deck = search_band(setting, bands, structure_code)
+    (preset, _, _), (cal, _, _) = blocks.ring_run(setting, *cal_deck)
     counts = blocks.cal_counts(preset, cal)
     trim = blocks.trim_code(counts, trim_k)
     if trim != middle:
@@ -192,6 +208,8 @@ def measure_crossing(setting, figures, trim_k):
     add("band_overlap_pct", edges["band_overlap_pct"], structure + f", bands {edges['overlap_code']} and {edges['overlap_code'] + 1}")
     least, greatest = blocks.trim_range(trim_k)
     runs = f"schematic, ring runs of the crossings bench at {name}"
+    add("band_code", code, f"band nearest 3.99 GHz at VMID, from the structure's band {structure_code} moved by the error of its ring run")
+    add("preset_transient_ghz", preset / 1e9, runs + f", band {code} with VCTRL preset to VMID")
     add("cal_step_structure_counts", blocks.cal_step_counts(bands, code), structure + f", band {code}, over {blocks.TRIM_CYCLES} reference cycles")
     add("cal_step_counts", counts, runs + f", band {code} with VCTRL preset to VMID, CAL on less off over {blocks.TRIM_CYCLES} reference cycles")
     add("trim_margin_pct", blocks.trim_margin_pct(counts, trim_k),
@@ -210,7 +228,7 @@ def measure_crossing(setting, figures, trim_k):
     ends = blocks.band_end_decks(setting, bands, code, low, high)
     for path, _ in ends.values():
         deck.run(setting, path)
-    points = blocks.band_points(setting, {"cal": (cal_path, cal_windows)} | ends)
+    points = blocks.band_points(setting, {"cal": cal_deck} | ends)
     headroom = blocks.run_headroom(points, blocks.band_step(bands, code), drift)
     add("spread_headroom_mhz", headroom / 1e6, runs + f", band {code}: {points['bottom'] / 1e9:.4f} and {points['top'] / 1e9:.4f} GHz"
         f" at VCTRL {low:.4f} and {high:.4f} V, {preset / 1e9:.4f} GHz at VMID, {100 * charged:.2f} % drift charged")

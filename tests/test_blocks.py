@@ -651,8 +651,8 @@ def test_band_points_take_each_frequency_from_its_own_run(monkeypatch):
     decks = fake_band_runs(monkeypatch, BAND_RUNS)
     points = blocks.band_points(None, decks)
     assert points == {"preset": 3.98e9, "cal": 4.41e9, "bottom": 3.89e9, "top": 4.05e9}
-    figures = {name: value for name, value, _ in blocks.band_run_figures(points, 23, 0.09, 0.51, "test")}
-    assert figures["cal_step_counts"] == pytest.approx(0.43e9 * 512 / 4e9)
+    figures = {name: value for name, value, _ in blocks.band_run_figures(linear_bands(), points, 37, 0.09, 0.51, "test")}
+    assert figures["cal_step_counts"] == pytest.approx(0.43e9 * 512 / 4e9) and figures["run_band_code"] == 37
     assert figures["preset_transient_ghz"] == pytest.approx(3.98) and figures["band_top_transient_ghz"] == pytest.approx(4.05)
 
 
@@ -676,6 +676,19 @@ def test_band_points_without_an_end_run_fail(monkeypatch):
     decks = fake_band_runs(monkeypatch, {"cal": BAND_RUNS["cal"], "low": BAND_RUNS["low"]})
     with pytest.raises(KeyError):
         blocks.band_points(None, decks)
+
+
+@pytest.mark.parametrize("error, code", [(0.0, 37), (25e6, 37), (35e6, 36), (80e6, 35), (-35e6, 38), (-80e6, 39)])
+def test_run_band_moves_the_structure_by_the_error_of_its_run(error, code):
+    bands = linear_bands()  # 40 MHz a band, band 37 at 3.98 GHz
+    assert blocks.chosen_band(bands) == 37
+    assert blocks.run_band(bands, 37, bands.frequency(37, bands.vmid) + error) == code
+
+
+@pytest.mark.parametrize("preset", [0.0, math.nan])
+def test_run_band_without_a_run_fails(preset):
+    with pytest.raises(blocks.BenchError):
+        blocks.run_band(linear_bands(), 37, preset)
 
 
 def test_headroom_of_the_runs_charges_the_larger_measured_drift_in_both_orders():

@@ -108,6 +108,42 @@ def test_floor_deck_feeds_a_ring_swing_sine(tmp_path):
     assert stop == pytest.approx(crossings.floor_schedule(0.7)[-1][2]) and saved == ["v(out)", "v(vring)"]
 
 
+# BAND SEARCH
+
+def linear_bands():
+    """Bands 40 MHz apart with band 37 at 3.98 GHz at VMID."""
+    off = 250e-6 + 4e-6 * np.arange(crossings.blocks.CODES)
+    currents = np.linspace(50e-6, 600e-6, 6)
+    volts = np.round(np.arange(0.0, 0.7001, 0.01), 6)
+    return crossings.blocks.Bands(off + 64e-6, off, 0.35, volts, 80e-6 * volts, currents, 1e13 * currents)
+
+
+def fake_cal_runs(monkeypatch, error_by_code):
+    ran = []
+    bands = linear_bands()
+
+    def cal_deck(setting, bands, code):
+        ran.append(code)
+        return code, []
+
+    monkeypatch.setattr(crossings.blocks, "band_cal_deck", cal_deck)
+    monkeypatch.setattr(crossings.deck, "run", lambda setting, path: "")
+    monkeypatch.setattr(crossings.blocks, "ring_run", lambda setting, code, windows: [
+        (bands.frequency(code, bands.vmid) + error_by_code[code], 3e-3, 0.4), (4.5e9, 4e-3, 0.45)])
+    return bands, ran
+
+
+def test_band_of_the_structure_is_kept_where_its_run_agrees(monkeypatch):
+    bands, ran = fake_cal_runs(monkeypatch, {37: 15e6})
+    assert crossings.search_band(None, bands, 37) == (37, (37, [])) and ran == [37]
+
+
+@pytest.mark.parametrize("error, code", [(35e6, 36), (-35e6, 38)])
+def test_band_moves_once_to_the_nearer_neighbour(monkeypatch, error, code):
+    bands, ran = fake_cal_runs(monkeypatch, {37: error, code: error + 40e6 * (37 - code) * 2})
+    assert crossings.search_band(None, bands, 37) == (code, (code, [])) and ran == [37, code]
+
+
 # BAND DRIFT
 
 def fake_drift_runs(monkeypatch, hertz_by_temperature):
