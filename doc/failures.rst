@@ -1151,3 +1151,33 @@ Blocks bench at the crossings with the drift measured
    7.34 % (CAL step 56.9 counts on band 23), where the crossings bench's own count gave 11.06 % (58.9
    counts), so the margin there is within the scatter of the two counts. ff_cold stopped in its ripple deck
    at 0.71 ns with a time step too small at ``xbias.ptat_ngate_mid`` (4 ps limit), before its figures.
+
+Headroom and CAL step read from the structure
+   The blocks and crossings benches read a band's range, its preset point and its CAL step from the structure:
+   the DAC table at VMID plus vtoi's increment, through a quadratic f(I) fitted by least squares to four ring
+   runs. The two benches fit different runs (codes 8 and 56 at both window ends in the blocks bench, code 0 at
+   the bottom and codes 8, 31 and 63 at the top in the crossings bench), and at ss_hot they counted 56.9 and
+   58.9 counts for the CAL step of band 23. Both benches now run the band itself on transistors, at VMID with
+   CAL off and then on, and with VCTRL held at each end of the trim code's window, and count the CAL step and
+   the headroom from those runs. The crossings bench also runs its own drift decks at the other ends of the
+   temperature range in place of an assumed 1 %.
+
+   Cause of the difference, from the ring runs at ss_hot (``python3 -m banspread.crossings`` at commit
+   1b5cda6, and the blocks bench's ring runs, DAC table and vtoi sweep run by hand with the same header, which
+   gave the record's 56.91 counts again): band 23 ran at 3.9823 GHz with CAL off and 4.4131 GHz with CAL on,
+   55.13 counts. The structure's currents were within 0.6 % of the runs' (1.181 against 1.176 mA of CAL step),
+   so the error lies in f(I), which bends more over 1.4 to 6.1 mA than a quadratic can follow. At the runs'
+   CAL-on current the crossings fit read 28 MHz high and the blocks fit 23 MHz high, and at the CAL-off current
+   2 MHz low and 9 MHz high, so the two counts were 6.8 and 3.2 % high. Over the seven crossings the
+   structure's CAL step ran 3.1 to 9.4 % above the runs'. On its own band choice (commit 2fbf696) the
+   structure's preset point ran from 6 MHz above the runs' to 63 MHz below them, so at four crossings it picked
+   the band above the one nearest 3.99 GHz. The crossings
+   bench now moves to the band that its first run puts nearest, which at every crossing is the band that the
+   crossings record chose.
+
+   With these runs (``python3 -m banspread.crossings`` at commit 1b5cda6, 14.1 CPU minutes) the CAL step of
+   band 23 at ss_hot is 55.13 counts, so T comes out at 15, the last code, and the trim margin is 3.98 %
+   against the 10 % wanted. The thinnest headrooms are +0.37 MHz at ss_hot (band 23, 3.8939 to 4.0519 GHz over
+   the window at T = 15, 0.48 % drift) and +0.98 MHz at ff_hot_high_rc (band 16, 1.11 % drift), where the
+   structure read +12.1 and +9.0 MHz. The largest drift is 1.43 % at ff_hot_low_vdd. The trim margin at ss_hot
+   is not fixed. The CAL step there needs to grow by about 6 % (to 58.3 counts) to give the margin wanted.
