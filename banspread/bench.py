@@ -218,6 +218,29 @@ def lock_voltage(curve):
     return float(np.interp(LOCK_HZ, values, grid)) if values[-1] > values[0] else float(np.interp(LOCK_HZ, values[::-1], grid[::-1]))
 
 
+# LAG OF THE RING BEHIND VCTRL
+
+LAG_VOLTS = 10e-3  # VCTRL steps from this far below the lock voltage to this far above it
+LAG_AT = HOLD_RELEASE + START_SETTLE + COUNT_WINDOW  # the step follows a tuning run's count window
+LAG_RUN = 12e-9  # after the step; at ss the frequency's lag was about 2 ns
+LAG_WINDOW = 3e-9  # the window of steady frequency at the end
+
+
+def control_lag(setting, code, vctrl):
+    """How long the ring's frequency lags a VCTRL step across the lock voltage, through vtoi and VRING, pump off."""
+    low, high = vctrl - LAG_VOLTS, vctrl + LAG_VOLTS
+    source = [f"vvctrl_src vctrl_src 0 {deck.pwl([(0.0, low), (LAG_AT - deck.LOGIC_EDGE / 2, low), (LAG_AT + deck.LOGIC_EDGE / 2, high)])}",
+              "rvctrl_src vctrl_src vctrl 10"]
+    body = open_loop_core(setting, 0) + trim_and_select(setting, 0) + band_inputs(setting, [(0, code)]) + source
+    body += hold_and_reset(setting) + resting(setting, "xbias.")
+    stop = LAG_AT + LAG_RUN
+    lines = body + solve(setting, "lag", body, OPEN_LOOP_FILES, "lock") + [TRANSIENT_SOLVER]
+    deck.run(setting, deck.write(setting, "lag", lines + deck.control(stop, LOOP_STEP, ["v(clkout)"], "lag.txt"), OPEN_LOOP_FILES))
+    data = deck.waves(setting, "lag", ["v(clkout)"], stop)
+    edges = measure.crossings(data["time"], data["v(clkout)"], setting.vdd / 2, +1)
+    return measure.frequency_lag(edges, LAG_AT, (HOLD_RELEASE + START_SETTLE, LAG_AT), (stop - LAG_WINDOW, stop))
+
+
 # PUMP AND DETECTOR FIT
 
 PUMP_OFFSETS = [0, 0.5e-9, 0.5e-9, 1.0e-9, 1.0e-9, 0, -0.5e-9, -0.5e-9, -1.0e-9, -1.0e-9, 0, 0]
@@ -973,7 +996,7 @@ def every_code(setting, abandon=None):
 RING_OHMS = 124.0  # VRING over the ring current near 4 GHz at tt, for the settling run's stand-in of the ring
 SETTLE_RUN = "settling run: refbuf, pfd, cpump, lfilter, bias on transistors, oscillator with mux and div16 behavioural, fitted at this corner"
 TRANSISTOR_RUN = "transistor run: every block on transistors, ten reference cycles from lock"
-MODEL_RUN = "model run: behavioural loop fitted at this corner, same step"
+MODEL_RUN = "model run: behavioural loop fitted at this corner with the measured lag, same step"
 
 
 def phases(setting):
@@ -994,9 +1017,9 @@ def phases(setting):
             + figures + ring_walk(setting, host))
 
 
-def model_step(setting, curve, pump, step):
+def model_step(setting, curve, pump, lag, step):
     values = {"f0": measure.evaluate(curve, curve.centre), "k1": float(curve.coefficients[1]), "k2": float(curve.coefficients[2]),
-              "v0": curve.centre, "vdd0": setting.vdd, "iup": pump["iup"], "idn": pump["idn"], "treset": pump["treset"],
+              "v0": curve.centre, "vdd0": setting.vdd, "iup": pump["iup"], "idn": pump["idn"], "treset": pump["treset"], "lag": lag,
               "header": setting.header, "step": step, "step_cycle": STEP_CYCLE, "cycles": CYCLES}
     return np.array(model.step(values, name=f"{setting.corner}_step_{int(step * 1e12)}ps")["errors"]) * 1e12
 
@@ -1017,15 +1040,19 @@ def loop(setting):
                 ("kvco_mhz_per_v", measure.slope(curve, vctrl) / 1e6, "tuning fit")]
     figures.append(("open_ckmux_error_ppm", (ckmux / LOCK_HZ - 1) * 1e6, "transistor open run at the fitted lock voltage, pump off"))
 
-    # the settling run goes beside the lead run, and the two runs that go on from the lead side by side after it
+    # the settling run and then the lag run go beside the lead run, and the two runs that go on from the lead side by
+    # side after it
     with ThreadPoolExecutor(1) as pool:
         settling = pool.submit(settle, setting, curve, vctrl, delay, loads)
+        lagging = pool.submit(control_lag, setting, code, vctrl)
         lead = lead_run(setting, code, vctrl, delay, first_fb)
         errors, _ = settling.result()
+        lag = lagging.result()
     runs = closed_runs(setting, code, vctrl, delay, first_fb, lead)
     figures += [("settle_start_error_ps", abs(errors[0]), SETTLE_RUN), ("settle_wander_ps", measure.wander_ps(errors, 20), SETTLE_RUN),
                 ("icp_up_ua", pump["iup"] * 1e6, "pump fit"), ("icp_down_ua", pump["idn"] * 1e6, "pump fit"),
-                ("reset_overlap_ps", pump["treset"] * 1e12, "pump fit")]
+                ("reset_overlap_ps", pump["treset"] * 1e12, "pump fit"),
+                ("vctrl_lag_ns", lag * 1e9, f"transistor open run, VCTRL stepped {2 * LAG_VOLTS * 1e3:g} mV across the lock voltage, pump off")]
 
     level = setting.vdd / 2
     counts = sum(miscounts(name, data, level) for name, data in runs.items())
@@ -1038,7 +1065,7 @@ def loop(setting):
                   for data in runs.values() for bit in SELECT for edge in (+1, -1))
 
     moved = cycle_errors(setting, runs["step"]) - cycle_errors(setting, runs["closed"])
-    modelled = model_step(setting, curve, pump, REF_STEP) - model_step(setting, curve, pump, 0.0)
+    modelled = model_step(setting, curve, pump, lag, REF_STEP) - model_step(setting, curve, pump, lag, 0.0)
     figures += [("tr_count_error", counts, TRANSISTOR_RUN), ("sel_changes", changes, TRANSISTOR_RUN + ", SEL from the RTL"),
                 ("ref_spur_dbc", measure.spur_dbc(clock, FREF), TRANSISTOR_RUN), ("power_mw", power, TRANSISTOR_RUN),
                 ("tr_correction_ps", measure.correction_ps(moved, STEP_CYCLE), TRANSISTOR_RUN),

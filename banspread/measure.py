@@ -183,6 +183,29 @@ def frequency(edges):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def frequency_lag(edges, step_time, before, after):
+    """How long a clock's frequency step lags a control step at step_time (s).
+
+    This is the phase that a clock stepping at once would gain over the record, divided by the frequency step, which
+    for a first-order response is its time constant. before and after are (start, stop) windows of steady frequency,
+    and a line through the edge count in each gives the phase on either side."""
+    edges = _increasing(edges, "edges", 2)
+    step_time = _number(step_time, "step time")
+    lines = []
+    for label, (start, stop) in (("before", before), ("after", after)):
+        inside = np.flatnonzero((edges >= start) & (edges <= stop))
+        if inside.size < 3:
+            raise ValueError(f"{inside.size} edges in the window {label} the step, at least 3 needed")
+        lines.append(np.polyfit(edges[inside], inside.astype(float), 1))
+    if not before[1] <= step_time <= after[0]:
+        raise ValueError(f"the step at {step_time:.4g} s does not lie between the two windows")
+    (f_before, n_before), (f_after, n_after) = lines
+    jump = f_after - f_before
+    if abs(jump) < 1e-4 * abs(f_before):
+        raise ValueError(f"the frequency moved by {jump:.4g} Hz, too little to time")
+    return float(((f_before * step_time + n_before) - (f_after * step_time + n_after)) / jump)
+
+
 # LOOP PHASE ERROR
 
 def phase_error_ps(ref_edges, fb_edges):

@@ -19,6 +19,7 @@ NOMINAL = {
     "v0": 0.35,
     "kvdd": 0.0,
     "vdd0": 0.7,
+    "lag": 0.0,                                         # VCTRL to ring frequency, first-order, through vtoi and VRING
     # mux and divider
     "ndiv": 16,
     "sel": 0,
@@ -105,6 +106,16 @@ def number(value):
     return f"{value:.12g}"
 
 
+def lag_lines(values, vctrl, node="vctrl"):
+    """A first-order lag from the filter's node to the ring's control input, buffered so that it leaves the filter
+    unloaded; the ring's input node, and the lines."""
+    if values["lag"] <= 0:
+        return node, []
+    lines = [f"Elag {node}_lag_in 0 {node} 0 1", f"Rlag {node}_lag_in {node}_lag 1k", f"Clag {node}_lag 0 {number(values['lag'] / 1e3)}",
+             f".ic v({node}_lag)={number(vctrl)}"]
+    return f"{node}_lag", lines
+
+
 def ring_line(values, phase0, name="Xring", nodes="vctrl vdd 0 ckmux fb"):
     keys = ("f0", "k1", "k2", "v0", "kvdd", "vdd0", "ndiv", "sel", "delay", "tedge")
     settings = " ".join(f"{key}={number(values[key])}" for key in keys)
@@ -129,6 +140,7 @@ def loop_deck(values, title):
     period = 1 / values["fref"]
     tstep = values["first"] + (values["step_cycle"] - 1) * period + 0.25 * period
     phase0 = ring_phase(values, vctrl, vdd, values["first"] + values["error"])
+    control, lagging = lag_lines(values, vctrl)
     lines = [
         f"banspread behavioural loop, {title}",
         values["header"].strip(),
@@ -141,7 +153,8 @@ def loop_deck(values, title):
         f" tclk={number(values['tclk'])} tedge={number(values['tpump'])}",
         f"Xpump vdd 0 up dn vctrl model_cpump iup={number(values['iup'])} idn={number(values['idn'])}",
         f"Xfilter vctrl 0 model_lfilter r1={number(values['r1'])} c1={number(values['c1'])} c2={number(values['c2'])}",
-        ring_line(values, phase0),
+        *lagging,
+        ring_line(values, phase0, nodes=f"{control} vdd 0 ckmux fb"),
         f".ic v(vctrl)={number(vctrl)} v(xfilter.series)={number(vctrl)}",
         "",
         ".control",
@@ -324,12 +337,12 @@ def open_loop(vctrl, params=None, name="open_loop"):
 
 # LINEAR LOOP
 def open_loop_gain(values, f, sampling=False):
-    """Icp Z(s) Kvco / (N s), with Kvco in Hz/V and phase in cycles."""
+    """Icp Z(s) Kvco / (N s (1 + s lag)), with Kvco in Hz/V and phase in cycles."""
     s = 2j * math.pi * f
     r1, c1, c2 = values["r1"], values["c1"], values["c2"]
     impedance = (1 + s * r1 * c1) / (s * (c1 + c2 + s * r1 * c1 * c2))
     icp = (values["iup"] + values["idn"]) / 2
-    gain = icp * impedance * values["k1"] / (values["ndiv"] * s)
+    gain = icp * impedance * values["k1"] / (values["ndiv"] * s * (1 + s * values["lag"]))
     if sampling:
         gain *= cmath.exp(-s / (2 * values["fref"]))
     return gain

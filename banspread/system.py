@@ -135,6 +135,7 @@ def deck(values, case, title, step=1e-9):
     ring = ("f0", "k1", "k2", "v0", "kvdd", "vdd0", "vunit", "code0", "vmin", "vmax", "ndiv", "sel", "delay", "tedge")
     ring_settings = " ".join(f"{key}={model.number(values[key])}" for key in ring)
     number = model.number
+    control, lagging = model.lag_lines(values, values["vmid"])
     lines = [
         f"banspread behavioural loop with the logic, {title}",
         values["header"].strip(),
@@ -156,7 +157,8 @@ def deck(values, case, title, step=1e-9):
         "",
         "* OSCILLATOR",
         *start_lines(values),
-        f"Xring vctrl vring 0 ckmux fb {' '.join(bits('b', BAND_BITS))} cal run shift excess model_band_ring"
+        *lagging,
+        f"Xring {control} vring 0 ckmux fb {' '.join(bits('b', BAND_BITS))} cal run shift excess model_band_ring"
         f" {ring_settings} phase0={number(0.75 * values['ndiv'])} marked=1 clocked=0",
         *shift_lines(vdd),
         "",

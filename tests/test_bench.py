@@ -702,3 +702,9 @@ def test_every_transistor_run_finds_its_operating_point_with_the_pump_on(monkeyp
     assert opened.startswith("ven_src en_src 0 pwl(0.000000e+00 0.7 ") and opened.endswith(" 0)")
     off = float(re.findall(r"([0-9.e+-]+) 0\)$", opened)[0])
     assert bench.EN_OFF <= off < bench.HOLD_RELEASE
+
+
+def test_lag_run_reads_the_frequency_well_after_a_two_nanosecond_lag():
+    # the end window starts five lags after the step, and the window before it is a tuning run's count window
+    assert bench.LAG_RUN - bench.LAG_WINDOW >= 5 * 1.8e-9
+    assert bench.LAG_AT - bench.COUNT_WINDOW == bench.HOLD_RELEASE + bench.START_SETTLE

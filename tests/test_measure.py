@@ -336,3 +336,39 @@ def test_time_mean_weights_by_time_over_the_mask():
         measure.time_mean(time, values, [True, False, False, False])
     with pytest.raises(ValueError):
         measure.time_mean(time, values[:3], [True] * 4)
+
+
+# FREQUENCY LAG
+
+def lagging_edges(tau, f_before=4.0e9, f_after=4.02e9, step_time=2e-9, stop=20e-9):
+    """Rising edges of a clock whose frequency follows a step at step_time with a first-order lag tau."""
+    time = np.linspace(0, stop, 400001)
+    since = np.clip(time - step_time, 0, None)
+    phase = f_before * time + (f_after - f_before) * (since - tau * (1 - np.exp(-since / tau)))
+    return np.interp(np.arange(np.ceil(phase[-1])), phase, time)[1:]
+
+
+@pytest.mark.parametrize("tau", [0.5e-9, 2e-9])
+def test_frequency_lag_of_a_first_order_step(tau):
+    edges = lagging_edges(tau)
+    assert measure.frequency_lag(edges, 2e-9, (0.5e-9, 2e-9), (2e-9 + 8 * tau, 20e-9)) == pytest.approx(tau, rel=2e-3)
+
+
+def test_frequency_lag_of_a_falling_step_keeps_its_sign():
+    edges = lagging_edges(1e-9, f_before=4.02e9, f_after=4.0e9)
+    assert measure.frequency_lag(edges, 2e-9, (0.5e-9, 2e-9), (10e-9, 20e-9)) == pytest.approx(1e-9, rel=2e-3)
+    # a clock that leads its control reads a negative lag
+    early = lagging_edges(1e-9, step_time=3e-9)
+    assert measure.frequency_lag(early, 4e-9, (0.5e-9, 3e-9), (12e-9, 20e-9)) == pytest.approx(0.0, abs=2e-12)
+
+
+def test_frequency_lag_without_edges_or_step_fails():
+    edges = lagging_edges(1e-9)
+    with pytest.raises(ValueError):
+        measure.frequency_lag(edges, 2e-9, (0.5e-9, 0.6e-9), (10e-9, 20e-9))
+    with pytest.raises(ValueError):
+        measure.frequency_lag(edges, 12e-9, (0.5e-9, 2e-9), (10e-9, 20e-9))
+    with pytest.raises(ValueError):
+        measure.frequency_lag(lagging_edges(1e-9, f_after=4.0e9), 2e-9, (0.5e-9, 2e-9), (10e-9, 20e-9))
+    with pytest.raises(ValueError):
+        measure.frequency_lag([], 2e-9, (0.5e-9, 2e-9), (10e-9, 20e-9))

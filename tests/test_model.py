@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -138,3 +139,26 @@ def test_band_fit_error_is_the_worst_point_of_a_bent_structure():
     assert fit["error"] == pytest.approx(worst, rel=1e-9) and fit["error"] > 1e5
     # the reweighted rounds hold the worst point lower than least squares alone
     assert fit["error"] < 0.9 * blocks.model_fit(bands, code, 0.15, 0.55, vunit, rounds=1)["error"]
+
+
+# LAG OF THE RING BEHIND VCTRL
+
+def test_lag_is_a_first_order_pole_in_the_loop_gain():
+    lagged = model.merged({"lag": 2e-9})
+    plain = model.merged()
+    for f in (1e6, 4e6, 80e6):
+        ratio = model.open_loop_gain(lagged, f) / model.open_loop_gain(plain, f)
+        assert ratio == pytest.approx(1 / (1 + 2j * math.pi * f * 2e-9), rel=1e-9)
+    # at the crossover the lag takes about 2 pi f tau off the margin
+    unity = model.linear()["unity_mhz"] * 1e6
+    lost = model.linear()["phase_margin_deg"] - model.linear({"lag": 2e-9})["phase_margin_deg"]
+    assert lost == pytest.approx(math.degrees(math.atan(2 * math.pi * unity * 2e-9)), rel=0.1)
+
+
+def test_lagged_ring_reads_vctrl_through_a_buffered_rc():
+    text, vctrl = model.loop_deck(model.merged({"lag": 2e-9}), "lag")
+    assert "Elag vctrl_lag_in 0 vctrl 0 1" in text and "Rlag vctrl_lag_in vctrl_lag 1k" in text
+    assert "Clag vctrl_lag 0 2e-12" in text and re.search(r"(?m)^Xring vctrl_lag vdd 0 ckmux fb ", text)
+    plain, _ = model.loop_deck(model.merged(), "plain")
+    assert "lag" not in plain.lower().replace("banspread behavioural loop, plain", "")
+    assert re.search(r"(?m)^Xring vctrl vdd 0 ckmux fb ", plain)
