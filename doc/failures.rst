@@ -1151,3 +1151,34 @@ Blocks bench at the crossings with the drift measured
    7.34 % (CAL step 56.9 counts on band 23), where the crossings bench's own count gave 11.06 % (58.9
    counts), so the margin there is within the scatter of the two counts. ff_cold stopped in its ripple deck
    at 0.71 ns with a time step too small at ``xbias.ptat_ngate_mid`` (4 ps limit), before its figures.
+
+Loop against the model
+----------------------
+
+Pump enabled after the loop bench's operating point
+   In the CI run at ss the transistors corrected 2.27 ps of a 20 ps reference step where the model
+   corrected 3.54 ps (ratio 0.641). Cause: the bench, not the pump. Every transistor run of the loop
+   bench found its operating point with EN low and raised EN 0.3 ns later, and the pump's source
+   amplifier then slewed PAMP and its 0.2 pF from the supply (0.665 V) down to 0.358 V for about 30 ns
+   at ss, so the ten cycles ran on a source that was still turning on. In a detector run at ss with FB
+   19 ps late at every edge and EN raised at 0.3 ns, the charge read -3.7 fC a cycle over the first
+   five cycles and settled at +1.55 fC from the ninth, which a run with EN high at its operating point
+   gave from the first cycle. Fix: every transistor run of the loop finds its operating point with EN
+   high, and the open run lowers EN at 0.3 ns instead. The ratio at ss then read 0.738
+   (``python3 -m banspread.bench loop --corner ss`` at commit 97a7e4b).
+
+   The pump itself was checked for small errors in the same detector run: from -21 to +19 ps its
+   charge rose by 38.5 uA times the error, against 36.9 and 37.4 uA from the loop bench's fit at 0.5
+   and 1 ns, so a 20 ps error gets its full share of the DC current.
+
+Ring lag behind VCTRL missing from the model
+   With the pump settled, the transistors at ss still answered the step a reference cycle late: one
+   cycle after the step FB - REF had moved -19.77 ps against the model's -19.58 ps. Cause: the
+   model's ring followed VCTRL at once, while through vtoi and VRING the transistor ring's frequency
+   lags a VCTRL step by 1.72 ns at ss, nearly half a reference period, so part of each proportional
+   kick lands after the next FB edge. Fix: the behavioural loop carries a first-order lag, which the
+   loop bench measures at each corner from a 20 mV VCTRL step across the lock voltage in an open
+   transistor run (vctrl_lag_ns, the phase lost over the frequency step) and gives to its model run.
+   The ratio at ss then read 0.830 and model_step_error_pct 9.83 % (same command at commit 69dcf5d).
+   The blocks bench's linear loop does not carry the lag yet. At its 3.63 MHz crossover at ss a lag
+   of 1.72 ns takes about 2.2 degrees off the phase margin.
