@@ -1182,3 +1182,19 @@ Ring lag behind VCTRL missing from the model
    The ratio at ss then read 0.830 and model_step_error_pct 9.83 % (same command at commit 69dcf5d).
    The blocks bench's linear loop does not carry the lag yet. At its 3.63 MHz crossover at ss a lag
    of 1.72 ns takes about 2.2 degrees off the phase margin.
+
+Model band law off the structure at VMID
+   In the CI run the RTL in the blocks bench's model chose band 13 at tt and 22 at ss, where the
+   structure and the loop bench's band search give 14 and 23, and model_fit_error_mhz read 53 to
+   83 MHz. Cause: one quadratic law was fitted over two bands each side and CAL across the whole
+   control window, and at the window's top, where vtoi's output flattens, the structure lies 70 to
+   83 MHz below a quadratic through the rest. Pulled by those points, the law read 9 to 12 MHz high at
+   VMID on the bands around the target at tt and 8 to 13 MHz at ss, enough to move the nearest band one
+   code down. Fix: the law is fitted where the RTL reads the bands (at VMID on the codes that its
+   search counts, with CAL on the two codes around the target, and on those two over 1.5 band steps
+   of VCTRL each side of VMID), with the weights moved toward the least worst error.
+   model_fit_error_mhz then read 3.55 MHz at tt and 1.21 MHz at ss against a quarter band step of
+   12.7 and 11.7 MHz, the RTL chose bands 14 and 23, and the fitted Kvco on that band read 596.9 and
+   679.6 MHz/V (``python3 -m banspread.blocks`` at tt and ss, commit 69dcf5d). The structure's own
+   slope there is 595.2 and 674.2 MHz/V, so the 5 % that remains at ss against the 646 MHz/V of the
+   loop bench's transistor tuning in the CI run lies in the structure, not in the law.
