@@ -1181,3 +1181,50 @@ Headroom and CAL step read from the structure
    the window at T = 15, 0.48 % drift) and +0.98 MHz at ff_hot_high_rc (band 16, 1.11 % drift), where the
    structure read +12.1 and +9.0 MHz. The largest drift is 1.43 % at ff_hot_low_vdd. The trim margin at ss_hot
    is not fixed. The CAL step there needs to grow by about 6 % (to 58.3 counts) to give the margin wanted.
+
+Loop against the model
+----------------------
+
+Pump enabled after the loop bench's operating point
+   In the CI run at ss the transistors corrected 2.27 ps of a 20 ps reference step where the model
+   corrected 3.54 ps (ratio 0.641). Cause: the bench, not the pump. Every transistor run of the loop
+   bench found its operating point with EN low and raised EN 0.3 ns later, and the pump's source
+   amplifier then slewed PAMP and its 0.2 pF from the supply (0.665 V) down to 0.358 V for about 30 ns
+   at ss, so the ten cycles ran on a source that was still turning on. In a detector run at ss with FB
+   19 ps late at every edge and EN raised at 0.3 ns, the charge read -3.7 fC a cycle over the first
+   five cycles and settled at +1.55 fC from the ninth, which a run with EN high at its operating point
+   gave from the first cycle. Fix: every transistor run of the loop finds its operating point with EN
+   high, and the open run lowers EN at 0.3 ns instead. The ratio at ss then read 0.738
+   (``python3 -m banspread.bench loop --corner ss`` at commit 97a7e4b).
+
+   The pump itself was checked for small errors in the same detector run: from -21 to +19 ps its
+   charge rose by 38.5 uA times the error, against 36.9 and 37.4 uA from the loop bench's fit at 0.5
+   and 1 ns, so a 20 ps error gets its full share of the DC current.
+
+Ring lag behind VCTRL missing from the model
+   With the pump settled, the transistors at ss still answered the step a reference cycle late: one
+   cycle after the step FB - REF had moved -19.77 ps against the model's -19.58 ps. Cause: the
+   model's ring followed VCTRL at once, while through vtoi and VRING the transistor ring's frequency
+   lags a VCTRL step by 1.72 ns at ss, nearly half a reference period, so part of each proportional
+   kick lands after the next FB edge. Fix: the behavioural loop carries a first-order lag, which the
+   loop bench measures at each corner from a 20 mV VCTRL step across the lock voltage in an open
+   transistor run (vctrl_lag_ns, the phase lost over the frequency step) and gives to its model run.
+   The ratio at ss then read 0.830 and model_step_error_pct 9.83 % (same command at commit 69dcf5d).
+   The blocks bench's linear loop does not carry the lag yet. At its 3.63 MHz crossover at ss a lag
+   of 1.72 ns takes about 2.2 degrees off the phase margin.
+
+Model band law off the structure at VMID
+   In the CI run the RTL in the blocks bench's model chose band 13 at tt and 22 at ss, where the
+   structure and the loop bench's band search give 14 and 23, and model_fit_error_mhz read 53 to
+   83 MHz. Cause: one quadratic law was fitted over two bands each side and CAL across the whole
+   control window, and at the window's top, where vtoi's output flattens, the structure lies 70 to
+   83 MHz below a quadratic through the rest. Pulled by those points, the law read 9 to 12 MHz high at
+   VMID on the bands around the target at tt and 8 to 13 MHz at ss, enough to move the nearest band one
+   code down. Fix: the law is fitted where the RTL reads the bands (at VMID on the codes that its
+   search counts, with CAL on the two codes around the target, and on those two over 1.5 band steps
+   of VCTRL each side of VMID), with the weights moved toward the least worst error.
+   model_fit_error_mhz then read 3.55 MHz at tt and 1.21 MHz at ss against a quarter band step of
+   12.7 and 11.7 MHz, the RTL chose bands 14 and 23, and the fitted Kvco on that band read 596.9 and
+   679.6 MHz/V (``python3 -m banspread.blocks`` at tt and ss, commit 69dcf5d). The structure's own
+   slope there is 595.2 and 674.2 MHz/V, so the 5 % that remains at ss against the 646 MHz/V of the
+   loop bench's transistor tuning in the CI run lies in the structure, not in the law.
