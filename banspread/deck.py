@@ -162,6 +162,9 @@ def cpu_minutes():
 BUDGET_MINUTES = {"phases": 15, "codes": 10, "loop": 35, "blocks": 17.6, "crossings": 27, "logic": 4, "reset": 0.5,
                   "dnl": 22, "supply": 4, "flow": 8}
 
+BUDGET_MINUTES = {"phases": 15, "codes": 10, "loop": 35, "blocks": 17, "crossings": 20, "logic": 4, "reset": 0.5,
+                  "dnl": 22, "supply": 4, "flow": 8, "matching": 6}
+
 
 def cpu_figures(bench, corner):
     """The bench's CPU minutes so far and its budget line, as figures."""
