@@ -1151,3 +1151,16 @@ Blocks bench at the crossings with the drift measured
    7.34 % (CAL step 56.9 counts on band 23), where the crossings bench's own count gave 11.06 % (58.9
    counts), so the margin there is within the scatter of the two counts. ff_cold stopped in its ripple deck
    at 0.71 ns with a time step too small at ``xbias.ptat_ngate_mid`` (4 ps limit), before its figures.
+
+Blocks bench losing every figure to one deck
+   In the review of the frequency path the blocks bench ran at nine combinations of the ranges, and at four of
+   them the ripple deck stopped with a time step too small. The bench then printed nothing, because the first
+   deck that failed ended the other decks of its batch and the script with them. Fix: every batch now runs
+   each of its decks to its end. A figure that needs a deck that stopped, or one that found no operating
+   point, is left out, the deck and its error are named on stderr, and the bench exits non-zero, so the rows
+   of that deck fail while every other figure is printed. The model loop is skipped when the reset deck
+   stopped. Decks that every later figure needs (the pump sweeps, the ring runs, the DAC table and vtoi) still
+   stop the bench once their batch has ended. At commit 933556f and ss, a run of the bench with the ripple
+   deck and the hot drift deck replaced by a deck whose operating point fails printed 80 figures and left out
+   spread_headroom_mhz, band_drift_hot_pct, band_drift_pct, kvdd_ghz_per_v, supply_jitter_pp_ps and
+   model_kvdd_ghz_per_v.
