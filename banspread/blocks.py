@@ -759,7 +759,9 @@ def band_points(setting, decks):
 
 def band_runs(setting, bands, code, low, high, workers=2):
     decks = {"cal": band_cal_deck(setting, bands, code)} | band_end_decks(setting, bands, code, low, high)
-    deck.run_all(setting, [path for path, _ in decks.values()], workers)
+    stopped = {}
+    run_batch(setting, [path for path, _ in decks.values()], stopped, workers)
+    require(stopped, [path for path, _ in decks.values()])
     return band_points(setting, decks)
 
 
@@ -1151,11 +1153,15 @@ def end_bands(setting, workers=2):
     return Bands(dac_on, dac_off, vmid, *vtoi_curve(setting), currents, frequencies), pumps
 
 
-def calibration(bands, trim_k):
-    """BAND as the search ends, and the T that the gain trim maps from its counted CAL step, with that step."""
+def end_calibration(setting, bands):
+    """BAND as the search ends at this setting, and its CAL step counted from the band's own ring run."""
     code = chosen_band(bands)
-    counts = cal_step_counts(bands, code)
-    return code, trim_code(counts, trim_k), counts
+    path, windows = band_cal_deck(setting, bands, code)
+    stopped = {}
+    run_batch(setting, [path], stopped)
+    require(stopped, [path])
+    (preset, _, _), (cal, _, _) = ring_run(setting, path, windows)
+    return code, cal_counts(preset, cal)
 
 
 def held_loop(bands, code, pump, filter_nominal, rscale, cscale):
@@ -1174,35 +1180,39 @@ def held_loop(bands, code, pump, filter_nominal, rscale, cscale):
 def held_figures(ends, filter_nominal, rscale, cscale, trim_k, corner):
     """Figures of the loop at each end with BAND and T from calibration at each end.
 
-    ends holds (temperature, bands, pump tables by trim code, source) for "cold" and "hot"; the pump tables must
-    hold the T that either end chooses."""
-    chosen = {side: calibration(bands, trim_k) for side, (_, bands, _, _) in ends.items()}
+    ends holds, for "cold" and "hot", the temperature ("temp"), bands, pump tables by trim code ("pumps"), the
+    source of both, the band chosen there ("code") and its counted CAL step ("counts"). The pump tables must hold
+    the T that either end chooses."""
+    trims = {side: trim_code(end["counts"], trim_k) for side, end in ends.items()}
     figures = []
-    for side, (code, trim, counts) in chosen.items():
-        temp, _, _, source = ends[side]
-        figures += [(f"band_code_{side}", code, f"band nearest 3.99 GHz at VMID at {temp:g} C, {source}"),
-                    (f"gain_trim_{side}_code", trim, f"T that the gain trim maps from the CAL step of {counts:.1f} counts on band {code} at {temp:g} C, K = {trim_k}")]
-    for calibrated, (code, trim, _) in chosen.items():
-        for running, (temp, bands, pumps, source) in ends.items():
-            if trim not in pumps:
-                raise BenchError(f"no pump table at T = {trim} at {temp:g} C")
-            loop = held_loop(bands, code, pumps[trim], filter_nominal, rscale, cscale)
+    for side, end in ends.items():
+        figures += [(f"band_code_{side}", end["code"], f"band nearest 3.99 GHz at VMID at {end['temp']:g} C, {end['source']}"),
+                    (f"gain_trim_{side}_code", trims[side], f"T that the gain trim maps from the CAL step of {end['counts']:.1f} counts"
+                     f" on band {end['code']} at {end['temp']:g} C, K = {trim_k}, from the band's ring run with CAL off and on")]
+    for calibrated, trim in trims.items():
+        code = ends[calibrated]["code"]
+        for running, end in ends.items():
+            if trim not in end["pumps"]:
+                raise BenchError(f"no pump table at T = {trim} at {end['temp']:g} C")
+            loop = held_loop(end["bands"], code, end["pumps"][trim], filter_nominal, rscale, cscale)
             way = f"trim_{calibrated}_loop_{running}"
             suffix = "" if loop["locked"] else "_at_window_edge"
-            held = (f"model, linear loop at {temp:g} C on band {code} with T = {trim} held from {ends[calibrated][0]:g} C:"
+            held = (f"model, linear loop at {end['temp']:g} C on band {code} with T = {trim} held from {ends[calibrated]['temp']:g} C:"
                     f" Kvco {loop['kvco'] / 1e6:.0f} MHz/V at VCTRL {loop['vctrl']:.3f} V, pump {loop['iup'] * 1e6:.1f} and"
-                    f" {loop['idn'] * 1e6:.1f} uA, {corner} passives; {source}")
+                    f" {loop['idn'] * 1e6:.1f} uA, {corner} passives; {end['source']}")
             if not loop["locked"]:
-                held += f"; band {code} does not reach 4.0 GHz inside the window at {temp:g} C"
+                held += f"; band {code} does not reach 4.0 GHz inside the window at {end['temp']:g} C"
             figures.append((f"bandwidth_{way}_mhz{suffix}", loop["unity_mhz"], held))
             if calibrated != running:
                 figures.append((f"phase_margin_{way}_deg{suffix}", loop["phase_margin_sampled_deg"], held + ", half a reference period of sampling delay"))
     return figures
 
 
-def held_trim_figures(setting, bands, pumps, filter_nominal, trim_k, stopped):
-    """The held-trim figures at both ends of the temperature range, the setting's own temperature from the bench's
-    full runs; an end whose runs stopped goes into stopped, and then no figure is given."""
+def held_trim_figures(setting, bands, pumps, own, filter_nominal, trim_k, stopped):
+    """The held-trim figures at both ends of the temperature range; own is the chosen band and its counted CAL step at
+    the setting's temperature. An end whose runs stopped goes into stopped, and then no figure is given."""
+    if math.isnan(own[1]):
+        return []
     coldest, hottest = corners.temperature_range()
     temp = setting.temperature()
     wheres = {side: setting if end == temp else setting.at_temperature(end, f"{setting.corner} at {end:g} C", setting.folder / f"held_{side}")
@@ -1211,13 +1221,14 @@ def held_trim_figures(setting, bands, pumps, filter_nominal, trim_k, stopped):
 
     def one(side):
         try:
-            return end_bands(wheres[side], max(1, 2 // len(measured)))
+            found_bands, tables = end_bands(wheres[side], max(1, 2 // len(measured)))
+            return (found_bands, tables) + end_calibration(wheres[side], found_bands)
         except DeckStopped as error:
             return error.stopped
         except (RuntimeError, ValueError) as error:
             return {wheres[side].folder: f"{type(error).__name__}: {error}"}
 
-    found = {side: (bands, dict(pumps)) for side, where in wheres.items() if where is setting}
+    found = {side: (bands, dict(pumps)) + tuple(own) for side, where in wheres.items() if where is setting}
     with ThreadPoolExecutor(max(1, len(measured))) as pool:
         for side, result in zip(measured, pool.map(one, measured)):
             if isinstance(result, dict):
@@ -1228,8 +1239,8 @@ def held_trim_figures(setting, bands, pumps, filter_nominal, trim_k, stopped):
         return []
 
     # the pump at every T either end chooses
-    trims = {calibration(found_bands, trim_k)[1] for found_bands, _ in found.values()}
-    wanted = {side: sorted(trims - set(tables)) for side, (_, tables) in found.items()}
+    trims = {trim_code(counts, trim_k) for _, _, _, counts in found.values()}
+    wanted = {side: sorted(trims - set(tables)) for side, (_, tables, _, _) in found.items()}
     decks = {side: pump_deck(wheres[side], codes, "blocks_pump_held") for side, codes in wanted.items() if codes}
     run_batch(setting, list(decks.values()), stopped)
     if any(path in stopped for path in decks.values()):
@@ -1237,10 +1248,10 @@ def held_trim_figures(setting, bands, pumps, filter_nominal, trim_k, stopped):
     for side in decks:
         found[side][1].update(pump_tables(wheres[side], wanted[side]))
 
-    structure = {"own": f"schematic, blocks bench runs at {setting.corner}",
-                 "short": f"schematic, DC and short transient runs of the blocks bench's cells at {setting.corner} process, supply and passives"}
-    ends = {side: (wheres[side].temperature(), found[side][0], found[side][1], structure["own" if wheres[side] is setting else "short"])
-            for side in wheres}
+    sources = {"own": f"schematic, blocks bench runs at {setting.corner}",
+               "short": f"schematic, DC and short transient runs of the blocks bench's cells at {setting.corner} process, supply and passives"}
+    ends = {side: {"temp": wheres[side].temperature(), "bands": found[side][0], "pumps": found[side][1], "code": found[side][2],
+                   "counts": found[side][3], "source": sources["own" if wheres[side] is setting else "short"]} for side in wheres}
     return held_figures(ends, filter_nominal, setting.params.get("rscale", 1.0), setting.params.get("cscale", 1.0), trim_k, setting.corner)
 
 
@@ -1370,9 +1381,14 @@ def measure_blocks(setting, step=MODEL_STEP, stopped=None):
     drift = {side: drift_pct(drift_hz["calibrated"], hz) for side, hz in drift_hz.items() if side != "calibrated"}
     low, high = control_window(*pumps[trim])
     edges = band_figures(bands, low, high)
-    chosen = band_runs(setting, bands, code, low, high)
+    try:
+        chosen = band_runs(setting, bands, code, low, high)
+    except DeckStopped as error:
+        stopped |= error.stopped
+        chosen = dict.fromkeys(("preset", "cal", "bottom", "top"), math.nan)
     headroom = run_headroom(chosen, band_hz, drift)
-    counted = cal_counts(chosen["preset"], chosen["cal"])
+    band_ran = not math.isnan(chosen["preset"])
+    counted = cal_counts(chosen["preset"], chosen["cal"]) if band_ran else math.nan
     vlock, locked = operating_vctrl(bands, rtl_band, low, high)
     if locked:
         vlock = system.lock_voltage(system.merged(values), rtl_band)
@@ -1401,7 +1417,8 @@ def measure_blocks(setting, step=MODEL_STEP, stopped=None):
                 ("spread_headroom_mhz", headroom / 1e6, f"schematic, ring runs of the blocks bench at {corner} on band {code}, {100 * charged_drift(drift):.2f} % drift charged"),
                 ("spread_headroom_structure_mhz", spread_headroom(preset, bands.frequency(code, low), bands.frequency(code, high), band_hz, charged_drift(drift)) / 1e6,
                  structure + f", band {code}, the same drift charged")]
-    figures += band_run_figures(chosen, code, low, high, f"schematic, ring runs of the blocks bench at {corner}")
+    if band_ran:
+        figures += band_run_figures(chosen, code, low, high, f"schematic, ring runs of the blocks bench at {corner}")
     ends = {"cold": coldest, "hot": hottest}
     for side, value in drift.items():
         figures.append((f"band_drift_{side}_pct", value, f"schematic, ring runs on band {code} with VCTRL preset to VMID: {drift_hz[side] / 1e9:.4f} GHz"
@@ -1468,7 +1485,7 @@ def measure_blocks(setting, step=MODEL_STEP, stopped=None):
                  f" those two over 1.5 band steps of VCTRL each side of VMID"),
                 ("model_fit_limit_mhz", fit["step"] / 4e6, f"a quarter of the band step at band {code}, " + structure),
                 ("model_fit_error_steps", fit["error"] / fit["step"], "model_fit_error_mhz in band steps")]
-    figures += held_trim_figures(setting, bands, pumps, netlist_filter, trim_k, stopped)
+    figures += held_trim_figures(setting, bands, pumps, (code, counted), netlist_filter, trim_k, stopped)
     return figures, failure, unlocked
 
 

@@ -673,9 +673,14 @@ def flat_pump(trim):
     return VOLTS, np.full(VOLTS.size, current), np.full(VOLTS.size, current)
 
 
+def held_end(temp, bands, pumps):
+    code = blocks.chosen_band(bands)
+    return {"temp": temp, "bands": bands, "pumps": pumps, "source": "runs", "code": code, "counts": blocks.cal_step_counts(bands, code)}
+
+
 def held_ends(trims=(7, 8), hot_hz_per_amp=1.06e13):
     pumps = {trim: flat_pump(trim) for trim in trims}
-    return {"cold": (-40.0, linear_bands(), pumps, "cold runs"), "hot": (125.0, linear_bands(hz_per_amp=hot_hz_per_amp), pumps, "hot runs")}
+    return {"cold": held_end(-40.0, linear_bands(), pumps), "hot": held_end(125.0, linear_bands(hz_per_amp=hot_hz_per_amp), pumps)}
 
 
 def expected_loop(kvco, trim):
@@ -695,11 +700,6 @@ def test_held_kvco_is_the_slope_at_lock_not_across_the_window():
     loop = blocks.held_loop(bent, 37, flat_pump(8), FILTER, 1.0, 1.0)
     assert loop["vctrl"] == pytest.approx(vctrl) and loop["kvco"] == pytest.approx(kvco, rel=5e-3)
     assert loop["unity_mhz"] == pytest.approx(expected_loop(kvco, 8)["unity_mhz"], rel=5e-3)
-
-
-def test_calibration_picks_band_and_trim_at_its_own_end():
-    assert blocks.calibration(linear_bands(), 1193)[:2] == (37, 8)
-    assert blocks.calibration(linear_bands(hz_per_amp=1.06e13), 1193)[:2] == (32, 7)
 
 
 def test_held_loop_takes_kvco_of_the_running_end_and_pump_of_the_calibrated_one():
