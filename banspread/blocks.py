@@ -327,11 +327,12 @@ def resized_windows(points, windows, margin=0.05):
 RING_SAVED = [f"v(p{step})" for step in range(TAPS)] + ["i(vring)", "v(vring)"]
 
 
-def ring_deck(setting, name, vctrl, codes, count=COUNT):
+def ring_deck(setting, name, vctrl, codes, count=COUNT, near=None):
+    """The ring with VCTRL held and the band codes stepped; near names a solved deck that gives Newton its first guess."""
     changes, windows = ring_schedule(codes, count)
     body = ["vvdd vdd 0 {vdd}"] + core_lines(setting) + held_vctrl(vctrl) + bench.band_inputs(setting, changes)
     body += logic_input("cal", setting.vdd, 0) + bench.hold_and_reset(setting)[:2] + bench.resting(setting, bias="xbias.")
-    state = bench.solve(setting, name, body, [])
+    state = bench.solve(setting, name, body, [], near)
     stop = windows[-1][1]
     return deck.write(setting, name, body + state + deck.control(stop, RING_STEP, RING_SAVED, f"{name}.txt")), windows
 
@@ -743,8 +744,11 @@ def band_cal_deck(setting, bands, code):
 
 def band_end_decks(setting, bands, code, low, high):
     """Band code with VCTRL held at each end of the window."""
-    return {side: ring_deck(setting, f"blocks_band_{side}", volts, [code], band_count(bands.frequency(code, volts)))
-            for side, volts in (("low", low), ("high", high))}
+    return {side: band_end_deck(setting, bands, code, side, volts) for side, volts in (("low", low), ("high", high))}
+
+
+def band_end_deck(setting, bands, code, side, volts, near=None):
+    return ring_deck(setting, f"blocks_band_{side}", volts, [code], band_count(bands.frequency(code, volts)), near)
 
 
 def band_points(setting, decks):
@@ -758,10 +762,19 @@ def band_points(setting, decks):
 
 
 def band_runs(setting, bands, code, low, high, workers=2):
-    decks = {"cal": band_cal_deck(setting, bands, code)} | band_end_decks(setting, bands, code, low, high)
+    """The band's points from its ring runs, which run to their end; a deck that stopped or found no operating point
+    raises DeckStopped after them.
+
+    At ss and -40 C Newton found no point for the run at the top of the window from nothing, and did at once from the
+    point of the ring run at the same VCTRL, so each end starts from that run."""
     stopped = {}
-    run_batch(setting, [path for path, _ in decks.values()], stopped, workers)
-    require(stopped, [path for path, _ in decks.values()])
+    decks = {"cal": prepared(stopped, setting.folder / "blocks_band_cal.sp", lambda: band_cal_deck(setting, bands, code))}
+    for side, volts in (("low", low), ("high", high)):
+        decks[side] = prepared(stopped, setting.folder / f"blocks_band_{side}.sp",
+                               lambda side=side, volts=volts: band_end_deck(setting, bands, code, side, volts, f"blocks_ring_{side}"))
+    run_batch(setting, [made[0] for made in decks.values() if made is not None], stopped, workers)
+    if stopped:
+        raise DeckStopped(stopped)
     return band_points(setting, decks)
 
 
