@@ -1228,3 +1228,16 @@ Model band law off the structure at VMID
    679.6 MHz/V (``python3 -m banspread.blocks`` at tt and ss, commit 69dcf5d). The structure's own
    slope there is 595.2 and 674.2 MHz/V, so the 5 % that remains at ss against the 646 MHz/V of the
    loop bench's transistor tuning in the CI run lies in the structure, not in the law.
+
+Blocks bench losing every figure to one deck
+   In the review of the frequency path the blocks bench ran at nine combinations of the ranges, and at four of
+   them the ripple deck stopped with a time step too small. The bench then printed nothing, because the first
+   deck that failed ended the other decks of its batch and the script with them. Fix: every batch now runs
+   each of its decks to its end. A figure that needs a deck that stopped, or one that found no operating
+   point, is left out, the deck and its error are named on stderr, and the bench exits non-zero, so the rows
+   of that deck fail while every other figure is printed. The model loop is skipped when the reset deck
+   stopped. Decks that every later figure needs (the pump sweeps, the ring runs, the DAC table and vtoi) still
+   stop the bench once their batch has ended. At commit 933556f and ss, a run of the bench with the ripple
+   deck and the hot drift deck replaced by a deck whose operating point fails printed 80 figures and left out
+   spread_headroom_mhz, band_drift_hot_pct, band_drift_pct, kvdd_ghz_per_v, supply_jitter_pp_ps and
+   model_kvdd_ghz_per_v.
