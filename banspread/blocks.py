@@ -697,7 +697,8 @@ def model_fit(bands, code, low, high, vunit, rounds=60):
         residual = np.abs(np.polynomial.polynomial.polyval(xs, coefficients) - fs)
         if residual.max() < error:
             best, error = coefficients, float(residual.max())
-        if not np.sum(weights * residual) > 0:
+        # an exact law leaves residuals of rounding alone, and weights drawn from them leave the fit ill-conditioned
+        if error < 1.0:
             break
         weights = weights * residual / np.sum(weights * residual)
     return {"f0": float(best[0]), "k1": float(best[1]), "k2": float(best[2]), "v0": bands.vmid, "vunit": vunit, "code0": code,

@@ -1180,6 +1180,8 @@ Ring lag behind VCTRL missing from the model
    loop bench measures at each corner from a 20 mV VCTRL step across the lock voltage in an open
    transistor run (vctrl_lag_ns, the phase lost over the frequency step) and gives to its model run.
    The ratio at ss then read 0.830 and model_step_error_pct 9.83 % (same command at commit 69dcf5d).
+   With the same code (commit 1216d5c) the lag read 1.64 ns at tt and 2.08 ns at ff, the ratio 0.987
+   and 1.007, and model_step_error_pct 5.94 and 2.99 %.
    The blocks bench's linear loop does not carry the lag yet. At its 3.63 MHz crossover at ss a lag
    of 1.72 ns takes about 2.2 degrees off the phase margin.
 
