@@ -1164,3 +1164,12 @@ Blocks bench losing every figure to one deck
    deck and the hot drift deck replaced by a deck whose operating point fails printed 80 figures and left out
    spread_headroom_mhz, band_drift_hot_pct, band_drift_pct, kvdd_ghz_per_v, supply_jitter_pp_ps and
    model_kvdd_ghz_per_v.
+
+Band end run without an operating point at ss
+   With the chosen band's headroom read from its own ring runs, the blocks bench at ss stopped before any figure:
+   the run of band 23 at the top of the control window (VCTRL 0.60 V) found no operating point ("Transient op
+   failed, timestep too small", from the held bias core and again from its .nodeset copy). A copy of the deck
+   solved at once from the operating point of the ring run at the same VCTRL, whose core lines are the same but
+   for the band code. Fix: each end run of the band starts from the ring run at its VCTRL, and a band deck that
+   still finds no point is named as stopped while the other figures are printed. The bench at ss then ran to its
+   end at commit 3cc195e.
