@@ -1440,10 +1440,8 @@ def measure_blocks(setting, step=MODEL_STEP, stopped=None):
                 ("spread_headroom_mhz", headroom / 1e6, f"schematic, ring runs of the blocks bench at {corner} on band {code}, {100 * charged_drift(drift):.2f} % drift charged"),
                 ("spread_headroom_structure_mhz", spread_headroom(preset, bands.frequency(code, low), bands.frequency(code, high), band_hz, charged_drift(drift)) / 1e6,
                  structure + f", band {code}, the same drift charged")]
-    figures += band_run_figures(bands, chosen, code, low, high, f"schematic, ring runs of the blocks bench at {corner}")
-
     if band_ran:
-        figures += band_run_figures(chosen, code, low, high, f"schematic, ring runs of the blocks bench at {corner}")
+        figures += band_run_figures(bands, chosen, code, low, high, f"schematic, ring runs of the blocks bench at {corner}")
     ends = {"cold": coldest, "hot": hottest}
     for side, value in drift.items():
         figures.append((f"band_drift_{side}_pct", value, f"schematic, ring runs on band {code} with VCTRL preset to VMID: {drift_hz[side] / 1e9:.4f} GHz"
