@@ -51,7 +51,10 @@ SETTLE_GUIDE = (10e-12, 5e-12)  # at ff refbuf stopped in a falling REF edge wit
 # timepoints. Their operating points keep Sparse, with which each deck's starts were found, and the settling run
 # keeps it too, since KLU took only 3 % off there.
 TRANSIENT_SOLVER = ".option klu"
-EN_ON = 0.3e-9  # the pump is enabled after the operating point, which is shared by the open and closed runs
+# Every transistor run of the loop finds its operating point with the pump enabled, and the open run turns the pump
+# off at EN_OFF. Enabled after the operating point instead, the pump's source amplifier slewed its 0.2 pF from the
+# supply for about 30 ns at ss, and the source delivered too little over the step.
+EN_OFF = 0.3e-9
 HOLD_ASSERT = 20e-12  # after the operating point, which is found with the ring free
 HOLD_RELEASE = 0.6e-9
 TAPS = [f"p{s}" for s in range(STEPS)]
@@ -213,6 +216,29 @@ def lock_voltage(curve):
     if not values.min() <= LOCK_HZ <= values.max():
         raise ValueError(f"the band reaches only {values.min() / 1e9:.4f} to {values.max() / 1e9:.4f} GHz over the sweep")
     return float(np.interp(LOCK_HZ, values, grid)) if values[-1] > values[0] else float(np.interp(LOCK_HZ, values[::-1], grid[::-1]))
+
+
+# LAG OF THE RING BEHIND VCTRL
+
+LAG_VOLTS = 10e-3  # VCTRL steps from this far below the lock voltage to this far above it
+LAG_AT = HOLD_RELEASE + START_SETTLE + COUNT_WINDOW  # the step follows a tuning run's count window
+LAG_RUN = 12e-9  # after the step; at ss the frequency's lag was about 2 ns
+LAG_WINDOW = 3e-9  # the window of steady frequency at the end
+
+
+def control_lag(setting, code, vctrl):
+    """How long the ring's frequency lags a VCTRL step across the lock voltage, through vtoi and VRING, pump off."""
+    low, high = vctrl - LAG_VOLTS, vctrl + LAG_VOLTS
+    source = [f"vvctrl_src vctrl_src 0 {deck.pwl([(0.0, low), (LAG_AT - deck.LOGIC_EDGE / 2, low), (LAG_AT + deck.LOGIC_EDGE / 2, high)])}",
+              "rvctrl_src vctrl_src vctrl 10"]
+    body = open_loop_core(setting, 0) + trim_and_select(setting, 0) + band_inputs(setting, [(0, code)]) + source
+    body += hold_and_reset(setting) + resting(setting, "xbias.")
+    stop = LAG_AT + LAG_RUN
+    lines = body + solve(setting, "lag", body, OPEN_LOOP_FILES, "lock") + [TRANSIENT_SOLVER]
+    deck.run(setting, deck.write(setting, "lag", lines + deck.control(stop, LOOP_STEP, ["v(clkout)"], "lag.txt"), OPEN_LOOP_FILES))
+    data = deck.waves(setting, "lag", ["v(clkout)"], stop)
+    edges = measure.crossings(data["time"], data["v(clkout)"], setting.vdd / 2, +1)
+    return measure.frequency_lag(edges, LAG_AT, (HOLD_RELEASE + START_SETTLE, LAG_AT), (stop - LAG_WINDOW, stop))
 
 
 # PUMP AND DETECTOR FIT
@@ -511,13 +537,13 @@ CYCLES = 10
 STEP_CYCLE = 4  # first of the ten cycles whose REF edge is moved
 REF_STEP = 20e-12
 SELECT = ["sel4", "sel3", "sel2", "sel1", "sel0"]
-FIRST_FB = 1.2e-9  # earliest FB edge that the reference is placed on, well after the pump is enabled
+FIRST_FB = 1.2e-9  # earliest FB edge that the reference is placed on, well after the open run turns the pump off
 
 
 def transistor_deck(setting, name, code, vctrl, enable, rising, stop, resume=None, nodes=None):
     """The whole loop on transistors, SEL from the RTL through d_cosim with spread off.
 
-    Every run starts from the same operating point with the pump off and REFIN low, so FB keeps the open run's edges
+    Every run starts from the same operating point with the pump on and REFIN low, so FB keeps the open run's edges
     until the first REF edge: the divider's TSPC nodes have more than one DC solution, and a deck that differs at time
     zero can land on another. resume is (time, node voltages) from a lead run that wrote them (nodes): the deck then
     goes on from that time, its sources shifted by it and every node held at the lead's voltage while ngspice finds
@@ -526,9 +552,9 @@ def transistor_deck(setting, name, code, vctrl, enable, rising, stop, resume=Non
     body = pll_instance() + ["vlogic vdl 0 {vdd}"]
     if resume is None:
         body += [f"xselect vdl 0 ref rstb spread {' '.join(SELECT)} select_cosim"] + hold_and_reset(setting)
-        body += logic_input("en", setting.vdd, 0, [(EN_ON, 1)] if enable else [])
+        body += logic_input("en", setting.vdd, 1, [] if enable else [(EN_OFF, 0)])
     else:
-        if since < HOLD_RELEASE + deck.LOGIC_EDGE or since < EN_ON + deck.LOGIC_EDGE:
+        if since < HOLD_RELEASE + deck.LOGIC_EDGE or since < EN_OFF + deck.LOGIC_EDGE:
             raise ValueError(f"a run can go on from {since * 1e9:.2f} ns only once HOLD, RSTB and EN have settled")
         # The select logic's registers do not carry over, so its own reset is pulsed at the start. With spread off it
         # holds SEL at 0 throughout, as it did in the lead run.
@@ -970,7 +996,7 @@ def every_code(setting, abandon=None):
 RING_OHMS = 124.0  # VRING over the ring current near 4 GHz at tt, for the settling run's stand-in of the ring
 SETTLE_RUN = "settling run: refbuf, pfd, cpump, lfilter, bias on transistors, oscillator with mux and div16 behavioural, fitted at this corner"
 TRANSISTOR_RUN = "transistor run: every block on transistors, ten reference cycles from lock"
-MODEL_RUN = "model run: behavioural loop fitted at this corner, same step"
+MODEL_RUN = "model run: behavioural loop fitted at this corner with the measured lag, same step"
 
 
 def phases(setting):
@@ -991,9 +1017,9 @@ def phases(setting):
             + figures + ring_walk(setting, host))
 
 
-def model_step(setting, curve, pump, step):
+def model_step(setting, curve, pump, lag, step):
     values = {"f0": measure.evaluate(curve, curve.centre), "k1": float(curve.coefficients[1]), "k2": float(curve.coefficients[2]),
-              "v0": curve.centre, "vdd0": setting.vdd, "iup": pump["iup"], "idn": pump["idn"], "treset": pump["treset"],
+              "v0": curve.centre, "vdd0": setting.vdd, "iup": pump["iup"], "idn": pump["idn"], "treset": pump["treset"], "lag": lag,
               "header": setting.header, "step": step, "step_cycle": STEP_CYCLE, "cycles": CYCLES}
     return np.array(model.step(values, name=f"{setting.corner}_step_{int(step * 1e12)}ps")["errors"]) * 1e12
 
@@ -1014,15 +1040,19 @@ def loop(setting):
                 ("kvco_mhz_per_v", measure.slope(curve, vctrl) / 1e6, "tuning fit")]
     figures.append(("open_ckmux_error_ppm", (ckmux / LOCK_HZ - 1) * 1e6, "transistor open run at the fitted lock voltage, pump off"))
 
-    # the settling run goes beside the lead run, and the two runs that go on from the lead side by side after it
+    # the settling run and then the lag run go beside the lead run, and the two runs that go on from the lead side by
+    # side after it
     with ThreadPoolExecutor(1) as pool:
         settling = pool.submit(settle, setting, curve, vctrl, delay, loads)
+        lagging = pool.submit(control_lag, setting, code, vctrl)
         lead = lead_run(setting, code, vctrl, delay, first_fb)
         errors, _ = settling.result()
+        lag = lagging.result()
     runs = closed_runs(setting, code, vctrl, delay, first_fb, lead)
     figures += [("settle_start_error_ps", abs(errors[0]), SETTLE_RUN), ("settle_wander_ps", measure.wander_ps(errors, 20), SETTLE_RUN),
                 ("icp_up_ua", pump["iup"] * 1e6, "pump fit"), ("icp_down_ua", pump["idn"] * 1e6, "pump fit"),
-                ("reset_overlap_ps", pump["treset"] * 1e12, "pump fit")]
+                ("reset_overlap_ps", pump["treset"] * 1e12, "pump fit"),
+                ("vctrl_lag_ns", lag * 1e9, f"transistor open run, VCTRL stepped {2 * LAG_VOLTS * 1e3:g} mV across the lock voltage, pump off")]
 
     level = setting.vdd / 2
     counts = sum(miscounts(name, data, level) for name, data in runs.items())
@@ -1035,7 +1065,7 @@ def loop(setting):
                   for data in runs.values() for bit in SELECT for edge in (+1, -1))
 
     moved = cycle_errors(setting, runs["step"]) - cycle_errors(setting, runs["closed"])
-    modelled = model_step(setting, curve, pump, REF_STEP) - model_step(setting, curve, pump, 0.0)
+    modelled = model_step(setting, curve, pump, lag, REF_STEP) - model_step(setting, curve, pump, lag, 0.0)
     figures += [("tr_count_error", counts, TRANSISTOR_RUN), ("sel_changes", changes, TRANSISTOR_RUN + ", SEL from the RTL"),
                 ("ref_spur_dbc", measure.spur_dbc(clock, FREF), TRANSISTOR_RUN), ("power_mw", power, TRANSISTOR_RUN),
                 ("tr_correction_ps", measure.correction_ps(moved, STEP_CYCLE), TRANSISTOR_RUN),

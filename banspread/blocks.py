@@ -2,6 +2,7 @@ import argparse
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -51,6 +52,7 @@ LOW_BAND_HZ = 3.6e9
 STARTED = 1.6e-9  # the ring has left HOLD and settled
 RIPPLE_START = STARTED
 RIPPLE_PERIODS = 1.0
+RIPPLE_STOP = RIPPLE_START + RIPPLE_PERIODS / RIPPLE_HZ
 RIPPLE_STEP = 4e-12  # at tt Kvdd read 0.6 % above the 2.5 ps run, inside its fit's 2 %, and at 5 ps the run stopped in the bias
 BUFFER_RUN = 4.4e-9
 BUFFER_STEP_AT = 3.2e-9
@@ -72,6 +74,53 @@ def oscillator_lines(buffer_supply):
 
 class BenchError(RuntimeError):
     """A run or a measurement of the blocks bench that cannot give its figure."""
+
+
+# DECK BATCHES
+# Every deck of a batch runs to its end, so a deck that stops takes with it only the figures that need it.
+
+class DeckStopped(BenchError):
+    """Decks that stopped, by deck file, where every later figure needs them."""
+
+    def __init__(self, stopped):
+        self.stopped = dict(stopped)
+        super().__init__("; ".join(f"{path.name}: {error}" for path, error in self.stopped.items()))
+
+
+def run_batch(setting, decks, stopped, workers=2):
+    """Runs the decks side by side, each to its end, and adds every deck that stopped to stopped with its error."""
+    def job(path):
+        def one(abandon):
+            try:
+                deck.run(setting, path)
+            except RuntimeError as error:
+                return str(error)
+            return None
+        return one
+
+    errors = deck.side_by_side([job(path) for path in decks], workers)
+    stopped |= {path: error for path, error in zip(decks, errors) if error is not None}
+
+
+def prepared(stopped, path, make):
+    """The deck that make writes at path, or None with the error kept in stopped when its operating point was not found."""
+    try:
+        return make()
+    except RuntimeError as error:
+        stopped[path] = str(error)
+        return None
+
+
+def require(stopped, decks):
+    """Raises when any of the decks stopped."""
+    if any(path in stopped for path in decks):
+        raise DeckStopped({path: stopped[path] for path in decks if path in stopped})
+
+
+def figures_with_values(figures):
+    """The figures that have a value, and the names of those left without one because a deck they need stopped."""
+    missing = lambda value: isinstance(value, float) and math.isnan(value)
+    return [figure for figure in figures if not missing(figure[1])], [figure[0] for figure in figures if missing(figure[1])]
 
 
 # NETLIST VALUES
@@ -278,11 +327,12 @@ def resized_windows(points, windows, margin=0.05):
 RING_SAVED = [f"v(p{step})" for step in range(TAPS)] + ["i(vring)", "v(vring)"]
 
 
-def ring_deck(setting, name, vctrl, codes, count=COUNT):
+def ring_deck(setting, name, vctrl, codes, count=COUNT, near=None):
+    """The ring with VCTRL held and the band codes stepped; near names a solved deck that gives Newton its first guess."""
     changes, windows = ring_schedule(codes, count)
     body = ["vvdd vdd 0 {vdd}"] + core_lines(setting) + held_vctrl(vctrl) + bench.band_inputs(setting, changes)
     body += logic_input("cal", setting.vdd, 0) + bench.hold_and_reset(setting)[:2] + bench.resting(setting, bias="xbias.")
-    state = bench.solve(setting, name, body, [])
+    state = bench.solve(setting, name, body, [], near)
     stop = windows[-1][1]
     return deck.write(setting, name, body + state + deck.control(stop, RING_STEP, RING_SAVED, f"{name}.txt")), windows
 
@@ -328,7 +378,9 @@ def ring_runs(setting, wanted, probe_hz):
     A deck in which a window held fewer than COUNT_PERIODS periods runs again with windows from the frequencies
     that it measured."""
     decks = [ring_deck(setting, name, vctrl, codes, code_windows(probe_hz, codes)) for name, vctrl, codes in wanted]
-    deck.run_all(setting, [path for path, _ in decks])
+    stopped = {}
+    run_batch(setting, [path for path, _ in decks], stopped)
+    require(stopped, [path for path, _ in decks])
     results = []
     for (name, vctrl, codes), (path, windows) in zip(wanted, decks):
         points = ring_run(setting, path, windows)
@@ -371,13 +423,15 @@ def probe_point(setting, name, vctrl, path, windows):
 # own temperature.
 
 def drift_deck(setting, name, code, count=COUNT):
-    """The ring on band code with VCTRL preset to VMID by the filter's switch, as the loop-open calibration holds it."""
+    """The ring on band code with VCTRL preset to VMID by the filter's switch, as the loop-open calibration holds it.
+
+    Its count window is that of ring_schedule([code], count)."""
     changes, windows = ring_schedule([code], count)
     body = ["vvdd vdd 0 {vdd}"] + core_lines(setting, preset=1) + bench.band_inputs(setting, changes)
     body += logic_input("cal", setting.vdd, 0) + bench.hold_and_reset(setting)[:2] + bench.resting(setting, bias="xbias.")
     state = bench.solve(setting, name, body, [])
     stop = windows[-1][1]
-    return deck.write(setting, name, body + state + deck.control(stop, RING_STEP, RING_SAVED, f"{name}.txt")), windows
+    return deck.write(setting, name, body + state + deck.control(stop, RING_STEP, RING_SAVED, f"{name}.txt"))
 
 
 def drift_ends(temp, coldest, hottest):
@@ -386,7 +440,9 @@ def drift_ends(temp, coldest, hottest):
 
 
 def drift_pct(calibrated, moved):
-    """Frequency at the other end over the calibrated one, less 1, in %."""
+    """Frequency at the other end over the calibrated one, less 1, in %; NaN where a run that stopped left NaN."""
+    if math.isnan(calibrated) or math.isnan(moved):
+        return math.nan
     if not calibrated > 0 or not moved > 0:
         raise BenchError(f"a drift needs two ring frequencies, not {calibrated:.4g} and {moved:.4g} Hz")
     return 100 * (moved / calibrated - 1)
@@ -395,10 +451,19 @@ def drift_pct(calibrated, moved):
 def charged_drift(drifts):
     """The drift charged to spread_headroom, as a fraction: the largest either way.
 
-    It is charged on both sides of the preset point, as the assumed 1 % was."""
+    It is charged on both sides of the preset point, as the assumed 1 % was. A drift left NaN by a run that stopped
+    leaves the charge NaN, since the larger one is then not known."""
+    return abs(larger_drift(drifts)[1]) / 100
+
+
+def larger_drift(drifts):
+    """The side and signed value of the larger drift either way, or (None, NaN) when a drift is NaN."""
     if not drifts:
         raise BenchError("no drift was measured")
-    return max(abs(value) for value in drifts.values()) / 100
+    if any(math.isnan(value) for value in drifts.values()):
+        return None, math.nan
+    side = max(drifts, key=lambda name: abs(drifts[name]))
+    return side, drifts[side]
 
 
 def vring_at(frequencies, vrings, target):
@@ -520,6 +585,12 @@ def compliance_volts(vring, current, drop=COMPLIANCE_DROP):
     return float(np.interp(floor, [current[index], current[index - 1]], [vring[index], vring[index - 1]]))
 
 
+def compliance_of(setting):
+    """vtoi's compliance from a finished compliance deck."""
+    table = read_table(setting.folder / "compliance.txt", 2)
+    return compliance_volts(table[:, 2], table[:, 1])
+
+
 # STRUCTURE OF THE BANDS
 
 class Bands:
@@ -635,6 +706,103 @@ def spread_headroom(preset, bottom, top, band_step, drift=DRIFT):
     return min(below, above)
 
 
+# CHOSEN BAND FROM RING RUNS
+# The headroom and the CAL step are read from the chosen band's own ring runs, not from the DAC table at VMID plus
+# vtoi's increment. At the window ends that sum ran up to 79 MHz high against the ring runs, more than the thinnest
+# headroom, and its CAL step moved by two counts with the ring points that the quadratic f(I) went through.
+
+def cal_deck(setting, name, code, count):
+    """The ring on band code with VCTRL preset to VMID, CAL off in the first segment and on in the second.
+
+    The first segment is the drift deck's run at the same count, since CAL rises only after its count window."""
+    changes, windows = ring_schedule([code, code], count)
+    body = ["vvdd vdd 0 {vdd}"] + core_lines(setting, preset=1) + bench.band_inputs(setting, changes)
+    body += logic_input("cal", setting.vdd, 0, [(windows[0][1] + deck.LOGIC_EDGE, 1)]) + bench.hold_and_reset(setting)[:2]
+    body += bench.resting(setting, bias="xbias.")
+    state = bench.solve(setting, name, body, [])
+    stop = windows[-1][1]
+    return deck.write(setting, name, body + state + deck.control(stop, RING_STEP, RING_SAVED, f"{name}.txt")), windows
+
+
+def cal_counts(off_hz, on_hz):
+    """The CAL step in FB counts over TRIM_CYCLES reference cycles, from the band's frequency with CAL off and on."""
+    if not 0 < off_hz < on_hz:
+        raise BenchError(f"CAL must raise the band's frequency, not take it from {off_hz:.6g} to {on_hz:.6g} Hz")
+    return (on_hz - off_hz) * TRIM_CYCLES / (NDIV * FREF)
+
+
+def band_count(hertz):
+    """A count window sized from a frequency of the structure as the drift runs' window is from the preset one."""
+    return count_window(1 / (DRIFT_LEAST * hertz))
+
+
+def band_cal_deck(setting, bands, code):
+    """Band code at VMID with CAL off and then on, each count window sized from the structure's frequency."""
+    counts = [band_count(bands.frequency(code, bands.vmid, cal)) for cal in (0, 1)]
+    return cal_deck(setting, "blocks_band_cal", code, counts)
+
+
+def run_band(bands, code, preset_hz):
+    """The band nearest the target at VMID once the structure is moved by the error that the ring run on code found."""
+    if not preset_hz > 0:
+        raise BenchError(f"a ring run of {preset_hz:.4g} Hz on band {code} cannot place the bands")
+    error = preset_hz - bands.frequency(code, bands.vmid)
+    return int(np.argmin([abs(bands.frequency(other, bands.vmid) + error - TARGET_HZ) for other in range(CODES)]))
+
+
+def band_end_decks(setting, bands, code, low, high):
+    """Band code with VCTRL held at each end of the window."""
+    return {side: band_end_deck(setting, bands, code, side, volts) for side, volts in (("low", low), ("high", high))}
+
+
+def band_end_deck(setting, bands, code, side, volts, near=None):
+    return ring_deck(setting, f"blocks_band_{side}", volts, [code], band_count(bands.frequency(code, volts)), near)
+
+
+def band_points(setting, decks):
+    """Frequencies of the band from its finished decks: preset and CAL on at VMID, bottom and top of the window."""
+    (preset, _, _), (cal, _, _) = ring_run(setting, *decks["cal"])
+    bottom, top = (ring_run(setting, *decks[side])[0][0] for side in ("low", "high"))
+    if not bottom < top:
+        raise BenchError(f"the band runs {bottom / 1e9:.4f} GHz at the bottom of the window and {top / 1e9:.4f} GHz at its top")
+    cal_counts(preset, cal)
+    return {"preset": preset, "cal": cal, "bottom": bottom, "top": top}
+
+
+def band_runs(setting, bands, code, low, high, workers=2):
+    """The band's points from its ring runs, which run to their end; a deck that stopped or found no operating point
+    raises DeckStopped after them.
+
+    At ss and -40 C Newton found no point for the run at the top of the window from nothing, and did at once from the
+    point of the ring run at the same VCTRL, so each end starts from that run."""
+    stopped = {}
+    decks = {"cal": prepared(stopped, setting.folder / "blocks_band_cal.sp", lambda: band_cal_deck(setting, bands, code))}
+    for side, volts in (("low", low), ("high", high)):
+        decks[side] = prepared(stopped, setting.folder / f"blocks_band_{side}.sp",
+                               lambda side=side, volts=volts: band_end_deck(setting, bands, code, side, volts, f"blocks_ring_{side}"))
+    run_batch(setting, [made[0] for made in decks.values() if made is not None], stopped, workers)
+    if stopped:
+        raise DeckStopped(stopped)
+    return band_points(setting, decks)
+
+
+def run_headroom(points, band_step, drifts):
+    """spread_headroom of the band's ring runs, with the larger measured drift (% by side) charged."""
+    return spread_headroom(points["preset"], points["bottom"], points["top"], band_step, charged_drift(drifts))
+
+
+def band_run_figures(bands, points, code, low, high, source):
+    """The chosen band's frequencies from its ring runs, and the CAL step counted from them."""
+    counts = cal_counts(points["preset"], points["cal"])
+    return [("preset_transient_ghz", points["preset"] / 1e9, f"{source}, band {code} with VCTRL preset to VMID"),
+            ("run_band_code", run_band(bands, code, points["preset"]), f"band nearest 3.99 GHz at VMID once the structure is moved by the error of the"
+             f" ring run on band {code}"),
+            ("cal_on_transient_ghz", points["cal"] / 1e9, f"{source}, band {code} with VCTRL preset to VMID and CAL on"),
+            ("band_bottom_transient_ghz", points["bottom"] / 1e9, f"{source}, band {code} at VCTRL {low:.4f} V"),
+            ("band_top_transient_ghz", points["top"] / 1e9, f"{source}, band {code} at VCTRL {high:.4f} V"),
+            ("cal_step_counts", counts, f"{source}, band {code}, CAL on less off over {TRIM_CYCLES} reference cycles, unrounded")]
+
+
 def high_band(bands, low, high):
     """The first band that reaches 4.4 GHz and the VCTRL where it does, or the top band at the window's top."""
     reaching = [code for code in range(CODES) if bands.frequency(code, high) >= HIGH_BAND_HZ]
@@ -663,22 +831,46 @@ def operating_vctrl(bands, code, low, high, target=LOCK_HZ):
         return (high if bands.frequency(code, high) < target else low), False
 
 
-def model_fit(bands, code, low, high, vunit):
-    """f0, k1 and k2 of f on x = (VCTRL - v0) + vunit (code + 16 CAL - code0), around the chosen band."""
-    xs, fs = [], []
-    for offset in (-2, -1, 0, 1, 2):
-        if 0 <= code + offset < CODES:
-            for volts in np.linspace(low, high, 9):
-                xs.append(volts - bands.vmid + vunit * offset)
-                fs.append(bands.frequency(code + offset, volts))
-    for volts in np.linspace(low, high, 9):
-        xs.append(volts - bands.vmid + vunit * CAL_UNITS)
-        fs.append(bands.frequency(code, volts, cal=1))
-    xs, fs = np.array(xs), np.array(fs)
-    coefficients = np.polynomial.polynomial.polyfit(xs, fs, 2)
-    error = float(np.abs(np.polynomial.polynomial.polyval(xs, coefficients) - fs).max())
-    return {"f0": float(coefficients[0]), "k1": float(coefficients[1]), "k2": float(coefficients[2]), "v0": bands.vmid,
-            "vunit": vunit, "code0": code, "error": error}
+def model_fit(bands, code, low, high, vunit, rounds=60):
+    """f0, k1 and k2 of f on x = (VCTRL - v0) + vunit (code + 16 CAL - code0), with code0 = code, fitted where the RTL
+    reads the bands: at VMID on every band that its search counts, with CAL on the two bands around the target, and on
+    those two over the VCTRL of lock and spread.
+
+    The least-squares fit is reweighted in rounds toward the least worst error (Lawson's iteration), because the
+    RTL's choice turns on the worst band rather than the mean."""
+    # one code a bit from the top, as the search counts them, then both codes around the target
+    kept, counted = 0, set()
+    for bit in reversed(range(6)):
+        band = kept | (1 << bit)
+        counted.add(band)
+        if bands.frequency(band, bands.vmid) < TARGET_HZ:
+            kept = band
+    pair = sorted({kept, min(kept + 1, CODES - 1)})
+    counted |= set(pair)
+
+    # points on x, with code0 = code and v0 = VMID
+    points = [(vunit * (one - code), bands.frequency(one, bands.vmid)) for one in sorted(counted)]
+    points += [(vunit * (one - code + CAL_UNITS), bands.frequency(one, bands.vmid, cal=1)) for one in pair]
+    # lock lies within half a band step of VMID and the spread takes 0.5 % below it, so 1.5 band steps hold both
+    reach = 1.5 * vunit
+    for volts in np.linspace(max(low, bands.vmid - reach), min(high, bands.vmid + reach), 9):
+        points += [(volts - bands.vmid + vunit * (one - code), bands.frequency(one, volts)) for one in pair]
+    xs, fs = np.array(points).T
+
+    # Lawson's iteration
+    weights = np.full(xs.size, 1.0 / xs.size)
+    best, error = None, math.inf
+    for _ in range(rounds):
+        coefficients = np.polynomial.polynomial.polyfit(xs, fs, 2, w=np.sqrt(weights))
+        residual = np.abs(np.polynomial.polynomial.polyval(xs, coefficients) - fs)
+        if residual.max() < error:
+            best, error = coefficients, float(residual.max())
+        # an exact law leaves residuals of rounding alone, and weights drawn from them leave the fit ill-conditioned
+        if error < 1.0:
+            break
+        weights = weights * residual / np.sum(weights * residual)
+    return {"f0": float(best[0]), "k1": float(best[1]), "k2": float(best[2]), "v0": bands.vmid, "vunit": vunit, "code0": code,
+            "error": error, "step": band_step(bands, code), "counted": sorted(counted), "pair": pair}
 
 
 # GAIN TRIM AND LOOP
@@ -812,7 +1004,6 @@ def supply_jitter_ps(kvdd, delay_per_volt, ripple_volts, ripple_hz, carrier_hz):
 
 def ripple_deck(setting, code, vctrl):
     """Ripple on VDD of bias, vtoi, DAC and ring together, the buffers on a quiet supply, tap 0 timed."""
-    stop = RIPPLE_START + RIPPLE_PERIODS / RIPPLE_HZ
     body = [f"vvdd vdd 0 dc {{vdd}} sin({{vdd}} {RIPPLE_VOLTS:.6g} {RIPPLE_HZ:.6g} {RIPPLE_START:.6g})", "vquiet quiet 0 {vdd}"]
     body += core_lines(setting, buffer_supply="quiet") + held_vctrl(vctrl)
     # the band bits come from logic on the rippled supply
@@ -820,11 +1011,20 @@ def ripple_deck(setting, code, vctrl):
     body += logic_input("cal", setting.vdd, 0) + bench.hold_and_reset(setting)[:2] + bench.resting(setting, bias="xbias.")
     # Newton found no point from nothing at ss with the bias held, and did from the ring run's point
     state = bench.solve(setting, "blocks_ripple", body, [], "blocks_ring_high")
-    saved = ["v(p0)"]
-    return deck.write(setting, "blocks_ripple", body + state + deck.control(stop, RIPPLE_STEP, saved, "blocks_ripple.txt")), stop
+    return deck.write(setting, "blocks_ripple", body + state + deck.control(RIPPLE_STOP, RIPPLE_STEP, ["v(p0)"], "blocks_ripple.txt"))
+
+
+def ripple_gain(setting):
+    """Kvdd (Hz/V) and the carrier (Hz) from a finished ripple deck."""
+    data = deck.waves(setting, "blocks_ripple", ["v(p0)"], RIPPLE_STOP)
+    p0 = measure.crossings(data["time"], data["v(p0)"], setting.vdd / 2, +1)
+    p0 = p0[p0 > RIPPLE_START]
+    carrier = measure.frequency(p0)
+    return supply_gain(p0 - RIPPLE_START, RIPPLE_VOLTS, RIPPLE_HZ, carrier), carrier
 
 
 MUX_SELECT = ["sel4", "sel3", "sel2", "sel1", "sel0"]
+BUFFER_SAVED = ["v(ckmux)", "v(xtap0.a1)", "v(vring)"]
 
 
 def path_lines(setting):
@@ -846,16 +1046,26 @@ def buffer_guess(setting, near):
     return "blocks_buffer_guess"
 
 
-def buffer_deck(setting, code, vctrl):
-    """Tap buffers, phase mux and divider on a supply that steps once, the core quiet; ring node to CKMUX timed."""
+def buffer_deck(setting, code, vctrl, near="blocks_ripple"):
+    """Tap buffers, phase mux and divider on a supply that steps once, the core quiet; ring node to CKMUX timed.
+
+    near names the solved deck whose core nodes start Newton."""
     vdd = setting.vdd
     body = ["vvdd vdd 0 {vdd}", f"vbuffer buffer 0 pwl(0 {vdd:.6g} {BUFFER_STEP_AT:.6g} {vdd:.6g} {BUFFER_STEP_AT + 20e-12:.6g} {vdd + BUFFER_STEP_VOLTS:.6g})"]
     body += core_lines(setting, buffer_supply="buffer") + held_vctrl(vctrl) + bench.band_inputs(setting, [(0, code)]) + path_lines(setting)
     body += logic_input("cal", vdd, 0) + bench.hold_and_reset(setting) + bench.resting(setting, bias="xbias.")
     # the ripple run's operating point shares the core's nodes, and Newton found none for this deck at ff without it
-    state = bench.solve(setting, "blocks_buffer", body, [], buffer_guess(setting, "blocks_ripple"))
-    saved = ["v(ckmux)", "v(xtap0.a1)", "v(vring)"]
-    return deck.write(setting, "blocks_buffer", body + state + deck.control(BUFFER_RUN, BUFFER_TIME_STEP, saved, "blocks_buffer.txt"))
+    state = bench.solve(setting, "blocks_buffer", body, [], buffer_guess(setting, near))
+    return deck.write(setting, "blocks_buffer", body + state + deck.control(BUFFER_RUN, BUFFER_TIME_STEP, BUFFER_SAVED, "blocks_buffer.txt"))
+
+
+def buffer_gain(setting):
+    """Change of the ring-to-CKMUX delay per volt of the buffer supply (s/V), from a finished buffer deck."""
+    data = deck.waves(setting, "blocks_buffer", BUFFER_SAVED, BUFFER_RUN)
+    before = path_delays(data["time"], data["v(xtap0.a1)"], data["v(vring)"], data["v(ckmux)"], setting.vdd / 2, STARTED + 0.4e-9, BUFFER_STEP_AT)
+    after = path_delays(data["time"], data["v(xtap0.a1)"], data["v(vring)"], data["v(ckmux)"], (setting.vdd + BUFFER_STEP_VOLTS) / 2,
+                        BUFFER_STEP_AT + 0.3e-9, BUFFER_RUN)
+    return (after - before) / BUFFER_STEP_VOLTS
 
 
 def path_delays(time, ring_node, vring, output, level, start, stop):
@@ -877,6 +1087,8 @@ def path_delays(time, ring_node, vring, output, level, start, stop):
 RESET_EDGES = [0.4e-9, 1.0e-9, 1.6e-9]
 FB_LAG = 20e-12
 RESET_STEP = 2e-12
+RESET_SAVED = ["v(up)", "v(dn)"]
+RESET_STOP = RESET_EDGES[-1] + 0.4e-9
 
 
 def reset_deck(setting):
@@ -892,9 +1104,7 @@ def reset_deck(setting):
     body += bench.static_logic(setting, {"pd": 0, "en": 1} | {f"t{bit}": 0 for bit in range(4)})
     body += bench.resting(setting, bias="xbias.") + bench.pfd_rest(setting, "") + bench.refbuf_rest(setting, "")
     state = bench.solve(setting, "blocks_reset", body, [])
-    saved = ["v(up)", "v(dn)"]
-    stop = RESET_EDGES[-1] + 0.4e-9
-    return deck.write(setting, "blocks_reset", body + state + deck.control(stop, RESET_STEP, saved, "blocks_reset.txt")), saved, stop
+    return deck.write(setting, "blocks_reset", body + state + deck.control(RESET_STOP, RESET_STEP, RESET_SAVED, "blocks_reset.txt"))
 
 
 def reset_overlap(time, up, down, level, after=0.0):
@@ -910,26 +1120,182 @@ def reset_overlap(time, up, down, level, after=0.0):
     return float(np.median(np.minimum(widths[0], widths[1])))
 
 
+def detector_overlap(setting):
+    """The reset overlap of a finished reset deck; the first cycle starts from the pfd held at rest, so it is skipped."""
+    data = deck.waves(setting, "blocks_reset", RESET_SAVED, RESET_STOP)
+    return reset_overlap(data["time"], data["v(up)"], data["v(dn)"], setting.vdd / 2, after=(RESET_EDGES[0] + RESET_EDGES[1]) / 2)
+
+
 def random_jitter_figures(setting, fit, code, vctrl, pump, treset, filter_nominal, trim):
     """The noise budget's figures at the lock point, with the fitted model and the measured pump."""
     values = {"k1": fit["k1"], "k2": fit["k2"], "v0": fit["v0"], "iup": pump[0], "idn": pump[1], "treset": treset,
               "r1": filter_nominal["r1"] * setting.params.get("rscale", 1.0), "c1": filter_nominal["c1"] * setting.params.get("cscale", 1.0),
               "c2": filter_nominal["c2"] * setting.params.get("cscale", 1.0)}
-    _, figures = noise.random_jitter(setting, values, {"band": code, "vctrl": vctrl}, trim, near="blocks_ripple")
+    # the ripple deck's point starts the ISF deck, or the high ring run's where the ripple deck found none
+    near = "blocks_ripple" if (setting.folder, "blocks_ripple") in bench.SOLVED else "blocks_ring_high"
+    _, figures = noise.random_jitter(setting, values, {"band": code, "vctrl": vctrl}, trim, near=near)
     return figures
+
+
+# TRIM HELD OVER TEMPERATURE
+# BAND and T are chosen where the die is when calibration runs and are held while it moves. Each end of -40 to
+# 125 C that is not the setting's own temperature gets its bands from shorter runs of the same cells at the
+# setting's process, supply and passives.
+END_CODES = [63, 31, 8]  # at the top of the window; the probe gives code 0 at the bottom
+# Read over its last 0.2 ns, each code of a 0.8 ns hold came within 0.27 uA of its level at the end of the 1.5 ns
+# hold, at tt and at ss, where the code step is 78 and 53 uA.
+END_HOLD = 0.8e-9
+END_SETTLED = 0.2e-9
+# Kvco is the band's slope over +-20 mV at the lock point. A parabola through the whole window read 784 MHz/V on
+# band 23 at ss, where the slope at lock is 674 MHz/V.
+KVCO_SPAN = 20e-3
+
+
+def end_bands(setting, workers=2):
+    """Bands and the pump table at the middle trim code at this setting, from the probe, END_CODES and END_HOLD."""
+    middle = TRIM_CODES // 2
+    stopped = {}
+    first = pump_deck(setting, [middle], "blocks_pump")
+    run_batch(setting, [first], stopped)
+    require(stopped, [first])
+    pumps = pump_tables(setting, [middle])
+    low, high = control_window(*pumps[middle])
+
+    probe, windows = probe_deck(setting, "blocks_ring_probe", low)
+    run_batch(setting, [probe], stopped)
+    require(stopped, [probe])
+    points = [probe_point(setting, "blocks_ring_probe", low, probe, windows)]
+    points += ring_runs(setting, [("blocks_ring_high", high, END_CODES)], points[0][0])[0]
+    frequencies, currents, vrings = (np.array(values) for values in zip(*points))
+    slope, offset = np.polyfit(currents, vrings, 1)
+
+    codes, saved, stop = code_deck(setting, (offset, slope), END_HOLD)
+    decks = [codes, vtoi_deck(setting, (offset, slope), max(low - 2 * VCTRL_STEP, 0.0), min(high + 2 * VCTRL_STEP, setting.vdd))]
+    run_batch(setting, decks, stopped, workers)
+    require(stopped, decks)
+    dac_off, dac_on, vmid = dac_tables(setting, saved, stop, END_HOLD, END_SETTLED)
+    return Bands(dac_on, dac_off, vmid, *vtoi_curve(setting), currents, frequencies), pumps
+
+
+def end_calibration(setting, bands):
+    """BAND as the search ends at this setting, and its CAL step counted from the band's own ring run."""
+    code = chosen_band(bands)
+    path, windows = band_cal_deck(setting, bands, code)
+    stopped = {}
+    run_batch(setting, [path], stopped)
+    require(stopped, [path])
+    (preset, _, _), (cal, _, _) = ring_run(setting, path, windows)
+    return code, cal_counts(preset, cal)
+
+
+def held_loop(bands, code, pump, filter_nominal, rscale, cscale):
+    """The linear loop on band code with the pump table (VCTRL, up, down) of the held T.
+
+    Returns the loop figures with the lock VCTRL, Kvco, the pump currents there and whether the band reaches 4.0 GHz
+    inside the window; a band that does not is taken at the nearer window edge."""
+    low, high = control_window(*pump)
+    vctrl, locked = operating_vctrl(bands, code, low, high)
+    kvco = bands.slope(code, vctrl, KVCO_SPAN)
+    volts, up, down = pump
+    iup, idn = float(np.interp(vctrl, volts, up)), float(np.interp(vctrl, volts, down))
+    return loop_figures(kvco, iup, idn, filter_nominal, rscale, cscale) | {"vctrl": vctrl, "kvco": kvco, "iup": iup, "idn": idn, "locked": locked}
+
+
+def held_figures(ends, filter_nominal, rscale, cscale, trim_k, corner):
+    """Figures of the loop at each end with BAND and T from calibration at each end.
+
+    ends holds, for "cold" and "hot", the temperature ("temp"), bands, pump tables by trim code ("pumps"), the
+    source of both, the band chosen there ("code") and its counted CAL step ("counts"). The pump tables must hold
+    the T that either end chooses."""
+    trims = {side: trim_code(end["counts"], trim_k) for side, end in ends.items()}
+    figures = []
+    for side, end in ends.items():
+        figures += [(f"band_code_{side}", end["code"], f"band nearest 3.99 GHz at VMID at {end['temp']:g} C, {end['source']}"),
+                    (f"gain_trim_{side}_code", trims[side], f"T that the gain trim maps from the CAL step of {end['counts']:.1f} counts"
+                     f" on band {end['code']} at {end['temp']:g} C, K = {trim_k}, from the band's ring run with CAL off and on")]
+    for calibrated, trim in trims.items():
+        code = ends[calibrated]["code"]
+        for running, end in ends.items():
+            if trim not in end["pumps"]:
+                raise BenchError(f"no pump table at T = {trim} at {end['temp']:g} C")
+            loop = held_loop(end["bands"], code, end["pumps"][trim], filter_nominal, rscale, cscale)
+            way = f"trim_{calibrated}_loop_{running}"
+            suffix = "" if loop["locked"] else "_at_window_edge"
+            held = (f"model, linear loop at {end['temp']:g} C on band {code} with T = {trim} held from {ends[calibrated]['temp']:g} C:"
+                    f" Kvco {loop['kvco'] / 1e6:.0f} MHz/V at VCTRL {loop['vctrl']:.3f} V, pump {loop['iup'] * 1e6:.1f} and"
+                    f" {loop['idn'] * 1e6:.1f} uA, {corner} passives; {end['source']}")
+            if not loop["locked"]:
+                held += f"; band {code} does not reach 4.0 GHz inside the window at {end['temp']:g} C"
+            figures.append((f"bandwidth_{way}_mhz{suffix}", loop["unity_mhz"], held))
+            if calibrated != running:
+                figures.append((f"phase_margin_{way}_deg{suffix}", loop["phase_margin_sampled_deg"], held + ", half a reference period of sampling delay"))
+    return figures
+
+
+def held_trim_figures(setting, bands, pumps, own, filter_nominal, trim_k, stopped):
+    """The held-trim figures at both ends of the temperature range; own is the chosen band and its counted CAL step at
+    the setting's temperature. An end whose runs stopped goes into stopped, and then no figure is given."""
+    if math.isnan(own[1]):
+        return []
+    coldest, hottest = corners.temperature_range()
+    temp = setting.temperature()
+    wheres = {side: setting if end == temp else setting.at_temperature(end, f"{setting.corner} at {end:g} C", setting.folder / f"held_{side}")
+              for side, end in (("cold", coldest), ("hot", hottest))}
+    measured = [side for side, where in wheres.items() if where is not setting]
+
+    def one(side):
+        try:
+            found_bands, tables = end_bands(wheres[side], max(1, 2 // len(measured)))
+            return (found_bands, tables) + end_calibration(wheres[side], found_bands)
+        except DeckStopped as error:
+            return error.stopped
+        except (RuntimeError, ValueError) as error:
+            return {wheres[side].folder: f"{type(error).__name__}: {error}"}
+
+    found = {side: (bands, dict(pumps)) + tuple(own) for side, where in wheres.items() if where is setting}
+    with ThreadPoolExecutor(max(1, len(measured))) as pool:
+        for side, result in zip(measured, pool.map(one, measured)):
+            if isinstance(result, dict):
+                stopped |= result
+            else:
+                found[side] = result
+    if len(found) != len(wheres):
+        return []
+
+    # the pump at every T either end chooses
+    trims = {trim_code(counts, trim_k) for _, _, _, counts in found.values()}
+    wanted = {side: sorted(trims - set(tables)) for side, (_, tables, _, _) in found.items()}
+    decks = {side: pump_deck(wheres[side], codes, "blocks_pump_held") for side, codes in wanted.items() if codes}
+    run_batch(setting, list(decks.values()), stopped)
+    if any(path in stopped for path in decks.values()):
+        return []
+    for side in decks:
+        found[side][1].update(pump_tables(wheres[side], wanted[side]))
+
+    sources = {"own": f"schematic, blocks bench runs at {setting.corner}",
+               "short": f"schematic, DC and short transient runs of the blocks bench's cells at {setting.corner} process, supply and passives"}
+    ends = {side: {"temp": wheres[side].temperature(), "bands": found[side][0], "pumps": found[side][1], "code": found[side][2],
+                   "counts": found[side][3], "source": sources["own" if wheres[side] is setting else "short"]} for side in wheres}
+    return held_figures(ends, filter_nominal, setting.params.get("rscale", 1.0), setting.params.get("cscale", 1.0), trim_k, setting.corner)
 
 
 # THE BENCH
 
-def measure_blocks(setting, step=MODEL_STEP):
+def measure_blocks(setting, step=MODEL_STEP, stopped=None):
+    """Figures, the failure and the reason the RTL did not lock; every deck that stopped goes into stopped.
+
+    A figure that needs a deck that stopped is NaN; a deck that every later figure needs raises DeckStopped."""
     figures = []
+    stopped = {} if stopped is None else stopped
     netlist_filter = filter_values(setting.netlist)
     rscale, cscale = setting.params.get("rscale", 1.0), setting.params.get("cscale", 1.0)
 
     # pump and control window
     # the window at the middle trim code places the ring runs; the chosen code's own window is measured later
     middle = TRIM_CODES // 2
-    deck.run(setting, pump_deck(setting, [middle], "blocks_pump"))
+    first_pump = pump_deck(setting, [middle], "blocks_pump")
+    run_batch(setting, [first_pump], stopped)
+    require(stopped, [first_pump])
     pumps = pump_tables(setting, [middle])
     low, high = control_window(*pumps[middle])
 
@@ -937,8 +1303,9 @@ def measure_blocks(setting, step=MODEL_STEP):
     # The probe's frequency sizes the count windows of the other ring runs, since a band near 2 GHz gives a single
     # edge in the shortest window.
     probe, probe_windows = probe_deck(setting, "blocks_ring_probe", low)
-    reset, reset_saved, reset_stop = reset_deck(setting)
-    deck.run_all(setting, [probe, reset])
+    reset = setting.folder / "blocks_reset.sp"
+    run_batch(setting, [probe] + ([reset] if prepared(stopped, reset, lambda: reset_deck(setting)) else []), stopped)
+    require(stopped, [probe])
     runs = {("low", CHECKED["low"][0]): probe_point(setting, "blocks_ring_probe", low, probe, probe_windows)}
     codes_of = {"low": CHECKED["low"][1:], "high": CHECKED["high"]}
     sides = [("low", low), ("high", high)]
@@ -954,7 +1321,9 @@ def measure_blocks(setting, step=MODEL_STEP):
     # DAC and vtoi currents with the ring's line as load
     line = (offset, slope)
     (codes_path, codes_saved, codes_stop) = code_deck(setting, line)
-    deck.run_all(setting, [codes_path, vtoi_deck(setting, line, max(low - 2 * VCTRL_STEP, 0.0), min(high + 2 * VCTRL_STEP, setting.vdd))])
+    structure_decks = [codes_path, vtoi_deck(setting, line, max(low - 2 * VCTRL_STEP, 0.0), min(high + 2 * VCTRL_STEP, setting.vdd))]
+    run_batch(setting, structure_decks, stopped)
+    require(stopped, structure_decks)
     dac_off, dac_on, vmid = dac_tables(setting, codes_saved, codes_stop)
     vtoi_volts, vtoi_current = vtoi_curve(setting)
     bands = Bands(dac_on, dac_off, vmid, vtoi_volts, vtoi_current, [point[1] for point in fitted], [point[0] for point in fitted])
@@ -978,9 +1347,7 @@ def measure_blocks(setting, step=MODEL_STEP):
     counts = cal_step_counts(bands, code)
     trim_k = logic.trim_constant()
     fit = model_fit(bands, code, low, high, vunit)
-    data = deck.waves(setting, "blocks_reset", reset_saved, reset_stop)
-    # the first cycle starts from the pfd held at rest, so it is skipped
-    treset = reset_overlap(data["time"], data["v(up)"], data["v(dn)"], setting.vdd / 2, after=(RESET_EDGES[0] + RESET_EDGES[1]) / 2)
+    treset = math.nan if reset in stopped else detector_overlap(setting)
 
     # model loop with the RTL from reset: band search, gain trim, lock, then the spread
     # VDD is steady in this run, so Kvdd, measured later on the RTL's band, does not enter it.
@@ -990,12 +1357,14 @@ def measure_blocks(setting, step=MODEL_STEP):
     values = model_values(setting, fit, 0.0, vmid, pump_middle, middle, treset, netlist_filter)
     # A run that fails is a failure of the bench. A run in which the RTL does not lock is an outcome of
     # the design: the rows that need the lock stay unprinted, so they fail as not measured.
-    failure, unlocked = None, None
-    try:
-        result = model_run(setting, values, step)
-    except (RuntimeError, system.SystemOutputError, model.ModelOutputError) as error:
-        failure = f"model loop with the RTL at {setting.corner}: {error}"
-        result = None
+    failure, unlocked, result = None, None, None
+    if reset in stopped:
+        failure = f"model loop with the RTL at {setting.corner} not run, since it needs the detector's reset overlap"
+    else:
+        try:
+            result = model_run(setting, values, step)
+        except (RuntimeError, system.SystemOutputError, model.ModelOutputError) as error:
+            failure = f"model loop with the RTL at {setting.corner}: {error}"
     try:
         rtl_band, trim, locked_cycle = rtl_choice(result["trace"]) if result else (code, middle, None)
     except BenchError as error:
@@ -1003,29 +1372,47 @@ def measure_blocks(setting, step=MODEL_STEP):
         rtl_band, trim, locked_cycle = result["trace"]["band"][-1], middle, None
     status = system.status_fields(result["trace"]["status"][-1]) if result else None
 
-    # supply, and the pump at the chosen trim code
+    # the pump at the chosen trim code
+    if trim != middle:
+        trim_pump = pump_deck(setting, [trim], "blocks_pump_trim")
+        run_batch(setting, [trim_pump], stopped)
+        require(stopped, [trim_pump])
+    pumps |= pump_tables(setting, [trim])
+
+    # supply, vtoi's compliance and the drift
+    # Each of these decks runs to its end; a figure that needs one that stopped is left NaN and is not printed.
     vlock, _ = operating_vctrl(bands, rtl_band, low, high)
     high_code, high_vctrl, reaching = high_band(bands, low, high)
-    ripple, ripple_stop = ripple_deck(setting, rtl_band, vlock)
-    buffer = buffer_deck(setting, rtl_band, vlock)
-    compliance = compliance_deck(setting, high_code, high_vctrl)
+    ripple, buffer, compliance = (setting.folder / f"{name}.sp" for name in ("blocks_ripple", "blocks_buffer", "blocks_compliance"))
+    near = "blocks_ripple" if prepared(stopped, ripple, lambda: ripple_deck(setting, rtl_band, vlock)) else "blocks_ring_high"
+    prepared(stopped, buffer, lambda: buffer_deck(setting, rtl_band, vlock, near))
+    compliance_deck(setting, high_code, high_vctrl)
     coldest, hottest = corners.temperature_range()
     temp = setting.temperature()
     # at ff the band ran 2.4 % slower at -40 C, so the window is sized below the preset frequency
     drift_count = count_window(1 / (DRIFT_LEAST * preset))
-    drifts = {"calibrated": (setting,) + drift_deck(setting, "blocks_drift", code, drift_count)}
+    drifts = {"calibrated": setting}
     for end in drift_ends(temp, coldest, hottest):
         side = "cold" if end == coldest else "hot"
-        moved = setting.at_temperature(end, f"{setting.corner} at {end:g} C", setting.folder / f"drift_{side}")
-        drifts[side] = (moved,) + drift_deck(moved, "blocks_drift", code, drift_count)
-    decks = [ripple, buffer, compliance] + [path for _, path, _ in drifts.values()]
-    deck.run_all(setting, decks + ([] if trim == middle else [pump_deck(setting, [trim], "blocks_pump_trim")]))
-    drift_hz = {side: ring_run(where, path, windows)[0][0] for side, (where, path, windows) in drifts.items()}
+        drifts[side] = setting.at_temperature(end, f"{setting.corner} at {end:g} C", setting.folder / f"drift_{side}")
+    for where in drifts.values():
+        prepared(stopped, where.folder / "blocks_drift.sp", lambda where=where: drift_deck(where, "blocks_drift", code, drift_count))
+    decks = [ripple, buffer, compliance] + [where.folder / "blocks_drift.sp" for where in drifts.values()]
+    run_batch(setting, [path for path in decks if path not in stopped], stopped)
+    windows = ring_schedule([code], drift_count)[1]
+    drift_hz = {side: math.nan if where.folder / "blocks_drift.sp" in stopped else ring_run(where, where.folder / "blocks_drift.sp", windows)[0][0]
+                for side, where in drifts.items()}
     drift = {side: drift_pct(drift_hz["calibrated"], hz) for side, hz in drift_hz.items() if side != "calibrated"}
-    pumps |= pump_tables(setting, [trim])
     low, high = control_window(*pumps[trim])
     edges = band_figures(bands, low, high)
-    headroom = spread_headroom(preset, bands.frequency(code, low), bands.frequency(code, high), band_hz, charged_drift(drift))
+    try:
+        chosen = band_runs(setting, bands, code, low, high)
+    except DeckStopped as error:
+        stopped |= error.stopped
+        chosen = dict.fromkeys(("preset", "cal", "bottom", "top"), math.nan)
+    headroom = run_headroom(chosen, band_hz, drift)
+    band_ran = not math.isnan(chosen["preset"])
+    counted = cal_counts(chosen["preset"], chosen["cal"]) if band_ran else math.nan
     vlock, locked = operating_vctrl(bands, rtl_band, low, high)
     if locked:
         vlock = system.lock_voltage(system.merged(values), rtl_band)
@@ -1039,18 +1426,9 @@ def measure_blocks(setting, step=MODEL_STEP):
     # which also serves where no band reaches 4.4 GHz.
     vring_high = vring_at([point[0] for point in runs.values()], vrings, HIGH_BAND_HZ)
 
-    data = deck.waves(setting, "blocks_ripple", ["v(p0)"], ripple_stop)
-    p0 = measure.crossings(data["time"], data["v(p0)"], setting.vdd / 2, +1)
-    p0 = p0[p0 > RIPPLE_START]
-    carrier = measure.frequency(p0)
-    kvdd = supply_gain(p0 - RIPPLE_START, RIPPLE_VOLTS, RIPPLE_HZ, carrier)
-    data = deck.waves(setting, "blocks_buffer", ["v(ckmux)", "v(xtap0.a1)", "v(vring)"], BUFFER_RUN)
-    before = path_delays(data["time"], data["v(xtap0.a1)"], data["v(vring)"], data["v(ckmux)"], setting.vdd / 2, STARTED + 0.4e-9, BUFFER_STEP_AT)
-    after = path_delays(data["time"], data["v(xtap0.a1)"], data["v(vring)"], data["v(ckmux)"], (setting.vdd + BUFFER_STEP_VOLTS) / 2,
-                        BUFFER_STEP_AT + 0.3e-9, BUFFER_RUN)
-    delay_per_volt = (after - before) / BUFFER_STEP_VOLTS
-    table = read_table(setting.folder / "compliance.txt", 2)
-    compliance_v = compliance_volts(table[:, 2], table[:, 1])
+    kvdd, carrier = (math.nan, LOCK_HZ) if ripple in stopped else ripple_gain(setting)
+    delay_per_volt = math.nan if buffer in stopped else buffer_gain(setting)
+    compliance_v = math.nan if compliance in stopped else compliance_of(setting)
 
     corner = setting.corner
     structure = f"schematic, blocks bench at {corner}: DC currents of the DAC and vtoi, ring f(I) from its transient runs"
@@ -1060,13 +1438,17 @@ def measure_blocks(setting, step=MODEL_STEP):
     fitted = f"model, fitted at {corner} from the schematic runs of this bench"
     figures += [("band_low_ghz", edges["band_low_ghz"], structure), ("band_high_ghz", edges["band_high_ghz"], structure),
                 ("band_overlap_pct", edges["band_overlap_pct"], structure + f", bands {edges['overlap_code']} and {edges['overlap_code'] + 1}"),
-                ("spread_headroom_mhz", headroom / 1e6, structure + f", band {code}, {100 * charged_drift(drift):.2f} % drift charged")]
+                ("spread_headroom_mhz", headroom / 1e6, f"schematic, ring runs of the blocks bench at {corner} on band {code}, {100 * charged_drift(drift):.2f} % drift charged"),
+                ("spread_headroom_structure_mhz", spread_headroom(preset, bands.frequency(code, low), bands.frequency(code, high), band_hz, charged_drift(drift)) / 1e6,
+                 structure + f", band {code}, the same drift charged")]
+    if band_ran:
+        figures += band_run_figures(bands, chosen, code, low, high, f"schematic, ring runs of the blocks bench at {corner}")
     ends = {"cold": coldest, "hot": hottest}
     for side, value in drift.items():
         figures.append((f"band_drift_{side}_pct", value, f"schematic, ring runs on band {code} with VCTRL preset to VMID: {drift_hz[side] / 1e9:.4f} GHz"
                         f" at {ends[side]:g} C against {drift_hz['calibrated'] / 1e9:.4f} GHz at {temp:g} C, same process, supply and passives"))
-    worst_side = max(drift, key=lambda side: abs(drift[side]))
-    figures.append(("band_drift_pct", drift[worst_side], f"the larger drift, to {ends[worst_side]:g} C, charged to spread_headroom_mhz"))
+    worst_side, worst = larger_drift(drift)
+    figures.append(("band_drift_pct", worst, f"the larger drift, to {ends.get(worst_side, math.nan):g} C, charged to spread_headroom_mhz"))
     for side, one, predicted, direct in checks:
         figures += [(f"band_{one}_{side}_ghz", predicted / 1e9, structure), (f"band_{one}_{side}_transient_ghz", direct / 1e9, transient)]
     figures += [("band_fit_error_mhz", fit_error / 1e6, "structure against its transient runs, worst of four"),
@@ -1076,8 +1458,8 @@ def measure_blocks(setting, step=MODEL_STEP):
                 ("dac_unit_ua", bands.unit_current() * 1e6, dc + ", ring current per code"),
                 ("ring_current_at_4ghz_ma", measured_current(list(runs.values()), LOCK_HZ) * 1e3,
                  f"schematic, between the ring's transient runs of the blocks bench at {corner} that bracket 4 GHz"),
-                ("cal_step_counts", counts, f"CAL step over {TRIM_CYCLES} reference cycles, unrounded, band {code}, " + structure),
-                ("trim_margin_pct", trim_margin_pct(counts, trim_k), f"CAL step inside the trim's range for K = {trim_k}, in % of the nearer end"),
+                ("cal_step_structure_counts", counts, f"CAL step over {TRIM_CYCLES} reference cycles, unrounded, band {code}, " + structure),
+                ("trim_margin_pct", trim_margin_pct(counted, trim_k), f"CAL step of the ring runs inside the trim's range for K = {trim_k}, in % of the nearer end"),
                 ("icp_up_ua", iup * 1e6, pump), ("icp_down_ua", idn * 1e6, pump),
                 ("kvdd_ghz_per_v", kvdd / 1e9, transient + f", {RIPPLE_VOLTS * 1e3:g} mV at {RIPPLE_HZ / 1e6:g} MHz on bias, vtoi, DAC and ring"),
                 ("buffer_delay_ps_per_mv", delay_per_volt * 1e12 / 1e3, transient + f", tap buffer and mux supply stepped {BUFFER_STEP_VOLTS * 1e3:g} mV")]
@@ -1122,7 +1504,12 @@ def measure_blocks(setting, step=MODEL_STEP):
                 ("model_k2_mhz_per_v2", fit["k2"] / 1e6, fitted), ("model_v0_v", fit["v0"], fitted),
                 ("model_vunit_mv", fit["vunit"] * 1e3, fitted + ", DAC unit over Kvi"), ("model_code0", fit["code0"], fitted),
                 ("model_kvdd_ghz_per_v", kvdd / 1e9, fitted), ("model_vdd0_v", setting.vdd, fitted),
-                ("model_fit_error_mhz", fit["error"] / 1e6, "model against the structure over two bands each side and CAL")]
+                ("model_fit_error_mhz", fit["error"] / 1e6, f"model against the structure at VMID on the bands that the RTL's search"
+                 f" counts ({', '.join(map(str, fit['counted']))}), with CAL on {fit['pair'][0]} and {fit['pair'][-1]}, and on"
+                 f" those two over 1.5 band steps of VCTRL each side of VMID"),
+                ("model_fit_limit_mhz", fit["step"] / 4e6, f"a quarter of the band step at band {code}, " + structure),
+                ("model_fit_error_steps", fit["error"] / fit["step"], "model_fit_error_mhz in band steps")]
+    figures += held_trim_figures(setting, bands, pumps, (code, counted), netlist_filter, trim_k, stopped)
     return figures, failure, unlocked
 
 
@@ -1132,14 +1519,31 @@ def main():
     parser.add_argument("--model-step", type=float, default=MODEL_STEP, help="largest time step of the model run (s)")
     args = parser.parse_args()
     setting = deck.Setting.from_environment(args.corner, deck.ROOT / "build" / "run" / "blocks" / (args.corner or "tt"))
-    figures, failure, unlocked = measure_blocks(setting, args.model_step)
-    bench.report(figures + deck.cpu_figures("blocks", setting.corner))
+    stopped = {}
+    try:
+        figures, failure, unlocked = measure_blocks(setting, args.model_step, stopped)
+    except DeckStopped as error:
+        stopped |= error.stopped
+        figures, failure, unlocked = [], "the bench stopped, since every later figure needs the decks that stopped", None
+    return report(setting, figures, failure, unlocked, stopped)
+
+
+def report(setting, figures, failure, unlocked, stopped):
+    """Prints every figure that has a value, then on stderr each deck that stopped and each figure left without one.
+
+    Returns the exit code: 1 when the bench failed, a deck stopped or a figure has no value."""
+    printed, missing = figures_with_values(figures)
+    bench.report(printed + deck.cpu_figures("blocks", setting.corner))
+    for path, error in stopped.items():
+        print(f"deck {path.relative_to(setting.folder) if path.is_relative_to(setting.folder) else path} stopped: {error}", file=sys.stderr)
+    if missing:
+        reason = "a deck they need stopped" if stopped else "they came out NaN"
+        print(f"not printed, since {reason}: " + ", ".join(missing), file=sys.stderr)
     if unlocked is not None:
         print(f"{unlocked}; bandwidth, phase margin and the spread rows are not printed", file=sys.stderr)
     if failure is not None:
         print(failure, file=sys.stderr)
-        return 1
-    return 0
+    return 1 if failure is not None or stopped or missing else 0
 
 
 if __name__ == "__main__":

@@ -1152,6 +1152,106 @@ Blocks bench at the crossings with the drift measured
    counts), so the margin there is within the scatter of the two counts. ff_cold stopped in its ripple deck
    at 0.71 ns with a time step too small at ``xbias.ptat_ngate_mid`` (4 ps limit), before its figures.
 
+Headroom and CAL step read from the structure
+   The blocks and crossings benches read a band's range, its preset point and its CAL step from the structure:
+   the DAC table at VMID plus vtoi's increment, through a quadratic f(I) fitted by least squares to four ring
+   runs. The two benches fit different runs (codes 8 and 56 at both window ends in the blocks bench, code 0 at
+   the bottom and codes 8, 31 and 63 at the top in the crossings bench), and at ss_hot they counted 56.9 and
+   58.9 counts for the CAL step of band 23. Both benches now run the band itself on transistors, at VMID with
+   CAL off and then on, and with VCTRL held at each end of the trim code's window, and count the CAL step and
+   the headroom from those runs. The crossings bench also runs its own drift decks at the other ends of the
+   temperature range in place of an assumed 1 %.
+
+   Cause of the difference, from the ring runs at ss_hot (``python3 -m banspread.crossings`` at commit
+   1b5cda6, and the blocks bench's ring runs, DAC table and vtoi sweep run by hand with the same header, which
+   gave the record's 56.91 counts again): band 23 ran at 3.9823 GHz with CAL off and 4.4131 GHz with CAL on,
+   55.13 counts. The structure's currents were within 0.6 % of the runs' (1.181 against 1.176 mA of CAL step),
+   so the error lies in f(I), which bends more over 1.4 to 6.1 mA than a quadratic can follow. At the runs'
+   CAL-on current the crossings fit read 28 MHz high and the blocks fit 23 MHz high, and at the CAL-off current
+   2 MHz low and 9 MHz high, so the two counts were 6.8 and 3.2 % high. Over the seven crossings the
+   structure's CAL step ran 3.1 to 9.4 % above the runs'. On its own band choice (commit 2fbf696) the
+   structure's preset point ran from 6 MHz above the runs' to 63 MHz below them, so at four crossings it picked
+   the band above the one nearest 3.99 GHz. The crossings
+   bench now moves to the band that its first run puts nearest, which at every crossing is the band that the
+   crossings record chose.
+
+   With these runs (``python3 -m banspread.crossings`` at commit 1b5cda6, 14.1 CPU minutes) the CAL step of
+   band 23 at ss_hot is 55.13 counts, so T comes out at 15, the last code, and the trim margin is 3.98 %
+   against the 10 % wanted. The thinnest headrooms are +0.37 MHz at ss_hot (band 23, 3.8939 to 4.0519 GHz over
+   the window at T = 15, 0.48 % drift) and +0.98 MHz at ff_hot_high_rc (band 16, 1.11 % drift), where the
+   structure read +12.1 and +9.0 MHz. The largest drift is 1.43 % at ff_hot_low_vdd. The trim margin at ss_hot
+   is not fixed. The CAL step there needs to grow by about 6 % (to 58.3 counts) to give the margin wanted.
+
+Loop against the model
+----------------------
+
+Pump enabled after the loop bench's operating point
+   In the CI run at ss the transistors corrected 2.27 ps of a 20 ps reference step where the model
+   corrected 3.54 ps (ratio 0.641). Cause: the bench, not the pump. Every transistor run of the loop
+   bench found its operating point with EN low and raised EN 0.3 ns later, and the pump's source
+   amplifier then slewed PAMP and its 0.2 pF from the supply (0.665 V) down to 0.358 V for about 30 ns
+   at ss, so the ten cycles ran on a source that was still turning on. In a detector run at ss with FB
+   19 ps late at every edge and EN raised at 0.3 ns, the charge read -3.7 fC a cycle over the first
+   five cycles and settled at +1.55 fC from the ninth, which a run with EN high at its operating point
+   gave from the first cycle. Fix: every transistor run of the loop finds its operating point with EN
+   high, and the open run lowers EN at 0.3 ns instead. The ratio at ss then read 0.738
+   (``python3 -m banspread.bench loop --corner ss`` at commit 97a7e4b).
+
+   The pump itself was checked for small errors in the same detector run: from -21 to +19 ps its
+   charge rose by 38.5 uA times the error, against 36.9 and 37.4 uA from the loop bench's fit at 0.5
+   and 1 ns, so a 20 ps error gets its full share of the DC current.
+
+Ring lag behind VCTRL missing from the model
+   With the pump settled, the transistors at ss still answered the step a reference cycle late: one
+   cycle after the step FB - REF had moved -19.77 ps against the model's -19.58 ps. Cause: the
+   model's ring followed VCTRL at once, while through vtoi and VRING the transistor ring's frequency
+   lags a VCTRL step by 1.72 ns at ss, nearly half a reference period, so part of each proportional
+   kick lands after the next FB edge. Fix: the behavioural loop carries a first-order lag, which the
+   loop bench measures at each corner from a 20 mV VCTRL step across the lock voltage in an open
+   transistor run (vctrl_lag_ns, the phase lost over the frequency step) and gives to its model run.
+   The ratio at ss then read 0.830 and model_step_error_pct 9.83 % (same command at commit 69dcf5d).
+   With the same code (commit 1216d5c) the lag read 1.64 ns at tt and 2.08 ns at ff, the ratio 0.987
+   and 1.007, and model_step_error_pct 5.94 and 2.99 %.
+   The blocks bench's linear loop does not carry the lag yet. At its 3.63 MHz crossover at ss a lag
+   of 1.72 ns takes about 2.2 degrees off the phase margin.
+
+Model band law off the structure at VMID
+   In the CI run the RTL in the blocks bench's model chose band 13 at tt and 22 at ss, where the
+   structure and the loop bench's band search give 14 and 23, and model_fit_error_mhz read 53 to
+   83 MHz. Cause: one quadratic law was fitted over two bands each side and CAL across the whole
+   control window, and at the window's top, where vtoi's output flattens, the structure lies 70 to
+   83 MHz below a quadratic through the rest. Pulled by those points, the law read 9 to 12 MHz high at
+   VMID on the bands around the target at tt and 8 to 13 MHz at ss, enough to move the nearest band one
+   code down. Fix: the law is fitted where the RTL reads the bands (at VMID on the codes that its
+   search counts, with CAL on the two codes around the target, and on those two over 1.5 band steps
+   of VCTRL each side of VMID), with the weights moved toward the least worst error.
+   model_fit_error_mhz then read 3.55 MHz at tt and 1.21 MHz at ss against a quarter band step of
+   12.7 and 11.7 MHz, the RTL chose bands 14 and 23, and the fitted Kvco on that band read 596.9 and
+   679.6 MHz/V (``python3 -m banspread.blocks`` at tt and ss, commit 69dcf5d). The structure's own
+   slope there is 595.2 and 674.2 MHz/V, so the 5 % that remains at ss against the 646 MHz/V of the
+   loop bench's transistor tuning in the CI run lies in the structure, not in the law.
+
+Blocks bench losing every figure to one deck
+   In the review of the frequency path the blocks bench ran at nine combinations of the ranges, and at four of
+   them the ripple deck stopped with a time step too small. The bench then printed nothing, because the first
+   deck that failed ended the other decks of its batch and the script with them. Fix: every batch now runs
+   each of its decks to its end. A figure that needs a deck that stopped, or one that found no operating
+   point, is left out, the deck and its error are named on stderr, and the bench exits non-zero, so the rows
+   of that deck fail while every other figure is printed. The model loop is skipped when the reset deck
+   stopped. Decks that every later figure needs (the pump sweeps, the ring runs, the DAC table and vtoi) still
+   stop the bench once their batch has ended. At commit 933556f and ss, a run of the bench with the ripple
+   deck and the hot drift deck replaced by a deck whose operating point fails printed 80 figures and left out
+   spread_headroom_mhz, band_drift_hot_pct, band_drift_pct, kvdd_ghz_per_v, supply_jitter_pp_ps and
+   model_kvdd_ghz_per_v.
+
+Band end run without an operating point at ss
+   With the chosen band's headroom read from its own ring runs, the blocks bench at ss stopped before any figure:
+   the run of band 23 at the top of the control window (VCTRL 0.60 V) found no operating point ("Transient op
+   failed, timestep too small", from the held bias core and again from its .nodeset copy). A copy of the deck
+   solved at once from the operating point of the ring run at the same VCTRL, whose core lines are the same but
+   for the band code. Fix: each end run of the band starts from the ring run at its VCTRL, and a band deck that
+   still finds no point is named as stopped while the other figures are printed. The bench at ss then ran to its
+   end at commit 3cc195e.
 
 Band plan under mismatch
    ``signoff sim signoff/banspread.toml matching --corner tt`` (then ss and ff) at commit a95a265 drew ten fixed

@@ -1,4 +1,6 @@
 import math
+import shutil
+import sys
 
 import numpy as np
 import pytest
@@ -579,3 +581,265 @@ def test_pump_tables_put_a_falling_sweep_in_rising_order(tmp_path):
     (tmp_path / "pump_down_3.txt").write_text("v-sweep i(vmeter)\n" + "".join(f"{v + 0.01:.6g} 1e-6\n" for v in volts))
     with pytest.raises(blocks.BenchError):
         blocks.pump_tables(Setting, [3])
+
+
+# DECK BATCHES
+
+STOPPING_DECK = "* stub deck whose operating point fails\nv1 a 0 1\nv2 a 0 2\nr1 a 0 1k\n.control\ntran 1p 1n\necho bench done\n.endc\n.end\n"
+FINISHING_DECK = ("* stub deck that runs for about a second\nv1 a 0 pulse(0 1 0 10p 10p 1n 2n)\nr1 a b 1k\nc1 b 0 1p\n"
+                  ".control\ntran 1p 600n\necho bench done\n.endc\n.end\n")
+
+
+@pytest.mark.parametrize("stopping_first", [True, False])
+def test_batch_runs_every_deck_to_its_end_and_names_the_one_that_stopped(tmp_path, stopping_first):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    stopping, finishing = tmp_path / "stopping.sp", tmp_path / "finishing.sp"
+    stopping.write_text(STOPPING_DECK)
+    finishing.write_text(FINISHING_DECK)
+    stopped = {}
+    blocks.run_batch(None, [stopping, finishing] if stopping_first else [finishing, stopping], stopped)
+    assert list(stopped) == [stopping]
+    assert "timestep too small" in stopped[stopping].lower()
+    assert "bench done" in (tmp_path / "finishing.log").read_text()
+    with pytest.raises(blocks.DeckStopped) as raised:
+        blocks.require(stopped, [finishing, stopping])
+    assert raised.value.stopped == stopped and "stopping.sp" in str(raised.value)
+    blocks.require(stopped, [finishing])
+
+
+def test_deck_without_an_operating_point_is_kept_as_stopped(tmp_path):
+    def no_point():
+        raise RuntimeError("no operating point for blocks_ripple")
+
+    stopped = {}
+    assert blocks.prepared(stopped, tmp_path / "blocks_ripple.sp", no_point) is None
+    assert stopped == {tmp_path / "blocks_ripple.sp": "no operating point for blocks_ripple"}
+    assert blocks.prepared(stopped, tmp_path / "blocks_buffer.sp", lambda: tmp_path / "blocks_buffer.sp") == tmp_path / "blocks_buffer.sp"
+    assert list(stopped) == [tmp_path / "blocks_ripple.sp"]
+
+
+class ReportSetting:
+    corner = "ss"
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def test_report_prints_what_it_can_and_names_the_stopped_deck(tmp_path, capsys):
+    figures = [("band_code", 23, "structure"), ("kvdd_ghz_per_v", math.nan, "ripple"), ("vmid_v", 0.33, "dc")]
+    stopped = {tmp_path / "blocks_ripple.sp": "ngspice did not finish blocks_ripple.sp: timestep too small"}
+    assert blocks.report(ReportSetting(tmp_path), figures, None, None, stopped) == 1
+    printed = capsys.readouterr()
+    assert "band_code = 23" in printed.out and "vmid_v = 0.33" in printed.out and "kvdd" not in printed.out
+    assert "deck blocks_ripple.sp stopped: ngspice did not finish blocks_ripple.sp: timestep too small" in printed.err
+    assert "kvdd_ghz_per_v" in printed.err
+
+
+def test_report_of_a_whole_bench_passes_and_a_lone_nan_fails(tmp_path, capsys):
+    assert blocks.report(ReportSetting(tmp_path), [("vmid_v", 0.33, "dc")], None, None, {}) == 0
+    assert blocks.report(ReportSetting(tmp_path), [("vmid_v", math.nan, "dc")], None, None, {}) == 1
+    assert "came out NaN: vmid_v" in capsys.readouterr().err
+
+
+def test_bench_stopped_early_prints_its_cpu_and_fails(tmp_path, monkeypatch, capsys):
+    def stopping(setting, step, stopped):
+        raise blocks.DeckStopped({setting.folder / "blocks_ring_high.sp": "ngspice did not finish blocks_ring_high.sp: exit 1"})
+
+    monkeypatch.setattr(blocks, "measure_blocks", stopping)
+    monkeypatch.setattr(blocks.deck.Setting, "from_environment", lambda corner, folder: ReportSetting(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["blocks", "--corner", "ss"])
+    assert blocks.main() == 1
+    printed = capsys.readouterr()
+    assert "cpu_minutes" in printed.out
+    assert "deck blocks_ring_high.sp stopped" in printed.err
+
+
+def test_missing_drift_leaves_the_charge_unknown():
+    assert blocks.drift_pct(4e9, math.nan) != blocks.drift_pct(4e9, math.nan)
+    assert blocks.larger_drift({"cold": 1.2, "hot": -1.5}) == ("hot", -1.5)
+    assert blocks.larger_drift({"hot": -1.5, "cold": 1.2}) == ("hot", -1.5)
+    side, value = blocks.larger_drift({"cold": 3.0, "hot": math.nan})
+    assert side is None and math.isnan(value)
+    assert math.isnan(blocks.charged_drift({"hot": math.nan, "cold": 3.0}))
+
+
+# TRIM HELD OVER TEMPERATURE
+# Cold: f = 1e13 x I, band 37 nearest 3.99 GHz, CAL step 81.9 counts, T = 8, Kvco 800 MHz/V.
+# Hot: f = 1.06e13 x I, band 32, CAL step 86.8 counts, T = 7, Kvco 848 MHz/V.
+
+def flat_pump(trim):
+    current = (blocks.TRIM_OFFSET + trim) * 5e-6
+    return VOLTS, np.full(VOLTS.size, current), np.full(VOLTS.size, current)
+
+
+def held_end(temp, bands, pumps):
+    code = blocks.chosen_band(bands)
+    return {"temp": temp, "bands": bands, "pumps": pumps, "source": "runs", "code": code, "counts": blocks.cal_step_counts(bands, code)}
+
+
+def held_ends(trims=(7, 8), hot_hz_per_amp=1.06e13):
+    pumps = {trim: flat_pump(trim) for trim in trims}
+    return {"cold": held_end(-40.0, linear_bands(), pumps), "hot": held_end(125.0, linear_bands(hz_per_amp=hot_hz_per_amp), pumps)}
+
+
+def expected_loop(kvco, trim):
+    _, up, down = flat_pump(trim)
+    return model.linear({"k1": kvco, "iup": up[0], "idn": down[0], "r1": 10e3, "c1": 20e-12, "c2": 0.84e-12})
+
+
+FILTER = {"r1": 10e3, "c1": 20e-12, "c2": 0.84e-12}
+
+
+def test_held_kvco_is_the_slope_at_lock_not_across_the_window():
+    # vtoi gives 80 + 1200 (V - 0.35)^2 uA/V, which a parabola across the window reads about 29 uA/V high at VMID
+    bent = linear_bands()
+    bent.current = 80e-6 * (VOLTS - 0.35) + 400e-6 * (VOLTS - 0.35) ** 3
+    vctrl = blocks.lock_vctrl(bent, 37, 0.0, 0.7)
+    kvco = 1e13 * (80e-6 + 1200e-6 * (vctrl - 0.35) ** 2)
+    loop = blocks.held_loop(bent, 37, flat_pump(8), FILTER, 1.0, 1.0)
+    assert loop["vctrl"] == pytest.approx(vctrl) and loop["kvco"] == pytest.approx(kvco, rel=5e-3)
+    assert loop["unity_mhz"] == pytest.approx(expected_loop(kvco, 8)["unity_mhz"], rel=5e-3)
+
+
+def test_held_loop_takes_kvco_of_the_running_end_and_pump_of_the_calibrated_one():
+    figures = {name: value for name, value, _ in blocks.held_figures(held_ends(), FILTER, 1.0, 1.0, 1193, "tt")}
+    assert (figures["band_code_cold"], figures["gain_trim_cold_code"], figures["band_code_hot"], figures["gain_trim_hot_code"]) == (37, 8, 32, 7)
+    cold_then_hot, hot_then_cold = expected_loop(848e6, 8), expected_loop(800e6, 7)
+    assert figures["bandwidth_trim_cold_loop_hot_mhz"] == pytest.approx(cold_then_hot["unity_mhz"], rel=1e-6)
+    assert figures["phase_margin_trim_cold_loop_hot_deg"] == pytest.approx(cold_then_hot["phase_margin_sampled_deg"], rel=1e-6)
+    assert figures["bandwidth_trim_hot_loop_cold_mhz"] == pytest.approx(hot_then_cold["unity_mhz"], rel=1e-6)
+    assert figures["phase_margin_trim_hot_loop_cold_deg"] == pytest.approx(hot_then_cold["phase_margin_sampled_deg"], rel=1e-6)
+    assert figures["bandwidth_trim_cold_loop_cold_mhz"] == pytest.approx(expected_loop(800e6, 8)["unity_mhz"], rel=1e-6)
+    assert figures["bandwidth_trim_hot_loop_hot_mhz"] == pytest.approx(expected_loop(848e6, 7)["unity_mhz"], rel=1e-6)
+    assert figures["bandwidth_trim_cold_loop_hot_mhz"] > figures["bandwidth_trim_hot_loop_cold_mhz"] * 1.1
+    assert "phase_margin_trim_cold_loop_cold_deg" not in figures
+
+
+def test_held_band_out_of_reach_is_given_at_the_window_edge():
+    figures = {name: value for name, value, _ in blocks.held_figures(held_ends(trims=(4, 7, 8), hot_hz_per_amp=1.3e13), FILTER, 1.0, 1.0, 1193, "tt")}
+    assert "bandwidth_trim_cold_loop_hot_mhz_at_window_edge" in figures and "phase_margin_trim_cold_loop_hot_deg_at_window_edge" in figures
+    assert "bandwidth_trim_cold_loop_hot_mhz" not in figures and "phase_margin_trim_cold_loop_hot_deg" not in figures
+
+
+def test_held_loop_without_the_pump_at_the_held_trim_fails():
+    with pytest.raises(blocks.BenchError):
+        blocks.held_figures(held_ends(trims=(7,)), FILTER, 1.0, 1.0, 1193, "tt")
+
+# CHOSEN BAND FROM RING RUNS
+
+def test_cal_counts_of_a_known_step():
+    assert blocks.cal_counts(4.0e9, 4.4e9) == pytest.approx(51.2, rel=1e-9)
+    assert blocks.cal_counts(4.0e9, 4.8e9) == pytest.approx(102.4, rel=1e-9)
+
+
+@pytest.mark.parametrize("off, on", [(4.4e9, 4.0e9), (4.0e9, 4.0e9), (0.0, 4.4e9), (math.nan, 4.4e9), (4.0e9, math.nan)])
+def test_cal_counts_of_a_falling_or_missing_step_fail(off, on):
+    with pytest.raises(blocks.BenchError):
+        blocks.cal_counts(off, on)
+
+
+def unsolved(monkeypatch):
+    monkeypatch.setattr(blocks.bench, "solve", lambda setting, name, body, includes, *rest, **named: [])
+    monkeypatch.setattr(blocks.bench, "resting", lambda setting, bias: [])
+
+
+def pwl_points(text, source):
+    line = next(line for line in text.splitlines() if line.startswith(source + " "))
+    values = [float(token) for token in line[line.index("pwl(") + 4:-1].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_cal_deck_turns_cal_on_for_the_second_segment_only(tmp_path, monkeypatch):
+    unsolved(monkeypatch)
+    setting = blocks.deck.Setting.from_header("tt", ".temp 25\n.param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+    path, windows = blocks.cal_deck(setting, "cal", 23, [0.6e-9, 0.5e-9])
+    _, expected = blocks.ring_schedule([23, 23], [0.6e-9, 0.5e-9])
+    assert windows == expected and len(windows) == 2
+    text = path.read_text()
+    times, volts = pwl_points(text, "vcal_src")
+    assert np.interp(windows[0][1], times, volts) == 0.0 and np.interp(windows[1][0], times, volts) == pytest.approx(0.7)
+    assert times[volts > 0].min() >= windows[0][1]
+    assert pwl_points(text, "vpreset_src")[1].min() == pytest.approx(0.7)
+    for bit in range(6):
+        assert np.ptp(pwl_points(text, f"vb{bit}_src")[1]) == 0.0
+    blocks.drift_deck(setting, "drift", 23, 0.6e-9)
+    assert blocks.ring_schedule([23], 0.6e-9)[1][0] == windows[0]
+
+
+def test_band_decks_hold_each_window_end_and_size_the_counts(tmp_path, monkeypatch):
+    unsolved(monkeypatch)
+    setting = blocks.deck.Setting.from_header("tt", ".temp 25\n.param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+    bands = linear_bands(hz_per_amp=1e12)  # slow enough that every window is sized beyond COUNT
+    code = 20
+    ends = blocks.band_end_decks(setting, bands, code, 0.1, 0.6)
+    for side, volts in (("low", 0.1), ("high", 0.6)):
+        path, windows = ends[side]
+        assert f"vvctrl_src vctrl_src 0 {volts:.6g}" in path.read_text()
+        count = windows[0][1] - windows[0][0]
+        assert count == pytest.approx(2 / (blocks.DRIFT_LEAST * bands.frequency(code, volts)), rel=1e-9)
+    _, windows = blocks.band_cal_deck(setting, bands, code)
+    counts = [stop - start for start, stop in windows]
+    assert counts[0] == pytest.approx(2 / (blocks.DRIFT_LEAST * bands.frequency(code, bands.vmid)), rel=1e-9)
+    assert counts[1] == pytest.approx(2 / (blocks.DRIFT_LEAST * bands.frequency(code, bands.vmid, cal=1)), rel=1e-9)
+
+
+BAND_RUNS = {"cal": [(3.98e9, 3.5e-3, 0.42), (4.41e9, 4.7e-3, 0.47)], "low": [(3.89e9, 3.3e-3, 0.41)], "high": [(4.05e9, 3.7e-3, 0.43)]}
+
+
+def fake_band_runs(monkeypatch, runs):
+    monkeypatch.setattr(blocks, "ring_run", lambda setting, path, windows: runs[path])
+    return {side: (side, []) for side in runs}
+
+
+def test_band_points_take_each_frequency_from_its_own_run(monkeypatch):
+    decks = fake_band_runs(monkeypatch, BAND_RUNS)
+    points = blocks.band_points(None, decks)
+    assert points == {"preset": 3.98e9, "cal": 4.41e9, "bottom": 3.89e9, "top": 4.05e9}
+    figures = {name: value for name, value, _ in blocks.band_run_figures(linear_bands(), points, 37, 0.09, 0.51, "test")}
+    assert figures["cal_step_counts"] == pytest.approx(0.43e9 * 512 / 4e9) and figures["run_band_code"] == 37
+    assert figures["preset_transient_ghz"] == pytest.approx(3.98) and figures["band_top_transient_ghz"] == pytest.approx(4.05)
+
+
+def test_band_points_of_swapped_ends_or_cal_fail(monkeypatch):
+    decks = fake_band_runs(monkeypatch, BAND_RUNS | {"low": BAND_RUNS["high"], "high": BAND_RUNS["low"]})
+    with pytest.raises(blocks.BenchError):
+        blocks.band_points(None, decks)
+    decks = fake_band_runs(monkeypatch, BAND_RUNS | {"cal": BAND_RUNS["cal"][::-1]})
+    with pytest.raises(blocks.BenchError):
+        blocks.band_points(None, decks)
+
+
+def test_band_points_of_a_missing_run_fail(tmp_path):
+    setting = blocks.deck.Setting.from_header("tt", ".temp 25\n.param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+    decks = {side: (tmp_path / f"blocks_band_{side}.sp", [(1.8e-9, 2.3e-9)]) for side in ("cal", "low", "high")}
+    with pytest.raises(ValueError):
+        blocks.band_points(setting, decks)
+
+
+def test_band_points_without_an_end_run_fail(monkeypatch):
+    decks = fake_band_runs(monkeypatch, {"cal": BAND_RUNS["cal"], "low": BAND_RUNS["low"]})
+    with pytest.raises(KeyError):
+        blocks.band_points(None, decks)
+
+
+@pytest.mark.parametrize("error, code", [(0.0, 37), (25e6, 37), (35e6, 36), (80e6, 35), (-35e6, 38), (-80e6, 39)])
+def test_run_band_moves_the_structure_by_the_error_of_its_run(error, code):
+    bands = linear_bands()  # 40 MHz a band, band 37 at 3.98 GHz
+    assert blocks.chosen_band(bands) == 37
+    assert blocks.run_band(bands, 37, bands.frequency(37, bands.vmid) + error) == code
+
+
+@pytest.mark.parametrize("preset", [0.0, math.nan])
+def test_run_band_without_a_run_fails(preset):
+    with pytest.raises(blocks.BenchError):
+        blocks.run_band(linear_bands(), 37, preset)
+
+
+def test_headroom_of_the_runs_charges_the_larger_measured_drift_in_both_orders():
+    points = {"preset": 4e9, "cal": 4.4e9, "bottom": 3e9, "top": 4e9 + 100e6}
+    above = 100e6 - (40e6 / 2 + 2 * COUNT_HZ)
+    for drifts in ({"cold": 0.5, "hot": -1.43}, {"hot": -1.43, "cold": 0.5}):
+        assert blocks.run_headroom(points, 40e6, drifts) == pytest.approx(above - 0.0143 * 4e9, rel=1e-9)
+    with pytest.raises(blocks.BenchError):
+        blocks.run_headroom(points, 40e6, {})

@@ -108,6 +108,77 @@ def test_floor_deck_feeds_a_ring_swing_sine(tmp_path):
     assert stop == pytest.approx(crossings.floor_schedule(0.7)[-1][2]) and saved == ["v(out)", "v(vring)"]
 
 
+# BAND SEARCH
+
+def linear_bands():
+    """Bands 40 MHz apart with band 37 at 3.98 GHz at VMID."""
+    off = 250e-6 + 4e-6 * np.arange(crossings.blocks.CODES)
+    currents = np.linspace(50e-6, 600e-6, 6)
+    volts = np.round(np.arange(0.0, 0.7001, 0.01), 6)
+    return crossings.blocks.Bands(off + 64e-6, off, 0.35, volts, 80e-6 * volts, currents, 1e13 * currents)
+
+
+def fake_cal_runs(monkeypatch, error_by_code):
+    ran = []
+    bands = linear_bands()
+
+    def cal_deck(setting, bands, code):
+        ran.append(code)
+        return code, []
+
+    monkeypatch.setattr(crossings.blocks, "band_cal_deck", cal_deck)
+    monkeypatch.setattr(crossings.deck, "run", lambda setting, path: "")
+    monkeypatch.setattr(crossings.blocks, "ring_run", lambda setting, code, windows: [
+        (bands.frequency(code, bands.vmid) + error_by_code[code], 3e-3, 0.4), (4.5e9, 4e-3, 0.45)])
+    return bands, ran
+
+
+def test_band_of_the_structure_is_kept_where_its_run_agrees(monkeypatch):
+    bands, ran = fake_cal_runs(monkeypatch, {37: 15e6})
+    assert crossings.search_band(None, bands, 37) == (37, (37, [])) and ran == [37]
+
+
+@pytest.mark.parametrize("error, code", [(35e6, 36), (-35e6, 38)])
+def test_band_moves_once_to_the_nearer_neighbour(monkeypatch, error, code):
+    bands, ran = fake_cal_runs(monkeypatch, {37: error, code: error + 40e6 * (37 - code) * 2})
+    assert crossings.search_band(None, bands, 37) == (code, (code, [])) and ran == [37, code]
+
+
+# BAND DRIFT
+
+def fake_drift_runs(monkeypatch, hertz_by_temperature):
+    ran = []
+
+    def drift_deck(setting, name, code, count):
+        ran.append((setting.temperature(), code, count, setting.folder.name))
+        return setting.folder / f"{name}.sp", [(1.8e-9, 1.8e-9 + count)]
+
+    monkeypatch.setattr(crossings.blocks, "drift_deck", drift_deck)
+    monkeypatch.setattr(crossings.deck, "run", lambda setting, path: "")
+    monkeypatch.setattr(crossings.blocks, "ring_run", lambda setting, path, windows: [(hertz_by_temperature[setting.temperature()], 3e-3, 0.4)])
+    return ran
+
+
+def test_hot_crossing_drifts_to_the_cold_end_only(tmp_path, monkeypatch):
+    ran = fake_drift_runs(monkeypatch, {-40.0: 4.0014e9, 125.0: 5e9})
+    moved = crossings.band_drift(crossings.crossing_setting("ss_hot", tmp_path), 23, 0.55e-9)
+    assert moved == {"cold": (-40.0, 4.0014e9)} and ran == [(-40.0, 23, 0.55e-9, "drift_cold")]
+
+
+def test_room_temperature_crossing_drifts_to_both_ends(tmp_path, monkeypatch):
+    ran = fake_drift_runs(monkeypatch, {-40.0: 3.95e9, 125.0: 4.05e9})
+    moved = crossings.band_drift(crossings.crossing_setting("tt_low_rc", tmp_path), 8, 0.55e-9)
+    assert moved == {"cold": (-40.0, 3.95e9), "hot": (125.0, 4.05e9)}
+    assert sorted(folder for *_, folder in ran) == ["drift_cold", "drift_hot"]
+
+
+def test_largest_drift_is_the_worst_in_both_orders():
+    first, second = [("band_drift_pct", 1.43, "")], [("band_drift_pct", 0.48, "")]
+    for figures in ({"one": first, "two": second}, {"two": second, "one": first}):
+        worst = {name: (value, source) for name, value, source in crossings.worst_figures(figures)}
+        assert worst["band_drift_pct"][0] == 1.43 and worst["band_drift_pct"][1].endswith("at one")
+
+
 # WORST OVER THE CROSSINGS
 
 def test_worst_of_each_figure_in_both_orders():
@@ -139,7 +210,7 @@ def test_failed_crossing_keeps_its_figures_and_fails_the_bench(tmp_path, monkeyp
     printed = capsys.readouterr()
     assert "band_low_ghz_ss_hot = 3" in printed.out and "band_low_ghz_ff_cold = 3.1" in printed.out
     assert "band_low_ghz = 3.1" in printed.out and "band_high_ghz =" not in printed.out
-    assert "cpu_minutes =" in printed.out and "cpu_budget_minutes = 20" in printed.out
+    assert "cpu_minutes =" in printed.out and f"cpu_budget_minutes = {crossings.deck.BUDGET_MINUTES['crossings']:g}" in printed.out
     assert "crossing ff_cold: RuntimeError: ngspice did not finish" in printed.err
 
 

@@ -228,7 +228,7 @@ def test_correction_ratio():
 
 def test_step_error_picks_worst_cycle_in_both_orders():
     model = np.array(MODEL)
-    scale = 20.0 - model[:4].mean()
+    scale = measure.correction_ps(MODEL, 4)
     first = model + 7.0
     first[6] += 2.0
     first[8] -= 1.0
@@ -240,6 +240,33 @@ def test_step_error_picks_worst_cycle_in_both_orders():
     assert measure.step_error_pct(model, model, 4) == pytest.approx(0)
     with pytest.raises(ValueError):
         measure.step_error_pct(model[:-1], model, 4)
+
+
+def test_step_error_is_scaled_by_the_model_correction():
+    model = [0.0] * 4 + [-20.0, -18.0, -16.0, -14.0, -12.0, -12.0]
+    late = [0.0] * 4 + [-20.0, -19.0, -18.0, -17.0, -16.0, -16.0]
+    assert measure.step_error_pct(late, model, 4) == pytest.approx(50.0)
+    assert measure.step_error_pct(model, late, 4) == pytest.approx(100.0)
+
+    # a transistor loop that moves away from the step is judged against the model's correction too
+    wrong = [0.0] * 4 + [-20.0, -22.0, -24.0, -26.0, -28.0, -28.0]
+    assert measure.step_error_pct(wrong, model, 4) == pytest.approx(200.0)
+    assert measure.step_error_pct(model, wrong, 4) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("model", [[0.0] * 4 + [-20.0] * 6, [0.0] * 4 + [-20.0, -19.0, -18.0, -19.0, -20.0, -20.05]])
+def test_step_error_fails_without_a_model_correction(model):
+    with pytest.raises(ValueError):
+        measure.step_error_pct(model, model, 4)
+
+
+@pytest.mark.parametrize("broken", [None, [], [0.0, np.nan, 0.0, 0.0, -20.0, -18.0, -16.0, -14.0, -12.0, -12.0], "errors"])
+def test_step_error_fails_on_a_missing_run(broken):
+    model = [0.0] * 4 + [-20.0, -18.0, -16.0, -14.0, -12.0, -12.0]
+    with pytest.raises(ValueError):
+        measure.step_error_pct(broken, model, 4)
+    with pytest.raises(ValueError):
+        measure.step_error_pct(model, broken, 4)
 
 
 # TUNING FIT
@@ -309,3 +336,39 @@ def test_time_mean_weights_by_time_over_the_mask():
         measure.time_mean(time, values, [True, False, False, False])
     with pytest.raises(ValueError):
         measure.time_mean(time, values[:3], [True] * 4)
+
+
+# FREQUENCY LAG
+
+def lagging_edges(tau, f_before=4.0e9, f_after=4.02e9, step_time=2e-9, stop=20e-9):
+    """Rising edges of a clock whose frequency follows a step at step_time with a first-order lag tau."""
+    time = np.linspace(0, stop, 400001)
+    since = np.clip(time - step_time, 0, None)
+    phase = f_before * time + (f_after - f_before) * (since - tau * (1 - np.exp(-since / tau)))
+    return np.interp(np.arange(np.ceil(phase[-1])), phase, time)[1:]
+
+
+@pytest.mark.parametrize("tau", [0.5e-9, 2e-9])
+def test_frequency_lag_of_a_first_order_step(tau):
+    edges = lagging_edges(tau)
+    assert measure.frequency_lag(edges, 2e-9, (0.5e-9, 2e-9), (2e-9 + 8 * tau, 20e-9)) == pytest.approx(tau, rel=2e-3)
+
+
+def test_frequency_lag_of_a_falling_step_keeps_its_sign():
+    edges = lagging_edges(1e-9, f_before=4.02e9, f_after=4.0e9)
+    assert measure.frequency_lag(edges, 2e-9, (0.5e-9, 2e-9), (10e-9, 20e-9)) == pytest.approx(1e-9, rel=2e-3)
+    # a clock that leads its control reads a negative lag
+    early = lagging_edges(1e-9, step_time=3e-9)
+    assert measure.frequency_lag(early, 4e-9, (0.5e-9, 3e-9), (12e-9, 20e-9)) == pytest.approx(0.0, abs=2e-12)
+
+
+def test_frequency_lag_without_edges_or_step_fails():
+    edges = lagging_edges(1e-9)
+    with pytest.raises(ValueError):
+        measure.frequency_lag(edges, 2e-9, (0.5e-9, 0.6e-9), (10e-9, 20e-9))
+    with pytest.raises(ValueError):
+        measure.frequency_lag(edges, 12e-9, (0.5e-9, 2e-9), (10e-9, 20e-9))
+    with pytest.raises(ValueError):
+        measure.frequency_lag(lagging_edges(1e-9, f_after=4.0e9), 2e-9, (0.5e-9, 2e-9), (10e-9, 20e-9))
+    with pytest.raises(ValueError):
+        measure.frequency_lag([], 2e-9, (0.5e-9, 2e-9), (10e-9, 20e-9))
