@@ -158,9 +158,10 @@ def cpu_minutes():
 
 # CPU BUDGET
 # CPU minutes a corner for each bench, so that every bench and fault of the specification fits 360 CPU minutes
-# and 60 minutes of wall time on 8 cores. Benches that are not built yet hold their lines too.
-BUDGET_MINUTES = {"phases": 15, "codes": 10, "loop": 35, "blocks": 20.3, "crossings": 27, "logic": 4, "reset": 0.5,
-                  "dnl": 22, "supply": 4, "flow": 8, "matching": 8}
+# and 60 minutes of wall time on 8 cores: 358.5 with the logic, layout and supply faults rerunning their benches.
+# Benches that are not built yet hold their lines too.
+BUDGET_MINUTES = {"phases": 12, "codes": 8, "loop": 30, "blocks": 17, "crossings": 22, "logic": 4, "reset": 0.5,
+                  "dnl": 22, "supply": 4, "flow": 8, "matching": 7}
 
 
 def cpu_figures(bench, corner):
