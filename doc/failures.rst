@@ -1151,3 +1151,22 @@ Blocks bench at the crossings with the drift measured
    7.34 % (CAL step 56.9 counts on band 23), where the crossings bench's own count gave 11.06 % (58.9
    counts), so the margin there is within the scatter of the two counts. ff_cold stopped in its ripple deck
    at 0.71 ns with a time step too small at ``xbias.ptat_ngate_mid`` (4 ps limit), before its figures.
+
+Band reference and pump ratio moved by mismatch
+   DC runs of bias, cpump, vtoi and band_dac with delvtrand on every device (25 mV over the root of the fin
+   count, ten fixed seeds, VCTRL at mid-supply, band code 0, T = 8) gave at tt a sigma of 17.6 % on IBDAC,
+   0.26 on its rise from -40 to 125 C (1.21 nominal), 21.6 % on IBCP/IBDAC and 29.3 % on the pump current over
+   IBDAC times Kvi, which the gain trim cannot see. At ss the same figures were 25.5 %, 0.29, 29.1 % and 39.2 %.
+   Cause: the reference and every ratio that sets a row rested on one- to sixteen-fin devices in weak or
+   moderate inversion (gm/Id 13 to 29), and NX turns the offset at its gate into current exponentially. One
+   sigma of NKS (1 fin), NX (5 fins) or the PMOS mirror of the beta multiplier (16 fins) each moved IBDAC by
+   15 to 19 %. Fix: each of those devices is now a series stack of like segments that keeps the density of the
+   device that it replaces (NX eight segments of 44 fins, NKS eight of 8, the beta multiplier's PMOS mirror
+   six of 96, NN1a and the PTAT share four, NPW three, the sum mirrors four, NSNa and NOCa six), so the
+   operating point stays and the area grows 16 to 70 times. In the pump, the reference diode, its copies, the
+   sink diode, the replica sink and every sink unit are four segments of eight times the former fins, the DAC
+   reference four segments a device, and vtoi's fold mirror two. The same ten seeds then gave 7.1 % on IBDAC,
+   0.046 on the rise, 5.1 % on IBCP/IBDAC and 13.4 % on the pump current over IBDAC times Kvi at tt (9.3 %,
+   0.051, 6.4 % and 16.9 % at ss). The pump's source side (NRS and NSRC) is still made of single devices: as
+   stacks the pump alone found no operating point at ss and -40 C (NaN from the first iteration, trouble at
+   ibcp), so up and down now differ by 14.9 % a sigma and the pump current carries most of what is left.
