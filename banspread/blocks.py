@@ -679,7 +679,7 @@ def cal_step_counts(bands, code):
 
 
 def trim_range(k):
-    """Least and greatest counted step that the gain trim maps inside its codes, K / 22.5 and K / 6.5."""
+    """Least and greatest counted step that the gain trim maps inside its codes, K / 24.5 and K / 8.5."""
     return k / (TRIM_OFFSET + TRIM_CODES - 0.5), k / (TRIM_OFFSET - 0.5)
 
 

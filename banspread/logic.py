@@ -48,7 +48,7 @@ def rtl_parameter(name, path=TRIM_RTL):
 
 
 def trim_constant(path=TRIM_RTL):
-    """K of the gain trim, (7 + T) x counted step."""
+    """K of the gain trim, (9 + T) x counted step."""
     return rtl_parameter("K", path)
 
 

@@ -11,7 +11,7 @@ CASES = ROOT / "tests" / "cases" / "logic"
 
 BAND_BITS = 6
 TRIM_BITS = 4
-TRIM_OFFSET = 7                                         # fixed pump units, Icp = (7 + T) x 5 uA
+TRIM_OFFSET = 9                                         # fixed pump units, Icp = (9 + T) x 5 uA
 SHIFT_BITS = 24
 BRIDGED = 16                                            # low bits of the mux phase that reach the ring
 UNIT_HZ = 44.8e6                                        # one DAC unit; its 16-unit step puts T at 6 with the RTL's K
@@ -95,7 +95,7 @@ def supply_source(values, case, vdd):
 # logic levels, which are exactly 0 or VDD outside their 10 ps edges. Behavioural sources with level
 # functions, and polynomial sources, took more than half of the run's CPU time.
 def pump_lines(values, vdd):
-    """Pump currents of (7 + T) units, gated by EN, and the preset switch to VMID."""
+    """Pump currents of (9 + T) units, gated by EN, and the preset switch to VMID."""
     number = model.number
     lines = ["Runits units 0 1", f"Iunits 0 units {TRIM_OFFSET}"]
     lines += [f"Gunits_{name} 0 units {name} 0 {number(2 ** bit / vdd)}" for name, bit in zip(bits("t", TRIM_BITS), reversed(range(TRIM_BITS)))]

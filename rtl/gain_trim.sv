@@ -4,17 +4,19 @@
 module gain_trim #(
     parameter int COUNT_WIDTH = 12,
     parameter int SETTLE      = 8,
-    // K = (7 + T) x step, the product that puts the open-loop unity gain at 4 MHz. The loop sets
+    // K = (9 + T) x step, the product that puts the open-loop unity gain near 4 MHz. The loop sets
     // it by Icp Kvco = P, and P = 41.93e3 A Hz/V for 4 MHz with R1 10 kOhm, C1 20 pF, C2 0.84 pF
-    // (about 1.04 x 2 pi N fc / R1). With Icp = (7 + T) x 5 uA this gives
+    // (about 1.04 x 2 pi N fc / R1). With Icp = (9 + T) x 5 uA this gives
     //   K = P / 5 uA x S / Kvco
     // where S is the counted step and Kvco the slope at lock, both at tt. The blocks bench at tt
     // gave S = 93.3 counts and Kvco = 656 MHz/V, so K = 8.386e9 x 93.3 / 656e6 = 1193. S / Kvco is
     // 16 vunit x 512 / (N fref), and vunit (DAC unit over Kvi) follows R like R1, so the product
-    // holds the bandwidth at every corner. T covers 7 to 22 units, which trims any step from
-    // K / 22.5 to K / 6.5 counts (53 to 184); a step outside that range is flagged.
-    parameter int OFFSET      = 7,
-    parameter int K           = 1193
+    // holds the bandwidth at every corner. T covers 9 to 24 units, which trims any step from
+    // K / 24.5 to K / 8.5 counts (49.0 to 141.3); a step outside that range is flagged. The steps
+    // counted on the chosen band's ring runs span 55.1 (ss, 125 C) to 125.7 counts (ff, -40 C) over
+    // the crossings, so K is raised to 1201, which centres that span in the range (12.4 and 11.0 %).
+    parameter int OFFSET      = 9,
+    parameter int K           = 1201
 ) (
     input  logic                   clk,
     input  logic                   rst_n,

@@ -189,22 +189,22 @@ def test_high_band_is_the_first_to_reach_4p4_ghz():
 # GAIN TRIM RANGE
 
 def test_trim_range_ends():
-    assert blocks.trim_range(1193) == pytest.approx((1193 / 22.5, 1193 / 6.5))
+    assert blocks.trim_range(1193) == pytest.approx((1193 / 24.5, 1193 / 8.5))
 
 
-@pytest.mark.parametrize("counts, margin", [(139, 100 * (1 - 139 / (1193 / 6.5))), (60, 100 * (60 / (1193 / 22.5) - 1)),
-                                            (170, 100 * (1 - 170 / (1193 / 6.5))), (50, 100 * (50 / (1193 / 22.5) - 1)),
-                                            (200, 100 * (1 - 200 / (1193 / 6.5)))])
+@pytest.mark.parametrize("counts, margin", [(139, 100 * (1 - 139 / (1193 / 8.5))), (60, 100 * (60 / (1193 / 24.5) - 1)),
+                                            (170, 100 * (1 - 170 / (1193 / 8.5))), (50, 100 * (50 / (1193 / 24.5) - 1)),
+                                            (200, 100 * (1 - 200 / (1193 / 8.5)))])
 def test_trim_margin_takes_the_nearer_end(counts, margin):
     assert blocks.trim_margin_pct(counts, 1193) == pytest.approx(margin, rel=1e-9)
 
 
 def test_trim_margin_is_negative_outside_the_range():
-    assert blocks.trim_margin_pct(52, 1193) < 0 < blocks.trim_margin_pct(54, 1193)
-    assert blocks.trim_margin_pct(185, 1193) < 0 < blocks.trim_margin_pct(183, 1193)
+    assert blocks.trim_margin_pct(48, 1193) < 0 < blocks.trim_margin_pct(50, 1193)
+    assert blocks.trim_margin_pct(141, 1193) < 0 < blocks.trim_margin_pct(139, 1193)
 
 
-@pytest.mark.parametrize("counts, code", [(93.3, 6), (60, 13), (150, 1), (300, 0), (40, 15)])
+@pytest.mark.parametrize("counts, code", [(93.3, 4), (55, 13), (120, 1), (300, 0), (40, 15)])
 def test_trim_code_as_the_rtl_maps_it(counts, code):
     assert blocks.trim_code(counts, 1193) == code
 
@@ -678,7 +678,7 @@ def held_end(temp, bands, pumps):
     return {"temp": temp, "bands": bands, "pumps": pumps, "source": "runs", "code": code, "counts": blocks.cal_step_counts(bands, code)}
 
 
-def held_ends(trims=(7, 8), hot_hz_per_amp=1.06e13):
+def held_ends(trims=(5, 6), hot_hz_per_amp=1.06e13):
     pumps = {trim: flat_pump(trim) for trim in trims}
     return {"cold": held_end(-40.0, linear_bands(), pumps), "hot": held_end(125.0, linear_bands(hz_per_amp=hot_hz_per_amp), pumps)}
 
@@ -704,27 +704,27 @@ def test_held_kvco_is_the_slope_at_lock_not_across_the_window():
 
 def test_held_loop_takes_kvco_of_the_running_end_and_pump_of_the_calibrated_one():
     figures = {name: value for name, value, _ in blocks.held_figures(held_ends(), FILTER, 1.0, 1.0, 1193, "tt")}
-    assert (figures["band_code_cold"], figures["gain_trim_cold_code"], figures["band_code_hot"], figures["gain_trim_hot_code"]) == (37, 8, 32, 7)
-    cold_then_hot, hot_then_cold = expected_loop(848e6, 8), expected_loop(800e6, 7)
+    assert (figures["band_code_cold"], figures["gain_trim_cold_code"], figures["band_code_hot"], figures["gain_trim_hot_code"]) == (37, 6, 32, 5)
+    cold_then_hot, hot_then_cold = expected_loop(848e6, 6), expected_loop(800e6, 5)
     assert figures["bandwidth_trim_cold_loop_hot_mhz"] == pytest.approx(cold_then_hot["unity_mhz"], rel=1e-6)
     assert figures["phase_margin_trim_cold_loop_hot_deg"] == pytest.approx(cold_then_hot["phase_margin_sampled_deg"], rel=1e-6)
     assert figures["bandwidth_trim_hot_loop_cold_mhz"] == pytest.approx(hot_then_cold["unity_mhz"], rel=1e-6)
     assert figures["phase_margin_trim_hot_loop_cold_deg"] == pytest.approx(hot_then_cold["phase_margin_sampled_deg"], rel=1e-6)
-    assert figures["bandwidth_trim_cold_loop_cold_mhz"] == pytest.approx(expected_loop(800e6, 8)["unity_mhz"], rel=1e-6)
-    assert figures["bandwidth_trim_hot_loop_hot_mhz"] == pytest.approx(expected_loop(848e6, 7)["unity_mhz"], rel=1e-6)
+    assert figures["bandwidth_trim_cold_loop_cold_mhz"] == pytest.approx(expected_loop(800e6, 6)["unity_mhz"], rel=1e-6)
+    assert figures["bandwidth_trim_hot_loop_hot_mhz"] == pytest.approx(expected_loop(848e6, 5)["unity_mhz"], rel=1e-6)
     assert figures["bandwidth_trim_cold_loop_hot_mhz"] > figures["bandwidth_trim_hot_loop_cold_mhz"] * 1.1
     assert "phase_margin_trim_cold_loop_cold_deg" not in figures
 
 
 def test_held_band_out_of_reach_is_given_at_the_window_edge():
-    figures = {name: value for name, value, _ in blocks.held_figures(held_ends(trims=(4, 7, 8), hot_hz_per_amp=1.3e13), FILTER, 1.0, 1.0, 1193, "tt")}
+    figures = {name: value for name, value, _ in blocks.held_figures(held_ends(trims=(2, 5, 6), hot_hz_per_amp=1.3e13), FILTER, 1.0, 1.0, 1193, "tt")}
     assert "bandwidth_trim_cold_loop_hot_mhz_at_window_edge" in figures and "phase_margin_trim_cold_loop_hot_deg_at_window_edge" in figures
     assert "bandwidth_trim_cold_loop_hot_mhz" not in figures and "phase_margin_trim_cold_loop_hot_deg" not in figures
 
 
 def test_held_loop_without_the_pump_at_the_held_trim_fails():
     with pytest.raises(blocks.BenchError):
-        blocks.held_figures(held_ends(trims=(7,)), FILTER, 1.0, 1.0, 1193, "tt")
+        blocks.held_figures(held_ends(trims=(5,)), FILTER, 1.0, 1.0, 1193, "tt")
 
 # CHOSEN BAND FROM RING RUNS
 

@@ -67,14 +67,14 @@ def test_value_at_interpolates():
 
 # RULES FROM THE MODEL
 def test_trim_constant_is_read_from_the_rtl(tmp_path):
-    assert logic.trim_constant() == 1193
+    assert logic.trim_constant() == 1201
     source = tmp_path / "gain_trim.sv"
     source.write_text("module gain_trim #(\n    parameter int K           = 77\n) ();\nendmodule\n")
     assert logic.trim_constant(source) == 77
 
 
 def test_trim_offset_matches_the_rtl():
-    assert logic.rtl_parameter("OFFSET") == system.TRIM_OFFSET == 7
+    assert logic.rtl_parameter("OFFSET") == system.TRIM_OFFSET == 9
 
 
 @pytest.mark.parametrize("text", ["module gain_trim; endmodule\n", "parameter int K = 5\nparameter int K = 6\n",
@@ -87,7 +87,7 @@ def test_trim_constant_missing_or_garbled_fails(tmp_path, text):
 
 
 def test_trim_constant_holds_the_loop_at_four_megahertz():
-    # (7 + T) x 5 uA x Kvco = K / S x 5 uA x Kvco with S / Kvco of the nominal model
+    # (9 + T) x 5 uA x Kvco = K / S x 5 uA x Kvco with S / Kvco of the nominal model
     values = system.merged()
     counts = logic.step_counts(values, 25)
     icp = logic.trim_constant() / counts * 5e-6
@@ -95,12 +95,12 @@ def test_trim_constant_holds_the_loop_at_four_megahertz():
     assert model.linear(loop)["unity_mhz"] == pytest.approx(4.0, rel=0.01)
 
 
-def test_nominal_trim_is_six():
+def test_nominal_trim_is_four():
     values = system.merged()
     assert logic.step_counts(values, 25) == pytest.approx(16 * system.UNIT_HZ * 512 / 4e9, rel=1e-9)
     outcomes = logic.trim_outcomes(values, {}, 25)
-    assert (6, False) in outcomes
-    assert all(4 <= trim <= 8 and not flagged for trim, flagged in outcomes)
+    assert (4, False) in outcomes
+    assert all(2 <= trim <= 6 and not flagged for trim, flagged in outcomes)
 
 
 @pytest.mark.parametrize("scale, trim", [(0.25, 15), (3.0, 0)])

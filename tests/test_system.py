@@ -146,16 +146,16 @@ def test_shift_reads_twos_complement_steps():
     assert summed(lines, "shift", bits(2 ** 24 - 2 ** 14)) == pytest.approx(-(2 ** 14))
 
 
-def test_pump_is_seven_plus_trim_units_gated_by_enable():
+def test_pump_is_nine_plus_trim_units_gated_by_enable():
     values = system.merged({"iup": 60e-6, "idn": 45e-6, "trim0": 5})
     lines = system.pump_lines(values, 0.7)
     named = {line.split()[0]: line for line in lines}
     levels = {"t3": 0.7, "t2": 0.0, "t1": 0.0, "t0": 0.7}
     units = summed(lines, "units", levels)
-    assert units == pytest.approx(16)
+    assert units == pytest.approx(18)
     active = units * 0.7 * factor(named["Bactive"])  # EN high
-    assert active * 0.7 * factor(named["Bup"]) == pytest.approx(60e-6 / 12 * 16)
-    assert active * 0.7 * factor(named["Bdn"]) == pytest.approx(45e-6 / 12 * 16)
+    assert active * 0.7 * factor(named["Bup"]) == pytest.approx(60e-6 / 14 * 18)
+    assert active * 0.7 * factor(named["Bdn"]) == pytest.approx(45e-6 / 14 * 18)
     assert named["Bup"].split()[1:3] == ["vdd", "vctrl"] and named["Bdn"].split()[1:3] == ["vctrl", "0"]
     assert named["Bactive"].startswith("Bactive active 0 V=v(units)*v(en)*")
 

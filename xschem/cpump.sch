@@ -50,8 +50,8 @@ C {lab_pin.sym} 2820 300 0 1 {name=l32 lab=VSS}
 T {SINK BIAS} -300 500 0 0 0.4 0.4 {}
 T {SOURCES AND SINKS} -300 760 0 0 0.4 0.4 {}
 T {The sinks mirror the reference. The replica amplifier sets the source gate PAMP so that the replica node sits at VCTRL, which matches the up current to the down current at the VCTRL in use.} -300 810 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1080 0 0 {name=NSRC model=pmos_lvt nfin=42 l=42n}
-T {42 fins: seven fixed units of 6 fins, low density for headroom} 60 1020 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1080 0 0 {name=NSRC model=pmos_lvt nfin=54 l=42n}
+T {54 fins: nine fixed units of 6 fins, low density for headroom} 60 1020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1050 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} -20 1080 0 0 {name=l42 lab=PAMP}
 C {lab_pin.sym} 20 1110 0 1 {name=l43 lab=SP}
@@ -653,25 +653,25 @@ C {lab_pin.sym} 100 7500 0 1 {name=l454 lab=VSS}
 C {cap.sym} 400 7470 0 0 {name=Cw_nrn_3 value=\{cwire\}}
 C {lab_pin.sym} 400 7440 0 1 {name=l455 lab=nrn_3}
 C {lab_pin.sym} 400 7500 0 1 {name=l456 lab=VSS}
-C {nfet.sym} -200 7800 0 0 {name=NSNK_1 model=nmos_lvt nfin=168 l=42n}
+C {nfet.sym} -200 7800 0 0 {name=NSNK_1 model=nmos_lvt nfin=216 l=42n}
 C {lab_pin.sym} -180 7770 0 1 {name=l457 lab=SN}
 C {lab_pin.sym} -180 7830 0 1 {name=l458 lab=nsnk_1}
 C {lab_pin.sym} -220 7800 0 0 {name=l459 lab=NBIAS}
 C {lab_pin.sym} -180 7800 0 1 {name=l460 lab=VSS}
-T {four 42 nm segments of 168 fins, eight times the former 21 fins each, so the density halves and the area grows 32 times; seven fixed units} -140 7740 0 0 0.2 0.2 {}
-C {nfet.sym} 100 7800 0 0 {name=NSNK_2 model=nmos_lvt nfin=168 l=42n}
+T {four 42 nm segments of 216 fins, eight times the 27 fins of nine 3-fin units each, so the density halves and the area grows 32 times; nine fixed units} -140 7740 0 0 0.2 0.2 {}
+C {nfet.sym} 100 7800 0 0 {name=NSNK_2 model=nmos_lvt nfin=216 l=42n}
 C {lab_pin.sym} 120 7770 0 1 {name=l461 lab=nsnk_1}
 C {lab_pin.sym} 120 7830 0 1 {name=l462 lab=nsnk_2}
 C {lab_pin.sym} 80 7800 0 0 {name=l463 lab=NBIAS}
 C {lab_pin.sym} 120 7800 0 1 {name=l464 lab=VSS}
 T {segment of NSNK, like the top one} 160 7740 0 0 0.2 0.2 {}
-C {nfet.sym} 400 7800 0 0 {name=NSNK_3 model=nmos_lvt nfin=168 l=42n}
+C {nfet.sym} 400 7800 0 0 {name=NSNK_3 model=nmos_lvt nfin=216 l=42n}
 C {lab_pin.sym} 420 7770 0 1 {name=l465 lab=nsnk_2}
 C {lab_pin.sym} 420 7830 0 1 {name=l466 lab=nsnk_3}
 C {lab_pin.sym} 380 7800 0 0 {name=l467 lab=NBIAS}
 C {lab_pin.sym} 420 7800 0 1 {name=l468 lab=VSS}
 T {segment of NSNK, like the top one} 460 7740 0 0 0.2 0.2 {}
-C {nfet.sym} 700 7800 0 0 {name=NSNK_4 model=nmos_lvt nfin=168 l=42n}
+C {nfet.sym} 700 7800 0 0 {name=NSNK_4 model=nmos_lvt nfin=216 l=42n}
 C {lab_pin.sym} 720 7770 0 1 {name=l469 lab=nsnk_3}
 C {lab_pin.sym} 720 7830 0 1 {name=l470 lab=VSS}
 C {lab_pin.sym} 680 7800 0 0 {name=l471 lab=NBIAS}

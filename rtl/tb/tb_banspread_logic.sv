@@ -247,7 +247,7 @@ module tb_banspread_logic;
       fail(sequence_failures, "sequence", "no lock after reset");
     if (cycles > 2500)
       fail(sequence_failures, "sequence", $sformatf("lock took %0d cycles", cycles));
-    if (band < 6'd29 || band > 6'd33 || trim < 4'd5 || trim > 4'd7)
+    if (band < 6'd29 || band > 6'd33 || trim < 4'd3 || trim > 4'd5)
       fail(calibration_failures, "calibration", $sformatf("band %0d, T = %0d", band, trim));
     apb_read(8'h18, value);
     checks++;

@@ -2,8 +2,8 @@
 
 module tb_gain_trim;
 
-  localparam int K      = 1193;             // the design's own K and offset, checked below
-  localparam int OFFSET = 7;
+  localparam int K      = 1201;             // the design's own K and offset, checked below
+  localparam int OFFSET = 9;
 
   logic        clk        = 1'b0;
   logic        fb_clk     = 1'b0;
@@ -130,7 +130,7 @@ module tb_gain_trim;
     // Nominal step gives the nominal code
     check_step(0.73);
     checks++;
-    if (trim < 4'd5 || trim > 4'd7 || status != 3'd2)
+    if (trim < 4'd3 || trim > 4'd5 || status != 3'd2)
       fail(trim_failures, "trim", $sformatf("nominal step: T = %0d, status %0d", trim, status));
 
     // Sweep through the trim range and past both ends
