@@ -118,7 +118,7 @@ Ports of the analog core
      - band code and the 16-unit calibration cell
    * - T[3:0]
      - in
-     - pump current, (7 + T) x 5 uA
+     - pump current, (9 + T) x 5 uA
    * - SEL[4:0]
      - in
      - phase select, retimed at STROBE; codes 21 to 31 select tap 0
@@ -148,7 +148,7 @@ Loop
    * - filter
      - R1 = 10 kOhm, C1 = 20 pF, C2 = 0.84 pF
    * - pump
-     - (7 + T) x 5 uA, T chosen by the gain trim at start-up so that Icp Kvco stays near its 4 MHz value
+     - (9 + T) x 5 uA, T chosen by the gain trim at start-up so that Icp Kvco stays near its 4 MHz value
    * - oscillator
      - coupled ring on VRING from vtoi, 64 bands from a 6-bit DAC on a floor of 16 units; every ring node
        is loaded by an NMOS gate (704 fins, 84 nm) in place of an ideal capacitor, about 38 fC a node
@@ -207,7 +207,7 @@ From reset, with ENABLE at its reset value of 1, the sequencer runs without any 
   two bands either side of the target, counting one of them again if it was only counted coarsely, and
   ends on the nearer one.
 - TRIM counts the same band once more with CAL on and takes the step from the band count of the search.
-  T is round(K / step) - 7, clamped to 0 to 15, with K = 1193. A step outside 53 to 184 counts is
+  T is round(K / step) - 9, clamped to 0 to 15, with K = 1201. A step outside 49.0 to 141.3 counts is
   flagged, because T cannot hold the product there. K's derivation is given beside it in the RTL.
 - CLOSE releases PRESET and enables the pump, and LOCKING waits for four consecutive 64-cycle windows in
   which FB counts exactly 64.
