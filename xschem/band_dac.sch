@@ -14,6 +14,18 @@ C {ipin.sym} -200 -80 0 0 {name=p7 lab=B[0]}
 C {ipin.sym} -200 -60 0 0 {name=p8 lab=CAL}
 C {ipin.sym} -200 -40 0 0 {name=p9 lab=IBDAC}
 C {iopin.sym} -200 -20 0 0 {name=p10 lab=ISUM}
+C {nfet.sym} 0 0 0 0 {name=NRb model=nmos_slvt nfin=8 l=210n}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ref_mid}
+C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VSS}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IBDAC}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+T {half a unit, so a unit carries 2 IBDAC; slvt at low density keeps IBDAC near 0.35 V, so the bias mirror stays saturated at ss} 60 -60 0 0 0.2 0.2 {}
+C {nfet.sym} 300 0 0 0 {name=NRa model=nmos_slvt nfin=4 l=21n}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=IBDAC}
+C {lab_pin.sym} 320 30 0 1 {name=l6 lab=ref_mid}
+C {lab_pin.sym} 280 0 0 0 {name=l7 lab=IBDAC}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
+T {half the top fins of a unit} 360 -60 0 0 0.2 0.2 {}
 C {nfet.sym} 600 0 0 0 {name=NBb model=nmos_slvt nfin=256 l=210n}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=base_mid}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=VSS}
@@ -656,69 +668,3 @@ T {    C 2 5 C 4 5 1 5 3} -200 -475 0 0 0.25 0.25 {}
 T {    5 4 C 4 C 5 4 5 D} -200 -450 0 0 0.25 0.25 {}
 T {Each cell is a composite device. Its long units share one short top device, so ISUM ripple barely reaches the units.} -200 -425 0 0 0.25 0.25 {}
 T {The unit gates take the reference through Rgate and Cgate, so the noise of the reference diode and of the bias mirror above the corner does not reach the ring current.} -200 -400 0 0 0.25 0.25 {}
-C {nfet.sym} -200 4540 0 0 {name=NRb_1 model=nmos_slvt nfin=32 l=210n}
-C {lab_pin.sym} -180 4510 0 1 {name=l427 lab=ref_mid}
-C {lab_pin.sym} -180 4570 0 1 {name=l428 lab=nrb_1}
-C {lab_pin.sym} -220 4540 0 0 {name=l429 lab=IBDAC}
-C {lab_pin.sym} -180 4540 0 1 {name=l430 lab=VSS}
-T {half a unit as four 210 nm segments of 32 fins, the density of the former 8-fin device with 16 times the area, so a unit carries 2 IBDAC; slvt at low density keeps IBDAC near 0.35 V, so the bias mirror stays saturated at ss} -140 4480 0 0 0.2 0.2 {}
-C {nfet.sym} 100 4540 0 0 {name=NRb_2 model=nmos_slvt nfin=32 l=210n}
-C {lab_pin.sym} 120 4510 0 1 {name=l431 lab=nrb_1}
-C {lab_pin.sym} 120 4570 0 1 {name=l432 lab=nrb_2}
-C {lab_pin.sym} 80 4540 0 0 {name=l433 lab=IBDAC}
-C {lab_pin.sym} 120 4540 0 1 {name=l434 lab=VSS}
-T {segment of NRb, like the top one} 160 4480 0 0 0.2 0.2 {}
-C {nfet.sym} 400 4540 0 0 {name=NRb_3 model=nmos_slvt nfin=32 l=210n}
-C {lab_pin.sym} 420 4510 0 1 {name=l435 lab=nrb_2}
-C {lab_pin.sym} 420 4570 0 1 {name=l436 lab=nrb_3}
-C {lab_pin.sym} 380 4540 0 0 {name=l437 lab=IBDAC}
-C {lab_pin.sym} 420 4540 0 1 {name=l438 lab=VSS}
-T {segment of NRb, like the top one} 460 4480 0 0 0.2 0.2 {}
-C {nfet.sym} 700 4540 0 0 {name=NRb_4 model=nmos_slvt nfin=32 l=210n}
-C {lab_pin.sym} 720 4510 0 1 {name=l439 lab=nrb_3}
-C {lab_pin.sym} 720 4570 0 1 {name=l440 lab=VSS}
-C {lab_pin.sym} 680 4540 0 0 {name=l441 lab=IBDAC}
-C {lab_pin.sym} 720 4540 0 1 {name=l442 lab=VSS}
-T {segment of NRb, like the top one} 760 4480 0 0 0.2 0.2 {}
-C {cap.sym} -200 4760 0 0 {name=Cw_nrb_1 value=\{cwire\}}
-C {lab_pin.sym} -200 4730 0 1 {name=l443 lab=nrb_1}
-C {lab_pin.sym} -200 4790 0 1 {name=l444 lab=VSS}
-C {cap.sym} 100 4760 0 0 {name=Cw_nrb_2 value=\{cwire\}}
-C {lab_pin.sym} 100 4730 0 1 {name=l445 lab=nrb_2}
-C {lab_pin.sym} 100 4790 0 1 {name=l446 lab=VSS}
-C {cap.sym} 400 4760 0 0 {name=Cw_nrb_3 value=\{cwire\}}
-C {lab_pin.sym} 400 4730 0 1 {name=l447 lab=nrb_3}
-C {lab_pin.sym} 400 4790 0 1 {name=l448 lab=VSS}
-C {nfet.sym} -200 5090 0 0 {name=NRa_1 model=nmos_slvt nfin=16 l=21n}
-C {lab_pin.sym} -180 5060 0 1 {name=l449 lab=IBDAC}
-C {lab_pin.sym} -180 5120 0 1 {name=l450 lab=nra_1}
-C {lab_pin.sym} -220 5090 0 0 {name=l451 lab=IBDAC}
-C {lab_pin.sym} -180 5090 0 1 {name=l452 lab=VSS}
-T {upper device of the reference as four segments of 16 fins, half the cascode of a unit at 16 times the area of the former 4 fins} -140 5030 0 0 0.2 0.2 {}
-C {nfet.sym} 100 5090 0 0 {name=NRa_2 model=nmos_slvt nfin=16 l=21n}
-C {lab_pin.sym} 120 5060 0 1 {name=l453 lab=nra_1}
-C {lab_pin.sym} 120 5120 0 1 {name=l454 lab=nra_2}
-C {lab_pin.sym} 80 5090 0 0 {name=l455 lab=IBDAC}
-C {lab_pin.sym} 120 5090 0 1 {name=l456 lab=VSS}
-T {segment of NRa, like the top one} 160 5030 0 0 0.2 0.2 {}
-C {nfet.sym} 400 5090 0 0 {name=NRa_3 model=nmos_slvt nfin=16 l=21n}
-C {lab_pin.sym} 420 5060 0 1 {name=l457 lab=nra_2}
-C {lab_pin.sym} 420 5120 0 1 {name=l458 lab=nra_3}
-C {lab_pin.sym} 380 5090 0 0 {name=l459 lab=IBDAC}
-C {lab_pin.sym} 420 5090 0 1 {name=l460 lab=VSS}
-T {segment of NRa, like the top one} 460 5030 0 0 0.2 0.2 {}
-C {nfet.sym} 700 5090 0 0 {name=NRa_4 model=nmos_slvt nfin=16 l=21n}
-C {lab_pin.sym} 720 5060 0 1 {name=l461 lab=nra_3}
-C {lab_pin.sym} 720 5120 0 1 {name=l462 lab=ref_mid}
-C {lab_pin.sym} 680 5090 0 0 {name=l463 lab=IBDAC}
-C {lab_pin.sym} 720 5090 0 1 {name=l464 lab=VSS}
-T {segment of NRa, like the top one} 760 5030 0 0 0.2 0.2 {}
-C {cap.sym} -200 5310 0 0 {name=Cw_nra_1 value=\{cwire\}}
-C {lab_pin.sym} -200 5280 0 1 {name=l465 lab=nra_1}
-C {lab_pin.sym} -200 5340 0 1 {name=l466 lab=VSS}
-C {cap.sym} 100 5310 0 0 {name=Cw_nra_2 value=\{cwire\}}
-C {lab_pin.sym} 100 5280 0 1 {name=l467 lab=nra_2}
-C {lab_pin.sym} 100 5340 0 1 {name=l468 lab=VSS}
-C {cap.sym} 400 5310 0 0 {name=Cw_nra_3 value=\{cwire\}}
-C {lab_pin.sym} 400 5280 0 1 {name=l469 lab=nra_3}
-C {lab_pin.sym} 400 5340 0 1 {name=l470 lab=VSS}

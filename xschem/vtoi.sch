@@ -96,12 +96,24 @@ C {lab_pin.sym} 620 470 0 1 {name=l54 lab=fold_mid}
 C {lab_pin.sym} 580 440 0 0 {name=l55 lab=fold}
 C {lab_pin.sym} 620 440 0 1 {name=l56 lab=VSS}
 T {upper device of the fold diode} 660 380 0 0 0.2 0.2 {}
+C {nfet.sym} 900 440 0 0 {name=NFb model=nmos_slvt nfin=20 l=84n}
+C {lab_pin.sym} 920 410 0 1 {name=l57 lab=fold_mid}
+C {lab_pin.sym} 920 470 0 1 {name=l58 lab=VSS}
+C {lab_pin.sym} 880 440 0 0 {name=l59 lab=fold}
+C {lab_pin.sym} 920 440 0 1 {name=l60 lab=VSS}
+T {20 long fins at 6 uA each at the top of the window} 960 380 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 440 0 0 {name=NGt model=nmos_slvt nfin=80 l=21n}
 C {lab_pin.sym} 1220 410 0 1 {name=l61 lab=ISUM}
 C {lab_pin.sym} 1220 470 0 1 {name=l62 lab=sink_mid}
 C {lab_pin.sym} 1180 440 0 0 {name=l63 lab=fold}
 C {lab_pin.sym} 1220 440 0 1 {name=l64 lab=VSS}
 T {sinks the copy from ISUM} 1260 380 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 440 0 0 {name=NGb model=nmos_slvt nfin=20 l=84n}
+C {lab_pin.sym} 1520 410 0 1 {name=l65 lab=sink_mid}
+C {lab_pin.sym} 1520 470 0 1 {name=l66 lab=VSS}
+C {lab_pin.sym} 1480 440 0 0 {name=l67 lab=fold}
+C {lab_pin.sym} 1520 440 0 1 {name=l68 lab=VSS}
+T {matched to NFb} 1560 380 0 0 0.2 0.2 {}
 C {pfet.sym} 0 660 0 0 {name=NAa model=pmos_slvt nfin=1440 l=84n}
 C {lab_pin.sym} 20 630 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 20 690 0 1 {name=l70 lab=input_mid}
@@ -265,33 +277,3 @@ T {Every current path uses a composite pair (a long rail device under a wide dev
 T {No device has more than 1440 fins. ngspice sent Newton to NaN on single devices of 2560 fins and more at ff, so wider ones are split into parallel halves and eighths.} -200 -400 0 0 0.25 0.25 {}
 T {The amplifier holds degen at VCTRL, so Rdeg carries VCTRL/Rdeg. NC copies that current into the fold, which sinks it from ISUM beside the band current.} -200 -450 0 0 0.25 0.25 {}
 T {Above VCTRL 0.48 V at tt (about 0.42 V at ss) the sense pair leaves saturation and the copy runs high, so Kvi rises.} -200 -425 0 0 0.25 0.25 {}
-C {nfet.sym} -200 2330 0 0 {name=NFb_1 model=nmos_slvt nfin=40 l=84n}
-C {lab_pin.sym} -180 2300 0 1 {name=l360 lab=fold_mid}
-C {lab_pin.sym} -180 2360 0 1 {name=l361 lab=nfb_1}
-C {lab_pin.sym} -220 2330 0 0 {name=l362 lab=fold}
-C {lab_pin.sym} -180 2330 0 1 {name=l363 lab=VSS}
-T {two 84 nm segments of 40 fins, the density of the former 20 long fins at 6 uA each at the top of the window, with four times the area} -140 2270 0 0 0.2 0.2 {}
-C {nfet.sym} 100 2330 0 0 {name=NFb_2 model=nmos_slvt nfin=40 l=84n}
-C {lab_pin.sym} 120 2300 0 1 {name=l364 lab=nfb_1}
-C {lab_pin.sym} 120 2360 0 1 {name=l365 lab=VSS}
-C {lab_pin.sym} 80 2330 0 0 {name=l366 lab=fold}
-C {lab_pin.sym} 120 2330 0 1 {name=l367 lab=VSS}
-T {segment of NFb, like the top one} 160 2270 0 0 0.2 0.2 {}
-C {cap.sym} -200 2550 0 0 {name=Cw_nfb_1 value=\{cwire\}}
-C {lab_pin.sym} -200 2520 0 1 {name=l368 lab=nfb_1}
-C {lab_pin.sym} -200 2580 0 1 {name=l369 lab=VSS}
-C {nfet.sym} -200 2880 0 0 {name=NGb_1 model=nmos_slvt nfin=40 l=84n}
-C {lab_pin.sym} -180 2850 0 1 {name=l370 lab=sink_mid}
-C {lab_pin.sym} -180 2910 0 1 {name=l371 lab=ngb_1}
-C {lab_pin.sym} -220 2880 0 0 {name=l372 lab=fold}
-C {lab_pin.sym} -180 2880 0 1 {name=l373 lab=VSS}
-T {matched to NFb segment by segment} -140 2820 0 0 0.2 0.2 {}
-C {nfet.sym} 100 2880 0 0 {name=NGb_2 model=nmos_slvt nfin=40 l=84n}
-C {lab_pin.sym} 120 2850 0 1 {name=l374 lab=ngb_1}
-C {lab_pin.sym} 120 2910 0 1 {name=l375 lab=VSS}
-C {lab_pin.sym} 80 2880 0 0 {name=l376 lab=fold}
-C {lab_pin.sym} 120 2880 0 1 {name=l377 lab=VSS}
-T {matched to NFb segment by segment} 160 2820 0 0 0.2 0.2 {}
-C {cap.sym} -200 3100 0 0 {name=Cw_ngb_1 value=\{cwire\}}
-C {lab_pin.sym} -200 3070 0 1 {name=l378 lab=ngb_1}
-C {lab_pin.sym} -200 3130 0 1 {name=l379 lab=VSS}
