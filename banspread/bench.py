@@ -490,7 +490,7 @@ def solve(setting, name, body, includes, near=None, places=None, quick=False):
     QUICK_OP first, and then again without it, except the start from nothing below QUICK_COLDEST, until a quick
     try fails in the bench's folder. A deck that holds nodes by .ic is last tried with those voltages as a guess
     only, since at ss and -40 C the held bias core sent Newton to a time step too small at its drain in decks whose
-    copies with .nodeset converged."""
+    copies with .nodeset converged. The last try takes the KLU solver."""
     control = [".control", "tran 1p 1p", f"wrnodev {name}_op.nodes", "echo bench done", ".endc"]
     attempts = [guess(setting, near, places, body), []] if near is not None else [[]]
     if quick:
@@ -499,6 +499,8 @@ def solve(setting, name, body, includes, near=None, places=None, quick=False):
     tries = [(body, first) for first in attempts]
     if any(line.startswith(".ic ") for line in body):
         tries.append(([".nodeset " + line[4:] if line.startswith(".ic ") else line for line in body], []))
+    # KLU found the point of the code deck at ff and -40 C where the default solver stopped at a time step too small
+    tries.append((body, [TRANSIENT_SOLVER]))
     failures = []
     for number, (lines, first) in enumerate(tries):
         hurried = first[:len(QUICK_OP)] == QUICK_OP

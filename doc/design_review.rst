@@ -343,3 +343,78 @@ and 28 wait for the supply bench, the ring-noise transient, the Kvi seeds and th
      - The locked corners put ss at -40 C and ff at 125 C. The former ss and ff are crossings of the
        crossings bench (ss_hot, ff_cold).
      - Every bench at the new ss and ff in the CI run.
+
+Findings of the review of the frequency path
+--------------------------------------------
+
+These come from a reading of the reworked frequency path (device-loaded ring, weak-inversion band
+reference with a PTAT share, gain trim), DC runs of the bias under delvtrand, a clean-clone CI run and the
+blocks bench at nine combinations of the ranges. The model's agreement (35), the headroom (36) and the
+temperature after calibration (34) are covered here. The mismatch of the band reference and of the pump
+(32, 33) is measured by the matching bench and stands in ``signoff/pending``, as does the bias node that
+stops the ripple deck (37).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The band reference rests on one- and five-fin devices in weak inversion, so one sigma of NX moves
+       IBDAC about 20 % and its rise from -40 to 125 C from 1.21 to 1.11 or 1.33.
+     - high
+     - Not fixed. The matching bench draws ten fixed seeds of delvtrand on every device of the bias, vtoi,
+       DAC and pump and builds each seed's band plan from DC runs. A resize of the reference, the pump's
+       sink side, the DAC reference and vtoi's fold mirror as series stacks at the former densities cut the
+       sigma of IBDAC at tt from 17.6 to 7.1 % and that of its rise from 0.26 to 0.05, but it moved the
+       band drift at the hot crossings and took their spread headroom below zero, so it is not in the
+       design (see the failure note on the stacked band reference).
+     - ``matching`` bench rows; pending: matching_band_low, matching_band_high, matching_band_overlap,
+       matching_trim_margin, matching_spread_headroom.
+   * - 33
+     - The gain trim cannot see the pump-to-DAC mirror ratio, which spreads about 25 to 30 % a sigma.
+     - high
+     - Not fixed. The same resize cut the sigma of IBCP/IBDAC x Kvi at tt from 21 to 6.5 %. The matching
+       bench also found that the pump's up and down currents differ by up to 40 % between seeds at tt, set
+       mostly by the replica devices NRN and NRS, which closes the control window of some seeds.
+     - ``matching`` bench (bandwidth and phase margin after each seed's trim, T of each seed); pending:
+       matching_bandwidth_low, matching_bandwidth_high, matching_phase_margin.
+   * - 34
+     - The trim is frozen while the temperature moves.
+     - high
+     - The blocks bench chooses BAND and T at one end of -40 to 125 C and runs the loop at the other, both
+       ways, from the band's own ring runs at each end. The pump's current rises with temperature and
+       follows part of the ring's falling Kvco, so the bandwidth stays inside 2.6 to 5.4 MHz both ways.
+     - ``blocks`` bench rows bandwidth_trim_cold_loop_hot, bandwidth_trim_hot_loop_cold and their phase
+       margins at tt, ss and ff.
+   * - 35
+     - The model overstates the loop at ss, and its agreement figure divides by the step itself.
+     - high
+     - The agreement is divided by the model's correction after the step. The loop bench finds each
+       transistor run's operating point with the pump enabled, so its source amplifier has settled before
+       the ten cycles, and the model carries the ring's measured lag behind VCTRL (1.6 to 2.1 ns). The
+       model's band law is fitted where the RTL reads the bands, within a tenth of a band step.
+     - ``loop`` bench rows model_agreement and correction_ratio (0.8 to 1.25); ``blocks`` bench row
+       model_band_fit (a quarter band step).
+   * - 36
+     - The spread headroom was read from a superposition that runs high, with an assumed 1 % of drift.
+     - high
+     - Both benches run the chosen band with VCTRL preset to VMID, CAL off and on, and at both ends of the
+       trim code's control window, and read the headroom and the CAL step from those runs. The crossings
+       bench runs its own drift decks and charges the larger drift it measures, and moves once to the band
+       that its first ring run puts nearest the target. The CAL step counted this way spans 55.1 (ss_hot)
+       to 125.7 counts (ff_cold), so the pump has nine fixed units and K is 1201, which centres that span
+       in the trim's range.
+     - ``blocks`` bench (spread_headroom_mhz, trim_margin_pct) at tt, ss and ff; ``crossings`` bench
+       (crossing_spread_headroom, crossing_trim_margin).
+   * - 37
+     - The supply ripple deck stops at bias nodes, and one stop lost every figure of the blocks bench.
+     - medium
+     - Each batch of the blocks bench runs every deck to its end; a stopped deck is named with its error,
+       the figures that do not need it are printed, and the bench exits non-zero. The stiff node of the
+       bias is not mended yet.
+     - Pending: bias_ripple_stop; the ``supply`` bench at the crossings.

@@ -446,18 +446,19 @@ def test_quick_solve_below_the_coldest_keeps_source_stepping_first_for_a_guess_o
 
     def run(setting, path, **_):
         text = path.read_text()
-        tried.append((path.stem, bench.QUICK_OP[0] in text, ".nodeset v(a)=0.4" in text))
+        tried.append((path.stem, bench.QUICK_OP[0] in text, ".nodeset v(a)=0.4" in text, bench.TRANSIENT_SOLVER in text))
         raise RuntimeError("no convergence")
 
     monkeypatch.setattr(deck, "write", write_deck)
     monkeypatch.setattr(deck, "run", run)
     with pytest.raises(RuntimeError, match="no operating point for probe"):
         bench.solve(setting, "probe", ["r1 a 0 1"], [], quick=True)
-    assert tried == [("probe_op0", False, False)]
+    assert tried == [("probe_op0", False, False, False), ("probe_op1", False, False, True)]
     tried.clear()
     with pytest.raises(RuntimeError, match="no operating point for probe"):
         bench.solve(setting, "probe", ["r1 a 0 1"], [], "near", quick=True)
-    assert tried == [("probe_op0", True, True), ("probe_op1", False, True), ("probe_op2", False, False)]
+    assert tried == [("probe_op0", True, True, False), ("probe_op1", False, True, False), ("probe_op2", False, False, False),
+                     ("probe_op3", False, False, True)]
 
 
 def test_solve_tries_held_nodes_as_a_guess_last(monkeypatch, tmp_path):
