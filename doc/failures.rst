@@ -1303,9 +1303,21 @@ Band reference and pump ratio moved by mismatch
    device that it replaces (NX eight segments of 44 fins, NKS eight of 8, the beta multiplier's PMOS mirror
    six of 96, NN1a and the PTAT share four, NPW three, the sum mirrors four, NSNa and NOCa six), so the
    operating point stays and the area grows 16 to 70 times. In the pump, the reference diode, its copies, the
-   sink diode, the replica sink and every sink unit are four segments of eight times the former fins, the DAC
-   reference four segments a device, and vtoi's fold mirror two. The same ten seeds then gave 7.1 % on IBDAC,
-   0.046 on the rise, 5.1 % on IBCP/IBDAC and 13.4 % on the pump current over IBDAC times Kvi at tt (9.3 %,
-   0.051, 6.4 % and 16.9 % at ss). The pump's source side (NRS and NSRC) is still made of single devices: as
+   sink diode, the replica sink and every sink unit are four segments of eight times the former fins. The DAC
+   reference (four segments a device) and vtoi's fold mirror (two) were stacked too. The same ten seeds then gave
+   7.1 % on IBDAC, 0.046 on the rise, 5.1 % on IBCP/IBDAC and 13.4 % on the pump current over IBDAC times Kvi at
+   tt (9.3 %, 0.051, 6.4 % and 16.9 % at ss), from DC decks of the four cells. The pump's source side (NRS and NSRC) is still made of single devices: as
    stacks the pump alone found no operating point at ss and -40 C (NaN from the first iteration, trouble at
    ibcp), so up and down now differ by 14.9 % a sigma and the pump current carries most of what is left.
+
+Stacked DAC reference and fold mirror moved the band drift at the hot crossings
+   With the DAC reference and vtoi's fold mirror also built as stacks, the crossings bench (run by hand on the
+   design of the previous note) measured the band drift from 125 C to -40 C at 1.06 % at ss_hot and 1.40 % at
+   ff_hot_high_rc, against 0.48 and 1.11 % before, and the spread headroom there fell to -24.2 and -11.0 MHz.
+   Cause: the long stacked devices in the DAC reference and vtoi change how the ring current at VMID moves with
+   temperature, which the band plan had been balanced for. Fix: those two stay single devices, and only the
+   band reference and the pump's sink side are stacked. The crossings bench then gave 1.43 MHz of headroom at
+   ss_hot and 18.2 MHz at ff_hot_high_rc (drift 0.42 and 0.70 %). With the single devices back, the code deck
+   at ff_cold found no operating point (time step too small at node pd, both tries), while the KLU solver
+   found it; the search for an operating point now tries KLU last.
+
