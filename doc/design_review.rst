@@ -176,8 +176,9 @@ clean-clone CI run of it.
    * - 13
      - Kvi is set by vtoi's mirrors with a 15 to 40 % sigma, which the trim never sees.
      - medium
-     - Not yet fixed.
-     - Pending: bandwidth after trim over ten mismatch seeds.
+     - Not yet fixed. The matching bench draws delvtrand on vtoi with the bias, DAC and pump, and gives the
+       bandwidth after each seed's trim.
+     - ``matching`` bench rows; pending: matching_bandwidth_low, matching_bandwidth_high.
    * - 14
      - 2-fin tap buffer inputs give 2.8 ps a tap and break 0.6 LSB of DNL in most seeds.
      - high
@@ -267,7 +268,7 @@ and 28 wait for the supply bench, the ring-noise transient, the Kvi seeds and th
        note on band drift for the study and the attempts).
      - ``blocks`` bench (band_drift_pct, spread_headroom_mhz) at tt, ss and ff; ``crossings`` bench.
        The crossings record on this reference meets the headroom at every crossing that ran through.
-       Pending: crossing_record (trim margin at ss_hot, ff_cold's ripple deck).
+       Pending: crossing_record (made before the headroom was read from ring runs).
    * - 21
      - The counted CAL step ran outside the gain trim's range at the crossings.
      - high
