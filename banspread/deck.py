@@ -160,8 +160,8 @@ def cpu_minutes():
 # CPU minutes a corner for each bench, so that every bench and fault of the specification fits 360 CPU minutes
 # and 60 minutes of wall time on 8 cores: 357.5 with the logic, layout and supply faults rerunning their benches.
 # Benches that are not built yet hold their lines too.
-BUDGET_MINUTES = {"phases": 12, "codes": 8, "loop": 30, "blocks": 17, "crossings": 27, "logic": 4, "reset": 0.5,
-                  "dnl": 21, "supply": 4, "flow": 8, "matching": 6}
+BUDGET_MINUTES = {"phases": 12, "codes": 8, "loop": 29, "blocks": 17, "crossings": 27, "logic": 4, "reset": 0.5,
+                  "dnl": 19, "supply": 4, "flow": 8, "matching": 9}
 
 
 def cpu_figures(bench, corner):
