@@ -352,8 +352,8 @@ These come from a reading of the reworked frequency path (device-loaded ring, we
 reference with a PTAT share, gain trim), DC runs of the bias under delvtrand, a clean-clone CI run and the
 blocks bench at nine combinations of the ranges. The model's agreement (35), the headroom (36) and the
 temperature after calibration (34) are covered here. The mismatch of the band reference and of the pump
-(32, 33) is measured by the matching bench and stands in ``signoff/pending``, as does the bias node that
-stops the ripple deck (37).
+(32, 33) is measured by the matching bench, whose missed rows stand in ``signoff/pending`` with the bias
+node that stops the ripple deck (37).
 
 .. list-table::
    :header-rows: 1
@@ -368,22 +368,25 @@ stops the ripple deck (37).
      - The band reference rests on one- and five-fin devices in weak inversion, so one sigma of NX moves
        IBDAC about 20 % and its rise from -40 to 125 C from 1.21 to 1.11 or 1.33.
      - high
-     - Not fixed. The matching bench draws ten fixed seeds of delvtrand on every device of the bias, vtoi,
-       DAC and pump and builds each seed's band plan from DC runs. A resize of the reference, the pump's
-       sink side, the DAC reference and vtoi's fold mirror as series stacks at the former densities cut the
-       sigma of IBDAC at tt from 17.6 to 7.1 % and that of its rise from 0.26 to 0.05, but it moved the
-       band drift at the hot crossings and took their spread headroom below zero, so it is not in the
-       design (see the failure note on the stacked band reference).
-     - ``matching`` bench rows; pending: matching_band_low, matching_band_high, matching_band_overlap,
-       matching_trim_margin, matching_spread_headroom.
+     - Partly fixed. The reference (NX, NKS, NPW, the PTAT share, the beta multiplier's mirrors and the
+       sum mirrors) is built from series stacks of like segments at the former densities, which cut the
+       sigma of IBDAC at tt from 17.6 to 7.1 % and that of its rise from 0.26 to 0.05 in DC runs of ten
+       seeds. The DAC reference and vtoi's fold mirror stay single devices, because as stacks they moved
+       the band drift at the hot crossings and took their headroom below zero. The matching bench draws
+       ten fixed seeds of delvtrand on every device of the bias, vtoi, DAC and pump and builds each seed's
+       band plan from DC runs.
+     - ``matching`` bench rows at tt, ss and ff; the rows that miss stand in ``signoff/pending``.
    * - 33
      - The gain trim cannot see the pump-to-DAC mirror ratio, which spreads about 25 to 30 % a sigma.
      - high
-     - Not fixed. The same resize cut the sigma of IBCP/IBDAC x Kvi at tt from 21 to 6.5 %. The matching
-       bench also found that the pump's up and down currents differ by up to 40 % between seeds at tt, set
-       mostly by the replica devices NRN and NRS, which closes the control window of some seeds.
-     - ``matching`` bench (bandwidth and phase margin after each seed's trim, T of each seed); pending:
-       matching_bandwidth_low, matching_bandwidth_high, matching_phase_margin.
+     - Partly fixed. The pump's reference mirrors and its sink side are stacks too, which cut the sigma of
+       IBCP/IBDAC at tt from 21.6 to 5.1 %. The pump's source side is still single devices, so its up and
+       down currents at VMID differ by 14.5 % a sigma at tt, and the matching bench finds seeds whose
+       control window closes. Stacking the source side cut that to 6.0 %, but the loop bench and the
+       matching bench then found no operating point at ss, so it is not in the design (see the failure
+       note on the pump's source side).
+     - ``matching`` bench (bandwidth and phase margin after each seed's trim, T of each seed); the rows
+       that miss stand in ``signoff/pending``.
    * - 34
      - The trim is frozen while the temperature moves.
      - high

@@ -1321,3 +1321,15 @@ Stacked DAC reference and fold mirror moved the band drift at the hot crossings
    at ff_cold found no operating point (time step too small at node pd, both tries), while the KLU solver
    found it; the search for an operating point now tries KLU last.
 
+Pump source side moved by mismatch
+   With the reference and the sink side stacked, the pump's up and down currents at VMID still differ by
+   14.5 % a sigma at tt (up over down 0.832 to 1.191) and 18.7 % at ss, from DC runs of bias, cpump, vtoi and
+   band_dac with delvtrand on every device over ten fixed seeds (VCTRL at mid-supply, T = 8). Cause: the replica
+   source NRS (12 fins) and the source units NSRC and NSRC0 to NSRC3 are single devices near weak inversion,
+   and the replica sink NRN is next. An attempt built NRS and every source unit as four series segments of four
+   times the fins, with the lower three segments of each trim unit on PAMP so that an off unit's inner nodes sit
+   at VDD. It cut the spread to 6.0 % at tt and 7.5 % at ss in the same DC runs, and the matching bench at tt
+   still read -11.2 to +13.3 % at VMID with two seeds whose band did not reach 4.0 GHz inside the window. The
+   loop bench at ss then found no operating point for its band runs (time step too small, every try) and the
+   matching bench at ss none for a seed's pump, so the attempt is not in the design. Not fixed.
+
