@@ -368,23 +368,21 @@ node that stops the ripple deck (37).
      - The band reference rests on one- and five-fin devices in weak inversion, so one sigma of NX moves
        IBDAC about 20 % and its rise from -40 to 125 C from 1.21 to 1.11 or 1.33.
      - high
-     - Partly fixed. The reference (NX, NKS, NPW, the PTAT share, the beta multiplier's mirrors and the
-       sum mirrors) is built from series stacks of like segments at the former densities, which cut the
-       sigma of IBDAC at tt from 17.6 to 7.1 % and that of its rise from 0.26 to 0.05 in DC runs of ten
-       seeds. The DAC reference and vtoi's fold mirror stay single devices, because as stacks they moved
-       the band drift at the hot crossings and took their headroom below zero. The matching bench draws
-       ten fixed seeds of delvtrand on every device of the bias, vtoi, DAC and pump and builds each seed's
-       band plan from DC runs.
+     - Not fixed. The matching bench draws ten fixed seeds of delvtrand on every device of the bias, vtoi,
+       DAC and pump and builds each seed's band plan from DC runs. Series stacks of like segments at the
+       former densities cut the sigma of IBDAC at tt from 17.6 to 7.1 % and that of its rise from 0.26 to
+       0.05, but with the DAC reference and vtoi's fold mirror stacked too the hot crossings lost their
+       headroom, and without them the loop bench at ss found no operating point, since the benches hold
+       only the bias core's named nodes while ngspice solves (see the failure note on the band reference).
      - ``matching`` bench rows at tt, ss and ff; the rows that miss stand in ``signoff/pending``.
    * - 33
      - The gain trim cannot see the pump-to-DAC mirror ratio, which spreads about 25 to 30 % a sigma.
      - high
-     - Partly fixed. The pump's reference mirrors and its sink side are stacks too, which cut the sigma of
-       IBCP/IBDAC at tt from 21.6 to 5.1 %. The pump's source side is still single devices, so its up and
-       down currents at VMID differ by 14.5 % a sigma at tt, and the matching bench finds seeds whose
-       control window closes. Stacking the source side cut that to 6.0 %, but the loop bench and the
-       matching bench then found no operating point at ss, so it is not in the design (see the failure
-       note on the pump's source side).
+     - Not fixed. The same stacks cut the sigma of IBCP/IBDAC at tt from 21.6 to 5.1 %. The matching bench
+       also found that the pump's up and down currents at VMID differ by up to 45 % between seeds, set
+       mostly by the replica devices NRN and NRS, which closes the control window of some seeds; stacking
+       the pump's source side cut that spread from 14.5 to 6.0 % a sigma but lost the operating point at ss
+       in the same way.
      - ``matching`` bench (bandwidth and phase margin after each seed's trim, T of each seed); the rows
        that miss stand in ``signoff/pending``.
    * - 34

@@ -1296,33 +1296,31 @@ Band reference and pump ratio moved by mismatch
    count, ten fixed seeds, VCTRL at mid-supply, band code 0, T = 8) gave at tt a sigma of 17.6 % on IBDAC,
    0.26 on its rise from -40 to 125 C (1.21 nominal), 21.6 % on IBCP/IBDAC and 29.3 % on the pump current over
    IBDAC times Kvi, which the gain trim cannot see. At ss the same figures were 25.5 %, 0.29, 29.1 % and 39.2 %.
-   Cause: the reference and every ratio that sets a row rested on one- to sixteen-fin devices in weak or
+   Cause: the reference and every ratio that sets a row rest on one- to sixteen-fin devices in weak or
    moderate inversion (gm/Id 13 to 29), and NX turns the offset at its gate into current exponentially. One
    sigma of NKS (1 fin), NX (5 fins) or the PMOS mirror of the beta multiplier (16 fins) each moved IBDAC by
-   15 to 19 %. Fix: each of those devices is now a series stack of like segments that keeps the density of the
-   device that it replaces (NX eight segments of 44 fins, NKS eight of 8, the beta multiplier's PMOS mirror
-   six of 96, NN1a and the PTAT share four, NPW three, the sum mirrors four, NSNa and NOCa six), so the
-   operating point stays and the area grows 16 to 70 times. In the pump, the reference diode, its copies, the
-   sink diode, the replica sink and every sink unit are four segments of eight times the former fins. The DAC
-   reference (four segments a device) and vtoi's fold mirror (two) were stacked too. The same ten seeds then gave
-   7.1 % on IBDAC, 0.046 on the rise, 5.1 % on IBCP/IBDAC and 13.4 % on the pump current over IBDAC times Kvi at
-   tt (9.3 %, 0.051, 6.4 % and 16.9 % at ss), from DC decks of the four cells. The pump's source side (NRS and NSRC) is still made of single devices: as
-   stacks the pump alone found no operating point at ss and -40 C (NaN from the first iteration, trouble at
-   ibcp), so up and down now differ by 14.9 % a sigma and the pump current carries most of what is left.
-
-Stacked DAC reference and fold mirror moved the band drift at the hot crossings
-   With the DAC reference and vtoi's fold mirror also built as stacks, the crossings bench (run by hand on the
-   design of the previous note) measured the band drift from 125 C to -40 C at 1.06 % at ss_hot and 1.40 % at
-   ff_hot_high_rc, against 0.48 and 1.11 % before, and the spread headroom there fell to -24.2 and -11.0 MHz.
-   Cause: the long stacked devices in the DAC reference and vtoi change how the ring current at VMID moves with
-   temperature, which the band plan had been balanced for. Fix: those two stay single devices, and only the
-   band reference and the pump's sink side are stacked. The crossings bench then gave 1.43 MHz of headroom at
-   ss_hot and 18.2 MHz at ff_hot_high_rc (drift 0.42 and 0.70 %). With the single devices back, the code deck
-   at ff_cold found no operating point (time step too small at node pd, both tries), while the KLU solver
-   found it; the search for an operating point now tries KLU last.
+   15 to 19 %. Not fixed; three attempts are recorded here and in the next two notes.
+   Attempt 1 built each of those devices as a series stack of like segments at the density of the device it
+   replaced (NX eight segments of 44 fins, NKS eight of 8, the beta multiplier's PMOS mirror six of 96, NN1a and
+   the PTAT share four, NPW three, the sum mirrors four, NSNa and NOCa six), with the pump's reference diode,
+   its copies, the sink diode, the replica sink and every sink unit as four segments of eight times the former
+   fins, the DAC reference four segments a device and vtoi's fold mirror two. The same ten seeds then gave
+   7.1 % on IBDAC, 0.046 on the rise, 5.1 % on IBCP/IBDAC and 13.4 % on the pump current over IBDAC times Kvi
+   at tt (9.3 %, 0.051, 6.4 % and 16.9 % at ss). The blocks bench met every row at tt and ss, but the crossings
+   bench measured the band drift from 125 C to -40 C at 1.06 % at ss_hot and 1.40 % at ff_hot_high_rc, against
+   0.48 and 1.11 % before, and the spread headroom there fell to -24.2 and -11.0 MHz.
+   Attempt 2 kept the DAC reference and vtoi's fold mirror as single devices. The crossings bench then met its
+   rows (headroom 1.43 MHz at ss_hot, 18.2 MHz at ff_hot_high_rc), and the blocks bench met every row at ss and
+   ff, but the loop bench at ss found no operating point for its band runs (time step too small at
+   xbias.ptat_ngate, every try): the benches hold the bias core's named nodes by .ic while ngspice solves, and
+   the inner nodes of the new stacks are left free. Holding every inner node of the bias needs its own runs at
+   every corner, so the stacks are not in the design.
+   With the single DAC reference and fold mirror, the code deck of the crossings bench at ff_cold found no
+   operating point (time step too small at node pd, every try) while the KLU solver found it, so the search for
+   an operating point now tries KLU last.
 
 Pump source side moved by mismatch
-   With the reference and the sink side stacked, the pump's up and down currents at VMID still differ by
+   Attempt 3. With the reference and the sink side stacked as in attempt 2, the pump's up and down currents at VMID still differ by
    14.5 % a sigma at tt (up over down 0.832 to 1.191) and 18.7 % at ss, from DC runs of bias, cpump, vtoi and
    band_dac with delvtrand on every device over ten fixed seeds (VCTRL at mid-supply, T = 8). Cause: the replica
    source NRS (12 fins) and the source units NSRC and NSRC0 to NSRC3 are single devices near weak inversion,
@@ -1330,6 +1328,7 @@ Pump source side moved by mismatch
    times the fins, with the lower three segments of each trim unit on PAMP so that an off unit's inner nodes sit
    at VDD. It cut the spread to 6.0 % at tt and 7.5 % at ss in the same DC runs, and the matching bench at tt
    still read -11.2 to +13.3 % at VMID with two seeds whose band did not reach 4.0 GHz inside the window. The
-   loop bench at ss then found no operating point for its band runs (time step too small, every try) and the
-   matching bench at ss none for a seed's pump, so the attempt is not in the design. Not fixed.
+   loop bench at ss then found no operating point for its band runs (time step too small, every try), as in
+   attempt 2, and the matching bench at ss none for a seed's pump, so the attempt is not in the design. Not
+   fixed.
 
