@@ -163,8 +163,17 @@ Measured figures
 
 The measured figures, each with the run that made it and whether it is schematic, model or estimate, are
 kept once, in the results table of the README. Rows not met or not built yet are in ``signoff/pending``.
-The plots below come from the clean-clone CI run of commit a11635b, but for the lock from reset, which is
-the logic bench's cold start run by hand on the nominal model.
+
+Two sets of figures in that table bear on how the part is used. With BAND and T held from calibration at one
+end of -40 to 125 C and the loop at the other, the bandwidth lies between 2.89 and 5.15 MHz with at least
+59.3 degrees of phase margin at tt, ss and ff (model on schematic runs of the blocks bench, clean-clone CI run
+of commit 92cb63c), so the part need not be recalibrated as the die warms. Under the specification's mismatch
+(ten delvtrand seeds on the bias, vtoi, DAC and pump, matching bench of the same run) the band plan is not
+met: the DAC unit and the pump's up and down balance move by far more than its margins, and the matching
+rows stand in ``signoff/pending``.
+The tuning curve, the transistor cycles and the settling run below come from the loop bench's tt folder of
+the clean-clone CI run of commit 387f28c, the phase noise from the CI run of commit a11635b, and the lock from
+reset is the logic bench's cold start run by hand on the nominal model.
 
 .. figure:: figures/tuning_curve.png
 
