@@ -103,28 +103,28 @@ Two commands set everything up from a clean clone:
 
 `bash .ci/run` installs the Python packages, does both builds and tests, and then runs
 `signoff run signoff/banspread.toml` whole. The last clean-clone run (commit 92cb63c, an empty HOME, 8
-cores, nothing else running) ended SIGNOFF X with exit 0 in 0 minutes of wall time and 0 CPU
-minutes summed over every process (user 0 s, system 0 s). Signoff took 0 minutes of it, and the
+cores, nothing else running) ended SIGNOFF OPEN with exit 0 in 24.7 minutes of wall time and 155.6 CPU
+minutes summed over every process (user 9,166 s, system 171 s). Signoff took 23.5 minutes of it, and the
 tests passed (479). Every item that failed is on `signoff/pending`. The specification's aim of 30 minutes for
-CI is x. On 2 cores the same work would take about 0 minutes of wall time (0 CPU minutes over 2
+CI is met: this run took 24.7. On 2 cores the same work would take about 80 minutes of wall time (155.6 CPU minutes over 2
 cores), inside CI's 120. Each bench prints its CPU minutes beside its budget line a corner
 (deck.BUDGET_MINUTES); the lines add up to 357.5 CPU minutes with every bench and fault of the specification
 in. CPU minutes a bench a corner in that run, with every corner side by side:
 
 | bench | budget line | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| phases | 12 | 7.1 | 7.1 | 6.8 |
-| codes | 8 | 4.9 | 4.7 | 4.4 |
-| loop | 29 | 21.5 | 21.4 | 19.9 |
-| blocks | 17 | 12.9 | 11.3 | 11.0 |
-| matching | 9 | 6.1 | - | 3.4 |
-| crossings (once, seven crossings) | 27 | 19.6 | | |
-| logic, reset (once) | 4, 0.5 | 1.9, 0.01 | | |
+| phases | 12 | 7.3 | 7.4 | 7.0 |
+| codes | 8 | 4.1 | 4.1 | 4.0 |
+| loop | 29 | 19.1 | 19.3 | 16.9 |
+| blocks | 17 | 11.5 | 10.3 | 10.1 |
+| matching | 9 | 5.3 | 5.5 | 3.3 |
+| crossings (once, seven crossings) | 27 | 16.1 | | |
+| logic, reset (once) | 4, 0.5 | 1.6, 0.00 | | |
 | dnl, supply, flow (not built) | 19, 4, 8 | | | |
 
-The commits after 92cb63c change the README, the datasheet and the design notes only. The matching bench at ss
-stops at seed 2, whose vtoi DC run finds no operating point, so it prints no CPU line there
-(`signoff/pending`). The planted logic fault reran the logic bench in 0 s.
+The commits after 92cb63c change the README, the datasheet, three plots and the design notes only. The matching bench at ss
+stops at seed 2, whose vtoi DC run finds no operating point, and exits non-zero after its CPU line
+(`signoff/pending`). The planted logic fault reran the logic bench in 81 s.
 
 Other targets: `make phases-tt` runs the phases bench at tt, `python3 -m banspread.bench codes` the codes bench (all 32
 select codes on the mux and divider from phase sources, with RSTB; `--corner` picks the corner), `make loop-full` runs the whole loop on
