@@ -1151,15 +1151,20 @@ END_SETTLED = 0.2e-9
 KVCO_SPAN = 20e-3
 
 
+def middle_window(setting, stopped):
+    """The middle trim code, its pump table and its control window, which places the ring runs."""
+    middle = TRIM_CODES // 2
+    path = pump_deck(setting, [middle], "blocks_pump")
+    run_batch(setting, [path], stopped)
+    require(stopped, [path])
+    pumps = pump_tables(setting, [middle])
+    return (middle, pumps) + control_window(*pumps[middle])
+
+
 def end_bands(setting, workers=2):
     """Bands and the pump table at the middle trim code at this setting, from the probe, END_CODES and END_HOLD."""
-    middle = TRIM_CODES // 2
     stopped = {}
-    first = pump_deck(setting, [middle], "blocks_pump")
-    run_batch(setting, [first], stopped)
-    require(stopped, [first])
-    pumps = pump_tables(setting, [middle])
-    low, high = control_window(*pumps[middle])
+    _, pumps, low, high = middle_window(setting, stopped)
 
     probe, windows = probe_deck(setting, "blocks_ring_probe", low)
     run_batch(setting, [probe], stopped)
@@ -1292,12 +1297,7 @@ def measure_blocks(setting, step=MODEL_STEP, stopped=None):
 
     # pump and control window
     # the window at the middle trim code places the ring runs; the chosen code's own window is measured later
-    middle = TRIM_CODES // 2
-    first_pump = pump_deck(setting, [middle], "blocks_pump")
-    run_batch(setting, [first_pump], stopped)
-    require(stopped, [first_pump])
-    pumps = pump_tables(setting, [middle])
-    low, high = control_window(*pumps[middle])
+    middle, pumps, low, high = middle_window(setting, stopped)
 
     # ring frequency against its current
     # The probe's frequency sizes the count windows of the other ring runs, since a band near 2 GHz gives a single

@@ -122,7 +122,7 @@ in. CPU minutes a bench a corner in that run, with every corner side by side:
 | logic, reset (once) | 4, 0.5 | 1.6, 0.00 | | |
 | dnl, supply, flow (not built) | 19, 4, 8 | | | |
 
-The commits after 92cb63c change the README, the datasheet, three plots and the design notes only. The matching bench at ss
+The commits after 92cb63c change the README, the datasheet, three plots and the design notes, and one (the middle pump window taken from one helper in blocks.py) moves code without changing what it runs; that one was checked by the tests only, not by CI. The matching bench at ss
 stops at seed 2, whose vtoi DC run finds no operating point, and exits non-zero after its CPU line
 (`signoff/pending`). The planted logic fault reran the logic bench in 81 s.
 
