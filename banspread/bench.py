@@ -224,21 +224,30 @@ LAG_VOLTS = 10e-3  # VCTRL steps from this far below the lock voltage to this fa
 LAG_AT = HOLD_RELEASE + START_SETTLE + COUNT_WINDOW  # the step follows a tuning run's count window
 LAG_RUN = 12e-9  # after the step; at ss the frequency's lag was about 2 ns
 LAG_WINDOW = 3e-9  # the window of steady frequency at the end
+LAG_STOP = LAG_AT + LAG_RUN
+
+
+def lag_source(vctrl):
+    """VCTRL from a bench source that steps across vctrl at LAG_AT."""
+    low, high = vctrl - LAG_VOLTS, vctrl + LAG_VOLTS
+    return [f"vvctrl_src vctrl_src 0 {deck.pwl([(0.0, low), (LAG_AT - deck.LOGIC_EDGE / 2, low), (LAG_AT + deck.LOGIC_EDGE / 2, high)])}",
+            "rvctrl_src vctrl_src vctrl 10"]
+
+
+def lag_of(setting, name):
+    """The lag of a finished deck with lag_source on VCTRL, HOLD released at HOLD_RELEASE and CLKOUT saved."""
+    data = deck.waves(setting, name, ["v(clkout)"], LAG_STOP)
+    edges = measure.crossings(data["time"], data["v(clkout)"], setting.vdd / 2, +1)
+    return measure.frequency_lag(edges, LAG_AT, (HOLD_RELEASE + START_SETTLE, LAG_AT), (LAG_STOP - LAG_WINDOW, LAG_STOP))
 
 
 def control_lag(setting, code, vctrl):
     """How long the ring's frequency lags a VCTRL step across the lock voltage, through vtoi and VRING, pump off."""
-    low, high = vctrl - LAG_VOLTS, vctrl + LAG_VOLTS
-    source = [f"vvctrl_src vctrl_src 0 {deck.pwl([(0.0, low), (LAG_AT - deck.LOGIC_EDGE / 2, low), (LAG_AT + deck.LOGIC_EDGE / 2, high)])}",
-              "rvctrl_src vctrl_src vctrl 10"]
-    body = open_loop_core(setting, 0) + trim_and_select(setting, 0) + band_inputs(setting, [(0, code)]) + source
+    body = open_loop_core(setting, 0) + trim_and_select(setting, 0) + band_inputs(setting, [(0, code)]) + lag_source(vctrl)
     body += hold_and_reset(setting) + resting(setting, "xbias.")
-    stop = LAG_AT + LAG_RUN
     lines = body + solve(setting, "lag", body, OPEN_LOOP_FILES, "lock") + [TRANSIENT_SOLVER]
-    deck.run(setting, deck.write(setting, "lag", lines + deck.control(stop, LOOP_STEP, ["v(clkout)"], "lag.txt"), OPEN_LOOP_FILES))
-    data = deck.waves(setting, "lag", ["v(clkout)"], stop)
-    edges = measure.crossings(data["time"], data["v(clkout)"], setting.vdd / 2, +1)
-    return measure.frequency_lag(edges, LAG_AT, (HOLD_RELEASE + START_SETTLE, LAG_AT), (stop - LAG_WINDOW, stop))
+    deck.run(setting, deck.write(setting, "lag", lines + deck.control(LAG_STOP, LOOP_STEP, ["v(clkout)"], "lag.txt"), OPEN_LOOP_FILES))
+    return lag_of(setting, "lag")
 
 
 # PUMP AND DETECTOR FIT

@@ -875,10 +875,48 @@ def model_fit(bands, code, low, high, vunit, rounds=60):
 
 # GAIN TRIM AND LOOP
 
-def loop_figures(kvco, iup, idn, filter_nominal, rscale, cscale):
+def loop_figures(kvco, iup, idn, filter_nominal, rscale, cscale, lag):
+    """The linear loop with the ring's lag behind VCTRL (s) as the model's first-order pole; a lag left NaN by a run
+    that stopped leaves every figure NaN."""
     values = {"k1": kvco, "iup": iup, "idn": idn, "r1": filter_nominal["r1"] * rscale, "c1": filter_nominal["c1"] * cscale,
-              "c2": filter_nominal["c2"] * cscale}
+              "c2": filter_nominal["c2"] * cscale, "lag": lag}
+    if math.isnan(lag):
+        return dict.fromkeys(model.linear(values | {"lag": 0.0}), math.nan)
+    if lag < 0:
+        raise BenchError(f"a ring that leads VCTRL by {-lag * 1e9:.3g} ns has no place in the loop")
     return model.linear(values)
+
+
+# LAG OF THE RING BEHIND VCTRL
+# The loop bench's step and reading, on this bench's cells: VCTRL steps 20 mV across the lock voltage from a
+# source, and the lag is the phase that an instant step would gain over the frequency step.
+
+def lag_deck(setting, name, code, vctrl, near="blocks_ring_high"):
+    """The ring on band code with VCTRL stepped across vctrl, CLKOUT saved."""
+    body = ["vvdd vdd 0 {vdd}"] + core_lines(setting) + bench.lag_source(vctrl) + bench.band_inputs(setting, [(0, code)])
+    body += logic_input("cal", setting.vdd, 0) + bench.hold_and_reset(setting)[:2] + bench.resting(setting, bias="xbias.")
+    state = bench.solve(setting, name, body, [], near)
+    return deck.write(setting, name, body + state + deck.control(bench.LAG_STOP, RING_STEP, ["v(clkout)"], f"{name}.txt"))
+
+
+def lag_read(setting, path, stopped):
+    """The lag (s) of a finished lag deck, or NaN with the reason kept in stopped where the deck stopped or gave no lag."""
+    if path in stopped:
+        return math.nan
+    try:
+        lag = bench.lag_of(setting, path.stem)
+    except (RuntimeError, ValueError) as error:
+        stopped[path] = f"no lag: {error}"
+        return math.nan
+    if not lag >= 0:
+        stopped[path] = f"no lag: the ring leads VCTRL by {-lag * 1e9:.3g} ns"
+        return math.nan
+    return lag
+
+
+def lag_label(place, code, vctrl):
+    return (f"schematic, transient run of {place}: ring on band {code}, VCTRL stepped {2 * bench.LAG_VOLTS * 1e3:g} mV"
+            f" across {vctrl:.3f} V from a source, read as the loop bench reads it")
 
 
 # MODEL LOOP WITH THE RTL
@@ -1193,42 +1231,48 @@ def end_calibration(setting, bands):
     return code, cal_counts(preset, cal)
 
 
-def held_loop(bands, code, pump, filter_nominal, rscale, cscale):
-    """The linear loop on band code with the pump table (VCTRL, up, down) of the held T.
-
-    Returns the loop figures with the lock VCTRL, Kvco, the pump currents there and whether the band reaches 4.0 GHz
-    inside the window; a band that does not is taken at the nearer window edge."""
+def held_point(bands, code, pump):
+    """The lock VCTRL on band code with the pump table (VCTRL, up, down) of the held T, Kvco and the pump currents
+    there, and whether the band reaches 4.0 GHz inside the window; a band that does not is taken at the nearer window
+    edge."""
     low, high = control_window(*pump)
     vctrl, locked = operating_vctrl(bands, code, low, high)
     kvco = bands.slope(code, vctrl, KVCO_SPAN)
     volts, up, down = pump
     iup, idn = float(np.interp(vctrl, volts, up)), float(np.interp(vctrl, volts, down))
-    return loop_figures(kvco, iup, idn, filter_nominal, rscale, cscale) | {"vctrl": vctrl, "kvco": kvco, "iup": iup, "idn": idn, "locked": locked}
+    return {"vctrl": vctrl, "kvco": kvco, "iup": iup, "idn": idn, "locked": locked}
+
+
+def held_loop(bands, code, pump, filter_nominal, rscale, cscale, lag):
+    """The linear loop at held_point with the ring's lag (s), and the point's figures."""
+    point = held_point(bands, code, pump)
+    return loop_figures(point["kvco"], point["iup"], point["idn"], filter_nominal, rscale, cscale, lag) | point
 
 
 def held_figures(ends, filter_nominal, rscale, cscale, trim_k, corner):
     """Figures of the loop at each end with BAND and T from calibration at each end.
 
     ends holds, for "cold" and "hot", the temperature ("temp"), bands, pump tables by trim code ("pumps"), the
-    source of both, the band chosen there ("code") and its counted CAL step ("counts"). The pump tables must hold
-    the T that either end chooses."""
+    source of both, the band chosen there ("code"), its counted CAL step ("counts") and the ring's lag behind VCTRL
+    there ("lag", s) with its source ("lag_source"). The pump tables must hold the T that either end chooses."""
     trims = {side: trim_code(end["counts"], trim_k) for side, end in ends.items()}
     figures = []
     for side, end in ends.items():
         figures += [(f"band_code_{side}", end["code"], f"band nearest 3.99 GHz at VMID at {end['temp']:g} C, {end['source']}"),
                     (f"gain_trim_{side}_code", trims[side], f"T that the gain trim maps from the CAL step of {end['counts']:.1f} counts"
-                     f" on band {end['code']} at {end['temp']:g} C, K = {trim_k}, from the band's ring run with CAL off and on")]
+                     f" on band {end['code']} at {end['temp']:g} C, K = {trim_k}, from the band's ring run with CAL off and on"),
+                    (f"vctrl_lag_{side}_ns", end["lag"] * 1e9, end["lag_source"])]
     for calibrated, trim in trims.items():
         code = ends[calibrated]["code"]
         for running, end in ends.items():
             if trim not in end["pumps"]:
                 raise BenchError(f"no pump table at T = {trim} at {end['temp']:g} C")
-            loop = held_loop(end["bands"], code, end["pumps"][trim], filter_nominal, rscale, cscale)
+            loop = held_loop(end["bands"], code, end["pumps"][trim], filter_nominal, rscale, cscale, end["lag"])
             way = f"trim_{calibrated}_loop_{running}"
             suffix = "" if loop["locked"] else "_at_window_edge"
             held = (f"model, linear loop at {end['temp']:g} C on band {code} with T = {trim} held from {ends[calibrated]['temp']:g} C:"
                     f" Kvco {loop['kvco'] / 1e6:.0f} MHz/V at VCTRL {loop['vctrl']:.3f} V, pump {loop['iup'] * 1e6:.1f} and"
-                    f" {loop['idn'] * 1e6:.1f} uA, {corner} passives; {end['source']}")
+                    f" {loop['idn'] * 1e6:.1f} uA, {corner} passives, ring lag {end['lag'] * 1e9:.2f} ns at {end['temp']:g} C; {end['source']}")
             if not loop["locked"]:
                 held += f"; band {code} does not reach 4.0 GHz inside the window at {end['temp']:g} C"
             figures.append((f"bandwidth_{way}_mhz{suffix}", loop["unity_mhz"], held))
@@ -1237,9 +1281,13 @@ def held_figures(ends, filter_nominal, rscale, cscale, trim_k, corner):
     return figures
 
 
-def held_trim_figures(setting, bands, pumps, own, filter_nominal, trim_k, stopped):
+def held_trim_figures(setting, bands, pumps, own, filter_nominal, trim_k, stopped, own_lag):
     """The held-trim figures at both ends of the temperature range; own is the chosen band and its counted CAL step at
-    the setting's temperature. An end whose runs stopped goes into stopped, and then no figure is given."""
+    the setting's temperature, and own_lag the ring's lag there with its source. An end whose runs stopped goes into
+    stopped, and then no figure is given.
+
+    An end away from the setting's temperature gets its lag from a run of its own on the band and at the VCTRL of the
+    loop held from the other end, whose phase margin is a row."""
     if math.isnan(own[1]):
         return []
     coldest, hottest = corners.temperature_range()
@@ -1277,10 +1325,28 @@ def held_trim_figures(setting, bands, pumps, own, filter_nominal, trim_k, stoppe
     for side in decks:
         found[side][1].update(pump_tables(wheres[side], wanted[side]))
 
+    # the ring's lag at each end away from the setting's temperature
+    lags = {side: own_lag for side in wheres if side not in measured}
+    lag_decks = {}
+    for side in measured:
+        other = next(one for one in wheres if one != side)
+        code = found[other][2]
+        vctrl = held_point(found[side][0], code, found[side][1][trim_code(found[other][3], trim_k)])["vctrl"]
+        path = wheres[side].folder / "blocks_lag.sp"
+        if prepared(stopped, path, lambda side=side, code=code, vctrl=vctrl: lag_deck(wheres[side], "blocks_lag", code, vctrl)):
+            lag_decks[side] = path
+        lags[side] = (code, vctrl)
+    run_batch(setting, list(lag_decks.values()), stopped)
+    for side in measured:
+        where = wheres[side]
+        lags[side] = (lag_read(where, where.folder / "blocks_lag.sp", stopped),
+                      lag_label(f"the blocks bench's cells at {setting.corner} process, supply and passives and {where.temperature():g} C", *lags[side]))
+
     sources = {"own": f"schematic, blocks bench runs at {setting.corner}",
                "short": f"schematic, DC and short transient runs of the blocks bench's cells at {setting.corner} process, supply and passives"}
     ends = {side: {"temp": wheres[side].temperature(), "bands": found[side][0], "pumps": found[side][1], "code": found[side][2],
-                   "counts": found[side][3], "source": sources["own" if wheres[side] is setting else "short"]} for side in wheres}
+                   "counts": found[side][3], "source": sources["own" if wheres[side] is setting else "short"],
+                   "lag": lags[side][0], "lag_source": lags[side][1]} for side in wheres}
     return held_figures(ends, filter_nominal, setting.params.get("rscale", 1.0), setting.params.get("cscale", 1.0), trim_k, setting.corner)
 
 
@@ -1387,6 +1453,9 @@ def measure_blocks(setting, step=MODEL_STEP, stopped=None):
     near = "blocks_ripple" if prepared(stopped, ripple, lambda: ripple_deck(setting, rtl_band, vlock)) else "blocks_ring_high"
     prepared(stopped, buffer, lambda: buffer_deck(setting, rtl_band, vlock, near))
     compliance_deck(setting, high_code, high_vctrl)
+    lagging = setting.folder / "blocks_lag.sp"
+    prepared(stopped, lagging, lambda: lag_deck(setting, "blocks_lag", rtl_band, vlock))
+    lag_point = (rtl_band, vlock)
     coldest, hottest = corners.temperature_range()
     temp = setting.temperature()
     # at ff the band ran 2.4 % slower at -40 C, so the window is sized below the preset frequency
@@ -1397,7 +1466,7 @@ def measure_blocks(setting, step=MODEL_STEP, stopped=None):
         drifts[side] = setting.at_temperature(end, f"{setting.corner} at {end:g} C", setting.folder / f"drift_{side}")
     for where in drifts.values():
         prepared(stopped, where.folder / "blocks_drift.sp", lambda where=where: drift_deck(where, "blocks_drift", code, drift_count))
-    decks = [ripple, buffer, compliance] + [where.folder / "blocks_drift.sp" for where in drifts.values()]
+    decks = [ripple, buffer, compliance, lagging] + [where.folder / "blocks_drift.sp" for where in drifts.values()]
     run_batch(setting, [path for path in decks if path not in stopped], stopped)
     windows = ring_schedule([code], drift_count)[1]
     drift_hz = {side: math.nan if where.folder / "blocks_drift.sp" in stopped else ring_run(where, where.folder / "blocks_drift.sp", windows)[0][0]
@@ -1419,7 +1488,8 @@ def measure_blocks(setting, step=MODEL_STEP, stopped=None):
     kvco = fitted_kvco(fit, rtl_band, vlock)
     volts, up, down = pumps[trim]
     iup, idn = float(np.interp(vlock, volts, up)), float(np.interp(vlock, volts, down))
-    loop = loop_figures(kvco, iup, idn, netlist_filter, rscale, cscale)
+    lag = lag_read(setting, lagging, stopped)
+    loop = loop_figures(kvco, iup, idn, netlist_filter, rscale, cscale, lag)
 
     # headroom of vtoi's output on the band that reaches 4.4 GHz
     # VRING against f is close to a line, so the VRING that 4.4 GHz needs is read from a line through the ring runs,
@@ -1468,7 +1538,8 @@ def measure_blocks(setting, step=MODEL_STEP, stopped=None):
     run = f"model loop with the RTL from reset at {corner} (blocks bench, {MODEL_CYCLES} reference cycles)"
     jitter = supply_jitter_ps(kvdd, delay_per_volt, RIPPLE_VOLTS, RIPPLE_HZ, carrier)
     chosen = f"the T that the RTL chose in the {run}" if unlocked is None and failure is None else f"T = {trim}, the middle code, since the RTL chose none"
-    linear = f"model, linear loop at {chosen}, pump measured at that T, fitted Kvco, {corner} passives"
+    linear = f"model, linear loop at {chosen}, pump measured at that T, fitted Kvco, {corner} passives, ring lag {lag * 1e9:.2f} ns"
+    lag_source = lag_label(f"the blocks bench at {corner}", *lag_point)
     at_lock = [("vctrl_lock_v", vlock, f"model, fitted law on band {rtl_band}"), ("kvco_mhz_per_v", kvco / 1e6, f"model, fitted law on band {rtl_band}"),
                ("bandwidth_mhz", loop["unity_mhz"], linear),
                ("phase_margin_deg", loop["phase_margin_sampled_deg"], linear + ", half a reference period of sampling delay"),
@@ -1476,6 +1547,7 @@ def measure_blocks(setting, step=MODEL_STEP, stopped=None):
                ("closed_loop_3db_mhz", loop["closed_3db_mhz"], linear),
                ("supply_jitter_pp_ps", jitter, f"model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band {rtl_band}")]
     figures.append(("reset_overlap_ps", treset * 1e12, transient + ", refbuf and pfd with REF and FB 20 ps apart"))
+    figures.append(("vctrl_lag_ns", lag * 1e9, lag_source))
     if unlocked is not None:
         figures.append(("rtl_locked", 0, f"model, {unlocked}"))
     elif failure is None:
@@ -1509,7 +1581,7 @@ def measure_blocks(setting, step=MODEL_STEP, stopped=None):
                  f" those two over 1.5 band steps of VCTRL each side of VMID"),
                 ("model_fit_limit_mhz", fit["step"] / 4e6, f"a quarter of the band step at band {code}, " + structure),
                 ("model_fit_error_steps", fit["error"] / fit["step"], "model_fit_error_mhz in band steps")]
-    figures += held_trim_figures(setting, bands, pumps, (code, counted), netlist_filter, trim_k, stopped)
+    figures += held_trim_figures(setting, bands, pumps, (code, counted), netlist_filter, trim_k, stopped, (lag, lag_source))
     return figures, failure, unlocked
 
 

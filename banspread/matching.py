@@ -301,7 +301,8 @@ def plan_figures(bands, code, window, drift, sweep, filter_nominal, rscale, csca
     kvco = bands.slope(code, vlock)
     volts, up, down = sweep
     iup, idn = float(np.interp(vlock, volts, up)), float(np.interp(vlock, volts, down))
-    loop = blocks.loop_figures(kvco, iup, idn, filter_nominal, rscale, cscale)
+    # the seeds' loops leave out the ring's lag behind VCTRL, since this bench runs no lag deck
+    loop = blocks.loop_figures(kvco, iup, idn, filter_nominal, rscale, cscale, 0.0)
     figures = {"window_low_v": low, "window_high_v": high, "band_low_ghz": edges["band_low_ghz"], "band0_top_ghz": bands.frequency(0, high) / 1e9,
                "band_high_ghz": edges["band_high_ghz"], "band_overlap_pct": edges["band_overlap_pct"], "overlap_code": edges["overlap_code"],
                "spread_headroom_mhz": headroom / 1e6, "vctrl_lock_v": vlock, "locked": locked, "kvco_mhz_per_v": kvco / 1e6,

@@ -673,19 +673,20 @@ def flat_pump(trim):
     return VOLTS, np.full(VOLTS.size, current), np.full(VOLTS.size, current)
 
 
-def held_end(temp, bands, pumps):
+def held_end(temp, bands, pumps, lag):
     code = blocks.chosen_band(bands)
-    return {"temp": temp, "bands": bands, "pumps": pumps, "source": "runs", "code": code, "counts": blocks.cal_step_counts(bands, code)}
+    return {"temp": temp, "bands": bands, "pumps": pumps, "source": "runs", "code": code, "counts": blocks.cal_step_counts(bands, code),
+            "lag": lag, "lag_source": "lag run"}
 
 
-def held_ends(trims=(5, 6), hot_hz_per_amp=1.06e13):
+def held_ends(trims=(5, 6), hot_hz_per_amp=1.06e13, lags=(1.7e-9, 2.1e-9)):
     pumps = {trim: flat_pump(trim) for trim in trims}
-    return {"cold": held_end(-40.0, linear_bands(), pumps), "hot": held_end(125.0, linear_bands(hz_per_amp=hot_hz_per_amp), pumps)}
+    return {"cold": held_end(-40.0, linear_bands(), pumps, lags[0]), "hot": held_end(125.0, linear_bands(hz_per_amp=hot_hz_per_amp), pumps, lags[1])}
 
 
-def expected_loop(kvco, trim):
+def expected_loop(kvco, trim, lag=0.0):
     _, up, down = flat_pump(trim)
-    return model.linear({"k1": kvco, "iup": up[0], "idn": down[0], "r1": 10e3, "c1": 20e-12, "c2": 0.84e-12})
+    return model.linear({"k1": kvco, "iup": up[0], "idn": down[0], "r1": 10e3, "c1": 20e-12, "c2": 0.84e-12, "lag": lag})
 
 
 FILTER = {"r1": 10e3, "c1": 20e-12, "c2": 0.84e-12}
@@ -697,21 +698,26 @@ def test_held_kvco_is_the_slope_at_lock_not_across_the_window():
     bent.current = 80e-6 * (VOLTS - 0.35) + 400e-6 * (VOLTS - 0.35) ** 3
     vctrl = blocks.lock_vctrl(bent, 37, 0.0, 0.7)
     kvco = 1e13 * (80e-6 + 1200e-6 * (vctrl - 0.35) ** 2)
-    loop = blocks.held_loop(bent, 37, flat_pump(8), FILTER, 1.0, 1.0)
+    loop = blocks.held_loop(bent, 37, flat_pump(8), FILTER, 1.0, 1.0, 0.0)
     assert loop["vctrl"] == pytest.approx(vctrl) and loop["kvco"] == pytest.approx(kvco, rel=5e-3)
     assert loop["unity_mhz"] == pytest.approx(expected_loop(kvco, 8)["unity_mhz"], rel=5e-3)
 
 
-def test_held_loop_takes_kvco_of_the_running_end_and_pump_of_the_calibrated_one():
+def test_held_loop_takes_kvco_and_lag_of_the_running_end_and_pump_of_the_calibrated_one():
     figures = {name: value for name, value, _ in blocks.held_figures(held_ends(), FILTER, 1.0, 1.0, 1193, "tt")}
     assert (figures["band_code_cold"], figures["gain_trim_cold_code"], figures["band_code_hot"], figures["gain_trim_hot_code"]) == (37, 6, 32, 5)
-    cold_then_hot, hot_then_cold = expected_loop(848e6, 6), expected_loop(800e6, 5)
+    assert (figures["vctrl_lag_cold_ns"], figures["vctrl_lag_hot_ns"]) == pytest.approx((1.7, 2.1))
+    cold_then_hot, hot_then_cold = expected_loop(848e6, 6, 2.1e-9), expected_loop(800e6, 5, 1.7e-9)
     assert figures["bandwidth_trim_cold_loop_hot_mhz"] == pytest.approx(cold_then_hot["unity_mhz"], rel=1e-6)
     assert figures["phase_margin_trim_cold_loop_hot_deg"] == pytest.approx(cold_then_hot["phase_margin_sampled_deg"], rel=1e-6)
     assert figures["bandwidth_trim_hot_loop_cold_mhz"] == pytest.approx(hot_then_cold["unity_mhz"], rel=1e-6)
     assert figures["phase_margin_trim_hot_loop_cold_deg"] == pytest.approx(hot_then_cold["phase_margin_sampled_deg"], rel=1e-6)
-    assert figures["bandwidth_trim_cold_loop_cold_mhz"] == pytest.approx(expected_loop(800e6, 6)["unity_mhz"], rel=1e-6)
-    assert figures["bandwidth_trim_hot_loop_hot_mhz"] == pytest.approx(expected_loop(848e6, 5)["unity_mhz"], rel=1e-6)
+    assert figures["bandwidth_trim_cold_loop_cold_mhz"] == pytest.approx(expected_loop(800e6, 6, 1.7e-9)["unity_mhz"], rel=1e-6)
+    assert figures["bandwidth_trim_hot_loop_hot_mhz"] == pytest.approx(expected_loop(848e6, 5, 2.1e-9)["unity_mhz"], rel=1e-6)
+    # the lags swapped between the ends move each margin the other way
+    swapped = {name: value for name, value, _ in blocks.held_figures(held_ends(lags=(2.1e-9, 1.7e-9)), FILTER, 1.0, 1.0, 1193, "tt")}
+    assert swapped["phase_margin_trim_cold_loop_hot_deg"] > figures["phase_margin_trim_cold_loop_hot_deg"] + 0.1
+    assert swapped["phase_margin_trim_hot_loop_cold_deg"] < figures["phase_margin_trim_hot_loop_cold_deg"] - 0.1
     assert figures["bandwidth_trim_cold_loop_hot_mhz"] > figures["bandwidth_trim_hot_loop_cold_mhz"] * 1.1
     assert "phase_margin_trim_cold_loop_cold_deg" not in figures
 
@@ -722,9 +728,83 @@ def test_held_band_out_of_reach_is_given_at_the_window_edge():
     assert "bandwidth_trim_cold_loop_hot_mhz" not in figures and "phase_margin_trim_cold_loop_hot_deg" not in figures
 
 
+def test_held_end_without_a_lag_gives_no_loop_figure():
+    figures = {name: value for name, value, _ in blocks.held_figures(held_ends(lags=(1.7e-9, math.nan)), FILTER, 1.0, 1.0, 1193, "tt")}
+    missing = blocks.figures_with_values([(name, value, "") for name, value in figures.items()])[1]
+    assert {"vctrl_lag_hot_ns", "bandwidth_trim_cold_loop_hot_mhz", "phase_margin_trim_cold_loop_hot_deg", "bandwidth_trim_hot_loop_hot_mhz"} <= set(missing)
+    assert "phase_margin_trim_hot_loop_cold_deg" not in missing and "bandwidth_trim_hot_loop_cold_mhz" not in missing
+
+
 def test_held_loop_without_the_pump_at_the_held_trim_fails():
     with pytest.raises(blocks.BenchError):
         blocks.held_figures(held_ends(trims=(5,)), FILTER, 1.0, 1.0, 1193, "tt")
+
+# LAG OF THE RING BEHIND VCTRL
+
+def test_no_lag_gives_the_loop_without_it_exactly():
+    values = {"k1": 800e6, "iup": 60e-6, "idn": 55e-6, "r1": 10e3 * 1.2, "c1": 20e-12 * 1.2, "c2": 0.84e-12 * 1.2}
+    assert blocks.loop_figures(800e6, 60e-6, 55e-6, FILTER, 1.2, 1.2, 0.0) == model.linear(values)
+
+
+@pytest.mark.parametrize("lag", [0.5e-9, 1.0e-9])
+def test_lag_takes_360_fc_tau_off_the_margin(lag):
+    before = blocks.loop_figures(800e6, 60e-6, 60e-6, FILTER, 1.0, 1.0, 0.0)
+    after = blocks.loop_figures(800e6, 60e-6, 60e-6, FILTER, 1.0, 1.0, lag)
+    taken = 360 * before["unity_mhz"] * 1e6 * lag
+    assert before["phase_margin_deg"] - after["phase_margin_deg"] == pytest.approx(taken, rel=5e-3)
+    assert before["phase_margin_sampled_deg"] - after["phase_margin_sampled_deg"] == pytest.approx(taken, rel=5e-3)
+    assert after["unity_mhz"] == pytest.approx(before["unity_mhz"], rel=1e-3)
+
+
+def test_lag_not_measured_leaves_the_loop_unknown_and_a_leading_ring_fails():
+    loop = blocks.loop_figures(800e6, 60e-6, 60e-6, FILTER, 1.0, 1.0, math.nan)
+    assert loop and all(math.isnan(value) for value in loop.values())
+    with pytest.raises(blocks.BenchError):
+        blocks.loop_figures(800e6, 60e-6, 60e-6, FILTER, 1.0, 1.0, -1e-9)
+
+
+def write_lag_run(folder, lag, stop=None, vdd=0.7, f_before=3.99e9, f_after=4.01e9):
+    """CLKOUT of a ring whose frequency follows a step at LAG_AT with a first-order lag, as a lag deck writes it."""
+    stop = blocks.bench.LAG_STOP if stop is None else stop
+    time = np.arange(0.0, stop + 1e-13, 1e-12)
+    after = np.clip(time - blocks.bench.LAG_AT, 0.0, None)
+    phase = f_before * time + (f_after - f_before) * (after - lag * (1 - np.exp(-after / lag)))
+    clock = 0.5 * vdd * (1 - np.cos(2 * np.pi * phase))
+    rows = "\n".join(f"{one:.6e} {volts:.6e}" for one, volts in zip(time, clock))
+    (folder / "blocks_lag.txt").write_text("time v(clkout)\n" + rows + "\n")
+    return folder / "blocks_lag.sp"
+
+
+def test_lag_read_of_a_known_first_order_lag(tmp_path):
+    setting = blocks.deck.Setting.from_header("tt", ".temp 25\n.param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+    stopped = {}
+    assert blocks.lag_read(setting, write_lag_run(tmp_path, 1.0e-9), stopped) == pytest.approx(1.0e-9, rel=5e-3)
+    assert blocks.lag_read(setting, write_lag_run(tmp_path, 1.0e-9, f_before=4.01e9, f_after=3.99e9), stopped) == pytest.approx(1.0e-9, rel=5e-3)
+    assert not stopped
+
+
+def test_lag_read_of_a_short_missing_or_stopped_run_is_nan_and_kept(tmp_path):
+    setting = blocks.deck.Setting.from_header("tt", ".temp 25\n.param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+    path = write_lag_run(tmp_path, 1.0e-9, stop=blocks.bench.LAG_STOP - 2e-9)
+    stopped = {}
+    assert math.isnan(blocks.lag_read(setting, path, stopped)) and "no lag" in stopped[path]
+    path.with_suffix(".txt").unlink()
+    stopped = {}
+    assert math.isnan(blocks.lag_read(setting, path, stopped)) and path in stopped
+    stopped = {path: "ngspice did not finish blocks_lag.sp"}
+    assert math.isnan(blocks.lag_read(setting, path, stopped)) and stopped[path] == "ngspice did not finish blocks_lag.sp"
+
+
+def test_lag_deck_steps_vctrl_across_the_point_on_the_band(tmp_path, monkeypatch):
+    unsolved(monkeypatch)
+    setting = blocks.deck.Setting.from_header("tt", ".temp 25\n.param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+    text = blocks.lag_deck(setting, "blocks_lag", 23, 0.35).read_text()
+    times, volts = pwl_points(text, "vvctrl_src")
+    at = blocks.bench.LAG_AT
+    assert np.interp(at - 50e-12, times, volts) == pytest.approx(0.34) and np.interp(at + 50e-12, times, volts) == pytest.approx(0.36)
+    assert [np.ptp(pwl_points(text, f"vb{bit}_src")[1]) for bit in range(6)] == [0.0] * 6
+    assert [pwl_points(text, f"vb{bit}_src")[1][0] > 0 for bit in reversed(range(6))] == [bool(bit) for bit in blocks.code_bits(23, 6)]
+    assert f"tran {blocks.RING_STEP:.3g} {blocks.bench.LAG_STOP:.9g}" in text and "save v(clkout)" in text
 
 # CHOSEN BAND FROM RING RUNS
 
