@@ -896,7 +896,8 @@ def lag_deck(setting, name, code, vctrl, near="blocks_ring_high"):
     body = ["vvdd vdd 0 {vdd}"] + core_lines(setting) + bench.lag_source(vctrl) + bench.band_inputs(setting, [(0, code)])
     body += logic_input("cal", setting.vdd, 0) + bench.hold_and_reset(setting)[:2] + bench.resting(setting, bias="xbias.")
     state = bench.solve(setting, name, body, [], near)
-    return deck.write(setting, name, body + state + deck.control(bench.LAG_STOP, RING_STEP, ["v(clkout)"], f"{name}.txt"))
+    lines = body + state + [bench.TRANSIENT_SOLVER]
+    return deck.write(setting, name, lines + deck.control(bench.LAG_STOP, RING_STEP, ["v(clkout)"], f"{name}.txt"))
 
 
 def lag_read(setting, path, stopped):
