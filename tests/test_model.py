@@ -160,5 +160,6 @@ def test_lagged_ring_reads_vctrl_through_a_buffered_rc():
     assert "Elag vctrl_lag_in 0 vctrl 0 1" in text and "Rlag vctrl_lag_in vctrl_lag 1k" in text
     assert "Clag vctrl_lag 0 2e-12" in text and re.search(r"(?m)^Xring vctrl_lag vdd 0 ckmux fb ", text)
     plain, _ = model.loop_deck(model.merged(), "plain")
-    assert "lag" not in plain.lower().replace("banspread behavioural loop, plain", "")
+    # the deck's paths name the checkout's folder, which may hold the word
+    assert "lag" not in plain.replace(str(model.ROOT), "").lower().replace("banspread behavioural loop, plain", "")
     assert re.search(r"(?m)^Xring vctrl vdd 0 ckmux fb ", plain)
