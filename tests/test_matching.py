@@ -264,6 +264,46 @@ def test_drift_sweep_short_of_its_end_fails(tmp_path):
         matching.drift_currents(setting, [25])
 
 
+DC_DECK = "* banspread blocks_vtoi at ss\nvsweep a 0 0.3\n.control\ndc vsweep 0 0.6 0.01\necho bench done\n.endc\n.end\n"
+
+
+def test_solver_goes_just_ahead_of_the_control_block():
+    lines = matching.with_solver(DC_DECK).splitlines()
+    assert lines[lines.index(".control") - 1] == ".option klu" and lines.count(".option klu") == 1
+    with pytest.raises(blocks.BenchError):
+        matching.with_solver(DC_DECK.replace(".control\n", ""))
+
+
+def test_stopped_dc_deck_is_run_again_with_klu(monkeypatch, tmp_path):
+    setting = deck.Setting.from_header("ss", ".temp -40\n.param vdd=0.665\n", tmp_path / "cells.spice", tmp_path)
+    path = tmp_path / "blocks_vtoi.sp"
+    path.write_text(DC_DECK)
+    tried = []
+
+    def run(_, deck_path):
+        tried.append(deck_path)
+        if ".option klu" not in deck_path.read_text():
+            raise RuntimeError("ngspice did not finish: Error: Transient op failed, timestep too small")
+        return "bench done"
+
+    monkeypatch.setattr(deck, "run", run)
+    assert matching.dc_run(setting, path) == "bench done"
+    assert [one.name for one in tried] == ["blocks_vtoi.sp", "blocks_vtoi_klu.sp"]
+
+
+def test_dc_deck_that_stops_with_klu_too_fails(monkeypatch, tmp_path):
+    setting = deck.Setting.from_header("ss", ".temp -40\n.param vdd=0.665\n", tmp_path / "cells.spice", tmp_path)
+    path = tmp_path / "blocks_vtoi.sp"
+    path.write_text(DC_DECK)
+
+    def run(_, deck_path):
+        raise RuntimeError(f"ngspice did not finish {deck_path.name}")
+
+    monkeypatch.setattr(deck, "run", run)
+    with pytest.raises(RuntimeError, match="blocks_vtoi.sp.*with KLU.*blocks_vtoi_klu.sp"):
+        matching.dc_run(setting, path)
+
+
 # ONE SEED'S BAND PLAN
 
 def linear_bands():
