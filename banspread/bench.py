@@ -364,8 +364,7 @@ def node_voltages(path):
 
 RESTING_LOCK = threading.RLock()
 RESTING = {}  # node voltages of this process's own rest runs, by bench folder and block
-BIAS_CORE = ("ptat_ngate_mid", "ptat_ngate", "ptat_pgate", "ptat_source", "ptat_p1_mid", "ptat_p2_mid", "ptat_start", "ptat_kick",
-             "w_mid", "w_top", "vg_x", "sum_copy_mid", "ngate_mid", "ngate", "pgate", "p2_mid", "pdb")
+FREE_BIAS = ("pfilt", "nfilt")  # the filtered mirror gates, which gate leakage through the 560 kOhm filter sets
 
 
 def rest_run(setting, name, body, analysis="op"):
@@ -519,17 +518,33 @@ def solve(setting, name, body, includes, near=None, places=None, quick=False):
     raise RuntimeError(f"no operating point for {name}: " + "; ".join(failures))
 
 
-def resting(setting, bias):
-    """.ic lines that hold the bias core at its operating point while ngspice solves the rest.
+def held_nodes(voltages, instance="xbias."):
+    """The nodes of one bias instance in a rest run's solution, less FREE_BIAS, by their names inside the bias.
 
-    The bias sent Newton to NaN at some band codes and VCTRL levels, so its two cores and their sum are held at the
-    operating point of the bias alone; the filtered gates are left free, since gate leakage through the 560 kOhm
-    filter sets them. A run started with uic instead leaves the devices' internal nodes at zero, and the kick moves the bias
-    filter, which takes microseconds to recover and shifts the ring by a few percent."""
+    A solution that lacks a free node or holds no other node of the bias fails, since the filter would then be held or
+    the bias left free without a word."""
+    inside = {node[len(instance):]: volts for node, volts in voltages.items() if node.startswith(instance)}
+    missing = [node for node in FREE_BIAS if node not in inside]
+    if missing:
+        raise RuntimeError(f"the bias alone reports no node {', '.join(missing)}")
+    held = {node: volts for node, volts in inside.items() if node not in FREE_BIAS}
+    if not held:
+        raise RuntimeError(f"the bias alone reports no node of {instance.rstrip('.')} to hold")
+    return held
+
+
+def resting(setting, bias):
+    """.ic lines that hold every node of the bias at its operating point while ngspice solves the rest.
+
+    The bias sent Newton to NaN at some band codes and VCTRL levels, so every node inside it is held at the operating
+    point of the bias alone, the inner nodes of its series stacks too, since with only the named nodes of its cores
+    held the loop bench at ss found no point for its band runs. The filtered gates are left free. A run started
+    with uic instead leaves the devices' internal nodes at zero, and the kick moves the bias filter, which takes
+    microseconds to recover and shifts the ring by a few percent."""
     alone = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibvi vmid bias", "vcp ibcp 0 {vdd/2}", "vctrl vctrl 0 {vdd/2}"]
     alone += static_logic(setting, {"pd": 0}) + bias_loads(BAND_CODES[len(BAND_CODES) // 2], RING_OHMS)
     voltages = rest_run(setting, "bias_alone", alone)
-    return deck.initial({bias + node: voltages[f"xbias.{node}"] for node in BIAS_CORE})
+    return deck.initial({bias + node: volts for node, volts in held_nodes(voltages).items()})
 
 
 # TEN REFERENCE CYCLES ON TRANSISTORS

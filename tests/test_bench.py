@@ -558,9 +558,21 @@ def test_solve_guesses_from_a_near_band_moved_to_its_own_code(monkeypatch, tmp_p
 
 # HELD BIAS CORE
 
-def test_held_bias_nodes_are_drawn_in_the_bias_schematic():
+def test_free_bias_nodes_are_drawn_in_the_bias_schematic():
     drawn = set(re.findall(r"lab=(\w+)", (deck.ROOT / "xschem" / "bias.sch").read_text()))
-    assert set(bench.BIAS_CORE) <= drawn
+    assert set(bench.FREE_BIAS) <= drawn
+
+
+def test_every_bias_node_but_the_filtered_gates_is_held():
+    solution = {"xbias.ptat_ngate": 0.21, "xbias.nx_3": 0.05, "xbias.pfilt": 0.4, "xbias.nfilt": 0.3, "ibdac": 0.32, "xvtoi.tail": 0.12}
+    assert bench.held_nodes(solution) == {"ptat_ngate": 0.21, "nx_3": 0.05}
+
+
+def test_bias_solution_without_its_filtered_gates_fails():
+    with pytest.raises(RuntimeError):
+        bench.held_nodes({"xbias.ptat_ngate": 0.21, "xbias.pfilt": 0.4, "ibdac": 0.32})
+    with pytest.raises(RuntimeError):
+        bench.held_nodes({"xbias.pfilt": 0.4, "xbias.nfilt": 0.3, "ibdac": 0.32})
 
 
 # TUNING CHAIN
