@@ -1332,3 +1332,28 @@ Pump source side moved by mismatch
    attempt 2, and the matching bench at ss none for a seed's pump, so the attempt is not in the design. Not
    fixed.
 
+Pump sink side off with EN low
+   Attempt 4 took the stacked bias of attempt 2 back and held every node of the bias at the operating point of
+   the bias alone, the list read from that run less the filtered gates, in place of the named core nodes. With
+   the pump's sink side stacked as well (the reference diode, its copies, the sink diode, the replica sink and
+   every sink unit as four segments), the loop bench at ss still found no operating point for band 16 (time
+   step too small at xbias.ptat_ngate, from the held nodes, from their .nodeset copy and with KLU). Copies of
+   that deck placed the fault in the pump, not the bias: the stacked bias with the single pump found the point
+   in 14 s, even with only the former core nodes held, while the single bias with the stacked sink side found
+   none. Cause: the band runs keep EN low, which takes PBIAS to VDD and NBIAS to VSS, so every stack of the
+   sink side but the reference diode is off and its inner nodes are set by leakage alone. The bias and the
+   stacked pump alone at ss found no point with EN low, from nothing or from .nodeset at the rails, and found
+   it with EN high, or with EN low and the off stacks' inner nodes held at the rails by .ic. Gating the lower
+   three segments of each trim unit from NBIAS did not help, since the fixed unit and the mirrors are off too.
+   Attempt 2 failed at ss for the same reason.
+   Fix: the bias is built from the stacks and the pump stays single. The loop bench at ss, the blocks bench at
+   tt, ss and ff and the crossings bench then met every row at commit 32d77df (spread headroom 1.49 MHz at
+   ss_hot, trim margin 12.5 %). The matching bench (``python3 -m banspread.matching --corner tt``, then ss and
+   ff, same commit, schematic DC runs) gave ten seeds at each corner, with the spread of the DAC unit cut from
+   29.9 to 9.1 % a sigma at tt, from 43.6 to 13.2 % at ss and from 17.9 to 4.9 % at ff. The worst band drift
+   fell from -31.5, +68.6 and -31.0 % to +2.2, -3.1 and -4.4 %, and the worst trim margin rose from -16.0,
+   -52.3 and +12.2 % to +23.2, +24.7 and +28.5 %. The pump's up and down currents at VMID still differ by
+   22.7, 27.1 and 14.9 % a sigma (tt, ss, ff), so seed 10 has no control window at tt and ss and five or six
+   seeds do not reach 4.0 GHz inside theirs. At ff the lowest band reads 4.046 GHz and the spread headroom
+   -426 MHz (seed 10). The bench took 11.2, 8.1 and 6.8 CPU minutes against 5.1, 5.6 and 3.2 with the single
+   bias. Not fixed for the pump.
