@@ -351,9 +351,8 @@ Findings of the review of the frequency path
 These come from a reading of the reworked frequency path (device-loaded ring, weak-inversion band
 reference with a PTAT share, gain trim), DC runs of the bias under delvtrand, a clean-clone CI run and the
 blocks bench at nine combinations of the ranges. The model's agreement (35), the headroom (36) and the
-temperature after calibration (34) are covered here. The mismatch of the band reference and of the pump
-(32, 33) is measured by the matching bench, whose missed rows stand in ``signoff/pending`` with the bias
-node that stops the ripple deck (37).
+temperature after calibration (34) are covered here. The band reference is stacked against mismatch (32), and
+the pump's balance (33) is measured by the matching bench, whose missed rows stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -368,21 +367,22 @@ node that stops the ripple deck (37).
      - The band reference rests on one- and five-fin devices in weak inversion, so one sigma of NX moves
        IBDAC about 20 % and its rise from -40 to 125 C from 1.21 to 1.11 or 1.33.
      - high
-     - Not fixed. The matching bench draws ten fixed seeds of delvtrand on every device of the bias, vtoi,
-       DAC and pump and builds each seed's band plan from DC runs. Series stacks of like segments at the
-       former densities cut the sigma of IBDAC at tt from 17.6 to 7.1 % and that of its rise from 0.26 to
-       0.05, but with the DAC reference and vtoi's fold mirror stacked too the hot crossings lost their
-       headroom, and without them the loop bench at ss found no operating point, since the benches hold
-       only the bias core's named nodes while ngspice solves (see the failure note on the band reference).
+     - The band reference (NX, NKS, the beta multiplier's mirror, the PTAT share, the sum mirrors) and the
+       pump-to-DAC ratio (NSNa, NOCa) are series stacks of like segments at the former densities. Over the
+       matching bench's ten fixed seeds of delvtrand on every device of the bias, vtoi, DAC and pump, the DAC
+       unit spreads 9.1, 13.2 and 4.9 % a sigma at tt, ss and ff against 29.9, 43.6 and 17.9 % before, the
+       worst band drift is within 4.4 % and the worst trim margin at least 23.2 %. The DAC reference and
+       vtoi's fold mirror stay single, since stacked they cost the hot crossings their headroom (see the
+       failure notes on the band reference and on the pump's sink side).
      - ``matching`` bench rows at tt, ss and ff; the rows that miss stand in ``signoff/pending``.
    * - 33
      - The gain trim cannot see the pump-to-DAC mirror ratio, which spreads about 25 to 30 % a sigma.
      - high
-     - Not fixed. The same stacks cut the sigma of IBCP/IBDAC at tt from 21.6 to 5.1 %. The matching bench
-       also found that the pump's up and down currents at VMID differ by up to 45 % between seeds, set
-       mostly by the replica devices NRN and NRS, which closes the control window of some seeds; stacking
-       the pump's source side cut that spread from 14.5 to 6.0 % a sigma but lost the operating point at ss
-       in the same way.
+     - Fixed for the ratio, not for the pump's balance. The stacks cut the sigma of IBCP/IBDAC at tt from
+       21.6 to 5.1 %. The pump's up and down currents at VMID still differ by 22.7 % a sigma at tt, set
+       mostly by the replica devices NRN and NRS, which closes the control window of some seeds. Stacking the
+       pump's source side cut that spread to 6.0 % in DC runs, and stacking its sink side lost the operating
+       point at ss, because every sink stack is off while EN is low; neither is in the design.
      - ``matching`` bench (bandwidth and phase margin after each seed's trim, T of each seed); the rows
        that miss stand in ``signoff/pending``.
    * - 34

@@ -1299,7 +1299,8 @@ Band reference and pump ratio moved by mismatch
    Cause: the reference and every ratio that sets a row rest on one- to sixteen-fin devices in weak or
    moderate inversion (gm/Id 13 to 29), and NX turns the offset at its gate into current exponentially. One
    sigma of NKS (1 fin), NX (5 fins) or the PMOS mirror of the beta multiplier (16 fins) each moved IBDAC by
-   15 to 19 %. Not fixed; three attempts are recorded here and in the next two notes.
+   15 to 19 %. Four attempts are recorded here and in the next two notes. The fourth put the stacked band
+   reference into the design; the pump's up and down balance is not fixed.
    Attempt 1 built each of those devices as a series stack of like segments at the density of the device it
    replaced (NX eight segments of 44 fins, NKS eight of 8, the beta multiplier's PMOS mirror six of 96, NN1a and
    the PTAT share four, NPW three, the sum mirrors four, NSNa and NOCa six), with the pump's reference diode,
@@ -1312,9 +1313,9 @@ Band reference and pump ratio moved by mismatch
    Attempt 2 kept the DAC reference and vtoi's fold mirror as single devices. The crossings bench then met its
    rows (headroom 1.43 MHz at ss_hot, 18.2 MHz at ff_hot_high_rc), and the blocks bench met every row at ss and
    ff, but the loop bench at ss found no operating point for its band runs (time step too small at
-   xbias.ptat_ngate, every try): the benches hold the bias core's named nodes by .ic while ngspice solves, and
-   the inner nodes of the new stacks are left free. Holding every inner node of the bias needs its own runs at
-   every corner, so the stacks are not in the design.
+   xbias.ptat_ngate, every try). We put this down at the time to the stacks' inner nodes, which the benches did
+   not hold, and took the stacks out of the design; the note on the pump's sink side below finds the cause in
+   the pump's stacked sink side instead.
    With the single DAC reference and fold mirror, the code deck of the crossings bench at ff_cold found no
    operating point (time step too small at node pd, every try) while the KLU solver found it, so the search for
    an operating point now tries KLU last.
