@@ -72,6 +72,14 @@ def oscillator_lines(buffer_supply):
     return lines + [f"xout0 {buffer_supply} 0 p0 clkout outbuf", "cclkout clkout 0 20f"]
 
 
+def mux_loads(buffer_supply):
+    """Each tap's own input slice of the phase mux, deselected, for decks that leave the mux out.
+
+    With only their wire load on the tap outputs, the ripple deck at ff and -40 C stopped with a time step too
+    small 0.9 ns into the run, and ran through with each tap driving its slice."""
+    return [f"xload{step} {buffer_supply} 0 p{step} 0 {buffer_supply} 0 mux_slice" for step in range(TAPS)]
+
+
 class BenchError(RuntimeError):
     """A run or a measurement of the blocks bench that cannot give its figure."""
 
@@ -1005,7 +1013,7 @@ def supply_jitter_ps(kvdd, delay_per_volt, ripple_volts, ripple_hz, carrier_hz):
 def ripple_deck(setting, code, vctrl):
     """Ripple on VDD of bias, vtoi, DAC and ring together, the buffers on a quiet supply, tap 0 timed."""
     body = [f"vvdd vdd 0 dc {{vdd}} sin({{vdd}} {RIPPLE_VOLTS:.6g} {RIPPLE_HZ:.6g} {RIPPLE_START:.6g})", "vquiet quiet 0 {vdd}"]
-    body += core_lines(setting, buffer_supply="quiet") + held_vctrl(vctrl)
+    body += core_lines(setting, buffer_supply="quiet") + mux_loads("quiet") + held_vctrl(vctrl)
     # the band bits come from logic on the rippled supply
     body += [f"rb{bit} {'vdd' if level else '0'} b{bit} {LOGIC_OHMS}" for bit, level in zip(reversed(range(6)), code_bits(code, 6))]
     body += logic_input("cal", setting.vdd, 0) + bench.hold_and_reset(setting)[:2] + bench.resting(setting, bias="xbias.")

@@ -843,3 +843,12 @@ def test_headroom_of_the_runs_charges_the_larger_measured_drift_in_both_orders()
         assert blocks.run_headroom(points, 40e6, drifts) == pytest.approx(above - 0.0143 * 4e9, rel=1e-9)
     with pytest.raises(blocks.BenchError):
         blocks.run_headroom(points, 40e6, {})
+
+
+def test_every_tap_drives_one_deselected_mux_slice():
+    lines = blocks.mux_loads("quiet")
+    taps = [line.split()[3] for line in lines]
+    assert sorted(taps) == sorted(f"p{step}" for step in range(blocks.TAPS))
+    for line in lines:
+        name, supply, ground, tap, row, rowb, bus, cell = line.split()
+        assert (supply, ground, row, rowb, bus, cell) == ("quiet", "0", "0", "quiet", "0", "mux_slice")
