@@ -1332,3 +1332,27 @@ Pump source side moved by mismatch
    attempt 2, and the matching bench at ss none for a seed's pump, so the attempt is not in the design. Not
    fixed.
 
+
+Ripple deck stopping at the first node of the bias
+   The blocks bench's ripple deck (4 ps step) stopped with a time step too small at ff and -40 C, 0.908 ns into
+   the run with ngspice naming ``xbias.ptat_ngate_mid``, and at ff, 0.665 V, -40 C with R and C at 1.2, 0.776 ns
+   in, naming ``xbias.pfilt``. Both stops fall before the ripple starts at 1.6 ns. The bias is not the cause.
+   ngspice names the first node in its list that fails the convergence test, and the bias is the deck's first
+   instance. With the bias moved behind the tap buffers, the same deck stopped at the same time naming
+   ``xcpump.enb``. With the bias replaced by current sources at its operating point (a scratch run) it still
+   stopped at 0.908 ns, now naming ``ibdac``. The bias alone with the same ripple at ff and -40 C ran through
+   at 4 ps, and ``ptat_ngate_mid`` moved by 66 uV over the whole run, so the middle node of NN1a and NN1b is
+   neither stiff nor ringing.
+   Cause: the outputs of taps 1 to 20 carried only their wire load (0.15 fF) in the deck, where the design
+   has the phase mux on them. With tap 0 alone the deck ran through. Any one of the other taps stopped it,
+   between 0.70 and 9.6 ns. With 0.3 fF more on that tap's output, or 1 fF on its last inner node, the deck
+   ran through. A looser truncation limit (trtol 50) and more Newton iterations (itl4 100) did not move the
+   stop, and a 3 or 2.5 ps step ran through.
+   Fix: in the ripple deck each tap drives its own input slice of the phase mux, deselected. The deck then ran
+   through at ff and -40 C at 3.9, 4 and 4.1 ps and at the combination above. The whole phase mux and
+   divider on the taps, as in the buffer deck, still stopped at 0.776 ns at ff and -40 C. The design's dummy
+   output buffers, whose outputs carry only wire, stopped it at 68 ps. So the slices alone are used. The
+   blocks bench at ff_cold (``python3 -m banspread.blocks`` with the crossing's header, commit 6b5f4f5,
+   schematic) then printed every figure: kvdd_ghz_per_v 0.505 and supply_jitter_pp_ps 4.04, in 14.4 CPU
+   minutes against 9.4 when the deck stopped. The other figures did not move (buffer_delay_ps_per_mv 0.00134
+   in both runs).
