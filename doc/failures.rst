@@ -1350,9 +1350,11 @@ Ripple deck stopping at the first node of the bias
    stop, and a 3 or 2.5 ps step ran through.
    Fix: in the ripple deck each tap drives its own input slice of the phase mux, deselected. The deck then ran
    through at ff and -40 C at 3.9, 4 and 4.1 ps and at the combination above. The whole phase mux and
-   divider on the taps, as in the buffer deck, still stopped at 0.776 ns at ff and -40 C. The design's dummy
-   output buffers, whose outputs carry only wire, stopped it at 68 ps. So the slices alone are used. The
+   divider on the taps, as in the buffer deck, still stopped at 0.776 ns at ff and -40 C. With the design's
+   dummy output buffers added on the taps, whose outputs carry only wire, it stopped at 68 ps. So the slices alone are used. The
    blocks bench at ff_cold (``python3 -m banspread.blocks`` with the crossing's header, commit 6b5f4f5,
    schematic) then printed every figure: kvdd_ghz_per_v 0.505 and supply_jitter_pp_ps 4.04, in 14.4 CPU
    minutes against 9.4 when the deck stopped. The other figures did not move (buffer_delay_ps_per_mv 0.00134
-   in both runs).
+   in both runs). At ff, 0.665 V, 25 C with R 0.8 and C 1.2 the bench printed every figure as well (kvdd 0.496
+   GHz/V, 4.17 ps), and at tt it met every blocks row with kvdd 0.505 GHz/V and 4.25 ps, against 0.50 GHz/V
+   and 4.24 ps in the CI run of commit 92cb63c (both runs at commit 6b5f4f5, schematic).
