@@ -417,6 +417,7 @@ the pump's balance (33) is measured by the matching bench, whose missed rows sta
      - The supply ripple deck stops at bias nodes, and one stop lost every figure of the blocks bench.
      - medium
      - Each batch of the blocks bench runs every deck to its end; a stopped deck is named with its error,
-       the figures that do not need it are printed, and the bench exits non-zero. The stiff node of the
-       bias is not mended yet.
-     - Pending: bias_ripple_stop; the ``supply`` bench at the crossings.
+       the figures that do not need it are printed, and the bench exits non-zero. The stops named bias nodes
+       only because the bias is each deck's first instance. The cause was the tap outputs carrying only
+       wire, and the ripple deck now loads each tap with its mux slice, which ran through at ff_cold.
+     - Pending: ripple_deck_stop; the ``supply`` bench at the crossings.
