@@ -158,19 +158,31 @@ def cpu_minutes():
 
 # CPU BUDGET
 # CPU minutes a corner for each bench, so that every bench and fault of the specification fits 360 CPU minutes
-# and 60 minutes of wall time on 8 cores: 357.5 with the logic, layout and supply faults rerunning their benches.
-# Benches that are not built yet hold their lines too.
-BUDGET_MINUTES = {"phases": 12, "codes": 8, "loop": 29, "blocks": 17, "crossings": 27, "logic": 4, "reset": 0.5,
-                  "dnl": 19, "supply": 4, "flow": 8, "matching": 9}
+# and 60 minutes of wall time on 8 cores: 359.5 with the logic, layout and supply faults rerunning their benches.
+# Benches that are not built yet hold their lines too. The blocks bench runs three lag decks at tt, where both
+# ends of the temperature range differ from the corner's own, and two at ss and ff, so its line is set a corner.
+BUDGET_MINUTES = {"phases": 12, "codes": 6, "loop": 26, "blocks": {"tt": 26, "ss": 20, "ff": 20}, "crossings": 29,
+                  "logic": 3, "reset": 0.5, "dnl": 19, "supply": 4, "flow": 8, "matching": {"tt": 12, "ss": 9, "ff": 8}}
+
+
+def budget_line(bench, corner):
+    """CPU minutes that the bench may take at corner."""
+    if bench not in BUDGET_MINUTES:
+        raise KeyError(f"no CPU budget line for the {bench} bench")
+    line = BUDGET_MINUTES[bench]
+    if isinstance(line, dict):
+        if corner not in line:
+            raise KeyError(f"no CPU budget line for the {bench} bench at {corner}")
+        return float(line[corner])
+    return float(line)
 
 
 def cpu_figures(bench, corner):
     """The bench's CPU minutes so far and its budget line, as figures."""
-    if bench not in BUDGET_MINUTES:
-        raise KeyError(f"no CPU budget line for the {bench} bench")
+    line = budget_line(bench, corner)
     where = f"this bench at {corner}" if corner else "this bench"
     return [("cpu_minutes", cpu_minutes(), f"{where}, every ngspice run and the script"),
-            ("cpu_budget_minutes", float(BUDGET_MINUTES[bench]), f"budget line of the {bench} bench a corner")]
+            ("cpu_budget_minutes", line, f"budget line of the {bench} bench a corner")]
 
 
 class Abandoned(RuntimeError):

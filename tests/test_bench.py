@@ -385,6 +385,26 @@ def test_cpu_figures_print_the_budget_line_beside_the_minutes():
         deck.cpu_figures("nokit", "tt")
 
 
+def test_budget_lines_set_a_corner_are_read_at_that_corner():
+    assert deck.budget_line("blocks", "tt") == deck.BUDGET_MINUTES["blocks"]["tt"]
+    assert deck.budget_line("blocks", "ss") == deck.BUDGET_MINUTES["blocks"]["ss"]
+    assert deck.budget_line("blocks", "tt") != deck.budget_line("blocks", "ss")
+    with pytest.raises(KeyError):
+        deck.budget_line("blocks", "nokit")
+    with pytest.raises(KeyError):
+        deck.budget_line("blocks", None)
+
+
+def test_budget_lines_fit_the_ci_budget_with_the_faults():
+    corners = ("tt", "ss", "ff")
+    def total(bench):
+        return sum(deck.budget_line(bench, corner) for corner in corners)
+    once = ("crossings", "logic", "reset", "flow")
+    lines = sum(deck.budget_line(bench, None) for bench in once) + sum(total(bench) for bench in deck.BUDGET_MINUTES if bench not in once)
+    faults = deck.budget_line("logic", None) + deck.budget_line("flow", None) + total("supply")
+    assert lines + faults <= 360
+
+
 # OPERATING POINTS
 
 def write_deck(setting, name, body, includes=()):
