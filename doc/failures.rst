@@ -1385,3 +1385,30 @@ Ripple deck stopping at the first node of the bias
    in both runs). At ff, 0.665 V, 25 C with R 0.8 and C 1.2 the bench printed every figure as well (kvdd 0.496
    GHz/V, 4.17 ps), and at tt it met every blocks row with kvdd 0.505 GHz/V and 4.25 ps, against 0.50 GHz/V
    and 4.24 ps in the CI run of commit 92cb63c (both runs at commit 6b5f4f5, schematic).
+
+Pump replica sink next in line
+   Attempt 5 took the stacked source side of attempt 3 alone onto the stacked bias, with the sink side single.
+   NRS and every source unit are four series segments at the density of the single device, the upper three
+   segments of each trim unit on PAMP. EN low parks PAMP at VDD and turns every source stack off, so a 1-fin
+   PMOS on EN now pulls each inner node of those stacks to VDD while EN is low, in place of leakage. The loop
+   bench at ss (``python3 -m banspread.bench loop --corner ss``, a copy of commit d5ec915 with those stacks)
+   then found every operating
+   point and met its rows: no count error, correction ratio 1.076, settling wander 0.92 ps from 55.2 ps, spur
+   -83.3 dBc, model step error 13.5 %, in 28.6 CPU minutes (21.3 with the single sources).
+   The blocks bench at tt (``python3 -m banspread.blocks --corner tt``, same copy) met every row (bandwidth
+   3.59 MHz, phase margin 62.4 degrees, pump 62.5 and 62.3 uA at T = 4, spread headroom 97.7 MHz) in 21.7 CPU
+   minutes at a load near 4 to 5 on 8 cores. The crossings bench was not run.
+   The matching bench at tt (``python3 -m banspread.matching --corner tt``, same copy, schematic DC runs)
+   read the pump's up less down current at VMID from -36.4 to +12.9 % over the ten seeds, 17.7 % a sigma
+   (sample deviation) against the 22.7 % recorded above for the single sources, with 0.2 % on the nominal die. Seed 10 still has
+   no control window (best 11.9 %), and seeds 2, 5, 6 and 8 do not reach 4.0 GHz inside theirs. The trim
+   margin (23.2 %) and band drift (2.24 %) rows held, and the bench took 12.2 CPU minutes. Over the seeds the mismatch follows the draw on the replica sink NRN (6 fins) with a correlation of
+   0.89, so NRN is next. A copy with NRN as four segments of 24 fins on NBIAS,
+   each inner node pulled to VSS by a 1-fin NMOS on ENB, cut the spread to 11.3 % a sigma and gave seed 10 a
+   window, but moved the nominal die to -7.9 %, since the stack no longer matches the single-device sinks it
+   copies, and five seeds still missed 4.0 GHz. That copy is not in the design.
+   Cause: the down current comes from single sinks (NSNK of 27 fins and the trim sinks of 3 to 24 fins), and
+   the replica sink must be built the same way as they are. Next: stack the sink units and NRN together, with
+   the inner nodes pulled to VSS while EN is low as for the sources, and run the loop bench at ss again. Not
+   fixed, and the source stacks are not in the design: they leave every missed matching row missed, add about
+   7 CPU minutes to the loop bench at ss, which its budget line cannot carry, and were not run on the crossings.
