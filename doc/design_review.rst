@@ -380,9 +380,11 @@ the pump's balance (33) is measured by the matching bench, whose missed rows sta
      - high
      - Fixed for the ratio, not for the pump's balance. The stacks cut the sigma of IBCP/IBDAC at tt from
        21.6 to 5.1 %. The pump's up and down currents at VMID still differ by 22.7 % a sigma at tt, set
-       mostly by the replica devices NRN and NRS, which closes the control window of some seeds. Stacking the
-       pump's source side cut that spread to 6.0 % in DC runs, and stacking its sink side lost the operating
-       point at ss, because every sink stack is off while EN is low; neither is in the design.
+       mostly by the replica sink NRN, which closes the control window of some seeds. Stacking the pump's
+       sink side lost the operating point at ss, because every sink stack is off while EN is low. Stacking
+       the source side alone, with its inner nodes pulled to VDD while EN is low, held the operating point but
+       cut the spread only to 17.7 % and cost the loop bench about 7 CPU minutes at ss; neither is in the
+       design (failure notes on the pump's sink side and its replica sink).
      - ``matching`` bench (bandwidth and phase margin after each seed's trim, T of each seed); the rows
        that miss stand in ``signoff/pending``.
    * - 34
