@@ -161,6 +161,7 @@ def cpu_minutes():
 # and 60 minutes of wall time on 8 cores: 359.5 with the logic, layout and supply faults rerunning their benches.
 # Benches that are not built yet hold their lines too. The blocks bench runs three lag decks at tt, where both
 # ends of the temperature range differ from the corner's own, and two at ss and ff, so its line is set a corner.
+# A crossing of the ranges, which the crossings record runs the blocks bench at, takes the largest.
 BUDGET_MINUTES = {"phases": 12, "codes": 6, "loop": 26, "blocks": {"tt": 26, "ss": 20, "ff": 20}, "crossings": 29,
                   "logic": 3, "reset": 0.5, "dnl": 19, "supply": 4, "flow": 8, "matching": {"tt": 12, "ss": 9, "ff": 8}}
 
@@ -170,11 +171,12 @@ def budget_line(bench, corner):
     if bench not in BUDGET_MINUTES:
         raise KeyError(f"no CPU budget line for the {bench} bench")
     line = BUDGET_MINUTES[bench]
-    if isinstance(line, dict):
-        if corner not in line:
-            raise KeyError(f"no CPU budget line for the {bench} bench at {corner}")
-        return float(line[corner])
-    return float(line)
+    if not isinstance(line, dict):
+        return float(line)
+    if corner is None:
+        raise KeyError(f"the {bench} bench has its budget lines a corner, and no corner was given")
+    # a crossing of the ranges takes the largest line
+    return float(line.get(corner, max(line.values())))
 
 
 def cpu_figures(bench, corner):

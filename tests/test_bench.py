@@ -389,10 +389,11 @@ def test_budget_lines_set_a_corner_are_read_at_that_corner():
     assert deck.budget_line("blocks", "tt") == deck.BUDGET_MINUTES["blocks"]["tt"]
     assert deck.budget_line("blocks", "ss") == deck.BUDGET_MINUTES["blocks"]["ss"]
     assert deck.budget_line("blocks", "tt") != deck.budget_line("blocks", "ss")
-    with pytest.raises(KeyError):
-        deck.budget_line("blocks", "nokit")
+    assert deck.budget_line("blocks", "ss_cold_low_rc") == max(deck.BUDGET_MINUTES["blocks"].values())
     with pytest.raises(KeyError):
         deck.budget_line("blocks", None)
+    with pytest.raises(KeyError):
+        deck.budget_line("nokit", "tt")
 
 
 def test_budget_lines_fit_the_ci_budget_with_the_faults():
