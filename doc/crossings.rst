@@ -3,7 +3,7 @@ Blocks bench at the crossings
 
 The whole blocks bench was run on the schematic at the crossings of the corner ranges below, each with a
 header written for it in place of signoff's and 4 crossings side by side (``make crossings-record`` at
-commit 4da708a). Each figure is judged against the blocks bench's rows, which are locked at the three
+commit 3eed6b9). Each figure is judged against the blocks bench's rows, which are locked at the three
 corners only, so a row not met here is a finding and not a sign-off failure.
 
 ss_hot: ss devices, 125 C, 0.665 V, R x1.2, C x1.2
@@ -18,92 +18,127 @@ ss_hot: ss devices, 125 C, 0.665 V, R x1.2, C x1.2
      - limit
      - source
    * - band_low_ghz
-     - 2.88346
+     - 2.88794
      - met
      - at most 3.6 GHz
      - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_high_ghz
-     - 4.79789
+     - 4.79963
      - met
      - at least 4.4 GHz
      - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_overlap_pct
-     - 81.2226
+     - 80.9335
      - met
      - at least 0 %
      - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs, bands 1 and 2
    * - spread_headroom_mhz
-     - 12.9064
+     - 5.39099
      - met
      - at least 0 MHz
-     - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 23, 0.48 % drift charged
-   * - band_drift_cold_pct
-     - 0.476992
+     - schematic, ring runs of the blocks bench at ss_hot on band 23, 0.42 % drift charged
+   * - spread_headroom_structure_mhz
+     - 14.1463
      - no row
      - 
-     - schematic, ring runs on band 23 with VCTRL preset to VMID: 4.0014 GHz at -40 C against 3.9824 GHz at 125 C, same process, supply and passives
+     - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 23, the same drift charged
+   * - preset_transient_ghz
+     - 3.98775
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ss_hot, band 23 with VCTRL preset to VMID
+   * - run_band_code
+     - 23
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID once the structure is moved by the error of the ring run on band 23
+   * - cal_on_transient_ghz
+     - 4.41855
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ss_hot, band 23 with VCTRL preset to VMID and CAL on
+   * - band_bottom_transient_ghz
+     - 3.89712
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ss_hot, band 23 at VCTRL 0.0852 V
+   * - band_top_transient_ghz
+     - 4.06218
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ss_hot, band 23 at VCTRL 0.5136 V
+   * - cal_step_counts
+     - 55.1413
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ss_hot, band 23, CAL on less off over 512 reference cycles, unrounded
+   * - band_drift_cold_pct
+     - 0.42284
+     - no row
+     - 
+     - schematic, ring runs on band 23 with VCTRL preset to VMID: 4.0046 GHz at -40 C against 3.9878 GHz at 125 C, same process, supply and passives
    * - band_drift_pct
-     - 0.476992
+     - 0.42284
      - no row
      - 
      - the larger drift, to -40 C, charged to spread_headroom_mhz
    * - band_0_low_ghz
-     - 2.85348
+     - 2.85678
      - no row
      - 
      - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_0_low_transient_ghz
-     - 2.78946
+     - 2.79379
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_hot
    * - band_32_low_ghz
-     - 4.17339
+     - 4.18009
      - no row
      - 
      - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_32_low_transient_ghz
-     - 4.15679
+     - 4.16265
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_hot
    * - band_31_high_ghz
-     - 4.35715
+     - 4.35007
      - no row
      - 
      - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_31_high_transient_ghz
-     - 4.30636
+     - 4.3002
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_hot
    * - band_63_high_ghz
-     - 4.816
+     - 4.81161
      - no row
      - 
      - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_63_high_transient_ghz
-     - 4.81385
+     - 4.81296
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_hot
    * - band_fit_error_mhz
-     - 64.0154
+     - 62.987
      - no row
      - 
      - structure against its transient runs, worst of four
    * - window_low_v
-     - 0.0837583
+     - 0.0852092
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ss_hot, T = 14
+     - schematic, pump DC sweep of the blocks bench at ss_hot, T = 12
    * - window_high_v
-     - 0.51534
+     - 0.513619
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ss_hot, T = 14
+     - schematic, pump DC sweep of the blocks bench at ss_hot, T = 12
    * - vmid_v
-     - 0.325613
+     - 0.325614
      - no row
      - 
      - schematic, DC run of the blocks bench at ss_hot
@@ -113,65 +148,70 @@ ss_hot: ss devices, 125 C, 0.665 V, R x1.2, C x1.2
      - 
      - band nearest 3.99 GHz at VMID, schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - preset_ghz
-     - 3.9996
+     - 4.00619
      - no row
      - 
      - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_step_mhz
-     - 34.2263
+     - 34.2563
      - no row
      - 
      - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - kvi_ua_per_v
-     - 918.613
+     - 918.582
      - no row
      - 
      - schematic, DC run of the blocks bench at ss_hot, ring current per volt at VMID
    * - dac_unit_ua
-     - 69.8292
+     - 69.9422
      - no row
      - 
      - schematic, DC run of the blocks bench at ss_hot, ring current per code
    * - ring_current_at_4ghz_ma
-     - 3.61882
+     - 3.62178
      - no row
      - 
      - schematic, between the ring's transient runs of the blocks bench at ss_hot that bracket 4 GHz
-   * - cal_step_counts
-     - 56.9127
+   * - cal_step_structure_counts
+     - 56.8186
      - no row
      - 
      - CAL step over 512 reference cycles, unrounded, band 23, schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - trim_margin_pct
-     - 7.33749
+     - 12.4865
      - no row
      - 
-     - CAL step inside the trim's range for K = 1193, in % of the nearer end
+     - CAL step of the ring runs inside the trim's range for K = 1201, in % of the nearer end
    * - icp_up_ua
-     - 86.5308
+     - 87.3176
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ss_hot, T = 14
+     - schematic, pump DC sweep of the blocks bench at ss_hot, T = 12
    * - icp_down_ua
-     - 88.1971
+     - 88.9801
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ss_hot, T = 14
+     - schematic, pump DC sweep of the blocks bench at ss_hot, T = 12
    * - kvdd_ghz_per_v
-     - 0.601481
+     - 0.589057
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_hot, 5 mV at 50 MHz on bias, vtoi, DAC and ring
    * - buffer_delay_ps_per_mv
-     - -0.0347765
+     - -0.0354311
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_hot, tap buffer and mux supply stepped 10 mV
    * - reset_overlap_ps
-     - 46.5214
+     - 46.5459
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_hot, refbuf and pfd with REF and FB 20 ps apart
+   * - vctrl_lag_ns
+     - 2.58235
+     - no row
+     - 
+     - schematic, transient run of the blocks bench at ss_hot: ring on band 22, VCTRL stepped 20 mV across 0.396 V from a source, read as the loop bench reads it
    * - rtl_locked
      - 1
      - no row
@@ -183,7 +223,7 @@ ss_hot: ss devices, 125 C, 0.665 V, R x1.2, C x1.2
      - 
      - model, BAND that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles)
    * - gain_trim_code
-     - 14
+     - 12
      - no row
      - 
      - model, T that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles)
@@ -203,92 +243,92 @@ ss_hot: ss devices, 125 C, 0.665 V, R x1.2, C x1.2
      - 
      - model, model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), from the first select move
    * - peak_deviation_pct
-     - 0.493628
+     - 0.493607
      - met
      - at least 0.45 and at most 0.55 %
      - model, model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), frequency averaged over 0.5 us
    * - spectral_reduction_db
-     - 19.8901
+     - 19.8899
      - met
      - at least 15 dB
      - model, model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), at 100 kHz resolution against the unspread carrier, which the noiseless model gives as a clean line
    * - spread_jitter_ps
-     - 0.179228
+     - 0.180581
      - met (stretch)
      - at most 15 ps
      - model, model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), rms after the triangle's harmonics are removed; the model is noiseless, so this is deterministic error and not random jitter
    * - vctrl_lock_v
-     - 0.389579
+     - 0.387597
      - no row
      - 
      - model, fitted law on band 22
    * - kvco_mhz_per_v
-     - 437.305
+     - 442.618
      - no row
      - 
      - model, fitted law on band 22
    * - bandwidth_mhz
-     - 4.21872
+     - 4.29038
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_hot passives
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_hot passives, ring lag 2.58 ns
    * - phase_margin_deg
-     - 62.3963
+     - 58.2127
      - met
      - at least 55 deg
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_hot passives, half a reference period of sampling delay
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_hot passives, ring lag 2.58 ns, half a reference period of sampling delay
    * - phase_margin_unsampled_deg
-     - 65.4338
+     - 61.3018
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_hot passives
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_hot passives, ring lag 2.58 ns
    * - closed_loop_3db_mhz
-     - 6.43866
+     - 7.11287
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_hot passives
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_hot passives, ring lag 2.58 ns
    * - supply_jitter_pp_ps
-     - 5.15852
+     - 5.06617
      - no row
      - 
      - model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band 22
    * - random_jitter_ps
-     - 2.13278
+     - 2.12142
      - met
      - at most 5 ps
      - sources summed in quadrature; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_ring_ps
-     - 1.02915
+     - 1.02282
      - no row
      - 
      - ring devices: .noise at the kick positions and the ISF from the kicked transient; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_vtoi_ps
-     - 0.993116
+     - 0.997006
      - no row
      - 
      - VRING current noise of vtoi: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_dac_ps
-     - 1.45723
+     - 1.45193
      - no row
      - 
      - VRING current noise of the band DAC: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_bias_ps
-     - 0.494934
+     - 0.467109
      - no row
      - 
      - VRING current noise of the bias through vtoi and the DAC: .noise, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_pump_r1_ps
-     - 0.35613
+     - 0.354704
      - no row
      - 
      - pump noise with UP and DN on for the reset overlap, and R1, into VCTRL through the loop filter; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_reference_pfd_ps
-     - 0.0757753
+     - 0.0764588
      - no row
      - 
      - refbuf and pfd edges at kT/C on each stage, the first at the reference edge rate; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_mux_divider_ps
-     - 0.0428539
+     - 0.0432405
      - no row
      - 
      - tap buffer, mux and div16 edges at kT/C on each stage; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -298,27 +338,27 @@ ss_hot: ss devices, 125 C, 0.665 V, R x1.2, C x1.2
      - 
      - tap buffer and outbuf edges at kT/C on each stage, not shaped by the loop; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - isf_gamma_rms
-     - 0.220036
+     - 0.221051
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_gamma_dc
-     - -0.00219899
+     - -0.00133627
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_ring_ghz
-     - 3.97333
+     - 3.97811
      - no row
      - 
      - quiet ISF run
    * - kvi_us
-     - 843.539
+     - 841.262
      - no row
      - 
      - vtoi into the ring's load, VCTRL +-5 mV
    * - phase_noise_1mhz_dbc
-     - -94.7572
+     - -94.8723
      - no row
      - 
      - closed loop, every source; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -328,42 +368,42 @@ ss_hot: ss devices, 125 C, 0.665 V, R x1.2, C x1.2
      - 
      - first band reaching 4.4 GHz, schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - vring_at_4p4_ghz_v
-     - 0.476881
+     - 0.476884
      - no row
      - 
      - schematic, line through the ring's transient runs at ss_hot
    * - vtoi_compliance_v
-     - 0.487613
+     - 0.487605
      - no row
      - 
-     - schematic, DC sweep of a forced VRING in the blocks bench at ss_hot, output current 5 % down on band 33 at VCTRL 0.545 V
+     - schematic, DC sweep of a forced VRING in the blocks bench at ss_hot, output current 5 % down on band 33 at VCTRL 0.541 V
    * - vtoi_headroom_mv
-     - 10.7311
+     - 10.7203
      - no row
      - 
      - compliance less the VRING that 4.4 GHz needs, schematic runs of the blocks bench
    * - model_f0_ghz
-     - 4.00526
+     - 4.00625
      - no row
      - 
      - model, fitted at ss_hot from the schematic runs of this bench
    * - model_k1_mhz_per_v
-     - 435.913
+     - 440.814
      - no row
      - 
      - model, fitted at ss_hot from the schematic runs of this bench
    * - model_k2_mhz_per_v2
-     - -57.7623
+     - -63.6831
      - no row
      - 
      - model, fitted at ss_hot from the schematic runs of this bench
    * - model_v0_v
-     - 0.325613
+     - 0.325614
      - no row
      - 
      - model, fitted at ss_hot from the schematic runs of this bench
    * - model_vunit_mv
-     - 76.0159
+     - 76.1415
      - no row
      - 
      - model, fitted at ss_hot from the schematic runs of this bench, DAC unit over Kvi
@@ -373,7 +413,7 @@ ss_hot: ss devices, 125 C, 0.665 V, R x1.2, C x1.2
      - 
      - model, fitted at ss_hot from the schematic runs of this bench
    * - model_kvdd_ghz_per_v
-     - 0.601481
+     - 0.589057
      - no row
      - 
      - model, fitted at ss_hot from the schematic runs of this bench
@@ -383,17 +423,87 @@ ss_hot: ss devices, 125 C, 0.665 V, R x1.2, C x1.2
      - 
      - model, fitted at ss_hot from the schematic runs of this bench
    * - model_fit_error_mhz
-     - 26.948
+     - 4.87834
      - no row
      - 
-     - model against the structure over two bands each side and CAL
+     - model against the structure at VMID on the bands that the RTL's search counts (16, 20, 22, 23, 24, 32), with CAL on 22 and 23, and on those two over 1.5 band steps of VCTRL each side of VMID
+   * - model_fit_limit_mhz
+     - 8.56408
+     - no row
+     - 
+     - a quarter of the band step at band 23, schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+   * - model_fit_error_steps
+     - 0.142407
+     - met
+     - at most 0.25
+     - model_fit_error_mhz in band steps
+   * - band_code_cold
+     - 23
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID at -40 C, schematic, DC and short transient runs of the blocks bench's cells at ss_hot process, supply and passives
+   * - gain_trim_cold_code
+     - 6
+     - no row
+     - 
+     - T that the gain trim maps from the CAL step of 81.2 counts on band 23 at -40 C, K = 1201, from the band's ring run with CAL off and on
+   * - vctrl_lag_cold_ns
+     - 1.71212
+     - no row
+     - 
+     - schematic, transient run of the blocks bench's cells at ss_hot process, supply and passives and -40 C: ring on band 23, VCTRL stepped 20 mV across 0.325 V from a source, read as the loop bench reads it
+   * - band_code_hot
+     - 23
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID at 125 C, schematic, blocks bench runs at ss_hot
+   * - gain_trim_hot_code
+     - 13
+     - no row
+     - 
+     - T that the gain trim maps from the CAL step of 55.1 counts on band 23 at 125 C, K = 1201, from the band's ring run with CAL off and on
+   * - vctrl_lag_hot_ns
+     - 2.58235
+     - no row
+     - 
+     - schematic, transient run of the blocks bench at ss_hot: ring on band 22, VCTRL stepped 20 mV across 0.396 V from a source, read as the loop bench reads it
+   * - bandwidth_trim_cold_loop_cold_mhz
+     - 3.74072
+     - no row
+     - 
+     - model, linear loop at -40 C on band 23 with T = 6 held from -40 C: Kvco 702 MHz/V at VCTRL 0.325 V, pump 47.7 and 47.7 uA, ss_hot passives, ring lag 1.71 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ss_hot process, supply and passives
+   * - bandwidth_trim_cold_loop_hot_mhz
+     - 2.85389
+     - met
+     - at least 2.6 and at most 5.4 MHz
+     - model, linear loop at 125 C on band 23 with T = 6 held from -40 C: Kvco 399 MHz/V at VCTRL 0.310 V, pump 62.7 and 62.7 uA, ss_hot passives, ring lag 2.58 ns at 125 C; schematic, blocks bench runs at ss_hot
+   * - phase_margin_trim_cold_loop_hot_deg
+     - 62.5764
+     - met
+     - at least 55 deg
+     - model, linear loop at 125 C on band 23 with T = 6 held from -40 C: Kvco 399 MHz/V at VCTRL 0.310 V, pump 62.7 and 62.7 uA, ss_hot passives, ring lag 2.58 ns at 125 C; schematic, blocks bench runs at ss_hot, half a reference period of sampling delay
+   * - bandwidth_trim_hot_loop_cold_mhz
+     - 5.24875
+     - met
+     - at least 2.6 and at most 5.4 MHz
+     - model, linear loop at -40 C on band 23 with T = 13 held from 125 C: Kvco 702 MHz/V at VCTRL 0.325 V, pump 69.5 and 69.7 uA, ss_hot passives, ring lag 1.71 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ss_hot process, supply and passives
+   * - phase_margin_trim_hot_loop_cold_deg
+     - 56.0304
+     - met
+     - at least 55 deg
+     - model, linear loop at -40 C on band 23 with T = 13 held from 125 C: Kvco 702 MHz/V at VCTRL 0.325 V, pump 69.5 and 69.7 uA, ss_hot passives, ring lag 1.71 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ss_hot process, supply and passives, half a reference period of sampling delay
+   * - bandwidth_trim_hot_loop_hot_mhz
+     - 4.01022
+     - no row
+     - 
+     - model, linear loop at 125 C on band 23 with T = 13 held from 125 C: Kvco 399 MHz/V at VCTRL 0.310 V, pump 90.3 and 91.1 uA, ss_hot passives, ring lag 2.58 ns at 125 C; schematic, blocks bench runs at ss_hot
    * - cpu_minutes
-     - 16.8392
+     - 14.3281
      - no row
      - 
      - this bench at ss_hot, every ngspice run and the script
    * - cpu_budget_minutes
-     - 17
+     - 26
      - no row
      - 
      - budget line of the blocks bench a corner
@@ -401,11 +511,504 @@ ss_hot: ss devices, 125 C, 0.665 V, R x1.2, C x1.2
 ff_cold: ff devices, -40 C, 0.735 V, R x0.8, C x0.8
 ---------------------------------------------------
 
-The run failed:
+.. list-table::
+   :header-rows: 1
 
-- the bench exited with 1: RuntimeError: ngspice did not finish /work/main/build/run/crossings_record/ff_cold/blocks_ripple.sp: doAnalyses: TRAN:  Timestep too small; time = 7.08e-10, timestep = 5e-24: trouble with node "xbias.ptat_ngate_mid"
-
-Rows with no figure (not measured): band_low_ghz, band_high_ghz, band_overlap_pct, spread_headroom_mhz, bandwidth_mhz, phase_margin_deg, random_jitter_ps, peak_deviation_pct, spectral_reduction_db, lock_time_us, spread_jitter_ps.
+   * - figure
+     - value
+     - status
+     - limit
+     - source
+   * - band_low_ghz
+     - 3.24204
+     - met
+     - at most 3.6 GHz
+     - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+   * - band_high_ghz
+     - 6.41057
+     - met
+     - at least 4.4 GHz
+     - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+   * - band_overlap_pct
+     - 85.3512
+     - met
+     - at least 0 %
+     - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs, bands 0 and 1
+   * - spread_headroom_mhz
+     - 98.2809
+     - met
+     - at least 0 MHz
+     - schematic, ring runs of the blocks bench at ff_cold on band 7, 0.94 % drift charged
+   * - spread_headroom_structure_mhz
+     - 90.646
+     - no row
+     - 
+     - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 7, the same drift charged
+   * - preset_transient_ghz
+     - 4.01305
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ff_cold, band 7 with VCTRL preset to VMID
+   * - run_band_code
+     - 7
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID once the structure is moved by the error of the ring run on band 7
+   * - cal_on_transient_ghz
+     - 4.96965
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ff_cold, band 7 with VCTRL preset to VMID and CAL on
+   * - band_bottom_transient_ghz
+     - 3.73855
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ff_cold, band 7 at VCTRL 0.0324 V
+   * - band_top_transient_ghz
+     - 4.21428
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ff_cold, band 7 at VCTRL 0.6149 V
+   * - cal_step_counts
+     - 122.445
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ff_cold, band 7, CAL on less off over 512 reference cycles, unrounded
+   * - band_drift_hot_pct
+     - 0.944709
+     - no row
+     - 
+     - schematic, ring runs on band 7 with VCTRL preset to VMID: 4.0510 GHz at 125 C against 4.0131 GHz at -40 C, same process, supply and passives
+   * - band_drift_pct
+     - 0.944709
+     - no row
+     - 
+     - the larger drift, to 125 C, charged to spread_headroom_mhz
+   * - band_0_low_ghz
+     - 3.23084
+     - no row
+     - 
+     - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+   * - band_0_low_transient_ghz
+     - 3.10904
+     - no row
+     - 
+     - schematic, transient run of the blocks bench at ff_cold
+   * - band_32_low_ghz
+     - 5.24503
+     - no row
+     - 
+     - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+   * - band_32_low_transient_ghz
+     - 5.22213
+     - no row
+     - 
+     - schematic, transient run of the blocks bench at ff_cold
+   * - band_31_high_ghz
+     - 5.60124
+     - no row
+     - 
+     - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+   * - band_31_high_transient_ghz
+     - 5.50491
+     - no row
+     - 
+     - schematic, transient run of the blocks bench at ff_cold
+   * - band_63_high_ghz
+     - 6.43927
+     - no row
+     - 
+     - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+   * - band_63_high_transient_ghz
+     - 6.4914
+     - no row
+     - 
+     - schematic, transient run of the blocks bench at ff_cold
+   * - band_fit_error_mhz
+     - 121.807
+     - no row
+     - 
+     - structure against its transient runs, worst of four
+   * - window_low_v
+     - 0.0324135
+     - no row
+     - 
+     - schematic, pump DC sweep of the blocks bench at ff_cold, T = 1
+   * - window_high_v
+     - 0.614897
+     - no row
+     - 
+     - schematic, pump DC sweep of the blocks bench at ff_cold, T = 1
+   * - vmid_v
+     - 0.362136
+     - no row
+     - 
+     - schematic, DC run of the blocks bench at ff_cold
+   * - band_code
+     - 7
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID, schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+   * - preset_ghz
+     - 4.01293
+     - no row
+     - 
+     - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+   * - band_step_mhz
+     - 67.568
+     - no row
+     - 
+     - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+   * - kvi_ua_per_v
+     - 1387.24
+     - no row
+     - 
+     - schematic, DC run of the blocks bench at ff_cold, ring current per volt at VMID
+   * - dac_unit_ua
+     - 127.571
+     - no row
+     - 
+     - schematic, DC run of the blocks bench at ff_cold, ring current per code
+   * - ring_current_at_4ghz_ma
+     - 3.43631
+     - no row
+     - 
+     - schematic, between the ring's transient runs of the blocks bench at ff_cold that bracket 4 GHz
+   * - cal_step_structure_counts
+     - 121.725
+     - no row
+     - 
+     - CAL step over 512 reference cycles, unrounded, band 7, schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+   * - trim_margin_pct
+     - 13.3406
+     - no row
+     - 
+     - CAL step of the ring runs inside the trim's range for K = 1201, in % of the nearer end
+   * - icp_up_ua
+     - 63.7805
+     - no row
+     - 
+     - schematic, pump DC sweep of the blocks bench at ff_cold, T = 1
+   * - icp_down_ua
+     - 63.7846
+     - no row
+     - 
+     - schematic, pump DC sweep of the blocks bench at ff_cold, T = 1
+   * - kvdd_ghz_per_v
+     - 0.520975
+     - no row
+     - 
+     - schematic, transient run of the blocks bench at ff_cold, 5 mV at 50 MHz on bias, vtoi, DAC and ring
+   * - buffer_delay_ps_per_mv
+     - 0.000471653
+     - no row
+     - 
+     - schematic, transient run of the blocks bench at ff_cold, tap buffer and mux supply stepped 10 mV
+   * - reset_overlap_ps
+     - 30.8112
+     - no row
+     - 
+     - schematic, transient run of the blocks bench at ff_cold, refbuf and pfd with REF and FB 20 ps apart
+   * - vctrl_lag_ns
+     - 0.890654
+     - no row
+     - 
+     - schematic, transient run of the blocks bench at ff_cold: ring on band 7, VCTRL stepped 20 mV across 0.345 V from a source, read as the loop bench reads it
+   * - rtl_locked
+     - 1
+     - no row
+     - 
+     - model, lock flag of the RTL in the model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles)
+   * - rtl_band_code
+     - 7
+     - no row
+     - 
+     - model, BAND that the RTL chose in the model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles)
+   * - gain_trim_code
+     - 1
+     - no row
+     - 
+     - model, T that the RTL chose in the model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles)
+   * - gain_trim_in_range
+     - 1
+     - no row
+     - 
+     - model, calibration status 2 of the RTL in the model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles)
+   * - lock_time_us
+     - 7.536
+     - met (stretch)
+     - at most 10 us
+     - model, model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles), rst_n release to the RTL's lock flag (cycle 1887)
+   * - spread_record_us
+     - 53.446
+     - no row
+     - 
+     - model, model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles), from the first select move
+   * - peak_deviation_pct
+     - 0.493482
+     - met
+     - at least 0.45 and at most 0.55 %
+     - model, model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles), frequency averaged over 0.5 us
+   * - spectral_reduction_db
+     - 19.8542
+     - met
+     - at least 15 dB
+     - model, model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles), at 100 kHz resolution against the unspread carrier, which the noiseless model gives as a clean line
+   * - spread_jitter_ps
+     - 0.204741
+     - met (stretch)
+     - at most 15 ps
+     - model, model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles), rms after the triangle's harmonics are removed; the model is noiseless, so this is deterministic error and not random jitter
+   * - vctrl_lock_v
+     - 0.341035
+     - no row
+     - 
+     - model, fitted law on band 7
+   * - kvco_mhz_per_v
+     - 722.979
+     - no row
+     - 
+     - model, fitted law on band 7
+   * - bandwidth_mhz
+     - 3.68924
+     - met
+     - at least 2.6 and at most 5.4 MHz
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_cold passives, ring lag 0.89 ns
+   * - phase_margin_deg
+     - 60.7156
+     - met
+     - at least 55 deg
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_cold passives, ring lag 0.89 ns, half a reference period of sampling delay
+   * - phase_margin_unsampled_deg
+     - 63.3719
+     - no row
+     - 
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_cold passives, ring lag 0.89 ns
+   * - closed_loop_3db_mhz
+     - 5.34292
+     - no row
+     - 
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_cold passives, ring lag 0.89 ns
+   * - supply_jitter_pp_ps
+     - 4.15068
+     - no row
+     - 
+     - model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band 7
+   * - random_jitter_ps
+     - 2.87284
+     - met
+     - at most 5 ps
+     - sources summed in quadrature; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
+   * - random_jitter_ring_ps
+     - 1.0448
+     - no row
+     - 
+     - ring devices: .noise at the kick positions and the ISF from the kicked transient; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
+   * - random_jitter_vring_vtoi_ps
+     - 1.18791
+     - no row
+     - 
+     - VRING current noise of vtoi: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
+   * - random_jitter_vring_dac_ps
+     - 2.2539
+     - no row
+     - 
+     - VRING current noise of the band DAC: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
+   * - random_jitter_vring_bias_ps
+     - 0.771131
+     - no row
+     - 
+     - VRING current noise of the bias through vtoi and the DAC: .noise, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
+   * - random_jitter_pump_r1_ps
+     - 0.267785
+     - no row
+     - 
+     - pump noise with UP and DN on for the reset overlap, and R1, into VCTRL through the loop filter; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
+   * - random_jitter_reference_pfd_ps
+     - 0.0521885
+     - no row
+     - 
+     - refbuf and pfd edges at kT/C on each stage, the first at the reference edge rate; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
+   * - random_jitter_mux_divider_ps
+     - 0.0322801
+     - no row
+     - 
+     - tap buffer, mux and div16 edges at kT/C on each stage; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
+   * - random_jitter_output_buffers_ps
+     - 0.0160394
+     - no row
+     - 
+     - tap buffer and outbuf edges at kT/C on each stage, not shaped by the loop; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
+   * - isf_gamma_rms
+     - 0.227038
+     - no row
+     - 
+     - 20 kicks, qmax = VRING current / (21 f)
+   * - isf_gamma_dc
+     - -0.0161004
+     - no row
+     - 
+     - 20 kicks, qmax = VRING current / (21 f)
+   * - isf_ring_ghz
+     - 3.99579
+     - no row
+     - 
+     - quiet ISF run
+   * - kvi_us
+     - 1354.07
+     - no row
+     - 
+     - vtoi into the ring's load, VCTRL +-5 mV
+   * - phase_noise_1mhz_dbc
+     - -90.6818
+     - no row
+     - 
+     - closed loop, every source; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
+   * - high_band_code
+     - 8
+     - no row
+     - 
+     - first band reaching 4.4 GHz, schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+   * - vring_at_4p4_ghz_v
+     - 0.394282
+     - no row
+     - 
+     - schematic, line through the ring's transient runs at ff_cold
+   * - vtoi_compliance_v
+     - 0.625451
+     - no row
+     - 
+     - schematic, DC sweep of a forced VRING in the blocks bench at ff_cold, output current 5 % down on band 8 at VCTRL 0.651 V
+   * - vtoi_headroom_mv
+     - 231.169
+     - no row
+     - 
+     - compliance less the VRING that 4.4 GHz needs, schematic runs of the blocks bench
+   * - model_f0_ghz
+     - 4.01523
+     - no row
+     - 
+     - model, fitted at ff_cold from the schematic runs of this bench
+   * - model_k1_mhz_per_v
+     - 720.919
+     - no row
+     - 
+     - model, fitted at ff_cold from the schematic runs of this bench
+   * - model_k2_mhz_per_v2
+     - -48.8163
+     - no row
+     - 
+     - model, fitted at ff_cold from the schematic runs of this bench
+   * - model_v0_v
+     - 0.362136
+     - no row
+     - 
+     - model, fitted at ff_cold from the schematic runs of this bench
+   * - model_vunit_mv
+     - 91.9601
+     - no row
+     - 
+     - model, fitted at ff_cold from the schematic runs of this bench, DAC unit over Kvi
+   * - model_code0
+     - 7
+     - no row
+     - 
+     - model, fitted at ff_cold from the schematic runs of this bench
+   * - model_kvdd_ghz_per_v
+     - 0.520975
+     - no row
+     - 
+     - model, fitted at ff_cold from the schematic runs of this bench
+   * - model_vdd0_v
+     - 0.735
+     - no row
+     - 
+     - model, fitted at ff_cold from the schematic runs of this bench
+   * - model_fit_error_mhz
+     - 6.43159
+     - no row
+     - 
+     - model against the structure at VMID on the bands that the RTL's search counts (4, 6, 7, 8, 16, 32), with CAL on 6 and 7, and on those two over 1.5 band steps of VCTRL each side of VMID
+   * - model_fit_limit_mhz
+     - 16.892
+     - no row
+     - 
+     - a quarter of the band step at band 7, schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+   * - model_fit_error_steps
+     - 0.095187
+     - met
+     - at most 0.25
+     - model_fit_error_mhz in band steps
+   * - band_code_cold
+     - 7
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID at -40 C, schematic, blocks bench runs at ff_cold
+   * - gain_trim_cold_code
+     - 1
+     - no row
+     - 
+     - T that the gain trim maps from the CAL step of 122.4 counts on band 7 at -40 C, K = 1201, from the band's ring run with CAL off and on
+   * - vctrl_lag_cold_ns
+     - 0.890654
+     - no row
+     - 
+     - schematic, transient run of the blocks bench at ff_cold: ring on band 7, VCTRL stepped 20 mV across 0.345 V from a source, read as the loop bench reads it
+   * - band_code_hot
+     - 7
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID at 125 C, schematic, DC and short transient runs of the blocks bench's cells at ff_cold process, supply and passives
+   * - gain_trim_hot_code
+     - 5
+     - no row
+     - 
+     - T that the gain trim maps from the CAL step of 87.0 counts on band 7 at 125 C, K = 1201, from the band's ring run with CAL off and on
+   * - vctrl_lag_hot_ns
+     - 1.60352
+     - no row
+     - 
+     - schematic, transient run of the blocks bench's cells at ff_cold process, supply and passives and 125 C: ring on band 7, VCTRL stepped 20 mV across 0.342 V from a source, read as the loop bench reads it
+   * - bandwidth_trim_cold_loop_cold_mhz
+     - 3.77133
+     - no row
+     - 
+     - model, linear loop at -40 C on band 7 with T = 1 held from -40 C: Kvco 740 MHz/V at VCTRL 0.345 V, pump 63.8 and 63.9 uA, ff_cold passives, ring lag 0.89 ns at -40 C; schematic, blocks bench runs at ff_cold
+   * - bandwidth_trim_cold_loop_hot_mhz
+     - 3.03831
+     - met
+     - at least 2.6 and at most 5.4 MHz
+     - model, linear loop at 125 C on band 7 with T = 1 held from -40 C: Kvco 482 MHz/V at VCTRL 0.342 V, pump 76.9 and 76.6 uA, ff_cold passives, ring lag 1.60 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at ff_cold process, supply and passives
+   * - phase_margin_trim_cold_loop_hot_deg
+     - 58.1777
+     - met
+     - at least 55 deg
+     - model, linear loop at 125 C on band 7 with T = 1 held from -40 C: Kvco 482 MHz/V at VCTRL 0.342 V, pump 76.9 and 76.6 uA, ff_cold passives, ring lag 1.60 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at ff_cold process, supply and passives, half a reference period of sampling delay
+   * - bandwidth_trim_hot_loop_cold_mhz
+     - 5.10978
+     - met
+     - at least 2.6 and at most 5.4 MHz
+     - model, linear loop at -40 C on band 7 with T = 5 held from 125 C: Kvco 740 MHz/V at VCTRL 0.345 V, pump 89.0 and 89.1 uA, ff_cold passives, ring lag 0.89 ns at -40 C; schematic, blocks bench runs at ff_cold
+   * - phase_margin_trim_hot_loop_cold_deg
+     - 61.6014
+     - met
+     - at least 55 deg
+     - model, linear loop at -40 C on band 7 with T = 5 held from 125 C: Kvco 740 MHz/V at VCTRL 0.345 V, pump 89.0 and 89.1 uA, ff_cold passives, ring lag 0.89 ns at -40 C; schematic, blocks bench runs at ff_cold, half a reference period of sampling delay
+   * - bandwidth_trim_hot_loop_hot_mhz
+     - 4.07275
+     - no row
+     - 
+     - model, linear loop at 125 C on band 7 with T = 5 held from 125 C: Kvco 482 MHz/V at VCTRL 0.342 V, pump 106.8 and 106.7 uA, ff_cold passives, ring lag 1.60 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at ff_cold process, supply and passives
+   * - cpu_minutes
+     - 16.8729
+     - no row
+     - 
+     - this bench at ff_cold, every ngspice run and the script
+   * - cpu_budget_minutes
+     - 26
+     - no row
+     - 
+     - budget line of the blocks bench a corner
 
 ff_hot_low_vdd: ff devices, 125 C, 0.665 V, R x0.8, C x0.8
 ----------------------------------------------------------
@@ -419,92 +1022,127 @@ ff_hot_low_vdd: ff devices, 125 C, 0.665 V, R x0.8, C x0.8
      - limit
      - source
    * - band_low_ghz
-     - 3.46616
+     - 3.46826
      - met
      - at most 3.6 GHz
      - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_high_ghz
-     - 5.51322
+     - 5.50914
      - met
      - at least 4.4 GHz
      - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_overlap_pct
-     - 86.2177
+     - 85.28
      - met
      - at least 0 %
      - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs, bands 0 and 1
    * - spread_headroom_mhz
-     - 15.6107
+     - 16.916
      - met
      - at least 0 MHz
-     - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 7, 1.43 % drift charged
-   * - band_drift_cold_pct
-     - -1.42525
+     - schematic, ring runs of the blocks bench at ff_hot_low_vdd on band 7, 1.58 % drift charged
+   * - spread_headroom_structure_mhz
+     - 10.4885
      - no row
      - 
-     - schematic, ring runs on band 7 with VCTRL preset to VMID: 3.9417 GHz at -40 C against 3.9987 GHz at 125 C, same process, supply and passives
+     - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 7, the same drift charged
+   * - preset_transient_ghz
+     - 4.0048
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ff_hot_low_vdd, band 7 with VCTRL preset to VMID
+   * - run_band_code
+     - 7
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID once the structure is moved by the error of the ring run on band 7
+   * - cal_on_transient_ghz
+     - 4.67674
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ff_hot_low_vdd, band 7 with VCTRL preset to VMID and CAL on
+   * - band_bottom_transient_ghz
+     - 3.84809
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ff_hot_low_vdd, band 7 at VCTRL 0.0205 V
+   * - band_top_transient_ghz
+     - 4.17836
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ff_hot_low_vdd, band 7 at VCTRL 0.5479 V
+   * - cal_step_counts
+     - 86.0078
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ff_hot_low_vdd, band 7, CAL on less off over 512 reference cycles, unrounded
+   * - band_drift_cold_pct
+     - -1.58375
+     - no row
+     - 
+     - schematic, ring runs on band 7 with VCTRL preset to VMID: 3.9414 GHz at -40 C against 4.0048 GHz at 125 C, same process, supply and passives
    * - band_drift_pct
-     - -1.42525
+     - -1.58375
      - no row
      - 
      - the larger drift, to -40 C, charged to spread_headroom_mhz
    * - band_0_low_ghz
-     - 3.46453
+     - 3.46808
      - no row
      - 
      - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_0_low_transient_ghz
-     - 3.39709
+     - 3.40324
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_low_vdd
    * - band_32_low_ghz
-     - 4.89139
+     - 4.90048
      - no row
      - 
      - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_32_low_transient_ghz
-     - 4.86476
+     - 4.87183
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_low_vdd
    * - band_31_high_ghz
-     - 5.05802
+     - 5.04829
      - no row
      - 
      - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_31_high_transient_ghz
-     - 4.97906
+     - 4.97029
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_low_vdd
    * - band_63_high_ghz
-     - 5.50433
+     - 5.49788
      - no row
      - 
      - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_63_high_transient_ghz
-     - 5.50517
+     - 5.50376
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_low_vdd
    * - band_fit_error_mhz
-     - 78.9549
+     - 78.0002
      - no row
      - 
      - structure against its transient runs, worst of four
    * - window_low_v
-     - 0.0241414
+     - 0.0205055
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ff_hot_low_vdd, T = 6
+     - schematic, pump DC sweep of the blocks bench at ff_hot_low_vdd, T = 5
    * - window_high_v
-     - 0.552871
+     - 0.547921
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ff_hot_low_vdd, T = 6
+     - schematic, pump DC sweep of the blocks bench at ff_hot_low_vdd, T = 5
    * - vmid_v
-     - 0.325924
+     - 0.325925
      - no row
      - 
      - schematic, DC run of the blocks bench at ff_hot_low_vdd
@@ -514,65 +1152,70 @@ ff_hot_low_vdd: ff devices, 125 C, 0.665 V, R x0.8, C x0.8
      - 
      - band nearest 3.99 GHz at VMID, schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - preset_ghz
-     - 4.00028
+     - 4.00661
      - no row
      - 
      - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_step_mhz
-     - 49.9594
+     - 50.2488
      - no row
      - 
      - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - kvi_ua_per_v
-     - 1380.58
+     - 1380.48
      - no row
      - 
      - schematic, DC run of the blocks bench at ff_hot_low_vdd, ring current per volt at VMID
    * - dac_unit_ua
-     - 121.741
+     - 121.944
      - no row
      - 
      - schematic, DC run of the blocks bench at ff_hot_low_vdd, ring current per code
    * - ring_current_at_4ghz_ma
-     - 3.89784
+     - 3.89513
      - no row
      - 
      - schematic, between the ring's transient runs of the blocks bench at ff_hot_low_vdd that bracket 4 GHz
-   * - cal_step_counts
-     - 87.6272
+   * - cal_step_structure_counts
+     - 87.9585
      - no row
      - 
      - CAL step over 512 reference cycles, unrounded, band 7, schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - trim_margin_pct
-     - 52.2568
+     - 39.1285
      - no row
      - 
-     - CAL step inside the trim's range for K = 1193, in % of the nearer end
+     - CAL step of the ring runs inside the trim's range for K = 1201, in % of the nearer end
    * - icp_up_ua
-     - 94.0955
+     - 102.138
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ff_hot_low_vdd, T = 6
+     - schematic, pump DC sweep of the blocks bench at ff_hot_low_vdd, T = 5
    * - icp_down_ua
-     - 94.0119
+     - 102.154
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ff_hot_low_vdd, T = 6
+     - schematic, pump DC sweep of the blocks bench at ff_hot_low_vdd, T = 5
    * - kvdd_ghz_per_v
-     - 0.434985
+     - 0.432769
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_low_vdd, 5 mV at 50 MHz on bias, vtoi, DAC and ring
    * - buffer_delay_ps_per_mv
-     - -0.00966735
+     - -0.0111803
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_low_vdd, tap buffer and mux supply stepped 10 mV
    * - reset_overlap_ps
-     - 37.6154
+     - 37.6274
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_low_vdd, refbuf and pfd with REF and FB 20 ps apart
+   * - vctrl_lag_ns
+     - 1.7563
+     - no row
+     - 
+     - schematic, transient run of the blocks bench at ff_hot_low_vdd: ring on band 7, VCTRL stepped 20 mV across 0.312 V from a source, read as the loop bench reads it
    * - rtl_locked
      - 1
      - no row
@@ -584,7 +1227,7 @@ ff_hot_low_vdd: ff devices, 125 C, 0.665 V, R x0.8, C x0.8
      - 
      - model, BAND that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles)
    * - gain_trim_code
-     - 6
+     - 5
      - no row
      - 
      - model, T that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles)
@@ -604,92 +1247,92 @@ ff_hot_low_vdd: ff devices, 125 C, 0.665 V, R x0.8, C x0.8
      - 
      - model, model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), from the first select move
    * - peak_deviation_pct
-     - 0.493317
+     - 0.493234
      - met
      - at least 0.45 and at most 0.55 %
      - model, model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), frequency averaged over 0.5 us
    * - spectral_reduction_db
-     - 19.8565
+     - 19.8586
      - met
      - at least 15 dB
      - model, model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), at 100 kHz resolution against the unspread carrier, which the noiseless model gives as a clean line
    * - spread_jitter_ps
-     - 0.225049
+     - 0.239618
      - met (stretch)
      - at most 15 ps
      - model, model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), rms after the triangle's harmonics are removed; the model is noiseless, so this is deterministic error and not random jitter
    * - vctrl_lock_v
-     - 0.307863
+     - 0.313576
      - no row
      - 
      - model, fitted law on band 7
    * - kvco_mhz_per_v
-     - 549.788
+     - 552.609
      - no row
      - 
      - model, fitted law on band 7
    * - bandwidth_mhz
-     - 4.09155
+     - 4.42695
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_low_vdd passives
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_low_vdd passives, ring lag 1.76 ns
    * - phase_margin_deg
-     - 62.595
+     - 60.1607
      - met
      - at least 55 deg
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_low_vdd passives, half a reference period of sampling delay
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_low_vdd passives, ring lag 1.76 ns, half a reference period of sampling delay
    * - phase_margin_unsampled_deg
-     - 65.5409
+     - 63.3481
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_low_vdd passives
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_low_vdd passives, ring lag 1.76 ns
    * - closed_loop_3db_mhz
-     - 5.79133
+     - 6.63225
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_low_vdd passives
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_low_vdd passives, ring lag 1.76 ns
    * - supply_jitter_pp_ps
-     - 3.56105
+     - 3.55883
      - no row
      - 
      - model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band 7
    * - random_jitter_ps
-     - 2.23532
+     - 2.09816
      - met
      - at most 5 ps
      - sources summed in quadrature; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_ring_ps
-     - 1.05572
+     - 1.00019
      - no row
      - 
      - ring devices: .noise at the kick positions and the ISF from the kicked transient; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_vtoi_ps
-     - 0.957266
+     - 0.926921
      - no row
      - 
      - VRING current noise of vtoi: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_dac_ps
-     - 1.59451
+     - 1.48109
      - no row
      - 
      - VRING current noise of the band DAC: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_bias_ps
-     - 0.572188
+     - 0.506303
      - no row
      - 
      - VRING current noise of the bias through vtoi and the DAC: .noise, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_pump_r1_ps
-     - 0.295685
+     - 0.289368
      - no row
      - 
      - pump noise with UP and DN on for the reset overlap, and R1, into VCTRL through the loop filter; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_reference_pfd_ps
-     - 0.0779056
+     - 0.0806352
      - no row
      - 
      - refbuf and pfd edges at kT/C on each stage, the first at the reference edge rate; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_mux_divider_ps
-     - 0.0440587
+     - 0.0456024
      - no row
      - 
      - tap buffer, mux and div16 edges at kT/C on each stage; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -699,27 +1342,27 @@ ff_hot_low_vdd: ff devices, 125 C, 0.665 V, R x0.8, C x0.8
      - 
      - tap buffer and outbuf edges at kT/C on each stage, not shaped by the loop; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - isf_gamma_rms
-     - 0.21878
+     - 0.216803
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_gamma_dc
-     - -0.0109238
+     - -0.0103632
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_ring_ghz
-     - 3.99004
+     - 3.99906
      - no row
      - 
      - quiet ISF run
    * - kvi_us
-     - 1339.09
+     - 1338.64
      - no row
      - 
      - vtoi into the ring's load, VCTRL +-5 mV
    * - phase_noise_1mhz_dbc
-     - -93.7451
+     - -94.5932
      - no row
      - 
      - closed loop, every source; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -729,42 +1372,42 @@ ff_hot_low_vdd: ff devices, 125 C, 0.665 V, R x0.8, C x0.8
      - 
      - first band reaching 4.4 GHz, schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - vring_at_4p4_ghz_v
-     - 0.407588
+     - 0.407559
      - no row
      - 
      - schematic, line through the ring's transient runs at ff_hot_low_vdd
    * - vtoi_compliance_v
-     - 0.504255
+     - 0.504286
      - no row
      - 
-     - schematic, DC sweep of a forced VRING in the blocks bench at ff_hot_low_vdd, output current 5 % down on band 13 at VCTRL 0.531 V
+     - schematic, DC sweep of a forced VRING in the blocks bench at ff_hot_low_vdd, output current 5 % down on band 13 at VCTRL 0.525 V
    * - vtoi_headroom_mv
-     - 96.6673
+     - 96.7272
      - no row
      - 
      - compliance less the VRING that 4.4 GHz needs, schematic runs of the blocks bench
    * - model_f0_ghz
-     - 4.00991
+     - 4.00682
      - no row
      - 
      - model, fitted at ff_hot_low_vdd from the schematic runs of this bench
    * - model_k1_mhz_per_v
-     - 548.149
+     - 551.486
      - no row
      - 
      - model, fitted at ff_hot_low_vdd from the schematic runs of this bench
    * - model_k2_mhz_per_v2
-     - -45.3889
+     - -45.454
      - no row
      - 
      - model, fitted at ff_hot_low_vdd from the schematic runs of this bench
    * - model_v0_v
-     - 0.325924
+     - 0.325925
      - no row
      - 
      - model, fitted at ff_hot_low_vdd from the schematic runs of this bench
    * - model_vunit_mv
-     - 88.1808
+     - 88.3342
      - no row
      - 
      - model, fitted at ff_hot_low_vdd from the schematic runs of this bench, DAC unit over Kvi
@@ -774,7 +1417,7 @@ ff_hot_low_vdd: ff devices, 125 C, 0.665 V, R x0.8, C x0.8
      - 
      - model, fitted at ff_hot_low_vdd from the schematic runs of this bench
    * - model_kvdd_ghz_per_v
-     - 0.434985
+     - 0.432769
      - no row
      - 
      - model, fitted at ff_hot_low_vdd from the schematic runs of this bench
@@ -784,17 +1427,87 @@ ff_hot_low_vdd: ff devices, 125 C, 0.665 V, R x0.8, C x0.8
      - 
      - model, fitted at ff_hot_low_vdd from the schematic runs of this bench
    * - model_fit_error_mhz
-     - 35.392
+     - 8.54491
      - no row
      - 
-     - model against the structure over two bands each side and CAL
+     - model against the structure at VMID on the bands that the RTL's search counts (4, 6, 7, 8, 16, 32), with CAL on 6 and 7, and on those two over 1.5 band steps of VCTRL each side of VMID
+   * - model_fit_limit_mhz
+     - 12.5622
+     - no row
+     - 
+     - a quarter of the band step at band 7, schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+   * - model_fit_error_steps
+     - 0.170052
+     - met
+     - at most 0.25
+     - model_fit_error_mhz in band steps
+   * - band_code_cold
+     - 9
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID at -40 C, schematic, DC and short transient runs of the blocks bench's cells at ff_hot_low_vdd process, supply and passives
+   * - gain_trim_cold_code
+     - 1
+     - no row
+     - 
+     - T that the gain trim maps from the CAL step of 117.2 counts on band 9 at -40 C, K = 1201, from the band's ring run with CAL off and on
+   * - vctrl_lag_cold_ns
+     - 0.844145
+     - no row
+     - 
+     - schematic, transient run of the blocks bench's cells at ff_hot_low_vdd process, supply and passives and -40 C: ring on band 7, VCTRL stepped 20 mV across 0.476 V from a source, read as the loop bench reads it
+   * - band_code_hot
+     - 7
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID at 125 C, schematic, blocks bench runs at ff_hot_low_vdd
+   * - gain_trim_hot_code
+     - 5
+     - no row
+     - 
+     - T that the gain trim maps from the CAL step of 86.0 counts on band 7 at 125 C, K = 1201, from the band's ring run with CAL off and on
+   * - vctrl_lag_hot_ns
+     - 1.7563
+     - no row
+     - 
+     - schematic, transient run of the blocks bench at ff_hot_low_vdd: ring on band 7, VCTRL stepped 20 mV across 0.312 V from a source, read as the loop bench reads it
+   * - bandwidth_trim_cold_loop_cold_mhz
+     - 3.73507
+     - no row
+     - 
+     - model, linear loop at -40 C on band 9 with T = 1 held from -40 C: Kvco 768 MHz/V at VCTRL 0.298 V, pump 60.8 and 60.8 uA, ff_hot_low_vdd passives, ring lag 0.84 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ff_hot_low_vdd process, supply and passives
+   * - bandwidth_trim_cold_loop_hot_mhz
+     - 2.38199
+     - not met
+     - at least 2.6 and at most 5.4 MHz
+     - model, linear loop at 125 C on band 9 with T = 1 held from -40 C: Kvco 493 MHz/V at VCTRL 0.107 V, pump 56.4 and 56.1 uA, ff_hot_low_vdd passives, ring lag 1.76 ns at 125 C; schematic, blocks bench runs at ff_hot_low_vdd
+   * - phase_margin_trim_cold_loop_hot_deg
+     - 54.7993
+     - not met
+     - at least 55 deg
+     - model, linear loop at 125 C on band 9 with T = 1 held from -40 C: Kvco 493 MHz/V at VCTRL 0.107 V, pump 56.4 and 56.1 uA, ff_hot_low_vdd passives, ring lag 1.76 ns at 125 C; schematic, blocks bench runs at ff_hot_low_vdd, half a reference period of sampling delay
+   * - bandwidth_trim_hot_loop_cold_mhz
+     - 5.38073
+     - met
+     - at least 2.6 and at most 5.4 MHz
+     - model, linear loop at -40 C on band 7 with T = 5 held from 125 C: Kvco 795 MHz/V at VCTRL 0.476 V, pump 87.7 and 87.8 uA, ff_hot_low_vdd passives, ring lag 0.84 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ff_hot_low_vdd process, supply and passives
+   * - phase_margin_trim_hot_loop_cold_deg
+     - 61.5851
+     - met
+     - at least 55 deg
+     - model, linear loop at -40 C on band 7 with T = 5 held from 125 C: Kvco 795 MHz/V at VCTRL 0.476 V, pump 87.7 and 87.8 uA, ff_hot_low_vdd passives, ring lag 0.84 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ff_hot_low_vdd process, supply and passives, half a reference period of sampling delay
+   * - bandwidth_trim_hot_loop_hot_mhz
+     - 3.92805
+     - no row
+     - 
+     - model, linear loop at 125 C on band 7 with T = 5 held from 125 C: Kvco 485 MHz/V at VCTRL 0.312 V, pump 102.1 and 102.1 uA, ff_hot_low_vdd passives, ring lag 1.76 ns at 125 C; schematic, blocks bench runs at ff_hot_low_vdd
    * - cpu_minutes
-     - 17.4439
+     - 14.6725
      - no row
      - 
      - this bench at ff_hot_low_vdd, every ngspice run and the script
    * - cpu_budget_minutes
-     - 17
+     - 26
      - no row
      - 
      - budget line of the blocks bench a corner
@@ -811,90 +1524,125 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - limit
      - source
    * - band_low_ghz
-     - 2.965
+     - 2.97786
      - met
      - at most 3.6 GHz
      - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_high_ghz
-     - 6.07739
+     - 6.08328
      - met
      - at least 4.4 GHz
      - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_overlap_pct
-     - 91.794
+     - 91.6482
      - met
      - at least 0 %
      - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, bands 0 and 1
    * - spread_headroom_mhz
-     - 205.771
+     - 210.534
      - met
      - at least 0 MHz
-     - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 10, 0.56 % drift charged
-   * - band_drift_hot_pct
-     - 0.560317
+     - schematic, ring runs of the blocks bench at ss_cold_low_rc on band 10, 0.61 % drift charged
+   * - spread_headroom_structure_mhz
+     - 201.303
      - no row
      - 
-     - schematic, ring runs on band 10 with VCTRL preset to VMID: 4.0129 GHz at 125 C against 3.9905 GHz at -40 C, same process, supply and passives
+     - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 10, the same drift charged
+   * - preset_transient_ghz
+     - 4.00441
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ss_cold_low_rc, band 10 with VCTRL preset to VMID
+   * - run_band_code
+     - 10
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID once the structure is moved by the error of the ring run on band 10
+   * - cal_on_transient_ghz
+     - 4.85923
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ss_cold_low_rc, band 10 with VCTRL preset to VMID and CAL on
+   * - band_bottom_transient_ghz
+     - 3.68682
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ss_cold_low_rc, band 10 at VCTRL 0.0238 V
+   * - band_top_transient_ghz
+     - 4.38102
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ss_cold_low_rc, band 10 at VCTRL 0.5911 V
+   * - cal_step_counts
+     - 109.417
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ss_cold_low_rc, band 10, CAL on less off over 512 reference cycles, unrounded
+   * - band_drift_hot_pct
+     - 0.614451
+     - no row
+     - 
+     - schematic, ring runs on band 10 with VCTRL preset to VMID: 4.0290 GHz at 125 C against 4.0044 GHz at -40 C, same process, supply and passives
    * - band_drift_pct
-     - 0.560317
+     - 0.614451
      - no row
      - 
      - the larger drift, to 125 C, charged to spread_headroom_mhz
    * - band_0_low_ghz
-     - 2.96284
+     - 2.97454
      - no row
      - 
      - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_0_low_transient_ghz
-     - 2.85594
+     - 2.86915
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_cold_low_rc
    * - band_32_low_ghz
-     - 4.91193
+     - 4.9316
      - no row
      - 
      - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_32_low_transient_ghz
-     - 4.89787
+     - 4.91552
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_cold_low_rc
    * - band_31_high_ghz
-     - 5.32154
+     - 5.31888
      - no row
      - 
      - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_31_high_transient_ghz
-     - 5.2453
+     - 5.24107
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_cold_low_rc
    * - band_63_high_ghz
-     - 6.06317
+     - 6.0632
      - no row
      - 
      - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_63_high_transient_ghz
-     - 6.06575
+     - 6.06808
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_cold_low_rc
    * - band_fit_error_mhz
-     - 106.896
+     - 105.396
      - no row
      - 
      - structure against its transient runs, worst of four
    * - window_low_v
-     - 0.0228259
+     - 0.0237721
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ss_cold_low_rc, T = 3
+     - schematic, pump DC sweep of the blocks bench at ss_cold_low_rc, T = 2
    * - window_high_v
-     - 0.593135
+     - 0.591081
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ss_cold_low_rc, T = 3
+     - schematic, pump DC sweep of the blocks bench at ss_cold_low_rc, T = 2
    * - vmid_v
      - 0.324981
      - no row
@@ -906,65 +1654,70 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - 
      - band nearest 3.99 GHz at VMID, schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - preset_ghz
-     - 3.98217
+     - 3.99697
      - no row
      - 
      - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_step_mhz
-     - 62.0838
+     - 62.3936
      - no row
      - 
      - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - kvi_ua_per_v
-     - 1368.08
+     - 1368.04
      - no row
      - 
      - schematic, DC run of the blocks bench at ss_cold_low_rc, ring current per volt at VMID
    * - dac_unit_ua
-     - 84.3173
+     - 84.7876
      - no row
      - 
      - schematic, DC run of the blocks bench at ss_cold_low_rc, ring current per code
    * - ring_current_at_4ghz_ma
-     - 2.80935
+     - 2.8065
      - no row
      - 
      - schematic, between the ring's transient runs of the blocks bench at ss_cold_low_rc that bracket 4 GHz
-   * - cal_step_counts
-     - 111.33
+   * - cal_step_structure_counts
+     - 111.719
      - no row
      - 
      - CAL step over 512 reference cycles, unrounded, band 10, schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - trim_margin_pct
-     - 39.3426
+     - 22.5605
      - no row
      - 
-     - CAL step inside the trim's range for K = 1193, in % of the nearer end
+     - CAL step of the ring runs inside the trim's range for K = 1201, in % of the nearer end
    * - icp_up_ua
-     - 44.0534
+     - 48.8409
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ss_cold_low_rc, T = 3
+     - schematic, pump DC sweep of the blocks bench at ss_cold_low_rc, T = 2
    * - icp_down_ua
-     - 44.056
+     - 48.8603
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ss_cold_low_rc, T = 3
+     - schematic, pump DC sweep of the blocks bench at ss_cold_low_rc, T = 2
    * - kvdd_ghz_per_v
-     - 0.643123
+     - 0.650231
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_cold_low_rc, 5 mV at 50 MHz on bias, vtoi, DAC and ring
    * - buffer_delay_ps_per_mv
-     - -0.0603039
+     - -0.0527589
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_cold_low_rc, tap buffer and mux supply stepped 10 mV
    * - reset_overlap_ps
-     - 38.6036
+     - 38.6063
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_cold_low_rc, refbuf and pfd with REF and FB 20 ps apart
+   * - vctrl_lag_ns
+     - 1.37568
+     - no row
+     - 
+     - schematic, transient run of the blocks bench at ss_cold_low_rc: ring on band 10, VCTRL stepped 20 mV across 0.328 V from a source, read as the loop bench reads it
    * - rtl_locked
      - 1
      - no row
@@ -976,7 +1729,7 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - 
      - model, BAND that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles)
    * - gain_trim_code
-     - 3
+     - 2
      - no row
      - 
      - model, T that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles)
@@ -986,102 +1739,102 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - 
      - model, calibration status 2 of the RTL in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles)
    * - lock_time_us
-     - 7.536
+     - 7.792
      - met (stretch)
      - at most 10 us
-     - model, model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), rst_n release to the RTL's lock flag (cycle 1887)
+     - model, model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), rst_n release to the RTL's lock flag (cycle 1951)
    * - spread_record_us
-     - 53.446
+     - 53.19
      - no row
      - 
      - model, model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), from the first select move
    * - peak_deviation_pct
-     - 0.493518
+     - 0.493414
      - met
      - at least 0.45 and at most 0.55 %
      - model, model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), frequency averaged over 0.5 us
    * - spectral_reduction_db
-     - 19.8512
+     - 19.8553
      - met
      - at least 15 dB
      - model, model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), at 100 kHz resolution against the unspread carrier, which the noiseless model gives as a clean line
    * - spread_jitter_ps
-     - 0.201657
+     - 0.212554
      - met (stretch)
      - at most 15 ps
      - model, model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), rms after the triangle's harmonics are removed; the model is noiseless, so this is deterministic error and not random jitter
    * - vctrl_lock_v
-     - 0.331948
+     - 0.32846
      - no row
      - 
      - model, fitted law on band 10
    * - kvco_mhz_per_v
-     - 1020.78
+     - 993.126
      - no row
      - 
      - model, fitted law on band 10
    * - bandwidth_mhz
-     - 3.608
+     - 3.86026
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_cold_low_rc passives
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_cold_low_rc passives, ring lag 1.38 ns
    * - phase_margin_deg
-     - 61.7161
+     - 60.3229
      - met
      - at least 55 deg
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_cold_low_rc passives, half a reference period of sampling delay
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_cold_low_rc passives, ring lag 1.38 ns, half a reference period of sampling delay
    * - phase_margin_unsampled_deg
-     - 64.3139
+     - 63.1023
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_cold_low_rc passives
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_cold_low_rc passives, ring lag 1.38 ns
    * - closed_loop_3db_mhz
-     - 5.11221
+     - 5.66838
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_cold_low_rc passives
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_cold_low_rc passives, ring lag 1.38 ns
    * - supply_jitter_pp_ps
-     - 5.71064
+     - 5.69278
      - no row
      - 
      - model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band 10
    * - random_jitter_ps
-     - 3.24114
+     - 2.98764
      - met
      - at most 5 ps
      - sources summed in quadrature; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_ring_ps
-     - 1.03995
+     - 1.02142
      - no row
      - 
      - ring devices: .noise at the kick positions and the ISF from the kicked transient; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_vtoi_ps
-     - 1.50332
+     - 1.41282
      - no row
      - 
      - VRING current noise of vtoi: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_dac_ps
-     - 2.45172
+     - 2.23491
      - no row
      - 
      - VRING current noise of the band DAC: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_bias_ps
-     - 1.00316
+     - 0.869326
      - no row
      - 
      - VRING current noise of the bias through vtoi and the DAC: .noise, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_pump_r1_ps
-     - 0.376529
+     - 0.362374
      - no row
      - 
      - pump noise with UP and DN on for the reset overlap, and R1, into VCTRL through the loop filter; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_reference_pfd_ps
-     - 0.0566445
+     - 0.0582629
      - no row
      - 
      - refbuf and pfd edges at kT/C on each stage, the first at the reference edge rate; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_mux_divider_ps
-     - 0.0320347
+     - 0.03295
      - no row
      - 
      - tap buffer, mux and div16 edges at kT/C on each stage; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -1091,27 +1844,27 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - 
      - tap buffer and outbuf edges at kT/C on each stage, not shaped by the loop; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - isf_gamma_rms
-     - 0.217541
+     - 0.219562
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_gamma_dc
-     - -0.006655
+     - -0.00468869
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_ring_ghz
-     - 3.99646
+     - 4.00716
      - no row
      - 
      - quiet ISF run
    * - kvi_us
-     - 1327.98
+     - 1327.95
      - no row
      - 
      - vtoi into the ring's load, VCTRL +-5 mV
    * - phase_noise_1mhz_dbc
-     - -89.7254
+     - -90.7131
      - no row
      - 
      - closed loop, every source; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -1121,32 +1874,32 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - 
      - first band reaching 4.4 GHz, schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - vring_at_4p4_ghz_v
-     - 0.433403
+     - 0.433386
      - no row
      - 
      - schematic, line through the ring's transient runs at ss_cold_low_rc
    * - vtoi_compliance_v
-     - 0.553909
+     - 0.553907
      - no row
      - 
-     - schematic, DC sweep of a forced VRING in the blocks bench at ss_cold_low_rc, output current 5 % down on band 12 at VCTRL 0.576 V
+     - schematic, DC sweep of a forced VRING in the blocks bench at ss_cold_low_rc, output current 5 % down on band 12 at VCTRL 0.573 V
    * - vtoi_headroom_mv
-     - 120.506
+     - 120.521
      - no row
      - 
      - compliance less the VRING that 4.4 GHz needs, schematic runs of the blocks bench
    * - model_f0_ghz
-     - 3.99288
+     - 3.99654
      - no row
      - 
      - model, fitted at ss_cold_low_rc from the schematic runs of this bench
    * - model_k1_mhz_per_v
-     - 1022.69
+     - 993.891
      - no row
      - 
      - model, fitted at ss_cold_low_rc from the schematic runs of this bench
    * - model_k2_mhz_per_v2
-     - -137.172
+     - -109.964
      - no row
      - 
      - model, fitted at ss_cold_low_rc from the schematic runs of this bench
@@ -1156,7 +1909,7 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - 
      - model, fitted at ss_cold_low_rc from the schematic runs of this bench
    * - model_vunit_mv
-     - 61.6319
+     - 61.9776
      - no row
      - 
      - model, fitted at ss_cold_low_rc from the schematic runs of this bench, DAC unit over Kvi
@@ -1166,7 +1919,7 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - 
      - model, fitted at ss_cold_low_rc from the schematic runs of this bench
    * - model_kvdd_ghz_per_v
-     - 0.643123
+     - 0.650231
      - no row
      - 
      - model, fitted at ss_cold_low_rc from the schematic runs of this bench
@@ -1176,17 +1929,87 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - 
      - model, fitted at ss_cold_low_rc from the schematic runs of this bench
    * - model_fit_error_mhz
-     - 72.7379
+     - 4.23413
      - no row
      - 
-     - model against the structure over two bands each side and CAL
+     - model against the structure at VMID on the bands that the RTL's search counts (8, 9, 10, 12, 16, 32), with CAL on 9 and 10, and on those two over 1.5 band steps of VCTRL each side of VMID
+   * - model_fit_limit_mhz
+     - 15.5984
+     - no row
+     - 
+     - a quarter of the band step at band 10, schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+   * - model_fit_error_steps
+     - 0.0678617
+     - met
+     - at most 0.25
+     - model_fit_error_mhz in band steps
+   * - band_code_cold
+     - 10
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID at -40 C, schematic, blocks bench runs at ss_cold_low_rc
+   * - gain_trim_cold_code
+     - 2
+     - no row
+     - 
+     - T that the gain trim maps from the CAL step of 109.4 counts on band 10 at -40 C, K = 1201, from the band's ring run with CAL off and on
+   * - vctrl_lag_cold_ns
+     - 1.37568
+     - no row
+     - 
+     - schematic, transient run of the blocks bench at ss_cold_low_rc: ring on band 10, VCTRL stepped 20 mV across 0.328 V from a source, read as the loop bench reads it
+   * - band_code_hot
+     - 9
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID at 125 C, schematic, DC and short transient runs of the blocks bench's cells at ss_cold_low_rc process, supply and passives
+   * - gain_trim_hot_code
+     - 7
+     - no row
+     - 
+     - T that the gain trim maps from the CAL step of 74.2 counts on band 9 at 125 C, K = 1201, from the band's ring run with CAL off and on
+   * - vctrl_lag_hot_ns
+     - 2.43235
+     - no row
+     - 
+     - schematic, transient run of the blocks bench's cells at ss_cold_low_rc process, supply and passives and 125 C: ring on band 10, VCTRL stepped 20 mV across 0.293 V from a source, read as the loop bench reads it
+   * - bandwidth_trim_cold_loop_cold_mhz
+     - 3.71214
+     - no row
+     - 
+     - model, linear loop at -40 C on band 10 with T = 2 held from -40 C: Kvco 951 MHz/V at VCTRL 0.328 V, pump 48.8 and 48.9 uA, ss_cold_low_rc passives, ring lag 1.38 ns at -40 C; schematic, blocks bench runs at ss_cold_low_rc
+   * - bandwidth_trim_cold_loop_hot_mhz
+     - 3.12742
+     - met
+     - at least 2.6 and at most 5.4 MHz
+     - model, linear loop at 125 C on band 10 with T = 2 held from -40 C: Kvco 581 MHz/V at VCTRL 0.293 V, pump 65.9 and 65.8 uA, ss_cold_low_rc passives, ring lag 2.43 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at ss_cold_low_rc process, supply and passives
+   * - phase_margin_trim_cold_loop_hot_deg
+     - 57.5411
+     - met
+     - at least 55 deg
+     - model, linear loop at 125 C on band 10 with T = 2 held from -40 C: Kvco 581 MHz/V at VCTRL 0.293 V, pump 65.9 and 65.8 uA, ss_cold_low_rc passives, ring lag 2.43 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at ss_cold_low_rc process, supply and passives, half a reference period of sampling delay
+   * - bandwidth_trim_hot_loop_cold_mhz
+     - 5.26904
+     - met
+     - at least 2.6 and at most 5.4 MHz
+     - model, linear loop at -40 C on band 9 with T = 7 held from 125 C: Kvco 952 MHz/V at VCTRL 0.394 V, pump 71.6 and 71.7 uA, ss_cold_low_rc passives, ring lag 1.38 ns at -40 C; schematic, blocks bench runs at ss_cold_low_rc
+   * - phase_margin_trim_hot_loop_cold_deg
+     - 60.6279
+     - met
+     - at least 55 deg
+     - model, linear loop at -40 C on band 9 with T = 7 held from 125 C: Kvco 952 MHz/V at VCTRL 0.394 V, pump 71.6 and 71.7 uA, ss_cold_low_rc passives, ring lag 1.38 ns at -40 C; schematic, blocks bench runs at ss_cold_low_rc, half a reference period of sampling delay
+   * - bandwidth_trim_hot_loop_hot_mhz
+     - 4.40192
+     - no row
+     - 
+     - model, linear loop at 125 C on band 9 with T = 7 held from 125 C: Kvco 583 MHz/V at VCTRL 0.379 V, pump 95.4 and 97.4 uA, ss_cold_low_rc passives, ring lag 2.43 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at ss_cold_low_rc process, supply and passives
    * - cpu_minutes
-     - 18.0215
+     - 14.5592
      - no row
      - 
      - this bench at ss_cold_low_rc, every ngspice run and the script
    * - cpu_budget_minutes
-     - 17
+     - 26
      - no row
      - 
      - budget line of the blocks bench a corner
@@ -1203,77 +2026,112 @@ ff_hot_high_rc: ff devices, 125 C, 0.735 V, R x1.2, C x1.2
      - limit
      - source
    * - band_low_ghz
-     - 3.13524
+     - 3.12315
      - met
      - at most 3.6 GHz
      - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_high_ghz
-     - 5.24593
+     - 5.22983
      - met
      - at least 4.4 GHz
      - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_overlap_pct
-     - 86.1621
+     - 86.2993
      - met
      - at least 0 %
      - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, bands 1 and 2
    * - spread_headroom_mhz
-     - 3.61575
+     - 19.4195
      - met
      - at least 0 MHz
-     - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 16, 1.11 % drift charged
-   * - band_drift_cold_pct
-     - 1.10925
+     - schematic, ring runs of the blocks bench at ff_hot_high_rc on band 16, 0.70 % drift charged
+   * - spread_headroom_structure_mhz
+     - 21.0822
      - no row
      - 
-     - schematic, ring runs on band 16 with VCTRL preset to VMID: 4.0302 GHz at -40 C against 3.9859 GHz at 125 C, same process, supply and passives
+     - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 16, the same drift charged
+   * - preset_transient_ghz
+     - 3.97457
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ff_hot_high_rc, band 16 with VCTRL preset to VMID
+   * - run_band_code
+     - 16
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID once the structure is moved by the error of the ring run on band 16
+   * - cal_on_transient_ghz
+     - 4.502
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ff_hot_high_rc, band 16 with VCTRL preset to VMID and CAL on
+   * - band_bottom_transient_ghz
+     - 3.85652
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ff_hot_high_rc, band 16 at VCTRL 0.0200 V
+   * - band_top_transient_ghz
+     - 4.12091
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ff_hot_high_rc, band 16 at VCTRL 0.6316 V
+   * - cal_step_counts
+     - 67.512
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at ff_hot_high_rc, band 16, CAL on less off over 512 reference cycles, unrounded
+   * - band_drift_cold_pct
+     - 0.697765
+     - no row
+     - 
+     - schematic, ring runs on band 16 with VCTRL preset to VMID: 4.0023 GHz at -40 C against 3.9746 GHz at 125 C, same process, supply and passives
    * - band_drift_pct
-     - 1.10925
+     - 0.697765
      - no row
      - 
      - the larger drift, to -40 C, charged to spread_headroom_mhz
    * - band_0_low_ghz
-     - 3.13524
+     - 3.12315
      - no row
      - 
      - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_0_low_transient_ghz
-     - 3.04791
+     - 3.03789
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_high_rc
    * - band_32_low_ghz
-     - 4.4462
+     - 4.43347
      - no row
      - 
      - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_32_low_transient_ghz
-     - 4.43227
+     - 4.41904
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_high_rc
    * - band_31_high_ghz
-     - 4.6467
+     - 4.61603
      - no row
      - 
      - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_31_high_transient_ghz
-     - 4.59944
+     - 4.56787
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_high_rc
    * - band_63_high_ghz
-     - 5.25336
+     - 5.22983
      - no row
      - 
      - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_63_high_transient_ghz
-     - 5.28132
+     - 5.25717
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_high_rc
    * - band_fit_error_mhz
-     - 87.3363
+     - 85.256
      - no row
      - 
      - structure against its transient runs, worst of four
@@ -1281,14 +2139,14 @@ ff_hot_high_rc: ff devices, 125 C, 0.735 V, R x1.2, C x1.2
      - 0.02
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ff_hot_high_rc, T = 10
+     - schematic, pump DC sweep of the blocks bench at ff_hot_high_rc, T = 8
    * - window_high_v
-     - 0.631286
+     - 0.631639
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ff_hot_high_rc, T = 10
+     - schematic, pump DC sweep of the blocks bench at ff_hot_high_rc, T = 8
    * - vmid_v
-     - 0.36296
+     - 0.362961
      - no row
      - 
      - schematic, DC run of the blocks bench at ff_hot_high_rc
@@ -1298,65 +2156,70 @@ ff_hot_high_rc: ff devices, 125 C, 0.735 V, R x1.2, C x1.2
      - 
      - band nearest 3.99 GHz at VMID, schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - preset_ghz
-     - 3.98209
+     - 3.97099
      - no row
      - 
      - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_step_mhz
-     - 39.322
+     - 39.2782
      - no row
      - 
      - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - kvi_ua_per_v
-     - 930.661
+     - 930.916
      - no row
      - 
      - schematic, DC run of the blocks bench at ff_hot_high_rc, ring current per volt at VMID
    * - dac_unit_ua
-     - 104.926
+     - 104.016
      - no row
      - 
      - schematic, DC run of the blocks bench at ff_hot_high_rc, ring current per code
    * - ring_current_at_4ghz_ma
-     - 3.93735
+     - 3.94943
      - no row
      - 
      - schematic, between the ring's transient runs of the blocks bench at ff_hot_high_rc that bracket 4 GHz
-   * - cal_step_counts
-     - 70.3843
+   * - cal_step_structure_counts
+     - 70.2553
      - no row
      - 
      - CAL step over 512 reference cycles, unrounded, band 16, schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - trim_margin_pct
-     - 32.7449
+     - 37.7223
      - no row
      - 
-     - CAL step inside the trim's range for K = 1193, in % of the nearer end
+     - CAL step of the ring runs inside the trim's range for K = 1201, in % of the nearer end
    * - icp_up_ua
-     - 95.0352
+     - 95.7333
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ff_hot_high_rc, T = 10
+     - schematic, pump DC sweep of the blocks bench at ff_hot_high_rc, T = 8
    * - icp_down_ua
-     - 95.0861
+     - 95.9493
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ff_hot_high_rc, T = 10
+     - schematic, pump DC sweep of the blocks bench at ff_hot_high_rc, T = 8
    * - kvdd_ghz_per_v
-     - 0.364918
+     - 0.370986
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_high_rc, 5 mV at 50 MHz on bias, vtoi, DAC and ring
    * - buffer_delay_ps_per_mv
-     - 0.0486816
+     - 0.0417905
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_high_rc, tap buffer and mux supply stepped 10 mV
    * - reset_overlap_ps
-     - 38.4912
+     - 38.486
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_high_rc, refbuf and pfd with REF and FB 20 ps apart
+   * - vctrl_lag_ns
+     - 1.82
+     - no row
+     - 
+     - schematic, transient run of the blocks bench at ff_hot_high_rc: ring on band 16, VCTRL stepped 20 mV across 0.446 V from a source, read as the loop bench reads it
    * - rtl_locked
      - 1
      - no row
@@ -1368,7 +2231,7 @@ ff_hot_high_rc: ff devices, 125 C, 0.735 V, R x1.2, C x1.2
      - 
      - model, BAND that the RTL chose in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles)
    * - gain_trim_code
-     - 10
+     - 8
      - no row
      - 
      - model, T that the RTL chose in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles)
@@ -1388,92 +2251,92 @@ ff_hot_high_rc: ff devices, 125 C, 0.735 V, R x1.2, C x1.2
      - 
      - model, model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), from the first select move
    * - peak_deviation_pct
-     - 0.493727
+     - 0.493827
      - met
      - at least 0.45 and at most 0.55 %
      - model, model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), frequency averaged over 0.5 us
    * - spectral_reduction_db
-     - 19.8918
+     - 19.8936
      - met
      - at least 15 dB
      - model, model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), at 100 kHz resolution against the unspread carrier, which the noiseless model gives as a clean line
    * - spread_jitter_ps
-     - 0.175937
+     - 0.191292
      - met (stretch)
      - at most 15 ps
      - model, model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), rms after the triangle's harmonics are removed; the model is noiseless, so this is deterministic error and not random jitter
    * - vctrl_lock_v
-     - 0.380878
+     - 0.444899
      - no row
      - 
      - model, fitted law on band 16
    * - kvco_mhz_per_v
-     - 372.5
+     - 353.631
      - no row
      - 
      - model, fitted law on band 16
    * - bandwidth_mhz
-     - 3.93706
+     - 3.77923
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_high_rc passives
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_high_rc passives, ring lag 1.82 ns
    * - phase_margin_deg
-     - 63.1532
+     - 61.0743
      - met
      - at least 55 deg
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_high_rc passives, half a reference period of sampling delay
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_high_rc passives, ring lag 1.82 ns, half a reference period of sampling delay
    * - phase_margin_unsampled_deg
-     - 65.9879
+     - 63.7954
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_high_rc passives
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_high_rc passives, ring lag 1.82 ns
    * - closed_loop_3db_mhz
-     - 5.94555
+     - 5.98365
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_high_rc passives
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_high_rc passives, ring lag 1.82 ns
    * - supply_jitter_pp_ps
-     - 3.38972
+     - 3.36957
      - no row
      - 
      - model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band 16
    * - random_jitter_ps
-     - 2.26321
+     - 2.20374
      - met
      - at most 5 ps
      - sources summed in quadrature; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_ring_ps
-     - 1.10568
+     - 1.1276
      - no row
      - 
      - ring devices: .noise at the kick positions and the ISF from the kicked transient; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_vtoi_ps
-     - 0.98037
+     - 0.945725
      - no row
      - 
      - VRING current noise of vtoi: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_dac_ps
-     - 1.61152
+     - 1.54714
      - no row
      - 
      - VRING current noise of the band DAC: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_bias_ps
-     - 0.490377
+     - 0.451493
      - no row
      - 
      - VRING current noise of the bias through vtoi and the DAC: .noise, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_pump_r1_ps
-     - 0.307074
+     - 0.294298
      - no row
      - 
      - pump noise with UP and DN on for the reset overlap, and R1, into VCTRL through the loop filter; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_reference_pfd_ps
-     - 0.0671875
+     - 0.0661628
      - no row
      - 
      - refbuf and pfd edges at kT/C on each stage, the first at the reference edge rate; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_mux_divider_ps
-     - 0.0415574
+     - 0.0409236
      - no row
      - 
      - tap buffer, mux and div16 edges at kT/C on each stage; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -1483,72 +2346,72 @@ ff_hot_high_rc: ff devices, 125 C, 0.735 V, R x1.2, C x1.2
      - 
      - tap buffer and outbuf edges at kT/C on each stage, not shaped by the loop; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - isf_gamma_rms
-     - 0.217274
+     - 0.218793
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_gamma_dc
-     - -0.00954284
+     - -0.0086597
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_ring_ghz
-     - 3.99212
+     - 4.00245
      - no row
      - 
      - quiet ISF run
    * - kvi_us
-     - 909.46
+     - 923.037
      - no row
      - 
      - vtoi into the ring's load, VCTRL +-5 mV
    * - phase_noise_1mhz_dbc
-     - -93.8852
+     - -94.1124
      - no row
      - 
      - closed loop, every source; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - high_band_code
-     - 23
+     - 24
      - no row
      - 
      - first band reaching 4.4 GHz, schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - vring_at_4p4_ghz_v
-     - 0.406927
+     - 0.40678
      - no row
      - 
      - schematic, line through the ring's transient runs at ff_hot_high_rc
    * - vtoi_compliance_v
-     - 0.570907
+     - 0.570957
      - no row
      - 
-     - schematic, DC sweep of a forced VRING in the blocks bench at ff_hot_high_rc, output current 5 % down on band 23 at VCTRL 0.637 V
+     - schematic, DC sweep of a forced VRING in the blocks bench at ff_hot_high_rc, output current 5 % down on band 24 at VCTRL 0.631 V
    * - vtoi_headroom_mv
-     - 163.981
+     - 164.177
      - no row
      - 
      - compliance less the VRING that 4.4 GHz needs, schematic runs of the blocks bench
    * - model_f0_ghz
-     - 3.99331
+     - 3.97084
      - no row
      - 
      - model, fitted at ff_hot_high_rc from the schematic runs of this bench
    * - model_k1_mhz_per_v
-     - 373.86
+     - 358.148
      - no row
      - 
      - model, fitted at ff_hot_high_rc from the schematic runs of this bench
    * - model_k2_mhz_per_v2
-     - -37.9322
+     - -27.564
      - no row
      - 
      - model, fitted at ff_hot_high_rc from the schematic runs of this bench
    * - model_v0_v
-     - 0.36296
+     - 0.362961
      - no row
      - 
      - model, fitted at ff_hot_high_rc from the schematic runs of this bench
    * - model_vunit_mv
-     - 112.743
+     - 111.736
      - no row
      - 
      - model, fitted at ff_hot_high_rc from the schematic runs of this bench, DAC unit over Kvi
@@ -1558,7 +2421,7 @@ ff_hot_high_rc: ff devices, 125 C, 0.735 V, R x1.2, C x1.2
      - 
      - model, fitted at ff_hot_high_rc from the schematic runs of this bench
    * - model_kvdd_ghz_per_v
-     - 0.364918
+     - 0.370986
      - no row
      - 
      - model, fitted at ff_hot_high_rc from the schematic runs of this bench
@@ -1568,17 +2431,87 @@ ff_hot_high_rc: ff devices, 125 C, 0.735 V, R x1.2, C x1.2
      - 
      - model, fitted at ff_hot_high_rc from the schematic runs of this bench
    * - model_fit_error_mhz
-     - 74.3003
+     - 3.17081
      - no row
      - 
-     - model against the structure over two bands each side and CAL
+     - model against the structure at VMID on the bands that the RTL's search counts (16, 17, 18, 20, 24, 32), with CAL on 16 and 17, and on those two over 1.5 band steps of VCTRL each side of VMID
+   * - model_fit_limit_mhz
+     - 9.81956
+     - no row
+     - 
+     - a quarter of the band step at band 16, schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+   * - model_fit_error_steps
+     - 0.0807269
+     - met
+     - at most 0.25
+     - model_fit_error_mhz in band steps
+   * - band_code_cold
+     - 16
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID at -40 C, schematic, DC and short transient runs of the blocks bench's cells at ff_hot_high_rc process, supply and passives
+   * - gain_trim_cold_code
+     - 3
+     - no row
+     - 
+     - T that the gain trim maps from the CAL step of 96.8 counts on band 16 at -40 C, K = 1201, from the band's ring run with CAL off and on
+   * - vctrl_lag_cold_ns
+     - 0.992119
+     - no row
+     - 
+     - schematic, transient run of the blocks bench's cells at ff_hot_high_rc process, supply and passives and -40 C: ring on band 16, VCTRL stepped 20 mV across 0.425 V from a source, read as the loop bench reads it
+   * - band_code_hot
+     - 16
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID at 125 C, schematic, blocks bench runs at ff_hot_high_rc
+   * - gain_trim_hot_code
+     - 9
+     - no row
+     - 
+     - T that the gain trim maps from the CAL step of 67.5 counts on band 16 at 125 C, K = 1201, from the band's ring run with CAL off and on
+   * - vctrl_lag_hot_ns
+     - 1.82
+     - no row
+     - 
+     - schematic, transient run of the blocks bench at ff_hot_high_rc: ring on band 16, VCTRL stepped 20 mV across 0.446 V from a source, read as the loop bench reads it
+   * - bandwidth_trim_cold_loop_cold_mhz
+     - 3.72101
+     - no row
+     - 
+     - model, linear loop at -40 C on band 16 with T = 3 held from -40 C: Kvco 558 MHz/V at VCTRL 0.425 V, pump 59.6 and 59.6 uA, ff_hot_high_rc passives, ring lag 0.99 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ff_hot_high_rc process, supply and passives
+   * - bandwidth_trim_cold_loop_hot_mhz
+     - 2.73483
+     - met
+     - at least 2.6 and at most 5.4 MHz
+     - model, linear loop at 125 C on band 16 with T = 3 held from -40 C: Kvco 351 MHz/V at VCTRL 0.446 V, pump 68.2 and 68.0 uA, ff_hot_high_rc passives, ring lag 1.82 ns at 125 C; schematic, blocks bench runs at ff_hot_high_rc
+   * - phase_margin_trim_cold_loop_hot_deg
+     - 63.5349
+     - met
+     - at least 55 deg
+     - model, linear loop at 125 C on band 16 with T = 3 held from -40 C: Kvco 351 MHz/V at VCTRL 0.446 V, pump 68.2 and 68.0 uA, ff_hot_high_rc passives, ring lag 1.82 ns at 125 C; schematic, blocks bench runs at ff_hot_high_rc, half a reference period of sampling delay
+   * - bandwidth_trim_hot_loop_cold_mhz
+     - 5.33552
+     - met
+     - at least 2.6 and at most 5.4 MHz
+     - model, linear loop at -40 C on band 16 with T = 9 held from 125 C: Kvco 558 MHz/V at VCTRL 0.425 V, pump 89.0 and 89.1 uA, ff_hot_high_rc passives, ring lag 0.99 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ff_hot_high_rc process, supply and passives
+   * - phase_margin_trim_hot_loop_cold_deg
+     - 57.0761
+     - met
+     - at least 55 deg
+     - model, linear loop at -40 C on band 16 with T = 9 held from 125 C: Kvco 558 MHz/V at VCTRL 0.425 V, pump 89.0 and 89.1 uA, ff_hot_high_rc passives, ring lag 0.99 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ff_hot_high_rc process, supply and passives, half a reference period of sampling delay
+   * - bandwidth_trim_hot_loop_hot_mhz
+     - 3.9467
+     - no row
+     - 
+     - model, linear loop at 125 C on band 16 with T = 9 held from 125 C: Kvco 351 MHz/V at VCTRL 0.446 V, pump 101.2 and 101.5 uA, ff_hot_high_rc passives, ring lag 1.82 ns at 125 C; schematic, blocks bench runs at ff_hot_high_rc
    * - cpu_minutes
-     - 16.3
+     - 14.0007
      - no row
      - 
      - this bench at ff_hot_high_rc, every ngspice run and the script
    * - cpu_budget_minutes
-     - 17
+     - 26
      - no row
      - 
      - budget line of the blocks bench a corner
@@ -1595,165 +2528,205 @@ tt_low_rc: tt devices, 25 C, 0.7 V, R x0.8, C x0.8
      - limit
      - source
    * - band_low_ghz
-     - 3.26063
+     - 3.26446
      - met
      - at most 3.6 GHz
      - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_high_ghz
-     - 5.96883
+     - 5.96393
      - met
      - at least 4.4 GHz
      - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_overlap_pct
-     - 90.5211
+     - 90.0259
      - met
      - at least 0 %
      - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, bands 0 and 1
    * - spread_headroom_mhz
-     - 119.608
+     - 128.071
      - met
      - at least 0 MHz
-     - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 8, 0.78 % drift charged
+     - schematic, ring runs of the blocks bench at tt_low_rc on band 7, 1.07 % drift charged
+   * - spread_headroom_structure_mhz
+     - 111.131
+     - no row
+     - 
+     - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 7, the same drift charged
+   * - preset_transient_ghz
+     - 3.96198
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at tt_low_rc, band 7 with VCTRL preset to VMID
+   * - run_band_code
+     - 7
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID once the structure is moved by the error of the ring run on band 7
+   * - cal_on_transient_ghz
+     - 4.78871
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at tt_low_rc, band 7 with VCTRL preset to VMID and CAL on
+   * - band_bottom_transient_ghz
+     - 3.71035
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at tt_low_rc, band 7 at VCTRL 0.0288 V
+   * - band_top_transient_ghz
+     - 4.31171
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at tt_low_rc, band 7 at VCTRL 0.6136 V
+   * - cal_step_counts
+     - 105.821
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at tt_low_rc, band 7, CAL on less off over 512 reference cycles, unrounded
    * - band_drift_cold_pct
-     - -0.0779422
+     - -0.473008
      - no row
      - 
-     - schematic, ring runs on band 8 with VCTRL preset to VMID: 4.0137 GHz at -40 C against 4.0169 GHz at 25 C, same process, supply and passives
+     - schematic, ring runs on band 7 with VCTRL preset to VMID: 3.9432 GHz at -40 C against 3.9620 GHz at 25 C, same process, supply and passives
    * - band_drift_hot_pct
-     - 0.777426
+     - 1.07208
      - no row
      - 
-     - schematic, ring runs on band 8 with VCTRL preset to VMID: 4.0481 GHz at 125 C against 4.0169 GHz at 25 C, same process, supply and passives
+     - schematic, ring runs on band 7 with VCTRL preset to VMID: 4.0045 GHz at 125 C against 3.9620 GHz at 25 C, same process, supply and passives
    * - band_drift_pct
-     - 0.777426
+     - 1.07208
      - no row
      - 
      - the larger drift, to 125 C, charged to spread_headroom_mhz
    * - band_0_low_ghz
-     - 3.25306
+     - 3.25687
      - no row
      - 
      - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_0_low_transient_ghz
-     - 3.14837
+     - 3.15462
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_low_rc
    * - band_32_low_ghz
-     - 5.0109
+     - 5.02066
      - no row
      - 
      - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_32_low_transient_ghz
-     - 4.98956
+     - 4.99753
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_low_rc
    * - band_31_high_ghz
-     - 5.3096
+     - 5.29571
      - no row
      - 
      - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_31_high_transient_ghz
-     - 5.2302
+     - 5.21569
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_low_rc
    * - band_63_high_ghz
-     - 5.95448
+     - 5.94722
      - no row
      - 
      - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_63_high_transient_ghz
-     - 5.9726
+     - 5.9684
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_low_rc
    * - band_fit_error_mhz
-     - 104.689
+     - 102.25
      - no row
      - 
      - structure against its transient runs, worst of four
    * - window_low_v
-     - 0.0287827
+     - 0.0287891
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at tt_low_rc, T = 4
+     - schematic, pump DC sweep of the blocks bench at tt_low_rc, T = 2
    * - window_high_v
-     - 0.614028
+     - 0.613647
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at tt_low_rc, T = 4
+     - schematic, pump DC sweep of the blocks bench at tt_low_rc, T = 2
    * - vmid_v
      - 0.342891
      - no row
      - 
      - schematic, DC run of the blocks bench at tt_low_rc
    * - band_code
-     - 8
+     - 7
      - no row
      - 
      - band nearest 3.99 GHz at VMID, schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - preset_ghz
-     - 4.01359
+     - 3.96099
      - no row
      - 
      - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_step_mhz
-     - 58.539
+     - 59.6657
      - no row
      - 
      - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - kvi_ua_per_v
-     - 1378
+     - 1378.01
      - no row
      - 
      - schematic, DC run of the blocks bench at tt_low_rc, ring current per volt at VMID
    * - dac_unit_ua
-     - 108.083
+     - 108.385
      - no row
      - 
      - schematic, DC run of the blocks bench at tt_low_rc, ring current per code
    * - ring_current_at_4ghz_ma
-     - 3.23006
+     - 3.22673
      - no row
      - 
      - schematic, between the ring's transient runs of the blocks bench at tt_low_rc that bracket 4 GHz
-   * - cal_step_counts
-     - 104.503
+   * - cal_step_structure_counts
+     - 106.613
      - no row
      - 
-     - CAL step over 512 reference cycles, unrounded, band 8, schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+     - CAL step over 512 reference cycles, unrounded, band 7, schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - trim_margin_pct
-     - 43.0621
+     - 25.1061
      - no row
      - 
-     - CAL step inside the trim's range for K = 1193, in % of the nearer end
+     - CAL step of the ring runs inside the trim's range for K = 1201, in % of the nearer end
    * - icp_up_ua
-     - 63.9053
+     - 64.4122
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at tt_low_rc, T = 4
+     - schematic, pump DC sweep of the blocks bench at tt_low_rc, T = 2
    * - icp_down_ua
-     - 63.9355
+     - 64.4435
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at tt_low_rc, T = 4
+     - schematic, pump DC sweep of the blocks bench at tt_low_rc, T = 2
    * - kvdd_ghz_per_v
-     - 0.510899
+     - 0.509234
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_low_rc, 5 mV at 50 MHz on bias, vtoi, DAC and ring
    * - buffer_delay_ps_per_mv
-     - -0.0265873
+     - -0.0229418
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_low_rc, tap buffer and mux supply stepped 10 mV
    * - reset_overlap_ps
-     - 36.3357
+     - 36.3391
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_low_rc, refbuf and pfd with REF and FB 20 ps apart
+   * - vctrl_lag_ns
+     - 1.42337
+     - no row
+     - 
+     - schematic, transient run of the blocks bench at tt_low_rc: ring on band 7, VCTRL stepped 20 mV across 0.397 V from a source, read as the loop bench reads it
    * - rtl_locked
      - 1
      - no row
@@ -1765,7 +2738,7 @@ tt_low_rc: tt devices, 25 C, 0.7 V, R x0.8, C x0.8
      - 
      - model, BAND that the RTL chose in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles)
    * - gain_trim_code
-     - 4
+     - 2
      - no row
      - 
      - model, T that the RTL chose in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles)
@@ -1775,102 +2748,102 @@ tt_low_rc: tt devices, 25 C, 0.7 V, R x0.8, C x0.8
      - 
      - model, calibration status 2 of the RTL in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles)
    * - lock_time_us
-     - 8.592
+     - 8.848
      - met (stretch)
      - at most 10 us
-     - model, model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), rst_n release to the RTL's lock flag (cycle 2151)
+     - model, model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), rst_n release to the RTL's lock flag (cycle 2215)
    * - spread_record_us
-     - 52.39
+     - 52.134
      - no row
      - 
      - model, model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), from the first select move
    * - peak_deviation_pct
-     - 0.493414
+     - 0.493398
      - met
      - at least 0.45 and at most 0.55 %
      - model, model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), frequency averaged over 0.5 us
    * - spectral_reduction_db
-     - 19.8559
+     - 19.8546
      - met
      - at least 15 dB
      - model, model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), at 100 kHz resolution against the unspread carrier, which the noiseless model gives as a clean line
    * - spread_jitter_ps
-     - 0.212737
+     - 0.210709
      - met (stretch)
      - at most 15 ps
      - model, model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), rms after the triangle's harmonics are removed; the model is noiseless, so this is deterministic error and not random jitter
    * - vctrl_lock_v
-     - 0.388277
+     - 0.393882
      - no row
      - 
      - model, fitted law on band 7
    * - kvco_mhz_per_v
-     - 767.937
+     - 742.692
      - no row
      - 
      - model, fitted law on band 7
    * - bandwidth_mhz
-     - 3.90325
+     - 3.8125
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_low_rc passives
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_low_rc passives, ring lag 1.42 ns
    * - phase_margin_deg
-     - 62.3088
+     - 60.1937
      - met
      - at least 55 deg
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_low_rc passives, half a reference period of sampling delay
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_low_rc passives, ring lag 1.42 ns, half a reference period of sampling delay
    * - phase_margin_unsampled_deg
-     - 65.1191
+     - 62.9387
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_low_rc passives
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_low_rc passives, ring lag 1.42 ns
    * - closed_loop_3db_mhz
-     - 5.52517
+     - 5.60249
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_low_rc passives
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_low_rc passives, ring lag 1.42 ns
    * - supply_jitter_pp_ps
-     - 4.32914
+     - 4.27995
      - no row
      - 
      - model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band 7
    * - random_jitter_ps
-     - 2.58851
+     - 2.5647
      - met
      - at most 5 ps
      - sources summed in quadrature; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_ring_ps
-     - 1.05288
+     - 1.05467
      - no row
      - 
      - ring devices: .noise at the kick positions and the ISF from the kicked transient; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_vtoi_ps
-     - 1.20215
+     - 1.19119
      - no row
      - 
      - VRING current noise of vtoi: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_dac_ps
-     - 1.87786
+     - 1.86711
      - no row
      - 
      - VRING current noise of the band DAC: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_bias_ps
-     - 0.711789
+     - 0.678232
      - no row
      - 
      - VRING current noise of the bias through vtoi and the DAC: .noise, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_pump_r1_ps
-     - 0.328561
+     - 0.307722
      - no row
      - 
      - pump noise with UP and DN on for the reset overlap, and R1, into VCTRL through the loop filter; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_reference_pfd_ps
-     - 0.0629969
+     - 0.0627883
      - no row
      - 
      - refbuf and pfd edges at kT/C on each stage, the first at the reference edge rate; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_mux_divider_ps
-     - 0.0373094
+     - 0.0371859
      - no row
      - 
      - tap buffer, mux and div16 edges at kT/C on each stage; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -1880,27 +2853,27 @@ tt_low_rc: tt devices, 25 C, 0.7 V, R x0.8, C x0.8
      - 
      - tap buffer and outbuf edges at kT/C on each stage, not shaped by the loop; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - isf_gamma_rms
-     - 0.219286
+     - 0.219925
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_gamma_dc
-     - -0.0123726
+     - -0.0108154
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_ring_ghz
-     - 3.98937
+     - 3.99965
      - no row
      - 
      - quiet ISF run
    * - kvi_us
-     - 1346.6
+     - 1347.07
      - no row
      - 
      - vtoi into the ring's load, VCTRL +-5 mV
    * - phase_noise_1mhz_dbc
-     - -92.1897
+     - -92.2653
      - no row
      - 
      - closed loop, every source; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -1910,32 +2883,32 @@ tt_low_rc: tt devices, 25 C, 0.7 V, R x0.8, C x0.8
      - 
      - first band reaching 4.4 GHz, schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - vring_at_4p4_ghz_v
-     - 0.423529
+     - 0.423497
      - no row
      - 
      - schematic, line through the ring's transient runs at tt_low_rc
    * - vtoi_compliance_v
-     - 0.567782
+     - 0.567784
      - no row
      - 
-     - schematic, DC sweep of a forced VRING in the blocks bench at tt_low_rc, output current 5 % down on band 11 at VCTRL 0.592 V
+     - schematic, DC sweep of a forced VRING in the blocks bench at tt_low_rc, output current 5 % down on band 11 at VCTRL 0.590 V
    * - vtoi_headroom_mv
-     - 144.253
+     - 144.286
      - no row
      - 
      - compliance less the VRING that 4.4 GHz needs, schematic runs of the blocks bench
    * - model_f0_ghz
-     - 4.02528
+     - 3.96195
      - no row
      - 
      - model, fitted at tt_low_rc from the schematic runs of this bench
    * - model_k1_mhz_per_v
-     - 762.173
+     - 749.599
      - no row
      - 
      - model, fitted at tt_low_rc from the schematic runs of this bench
    * - model_k2_mhz_per_v2
-     - -87.1952
+     - -67.7314
      - no row
      - 
      - model, fitted at tt_low_rc from the schematic runs of this bench
@@ -1945,17 +2918,17 @@ tt_low_rc: tt devices, 25 C, 0.7 V, R x0.8, C x0.8
      - 
      - model, fitted at tt_low_rc from the schematic runs of this bench
    * - model_vunit_mv
-     - 78.4345
+     - 78.6533
      - no row
      - 
      - model, fitted at tt_low_rc from the schematic runs of this bench, DAC unit over Kvi
    * - model_code0
-     - 8
+     - 7
      - no row
      - 
      - model, fitted at tt_low_rc from the schematic runs of this bench
    * - model_kvdd_ghz_per_v
-     - 0.510899
+     - 0.509234
      - no row
      - 
      - model, fitted at tt_low_rc from the schematic runs of this bench
@@ -1965,17 +2938,87 @@ tt_low_rc: tt devices, 25 C, 0.7 V, R x0.8, C x0.8
      - 
      - model, fitted at tt_low_rc from the schematic runs of this bench
    * - model_fit_error_mhz
-     - 71.8967
+     - 4.12137
      - no row
      - 
-     - model against the structure over two bands each side and CAL
+     - model against the structure at VMID on the bands that the RTL's search counts (4, 6, 7, 8, 16, 32), with CAL on 7 and 8, and on those two over 1.5 band steps of VCTRL each side of VMID
+   * - model_fit_limit_mhz
+     - 14.9164
+     - no row
+     - 
+     - a quarter of the band step at band 7, schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+   * - model_fit_error_steps
+     - 0.0690743
+     - met
+     - at most 0.25
+     - model_fit_error_mhz in band steps
+   * - band_code_cold
+     - 9
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID at -40 C, schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives
+   * - gain_trim_cold_code
+     - 1
+     - no row
+     - 
+     - T that the gain trim maps from the CAL step of 116.5 counts on band 9 at -40 C, K = 1201, from the band's ring run with CAL off and on
+   * - vctrl_lag_cold_ns
+     - 0.99317
+     - no row
+     - 
+     - schematic, transient run of the blocks bench's cells at tt_low_rc process, supply and passives and -40 C: ring on band 7, VCTRL stepped 20 mV across 0.474 V from a source, read as the loop bench reads it
+   * - band_code_hot
+     - 7
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID at 125 C, schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives
+   * - gain_trim_hot_code
+     - 5
+     - no row
+     - 
+     - T that the gain trim maps from the CAL step of 87.6 counts on band 7 at 125 C, K = 1201, from the band's ring run with CAL off and on
+   * - vctrl_lag_hot_ns
+     - 2.99322
+     - no row
+     - 
+     - schematic, transient run of the blocks bench's cells at tt_low_rc process, supply and passives and 125 C: ring on band 9, VCTRL stepped 20 mV across 0.204 V from a source, read as the loop bench reads it
+   * - bandwidth_trim_cold_loop_cold_mhz
+     - 3.74856
+     - no row
+     - 
+     - model, linear loop at -40 C on band 9 with T = 1 held from -40 C: Kvco 887 MHz/V at VCTRL 0.320 V, pump 52.9 and 53.0 uA, tt_low_rc passives, ring lag 0.99 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives
+   * - bandwidth_trim_cold_loop_hot_mhz
+     - 2.93721
+     - met
+     - at least 2.6 and at most 5.4 MHz
+     - model, linear loop at 125 C on band 9 with T = 1 held from -40 C: Kvco 555 MHz/V at VCTRL 0.204 V, pump 64.4 and 64.0 uA, tt_low_rc passives, ring lag 2.99 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives
+   * - phase_margin_trim_cold_loop_hot_deg
+     - 56.3401
+     - met
+     - at least 55 deg
+     - model, linear loop at 125 C on band 9 with T = 1 held from -40 C: Kvco 555 MHz/V at VCTRL 0.204 V, pump 64.4 and 64.0 uA, tt_low_rc passives, ring lag 2.99 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives, half a reference period of sampling delay
+   * - bandwidth_trim_hot_loop_cold_mhz
+     - 5.28613
+     - met
+     - at least 2.6 and at most 5.4 MHz
+     - model, linear loop at -40 C on band 7 with T = 5 held from 125 C: Kvco 898 MHz/V at VCTRL 0.474 V, pump 76.1 and 76.2 uA, tt_low_rc passives, ring lag 0.99 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives
+   * - phase_margin_trim_hot_loop_cold_deg
+     - 61.3445
+     - met
+     - at least 55 deg
+     - model, linear loop at -40 C on band 7 with T = 5 held from 125 C: Kvco 898 MHz/V at VCTRL 0.474 V, pump 76.1 and 76.2 uA, tt_low_rc passives, ring lag 0.99 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives, half a reference period of sampling delay
+   * - bandwidth_trim_hot_loop_hot_mhz
+     - 4.18914
+     - no row
+     - 
+     - model, linear loop at 125 C on band 7 with T = 5 held from 125 C: Kvco 549 MHz/V at VCTRL 0.396 V, pump 96.7 and 97.3 uA, tt_low_rc passives, ring lag 2.99 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives
    * - cpu_minutes
-     - 15.5919
+     - 16.8639
      - no row
      - 
      - this bench at tt_low_rc, every ngspice run and the script
    * - cpu_budget_minutes
-     - 17
+     - 26
      - no row
      - 
      - budget line of the blocks bench a corner
@@ -1992,82 +3035,117 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - limit
      - source
    * - band_low_ghz
-     - 2.79093
+     - 2.78469
      - met
      - at most 3.6 GHz
      - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_high_ghz
-     - 5.44084
+     - 5.42995
      - met
      - at least 4.4 GHz
      - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_overlap_pct
-     - 89.7952
+     - 89.8091
      - met
      - at least 0 %
      - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, bands 0 and 1
    * - spread_headroom_mhz
-     - 55.6797
+     - 58.256
      - met
      - at least 0 MHz
-     - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 19, 1.10 % drift charged
+     - schematic, ring runs of the blocks bench at tt_high_rc on band 19, 0.92 % drift charged
+   * - spread_headroom_structure_mhz
+     - 63.4295
+     - no row
+     - 
+     - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 19, the same drift charged
+   * - preset_transient_ghz
+     - 3.98949
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at tt_high_rc, band 19 with VCTRL preset to VMID
+   * - run_band_code
+     - 19
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID once the structure is moved by the error of the ring run on band 19
+   * - cal_on_transient_ghz
+     - 4.60048
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at tt_high_rc, band 19 with VCTRL preset to VMID and CAL on
+   * - band_bottom_transient_ghz
+     - 3.82046
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at tt_high_rc, band 19 at VCTRL 0.0200 V
+   * - band_top_transient_ghz
+     - 4.22228
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at tt_high_rc, band 19 at VCTRL 0.6208 V
+   * - cal_step_counts
+     - 78.2069
+     - no row
+     - 
+     - schematic, ring runs of the blocks bench at tt_high_rc, band 19, CAL on less off over 512 reference cycles, unrounded
    * - band_drift_cold_pct
-     - 1.09946
+     - 0.922715
      - no row
      - 
-     - schematic, ring runs on band 19 with VCTRL preset to VMID: 4.0385 GHz at -40 C against 3.9946 GHz at 25 C, same process, supply and passives
+     - schematic, ring runs on band 19 with VCTRL preset to VMID: 4.0263 GHz at -40 C against 3.9895 GHz at 25 C, same process, supply and passives
    * - band_drift_hot_pct
-     - 0.386246
+     - 0.447462
      - no row
      - 
-     - schematic, ring runs on band 19 with VCTRL preset to VMID: 4.0100 GHz at 125 C against 3.9946 GHz at 25 C, same process, supply and passives
+     - schematic, ring runs on band 19 with VCTRL preset to VMID: 4.0073 GHz at 125 C against 3.9895 GHz at 25 C, same process, supply and passives
    * - band_drift_pct
-     - 1.09946
+     - 0.922715
      - no row
      - 
      - the larger drift, to -40 C, charged to spread_headroom_mhz
    * - band_0_low_ghz
-     - 2.79093
+     - 2.78469
      - no row
      - 
      - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_0_low_transient_ghz
-     - 2.68774
+     - 2.68352
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_high_rc
    * - band_32_low_ghz
-     - 4.38313
+     - 4.37894
      - no row
      - 
      - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_32_low_transient_ghz
-     - 4.37562
+     - 4.36977
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_high_rc
    * - band_31_high_ghz
-     - 4.69002
+     - 4.66519
      - no row
      - 
      - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_31_high_transient_ghz
-     - 4.64144
+     - 4.61432
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_high_rc
    * - band_63_high_ghz
-     - 5.44084
+     - 5.42174
      - no row
      - 
      - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_63_high_transient_ghz
-     - 5.47006
+     - 5.45113
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_high_rc
    * - band_fit_error_mhz
-     - 103.193
+     - 101.176
      - no row
      - 
      - structure against its transient runs, worst of four
@@ -2075,12 +3153,12 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - 0.02
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at tt_high_rc, T = 8
+     - schematic, pump DC sweep of the blocks bench at tt_high_rc, T = 6
    * - window_high_v
-     - 0.620805
+     - 0.620796
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at tt_high_rc, T = 8
+     - schematic, pump DC sweep of the blocks bench at tt_high_rc, T = 6
    * - vmid_v
      - 0.34524
      - no row
@@ -2092,65 +3170,70 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - 
      - band nearest 3.99 GHz at VMID, schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - preset_ghz
-     - 3.99031
+     - 3.98677
      - no row
      - 
      - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_step_mhz
-     - 45.4145
+     - 45.4258
      - no row
      - 
      - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - kvi_ua_per_v
-     - 926.095
+     - 926.114
      - no row
      - 
      - schematic, DC run of the blocks bench at tt_high_rc, ring current per volt at VMID
    * - dac_unit_ua
-     - 81.0576
+     - 80.8015
      - no row
      - 
      - schematic, DC run of the blocks bench at tt_high_rc, ring current per code
    * - ring_current_at_4ghz_ma
-     - 3.24772
+     - 3.25183
      - no row
      - 
      - schematic, between the ring's transient runs of the blocks bench at tt_high_rc that bracket 4 GHz
-   * - cal_step_counts
-     - 81.4195
+   * - cal_step_structure_counts
+     - 81.3381
      - no row
      - 
      - CAL step over 512 reference cycles, unrounded, band 19, schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - trim_margin_pct
-     - 53.5573
+     - 44.6495
      - no row
      - 
-     - CAL step inside the trim's range for K = 1193, in % of the nearer end
+     - CAL step of the ring runs inside the trim's range for K = 1201, in % of the nearer end
    * - icp_up_ua
-     - 62.265
+     - 62.7622
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at tt_high_rc, T = 8
+     - schematic, pump DC sweep of the blocks bench at tt_high_rc, T = 6
    * - icp_down_ua
-     - 62.3572
+     - 62.8476
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at tt_high_rc, T = 8
+     - schematic, pump DC sweep of the blocks bench at tt_high_rc, T = 6
    * - kvdd_ghz_per_v
-     - 0.485654
+     - 0.495523
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_high_rc, 5 mV at 50 MHz on bias, vtoi, DAC and ring
    * - buffer_delay_ps_per_mv
-     - -0.0203057
+     - -0.0183942
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_high_rc, tap buffer and mux supply stepped 10 mV
    * - reset_overlap_ps
-     - 37.4324
+     - 37.4361
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_high_rc, refbuf and pfd with REF and FB 20 ps apart
+   * - vctrl_lag_ns
+     - 1.59674
+     - no row
+     - 
+     - schematic, transient run of the blocks bench at tt_high_rc: ring on band 19, VCTRL stepped 20 mV across 0.371 V from a source, read as the loop bench reads it
    * - rtl_locked
      - 1
      - no row
@@ -2162,7 +3245,7 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - 
      - model, BAND that the RTL chose in the model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles)
    * - gain_trim_code
-     - 8
+     - 6
      - no row
      - 
      - model, T that the RTL chose in the model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles)
@@ -2182,92 +3265,92 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - 
      - model, model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), from the first select move
    * - peak_deviation_pct
-     - 0.493776
+     - 0.49389
      - met
      - at least 0.45 and at most 0.55 %
      - model, model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), frequency averaged over 0.5 us
    * - spectral_reduction_db
-     - 19.8914
+     - 19.8934
      - met
      - at least 15 dB
      - model, model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), at 100 kHz resolution against the unspread carrier, which the noiseless model gives as a clean line
    * - spread_jitter_ps
-     - 0.181284
+     - 0.165729
      - met (stretch)
      - at most 15 ps
      - model, model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), rms after the triangle's harmonics are removed; the model is noiseless, so this is deterministic error and not random jitter
    * - vctrl_lock_v
-     - 0.339535
+     - 0.369611
      - no row
      - 
      - model, fitted law on band 19
    * - kvco_mhz_per_v
-     - 557.486
+     - 524.738
      - no row
      - 
      - model, fitted law on band 19
    * - bandwidth_mhz
-     - 3.86869
+     - 3.68421
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_high_rc passives
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_high_rc passives, ring lag 1.60 ns
    * - phase_margin_deg
-     - 63.3274
+     - 61.6588
      - met
      - at least 55 deg
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_high_rc passives, half a reference period of sampling delay
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_high_rc passives, ring lag 1.60 ns, half a reference period of sampling delay
    * - phase_margin_unsampled_deg
-     - 66.1129
+     - 64.3114
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_high_rc passives
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_high_rc passives, ring lag 1.60 ns
    * - closed_loop_3db_mhz
-     - 5.82687
+     - 5.76891
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_high_rc passives
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_high_rc passives, ring lag 1.60 ns
    * - supply_jitter_pp_ps
-     - 4.06477
+     - 4.12574
      - no row
      - 
      - model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band 19
    * - random_jitter_ps
-     - 2.84921
+     - 2.78039
      - met
      - at most 5 ps
      - sources summed in quadrature; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_ring_ps
-     - 1.10255
+     - 1.1084
      - no row
      - 
      - ring devices: .noise at the kick positions and the ISF from the kicked transient; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_vtoi_ps
-     - 1.28764
+     - 1.24448
      - no row
      - 
      - VRING current noise of vtoi: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_dac_ps
-     - 2.14869
+     - 2.10256
      - no row
      - 
      - VRING current noise of the band DAC: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_bias_ps
-     - 0.695417
+     - 0.651044
      - no row
      - 
      - VRING current noise of the bias through vtoi and the DAC: .noise, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_pump_r1_ps
-     - 0.372461
+     - 0.321967
      - no row
      - 
      - pump noise with UP and DN on for the reset overlap, and R1, into VCTRL through the loop filter; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_reference_pfd_ps
-     - 0.060073
+     - 0.0588545
      - no row
      - 
      - refbuf and pfd edges at kT/C on each stage, the first at the reference edge rate; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_mux_divider_ps
-     - 0.0355778
+     - 0.0348562
      - no row
      - 
      - tap buffer, mux and div16 edges at kT/C on each stage; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -2277,27 +3360,27 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - 
      - tap buffer and outbuf edges at kT/C on each stage, not shaped by the loop; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - isf_gamma_rms
-     - 0.221167
+     - 0.218474
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_gamma_dc
-     - -0.0120698
+     - -0.0104718
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_ring_ghz
-     - 3.99142
+     - 4.00126
      - no row
      - 
      - quiet ISF run
    * - kvi_us
-     - 898.453
+     - 899.608
      - no row
      - 
      - vtoi into the ring's load, VCTRL +-5 mV
    * - phase_noise_1mhz_dbc
-     - -91.5061
+     - -91.6208
      - no row
      - 
      - closed loop, every source; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -2307,32 +3390,32 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - 
      - first band reaching 4.4 GHz, schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - vring_at_4p4_ghz_v
-     - 0.421715
+     - 0.421613
      - no row
      - 
      - schematic, line through the ring's transient runs at tt_high_rc
    * - vtoi_compliance_v
-     - 0.568121
+     - 0.568156
      - no row
      - 
-     - schematic, DC sweep of a forced VRING in the blocks bench at tt_high_rc, output current 5 % down on band 24 at VCTRL 0.613 V
+     - schematic, DC sweep of a forced VRING in the blocks bench at tt_high_rc, output current 5 % down on band 24 at VCTRL 0.614 V
    * - vtoi_headroom_mv
-     - 146.406
+     - 146.543
      - no row
      - 
      - compliance less the VRING that 4.4 GHz needs, schematic runs of the blocks bench
    * - model_f0_ghz
-     - 4.00318
+     - 3.98718
      - no row
      - 
      - model, fitted at tt_high_rc from the schematic runs of this bench
    * - model_k1_mhz_per_v
-     - 556.678
+     - 527.217
      - no row
      - 
      - model, fitted at tt_high_rc from the schematic runs of this bench
    * - model_k2_mhz_per_v2
-     - -70.8178
+     - -50.854
      - no row
      - 
      - model, fitted at tt_high_rc from the schematic runs of this bench
@@ -2342,7 +3425,7 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - 
      - model, fitted at tt_high_rc from the schematic runs of this bench
    * - model_vunit_mv
-     - 87.5262
+     - 87.2479
      - no row
      - 
      - model, fitted at tt_high_rc from the schematic runs of this bench, DAC unit over Kvi
@@ -2352,7 +3435,7 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - 
      - model, fitted at tt_high_rc from the schematic runs of this bench
    * - model_kvdd_ghz_per_v
-     - 0.485654
+     - 0.495523
      - no row
      - 
      - model, fitted at tt_high_rc from the schematic runs of this bench
@@ -2362,17 +3445,87 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - 
      - model, fitted at tt_high_rc from the schematic runs of this bench
    * - model_fit_error_mhz
-     - 92.1358
+     - 1.83292
      - no row
      - 
-     - model against the structure over two bands each side and CAL
+     - model against the structure at VMID on the bands that the RTL's search counts (16, 18, 19, 20, 24, 32), with CAL on 19 and 20, and on those two over 1.5 band steps of VCTRL each side of VMID
+   * - model_fit_limit_mhz
+     - 11.3564
+     - no row
+     - 
+     - a quarter of the band step at band 19, schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+   * - model_fit_error_steps
+     - 0.0403497
+     - met
+     - at most 0.25
+     - model_fit_error_mhz in band steps
+   * - band_code_cold
+     - 19
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID at -40 C, schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives
+   * - gain_trim_cold_code
+     - 4
+     - no row
+     - 
+     - T that the gain trim maps from the CAL step of 90.8 counts on band 19 at -40 C, K = 1201, from the band's ring run with CAL off and on
+   * - vctrl_lag_cold_ns
+     - 1.31928
+     - no row
+     - 
+     - schematic, transient run of the blocks bench's cells at tt_high_rc process, supply and passives and -40 C: ring on band 19, VCTRL stepped 20 mV across 0.338 V from a source, read as the loop bench reads it
+   * - band_code_hot
+     - 19
+     - no row
+     - 
+     - band nearest 3.99 GHz at VMID at 125 C, schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives
+   * - gain_trim_hot_code
+     - 10
+     - no row
+     - 
+     - T that the gain trim maps from the CAL step of 64.5 counts on band 19 at 125 C, K = 1201, from the band's ring run with CAL off and on
+   * - vctrl_lag_hot_ns
+     - 2.28772
+     - no row
+     - 
+     - schematic, transient run of the blocks bench's cells at tt_high_rc process, supply and passives and 125 C: ring on band 19, VCTRL stepped 20 mV across 0.361 V from a source, read as the loop bench reads it
+   * - bandwidth_trim_cold_loop_cold_mhz
+     - 3.68531
+     - no row
+     - 
+     - model, linear loop at -40 C on band 19 with T = 4 held from -40 C: Kvco 643 MHz/V at VCTRL 0.338 V, pump 51.3 and 51.3 uA, tt_high_rc passives, ring lag 1.32 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives
+   * - bandwidth_trim_cold_loop_hot_mhz
+     - 2.89166
+     - met
+     - at least 2.6 and at most 5.4 MHz
+     - model, linear loop at 125 C on band 19 with T = 4 held from -40 C: Kvco 398 MHz/V at VCTRL 0.361 V, pump 63.8 and 63.7 uA, tt_high_rc passives, ring lag 2.29 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives
+   * - phase_margin_trim_cold_loop_hot_deg
+     - 62.8088
+     - met
+     - at least 55 deg
+     - model, linear loop at 125 C on band 19 with T = 4 held from -40 C: Kvco 398 MHz/V at VCTRL 0.361 V, pump 63.8 and 63.7 uA, tt_high_rc passives, ring lag 2.29 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives, half a reference period of sampling delay
+   * - bandwidth_trim_hot_loop_cold_mhz
+     - 5.16519
+     - met
+     - at least 2.6 and at most 5.4 MHz
+     - model, linear loop at -40 C on band 19 with T = 10 held from 125 C: Kvco 643 MHz/V at VCTRL 0.338 V, pump 74.5 and 74.7 uA, tt_high_rc passives, ring lag 1.32 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives
+   * - phase_margin_trim_hot_loop_cold_deg
+     - 57.0792
+     - met
+     - at least 55 deg
+     - model, linear loop at -40 C on band 19 with T = 10 held from 125 C: Kvco 643 MHz/V at VCTRL 0.338 V, pump 74.5 and 74.7 uA, tt_high_rc passives, ring lag 1.32 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives, half a reference period of sampling delay
+   * - bandwidth_trim_hot_loop_hot_mhz
+     - 4.06692
+     - no row
+     - 
+     - model, linear loop at 125 C on band 19 with T = 10 held from 125 C: Kvco 398 MHz/V at VCTRL 0.361 V, pump 92.2 and 92.6 uA, tt_high_rc passives, ring lag 2.29 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives
    * - cpu_minutes
-     - 14.8288
+     - 16.8913
      - no row
      - 
      - this bench at tt_high_rc, every ngspice run and the script
    * - cpu_budget_minutes
-     - 17
+     - 26
      - no row
      - 
      - budget line of the blocks bench a corner
