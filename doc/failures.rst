@@ -1412,3 +1412,18 @@ Pump replica sink next in line
    the inner nodes pulled to VSS while EN is low as for the sources, and run the loop bench at ss again. Not
    fixed, and the source stacks are not in the design: they leave every missed matching row missed, add about
    7 CPU minutes to the loop bench at ss, which its budget line cannot carry, and were not run on the crossings.
+
+Held trim at the hot crossing with low supply
+   The crossings record (``make crossings-record RECORD_WORKERS=4`` at commit 3eed6b9, the whole blocks bench at
+   each crossing, model loop on schematic DC and ring runs) printed every figure at all seven crossings. At
+   ff_hot_low_vdd (ff devices, 0.665 V, R and C x0.8) the trim chosen at -40 C is BAND 9 and T = 1 (CAL step
+   117.2 counts); held to 125 C, band 9 reaches 4 GHz only at VCTRL 0.107 V, near the bottom of the pump's
+   window, where Kvco is 493 MHz/V and the pump gives 56 uA. The loop there has 2.38 MHz of bandwidth and
+   54.8 degrees of phase margin with the ring's lag of 1.76 ns, against 2.6 to 5.4 MHz and 55 degrees. The
+   other six crossings held (lowest 2.73 MHz at ff_hot_high_rc and 56.0 degrees at ss_hot), and the ripple
+   deck ran through at every crossing.
+   Cause: at the fast, low-supply crossing the band that is right at -40 C sits two bands low at 125 C, so the
+   held loop runs at the low end of VCTRL, where both Kvco and the pump's current have fallen, and the
+   smallest trim code leaves no pump current in reserve. Not fixed. A trim that aims the bandwidth slightly
+   above the middle of its range, or a pump current that holds up at low VCTRL, are the candidates.
+
