@@ -153,7 +153,8 @@ Loop
      - coupled ring on VRING from vtoi, 64 bands from a 6-bit DAC on a floor of 16 units; every ring node
        is loaded by an NMOS gate (704 fins, 84 nm) in place of an ideal capacitor, about 38 fC a node
    * - band reference
-     - IBDAC, IBVI and IBCP from the sum of one slvt NMOS in weak inversion, its gate at 0.77 of the Vsg
+     - IBDAC, IBVI and IBCP from the sum of one slvt NMOS in weak inversion (each device of the reference
+       and of the pump-to-DAC ratio a series stack of like segments, against mismatch), its gate at 0.77 of the Vsg
        of an rvt PMOS diode less a PTAT drop, and a PTAT share mirrored from the beta multiplier; the sum
        rises from -40 to 125 C by about 28 % at ss, 21 % at tt and 15 % at ff, as the device-loaded ring
        needs at a fixed band (DC runs of the bias); VMID at half the supply for the preset
@@ -165,12 +166,14 @@ The measured figures, each with the run that made it and whether it is schematic
 kept once, in the results table of the README. Rows not met or not built yet are in ``signoff/pending``.
 
 Two sets of figures in that table bear on how the part is used. With BAND and T held from calibration at one
-end of -40 to 125 C and the loop at the other, the bandwidth lies between 2.89 and 5.15 MHz with at least
-59.3 degrees of phase margin at tt, ss and ff (model on schematic runs of the blocks bench, clean-clone CI run
-of commit 92cb63c), so the part need not be recalibrated as the die warms. Under the specification's mismatch
-(ten delvtrand seeds on the bias, vtoi, DAC and pump, matching bench of the same run) the band plan is not
-met: the DAC unit and the pump's up and down balance move by far more than its margins, and the matching
-rows stand in ``signoff/pending``.
+end of -40 to 125 C and the loop at the other, the bandwidth lies between 2.66 and 5.16 MHz with at least
+56.5 degrees of phase margin at tt, ss and ff, the ring's lag behind VCTRL included (model on schematic runs of
+the blocks bench, clean-clone CI run of commit 862f891), so the part need not be recalibrated as the die warms
+at those corners. At the crossing of ff devices, 125 C and 0.665 V the crossings record gives 2.38 MHz and
+54.8 degrees, just outside the rows. Under the specification's mismatch (ten delvtrand seeds on the bias,
+vtoi, DAC and pump, matching bench of the same CI run) the stacked band reference holds the trim margin and the
+band drift of every seed, but the pump's up and down balance moves some seeds' band plan outside its control
+window, and those matching rows stand in ``signoff/pending``.
 The tuning curve, the transistor cycles and the settling run below come from the loop bench's tt folder of
 the clean-clone CI run of commit 387f28c, the phase noise from the CI run of commit a11635b, and the lock from
 reset is the logic bench's cold start run by hand on the nominal model.

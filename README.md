@@ -17,71 +17,76 @@ block is designed at transistor level on the kit's BSIM-CMG models.
 
 Every analog block is on transistors. Each figure names the run that made it and whether it comes from the
 schematic, the model or an estimate. Nothing is drawn, so nothing is extracted. "CI run" is the clean-clone
-run of `.ci/run` recorded below (commit 92cb63c); its benches ran inside `signoff run` at tt (0.7 V, 25 C),
+run of `.ci/run` recorded below (commit 862f891); its benches ran inside `signoff run` at tt (0.7 V, 25 C),
 ss (0.665 V, -40 C, passives +20 %) and ff (0.735 V, 125 C, passives -20 %). These FinFETs are slower cold,
 so the slow corner is cold and the fast one hot. The crossings bench runs seven more combinations of the
 ranges with headers of its own (the datasheet lists them).
 
 | figure | value | limit | run | source |
 | --- | --- | --- | --- | --- |
-| phase-law error, worst of 4 starts after HOLD, tt, ss, ff | 0.0062, 0.0058, 0.0083 LSB | at most 0.15 | phases bench, CI run | schematic |
-| narrowest CKMUX pulse, ring walk over every step from -3 to +2, tt, ss, ff | 84.9, 92.1, 85.8 ps | at least 60 | phases bench, CI run | schematic |
+| phase-law error, worst of 4 starts after HOLD, tt, ss, ff | 0.0062, 0.0031, 0.0088 LSB | at most 0.15 | phases bench, CI run | schematic |
+| narrowest CKMUX pulse, ring walk over every step from -3 to +2, tt, ss, ff | 85.1, 92.1, 85.7 ps | at least 60 | phases bench, CI run | schematic |
 | mux and divider from 4 GHz phase sources, all 32 codes in 32 FB periods with RSTB high, tt, ss, ff: narrowest pulse; miscounts; codes seen | 94.02, 93.55, 94.15 ps; 0, 0, 0; 32, 32, 32 | at least 60; 0; 32 | codes bench, CI run | schematic |
-| lowest and highest band frequency over the control window, tt, ss, ff | 2.99 to 5.69, 2.47 to 5.46, 3.52 to 5.67 GHz | at most 3.6, at least 4.4 | blocks bench, CI run | schematic (DC currents and ring transients) |
-| smallest overlap of adjacent bands, tt, ss, ff | 90.2, 91.4, 86.5 % | at least 0 | blocks bench, CI run | schematic |
-| band drift with BAND frozen and VCTRL at VMID, to the farther end of -40 to 125 C, tt, ss, ff | +0.59, -0.47, -1.06 % | | blocks bench drift runs, CI run | schematic |
-| spread headroom of the chosen band, read from its ring runs at VMID and at both ends of the control window, with that drift charged, tt (band 14), ss (23), ff (6) | 99.4, 116.2, 59.9 MHz | at least 0 | blocks bench, CI run | schematic (ring transients) |
-| ring current at 4 GHz, DAC unit, tt, ss, ff | 3.23, 2.81, 3.90 mA; 93.0, 63.2, 139.6 uA | | blocks bench, CI run | schematic |
-| band step; CAL step over 512 reference cycles from the band's ring runs and its margin inside the trim's range (K = 1201, nine fixed units), tt, ss, ff | 50.9, 46.7, 50.0 MHz; 88.1, 81.1, 89.1 counts; 37.6, 42.6, 36.9 % | margin at least 10 | blocks bench, CI run | schematic |
-| BAND and T that the RTL chose from reset, tt, ss, ff | 14 and 4, 23 and 5, 6 and 4 | | blocks bench, CI run | model with the RTL through d_cosim |
+| lowest and highest band frequency over the control window, tt, ss, ff | 2.99 to 5.69, 2.47 to 5.47, 3.51 to 5.67 GHz | at most 3.6, at least 4.4 | blocks bench, CI run | schematic (DC currents and ring transients) |
+| smallest overlap of adjacent bands, tt, ss, ff | 90.2, 91.4, 86.6 % | at least 0 | blocks bench, CI run | schematic |
+| band drift with BAND frozen and VCTRL at VMID, to the farther end of -40 to 125 C, tt, ss, ff | +0.57, -0.42, -1.44 % | | blocks bench drift runs, CI run | schematic |
+| spread headroom of the chosen band, read from its ring runs at VMID and at both ends of the control window, with that drift charged, tt (band 13), ss (23), ff (6) | 100.2, 121.0, 43.2 MHz | at least 0 | blocks bench, CI run | schematic (ring transients) |
+| ring current at 4 GHz, DAC unit, tt, ss, ff | 3.23, 2.81, 3.90 mA; 93.0, 63.3, 139.4 uA | | blocks bench, CI run | schematic |
+| band step; CAL step over 512 reference cycles from the band's ring runs and its margin inside the trim's range (K = 1201, nine fixed units), tt, ss, ff | 50.9, 46.7, 49.9 MHz; 88.1, 81.2, 89.1 counts; 37.6, 42.5, 37.0 % | margin at least 10 | blocks bench, CI run | schematic |
+| BAND and T that the RTL chose from reset, tt, ss, ff | 14 and 4, 23 and 5, 5 and 5 | | blocks bench, CI run | model with the RTL through d_cosim |
 | model's band law against the structure where the RTL reads the bands, in band steps, tt, ss, ff | 0.070, 0.026, 0.079 | at most 0.25 (own) | blocks bench, CI run | model against schematic |
-| loop unity-gain frequency at that T, tt, ss, ff | 3.58, 3.39, 3.88 MHz | 2.6 to 5.4 | blocks bench, CI run | model (linear loop without the ring's lag) |
-| phase margin with sampling delay, tt, ss, ff; closed-loop -3 dB | 64.6, 64.4, 62.3 deg; 5.12, 5.01, 5.50 MHz | at least 55 deg | blocks bench, CI run | model |
-| bandwidth with BAND and T held from calibration at -40 C and the loop at 125 C, and the other way, tt, ss, ff | 3.01 and 5.14, 2.95 and 5.04, 2.89 and 5.15 MHz | 2.6 to 5.4 (own) | blocks bench, CI run | model on schematic DC and ring runs at each end |
-| phase margin of the same, tt, ss, ff | 64.4 and 62.9, 65.1 and 59.9, 59.3 and 63.2 deg | at least 55 (own) | blocks bench, CI run | model |
-| Kvdd from 5 mV of 50 MHz ripple on bias, vtoi, DAC and ring, tt, ss, ff | 0.50, 0.60, 0.39 GHz/V | | blocks bench, CI run | schematic |
-| added jitter for 5 mV of 50 MHz ripple through the divider path, tt, ss, ff (the row now belongs to the supply bench, not built) | 4.24, 5.41, 3.51 ps pp | | blocks bench, CI run | model fed by the schematic Kvdd |
-| random jitter, spread off, 100 kHz to 100 MHz, tt, ss, ff | 2.80, 3.39, 2.11 ps rms | at most 5 | blocks bench, CI run | estimate from .noise and the ISF |
-| random jitter by source at tt: VRING current from the DAC, vtoi and bias; ring devices; pump and R1 | 2.13, 1.20, 0.75; 1.10; 0.32 ps | | blocks bench, CI run | estimate from .noise and the ISF |
-| peak deviation of the spread, tt, ss, ff | 0.4938, 0.4940, 0.4934 % | 0.45 to 0.55 | blocks bench, CI run | model with the RTL |
+| loop unity-gain frequency at that T, tt, ss, ff | 3.58, 3.40, 4.23 MHz | 2.6 to 5.4 | blocks bench, CI run | model (linear loop with the ring's measured lag) |
+| phase margin with sampling delay, tt, ss, ff; closed-loop -3 dB | 62.6, 62.2, 60.2 deg; 5.36, 5.27, 6.29 MHz | at least 55 deg | blocks bench, CI run | model |
+| bandwidth with BAND and T held from calibration at -40 C and the loop at 125 C, and the other way, tt, ss, ff | 3.02 and 5.14, 2.95 and 5.05, 2.66 and 5.16 MHz | 2.6 to 5.4 (own) | blocks bench, CI run | model on schematic DC and ring runs at each end |
+| phase margin of the same, tt, ss, ff | 61.9 and 60.9, 62.3 and 56.7, 56.5 and 61.8 deg | at least 55 (own) | blocks bench, CI run | model |
+| Kvdd from 5 mV of 50 MHz ripple on bias, vtoi, DAC and ring, tt, ss, ff | 0.51, 0.61, 0.38 GHz/V | | blocks bench, CI run | schematic |
+| added jitter for 5 mV of 50 MHz ripple through the divider path, tt, ss, ff (the row now belongs to the supply bench, not built) | 4.24, 5.45, 3.44 ps pp | | blocks bench, CI run | model fed by the schematic Kvdd |
+| random jitter, spread off, 100 kHz to 100 MHz, tt, ss, ff | 2.78, 3.37, 1.88 ps rms | at most 5 | blocks bench, CI run | estimate from .noise and the ISF |
+| random jitter by source at tt: VRING current from the DAC, vtoi and bias; ring devices; pump and R1 | 2.12, 1.20, 0.71; 1.10; 0.32 ps | | blocks bench, CI run | estimate from .noise and the ISF |
+| peak deviation of the spread, tt, ss, ff | 0.4938, 0.4940, 0.4933 % | 0.45 to 0.55 | blocks bench, CI run | model with the RTL |
 | spectral reduction at 100 kHz resolution, tt, ss, ff | 19.87, 19.89, 19.86 dB | at least 15 | blocks bench, CI run | model with the RTL |
-| lock time from reset, tt, ss, ff | 7.54, 7.54, 7.79 us | stretch, at most 10 | blocks bench, CI run | model with the RTL |
-| spread jitter (deterministic, the model has no noise), tt, ss, ff | 0.19, 0.22, 0.21 ps | stretch, at most 15 | blocks bench, CI run | model with the RTL |
+| lock time from reset, tt, ss, ff | 7.54, 7.54, 7.54 us | stretch, at most 10 | blocks bench, CI run | model with the RTL |
+| spread jitter (deterministic, the model has no noise), tt, ss, ff | 0.19, 0.19, 0.23 ps | stretch, at most 15 | blocks bench, CI run | model with the RTL |
 | vtoi headroom for 4.4 GHz, tt, ss, ff | 145, 123, 162 mV | | blocks bench, CI run | schematic |
-| worst over seven crossings: lowest and highest band frequency | 3.41, 4.81 GHz | at most 3.6, at least 4.4 | crossings bench, CI run | schematic |
-| worst over the crossings: overlap; spread headroom from the band's ring runs with the drift measured at each crossing; that drift | 80.0 %, 0.26 MHz, 1.43 % | at least 0 | crossings bench, CI run | schematic |
-| worst over the crossings: trim margin, CAL step from the band's ring runs | 11.0 % | at least 10 | crossings bench, CI run | schematic |
-| worst over the crossings: VRING margin to vtoi's compliance at 4.4 GHz, and to the tap buffers' floor at 3.6 GHz | 10.6, 95.7 mV | at least 0 | crossings bench, CI run | schematic |
-| worst over ten delvtrand seeds at tt: lowest and highest band frequency; trim margin; spread headroom (the rows stand in `signoff/pending`) | 4.41, 4.10 GHz; -16.0 %; -1178 MHz | at most 3.6, at least 4.4; at least 10; at least 0 | matching bench, CI run | schematic (DC runs of each seed), ring f(I) from transients |
-| band search and tuning, tt, ss, ff: code, VCTRL for 4 GHz, Kvco | 14, 0.312 V, 592 MHz/V; 23, 0.326 V, 646 MHz/V; 7, 0.254 V, 502 MHz/V | | loop bench, CI run | schematic |
-| settling run, tt, ss, ff: FB - REF at the start, peak-to-peak over the last 20 of 110 cycles | 54.6, 55.2, 54.6 ps; 0.72, 0.86, 0.62 ps | at least 50, at most 5 | loop bench settling run, CI run | transistor detector, pump, filter, bias; fitted behavioural oscillator |
-| ring frequency lag behind a 20 mV VCTRL step across the lock voltage, tt, ss, ff | 1.64, 1.72, 2.08 ns | | loop bench open run, CI run | schematic |
+| worst over seven crossings: lowest and highest band frequency | 3.42, 4.81 GHz | at most 3.6, at least 4.4 | crossings bench, CI run | schematic |
+| worst over the crossings: overlap; spread headroom from the band's ring runs with the drift measured at each crossing; that drift | 79.8 %, 1.49 MHz, 1.58 % | at least 0 | crossings bench, CI run | schematic |
+| worst over the crossings: trim margin, CAL step from the band's ring runs | 12.5 % | at least 10 | crossings bench, CI run | schematic |
+| worst over the crossings: VRING margin to vtoi's compliance at 4.4 GHz, and to the tap buffers' floor at 3.6 GHz | 10.6, 95.8 mV | at least 0 | crossings bench, CI run | schematic |
+| worst over ten delvtrand seeds, tt, ss, ff: trim margin; band drift | 23.2, 24.7, 28.5 %; +2.24, -3.09, -4.42 % | at least 10 (own); none | matching bench, CI run | schematic (DC runs of each seed), ring f(I) from transients |
+| worst over the same seeds at ff: lowest and highest band frequency; spread headroom (no figure at tt and ss, where seed 10's pump has no control window; the rows stand in `signoff/pending`) | 4.05, 5.60 GHz; -426 MHz | at most 3.6, at least 4.4; at least 0 (own) | matching bench, CI run | schematic |
+| ring frequency lag behind a 20 mV VCTRL step at the blocks bench's lock point, tt, ss, ff; at -40 and 125 C | 1.59, 1.78, 1.66 ns; 1.10 and 2.26, 1.78 and 2.68, 0.80 and 1.66 ns | | blocks bench, CI run | schematic |
+| band search and tuning, tt, ss, ff: code, VCTRL for 4 GHz, Kvco | 14, 0.312 V, 592 MHz/V; 23, 0.321 V, 643 MHz/V; 7, 0.259 V, 499 MHz/V | | loop bench, CI run | schematic |
+| settling run, tt, ss, ff: FB - REF at the start, peak-to-peak over the last 20 of 110 cycles | 54.6, 55.2, 54.6 ps; 0.71, 0.85, 0.62 ps | at least 50, at most 5 | loop bench settling run, CI run | transistor detector, pump, filter, bias; fitted behavioural oscillator |
+| ring frequency lag behind a 20 mV VCTRL step across the lock voltage, tt, ss, ff | 1.64, 1.75, 2.05 ns | | loop bench open run, CI run | schematic |
 | ten transistor cycles, tt, ss, ff: CKMUX cycles miscounted | 0, 0, 0 | 0 | loop bench transistor run, CI run | schematic |
-| ten transistor cycles, tt, ss, ff: reference spur | -87.2, -84.1, -86.6 dBc | at most -35 | same run | schematic |
+| ten transistor cycles, tt, ss, ff: reference spur | -86.4, -84.2, -87.1 dBc | at most -35 | same run | schematic |
 | supply power in lock, tt | 3.19 mW | at most 13 | same run | schematic |
-| correction of a 20 ps REF step, tt, ss, ff: ratio of transistors to model (the model carries the measured lag) | 1.026, 0.938, 1.004 | 0.8 to 1.25 (own), at least 0.5 | transistor run and model run, CI run | schematic and model |
-| model against transistors on that step, worst cycle over the model's correction, tt, ss, ff | 6.48, 5.80, 2.19 % | at most 20 | same runs | schematic and model |
+| correction of a 20 ps REF step, tt, ss, ff: ratio of transistors to model (the model carries the measured lag) | 1.010, 1.049, 1.015 | 0.8 to 1.25 (own), at least 0.5 | transistor run and model run, CI run | schematic and model |
+| model against transistors on that step, worst cycle over the model's correction, tt, ss, ff | 5.48, 10.90, 3.19 % | at most 20 | same runs | schematic and model |
 | logic bench: failed checks, cases | 0, 9 | 0, at least 6 | logic bench, CI run | model with the RTL through d_cosim |
 | planted fault logic_window_difference (running count cleared every window) | caught by logic_failures | | faults check, CI run | model with the RTL |
 
-Every built row of the specification is met at tt, ss and ff in the CI run but the matching rows, which stand
+Every built row of the specification is met at tt, ss and ff in the CI run but seven matching rows, which stand
 in `signoff/pending` with the rows of the dnl, supply and flow benches, which are not built. The matching bench
 draws ten fixed seeds of delvtrand (25 mV over the root of the fin count) on every transistor of the bias,
-vtoi, DAC and pump, and builds each seed's band plan, trim and loop from DC runs. With the specification's
-mismatch the band reference and the pump's up and down balance move the band plan by far more than its
-margins, and three attempts at stacked devices are recorded in the failure notes on the band reference and
-the pump's source side; none is in the design. The band reference follows the ring's own temperature slope at
-each process (see the failure note on band drift). With BAND and T held from calibration at one end of -40 to
+vtoi, DAC and pump, and builds each seed's band plan, trim and loop from DC runs. The band reference and the
+pump-to-DAC ratio are built from series stacks of like segments, so the DAC unit spreads 9.1 % a sigma at tt
+over the seeds, the trim margin and the band drift hold for every seed, and the matching seeds and trim-margin
+rows are met. The pump's up and down currents still differ by about 23 % a sigma at VMID, so one seed has no
+control window and several do not reach 4.0 GHz inside theirs; five attempts are recorded in the failure notes
+on the band reference and the pump. The band reference follows the ring's own temperature slope at each
+process (see the failure note on band drift). With BAND and T held from calibration at one end of -40 to
 125 C, the pump's current rises with temperature and follows part of the ring's falling Kvco, so the
-bandwidth stays inside 2.6 to 5.4 MHz both ways. The thinnest margins are the crossings' spread headroom
-(0.26 MHz, at ss_hot) and the held-trim bandwidths near 2.6 MHz. The bandwidth and phase-margin rows of
-the blocks bench take the linear loop without the ring's lag behind VCTRL (about 2 degrees at ss), which is
-listed in `signoff/pending`. The random jitter is an estimate from small-signal noise and the ring's impulse
-sensitivity, since ngspice's devices are silent in transient. Three plots in doc/figures come from
+bandwidth stays inside 2.6 to 5.4 MHz both ways at the three corners. The crossings record misses that row at
+ff_hot_low_vdd (2.38 MHz, 54.8 degrees; `signoff/pending`). The thinnest margins are the crossings' spread
+headroom (1.49 MHz, at ss_hot) and the held-trim bandwidths near 2.6 MHz. The bandwidth and phase-margin rows
+of the blocks bench carry the ring's lag behind VCTRL as a first-order pole, timed on the bench's own cells at
+each temperature the loop runs at. The random jitter is an estimate from small-signal noise and the ring's
+impulse sensitivity, since ngspice's devices are silent in transient. Three plots in doc/figures come from
 `python3 -m banspread.plots --folder` on the loop bench's tt folder of the clean-clone CI run of commit 387f28c,
-whose design and benches are those of 92cb63c (tuning curve of the band nearest 3.99 GHz, settling run, VCTRL
-of the ten transistor cycles with and without the step; schematic, with the fitted behavioural oscillator in
-the settling run). The phase-noise plot is older: `python3 -m banspread.noise --plot` at the blocks bench's tt
+before the band reference was stacked (tuning curve of the band nearest 3.99 GHz, settling run, VCTRL of the
+ten transistor cycles with and without the step; schematic, with the fitted behavioural oscillator in the
+settling run); the loop bench's tt figures of that run and of the run above agree to within 1 %. The phase-noise plot is older: `python3 -m banspread.noise --plot` at the blocks bench's tt
 lock point of the CI run of commit a11635b (phase noise by source, an estimate; it gave 2.73 ps rms against
 that run's 2.70). The lock from reset is the
 logic bench's cold start run by hand (model with the RTL at its nominal parameters). matplotlib draws all
@@ -102,29 +107,30 @@ Two commands set everything up from a clean clone:
 | `make test` | builds everything and runs the tests (pytest) |
 
 `bash .ci/run` installs the Python packages, does both builds and tests, and then runs
-`signoff run signoff/banspread.toml` whole. The last clean-clone run (commit 92cb63c, an empty HOME, 8
-cores, nothing else running) ended SIGNOFF OPEN with exit 0 in 24.7 minutes of wall time and 155.6 CPU
-minutes summed over every process (user 9,166 s, system 171 s). Signoff took 23.5 minutes of it, and the
-tests passed (479). Every item that failed is on `signoff/pending`. The specification's aim of 30 minutes for
-CI is met: this run took 24.7. On 2 cores the same work would take about 80 minutes of wall time (155.6 CPU minutes over 2
-cores), inside CI's 120. Each bench prints its CPU minutes beside its budget line a corner
-(deck.BUDGET_MINUTES); the lines add up to 357.5 CPU minutes with every bench and fault of the specification
-in. CPU minutes a bench a corner in that run, with every corner side by side:
+`signoff run signoff/banspread.toml` whole. The last clean-clone run (commit 862f891, an empty HOME, 8
+cores, nothing else running) ended SIGNOFF OPEN with exit 0 in 30.9 minutes of wall time and 191.0 CPU
+minutes summed over every process (user 11,293 s, system 168 s). The spec benches took 28.3 minutes of it,
+and the tests passed (495). Every item that failed is on `signoff/pending`. The specification's aim of 30
+minutes for CI is not met: this run took 30.9, since the stacked band reference adds devices to every deck
+that holds the bias. On 2 cores the same work would take about 96 minutes of wall time (191.0 CPU minutes over
+2 cores), inside CI's 120. Each bench prints its CPU minutes beside its budget line a corner
+(deck.BUDGET_MINUTES; the blocks and matching benches have a line a corner, since the blocks bench runs three
+lag decks at tt and two at ss and ff); the lines add up to 359.5 CPU minutes with every bench and fault of the
+specification in. CPU minutes a bench a corner in that run, with every corner side by side:
 
 | bench | budget line | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| phases | 12 | 7.3 | 7.4 | 7.0 |
-| codes | 8 | 4.1 | 4.1 | 4.0 |
-| loop | 29 | 19.1 | 19.3 | 16.9 |
-| blocks | 17 | 11.5 | 10.3 | 10.1 |
-| matching | 9 | 5.3 | 5.5 | 3.3 |
-| crossings (once, seven crossings) | 27 | 16.1 | | |
-| logic, reset (once) | 4, 0.5 | 1.6, 0.00 | | |
+| phases | 12 | 7.3 | 7.6 | 7.0 |
+| codes | 6 | 3.9 | 4.2 | 4.3 |
+| loop | 26 | 20.9 | 21.4 | 20.4 |
+| blocks | 26, 20, 20 | 17.6 | 14.3 | 14.5 |
+| matching | 12, 9, 8 | 8.6 | 7.4 | 5.8 |
+| crossings (once, seven crossings) | 29 | 21.3 | | |
+| logic, reset (once) | 3, 0.5 | 1.7, 0.00 | | |
 | dnl, supply, flow (not built) | 19, 4, 8 | | | |
 
-The commits after 92cb63c change the README, the datasheet, three plots and the design notes, and one (the middle pump window taken from one helper in blocks.py) moves code without changing what it runs; that one was checked by the tests only, not by CI. The matching bench at ss
-stops at seed 2, whose vtoi DC run finds no operating point, and exits non-zero after its CPU line
-(`signoff/pending`). The planted logic fault reran the logic bench in 81 s.
+The commits after 862f891 change the README, the datasheet, the open list and the design notes only. The
+planted logic fault reran the logic bench in 82 s.
 
 Other targets: `make phases-tt` runs the phases bench at tt, `python3 -m banspread.bench codes` the codes bench (all 32
 select codes on the mux and divider from phase sources, with RSTB; `--corner` picks the corner), `make loop-full` runs the whole loop on
@@ -144,10 +150,10 @@ the VRING margins against vtoi's compliance and the tap buffers' floor at each c
 which its rows judge. It reads the chosen band's headroom and CAL step from that band's own ring runs and
 charges the drift it measures at each crossing. `make crossings-record` runs the whole blocks bench at every crossing instead
 (`CROSSINGS="ss_hot tt_low_rc"` picks some, `RECORD_WORKERS=4` runs four side by side) and writes every figure with
-its status to doc/crossings.rst. It was last run at commit 4da708a with four side by side (26.7 minutes of
-wall time; a four-minute noise-budget run shared the machine at its start), before the headroom and CAL step
-were read from ring runs and before the gain trim took nine fixed units; ff_cold stopped in its ripple deck
-there (see the failure notes and `signoff/pending`).
+its status to doc/crossings.rst. It was last run at commit 3eed6b9 (the design of the CI run above) with four
+side by side, in 26 minutes of wall time. Every crossing printed every figure, the ripple deck ran through at
+each, and the trim margin at ss_hot reads 12.5 % from the band's ring runs, as the crossings bench reads it.
+The held-trim bandwidth and phase margin at ff_hot_low_vdd miss (see the failure notes and `signoff/pending`).
 
 ## Layout of the project
 
