@@ -175,7 +175,7 @@ vtoi, DAC and pump, matching bench of the same CI run) the stacked band referenc
 band drift of every seed, but the pump's up and down balance moves some seeds' band plan outside its control
 window, and those matching rows stand in ``signoff/pending``.
 The tuning curve, the transistor cycles and the settling run below come from the loop bench's tt folder of
-the clean-clone CI run of commit 387f28c, the phase noise from the CI run of commit a11635b, and the lock from
+the clean-clone CI run of commit 862f891, the phase noise from the CI run of commit a11635b, and the lock from
 reset is the logic bench's cold start run by hand on the nominal model.
 
 .. figure:: figures/tuning_curve.png

@@ -83,10 +83,9 @@ headroom (1.49 MHz, at ss_hot) and the held-trim bandwidths near 2.6 MHz. The ba
 of the blocks bench carry the ring's lag behind VCTRL as a first-order pole, timed on the bench's own cells at
 each temperature the loop runs at. The random jitter is an estimate from small-signal noise and the ring's
 impulse sensitivity, since ngspice's devices are silent in transient. Three plots in doc/figures come from
-`python3 -m banspread.plots --folder` on the loop bench's tt folder of the clean-clone CI run of commit 387f28c,
-before the band reference was stacked (tuning curve of the band nearest 3.99 GHz, settling run, VCTRL of the
-ten transistor cycles with and without the step; schematic, with the fitted behavioural oscillator in the
-settling run); the loop bench's tt figures of that run and of the run above agree to within 1 %. The phase-noise plot is older: `python3 -m banspread.noise --plot` at the blocks bench's tt
+`python3 -m banspread.plots --folder` on the loop bench's tt folder of the clean-clone CI run of commit 862f891
+(tuning curve of the band nearest 3.99 GHz, settling run, VCTRL of the ten transistor cycles with and without
+the step; schematic, with the fitted behavioural oscillator in the settling run). The phase-noise plot is older: `python3 -m banspread.noise --plot` at the blocks bench's tt
 lock point of the CI run of commit a11635b (phase noise by source, an estimate; it gave 2.73 ps rms against
 that run's 2.70). The lock from reset is the
 logic bench's cold start run by hand (model with the RTL at its nominal parameters). matplotlib draws all
@@ -129,7 +128,7 @@ specification in. CPU minutes a bench a corner in that run, with every corner si
 | logic, reset (once) | 3, 0.5 | 1.7, 0.00 | | |
 | dnl, supply, flow (not built) | 19, 4, 8 | | | |
 
-The commits after 862f891 change the README, the datasheet, the open list and the design notes only. The
+The commits after 862f891 change the README, the datasheet, the open list, three plots redrawn from that run and the design notes only. The
 planted logic fault reran the logic bench in 82 s.
 
 Other targets: `make phases-tt` runs the phases bench at tt, `python3 -m banspread.bench codes` the codes bench (all 32
