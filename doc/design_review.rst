@@ -392,9 +392,10 @@ the pump's balance (33) is measured by the matching bench, whose missed rows sta
      - high
      - The blocks bench chooses BAND and T at one end of -40 to 125 C and runs the loop at the other, both
        ways, from the band's own ring runs at each end. The pump's current rises with temperature and
-       follows part of the ring's falling Kvco, so the bandwidth stays inside 2.6 to 5.4 MHz both ways.
+       follows part of the ring's falling Kvco, so the bandwidth stays inside 2.6 to 5.4 MHz both ways at
+       tt, ss and ff. The crossings record misses it at ff, 0.665 V and 125 C (2.38 MHz), not yet mended.
      - ``blocks`` bench rows bandwidth_trim_cold_loop_hot, bandwidth_trim_hot_loop_cold and their phase
-       margins at tt, ss and ff.
+       margins at tt, ss and ff; pending: held_trim_crossing.
    * - 35
      - The model overstates the loop at ss, and its agreement figure divides by the step itself.
      - high
