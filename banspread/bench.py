@@ -50,7 +50,7 @@ SETTLE_GUIDE = (10e-12, 5e-12)  # at ff refbuf stopped in a falling REF edge wit
 # KLU in the transients of the free runs and the pump fit, which at ss took 10 and 17 % off their CPU over the same
 # timepoints. Their operating points keep Sparse, with which each deck's starts were found, and the settling run
 # keeps it too, since KLU took only 3 % off there.
-TRANSIENT_SOLVER = ".option klu"
+TRANSIENT_SOLVER = deck.KLU
 # Every transistor run of the loop finds its operating point with the pump enabled, and the open run turns the pump
 # off at EN_OFF. Enabled after the operating point instead, the pump's source amplifier slewed its 0.2 pF from the
 # supply for about 30 ns at ss, and the source delivered too little over the step.

@@ -23,6 +23,7 @@ MATCH = 0.10  # up and down within 10 % inside the control window
 SPREAD_HZ = 20e6
 COUNT_CYCLES = 256  # reference cycles of the last two search counts
 TRIM_CYCLES = 512  # the trim step is normalised to this many reference cycles
+COUNT_RESOLUTION = TRIM_CYCLES / COUNT_CYCLES  # each count is read over COUNT_CYCLES, so the step is off by up to this
 DRIFT = 0.01
 DRIFT_LEAST = 0.9  # the drift runs' count window holds two periods down to this share of the preset frequency
 HIGH_BAND_HZ = 4.4e9
@@ -96,11 +97,13 @@ class DeckStopped(BenchError):
 
 
 def run_batch(setting, decks, stopped, workers=2):
-    """Runs the decks side by side, each to its end, and adds every deck that stopped to stopped with its error."""
+    """Runs the decks side by side, each to its end, and adds every deck that stopped to stopped with its error.
+
+    A DC deck that stops runs once more with KLU."""
     def job(path):
         def one(abandon):
             try:
-                deck.run(setting, path)
+                (deck.run_dc if deck.is_dc(path) else deck.run)(setting, path)
             except RuntimeError as error:
                 return str(error)
             return None
@@ -698,10 +701,27 @@ def trim_margin_pct(counts, k):
 
 
 def trim_code(counts, k):
-    """T that the gain trim maps from a counted step: round(K / step) - 7, held inside its codes."""
+    """T that the gain trim maps from a counted step: round(K / step) - 9, held inside its codes."""
     if not counts > 0:
         raise BenchError(f"a counted CAL step of {counts:.4g} maps to no trim code")
     return int(min(max(math.floor(k / counts + 0.5) - TRIM_OFFSET, 0), TRIM_CODES - 1))
+
+
+def trim_codes(counts, k):
+    """Every T that the RTL can map from a true step of counts, since its count is off by up to COUNT_RESOLUTION."""
+    return sorted({trim_code(counts + shift, k) for shift in (-COUNT_RESOLUTION, 0.0, COUNT_RESOLUTION)})
+
+
+def worst_bandwidth(values):
+    """The bandwidth farthest from BANDWIDTH_HZ, in MHz, since the row is symmetric about it; NaN if any is NaN."""
+    if any(math.isnan(mhz) for mhz in values):
+        return math.nan
+    return max(values, key=lambda mhz: abs(mhz * 1e6 - BANDWIDTH_HZ))
+
+
+def least_margin(values):
+    """The least phase margin; NaN if any is NaN."""
+    return math.nan if any(math.isnan(degrees) for degrees in values) else min(values)
 
 
 def spread_headroom(preset, bottom, top, band_step, drift=DRIFT):
@@ -1263,30 +1283,41 @@ def held_figures(ends, filter_nominal, rscale, cscale, trim_k, corner):
 
     ends holds, for "cold" and "hot", the temperature ("temp"), bands, pump tables by trim code ("pumps"), the
     source of both, the band chosen there ("code"), its counted CAL step ("counts") and the ring's lag behind VCTRL
-    there ("lag", s) with its source ("lag_source"). The pump tables must hold the T that either end chooses."""
-    trims = {side: trim_code(end["counts"], trim_k) for side, end in ends.items()}
+    there ("lag", s) with its source ("lag_source"). Each way is judged at every T that the RTL can reach from
+    that step, and gives the bandwidth farthest from BANDWIDTH_HZ and the least phase margin. The pump tables must
+    hold each of those T."""
+    trims = {side: trim_codes(end["counts"], trim_k) for side, end in ends.items()}
     figures = []
     for side, end in ends.items():
+        counted = trim_code(end["counts"], trim_k)
+        reach = f"; within {COUNT_RESOLUTION:g} counts of a rounding boundary the RTL can also map T = {', '.join(str(trim) for trim in trims[side] if trim != counted)}" if len(trims[side]) > 1 else ""
         figures += [(f"band_code_{side}", end["code"], f"band nearest 3.99 GHz at VMID at {end['temp']:g} C, {end['source']}"),
-                    (f"gain_trim_{side}_code", trims[side], f"T that the gain trim maps from the CAL step of {end['counts']:.1f} counts"
-                     f" on band {end['code']} at {end['temp']:g} C, K = {trim_k}, from the band's ring run with CAL off and on"),
+                    (f"gain_trim_{side}_code", counted, f"T that the gain trim maps from the CAL step of {end['counts']:.1f} counts"
+                     f" on band {end['code']} at {end['temp']:g} C, K = {trim_k}, from the band's ring run with CAL off and on{reach}"),
                     (f"vctrl_lag_{side}_ns", end["lag"] * 1e9, end["lag_source"])]
-    for calibrated, trim in trims.items():
+    for calibrated, codes in trims.items():
         code = ends[calibrated]["code"]
         for running, end in ends.items():
-            if trim not in end["pumps"]:
-                raise BenchError(f"no pump table at T = {trim} at {end['temp']:g} C")
-            loop = held_loop(end["bands"], code, end["pumps"][trim], filter_nominal, rscale, cscale, end["lag"])
+            loops = {}
+            for trim in codes:
+                if trim not in end["pumps"]:
+                    raise BenchError(f"no pump table at T = {trim} at {end['temp']:g} C")
+                loops[trim] = held_loop(end["bands"], code, end["pumps"][trim], filter_nominal, rscale, cscale, end["lag"])
+            loop = loops[codes[0]]
             way = f"trim_{calibrated}_loop_{running}"
-            suffix = "" if loop["locked"] else "_at_window_edge"
-            held = (f"model, linear loop at {end['temp']:g} C on band {code} with T = {trim} held from {ends[calibrated]['temp']:g} C:"
-                    f" Kvco {loop['kvco'] / 1e6:.0f} MHz/V at VCTRL {loop['vctrl']:.3f} V, pump {loop['iup'] * 1e6:.1f} and"
-                    f" {loop['idn'] * 1e6:.1f} uA, {corner} passives, ring lag {end['lag'] * 1e9:.2f} ns at {end['temp']:g} C; {end['source']}")
-            if not loop["locked"]:
-                held += f"; band {code} does not reach 4.0 GHz inside the window at {end['temp']:g} C"
-            figures.append((f"bandwidth_{way}_mhz{suffix}", loop["unity_mhz"], held))
+            suffix = "" if all(one["locked"] for one in loops.values()) else "_at_window_edge"
+            each = ", ".join(f"T = {trim} gives {one['unity_mhz']:.2f} MHz, {one['phase_margin_sampled_deg']:.1f} deg,"
+                             f" pump {one['iup'] * 1e6:.1f} and {one['idn'] * 1e6:.1f} uA" for trim, one in loops.items())
+            held = (f"model, linear loop at {end['temp']:g} C on band {code} with T held from {ends[calibrated]['temp']:g} C"
+                    f" ({each}): Kvco {loop['kvco'] / 1e6:.0f} MHz/V at VCTRL {loop['vctrl']:.3f} V, {corner} passives,"
+                    f" ring lag {end['lag'] * 1e9:.2f} ns at {end['temp']:g} C; {end['source']}")
+            if suffix:
+                held += f"; band {code} does not reach 4.0 GHz inside the window of every T at {end['temp']:g} C"
+            figures.append((f"bandwidth_{way}_mhz{suffix}", worst_bandwidth([one["unity_mhz"] for one in loops.values()]),
+                            held + ", the bandwidth farthest from 4.0 MHz"))
             if calibrated != running:
-                figures.append((f"phase_margin_{way}_deg{suffix}", loop["phase_margin_sampled_deg"], held + ", half a reference period of sampling delay"))
+                figures.append((f"phase_margin_{way}_deg{suffix}", least_margin([one["phase_margin_sampled_deg"] for one in loops.values()]),
+                                held + ", half a reference period of sampling delay, the least margin"))
     return figures
 
 
@@ -1324,8 +1355,8 @@ def held_trim_figures(setting, bands, pumps, own, filter_nominal, trim_k, stoppe
     if len(found) != len(wheres):
         return []
 
-    # the pump at every T either end chooses
-    trims = {trim_code(counts, trim_k) for _, _, _, counts in found.values()}
+    # the pump at every T either end can choose
+    trims = {trim for _, _, _, counts in found.values() for trim in trim_codes(counts, trim_k)}
     wanted = {side: sorted(trims - set(tables)) for side, (_, tables, _, _) in found.items()}
     decks = {side: pump_deck(wheres[side], codes, "blocks_pump_held") for side, codes in wanted.items() if codes}
     run_batch(setting, list(decks.values()), stopped)

@@ -187,6 +187,9 @@ def cpu_figures(bench, corner):
             ("cpu_budget_minutes", line, f"budget line of the {bench} bench a corner")]
 
 
+KLU = ".option klu"
+
+
 class Abandoned(RuntimeError):
     """A run ended because another run of its batch failed."""
 
@@ -228,6 +231,41 @@ def run(setting, deck, timeout=3600, abandon=None):
     if process.returncode != 0 or trouble or "bench done" not in log:
         raise RuntimeError(f"ngspice did not finish {deck}: {trouble[0].strip() if trouble else 'exit ' + str(process.returncode)}")
     return log
+
+
+def is_dc(path):
+    """Whether the deck's control block runs a DC sweep."""
+    return re.search(r"(?m)^dc\s", path.read_text()) is not None
+
+
+def with_solver(text, solver=KLU):
+    """A deck's text with the solver option set just ahead of its .control block."""
+    lines = text.splitlines()
+    if ".control" not in lines:
+        raise ValueError("the deck holds no .control block")
+    at = lines.index(".control")
+    return "\n".join(lines[:at] + [solver] + lines[at:]) + "\n"
+
+
+def run_dc(setting, path, abandon=None):
+    """A DC deck, run again with the KLU solver when it stops.
+
+    At ss the vtoi deck of a mismatch seed found no point at the first step of its first sweep with the default
+    solver (gmin stepping, source stepping and the transient op all failed, trouble at node pd), another seed's drift
+    deck none at -40 C, and the blocks bench's pump deck at T = 14 none at the top of its sweep (trouble at
+    xbias.ptat_ngate). KLU found them from the same guess, and its vtoi currents came within 2 ppm of a sweep that
+    the default solver had finished."""
+    try:
+        return run(setting, path, abandon=abandon)
+    except Abandoned:
+        raise
+    except RuntimeError as error:
+        again = path.with_name(f"{path.stem}_klu.sp")
+        again.write_text(with_solver(path.read_text()))
+        try:
+            return run(setting, again, abandon=abandon)
+        except RuntimeError as other:
+            raise RuntimeError(f"{error}; with KLU: {other}") from other
 
 
 def side_by_side(jobs, workers=2):

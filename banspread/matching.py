@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import blocks, corners, deck
-from .bench import TRANSIENT_SOLVER, report
+from .bench import report
 from .blocks import CODES, BenchError
 from .deck import logic_input
 from .logic import trim_constant
@@ -269,33 +269,6 @@ def drift_currents(setting, ends, name="matching_drift"):
     return currents
 
 
-def with_solver(text, solver=TRANSIENT_SOLVER):
-    """A deck's text with the solver option set just ahead of its .control block."""
-    lines = text.splitlines()
-    if ".control" not in lines:
-        raise BenchError("the deck holds no .control block")
-    at = lines.index(".control")
-    return "\n".join(lines[:at] + [solver] + lines[at:]) + "\n"
-
-
-def dc_run(setting, path):
-    """A DC deck, run again with the KLU solver when it stops.
-
-    At ss the vtoi deck of seed 2 found no point at the first step of its first sweep with the default solver (gmin
-    stepping, source stepping and the transient op all failed, trouble at node pd), and the drift deck of seed 6 none
-    at -40 C. KLU found both from the same guess, and its vtoi currents came within 2 ppm of the second sweep, which
-    the default solver had finished."""
-    try:
-        return deck.run(setting, path)
-    except RuntimeError as error:
-        again = path.with_name(f"{path.stem}_klu.sp")
-        again.write_text(with_solver(path.read_text()))
-        try:
-            return deck.run(setting, again)
-        except RuntimeError as other:
-            raise RuntimeError(f"{error}; with KLU: {other}") from other
-
-
 # FIGURES OF ONE SEED
 
 def drift_figures(currents, laws, temp):
@@ -388,9 +361,9 @@ def measure_seed(seed, lines, laws, trim_k, filter_nominal, figures):
     carried to each far end of the temperature range, and its pump is swept at that T. lines and laws hold the
     ring's line and points by temperature, the corner's own under None."""
     line, law = lines[None], laws[None]
-    dc_run(seed, code_deck(seed, line))
+    deck.run_dc(seed, code_deck(seed, line))
     dac_off, dac_on, vmid = code_table(seed)
-    dc_run(seed, blocks.vtoi_deck(seed, line, 0.0, seed.vdd))
+    deck.run_dc(seed, blocks.vtoi_deck(seed, line, 0.0, seed.vdd))
     bands = blocks.Bands(dac_on, dac_off, vmid, *blocks.vtoi_curve(seed), law[1], law[0])
     code = blocks.chosen_band(bands)
     counts = blocks.cal_step_counts(bands, code)
@@ -398,7 +371,7 @@ def measure_seed(seed, lines, laws, trim_k, filter_nominal, figures):
                 "trim_margin_pct": blocks.trim_margin_pct(counts, trim_k), "ibdac_ua": float(np.mean(np.diff(dac_off))) * 1e6, "vmid_v": vmid}
 
     # the chosen band at the far ends
-    dc_run(seed, drift_deck(seed, lines, code))
+    deck.run_dc(seed, drift_deck(seed, lines, code))
     drift = drift_figures(drift_currents(seed, [end for end in laws if end is not None]), laws, seed.temperature())
     worst_end = max(drift, key=lambda end: abs(drift[end]))
     figures |= {"band_drift_pct": drift[worst_end], "drift_end": worst_end}
@@ -406,7 +379,7 @@ def measure_seed(seed, lines, laws, trim_k, filter_nominal, figures):
     # pump at the chosen T
     trim = blocks.trim_code(counts, trim_k)
     figures["gain_trim_code"] = trim
-    dc_run(seed, blocks.pump_deck(seed, [trim], "matching_pump"))
+    deck.run_dc(seed, blocks.pump_deck(seed, [trim], "matching_pump"))
     sweep = blocks.pump_tables(seed, [trim])[trim]
     figures["pump_mismatch_pct"] = pump_mismatch_pct(sweep, vmid)
     try:

@@ -608,6 +608,22 @@ def test_batch_runs_every_deck_to_its_end_and_names_the_one_that_stopped(tmp_pat
     blocks.require(stopped, [finishing])
 
 
+@pytest.mark.parametrize("analysis, tried", [("dc v1 0 1 0.1", ["pump.sp", "pump_klu.sp"]), ("tran 1p 1n", ["pump.sp"])])
+def test_batch_runs_a_stopped_dc_deck_again_with_klu_and_a_transient_once(tmp_path, monkeypatch, analysis, tried):
+    path = tmp_path / "pump.sp"
+    path.write_text(f"* stub\nv1 a 0 1\n.control\n{analysis}\necho bench done\n.endc\n.end\n")
+    runs = []
+
+    def run(_, deck_path, abandon=None):
+        runs.append(deck_path.name)
+        raise RuntimeError(f"ngspice did not finish {deck_path.name}")
+
+    monkeypatch.setattr(blocks.deck, "run", run)
+    stopped = {}
+    blocks.run_batch(None, [path], stopped)
+    assert runs == tried and list(stopped) == [path]
+
+
 def test_deck_without_an_operating_point_is_kept_as_stopped(tmp_path):
     def no_point():
         raise RuntimeError("no operating point for blocks_ripple")
@@ -665,8 +681,8 @@ def test_missing_drift_leaves_the_charge_unknown():
 
 
 # TRIM HELD OVER TEMPERATURE
-# Cold: f = 1e13 x I, band 37 nearest 3.99 GHz, CAL step 81.9 counts, T = 8, Kvco 800 MHz/V.
-# Hot: f = 1.06e13 x I, band 32, CAL step 86.8 counts, T = 7, Kvco 848 MHz/V.
+# Cold: f = 1e13 x I, band 37 nearest 3.99 GHz, CAL step 81.9 counts, T = 6 (5 within a count's resolution), Kvco 800 MHz/V.
+# Hot: f = 1.06e13 x I, band 32, CAL step 86.8 counts, T = 5 (4 within a count's resolution), Kvco 848 MHz/V.
 
 def flat_pump(trim):
     current = (blocks.TRIM_OFFSET + trim) * 5e-6
@@ -679,7 +695,7 @@ def held_end(temp, bands, pumps, lag):
             "lag": lag, "lag_source": "lag run"}
 
 
-def held_ends(trims=(5, 6), hot_hz_per_amp=1.06e13, lags=(1.7e-9, 2.1e-9)):
+def held_ends(trims=(4, 5, 6), hot_hz_per_amp=1.06e13, lags=(1.7e-9, 2.1e-9)):
     pumps = {trim: flat_pump(trim) for trim in trims}
     return {"cold": held_end(-40.0, linear_bands(), pumps, lags[0]), "hot": held_end(125.0, linear_bands(hz_per_amp=hot_hz_per_amp), pumps, lags[1])}
 
@@ -703,23 +719,62 @@ def test_held_kvco_is_the_slope_at_lock_not_across_the_window():
     assert loop["unity_mhz"] == pytest.approx(expected_loop(kvco, 8)["unity_mhz"], rel=5e-3)
 
 
+def expected_worst(kvco, trims, lag):
+    loops = [expected_loop(kvco, trim, lag) for trim in trims]
+    return (max((loop["unity_mhz"] for loop in loops), key=lambda mhz: abs(mhz - 4.0)),
+            min(loop["phase_margin_sampled_deg"] for loop in loops))
+
+
 def test_held_loop_takes_kvco_and_lag_of_the_running_end_and_pump_of_the_calibrated_one():
     figures = {name: value for name, value, _ in blocks.held_figures(held_ends(), FILTER, 1.0, 1.0, 1193, "tt")}
     assert (figures["band_code_cold"], figures["gain_trim_cold_code"], figures["band_code_hot"], figures["gain_trim_hot_code"]) == (37, 6, 32, 5)
     assert (figures["vctrl_lag_cold_ns"], figures["vctrl_lag_hot_ns"]) == pytest.approx((1.7, 2.1))
-    cold_then_hot, hot_then_cold = expected_loop(848e6, 6, 2.1e-9), expected_loop(800e6, 5, 1.7e-9)
-    assert figures["bandwidth_trim_cold_loop_hot_mhz"] == pytest.approx(cold_then_hot["unity_mhz"], rel=1e-6)
-    assert figures["phase_margin_trim_cold_loop_hot_deg"] == pytest.approx(cold_then_hot["phase_margin_sampled_deg"], rel=1e-6)
-    assert figures["bandwidth_trim_hot_loop_cold_mhz"] == pytest.approx(hot_then_cold["unity_mhz"], rel=1e-6)
-    assert figures["phase_margin_trim_hot_loop_cold_deg"] == pytest.approx(hot_then_cold["phase_margin_sampled_deg"], rel=1e-6)
-    assert figures["bandwidth_trim_cold_loop_cold_mhz"] == pytest.approx(expected_loop(800e6, 6, 1.7e-9)["unity_mhz"], rel=1e-6)
-    assert figures["bandwidth_trim_hot_loop_hot_mhz"] == pytest.approx(expected_loop(848e6, 5, 2.1e-9)["unity_mhz"], rel=1e-6)
+    cold_then_hot, hot_then_cold = expected_worst(848e6, (5, 6), 2.1e-9), expected_worst(800e6, (4, 5), 1.7e-9)
+    assert (figures["bandwidth_trim_cold_loop_hot_mhz"], figures["phase_margin_trim_cold_loop_hot_deg"]) == pytest.approx(cold_then_hot, rel=1e-6)
+    assert (figures["bandwidth_trim_hot_loop_cold_mhz"], figures["phase_margin_trim_hot_loop_cold_deg"]) == pytest.approx(hot_then_cold, rel=1e-6)
+    assert figures["bandwidth_trim_cold_loop_cold_mhz"] == pytest.approx(expected_worst(800e6, (5, 6), 1.7e-9)[0], rel=1e-6)
+    assert figures["bandwidth_trim_hot_loop_hot_mhz"] == pytest.approx(expected_worst(848e6, (4, 5), 2.1e-9)[0], rel=1e-6)
     # the lags swapped between the ends move each margin the other way
     swapped = {name: value for name, value, _ in blocks.held_figures(held_ends(lags=(2.1e-9, 1.7e-9)), FILTER, 1.0, 1.0, 1193, "tt")}
     assert swapped["phase_margin_trim_cold_loop_hot_deg"] > figures["phase_margin_trim_cold_loop_hot_deg"] + 0.1
     assert swapped["phase_margin_trim_hot_loop_cold_deg"] < figures["phase_margin_trim_hot_loop_cold_deg"] - 0.1
     assert figures["bandwidth_trim_cold_loop_hot_mhz"] > figures["bandwidth_trim_hot_loop_cold_mhz"] * 1.1
     assert "phase_margin_trim_cold_loop_cold_deg" not in figures
+
+
+def test_held_loop_is_judged_at_the_neighbouring_trim_code_too():
+    # R1 halved and C1 doubled put the loop below 4 MHz, where the cold end's neighbour T = 5 lies farther out than T = 6
+    held = blocks.held_figures(held_ends(), FILTER, 0.5, 2.0, 1193, "tt")
+    figures = {name: value for name, value, _ in held}
+    pumps = {trim: (blocks.TRIM_OFFSET + trim) * 5e-6 for trim in (5, 6)}
+    counted, neighbour = (blocks.loop_figures(848e6, pumps[trim], pumps[trim], FILTER, 0.5, 2.0, 2.1e-9) for trim in (6, 5))
+    assert neighbour["unity_mhz"] < counted["unity_mhz"] < 4.0
+    assert figures["bandwidth_trim_cold_loop_hot_mhz"] == pytest.approx(neighbour["unity_mhz"], rel=1e-6)
+    assert figures["phase_margin_trim_cold_loop_hot_deg"] == pytest.approx(min(counted["phase_margin_sampled_deg"], neighbour["phase_margin_sampled_deg"]), rel=1e-6)
+    named = {name: source for name, _, source in held}
+    assert "T = 5 gives" in named["bandwidth_trim_cold_loop_hot_mhz"] and "T = 6 gives" in named["bandwidth_trim_cold_loop_hot_mhz"]
+    assert "also map T = 5" in named["gain_trim_cold_code"] and "also map T = 4" in named["gain_trim_hot_code"]
+
+
+@pytest.mark.parametrize("counts, codes", [(89.1, [4, 5]), (88.8, [4, 5]), (90.9, [4, 5]), (93.0, [4]), (86.9, [5]),
+                                           (84.5, [5, 6]), (84.9, [5]), (40.0, [15]), (300.0, [0])])
+def test_trim_codes_take_every_code_within_the_count_resolution(counts, codes):
+    # with K = 1201 the boundary between T = 4 and 5 is at 1201 / 13.5 = 88.96 counts, that of 5 and 6 at 82.83
+    assert blocks.trim_codes(counts, 1201) == codes
+
+
+@pytest.mark.parametrize("values, worst", [([3.0, 5.2], 5.2), ([5.2, 3.0], 5.2), ([2.7, 5.2], 2.7), ([5.2, 2.7], 2.7), ([4.1], 4.1)])
+def test_worst_bandwidth_is_farthest_from_four_megahertz_in_both_orders(values, worst):
+    assert blocks.worst_bandwidth(values) == worst
+
+
+@pytest.mark.parametrize("values", [[math.nan, 4.0], [4.0, math.nan]])
+def test_worst_bandwidth_and_least_margin_of_a_missing_loop_are_nan(values):
+    assert math.isnan(blocks.worst_bandwidth(values)) and math.isnan(blocks.least_margin(values))
+
+
+def test_least_margin_in_both_orders():
+    assert blocks.least_margin([61.0, 56.0]) == blocks.least_margin([56.0, 61.0]) == 56.0
 
 
 def test_held_band_out_of_reach_is_given_at_the_window_edge():

@@ -268,10 +268,10 @@ DC_DECK = "* banspread blocks_vtoi at ss\nvsweep a 0 0.3\n.control\ndc vsweep 0 
 
 
 def test_solver_goes_just_ahead_of_the_control_block():
-    lines = matching.with_solver(DC_DECK).splitlines()
+    lines = deck.with_solver(DC_DECK).splitlines()
     assert lines[lines.index(".control") - 1] == ".option klu" and lines.count(".option klu") == 1
-    with pytest.raises(blocks.BenchError):
-        matching.with_solver(DC_DECK.replace(".control\n", ""))
+    with pytest.raises(ValueError):
+        deck.with_solver(DC_DECK.replace(".control\n", ""))
 
 
 def test_stopped_dc_deck_is_run_again_with_klu(monkeypatch, tmp_path):
@@ -280,14 +280,14 @@ def test_stopped_dc_deck_is_run_again_with_klu(monkeypatch, tmp_path):
     path.write_text(DC_DECK)
     tried = []
 
-    def run(_, deck_path):
+    def run(_, deck_path, abandon=None):
         tried.append(deck_path)
         if ".option klu" not in deck_path.read_text():
             raise RuntimeError("ngspice did not finish: Error: Transient op failed, timestep too small")
         return "bench done"
 
     monkeypatch.setattr(deck, "run", run)
-    assert matching.dc_run(setting, path) == "bench done"
+    assert deck.run_dc(setting, path) == "bench done"
     assert [one.name for one in tried] == ["blocks_vtoi.sp", "blocks_vtoi_klu.sp"]
 
 
@@ -296,12 +296,12 @@ def test_dc_deck_that_stops_with_klu_too_fails(monkeypatch, tmp_path):
     path = tmp_path / "blocks_vtoi.sp"
     path.write_text(DC_DECK)
 
-    def run(_, deck_path):
+    def run(_, deck_path, abandon=None):
         raise RuntimeError(f"ngspice did not finish {deck_path.name}")
 
     monkeypatch.setattr(deck, "run", run)
     with pytest.raises(RuntimeError, match="blocks_vtoi.sp.*with KLU.*blocks_vtoi_klu.sp"):
-        matching.dc_run(setting, path)
+        deck.run_dc(setting, path)
 
 
 # ONE SEED'S BAND PLAN
