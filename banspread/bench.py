@@ -65,7 +65,7 @@ LOOP_FILES = ["oscillator.sp", "clockgen.sp", "detector.sp", "pll.sp"]
 def bias_loads(code, ring_ohms):
     """The bias outputs that go to vtoi and the band DAC are loaded by those cells, and vtoi by a resistor for the ring."""
     bits = " ".join(("vdd" if level else "0") for level in code_bits(code, 6))
-    return ["xvtoi vdd 0 vctrl ibvi isum vring vtoi", f"xdac 0 {bits} 0 ibdac isum band_dac", f"rring vring 0 {ring_ohms:.1f}"]
+    return ["xvtoi vdd 0 vctrl ibvi isum vring vtoi", f"xdac 0 {bits} 0 ibdac ibcal isum band_dac", f"rring vring 0 {ring_ohms:.1f}"]
 
 
 def pll_instance():
@@ -76,9 +76,9 @@ def pll_instance():
 
 def open_loop_core(setting, preset):
     """Bias, pump (off), filter and the clock generator: the loop with its detector left out."""
-    lines = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibvi vmid bias", "xcpump vdd 0 up upb dn dnb t3 t2 t1 t0 ibcp en vctrl cpump",
+    lines = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibcal ibvi vmid bias", "xcpump vdd 0 up upb dn dnb t3 t2 t1 t0 ibcp en vctrl cpump",
              "xlfilter vctrl 0 vmid preset lfilter", f"cclkout clkout 0 {CLKOUT_LOAD}",
-             "xclockgen vdd 0 vctrl ibvi ibdac hold b5 b4 b3 b2 b1 b0 cal sel4 sel3 sel2 sel1 sel0 rstb clkout ckmux fb strobe clockgen"]
+             "xclockgen vdd 0 vctrl ibvi ibdac ibcal hold b5 b4 b3 b2 b1 b0 cal sel4 sel3 sel2 sel1 sel0 rstb clkout ckmux fb strobe clockgen"]
     return lines + static_logic(setting, {"pd": 0, "preset": preset, "en": 0, "cal": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1})
 
 
@@ -259,7 +259,7 @@ def pump_fit(setting, vctrl, loads, delay=30e-12):
     """Up and down currents and the reset overlap, from the detector with FB offset from REF and VCTRL held."""
     first = 1e-9
     rising = first + np.arange(len(PUMP_OFFSETS)) / FREF
-    body = ["vvdd vdd 0 {vdd}", "xdetector vdd 0 refin pd preset en t3 t2 t1 t0 fb vctrl ref ibdac ibvi detector"]
+    body = ["vvdd vdd 0 {vdd}", "xdetector vdd 0 refin pd preset en t3 t2 t1 t0 fb vctrl ref ibdac ibcal ibvi detector"]
     body += reference_input("refin", rising, setting.vdd, guide=PUMP_GUIDE)
     body += [line.replace("refin", "fb") for line in reference_input("refin", rising + delay + np.array(PUMP_OFFSETS), setting.vdd, guide=PUMP_GUIDE)]
     body += static_logic(setting, {"pd": 0, "preset": 0, "en": 1} | {f"t{bit}": (TRIM >> bit) & 1 for bit in range(4)})
@@ -316,7 +316,7 @@ def settle(setting, curve, vctrl, delay, loads):
     """Transistor reference path, detector, pump, filter and bias around the fitted oscillator, from 55 ps off."""
     first = 1e-9
     rising = first + np.arange(SETTLE_CYCLES) / FREF
-    body = ["vvdd vdd 0 {vdd}", "xdetector vdd 0 refin pd preset en t3 t2 t1 t0 fb vctrl ref ibdac ibvi detector"]
+    body = ["vvdd vdd 0 {vdd}", "xdetector vdd 0 refin pd preset en t3 t2 t1 t0 fb vctrl ref ibdac ibcal ibvi detector"]
     body += reference_input("refin", rising, setting.vdd, guide=SETTLE_GUIDE) + pfd_rest(setting, "xdetector.")
     body += static_logic(setting, {"pd": 0, "preset": 0, "en": 1} | {f"t{bit}": (TRIM >> bit) & 1 for bit in range(4)})
     body += loads + [behavioural_ring(curve, setting.vdd, vctrl, first + delay + START_ERROR), f"rfb fb_source fb {deck.REF_OHMS}"]
@@ -550,7 +550,7 @@ def resting(setting, bias):
     held the loop bench at ss found no point for its band runs. The filtered gates are left free. A run started
     with uic instead leaves the devices' internal nodes at zero, and the kick moves the bias filter, which takes
     microseconds to recover and shifts the ring by a few percent."""
-    alone = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibvi vmid bias", "vcp ibcp 0 {vdd/2}", "vctrl vctrl 0 {vdd/2}"]
+    alone = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibcal ibvi vmid bias", "vcp ibcp 0 {vdd/2}", "vctrl vctrl 0 {vdd/2}"]
     alone += static_logic(setting, {"pd": 0}) + bias_loads(BAND_CODES[len(BAND_CODES) // 2], RING_OHMS)
     voltages = rest_run(setting, "bias_alone", alone)
     return deck.initial({bias + node: volts for node, volts in held_nodes(voltages).items()})

@@ -16,7 +16,6 @@ LOCK_HZ = NDIV * FREF
 TARGET_HZ = 3.99e9  # the band search aims at the centre of the down-spread
 BANDWIDTH_HZ = 4.0e6
 CODES = 64
-CAL_UNITS = 16
 TRIM_CODES = 16
 TRIM_OFFSET = system.TRIM_OFFSET
 MATCH = 0.10  # up and down within 10 % inside the control window
@@ -217,7 +216,7 @@ def held_bias(setting, prefix):
 def pump_deck(setting, trims, name):
     """Pump up and down currents against VCTRL at the given trim codes, fed by its own bias."""
     vdd = setting.vdd
-    body = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibvi vmid bias",
+    body = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibcal ibvi vmid bias",
             "xcpump vdd 0 up upb dn dnb t3 t2 t1 t0 ibcp en vctrl cpump", "vmeter vctrl vsweep 0", f"vsweep vsweep 0 {vdd / 2:.6g}"]
     body += bench.bias_loads(CODES // 2, bench.RING_OHMS) + bench.static_logic(setting, {"pd": 0, "en": 1})
     body = [line.replace("xvtoi vdd 0 vctrl", "xvtoi vdd 0 vload") for line in body] + [f"vload vload 0 {vdd / 2:.6g}"]
@@ -280,9 +279,9 @@ def control_window(volts, up, down, limit=MATCH):
 
 def core_lines(setting, supply="vdd", buffer_supply="vdd", preset=0):
     """Bias, pump, filter, vtoi, band DAC and the ring with its tap and output buffers."""
-    lines = [f"xbias {supply} 0 pd ibcp ibdac ibvi vmid bias", f"xcpump {supply} 0 up upb dn dnb t3 t2 t1 t0 ibcp en vctrl cpump",
+    lines = [f"xbias {supply} 0 pd ibcp ibdac ibcal ibvi vmid bias", f"xcpump {supply} 0 up upb dn dnb t3 t2 t1 t0 ibcp en vctrl cpump",
              "xlfilter vctrl 0 vmid preset lfilter", f"xvtoi {supply} 0 vctrl ibvi isum vring_feed vtoi",
-             "vring vring_feed vring 0", "xdac 0 b5 b4 b3 b2 b1 b0 cal ibdac isum band_dac",
+             "vring vring_feed vring 0", "xdac 0 b5 b4 b3 b2 b1 b0 cal ibdac ibcal isum band_dac",
              "cw_isum isum 0 {cwire}", "cw_vring vring 0 {cwire}"] + oscillator_lines(buffer_supply)
     levels = {"pd": 0, "en": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1, "preset": preset} | {f"t{bit}": 0 for bit in range(4)}
     return lines + bench.static_logic(setting, levels)
@@ -497,10 +496,10 @@ COMPLIANCE_STEP = 5e-3
 
 def copy_lines(setting, tag, ring_line, vctrl_node, cal):
     """One bias, pump, vtoi and DAC, loaded by the ring's line (VRING = offset + slope x current)."""
-    lines = [f"xbias{tag} vdd 0 pd ibcp{tag} ibdac{tag} ibvi{tag} vmid{tag} bias",
+    lines = [f"xbias{tag} vdd 0 pd ibcp{tag} ibdac{tag} ibcal{tag} ibvi{tag} vmid{tag} bias",
              f"xcpump{tag} vdd 0 up upb dn dnb t3 t2 t1 t0 ibcp{tag} en {vctrl_node} cpump",
              f"xvtoi{tag} vdd 0 {vctrl_node} ibvi{tag} isum{tag} vring{tag} vtoi",
-             f"xdac{tag} 0 {' '.join(f'b{bit}{tag}' for bit in reversed(range(6)))} cal{tag} ibdac{tag} isum{tag} band_dac",
+             f"xdac{tag} 0 {' '.join(f'b{bit}{tag}' for bit in reversed(range(6)))} cal{tag} ibdac{tag} ibcal{tag} isum{tag} band_dac",
              f"vmeter{tag} vring{tag} load{tag} 0", f"rload{tag} load{tag} offset{tag} {ring_line[1]:.6g}",
              f"voffset{tag} offset{tag} 0 {ring_line[0]:.6g}"]
     return lines + logic_input(f"cal{tag}", setting.vdd, cal) + bench.resting(setting, bias=f"xbias{tag}.")
@@ -647,6 +646,11 @@ class Bands:
     def unit_current(self):
         """Mean DAC step in ring current, from the straight line through every code."""
         return float(np.polyfit(np.arange(CODES), self.dac_off, 1)[0])
+
+    def cal_units(self, codes):
+        """The CAL cell's step in DAC units, its mean over the given codes."""
+        codes = list(codes)
+        return float(np.mean(self.dac_on[codes] - self.dac_off[codes])) / self.unit_current()
 
 
 def measured_current(points, hertz):
@@ -859,13 +863,19 @@ def operating_vctrl(bands, code, low, high, target=LOCK_HZ):
         return (high if bands.frequency(code, high) < target else low), False
 
 
+CAL_SEARCH = 0.2  # calunits is sought within this share of the CAL step measured on the pair
+CAL_TOLERANCE = 1e-4  # and to this share
+
+
 def model_fit(bands, code, low, high, vunit, rounds=60):
-    """f0, k1 and k2 of f on x = (VCTRL - v0) + vunit (code + 16 CAL - code0), with code0 = code, fitted where the RTL
-    reads the bands: at VMID on every band that its search counts, with CAL on the two bands around the target, and on
-    those two over the VCTRL of lock and spread.
+    """f0, k1, k2 and calunits of f on x = (VCTRL - v0) + vunit (code + calunits CAL - code0), with code0 = code, fitted
+    where the RTL reads the bands: at VMID on every band that its search counts, with CAL on the two bands around the
+    target, and on those two over the VCTRL of lock and spread.
 
     The least-squares fit is reweighted in rounds toward the least worst error (Lawson's iteration), because the
-    RTL's choice turns on the worst band rather than the mean."""
+    RTL's choice turns on the worst band rather than the mean. calunits is the value near the CAL step measured on
+    the pair that gives the least worst error, found by golden-section search, or the measured step where that is
+    no worse."""
     # one code a bit from the top, as the search counts them, then both codes around the target
     kept, counted = 0, set()
     for bit in reversed(range(6)):
@@ -876,16 +886,38 @@ def model_fit(bands, code, low, high, vunit, rounds=60):
     pair = sorted({kept, min(kept + 1, CODES - 1)})
     counted |= set(pair)
 
-    # points on x, with code0 = code and v0 = VMID
+    # points on x, with code0 = code and v0 = VMID; the CAL points move with calunits
     points = [(vunit * (one - code), bands.frequency(one, bands.vmid)) for one in sorted(counted)]
-    points += [(vunit * (one - code + CAL_UNITS), bands.frequency(one, bands.vmid, cal=1)) for one in pair]
     # lock lies within half a band step of VMID and the spread takes 0.5 % below it, so 1.5 band steps hold both
     reach = 1.5 * vunit
     for volts in np.linspace(max(low, bands.vmid - reach), min(high, bands.vmid + reach), 9):
         points += [(volts - bands.vmid + vunit * (one - code), bands.frequency(one, volts)) for one in pair]
-    xs, fs = np.array(points).T
+    calibrated = [(vunit * (one - code), bands.frequency(one, bands.vmid, cal=1)) for one in pair]
 
-    # Lawson's iteration
+    def fitted(calunits):
+        xs, fs = np.array(points + [(x + vunit * calunits, hertz) for x, hertz in calibrated]).T
+        return lawson(xs, fs, rounds)
+
+    # At ff the CAL step on the pair, 18.4 units of the mean DAC step, left the law 0.30 band steps off the
+    # structure, and 17.5 units 0.05: the mean step is not the local one, and f(I) is not exactly quadratic.
+    measured = bands.cal_units(pair)
+    low_units, high_units = measured * (1 - CAL_SEARCH), measured * (1 + CAL_SEARCH)
+    ratio = (math.sqrt(5) - 1) / 2
+    while high_units - low_units > CAL_TOLERANCE * measured:
+        left, right = high_units - ratio * (high_units - low_units), low_units + ratio * (high_units - low_units)
+        if fitted(left)[1] <= fitted(right)[1]:
+            high_units = right
+        else:
+            low_units = left
+    calunits = min((low_units + high_units) / 2, measured, key=lambda units: fitted(units)[1])
+    best, error = fitted(calunits)
+    return {"f0": float(best[0]), "k1": float(best[1]), "k2": float(best[2]), "v0": bands.vmid, "vunit": vunit, "code0": code,
+            "calunits": calunits, "calunits_measured": measured, "error": error, "step": band_step(bands, code),
+            "counted": sorted(counted), "pair": pair}
+
+
+def lawson(xs, fs, rounds):
+    """A quadratic through (xs, fs) reweighted toward the least worst error, and that error."""
     weights = np.full(xs.size, 1.0 / xs.size)
     best, error = None, math.inf
     for _ in range(rounds):
@@ -897,8 +929,7 @@ def model_fit(bands, code, low, high, vunit, rounds=60):
         if error < 1.0:
             break
         weights = weights * residual / np.sum(weights * residual)
-    return {"f0": float(best[0]), "k1": float(best[1]), "k2": float(best[2]), "v0": bands.vmid, "vunit": vunit, "code0": code,
-            "error": error, "step": band_step(bands, code), "counted": sorted(counted), "pair": pair}
+    return best, error
 
 
 # GAIN TRIM AND LOOP
@@ -964,7 +995,7 @@ STATE_LOCKED = 8
 def model_values(setting, fit, kvdd, vmid, pump, trim0, treset, filter_nominal):
     """Parameters of the behavioural loop at this corner: the fit, the measured pump at trim0 and the built filter."""
     return {"f0": fit["f0"], "k1": fit["k1"], "k2": fit["k2"], "v0": fit["v0"], "kvdd": kvdd, "vdd0": setting.vdd,
-            "vunit": fit["vunit"], "code0": fit["code0"], "iup": pump[0], "idn": pump[1], "trim0": trim0,
+            "vunit": fit["vunit"], "code0": fit["code0"], "calunits": fit["calunits"], "iup": pump[0], "idn": pump[1], "trim0": trim0,
             "treset": treset, "vmid": vmid, "r1": filter_nominal["r1"], "c1": filter_nominal["c1"],
             "c2": filter_nominal["c2"], "header": setting.header}
 
@@ -1162,7 +1193,7 @@ def reset_deck(setting):
     """refbuf and pfd with REF and FB rising together, loaded by the pump with VCTRL held."""
     vdd = setting.vdd
     body = ["vvdd vdd 0 {vdd}", "xrefbuf vdd 0 refin ref refbuf", "xpfd vdd 0 ref fb up upb dn dnb pfd",
-            "xbias vdd 0 pd ibcp ibdac ibvi vmid bias", "xcpump vdd 0 up upb dn dnb t3 t2 t1 t0 ibcp en vhold cpump",
+            "xbias vdd 0 pd ibcp ibdac ibcal ibvi vmid bias", "xcpump vdd 0 up upb dn dnb t3 t2 t1 t0 ibcp en vhold cpump",
             f"vhold vhold_src 0 {vdd / 2:.6g}", "rhold vhold_src vhold 10"]
     body += [line.replace("xvtoi vdd 0 vctrl", "xvtoi vdd 0 vhold") for line in bench.bias_loads(CODES // 2, bench.RING_OHMS)]
     body += [f"cw_{node} {node} 0 {{cwire}}" for node in ("up", "upb", "dn", "dnb", "ref", "fb")]
@@ -1615,6 +1646,8 @@ def measure_blocks(setting, step=MODEL_STEP, stopped=None):
                 ("model_f0_ghz", fit["f0"] / 1e9, fitted), ("model_k1_mhz_per_v", fit["k1"] / 1e6, fitted),
                 ("model_k2_mhz_per_v2", fit["k2"] / 1e6, fitted), ("model_v0_v", fit["v0"], fitted),
                 ("model_vunit_mv", fit["vunit"] * 1e3, fitted + ", DAC unit over Kvi"), ("model_code0", fit["code0"], fitted),
+                ("model_calunits", fit["calunits"], f"{fitted}, the CAL cell's step in DAC units, with the least worst error within"
+                 f" {CAL_SEARCH:.0%} of the {fit['calunits_measured']:.2f} units measured on bands {fit['pair'][0]} and {fit['pair'][-1]}"),
                 ("model_kvdd_ghz_per_v", kvdd / 1e9, fitted), ("model_vdd0_v", setting.vdd, fitted),
                 ("model_fit_error_mhz", fit["error"] / 1e6, f"model against the structure at VMID on the bands that the RTL's search"
                  f" counts ({', '.join(map(str, fit['counted']))}), with CAL on {fit['pair'][0]} and {fit['pair'][-1]}, and on"

@@ -29,7 +29,7 @@ HOLD_ON, HOLD_OFF = 20e-12, 0.6e-9
 FIRST_KICK = 2.6e-9  # the quiet run ends here; at tt the free period had settled within 1e-5 by 1.9 ns
 FREE_PERIODS = 2  # lock periods of the free ring before the first kick that give its period, levels and states
 SETTLED = 1e-4  # largest change of the free period from the stretch before those periods
-CORE_PLACES = {name: name for name in ("xbias.", "xvtoi.", "xdac.", "ibcp", "ibdac", "ibvi", "isum", "vmid", "vring")}  # as the blocks decks name them
+CORE_PLACES = {name: name for name in ("xbias.", "xvtoi.", "xdac.", "ibcp", "ibdac", "ibcal", "ibvi", "isum", "vmid", "vring")}  # as the blocks decks name them
 
 # NOISE RUNS
 NOISE_POINTS = 6  # a decade
@@ -50,10 +50,10 @@ def taps():
 
 def ring_core(setting, code, vctrl):
     """Bias, vtoi, band DAC and the oscillator at the lock band, VCTRL from a bench source, taps loaded as by the mux."""
-    lines = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibvi vmid bias",
+    lines = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibcal ibvi vmid bias",
              "ncp ibcp ibcp vdd vdd pmos_slvt nfin=4 l=42n",  # the pump's bias mirror input
              "xvtoi vdd 0 vctrl ibvi isum vring_feed vtoi", "vsense vring_feed vring 0",
-             "xdac 0 b5 b4 b3 b2 b1 b0 cal ibdac isum band_dac",
+             "xdac 0 b5 b4 b3 b2 b1 b0 cal ibdac ibcal isum band_dac",
              f"xosc vdd 0 vring hold {taps()} clkout oscillator", "cclkout clkout 0 20f",
              "cw_isum isum 0 {cwire}", "cw_vring vring 0 {cwire}", "cw_vmid vmid 0 {cwire}",
              f"vvctrl_src vctrl_src 0 {vctrl:.6f}", "rvctrl_src vctrl_src vctrl 10"]
@@ -344,8 +344,8 @@ def ring_noise_deck(setting, states, vring):
 
 
 def vring_body(setting, code, vctrl, ring_ohms):
-    lines = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibvi vmid bias", "ncp ibcp ibcp vdd vdd pmos_slvt nfin=4 l=42n",
-             "xvtoi vdd 0 vctrl ibvi isum vring vtoi", "xdac 0 b5 b4 b3 b2 b1 b0 cal ibdac isum band_dac",
+    lines = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibcal ibvi vmid bias", "ncp ibcp ibcp vdd vdd pmos_slvt nfin=4 l=42n",
+             "xvtoi vdd 0 vctrl ibvi isum vring vtoi", "xdac 0 b5 b4 b3 b2 b1 b0 cal ibdac ibcal isum band_dac",
              f"rring vring 0 {ring_ohms:.3f} noisy=0", "cw_isum isum 0 {cwire}", "cw_vring vring 0 {cwire}", "cw_vmid vmid 0 {cwire}",
              f"vvctrl_src vctrl_src 0 dc {vctrl:.6f} ac 1", "rvctrl_src vctrl_src vctrl 10"]
     lines += band_inputs(setting, [(0, code)]) + static_logic(setting, {"pd": 0, "cal": 0})
@@ -373,8 +373,8 @@ def pump_noise_deck(setting, code, vctrl, ring_ohms, trim):
     Its point is sought from the VRING deck's first, which shares bias, vtoi and DAC: at ss Newton found none from
     nothing with the bias core held."""
     levels = {"pd": 0, "en": 1, "up": 1, "upb": 0, "dn": 1, "dnb": 0} | {f"t{bit}": (trim >> bit) & 1 for bit in range(4)}
-    body = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibvi vmid bias", "xcpump vdd 0 up upb dn dnb t3 t2 t1 t0 ibcp en vctrl cpump",
-            "xvtoi vdd 0 vctrl_hold ibvi isum vring vtoi", "xdac 0 b5 b4 b3 b2 b1 b0 cal ibdac isum band_dac",
+    body = ["vvdd vdd 0 {vdd}", "xbias vdd 0 pd ibcp ibdac ibcal ibvi vmid bias", "xcpump vdd 0 up upb dn dnb t3 t2 t1 t0 ibcp en vctrl cpump",
+            "xvtoi vdd 0 vctrl_hold ibvi isum vring vtoi", "xdac 0 b5 b4 b3 b2 b1 b0 cal ibdac ibcal isum band_dac",
             f"rring vring 0 {ring_ohms:.3f}", f"vvctrl vctrl_hold 0 dc {vctrl:.6f} ac 1", f"rsense vctrl_hold vctrl {SENSE_OHMS:g} noisy=0",
             "cw_ibcp ibcp 0 {cwire}", "cw_vmid vmid 0 {cwire}", "cw_isum isum 0 {cwire}"]
     body += band_inputs(setting, [(0, code)]) + static_logic(setting, levels | {"cal": 0})

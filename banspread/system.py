@@ -21,9 +21,10 @@ NOMINAL = dict(model.NOMINAL) | {
     "k1": 645e6,
     "iup": 60e-6,
     "idn": 60e-6,
-    # band DAC and calibration cell, x = (VCTRL - v0) + vunit (code + 16 cal - code0)
+    # band DAC and calibration cell, x = (VCTRL - v0) + vunit (code + calunits cal - code0)
     "vunit": UNIT_HZ / 645e6,
     "code0": 26,
+    "calunits": 16,                                     # the CAL cell's step in DAC units at tt and 25 C
     "vmin": -1e3,                                       # VCTRL range that the ring follows
     "vmax": 1e3,
     # start-up, preset and pump trim
@@ -52,7 +53,7 @@ def frequency(values, vctrl, code, cal=0, vdd=None):
     """Ring frequency by the oscillator's law, at band code and with the calibration cell on or off."""
     vdd = values["vdd0"] if vdd is None else vdd
     clamped = min(max(vctrl, values["vmin"]), values["vmax"])
-    x = clamped - values["v0"] + values["vunit"] * (code + 16 * cal - values["code0"])
+    x = clamped - values["v0"] + values["vunit"] * (code + values["calunits"] * cal - values["code0"])
     return values["f0"] + values["k1"] * x + values["k2"] * x * x + values["kvdd"] * (vdd - values["vdd0"])
 
 
@@ -132,7 +133,7 @@ def deck(values, case, title, step=1e-9):
     outputs = ["pd", "hold", "preset", "en"] + bits("b", BAND_BITS) + ["cal"] + bits("t", TRIM_BITS) + ["rstb", "locked"]
     outputs += bits("s", SHIFT_BITS)
     bridged = outputs[:outputs.index("rstb")] + bits("s", BRIDGED)
-    ring = ("f0", "k1", "k2", "v0", "kvdd", "vdd0", "vunit", "code0", "vmin", "vmax", "ndiv", "sel", "delay", "tedge")
+    ring = ("f0", "k1", "k2", "v0", "kvdd", "vdd0", "vunit", "code0", "calunits", "vmin", "vmax", "ndiv", "sel", "delay", "tedge")
     ring_settings = " ".join(f"{key}={model.number(values[key])}" for key in ring)
     number = model.number
     control, lagging = model.lag_lines(values, values["vmid"])

@@ -7,15 +7,18 @@ VDD vdd 0 dc {vdd} ac 1
 VPD pd_source 0 0
 RPD pd_source pd 1k
 
-XB vdd 0 pd ibcp ibdac ibvi vmid bias
+XB vdd 0 pd ibcp ibdac ibcal ibvi vmid bias
 
 * LOADS
-* Replicas of the diodes that take each current in cpump, band_dac and vtoi.
+* Replicas of the diodes that take each current in cpump, band_dac (units and CAL cell) and vtoi.
 VSCP vdd cp_diode 0
 NCP ibcp ibcp cp_diode cp_diode pmos_slvt nfin=4 l=42n
 VSDAC ibdac dac_in 0
 NDT dac_in dac_in dac_mid 0 nmos_slvt nfin=4 l=21n
 NDB dac_mid dac_in 0 0 nmos_slvt nfin=8 l=210n
+VSCAL ibcal cal_in 0
+NCT cal_in cal_in cal_mid 0 nmos_slvt nfin=4 l=21n
+NCB cal_mid cal_in 0 0 nmos_slvt nfin=8 l=210n
 VSVI ibvi vi_in 0
 NVT vi_in vi_in vi_mid 0 nmos_slvt nfin=8 l=21n
 NVB vi_mid vi_in 0 0 nmos_slvt nfin=5 l=84n

@@ -41,10 +41,10 @@ VC vctrl_source 0 pwl(0 {v0} 5.98n {v0} 6.00n {v1} 10.48n {v1} 10.50n {v2} 14.98
 RC vctrl_source vctrl 10k
 CC vctrl 0 {cwire}
 
-XB vdd 0 pd ibcp ibdac ibvi vmid bias
+XB vdd 0 pd ibcp ibdac ibcal ibvi vmid bias
 XV vdd 0 vctrl ibvi isum vring_feed vtoi
 VSR vring_feed vring 0
-XD 0 b5 b4 b3 b2 b1 b0 cal ibdac isum band_dac
+XD 0 b5 b4 b3 b2 b1 b0 cal ibdac ibcal isum band_dac
 XOSC vdd 0 vring hold p20 p19 p18 p17 p16 p15 p14 p13 p12 p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 clkout oscillator
 
 * LOADS

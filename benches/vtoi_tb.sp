@@ -28,15 +28,15 @@ RCAL lo cal 1k
 VC vctrl_source 0 {vctrl}
 RC vctrl_source vctrl 10k
 
-XB vdd 0 pd ibcp ibdac ibvi vmid bias
+XB vdd 0 pd ibcp ibdac ibcal ibvi vmid bias
 XV vdd 0 vctrl ibvi isum vring vtoi
-XD 0 b5 b4 b3 b2 b1 b0 cal ibdac isum band_dac
+XD 0 b5 b4 b3 b2 b1 b0 cal ibdac ibcal isum band_dac
 
 * COMPLIANCE COPY
 * A second set at code 48 (about 4.5 mA out) with VRING forced, for the output headroom.
-XB2 vdd 0 pd ibcp2 ibdac2 ibvi2 vmid2 bias
+XB2 vdd 0 pd ibcp2 ibdac2 ibcal2 ibvi2 vmid2 bias
 XV2 vdd 0 vctrl ibvi2 isum2 vforced vtoi
-XD2 0 hi2 hi2 lo lo lo lo lo ibdac2 isum2 band_dac
+XD2 0 hi2 hi2 lo lo lo lo lo ibdac2 ibcal2 isum2 band_dac
 RHI2 hi hi2 1k
 VFORCE vforced 0 0.3
 NCP2 ibcp2 ibcp2 vdd vdd pmos_slvt nfin=4 l=42n

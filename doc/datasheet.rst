@@ -153,11 +153,15 @@ Loop
      - coupled ring on VRING from vtoi, 64 bands from a 6-bit DAC on a floor of 16 units; every ring node
        is loaded by an NMOS gate (704 fins, 84 nm) in place of an ideal capacitor, about 38 fC a node
    * - band reference
-     - IBDAC, IBVI and IBCP from the sum of one slvt NMOS in weak inversion (each device of the reference
-       and of the pump-to-DAC ratio a series stack of like segments, against mismatch), its gate at 0.77 of the Vsg
-       of an rvt PMOS diode less a PTAT drop, and a PTAT share mirrored from the beta multiplier; the sum
-       rises from -40 to 125 C by about 28 % at ss, 21 % at tt and 15 % at ff, as the device-loaded ring
-       needs at a fixed band (DC runs of the bias); VMID at half the supply for the preset
+     - IBDAC and IBVI from the sum of one slvt NMOS in weak inversion (each device of the reference a
+       series stack of like segments, against mismatch), its gate at 0.77 of the Vsg of an rvt PMOS diode
+       less a PTAT drop, and a PTAT share mirrored from the beta multiplier; the sum rises from -40 to
+       125 C by about 28 % at ss, 22 % at tt and 16 % at ff, as the device-loaded ring needs at a fixed
+       band (DC runs of the bias); VMID at half the supply for the preset
+   * - pump and CAL references
+     - IBCP and IBCAL mirror the beta multiplier's core current (2.42 and 2.44 times, 9.4 uA at tt), which
+       rises about 1.7 times from -40 to 125 C as the Kvco of a held band falls; the CAL cell takes IBCAL
+       through a reference of its own, so the counted step scales with the pump unit (DC runs of the bias)
 
 Measured figures
 ----------------

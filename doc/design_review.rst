@@ -48,8 +48,8 @@ Findings of the first review
    * - 4
      - The gain trim could not hold the bandwidth within 4 MHz +-35 %.
      - high
-     - Open-loop unity-gain bandwidth, a 16-unit calibration cell (built in band_dac, common-centroid
-       with the binary cells), Icp = (7 + T) x 5 uA (built in cpump), Kvi held by local feedback.
+     - Open-loop unity-gain bandwidth, a 16-unit calibration cell (built in band_dac among the binary
+       cells, on the pump's reference), Icp = (9 + T) x 5 uA (built in cpump), Kvi held by local feedback.
      - ``blocks`` bench (bandwidth_mhz, phase_margin_deg, closed-loop -3 dB point beside) at the T that
        rtl/gain_trim.sv chose in the bench's own model run from reset, met at tt, ss and ff in the CI run.
        The trim constant K is derived beside it in the RTL from the counted step and Kvco at tt.
@@ -390,10 +390,9 @@ the pump's balance (33) is measured by the matching bench, whose missed rows sta
    * - 34
      - The trim is frozen while the temperature moves.
      - high
-     - The blocks bench chooses BAND and T at one end of -40 to 125 C and runs the loop at the other, both
-       ways, from the band's own ring runs at each end. The pump's current rises with temperature and
-       follows part of the ring's falling Kvco, so the bandwidth stays inside 2.6 to 5.4 MHz both ways at
-       tt, ss and ff. The crossings record misses it at ff, 0.665 V and 125 C (2.38 MHz), not yet mended.
+     - The pump unit and the CAL cell both mirror the beta multiplier's core, which rises with temperature
+       as the held band's Kvco falls. BAND and T chosen at each end are held at the other, at every T the
+       count can reach.
      - ``blocks`` bench rows bandwidth_trim_cold_loop_hot, bandwidth_trim_hot_loop_cold and their phase
        margins at tt, ss and ff; pending: held_trim_crossing.
    * - 35

@@ -1427,3 +1427,37 @@ Held trim at the hot crossing with low supply
    smallest trim code leaves no pump current in reserve. Not fixed. A trim that aims the bandwidth slightly
    above the middle of its range, or a pump current that holds up at low VCTRL, are the candidates.
 
+
+Bandwidth above 5.4 MHz when the die cools after calibration
+   With BAND and T chosen at 125 C and held at -40 C the blocks bench read 5.16 MHz at ff, inside the row, but it
+   judged only the T of the counted step. The RTL counts each band over 256 reference cycles, so its step on the
+   512-cycle scale is off by up to two counts, and the step at ff (89.1 counts) lay 0.15 counts above the boundary
+   between T = 4 and 5 (1201 / 13.5). The blocks bench now judges every T that a step within two counts maps to
+   (hand runs at commit 50a330d, model loop on schematic runs): trimmed at 125 C and run at -40 C the loop read
+   5.52 MHz at ff (T = 5) and 5.43 MHz at tt (T = 8), against at most 5.4; ss held with 5.25 MHz (T = 14).
+   Cause: the gain trim fixes Icp Kvco where calibration runs, and the pump took its current from the band
+   reference, which rises from -40 to 125 C only as far as the ring needs to hold a band (1.16 at ff, 1.22 at tt,
+   1.28 at ss in DC sweeps of the bias). At a held band Kvco falls much faster: on band 6 at ff it read 778 MHz/V
+   at -40 C and 470 MHz/V at 125 C, while the pump at T = 5 rose from 92.0 to 107.2 uA, so Icp Kvco moved 1.42
+   times over the range.
+   The held band's Kvco falls about as the beta multiplier's core current rises (1.68 to 1.70 from -40 to 125 C
+   at tt, ss, ff and three crossings in the same sweeps). A pump on that core alone was not taken: the trim
+   would then leave the calibrated bandwidth on the ratio of the core to the band reference, which moves 1.25
+   to 1.55 times over the range, and the pump at ss and 125 C would rise about 27 %, where the crossings'
+   spread headroom had 1.5 MHz. A share of the core in the pump's reference fails at ff either way: the held
+   loop there needs the pump's rise with temperature steeper by about 10 %, and the share that gives it moves
+   the pump at ss and 125 C up relative to ff. Both were worked from the DC sweeps and were not built.
+   Fix: the pump unit and the CAL cell both mirror the core. IBCP is 2.42 times the core current through a copy
+   into the pump's NMOS diode, and a new bias output, IBCAL, 2.44 times the core current, feeds a reference of
+   the CAL cell's own in band_dac (both equal the former currents at tt and 25 C). The counted step then scales
+   with the pump unit at any calibration temperature, so the calibrated pump current does not move, and as the
+   die moves the pump follows the held band's Kvco. The model's calunits now carries the CAL step (15.3 to 17.6
+   units at the corners): with 16 units fixed the model's band law missed the structure by 0.62 band steps at
+   ff, and with the step measured on the bands the RTL trims on by 0.30, since the DAC's mean step is not its
+   local one, so calunits is fitted with the law within 20 % of the measured step (0.054 band steps at ff).
+   Blocks bench at tt, ss and ff after the fix (hand runs, schematic and model): every held way lies within
+   3.54 to 4.45 MHz with at least 59.5 degrees of phase margin, at every T the count can reach, and the
+   calibrated bandwidth reads 3.62, 3.50 and 3.94 MHz. The crossings bench met every row, with the spread
+   headroom at ss_hot up from 1.49 to 2.95 MHz and the least trim margin 17.3 % (ss_cold_low_rc, CAL step
+   116.9 counts) in place of 12.5 % at ss_hot. The loop bench at ff met its rows (correction ratio 1.019,
+   spur -86.4 dBc).

@@ -17,6 +17,7 @@ module oscillator(VCTRL, VDD, VSS, CKMUX, FB, B5, B4, B3, B2, B1, B0, CAL, RUN, 
     // BAND DAC AND CALIBRATION CELL
     parameter real vunit = 0;                           // VCTRL step worth one DAC unit, Idac / Kvi
     parameter real code0 = 0;                           // band at which the curve was fitted
+    parameter real calunits = 16;                       // DAC units that the calibration cell adds
     parameter real vmin = -1e3;                         // VCTRL range that vtoi follows
     parameter real vmax = 1e3;
 
@@ -54,7 +55,7 @@ module oscillator(VCTRL, VDD, VSS, CKMUX, FB, B5, B4, B3, B2, B1, B0, CAL, RUN, 
         code = 32 * level(V(B5, VSS), V(VDD, VSS)) + 16 * level(V(B4, VSS), V(VDD, VSS))
              + 8 * level(V(B3, VSS), V(VDD, VSS)) + 4 * level(V(B2, VSS), V(VDD, VSS))
              + 2 * level(V(B1, VSS), V(VDD, VSS)) + level(V(B0, VSS), V(VDD, VSS))
-             + 16 * level(V(CAL, VSS), V(VDD, VSS));
+             + calunits * level(V(CAL, VSS), V(VDD, VSS));
 
         // RUN GATE
         gate = level(V(RUN, VSS), V(VDD, VSS));

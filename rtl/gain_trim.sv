@@ -9,12 +9,14 @@ module gain_trim #(
     // (about 1.04 x 2 pi N fc / R1). With Icp = (9 + T) x 5 uA this gives
     //   K = P / 5 uA x S / Kvco
     // where S is the counted step and Kvco the slope at lock, both at tt. The blocks bench at tt
-    // gave S = 93.3 counts and Kvco = 656 MHz/V, so K = 8.386e9 x 93.3 / 656e6 = 1193. S / Kvco is
-    // 16 vunit x 512 / (N fref), and vunit (DAC unit over Kvi) follows R like R1, so the product
-    // holds the bandwidth at every corner. T covers 9 to 24 units, which trims any step from
+    // gave S = 93.3 counts and Kvco = 656 MHz/V, so K = 8.386e9 x 93.3 / 656e6 = 1193, raised to
+    // 1201 to centre the steps of that time in the range. S / Kvco is the CAL cell's current over Kvi
+    // times 512 / (N fref). The CAL cell and the pump unit mirror one current, the beta multiplier's
+    // core, and Kvi follows 1/R as 1/R1 does, so the product holds the bandwidth at every corner and
+    // at every temperature of calibration. T covers 9 to 24 units, which trims any step from
     // K / 24.5 to K / 8.5 counts (49.0 to 141.3); a step outside that range is flagged. The steps
-    // counted on the chosen band's ring runs span 55.1 (ss, 125 C) to 125.7 counts (ff, -40 C) over
-    // the crossings, so K is raised to 1201, which centres that span in the range (12.4 and 11.0 %).
+    // counted on the chosen band's ring runs span 66.7 (ss, 125 C) to 116.9 counts (ss, -40 C, R and
+    // C at 0.8) over the crossings, 36.1 and 17.3 % inside the range.
     parameter int OFFSET      = 9,
     parameter int K           = 1201
 ) (

@@ -1,10 +1,10 @@
 * V-to-I, band DAC, ring with its buffers, phase mux and divider
 
-.subckt clockgen vdd vss vctrl ibvi ibdac hold b5 b4 b3 b2 b1 b0 cal sel4 sel3 sel2 sel1 sel0 rstb clkout ckmux fb strobe
+.subckt clockgen vdd vss vctrl ibvi ibdac ibcal hold b5 b4 b3 b2 b1 b0 cal sel4 sel3 sel2 sel1 sel0 rstb clkout ckmux fb strobe
 
 * OSCILLATOR
 xvtoi vdd vss vctrl ibvi isum vring vtoi
-xdac vss b5 b4 b3 b2 b1 b0 cal ibdac isum band_dac
+xdac vss b5 b4 b3 b2 b1 b0 cal ibdac ibcal isum band_dac
 xosc vdd vss vring hold p20 p19 p18 p17 p16 p15 p14 p13 p12 p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 clkout oscillator
 
 * FRACTIONAL DIVIDER

@@ -1,6 +1,6 @@
 * Reference path, detector, pump, filter and bias: the part of the loop that stays on transistors in the settling run
 
-.subckt detector vdd vss refin pd preset en t3 t2 t1 t0 fb vctrl ref ibdac ibvi
+.subckt detector vdd vss refin pd preset en t3 t2 t1 t0 fb vctrl ref ibdac ibcal ibvi
 
 * REFERENCE AND DETECTOR
 xrefbuf vdd vss refin ref refbuf
@@ -9,7 +9,7 @@ xcpump vdd vss up upb dn dnb t3 t2 t1 t0 ibcp en vctrl cpump
 xlfilter vctrl vss vmid preset lfilter
 
 * BIAS
-xbias vdd vss pd ibcp ibdac ibvi vmid bias
+xbias vdd vss pd ibcp ibdac ibcal ibvi vmid bias
 
 * WIRE LOAD
 cw_up up vss {cwire}

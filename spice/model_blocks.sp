@@ -12,11 +12,11 @@ Nring VCTRL VDD VSS CKMUX FB VSS VSS VSS VSS VSS VSS VSS VDD VSS excess ring
 * OSCILLATOR WITH BAND DAC AND MUX PHASE
 * SHIFT is the unwrapped mux phase in steps, one volt a step. EXCESS is the phase beyond f0 t in cycles.
 .subckt model_band_ring VCTRL VDD VSS CKMUX FB B5 B4 B3 B2 B1 B0 CAL RUN SHIFT EXCESS
-+ f0=4e9 k1=800e6 k2=0 v0=0.35 kvdd=0 vdd0=0.7 vunit=0 code0=0 vmin=-1e3 vmax=1e3
++ f0=4e9 k1=800e6 k2=0 v0=0.35 kvdd=0 vdd0=0.7 vunit=0 code0=0 calunits=16 vmin=-1e3 vmax=1e3
 + ndiv=16 sel=0 phase0=0 delay=0 tedge=18p marked=1 clocked=1
 Nring VCTRL VDD VSS CKMUX FB B5 B4 B3 B2 B1 B0 CAL RUN SHIFT EXCESS band_ring
 .model band_ring oscillator f0={f0} k1={k1} k2={k2} v0={v0} kvdd={kvdd} vdd0={vdd0}
-+ vunit={vunit} code0={code0} vmin={vmin} vmax={vmax}
++ vunit={vunit} code0={code0} calunits={calunits} vmin={vmin} vmax={vmax}
 + ndiv={ndiv} sel={sel} phase0={phase0} delay={delay} tedge={tedge} marked={marked}
 + clocked={clocked}
 .ends model_band_ring

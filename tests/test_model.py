@@ -94,8 +94,9 @@ KVI = 80e-6  # vtoi, A/V
 BAND_HZ = (40e6, 1e15)  # f = 3.0 GHz + 40 MHz per unit + 1e15 Hz/A^2 (I - I at code 0)^2
 
 
-def quadratic_bands(bent=0.0):
-    """Bands of a linear DAC and vtoi with f quadratic in the ring current, and bent adds a cubic term (Hz/A^3)."""
+def quadratic_bands(bent=0.0, calunits=16):
+    """Bands of a linear DAC and vtoi with f quadratic in the ring current, bent adds a cubic term (Hz/A^3), and the CAL
+    cell adds calunits DAC units."""
     from banspread import blocks
 
     volts = np.linspace(0.1, 0.6, 51)
@@ -103,16 +104,43 @@ def quadratic_bands(bent=0.0):
     currents = np.linspace(250e-6, 600e-6, 16)
     rise = currents - 250e-6
     hertz = 3.0e9 + BAND_HZ[0] / UNIT * rise + BAND_HZ[1] * rise ** 2 + bent * rise ** 3
-    bands = blocks.Bands(off + blocks.CAL_UNITS * UNIT, off, 0.35, volts, KVI * volts, currents, hertz)
+    bands = blocks.Bands(off + calunits * UNIT, off, 0.35, volts, KVI * volts, currents, hertz)
     if bent:
         bands.fit = np.polynomial.polynomial.polyfit(currents, hertz, 3)
     return bands
 
 
-def test_band_fit_of_a_quadratic_structure_is_exact():
+def test_band_fit_reads_the_cal_step_on_the_pair_where_the_top_codes_compress_it():
     from banspread import blocks
 
     bands = quadratic_bands()
+    bands.dac_on[48:] -= 8 * UNIT
+    code = blocks.chosen_band(bands)
+    fit = blocks.model_fit(bands, code, 0.15, 0.55, UNIT / KVI)
+    assert bands.cal_units(range(blocks.CODES)) == pytest.approx(14, rel=1e-9)
+    assert fit["calunits"] == pytest.approx(16, rel=1e-9) and fit["error"] < 1e3
+
+
+def test_band_fit_moves_calunits_off_the_measured_step_where_the_dac_bends(monkeypatch):
+    from banspread import blocks
+
+    bands = quadratic_bands()
+    bends = 0.02 * UNIT * (np.arange(blocks.CODES) - 25) ** 2 / 25
+    bands.dac_off, bands.dac_on = bands.dac_off - bends, bands.dac_on - bends
+    code = blocks.chosen_band(bands)
+    searched = blocks.model_fit(bands, code, 0.15, 0.55, UNIT / KVI)
+    monkeypatch.setattr(blocks, "CAL_SEARCH", 0.0)
+    measured = blocks.model_fit(bands, code, 0.15, 0.55, UNIT / KVI)
+    assert measured["calunits"] == searched["calunits_measured"] != searched["calunits"]
+    assert searched["error"] < 0.9 * measured["error"]
+
+
+@pytest.mark.parametrize("calunits", [16, 12.5, 21.0])
+def test_band_fit_of_a_quadratic_structure_is_exact(calunits):
+    from banspread import blocks
+
+    bands = quadratic_bands(calunits=calunits)
+    assert bands.cal_units([0, 40]) == pytest.approx(calunits, rel=1e-9)
     code = blocks.chosen_band(bands)
     fit = blocks.model_fit(bands, code, 0.15, 0.55, UNIT / KVI)
     # 3.99 GHz lies between codes 24 and 25 (3.9692 and 4.0100 GHz), so the search counts 32, 16, 24, 28, 26 and 25
@@ -122,6 +150,7 @@ def test_band_fit_of_a_quadratic_structure_is_exact():
     assert fit["k1"] == pytest.approx((BAND_HZ[0] / UNIT + 2 * BAND_HZ[1] * rise) * KVI, rel=1e-7)
     assert fit["k2"] == pytest.approx(BAND_HZ[1] * KVI ** 2, rel=1e-5)
     assert fit["error"] < 1e3 and fit["step"] == pytest.approx(BAND_HZ[0] + 2 * BAND_HZ[1] * UNIT ** 2 * code, rel=1e-6)
+    assert fit["calunits"] == pytest.approx(calunits, rel=1e-9) and fit["calunits_measured"] == pytest.approx(calunits, rel=1e-9)
 
 
 def test_band_fit_error_is_the_worst_point_of_a_bent_structure():
@@ -131,7 +160,7 @@ def test_band_fit_error_is_the_worst_point_of_a_bent_structure():
     code = blocks.chosen_band(bands)
     vunit = UNIT / KVI
     fit = blocks.model_fit(bands, code, 0.15, 0.55, vunit)
-    law = system.merged({key: fit[key] for key in ("f0", "k1", "k2", "v0", "vunit", "code0")})
+    law = system.merged({key: fit[key] for key in ("f0", "k1", "k2", "v0", "vunit", "code0", "calunits")})
     worst = max([abs(system.frequency(law, 0.35, one) - bands.frequency(one, 0.35)) for one in fit["counted"]]
                 + [abs(system.frequency(law, volts, one) - bands.frequency(one, volts)) for one in fit["pair"]
                    for volts in np.linspace(0.35 - 1.5 * vunit, 0.35 + 1.5 * vunit, 9)]

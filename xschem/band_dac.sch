@@ -13,6 +13,7 @@ C {ipin.sym} -200 -100 0 0 {name=p6 lab=B[1]}
 C {ipin.sym} -200 -80 0 0 {name=p7 lab=B[0]}
 C {ipin.sym} -200 -60 0 0 {name=p8 lab=CAL}
 C {ipin.sym} -200 -40 0 0 {name=p9 lab=IBDAC}
+C {ipin.sym} -200 -30 0 0 {name=p11 lab=IBCAL}
 C {iopin.sym} -200 -20 0 0 {name=p10 lab=ISUM}
 C {nfet.sym} 0 0 0 0 {name=NRb model=nmos_slvt nfin=8 l=210n}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ref_mid}
@@ -113,7 +114,7 @@ T {4 fins a unit, as every switch} 960 380 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 440 0 0 {name=NTC model=nmos_slvt nfin=128 l=21n}
 C {lab_pin.sym} 1220 410 0 1 {name=l65 lab=cal_drain}
 C {lab_pin.sym} 1220 470 0 1 {name=l66 lab=cal_mid}
-C {lab_pin.sym} 1180 440 0 0 {name=l67 lab=dac_gate}
+C {lab_pin.sym} 1180 440 0 0 {name=l67 lab=cal_gate}
 C {lab_pin.sym} 1220 440 0 1 {name=l68 lab=VSS}
 T {eight top fins per unit, as in the reference} 1260 380 0 0 0.2 0.2 {}
 C {nfet.sym} 1500 440 0 0 {name=NSC model=nmos_slvt nfin=64 l=21n}
@@ -503,97 +504,97 @@ T {unit, 16 fins at 10x length for matching} 660 2800 0 0 0.2 0.2 {}
 C {nfet.sym} 900 2860 0 0 {name=NUC_00 model=nmos_slvt nfin=16 l=210n}
 C {lab_pin.sym} 920 2830 0 1 {name=l325 lab=cal_mid}
 C {lab_pin.sym} 920 2890 0 1 {name=l326 lab=VSS}
-C {lab_pin.sym} 880 2860 0 0 {name=l327 lab=dac_gate}
+C {lab_pin.sym} 880 2860 0 0 {name=l327 lab=cal_gate}
 C {lab_pin.sym} 920 2860 0 1 {name=l328 lab=VSS}
 T {unit, 16 fins at 10x length for matching} 960 2800 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 2860 0 0 {name=NUC_01 model=nmos_slvt nfin=16 l=210n}
 C {lab_pin.sym} 1220 2830 0 1 {name=l329 lab=cal_mid}
 C {lab_pin.sym} 1220 2890 0 1 {name=l330 lab=VSS}
-C {lab_pin.sym} 1180 2860 0 0 {name=l331 lab=dac_gate}
+C {lab_pin.sym} 1180 2860 0 0 {name=l331 lab=cal_gate}
 C {lab_pin.sym} 1220 2860 0 1 {name=l332 lab=VSS}
 T {unit, 16 fins at 10x length for matching} 1260 2800 0 0 0.2 0.2 {}
 C {nfet.sym} 1500 2860 0 0 {name=NUC_02 model=nmos_slvt nfin=16 l=210n}
 C {lab_pin.sym} 1520 2830 0 1 {name=l333 lab=cal_mid}
 C {lab_pin.sym} 1520 2890 0 1 {name=l334 lab=VSS}
-C {lab_pin.sym} 1480 2860 0 0 {name=l335 lab=dac_gate}
+C {lab_pin.sym} 1480 2860 0 0 {name=l335 lab=cal_gate}
 C {lab_pin.sym} 1520 2860 0 1 {name=l336 lab=VSS}
 T {unit, 16 fins at 10x length for matching} 1560 2800 0 0 0.2 0.2 {}
 C {nfet.sym} 0 3080 0 0 {name=NUC_03 model=nmos_slvt nfin=16 l=210n}
 C {lab_pin.sym} 20 3050 0 1 {name=l337 lab=cal_mid}
 C {lab_pin.sym} 20 3110 0 1 {name=l338 lab=VSS}
-C {lab_pin.sym} -20 3080 0 0 {name=l339 lab=dac_gate}
+C {lab_pin.sym} -20 3080 0 0 {name=l339 lab=cal_gate}
 C {lab_pin.sym} 20 3080 0 1 {name=l340 lab=VSS}
 T {unit, 16 fins at 10x length for matching} 60 3020 0 0 0.2 0.2 {}
 C {nfet.sym} 300 3080 0 0 {name=NUC_04 model=nmos_slvt nfin=16 l=210n}
 C {lab_pin.sym} 320 3050 0 1 {name=l341 lab=cal_mid}
 C {lab_pin.sym} 320 3110 0 1 {name=l342 lab=VSS}
-C {lab_pin.sym} 280 3080 0 0 {name=l343 lab=dac_gate}
+C {lab_pin.sym} 280 3080 0 0 {name=l343 lab=cal_gate}
 C {lab_pin.sym} 320 3080 0 1 {name=l344 lab=VSS}
 T {unit, 16 fins at 10x length for matching} 360 3020 0 0 0.2 0.2 {}
 C {nfet.sym} 600 3080 0 0 {name=NUC_05 model=nmos_slvt nfin=16 l=210n}
 C {lab_pin.sym} 620 3050 0 1 {name=l345 lab=cal_mid}
 C {lab_pin.sym} 620 3110 0 1 {name=l346 lab=VSS}
-C {lab_pin.sym} 580 3080 0 0 {name=l347 lab=dac_gate}
+C {lab_pin.sym} 580 3080 0 0 {name=l347 lab=cal_gate}
 C {lab_pin.sym} 620 3080 0 1 {name=l348 lab=VSS}
 T {unit, 16 fins at 10x length for matching} 660 3020 0 0 0.2 0.2 {}
 C {nfet.sym} 900 3080 0 0 {name=NUC_06 model=nmos_slvt nfin=16 l=210n}
 C {lab_pin.sym} 920 3050 0 1 {name=l349 lab=cal_mid}
 C {lab_pin.sym} 920 3110 0 1 {name=l350 lab=VSS}
-C {lab_pin.sym} 880 3080 0 0 {name=l351 lab=dac_gate}
+C {lab_pin.sym} 880 3080 0 0 {name=l351 lab=cal_gate}
 C {lab_pin.sym} 920 3080 0 1 {name=l352 lab=VSS}
 T {unit, 16 fins at 10x length for matching} 960 3020 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 3080 0 0 {name=NUC_07 model=nmos_slvt nfin=16 l=210n}
 C {lab_pin.sym} 1220 3050 0 1 {name=l353 lab=cal_mid}
 C {lab_pin.sym} 1220 3110 0 1 {name=l354 lab=VSS}
-C {lab_pin.sym} 1180 3080 0 0 {name=l355 lab=dac_gate}
+C {lab_pin.sym} 1180 3080 0 0 {name=l355 lab=cal_gate}
 C {lab_pin.sym} 1220 3080 0 1 {name=l356 lab=VSS}
 T {unit, 16 fins at 10x length for matching} 1260 3020 0 0 0.2 0.2 {}
 C {nfet.sym} 1500 3080 0 0 {name=NUC_08 model=nmos_slvt nfin=16 l=210n}
 C {lab_pin.sym} 1520 3050 0 1 {name=l357 lab=cal_mid}
 C {lab_pin.sym} 1520 3110 0 1 {name=l358 lab=VSS}
-C {lab_pin.sym} 1480 3080 0 0 {name=l359 lab=dac_gate}
+C {lab_pin.sym} 1480 3080 0 0 {name=l359 lab=cal_gate}
 C {lab_pin.sym} 1520 3080 0 1 {name=l360 lab=VSS}
 T {unit, 16 fins at 10x length for matching} 1560 3020 0 0 0.2 0.2 {}
 C {nfet.sym} 0 3300 0 0 {name=NUC_09 model=nmos_slvt nfin=16 l=210n}
 C {lab_pin.sym} 20 3270 0 1 {name=l361 lab=cal_mid}
 C {lab_pin.sym} 20 3330 0 1 {name=l362 lab=VSS}
-C {lab_pin.sym} -20 3300 0 0 {name=l363 lab=dac_gate}
+C {lab_pin.sym} -20 3300 0 0 {name=l363 lab=cal_gate}
 C {lab_pin.sym} 20 3300 0 1 {name=l364 lab=VSS}
 T {unit, 16 fins at 10x length for matching} 60 3240 0 0 0.2 0.2 {}
 C {nfet.sym} 300 3300 0 0 {name=NUC_10 model=nmos_slvt nfin=16 l=210n}
 C {lab_pin.sym} 320 3270 0 1 {name=l365 lab=cal_mid}
 C {lab_pin.sym} 320 3330 0 1 {name=l366 lab=VSS}
-C {lab_pin.sym} 280 3300 0 0 {name=l367 lab=dac_gate}
+C {lab_pin.sym} 280 3300 0 0 {name=l367 lab=cal_gate}
 C {lab_pin.sym} 320 3300 0 1 {name=l368 lab=VSS}
 T {unit, 16 fins at 10x length for matching} 360 3240 0 0 0.2 0.2 {}
 C {nfet.sym} 600 3300 0 0 {name=NUC_11 model=nmos_slvt nfin=16 l=210n}
 C {lab_pin.sym} 620 3270 0 1 {name=l369 lab=cal_mid}
 C {lab_pin.sym} 620 3330 0 1 {name=l370 lab=VSS}
-C {lab_pin.sym} 580 3300 0 0 {name=l371 lab=dac_gate}
+C {lab_pin.sym} 580 3300 0 0 {name=l371 lab=cal_gate}
 C {lab_pin.sym} 620 3300 0 1 {name=l372 lab=VSS}
 T {unit, 16 fins at 10x length for matching} 660 3240 0 0 0.2 0.2 {}
 C {nfet.sym} 900 3300 0 0 {name=NUC_12 model=nmos_slvt nfin=16 l=210n}
 C {lab_pin.sym} 920 3270 0 1 {name=l373 lab=cal_mid}
 C {lab_pin.sym} 920 3330 0 1 {name=l374 lab=VSS}
-C {lab_pin.sym} 880 3300 0 0 {name=l375 lab=dac_gate}
+C {lab_pin.sym} 880 3300 0 0 {name=l375 lab=cal_gate}
 C {lab_pin.sym} 920 3300 0 1 {name=l376 lab=VSS}
 T {unit, 16 fins at 10x length for matching} 960 3240 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 3300 0 0 {name=NUC_13 model=nmos_slvt nfin=16 l=210n}
 C {lab_pin.sym} 1220 3270 0 1 {name=l377 lab=cal_mid}
 C {lab_pin.sym} 1220 3330 0 1 {name=l378 lab=VSS}
-C {lab_pin.sym} 1180 3300 0 0 {name=l379 lab=dac_gate}
+C {lab_pin.sym} 1180 3300 0 0 {name=l379 lab=cal_gate}
 C {lab_pin.sym} 1220 3300 0 1 {name=l380 lab=VSS}
 T {unit, 16 fins at 10x length for matching} 1260 3240 0 0 0.2 0.2 {}
 C {nfet.sym} 1500 3300 0 0 {name=NUC_14 model=nmos_slvt nfin=16 l=210n}
 C {lab_pin.sym} 1520 3270 0 1 {name=l381 lab=cal_mid}
 C {lab_pin.sym} 1520 3330 0 1 {name=l382 lab=VSS}
-C {lab_pin.sym} 1480 3300 0 0 {name=l383 lab=dac_gate}
+C {lab_pin.sym} 1480 3300 0 0 {name=l383 lab=cal_gate}
 C {lab_pin.sym} 1520 3300 0 1 {name=l384 lab=VSS}
 T {unit, 16 fins at 10x length for matching} 1560 3240 0 0 0.2 0.2 {}
 C {nfet.sym} 0 3520 0 0 {name=NUC_15 model=nmos_slvt nfin=16 l=210n}
 C {lab_pin.sym} 20 3490 0 1 {name=l385 lab=cal_mid}
 C {lab_pin.sym} 20 3550 0 1 {name=l386 lab=VSS}
-C {lab_pin.sym} -20 3520 0 0 {name=l387 lab=dac_gate}
+C {lab_pin.sym} -20 3520 0 0 {name=l387 lab=cal_gate}
 C {lab_pin.sym} 20 3520 0 1 {name=l388 lab=VSS}
 T {unit, 16 fins at 10x length for matching} 60 3460 0 0 0.2 0.2 {}
 C {cap.sym} 300 3520 0 0 {name=Cw_base_mid value=\{cwire\}}
@@ -668,3 +669,53 @@ T {    C 2 5 C 4 5 1 5 3} -200 -475 0 0 0.25 0.25 {}
 T {    5 4 C 4 C 5 4 5 D} -200 -450 0 0 0.25 0.25 {}
 T {Each cell is a composite device. Its long units share one short top device, so ISUM ripple barely reaches the units.} -200 -425 0 0 0.25 0.25 {}
 T {The unit gates take the reference through Rgate and Cgate, so the noise of the reference diode and of the bias mirror above the corner does not reach the ring current.} -200 -400 0 0 0.25 0.25 {}
+C {nfet.sym} 0 4600 0 0 {name=NKa model=nmos_slvt nfin=4 l=21n}
+C {lab_pin.sym} 20 4570 0 1 {name=lk1 lab=IBCAL}
+C {lab_pin.sym} 20 4630 0 1 {name=lk2 lab=cal_ref_1}
+C {lab_pin.sym} -20 4600 0 0 {name=lk3 lab=IBCAL}
+C {lab_pin.sym} 20 4600 0 1 {name=lk4 lab=VSS}
+T {as NRa} 60 4540 0 0 0.2 0.2 {}
+C {nfet.sym} 300 4600 0 0 {name=NKb_1 model=nmos_slvt nfin=32 l=210n}
+C {lab_pin.sym} 320 4570 0 1 {name=lk5 lab=cal_ref_1}
+C {lab_pin.sym} 320 4630 0 1 {name=lk6 lab=cal_ref_2}
+C {lab_pin.sym} 280 4600 0 0 {name=lk7 lab=IBCAL}
+C {lab_pin.sym} 320 4600 0 1 {name=lk8 lab=VSS}
+T {NRb as four segments of 32 fins, the same density at 16 times the area, against mismatch} 360 4540 0 0 0.2 0.2 {}
+C {nfet.sym} 600 4600 0 0 {name=NKb_2 model=nmos_slvt nfin=32 l=210n}
+C {lab_pin.sym} 620 4570 0 1 {name=lk9 lab=cal_ref_2}
+C {lab_pin.sym} 620 4630 0 1 {name=lk10 lab=cal_ref_3}
+C {lab_pin.sym} 580 4600 0 0 {name=lk11 lab=IBCAL}
+C {lab_pin.sym} 620 4600 0 1 {name=lk12 lab=VSS}
+C {nfet.sym} 900 4600 0 0 {name=NKb_3 model=nmos_slvt nfin=32 l=210n}
+C {lab_pin.sym} 920 4570 0 1 {name=lk13 lab=cal_ref_3}
+C {lab_pin.sym} 920 4630 0 1 {name=lk14 lab=cal_ref_4}
+C {lab_pin.sym} 880 4600 0 0 {name=lk15 lab=IBCAL}
+C {lab_pin.sym} 920 4600 0 1 {name=lk16 lab=VSS}
+C {nfet.sym} 1200 4600 0 0 {name=NKb_4 model=nmos_slvt nfin=32 l=210n}
+C {lab_pin.sym} 1220 4570 0 1 {name=lk17 lab=cal_ref_4}
+C {lab_pin.sym} 1220 4630 0 1 {name=lk18 lab=VSS}
+C {lab_pin.sym} 1180 4600 0 0 {name=lk19 lab=IBCAL}
+C {lab_pin.sym} 1220 4600 0 1 {name=lk20 lab=VSS}
+C {res.sym} 0 4930 0 0 {name=Rcal value=\{60k*rscale\}}
+C {lab_pin.sym} 0 4900 0 1 {name=lk21 lab=IBCAL}
+C {lab_pin.sym} 0 4960 0 1 {name=lk22 lab=cal_gate}
+T {as Rgate and Cgate} 60 4870 0 0 0.2 0.2 {}
+C {cap.sym} 300 4930 0 0 {name=Ccal value=\{10p*cscale\}}
+C {lab_pin.sym} 300 4900 0 1 {name=lk23 lab=cal_gate}
+C {lab_pin.sym} 300 4960 0 1 {name=lk24 lab=VSS}
+C {cap.sym} 600 4930 0 0 {name=Cw_cal_gate value=\{cwire\}}
+C {lab_pin.sym} 600 4900 0 1 {name=lk25 lab=cal_gate}
+C {lab_pin.sym} 600 4960 0 1 {name=lk26 lab=VSS}
+C {cap.sym} 900 4930 0 0 {name=Cw_cal_ref_1 value=\{cwire\}}
+C {lab_pin.sym} 900 4900 0 1 {name=lk27 lab=cal_ref_1}
+C {lab_pin.sym} 900 4960 0 1 {name=lk28 lab=VSS}
+C {cap.sym} 1200 4930 0 0 {name=Cw_cal_ref_2 value=\{cwire\}}
+C {lab_pin.sym} 1200 4900 0 1 {name=lk29 lab=cal_ref_2}
+C {lab_pin.sym} 1200 4960 0 1 {name=lk30 lab=VSS}
+C {cap.sym} 1500 4930 0 0 {name=Cw_cal_ref_3 value=\{cwire\}}
+C {lab_pin.sym} 1500 4900 0 1 {name=lk31 lab=cal_ref_3}
+C {lab_pin.sym} 1500 4960 0 1 {name=lk32 lab=VSS}
+C {cap.sym} 1800 4930 0 0 {name=Cw_cal_ref_4 value=\{cwire\}}
+C {lab_pin.sym} 1800 4900 0 1 {name=lk33 lab=cal_ref_4}
+C {lab_pin.sym} 1800 4960 0 1 {name=lk34 lab=VSS}
+T {The calibration cell mirrors IBCAL, which the bias takes from the core of its beta multiplier as it takes the pump's current, so the counted CAL step follows the pump unit over temperature.} -200 -375 0 0 0.25 0.25 {}
