@@ -3,7 +3,7 @@ Blocks bench at the crossings
 
 The whole blocks bench was run on the schematic at the crossings of the corner ranges below, each with a
 header written for it in place of signoff's and 4 crossings side by side (``make crossings-record`` at
-commit 3eed6b9). Each figure is judged against the blocks bench's rows, which are locked at the three
+commit ffbaea6). Each figure is judged against the blocks bench's rows, which are locked at the three
 corners only, so a row not met here is a finding and not a sign-off failure.
 
 ss_hot: ss devices, 125 C, 0.665 V, R x1.2, C x1.2
@@ -18,212 +18,212 @@ ss_hot: ss devices, 125 C, 0.665 V, R x1.2, C x1.2
      - limit
      - source
    * - band_low_ghz
-     - 2.88794
+     - 2.85444
      - met
      - at most 3.6 GHz
      - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_high_ghz
-     - 4.79963
+     - 4.79648
      - met
      - at least 4.4 GHz
      - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_overlap_pct
-     - 80.9335
+     - 83.002
      - met
      - at least 0 %
      - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs, bands 1 and 2
    * - spread_headroom_mhz
-     - 5.39099
+     - 22.7585
      - met
      - at least 0 MHz
-     - schematic, ring runs of the blocks bench at ss_hot on band 23, 0.42 % drift charged
+     - schematic, ring runs of the blocks bench at ss_hot on band 22, 0.12 % drift charged
    * - spread_headroom_structure_mhz
-     - 14.1463
+     - 30.7043
      - no row
      - 
-     - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 23, the same drift charged
+     - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 22, the same drift charged
    * - preset_transient_ghz
-     - 3.98775
+     - 3.95472
      - no row
      - 
-     - schematic, ring runs of the blocks bench at ss_hot, band 23 with VCTRL preset to VMID
+     - schematic, ring runs of the blocks bench at ss_hot, band 22 with VCTRL preset to VMID
    * - run_band_code
      - 23
      - no row
      - 
-     - band nearest 3.99 GHz at VMID once the structure is moved by the error of the ring run on band 23
+     - band nearest 3.99 GHz at VMID once the structure is moved by the error of the ring run on band 22
    * - cal_on_transient_ghz
-     - 4.41855
+     - 4.48932
      - no row
      - 
-     - schematic, ring runs of the blocks bench at ss_hot, band 23 with VCTRL preset to VMID and CAL on
+     - schematic, ring runs of the blocks bench at ss_hot, band 22 with VCTRL preset to VMID and CAL on
    * - band_bottom_transient_ghz
-     - 3.89712
+     - 3.8415
      - no row
      - 
-     - schematic, ring runs of the blocks bench at ss_hot, band 23 at VCTRL 0.0852 V
+     - schematic, ring runs of the blocks bench at ss_hot, band 22 at VCTRL 0.0317 V
    * - band_top_transient_ghz
-     - 4.06218
+     - 4.03103
      - no row
      - 
-     - schematic, ring runs of the blocks bench at ss_hot, band 23 at VCTRL 0.5136 V
+     - schematic, ring runs of the blocks bench at ss_hot, band 22 at VCTRL 0.5140 V
    * - cal_step_counts
-     - 55.1413
+     - 68.4293
      - no row
      - 
-     - schematic, ring runs of the blocks bench at ss_hot, band 23, CAL on less off over 512 reference cycles, unrounded
+     - schematic, ring runs of the blocks bench at ss_hot, band 22, CAL on less off over 512 reference cycles, unrounded
    * - band_drift_cold_pct
-     - 0.42284
+     - 0.120958
      - no row
      - 
-     - schematic, ring runs on band 23 with VCTRL preset to VMID: 4.0046 GHz at -40 C against 3.9878 GHz at 125 C, same process, supply and passives
+     - schematic, ring runs on band 22 with VCTRL preset to VMID: 3.9595 GHz at -40 C against 3.9547 GHz at 125 C, same process, supply and passives
    * - band_drift_pct
-     - 0.42284
+     - 0.120958
      - no row
      - 
      - the larger drift, to -40 C, charged to spread_headroom_mhz
    * - band_0_low_ghz
-     - 2.85678
+     - 2.85444
      - no row
      - 
      - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_0_low_transient_ghz
-     - 2.79379
+     - 2.79392
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_hot
    * - band_32_low_ghz
-     - 4.18009
+     - 4.18205
      - no row
      - 
      - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_32_low_transient_ghz
-     - 4.16265
+     - 4.1624
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_hot
    * - band_31_high_ghz
-     - 4.35007
+     - 4.328
      - no row
      - 
      - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_31_high_transient_ghz
-     - 4.3002
+     - 4.27904
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_hot
    * - band_63_high_ghz
-     - 4.81161
+     - 4.79648
      - no row
      - 
      - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_63_high_transient_ghz
-     - 4.81296
+     - 4.80518
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_hot
    * - band_fit_error_mhz
-     - 62.987
+     - 60.5193
      - no row
      - 
      - structure against its transient runs, worst of four
    * - window_low_v
-     - 0.0852092
+     - 0.0317328
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ss_hot, T = 12
+     - schematic, pump DC sweep of the blocks bench at ss_hot, T = 8
    * - window_high_v
-     - 0.513619
+     - 0.513977
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ss_hot, T = 12
+     - schematic, pump DC sweep of the blocks bench at ss_hot, T = 8
    * - vmid_v
-     - 0.325614
+     - 0.325616
      - no row
      - 
      - schematic, DC run of the blocks bench at ss_hot
    * - band_code
-     - 23
+     - 22
      - no row
      - 
      - band nearest 3.99 GHz at VMID, schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - preset_ghz
-     - 4.00619
+     - 3.9733
      - no row
      - 
      - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_step_mhz
-     - 34.2563
+     - 35.037
      - no row
      - 
      - schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - kvi_ua_per_v
-     - 918.582
+     - 918.609
      - no row
      - 
      - schematic, DC run of the blocks bench at ss_hot, ring current per volt at VMID
    * - dac_unit_ua
-     - 69.9422
+     - 69.9083
      - no row
      - 
      - schematic, DC run of the blocks bench at ss_hot, ring current per code
    * - ring_current_at_4ghz_ma
-     - 3.62178
+     - 3.62467
      - no row
      - 
      - schematic, between the ring's transient runs of the blocks bench at ss_hot that bracket 4 GHz
    * - cal_step_structure_counts
-     - 56.8186
+     - 69.9447
      - no row
      - 
-     - CAL step over 512 reference cycles, unrounded, band 23, schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+     - CAL step over 512 reference cycles, unrounded, band 22, schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - trim_margin_pct
-     - 12.4865
+     - 39.5935
      - no row
      - 
      - CAL step of the ring runs inside the trim's range for K = 1201, in % of the nearer end
    * - icp_up_ua
-     - 87.3176
+     - 88.0204
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ss_hot, T = 12
+     - schematic, pump DC sweep of the blocks bench at ss_hot, T = 8
    * - icp_down_ua
-     - 88.9801
+     - 88.5769
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ss_hot, T = 12
+     - schematic, pump DC sweep of the blocks bench at ss_hot, T = 8
    * - kvdd_ghz_per_v
-     - 0.589057
+     - 0.594083
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_hot, 5 mV at 50 MHz on bias, vtoi, DAC and ring
    * - buffer_delay_ps_per_mv
-     - -0.0354311
+     - -0.0365824
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_hot, tap buffer and mux supply stepped 10 mV
    * - reset_overlap_ps
-     - 46.5459
+     - 46.5965
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_hot, refbuf and pfd with REF and FB 20 ps apart
    * - vctrl_lag_ns
-     - 2.58235
+     - 2.79697
      - no row
      - 
-     - schematic, transient run of the blocks bench at ss_hot: ring on band 22, VCTRL stepped 20 mV across 0.396 V from a source, read as the loop bench reads it
+     - schematic, transient run of the blocks bench at ss_hot: ring on band 23, VCTRL stepped 20 mV across 0.306 V from a source, read as the loop bench reads it
    * - rtl_locked
      - 1
      - no row
      - 
      - model, lock flag of the RTL in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles)
    * - rtl_band_code
-     - 22
+     - 23
      - no row
      - 
      - model, BAND that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles)
    * - gain_trim_code
-     - 12
+     - 8
      - no row
      - 
      - model, T that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles)
@@ -243,92 +243,92 @@ ss_hot: ss devices, 125 C, 0.665 V, R x1.2, C x1.2
      - 
      - model, model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), from the first select move
    * - peak_deviation_pct
-     - 0.493607
+     - 0.493556
      - met
      - at least 0.45 and at most 0.55 %
      - model, model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), frequency averaged over 0.5 us
    * - spectral_reduction_db
-     - 19.8899
+     - 19.8887
      - met
      - at least 15 dB
      - model, model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), at 100 kHz resolution against the unspread carrier, which the noiseless model gives as a clean line
    * - spread_jitter_ps
-     - 0.180581
+     - 0.210728
      - met (stretch)
      - at most 15 ps
      - model, model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), rms after the triangle's harmonics are removed; the model is noiseless, so this is deterministic error and not random jitter
    * - vctrl_lock_v
-     - 0.387597
+     - 0.307463
      - no row
      - 
-     - model, fitted law on band 22
+     - model, fitted law on band 23
    * - kvco_mhz_per_v
-     - 442.618
+     - 443.687
      - no row
      - 
-     - model, fitted law on band 22
+     - model, fitted law on band 23
    * - bandwidth_mhz
-     - 4.29038
+     - 4.30466
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_hot passives, ring lag 2.58 ns
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_hot passives, ring lag 2.80 ns
    * - phase_margin_deg
-     - 58.2127
+     - 57.8281
      - met
      - at least 55 deg
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_hot passives, ring lag 2.58 ns, half a reference period of sampling delay
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_hot passives, ring lag 2.80 ns, half a reference period of sampling delay
    * - phase_margin_unsampled_deg
-     - 61.3018
+     - 60.9275
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_hot passives, ring lag 2.58 ns
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_hot passives, ring lag 2.80 ns
    * - closed_loop_3db_mhz
-     - 7.11287
+     - 7.18338
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_hot passives, ring lag 2.58 ns
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_hot (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_hot passives, ring lag 2.80 ns
    * - supply_jitter_pp_ps
-     - 5.06617
+     - 5.1191
      - no row
      - 
-     - model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band 22
+     - model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band 23
    * - random_jitter_ps
-     - 2.12142
+     - 2.20409
      - met
      - at most 5 ps
      - sources summed in quadrature; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_ring_ps
-     - 1.02282
+     - 1.00671
      - no row
      - 
      - ring devices: .noise at the kick positions and the ISF from the kicked transient; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_vtoi_ps
-     - 0.997006
+     - 1.0289
      - no row
      - 
      - VRING current noise of vtoi: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_dac_ps
-     - 1.45193
+     - 1.54997
      - no row
      - 
      - VRING current noise of the band DAC: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_bias_ps
-     - 0.467109
+     - 0.498905
      - no row
      - 
      - VRING current noise of the bias through vtoi and the DAC: .noise, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_pump_r1_ps
-     - 0.354704
+     - 0.355355
      - no row
      - 
      - pump noise with UP and DN on for the reset overlap, and R1, into VCTRL through the loop filter; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_reference_pfd_ps
-     - 0.0764588
+     - 0.0773163
      - no row
      - 
      - refbuf and pfd edges at kT/C on each stage, the first at the reference edge rate; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_mux_divider_ps
-     - 0.0432405
+     - 0.0437254
      - no row
      - 
      - tap buffer, mux and div16 edges at kT/C on each stage; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -338,82 +338,87 @@ ss_hot: ss devices, 125 C, 0.665 V, R x1.2, C x1.2
      - 
      - tap buffer and outbuf edges at kT/C on each stage, not shaped by the loop; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - isf_gamma_rms
-     - 0.221051
+     - 0.22049
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_gamma_dc
-     - -0.00133627
+     - -0.00539515
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_ring_ghz
-     - 3.97811
+     - 3.98079
      - no row
      - 
      - quiet ISF run
    * - kvi_us
-     - 841.262
+     - 829.674
      - no row
      - 
      - vtoi into the ring's load, VCTRL +-5 mV
    * - phase_noise_1mhz_dbc
-     - -94.8723
+     - -94.4607
      - no row
      - 
      - closed loop, every source; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - high_band_code
-     - 33
+     - 34
      - no row
      - 
      - first band reaching 4.4 GHz, schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - vring_at_4p4_ghz_v
-     - 0.476884
+     - 0.476785
      - no row
      - 
      - schematic, line through the ring's transient runs at ss_hot
    * - vtoi_compliance_v
-     - 0.487605
+     - 0.487567
      - no row
      - 
-     - schematic, DC sweep of a forced VRING in the blocks bench at ss_hot, output current 5 % down on band 33 at VCTRL 0.541 V
+     - schematic, DC sweep of a forced VRING in the blocks bench at ss_hot, output current 5 % down on band 34 at VCTRL 0.507 V
    * - vtoi_headroom_mv
-     - 10.7203
+     - 10.7816
      - no row
      - 
      - compliance less the VRING that 4.4 GHz needs, schematic runs of the blocks bench
    * - model_f0_ghz
-     - 4.00625
+     - 3.97407
      - no row
      - 
      - model, fitted at ss_hot from the schematic runs of this bench
    * - model_k1_mhz_per_v
-     - 440.814
+     - 451.18
      - no row
      - 
      - model, fitted at ss_hot from the schematic runs of this bench
    * - model_k2_mhz_per_v2
-     - -63.6831
+     - -64.6554
      - no row
      - 
      - model, fitted at ss_hot from the schematic runs of this bench
    * - model_v0_v
-     - 0.325614
+     - 0.325616
      - no row
      - 
      - model, fitted at ss_hot from the schematic runs of this bench
    * - model_vunit_mv
-     - 76.1415
+     - 76.1023
      - no row
      - 
      - model, fitted at ss_hot from the schematic runs of this bench, DAC unit over Kvi
    * - model_code0
-     - 23
+     - 22
      - no row
      - 
      - model, fitted at ss_hot from the schematic runs of this bench
+   * - model_calunits
+     - 20.6018
+     - no row
+     - 
+     - model, fitted at ss_hot from the schematic runs of this bench, the CAL cell's step in DAC units, with the least worst error within 20% of the 21.16 units measured on bands 22 and 23
    * - model_kvdd_ghz_per_v
-     - 0.589057
+     - 0.594083
      - no row
      - 
      - model, fitted at ss_hot from the schematic runs of this bench
@@ -423,17 +428,17 @@ ss_hot: ss devices, 125 C, 0.665 V, R x1.2, C x1.2
      - 
      - model, fitted at ss_hot from the schematic runs of this bench
    * - model_fit_error_mhz
-     - 4.87834
+     - 4.89269
      - no row
      - 
      - model against the structure at VMID on the bands that the RTL's search counts (16, 20, 22, 23, 24, 32), with CAL on 22 and 23, and on those two over 1.5 band steps of VCTRL each side of VMID
    * - model_fit_limit_mhz
-     - 8.56408
+     - 8.75926
      - no row
      - 
-     - a quarter of the band step at band 23, schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+     - a quarter of the band step at band 22, schematic, blocks bench at ss_hot: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - model_fit_error_steps
-     - 0.142407
+     - 0.139643
      - met
      - at most 0.25
      - model_fit_error_mhz in band steps
@@ -446,59 +451,59 @@ ss_hot: ss devices, 125 C, 0.665 V, R x1.2, C x1.2
      - 6
      - no row
      - 
-     - T that the gain trim maps from the CAL step of 81.2 counts on band 23 at -40 C, K = 1201, from the band's ring run with CAL off and on
+     - T that the gain trim maps from the CAL step of 78.7 counts on band 23 at -40 C, K = 1201, from the band's ring run with CAL off and on; within 2 counts of a rounding boundary the RTL can also map T = 7
    * - vctrl_lag_cold_ns
-     - 1.71212
+     - 1.58666
      - no row
      - 
-     - schematic, transient run of the blocks bench's cells at ss_hot process, supply and passives and -40 C: ring on band 23, VCTRL stepped 20 mV across 0.325 V from a source, read as the loop bench reads it
+     - schematic, transient run of the blocks bench's cells at ss_hot process, supply and passives and -40 C: ring on band 22, VCTRL stepped 20 mV across 0.394 V from a source, read as the loop bench reads it
    * - band_code_hot
-     - 23
+     - 22
      - no row
      - 
      - band nearest 3.99 GHz at VMID at 125 C, schematic, blocks bench runs at ss_hot
    * - gain_trim_hot_code
-     - 13
+     - 9
      - no row
      - 
-     - T that the gain trim maps from the CAL step of 55.1 counts on band 23 at 125 C, K = 1201, from the band's ring run with CAL off and on
+     - T that the gain trim maps from the CAL step of 68.4 counts on band 22 at 125 C, K = 1201, from the band's ring run with CAL off and on; within 2 counts of a rounding boundary the RTL can also map T = 8
    * - vctrl_lag_hot_ns
-     - 2.58235
+     - 2.79697
      - no row
      - 
-     - schematic, transient run of the blocks bench at ss_hot: ring on band 22, VCTRL stepped 20 mV across 0.396 V from a source, read as the loop bench reads it
+     - schematic, transient run of the blocks bench at ss_hot: ring on band 23, VCTRL stepped 20 mV across 0.306 V from a source, read as the loop bench reads it
    * - bandwidth_trim_cold_loop_cold_mhz
-     - 3.74072
+     - 3.628
      - no row
      - 
-     - model, linear loop at -40 C on band 23 with T = 6 held from -40 C: Kvco 702 MHz/V at VCTRL 0.325 V, pump 47.7 and 47.7 uA, ss_hot passives, ring lag 1.71 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ss_hot process, supply and passives
+     - model, linear loop at -40 C on band 23 with T held from -40 C (T = 6 gives 3.63 MHz, 61.8 deg, pump 46.1 and 46.1 uA, T = 7 gives 3.85 MHz, 61.2 deg, pump 49.1 and 49.2 uA): Kvco 703 MHz/V at VCTRL 0.325 V, ss_hot passives, ring lag 1.59 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ss_hot process, supply and passives, the bandwidth farthest from 4.0 MHz
    * - bandwidth_trim_cold_loop_hot_mhz
-     - 2.85389
+     - 3.51043
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at 125 C on band 23 with T = 6 held from -40 C: Kvco 399 MHz/V at VCTRL 0.310 V, pump 62.7 and 62.7 uA, ss_hot passives, ring lag 2.58 ns at 125 C; schematic, blocks bench runs at ss_hot
+     - model, linear loop at 125 C on band 23 with T held from -40 C (T = 6 gives 3.51 MHz, 60.6 deg, pump 78.1 and 78.4 uA, T = 7 gives 3.72 MHz, 60.0 deg, pump 83.1 and 83.5 uA): Kvco 400 MHz/V at VCTRL 0.306 V, ss_hot passives, ring lag 2.80 ns at 125 C; schematic, blocks bench runs at ss_hot, the bandwidth farthest from 4.0 MHz
    * - phase_margin_trim_cold_loop_hot_deg
-     - 62.5764
+     - 59.9661
      - met
      - at least 55 deg
-     - model, linear loop at 125 C on band 23 with T = 6 held from -40 C: Kvco 399 MHz/V at VCTRL 0.310 V, pump 62.7 and 62.7 uA, ss_hot passives, ring lag 2.58 ns at 125 C; schematic, blocks bench runs at ss_hot, half a reference period of sampling delay
+     - model, linear loop at 125 C on band 23 with T held from -40 C (T = 6 gives 3.51 MHz, 60.6 deg, pump 78.1 and 78.4 uA, T = 7 gives 3.72 MHz, 60.0 deg, pump 83.1 and 83.5 uA): Kvco 400 MHz/V at VCTRL 0.306 V, ss_hot passives, ring lag 2.80 ns at 125 C; schematic, blocks bench runs at ss_hot, half a reference period of sampling delay, the least margin
    * - bandwidth_trim_hot_loop_cold_mhz
-     - 5.24875
+     - 4.34872
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at -40 C on band 23 with T = 13 held from 125 C: Kvco 702 MHz/V at VCTRL 0.325 V, pump 69.5 and 69.7 uA, ss_hot passives, ring lag 1.71 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ss_hot process, supply and passives
+     - model, linear loop at -40 C on band 22 with T held from 125 C (T = 8 gives 4.13 MHz, 60.3 deg, pump 53.0 and 53.0 uA, T = 9 gives 4.35 MHz, 59.5 deg, pump 56.1 and 56.1 uA): Kvco 705 MHz/V at VCTRL 0.394 V, ss_hot passives, ring lag 1.59 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ss_hot process, supply and passives, the bandwidth farthest from 4.0 MHz
    * - phase_margin_trim_hot_loop_cold_deg
-     - 56.0304
+     - 59.546
      - met
      - at least 55 deg
-     - model, linear loop at -40 C on band 23 with T = 13 held from 125 C: Kvco 702 MHz/V at VCTRL 0.325 V, pump 69.5 and 69.7 uA, ss_hot passives, ring lag 1.71 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ss_hot process, supply and passives, half a reference period of sampling delay
+     - model, linear loop at -40 C on band 22 with T held from 125 C (T = 8 gives 4.13 MHz, 60.3 deg, pump 53.0 and 53.0 uA, T = 9 gives 4.35 MHz, 59.5 deg, pump 56.1 and 56.1 uA): Kvco 705 MHz/V at VCTRL 0.394 V, ss_hot passives, ring lag 1.59 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ss_hot process, supply and passives, half a reference period of sampling delay, the least margin
    * - bandwidth_trim_hot_loop_hot_mhz
-     - 4.01022
+     - 4.23913
      - no row
      - 
-     - model, linear loop at 125 C on band 23 with T = 13 held from 125 C: Kvco 399 MHz/V at VCTRL 0.310 V, pump 90.3 and 91.1 uA, ss_hot passives, ring lag 2.58 ns at 125 C; schematic, blocks bench runs at ss_hot
+     - model, linear loop at 125 C on band 22 with T held from 125 C (T = 8 gives 4.04 MHz, 58.8 deg, pump 89.0 and 90.8 uA, T = 9 gives 4.24 MHz, 58.1 deg, pump 93.7 and 95.9 uA): Kvco 406 MHz/V at VCTRL 0.392 V, ss_hot passives, ring lag 2.80 ns at 125 C; schematic, blocks bench runs at ss_hot, the bandwidth farthest from 4.0 MHz
    * - cpu_minutes
-     - 14.3281
+     - 21.5968
      - no row
      - 
      - this bench at ss_hot, every ngspice run and the script
@@ -520,32 +525,32 @@ ff_cold: ff devices, -40 C, 0.735 V, R x0.8, C x0.8
      - limit
      - source
    * - band_low_ghz
-     - 3.24204
+     - 3.24188
      - met
      - at most 3.6 GHz
      - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_high_ghz
-     - 6.41057
+     - 6.43587
      - met
      - at least 4.4 GHz
      - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_overlap_pct
-     - 85.3512
+     - 85.8514
      - met
      - at least 0 %
      - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs, bands 0 and 1
    * - spread_headroom_mhz
-     - 98.2809
+     - 103.975
      - met
      - at least 0 MHz
      - schematic, ring runs of the blocks bench at ff_cold on band 7, 0.94 % drift charged
    * - spread_headroom_structure_mhz
-     - 90.646
+     - 94.3506
      - no row
      - 
      - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 7, the same drift charged
    * - preset_transient_ghz
-     - 4.01305
+     - 4.01287
      - no row
      - 
      - schematic, ring runs of the blocks bench at ff_cold, band 7 with VCTRL preset to VMID
@@ -555,90 +560,90 @@ ff_cold: ff devices, -40 C, 0.735 V, R x0.8, C x0.8
      - 
      - band nearest 3.99 GHz at VMID once the structure is moved by the error of the ring run on band 7
    * - cal_on_transient_ghz
-     - 4.96965
+     - 4.75972
      - no row
      - 
      - schematic, ring runs of the blocks bench at ff_cold, band 7 with VCTRL preset to VMID and CAL on
    * - band_bottom_transient_ghz
-     - 3.73855
+     - 3.72672
      - no row
      - 
-     - schematic, ring runs of the blocks bench at ff_cold, band 7 at VCTRL 0.0324 V
+     - schematic, ring runs of the blocks bench at ff_cold, band 7 at VCTRL 0.0200 V
    * - band_top_transient_ghz
-     - 4.21428
+     - 4.21935
      - no row
      - 
-     - schematic, ring runs of the blocks bench at ff_cold, band 7 at VCTRL 0.6149 V
+     - schematic, ring runs of the blocks bench at ff_cold, band 7 at VCTRL 0.6192 V
    * - cal_step_counts
-     - 122.445
+     - 95.5965
      - no row
      - 
      - schematic, ring runs of the blocks bench at ff_cold, band 7, CAL on less off over 512 reference cycles, unrounded
    * - band_drift_hot_pct
-     - 0.944709
+     - 0.944004
      - no row
      - 
-     - schematic, ring runs on band 7 with VCTRL preset to VMID: 4.0510 GHz at 125 C against 4.0131 GHz at -40 C, same process, supply and passives
+     - schematic, ring runs on band 7 with VCTRL preset to VMID: 4.0508 GHz at 125 C against 4.0129 GHz at -40 C, same process, supply and passives
    * - band_drift_pct
-     - 0.944709
+     - 0.944004
      - no row
      - 
      - the larger drift, to 125 C, charged to spread_headroom_mhz
    * - band_0_low_ghz
-     - 3.23084
+     - 3.24188
      - no row
      - 
      - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_0_low_transient_ghz
-     - 3.10904
+     - 3.10887
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_cold
    * - band_32_low_ghz
-     - 5.24503
+     - 5.23686
      - no row
      - 
      - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_32_low_transient_ghz
-     - 5.22213
+     - 5.22229
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_cold
    * - band_31_high_ghz
-     - 5.60124
+     - 5.66069
      - no row
      - 
      - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_31_high_transient_ghz
-     - 5.50491
+     - 5.56984
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_cold
    * - band_63_high_ghz
-     - 6.43927
+     - 6.48729
      - no row
      - 
      - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_63_high_transient_ghz
-     - 6.4914
+     - 6.53005
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_cold
    * - band_fit_error_mhz
-     - 121.807
+     - 133.005
      - no row
      - 
      - structure against its transient runs, worst of four
    * - window_low_v
-     - 0.0324135
+     - 0.02
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ff_cold, T = 1
+     - schematic, pump DC sweep of the blocks bench at ff_cold, T = 4
    * - window_high_v
-     - 0.614897
+     - 0.619161
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ff_cold, T = 1
+     - schematic, pump DC sweep of the blocks bench at ff_cold, T = 4
    * - vmid_v
      - 0.362136
      - no row
@@ -650,67 +655,67 @@ ff_cold: ff devices, -40 C, 0.735 V, R x0.8, C x0.8
      - 
      - band nearest 3.99 GHz at VMID, schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - preset_ghz
-     - 4.01293
+     - 4.01261
      - no row
      - 
      - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_step_mhz
-     - 67.568
+     - 66.7461
      - no row
      - 
      - schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - kvi_ua_per_v
-     - 1387.24
+     - 1383.84
      - no row
      - 
      - schematic, DC run of the blocks bench at ff_cold, ring current per volt at VMID
    * - dac_unit_ua
-     - 127.571
+     - 127.631
      - no row
      - 
      - schematic, DC run of the blocks bench at ff_cold, ring current per code
    * - ring_current_at_4ghz_ma
-     - 3.43631
+     - 3.44329
      - no row
      - 
      - schematic, between the ring's transient runs of the blocks bench at ff_cold that bracket 4 GHz
    * - cal_step_structure_counts
-     - 121.725
+     - 93.6135
      - no row
      - 
      - CAL step over 512 reference cycles, unrounded, band 7, schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - trim_margin_pct
-     - 13.3406
+     - 32.3422
      - no row
      - 
      - CAL step of the ring runs inside the trim's range for K = 1201, in % of the nearer end
    * - icp_up_ua
-     - 63.7805
+     - 62.6666
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ff_cold, T = 1
+     - schematic, pump DC sweep of the blocks bench at ff_cold, T = 4
    * - icp_down_ua
-     - 63.7846
+     - 62.7311
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ff_cold, T = 1
+     - schematic, pump DC sweep of the blocks bench at ff_cold, T = 4
    * - kvdd_ghz_per_v
-     - 0.520975
+     - 0.516395
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_cold, 5 mV at 50 MHz on bias, vtoi, DAC and ring
    * - buffer_delay_ps_per_mv
-     - 0.000471653
+     - -0.000111078
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_cold, tap buffer and mux supply stepped 10 mV
    * - reset_overlap_ps
-     - 30.8112
+     - 30.8163
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_cold, refbuf and pfd with REF and FB 20 ps apart
    * - vctrl_lag_ns
-     - 0.890654
+     - 0.894141
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_cold: ring on band 7, VCTRL stepped 20 mV across 0.345 V from a source, read as the loop bench reads it
@@ -725,7 +730,7 @@ ff_cold: ff devices, -40 C, 0.735 V, R x0.8, C x0.8
      - 
      - model, BAND that the RTL chose in the model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles)
    * - gain_trim_code
-     - 1
+     - 4
      - no row
      - 
      - model, T that the RTL chose in the model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles)
@@ -735,102 +740,102 @@ ff_cold: ff devices, -40 C, 0.735 V, R x0.8, C x0.8
      - 
      - model, calibration status 2 of the RTL in the model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles)
    * - lock_time_us
-     - 7.536
+     - 7.792
      - met (stretch)
      - at most 10 us
-     - model, model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles), rst_n release to the RTL's lock flag (cycle 1887)
+     - model, model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles), rst_n release to the RTL's lock flag (cycle 1951)
    * - spread_record_us
-     - 53.446
+     - 53.19
      - no row
      - 
      - model, model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles), from the first select move
    * - peak_deviation_pct
-     - 0.493482
+     - 0.493485
      - met
      - at least 0.45 and at most 0.55 %
      - model, model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles), frequency averaged over 0.5 us
    * - spectral_reduction_db
-     - 19.8542
+     - 19.8521
      - met
      - at least 15 dB
      - model, model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles), at 100 kHz resolution against the unspread carrier, which the noiseless model gives as a clean line
    * - spread_jitter_ps
-     - 0.204741
+     - 0.203506
      - met (stretch)
      - at most 15 ps
      - model, model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles), rms after the triangle's harmonics are removed; the model is noiseless, so this is deterministic error and not random jitter
    * - vctrl_lock_v
-     - 0.341035
+     - 0.344422
      - no row
      - 
      - model, fitted law on band 7
    * - kvco_mhz_per_v
-     - 722.979
+     - 727.483
      - no row
      - 
      - model, fitted law on band 7
    * - bandwidth_mhz
-     - 3.68924
+     - 3.65333
      - met
      - at least 2.6 and at most 5.4 MHz
      - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_cold passives, ring lag 0.89 ns
    * - phase_margin_deg
-     - 60.7156
+     - 60.6439
      - met
      - at least 55 deg
      - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_cold passives, ring lag 0.89 ns, half a reference period of sampling delay
    * - phase_margin_unsampled_deg
-     - 63.3719
+     - 63.2743
      - no row
      - 
      - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_cold passives, ring lag 0.89 ns
    * - closed_loop_3db_mhz
-     - 5.34292
+     - 5.29066
      - no row
      - 
      - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_cold (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_cold passives, ring lag 0.89 ns
    * - supply_jitter_pp_ps
-     - 4.15068
+     - 4.11067
      - no row
      - 
      - model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band 7
    * - random_jitter_ps
-     - 2.87284
+     - 2.94747
      - met
      - at most 5 ps
      - sources summed in quadrature; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_ring_ps
-     - 1.0448
+     - 1.06489
      - no row
      - 
      - ring devices: .noise at the kick positions and the ISF from the kicked transient; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_vtoi_ps
-     - 1.18791
+     - 1.20269
      - no row
      - 
      - VRING current noise of vtoi: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_dac_ps
-     - 2.2539
+     - 2.31946
      - no row
      - 
      - VRING current noise of the band DAC: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_bias_ps
-     - 0.771131
+     - 0.794062
      - no row
      - 
      - VRING current noise of the bias through vtoi and the DAC: .noise, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_pump_r1_ps
-     - 0.267785
+     - 0.304525
      - no row
      - 
      - pump noise with UP and DN on for the reset overlap, and R1, into VCTRL through the loop filter; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_reference_pfd_ps
-     - 0.0521885
+     - 0.0519819
      - no row
      - 
      - refbuf and pfd edges at kT/C on each stage, the first at the reference edge rate; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_mux_divider_ps
-     - 0.0322801
+     - 0.0321523
      - no row
      - 
      - tap buffer, mux and div16 edges at kT/C on each stage; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -840,62 +845,62 @@ ff_cold: ff devices, -40 C, 0.735 V, R x0.8, C x0.8
      - 
      - tap buffer and outbuf edges at kT/C on each stage, not shaped by the loop; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - isf_gamma_rms
-     - 0.227038
+     - 0.229148
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_gamma_dc
-     - -0.0161004
+     - -0.0170753
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_ring_ghz
-     - 3.99579
+     - 3.99826
      - no row
      - 
      - quiet ISF run
    * - kvi_us
-     - 1354.07
+     - 1354.01
      - no row
      - 
      - vtoi into the ring's load, VCTRL +-5 mV
    * - phase_noise_1mhz_dbc
-     - -90.6818
+     - -90.4052
      - no row
      - 
      - closed loop, every source; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - high_band_code
-     - 8
+     - 7
      - no row
      - 
      - first band reaching 4.4 GHz, schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - vring_at_4p4_ghz_v
-     - 0.394282
+     - 0.394297
      - no row
      - 
      - schematic, line through the ring's transient runs at ff_cold
    * - vtoi_compliance_v
-     - 0.625451
+     - 0.625386
      - no row
      - 
-     - schematic, DC sweep of a forced VRING in the blocks bench at ff_cold, output current 5 % down on band 8 at VCTRL 0.651 V
+     - schematic, DC sweep of a forced VRING in the blocks bench at ff_cold, output current 5 % down on band 7 at VCTRL 0.659 V
    * - vtoi_headroom_mv
-     - 231.169
+     - 231.089
      - no row
      - 
      - compliance less the VRING that 4.4 GHz needs, schematic runs of the blocks bench
    * - model_f0_ghz
-     - 4.01523
+     - 4.01287
      - no row
      - 
      - model, fitted at ff_cold from the schematic runs of this bench
    * - model_k1_mhz_per_v
-     - 720.919
+     - 725.659
      - no row
      - 
      - model, fitted at ff_cold from the schematic runs of this bench
    * - model_k2_mhz_per_v2
-     - -48.8163
+     - -51.4658
      - no row
      - 
      - model, fitted at ff_cold from the schematic runs of this bench
@@ -905,7 +910,7 @@ ff_cold: ff devices, -40 C, 0.735 V, R x0.8, C x0.8
      - 
      - model, fitted at ff_cold from the schematic runs of this bench
    * - model_vunit_mv
-     - 91.9601
+     - 92.2299
      - no row
      - 
      - model, fitted at ff_cold from the schematic runs of this bench, DAC unit over Kvi
@@ -914,8 +919,13 @@ ff_cold: ff devices, -40 C, 0.735 V, R x0.8, C x0.8
      - no row
      - 
      - model, fitted at ff_cold from the schematic runs of this bench
+   * - model_calunits
+     - 11.8395
+     - no row
+     - 
+     - model, fitted at ff_cold from the schematic runs of this bench, the CAL cell's step in DAC units, with the least worst error within 20% of the 11.82 units measured on bands 6 and 7
    * - model_kvdd_ghz_per_v
-     - 0.520975
+     - 0.516395
      - no row
      - 
      - model, fitted at ff_cold from the schematic runs of this bench
@@ -925,17 +935,17 @@ ff_cold: ff devices, -40 C, 0.735 V, R x0.8, C x0.8
      - 
      - model, fitted at ff_cold from the schematic runs of this bench
    * - model_fit_error_mhz
-     - 6.43159
+     - 0.899915
      - no row
      - 
      - model against the structure at VMID on the bands that the RTL's search counts (4, 6, 7, 8, 16, 32), with CAL on 6 and 7, and on those two over 1.5 band steps of VCTRL each side of VMID
    * - model_fit_limit_mhz
-     - 16.892
+     - 16.6865
      - no row
      - 
      - a quarter of the band step at band 7, schematic, blocks bench at ff_cold: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - model_fit_error_steps
-     - 0.095187
+     - 0.0134827
      - met
      - at most 0.25
      - model_fit_error_mhz in band steps
@@ -945,12 +955,12 @@ ff_cold: ff devices, -40 C, 0.735 V, R x0.8, C x0.8
      - 
      - band nearest 3.99 GHz at VMID at -40 C, schematic, blocks bench runs at ff_cold
    * - gain_trim_cold_code
-     - 1
+     - 4
      - no row
      - 
-     - T that the gain trim maps from the CAL step of 122.4 counts on band 7 at -40 C, K = 1201, from the band's ring run with CAL off and on
+     - T that the gain trim maps from the CAL step of 95.6 counts on band 7 at -40 C, K = 1201, from the band's ring run with CAL off and on; within 2 counts of a rounding boundary the RTL can also map T = 3
    * - vctrl_lag_cold_ns
-     - 0.890654
+     - 0.894141
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_cold: ring on band 7, VCTRL stepped 20 mV across 0.345 V from a source, read as the loop bench reads it
@@ -960,47 +970,47 @@ ff_cold: ff devices, -40 C, 0.735 V, R x0.8, C x0.8
      - 
      - band nearest 3.99 GHz at VMID at 125 C, schematic, DC and short transient runs of the blocks bench's cells at ff_cold process, supply and passives
    * - gain_trim_hot_code
-     - 5
+     - 4
      - no row
      - 
-     - T that the gain trim maps from the CAL step of 87.0 counts on band 7 at 125 C, K = 1201, from the band's ring run with CAL off and on
+     - T that the gain trim maps from the CAL step of 93.9 counts on band 7 at 125 C, K = 1201, from the band's ring run with CAL off and on
    * - vctrl_lag_hot_ns
-     - 1.60352
+     - 1.67991
      - no row
      - 
-     - schematic, transient run of the blocks bench's cells at ff_cold process, supply and passives and 125 C: ring on band 7, VCTRL stepped 20 mV across 0.342 V from a source, read as the loop bench reads it
+     - schematic, transient run of the blocks bench's cells at ff_cold process, supply and passives and 125 C: ring on band 7, VCTRL stepped 20 mV across 0.335 V from a source, read as the loop bench reads it
    * - bandwidth_trim_cold_loop_cold_mhz
-     - 3.77133
+     - 3.41786
      - no row
      - 
-     - model, linear loop at -40 C on band 7 with T = 1 held from -40 C: Kvco 740 MHz/V at VCTRL 0.345 V, pump 63.8 and 63.9 uA, ff_cold passives, ring lag 0.89 ns at -40 C; schematic, blocks bench runs at ff_cold
+     - model, linear loop at -40 C on band 7 with T held from -40 C (T = 3 gives 3.42 MHz, 60.1 deg, pump 57.9 and 57.9 uA, T = 4 gives 3.67 MHz, 60.7 deg, pump 62.7 and 62.7 uA): Kvco 731 MHz/V at VCTRL 0.345 V, ff_cold passives, ring lag 0.89 ns at -40 C; schematic, blocks bench runs at ff_cold, the bandwidth farthest from 4.0 MHz
    * - bandwidth_trim_cold_loop_hot_mhz
-     - 3.03831
+     - 3.8249
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at 125 C on band 7 with T = 1 held from -40 C: Kvco 482 MHz/V at VCTRL 0.342 V, pump 76.9 and 76.6 uA, ff_cold passives, ring lag 1.60 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at ff_cold process, supply and passives
+     - model, linear loop at 125 C on band 7 with T held from -40 C (T = 3 gives 3.82 MHz, 59.9 deg, pump 100.3 and 100.1 uA, T = 4 gives 4.10 MHz, 60.1 deg, pump 108.5 and 108.3 uA): Kvco 479 MHz/V at VCTRL 0.335 V, ff_cold passives, ring lag 1.68 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at ff_cold process, supply and passives, the bandwidth farthest from 4.0 MHz
    * - phase_margin_trim_cold_loop_hot_deg
-     - 58.1777
+     - 59.8577
      - met
      - at least 55 deg
-     - model, linear loop at 125 C on band 7 with T = 1 held from -40 C: Kvco 482 MHz/V at VCTRL 0.342 V, pump 76.9 and 76.6 uA, ff_cold passives, ring lag 1.60 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at ff_cold process, supply and passives, half a reference period of sampling delay
+     - model, linear loop at 125 C on band 7 with T held from -40 C (T = 3 gives 3.82 MHz, 59.9 deg, pump 100.3 and 100.1 uA, T = 4 gives 4.10 MHz, 60.1 deg, pump 108.5 and 108.3 uA): Kvco 479 MHz/V at VCTRL 0.335 V, ff_cold passives, ring lag 1.68 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at ff_cold process, supply and passives, half a reference period of sampling delay, the least margin
    * - bandwidth_trim_hot_loop_cold_mhz
-     - 5.10978
+     - 3.66802
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at -40 C on band 7 with T = 5 held from 125 C: Kvco 740 MHz/V at VCTRL 0.345 V, pump 89.0 and 89.1 uA, ff_cold passives, ring lag 0.89 ns at -40 C; schematic, blocks bench runs at ff_cold
+     - model, linear loop at -40 C on band 7 with T held from 125 C (T = 4 gives 3.67 MHz, 60.7 deg, pump 62.7 and 62.7 uA): Kvco 731 MHz/V at VCTRL 0.345 V, ff_cold passives, ring lag 0.89 ns at -40 C; schematic, blocks bench runs at ff_cold, the bandwidth farthest from 4.0 MHz
    * - phase_margin_trim_hot_loop_cold_deg
-     - 61.6014
+     - 60.6717
      - met
      - at least 55 deg
-     - model, linear loop at -40 C on band 7 with T = 5 held from 125 C: Kvco 740 MHz/V at VCTRL 0.345 V, pump 89.0 and 89.1 uA, ff_cold passives, ring lag 0.89 ns at -40 C; schematic, blocks bench runs at ff_cold, half a reference period of sampling delay
+     - model, linear loop at -40 C on band 7 with T held from 125 C (T = 4 gives 3.67 MHz, 60.7 deg, pump 62.7 and 62.7 uA): Kvco 731 MHz/V at VCTRL 0.345 V, ff_cold passives, ring lag 0.89 ns at -40 C; schematic, blocks bench runs at ff_cold, half a reference period of sampling delay, the least margin
    * - bandwidth_trim_hot_loop_hot_mhz
-     - 4.07275
+     - 4.10494
      - no row
      - 
-     - model, linear loop at 125 C on band 7 with T = 5 held from 125 C: Kvco 482 MHz/V at VCTRL 0.342 V, pump 106.8 and 106.7 uA, ff_cold passives, ring lag 1.60 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at ff_cold process, supply and passives
+     - model, linear loop at 125 C on band 7 with T held from 125 C (T = 4 gives 4.10 MHz, 60.1 deg, pump 108.5 and 108.3 uA): Kvco 479 MHz/V at VCTRL 0.335 V, ff_cold passives, ring lag 1.68 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at ff_cold process, supply and passives, the bandwidth farthest from 4.0 MHz
    * - cpu_minutes
-     - 16.8729
+     - 23.6525
      - no row
      - 
      - this bench at ff_cold, every ngspice run and the script
@@ -1022,32 +1032,32 @@ ff_hot_low_vdd: ff devices, 125 C, 0.665 V, R x0.8, C x0.8
      - limit
      - source
    * - band_low_ghz
-     - 3.46826
+     - 3.4894
      - met
      - at most 3.6 GHz
      - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_high_ghz
-     - 5.50914
+     - 5.50332
      - met
      - at least 4.4 GHz
      - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_overlap_pct
-     - 85.28
+     - 83.0399
      - met
      - at least 0 %
      - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs, bands 0 and 1
    * - spread_headroom_mhz
-     - 16.916
+     - 15.547
      - met
      - at least 0 MHz
      - schematic, ring runs of the blocks bench at ff_hot_low_vdd on band 7, 1.58 % drift charged
    * - spread_headroom_structure_mhz
-     - 10.4885
+     - -8.33842
      - no row
      - 
      - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 7, the same drift charged
    * - preset_transient_ghz
-     - 4.0048
+     - 4.00454
      - no row
      - 
      - schematic, ring runs of the blocks bench at ff_hot_low_vdd, band 7 with VCTRL preset to VMID
@@ -1057,90 +1067,90 @@ ff_hot_low_vdd: ff devices, 125 C, 0.665 V, R x0.8, C x0.8
      - 
      - band nearest 3.99 GHz at VMID once the structure is moved by the error of the ring run on band 7
    * - cal_on_transient_ghz
-     - 4.67674
+     - 4.73261
      - no row
      - 
      - schematic, ring runs of the blocks bench at ff_hot_low_vdd, band 7 with VCTRL preset to VMID and CAL on
    * - band_bottom_transient_ghz
-     - 3.84809
+     - 3.84922
      - no row
      - 
-     - schematic, ring runs of the blocks bench at ff_hot_low_vdd, band 7 at VCTRL 0.0205 V
+     - schematic, ring runs of the blocks bench at ff_hot_low_vdd, band 7 at VCTRL 0.0241 V
    * - band_top_transient_ghz
-     - 4.17836
+     - 4.16867
      - no row
      - 
-     - schematic, ring runs of the blocks bench at ff_hot_low_vdd, band 7 at VCTRL 0.5479 V
+     - schematic, ring runs of the blocks bench at ff_hot_low_vdd, band 7 at VCTRL 0.5455 V
    * - cal_step_counts
-     - 86.0078
+     - 93.1933
      - no row
      - 
      - schematic, ring runs of the blocks bench at ff_hot_low_vdd, band 7, CAL on less off over 512 reference cycles, unrounded
    * - band_drift_cold_pct
-     - -1.58375
+     - -1.583
      - no row
      - 
-     - schematic, ring runs on band 7 with VCTRL preset to VMID: 3.9414 GHz at -40 C against 4.0048 GHz at 125 C, same process, supply and passives
+     - schematic, ring runs on band 7 with VCTRL preset to VMID: 3.9412 GHz at -40 C against 4.0045 GHz at 125 C, same process, supply and passives
    * - band_drift_pct
-     - -1.58375
+     - -1.583
      - no row
      - 
      - the larger drift, to -40 C, charged to spread_headroom_mhz
    * - band_0_low_ghz
-     - 3.46808
+     - 3.49713
      - no row
      - 
      - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_0_low_transient_ghz
-     - 3.40324
+     - 3.43894
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_low_vdd
    * - band_32_low_ghz
-     - 4.90048
+     - 4.9176
      - no row
      - 
      - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_32_low_transient_ghz
-     - 4.87183
+     - 4.88587
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_low_vdd
    * - band_31_high_ghz
-     - 5.04829
+     - 5.03889
      - no row
      - 
      - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_31_high_transient_ghz
-     - 4.97029
+     - 4.96073
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_low_vdd
    * - band_63_high_ghz
-     - 5.49788
+     - 5.4935
      - no row
      - 
      - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_63_high_transient_ghz
-     - 5.50376
+     - 5.50026
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_low_vdd
    * - band_fit_error_mhz
-     - 78.0002
+     - 78.1583
      - no row
      - 
      - structure against its transient runs, worst of four
    * - window_low_v
-     - 0.0205055
+     - 0.0240597
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ff_hot_low_vdd, T = 5
+     - schematic, pump DC sweep of the blocks bench at ff_hot_low_vdd, T = 4
    * - window_high_v
-     - 0.547921
+     - 0.54545
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ff_hot_low_vdd, T = 5
+     - schematic, pump DC sweep of the blocks bench at ff_hot_low_vdd, T = 4
    * - vmid_v
      - 0.325925
      - no row
@@ -1152,70 +1162,70 @@ ff_hot_low_vdd: ff devices, 125 C, 0.665 V, R x0.8, C x0.8
      - 
      - band nearest 3.99 GHz at VMID, schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - preset_ghz
-     - 4.00661
+     - 4.00713
      - no row
      - 
      - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_step_mhz
-     - 50.2488
+     - 50.2721
      - no row
      - 
      - schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - kvi_ua_per_v
-     - 1380.48
+     - 1380.46
      - no row
      - 
      - schematic, DC run of the blocks bench at ff_hot_low_vdd, ring current per volt at VMID
    * - dac_unit_ua
-     - 121.944
+     - 121.993
      - no row
      - 
      - schematic, DC run of the blocks bench at ff_hot_low_vdd, ring current per code
    * - ring_current_at_4ghz_ma
-     - 3.89513
+     - 3.89098
      - no row
      - 
      - schematic, between the ring's transient runs of the blocks bench at ff_hot_low_vdd that bracket 4 GHz
    * - cal_step_structure_counts
-     - 87.9585
+     - 95.8711
      - no row
      - 
      - CAL step over 512 reference cycles, unrounded, band 7, schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - trim_margin_pct
-     - 39.1285
+     - 34.043
      - no row
      - 
      - CAL step of the ring runs inside the trim's range for K = 1201, in % of the nearer end
    * - icp_up_ua
-     - 102.138
+     - 104.034
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ff_hot_low_vdd, T = 5
+     - schematic, pump DC sweep of the blocks bench at ff_hot_low_vdd, T = 4
    * - icp_down_ua
-     - 102.154
+     - 104.01
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ff_hot_low_vdd, T = 5
+     - schematic, pump DC sweep of the blocks bench at ff_hot_low_vdd, T = 4
    * - kvdd_ghz_per_v
-     - 0.432769
+     - 0.4327
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_low_vdd, 5 mV at 50 MHz on bias, vtoi, DAC and ring
    * - buffer_delay_ps_per_mv
-     - -0.0111803
+     - -0.0137792
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_low_vdd, tap buffer and mux supply stepped 10 mV
    * - reset_overlap_ps
-     - 37.6274
+     - 37.6376
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_low_vdd, refbuf and pfd with REF and FB 20 ps apart
    * - vctrl_lag_ns
-     - 1.7563
+     - 1.7491
      - no row
      - 
-     - schematic, transient run of the blocks bench at ff_hot_low_vdd: ring on band 7, VCTRL stepped 20 mV across 0.312 V from a source, read as the loop bench reads it
+     - schematic, transient run of the blocks bench at ff_hot_low_vdd: ring on band 7, VCTRL stepped 20 mV across 0.311 V from a source, read as the loop bench reads it
    * - rtl_locked
      - 1
      - no row
@@ -1227,7 +1237,7 @@ ff_hot_low_vdd: ff devices, 125 C, 0.665 V, R x0.8, C x0.8
      - 
      - model, BAND that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles)
    * - gain_trim_code
-     - 5
+     - 4
      - no row
      - 
      - model, T that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles)
@@ -1247,92 +1257,92 @@ ff_hot_low_vdd: ff devices, 125 C, 0.665 V, R x0.8, C x0.8
      - 
      - model, model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), from the first select move
    * - peak_deviation_pct
-     - 0.493234
+     - 0.493216
      - met
      - at least 0.45 and at most 0.55 %
      - model, model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), frequency averaged over 0.5 us
    * - spectral_reduction_db
-     - 19.8586
+     - 19.8594
      - met
      - at least 15 dB
      - model, model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), at 100 kHz resolution against the unspread carrier, which the noiseless model gives as a clean line
    * - spread_jitter_ps
-     - 0.239618
+     - 0.243078
      - met (stretch)
      - at most 15 ps
      - model, model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), rms after the triangle's harmonics are removed; the model is noiseless, so this is deterministic error and not random jitter
    * - vctrl_lock_v
-     - 0.313576
+     - 0.312617
      - no row
      - 
      - model, fitted law on band 7
    * - kvco_mhz_per_v
-     - 552.609
+     - 552.78
      - no row
      - 
      - model, fitted law on band 7
    * - bandwidth_mhz
-     - 4.42695
+     - 4.50246
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_low_vdd passives, ring lag 1.76 ns
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_low_vdd passives, ring lag 1.75 ns
    * - phase_margin_deg
-     - 60.1607
+     - 60.1834
      - met
      - at least 55 deg
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_low_vdd passives, ring lag 1.76 ns, half a reference period of sampling delay
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_low_vdd passives, ring lag 1.75 ns, half a reference period of sampling delay
    * - phase_margin_unsampled_deg
-     - 63.3481
+     - 63.4252
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_low_vdd passives, ring lag 1.76 ns
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_low_vdd passives, ring lag 1.75 ns
    * - closed_loop_3db_mhz
-     - 6.63225
+     - 6.75443
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_low_vdd passives, ring lag 1.76 ns
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_low_vdd (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_low_vdd passives, ring lag 1.75 ns
    * - supply_jitter_pp_ps
-     - 3.55883
+     - 3.58495
      - no row
      - 
      - model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band 7
    * - random_jitter_ps
-     - 2.09816
+     - 2.08791
      - met
      - at most 5 ps
      - sources summed in quadrature; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_ring_ps
-     - 1.00019
+     - 1.00132
      - no row
      - 
      - ring devices: .noise at the kick positions and the ISF from the kicked transient; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_vtoi_ps
-     - 0.926921
+     - 0.91931
      - no row
      - 
      - VRING current noise of vtoi: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_dac_ps
-     - 1.48109
+     - 1.47284
      - no row
      - 
      - VRING current noise of the band DAC: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_bias_ps
-     - 0.506303
+     - 0.503255
      - no row
      - 
      - VRING current noise of the bias through vtoi and the DAC: .noise, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_pump_r1_ps
-     - 0.289368
+     - 0.2827
      - no row
      - 
      - pump noise with UP and DN on for the reset overlap, and R1, into VCTRL through the loop filter; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_reference_pfd_ps
-     - 0.0806352
+     - 0.0812186
      - no row
      - 
      - refbuf and pfd edges at kT/C on each stage, the first at the reference edge rate; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_mux_divider_ps
-     - 0.0456024
+     - 0.0459323
      - no row
      - 
      - tap buffer, mux and div16 edges at kT/C on each stage; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -1342,62 +1352,62 @@ ff_hot_low_vdd: ff devices, 125 C, 0.665 V, R x0.8, C x0.8
      - 
      - tap buffer and outbuf edges at kT/C on each stage, not shaped by the loop; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - isf_gamma_rms
-     - 0.216803
+     - 0.21922
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_gamma_dc
-     - -0.0103632
+     - -0.0112619
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_ring_ghz
-     - 3.99906
+     - 3.99833
      - no row
      - 
      - quiet ISF run
    * - kvi_us
-     - 1338.64
+     - 1338.6
      - no row
      - 
      - vtoi into the ring's load, VCTRL +-5 mV
    * - phase_noise_1mhz_dbc
-     - -94.5932
+     - -94.6701
      - no row
      - 
      - closed loop, every source; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - high_band_code
-     - 13
+     - 14
      - no row
      - 
      - first band reaching 4.4 GHz, schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - vring_at_4p4_ghz_v
-     - 0.407559
+     - 0.407358
      - no row
      - 
      - schematic, line through the ring's transient runs at ff_hot_low_vdd
    * - vtoi_compliance_v
-     - 0.504286
+     - 0.504295
      - no row
      - 
-     - schematic, DC sweep of a forced VRING in the blocks bench at ff_hot_low_vdd, output current 5 % down on band 13 at VCTRL 0.525 V
+     - schematic, DC sweep of a forced VRING in the blocks bench at ff_hot_low_vdd, output current 5 % down on band 14 at VCTRL 0.465 V
    * - vtoi_headroom_mv
-     - 96.7272
+     - 96.9373
      - no row
      - 
      - compliance less the VRING that 4.4 GHz needs, schematic runs of the blocks bench
    * - model_f0_ghz
-     - 4.00682
+     - 4.00735
      - no row
      - 
      - model, fitted at ff_hot_low_vdd from the schematic runs of this bench
    * - model_k1_mhz_per_v
-     - 551.486
+     - 551.568
      - no row
      - 
      - model, fitted at ff_hot_low_vdd from the schematic runs of this bench
    * - model_k2_mhz_per_v2
-     - -45.454
+     - -45.5439
      - no row
      - 
      - model, fitted at ff_hot_low_vdd from the schematic runs of this bench
@@ -1407,7 +1417,7 @@ ff_hot_low_vdd: ff devices, 125 C, 0.665 V, R x0.8, C x0.8
      - 
      - model, fitted at ff_hot_low_vdd from the schematic runs of this bench
    * - model_vunit_mv
-     - 88.3342
+     - 88.3709
      - no row
      - 
      - model, fitted at ff_hot_low_vdd from the schematic runs of this bench, DAC unit over Kvi
@@ -1416,8 +1426,13 @@ ff_hot_low_vdd: ff devices, 125 C, 0.665 V, R x0.8, C x0.8
      - no row
      - 
      - model, fitted at ff_hot_low_vdd from the schematic runs of this bench
+   * - model_calunits
+     - 17.5551
+     - no row
+     - 
+     - model, fitted at ff_hot_low_vdd from the schematic runs of this bench, the CAL cell's step in DAC units, with the least worst error within 20% of the 20.31 units measured on bands 6 and 7
    * - model_kvdd_ghz_per_v
-     - 0.432769
+     - 0.4327
      - no row
      - 
      - model, fitted at ff_hot_low_vdd from the schematic runs of this bench
@@ -1427,17 +1442,17 @@ ff_hot_low_vdd: ff devices, 125 C, 0.665 V, R x0.8, C x0.8
      - 
      - model, fitted at ff_hot_low_vdd from the schematic runs of this bench
    * - model_fit_error_mhz
-     - 8.54491
+     - 8.52249
      - no row
      - 
      - model against the structure at VMID on the bands that the RTL's search counts (4, 6, 7, 8, 16, 32), with CAL on 6 and 7, and on those two over 1.5 band steps of VCTRL each side of VMID
    * - model_fit_limit_mhz
-     - 12.5622
+     - 12.568
      - no row
      - 
      - a quarter of the band step at band 7, schematic, blocks bench at ff_hot_low_vdd: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - model_fit_error_steps
-     - 0.170052
+     - 0.169527
      - met
      - at most 0.25
      - model_fit_error_mhz in band steps
@@ -1447,62 +1462,62 @@ ff_hot_low_vdd: ff devices, 125 C, 0.665 V, R x0.8, C x0.8
      - 
      - band nearest 3.99 GHz at VMID at -40 C, schematic, DC and short transient runs of the blocks bench's cells at ff_hot_low_vdd process, supply and passives
    * - gain_trim_cold_code
-     - 1
+     - 4
      - no row
      - 
-     - T that the gain trim maps from the CAL step of 117.2 counts on band 9 at -40 C, K = 1201, from the band's ring run with CAL off and on
+     - T that the gain trim maps from the CAL step of 91.5 counts on band 9 at -40 C, K = 1201, from the band's ring run with CAL off and on
    * - vctrl_lag_cold_ns
-     - 0.844145
+     - 0.837988
      - no row
      - 
-     - schematic, transient run of the blocks bench's cells at ff_hot_low_vdd process, supply and passives and -40 C: ring on band 7, VCTRL stepped 20 mV across 0.476 V from a source, read as the loop bench reads it
+     - schematic, transient run of the blocks bench's cells at ff_hot_low_vdd process, supply and passives and -40 C: ring on band 7, VCTRL stepped 20 mV across 0.482 V from a source, read as the loop bench reads it
    * - band_code_hot
      - 7
      - no row
      - 
      - band nearest 3.99 GHz at VMID at 125 C, schematic, blocks bench runs at ff_hot_low_vdd
    * - gain_trim_hot_code
-     - 5
+     - 4
      - no row
      - 
-     - T that the gain trim maps from the CAL step of 86.0 counts on band 7 at 125 C, K = 1201, from the band's ring run with CAL off and on
+     - T that the gain trim maps from the CAL step of 93.2 counts on band 7 at 125 C, K = 1201, from the band's ring run with CAL off and on
    * - vctrl_lag_hot_ns
-     - 1.7563
+     - 1.7491
      - no row
      - 
-     - schematic, transient run of the blocks bench at ff_hot_low_vdd: ring on band 7, VCTRL stepped 20 mV across 0.312 V from a source, read as the loop bench reads it
+     - schematic, transient run of the blocks bench at ff_hot_low_vdd: ring on band 7, VCTRL stepped 20 mV across 0.311 V from a source, read as the loop bench reads it
    * - bandwidth_trim_cold_loop_cold_mhz
-     - 3.73507
+     - 3.68008
      - no row
      - 
-     - model, linear loop at -40 C on band 9 with T = 1 held from -40 C: Kvco 768 MHz/V at VCTRL 0.298 V, pump 60.8 and 60.8 uA, ff_hot_low_vdd passives, ring lag 0.84 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ff_hot_low_vdd process, supply and passives
+     - model, linear loop at -40 C on band 9 with T held from -40 C (T = 4 gives 3.68 MHz, 60.8 deg, pump 60.0 and 60.1 uA): Kvco 766 MHz/V at VCTRL 0.304 V, ff_hot_low_vdd passives, ring lag 0.84 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ff_hot_low_vdd process, supply and passives, the bandwidth farthest from 4.0 MHz
    * - bandwidth_trim_cold_loop_hot_mhz
-     - 2.38199
-     - not met
+     - 3.09939
+     - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at 125 C on band 9 with T = 1 held from -40 C: Kvco 493 MHz/V at VCTRL 0.107 V, pump 56.4 and 56.1 uA, ff_hot_low_vdd passives, ring lag 1.76 ns at 125 C; schematic, blocks bench runs at ff_hot_low_vdd
+     - model, linear loop at 125 C on band 9 with T held from -40 C (T = 4 gives 3.10 MHz, 58.2 deg, pump 78.1 and 75.5 uA): Kvco 493 MHz/V at VCTRL 0.106 V, ff_hot_low_vdd passives, ring lag 1.75 ns at 125 C; schematic, blocks bench runs at ff_hot_low_vdd, the bandwidth farthest from 4.0 MHz
    * - phase_margin_trim_cold_loop_hot_deg
-     - 54.7993
-     - not met
+     - 58.2208
+     - met
      - at least 55 deg
-     - model, linear loop at 125 C on band 9 with T = 1 held from -40 C: Kvco 493 MHz/V at VCTRL 0.107 V, pump 56.4 and 56.1 uA, ff_hot_low_vdd passives, ring lag 1.76 ns at 125 C; schematic, blocks bench runs at ff_hot_low_vdd, half a reference period of sampling delay
+     - model, linear loop at 125 C on band 9 with T held from -40 C (T = 4 gives 3.10 MHz, 58.2 deg, pump 78.1 and 75.5 uA): Kvco 493 MHz/V at VCTRL 0.106 V, ff_hot_low_vdd passives, ring lag 1.75 ns at 125 C; schematic, blocks bench runs at ff_hot_low_vdd, half a reference period of sampling delay, the least margin
    * - bandwidth_trim_hot_loop_cold_mhz
-     - 5.38073
+     - 3.94014
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at -40 C on band 7 with T = 5 held from 125 C: Kvco 795 MHz/V at VCTRL 0.476 V, pump 87.7 and 87.8 uA, ff_hot_low_vdd passives, ring lag 0.84 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ff_hot_low_vdd process, supply and passives
+     - model, linear loop at -40 C on band 7 with T held from 125 C (T = 4 gives 3.94 MHz, 61.2 deg, pump 62.2 and 62.1 uA): Kvco 798 MHz/V at VCTRL 0.482 V, ff_hot_low_vdd passives, ring lag 0.84 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ff_hot_low_vdd process, supply and passives, the bandwidth farthest from 4.0 MHz
    * - phase_margin_trim_hot_loop_cold_deg
-     - 61.5851
+     - 61.1816
      - met
      - at least 55 deg
-     - model, linear loop at -40 C on band 7 with T = 5 held from 125 C: Kvco 795 MHz/V at VCTRL 0.476 V, pump 87.7 and 87.8 uA, ff_hot_low_vdd passives, ring lag 0.84 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ff_hot_low_vdd process, supply and passives, half a reference period of sampling delay
+     - model, linear loop at -40 C on band 7 with T held from 125 C (T = 4 gives 3.94 MHz, 61.2 deg, pump 62.2 and 62.1 uA): Kvco 798 MHz/V at VCTRL 0.482 V, ff_hot_low_vdd passives, ring lag 0.84 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ff_hot_low_vdd process, supply and passives, half a reference period of sampling delay, the least margin
    * - bandwidth_trim_hot_loop_hot_mhz
-     - 3.92805
+     - 3.99549
      - no row
      - 
-     - model, linear loop at 125 C on band 7 with T = 5 held from 125 C: Kvco 485 MHz/V at VCTRL 0.312 V, pump 102.1 and 102.1 uA, ff_hot_low_vdd passives, ring lag 1.76 ns at 125 C; schematic, blocks bench runs at ff_hot_low_vdd
+     - model, linear loop at 125 C on band 7 with T held from 125 C (T = 4 gives 4.00 MHz, 59.9 deg, pump 104.0 and 104.0 uA): Kvco 485 MHz/V at VCTRL 0.311 V, ff_hot_low_vdd passives, ring lag 1.75 ns at 125 C; schematic, blocks bench runs at ff_hot_low_vdd, the bandwidth farthest from 4.0 MHz
    * - cpu_minutes
-     - 14.6725
+     - 21.5324
      - no row
      - 
      - this bench at ff_hot_low_vdd, every ngspice run and the script
@@ -1524,32 +1539,32 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - limit
      - source
    * - band_low_ghz
-     - 2.97786
+     - 2.98393
      - met
      - at most 3.6 GHz
      - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_high_ghz
-     - 6.08328
+     - 6.06779
      - met
      - at least 4.4 GHz
      - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_overlap_pct
-     - 91.6482
+     - 90.8399
      - met
      - at least 0 %
      - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, bands 0 and 1
    * - spread_headroom_mhz
-     - 210.534
+     - 203.768
      - met
      - at least 0 MHz
      - schematic, ring runs of the blocks bench at ss_cold_low_rc on band 10, 0.61 % drift charged
    * - spread_headroom_structure_mhz
-     - 201.303
+     - 195.179
      - no row
      - 
      - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 10, the same drift charged
    * - preset_transient_ghz
-     - 4.00441
+     - 4.00411
      - no row
      - 
      - schematic, ring runs of the blocks bench at ss_cold_low_rc, band 10 with VCTRL preset to VMID
@@ -1559,90 +1574,90 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - 
      - band nearest 3.99 GHz at VMID once the structure is moved by the error of the ring run on band 10
    * - cal_on_transient_ghz
-     - 4.85923
+     - 4.91699
      - no row
      - 
      - schematic, ring runs of the blocks bench at ss_cold_low_rc, band 10 with VCTRL preset to VMID and CAL on
    * - band_bottom_transient_ghz
-     - 3.68682
+     - 3.69342
      - no row
      - 
-     - schematic, ring runs of the blocks bench at ss_cold_low_rc, band 10 at VCTRL 0.0238 V
+     - schematic, ring runs of the blocks bench at ss_cold_low_rc, band 10 at VCTRL 0.0299 V
    * - band_top_transient_ghz
-     - 4.38102
+     - 4.3759
      - no row
      - 
-     - schematic, ring runs of the blocks bench at ss_cold_low_rc, band 10 at VCTRL 0.5911 V
+     - schematic, ring runs of the blocks bench at ss_cold_low_rc, band 10 at VCTRL 0.5901 V
    * - cal_step_counts
-     - 109.417
+     - 116.848
      - no row
      - 
      - schematic, ring runs of the blocks bench at ss_cold_low_rc, band 10, CAL on less off over 512 reference cycles, unrounded
    * - band_drift_hot_pct
-     - 0.614451
+     - 0.610524
      - no row
      - 
-     - schematic, ring runs on band 10 with VCTRL preset to VMID: 4.0290 GHz at 125 C against 4.0044 GHz at -40 C, same process, supply and passives
+     - schematic, ring runs on band 10 with VCTRL preset to VMID: 4.0286 GHz at 125 C against 4.0041 GHz at -40 C, same process, supply and passives
    * - band_drift_pct
-     - 0.614451
+     - 0.610524
      - no row
      - 
      - the larger drift, to 125 C, charged to spread_headroom_mhz
    * - band_0_low_ghz
-     - 2.97454
+     - 2.97302
      - no row
      - 
      - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_0_low_transient_ghz
-     - 2.86915
+     - 2.86885
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_cold_low_rc
    * - band_32_low_ghz
-     - 4.9316
+     - 4.93236
      - no row
      - 
      - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_32_low_transient_ghz
-     - 4.91552
+     - 4.91536
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_cold_low_rc
    * - band_31_high_ghz
-     - 5.31888
+     - 5.30159
      - no row
      - 
      - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_31_high_transient_ghz
-     - 5.24107
+     - 5.22393
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_cold_low_rc
    * - band_63_high_ghz
-     - 6.0632
+     - 6.053
      - no row
      - 
      - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_63_high_transient_ghz
-     - 6.06808
+     - 6.06144
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_cold_low_rc
    * - band_fit_error_mhz
-     - 105.396
+     - 104.169
      - no row
      - 
      - structure against its transient runs, worst of four
    * - window_low_v
-     - 0.0237721
+     - 0.0299349
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ss_cold_low_rc, T = 2
+     - schematic, pump DC sweep of the blocks bench at ss_cold_low_rc, T = 1
    * - window_high_v
-     - 0.591081
+     - 0.590132
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ss_cold_low_rc, T = 2
+     - schematic, pump DC sweep of the blocks bench at ss_cold_low_rc, T = 1
    * - vmid_v
      - 0.324981
      - no row
@@ -1654,67 +1669,67 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - 
      - band nearest 3.99 GHz at VMID, schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - preset_ghz
-     - 3.99697
+     - 3.99716
      - no row
      - 
      - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_step_mhz
-     - 62.3936
+     - 62.4699
      - no row
      - 
      - schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - kvi_ua_per_v
-     - 1368.04
+     - 1368.03
      - no row
      - 
      - schematic, DC run of the blocks bench at ss_cold_low_rc, ring current per volt at VMID
    * - dac_unit_ua
-     - 84.7876
+     - 84.7797
      - no row
      - 
      - schematic, DC run of the blocks bench at ss_cold_low_rc, ring current per code
    * - ring_current_at_4ghz_ma
-     - 2.8065
+     - 2.80364
      - no row
      - 
      - schematic, between the ring's transient runs of the blocks bench at ss_cold_low_rc that bracket 4 GHz
    * - cal_step_structure_counts
-     - 111.719
+     - 120.1
      - no row
      - 
      - CAL step over 512 reference cycles, unrounded, band 10, schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - trim_margin_pct
-     - 22.5605
+     - 17.3019
      - no row
      - 
      - CAL step of the ring runs inside the trim's range for K = 1201, in % of the nearer end
    * - icp_up_ua
-     - 48.8409
+     - 48.07
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ss_cold_low_rc, T = 2
+     - schematic, pump DC sweep of the blocks bench at ss_cold_low_rc, T = 1
    * - icp_down_ua
-     - 48.8603
+     - 48.0746
      - no row
      - 
-     - schematic, pump DC sweep of the blocks bench at ss_cold_low_rc, T = 2
+     - schematic, pump DC sweep of the blocks bench at ss_cold_low_rc, T = 1
    * - kvdd_ghz_per_v
-     - 0.650231
+     - 0.647726
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_cold_low_rc, 5 mV at 50 MHz on bias, vtoi, DAC and ring
    * - buffer_delay_ps_per_mv
-     - -0.0527589
+     - -0.0526168
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_cold_low_rc, tap buffer and mux supply stepped 10 mV
    * - reset_overlap_ps
-     - 38.6063
+     - 38.6134
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_cold_low_rc, refbuf and pfd with REF and FB 20 ps apart
    * - vctrl_lag_ns
-     - 1.37568
+     - 1.37407
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_cold_low_rc: ring on band 10, VCTRL stepped 20 mV across 0.328 V from a source, read as the loop bench reads it
@@ -1729,7 +1744,7 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - 
      - model, BAND that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles)
    * - gain_trim_code
-     - 2
+     - 1
      - no row
      - 
      - model, T that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles)
@@ -1739,102 +1754,102 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - 
      - model, calibration status 2 of the RTL in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles)
    * - lock_time_us
-     - 7.792
+     - 7.536
      - met (stretch)
      - at most 10 us
-     - model, model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), rst_n release to the RTL's lock flag (cycle 1951)
+     - model, model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), rst_n release to the RTL's lock flag (cycle 1887)
    * - spread_record_us
-     - 53.19
+     - 53.446
      - no row
      - 
      - model, model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), from the first select move
    * - peak_deviation_pct
-     - 0.493414
+     - 0.49344
      - met
      - at least 0.45 and at most 0.55 %
      - model, model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), frequency averaged over 0.5 us
    * - spectral_reduction_db
-     - 19.8553
+     - 19.855
      - met
      - at least 15 dB
      - model, model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), at 100 kHz resolution against the unspread carrier, which the noiseless model gives as a clean line
    * - spread_jitter_ps
-     - 0.212554
+     - 0.209769
      - met (stretch)
      - at most 15 ps
      - model, model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), rms after the triangle's harmonics are removed; the model is noiseless, so this is deterministic error and not random jitter
    * - vctrl_lock_v
-     - 0.32846
+     - 0.328328
      - no row
      - 
      - model, fitted law on band 10
    * - kvco_mhz_per_v
-     - 993.126
+     - 993.186
      - no row
      - 
      - model, fitted law on band 10
    * - bandwidth_mhz
-     - 3.86026
+     - 3.80509
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_cold_low_rc passives, ring lag 1.38 ns
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_cold_low_rc passives, ring lag 1.37 ns
    * - phase_margin_deg
-     - 60.3229
+     - 60.2509
      - met
      - at least 55 deg
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_cold_low_rc passives, ring lag 1.38 ns, half a reference period of sampling delay
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_cold_low_rc passives, ring lag 1.37 ns, half a reference period of sampling delay
    * - phase_margin_unsampled_deg
-     - 63.1023
+     - 62.9906
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_cold_low_rc passives, ring lag 1.38 ns
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_cold_low_rc passives, ring lag 1.37 ns
    * - closed_loop_3db_mhz
-     - 5.66838
+     - 5.58396
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_cold_low_rc passives, ring lag 1.38 ns
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ss_cold_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ss_cold_low_rc passives, ring lag 1.37 ns
    * - supply_jitter_pp_ps
-     - 5.69278
+     - 5.67213
      - no row
      - 
      - model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band 10
    * - random_jitter_ps
-     - 2.98764
+     - 3.03035
      - met
      - at most 5 ps
      - sources summed in quadrature; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_ring_ps
-     - 1.02142
+     - 1.00594
      - no row
      - 
      - ring devices: .noise at the kick positions and the ISF from the kicked transient; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_vtoi_ps
-     - 1.41282
+     - 1.42328
      - no row
      - 
      - VRING current noise of vtoi: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_dac_ps
-     - 2.23491
+     - 2.28586
      - no row
      - 
      - VRING current noise of the band DAC: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_bias_ps
-     - 0.869326
+     - 0.890517
      - no row
      - 
      - VRING current noise of the bias through vtoi and the DAC: .noise, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_pump_r1_ps
-     - 0.362374
+     - 0.349995
      - no row
      - 
      - pump noise with UP and DN on for the reset overlap, and R1, into VCTRL through the loop filter; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_reference_pfd_ps
-     - 0.0582629
+     - 0.0579091
      - no row
      - 
      - refbuf and pfd edges at kT/C on each stage, the first at the reference edge rate; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_mux_divider_ps
-     - 0.03295
+     - 0.0327499
      - no row
      - 
      - tap buffer, mux and div16 edges at kT/C on each stage; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -1844,62 +1859,62 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - 
      - tap buffer and outbuf edges at kT/C on each stage, not shaped by the loop; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - isf_gamma_rms
-     - 0.219562
+     - 0.216186
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_gamma_dc
-     - -0.00468869
+     - -0.00907211
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_ring_ghz
-     - 4.00716
+     - 4.00671
      - no row
      - 
      - quiet ISF run
    * - kvi_us
-     - 1327.95
+     - 1327.96
      - no row
      - 
      - vtoi into the ring's load, VCTRL +-5 mV
    * - phase_noise_1mhz_dbc
-     - -90.7131
+     - -90.4958
      - no row
      - 
      - closed loop, every source; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - high_band_code
-     - 12
+     - 13
      - no row
      - 
      - first band reaching 4.4 GHz, schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - vring_at_4p4_ghz_v
-     - 0.433386
+     - 0.433365
      - no row
      - 
      - schematic, line through the ring's transient runs at ss_cold_low_rc
    * - vtoi_compliance_v
-     - 0.553907
+     - 0.553917
      - no row
      - 
-     - schematic, DC sweep of a forced VRING in the blocks bench at ss_cold_low_rc, output current 5 % down on band 12 at VCTRL 0.573 V
+     - schematic, DC sweep of a forced VRING in the blocks bench at ss_cold_low_rc, output current 5 % down on band 13 at VCTRL 0.553 V
    * - vtoi_headroom_mv
-     - 120.521
+     - 120.552
      - no row
      - 
      - compliance less the VRING that 4.4 GHz needs, schematic runs of the blocks bench
    * - model_f0_ghz
-     - 3.99654
+     - 3.99668
      - no row
      - 
      - model, fitted at ss_cold_low_rc from the schematic runs of this bench
    * - model_k1_mhz_per_v
-     - 993.891
+     - 993.896
      - no row
      - 
      - model, fitted at ss_cold_low_rc from the schematic runs of this bench
    * - model_k2_mhz_per_v2
-     - -109.964
+     - -106.138
      - no row
      - 
      - model, fitted at ss_cold_low_rc from the schematic runs of this bench
@@ -1909,7 +1924,7 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - 
      - model, fitted at ss_cold_low_rc from the schematic runs of this bench
    * - model_vunit_mv
-     - 61.9776
+     - 61.972
      - no row
      - 
      - model, fitted at ss_cold_low_rc from the schematic runs of this bench, DAC unit over Kvi
@@ -1918,8 +1933,13 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - no row
      - 
      - model, fitted at ss_cold_low_rc from the schematic runs of this bench
+   * - model_calunits
+     - 17.2678
+     - no row
+     - 
+     - model, fitted at ss_cold_low_rc from the schematic runs of this bench, the CAL cell's step in DAC units, with the least worst error within 20% of the 18.10 units measured on bands 9 and 10
    * - model_kvdd_ghz_per_v
-     - 0.650231
+     - 0.647726
      - no row
      - 
      - model, fitted at ss_cold_low_rc from the schematic runs of this bench
@@ -1929,17 +1949,17 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - 
      - model, fitted at ss_cold_low_rc from the schematic runs of this bench
    * - model_fit_error_mhz
-     - 4.23413
+     - 4.14168
      - no row
      - 
      - model against the structure at VMID on the bands that the RTL's search counts (8, 9, 10, 12, 16, 32), with CAL on 9 and 10, and on those two over 1.5 band steps of VCTRL each side of VMID
    * - model_fit_limit_mhz
-     - 15.5984
+     - 15.6175
      - no row
      - 
      - a quarter of the band step at band 10, schematic, blocks bench at ss_cold_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - model_fit_error_steps
-     - 0.0678617
+     - 0.0662988
      - met
      - at most 0.25
      - model_fit_error_mhz in band steps
@@ -1949,12 +1969,12 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - 
      - band nearest 3.99 GHz at VMID at -40 C, schematic, blocks bench runs at ss_cold_low_rc
    * - gain_trim_cold_code
-     - 2
+     - 1
      - no row
      - 
-     - T that the gain trim maps from the CAL step of 109.4 counts on band 10 at -40 C, K = 1201, from the band's ring run with CAL off and on
+     - T that the gain trim maps from the CAL step of 116.8 counts on band 10 at -40 C, K = 1201, from the band's ring run with CAL off and on
    * - vctrl_lag_cold_ns
-     - 1.37568
+     - 1.37407
      - no row
      - 
      - schematic, transient run of the blocks bench at ss_cold_low_rc: ring on band 10, VCTRL stepped 20 mV across 0.328 V from a source, read as the loop bench reads it
@@ -1964,47 +1984,47 @@ ss_cold_low_rc: ss devices, -40 C, 0.665 V, R x0.8, C x0.8
      - 
      - band nearest 3.99 GHz at VMID at 125 C, schematic, DC and short transient runs of the blocks bench's cells at ss_cold_low_rc process, supply and passives
    * - gain_trim_hot_code
-     - 7
+     - 4
      - no row
      - 
-     - T that the gain trim maps from the CAL step of 74.2 counts on band 9 at 125 C, K = 1201, from the band's ring run with CAL off and on
+     - T that the gain trim maps from the CAL step of 89.0 counts on band 9 at 125 C, K = 1201, from the band's ring run with CAL off and on; within 2 counts of a rounding boundary the RTL can also map T = 5
    * - vctrl_lag_hot_ns
-     - 2.43235
+     - 2.42887
      - no row
      - 
-     - schematic, transient run of the blocks bench's cells at ss_cold_low_rc process, supply and passives and 125 C: ring on band 10, VCTRL stepped 20 mV across 0.293 V from a source, read as the loop bench reads it
+     - schematic, transient run of the blocks bench's cells at ss_cold_low_rc process, supply and passives and 125 C: ring on band 10, VCTRL stepped 20 mV across 0.294 V from a source, read as the loop bench reads it
    * - bandwidth_trim_cold_loop_cold_mhz
-     - 3.71214
+     - 3.6635
      - no row
      - 
-     - model, linear loop at -40 C on band 10 with T = 2 held from -40 C: Kvco 951 MHz/V at VCTRL 0.328 V, pump 48.8 and 48.9 uA, ss_cold_low_rc passives, ring lag 1.38 ns at -40 C; schematic, blocks bench runs at ss_cold_low_rc
+     - model, linear loop at -40 C on band 10 with T held from -40 C (T = 1 gives 3.66 MHz, 60.0 deg, pump 48.1 and 48.1 uA): Kvco 952 MHz/V at VCTRL 0.328 V, ss_cold_low_rc passives, ring lag 1.37 ns at -40 C; schematic, blocks bench runs at ss_cold_low_rc, the bandwidth farthest from 4.0 MHz
    * - bandwidth_trim_cold_loop_hot_mhz
-     - 3.12742
+     - 3.59763
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at 125 C on band 10 with T = 2 held from -40 C: Kvco 581 MHz/V at VCTRL 0.293 V, pump 65.9 and 65.8 uA, ss_cold_low_rc passives, ring lag 2.43 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at ss_cold_low_rc process, supply and passives
+     - model, linear loop at 125 C on band 10 with T held from -40 C (T = 1 gives 3.60 MHz, 58.5 deg, pump 78.1 and 77.9 uA): Kvco 576 MHz/V at VCTRL 0.294 V, ss_cold_low_rc passives, ring lag 2.43 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at ss_cold_low_rc process, supply and passives, the bandwidth farthest from 4.0 MHz
    * - phase_margin_trim_cold_loop_hot_deg
-     - 57.5411
+     - 58.5491
      - met
      - at least 55 deg
-     - model, linear loop at 125 C on band 10 with T = 2 held from -40 C: Kvco 581 MHz/V at VCTRL 0.293 V, pump 65.9 and 65.8 uA, ss_cold_low_rc passives, ring lag 2.43 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at ss_cold_low_rc process, supply and passives, half a reference period of sampling delay
+     - model, linear loop at 125 C on band 10 with T held from -40 C (T = 1 gives 3.60 MHz, 58.5 deg, pump 78.1 and 77.9 uA): Kvco 576 MHz/V at VCTRL 0.294 V, ss_cold_low_rc passives, ring lag 2.43 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at ss_cold_low_rc process, supply and passives, half a reference period of sampling delay, the least margin
    * - bandwidth_trim_hot_loop_cold_mhz
-     - 5.26904
+     - 5.02148
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at -40 C on band 9 with T = 7 held from 125 C: Kvco 952 MHz/V at VCTRL 0.394 V, pump 71.6 and 71.7 uA, ss_cold_low_rc passives, ring lag 1.38 ns at -40 C; schematic, blocks bench runs at ss_cold_low_rc
+     - model, linear loop at -40 C on band 9 with T held from 125 C (T = 4 gives 4.70 MHz, 60.8 deg, pump 63.1 and 63.2 uA, T = 5 gives 5.02 MHz, 60.7 deg, pump 67.9 and 67.9 uA): Kvco 953 MHz/V at VCTRL 0.394 V, ss_cold_low_rc passives, ring lag 1.37 ns at -40 C; schematic, blocks bench runs at ss_cold_low_rc, the bandwidth farthest from 4.0 MHz
    * - phase_margin_trim_hot_loop_cold_deg
-     - 60.6279
+     - 60.749
      - met
      - at least 55 deg
-     - model, linear loop at -40 C on band 9 with T = 7 held from 125 C: Kvco 952 MHz/V at VCTRL 0.394 V, pump 71.6 and 71.7 uA, ss_cold_low_rc passives, ring lag 1.38 ns at -40 C; schematic, blocks bench runs at ss_cold_low_rc, half a reference period of sampling delay
+     - model, linear loop at -40 C on band 9 with T held from 125 C (T = 4 gives 4.70 MHz, 60.8 deg, pump 63.1 and 63.2 uA, T = 5 gives 5.02 MHz, 60.7 deg, pump 67.9 and 67.9 uA): Kvco 953 MHz/V at VCTRL 0.394 V, ss_cold_low_rc passives, ring lag 1.37 ns at -40 C; schematic, blocks bench runs at ss_cold_low_rc, half a reference period of sampling delay, the least margin
    * - bandwidth_trim_hot_loop_hot_mhz
-     - 4.40192
+     - 4.90452
      - no row
      - 
-     - model, linear loop at 125 C on band 9 with T = 7 held from 125 C: Kvco 583 MHz/V at VCTRL 0.379 V, pump 95.4 and 97.4 uA, ss_cold_low_rc passives, ring lag 2.43 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at ss_cold_low_rc process, supply and passives
+     - model, linear loop at 125 C on band 9 with T held from 125 C (T = 4 gives 4.61 MHz, 59.1 deg, pump 101.4 and 103.5 uA, T = 5 gives 4.90 MHz, 58.9 deg, pump 108.0 and 111.1 uA): Kvco 577 MHz/V at VCTRL 0.379 V, ss_cold_low_rc passives, ring lag 2.43 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at ss_cold_low_rc process, supply and passives, the bandwidth farthest from 4.0 MHz
    * - cpu_minutes
-     - 14.5592
+     - 22.6978
      - no row
      - 
      - this bench at ss_cold_low_rc, every ngspice run and the script
@@ -2026,112 +2046,112 @@ ff_hot_high_rc: ff devices, 125 C, 0.735 V, R x1.2, C x1.2
      - limit
      - source
    * - band_low_ghz
-     - 3.12315
+     - 3.1243
      - met
      - at most 3.6 GHz
      - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_high_ghz
-     - 5.22983
+     - 5.23094
      - met
      - at least 4.4 GHz
      - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_overlap_pct
-     - 86.2993
+     - 86.0542
      - met
      - at least 0 %
      - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, bands 1 and 2
    * - spread_headroom_mhz
-     - 19.4195
+     - 1.23294
      - met
      - at least 0 MHz
-     - schematic, ring runs of the blocks bench at ff_hot_high_rc on band 16, 0.70 % drift charged
+     - schematic, ring runs of the blocks bench at ff_hot_high_rc on band 17, 1.08 % drift charged
    * - spread_headroom_structure_mhz
-     - 21.0822
+     - 3.75179
      - no row
      - 
-     - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 16, the same drift charged
+     - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 17, the same drift charged
    * - preset_transient_ghz
-     - 3.97457
+     - 4.01184
      - no row
      - 
-     - schematic, ring runs of the blocks bench at ff_hot_high_rc, band 16 with VCTRL preset to VMID
+     - schematic, ring runs of the blocks bench at ff_hot_high_rc, band 17 with VCTRL preset to VMID
    * - run_band_code
      - 16
      - no row
      - 
-     - band nearest 3.99 GHz at VMID once the structure is moved by the error of the ring run on band 16
+     - band nearest 3.99 GHz at VMID once the structure is moved by the error of the ring run on band 17
    * - cal_on_transient_ghz
-     - 4.502
+     - 4.53899
      - no row
      - 
-     - schematic, ring runs of the blocks bench at ff_hot_high_rc, band 16 with VCTRL preset to VMID and CAL on
+     - schematic, ring runs of the blocks bench at ff_hot_high_rc, band 17 with VCTRL preset to VMID and CAL on
    * - band_bottom_transient_ghz
-     - 3.85652
+     - 3.89666
      - no row
      - 
-     - schematic, ring runs of the blocks bench at ff_hot_high_rc, band 16 at VCTRL 0.0200 V
+     - schematic, ring runs of the blocks bench at ff_hot_high_rc, band 17 at VCTRL 0.0200 V
    * - band_top_transient_ghz
-     - 4.12091
+     - 4.15158
      - no row
      - 
-     - schematic, ring runs of the blocks bench at ff_hot_high_rc, band 16 at VCTRL 0.6316 V
+     - schematic, ring runs of the blocks bench at ff_hot_high_rc, band 17 at VCTRL 0.6305 V
    * - cal_step_counts
-     - 67.512
+     - 67.475
      - no row
      - 
-     - schematic, ring runs of the blocks bench at ff_hot_high_rc, band 16, CAL on less off over 512 reference cycles, unrounded
+     - schematic, ring runs of the blocks bench at ff_hot_high_rc, band 17, CAL on less off over 512 reference cycles, unrounded
    * - band_drift_cold_pct
-     - 0.697765
+     - 1.08168
      - no row
      - 
-     - schematic, ring runs on band 16 with VCTRL preset to VMID: 4.0023 GHz at -40 C against 3.9746 GHz at 125 C, same process, supply and passives
+     - schematic, ring runs on band 17 with VCTRL preset to VMID: 4.0552 GHz at -40 C against 4.0118 GHz at 125 C, same process, supply and passives
    * - band_drift_pct
-     - 0.697765
+     - 1.08168
      - no row
      - 
      - the larger drift, to -40 C, charged to spread_headroom_mhz
    * - band_0_low_ghz
-     - 3.12315
+     - 3.1243
      - no row
      - 
      - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_0_low_transient_ghz
-     - 3.03789
+     - 3.03772
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_high_rc
    * - band_32_low_ghz
-     - 4.43347
+     - 4.43019
      - no row
      - 
      - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_32_low_transient_ghz
-     - 4.41904
+     - 4.41884
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_high_rc
    * - band_31_high_ghz
-     - 4.61603
+     - 4.60954
      - no row
      - 
      - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_31_high_transient_ghz
-     - 4.56787
+     - 4.56477
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_high_rc
    * - band_63_high_ghz
-     - 5.22983
+     - 5.23094
      - no row
      - 
      - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_63_high_transient_ghz
-     - 5.25717
+     - 5.2552
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_high_rc
    * - band_fit_error_mhz
-     - 85.256
+     - 86.5741
      - no row
      - 
      - structure against its transient runs, worst of four
@@ -2141,7 +2161,7 @@ ff_hot_high_rc: ff devices, 125 C, 0.735 V, R x1.2, C x1.2
      - 
      - schematic, pump DC sweep of the blocks bench at ff_hot_high_rc, T = 8
    * - window_high_v
-     - 0.631639
+     - 0.63046
      - no row
      - 
      - schematic, pump DC sweep of the blocks bench at ff_hot_high_rc, T = 8
@@ -2151,82 +2171,82 @@ ff_hot_high_rc: ff devices, 125 C, 0.735 V, R x1.2, C x1.2
      - 
      - schematic, DC run of the blocks bench at ff_hot_high_rc
    * - band_code
-     - 16
+     - 17
      - no row
      - 
      - band nearest 3.99 GHz at VMID, schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - preset_ghz
-     - 3.97099
+     - 4.00733
      - no row
      - 
      - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_step_mhz
-     - 39.2782
+     - 38.6011
      - no row
      - 
      - schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - kvi_ua_per_v
-     - 930.916
+     - 931.097
      - no row
      - 
      - schematic, DC run of the blocks bench at ff_hot_high_rc, ring current per volt at VMID
    * - dac_unit_ua
-     - 104.016
+     - 104.017
      - no row
      - 
      - schematic, DC run of the blocks bench at ff_hot_high_rc, ring current per code
    * - ring_current_at_4ghz_ma
-     - 3.94943
+     - 3.95595
      - no row
      - 
      - schematic, between the ring's transient runs of the blocks bench at ff_hot_high_rc that bracket 4 GHz
    * - cal_step_structure_counts
-     - 70.2553
+     - 70.5003
      - no row
      - 
-     - CAL step over 512 reference cycles, unrounded, band 16, schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+     - CAL step over 512 reference cycles, unrounded, band 17, schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - trim_margin_pct
-     - 37.7223
+     - 37.6467
      - no row
      - 
      - CAL step of the ring runs inside the trim's range for K = 1201, in % of the nearer end
    * - icp_up_ua
-     - 95.7333
+     - 95.2703
      - no row
      - 
      - schematic, pump DC sweep of the blocks bench at ff_hot_high_rc, T = 8
    * - icp_down_ua
-     - 95.9493
+     - 95.2356
      - no row
      - 
      - schematic, pump DC sweep of the blocks bench at ff_hot_high_rc, T = 8
    * - kvdd_ghz_per_v
-     - 0.370986
+     - 0.365332
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_high_rc, 5 mV at 50 MHz on bias, vtoi, DAC and ring
    * - buffer_delay_ps_per_mv
-     - 0.0417905
+     - 0.0401038
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_high_rc, tap buffer and mux supply stepped 10 mV
    * - reset_overlap_ps
-     - 38.486
+     - 38.485
      - no row
      - 
      - schematic, transient run of the blocks bench at ff_hot_high_rc, refbuf and pfd with REF and FB 20 ps apart
    * - vctrl_lag_ns
-     - 1.82
+     - 2.0507
      - no row
      - 
-     - schematic, transient run of the blocks bench at ff_hot_high_rc: ring on band 16, VCTRL stepped 20 mV across 0.446 V from a source, read as the loop bench reads it
+     - schematic, transient run of the blocks bench at ff_hot_high_rc: ring on band 17, VCTRL stepped 20 mV across 0.342 V from a source, read as the loop bench reads it
    * - rtl_locked
      - 1
      - no row
      - 
      - model, lock flag of the RTL in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles)
    * - rtl_band_code
-     - 16
+     - 17
      - no row
      - 
      - model, BAND that the RTL chose in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles)
@@ -2241,102 +2261,102 @@ ff_hot_high_rc: ff devices, 125 C, 0.735 V, R x1.2, C x1.2
      - 
      - model, calibration status 2 of the RTL in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles)
    * - lock_time_us
-     - 8.592
+     - 8.848
      - met (stretch)
      - at most 10 us
-     - model, model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), rst_n release to the RTL's lock flag (cycle 2151)
+     - model, model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), rst_n release to the RTL's lock flag (cycle 2215)
    * - spread_record_us
-     - 52.39
+     - 52.134
      - no row
      - 
      - model, model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), from the first select move
    * - peak_deviation_pct
-     - 0.493827
+     - 0.493876
      - met
      - at least 0.45 and at most 0.55 %
      - model, model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), frequency averaged over 0.5 us
    * - spectral_reduction_db
-     - 19.8936
+     - 19.8937
      - met
      - at least 15 dB
      - model, model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), at 100 kHz resolution against the unspread carrier, which the noiseless model gives as a clean line
    * - spread_jitter_ps
-     - 0.191292
+     - 0.170664
      - met (stretch)
      - at most 15 ps
      - model, model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), rms after the triangle's harmonics are removed; the model is noiseless, so this is deterministic error and not random jitter
    * - vctrl_lock_v
-     - 0.444899
+     - 0.340276
      - no row
      - 
-     - model, fitted law on band 16
+     - model, fitted law on band 17
    * - kvco_mhz_per_v
-     - 353.631
+     - 347.062
      - no row
      - 
-     - model, fitted law on band 16
+     - model, fitted law on band 17
    * - bandwidth_mhz
-     - 3.77923
+     - 3.69322
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_high_rc passives, ring lag 1.82 ns
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_high_rc passives, ring lag 2.05 ns
    * - phase_margin_deg
-     - 61.0743
+     - 61.0301
      - met
      - at least 55 deg
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_high_rc passives, ring lag 1.82 ns, half a reference period of sampling delay
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_high_rc passives, ring lag 2.05 ns, half a reference period of sampling delay
    * - phase_margin_unsampled_deg
-     - 63.7954
+     - 63.6892
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_high_rc passives, ring lag 1.82 ns
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_high_rc passives, ring lag 2.05 ns
    * - closed_loop_3db_mhz
-     - 5.98365
+     - 5.85965
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_high_rc passives, ring lag 1.82 ns
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at ff_hot_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, ff_hot_high_rc passives, ring lag 2.05 ns
    * - supply_jitter_pp_ps
-     - 3.36957
+     - 3.30612
      - no row
      - 
-     - model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band 16
+     - model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band 17
    * - random_jitter_ps
-     - 2.20374
+     - 2.29977
      - met
      - at most 5 ps
      - sources summed in quadrature; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_ring_ps
-     - 1.1276
+     - 1.14317
      - no row
      - 
      - ring devices: .noise at the kick positions and the ISF from the kicked transient; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_vtoi_ps
-     - 0.945725
+     - 0.938843
      - no row
      - 
      - VRING current noise of vtoi: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_dac_ps
-     - 1.54714
+     - 1.66355
      - no row
      - 
      - VRING current noise of the band DAC: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_bias_ps
-     - 0.451493
+     - 0.488707
      - no row
      - 
      - VRING current noise of the bias through vtoi and the DAC: .noise, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_pump_r1_ps
-     - 0.294298
+     - 0.296932
      - no row
      - 
      - pump noise with UP and DN on for the reset overlap, and R1, into VCTRL through the loop filter; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_reference_pfd_ps
-     - 0.0661628
+     - 0.064989
      - no row
      - 
      - refbuf and pfd edges at kT/C on each stage, the first at the reference edge rate; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_mux_divider_ps
-     - 0.0409236
+     - 0.0401976
      - no row
      - 
      - tap buffer, mux and div16 edges at kT/C on each stage; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -2346,62 +2366,62 @@ ff_hot_high_rc: ff devices, 125 C, 0.735 V, R x1.2, C x1.2
      - 
      - tap buffer and outbuf edges at kT/C on each stage, not shaped by the loop; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - isf_gamma_rms
-     - 0.218793
+     - 0.218257
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_gamma_dc
-     - -0.0086597
+     - -0.00923388
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_ring_ghz
-     - 4.00245
+     - 4.00463
      - no row
      - 
      - quiet ISF run
    * - kvi_us
-     - 923.037
+     - 905.387
      - no row
      - 
      - vtoi into the ring's load, VCTRL +-5 mV
    * - phase_noise_1mhz_dbc
-     - -94.1124
+     - -93.4856
      - no row
      - 
      - closed loop, every source; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - high_band_code
-     - 24
+     - 25
      - no row
      - 
      - first band reaching 4.4 GHz, schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - vring_at_4p4_ghz_v
-     - 0.40678
+     - 0.406794
      - no row
      - 
      - schematic, line through the ring's transient runs at ff_hot_high_rc
    * - vtoi_compliance_v
-     - 0.570957
+     - 0.570871
      - no row
      - 
-     - schematic, DC sweep of a forced VRING in the blocks bench at ff_hot_high_rc, output current 5 % down on band 24 at VCTRL 0.631 V
+     - schematic, DC sweep of a forced VRING in the blocks bench at ff_hot_high_rc, output current 5 % down on band 25 at VCTRL 0.617 V
    * - vtoi_headroom_mv
-     - 164.177
+     - 164.078
      - no row
      - 
      - compliance less the VRING that 4.4 GHz needs, schematic runs of the blocks bench
    * - model_f0_ghz
-     - 3.97084
+     - 4.00786
      - no row
      - 
      - model, fitted at ff_hot_high_rc from the schematic runs of this bench
    * - model_k1_mhz_per_v
-     - 358.148
+     - 346.011
      - no row
      - 
      - model, fitted at ff_hot_high_rc from the schematic runs of this bench
    * - model_k2_mhz_per_v2
-     - -27.564
+     - -23.1701
      - no row
      - 
      - model, fitted at ff_hot_high_rc from the schematic runs of this bench
@@ -2411,17 +2431,22 @@ ff_hot_high_rc: ff devices, 125 C, 0.735 V, R x1.2, C x1.2
      - 
      - model, fitted at ff_hot_high_rc from the schematic runs of this bench
    * - model_vunit_mv
-     - 111.736
+     - 111.715
      - no row
      - 
      - model, fitted at ff_hot_high_rc from the schematic runs of this bench, DAC unit over Kvi
    * - model_code0
-     - 16
+     - 17
      - no row
      - 
      - model, fitted at ff_hot_high_rc from the schematic runs of this bench
+   * - model_calunits
+     - 16.1802
+     - no row
+     - 
+     - model, fitted at ff_hot_high_rc from the schematic runs of this bench, the CAL cell's step in DAC units, with the least worst error within 20% of the 16.31 units measured on bands 16 and 17
    * - model_kvdd_ghz_per_v
-     - 0.370986
+     - 0.365332
      - no row
      - 
      - model, fitted at ff_hot_high_rc from the schematic runs of this bench
@@ -2431,17 +2456,17 @@ ff_hot_high_rc: ff devices, 125 C, 0.735 V, R x1.2, C x1.2
      - 
      - model, fitted at ff_hot_high_rc from the schematic runs of this bench
    * - model_fit_error_mhz
-     - 3.17081
+     - 0.651715
      - no row
      - 
      - model against the structure at VMID on the bands that the RTL's search counts (16, 17, 18, 20, 24, 32), with CAL on 16 and 17, and on those two over 1.5 band steps of VCTRL each side of VMID
    * - model_fit_limit_mhz
-     - 9.81956
+     - 9.65029
      - no row
      - 
-     - a quarter of the band step at band 16, schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
+     - a quarter of the band step at band 17, schematic, blocks bench at ff_hot_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - model_fit_error_steps
-     - 0.0807269
+     - 0.0168833
      - met
      - at most 0.25
      - model_fit_error_mhz in band steps
@@ -2451,17 +2476,17 @@ ff_hot_high_rc: ff devices, 125 C, 0.735 V, R x1.2, C x1.2
      - 
      - band nearest 3.99 GHz at VMID at -40 C, schematic, DC and short transient runs of the blocks bench's cells at ff_hot_high_rc process, supply and passives
    * - gain_trim_cold_code
-     - 3
+     - 10
      - no row
      - 
-     - T that the gain trim maps from the CAL step of 96.8 counts on band 16 at -40 C, K = 1201, from the band's ring run with CAL off and on
+     - T that the gain trim maps from the CAL step of 64.7 counts on band 16 at -40 C, K = 1201, from the band's ring run with CAL off and on; within 2 counts of a rounding boundary the RTL can also map T = 9
    * - vctrl_lag_cold_ns
-     - 0.992119
+     - 1.11437
      - no row
      - 
-     - schematic, transient run of the blocks bench's cells at ff_hot_high_rc process, supply and passives and -40 C: ring on band 16, VCTRL stepped 20 mV across 0.425 V from a source, read as the loop bench reads it
+     - schematic, transient run of the blocks bench's cells at ff_hot_high_rc process, supply and passives and -40 C: ring on band 17, VCTRL stepped 20 mV across 0.305 V from a source, read as the loop bench reads it
    * - band_code_hot
-     - 16
+     - 17
      - no row
      - 
      - band nearest 3.99 GHz at VMID at 125 C, schematic, blocks bench runs at ff_hot_high_rc
@@ -2469,44 +2494,44 @@ ff_hot_high_rc: ff devices, 125 C, 0.735 V, R x1.2, C x1.2
      - 9
      - no row
      - 
-     - T that the gain trim maps from the CAL step of 67.5 counts on band 16 at 125 C, K = 1201, from the band's ring run with CAL off and on
+     - T that the gain trim maps from the CAL step of 67.5 counts on band 17 at 125 C, K = 1201, from the band's ring run with CAL off and on; within 2 counts of a rounding boundary the RTL can also map T = 8
    * - vctrl_lag_hot_ns
-     - 1.82
+     - 2.0507
      - no row
      - 
-     - schematic, transient run of the blocks bench at ff_hot_high_rc: ring on band 16, VCTRL stepped 20 mV across 0.446 V from a source, read as the loop bench reads it
+     - schematic, transient run of the blocks bench at ff_hot_high_rc: ring on band 17, VCTRL stepped 20 mV across 0.342 V from a source, read as the loop bench reads it
    * - bandwidth_trim_cold_loop_cold_mhz
-     - 3.72101
+     - 3.61029
      - no row
      - 
-     - model, linear loop at -40 C on band 16 with T = 3 held from -40 C: Kvco 558 MHz/V at VCTRL 0.425 V, pump 59.6 and 59.6 uA, ff_hot_high_rc passives, ring lag 0.99 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ff_hot_high_rc process, supply and passives
+     - model, linear loop at -40 C on band 16 with T held from -40 C (T = 9 gives 3.61 MHz, 62.5 deg, pump 57.5 and 57.6 uA, T = 10 gives 3.79 MHz, 62.0 deg, pump 60.7 and 60.8 uA): Kvco 560 MHz/V at VCTRL 0.408 V, ff_hot_high_rc passives, ring lag 1.11 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ff_hot_high_rc process, supply and passives, the bandwidth farthest from 4.0 MHz
    * - bandwidth_trim_cold_loop_hot_mhz
-     - 2.73483
+     - 4.20694
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at 125 C on band 16 with T = 3 held from -40 C: Kvco 351 MHz/V at VCTRL 0.446 V, pump 68.2 and 68.0 uA, ff_hot_high_rc passives, ring lag 1.82 ns at 125 C; schematic, blocks bench runs at ff_hot_high_rc
+     - model, linear loop at 125 C on band 16 with T held from -40 C (T = 9 gives 4.01 MHz, 60.0 deg, pump 103.0 and 103.5 uA, T = 10 gives 4.21 MHz, 59.3 deg, pump 108.5 and 109.1 uA): Kvco 350 MHz/V at VCTRL 0.454 V, ff_hot_high_rc passives, ring lag 2.05 ns at 125 C; schematic, blocks bench runs at ff_hot_high_rc, the bandwidth farthest from 4.0 MHz
    * - phase_margin_trim_cold_loop_hot_deg
-     - 63.5349
+     - 59.3264
      - met
      - at least 55 deg
-     - model, linear loop at 125 C on band 16 with T = 3 held from -40 C: Kvco 351 MHz/V at VCTRL 0.446 V, pump 68.2 and 68.0 uA, ff_hot_high_rc passives, ring lag 1.82 ns at 125 C; schematic, blocks bench runs at ff_hot_high_rc, half a reference period of sampling delay
+     - model, linear loop at 125 C on band 16 with T held from -40 C (T = 9 gives 4.01 MHz, 60.0 deg, pump 103.0 and 103.5 uA, T = 10 gives 4.21 MHz, 59.3 deg, pump 108.5 and 109.1 uA): Kvco 350 MHz/V at VCTRL 0.454 V, ff_hot_high_rc passives, ring lag 2.05 ns at 125 C; schematic, blocks bench runs at ff_hot_high_rc, half a reference period of sampling delay, the least margin
    * - bandwidth_trim_hot_loop_cold_mhz
-     - 5.33552
+     - 3.323
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at -40 C on band 16 with T = 9 held from 125 C: Kvco 558 MHz/V at VCTRL 0.425 V, pump 89.0 and 89.1 uA, ff_hot_high_rc passives, ring lag 0.99 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ff_hot_high_rc process, supply and passives
+     - model, linear loop at -40 C on band 17 with T held from 125 C (T = 8 gives 3.32 MHz, 63.2 deg, pump 52.7 and 52.9 uA, T = 9 gives 3.50 MHz, 62.8 deg, pump 55.8 and 56.0 uA): Kvco 558 MHz/V at VCTRL 0.305 V, ff_hot_high_rc passives, ring lag 1.11 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ff_hot_high_rc process, supply and passives, the bandwidth farthest from 4.0 MHz
    * - phase_margin_trim_hot_loop_cold_deg
-     - 57.0761
+     - 62.7801
      - met
      - at least 55 deg
-     - model, linear loop at -40 C on band 16 with T = 9 held from 125 C: Kvco 558 MHz/V at VCTRL 0.425 V, pump 89.0 and 89.1 uA, ff_hot_high_rc passives, ring lag 0.99 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ff_hot_high_rc process, supply and passives, half a reference period of sampling delay
+     - model, linear loop at -40 C on band 17 with T held from 125 C (T = 8 gives 3.32 MHz, 63.2 deg, pump 52.7 and 52.9 uA, T = 9 gives 3.50 MHz, 62.8 deg, pump 55.8 and 56.0 uA): Kvco 558 MHz/V at VCTRL 0.305 V, ff_hot_high_rc passives, ring lag 1.11 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at ff_hot_high_rc process, supply and passives, half a reference period of sampling delay, the least margin
    * - bandwidth_trim_hot_loop_hot_mhz
-     - 3.9467
+     - 3.64799
      - no row
      - 
-     - model, linear loop at 125 C on band 16 with T = 9 held from 125 C: Kvco 351 MHz/V at VCTRL 0.446 V, pump 101.2 and 101.5 uA, ff_hot_high_rc passives, ring lag 1.82 ns at 125 C; schematic, blocks bench runs at ff_hot_high_rc
+     - model, linear loop at 125 C on band 17 with T held from 125 C (T = 8 gives 3.65 MHz, 61.2 deg, pump 95.3 and 95.3 uA, T = 9 gives 3.84 MHz, 60.6 deg, pump 100.8 and 100.8 uA): Kvco 342 MHz/V at VCTRL 0.342 V, ff_hot_high_rc passives, ring lag 2.05 ns at 125 C; schematic, blocks bench runs at ff_hot_high_rc, the bandwidth farthest from 4.0 MHz
    * - cpu_minutes
-     - 14.0007
+     - 24.587
      - no row
      - 
      - this bench at ff_hot_high_rc, every ngspice run and the script
@@ -2528,32 +2553,32 @@ tt_low_rc: tt devices, 25 C, 0.7 V, R x0.8, C x0.8
      - limit
      - source
    * - band_low_ghz
-     - 3.26446
+     - 3.26277
      - met
      - at most 3.6 GHz
      - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_high_ghz
-     - 5.96393
+     - 5.96058
      - met
      - at least 4.4 GHz
      - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_overlap_pct
-     - 90.0259
+     - 90.026
      - met
      - at least 0 %
      - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, bands 0 and 1
    * - spread_headroom_mhz
-     - 128.071
+     - 127.931
      - met
      - at least 0 MHz
      - schematic, ring runs of the blocks bench at tt_low_rc on band 7, 1.07 % drift charged
    * - spread_headroom_structure_mhz
-     - 111.131
+     - 111.486
      - no row
      - 
      - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 7, the same drift charged
    * - preset_transient_ghz
-     - 3.96198
+     - 3.96167
      - no row
      - 
      - schematic, ring runs of the blocks bench at tt_low_rc, band 7 with VCTRL preset to VMID
@@ -2563,92 +2588,92 @@ tt_low_rc: tt devices, 25 C, 0.7 V, R x0.8, C x0.8
      - 
      - band nearest 3.99 GHz at VMID once the structure is moved by the error of the ring run on band 7
    * - cal_on_transient_ghz
-     - 4.78871
+     - 4.82485
      - no row
      - 
      - schematic, ring runs of the blocks bench at tt_low_rc, band 7 with VCTRL preset to VMID and CAL on
    * - band_bottom_transient_ghz
-     - 3.71035
+     - 3.71012
      - no row
      - 
-     - schematic, ring runs of the blocks bench at tt_low_rc, band 7 at VCTRL 0.0288 V
+     - schematic, ring runs of the blocks bench at tt_low_rc, band 7 at VCTRL 0.0289 V
    * - band_top_transient_ghz
-     - 4.31171
+     - 4.29337
      - no row
      - 
-     - schematic, ring runs of the blocks bench at tt_low_rc, band 7 at VCTRL 0.6136 V
+     - schematic, ring runs of the blocks bench at tt_low_rc, band 7 at VCTRL 0.6108 V
    * - cal_step_counts
-     - 105.821
+     - 110.488
      - no row
      - 
      - schematic, ring runs of the blocks bench at tt_low_rc, band 7, CAL on less off over 512 reference cycles, unrounded
    * - band_drift_cold_pct
-     - -0.473008
+     - -0.471457
      - no row
      - 
-     - schematic, ring runs on band 7 with VCTRL preset to VMID: 3.9432 GHz at -40 C against 3.9620 GHz at 25 C, same process, supply and passives
+     - schematic, ring runs on band 7 with VCTRL preset to VMID: 3.9430 GHz at -40 C against 3.9617 GHz at 25 C, same process, supply and passives
    * - band_drift_hot_pct
      - 1.07208
      - no row
      - 
-     - schematic, ring runs on band 7 with VCTRL preset to VMID: 4.0045 GHz at 125 C against 3.9620 GHz at 25 C, same process, supply and passives
+     - schematic, ring runs on band 7 with VCTRL preset to VMID: 4.0041 GHz at 125 C against 3.9617 GHz at 25 C, same process, supply and passives
    * - band_drift_pct
      - 1.07208
      - no row
      - 
      - the larger drift, to 125 C, charged to spread_headroom_mhz
    * - band_0_low_ghz
-     - 3.25687
+     - 3.25504
      - no row
      - 
      - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_0_low_transient_ghz
-     - 3.15462
+     - 3.1543
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_low_rc
    * - band_32_low_ghz
-     - 5.02066
+     - 5.02177
      - no row
      - 
      - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_32_low_transient_ghz
-     - 4.99753
+     - 4.9973
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_low_rc
    * - band_31_high_ghz
-     - 5.29571
+     - 5.28509
      - no row
      - 
      - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_31_high_transient_ghz
-     - 5.21569
+     - 5.20527
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_low_rc
    * - band_63_high_ghz
-     - 5.94722
+     - 5.94038
      - no row
      - 
      - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_63_high_transient_ghz
-     - 5.9684
+     - 5.96414
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_low_rc
    * - band_fit_error_mhz
-     - 102.25
+     - 100.746
      - no row
      - 
      - structure against its transient runs, worst of four
    * - window_low_v
-     - 0.0287891
+     - 0.0289372
      - no row
      - 
      - schematic, pump DC sweep of the blocks bench at tt_low_rc, T = 2
    * - window_high_v
-     - 0.613647
+     - 0.610813
      - no row
      - 
      - schematic, pump DC sweep of the blocks bench at tt_low_rc, T = 2
@@ -2663,77 +2688,77 @@ tt_low_rc: tt devices, 25 C, 0.7 V, R x0.8, C x0.8
      - 
      - band nearest 3.99 GHz at VMID, schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - preset_ghz
-     - 3.96099
+     - 3.96086
      - no row
      - 
      - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_step_mhz
-     - 59.6657
+     - 59.7864
      - no row
      - 
      - schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - kvi_ua_per_v
-     - 1378.01
+     - 1378
      - no row
      - 
      - schematic, DC run of the blocks bench at tt_low_rc, ring current per volt at VMID
    * - dac_unit_ua
-     - 108.385
+     - 108.382
      - no row
      - 
      - schematic, DC run of the blocks bench at tt_low_rc, ring current per code
    * - ring_current_at_4ghz_ma
-     - 3.22673
+     - 3.22504
      - no row
      - 
      - schematic, between the ring's transient runs of the blocks bench at tt_low_rc that bracket 4 GHz
    * - cal_step_structure_counts
-     - 106.613
+     - 112.211
      - no row
      - 
      - CAL step over 512 reference cycles, unrounded, band 7, schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - trim_margin_pct
-     - 25.1061
+     - 21.8031
      - no row
      - 
      - CAL step of the ring runs inside the trim's range for K = 1201, in % of the nearer end
    * - icp_up_ua
-     - 64.4122
+     - 66.4214
      - no row
      - 
      - schematic, pump DC sweep of the blocks bench at tt_low_rc, T = 2
    * - icp_down_ua
-     - 64.4435
+     - 66.4536
      - no row
      - 
      - schematic, pump DC sweep of the blocks bench at tt_low_rc, T = 2
    * - kvdd_ghz_per_v
-     - 0.509234
+     - 0.5147
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_low_rc, 5 mV at 50 MHz on bias, vtoi, DAC and ring
    * - buffer_delay_ps_per_mv
-     - -0.0229418
+     - -0.014398
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_low_rc, tap buffer and mux supply stepped 10 mV
    * - reset_overlap_ps
-     - 36.3391
+     - 36.3425
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_low_rc, refbuf and pfd with REF and FB 20 ps apart
    * - vctrl_lag_ns
-     - 1.42337
+     - 1.54877
      - no row
      - 
-     - schematic, transient run of the blocks bench at tt_low_rc: ring on band 7, VCTRL stepped 20 mV across 0.397 V from a source, read as the loop bench reads it
+     - schematic, transient run of the blocks bench at tt_low_rc: ring on band 8, VCTRL stepped 20 mV across 0.315 V from a source, read as the loop bench reads it
    * - rtl_locked
      - 1
      - no row
      - 
      - model, lock flag of the RTL in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles)
    * - rtl_band_code
-     - 7
+     - 8
      - no row
      - 
      - model, BAND that the RTL chose in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles)
@@ -2758,92 +2783,92 @@ tt_low_rc: tt devices, 25 C, 0.7 V, R x0.8, C x0.8
      - 
      - model, model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), from the first select move
    * - peak_deviation_pct
-     - 0.493398
+     - 0.493323
      - met
      - at least 0.45 and at most 0.55 %
      - model, model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), frequency averaged over 0.5 us
    * - spectral_reduction_db
-     - 19.8546
+     - 19.8565
      - met
      - at least 15 dB
      - model, model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), at 100 kHz resolution against the unspread carrier, which the noiseless model gives as a clean line
    * - spread_jitter_ps
-     - 0.210709
+     - 0.219235
      - met (stretch)
      - at most 15 ps
      - model, model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), rms after the triangle's harmonics are removed; the model is noiseless, so this is deterministic error and not random jitter
    * - vctrl_lock_v
-     - 0.393882
+     - 0.315993
      - no row
      - 
-     - model, fitted law on band 7
+     - model, fitted law on band 8
    * - kvco_mhz_per_v
-     - 742.692
+     - 744.189
      - no row
      - 
-     - model, fitted law on band 7
+     - model, fitted law on band 8
    * - bandwidth_mhz
-     - 3.8125
+     - 3.92616
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_low_rc passives, ring lag 1.42 ns
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_low_rc passives, ring lag 1.55 ns
    * - phase_margin_deg
-     - 60.1937
+     - 60.1591
      - met
      - at least 55 deg
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_low_rc passives, ring lag 1.42 ns, half a reference period of sampling delay
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_low_rc passives, ring lag 1.55 ns, half a reference period of sampling delay
    * - phase_margin_unsampled_deg
-     - 62.9387
+     - 62.986
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_low_rc passives, ring lag 1.42 ns
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_low_rc passives, ring lag 1.55 ns
    * - closed_loop_3db_mhz
-     - 5.60249
+     - 5.79669
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_low_rc passives, ring lag 1.42 ns
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_low_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_low_rc passives, ring lag 1.55 ns
    * - supply_jitter_pp_ps
-     - 4.27995
+     - 4.23863
      - no row
      - 
-     - model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band 7
+     - model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band 8
    * - random_jitter_ps
-     - 2.5647
+     - 2.60256
      - met
      - at most 5 ps
      - sources summed in quadrature; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_ring_ps
-     - 1.05467
+     - 1.02833
      - no row
      - 
      - ring devices: .noise at the kick positions and the ISF from the kicked transient; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_vtoi_ps
-     - 1.19119
+     - 1.1696
      - no row
      - 
      - VRING current noise of vtoi: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_dac_ps
-     - 1.86711
+     - 1.93669
      - no row
      - 
      - VRING current noise of the band DAC: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_bias_ps
-     - 0.678232
+     - 0.703995
      - no row
      - 
      - VRING current noise of the bias through vtoi and the DAC: .noise, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_pump_r1_ps
-     - 0.307722
+     - 0.309419
      - no row
      - 
      - pump noise with UP and DN on for the reset overlap, and R1, into VCTRL through the loop filter; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_reference_pfd_ps
-     - 0.0627883
+     - 0.0635732
      - no row
      - 
      - refbuf and pfd edges at kT/C on each stage, the first at the reference edge rate; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_mux_divider_ps
-     - 0.0371859
+     - 0.0376508
      - no row
      - 
      - tap buffer, mux and div16 edges at kT/C on each stage; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -2853,27 +2878,27 @@ tt_low_rc: tt devices, 25 C, 0.7 V, R x0.8, C x0.8
      - 
      - tap buffer and outbuf edges at kT/C on each stage, not shaped by the loop; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - isf_gamma_rms
-     - 0.219925
+     - 0.217344
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_gamma_dc
-     - -0.0108154
+     - -0.0113586
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_ring_ghz
-     - 3.99965
+     - 4.00271
      - no row
      - 
      - quiet ISF run
    * - kvi_us
-     - 1347.07
+     - 1344.39
      - no row
      - 
      - vtoi into the ring's load, VCTRL +-5 mV
    * - phase_noise_1mhz_dbc
-     - -92.2653
+     - -92.0542
      - no row
      - 
      - closed loop, every source; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -2883,32 +2908,32 @@ tt_low_rc: tt devices, 25 C, 0.7 V, R x0.8, C x0.8
      - 
      - first band reaching 4.4 GHz, schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - vring_at_4p4_ghz_v
-     - 0.423497
+     - 0.423489
      - no row
      - 
      - schematic, line through the ring's transient runs at tt_low_rc
    * - vtoi_compliance_v
-     - 0.567784
+     - 0.567799
      - no row
      - 
      - schematic, DC sweep of a forced VRING in the blocks bench at tt_low_rc, output current 5 % down on band 11 at VCTRL 0.590 V
    * - vtoi_headroom_mv
-     - 144.286
+     - 144.31
      - no row
      - 
      - compliance less the VRING that 4.4 GHz needs, schematic runs of the blocks bench
    * - model_f0_ghz
-     - 3.96195
+     - 3.96131
      - no row
      - 
      - model, fitted at tt_low_rc from the schematic runs of this bench
    * - model_k1_mhz_per_v
-     - 749.599
+     - 751.023
      - no row
      - 
      - model, fitted at tt_low_rc from the schematic runs of this bench
    * - model_k2_mhz_per_v2
-     - -67.7314
+     - -66.0196
      - no row
      - 
      - model, fitted at tt_low_rc from the schematic runs of this bench
@@ -2918,7 +2943,7 @@ tt_low_rc: tt devices, 25 C, 0.7 V, R x0.8, C x0.8
      - 
      - model, fitted at tt_low_rc from the schematic runs of this bench
    * - model_vunit_mv
-     - 78.6533
+     - 78.6517
      - no row
      - 
      - model, fitted at tt_low_rc from the schematic runs of this bench, DAC unit over Kvi
@@ -2927,8 +2952,13 @@ tt_low_rc: tt devices, 25 C, 0.7 V, R x0.8, C x0.8
      - no row
      - 
      - model, fitted at tt_low_rc from the schematic runs of this bench
+   * - model_calunits
+     - 16.7148
+     - no row
+     - 
+     - model, fitted at tt_low_rc from the schematic runs of this bench, the CAL cell's step in DAC units, with the least worst error within 20% of the 17.59 units measured on bands 7 and 8
    * - model_kvdd_ghz_per_v
-     - 0.509234
+     - 0.5147
      - no row
      - 
      - model, fitted at tt_low_rc from the schematic runs of this bench
@@ -2938,17 +2968,17 @@ tt_low_rc: tt devices, 25 C, 0.7 V, R x0.8, C x0.8
      - 
      - model, fitted at tt_low_rc from the schematic runs of this bench
    * - model_fit_error_mhz
-     - 4.12137
+     - 3.61914
      - no row
      - 
      - model against the structure at VMID on the bands that the RTL's search counts (4, 6, 7, 8, 16, 32), with CAL on 7 and 8, and on those two over 1.5 band steps of VCTRL each side of VMID
    * - model_fit_limit_mhz
-     - 14.9164
+     - 14.9466
      - no row
      - 
      - a quarter of the band step at band 7, schematic, blocks bench at tt_low_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - model_fit_error_steps
-     - 0.0690743
+     - 0.0605344
      - met
      - at most 0.25
      - model_fit_error_mhz in band steps
@@ -2958,62 +2988,62 @@ tt_low_rc: tt devices, 25 C, 0.7 V, R x0.8, C x0.8
      - 
      - band nearest 3.99 GHz at VMID at -40 C, schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives
    * - gain_trim_cold_code
-     - 1
+     - 2
      - no row
      - 
-     - T that the gain trim maps from the CAL step of 116.5 counts on band 9 at -40 C, K = 1201, from the band's ring run with CAL off and on
+     - T that the gain trim maps from the CAL step of 106.4 counts on band 9 at -40 C, K = 1201, from the band's ring run with CAL off and on
    * - vctrl_lag_cold_ns
-     - 0.99317
+     - 0.982711
      - no row
      - 
-     - schematic, transient run of the blocks bench's cells at tt_low_rc process, supply and passives and -40 C: ring on band 7, VCTRL stepped 20 mV across 0.474 V from a source, read as the loop bench reads it
+     - schematic, transient run of the blocks bench's cells at tt_low_rc process, supply and passives and -40 C: ring on band 7, VCTRL stepped 20 mV across 0.476 V from a source, read as the loop bench reads it
    * - band_code_hot
      - 7
      - no row
      - 
      - band nearest 3.99 GHz at VMID at 125 C, schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives
    * - gain_trim_hot_code
-     - 5
+     - 3
      - no row
      - 
-     - T that the gain trim maps from the CAL step of 87.6 counts on band 7 at 125 C, K = 1201, from the band's ring run with CAL off and on
+     - T that the gain trim maps from the CAL step of 101.4 counts on band 7 at 125 C, K = 1201, from the band's ring run with CAL off and on
    * - vctrl_lag_hot_ns
-     - 2.99322
+     - 3.20216
      - no row
      - 
-     - schematic, transient run of the blocks bench's cells at tt_low_rc process, supply and passives and 125 C: ring on band 9, VCTRL stepped 20 mV across 0.204 V from a source, read as the loop bench reads it
+     - schematic, transient run of the blocks bench's cells at tt_low_rc process, supply and passives and 125 C: ring on band 9, VCTRL stepped 20 mV across 0.198 V from a source, read as the loop bench reads it
    * - bandwidth_trim_cold_loop_cold_mhz
-     - 3.74856
+     - 3.72761
      - no row
      - 
-     - model, linear loop at -40 C on band 9 with T = 1 held from -40 C: Kvco 887 MHz/V at VCTRL 0.320 V, pump 52.9 and 53.0 uA, tt_low_rc passives, ring lag 0.99 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives
+     - model, linear loop at -40 C on band 9 with T held from -40 C (T = 2 gives 3.73 MHz, 60.7 deg, pump 52.7 and 52.7 uA): Kvco 886 MHz/V at VCTRL 0.322 V, tt_low_rc passives, ring lag 0.98 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives, the bandwidth farthest from 4.0 MHz
    * - bandwidth_trim_cold_loop_hot_mhz
-     - 2.93721
+     - 3.63569
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at 125 C on band 9 with T = 1 held from -40 C: Kvco 555 MHz/V at VCTRL 0.204 V, pump 64.4 and 64.0 uA, tt_low_rc passives, ring lag 2.99 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives
+     - model, linear loop at 125 C on band 9 with T held from -40 C (T = 2 gives 3.64 MHz, 57.6 deg, pump 82.8 and 82.3 uA): Kvco 551 MHz/V at VCTRL 0.198 V, tt_low_rc passives, ring lag 3.20 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives, the bandwidth farthest from 4.0 MHz
    * - phase_margin_trim_cold_loop_hot_deg
-     - 56.3401
+     - 57.5963
      - met
      - at least 55 deg
-     - model, linear loop at 125 C on band 9 with T = 1 held from -40 C: Kvco 555 MHz/V at VCTRL 0.204 V, pump 64.4 and 64.0 uA, tt_low_rc passives, ring lag 2.99 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives, half a reference period of sampling delay
+     - model, linear loop at 125 C on band 9 with T held from -40 C (T = 2 gives 3.64 MHz, 57.6 deg, pump 82.8 and 82.3 uA): Kvco 551 MHz/V at VCTRL 0.198 V, tt_low_rc passives, ring lag 3.20 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives, half a reference period of sampling delay, the least margin
    * - bandwidth_trim_hot_loop_cold_mhz
-     - 5.28613
+     - 4.19835
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at -40 C on band 7 with T = 5 held from 125 C: Kvco 898 MHz/V at VCTRL 0.474 V, pump 76.1 and 76.2 uA, tt_low_rc passives, ring lag 0.99 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives
+     - model, linear loop at -40 C on band 7 with T held from 125 C (T = 3 gives 4.20 MHz, 61.2 deg, pump 59.2 and 59.2 uA): Kvco 898 MHz/V at VCTRL 0.476 V, tt_low_rc passives, ring lag 0.98 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives, the bandwidth farthest from 4.0 MHz
    * - phase_margin_trim_hot_loop_cold_deg
-     - 61.3445
+     - 61.2447
      - met
      - at least 55 deg
-     - model, linear loop at -40 C on band 7 with T = 5 held from 125 C: Kvco 898 MHz/V at VCTRL 0.474 V, pump 76.1 and 76.2 uA, tt_low_rc passives, ring lag 0.99 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives, half a reference period of sampling delay
+     - model, linear loop at -40 C on band 7 with T held from 125 C (T = 3 gives 4.20 MHz, 61.2 deg, pump 59.2 and 59.2 uA): Kvco 898 MHz/V at VCTRL 0.476 V, tt_low_rc passives, ring lag 0.98 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives, half a reference period of sampling delay, the least margin
    * - bandwidth_trim_hot_loop_hot_mhz
-     - 4.18914
+     - 4.23374
      - no row
      - 
-     - model, linear loop at 125 C on band 7 with T = 5 held from 125 C: Kvco 549 MHz/V at VCTRL 0.396 V, pump 96.7 and 97.3 uA, tt_low_rc passives, ring lag 2.99 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives
+     - model, linear loop at 125 C on band 7 with T held from 125 C (T = 3 gives 4.23 MHz, 57.9 deg, pump 99.0 and 99.3 uA): Kvco 543 MHz/V at VCTRL 0.390 V, tt_low_rc passives, ring lag 3.20 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at tt_low_rc process, supply and passives, the bandwidth farthest from 4.0 MHz
    * - cpu_minutes
-     - 16.8639
+     - 29.3105
      - no row
      - 
      - this bench at tt_low_rc, every ngspice run and the script
@@ -3035,32 +3065,32 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - limit
      - source
    * - band_low_ghz
-     - 2.78469
+     - 2.7856
      - met
      - at most 3.6 GHz
      - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_high_ghz
-     - 5.42995
+     - 5.43618
      - met
      - at least 4.4 GHz
      - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_overlap_pct
-     - 89.8091
+     - 90.0809
      - met
      - at least 0 %
      - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, bands 0 and 1
    * - spread_headroom_mhz
-     - 58.256
+     - 58.1814
      - met
      - at least 0 MHz
      - schematic, ring runs of the blocks bench at tt_high_rc on band 19, 0.92 % drift charged
    * - spread_headroom_structure_mhz
-     - 63.4295
+     - 63.2677
      - no row
      - 
      - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs, band 19, the same drift charged
    * - preset_transient_ghz
-     - 3.98949
+     - 3.98909
      - no row
      - 
      - schematic, ring runs of the blocks bench at tt_high_rc, band 19 with VCTRL preset to VMID
@@ -3070,82 +3100,82 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - 
      - band nearest 3.99 GHz at VMID once the structure is moved by the error of the ring run on band 19
    * - cal_on_transient_ghz
-     - 4.60048
+     - 4.57444
      - no row
      - 
      - schematic, ring runs of the blocks bench at tt_high_rc, band 19 with VCTRL preset to VMID and CAL on
    * - band_bottom_transient_ghz
-     - 3.82046
+     - 3.82012
      - no row
      - 
      - schematic, ring runs of the blocks bench at tt_high_rc, band 19 at VCTRL 0.0200 V
    * - band_top_transient_ghz
-     - 4.22228
+     - 4.23165
      - no row
      - 
-     - schematic, ring runs of the blocks bench at tt_high_rc, band 19 at VCTRL 0.6208 V
+     - schematic, ring runs of the blocks bench at tt_high_rc, band 19 at VCTRL 0.6226 V
    * - cal_step_counts
-     - 78.2069
+     - 74.9255
      - no row
      - 
      - schematic, ring runs of the blocks bench at tt_high_rc, band 19, CAL on less off over 512 reference cycles, unrounded
    * - band_drift_cold_pct
-     - 0.922715
+     - 0.923656
      - no row
      - 
-     - schematic, ring runs on band 19 with VCTRL preset to VMID: 4.0263 GHz at -40 C against 3.9895 GHz at 25 C, same process, supply and passives
+     - schematic, ring runs on band 19 with VCTRL preset to VMID: 4.0259 GHz at -40 C against 3.9891 GHz at 25 C, same process, supply and passives
    * - band_drift_hot_pct
-     - 0.447462
+     - 0.44977
      - no row
      - 
-     - schematic, ring runs on band 19 with VCTRL preset to VMID: 4.0073 GHz at 125 C against 3.9895 GHz at 25 C, same process, supply and passives
+     - schematic, ring runs on band 19 with VCTRL preset to VMID: 4.0070 GHz at 125 C against 3.9891 GHz at 25 C, same process, supply and passives
    * - band_drift_pct
-     - 0.922715
+     - 0.923656
      - no row
      - 
      - the larger drift, to -40 C, charged to spread_headroom_mhz
    * - band_0_low_ghz
-     - 2.78469
+     - 2.7856
      - no row
      - 
      - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_0_low_transient_ghz
-     - 2.68352
+     - 2.68314
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_high_rc
    * - band_32_low_ghz
-     - 4.37894
+     - 4.37741
      - no row
      - 
      - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_32_low_transient_ghz
-     - 4.36977
+     - 4.36932
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_high_rc
    * - band_31_high_ghz
-     - 4.66519
+     - 4.67584
      - no row
      - 
      - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_31_high_transient_ghz
-     - 4.61432
+     - 4.62627
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_high_rc
    * - band_63_high_ghz
-     - 5.42174
+     - 5.42942
      - no row
      - 
      - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_63_high_transient_ghz
-     - 5.45113
+     - 5.45865
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_high_rc
    * - band_fit_error_mhz
-     - 101.176
+     - 102.456
      - no row
      - 
      - structure against its transient runs, worst of four
@@ -3155,12 +3185,12 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - 
      - schematic, pump DC sweep of the blocks bench at tt_high_rc, T = 6
    * - window_high_v
-     - 0.620796
+     - 0.622618
      - no row
      - 
      - schematic, pump DC sweep of the blocks bench at tt_high_rc, T = 6
    * - vmid_v
-     - 0.34524
+     - 0.345241
      - no row
      - 
      - schematic, DC run of the blocks bench at tt_high_rc
@@ -3170,70 +3200,70 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - 
      - band nearest 3.99 GHz at VMID, schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - preset_ghz
-     - 3.98677
+     - 3.98541
      - no row
      - 
      - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - band_step_mhz
-     - 45.4258
+     - 45.3851
      - no row
      - 
      - schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - kvi_ua_per_v
-     - 926.114
+     - 926.115
      - no row
      - 
      - schematic, DC run of the blocks bench at tt_high_rc, ring current per volt at VMID
    * - dac_unit_ua
-     - 80.8015
+     - 80.7938
      - no row
      - 
      - schematic, DC run of the blocks bench at tt_high_rc, ring current per code
    * - ring_current_at_4ghz_ma
-     - 3.25183
+     - 3.24949
      - no row
      - 
      - schematic, between the ring's transient runs of the blocks bench at tt_high_rc that bracket 4 GHz
    * - cal_step_structure_counts
-     - 81.3381
+     - 78.1837
      - no row
      - 
      - CAL step over 512 reference cycles, unrounded, band 19, schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - trim_margin_pct
-     - 44.6495
+     - 46.972
      - no row
      - 
      - CAL step of the ring runs inside the trim's range for K = 1201, in % of the nearer end
    * - icp_up_ua
-     - 62.7622
+     - 59.8589
      - no row
      - 
      - schematic, pump DC sweep of the blocks bench at tt_high_rc, T = 6
    * - icp_down_ua
-     - 62.8476
+     - 59.9333
      - no row
      - 
      - schematic, pump DC sweep of the blocks bench at tt_high_rc, T = 6
    * - kvdd_ghz_per_v
-     - 0.495523
+     - 0.490667
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_high_rc, 5 mV at 50 MHz on bias, vtoi, DAC and ring
    * - buffer_delay_ps_per_mv
-     - -0.0183942
+     - -0.0265089
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_high_rc, tap buffer and mux supply stepped 10 mV
    * - reset_overlap_ps
-     - 37.4361
+     - 37.4336
      - no row
      - 
      - schematic, transient run of the blocks bench at tt_high_rc, refbuf and pfd with REF and FB 20 ps apart
    * - vctrl_lag_ns
-     - 1.59674
+     - 1.64953
      - no row
      - 
-     - schematic, transient run of the blocks bench at tt_high_rc: ring on band 19, VCTRL stepped 20 mV across 0.371 V from a source, read as the loop bench reads it
+     - schematic, transient run of the blocks bench at tt_high_rc: ring on band 19, VCTRL stepped 20 mV across 0.374 V from a source, read as the loop bench reads it
    * - rtl_locked
      - 1
      - no row
@@ -3255,102 +3285,102 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - 
      - model, calibration status 2 of the RTL in the model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles)
    * - lock_time_us
-     - 7.792
+     - 8.848
      - met (stretch)
      - at most 10 us
-     - model, model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), rst_n release to the RTL's lock flag (cycle 1951)
+     - model, model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), rst_n release to the RTL's lock flag (cycle 2215)
    * - spread_record_us
-     - 53.19
+     - 52.134
      - no row
      - 
      - model, model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), from the first select move
    * - peak_deviation_pct
-     - 0.49389
+     - 0.494024
      - met
      - at least 0.45 and at most 0.55 %
      - model, model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), frequency averaged over 0.5 us
    * - spectral_reduction_db
-     - 19.8934
+     - 19.8933
      - met
      - at least 15 dB
      - model, model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), at 100 kHz resolution against the unspread carrier, which the noiseless model gives as a clean line
    * - spread_jitter_ps
-     - 0.165729
+     - 0.168293
      - met (stretch)
      - at most 15 ps
      - model, model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), rms after the triangle's harmonics are removed; the model is noiseless, so this is deterministic error and not random jitter
    * - vctrl_lock_v
-     - 0.369611
+     - 0.373177
      - no row
      - 
      - model, fitted law on band 19
    * - kvco_mhz_per_v
-     - 524.738
+     - 517.274
      - no row
      - 
      - model, fitted law on band 19
    * - bandwidth_mhz
-     - 3.68421
+     - 3.48089
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_high_rc passives, ring lag 1.60 ns
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_high_rc passives, ring lag 1.65 ns
    * - phase_margin_deg
-     - 61.6588
+     - 62.1609
      - met
      - at least 55 deg
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_high_rc passives, ring lag 1.60 ns, half a reference period of sampling delay
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_high_rc passives, ring lag 1.65 ns, half a reference period of sampling delay
    * - phase_margin_unsampled_deg
-     - 64.3114
+     - 64.6671
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_high_rc passives, ring lag 1.60 ns
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_high_rc passives, ring lag 1.65 ns
    * - closed_loop_3db_mhz
-     - 5.76891
+     - 5.40238
      - no row
      - 
-     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_high_rc passives, ring lag 1.60 ns
+     - model, linear loop at the T that the RTL chose in the model loop with the RTL from reset at tt_high_rc (blocks bench, 15278 reference cycles), pump measured at that T, fitted Kvco, tt_high_rc passives, ring lag 1.65 ns
    * - supply_jitter_pp_ps
-     - 4.12574
+     - 4.16742
      - no row
      - 
      - model, Jpp = A Kvdd / (pi fm f0) + 2 A dtau/dV from the transient runs on band 19
    * - random_jitter_ps
-     - 2.78039
+     - 2.88477
      - met
      - at most 5 ps
      - sources summed in quadrature; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_ring_ps
-     - 1.1084
+     - 1.13882
      - no row
      - 
      - ring devices: .noise at the kick positions and the ISF from the kicked transient; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_vtoi_ps
-     - 1.24448
+     - 1.25887
      - no row
      - 
      - VRING current noise of vtoi: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_dac_ps
-     - 2.10256
+     - 2.2044
      - no row
      - 
      - VRING current noise of the band DAC: .noise into the ring's load, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_vring_bias_ps
-     - 0.651044
+     - 0.686476
      - no row
      - 
      - VRING current noise of the bias through vtoi and the DAC: .noise, through Kvco / Kvi; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_pump_r1_ps
-     - 0.321967
+     - 0.323813
      - no row
      - 
      - pump noise with UP and DN on for the reset overlap, and R1, into VCTRL through the loop filter; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_reference_pfd_ps
-     - 0.0588545
+     - 0.0572802
      - no row
      - 
      - refbuf and pfd edges at kT/C on each stage, the first at the reference edge rate; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - random_jitter_mux_divider_ps
-     - 0.0348562
+     - 0.0339238
      - no row
      - 
      - tap buffer, mux and div16 edges at kT/C on each stage; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -3360,27 +3390,27 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - 
      - tap buffer and outbuf edges at kT/C on each stage, not shaped by the loop; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
    * - isf_gamma_rms
-     - 0.218474
+     - 0.21833
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_gamma_dc
-     - -0.0104718
+     - -0.0114191
      - no row
      - 
      - 20 kicks, qmax = VRING current / (21 f)
    * - isf_ring_ghz
-     - 4.00126
+     - 4.00259
      - no row
      - 
      - quiet ISF run
    * - kvi_us
-     - 899.608
+     - 899.968
      - no row
      - 
      - vtoi into the ring's load, VCTRL +-5 mV
    * - phase_noise_1mhz_dbc
-     - -91.6208
+     - -91.1022
      - no row
      - 
      - closed loop, every source; estimate: ngspice has no periodic noise analysis and its devices are silent in transient
@@ -3390,42 +3420,42 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - 
      - first band reaching 4.4 GHz, schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - vring_at_4p4_ghz_v
-     - 0.421613
+     - 0.421649
      - no row
      - 
      - schematic, line through the ring's transient runs at tt_high_rc
    * - vtoi_compliance_v
-     - 0.568156
+     - 0.568139
      - no row
      - 
      - schematic, DC sweep of a forced VRING in the blocks bench at tt_high_rc, output current 5 % down on band 24 at VCTRL 0.614 V
    * - vtoi_headroom_mv
-     - 146.543
+     - 146.49
      - no row
      - 
      - compliance less the VRING that 4.4 GHz needs, schematic runs of the blocks bench
    * - model_f0_ghz
-     - 3.98718
+     - 3.98552
      - no row
      - 
      - model, fitted at tt_high_rc from the schematic runs of this bench
    * - model_k1_mhz_per_v
-     - 527.217
+     - 519.663
      - no row
      - 
      - model, fitted at tt_high_rc from the schematic runs of this bench
    * - model_k2_mhz_per_v2
-     - -50.854
+     - -42.7677
      - no row
      - 
      - model, fitted at tt_high_rc from the schematic runs of this bench
    * - model_v0_v
-     - 0.34524
+     - 0.345241
      - no row
      - 
      - model, fitted at tt_high_rc from the schematic runs of this bench
    * - model_vunit_mv
-     - 87.2479
+     - 87.2395
      - no row
      - 
      - model, fitted at tt_high_rc from the schematic runs of this bench, DAC unit over Kvi
@@ -3434,8 +3464,13 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - no row
      - 
      - model, fitted at tt_high_rc from the schematic runs of this bench
+   * - model_calunits
+     - 15.1036
+     - no row
+     - 
+     - model, fitted at tt_high_rc from the schematic runs of this bench, the CAL cell's step in DAC units, with the least worst error within 20% of the 15.19 units measured on bands 19 and 20
    * - model_kvdd_ghz_per_v
-     - 0.495523
+     - 0.490667
      - no row
      - 
      - model, fitted at tt_high_rc from the schematic runs of this bench
@@ -3445,17 +3480,17 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - 
      - model, fitted at tt_high_rc from the schematic runs of this bench
    * - model_fit_error_mhz
-     - 1.83292
+     - 0.263833
      - no row
      - 
      - model against the structure at VMID on the bands that the RTL's search counts (16, 18, 19, 20, 24, 32), with CAL on 19 and 20, and on those two over 1.5 band steps of VCTRL each side of VMID
    * - model_fit_limit_mhz
-     - 11.3564
+     - 11.3463
      - no row
      - 
      - a quarter of the band step at band 19, schematic, blocks bench at tt_high_rc: DC currents of the DAC and vtoi, ring f(I) from its transient runs
    * - model_fit_error_steps
-     - 0.0403497
+     - 0.00581322
      - met
      - at most 0.25
      - model_fit_error_mhz in band steps
@@ -3465,62 +3500,62 @@ tt_high_rc: tt devices, 25 C, 0.7 V, R x1.2, C x1.2
      - 
      - band nearest 3.99 GHz at VMID at -40 C, schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives
    * - gain_trim_cold_code
-     - 4
+     - 7
      - no row
      - 
-     - T that the gain trim maps from the CAL step of 90.8 counts on band 19 at -40 C, K = 1201, from the band's ring run with CAL off and on
+     - T that the gain trim maps from the CAL step of 72.9 counts on band 19 at -40 C, K = 1201, from the band's ring run with CAL off and on; within 2 counts of a rounding boundary the RTL can also map T = 8
    * - vctrl_lag_cold_ns
-     - 1.31928
+     - 1.34623
      - no row
      - 
-     - schematic, transient run of the blocks bench's cells at tt_high_rc process, supply and passives and -40 C: ring on band 19, VCTRL stepped 20 mV across 0.338 V from a source, read as the loop bench reads it
+     - schematic, transient run of the blocks bench's cells at tt_high_rc process, supply and passives and -40 C: ring on band 19, VCTRL stepped 20 mV across 0.328 V from a source, read as the loop bench reads it
    * - band_code_hot
      - 19
      - no row
      - 
      - band nearest 3.99 GHz at VMID at 125 C, schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives
    * - gain_trim_hot_code
-     - 10
+     - 8
      - no row
      - 
-     - T that the gain trim maps from the CAL step of 64.5 counts on band 19 at 125 C, K = 1201, from the band's ring run with CAL off and on
+     - T that the gain trim maps from the CAL step of 71.8 counts on band 19 at 125 C, K = 1201, from the band's ring run with CAL off and on; within 2 counts of a rounding boundary the RTL can also map T = 7
    * - vctrl_lag_hot_ns
-     - 2.28772
+     - 2.24939
      - no row
      - 
-     - schematic, transient run of the blocks bench's cells at tt_high_rc process, supply and passives and 125 C: ring on band 19, VCTRL stepped 20 mV across 0.361 V from a source, read as the loop bench reads it
+     - schematic, transient run of the blocks bench's cells at tt_high_rc process, supply and passives and 125 C: ring on band 19, VCTRL stepped 20 mV across 0.360 V from a source, read as the loop bench reads it
    * - bandwidth_trim_cold_loop_cold_mhz
-     - 3.68531
+     - 3.57566
      - no row
      - 
-     - model, linear loop at -40 C on band 19 with T = 4 held from -40 C: Kvco 643 MHz/V at VCTRL 0.338 V, pump 51.3 and 51.3 uA, tt_high_rc passives, ring lag 1.32 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives
+     - model, linear loop at -40 C on band 19 with T held from -40 C (T = 7 gives 3.58 MHz, 62.3 deg, pump 49.5 and 49.6 uA, T = 8 gives 3.78 MHz, 61.7 deg, pump 52.6 and 52.7 uA): Kvco 644 MHz/V at VCTRL 0.328 V, tt_high_rc passives, ring lag 1.35 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives, the bandwidth farthest from 4.0 MHz
    * - bandwidth_trim_cold_loop_hot_mhz
-     - 2.89166
+     - 3.87355
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at 125 C on band 19 with T = 4 held from -40 C: Kvco 398 MHz/V at VCTRL 0.361 V, pump 63.8 and 63.7 uA, tt_high_rc passives, ring lag 2.29 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives
+     - model, linear loop at 125 C on band 19 with T held from -40 C (T = 7 gives 3.87 MHz, 60.2 deg, pump 87.5 and 87.7 uA, T = 8 gives 4.09 MHz, 59.5 deg, pump 92.7 and 93.1 uA): Kvco 398 MHz/V at VCTRL 0.360 V, tt_high_rc passives, ring lag 2.25 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives, the bandwidth farthest from 4.0 MHz
    * - phase_margin_trim_cold_loop_hot_deg
-     - 62.8088
+     - 59.4519
      - met
      - at least 55 deg
-     - model, linear loop at 125 C on band 19 with T = 4 held from -40 C: Kvco 398 MHz/V at VCTRL 0.361 V, pump 63.8 and 63.7 uA, tt_high_rc passives, ring lag 2.29 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives, half a reference period of sampling delay
+     - model, linear loop at 125 C on band 19 with T held from -40 C (T = 7 gives 3.87 MHz, 60.2 deg, pump 87.5 and 87.7 uA, T = 8 gives 4.09 MHz, 59.5 deg, pump 92.7 and 93.1 uA): Kvco 398 MHz/V at VCTRL 0.360 V, tt_high_rc passives, ring lag 2.25 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives, half a reference period of sampling delay, the least margin
    * - bandwidth_trim_hot_loop_cold_mhz
-     - 5.16519
+     - 3.57566
      - met
      - at least 2.6 and at most 5.4 MHz
-     - model, linear loop at -40 C on band 19 with T = 10 held from 125 C: Kvco 643 MHz/V at VCTRL 0.338 V, pump 74.5 and 74.7 uA, tt_high_rc passives, ring lag 1.32 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives
+     - model, linear loop at -40 C on band 19 with T held from 125 C (T = 7 gives 3.58 MHz, 62.3 deg, pump 49.5 and 49.6 uA, T = 8 gives 3.78 MHz, 61.7 deg, pump 52.6 and 52.7 uA): Kvco 644 MHz/V at VCTRL 0.328 V, tt_high_rc passives, ring lag 1.35 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives, the bandwidth farthest from 4.0 MHz
    * - phase_margin_trim_hot_loop_cold_deg
-     - 57.0792
+     - 61.7214
      - met
      - at least 55 deg
-     - model, linear loop at -40 C on band 19 with T = 10 held from 125 C: Kvco 643 MHz/V at VCTRL 0.338 V, pump 74.5 and 74.7 uA, tt_high_rc passives, ring lag 1.32 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives, half a reference period of sampling delay
+     - model, linear loop at -40 C on band 19 with T held from 125 C (T = 7 gives 3.58 MHz, 62.3 deg, pump 49.5 and 49.6 uA, T = 8 gives 3.78 MHz, 61.7 deg, pump 52.6 and 52.7 uA): Kvco 644 MHz/V at VCTRL 0.328 V, tt_high_rc passives, ring lag 1.35 ns at -40 C; schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives, half a reference period of sampling delay, the least margin
    * - bandwidth_trim_hot_loop_hot_mhz
-     - 4.06692
+     - 3.87355
      - no row
      - 
-     - model, linear loop at 125 C on band 19 with T = 10 held from 125 C: Kvco 398 MHz/V at VCTRL 0.361 V, pump 92.2 and 92.6 uA, tt_high_rc passives, ring lag 2.29 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives
+     - model, linear loop at 125 C on band 19 with T held from 125 C (T = 7 gives 3.87 MHz, 60.2 deg, pump 87.5 and 87.7 uA, T = 8 gives 4.09 MHz, 59.5 deg, pump 92.7 and 93.1 uA): Kvco 398 MHz/V at VCTRL 0.360 V, tt_high_rc passives, ring lag 2.25 ns at 125 C; schematic, DC and short transient runs of the blocks bench's cells at tt_high_rc process, supply and passives, the bandwidth farthest from 4.0 MHz
    * - cpu_minutes
-     - 16.8913
+     - 29.4187
      - no row
      - 
      - this bench at tt_high_rc, every ngspice run and the script

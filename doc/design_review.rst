@@ -394,7 +394,7 @@ the pump's balance (33) is measured by the matching bench, whose missed rows sta
        as the held band's Kvco falls. BAND and T chosen at each end are held at the other, at every T the
        count can reach.
      - ``blocks`` bench rows bandwidth_trim_cold_loop_hot, bandwidth_trim_hot_loop_cold and their phase
-       margins at tt, ss and ff; pending: held_trim_crossing.
+       margins at tt, ss and ff; the crossings record at the seven crossings.
    * - 35
      - The model overstates the loop at ss, and its agreement figure divides by the step itself.
      - high

@@ -1424,8 +1424,8 @@ Held trim at the hot crossing with low supply
    deck ran through at every crossing.
    Cause: at the fast, low-supply crossing the band that is right at -40 C sits two bands low at 125 C, so the
    held loop runs at the low end of VCTRL, where both Kvco and the pump's current have fallen, and the
-   smallest trim code leaves no pump current in reserve. Not fixed. A trim that aims the bandwidth slightly
-   above the middle of its range, or a pump current that holds up at low VCTRL, are the candidates.
+   smallest trim code leaves no pump current in reserve. Fixed with the pump that follows the held band's Kvco
+   (next note): the crossings record at commit ffbaea6 gives 3.10 MHz and 58.2 degrees there.
 
 
 Bandwidth above 5.4 MHz when the die cools after calibration
@@ -1461,3 +1461,9 @@ Bandwidth above 5.4 MHz when the die cools after calibration
    headroom at ss_hot up from 1.49 to 2.95 MHz and the least trim margin 17.3 % (ss_cold_low_rc, CAL step
    116.9 counts) in place of 12.5 % at ss_hot. The loop bench at ff met its rows (correction ratio 1.019,
    spur -86.4 dBc).
+   ``make crossings-record RECORD_WORKERS=4`` at commit ffbaea6 (doc/crossings.rst, 37.7 minutes of wall time)
+   printed every figure at the seven crossings and met every row there. The held ways span 3.10 MHz
+   (ff_hot_low_vdd, trimmed cold and run hot, 2.38 MHz before) to 5.02 MHz (ss_cold_low_rc, trimmed hot and run
+   cold), with at least 57.6 degrees of phase margin. The thinnest spread headroom is 1.23 MHz at
+   ff_hot_high_rc, where the bench's band choice moved from 16 to 17 (19.4 MHz on band 16 in the former record);
+   the crossings bench, which reads that crossing its own way, gave 18.4 MHz.
