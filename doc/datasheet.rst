@@ -170,14 +170,14 @@ The measured figures, each with the run that made it and whether it is schematic
 kept once, in the results table of the README. Rows not met or not built yet are in ``signoff/pending``.
 
 Two sets of figures in that table bear on how the part is used. With BAND and T held from calibration at one
-end of -40 to 125 C and the loop at the other, the bandwidth lies between 2.66 and 5.16 MHz with at least
-56.5 degrees of phase margin at tt, ss and ff, the ring's lag behind VCTRL included (model on schematic runs of
-the blocks bench, clean-clone CI run of commit 862f891), so the part need not be recalibrated as the die warms
-at those corners. At the crossing of ff devices, 125 C and 0.665 V the crossings record gives 2.38 MHz and
-54.8 degrees, just outside the rows. Under the specification's mismatch (ten delvtrand seeds on the bias,
-vtoi, DAC and pump, matching bench of the same CI run) the stacked band reference holds the trim margin and the
-band drift of every seed, but the pump's up and down balance moves some seeds' band plan outside its control
-window, and those matching rows stand in ``signoff/pending``.
+end of -40 to 125 C and the loop at the other, at every T that the RTL's count can reach, the bandwidth lies
+between 3.54 and 4.31 MHz with at least 59.5 degrees of phase margin at tt, ss and ff, the ring's lag behind
+VCTRL included (model on schematic runs of the blocks bench, clean-clone CI run of commit 7ea8284), and
+between 3.10 and 5.02 MHz with at least 57.6 degrees at the seven crossings of the crossings record (commit
+ffbaea6), so the part need not be recalibrated as the die warms or cools. Under the specification's mismatch
+(ten delvtrand seeds on the bias, vtoi, DAC and pump, matching bench of the same CI run) the stacked band
+reference holds the trim margin and the band drift of every seed, but the pump's up and down balance moves
+some seeds' band plan outside its control window, and those matching rows stand in ``signoff/pending``.
 The tuning curve, the transistor cycles and the settling run below come from the loop bench's tt folder of
 the clean-clone CI run of commit 862f891, the phase noise from the CI run of commit a11635b, and the lock from
 reset is the logic bench's cold start run by hand on the nominal model.

@@ -1455,9 +1455,9 @@ Bandwidth above 5.4 MHz when the die cools after calibration
    units at the corners): with 16 units fixed the model's band law missed the structure by 0.62 band steps at
    ff, and with the step measured on the bands the RTL trims on by 0.30, since the DAC's mean step is not its
    local one, so calunits is fitted with the law within 20 % of the measured step (0.054 band steps at ff).
-   Blocks bench at tt, ss and ff after the fix (hand runs, schematic and model): every held way lies within
-   3.54 to 4.45 MHz with at least 59.5 degrees of phase margin, at every T the count can reach, and the
-   calibrated bandwidth reads 3.62, 3.50 and 3.94 MHz. The crossings bench met every row, with the spread
+   Blocks bench at tt, ss and ff after the fix (hand runs, schematic and model): the loop trimmed at one end
+   and run at the other lies within 3.54 to 4.31 MHz with at least 59.5 degrees of phase margin, at every T
+   the count can reach, and the calibrated bandwidth reads 3.62, 3.50 and 3.94 MHz. The crossings bench met every row, with the spread
    headroom at ss_hot up from 1.49 to 2.95 MHz and the least trim margin 17.3 % (ss_cold_low_rc, CAL step
    116.9 counts) in place of 12.5 % at ss_hot. The loop bench at ff met its rows (correction ratio 1.019,
    spur -86.4 dBc).
