@@ -947,24 +947,52 @@ def loop_figures(kvco, iup, idn, filter_nominal, rscale, cscale, lag):
 
 
 # LAG OF THE RING BEHIND VCTRL
-# The loop bench's step and reading, on this bench's cells: VCTRL steps 20 mV across the lock voltage from a
-# source, and the lag is the phase that an instant step would gain over the frequency step.
+# The loop bench's step on this bench's cells: VCTRL steps 20 mV across the lock voltage from a source, and the lag is
+# the phase that an instant step would gain over the frequency step. It is read over the last LAG_WINDOW of a run of
+# LAG_RUNS[0] after the step where the window half as far back reads within LAG_SETTLED of it; a run still moving
+# then runs again for LAG_RUNS[1]. With ss passives at 125 C and 0.665 V on band 21 at VCTRL 0.514 V, vtoi's
+# input pair with a 4:1 load of 8 and 2 fins took 40 ns to settle at 5.6 ns of lag, which the loop bench's 12 ns
+# run read as 3.6 ns; on band 23 at 0.359 V a 12 ns run read 2.7 ns of a settled 2.9. A small step reads a lag
+# that wanders with the window: at ff the 11 MHz step's lag of about 0.95 ns moved by 0.12 ns between windows
+# 3 ns apart 21 ns after the step, and by up to 0.3 ns 40 ns after it, so the two readings need only agree
+# within LAG_NOISE.
+LAG_RUNS = (21e-9, 42e-9)  # seven and fourteen time constants of 3 ns
+LAG_WINDOW = 6e-9
+LAG_SETTLED = 0.03
+LAG_NOISE = 0.2e-9
+LAG_SAME_POINT = 1e-3  # a held band locking this near the lock point of a lag already read takes that lag
 
-def lag_deck(setting, name, code, vctrl, near="blocks_ring_high"):
-    """The ring on band code with VCTRL stepped across vctrl, CLKOUT saved."""
+
+def lag_deck(setting, name, code, vctrl, near="blocks_ring_high", run=LAG_RUNS[0]):
+    """The ring on band code with VCTRL stepped across vctrl, CLKOUT saved for run after the step."""
     body = ["vvdd vdd 0 {vdd}"] + core_lines(setting) + bench.lag_source(vctrl) + bench.band_inputs(setting, [(0, code)])
     body += logic_input("cal", setting.vdd, 0) + bench.hold_and_reset(setting)[:2] + bench.resting(setting, bias="xbias.")
     state = bench.solve(setting, name, body, [], near)
     lines = body + state + [bench.TRANSIENT_SOLVER]
-    return deck.write(setting, name, lines + deck.control(bench.LAG_STOP, RING_STEP, ["v(clkout)"], f"{name}.txt"))
+    return deck.write(setting, name, lines + deck.control(bench.LAG_AT + run, RING_STEP, ["v(clkout)"], f"{name}.txt"))
 
 
-def lag_read(setting, path, stopped):
-    """The lag (s) of a finished lag deck, or NaN with the reason kept in stopped where the deck stopped or gave no lag."""
+def lag_value(setting, name, run):
+    """The settled lag (s) of a finished lag deck that ran for run after the step; a frequency still moving at the
+    end raises measure.NotSettled."""
+    stop = bench.LAG_AT + run
+    data = deck.waves(setting, name, ["v(clkout)"], stop)
+    edges = measure.crossings(data["time"], data["v(clkout)"], setting.vdd / 2, +1)
+    return measure.settled_lag(edges, bench.LAG_AT, (bench.HOLD_RELEASE + bench.START_SETTLE, bench.LAG_AT), stop, LAG_WINDOW, LAG_SETTLED, LAG_NOISE)
+
+
+def lag_read(setting, path, stopped, run=LAG_RUNS[0], last=True):
+    """The lag (s) of a finished lag deck, or NaN with the reason kept in stopped where the deck stopped or gave no
+    lag. A frequency still moving at the end is such a reason when last is set, and otherwise raises measure.NotSettled."""
     if path in stopped:
         return math.nan
     try:
-        lag = bench.lag_of(setting, path.stem)
+        lag = lag_value(setting, path.stem, run)
+    except measure.NotSettled as error:
+        if not last:
+            raise
+        stopped[path] = f"no lag: {error} after {run * 1e9:.3g} ns"
+        return math.nan
     except (RuntimeError, ValueError) as error:
         stopped[path] = f"no lag: {error}"
         return math.nan
@@ -974,9 +1002,32 @@ def lag_read(setting, path, stopped):
     return lag
 
 
+def lag_points(setting, points, stopped, ran=()):
+    """The settled lag (s) at each point, given by key as (setting, deck name, band code, VCTRL), NaN where a deck
+    stopped. Decks of the first run named in ran have run already; the others are written and run here, and a point
+    whose first run is still moving runs again for LAG_RUNS[1], from the first run's solution."""
+    lags = dict.fromkeys(points, math.nan)
+    paths = {key: where.folder / f"{name}.sp" for key, (where, name, _, _) in points.items()}
+    fresh = [key for key in points if paths[key] not in ran
+             and prepared(stopped, paths[key], lambda key=key: lag_deck(*points[key]))]
+    run_batch(setting, [paths[key] for key in fresh], stopped)
+    longer = {}
+    for key, (where, name, code, vctrl) in points.items():
+        try:
+            lags[key] = lag_read(where, paths[key], stopped, LAG_RUNS[0], last=False)
+        except measure.NotSettled:
+            path = where.folder / f"{name}_long.sp"
+            if prepared(stopped, path, lambda: lag_deck(where, f"{name}_long", code, vctrl, near=name, run=LAG_RUNS[1])):
+                longer[key] = path
+    run_batch(setting, list(longer.values()), stopped)
+    for key, path in longer.items():
+        lags[key] = lag_read(points[key][0], path, stopped, LAG_RUNS[1])
+    return lags
+
+
 def lag_label(place, code, vctrl):
     return (f"schematic, transient run of {place}: ring on band {code}, VCTRL stepped {2 * bench.LAG_VOLTS * 1e3:g} mV"
-            f" across {vctrl:.3f} V from a source, read as the loop bench reads it")
+            f" across {vctrl:.3f} V from a source, read once settled")
 
 
 # MODEL LOOP WITH THE RTL
@@ -1236,9 +1287,9 @@ def random_jitter_figures(setting, fit, code, vctrl, pump, treset, filter_nomina
 
 
 # TRIM HELD OVER TEMPERATURE
-# BAND and T are chosen where the die is when calibration runs and are held while it moves. Each end of -40 to
-# 125 C that is not the setting's own temperature gets its bands from shorter runs of the same cells at the
-# setting's process, supply and passives.
+# BAND and T are chosen where the die is when calibration runs and are held while it and the supply move. Each
+# condition of held_conditions that is not the setting's own gets its bands from shorter runs of the same cells at
+# the setting's process and passives.
 END_CODES = [63, 31, 8]  # at the top of the window; the probe gives code 0 at the bottom
 # Read over its last 0.2 ns, each code of a 0.8 ns hold came within 0.27 uA of its level at the end of the 1.5 ns
 # hold, at tt and at ss, where the code step is 78 and 53 uA.
@@ -1309,116 +1360,148 @@ def held_loop(bands, code, pump, filter_nominal, rscale, cscale, lag):
     return loop_figures(point["kvco"], point["iup"], point["idn"], filter_nominal, rscale, cscale, lag) | point
 
 
-def held_figures(ends, filter_nominal, rscale, cscale, trim_k, corner):
-    """Figures of the loop at each end with BAND and T from calibration at each end.
+def held_conditions(setting):
+    """Where BAND and T may be chosen and the loop may then run, by name, as (temperature, supply): each end of the
+    temperature range at the setting's supply, cold at the highest supply and hot at the lowest."""
+    coldest, hottest = corners.temperature_range()
+    lowest, highest = corners.supply_range()
+    return {"cold": (coldest, setting.vdd), "hot": (hottest, setting.vdd), "cold_high": (coldest, highest), "hot_low": (hottest, lowest)}
 
-    ends holds, for "cold" and "hot", the temperature ("temp"), bands, pump tables by trim code ("pumps"), the
-    source of both, the band chosen there ("code"), its counted CAL step ("counts") and the ring's lag behind VCTRL
-    there ("lag", s) with its source ("lag_source"). Each way is judged at every T that the RTL can reach from
-    that step, and gives the bandwidth farthest from BANDWIDTH_HZ and the least phase margin. The pump tables must
-    hold each of those T."""
-    trims = {side: trim_codes(end["counts"], trim_k) for side, end in ends.items()}
+
+# Each way calibrates at the first condition and runs the loop at the second. The supply moves with the die in the
+# last two, the ways in which both slow or both speed the ring and the held band drifts farthest.
+HELD_WAYS = [("cold", "hot"), ("hot", "cold"), ("cold_high", "hot_low"), ("hot_low", "cold_high")]
+
+
+def held_figures(ends, ways, lags, filter_nominal, rscale, cscale, trim_k, corner):
+    """Figures of the loop held from calibration, for each way (calibrated, running) between the conditions.
+
+    ends holds, by condition, the temperature ("temp") and supply ("vdd"), bands, pump tables by trim code ("pumps"),
+    the source of both, the band chosen there ("code") and its counted CAL step ("counts"). lags holds, by way, the
+    ring's lag behind VCTRL (s) at the running condition on the held band at its lock point, with its source. Each
+    way is judged at every T that the RTL can reach from the step, and gives the bandwidth farthest from
+    BANDWIDTH_HZ and, where the die moves, the least phase margin. The pump tables must hold each of those T."""
+    trims = {name: trim_codes(end["counts"], trim_k) for name, end in ends.items()}
+    place = lambda end: f"{end['temp']:g} C and {end['vdd']:g} V"
     figures = []
-    for side, end in ends.items():
+    for name, end in ends.items():
         counted = trim_code(end["counts"], trim_k)
-        reach = f"; within {COUNT_RESOLUTION:g} counts of a rounding boundary the RTL can also map T = {', '.join(str(trim) for trim in trims[side] if trim != counted)}" if len(trims[side]) > 1 else ""
-        figures += [(f"band_code_{side}", end["code"], f"band nearest 3.99 GHz at VMID at {end['temp']:g} C, {end['source']}"),
-                    (f"gain_trim_{side}_code", counted, f"T that the gain trim maps from the CAL step of {end['counts']:.1f} counts"
-                     f" on band {end['code']} at {end['temp']:g} C, K = {trim_k}, from the band's ring run with CAL off and on{reach}"),
-                    (f"vctrl_lag_{side}_ns", end["lag"] * 1e9, end["lag_source"])]
-    for calibrated, codes in trims.items():
-        code = ends[calibrated]["code"]
-        for running, end in ends.items():
-            loops = {}
-            for trim in codes:
-                if trim not in end["pumps"]:
-                    raise BenchError(f"no pump table at T = {trim} at {end['temp']:g} C")
-                loops[trim] = held_loop(end["bands"], code, end["pumps"][trim], filter_nominal, rscale, cscale, end["lag"])
-            loop = loops[codes[0]]
-            way = f"trim_{calibrated}_loop_{running}"
-            suffix = "" if all(one["locked"] for one in loops.values()) else "_at_window_edge"
-            each = ", ".join(f"T = {trim} gives {one['unity_mhz']:.2f} MHz, {one['phase_margin_sampled_deg']:.1f} deg,"
-                             f" pump {one['iup'] * 1e6:.1f} and {one['idn'] * 1e6:.1f} uA" for trim, one in loops.items())
-            held = (f"model, linear loop at {end['temp']:g} C on band {code} with T held from {ends[calibrated]['temp']:g} C"
-                    f" ({each}): Kvco {loop['kvco'] / 1e6:.0f} MHz/V at VCTRL {loop['vctrl']:.3f} V, {corner} passives,"
-                    f" ring lag {end['lag'] * 1e9:.2f} ns at {end['temp']:g} C; {end['source']}")
-            if suffix:
-                held += f"; band {code} does not reach 4.0 GHz inside the window of every T at {end['temp']:g} C"
-            figures.append((f"bandwidth_{way}_mhz{suffix}", worst_bandwidth([one["unity_mhz"] for one in loops.values()]),
-                            held + ", the bandwidth farthest from 4.0 MHz"))
-            if calibrated != running:
-                figures.append((f"phase_margin_{way}_deg{suffix}", least_margin([one["phase_margin_sampled_deg"] for one in loops.values()]),
-                                held + ", half a reference period of sampling delay, the least margin"))
+        reach = f"; within {COUNT_RESOLUTION:g} counts of a rounding boundary the RTL can also map T = {', '.join(str(trim) for trim in trims[name] if trim != counted)}" if len(trims[name]) > 1 else ""
+        figures += [(f"band_code_{name}", end["code"], f"band nearest 3.99 GHz at VMID at {place(end)}, {end['source']}"),
+                    (f"gain_trim_{name}_code", counted, f"T that the gain trim maps from the CAL step of {end['counts']:.1f} counts"
+                     f" on band {end['code']} at {place(end)}, K = {trim_k}, from the band's ring run with CAL off and on{reach}")]
+    for calibrated, running in ways:
+        held, end = ends[calibrated], ends[running]
+        code, codes = held["code"], trims[calibrated]
+        lag, lag_source = lags[calibrated, running]
+        loops = {}
+        for trim in codes:
+            if trim not in end["pumps"]:
+                raise BenchError(f"no pump table at T = {trim} at {place(end)}")
+            loops[trim] = held_loop(end["bands"], code, end["pumps"][trim], filter_nominal, rscale, cscale, lag)
+        loop = loops[codes[0]]
+        way = f"trim_{calibrated}_loop_{running}"
+        suffix = "" if all(one["locked"] for one in loops.values()) else "_at_window_edge"
+        each = ", ".join(f"T = {trim} gives {one['unity_mhz']:.2f} MHz, {one['phase_margin_sampled_deg']:.1f} deg,"
+                         f" pump {one['iup'] * 1e6:.1f} and {one['idn'] * 1e6:.1f} uA" for trim, one in loops.items())
+        text = (f"model, linear loop at {place(end)} on band {code} with T held from {place(held)}"
+                f" ({each}): Kvco {loop['kvco'] / 1e6:.0f} MHz/V at VCTRL {loop['vctrl']:.3f} V, {corner} passives,"
+                f" ring lag {lag * 1e9:.2f} ns there; {end['source']}")
+        if suffix:
+            text += f"; band {code} does not reach 4.0 GHz inside the window of every T at {place(end)}"
+        figures.append((f"vctrl_lag_{way}_ns", lag * 1e9, lag_source))
+        figures.append((f"bandwidth_{way}_mhz{suffix}", worst_bandwidth([one["unity_mhz"] for one in loops.values()]),
+                        text + ", the bandwidth farthest from 4.0 MHz"))
+        if calibrated != running:
+            figures.append((f"phase_margin_{way}_deg{suffix}", least_margin([one["phase_margin_sampled_deg"] for one in loops.values()]),
+                            text + ", half a reference period of sampling delay, the least margin"))
     return figures
 
 
 def held_trim_figures(setting, bands, pumps, own, filter_nominal, trim_k, stopped, own_lag):
-    """The held-trim figures at both ends of the temperature range; own is the chosen band and its counted CAL step at
-    the setting's temperature, and own_lag the ring's lag there with its source. An end whose runs stopped goes into
-    stopped, and then no figure is given.
+    """The held-trim figures of HELD_WAYS; own is the chosen band and its counted CAL step at the setting, and
+    own_lag the ring's lag (s) at the setting with its source, band and VCTRL. A condition whose runs stopped goes
+    into stopped, and then no figure is given.
 
-    An end away from the setting's temperature gets its lag from a run of its own on the band and at the VCTRL of the
-    loop held from the other end, whose phase margin is a row."""
+    A condition other than the setting's own gets its bands from shorter runs of the same cells at the setting's
+    process and passives. Each way takes the lag from a run of its own at the running condition on the held band, at
+    the VCTRL where that band locks with the held T, or own_lag where that is the point of own_lag to within
+    LAG_SAME_POINT; the loop calibrated and run at the setting takes own_lag."""
     if math.isnan(own[1]):
         return []
-    coldest, hottest = corners.temperature_range()
-    temp = setting.temperature()
-    wheres = {side: setting if end == temp else setting.at_temperature(end, f"{setting.corner} at {end:g} C", setting.folder / f"held_{side}")
-              for side, end in (("cold", coldest), ("hot", hottest))}
-    measured = [side for side, where in wheres.items() if where is not setting]
+    conditions = held_conditions(setting)
+    here = (setting.temperature(), setting.vdd)
+    wheres = {}
+    for name, (temp, vdd) in conditions.items():
+        if (temp, vdd) == here:
+            wheres[name] = setting
+        elif (temp, vdd) not in [(where.temperature(), where.vdd) for where in wheres.values()]:
+            wheres[name] = setting.at_condition(temp, vdd, f"{setting.corner} at {temp:g} C and {vdd:g} V", setting.folder / f"held_{name}")
+        else:
+            wheres[name] = next(where for where in wheres.values() if (where.temperature(), where.vdd) == (temp, vdd))
+    distinct = list({id(where): where for where in wheres.values()}.values())
+    measured = [where for where in distinct if where is not setting]
 
-    def one(side):
+    def one(where):
         try:
-            found_bands, tables = end_bands(wheres[side], max(1, 2 // len(measured)))
-            return (found_bands, tables) + end_calibration(wheres[side], found_bands)
+            found_bands, tables = end_bands(where, 1 if len(measured) > 1 else 2)
+            return (found_bands, tables) + end_calibration(where, found_bands)
         except DeckStopped as error:
             return error.stopped
         except (RuntimeError, ValueError) as error:
-            return {wheres[side].folder: f"{type(error).__name__}: {error}"}
+            return {where.folder: f"{type(error).__name__}: {error}"}
 
-    found = {side: (bands, dict(pumps)) + tuple(own) for side, where in wheres.items() if where is setting}
+    found = {id(setting): (bands, dict(pumps)) + tuple(own)}
     with ThreadPoolExecutor(max(1, len(measured))) as pool:
-        for side, result in zip(measured, pool.map(one, measured)):
+        for where, result in zip(measured, pool.map(one, measured)):
             if isinstance(result, dict):
                 stopped |= result
             else:
-                found[side] = result
-    if len(found) != len(wheres):
+                found[id(where)] = result
+    if any(id(where) not in found for where in distinct):
         return []
+    found = {name: found[id(where)] for name, where in wheres.items()}
 
-    # the pump at every T either end can choose
+    # the pump at every T that any condition can choose
     trims = {trim for _, _, _, counts in found.values() for trim in trim_codes(counts, trim_k)}
-    wanted = {side: sorted(trims - set(tables)) for side, (_, tables, _, _) in found.items()}
-    decks = {side: pump_deck(wheres[side], codes, "blocks_pump_held") for side, codes in wanted.items() if codes}
+    wanted = {id(where): (where, sorted(trims - set(found[name][1]))) for name, where in wheres.items()}
+    decks = {key: pump_deck(where, codes, "blocks_pump_held") for key, (where, codes) in wanted.items() if codes}
     run_batch(setting, list(decks.values()), stopped)
     if any(path in stopped for path in decks.values()):
         return []
-    for side in decks:
-        found[side][1].update(pump_tables(wheres[side], wanted[side]))
+    tables = {key: pump_tables(wanted[key][0], wanted[key][1]) for key in decks}
+    for name, where in wheres.items():
+        found[name][1].update(tables.get(id(where), {}))
 
-    # the ring's lag at each end away from the setting's temperature
-    lags = {side: own_lag for side in wheres if side not in measured}
-    lag_decks = {}
-    for side in measured:
-        other = next(one for one in wheres if one != side)
-        code = found[other][2]
-        vctrl = held_point(found[side][0], code, found[side][1][trim_code(found[other][3], trim_k)])["vctrl"]
-        path = wheres[side].folder / "blocks_lag.sp"
-        if prepared(stopped, path, lambda side=side, code=code, vctrl=vctrl: lag_deck(wheres[side], "blocks_lag", code, vctrl)):
-            lag_decks[side] = path
-        lags[side] = (code, vctrl)
-    run_batch(setting, list(lag_decks.values()), stopped)
-    for side in measured:
-        where = wheres[side]
-        lags[side] = (lag_read(where, where.folder / "blocks_lag.sp", stopped),
-                      lag_label(f"the blocks bench's cells at {setting.corner} process, supply and passives and {where.temperature():g} C", *lags[side]))
+    # the ring's lag on each held band at the VCTRL where it locks
+    ways = HELD_WAYS + [(name, name) for name in ("cold", "hot") if wheres[name] is setting]
+    points, keys = {}, {}
+    for calibrated, running in ways:
+        if calibrated == running:
+            continue
+        code = found[calibrated][2]
+        vctrl = held_point(found[running][0], code, found[running][1][trim_code(found[calibrated][3], trim_k)])["vctrl"]
+        where = wheres[running]
+        if where is setting and code == own_lag[2] and abs(vctrl - own_lag[3]) <= LAG_SAME_POINT:
+            continue
+        key = (id(where), code, round(vctrl, 3))
+        points[key] = (where, f"blocks_lag_held_{code}_{round(vctrl * 1e3)}", code, vctrl)
+        keys[calibrated, running] = key
+    measured_lags = lag_points(setting, points, stopped)
+    lags = {}
+    for way in ways:
+        if way in keys:
+            where, _, code, vctrl = points[keys[way]]
+            lags[way] = (measured_lags[keys[way]], lag_label(f"the blocks bench's cells at {setting.corner} process and passives,"
+                                                             f" {where.temperature():g} C and {where.vdd:g} V", code, vctrl))
+        else:
+            lags[way] = own_lag[:2]
 
     sources = {"own": f"schematic, blocks bench runs at {setting.corner}",
-               "short": f"schematic, DC and short transient runs of the blocks bench's cells at {setting.corner} process, supply and passives"}
-    ends = {side: {"temp": wheres[side].temperature(), "bands": found[side][0], "pumps": found[side][1], "code": found[side][2],
-                   "counts": found[side][3], "source": sources["own" if wheres[side] is setting else "short"],
-                   "lag": lags[side][0], "lag_source": lags[side][1]} for side in wheres}
-    return held_figures(ends, filter_nominal, setting.params.get("rscale", 1.0), setting.params.get("cscale", 1.0), trim_k, setting.corner)
+               "short": f"schematic, DC and short transient runs of the blocks bench's cells at {setting.corner} process and passives"}
+    ends = {name: {"temp": where.temperature(), "vdd": where.vdd, "bands": found[name][0], "pumps": found[name][1], "code": found[name][2],
+                   "counts": found[name][3], "source": sources["own" if where is setting else "short"]} for name, where in wheres.items()}
+    return held_figures(ends, ways, lags, filter_nominal, setting.params.get("rscale", 1.0), setting.params.get("cscale", 1.0), trim_k, setting.corner)
 
 
 # THE BENCH
@@ -1559,7 +1642,7 @@ def measure_blocks(setting, step=MODEL_STEP, stopped=None):
     kvco = fitted_kvco(fit, rtl_band, vlock)
     volts, up, down = pumps[trim]
     iup, idn = float(np.interp(vlock, volts, up)), float(np.interp(vlock, volts, down))
-    lag = lag_read(setting, lagging, stopped)
+    lag = lag_points(setting, {"own": (setting, "blocks_lag", rtl_band, vlock)}, stopped, ran={lagging})["own"]
     loop = loop_figures(kvco, iup, idn, netlist_filter, rscale, cscale, lag)
 
     # headroom of vtoi's output on the band that reaches 4.4 GHz
@@ -1654,7 +1737,7 @@ def measure_blocks(setting, step=MODEL_STEP, stopped=None):
                  f" those two over 1.5 band steps of VCTRL each side of VMID"),
                 ("model_fit_limit_mhz", fit["step"] / 4e6, f"a quarter of the band step at band {code}, " + structure),
                 ("model_fit_error_steps", fit["error"] / fit["step"], "model_fit_error_mhz in band steps")]
-    figures += held_trim_figures(setting, bands, pumps, (code, counted), netlist_filter, trim_k, stopped, (lag, lag_source))
+    figures += held_trim_figures(setting, bands, pumps, (code, counted), netlist_filter, trim_k, stopped, (lag, lag_source) + lag_point)
     return figures, failure, unlocked
 
 

@@ -32,6 +32,12 @@ def temperature_range():
     return min(temperatures), max(temperatures)
 
 
+def supply_range():
+    """Lowest and highest supply of the locked corners."""
+    supplies = [corner["vdd"] for corner in corners().values()]
+    return min(supplies), max(supplies)
+
+
 def spiceinit(osdi=()):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", f"osdi {kit}"]

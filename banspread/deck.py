@@ -67,8 +67,15 @@ class Setting:
 
     def at_temperature(self, temp, corner, folder):
         """The same process, supply and passives at another temperature, in a folder of its own."""
+        return self.at_condition(temp, self.vdd, corner, folder)
+
+    def at_condition(self, temp, vdd, corner, folder):
+        """The same process and passives at another temperature and supply, in a folder of its own."""
         self.temperature()
         text = re.sub(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp:g}", self.header)
+        text, count = re.subn(r"(?im)^\.param\s+vdd\s*=\s*[-+0-9.eE]+\s*$", f".param vdd={vdd:g}", text)
+        if count != 1:
+            raise ValueError(f"the header of {self.corner} sets vdd {count} times")
         return Setting.from_header(corner, text, self.netlist, folder)
 
 

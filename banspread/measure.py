@@ -206,6 +206,25 @@ def frequency_lag(edges, step_time, before, after):
     return float(((f_before * step_time + n_before) - (f_after * step_time + n_after)) / jump)
 
 
+class NotSettled(ValueError):
+    """A frequency step still moving at the end of its record."""
+
+
+def settled_lag(edges, step_time, before, stop, window, tolerance, floor=0.0):
+    """frequency_lag over the window that ends at stop, where the one that ends half a window earlier reads within
+    tolerance of it (a share) or within floor (s), whichever is wider; a record whose frequency is still moving
+    raises NotSettled."""
+    stop, window, tolerance, floor = (_number(value, label) for value, label in
+                                      ((stop, "stop"), (window, "window"), (tolerance, "tolerance"), (floor, "floor")))
+    if not window > 0 or not tolerance > 0 or floor < 0:
+        raise ValueError("the window and the tolerance must be positive, and the floor not negative")
+    last = frequency_lag(edges, step_time, before, (stop - window, stop))
+    earlier = frequency_lag(edges, step_time, before, (stop - 1.5 * window, stop - 0.5 * window))
+    if abs(last - earlier) > max(tolerance * abs(last), floor):
+        raise NotSettled(f"the lag read {earlier * 1e9:.3g} ns half a window before the end and {last * 1e9:.3g} ns at it")
+    return last
+
+
 # LOOP PHASE ERROR
 
 def phase_error_ps(ref_edges, fb_edges):

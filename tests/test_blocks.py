@@ -689,15 +689,26 @@ def flat_pump(trim):
     return VOLTS, np.full(VOLTS.size, current), np.full(VOLTS.size, current)
 
 
-def held_end(temp, bands, pumps, lag):
+def held_end(temp, bands, pumps):
     code = blocks.chosen_band(bands)
-    return {"temp": temp, "bands": bands, "pumps": pumps, "source": "runs", "code": code, "counts": blocks.cal_step_counts(bands, code),
-            "lag": lag, "lag_source": "lag run"}
+    return {"temp": temp, "vdd": 0.7, "bands": bands, "pumps": pumps, "source": "runs", "code": code, "counts": blocks.cal_step_counts(bands, code)}
 
 
-def held_ends(trims=(4, 5, 6), hot_hz_per_amp=1.06e13, lags=(1.7e-9, 2.1e-9)):
+def held_ends(trims=(4, 5, 6), hot_hz_per_amp=1.06e13):
     pumps = {trim: flat_pump(trim) for trim in trims}
-    return {"cold": held_end(-40.0, linear_bands(), pumps, lags[0]), "hot": held_end(125.0, linear_bands(hz_per_amp=hot_hz_per_amp), pumps, lags[1])}
+    return {"cold": held_end(-40.0, linear_bands(), pumps), "hot": held_end(125.0, linear_bands(hz_per_amp=hot_hz_per_amp), pumps)}
+
+
+WAYS = [("cold", "hot"), ("hot", "cold"), ("cold", "cold"), ("hot", "hot")]
+
+
+def held_lags(cold=1.7e-9, hot=2.1e-9):
+    """The lag of each way by its running end."""
+    return {way: ({"cold": cold, "hot": hot}[way[1]], "lag run") for way in WAYS}
+
+
+def held(ends=None, lags=None, rscale=1.0, cscale=1.0):
+    return blocks.held_figures(ends or held_ends(), WAYS, lags or held_lags(), FILTER, rscale, cscale, 1193, "tt")
 
 
 def expected_loop(kvco, trim, lag=0.0):
@@ -726,16 +737,16 @@ def expected_worst(kvco, trims, lag):
 
 
 def test_held_loop_takes_kvco_and_lag_of_the_running_end_and_pump_of_the_calibrated_one():
-    figures = {name: value for name, value, _ in blocks.held_figures(held_ends(), FILTER, 1.0, 1.0, 1193, "tt")}
+    figures = {name: value for name, value, _ in held()}
     assert (figures["band_code_cold"], figures["gain_trim_cold_code"], figures["band_code_hot"], figures["gain_trim_hot_code"]) == (37, 6, 32, 5)
-    assert (figures["vctrl_lag_cold_ns"], figures["vctrl_lag_hot_ns"]) == pytest.approx((1.7, 2.1))
+    assert (figures["vctrl_lag_trim_hot_loop_cold_ns"], figures["vctrl_lag_trim_cold_loop_hot_ns"]) == pytest.approx((1.7, 2.1))
     cold_then_hot, hot_then_cold = expected_worst(848e6, (5, 6), 2.1e-9), expected_worst(800e6, (4, 5), 1.7e-9)
     assert (figures["bandwidth_trim_cold_loop_hot_mhz"], figures["phase_margin_trim_cold_loop_hot_deg"]) == pytest.approx(cold_then_hot, rel=1e-6)
     assert (figures["bandwidth_trim_hot_loop_cold_mhz"], figures["phase_margin_trim_hot_loop_cold_deg"]) == pytest.approx(hot_then_cold, rel=1e-6)
     assert figures["bandwidth_trim_cold_loop_cold_mhz"] == pytest.approx(expected_worst(800e6, (5, 6), 1.7e-9)[0], rel=1e-6)
     assert figures["bandwidth_trim_hot_loop_hot_mhz"] == pytest.approx(expected_worst(848e6, (4, 5), 2.1e-9)[0], rel=1e-6)
     # the lags swapped between the ends move each margin the other way
-    swapped = {name: value for name, value, _ in blocks.held_figures(held_ends(lags=(2.1e-9, 1.7e-9)), FILTER, 1.0, 1.0, 1193, "tt")}
+    swapped = {name: value for name, value, _ in held(lags=held_lags(cold=2.1e-9, hot=1.7e-9))}
     assert swapped["phase_margin_trim_cold_loop_hot_deg"] > figures["phase_margin_trim_cold_loop_hot_deg"] + 0.1
     assert swapped["phase_margin_trim_hot_loop_cold_deg"] < figures["phase_margin_trim_hot_loop_cold_deg"] - 0.1
     assert figures["bandwidth_trim_cold_loop_hot_mhz"] > figures["bandwidth_trim_hot_loop_cold_mhz"] * 1.1
@@ -744,14 +755,14 @@ def test_held_loop_takes_kvco_and_lag_of_the_running_end_and_pump_of_the_calibra
 
 def test_held_loop_is_judged_at_the_neighbouring_trim_code_too():
     # R1 halved and C1 doubled put the loop below 4 MHz, where the cold end's neighbour T = 5 lies farther out than T = 6
-    held = blocks.held_figures(held_ends(), FILTER, 0.5, 2.0, 1193, "tt")
-    figures = {name: value for name, value, _ in held}
+    judged = held(rscale=0.5, cscale=2.0)
+    figures = {name: value for name, value, _ in judged}
     pumps = {trim: (blocks.TRIM_OFFSET + trim) * 5e-6 for trim in (5, 6)}
     counted, neighbour = (blocks.loop_figures(848e6, pumps[trim], pumps[trim], FILTER, 0.5, 2.0, 2.1e-9) for trim in (6, 5))
     assert neighbour["unity_mhz"] < counted["unity_mhz"] < 4.0
     assert figures["bandwidth_trim_cold_loop_hot_mhz"] == pytest.approx(neighbour["unity_mhz"], rel=1e-6)
     assert figures["phase_margin_trim_cold_loop_hot_deg"] == pytest.approx(min(counted["phase_margin_sampled_deg"], neighbour["phase_margin_sampled_deg"]), rel=1e-6)
-    named = {name: source for name, _, source in held}
+    named = {name: source for name, _, source in judged}
     assert "T = 5 gives" in named["bandwidth_trim_cold_loop_hot_mhz"] and "T = 6 gives" in named["bandwidth_trim_cold_loop_hot_mhz"]
     assert "also map T = 5" in named["gain_trim_cold_code"] and "also map T = 4" in named["gain_trim_hot_code"]
 
@@ -778,21 +789,43 @@ def test_least_margin_in_both_orders():
 
 
 def test_held_band_out_of_reach_is_given_at_the_window_edge():
-    figures = {name: value for name, value, _ in blocks.held_figures(held_ends(trims=(2, 5, 6), hot_hz_per_amp=1.3e13), FILTER, 1.0, 1.0, 1193, "tt")}
+    figures = {name: value for name, value, _ in held(held_ends(trims=(2, 5, 6), hot_hz_per_amp=1.3e13))}
     assert "bandwidth_trim_cold_loop_hot_mhz_at_window_edge" in figures and "phase_margin_trim_cold_loop_hot_deg_at_window_edge" in figures
     assert "bandwidth_trim_cold_loop_hot_mhz" not in figures and "phase_margin_trim_cold_loop_hot_deg" not in figures
 
 
 def test_held_end_without_a_lag_gives_no_loop_figure():
-    figures = {name: value for name, value, _ in blocks.held_figures(held_ends(lags=(1.7e-9, math.nan)), FILTER, 1.0, 1.0, 1193, "tt")}
+    figures = {name: value for name, value, _ in held(lags=held_lags(hot=math.nan))}
     missing = blocks.figures_with_values([(name, value, "") for name, value in figures.items()])[1]
-    assert {"vctrl_lag_hot_ns", "bandwidth_trim_cold_loop_hot_mhz", "phase_margin_trim_cold_loop_hot_deg", "bandwidth_trim_hot_loop_hot_mhz"} <= set(missing)
+    assert {"vctrl_lag_trim_cold_loop_hot_ns", "bandwidth_trim_cold_loop_hot_mhz", "phase_margin_trim_cold_loop_hot_deg", "bandwidth_trim_hot_loop_hot_mhz"} <= set(missing)
     assert "phase_margin_trim_hot_loop_cold_deg" not in missing and "bandwidth_trim_hot_loop_cold_mhz" not in missing
+
+
+def test_held_ways_take_the_lag_of_their_own_way():
+    # two bands held into the hot end lock at different VCTRL, so each way carries the lag read on its own band
+    ends = held_ends()
+    ends["cold_high"] = held_end(-40.0, linear_bands(hz_per_amp=0.99e13), ends["cold"]["pumps"]) | {"vdd": 0.735}
+    ways = [("cold", "hot"), ("cold_high", "hot")]
+    lags = {("cold", "hot"): (2.1e-9, "band 37"), ("cold_high", "hot"): (4.2e-9, "band 38")}
+    figures = {name: value for name, value, _ in blocks.held_figures(ends, ways, lags, FILTER, 1.0, 1.0, 1193, "tt")}
+    assert (figures["vctrl_lag_trim_cold_loop_hot_ns"], figures["vctrl_lag_trim_cold_high_loop_hot_ns"]) == pytest.approx((2.1, 4.2))
+    assert figures["phase_margin_trim_cold_high_loop_hot_deg"] < figures["phase_margin_trim_cold_loop_hot_deg"] - 3
+    swapped = {way: lags[other] for way, other in zip(ways, reversed(ways))}
+    turned = {name: value for name, value, _ in blocks.held_figures(ends, ways, swapped, FILTER, 1.0, 1.0, 1193, "tt")}
+    assert turned["phase_margin_trim_cold_high_loop_hot_deg"] > turned["phase_margin_trim_cold_loop_hot_deg"]
+
+
+@pytest.mark.parametrize("corner, cold, hot", [("tt", 0.7, 0.7), ("ss", 0.665, 0.665), ("ff", 0.735, 0.735)])
+def test_held_conditions_take_the_supply_ends_against_the_temperature(tmp_path, corner, cold, hot):
+    setting = blocks.deck.Setting.from_header(corner, blocks.corners.header(corner), tmp_path / "cells.spice", tmp_path)
+    conditions = blocks.held_conditions(setting)
+    assert conditions == {"cold": (-40, cold), "hot": (125, hot), "cold_high": (-40, 0.735), "hot_low": (125, 0.665)}
+    assert ("cold_high", "hot_low") in blocks.HELD_WAYS and ("hot_low", "cold_high") in blocks.HELD_WAYS
 
 
 def test_held_loop_without_the_pump_at_the_held_trim_fails():
     with pytest.raises(blocks.BenchError):
-        blocks.held_figures(held_ends(trims=(5,)), FILTER, 1.0, 1.0, 1193, "tt")
+        held(held_ends(trims=(5,)))
 
 # LAG OF THE RING BEHIND VCTRL
 
@@ -818,29 +851,47 @@ def test_lag_not_measured_leaves_the_loop_unknown_and_a_leading_ring_fails():
         blocks.loop_figures(800e6, 60e-6, 60e-6, FILTER, 1.0, 1.0, -1e-9)
 
 
-def write_lag_run(folder, lag, stop=None, vdd=0.7, f_before=3.99e9, f_after=4.01e9):
+def write_lag_run(folder, lag, stop=None, vdd=0.7, f_before=3.99e9, f_after=4.01e9, name="blocks_lag"):
     """CLKOUT of a ring whose frequency follows a step at LAG_AT with a first-order lag, as a lag deck writes it."""
-    stop = blocks.bench.LAG_STOP if stop is None else stop
+    stop = blocks.bench.LAG_AT + blocks.LAG_RUNS[0] if stop is None else stop
     time = np.arange(0.0, stop + 1e-13, 1e-12)
     after = np.clip(time - blocks.bench.LAG_AT, 0.0, None)
     phase = f_before * time + (f_after - f_before) * (after - lag * (1 - np.exp(-after / lag)))
     clock = 0.5 * vdd * (1 - np.cos(2 * np.pi * phase))
     rows = "\n".join(f"{one:.6e} {volts:.6e}" for one, volts in zip(time, clock))
-    (folder / "blocks_lag.txt").write_text("time v(clkout)\n" + rows + "\n")
-    return folder / "blocks_lag.sp"
+    (folder / f"{name}.txt").write_text("time v(clkout)\n" + rows + "\n")
+    return folder / f"{name}.sp"
 
 
-def test_lag_read_of_a_known_first_order_lag(tmp_path):
-    setting = blocks.deck.Setting.from_header("tt", ".temp 25\n.param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+def bare_setting(tmp_path):
+    return blocks.deck.Setting.from_header("tt", ".temp 25\n.param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+
+
+@pytest.mark.parametrize("lag", [1.0e-9, 2.0e-9])
+def test_lag_read_of_a_known_first_order_lag(tmp_path, lag):
+    setting = bare_setting(tmp_path)
     stopped = {}
-    assert blocks.lag_read(setting, write_lag_run(tmp_path, 1.0e-9), stopped) == pytest.approx(1.0e-9, rel=5e-3)
-    assert blocks.lag_read(setting, write_lag_run(tmp_path, 1.0e-9, f_before=4.01e9, f_after=3.99e9), stopped) == pytest.approx(1.0e-9, rel=5e-3)
+    assert blocks.lag_read(setting, write_lag_run(tmp_path, lag), stopped) == pytest.approx(lag, rel=5e-3)
+    assert blocks.lag_read(setting, write_lag_run(tmp_path, lag, f_before=4.01e9, f_after=3.99e9), stopped) == pytest.approx(lag, rel=5e-3)
     assert not stopped
 
 
+def test_lag_read_of_a_run_still_moving_raises_or_is_kept(tmp_path):
+    # 5.6 ns of lag, as vtoi gave with ss passives at 125 C and 0.665 V, has not settled 21 ns after the step
+    setting = bare_setting(tmp_path)
+    path = write_lag_run(tmp_path, 5.6e-9)
+    stopped = {}
+    with pytest.raises(blocks.measure.NotSettled):
+        blocks.lag_read(setting, path, stopped, last=False)
+    assert not stopped
+    assert math.isnan(blocks.lag_read(setting, path, stopped)) and "no lag" in stopped[path]
+    longer = write_lag_run(tmp_path, 5.6e-9, stop=blocks.bench.LAG_AT + blocks.LAG_RUNS[1], name="blocks_lag_long")
+    assert blocks.lag_read(setting, longer, {}, blocks.LAG_RUNS[1]) == pytest.approx(5.6e-9, rel=1e-2)
+
+
 def test_lag_read_of_a_short_missing_or_stopped_run_is_nan_and_kept(tmp_path):
-    setting = blocks.deck.Setting.from_header("tt", ".temp 25\n.param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
-    path = write_lag_run(tmp_path, 1.0e-9, stop=blocks.bench.LAG_STOP - 2e-9)
+    setting = bare_setting(tmp_path)
+    path = write_lag_run(tmp_path, 1.0e-9, stop=blocks.bench.LAG_AT + blocks.LAG_RUNS[0] - 2e-9)
     stopped = {}
     assert math.isnan(blocks.lag_read(setting, path, stopped)) and "no lag" in stopped[path]
     path.with_suffix(".txt").unlink()
@@ -850,16 +901,64 @@ def test_lag_read_of_a_short_missing_or_stopped_run_is_nan_and_kept(tmp_path):
     assert math.isnan(blocks.lag_read(setting, path, stopped)) and stopped[path] == "ngspice did not finish blocks_lag.sp"
 
 
+def fake_lag_runs(monkeypatch, tmp_path, lags):
+    """Lag decks that write a first-order run for their run length, with the lag of their point by deck name."""
+    written, ran = [], []
+
+    def write(setting, name, code, vctrl, near="blocks_ring_high", run=blocks.LAG_RUNS[0]):
+        written.append((name, near, run))
+        return setting.folder / f"{name}.sp"
+
+    def run(setting, paths, stopped, workers=2):
+        for path in paths:
+            ran.append(path.stem)
+            long = path.stem.endswith("_long")
+            write_lag_run(tmp_path, lags[path.stem.removesuffix("_long")], name=path.stem,
+                          stop=blocks.bench.LAG_AT + blocks.LAG_RUNS[1 if long else 0])
+
+    monkeypatch.setattr(blocks, "lag_deck", write)
+    monkeypatch.setattr(blocks, "run_batch", run)
+    return written, ran
+
+
+def test_lag_points_run_again_longer_only_where_still_moving(tmp_path, monkeypatch):
+    setting = bare_setting(tmp_path)
+    written, ran = fake_lag_runs(monkeypatch, tmp_path, {"fast": 1.5e-9, "slow": 5.6e-9})
+    stopped = {}
+    lags = blocks.lag_points(setting, {"a": (setting, "slow", 21, 0.514), "b": (setting, "fast", 23, 0.359)}, stopped)
+    assert lags["a"] == pytest.approx(5.6e-9, rel=1e-2) and lags["b"] == pytest.approx(1.5e-9, rel=5e-3) and not stopped
+    assert ran == ["slow", "fast", "slow_long"]
+    assert ("slow_long", "slow", blocks.LAG_RUNS[1]) in written and not any(name == "fast_long" for name, _, _ in written)
+
+
+def test_lag_points_keep_a_run_that_never_settles(tmp_path, monkeypatch):
+    setting = bare_setting(tmp_path)
+    fake_lag_runs(monkeypatch, tmp_path, {"stuck": 40e-9})
+    stopped = {}
+    lags = blocks.lag_points(setting, {"a": (setting, "stuck", 21, 0.514)}, stopped)
+    assert math.isnan(lags["a"]) and "no lag" in stopped[tmp_path / "stuck_long.sp"]
+
+
+def test_lag_points_read_a_first_run_already_made(tmp_path, monkeypatch):
+    setting = bare_setting(tmp_path)
+    written, ran = fake_lag_runs(monkeypatch, tmp_path, {"blocks_lag": 2e-9})
+    path = write_lag_run(tmp_path, 2e-9)
+    lags = blocks.lag_points(setting, {"own": (setting, "blocks_lag", 23, 0.359)}, {}, ran={path})
+    assert lags["own"] == pytest.approx(2e-9, rel=5e-3) and not written and not ran
+
+
 def test_lag_deck_steps_vctrl_across_the_point_on_the_band(tmp_path, monkeypatch):
     unsolved(monkeypatch)
-    setting = blocks.deck.Setting.from_header("tt", ".temp 25\n.param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+    setting = bare_setting(tmp_path)
     text = blocks.lag_deck(setting, "blocks_lag", 23, 0.35).read_text()
     times, volts = pwl_points(text, "vvctrl_src")
     at = blocks.bench.LAG_AT
     assert np.interp(at - 50e-12, times, volts) == pytest.approx(0.34) and np.interp(at + 50e-12, times, volts) == pytest.approx(0.36)
     assert [np.ptp(pwl_points(text, f"vb{bit}_src")[1]) for bit in range(6)] == [0.0] * 6
     assert [pwl_points(text, f"vb{bit}_src")[1][0] > 0 for bit in reversed(range(6))] == [bool(bit) for bit in blocks.code_bits(23, 6)]
-    assert f"tran {blocks.RING_STEP:.3g} {blocks.bench.LAG_STOP:.9g}" in text and "save v(clkout)" in text
+    assert f"tran {blocks.RING_STEP:.3g} {at + blocks.LAG_RUNS[0]:.9g}" in text and "save v(clkout)" in text
+    longer = blocks.lag_deck(setting, "blocks_lag_long", 23, 0.35, run=blocks.LAG_RUNS[1]).read_text()
+    assert f"tran {blocks.RING_STEP:.3g} {at + blocks.LAG_RUNS[1]:.9g}" in longer
 
 # CHOSEN BAND FROM RING RUNS
 

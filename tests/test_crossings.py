@@ -27,6 +27,21 @@ def test_setting_at_another_temperature(tmp_path):
     assert cold.params == setting.params and cold.folder == tmp_path / "cold"
 
 
+def test_setting_at_another_temperature_and_supply(tmp_path):
+    setting = crossings.crossing_setting("ss_hot", tmp_path / "hot")
+    moved = setting.at_condition(-40, 0.735, "ss_cold_high", tmp_path / "cold_high")
+    lines = moved.header.splitlines()
+    assert ".temp -40" in lines and ".param vdd=0.735" in lines and ".param vdd=0.665" not in lines
+    assert moved.vdd == pytest.approx(0.735) and moved.params["vdd"] == pytest.approx(0.735)
+    assert {key: value for key, value in moved.params.items() if key != "vdd"} == {key: value for key, value in setting.params.items() if key != "vdd"}
+
+
+def test_header_without_one_supply_fails(tmp_path):
+    setting = deck.Setting.from_header("twice", ".temp 25\n.param vdd=0.7\n.param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(ValueError):
+        setting.at_condition(125, 0.665, "hot_low", tmp_path / "hot_low")
+
+
 def test_header_without_temperature_fails(tmp_path):
     setting = deck.Setting.from_header("bare", ".param vdd=0.7\n", tmp_path / "cells.spice", tmp_path)
     with pytest.raises(ValueError):

@@ -362,6 +362,44 @@ def test_frequency_lag_of_a_falling_step_keeps_its_sign():
     assert measure.frequency_lag(early, 4e-9, (0.5e-9, 3e-9), (12e-9, 20e-9)) == pytest.approx(0.0, abs=2e-12)
 
 
+@pytest.mark.parametrize("tau", [1e-9, 2e-9])
+def test_settled_lag_of_a_first_order_step(tau):
+    # 21 ns after the step is over ten time constants, so both windows read the lag
+    edges = lagging_edges(tau, stop=23e-9)
+    assert measure.settled_lag(edges, 2e-9, (0.5e-9, 2e-9), 23e-9, 6e-9, 0.03) == pytest.approx(tau, rel=5e-3)
+
+
+def test_settled_lag_of_a_slow_step_needs_a_long_record():
+    # 5.6 ns read 4.8 ns at the end of a 21 ns record and 4.5 ns half a window earlier; 63 ns read it
+    with pytest.raises(measure.NotSettled):
+        measure.settled_lag(lagging_edges(5.6e-9, stop=23e-9), 2e-9, (0.5e-9, 2e-9), 23e-9, 6e-9, 0.03)
+    assert measure.settled_lag(lagging_edges(5.6e-9, stop=65e-9), 2e-9, (0.5e-9, 2e-9), 65e-9, 6e-9, 0.03) == pytest.approx(5.6e-9, rel=5e-3)
+
+
+def test_settled_lag_floor_passes_a_small_wander_only():
+    # 4 ns reads 3.79 ns at the end of a 21 ns record and 3.62 ns half a window earlier, 0.17 ns apart
+    edges = lagging_edges(4e-9, stop=23e-9)
+    with pytest.raises(measure.NotSettled):
+        measure.settled_lag(edges, 2e-9, (0.5e-9, 2e-9), 23e-9, 6e-9, 0.03, 0.1e-9)
+    assert measure.settled_lag(edges, 2e-9, (0.5e-9, 2e-9), 23e-9, 6e-9, 0.03, 0.2e-9) == pytest.approx(3.79e-9, rel=5e-3)
+    with pytest.raises(measure.NotSettled):
+        measure.settled_lag(lagging_edges(5.6e-9, stop=23e-9), 2e-9, (0.5e-9, 2e-9), 23e-9, 6e-9, 0.03, 0.2e-9)
+    with pytest.raises(ValueError):
+        measure.settled_lag(edges, 2e-9, (0.5e-9, 2e-9), 23e-9, 6e-9, 0.03, -0.1e-9)
+
+
+def test_settled_lag_of_a_falling_step_keeps_its_sign():
+    edges = lagging_edges(2e-9, f_before=4.02e9, f_after=4.0e9, stop=23e-9)
+    assert measure.settled_lag(edges, 2e-9, (0.5e-9, 2e-9), 23e-9, 6e-9, 0.03) == pytest.approx(2e-9, rel=5e-3)
+
+
+@pytest.mark.parametrize("stop, window, tolerance", [(23e-9, 0.0, 0.03), (23e-9, 6e-9, 0.0), (math.nan, 6e-9, 0.03), ("end", 6e-9, 0.03), (30e-9, 6e-9, 0.03)])
+def test_settled_lag_with_a_garbled_window_fails(stop, window, tolerance):
+    # a stop past the record leaves the last window without edges
+    with pytest.raises(ValueError):
+        measure.settled_lag(lagging_edges(1e-9, stop=23e-9), 2e-9, (0.5e-9, 2e-9), stop, window, tolerance)
+
+
 def test_frequency_lag_without_edges_or_step_fails():
     edges = lagging_edges(1e-9)
     with pytest.raises(ValueError):
