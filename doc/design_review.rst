@@ -423,3 +423,9 @@ the pump's balance (33) is measured by the matching bench, whose missed rows sta
        only because the bias is each deck's first instance. The cause was the tap outputs carrying only
        wire, and the ripple deck now loads each tap with its mux slice, which ran through at ff_cold.
      - Pending: ripple_deck_stop; the ``supply`` bench at the crossings.
+   * - 38
+     - A band held from -40 C, 0.735 V locks near the window top at 125 C, 0.665 V, where the ring lagged
+       5.6 ns.
+     - medium
+     - vtoi's tail doubled; load 16 and 4 fins.
+     - ``blocks`` held-trim rows with the supply moved.

@@ -1467,3 +1467,34 @@ Bandwidth above 5.4 MHz when the die cools after calibration
    cold), with at least 57.6 degrees of phase margin. The thinnest spread headroom is 1.23 MHz at
    ff_hot_high_rc, where the bench's band choice moved from 16 to 17 (19.4 MHz on band 16 in the former record);
    the crossings bench, which reads that crossing its own way, gave 18.4 MHz.
+
+Phase margin below 55 degrees when the supply droops as the die heats after calibration
+   With ss devices and passives, BAND and T chosen at -40 C and 0.735 V (band 21, T = 6, or 5 within two
+   counts) and held at 125 C and 0.665 V, the loop locks on band 21 near the top of its control window. The
+   blocks bench took each held way's lag from the running end's own band and lock point, read over the last
+   3 ns of a 12 ns run after the VCTRL step, and judged the ways at the setting's supply only. It now reads the
+   lag on the held band at its lock point once two readings half a window apart agree (21 ns, again for 42 ns
+   where they do not), and judges the ways from -40 C, 0.735 V to 125 C, 0.665 V and back. Hand run of the ss
+   blocks bench on the former circuit (bench of commit 6b3c8f6 before its 0.2 ns floor): lag 4.14 ns at VCTRL
+   0.496 V, 5.21 MHz and 51.7 degrees against at least 55. A scratch run at VCTRL 0.514 V settled at 5.6 ns
+   after 40 ns, where a 12 ns run had read 3.6 ns.
+   Cause: vtoi's input pair. With VCTRL at 0.5 V the tail sat at 0.34 V and the 8-fin diode load at 0.43 V,
+   so NIa had 0.09 V of drain and the local loop's gain fell; its tail at IBVI drove the wide sense and copy
+   gates on drive slowly. The same triode rise of degen above VCTRL (8 mV) lifts the window top.
+   Attempts, each read at that point (scratch lag runs, ss passives, 125 C, 0.665 V, VCTRL 0.514 V) and at the
+   ss_hot crossing (crossings bench by hand), where the spread headroom was 2.95 MHz:
+   (1) load 32 and 8 fins, tail at twice IBVI: lag 2.4 ns, and the blocks bench at ss read 57.1 degrees, but
+   without the triode rise the window top fell and ss_hot's headroom read -0.12 MHz against at least 0;
+   (2) load kept at 8 and 2, tail at twice IBVI: headroom 18.2 MHz, lag 9.6 ns and still moving at 30 ns;
+   (3) load 16 and 4, tail at three times IBVI: headroom 6.1 MHz, lag 3.3 ns.
+   Fix: load 16 and 4 fins (NIa's drain 0.12 V at that point) with the tail at twice IBVI (NTt 16, NTb 10):
+   lag 3.0 ns there, headroom 2.54 MHz at ss_hot, 17.1 MHz at ff_hot_low_vdd and 19.8 MHz at ff_hot_high_rc.
+   Hand run of the ss blocks bench after the fix (16.9 min wall, 23.8 CPU min): trimmed at -40 C and 0.735 V
+   and run at 125 C and 0.665 V the lag reads 2.32 ns at VCTRL 0.497 V and the loop 5.06 MHz with 55.7
+   degrees; the other held ways lie within 3.49 to 4.55 MHz with at least 58.9 degrees. The matching bench
+   at ss (hand run) kept its listed misses: the lowest locked bandwidth 0.611 MHz and phase margin 44.9 degrees
+   (seed 7), the highest 4.00 MHz (seed 4).
+   Reading the lag once settled also showed the bottom of the window at ff: trimmed at -40 C and run at 125 C
+   (0.735 V) the held band locks at VCTRL 0.147 V, where the tail is near the rail and the lag settled at
+   3.85 ns (56.6 degrees, hand run of the ff blocks bench on attempt 1, before the floor). At ff a small step's reading wanders by about 0.12 ns
+   between windows 3 ns apart, so two readings need only agree within 0.2 ns.

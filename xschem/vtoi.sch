@@ -22,18 +22,18 @@ C {lab_pin.sym} 320 30 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 280 0 0 0 {name=l7 lab=IBVI}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
 T {5 long fins at 2 uA each} 360 -60 0 0 0.2 0.2 {}
-C {nfet.sym} 600 0 0 0 {name=NTt model=nmos_slvt nfin=8 l=21n}
+C {nfet.sym} 600 0 0 0 {name=NTt model=nmos_slvt nfin=16 l=21n}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=tail_mid}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=IBVI}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VSS}
-T {tail at IBVI, for amplifier gain against the wide sense gates} 660 -60 0 0 0.2 0.2 {}
-C {nfet.sym} 900 0 0 0 {name=NTb model=nmos_slvt nfin=5 l=84n}
+T {tail at twice IBVI against the wide sense and copy gates on drive: at IBVI the ring lagged VCTRL 5.6 ns at 125 C, 0.665 V and VCTRL 0.5 V} 660 -60 0 0 0.2 0.2 {}
+C {nfet.sym} 900 0 0 0 {name=NTb model=nmos_slvt nfin=10 l=84n}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=tail_mid}
 C {lab_pin.sym} 920 30 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 880 0 0 0 {name=l15 lab=IBVI}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=VSS}
-T {5 long fins, a copy of NBb} 960 -60 0 0 0.2 0.2 {}
+T {10 long fins, twice NBb} 960 -60 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 0 0 0 {name=NIa model=nmos_slvt nfin=16 l=42n}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=load}
 C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=tail}
@@ -46,13 +46,13 @@ C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=tail}
 C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=VCTRL}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=VSS}
 T {matched to NIa} 1560 -60 0 0 0.2 0.2 {}
-C {pfet.sym} 0 220 0 0 {name=NLa model=pmos_slvt nfin=8 l=84n}
+C {pfet.sym} 0 220 0 0 {name=NLa model=pmos_slvt nfin=16 l=84n}
 C {lab_pin.sym} 20 190 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 20 250 0 1 {name=l26 lab=load}
 C {lab_pin.sym} -20 220 0 0 {name=l27 lab=load}
 C {lab_pin.sym} 20 220 0 1 {name=l28 lab=VDD}
-T {long load for gain, 8 fins for the 5 uA branch} 60 160 0 0 0.2 0.2 {}
-C {pfet.sym} 300 220 0 0 {name=NLb model=pmos_slvt nfin=2 l=84n}
+T {long load for gain; 16 fins keep NIa 0.12 V of drain above the tail at VCTRL 0.5 V, 125 C and 0.665 V (8 left 0.09 V and a slow local loop; 32 cost the window top its spread headroom)} 60 160 0 0 0.2 0.2 {}
+C {pfet.sym} 300 220 0 0 {name=NLb model=pmos_slvt nfin=4 l=84n}
 C {lab_pin.sym} 320 190 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 320 250 0 1 {name=l30 lab=drive}
 C {lab_pin.sym} 280 220 0 0 {name=l31 lab=load}
