@@ -68,6 +68,13 @@ def crossing_setting(name, folder):
     return deck.Setting.from_header(name, corner_header(crossing(name)), netlist, folder)
 
 
+def run(setting, path):
+    """One deck to its end; a DC deck runs through deck.run_dc, which tries KLU where the default solver stops.
+    At ff_cold the pump deck of the middle trim code found no operating point with the default solver (transient
+    op, time step too small) and did with KLU."""
+    return (deck.run_dc if deck.is_dc(path) else deck.run)(setting, path)
+
+
 # TAP BUFFER FLOOR
 # The floor is the lowest VRING at which one tap buffer, fed a ring-swing sine (0 to VRING at 3.6 GHz) and loaded
 # by outbuf into 20 fF, still swings its output to within 10 % of VDD of both rails. VRING steps down from VDD
@@ -129,12 +136,12 @@ def buffer_floor(time, output, vring, vdd, schedule):
 def search_band(setting, bands, code):
     """The band that the search ends on, from the structure's band code, and its finished CAL deck."""
     cal_deck = blocks.band_cal_deck(setting, bands, code)
-    deck.run(setting, cal_deck[0])
+    run(setting, cal_deck[0])
     nearest = blocks.run_band(bands, code, blocks.ring_run(setting, *cal_deck)[0][0])
     if nearest == code:
         return code, cal_deck
     cal_deck = blocks.band_cal_deck(setting, bands, nearest)
-    deck.run(setting, cal_deck[0])
+    run(setting, cal_deck[0])
     return nearest, cal_deck
 
 
@@ -152,7 +159,7 @@ def band_drift(setting, code, count):
         moved = setting.at_temperature(end, f"{setting.corner} at {end:g} C", setting.folder / f"drift_{side}")
         path = blocks.drift_deck(moved, "blocks_drift", code, count)
         windows = blocks.ring_schedule([code], count)[1]
-        deck.run(moved, path)
+        run(moved, path)
         moved_hz[side] = (end, blocks.ring_run(moved, path, windows)[0][0])
     return moved_hz
 
@@ -167,19 +174,19 @@ def measure_crossing(setting, figures, trim_k):
 
     # pump and control window
     middle = blocks.TRIM_CODES // 2
-    deck.run(setting, blocks.pump_deck(setting, [middle], "blocks_pump"))
+    run(setting, blocks.pump_deck(setting, [middle], "blocks_pump"))
     pumps = blocks.pump_tables(setting, [middle])
     low, high = blocks.control_window(*pumps[middle])
 
     # tap buffer floor
     floor_path, floor_saved, floor_stop = floor_deck(setting)
-    deck.run(setting, floor_path)
+    run(setting, floor_path)
     data = deck.waves(setting, floor_path.stem, floor_saved, floor_stop)
     floor = buffer_floor(data["time"], data["v(out)"], data["v(vring)"], setting.vdd, floor_schedule(setting.vdd))
 
     # ring frequency against its current
     probe, probe_windows = blocks.probe_deck(setting, "blocks_ring_probe", low)
-    deck.run(setting, probe)
+    run(setting, probe)
     points = [blocks.probe_point(setting, "blocks_ring_probe", low, probe, probe_windows)]
     points += blocks.ring_runs(setting, [("blocks_ring_high", high, HIGH_CODES)], points[0][0])[0]
     frequencies, currents, vrings = (np.array(values) for values in zip(*points))
@@ -187,9 +194,9 @@ def measure_crossing(setting, figures, trim_k):
 
     # DAC and vtoi currents with the ring's line as load
     codes_path, codes_saved, codes_stop = blocks.code_deck(setting, (offset, slope), CODE_HOLD)
-    deck.run(setting, codes_path)
+    run(setting, codes_path)
     dac_off, dac_on, vmid = blocks.dac_tables(setting, codes_saved, codes_stop, CODE_HOLD, CODE_SETTLED)
-    deck.run(setting, blocks.vtoi_deck(setting, (offset, slope), max(low - 2 * blocks.VCTRL_STEP, 0.0),
+    run(setting, blocks.vtoi_deck(setting, (offset, slope), max(low - 2 * blocks.VCTRL_STEP, 0.0),
                                        min(high + 2 * blocks.VCTRL_STEP, setting.vdd)))
     bands = blocks.Bands(dac_on, dac_off, vmid, *blocks.vtoi_curve(setting), currents, frequencies)
 
@@ -200,7 +207,7 @@ def measure_crossing(setting, figures, trim_k):
     counts = blocks.cal_counts(preset, cal)
     trim = blocks.trim_code(counts, trim_k)
     if trim != middle:
-        deck.run(setting, blocks.pump_deck(setting, [trim], "blocks_pump_trim"))
+        run(setting, blocks.pump_deck(setting, [trim], "blocks_pump_trim"))
         pumps |= blocks.pump_tables(setting, [trim])
     low, high = blocks.control_window(*pumps[trim])
     edges = blocks.band_figures(bands, low, high)
@@ -228,7 +235,7 @@ def measure_crossing(setting, figures, trim_k):
     # headroom of the chosen band from its ring runs at the window ends
     ends = blocks.band_end_decks(setting, bands, code, low, high)
     for path, _ in ends.values():
-        deck.run(setting, path)
+        run(setting, path)
     points = blocks.band_points(setting, {"cal": cal_deck} | ends)
     headroom = blocks.run_headroom(points, blocks.band_step(bands, code), drift)
     add("spread_headroom_mhz", headroom / 1e6, runs + f", band {code}: {points['bottom'] / 1e9:.4f} and {points['top'] / 1e9:.4f} GHz"
@@ -238,7 +245,7 @@ def measure_crossing(setting, figures, trim_k):
 
     # VRING at both ends of the band plan
     high_code, high_vctrl, _ = blocks.high_band(bands, low, high)
-    deck.run(setting, blocks.compliance_deck(setting, high_code, high_vctrl))
+    run(setting, blocks.compliance_deck(setting, high_code, high_vctrl))
     table = blocks.read_table(setting.folder / "compliance.txt", 2)
     compliance = blocks.compliance_volts(table[:, 2], table[:, 1])
     vring_high = blocks.vring_at(frequencies, vrings, blocks.HIGH_BAND_HZ)

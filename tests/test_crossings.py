@@ -142,7 +142,7 @@ def fake_cal_runs(monkeypatch, error_by_code):
         return code, []
 
     monkeypatch.setattr(crossings.blocks, "band_cal_deck", cal_deck)
-    monkeypatch.setattr(crossings.deck, "run", lambda setting, path: "")
+    monkeypatch.setattr(crossings, "run", lambda setting, path: "")
     monkeypatch.setattr(crossings.blocks, "ring_run", lambda setting, code, windows: [
         (bands.frequency(code, bands.vmid) + error_by_code[code], 3e-3, 0.4), (4.5e9, 4e-3, 0.45)])
     return bands, ran
@@ -169,7 +169,7 @@ def fake_drift_runs(monkeypatch, hertz_by_temperature):
         return setting.folder / f"{name}.sp", [(1.8e-9, 1.8e-9 + count)]
 
     monkeypatch.setattr(crossings.blocks, "drift_deck", drift_deck)
-    monkeypatch.setattr(crossings.deck, "run", lambda setting, path: "")
+    monkeypatch.setattr(crossings, "run", lambda setting, path: "")
     monkeypatch.setattr(crossings.blocks, "ring_run", lambda setting, path, windows: [(hertz_by_temperature[setting.temperature()], 3e-3, 0.4)])
     return ran
 
@@ -233,3 +233,16 @@ def test_unknown_crossing_is_refused(monkeypatch):
     monkeypatch.setattr("sys.argv", ["crossings", "ss_warm"])
     with pytest.raises(SystemExit):
         crossings.main()
+
+
+# DECK RUNS
+
+@pytest.mark.parametrize("analysis, runner", [("dc vvctrl_src 0 0.7 0.01", "run_dc"), ("tran 2.5p 10n", "run")])
+def test_dc_decks_run_through_the_klu_retry_and_transients_do_not(tmp_path, monkeypatch, analysis, runner):
+    path = tmp_path / "one.sp"
+    path.write_text(f"* one\n.control\n{analysis}\n.endc\n.end\n")
+    called = []
+    monkeypatch.setattr(crossings.deck, "run_dc", lambda setting, path: called.append("run_dc"))
+    monkeypatch.setattr(crossings.deck, "run", lambda setting, path: called.append("run"))
+    crossings.run(None, path)
+    assert called == [runner]
