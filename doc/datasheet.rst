@@ -170,11 +170,14 @@ The measured figures, each with the run that made it and whether it is schematic
 kept once, in the results table of the README. Rows not met or not built yet are in ``signoff/pending``.
 
 Two sets of figures in that table bear on how the part is used. With BAND and T held from calibration at one
-end of -40 to 125 C and the loop at the other, at every T that the RTL's count can reach, the bandwidth lies
-between 3.54 and 4.31 MHz with at least 59.5 degrees of phase margin at tt, ss and ff, the ring's lag behind
-VCTRL included (model on schematic runs of the blocks bench, clean-clone CI run of commit 7ea8284), and
-between 3.10 and 5.02 MHz with at least 57.6 degrees at the seven crossings of the crossings record (commit
-ffbaea6), so the part need not be recalibrated as the die warms or cools. Under the specification's mismatch
+end of -40 to 125 C and the loop at the other, at the corner's supply and with the supply moved from 0.735 V
+cold to 0.665 V hot or back, at every T that the RTL's count can reach, the bandwidth lies between 3.56 and
+5.06 MHz with at least 55.7 degrees of phase margin at tt, ss and ff, the ring's lag behind VCTRL read on the
+held band at its lock point (model on schematic runs of the blocks bench, clean-clone CI run of commit
+58204c1); the least margin is at ss, trimmed at -40 C and 0.735 V and run at 125 C and 0.665 V. So the part
+need not be recalibrated as the die warms or cools or the supply moves within its range. The crossings record
+(commit ffbaea6, before vtoi's present tail and load and without the supply moves) gave 3.10 to 5.02 MHz with
+at least 57.6 degrees at the seven crossings, and was not made again. Under the specification's mismatch
 (ten delvtrand seeds on the bias, vtoi, DAC and pump, matching bench of the same CI run) the stacked band
 reference holds the trim margin and the band drift of every seed, but the pump's up and down balance moves
 some seeds' band plan outside its control window, and those matching rows stand in ``signoff/pending``.

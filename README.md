@@ -17,53 +17,55 @@ block is designed at transistor level on the kit's BSIM-CMG models.
 
 Every analog block is on transistors. Each figure names the run that made it and whether it comes from the
 schematic, the model or an estimate. Nothing is drawn, so nothing is extracted. "CI run" is the clean-clone
-run of `.ci/run` recorded below (commit 7ea8284); its benches ran inside `signoff run` at tt (0.7 V, 25 C),
+run of `.ci/run` recorded below (commit 58204c1); its benches ran inside `signoff run` at tt (0.7 V, 25 C),
 ss (0.665 V, -40 C, passives +20 %) and ff (0.735 V, 125 C, passives -20 %). These FinFETs are slower cold,
 so the slow corner is cold and the fast one hot. The crossings bench runs seven more combinations of the
 ranges with headers of its own (the datasheet lists them).
 
 | figure | value | limit | run | source |
 | --- | --- | --- | --- | --- |
-| phase-law error, worst of 4 starts after HOLD, tt, ss, ff | 0.0062, 0.0038, 0.0089 LSB | at most 0.15 | phases bench, CI run | schematic |
-| narrowest CKMUX pulse, ring walk over every step from -3 to +2, tt, ss, ff | 84.8, 92.2, 85.6 ps | at least 60 | phases bench, CI run | schematic |
+| phase-law error, worst of 4 starts after HOLD, tt, ss, ff | 0.0059, 0.0038, 0.0089 LSB | at most 0.15 | phases bench, CI run | schematic |
+| narrowest CKMUX pulse, ring walk over every step from -3 to +2, tt, ss, ff | 84.7, 92.2, 85.8 ps | at least 60 | phases bench, CI run | schematic |
 | mux and divider from 4 GHz phase sources, all 32 codes in 32 FB periods with RSTB high, tt, ss, ff: narrowest pulse; miscounts; codes seen | 94.02, 93.55, 94.15 ps; 0, 0, 0; 32, 32, 32 | at least 60; 0; 32 | codes bench, CI run | schematic |
-| lowest and highest band frequency over the control window, tt, ss, ff | 2.99 to 5.69, 2.47 to 5.46, 3.53 to 5.67 GHz | at most 3.6, at least 4.4 | blocks bench, CI run | schematic (DC currents and ring transients) |
-| smallest overlap of adjacent bands, tt, ss, ff | 90.2, 91.3, 85.9 % | at least 0 | blocks bench, CI run | schematic |
-| band drift with BAND frozen and VCTRL at VMID, to the farther end of -40 to 125 C, tt, ss, ff | +0.57, -0.43, -1.44 % | | blocks bench drift runs, CI run | schematic |
-| spread headroom of the chosen band, read from its ring runs at VMID and at both ends of the control window, with that drift charged, tt (band 14), ss (23), ff (6) | 99.9, 120.6, 41.8 MHz | at least 0 | blocks bench, CI run | schematic (ring transients) |
+| lowest and highest band frequency over the control window, tt, ss, ff | 2.99 to 5.68, 2.47 to 5.46, 3.53 to 5.66 GHz | at most 3.6, at least 4.4 | blocks bench, CI run | schematic (DC currents and ring transients) |
+| smallest overlap of adjacent bands, tt, ss, ff | 89.3, 91.1, 84.8 % | at least 0 | blocks bench, CI run | schematic |
+| band drift with BAND frozen and VCTRL at VMID, to the farther end of -40 to 125 C, tt, ss, ff | +0.57, -0.42, -1.45 % | | blocks bench drift runs, CI run | schematic |
+| spread headroom of the chosen band, read from its ring runs at VMID and at both ends of the control window, with that drift charged, tt (band 14), ss (23), ff (6) | 102.2, 120.5, 42.8 MHz | at least 0 | blocks bench, CI run | schematic (ring transients) |
 | ring current at 4 GHz, DAC unit, tt, ss, ff | 3.23, 2.81, 3.89 mA; 93.0, 63.3, 139.4 uA | | blocks bench, CI run | schematic |
-| band step; CAL step over 512 reference cycles from the band's ring runs and its margin inside the trim's range (K = 1201, nine fixed units), tt, ss, ff | 50.9, 46.7, 50.0 MHz; 87.9, 78.7, 96.2 counts; 37.8, 44.3, 31.9 % | margin at least 10 | blocks bench, CI run | schematic |
-| BAND and T that the RTL chose from reset, tt, ss, ff | 14 and 4, 23 and 6, 6 and 3 | | blocks bench, CI run | model with the RTL through d_cosim |
-| model's band law against the structure where the RTL reads the bands, in band steps, tt, ss, ff | 0.018, 0.006, 0.054 | at most 0.25 (own) | blocks bench, CI run | model against schematic |
-| the model's CAL step in DAC units, fitted with its band law, tt, ss, ff | 15.9, 15.3, 17.6 | | blocks bench, CI run | model fitted to schematic |
-| loop unity-gain frequency at that T, tt, ss, ff | 3.62, 3.50, 3.94 MHz | 2.6 to 5.4 | blocks bench, CI run | model (linear loop with the ring's measured lag) |
-| phase margin with sampling delay, tt, ss, ff; closed-loop -3 dB | 62.5, 62.2, 60.1 deg; 5.41, 5.43, 5.83 MHz | at least 55 deg | blocks bench, CI run | model |
-| bandwidth with BAND and T held from calibration at -40 C and the loop at 125 C, and the other way, at every T the count can reach (the one farthest from 4 MHz), tt, ss, ff | 3.95 and 4.13, 3.63 and 4.31, 3.54 and 3.73 MHz | 2.6 to 5.4 (own) | blocks bench, CI run | model on schematic DC and ring runs at each end |
-| phase margin of the same, the least, tt, ss, ff | 61.2 and 62.7, 59.7 and 59.7, 59.5 and 60.9 deg | at least 55 (own) | blocks bench, CI run | model |
-| Kvdd from 5 mV of 50 MHz ripple on bias, vtoi, DAC and ring, tt, ss, ff | 0.50, 0.61, 0.38 GHz/V | | blocks bench, CI run | schematic |
-| added jitter for 5 mV of 50 MHz ripple through the divider path, tt, ss, ff (the row now belongs to the supply bench, not built) | 4.21, 5.46, 3.51 ps pp | | blocks bench, CI run | model fed by the schematic Kvdd |
-| random jitter, spread off, 100 kHz to 100 MHz, tt, ss, ff | 2.81, 3.28, 2.09 ps rms | at most 5 | blocks bench, CI run | estimate from .noise and the ISF |
-| random jitter by source at tt: VRING current from the DAC, vtoi and bias; ring devices; pump and R1 | 2.15, 1.21, 0.72; 1.09; 0.32 ps | | blocks bench, CI run | estimate from .noise and the ISF |
-| peak deviation of the spread, tt, ss, ff | 0.4938, 0.4940, 0.4934 % | 0.45 to 0.55 | blocks bench, CI run | model with the RTL |
-| spectral reduction at 100 kHz resolution, tt, ss, ff | 19.87, 19.89, 19.86 dB | at least 15 | blocks bench, CI run | model with the RTL |
-| lock time from reset, tt, ss, ff | 7.54, 7.79, 7.54 us | stretch, at most 10 | blocks bench, CI run | model with the RTL |
-| spread jitter (deterministic, the model has no noise), tt, ss, ff | 0.19, 0.18, 0.22 ps | stretch, at most 15 | blocks bench, CI run | model with the RTL |
+| band step; CAL step over 512 reference cycles from the band's ring runs and its margin inside the trim's range (K = 1201, nine fixed units), tt, ss, ff | 51.0, 46.7, 50.1 MHz; 87.9, 78.7, 96.2 counts; 37.8, 44.3, 31.9 % | margin at least 10 | blocks bench, CI run | schematic |
+| BAND and T that the RTL chose from reset, tt, ss, ff | 13 and 4, 23 and 5, 6 and 3 | | blocks bench, CI run | model with the RTL through d_cosim |
+| model's band law against the structure where the RTL reads the bands, in band steps, tt, ss, ff | 0.017, 0.007, 0.052 | at most 0.25 (own) | blocks bench, CI run | model against schematic |
+| the model's CAL step in DAC units, fitted with its band law, tt, ss, ff | 15.8, 15.3, 17.6 | | blocks bench, CI run | model fitted to schematic |
+| loop unity-gain frequency at that T, tt, ss, ff | 3.70, 3.29, 3.96 MHz | 2.6 to 5.4 | blocks bench, CI run | model (linear loop with the ring's measured lag) |
+| phase margin with sampling delay, tt, ss, ff; closed-loop -3 dB | 63.4, 63.2, 60.8 deg; 5.44, 5.00, 5.78 MHz | at least 55 deg | blocks bench, CI run | model |
+| bandwidth with BAND and T held from calibration at -40 C and the loop at 125 C, and the other way, at the corner's supply, at every T the count can reach (the one farthest from 4 MHz), tt, ss, ff | 3.99 and 4.13, 3.65 and 4.32, 3.56 and 3.73 MHz | 2.6 to 5.4 (own) | blocks bench, CI run | model on schematic DC and ring runs at each end, the ring's lag read on the held band |
+| phase margin of the same, the least, tt, ss, ff | 62.3 and 63.2, 60.8 and 60.3, 56.6 and 61.3 deg | at least 55 (own) | blocks bench, CI run | model |
+| bandwidth with BAND and T held from calibration at -40 C and 0.735 V and the loop at 125 C and 0.665 V, and the other way, tt, ss, ff | 4.18 and 3.82, 5.06 and 4.55, 4.02 and 3.90 MHz | 2.6 to 5.4 (own) | blocks bench, CI run | model on schematic DC and ring runs at each end, the ring's lag read on the held band |
+| phase margin of the same, the least, tt, ss, ff | 62.3 and 63.2, 55.7 and 58.9, 60.7 and 61.6 deg | at least 55 (own) | blocks bench, CI run | model |
+| Kvdd from 5 mV of 50 MHz ripple on bias, vtoi, DAC and ring, tt, ss, ff | 0.42, 0.53, 0.32 GHz/V | | blocks bench, CI run | schematic |
+| added jitter for 5 mV of 50 MHz ripple through the divider path, tt, ss, ff (the row now belongs to the supply bench, not built) | 3.52, 4.74, 2.99 ps pp | | blocks bench, CI run | model fed by the schematic Kvdd |
+| random jitter, spread off, 100 kHz to 100 MHz, tt, ss, ff | 2.67, 3.46, 2.08 ps rms | at most 5 | blocks bench, CI run | estimate from .noise and the ISF |
+| random jitter by source at tt: VRING current from the DAC, vtoi and bias; ring devices; pump and R1 | 2.00, 1.19, 0.67; 1.08; 0.31 ps | | blocks bench, CI run | estimate from .noise and the ISF |
+| peak deviation of the spread, tt, ss, ff | 0.4937, 0.4941, 0.4934 % | 0.45 to 0.55 | blocks bench, CI run | model with the RTL |
+| spectral reduction at 100 kHz resolution, tt, ss, ff | 19.87, 19.90, 19.86 dB | at least 15 | blocks bench, CI run | model with the RTL |
+| lock time from reset, tt, ss, ff | 7.79, 7.54, 7.54 us | stretch, at most 10 | blocks bench, CI run | model with the RTL |
+| spread jitter (deterministic, the model has no noise), tt, ss, ff | 0.19, 0.23, 0.22 ps | stretch, at most 15 | blocks bench, CI run | model with the RTL |
 | vtoi headroom for 4.4 GHz, tt, ss, ff | 145, 123, 162 mV | | blocks bench, CI run | schematic |
 | worst over seven crossings: lowest and highest band frequency | 3.45, 4.81 GHz | at most 3.6, at least 4.4 | crossings bench, CI run | schematic |
-| worst over the crossings: overlap; spread headroom from the band's ring runs with the drift measured at each crossing; that drift | 82.4 %, 2.95 MHz, 1.58 % | at least 0 | crossings bench, CI run | schematic |
+| worst over the crossings: overlap; spread headroom from the band's ring runs with the drift measured at each crossing; that drift | 81.9 %, 2.54 MHz, 1.59 % | at least 0 | crossings bench, CI run | schematic |
 | worst over the crossings: trim margin, CAL step from the band's ring runs | 17.3 % | at least 10 | crossings bench, CI run | schematic |
 | worst over the crossings: VRING margin to vtoi's compliance at 4.4 GHz, and to the tap buffers' floor at 3.6 GHz | 10.6, 95.8 mV | at least 0 | crossings bench, CI run | schematic |
-| worst over ten delvtrand seeds, tt, ss, ff: trim margin; band drift | 19.6, 22.9, 19.7 %; +2.24, -3.11, -4.36 % | at least 10 (own); none | matching bench, CI run | schematic (DC runs of each seed), ring f(I) from transients |
-| worst over the same seeds at ff: lowest and highest band frequency; spread headroom (no figure at tt and ss, where seed 10's pump has no control window; the rows stand in `signoff/pending`) | 4.04, 5.59 GHz; -414 MHz | at most 3.6, at least 4.4; at least 0 (own) | matching bench, CI run | schematic |
-| ring frequency lag behind a 20 mV VCTRL step at the blocks bench's lock point, tt, ss, ff; at -40 and 125 C | 1.58, 1.60, 1.62 ns; 1.06 and 2.27, 1.60 and 2.68, 0.80 and 1.62 ns | | blocks bench, CI run | schematic |
-| band search and tuning, tt, ss, ff: code, VCTRL for 4 GHz, Kvco | 14, 0.313 V, 592 MHz/V; 23, 0.321 V, 643 MHz/V; 7, 0.259 V, 499 MHz/V | | loop bench, CI run | schematic |
-| settling run, tt, ss, ff: FB - REF at the start, peak-to-peak over the last 20 of 110 cycles | 54.6, 55.2, 54.6 ps; 0.73, 0.88, 0.46 ps | at least 50, at most 5 | loop bench settling run, CI run | transistor detector, pump, filter, bias; fitted behavioural oscillator |
-| ring frequency lag behind a 20 mV VCTRL step across the lock voltage, tt, ss, ff | 1.65, 1.74, 2.05 ns | | loop bench open run, CI run | schematic |
+| worst over ten delvtrand seeds, tt, ss, ff: trim margin; band drift | 19.6, 22.9, 19.7 %; +2.22, -3.06, -4.35 % | at least 10 (own); none | matching bench, CI run | schematic (DC runs of each seed), ring f(I) from transients |
+| worst over the same seeds at ff: lowest and highest band frequency; spread headroom (no figure at tt and ss, where seed 10's pump has no control window; the rows stand in `signoff/pending`) | 3.92, 5.59 GHz; -315 MHz | at most 3.6, at least 4.4; at least 0 (own) | matching bench, CI run | schematic |
+| ring frequency lag behind a 20 mV VCTRL step at the blocks bench's lock point, tt, ss, ff; on the held band at its lock point over the four held ways | 0.89, 1.17, 1.11 ns; 0.71 to 1.51, 1.17 to 2.32, 0.50 to 3.94 ns | | blocks bench, CI run (read once two windows agree) | schematic |
+| band search and tuning, tt, ss, ff: code, VCTRL for 4 GHz, Kvco | 14, 0.313 V, 593 MHz/V; 23, 0.321 V, 644 MHz/V; 7, 0.259 V, 504 MHz/V | | loop bench, CI run | schematic |
+| settling run, tt, ss, ff: FB - REF at the start, peak-to-peak over the last 20 of 110 cycles | 54.6, 55.2, 54.6 ps; 0.72, 0.88, 0.45 ps | at least 50, at most 5 | loop bench settling run, CI run | transistor detector, pump, filter, bias; fitted behavioural oscillator |
+| ring frequency lag behind a 20 mV VCTRL step across the lock voltage, tt, ss, ff | 1.07, 1.10, 1.35 ns | | loop bench open run, CI run | schematic |
 | ten transistor cycles, tt, ss, ff: CKMUX cycles miscounted | 0, 0, 0 | 0 | loop bench transistor run, CI run | schematic |
-| ten transistor cycles, tt, ss, ff: reference spur | -86.8, -84.9, -86.4 dBc | at most -35 | same run | schematic |
-| supply power in lock, tt | 3.19 mW | at most 13 | same run | schematic |
-| correction of a 20 ps REF step, tt, ss, ff: ratio of transistors to model (the model carries the measured lag) | 0.974, 0.970, 1.019 | 0.8 to 1.25 (own), at least 0.5 | transistor run and model run, CI run | schematic and model |
-| model against transistors on that step, worst cycle over the model's correction, tt, ss, ff | 8.24, 10.04, 2.90 % | at most 20 | same runs | schematic and model |
+| ten transistor cycles, tt, ss, ff: reference spur | -87.6, -86.5, -87.3 dBc | at most -35 | same run | schematic |
+| supply power in lock, tt | 3.20 mW | at most 13 | same run | schematic |
+| correction of a 20 ps REF step, tt, ss, ff: ratio of transistors to model (the model carries the measured lag) | 0.978, 0.970, 1.027 | 0.8 to 1.25 (own), at least 0.5 | transistor run and model run, CI run | schematic and model |
+| model against transistors on that step, worst cycle over the model's correction, tt, ss, ff | 7.22, 9.15, 3.49 % | at most 20 | same runs | schematic and model |
 | logic bench: failed checks, cases | 0, 9 | 0, at least 6 | logic bench, CI run | model with the RTL through d_cosim |
 | planted fault logic_window_difference (running count cleared every window) | caught by logic_failures | | faults check, CI run | model with the RTL |
 
@@ -79,12 +81,17 @@ process (see the failure note on band drift). The pump unit and the CAL cell bot
 multiplier's core current, which rises about 1.7 times from -40 to 125 C as the Kvco of a held band falls.
 The counted CAL step therefore scales with the pump unit, so the trim sets the same loop at any calibration
 temperature, and with BAND and T held from calibration at one end of -40 to 125 C the loop at the other end
-stays within 3.54 to 4.31 MHz at the three corners, at every T that the RTL's count can reach. The crossings
-record (below) gives 3.10 to 5.02 MHz at the seven crossings. The thinnest margins are the crossings' spread
-headroom (2.95 MHz at ss_hot in the crossings bench, 1.23 MHz at ff_hot_high_rc in the record) and the least
-trim margin over the crossings (17.3 %, ss_cold_low_rc). The bandwidth and phase-margin rows
-of the blocks bench carry the ring's lag behind VCTRL as a first-order pole, timed on the bench's own cells at
-each temperature the loop runs at. The random jitter is an estimate from small-signal noise and the ring's
+stays within 3.56 to 5.06 MHz with at least 55.7 degrees of phase margin at the three corners, at every T that
+the RTL's count can reach, also where the supply moves from 0.735 V cold to 0.665 V hot or back. The thinnest
+is at ss, trimmed at -40 C and 0.735 V and run at 125 C and 0.665 V, where the held band locks at VCTRL 0.497 V
+near the top of its window. vtoi's tail carries twice IBVI and its load is 16 and 4 fins, so its input pair
+keeps its drain room there (see the failure note on phase margin when the supply droops as the die heats). The
+crossings record (below) gives 3.10 to 5.02 MHz at the seven crossings on the former vtoi. The thinnest margins
+are the crossings' spread headroom (2.54 MHz at ss_hot in the crossings bench, 1.23 MHz at ff_hot_high_rc in
+the record) and the least trim margin over the crossings (17.3 %, ss_cold_low_rc). The bandwidth and
+phase-margin rows of the blocks bench carry the ring's lag behind VCTRL as a first-order pole, timed on the
+bench's own cells at the lock point of each loop and read once two windows 3 ns apart agree (21 ns after the
+step, or 42 ns where they do not). The random jitter is an estimate from small-signal noise and the ring's
 impulse sensitivity, since ngspice's devices are silent in transient. Three plots in doc/figures come from
 `python3 -m banspread.plots --folder` on the loop bench's tt folder of the clean-clone CI run of commit 862f891
 (tuning curve of the band nearest 3.99 GHz, settling run, VCTRL of the ten transistor cycles with and without
@@ -109,36 +116,36 @@ Two commands set everything up from a clean clone:
 | `make test` | builds everything and runs the tests (pytest) |
 
 `bash .ci/run` installs the Python packages, does both builds and tests, and then runs
-`signoff run signoff/banspread.toml` whole. The last clean-clone run (commit 7ea8284, an empty HOME, 8
-cores, nothing else running) ended SIGNOFF OPEN with exit 0 in 49.1 minutes of wall time and 318.3 CPU
-minutes summed over every process (user 18,936 s, system 163 s). The spec benches took 47.4 minutes of it,
-and the tests passed (519). Every item that failed is on `signoff/pending`. The specification's aim of 30
-minutes for CI is not met. The run is inside 60 minutes and 360 CPU minutes, but on 2 cores the same work
-would take about 159 minutes of wall time (318.3 CPU minutes over 2 cores), beyond CI's 120, so this project
-needs the 8 cores. Benches whose circuits did not change ran much slower here than in the former run of
-commit 862f891: the codes bench took 7.0 to 7.3 CPU minutes a corner against 3.9 to 4.3 there, and 5.2 alone
-on the quiet machine, so most of the rise from that run's 191.0 CPU minutes is the machine's. Each bench prints
-its CPU minutes beside its budget line a corner (deck.BUDGET_MINUTES; the blocks and matching benches have a
-line a corner, since the blocks bench runs three lag decks at tt and two at ss and ff); the lines add up to
-359.5 CPU minutes with every bench and fault of the specification in. In this run every bench but logic,
-reset and phases at ss and ff took more than its line, as the table shows; the lines were not raised, since they hold the
-whole specification inside 360. signoff starts the blocks, phases and loop benches together, two threads
-each, and the blocks bench's wall-time limit in signoff/banspread.toml is 60 minutes, since a run with 30
-timed out at tt and ff. CPU minutes a bench a corner in that run, with every corner side by side:
+`signoff run signoff/banspread.toml` whole. The last clean-clone run (commit 58204c1, an empty HOME, 8
+cores, nothing else running) ended SIGNOFF OPEN with exit 0 in 36.5 minutes of wall time and 235.4 CPU
+minutes summed over every process (user 13,980 s, system 145 s). The spec benches took 33.9 minutes of it,
+and the tests passed (542). Every item that failed is on `signoff/pending`. The specification's aim of 30
+minutes for CI is not met. The run is inside 60 minutes and 360 CPU minutes; on 2 cores the same work would
+take about 118 minutes of wall time (235.4 CPU minutes over 2 cores), just inside CI's 120. The machine ran
+faster than in the former run of commit 7ea8284 (318.3 CPU minutes): the unchanged codes bench took 4.3 to
+4.4 CPU minutes a corner against 7.0 to 7.3 there. Each bench prints its CPU minutes beside its budget line a
+corner (deck.BUDGET_MINUTES; the blocks and matching benches have a line a corner); the lines add up to 359.5
+CPU minutes with every bench and fault of the specification in. In this run the blocks bench took more than
+its line at every corner, since it now runs two more held conditions at tt and one more at ss and ff and reads
+each held way's lag on a run of its own; the lines were not raised, since they hold the whole specification
+inside 360. signoff starts the blocks, phases and loop benches together, two threads each, and the blocks
+bench's wall-time limit in signoff/banspread.toml is 60 minutes. CPU minutes a bench a corner in that run,
+with every corner side by side:
 
 | bench | budget line | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| phases | 12 | 12.3 | 12.0 | 11.6 |
-| codes | 6 | 7.0 | 7.3 | 7.1 |
-| loop | 26 | 33.9 | 34.9 | 31.7 |
-| blocks | 26, 20, 20 | 32.7 | 25.2 | 26.4 |
-| matching | 12, 9, 8 | 13.8 | 13.2 | 9.6 |
-| crossings (once, seven crossings) | 29 | 33.9 | | |
-| logic, reset (once) | 3, 0.5 | 2.0, 0.01 | | |
+| phases | 12 | 7.9 | 8.2 | 7.6 |
+| codes | 6 | 4.3 | 4.4 | 4.3 |
+| loop | 26 | 21.9 | 22.4 | 20.7 |
+| blocks | 26, 20, 20 | 30.8 | 24.7 | 27.2 |
+| matching | 12, 9, 8 | 9.1 | 7.7 | 5.9 |
+| crossings (once, seven crossings) | 29 | 24.0 | | |
+| logic, reset (once) | 3, 0.5 | 1.4, 0.01 | | |
 | dnl, supply, flow (not built) | 19, 4, 8 | | | |
 
-The commits after 7ea8284 change the README, the datasheet and the open list only. The planted logic fault
-reran the logic bench in 98 s.
+The commit after 58204c1 changes the README, the datasheet and the open list only. The clean-clone CI run of
+commit 5acc028 before it stopped in the crossings bench at ff_cold (a DC deck without the KLU retry), which
+58204c1 mends.
 
 Other targets: `make phases-tt` runs the phases bench at tt, `python3 -m banspread.bench codes` the codes bench (all 32
 select codes on the mux and divider from phase sources, with RSTB; `--corner` picks the corner), `make loop-full` runs the whole loop on
@@ -158,8 +165,9 @@ the VRING margins against vtoi's compliance and the tap buffers' floor at each c
 which its rows judge. It reads the chosen band's headroom and CAL step from that band's own ring runs and
 charges the drift it measures at each crossing. `make crossings-record` runs the whole blocks bench at every crossing instead
 (`CROSSINGS="ss_hot tt_low_rc"` picks some, `RECORD_WORKERS=4` runs four side by side) and writes every figure with
-its status to doc/crossings.rst. It was last run at commit ffbaea6 (the design of the CI run above) with four
-side by side, in 37.7 minutes of wall time. Every crossing printed every figure and met every row of the blocks
+its status to doc/crossings.rst. It was last run at commit ffbaea6, before vtoi's present tail and load and
+before the held ways with the supply moved, with four side by side, in 37.7 minutes of wall time; it was not
+run again on the present design. Every crossing printed every figure and met every row of the blocks
 bench. With BAND and T held from calibration at one end of -40 to 125 C, the loop at the other end gives 3.10
 (ff_hot_low_vdd) to 5.02 MHz (ss_cold_low_rc) with at least 57.6 degrees of phase margin, and the thinnest
 spread headroom is 1.23 MHz at ff_hot_high_rc, where the bench chose band 17 (model loop on schematic runs).
