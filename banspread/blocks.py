@@ -4,6 +4,7 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -960,7 +961,7 @@ LAG_RUNS = (21e-9, 42e-9)  # seven and fourteen time constants of 3 ns
 LAG_WINDOW = 6e-9
 LAG_SETTLED = 0.03
 LAG_NOISE = 0.2e-9
-LAG_SAME_POINT = 1e-3  # a held band locking this near the lock point of a lag already read takes that lag
+LAG_SAME_POINT = 1e-3  # a lag run centred this near one already made takes its reading
 
 
 def lag_deck(setting, name, code, vctrl, near="blocks_ring_high", run=LAG_RUNS[0]):
@@ -972,41 +973,54 @@ def lag_deck(setting, name, code, vctrl, near="blocks_ring_high", run=LAG_RUNS[0
     return deck.write(setting, name, lines + deck.control(bench.LAG_AT + run, RING_STEP, ["v(clkout)"], f"{name}.txt"))
 
 
+class StepReading(NamedTuple):
+    """A lag deck's settled lag (s) and the ring's frequency on either side of the step (Hz)."""
+    lag: float
+    low_hz: float
+    high_hz: float
+
+
+NO_READING = StepReading(math.nan, math.nan, math.nan)
+
+
 def lag_value(setting, name, run):
-    """The settled lag (s) of a finished lag deck that ran for run after the step; a frequency still moving at the
-    end raises measure.NotSettled."""
+    """The reading of a finished lag deck that ran for run after the step: the settled lag, the frequency before the
+    step and over the last LAG_WINDOW. A frequency still moving at the end raises measure.NotSettled."""
     stop = bench.LAG_AT + run
     data = deck.waves(setting, name, ["v(clkout)"], stop)
     edges = measure.crossings(data["time"], data["v(clkout)"], setting.vdd / 2, +1)
-    return measure.settled_lag(edges, bench.LAG_AT, (bench.HOLD_RELEASE + bench.START_SETTLE, bench.LAG_AT), stop, LAG_WINDOW, LAG_SETTLED, LAG_NOISE)
+    before = (bench.HOLD_RELEASE + bench.START_SETTLE, bench.LAG_AT)
+    lag = measure.settled_lag(edges, bench.LAG_AT, before, stop, LAG_WINDOW, LAG_SETTLED, LAG_NOISE)
+    return StepReading(lag, measure.window_frequency(edges, before), measure.window_frequency(edges, (stop - LAG_WINDOW, stop)))
 
 
 def lag_read(setting, path, stopped, run=LAG_RUNS[0], last=True):
-    """The lag (s) of a finished lag deck, or NaN with the reason kept in stopped where the deck stopped or gave no
-    lag. A frequency still moving at the end is such a reason when last is set, and otherwise raises measure.NotSettled."""
+    """The reading of a finished lag deck, or NO_READING with the reason kept in stopped where the deck stopped or gave
+    no lag. A frequency still moving at the end is such a reason when last is set, and otherwise raises
+    measure.NotSettled."""
     if path in stopped:
-        return math.nan
+        return NO_READING
     try:
-        lag = lag_value(setting, path.stem, run)
+        reading = lag_value(setting, path.stem, run)
     except measure.NotSettled as error:
         if not last:
             raise
         stopped[path] = f"no lag: {error} after {run * 1e9:.3g} ns"
-        return math.nan
+        return NO_READING
     except (RuntimeError, ValueError) as error:
         stopped[path] = f"no lag: {error}"
-        return math.nan
-    if not lag >= 0:
-        stopped[path] = f"no lag: the ring leads VCTRL by {-lag * 1e9:.3g} ns"
-        return math.nan
-    return lag
+        return NO_READING
+    if not reading.lag >= 0:
+        stopped[path] = f"no lag: the ring leads VCTRL by {-reading.lag * 1e9:.3g} ns"
+        return NO_READING
+    return reading
 
 
 def lag_points(setting, points, stopped, ran=()):
-    """The settled lag (s) at each point, given by key as (setting, deck name, band code, VCTRL), NaN where a deck
+    """The reading at each point, given by key as (setting, deck name, band code, VCTRL), NO_READING where a deck
     stopped. Decks of the first run named in ran have run already; the others are written and run here, and a point
     whose first run is still moving runs again for LAG_RUNS[1], from the first run's solution."""
-    lags = dict.fromkeys(points, math.nan)
+    readings = dict.fromkeys(points, NO_READING)
     paths = {key: where.folder / f"{name}.sp" for key, (where, name, _, _) in points.items()}
     fresh = [key for key in points if paths[key] not in ran
              and prepared(stopped, paths[key], lambda key=key: lag_deck(*points[key]))]
@@ -1014,20 +1028,100 @@ def lag_points(setting, points, stopped, ran=()):
     longer = {}
     for key, (where, name, code, vctrl) in points.items():
         try:
-            lags[key] = lag_read(where, paths[key], stopped, LAG_RUNS[0], last=False)
+            readings[key] = lag_read(where, paths[key], stopped, LAG_RUNS[0], last=False)
         except measure.NotSettled:
             path = where.folder / f"{name}_long.sp"
             if prepared(stopped, path, lambda: lag_deck(where, f"{name}_long", code, vctrl, near=name, run=LAG_RUNS[1])):
                 longer[key] = path
     run_batch(setting, list(longer.values()), stopped)
     for key, path in longer.items():
-        lags[key] = lag_read(points[key][0], path, stopped, LAG_RUNS[1])
-    return lags
+        readings[key] = lag_read(points[key][0], path, stopped, LAG_RUNS[1])
+    return readings
 
 
 def lag_label(place, code, vctrl):
     return (f"schematic, transient run of {place}: ring on band {code}, VCTRL stepped {2 * bench.LAG_VOLTS * 1e3:g} mV"
             f" across {vctrl:.3f} V from a source, read once settled")
+
+
+# LOCK POINT FROM RING RUNS
+# The held band's lock point is read from its own lag runs at the running condition, not from the DC-current bands:
+# with ss passives at 125 C and 0.665 V on band 21 the bands put 4.0 GHz at VCTRL 0.497 V, where the ring runs at
+# 3.990 GHz, and the band reached it at 0.514 V, where the tuning is a quarter steeper and the ring lags longer.
+# Each run's line through its frequencies either side of the step gives the next centre, until 4.0 GHz lies within
+# LOCK_CENTRED of one; the lock point, Kvco and lag are that run's.
+LOCK_ROUNDS = 3
+LOCK_CENTRED = 5e-3
+
+
+def step_lock(reading, centre, target=LOCK_HZ):
+    """VCTRL at which the line through a lag run's two frequencies, at centre -+ LAG_VOLTS, reaches target, and its
+    slope (Hz/V)."""
+    kvco = (reading.high_hz - reading.low_hz) / (2 * bench.LAG_VOLTS)
+    if not kvco > 0:
+        raise BenchError(f"the ring ran {reading.low_hz / 1e9:.4f} GHz below the step across {centre:.4f} V and {reading.high_hz / 1e9:.4f} GHz above it")
+    return centre - bench.LAG_VOLTS + (target - reading.low_hz) / kvco, kvco
+
+
+def lock_name(code, centre):
+    return f"blocks_lag_held_{code}_{round(centre * 1e4)}"
+
+
+def ring_locks(setting, starts, stopped, made=(), target=LOCK_HZ):
+    """The lock point on the held band at each key of starts, given as (setting, band code, first VCTRL, window low,
+    window high), from lag runs whose centre stays inside the window. Each point gives its VCTRL, Kvco, reading and
+    centre, and whether the band reaches target inside the window, or is None with the reason in stopped. made holds
+    readings already had as (setting, code, centre, deck name, reading); a centre within LAG_SAME_POINT of one takes
+    it."""
+    made = [tuple(one) for one in made]
+    centres = {key: min(max(vctrl, low), high) for key, (_, _, vctrl, low, high) in starts.items()}
+    locks, runs = {}, {key: [] for key in starts}
+    for _ in range(LOCK_ROUNDS):
+        pending = [key for key in starts if key not in locks]
+        if not pending:
+            break
+        wanted = {}
+        for key in pending:
+            where, code = starts[key][:2]
+            if not any(one[0] is where and one[1] == code and abs(one[2] - centres[key]) <= LAG_SAME_POINT for one in made):
+                centre = round(centres[key], 4)
+                wanted[where.folder, lock_name(code, centre)] = (where, lock_name(code, centre), code, centre)
+        readings = lag_points(setting, wanted, stopped)
+        made += [(where, code, centre, name, readings[where.folder, name]) for where, name, code, centre in wanted.values()]
+        for key in pending:
+            where, code, _, low, high = starts[key]
+            _, _, centre, name, reading = next(one for one in made if one[0] is where and one[1] == code
+                                               and abs(one[2] - centres[key]) <= LAG_SAME_POINT)
+            runs[key].append(name)
+            if math.isnan(reading.lag):
+                locks[key] = None
+                continue
+            try:
+                vctrl, kvco = step_lock(reading, centre, target)
+            except BenchError as error:
+                stopped[where.folder / f"{name}.sp"] = str(error)
+                locks[key] = None
+                continue
+            inside = min(max(vctrl, low), high)
+            if abs(vctrl - centre) <= LOCK_CENTRED or abs(inside - centre) <= LAG_SAME_POINT:
+                locks[key] = {"vctrl": inside, "kvco": kvco, "reading": reading, "centre": centre, "locked": inside == vctrl, "runs": len(runs[key])}
+            else:
+                centres[key] = inside
+    for key in starts:
+        if key not in locks:
+            where, code = starts[key][:2]
+            stopped[where.folder / f"{runs[key][-1]}.sp"] = (f"band {code} did not come within {LOCK_CENTRED * 1e3:g} mV of"
+                                                             f" {target / 1e9:.3f} GHz in {LOCK_ROUNDS} lag runs")
+            locks[key] = None
+    return locks
+
+
+def lock_label(place, code, lock, target=LOCK_HZ):
+    reading = lock["reading"]
+    where = (f"{target / 1e9:.1f} GHz at VCTRL {lock['vctrl']:.4f} V" if lock["locked"]
+             else f"{target / 1e9:.1f} GHz out of reach, so the window edge at {lock['vctrl']:.4f} V")
+    return (f"{lag_label(place, code, lock['centre'])}, {reading.low_hz / 1e9:.4f} to {reading.high_hz / 1e9:.4f} GHz;"
+            f" {where}, the last of {lock['runs']} runs")
 
 
 # MODEL LOOP WITH THE RTL
@@ -1295,9 +1389,6 @@ END_CODES = [63, 31, 8]  # at the top of the window; the probe gives code 0 at t
 # hold, at tt and at ss, where the code step is 78 and 53 uA.
 END_HOLD = 0.8e-9
 END_SETTLED = 0.2e-9
-# Kvco is the band's slope over +-20 mV at the lock point. A parabola through the whole window read 784 MHz/V on
-# band 23 at ss, where the slope at lock is 674 MHz/V.
-KVCO_SPAN = 20e-3
 
 
 def middle_window(setting, stopped):
@@ -1342,24 +1433,6 @@ def end_calibration(setting, bands):
     return code, cal_counts(preset, cal)
 
 
-def held_point(bands, code, pump):
-    """The lock VCTRL on band code with the pump table (VCTRL, up, down) of the held T, Kvco and the pump currents
-    there, and whether the band reaches 4.0 GHz inside the window; a band that does not is taken at the nearer window
-    edge."""
-    low, high = control_window(*pump)
-    vctrl, locked = operating_vctrl(bands, code, low, high)
-    kvco = bands.slope(code, vctrl, KVCO_SPAN)
-    volts, up, down = pump
-    iup, idn = float(np.interp(vctrl, volts, up)), float(np.interp(vctrl, volts, down))
-    return {"vctrl": vctrl, "kvco": kvco, "iup": iup, "idn": idn, "locked": locked}
-
-
-def held_loop(bands, code, pump, filter_nominal, rscale, cscale, lag):
-    """The linear loop at held_point with the ring's lag (s), and the point's figures."""
-    point = held_point(bands, code, pump)
-    return loop_figures(point["kvco"], point["iup"], point["idn"], filter_nominal, rscale, cscale, lag) | point
-
-
 def held_conditions(setting):
     """Where BAND and T may be chosen and the loop may then run, by name, as (temperature, supply): each end of the
     temperature range at the setting's supply, cold at the highest supply and hot at the lowest."""
@@ -1373,13 +1446,27 @@ def held_conditions(setting):
 HELD_WAYS = [("cold", "hot"), ("hot", "cold"), ("cold_high", "hot_low"), ("hot_low", "cold_high")]
 
 
-def held_figures(ends, ways, lags, filter_nominal, rscale, cscale, trim_k, corner):
+def held_loops(lock, pumps, codes, filter_nominal, rscale, cscale):
+    """The linear loop at a held band's lock point from its ring runs, with the pump of each T in codes there, by T;
+    a T whose window does not hold the point takes its pump at the nearer edge and is not locked."""
+    loops = {}
+    for trim in codes:
+        volts, up, down = pumps[trim]
+        low, high = control_window(volts, up, down)
+        vctrl = min(max(lock["vctrl"], low), high)
+        iup, idn = float(np.interp(vctrl, volts, up)), float(np.interp(vctrl, volts, down))
+        loop = loop_figures(lock["kvco"], iup, idn, filter_nominal, rscale, cscale, lock["reading"].lag)
+        loops[trim] = loop | {"iup": iup, "idn": idn, "locked": lock["locked"] and vctrl == lock["vctrl"]}
+    return loops
+
+
+def held_figures(ends, ways, locks, filter_nominal, rscale, cscale, trim_k, corner):
     """Figures of the loop held from calibration, for each way (calibrated, running) between the conditions.
 
     ends holds, by condition, the temperature ("temp") and supply ("vdd"), bands, pump tables by trim code ("pumps"),
-    the source of both, the band chosen there ("code") and its counted CAL step ("counts"). lags holds, by way, the
-    ring's lag behind VCTRL (s) at the running condition on the held band at its lock point, with its source. Each
-    way is judged at every T that the RTL can reach from the step, and gives the bandwidth farthest from
+    the source of both, the band chosen there ("code") and its counted CAL step ("counts"). locks holds, by way, the
+    held band's lock point from ring_locks at the running condition, or None where its runs gave none, with its
+    source. Each way is judged at every T that the RTL can reach from the step, and gives the bandwidth farthest from
     BANDWIDTH_HZ and, where the die moves, the least phase margin. The pump tables must hold each of those T."""
     trims = {name: trim_codes(end["counts"], trim_k) for name, end in ends.items()}
     place = lambda end: f"{end['temp']:g} C and {end['vdd']:g} V"
@@ -1393,23 +1480,27 @@ def held_figures(ends, ways, lags, filter_nominal, rscale, cscale, trim_k, corne
     for calibrated, running in ways:
         held, end = ends[calibrated], ends[running]
         code, codes = held["code"], trims[calibrated]
-        lag, lag_source = lags[calibrated, running]
-        loops = {}
-        for trim in codes:
-            if trim not in end["pumps"]:
-                raise BenchError(f"no pump table at T = {trim} at {place(end)}")
-            loops[trim] = held_loop(end["bands"], code, end["pumps"][trim], filter_nominal, rscale, cscale, lag)
-        loop = loops[codes[0]]
+        missing = [trim for trim in codes if trim not in end["pumps"]]
+        if missing:
+            raise BenchError(f"no pump table at T = {missing[0]} at {place(end)}")
+        lock, lock_source = locks[calibrated, running]
         way = f"trim_{calibrated}_loop_{running}"
+        if lock is None:
+            unknown = [f"vctrl_lag_{way}_ns", f"vctrl_lock_{way}_v", f"kvco_{way}_mhz_per_v", f"bandwidth_{way}_mhz"]
+            unknown += [f"phase_margin_{way}_deg"] if calibrated != running else []
+            figures += [(figure, math.nan, f"{lock_source}, which gave no lock point") for figure in unknown]
+            continue
+        loops = held_loops(lock, end["pumps"], codes, filter_nominal, rscale, cscale)
         suffix = "" if all(one["locked"] for one in loops.values()) else "_at_window_edge"
         each = ", ".join(f"T = {trim} gives {one['unity_mhz']:.2f} MHz, {one['phase_margin_sampled_deg']:.1f} deg,"
                          f" pump {one['iup'] * 1e6:.1f} and {one['idn'] * 1e6:.1f} uA" for trim, one in loops.items())
         text = (f"model, linear loop at {place(end)} on band {code} with T held from {place(held)}"
-                f" ({each}): Kvco {loop['kvco'] / 1e6:.0f} MHz/V at VCTRL {loop['vctrl']:.3f} V, {corner} passives,"
-                f" ring lag {lag * 1e9:.2f} ns there; {end['source']}")
+                f" ({each}): Kvco {lock['kvco'] / 1e6:.0f} MHz/V at VCTRL {lock['vctrl']:.4f} V and ring lag"
+                f" {lock['reading'].lag * 1e9:.2f} ns there from ring runs, {corner} passives; pump from {end['source']}")
         if suffix:
             text += f"; band {code} does not reach 4.0 GHz inside the window of every T at {place(end)}"
-        figures.append((f"vctrl_lag_{way}_ns", lag * 1e9, lag_source))
+        figures += [(f"vctrl_lag_{way}_ns", lock["reading"].lag * 1e9, lock_source), (f"vctrl_lock_{way}_v", lock["vctrl"], lock_source),
+                    (f"kvco_{way}_mhz_per_v", lock["kvco"] / 1e6, lock_source + ", the slope between the two frequencies")]
         figures.append((f"bandwidth_{way}_mhz{suffix}", worst_bandwidth([one["unity_mhz"] for one in loops.values()]),
                         text + ", the bandwidth farthest from 4.0 MHz"))
         if calibrated != running:
@@ -1420,27 +1511,23 @@ def held_figures(ends, ways, lags, filter_nominal, rscale, cscale, trim_k, corne
 
 def held_trim_figures(setting, bands, pumps, own, filter_nominal, trim_k, stopped, own_lag):
     """The held-trim figures of HELD_WAYS; own is the chosen band and its counted CAL step at the setting, and
-    own_lag the ring's lag (s) at the setting with its source, band and VCTRL. A condition whose runs stopped goes
-    into stopped, and then no figure is given.
+    own_lag the lag deck's reading at the setting with its band and VCTRL. A condition whose runs stopped goes into
+    stopped, and then no figure is given.
 
     A condition other than the setting's own gets its bands from shorter runs of the same cells at the setting's
-    process and passives. Each way takes the lag from a run of its own at the running condition on the held band, at
-    the VCTRL where that band locks with the held T, or own_lag where that is the point of own_lag to within
-    LAG_SAME_POINT; the loop calibrated and run at the setting takes own_lag."""
+    process and passives. Each way takes its lock point, Kvco and lag from ring_locks at the running condition on the
+    held band, starting from the VCTRL where the bands put its lock with the held T; own_lag serves as the run at
+    its own point."""
     if math.isnan(own[1]):
         return []
-    conditions = held_conditions(setting)
     here = (setting.temperature(), setting.vdd)
-    wheres = {}
-    for name, (temp, vdd) in conditions.items():
-        if (temp, vdd) == here:
-            wheres[name] = setting
-        elif (temp, vdd) not in [(where.temperature(), where.vdd) for where in wheres.values()]:
-            wheres[name] = setting.at_condition(temp, vdd, f"{setting.corner} at {temp:g} C and {vdd:g} V", setting.folder / f"held_{name}")
-        else:
-            wheres[name] = next(where for where in wheres.values() if (where.temperature(), where.vdd) == (temp, vdd))
-    distinct = list({id(where): where for where in wheres.values()}.values())
-    measured = [where for where in distinct if where is not setting]
+    places = {}
+    for name, (temp, vdd) in held_conditions(setting).items():
+        if (temp, vdd) not in places:
+            places[temp, vdd] = setting if (temp, vdd) == here else setting.at_condition(
+                temp, vdd, f"{setting.corner} at {temp:g} C and {vdd:g} V", setting.folder / f"held_{name}")
+    wheres = {name: places[point] for name, point in held_conditions(setting).items()}
+    measured = [where for where in places.values() if where is not setting]
 
     def one(where):
         try:
@@ -1451,57 +1538,48 @@ def held_trim_figures(setting, bands, pumps, own, filter_nominal, trim_k, stoppe
         except (RuntimeError, ValueError) as error:
             return {where.folder: f"{type(error).__name__}: {error}"}
 
-    found = {id(setting): (bands, dict(pumps)) + tuple(own)}
+    found = {here: (bands, dict(pumps)) + tuple(own)}
     with ThreadPoolExecutor(max(1, len(measured))) as pool:
         for where, result in zip(measured, pool.map(one, measured)):
             if isinstance(result, dict):
                 stopped |= result
             else:
-                found[id(where)] = result
-    if any(id(where) not in found for where in distinct):
+                found[where.temperature(), where.vdd] = result
+    if not set(places) <= set(found):
         return []
-    found = {name: found[id(where)] for name, where in wheres.items()}
+    found = {point: found[point] for point in places}
 
     # the pump at every T that any condition can choose
     trims = {trim for _, _, _, counts in found.values() for trim in trim_codes(counts, trim_k)}
-    wanted = {id(where): (where, sorted(trims - set(found[name][1]))) for name, where in wheres.items()}
-    decks = {key: pump_deck(where, codes, "blocks_pump_held") for key, (where, codes) in wanted.items() if codes}
+    wanted = {point: sorted(trims - set(found[point][1])) for point in places}
+    decks = {point: pump_deck(places[point], codes, "blocks_pump_held") for point, codes in wanted.items() if codes}
     run_batch(setting, list(decks.values()), stopped)
     if any(path in stopped for path in decks.values()):
         return []
-    tables = {key: pump_tables(wanted[key][0], wanted[key][1]) for key in decks}
-    for name, where in wheres.items():
-        found[name][1].update(tables.get(id(where), {}))
+    for point in decks:
+        found[point][1].update(pump_tables(places[point], wanted[point]))
+    found = {name: found[where.temperature(), where.vdd] for name, where in wheres.items()}
 
-    # the ring's lag on each held band at the VCTRL where it locks
+    # the lock point of each held band from its ring runs
     ways = HELD_WAYS + [(name, name) for name in ("cold", "hot") if wheres[name] is setting]
-    points, keys = {}, {}
+    starts = {}
     for calibrated, running in ways:
-        if calibrated == running:
-            continue
         code = found[calibrated][2]
-        vctrl = held_point(found[running][0], code, found[running][1][trim_code(found[calibrated][3], trim_k)])["vctrl"]
-        where = wheres[running]
-        if where is setting and code == own_lag[2] and abs(vctrl - own_lag[3]) <= LAG_SAME_POINT:
-            continue
-        key = (id(where), code, round(vctrl, 3))
-        points[key] = (where, f"blocks_lag_held_{code}_{round(vctrl * 1e3)}", code, vctrl)
-        keys[calibrated, running] = key
-    measured_lags = lag_points(setting, points, stopped)
-    lags = {}
-    for way in ways:
-        if way in keys:
-            where, _, code, vctrl = points[keys[way]]
-            lags[way] = (measured_lags[keys[way]], lag_label(f"the blocks bench's cells at {setting.corner} process and passives,"
-                                                             f" {where.temperature():g} C and {where.vdd:g} V", code, vctrl))
-        else:
-            lags[way] = own_lag[:2]
+        pump = found[running][1][trim_code(found[calibrated][3], trim_k)]
+        low, high = control_window(*pump)
+        starts[calibrated, running] = (wheres[running], code, operating_vctrl(found[running][0], code, low, high)[0], low, high)
+    reading, code, vctrl = own_lag
+    locks = ring_locks(setting, starts, stopped, [(setting, code, vctrl, "blocks_lag", reading)])
+    places_of = {way: f"the blocks bench's cells at {setting.corner} process and passives, {wheres[way[1]].temperature():g} C and {wheres[way[1]].vdd:g} V"
+                 for way in ways}
+    held = {way: (lock, lock_label(places_of[way], starts[way][1], lock) if lock else
+                  f"schematic, lag runs of {places_of[way]} on band {starts[way][1]}") for way, lock in locks.items()}
 
     sources = {"own": f"schematic, blocks bench runs at {setting.corner}",
                "short": f"schematic, DC and short transient runs of the blocks bench's cells at {setting.corner} process and passives"}
     ends = {name: {"temp": where.temperature(), "vdd": where.vdd, "bands": found[name][0], "pumps": found[name][1], "code": found[name][2],
                    "counts": found[name][3], "source": sources["own" if where is setting else "short"]} for name, where in wheres.items()}
-    return held_figures(ends, ways, lags, filter_nominal, setting.params.get("rscale", 1.0), setting.params.get("cscale", 1.0), trim_k, setting.corner)
+    return held_figures(ends, ways, held, filter_nominal, setting.params.get("rscale", 1.0), setting.params.get("cscale", 1.0), trim_k, setting.corner)
 
 
 # THE BENCH
@@ -1642,7 +1720,8 @@ def measure_blocks(setting, step=MODEL_STEP, stopped=None):
     kvco = fitted_kvco(fit, rtl_band, vlock)
     volts, up, down = pumps[trim]
     iup, idn = float(np.interp(vlock, volts, up)), float(np.interp(vlock, volts, down))
-    lag = lag_points(setting, {"own": (setting, "blocks_lag", rtl_band, vlock)}, stopped, ran={lagging})["own"]
+    own_reading = lag_points(setting, {"own": (setting, "blocks_lag", rtl_band, vlock)}, stopped, ran={lagging})["own"]
+    lag = own_reading.lag
     loop = loop_figures(kvco, iup, idn, netlist_filter, rscale, cscale, lag)
 
     # headroom of vtoi's output on the band that reaches 4.4 GHz
@@ -1737,7 +1816,7 @@ def measure_blocks(setting, step=MODEL_STEP, stopped=None):
                  f" those two over 1.5 band steps of VCTRL each side of VMID"),
                 ("model_fit_limit_mhz", fit["step"] / 4e6, f"a quarter of the band step at band {code}, " + structure),
                 ("model_fit_error_steps", fit["error"] / fit["step"], "model_fit_error_mhz in band steps")]
-    figures += held_trim_figures(setting, bands, pumps, (code, counted), netlist_filter, trim_k, stopped, (lag, lag_source) + lag_point)
+    figures += held_trim_figures(setting, bands, pumps, (code, counted), netlist_filter, trim_k, stopped, (own_reading,) + lag_point)
     return figures, failure, unlocked
 
 

@@ -183,6 +183,20 @@ def frequency(edges):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def _count_line(edges, window, label):
+    """Slope (Hz) and intercept of a line through the edge count inside window."""
+    start, stop = window
+    inside = np.flatnonzero((edges >= start) & (edges <= stop))
+    if inside.size < 3:
+        raise ValueError(f"{inside.size} edges in the window {label or f'from {start:.4g} to {stop:.4g} s'}, at least 3 needed")
+    return np.polyfit(edges[inside], inside.astype(float), 1)
+
+
+def window_frequency(edges, window):
+    """A clock's frequency over the (start, stop) window, from a line through its edge count."""
+    return float(_count_line(_increasing(edges, "edges", 2), window, "")[0])
+
+
 def frequency_lag(edges, step_time, before, after):
     """How long a clock's frequency step lags a control step at step_time (s).
 
@@ -191,12 +205,7 @@ def frequency_lag(edges, step_time, before, after):
     and a line through the edge count in each gives the phase on either side."""
     edges = _increasing(edges, "edges", 2)
     step_time = _number(step_time, "step time")
-    lines = []
-    for label, (start, stop) in (("before", before), ("after", after)):
-        inside = np.flatnonzero((edges >= start) & (edges <= stop))
-        if inside.size < 3:
-            raise ValueError(f"{inside.size} edges in the window {label} the step, at least 3 needed")
-        lines.append(np.polyfit(edges[inside], inside.astype(float), 1))
+    lines = [_count_line(edges, window, f"{label} the step") for label, window in (("before", before), ("after", after))]
     if not before[1] <= step_time <= after[0]:
         raise ValueError(f"the step at {step_time:.4g} s does not lie between the two windows")
     (f_before, n_before), (f_after, n_after) = lines

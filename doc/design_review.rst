@@ -429,3 +429,8 @@ the pump's balance (33) is measured by the matching bench, whose missed rows sta
      - medium
      - vtoi's tail doubled; load 16 and 4 fins.
      - ``blocks`` held-trim rows with the supply moved.
+   * - 39
+     - The held ways took lock point and Kvco from the DC bands, 18 mV below where ring runs reach 4.0 GHz.
+     - medium
+     - Ring runs stepped across the lock point give it, Kvco and lag; the ss supply way still misses.
+     - ``blocks`` held-trim rows; pending.

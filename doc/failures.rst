@@ -1498,3 +1498,29 @@ Phase margin below 55 degrees when the supply droops as the die heats after cali
    (0.735 V) the held band locks at VCTRL 0.147 V, where the tail is near the rail and the lag settled at
    3.85 ns (56.6 degrees, hand run of the ff blocks bench on attempt 1, before the floor). At ff a small step's reading wanders by about 0.12 ns
    between windows 3 ns apart, so two readings need only agree within 0.2 ns.
+
+Held loop read at the DC bands' lock point
+   The blocks bench took each held way's lock point and Kvco from the DC-current bands at the running
+   condition. With ss devices and passives, trimmed at -40 C and 0.735 V (band 21, T = 6, or 5 within two
+   counts) and run at 125 C and 0.665 V, the bands put 4.0 GHz at VCTRL 0.497 V, where the ring runs at
+   3.990 GHz. The bench so read Kvco (589 MHz/V) and the lag (2.32 ns) about 18 mV below the real lock
+   point and gave 5.06 MHz with 55.7 degrees. Cause: near the top of vtoi's range the DC bands run about
+   10 MHz high against the ring runs, on the steepest part of the tuning. Fix of the bench: each held way
+   steps VCTRL 20 mV across a centre on the held band at the running condition, reads the ring's frequency
+   on both sides and its lag once settled, and moves the centre along the line through the two frequencies
+   until 4.0 GHz lies within 5 mV of it (three runs at most). The lock point, Kvco and lag are that run's.
+   Hand run of the ss blocks bench (23.3 min wall, 34.4 CPU min): 4.0 GHz at VCTRL 0.5151 V, Kvco
+   659 MHz/V and a lag of 3.27 ns, so 5.52 MHz and 51.9 degrees at T = 6 (5.25 MHz and 53.1 degrees at
+   T = 5) against 2.6 to 5.4 MHz and at least 55.
+   Attempt (4), after the three of the note above: a 1.05 kOhm resistor (scaled with R) from the copy
+   pair's drain to the fold diode, so that the copy sees about the sense pair's drain voltage at the top of
+   the window and Kvi stops rising there. Scratch runs at ss, 125 C and 0.665 V: the held band then reaches
+   4.0 GHz only at VCTRL 0.526 V, 2 mV below the window top of T = 6, with Kvco 580 MHz/V and a lag of
+   5.0 ns, so 4.86 MHz and 51.8 degrees; the ss_hot crossing's spread headroom fell from 2.54 to
+   -1.65 MHz (crossings bench by hand). Left out.
+   Open: at 125 C and 0.665 V the held band must tune about 0.18 V above VMID, into the part of vtoi's range
+   where the sense pair leaves saturation. The ring current that this region adds is what gives the ss_hot
+   crossing its headroom at the window top, and taking it away moves the lock up into a longer lag. In the
+   linear model at this point's Kvco, pump and lag, R1 10 % lower still gives 54.99 degrees (5.10 MHz),
+   while every other bandwidth and the matching miss on the lowest locked bandwidth would fall by a tenth.
+   Both rows of this way stand in signoff/pending with their figures.

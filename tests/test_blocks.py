@@ -702,13 +702,23 @@ def held_ends(trims=(4, 5, 6), hot_hz_per_amp=1.06e13):
 WAYS = [("cold", "hot"), ("hot", "cold"), ("cold", "cold"), ("hot", "hot")]
 
 
-def held_lags(cold=1.7e-9, hot=2.1e-9):
-    """The lag of each way by its running end."""
-    return {way: ({"cold": cold, "hot": hot}[way[1]], "lag run") for way in WAYS}
+def band_lock(bands, code, lag, kvco=None):
+    """The lock point that ring runs on these bands would give, with the lag given and Kvco the bands' slope unless given."""
+    vctrl, locked = blocks.operating_vctrl(bands, code, 0.0, 0.7)
+    kvco = bands.slope(code, vctrl) if kvco is None else kvco
+    reading = blocks.StepReading(lag, 4e9 - kvco * blocks.bench.LAG_VOLTS, 4e9 + kvco * blocks.bench.LAG_VOLTS)
+    return {"vctrl": vctrl, "kvco": kvco, "reading": reading, "centre": vctrl, "locked": locked, "runs": 1}
 
 
-def held(ends=None, lags=None, rscale=1.0, cscale=1.0):
-    return blocks.held_figures(ends or held_ends(), WAYS, lags or held_lags(), FILTER, rscale, cscale, 1193, "tt")
+def held_locks(ends, ways=WAYS, cold=1.7e-9, hot=2.1e-9):
+    """Each way's lock point on the held band at its running end, with the lag of that end."""
+    lags = {"cold": cold, "hot": hot}
+    return {way: (band_lock(ends[way[1]]["bands"], ends[way[0]]["code"], lags[way[1]]), "lag runs") for way in ways}
+
+
+def held(ends=None, locks=None, rscale=1.0, cscale=1.0):
+    ends = ends or held_ends()
+    return blocks.held_figures(ends, WAYS, locks or held_locks(ends), FILTER, rscale, cscale, 1193, "tt")
 
 
 def expected_loop(kvco, trim, lag=0.0):
@@ -719,38 +729,50 @@ def expected_loop(kvco, trim, lag=0.0):
 FILTER = {"r1": 10e3, "c1": 20e-12, "c2": 0.84e-12}
 
 
-def test_held_kvco_is_the_slope_at_lock_not_across_the_window():
-    # vtoi gives 80 + 1200 (V - 0.35)^2 uA/V, which a parabola across the window reads about 29 uA/V high at VMID
-    bent = linear_bands()
-    bent.current = 80e-6 * (VOLTS - 0.35) + 400e-6 * (VOLTS - 0.35) ** 3
-    vctrl = blocks.lock_vctrl(bent, 37, 0.0, 0.7)
-    kvco = 1e13 * (80e-6 + 1200e-6 * (vctrl - 0.35) ** 2)
-    loop = blocks.held_loop(bent, 37, flat_pump(8), FILTER, 1.0, 1.0, 0.0)
-    assert loop["vctrl"] == pytest.approx(vctrl) and loop["kvco"] == pytest.approx(kvco, rel=5e-3)
-    assert loop["unity_mhz"] == pytest.approx(expected_loop(kvco, 8)["unity_mhz"], rel=5e-3)
-
-
 def expected_worst(kvco, trims, lag):
     loops = [expected_loop(kvco, trim, lag) for trim in trims]
     return (max((loop["unity_mhz"] for loop in loops), key=lambda mhz: abs(mhz - 4.0)),
             min(loop["phase_margin_sampled_deg"] for loop in loops))
 
 
-def test_held_loop_takes_kvco_and_lag_of_the_running_end_and_pump_of_the_calibrated_one():
+def test_held_loop_takes_the_lock_of_the_running_end_and_the_trim_of_the_calibrated_one():
     figures = {name: value for name, value, _ in held()}
     assert (figures["band_code_cold"], figures["gain_trim_cold_code"], figures["band_code_hot"], figures["gain_trim_hot_code"]) == (37, 6, 32, 5)
     assert (figures["vctrl_lag_trim_hot_loop_cold_ns"], figures["vctrl_lag_trim_cold_loop_hot_ns"]) == pytest.approx((1.7, 2.1))
+    assert (figures["kvco_trim_hot_loop_cold_mhz_per_v"], figures["kvco_trim_cold_loop_hot_mhz_per_v"]) == pytest.approx((800, 848), rel=1e-6)
     cold_then_hot, hot_then_cold = expected_worst(848e6, (5, 6), 2.1e-9), expected_worst(800e6, (4, 5), 1.7e-9)
     assert (figures["bandwidth_trim_cold_loop_hot_mhz"], figures["phase_margin_trim_cold_loop_hot_deg"]) == pytest.approx(cold_then_hot, rel=1e-6)
     assert (figures["bandwidth_trim_hot_loop_cold_mhz"], figures["phase_margin_trim_hot_loop_cold_deg"]) == pytest.approx(hot_then_cold, rel=1e-6)
     assert figures["bandwidth_trim_cold_loop_cold_mhz"] == pytest.approx(expected_worst(800e6, (5, 6), 1.7e-9)[0], rel=1e-6)
     assert figures["bandwidth_trim_hot_loop_hot_mhz"] == pytest.approx(expected_worst(848e6, (4, 5), 2.1e-9)[0], rel=1e-6)
     # the lags swapped between the ends move each margin the other way
-    swapped = {name: value for name, value, _ in held(lags=held_lags(cold=2.1e-9, hot=1.7e-9))}
+    swapped = {name: value for name, value, _ in held(locks=held_locks(held_ends(), cold=2.1e-9, hot=1.7e-9))}
     assert swapped["phase_margin_trim_cold_loop_hot_deg"] > figures["phase_margin_trim_cold_loop_hot_deg"] + 0.1
     assert swapped["phase_margin_trim_hot_loop_cold_deg"] < figures["phase_margin_trim_hot_loop_cold_deg"] - 0.1
     assert figures["bandwidth_trim_cold_loop_hot_mhz"] > figures["bandwidth_trim_hot_loop_cold_mhz"] * 1.1
     assert "phase_margin_trim_cold_loop_cold_deg" not in figures
+
+
+def test_held_loop_takes_kvco_and_pump_at_the_lock_point_of_the_ring_runs():
+    # the ring runs put the lock of the held band 17 mV above the bands' point and a quarter steeper, as at ss at
+    # 125 C and 0.665 V, where the pump rises with VCTRL
+    ends = held_ends()
+    rising = lambda trim: (VOLTS, (blocks.TRIM_OFFSET + trim) * 5e-6 * (1 + VOLTS - 0.35), (blocks.TRIM_OFFSET + trim) * 5e-6 * (1 + VOLTS - 0.35))
+    ends["hot"]["pumps"] = {trim: rising(trim) for trim in (4, 5, 6)}
+    locks = held_locks(ends)
+    bands_lock = locks["cold", "hot"][0]
+    ring = band_lock(ends["hot"]["bands"], 37, 2.1e-9, kvco=1.25 * bands_lock["kvco"]) | {"vctrl": bands_lock["vctrl"] + 0.017}
+    figures = {name: value for name, value, _ in blocks.held_figures(ends, WAYS, locks, FILTER, 1.0, 1.0, 1193, "tt")}
+    moved = {name: value for name, value, _ in blocks.held_figures(ends, WAYS, locks | {("cold", "hot"): (ring, "lag runs")}, FILTER, 1.0, 1.0, 1193, "tt")}
+    assert moved["vctrl_lock_trim_cold_loop_hot_v"] == pytest.approx(ring["vctrl"]) and moved["kvco_trim_cold_loop_hot_mhz_per_v"] == pytest.approx(1.25 * 848, rel=1e-6)
+    # the cold end maps T = 6, or 5 within a count, and each takes its pump at the ring runs' lock point
+    loops = [blocks.loop_figures(ring["kvco"], pump, pump, FILTER, 1.0, 1.0, 2.1e-9)
+             for pump in ((blocks.TRIM_OFFSET + trim) * 5e-6 * (1 + ring["vctrl"] - 0.35) for trim in (5, 6))]
+    assert moved["bandwidth_trim_cold_loop_hot_mhz"] == pytest.approx(max(loop["unity_mhz"] for loop in loops), rel=1e-6)
+    assert moved["phase_margin_trim_cold_loop_hot_deg"] == pytest.approx(min(loop["phase_margin_sampled_deg"] for loop in loops), rel=1e-6)
+    assert moved["bandwidth_trim_cold_loop_hot_mhz"] > figures["bandwidth_trim_cold_loop_hot_mhz"] * 1.2
+    assert moved["phase_margin_trim_cold_loop_hot_deg"] < figures["phase_margin_trim_cold_loop_hot_deg"] - 1
+    assert moved["bandwidth_trim_hot_loop_cold_mhz"] == figures["bandwidth_trim_hot_loop_cold_mhz"]
 
 
 def test_held_loop_is_judged_at_the_neighbouring_trim_code_too():
@@ -789,28 +811,44 @@ def test_least_margin_in_both_orders():
 
 
 def test_held_band_out_of_reach_is_given_at_the_window_edge():
-    figures = {name: value for name, value, _ in held(held_ends(trims=(2, 5, 6), hot_hz_per_amp=1.3e13))}
+    ends = held_ends(trims=(2, 5, 6), hot_hz_per_amp=1.3e13)
+    figures = {name: value for name, value, _ in held(ends)}
     assert "bandwidth_trim_cold_loop_hot_mhz_at_window_edge" in figures and "phase_margin_trim_cold_loop_hot_deg_at_window_edge" in figures
     assert "bandwidth_trim_cold_loop_hot_mhz" not in figures and "phase_margin_trim_cold_loop_hot_deg" not in figures
+    # a lock inside the window of one T and beyond that of its neighbour is at the window edge too
+    ends = held_ends()
+    volts = VOLTS
+    narrow = (volts, np.where(volts < 0.3, 0.0, 13 * 5e-6), np.full(volts.size, 13 * 5e-6))
+    ends["hot"]["pumps"] = dict(ends["hot"]["pumps"]) | {5: narrow}
+    assert blocks.control_window(*narrow)[0] == pytest.approx(0.3, abs=0.011)
+    locks = held_locks(ends)
+    locks["cold", "hot"] = (locks["cold", "hot"][0] | {"vctrl": 0.25}, "lag runs")
+    figures = {name: value for name, value, _ in blocks.held_figures(ends, WAYS, locks, FILTER, 1.0, 1.0, 1193, "tt")}
+    assert "bandwidth_trim_cold_loop_hot_mhz_at_window_edge" in figures and "bandwidth_trim_cold_loop_hot_mhz" not in figures
 
 
-def test_held_end_without_a_lag_gives_no_loop_figure():
-    figures = {name: value for name, value, _ in held(lags=held_lags(hot=math.nan))}
-    missing = blocks.figures_with_values([(name, value, "") for name, value in figures.items()])[1]
-    assert {"vctrl_lag_trim_cold_loop_hot_ns", "bandwidth_trim_cold_loop_hot_mhz", "phase_margin_trim_cold_loop_hot_deg", "bandwidth_trim_hot_loop_hot_mhz"} <= set(missing)
+def test_held_way_without_a_lock_point_gives_no_loop_figure():
+    ends = held_ends()
+    locks = held_locks(ends) | {("cold", "hot"): (None, "lag runs"), ("hot", "hot"): (None, "lag runs")}
+    figures = blocks.held_figures(ends, WAYS, locks, FILTER, 1.0, 1.0, 1193, "tt")
+    missing = blocks.figures_with_values(figures)[1]
+    assert {"vctrl_lag_trim_cold_loop_hot_ns", "vctrl_lock_trim_cold_loop_hot_v", "bandwidth_trim_cold_loop_hot_mhz",
+            "phase_margin_trim_cold_loop_hot_deg", "bandwidth_trim_hot_loop_hot_mhz"} <= set(missing)
+    assert "phase_margin_trim_hot_loop_hot_deg" not in missing
     assert "phase_margin_trim_hot_loop_cold_deg" not in missing and "bandwidth_trim_hot_loop_cold_mhz" not in missing
 
 
-def test_held_ways_take_the_lag_of_their_own_way():
+def test_held_ways_take_the_lock_of_their_own_way():
     # two bands held into the hot end lock at different VCTRL, so each way carries the lag read on its own band
     ends = held_ends()
     ends["cold_high"] = held_end(-40.0, linear_bands(hz_per_amp=0.99e13), ends["cold"]["pumps"]) | {"vdd": 0.735}
     ways = [("cold", "hot"), ("cold_high", "hot")]
-    lags = {("cold", "hot"): (2.1e-9, "band 37"), ("cold_high", "hot"): (4.2e-9, "band 38")}
-    figures = {name: value for name, value, _ in blocks.held_figures(ends, ways, lags, FILTER, 1.0, 1.0, 1193, "tt")}
+    locks = held_locks(ends, ways)
+    locks = {("cold", "hot"): locks["cold", "hot"], ("cold_high", "hot"): (locks["cold_high", "hot"][0] | {"reading": blocks.StepReading(4.2e-9, 3.99e9, 4.01e9)}, "band 38")}
+    figures = {name: value for name, value, _ in blocks.held_figures(ends, ways, locks, FILTER, 1.0, 1.0, 1193, "tt")}
     assert (figures["vctrl_lag_trim_cold_loop_hot_ns"], figures["vctrl_lag_trim_cold_high_loop_hot_ns"]) == pytest.approx((2.1, 4.2))
     assert figures["phase_margin_trim_cold_high_loop_hot_deg"] < figures["phase_margin_trim_cold_loop_hot_deg"] - 3
-    swapped = {way: lags[other] for way, other in zip(ways, reversed(ways))}
+    swapped = {way: locks[other] for way, other in zip(ways, reversed(ways))}
     turned = {name: value for name, value, _ in blocks.held_figures(ends, ways, swapped, FILTER, 1.0, 1.0, 1193, "tt")}
     assert turned["phase_margin_trim_cold_high_loop_hot_deg"] > turned["phase_margin_trim_cold_loop_hot_deg"]
 
@@ -821,6 +859,46 @@ def test_held_conditions_take_the_supply_ends_against_the_temperature(tmp_path, 
     conditions = blocks.held_conditions(setting)
     assert conditions == {"cold": (-40, cold), "hot": (125, hot), "cold_high": (-40, 0.735), "hot_low": (125, 0.665)}
     assert ("cold_high", "hot_low") in blocks.HELD_WAYS and ("hot_low", "cold_high") in blocks.HELD_WAYS
+
+
+def fake_held_runs(monkeypatch):
+    """Held conditions whose bands are linear_bands, slower by 5 % hot, each with its pump at every T asked for."""
+    asked, starts = [], {}
+
+    def bands_at(where, workers):
+        return linear_bands(hz_per_amp=1.05e13 if where.temperature() > 0 else 1e13), {8: flat_pump(8)}
+
+    def locks(setting, wanted, stopped, made=()):
+        starts.update(wanted)
+        starts["made"] = list(made)
+        return {key: band_lock(linear_bands(), code, 2e-9) for key, (_, code, _, _, _) in wanted.items()}
+
+    monkeypatch.setattr(blocks, "end_bands", bands_at)
+    monkeypatch.setattr(blocks, "end_calibration", lambda where, bands: (blocks.chosen_band(bands), blocks.cal_step_counts(bands, blocks.chosen_band(bands))))
+    monkeypatch.setattr(blocks, "pump_deck", lambda where, codes, name: asked.append((where.temperature(), where.vdd, tuple(codes))) or where.folder / f"{name}.sp")
+    monkeypatch.setattr(blocks, "run_batch", lambda setting, paths, stopped, workers=2: None)
+    monkeypatch.setattr(blocks, "pump_tables", lambda where, codes: {trim: flat_pump(trim) for trim in codes})
+    monkeypatch.setattr(blocks, "ring_locks", locks)
+    return asked, starts
+
+
+@pytest.mark.parametrize("corner, own_way", [("tt", None), ("ss", ("cold", "cold"))])
+def test_held_trim_figures_at_a_corner_inside_or_at_an_end_of_the_range(tmp_path, monkeypatch, corner, own_way):
+    # at tt the setting is none of the held conditions, so its own band and step (T = 15 from 40 counts) take no part
+    asked, starts = fake_held_runs(monkeypatch)
+    setting = blocks.deck.Setting.from_header(corner, blocks.corners.header(corner), tmp_path / "cells.spice", tmp_path)
+    reading = blocks.StepReading(1.5e-9, 3.99e9, 4.01e9)
+    own = (37, 40.0) if corner == "tt" else (37, blocks.cal_step_counts(linear_bands(), 37))
+    stopped = {}
+    pumps = {8: flat_pump(8)}
+    figures = {name: value for name, value, _ in blocks.held_trim_figures(setting, linear_bands(), pumps, own, FILTER, 1193, stopped, (reading, 37, 0.35))}
+    assert not stopped
+    for way in blocks.HELD_WAYS:
+        assert f"bandwidth_trim_{way[0]}_loop_{way[1]}_mhz" in figures and f"phase_margin_trim_{way[0]}_loop_{way[1]}_deg" in figures
+    assert all(15 not in codes for _, _, codes in asked)
+    assert starts["made"] == [(setting, 37, 0.35, "blocks_lag", reading)]
+    assert set(starts) - {"made"} == set(blocks.HELD_WAYS) | ({own_way} if own_way else set())
+    assert ("bandwidth_trim_cold_loop_cold_mhz" in figures) == (own_way is not None)
 
 
 def test_held_loop_without_the_pump_at_the_held_trim_fails():
@@ -871,8 +949,11 @@ def bare_setting(tmp_path):
 def test_lag_read_of_a_known_first_order_lag(tmp_path, lag):
     setting = bare_setting(tmp_path)
     stopped = {}
-    assert blocks.lag_read(setting, write_lag_run(tmp_path, lag), stopped) == pytest.approx(lag, rel=5e-3)
-    assert blocks.lag_read(setting, write_lag_run(tmp_path, lag, f_before=4.01e9, f_after=3.99e9), stopped) == pytest.approx(lag, rel=5e-3)
+    rising = blocks.lag_read(setting, write_lag_run(tmp_path, lag), stopped)
+    assert rising.lag == pytest.approx(lag, rel=5e-3)
+    assert (rising.low_hz, rising.high_hz) == pytest.approx((3.99e9, 4.01e9), rel=1e-5)
+    falling = blocks.lag_read(setting, write_lag_run(tmp_path, lag, f_before=4.01e9, f_after=3.99e9), stopped)
+    assert falling.lag == pytest.approx(lag, rel=5e-3) and (falling.low_hz, falling.high_hz) == pytest.approx((4.01e9, 3.99e9), rel=1e-5)
     assert not stopped
 
 
@@ -884,21 +965,21 @@ def test_lag_read_of_a_run_still_moving_raises_or_is_kept(tmp_path):
     with pytest.raises(blocks.measure.NotSettled):
         blocks.lag_read(setting, path, stopped, last=False)
     assert not stopped
-    assert math.isnan(blocks.lag_read(setting, path, stopped)) and "no lag" in stopped[path]
+    assert blocks.lag_read(setting, path, stopped) is blocks.NO_READING and "no lag" in stopped[path]
     longer = write_lag_run(tmp_path, 5.6e-9, stop=blocks.bench.LAG_AT + blocks.LAG_RUNS[1], name="blocks_lag_long")
-    assert blocks.lag_read(setting, longer, {}, blocks.LAG_RUNS[1]) == pytest.approx(5.6e-9, rel=1e-2)
+    assert blocks.lag_read(setting, longer, {}, blocks.LAG_RUNS[1]).lag == pytest.approx(5.6e-9, rel=1e-2)
 
 
 def test_lag_read_of_a_short_missing_or_stopped_run_is_nan_and_kept(tmp_path):
     setting = bare_setting(tmp_path)
     path = write_lag_run(tmp_path, 1.0e-9, stop=blocks.bench.LAG_AT + blocks.LAG_RUNS[0] - 2e-9)
     stopped = {}
-    assert math.isnan(blocks.lag_read(setting, path, stopped)) and "no lag" in stopped[path]
+    assert math.isnan(blocks.lag_read(setting, path, stopped).lag) and "no lag" in stopped[path]
     path.with_suffix(".txt").unlink()
     stopped = {}
-    assert math.isnan(blocks.lag_read(setting, path, stopped)) and path in stopped
+    assert math.isnan(blocks.lag_read(setting, path, stopped).lag) and path in stopped
     stopped = {path: "ngspice did not finish blocks_lag.sp"}
-    assert math.isnan(blocks.lag_read(setting, path, stopped)) and stopped[path] == "ngspice did not finish blocks_lag.sp"
+    assert math.isnan(blocks.lag_read(setting, path, stopped).lag) and stopped[path] == "ngspice did not finish blocks_lag.sp"
 
 
 def fake_lag_runs(monkeypatch, tmp_path, lags):
@@ -926,7 +1007,7 @@ def test_lag_points_run_again_longer_only_where_still_moving(tmp_path, monkeypat
     written, ran = fake_lag_runs(monkeypatch, tmp_path, {"fast": 1.5e-9, "slow": 5.6e-9})
     stopped = {}
     lags = blocks.lag_points(setting, {"a": (setting, "slow", 21, 0.514), "b": (setting, "fast", 23, 0.359)}, stopped)
-    assert lags["a"] == pytest.approx(5.6e-9, rel=1e-2) and lags["b"] == pytest.approx(1.5e-9, rel=5e-3) and not stopped
+    assert lags["a"].lag == pytest.approx(5.6e-9, rel=1e-2) and lags["b"].lag == pytest.approx(1.5e-9, rel=5e-3) and not stopped
     assert ran == ["slow", "fast", "slow_long"]
     assert ("slow_long", "slow", blocks.LAG_RUNS[1]) in written and not any(name == "fast_long" for name, _, _ in written)
 
@@ -936,7 +1017,7 @@ def test_lag_points_keep_a_run_that_never_settles(tmp_path, monkeypatch):
     fake_lag_runs(monkeypatch, tmp_path, {"stuck": 40e-9})
     stopped = {}
     lags = blocks.lag_points(setting, {"a": (setting, "stuck", 21, 0.514)}, stopped)
-    assert math.isnan(lags["a"]) and "no lag" in stopped[tmp_path / "stuck_long.sp"]
+    assert math.isnan(lags["a"].lag) and "no lag" in stopped[tmp_path / "stuck_long.sp"]
 
 
 def test_lag_points_read_a_first_run_already_made(tmp_path, monkeypatch):
@@ -944,7 +1025,95 @@ def test_lag_points_read_a_first_run_already_made(tmp_path, monkeypatch):
     written, ran = fake_lag_runs(monkeypatch, tmp_path, {"blocks_lag": 2e-9})
     path = write_lag_run(tmp_path, 2e-9)
     lags = blocks.lag_points(setting, {"own": (setting, "blocks_lag", 23, 0.359)}, {}, ran={path})
-    assert lags["own"] == pytest.approx(2e-9, rel=5e-3) and not written and not ran
+    assert lags["own"].lag == pytest.approx(2e-9, rel=5e-3) and not written and not ran
+
+
+# LOCK POINT FROM RING RUNS
+# Band 21 at ss, 125 C and 0.665 V: 4.0 GHz at 0.514 V with 650 MHz/V there, steepening from 523 MHz/V at 0.500 V.
+
+def steep_band(vctrl):
+    return 4.0e9 + 650e6 * (vctrl - 0.514) + 4.536e9 * (vctrl - 0.514) ** 2
+
+
+def fake_ring_runs(monkeypatch, tmp_path, law=steep_band, lag=2e-9):
+    """Lag decks whose ring follows law either side of the step, with a first-order lag; the centre of each by name."""
+    centres = {}
+
+    def write(setting, name, code, vctrl, near="blocks_ring_high", run=blocks.LAG_RUNS[0]):
+        centres[name] = vctrl
+        return setting.folder / f"{name}.sp"
+
+    def run(setting, paths, stopped, workers=2):
+        for path in paths:
+            centre = centres[path.stem]
+            write_lag_run(tmp_path, lag, name=path.stem, f_before=law(centre - blocks.bench.LAG_VOLTS), f_after=law(centre + blocks.bench.LAG_VOLTS))
+
+    monkeypatch.setattr(blocks, "lag_deck", write)
+    monkeypatch.setattr(blocks, "run_batch", run)
+    return centres
+
+
+def test_ring_lock_moves_to_where_the_runs_reach_four_gigahertz(tmp_path, monkeypatch):
+    setting = bare_setting(tmp_path)
+    centres = fake_ring_runs(monkeypatch, tmp_path)
+    stopped = {}
+    lock = blocks.ring_locks(setting, {"way": (setting, 21, 0.497, 0.2, 0.56)}, stopped)["way"]
+    # the chord from 0.487 to 0.507 V reads 496 MHz/V and 3.9907 GHz, so the next run is centred 18.7 mV higher
+    assert not stopped and lock["locked"] and lock["runs"] == 2 and list(centres)[0] == "blocks_lag_held_21_4970"
+    assert list(centres.values()) == pytest.approx([0.497, 0.5157], abs=2e-4)
+    # the chord over 20 mV of the steepening law reads the lock within 1 mV
+    assert lock["vctrl"] == pytest.approx(0.514, abs=1e-3) and abs(lock["vctrl"] - lock["centre"]) <= blocks.LOCK_CENTRED
+    assert lock["kvco"] == pytest.approx(650e6 + 2 * 4.536e9 * (lock["centre"] - 0.514), rel=5e-3)
+    assert lock["reading"].lag == pytest.approx(2e-9, rel=5e-3)
+    # from above, the same point
+    fake_ring_runs(monkeypatch, tmp_path)
+    assert blocks.ring_locks(setting, {"way": (setting, 21, 0.54, 0.2, 0.56)}, {})["way"]["vctrl"] == pytest.approx(0.514, abs=1e-3)
+
+
+def test_ring_lock_takes_a_run_already_made_at_its_centre(tmp_path, monkeypatch):
+    setting = bare_setting(tmp_path)
+    centres = fake_ring_runs(monkeypatch, tmp_path)
+    made = [(setting, 21, 0.5165, "blocks_lag", blocks.StepReading(2.5e-9, steep_band(0.5065), steep_band(0.5265)))]
+    lock = blocks.ring_locks(setting, {"way": (setting, 21, 0.5168, 0.2, 0.56)}, {}, made)["way"]
+    assert not centres and lock["runs"] == 1 and lock["reading"].lag == 2.5e-9 and lock["vctrl"] == pytest.approx(0.514, abs=1e-3)
+    # another band or another setting runs its own deck
+    other = blocks.ring_locks(setting, {"way": (setting, 22, 0.5168, 0.2, 0.56)}, {}, made)["way"]
+    assert list(centres)[0] == "blocks_lag_held_22_5168" and other["reading"].lag == pytest.approx(2e-9, rel=5e-3)
+
+
+def test_ring_lock_beyond_the_window_is_taken_at_its_edge(tmp_path, monkeypatch):
+    setting = bare_setting(tmp_path)
+    centres = fake_ring_runs(monkeypatch, tmp_path)
+    lock = blocks.ring_locks(setting, {"way": (setting, 21, 0.497, 0.2, 0.505)}, {})["way"]
+    assert not lock["locked"] and lock["vctrl"] == 0.505 and list(centres) == ["blocks_lag_held_21_4970", "blocks_lag_held_21_5050"]
+    below = blocks.ring_locks(setting, {"way": (setting, 21, 0.56, 0.53, 0.6)}, {})["way"]
+    assert not below["locked"] and below["vctrl"] == 0.53
+
+
+def test_ring_lock_that_does_not_come_near_fails_after_its_rounds(tmp_path, monkeypatch):
+    setting = bare_setting(tmp_path)
+    centres = fake_ring_runs(monkeypatch, tmp_path)
+    monkeypatch.setattr(blocks, "LOCK_ROUNDS", 1)
+    stopped = {}
+    assert blocks.ring_locks(setting, {"way": (setting, 21, 0.47, 0.2, 0.56)}, stopped)["way"] is None
+    assert len(centres) == 1 and "did not come within 5 mV" in stopped[tmp_path / "blocks_lag_held_21_4700.sp"]
+
+
+@pytest.mark.parametrize("law", [lambda vctrl: 4.4e9 - 650e6 * vctrl, lambda vctrl: 4.0e9])
+def test_ring_lock_of_a_ring_that_does_not_rise_fails(tmp_path, monkeypatch, law):
+    setting = bare_setting(tmp_path)
+    fake_ring_runs(monkeypatch, tmp_path, law=law)
+    stopped = {}
+    assert blocks.ring_locks(setting, {"way": (setting, 21, 0.5, 0.2, 0.56)}, stopped)["way"] is None and stopped
+
+
+def test_ring_lock_of_a_stopped_run_fails(tmp_path, monkeypatch):
+    setting = bare_setting(tmp_path)
+    fake_ring_runs(monkeypatch, tmp_path)
+    monkeypatch.setattr(blocks, "run_batch", lambda setting, paths, stopped, workers=2: stopped.update({path: "ngspice stopped" for path in paths}))
+    stopped = {}
+    assert blocks.ring_locks(setting, {"way": (setting, 21, 0.5, 0.2, 0.56)}, stopped)["way"] is None
+    assert stopped[tmp_path / "blocks_lag_held_21_5000.sp"] == "ngspice stopped"
 
 
 def test_lag_deck_steps_vctrl_across_the_point_on_the_band(tmp_path, monkeypatch):

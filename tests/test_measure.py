@@ -400,6 +400,20 @@ def test_settled_lag_with_a_garbled_window_fails(stop, window, tolerance):
         measure.settled_lag(lagging_edges(1e-9, stop=23e-9), 2e-9, (0.5e-9, 2e-9), stop, window, tolerance)
 
 
+def test_window_frequency_reads_each_side_of_a_step():
+    edges = lagging_edges(1e-9, f_before=3.9866e9, f_after=3.9970e9, stop=23e-9)
+    assert measure.window_frequency(edges, (0.5e-9, 2e-9)) == pytest.approx(3.9866e9, rel=1e-5)
+    assert measure.window_frequency(edges, (17e-9, 23e-9)) == pytest.approx(3.9970e9, rel=1e-5)
+    falling = lagging_edges(1e-9, f_before=4.0078e9, f_after=3.9948e9, stop=23e-9)
+    assert measure.window_frequency(falling, (17e-9, 23e-9)) == pytest.approx(3.9948e9, rel=1e-5)
+
+
+@pytest.mark.parametrize("edges, window", [(lagging_edges(1e-9), (0.5e-9, 0.6e-9)), ([], (0.5e-9, 2e-9)), ([2e-9, 1e-9, 3e-9], (0.0, 4e-9))])
+def test_window_frequency_with_too_few_or_garbled_edges_fails(edges, window):
+    with pytest.raises(ValueError):
+        measure.window_frequency(edges, window)
+
+
 def test_frequency_lag_without_edges_or_step_fails():
     edges = lagging_edges(1e-9)
     with pytest.raises(ValueError):
