@@ -1423,14 +1423,15 @@ def end_bands(setting, workers=2):
 
 
 def end_calibration(setting, bands):
-    """BAND as the search ends at this setting, and its CAL step counted from the band's own ring run."""
+    """BAND as the search ends at this setting, its CAL step counted from the band's own ring run, and how far that
+    run lies above the bands at VMID (Hz)."""
     code = chosen_band(bands)
     path, windows = band_cal_deck(setting, bands, code)
     stopped = {}
     run_batch(setting, [path], stopped)
     require(stopped, [path])
     (preset, _, _), (cal, _, _) = ring_run(setting, path, windows)
-    return code, cal_counts(preset, cal)
+    return code, cal_counts(preset, cal), preset - bands.frequency(code, bands.vmid)
 
 
 def held_conditions(setting):
@@ -1510,14 +1511,14 @@ def held_figures(ends, ways, locks, filter_nominal, rscale, cscale, trim_k, corn
 
 
 def held_trim_figures(setting, bands, pumps, own, filter_nominal, trim_k, stopped, own_lag):
-    """The held-trim figures of HELD_WAYS; own is the chosen band and its counted CAL step at the setting, and
-    own_lag the lag deck's reading at the setting with its band and VCTRL. A condition whose runs stopped goes into
-    stopped, and then no figure is given.
+    """The held-trim figures of HELD_WAYS; own is the chosen band at the setting, its counted CAL step and how far
+    its ring run at VMID lies above the bands, and own_lag the lag deck's reading at the setting with its band and
+    VCTRL. A condition whose runs stopped goes into stopped, and then no figure is given.
 
     A condition other than the setting's own gets its bands from shorter runs of the same cells at the setting's
     process and passives. Each way takes its lock point, Kvco and lag from ring_locks at the running condition on the
-    held band, starting from the VCTRL where the bands put its lock with the held T; own_lag serves as the run at
-    its own point."""
+    held band, starting where the bands, moved by that condition's error at VMID, reach 4.0 GHz within the window of
+    the held T; own_lag serves as the run at its own point."""
     if math.isnan(own[1]):
         return []
     here = (setting.temperature(), setting.vdd)
@@ -1550,7 +1551,7 @@ def held_trim_figures(setting, bands, pumps, own, filter_nominal, trim_k, stoppe
     found = {point: found[point] for point in places}
 
     # the pump at every T that any condition can choose
-    trims = {trim for _, _, _, counts in found.values() for trim in trim_codes(counts, trim_k)}
+    trims = {trim for _, _, _, counts, _ in found.values() for trim in trim_codes(counts, trim_k)}
     wanted = {point: sorted(trims - set(found[point][1])) for point in places}
     decks = {point: pump_deck(places[point], codes, "blocks_pump_held") for point, codes in wanted.items() if codes}
     run_batch(setting, list(decks.values()), stopped)
@@ -1561,13 +1562,16 @@ def held_trim_figures(setting, bands, pumps, own, filter_nominal, trim_k, stoppe
     found = {name: found[where.temperature(), where.vdd] for name, where in wheres.items()}
 
     # the lock point of each held band from its ring runs
+    # The bands put the held lock points up to 82 mV from the ring runs' at ff, and moved by the error of each
+    # condition's own ring run at VMID within 5 mV of them at tt, ss and ff (CI run of commit ccb60ad).
     ways = HELD_WAYS + [(name, name) for name in ("cold", "hot") if wheres[name] is setting]
     starts = {}
     for calibrated, running in ways:
         code = found[calibrated][2]
         pump = found[running][1][trim_code(found[calibrated][3], trim_k)]
         low, high = control_window(*pump)
-        starts[calibrated, running] = (wheres[running], code, operating_vctrl(found[running][0], code, low, high)[0], low, high)
+        guess = operating_vctrl(found[running][0], code, low, high, LOCK_HZ - found[running][4])[0]
+        starts[calibrated, running] = (wheres[running], code, guess, low, high)
     reading, code, vctrl = own_lag
     locks = ring_locks(setting, starts, stopped, [(setting, code, vctrl, "blocks_lag", reading)])
     places_of = {way: f"the blocks bench's cells at {setting.corner} process and passives, {wheres[way[1]].temperature():g} C and {wheres[way[1]].vdd:g} V"
@@ -1714,6 +1718,7 @@ def measure_blocks(setting, step=MODEL_STEP, stopped=None):
     headroom = run_headroom(chosen, band_hz, drift)
     band_ran = not math.isnan(chosen["preset"])
     counted = cal_counts(chosen["preset"], chosen["cal"]) if band_ran else math.nan
+    preset_error = chosen["preset"] - preset
     vlock, locked = operating_vctrl(bands, rtl_band, low, high)
     if locked:
         vlock = system.lock_voltage(system.merged(values), rtl_band)
@@ -1816,7 +1821,7 @@ def measure_blocks(setting, step=MODEL_STEP, stopped=None):
                  f" those two over 1.5 band steps of VCTRL each side of VMID"),
                 ("model_fit_limit_mhz", fit["step"] / 4e6, f"a quarter of the band step at band {code}, " + structure),
                 ("model_fit_error_steps", fit["error"] / fit["step"], "model_fit_error_mhz in band steps")]
-    figures += held_trim_figures(setting, bands, pumps, (code, counted), netlist_filter, trim_k, stopped, (own_reading,) + lag_point)
+    figures += held_trim_figures(setting, bands, pumps, (code, counted, preset_error), netlist_filter, trim_k, stopped, (own_reading,) + lag_point)
     return figures, failure, unlocked
 
 

@@ -862,7 +862,8 @@ def test_held_conditions_take_the_supply_ends_against_the_temperature(tmp_path, 
 
 
 def fake_held_runs(monkeypatch):
-    """Held conditions whose bands are linear_bands, slower by 5 % hot, each with its pump at every T asked for."""
+    """Held conditions whose bands are linear_bands, faster by 5 % hot, each with its pump at every T asked for;
+    the ring runs 10 MHz below the bands at VMID hot and 20 MHz above them cold."""
     asked, starts = [], {}
 
     def bands_at(where, workers):
@@ -874,7 +875,8 @@ def fake_held_runs(monkeypatch):
         return {key: band_lock(linear_bands(), code, 2e-9) for key, (_, code, _, _, _) in wanted.items()}
 
     monkeypatch.setattr(blocks, "end_bands", bands_at)
-    monkeypatch.setattr(blocks, "end_calibration", lambda where, bands: (blocks.chosen_band(bands), blocks.cal_step_counts(bands, blocks.chosen_band(bands))))
+    monkeypatch.setattr(blocks, "end_calibration", lambda where, bands: (blocks.chosen_band(bands), blocks.cal_step_counts(bands, blocks.chosen_band(bands)),
+                                                                          -10e6 if where.temperature() > 0 else 20e6))
     monkeypatch.setattr(blocks, "pump_deck", lambda where, codes, name: asked.append((where.temperature(), where.vdd, tuple(codes))) or where.folder / f"{name}.sp")
     monkeypatch.setattr(blocks, "run_batch", lambda setting, paths, stopped, workers=2: None)
     monkeypatch.setattr(blocks, "pump_tables", lambda where, codes: {trim: flat_pump(trim) for trim in codes})
@@ -888,7 +890,7 @@ def test_held_trim_figures_at_a_corner_inside_or_at_an_end_of_the_range(tmp_path
     asked, starts = fake_held_runs(monkeypatch)
     setting = blocks.deck.Setting.from_header(corner, blocks.corners.header(corner), tmp_path / "cells.spice", tmp_path)
     reading = blocks.StepReading(1.5e-9, 3.99e9, 4.01e9)
-    own = (37, 40.0) if corner == "tt" else (37, blocks.cal_step_counts(linear_bands(), 37))
+    own = (37, 40.0, 0.0) if corner == "tt" else (37, blocks.cal_step_counts(linear_bands(), 37), 20e6)
     stopped = {}
     pumps = {8: flat_pump(8)}
     figures = {name: value for name, value, _ in blocks.held_trim_figures(setting, linear_bands(), pumps, own, FILTER, 1193, stopped, (reading, 37, 0.35))}
@@ -899,6 +901,12 @@ def test_held_trim_figures_at_a_corner_inside_or_at_an_end_of_the_range(tmp_path
     assert starts["made"] == [(setting, 37, 0.35, "blocks_lag", reading)]
     assert set(starts) - {"made"} == set(blocks.HELD_WAYS) | ({own_way} if own_way else set())
     assert ("bandwidth_trim_cold_loop_cold_mhz" in figures) == (own_way is not None)
+    # each way starts where the bands, moved by the running condition's error at VMID, reach 4.0 GHz
+    for (calibrated, running), error in ((("cold", "hot"), -10e6), (("hot", "cold"), 20e6)):
+        where, code, guess, low, high = starts[calibrated, running]
+        bands = linear_bands(hz_per_amp=1.05e13 if running == "hot" else 1e13)
+        assert guess == pytest.approx(blocks.lock_vctrl(bands, code, low, high, blocks.LOCK_HZ - error))
+        assert abs(guess - blocks.lock_vctrl(bands, code, low, high)) > 5e-3
 
 
 def test_held_loop_without_the_pump_at_the_held_trim_fails():
