@@ -171,12 +171,16 @@ kept once, in the results table of the README. Rows not met or not built yet are
 
 Two sets of figures in that table bear on how the part is used. With BAND and T held from calibration at one
 end of -40 to 125 C and the loop at the other, at the corner's supply and with the supply moved from 0.735 V
-cold to 0.665 V hot or back, at every T that the RTL's count can reach, the bandwidth lies between 3.56 and
-5.06 MHz with at least 55.7 degrees of phase margin at tt, ss and ff, the ring's lag behind VCTRL read on the
-held band at its lock point (model on schematic runs of the blocks bench, clean-clone CI run of commit
-58204c1); the least margin is at ss, trimmed at -40 C and 0.735 V and run at 125 C and 0.665 V. So the part
-need not be recalibrated as the die warms or cools or the supply moves within its range. The crossings record
-(commit ffbaea6, before vtoi's present tail and load and without the supply moves) gave 3.10 to 5.02 MHz with
+cold to 0.665 V hot or back, at every T that the RTL's count can reach, the bandwidth lies between 3.17 and
+3.96 MHz with at least 57.5 degrees of phase margin at tt, ss and ff, each held band's lock point, Kvco and lag
+read from ring runs at the running condition (model on schematic runs of the blocks bench, clean-clone CI run
+of commit 7c2ee30), but for one way. At ss, trimmed at -40 C and 0.735 V and run at 125 C and 0.665 V, the
+held band reaches 4.0 GHz only at VCTRL 0.515 V, near the top of its window, and the loop gives 5.43 MHz with
+52.7 degrees, against 2.6 to 5.4 MHz and at least 55. So the part need not be recalibrated as the die warms or
+cools or the supply moves within its range, except that at ss a part calibrated cold at the highest supply
+misses the bandwidth and phase-margin rows when it runs hot at the lowest; both stand in ``signoff/pending``. The crossings record
+(commit ffbaea6, before vtoi's present tail and load, without the supply moves and with the held lock points
+from the DC bands) gave 3.10 to 5.02 MHz with
 at least 57.6 degrees at the seven crossings, and was not made again. Under the specification's mismatch
 (ten delvtrand seeds on the bias, vtoi, DAC and pump, matching bench of the same CI run) the stacked band
 reference holds the trim margin and the band drift of every seed, but the pump's up and down balance moves

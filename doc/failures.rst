@@ -1511,7 +1511,10 @@ Held loop read at the DC bands' lock point
    until 4.0 GHz lies within 5 mV of it (three runs at most). The lock point, Kvco and lag are that run's.
    Hand run of the ss blocks bench (23.3 min wall, 34.4 CPU min): 4.0 GHz at VCTRL 0.5151 V, Kvco
    659 MHz/V and a lag of 3.27 ns, so 5.52 MHz and 51.9 degrees at T = 6 (5.25 MHz and 53.1 degrees at
-   T = 5) against 2.6 to 5.4 MHz and at least 55.
+   T = 5) against 2.6 to 5.4 MHz and at least 55. The first centre is now where the bands, moved by the
+   running condition's own error at VMID, reach 4.0 GHz. In the clean-clone CI run of commit 7c2ee30 every
+   other held way took a single run, and this one two: 4.0 GHz at VCTRL 0.5153 V, Kvco 647 MHz/V and a
+   lag of 3.06 ns, so 5.43 MHz and 52.7 degrees (T = 6).
    Attempt (4), after the three of the note above: a 1.05 kOhm resistor (scaled with R) from the copy
    pair's drain to the fold diode, so that the copy sees about the sense pair's drain voltage at the top of
    the window and Kvi stops rising there. Scratch runs at ss, 125 C and 0.665 V: the held band then reaches

@@ -17,7 +17,7 @@ block is designed at transistor level on the kit's BSIM-CMG models.
 
 Every analog block is on transistors. Each figure names the run that made it and whether it comes from the
 schematic, the model or an estimate. Nothing is drawn, so nothing is extracted. "CI run" is the clean-clone
-run of `.ci/run` recorded below (commit 58204c1); its benches ran inside `signoff run` at tt (0.7 V, 25 C),
+run of `.ci/run` recorded below (commit 7c2ee30); its benches ran inside `signoff run` at tt (0.7 V, 25 C),
 ss (0.665 V, -40 C, passives +20 %) and ff (0.735 V, 125 C, passives -20 %). These FinFETs are slower cold,
 so the slow corner is cold and the fast one hot. The crossings bench runs seven more combinations of the
 ranges with headers of its own (the datasheet lists them).
@@ -38,10 +38,10 @@ ranges with headers of its own (the datasheet lists them).
 | the model's CAL step in DAC units, fitted with its band law, tt, ss, ff | 15.8, 15.3, 17.6 | | blocks bench, CI run | model fitted to schematic |
 | loop unity-gain frequency at that T, tt, ss, ff | 3.70, 3.29, 3.96 MHz | 2.6 to 5.4 | blocks bench, CI run | model (linear loop with the ring's measured lag) |
 | phase margin with sampling delay, tt, ss, ff; closed-loop -3 dB | 63.4, 63.2, 60.8 deg; 5.44, 5.00, 5.78 MHz | at least 55 deg | blocks bench, CI run | model |
-| bandwidth with BAND and T held from calibration at -40 C and the loop at 125 C, and the other way, at the corner's supply, at every T the count can reach (the one farthest from 4 MHz), tt, ss, ff | 3.99 and 4.13, 3.65 and 4.32, 3.56 and 3.73 MHz | 2.6 to 5.4 (own) | blocks bench, CI run | model on schematic DC and ring runs at each end, the ring's lag read on the held band |
-| phase margin of the same, the least, tt, ss, ff | 62.3 and 63.2, 60.8 and 60.3, 56.6 and 61.3 deg | at least 55 (own) | blocks bench, CI run | model |
-| bandwidth with BAND and T held from calibration at -40 C and 0.735 V and the loop at 125 C and 0.665 V, and the other way, tt, ss, ff | 4.18 and 3.82, 5.06 and 4.55, 4.02 and 3.90 MHz | 2.6 to 5.4 (own) | blocks bench, CI run | model on schematic DC and ring runs at each end, the ring's lag read on the held band |
-| phase margin of the same, the least, tt, ss, ff | 62.3 and 63.2, 55.7 and 58.9, 60.7 and 61.6 deg | at least 55 (own) | blocks bench, CI run | model |
+| bandwidth with BAND and T held from calibration at -40 C and the loop at 125 C, and the other way, at the corner's supply, at every T the count can reach (the one farthest from 4 MHz), tt, ss, ff | 3.66 and 3.66, 3.17 and 3.79, 3.92 and 3.76 MHz | 2.6 to 5.4 (own) | blocks bench, CI run | model on schematic DC runs at each end, with lock point, Kvco and lag from ring runs on the held band |
+| phase margin of the same, the least, tt, ss, ff | 62.0 and 63.5, 62.3 and 60.9, 57.5 and 61.4 deg | at least 55 (own) | blocks bench, CI run | model |
+| bandwidth with BAND and T held from calibration at -40 C and 0.735 V and the loop at 125 C and 0.665 V, and the other way, tt, ss, ff | 3.47 and 3.60, 5.43 and 3.74, 3.86 and 3.96 MHz | 2.6 to 5.4 (own) | blocks bench, CI run | model on schematic DC runs at each end, with lock point, Kvco and lag from ring runs on the held band |
+| phase margin of the same, the least, tt, ss, ff | 62.8 and 63.1, 52.7 and 60.0, 59.5 and 61.6 deg | at least 55 (own) | blocks bench, CI run | model |
 | Kvdd from 5 mV of 50 MHz ripple on bias, vtoi, DAC and ring, tt, ss, ff | 0.42, 0.53, 0.32 GHz/V | | blocks bench, CI run | schematic |
 | added jitter for 5 mV of 50 MHz ripple through the divider path, tt, ss, ff (the row now belongs to the supply bench, not built) | 3.52, 4.74, 2.99 ps pp | | blocks bench, CI run | model fed by the schematic Kvdd |
 | random jitter, spread off, 100 kHz to 100 MHz, tt, ss, ff | 2.67, 3.46, 2.08 ps rms | at most 5 | blocks bench, CI run | estimate from .noise and the ISF |
@@ -57,7 +57,7 @@ ranges with headers of its own (the datasheet lists them).
 | worst over the crossings: VRING margin to vtoi's compliance at 4.4 GHz, and to the tap buffers' floor at 3.6 GHz | 10.6, 95.8 mV | at least 0 | crossings bench, CI run | schematic |
 | worst over ten delvtrand seeds, tt, ss, ff: trim margin; band drift | 19.6, 22.9, 19.7 %; +2.22, -3.06, -4.35 % | at least 10 (own); none | matching bench, CI run | schematic (DC runs of each seed), ring f(I) from transients |
 | worst over the same seeds at ff: lowest and highest band frequency; spread headroom (no figure at tt and ss, where seed 10's pump has no control window; the rows stand in `signoff/pending`) | 3.92, 5.59 GHz; -315 MHz | at most 3.6, at least 4.4; at least 0 (own) | matching bench, CI run | schematic |
-| ring frequency lag behind a 20 mV VCTRL step at the blocks bench's lock point, tt, ss, ff; on the held band at its lock point over the four held ways | 0.89, 1.17, 1.11 ns; 0.71 to 1.51, 1.17 to 2.32, 0.50 to 3.94 ns | | blocks bench, CI run (read once two windows agree) | schematic |
+| ring frequency lag behind a 20 mV VCTRL step at the blocks bench's lock point, tt, ss, ff; on the held band at its lock point over the four held ways | 0.89, 1.17, 1.11 ns; 0.72 to 2.00, 1.04 to 3.06, 0.50 to 3.45 ns | | blocks bench, CI run (read once two windows agree) | schematic |
 | band search and tuning, tt, ss, ff: code, VCTRL for 4 GHz, Kvco | 14, 0.313 V, 593 MHz/V; 23, 0.321 V, 644 MHz/V; 7, 0.259 V, 504 MHz/V | | loop bench, CI run | schematic |
 | settling run, tt, ss, ff: FB - REF at the start, peak-to-peak over the last 20 of 110 cycles | 54.6, 55.2, 54.6 ps; 0.72, 0.88, 0.45 ps | at least 50, at most 5 | loop bench settling run, CI run | transistor detector, pump, filter, bias; fitted behavioural oscillator |
 | ring frequency lag behind a 20 mV VCTRL step across the lock voltage, tt, ss, ff | 1.07, 1.10, 1.35 ns | | loop bench open run, CI run | schematic |
@@ -69,8 +69,9 @@ ranges with headers of its own (the datasheet lists them).
 | logic bench: failed checks, cases | 0, 9 | 0, at least 6 | logic bench, CI run | model with the RTL through d_cosim |
 | planted fault logic_window_difference (running count cleared every window) | caught by logic_failures | | faults check, CI run | model with the RTL |
 
-Every built row of the specification is met at tt, ss and ff in the CI run but seven matching rows, which stand
-in `signoff/pending` with the rows of the dnl, supply and flow benches, which are not built. The matching bench
+Every built row of the specification is met at tt, ss and ff in the CI run but seven matching rows and the two
+held-trim rows of one supply way at ss, which stand in `signoff/pending` with the rows of the dnl, supply and
+flow benches, which are not built. The matching bench
 draws ten fixed seeds of delvtrand (25 mV over the root of the fin count) on every transistor of the bias,
 vtoi, DAC and pump, and builds each seed's band plan, trim and loop from DC runs. The band reference and the
 pump-to-DAC ratio are built from series stacks of like segments, so the trim margin and the band drift hold
@@ -80,18 +81,23 @@ on the band reference and the pump. The band reference follows the ring's own te
 process (see the failure note on band drift). The pump unit and the CAL cell both mirror the beta
 multiplier's core current, which rises about 1.7 times from -40 to 125 C as the Kvco of a held band falls.
 The counted CAL step therefore scales with the pump unit, so the trim sets the same loop at any calibration
-temperature, and with BAND and T held from calibration at one end of -40 to 125 C the loop at the other end
-stays within 3.56 to 5.06 MHz with at least 55.7 degrees of phase margin at the three corners, at every T that
-the RTL's count can reach, also where the supply moves from 0.735 V cold to 0.665 V hot or back. The thinnest
-is at ss, trimmed at -40 C and 0.735 V and run at 125 C and 0.665 V, where the held band locks at VCTRL 0.497 V
-near the top of its window. vtoi's tail carries twice IBVI and its load is 16 and 4 fins, so its input pair
-keeps its drain room there (see the failure note on phase margin when the supply droops as the die heats). The
-crossings record (below) gives 3.10 to 5.02 MHz at the seven crossings on the former vtoi. The thinnest margins
-are the crossings' spread headroom (2.54 MHz at ss_hot in the crossings bench, 1.23 MHz at ff_hot_high_rc in
+temperature. With BAND and T held from calibration at one end of -40 to 125 C, the loop at the other end stays
+within 3.17 to 3.96 MHz with at least 57.5 degrees of phase margin at the three corners, at every T that the
+RTL's count can reach, also where the supply moves from 0.735 V cold to 0.665 V hot or back, but for one way.
+That way fails: at ss, trimmed at -40 C and 0.735 V and run at 125 C and 0.665 V, the held band reaches
+4.0 GHz only at VCTRL 0.515 V near the top of its window, where Kvco is 647 MHz/V and the ring lags 3.06 ns,
+and the loop gives 5.43 MHz with 52.7 degrees against 2.6 to 5.4 MHz and at least 55. There the ring current that vtoi adds as its sense pair leaves
+saturation steepens the tuning, and the same current gives the ss_hot crossing its spread headroom at the
+window top. Four circuit attempts are recorded in the failure notes on phase margin when the supply droops as
+the die heats and on the held loop read at the DC bands' lock point. The crossings record (below) gives 3.10
+to 5.02 MHz at the seven crossings on the former vtoi, with the held lock points from the DC bands. The
+thinnest margins are the crossings' spread headroom (2.54 MHz at ss_hot in the crossings bench, 1.23 MHz at ff_hot_high_rc in
 the record) and the least trim margin over the crossings (17.3 %, ss_cold_low_rc). The bandwidth and
 phase-margin rows of the blocks bench carry the ring's lag behind VCTRL as a first-order pole, timed on the
 bench's own cells at the lock point of each loop and read once two windows 3 ns apart agree (21 ns after the
-step, or 42 ns where they do not). The random jitter is an estimate from small-signal noise and the ring's
+step, or 42 ns where they do not). Each held way takes its lock point and Kvco from the same runs: the run is
+centred again along the line through its two frequencies until 4.0 GHz lies within 5 mV of its centre. The
+random jitter is an estimate from small-signal noise and the ring's
 impulse sensitivity, since ngspice's devices are silent in transient. Three plots in doc/figures come from
 `python3 -m banspread.plots --folder` on the loop bench's tt folder of the clean-clone CI run of commit 862f891
 (tuning curve of the band nearest 3.99 GHz, settling run, VCTRL of the ten transistor cycles with and without
@@ -116,36 +122,37 @@ Two commands set everything up from a clean clone:
 | `make test` | builds everything and runs the tests (pytest) |
 
 `bash .ci/run` installs the Python packages, does both builds and tests, and then runs
-`signoff run signoff/banspread.toml` whole. The last clean-clone run (commit 58204c1, an empty HOME, 8
-cores, nothing else running) ended SIGNOFF OPEN with exit 0 in 36.5 minutes of wall time and 235.4 CPU
-minutes summed over every process (user 13,980 s, system 145 s). The spec benches took 33.9 minutes of it,
-and the tests passed (542). Every item that failed is on `signoff/pending`. The specification's aim of 30
+`signoff run signoff/banspread.toml` whole. The last clean-clone run (commit 7c2ee30, an empty HOME, 8
+cores, nothing else running) ended SIGNOFF OPEN with exit 0 in 44.9 minutes of wall time and 298.5 CPU
+minutes summed over every process (user 17,699 s, system 211 s). The spec benches took 41.6 minutes of it,
+and the tests passed (555). Every item that failed is on `signoff/pending`. The specification's aim of 30
 minutes for CI is not met. The run is inside 60 minutes and 360 CPU minutes; on 2 cores the same work would
-take about 118 minutes of wall time (235.4 CPU minutes over 2 cores), just inside CI's 120. The machine ran
-faster than in the former run of commit 7ea8284 (318.3 CPU minutes): the unchanged codes bench took 4.3 to
-4.4 CPU minutes a corner against 7.0 to 7.3 there. Each bench prints its CPU minutes beside its budget line a
+take about 149 minutes of wall time (298.5 CPU minutes over 2 cores), over CI's 120. This machine ran slower
+than that of the former run of commit 58204c1 (235.4 CPU minutes): the unchanged codes bench took 5.0 to 5.2
+CPU minutes a corner against 4.3 to 4.4 there. Each bench prints its CPU minutes beside its budget line a
 corner (deck.BUDGET_MINUTES; the blocks and matching benches have a line a corner); the lines add up to 359.5
 CPU minutes with every bench and fault of the specification in. In this run the blocks bench took more than
-its line at every corner, since it now runs two more held conditions at tt and one more at ss and ff and reads
-each held way's lag on a run of its own; the lines were not raised, since they hold the whole specification
-inside 360. signoff starts the blocks, phases and loop benches together, two threads each, and the blocks
-bench's wall-time limit in signoff/banspread.toml is 60 minutes. CPU minutes a bench a corner in that run,
-with every corner side by side:
+its line at every corner, since it runs four held conditions at tt and two at ss and ff and reads each held
+way's lock point, Kvco and lag on lag runs of its own. The lines were not raised; with the blocks bench at this
+run's figures the whole specification would take about 404 CPU minutes. signoff starts the blocks, phases and
+loop benches together, two threads each, and the blocks bench's wall-time limit in signoff/banspread.toml is
+60 minutes. CPU minutes a bench a corner in that run, with every corner side by side:
 
 | bench | budget line | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| phases | 12 | 7.9 | 8.2 | 7.6 |
-| codes | 6 | 4.3 | 4.4 | 4.3 |
-| loop | 26 | 21.9 | 22.4 | 20.7 |
-| blocks | 26, 20, 20 | 30.8 | 24.7 | 27.2 |
-| matching | 12, 9, 8 | 9.1 | 7.7 | 5.9 |
-| crossings (once, seven crossings) | 29 | 24.0 | | |
-| logic, reset (once) | 3, 0.5 | 1.4, 0.01 | | |
+| phases | 12 | 9.0 | 9.2 | 8.6 |
+| codes | 6 | 5.0 | 5.2 | 5.0 |
+| loop | 26 | 25.9 | 26.2 | 26.2 |
+| blocks | 26, 20, 20 | 38.7 | 35.8 | 36.0 |
+| matching | 12, 9, 8 | 12.7 | 11.0 | 8.8 |
+| crossings (once, seven crossings) | 29 | 29.7 | | |
+| logic, reset (once) | 3, 0.5 | 1.9, 0.01 | | |
 | dnl, supply, flow (not built) | 19, 4, 8 | | | |
 
-The commit after 58204c1 changes the README, the datasheet and the open list only. The clean-clone CI run of
-commit 5acc028 before it stopped in the crossings bench at ff_cold (a DC deck without the KLU retry), which
-58204c1 mends.
+The commit after 7c2ee30 changes the README, the datasheet, a failure note and the open list only. The clean-clone CI run of
+commit ccb60ad before it, which started each held way's lag runs at the DC bands' lock point, also ended
+SIGNOFF OPEN with exit 0, in 47.9 minutes and 339.9 CPU minutes; its blocks bench took 49.9, 42.1 and 47.8 CPU
+minutes at tt, ss and ff, since nearly every held way needed a second run.
 
 Other targets: `make phases-tt` runs the phases bench at tt, `python3 -m banspread.bench codes` the codes bench (all 32
 select codes on the mux and divider from phase sources, with RSTB; `--corner` picks the corner), `make loop-full` runs the whole loop on
@@ -170,7 +177,8 @@ before the held ways with the supply moved, with four side by side, in 37.7 minu
 run again on the present design. Every crossing printed every figure and met every row of the blocks
 bench. With BAND and T held from calibration at one end of -40 to 125 C, the loop at the other end gives 3.10
 (ff_hot_low_vdd) to 5.02 MHz (ss_cold_low_rc) with at least 57.6 degrees of phase margin, and the thinnest
-spread headroom is 1.23 MHz at ff_hot_high_rc, where the bench chose band 17 (model loop on schematic runs).
+spread headroom is 1.23 MHz at ff_hot_high_rc, where the bench chose band 17 (model loop on schematic runs, with
+the held lock points from the DC bands).
 
 ## Layout of the project
 
