@@ -1074,6 +1074,11 @@ def ring_locks(setting, starts, stopped, made=(), target=LOCK_HZ):
     readings already had as (setting, code, centre, deck name, reading); a centre within LAG_SAME_POINT of one takes
     it."""
     made = [tuple(one) for one in made]
+
+    def run_at(key):
+        where, code = starts[key][:2]
+        return next((one for one in made if one[0] is where and one[1] == code and abs(one[2] - centres[key]) <= LAG_SAME_POINT), None)
+
     centres = {key: min(max(vctrl, low), high) for key, (_, _, vctrl, low, high) in starts.items()}
     locks, runs = {}, {key: [] for key in starts}
     for _ in range(LOCK_ROUNDS):
@@ -1082,16 +1087,15 @@ def ring_locks(setting, starts, stopped, made=(), target=LOCK_HZ):
             break
         wanted = {}
         for key in pending:
-            where, code = starts[key][:2]
-            if not any(one[0] is where and one[1] == code and abs(one[2] - centres[key]) <= LAG_SAME_POINT for one in made):
+            if run_at(key) is None:
+                where, code = starts[key][:2]
                 centre = round(centres[key], 4)
                 wanted[where.folder, lock_name(code, centre)] = (where, lock_name(code, centre), code, centre)
         readings = lag_points(setting, wanted, stopped)
         made += [(where, code, centre, name, readings[where.folder, name]) for where, name, code, centre in wanted.values()]
         for key in pending:
             where, code, _, low, high = starts[key]
-            _, _, centre, name, reading = next(one for one in made if one[0] is where and one[1] == code
-                                               and abs(one[2] - centres[key]) <= LAG_SAME_POINT)
+            _, _, centre, name, reading = run_at(key)
             runs[key].append(name)
             if math.isnan(reading.lag):
                 locks[key] = None
@@ -1522,13 +1526,14 @@ def held_trim_figures(setting, bands, pumps, own, filter_nominal, trim_k, stoppe
     if math.isnan(own[1]):
         return []
     here = (setting.temperature(), setting.vdd)
+    conditions = held_conditions(setting)
     places = {}
-    for name, (temp, vdd) in held_conditions(setting).items():
+    for name, (temp, vdd) in conditions.items():
         if (temp, vdd) not in places:
             places[temp, vdd] = setting if (temp, vdd) == here else setting.at_condition(
                 temp, vdd, f"{setting.corner} at {temp:g} C and {vdd:g} V", setting.folder / f"held_{name}")
-    wheres = {name: places[point] for name, point in held_conditions(setting).items()}
-    measured = [where for where in places.values() if where is not setting]
+    wheres = {name: places[point] for name, point in conditions.items()}
+    measured = [point for point, where in places.items() if where is not setting]
 
     def one(where):
         try:
@@ -1541,11 +1546,11 @@ def held_trim_figures(setting, bands, pumps, own, filter_nominal, trim_k, stoppe
 
     found = {here: (bands, dict(pumps)) + tuple(own)}
     with ThreadPoolExecutor(max(1, len(measured))) as pool:
-        for where, result in zip(measured, pool.map(one, measured)):
+        for point, result in zip(measured, pool.map(one, [places[point] for point in measured])):
             if isinstance(result, dict):
                 stopped |= result
             else:
-                found[where.temperature(), where.vdd] = result
+                found[point] = result
     if not set(places) <= set(found):
         return []
     found = {point: found[point] for point in places}
@@ -1559,7 +1564,7 @@ def held_trim_figures(setting, bands, pumps, own, filter_nominal, trim_k, stoppe
         return []
     for point in decks:
         found[point][1].update(pump_tables(places[point], wanted[point]))
-    found = {name: found[where.temperature(), where.vdd] for name, where in wheres.items()}
+    found = {name: found[point] for name, point in conditions.items()}
 
     # the lock point of each held band from its ring runs
     # The bands put the held lock points up to 82 mV from the ring runs' at ff, and moved by the error of each
