@@ -174,7 +174,7 @@ end of -40 to 125 C and the loop at the other, at the corner's supply and with t
 cold to 0.665 V hot or back, at every T that the RTL's count can reach, the bandwidth lies between 3.17 and
 3.96 MHz with at least 57.5 degrees of phase margin at tt, ss and ff, each held band's lock point, Kvco and lag
 read from ring runs at the running condition (model on schematic runs of the blocks bench, clean-clone CI run
-of commit 7c2ee30), but for one way. At ss, trimmed at -40 C and 0.735 V and run at 125 C and 0.665 V, the
+of commit f2a544b), but for one way. At ss, trimmed at -40 C and 0.735 V and run at 125 C and 0.665 V, the
 held band reaches 4.0 GHz only at VCTRL 0.515 V, near the top of its window, and the loop gives 5.43 MHz with
 52.7 degrees, against 2.6 to 5.4 MHz and at least 55. So the part need not be recalibrated as the die warms or
 cools or the supply moves within its range, except that at ss a part calibrated cold at the highest supply

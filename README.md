@@ -17,7 +17,7 @@ block is designed at transistor level on the kit's BSIM-CMG models.
 
 Every analog block is on transistors. Each figure names the run that made it and whether it comes from the
 schematic, the model or an estimate. Nothing is drawn, so nothing is extracted. "CI run" is the clean-clone
-run of `.ci/run` recorded below (commit 7c2ee30); its benches ran inside `signoff run` at tt (0.7 V, 25 C),
+run of `.ci/run` recorded below (commit f2a544b); its benches ran inside `signoff run` at tt (0.7 V, 25 C),
 ss (0.665 V, -40 C, passives +20 %) and ff (0.735 V, 125 C, passives -20 %). These FinFETs are slower cold,
 so the slow corner is cold and the fast one hot. The crossings bench runs seven more combinations of the
 ranges with headers of its own (the datasheet lists them).
@@ -122,37 +122,38 @@ Two commands set everything up from a clean clone:
 | `make test` | builds everything and runs the tests (pytest) |
 
 `bash .ci/run` installs the Python packages, does both builds and tests, and then runs
-`signoff run signoff/banspread.toml` whole. The last clean-clone run (commit 7c2ee30, an empty HOME, 8
-cores, nothing else running) ended SIGNOFF OPEN with exit 0 in 44.9 minutes of wall time and 298.5 CPU
-minutes summed over every process (user 17,699 s, system 211 s). The spec benches took 41.6 minutes of it,
+`signoff run signoff/banspread.toml` whole. The last clean-clone run (commit f2a544b, an empty HOME, 8
+cores, nothing else running) ended SIGNOFF OPEN with exit 0 in 43.6 minutes of wall time and 283.0 CPU
+minutes summed over every process (user 16,779 s, system 199 s). The spec benches took 40.4 minutes of it,
 and the tests passed (555). Every item that failed is on `signoff/pending`. The specification's aim of 30
 minutes for CI is not met. The run is inside 60 minutes and 360 CPU minutes; on 2 cores the same work would
-take about 149 minutes of wall time (298.5 CPU minutes over 2 cores), over CI's 120. This machine ran slower
-than that of the former run of commit 58204c1 (235.4 CPU minutes): the unchanged codes bench took 5.0 to 5.2
+take about 141 minutes of wall time (283.0 CPU minutes over 2 cores), over CI's 120. This machine ran slower
+than that of the former run of commit 58204c1 (235.4 CPU minutes): the unchanged codes bench took 4.6 to 4.7
 CPU minutes a corner against 4.3 to 4.4 there. Each bench prints its CPU minutes beside its budget line a
 corner (deck.BUDGET_MINUTES; the blocks and matching benches have a line a corner); the lines add up to 359.5
 CPU minutes with every bench and fault of the specification in. In this run the blocks bench took more than
 its line at every corner, since it runs four held conditions at tt and two at ss and ff and reads each held
 way's lock point, Kvco and lag on lag runs of its own. The lines were not raised; with the blocks bench at this
-run's figures the whole specification would take about 404 CPU minutes. signoff starts the blocks, phases and
+run's figures the whole specification would take about 397 CPU minutes. signoff starts the blocks, phases and
 loop benches together, two threads each, and the blocks bench's wall-time limit in signoff/banspread.toml is
 60 minutes. CPU minutes a bench a corner in that run, with every corner side by side:
 
 | bench | budget line | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| phases | 12 | 9.0 | 9.2 | 8.6 |
-| codes | 6 | 5.0 | 5.2 | 5.0 |
-| loop | 26 | 25.9 | 26.2 | 26.2 |
-| blocks | 26, 20, 20 | 38.7 | 35.8 | 36.0 |
-| matching | 12, 9, 8 | 12.7 | 11.0 | 8.8 |
-| crossings (once, seven crossings) | 29 | 29.7 | | |
-| logic, reset (once) | 3, 0.5 | 1.9, 0.01 | | |
+| phases | 12 | 9.4 | 9.6 | 8.9 |
+| codes | 6 | 4.7 | 4.7 | 4.6 |
+| loop | 26 | 25.0 | 25.3 | 24.1 |
+| blocks | 26, 20, 20 | 35.1 | 34.0 | 34.1 |
+| matching | 12, 9, 8 | 11.1 | 9.4 | 7.7 |
+| crossings (once, seven crossings) | 29 | 29.9 | | |
+| logic, reset (once) | 3, 0.5 | 1.8, 0.01 | | |
 | dnl, supply, flow (not built) | 19, 4, 8 | | | |
 
-The commit after 7c2ee30 changes the README, the datasheet, a failure note and the open list only. The clean-clone CI run of
-commit ccb60ad before it, which started each held way's lag runs at the DC bands' lock point, also ended
-SIGNOFF OPEN with exit 0, in 47.9 minutes and 339.9 CPU minutes; its blocks bench took 49.9, 42.1 and 47.8 CPU
-minutes at tt, ss and ff, since nearly every held way needed a second run.
+The commit after f2a544b changes the README, the datasheet and the open list only. Commit f2a544b is a read-back
+of the held-trim code; its parent 7c2ee30 gave the same held-trim figures, the same crossings headroom and the
+same failing items in its own clean-clone CI run (44.9 minutes, 298.5 CPU minutes). The clean-clone CI run of commit ccb60ad, which started each held way's lag runs at the DC
+bands' lock point, also ended SIGNOFF OPEN with exit 0, in 47.9 minutes and 339.9 CPU minutes; its blocks bench
+took 49.9, 42.1 and 47.8 CPU minutes at tt, ss and ff, since nearly every held way needed a second run.
 
 Other targets: `make phases-tt` runs the phases bench at tt, `python3 -m banspread.bench codes` the codes bench (all 32
 select codes on the mux and divider from phase sources, with RSTB; `--corner` picks the corner), `make loop-full` runs the whole loop on
